@@ -1,0 +1,39 @@
+# ==========================================================================
+# Makefile : netlists, model, tests and sign-off of ullfracn
+# ==========================================================================
+
+PYTHON  ?= python3
+export PYTHONPATH := $(CURDIR)/python
+export PDK_ROOT   ?= /opt/pdk
+BUILD   := build
+
+.PHONY: all setup netlists model test loop plots signoff clean
+
+all: netlists model
+
+setup:
+	bash .ci/setup
+
+# ---------------------------------------------------------------- views
+netlists:
+	$(PYTHON) -m ullfracn.netlist $(BUILD)/netlist
+
+model:
+	$(PYTHON) -m ullfracn.build $(BUILD)/model
+
+# ---------------------------------------------------------------- checks
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+loop: setup netlists model
+	signoff sim signoff/ullfracn.toml loop --corner tt
+	$(PYTHON) -m ullfracn.plots lock $(BUILD)/signoff/ullfracn.sim.loop/spec/loop/tt doc/plots/lock_tt.png
+
+plots: setup
+	$(PYTHON) -m ullfracn.ring_bench --plot doc/plots/ring_tuning_tt.png
+
+signoff: setup netlists model
+	signoff run signoff/ullfracn.toml
+
+clean:
+	rm -rf $(BUILD)

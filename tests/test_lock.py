@@ -1,0 +1,116 @@
+# ==========================================================================
+# test_lock.py : lock, power and select-timing figures
+# ==========================================================================
+
+import numpy as np
+import pytest
+
+from ullfracn.lock import (crossings, frequency_error_ppm, high_intervals,
+                           least_gap, mean_power)
+
+
+def square(frequency, stop, step=2e-12, duty=0.5, phase=0.0):
+    time = np.arange(0.0, stop, step)
+    value = np.where(((time * frequency + phase) % 1.0) < duty, 1.8, 0.0)
+    return time, value
+
+
+# frequency error
+
+def test_frequency_error_known_offset():
+    target = 1.1995e9
+    edges = np.arange(0, 4000) / (target * (1 + 250e-6))
+    error = frequency_error_ppm(edges, 1e-6, 1.8e-6, target)
+    assert error == pytest.approx(250.0, abs=0.5)
+
+
+def test_frequency_error_factor_of_two():
+    target = 1.2e9
+    edges = np.arange(0, 2000) / (target / 2)
+    assert frequency_error_ppm(edges, 0, 1.5e-6, target) == pytest.approx(-5e5, rel=1e-6)
+
+
+def test_frequency_error_sign():
+    target = 1.0e9
+    slow = np.arange(0, 3000) / (target * (1 - 80e-6))
+    assert frequency_error_ppm(slow, 0, 2.5e-6, target) == pytest.approx(-80.0, abs=0.5)
+
+
+def test_frequency_error_window_only():
+    target = 1.0e9
+    early = np.arange(0, 1000) / (1.01 * target)
+    late = early[-1] + np.arange(1, 1001) / target
+    edges = np.concatenate([early, late])
+    assert abs(frequency_error_ppm(edges, late[0], late[-1], target)) < 0.5
+
+
+def test_frequency_error_rejects_garbled():
+    with pytest.raises(ValueError):
+        frequency_error_ppm([], 0, 1e-6, 1e9)
+    with pytest.raises(ValueError):
+        frequency_error_ppm([3e-9, 2e-9, 1e-9, 4e-9], 0, 1e-6, 1e9)
+    with pytest.raises(ValueError):
+        frequency_error_ppm(np.arange(10) * 1e-9, 0, 1e-6, 0)
+
+
+# pulses and crossings
+
+def test_high_intervals_width_and_order():
+    time, value = square(50e6, 200e-9, duty=0.25)
+    spans = high_intervals(time, value, 0.9)
+    widths = spans[:, 1] - spans[:, 0]
+    assert spans.shape[0] == 10
+    assert np.allclose(widths, 5e-9, atol=4e-12)
+    assert np.all(spans[1:, 0] > spans[:-1, 1])
+
+
+def test_high_intervals_rising_not_falling():
+    time, value = square(50e6, 100e-9, duty=0.25, phase=0.5)
+    spans = high_intervals(time, value, 0.9)
+    assert spans[0, 0] == pytest.approx(10e-9, abs=4e-12)
+
+
+def test_crossings_count_both_directions():
+    time, value = square(100e6, 100e-9)
+    assert crossings(time, value, 0.9).size == 19
+
+
+def test_waveform_garbled():
+    with pytest.raises(ValueError):
+        high_intervals([0, 1], [0, np.nan], 0.9)
+    with pytest.raises(ValueError):
+        crossings([0, 2, 1], [0, 1, 0], 0.5)
+    with pytest.raises(ValueError):
+        high_intervals([0], [0], 0.5)
+
+
+# least gap
+
+def test_least_gap_outside_and_inside():
+    spans = np.array([[10e-9, 11e-9], [30e-9, 31e-9]])
+    assert least_gap([20e-9], spans) == pytest.approx(9e-9)
+    assert least_gap([25e-9, 14e-9], spans) == pytest.approx(3e-9)
+    assert least_gap([14e-9, 25e-9], spans) == pytest.approx(3e-9)
+    assert least_gap([10.5e-9], spans) == 0.0
+
+
+def test_least_gap_missing():
+    with pytest.raises(ValueError):
+        least_gap([], [[0, 1]])
+    with pytest.raises(ValueError):
+        least_gap([1.0], [[2, 1]])
+
+
+# power
+
+def test_mean_power_known():
+    time = np.linspace(0, 2e-6, 4001)
+    current = 5e-3 + 1e-3 * np.sin(2 * np.pi * 50e6 * time)
+    assert mean_power(time, current, 1.8, 1e-6, 2e-6) == pytest.approx(9e-3, rel=1e-3)
+    assert mean_power(time, 2 * current, 1.8, 1e-6, 2e-6) == pytest.approx(18e-3, rel=1e-3)
+
+
+def test_mean_power_window_outside():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(ValueError):
+        mean_power(time, np.ones(11), 1.8, 0.5e-6, 2e-6)
