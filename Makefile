@@ -19,7 +19,9 @@ netlists:
 	$(PYTHON) -m ullfracn.netlist $(BUILD)/netlist
 
 model:
-	$(PYTHON) -m ullfracn.build $(BUILD)/model
+	mkdir -p $(BUILD)/model
+	$(PYTHON) -m ullfracn.build osc --folder $(BUILD)/model
+	$(PYTHON) -m ullfracn.build datapath --folder $(BUILD)/model
 
 # ---------------------------------------------------------------- checks
 test: setup
@@ -27,7 +29,7 @@ test: setup
 
 loop: setup netlists model
 	signoff sim signoff/ullfracn.toml loop --corner tt
-	$(PYTHON) -m ullfracn.plots lock $(BUILD)/signoff/ullfracn.sim.loop/spec/loop/tt doc/plots/lock_tt.png
+	$(PYTHON) -m ullfracn.lockplot $(BUILD)/signoff/ullfracn.sim.loop/spec/loop/tt doc/plots/lock_tt.png
 
 plots: setup
 	$(PYTHON) -m ullfracn.ring_bench --plot doc/plots/ring_tuning_tt.png

@@ -1,0 +1,53 @@
+# ==========================================================================
+# lockplot.py : lock transient plot of a loop run
+# ==========================================================================
+
+import pathlib
+import sys
+
+import numpy as np
+
+from .edges import rising_edges
+from .loop import JUDGE_CYCLES, REF_HZ, N_INT, F_FRAC
+from .spiceraw import read_raw
+
+
+def plot(run_folder, output, vdd=1.8):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    wave = read_raw(pathlib.Path(run_folder) / "loop.raw")
+    time_s = wave["time"]
+    target = (N_INT + F_FRAC / 2**20) * REF_HZ
+
+    # oscillator phase against the ideal output
+    edges = rising_edges(time_s, wave["v(xtop.vco)"], vdd / 2)
+    index = np.arange(edges.size)
+    phase_ps = (edges - index / target) * 1e12
+    phase_ps -= phase_ps[-1]
+
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=90)
+    upper.plot(time_s * 1e6, wave["v(vctl)"], linewidth=0.8)
+    upper.set_ylabel("vctl (V)")
+    upper.axvspan((time_s[-1] - JUDGE_CYCLES / REF_HZ) * 1e6, time_s[-1] * 1e6,
+                  color="0.9", label="judged window")
+    upper.legend(loc="lower right", fontsize=8)
+    lower.plot(edges * 1e6, phase_ps, linewidth=0.8)
+    lower.set_ylabel("output phase (ps)")
+    lower.set_xlabel("time (us)")
+    upper.set_title("Transistor loop, N.F = 23.99, cancellation on, tt (schematic, loop bench)",
+                    fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise SystemExit("usage: python3 -m ullfracn.lockplot RUN_FOLDER OUTPUT_PNG")
+    plot(argv[0], argv[1])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

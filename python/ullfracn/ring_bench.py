@@ -1,0 +1,262 @@
+# ==========================================================================
+# ring_bench.py : ring tuning range, band overlap and gain
+# ==========================================================================
+
+import argparse
+import os
+import pathlib
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from . import ringtune
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+
+# ---------------------------------------------------------------- settings
+SWEEP_VCTL   = (0.4, 0.5, 0.6, 0.7, 0.85, 1.0, 1.1, 1.2, 1.3)
+WINDOW_VCTL  = (0.5, 1.2)
+RANGE_HZ     = (0.6e9, 1.2e9)
+TOP_HZ       = 1.2e9
+WORKERS      = 3
+CAP_STEP_V   = (0.6, 1.1)
+TABLE_NAME   = "tuning.csv"
+PLOT_PATH    = ROOT / "doc" / "plots" / "ring_tuning_tt.png"
+DEFAULT_RUN  = ROOT / "build" / "signoff" / "ullfracn.sim.ring" / "spec" / "ring" / "tt"
+
+
+# ---------------------------------------------------------------- figures
+def band_spans(vctl_values, table, window=WINDOW_VCTL):
+    """Lowest and highest frequency of each band (row) over the vctl window."""
+    vctl_values = np.asarray(vctl_values, dtype=float)
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[1] != vctl_values.size or table.shape[0] < 2:
+        raise ValueError("table needs one row a band and one column a vctl value")
+    if not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise ValueError("table holds missing or non-positive frequencies")
+    if np.any(np.diff(vctl_values) <= 0):
+        raise ValueError("vctl values must increase")
+    low, high = window
+    if vctl_values[0] > low or vctl_values[-1] < high:
+        raise ValueError("the sweep does not cover the vctl window")
+
+    inside = (vctl_values > low) & (vctl_values < high)
+    spans = []
+    for row in table:
+        ends = np.interp([low, high], vctl_values, row)
+        values = np.concatenate([ends, row[inside]])
+        spans.append((values.min(), values.max()))
+    return np.array(spans)
+
+
+def continuous_range(spans, centre=sum(RANGE_HZ) / 2):
+    """Ends of the unbroken stretch of the band union that holds centre."""
+    spans = np.asarray(spans, dtype=float)
+    if spans.ndim != 2 or spans.shape[1] != 2 or spans.shape[0] == 0:
+        raise ValueError("spans must be (low, high) pairs")
+    if np.any(spans[:, 1] < spans[:, 0]):
+        raise ValueError("a span ends below its start")
+
+    merged = []
+    for low, high in sorted(map(tuple, spans)):
+        if merged and low <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], high)
+        else:
+            merged.append([low, high])
+    for low, high in merged:
+        if low <= centre <= high:
+            return low, high
+    widest = max(merged, key=lambda piece: piece[1] / piece[0])
+    return widest[0], widest[1]
+
+
+def least_overlap(spans, frequency_range=RANGE_HZ):
+    """Least overlap of bands next in code, in percent of the narrower span.
+
+    Only pairs that reach into frequency_range count. A gap gives a negative
+    overlap."""
+    spans = np.asarray(spans, dtype=float)
+    if spans.ndim != 2 or spans.shape[1] != 2 or spans.shape[0] < 2:
+        raise ValueError("need (low, high) spans of two or more bands")
+    if np.any(spans[:, 1] <= spans[:, 0]):
+        raise ValueError("every band must have a span")
+    low, high = frequency_range
+
+    shares = []
+    for lower, upper in zip(spans[:-1], spans[1:]):
+        if max(lower[1], upper[1]) < low or min(lower[0], upper[0]) > high:
+            continue
+        overlap = min(lower[1], upper[1]) - max(lower[0], upper[0])
+        narrower = min(lower[1] - lower[0], upper[1] - upper[0])
+        shares.append(100.0 * overlap / narrower)
+    if not shares:
+        raise ValueError("no pair of bands reaches into the frequency range")
+    return min(shares)
+
+
+def band_holding(vctl_values, table, target_hz, window=WINDOW_VCTL):
+    """Band whose tuning meets target_hz nearest the middle of the window."""
+    centre = sum(window) / 2
+    best = None
+    for band, row in enumerate(np.asarray(table, dtype=float)):
+        try:
+            vctl, _ = ringtune.vctl_for(vctl_values, row, target_hz)
+        except ValueError:
+            continue
+        if window[0] <= vctl <= window[1] and (best is None or abs(vctl - centre) < best[0]):
+            best = (abs(vctl - centre), band)
+    if best is None:
+        raise ValueError(f"no band meets {target_hz:.4g} Hz within the vctl window")
+    return best[1]
+
+
+# ---------------------------------------------------------------- simulations
+def sweep(header, netlist, folder):
+    points = {band: [(band, vctl) for vctl in SWEEP_VCTL] for band in range(16)}
+
+    def one(band):
+        return ringtune.simulate(header, netlist, folder, points[band], name=f"band{band:02d}")
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(one, range(16)))
+    frequencies = np.array([result[0] for result in results])
+    powers = np.array([result[1] for result in results])
+    return frequencies, powers
+
+
+def vctl_capacitance(header, netlist, folder, band, vdd):
+    """Charge drawn by vctl over a step, read as a capacitance."""
+    low, high = CAP_STEP_V
+    bits = " ".join(("VDD" if bit else "0") for bit in ringtune.band_bits(band))
+    text = f"""ring vctl load
+.include {header}
+.include {netlist}
+
+vdd   VDD  0 {{vdd}}
+vctl  vctl 0 pwl(0 {low} 3n {low} 5n {high} 12n {high})
+xdut  vctl {bits} 0 out outb VDD 0 ring
+cout  out  0 {ringtune.LOAD[0]:.4g}
+coutb outb 0 {ringtune.LOAD[1]:.4g}
+.ic v(xdut.n1)=0 v(xdut.n2)={{vdd}} v(xdut.n3)=0
+
+.control
+set num_threads=1
+option method=trap
+tran 10p 12n 0 10p
+wrdata vctlcap.txt i(vctl)
+.endc
+.end
+"""
+    path = pathlib.Path(folder) / "vctlcap.txt"
+    path.unlink(missing_ok=True)
+    ringtune.run_ngspice(folder, "vctlcap", text)
+    time, (current,) = ringtune.read_wrdata(path, 1)
+
+    # whole window from 1 ns, so the ring's periodic gate current averages out
+    inside = time >= 1e-9
+    charge = -np.trapezoid(current[inside], time[inside])
+    if charge <= 0:
+        raise RuntimeError(f"vctl drew a charge of {charge:.3g} C over a rising step")
+    return charge / (high - low)
+
+
+# ---------------------------------------------------------------- table and plot
+def write_table(path, frequencies, powers):
+    header = "band," + ",".join(f"f_{vctl:.2f}" for vctl in SWEEP_VCTL) + "," + \
+        ",".join(f"p_{vctl:.2f}" for vctl in SWEEP_VCTL)
+    rows = [header]
+    for band in range(16):
+        rows.append(f"{band}," + ",".join(f"{value:.6e}" for value in frequencies[band]) + "," +
+                    ",".join(f"{value:.6e}" for value in powers[band]))
+    pathlib.Path(path).write_text("\n".join(rows) + "\n")
+
+
+def read_table(path):
+    lines = pathlib.Path(path).read_text().split()
+    if len(lines) != 17:
+        raise ValueError(f"{path}: expected a header and 16 bands, got {len(lines)} lines")
+    names = lines[0].split(",")
+    vctl = np.array([float(name[2:]) for name in names if name.startswith("f_")])
+    data = np.array([[float(value) for value in line.split(",")] for line in lines[1:]])
+    if data.shape != (16, 1 + 2 * vctl.size):
+        raise ValueError(f"{path}: garbled table of shape {data.shape}")
+    return vctl, data[:, 1:1 + vctl.size], data[:, 1 + vctl.size:]
+
+
+def plot(table_path, image_path=PLOT_PATH, corner="tt"):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    vctl, frequencies, _ = read_table(table_path)
+    figure, axes = plt.subplots(figsize=(6.0, 4.2), dpi=100)
+    colours = plt.cm.viridis(np.linspace(0, 0.95, 16))
+    for band in range(16):
+        axes.plot(vctl, frequencies[band] / 1e9, color=colours[band], linewidth=1.2)
+        axes.annotate(str(band), (vctl[-1], frequencies[band][-1] / 1e9), fontsize=6,
+                      xytext=(2, 0), textcoords="offset points", va="center")
+    axes.axvspan(*WINDOW_VCTL, color="0.92", zorder=0)
+    for limit in RANGE_HZ:
+        axes.axhline(limit / 1e9, color="0.4", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("vctl (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title(f"Ring tuning by band, schematic, {corner}, ring bench", fontsize=10)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    pathlib.Path(image_path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(image_path)
+    plt.close(figure)
+
+
+# ---------------------------------------------------------------- main
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"ring_bench: {', '.join(missing)} not set; run through signoff")
+    return (pathlib.Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+            os.environ["SIGNOFF_NETLIST"])
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="ullfracn.ring_bench")
+    parser.add_argument("--plot", nargs="?", const=str(DEFAULT_RUN / TABLE_NAME), metavar="TABLE",
+                        help="draw the tuning plot from a run's table and stop")
+    arguments = parser.parse_args(argv)
+    if arguments.plot:
+        plot(arguments.plot)
+        print(f"wrote {PLOT_PATH}")
+        return 0
+
+    folder, header, netlist = environment()
+    vdd = ringtune.supply_volts(header)
+    try:
+        frequencies, powers = sweep(header, netlist, folder)
+        write_table(folder / TABLE_NAME, frequencies, powers)
+
+        spans = band_spans(SWEEP_VCTL, frequencies)
+        low, high = continuous_range(spans)
+        overlap = least_overlap(spans)
+
+        band = band_holding(SWEEP_VCTL, frequencies, TOP_HZ)
+        vctl, kvco = ringtune.vctl_for(SWEEP_VCTL, frequencies[band], TOP_HZ)
+        power = float(np.interp(vctl, SWEEP_VCTL, powers[band]))
+        capacitance = vctl_capacitance(header, netlist, folder, band, vdd)
+    except (RuntimeError, ValueError) as error:
+        print(f"ring_bench: {error}", file=sys.stderr)
+        return 1
+
+    print(f"f_low_ghz = {low / 1e9:.4f}")
+    print(f"f_high_ghz = {high / 1e9:.4f}")
+    print(f"overlap_pct = {overlap:.2f}")
+    print(f"band_top = {band}")
+    print(f"vctl_top_v = {vctl:.4f}")
+    print(f"kvco_mhz_per_v_top = {kvco / 1e6:.1f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"vctl_cap_ff = {capacitance * 1e15:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,155 @@
+# ==========================================================================
+# test_ring_bench.py : ring range, overlap, band choice and vctl fit
+# ==========================================================================
+
+import numpy as np
+import pytest
+
+from ullfracn.ring_bench import band_spans, continuous_range, least_overlap, read_table, write_table
+from ullfracn.ringtune import band_bits, choose_band, measure, vctl_for
+
+VCTL = np.array([0.4, 0.5, 0.6, 0.7, 0.85, 1.0, 1.1, 1.2, 1.3])
+
+
+def bank(top_hz=1.7e9, unit=0.14, slope=0.3):
+    """Linear tuning, each band slower than the next by one bank unit."""
+    return np.array([top_hz * (1 + slope * (VCTL - 1.2)) / (1 + unit * (15 - band))
+                     for band in range(16)])
+
+
+# ---------------------------------------------------------------- spans and range
+def test_spans_take_the_window_ends():
+    table = np.array([[1.0, 2.0, 3.0, 4.0], [2.0, 3.0, 4.0, 5.0]])
+    spans = band_spans([0.4, 0.5, 1.2, 1.3], table)
+    assert spans.tolist() == [[2.0, 3.0], [3.0, 4.0]]
+
+
+def test_spans_interpolate_inside_the_sweep():
+    spans = band_spans([0.0, 1.0, 2.0], [[0.0 + 1, 10.0, 20.0], [5.0, 15.0, 25.0]])
+    assert spans[0] == pytest.approx([5.5, 12.0])
+
+
+def test_range_of_a_known_bank():
+    table = bank()
+    low, high = continuous_range(band_spans(VCTL, table))
+    assert low == pytest.approx(table[0][1])
+    assert high == pytest.approx(table[15][7])
+
+
+def test_range_stops_at_a_gap():
+    spans = np.array([[0.3e9, 0.5e9], [0.55e9, 1.0e9], [0.9e9, 1.4e9]])
+    assert continuous_range(spans) == pytest.approx((0.55e9, 1.4e9))
+
+
+@pytest.mark.parametrize("table", [
+    np.zeros((16, 3)),
+    np.full((16, VCTL.size), np.nan),
+    np.ones((1, VCTL.size)),
+])
+def test_garbled_table_raises(table):
+    with pytest.raises(ValueError):
+        band_spans(VCTL if table.shape[1] == VCTL.size else VCTL[:3], table)
+
+
+def test_window_outside_sweep_raises():
+    with pytest.raises(ValueError):
+        band_spans([0.6, 0.9, 1.2], np.ones((2, 3)))
+
+
+# ---------------------------------------------------------------- overlap
+def test_overlap_of_a_known_pair():
+    spans = np.array([[0.7e9, 0.9e9], [0.8e9, 1.1e9]])
+    assert least_overlap(spans) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_overlap_picks_the_worst_pair_in_either_order(order):
+    spans = np.array([[0.6e9, 0.8e9], [0.7e9, 0.9e9], [0.88e9, 1.0e9]])[::order]
+    assert least_overlap(spans) == pytest.approx(100 * 0.02 / 0.12)
+
+
+def test_gap_is_negative_and_far_pairs_are_ignored():
+    spans = np.array([[1.3e9, 1.5e9], [1.6e9, 1.8e9], [0.8e9, 1.0e9], [1.1e9, 1.3e9]])
+    assert least_overlap(spans[2:]) == pytest.approx(-50.0)
+    with pytest.raises(ValueError):
+        least_overlap(spans[:2])
+
+
+# ---------------------------------------------------------------- band choice
+def test_band_choice_takes_the_nearer_of_the_last_two():
+    search = np.linspace(0.4e9, 1.6e9, 16)
+    assert choose_band(search, 1.0e9) == 8
+    assert choose_band(search, 1.03e9) == 8
+    assert choose_band(search, 0.99e9) == 7
+    assert choose_band(search, 1.10e9) == 9
+
+
+def test_band_choice_at_the_ends():
+    search = np.linspace(0.4e9, 1.6e9, 16)
+    assert choose_band(search, 0.3e9) == 0
+    assert choose_band(search, 1.9e9) == 15
+
+
+def test_band_choice_rejects_a_short_search():
+    with pytest.raises(ValueError):
+        choose_band(np.ones(15), 1e9)
+
+
+def test_band_bits_are_msb_first():
+    assert band_bits(8) == [1, 0, 0, 0]
+    assert band_bits(1) == [0, 0, 0, 1]
+    with pytest.raises(ValueError):
+        band_bits(16)
+
+
+# ---------------------------------------------------------------- vctl fit
+def test_vctl_and_slope_of_a_quadratic():
+    vctl = np.array([0.5, 0.6, 0.7, 0.85, 1.0, 1.2])
+    hz = 1e9 + 4e8 * (vctl - 0.5) + 1e8 * (vctl - 0.5) ** 2
+    found, slope = vctl_for(vctl, hz, 1e9 + 4e8 * 0.3 + 1e8 * 0.09)
+    assert found == pytest.approx(0.8, abs=1e-6)
+    assert slope == pytest.approx(4e8 + 2e8 * 0.3, rel=1e-6)
+
+
+def test_vctl_outside_the_band_raises():
+    with pytest.raises(ValueError):
+        vctl_for([0.5, 0.85, 1.2], [1.0e9, 1.1e9, 1.2e9], 1.3e9)
+
+
+def test_falling_tuning_raises():
+    with pytest.raises(ValueError):
+        vctl_for([0.5, 0.85, 1.2], [1.2e9, 1.1e9, 1.0e9], 1.1e9)
+
+
+# ---------------------------------------------------------------- waveform measure
+def test_measure_frequency_and_power():
+    hz = 1.2e9
+    time = np.arange(0, 20 / hz, 1 / (50 * hz))
+    out = np.where(np.sin(2 * np.pi * hz * time) > 0, 1.8, 0.0)
+    current = np.full(time.shape, -1e-3)
+    frequency, power = measure(time, out, current, 1.8, settle=2 / hz)
+    assert frequency == pytest.approx(hz, rel=1e-3)
+    assert power == pytest.approx(1.8e-3, rel=1e-6)
+
+
+def test_measure_without_enough_cycles_raises():
+    time = np.linspace(0, 1e-9, 100)
+    with pytest.raises(ValueError):
+        measure(time, np.zeros_like(time), np.zeros_like(time), 1.8, settle=0.0)
+
+
+# ---------------------------------------------------------------- table
+def test_table_round_trip(tmp_path):
+    from ullfracn import ring_bench
+    table = bank()[:, :len(ring_bench.SWEEP_VCTL)]
+    write_table(tmp_path / "t.csv", table, table * 1e-12)
+    vctl, frequencies, powers = read_table(tmp_path / "t.csv")
+    assert vctl == pytest.approx(ring_bench.SWEEP_VCTL)
+    assert frequencies == pytest.approx(table, rel=1e-6)
+
+
+def test_garbled_table_file_raises(tmp_path):
+    path = tmp_path / "t.csv"
+    path.write_text("band,f_0.50\n0,1e9\n")
+    with pytest.raises(ValueError):
+        read_table(path)

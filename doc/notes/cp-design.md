@@ -1,0 +1,69 @@
+# Split charge pump (cp)
+
+## 1. Design
+
+The pump holds 16 unit cells. Each cell has an UP source (PMOS 2/1 um) and a DN source
+(NMOS 1/1 um) that run all the time. A static select pair in each cell steers both
+sources to the path A buses (sel low) or the path B buses (sel high). Each of the four
+buses (UP A, UP B, DN A, DN B) is switched by a transmission gate to out while its pulse
+is high and to a dump node otherwise. A follower holds dump at the output voltage, so the
+sources stay in saturation and no cell node swings when a bus changes over. A select
+change moves a cell between two buses that both sit at dump, far from the pulses, and
+leaves out untouched.
+
+The UP gates are mirrored from vbp, which the pump code DAC sets. A replica branch (one UP
+source, one DN source and copies of the switches in series) feeds an amplifier that
+moves vbn until the replica midpoint equals out, so the DN current equals the UP current
+at the present output voltage. No device is stacked above the UP source.
+
+## 2. Ports
+
+The ports are listed below in subcircuit order.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| up_a, dn_a, up_b, dn_b | in | detector pulses, active high, full swing |
+| sel15 .. sel0 | in | cell steering, low = path A, high = path B, static between pulses |
+| pump4 .. pump0 | in | pump code, Icp = 95 uA x (pump + 16)/32 at tt |
+| trim4 .. trim0 | in | offset trim, offset binary, code 16 = no leak |
+| ibias | in | reference current from bias, sunk by a diode to VSS (24.8 uA at tt, about 0.72 V) |
+| out | out | pump output to the filter input |
+| VDD, VSS | supply | 1.8 V |
+
+## 3. Pump code and trim
+
+ibias enters a diode of 32 units and the DAC returns 16 + pump units into the UP diode,
+which is four cell sources wide. The trim is a constant leak of (16 - trim) steps, UP for
+codes below 16. Its steps are ratios of ibias, so one step is a fixed share of Icp at
+code 16 and a fixed time at the 20 ns reference period. The step in ps scales with
+16/(pump + 16) at other codes.
+
+## 4. Results
+
+The cp bench (DC, out forced, bias block included) gave the figures below.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Icp at code 16, 0.85 V (uA) | 94.9 | 76.2 | 119.6 |
+| Icp at code 0 / 31 (uA) | 48.4 / 137.4 | 38.9 / 110.0 | 60.7 / 173.7 |
+| UP/DN mismatch, worst over 0.6 to 1.1 V, A and B (%) | 0.18 | 0.14 | 0.13 |
+| UP at 0.4 / 1.3 V (uA) | 95.5 / 92.9 | 76.8 / 73.3 | 120.0 / 117.5 |
+| DN at 0.4 / 1.3 V (uA) | 95.1 / 92.9 | 76.4 / 73.0 | 119.7 / 117.6 |
+| trim step (ps) | 7.26 | 7.14 | 7.30 |
+| trim span, code 0 / 31 (ps) | +117 / -108 | +117 / -104 | +117 / -109 |
+
+Icp follows VDD/R of the high_po resistors, so Icp R1 stays within the supply tolerance
+of its tt value at every corner (ss gives 0.80 of tt Icp against R1 1.18 times higher).
+Code 31 reaches 174 uA at ff for that reason.
+
+## 5. Pulsed operation
+
+The pfd bench drives the pump from two detectors with eight cells on each path and reads
+the charge of each cycle into out at 0.85 V. Its figures are in the detector note. The
+static mismatch above is a DC figure and carries no device mismatch, since no mismatch
+samples were run on this block.
+
+## 6. Device count
+
+The pump holds 200 kit devices (197 transistors, 3 MIM capacitors), counted as instance
+lines by python/ullfracn/netcount.py.

@@ -1,0 +1,90 @@
+# Divider chain and retime flop
+
+## 1. Design
+
+The divider is a chain of four TSPC 2/3 cells of the Vaucher type with range extension. The modulus is M = 16 mod4 + 8 mod3 + 4 mod2 + 2 mod1 + mod0. With mod4 high all four cells count and M runs from 16 to 31. With mod4 low the last cell is held and the modulus input of the third cell is forced high, so M runs from 8 to 15. M below 8 (mod4 and mod3 both low) is not supported.
+
+Each cell divides its input clock by 2, or by 3 once in every output cycle when its program bit is set and its modulus input is high. It holds three TSPC flops on the rising edge of its input clock, with the logic placed in each flop's input stage. The table below gives the next state of each flop.
+
+| Flop | Next state | Use |
+|---|---|---|
+| a | not (a or b) | output clock to the next cell |
+| b | a and m and p | the extra input period |
+| e | (a and m and not p) or b | end-of-cycle pulse to the cell before |
+
+A cell spends its extra period before it raises e, so the extra periods run from the last cell to the first without overlap and every bit of one output interval is read from the same modulus. While mod4 is low, the last cell is loaded at each of its clock edges with a high and b and e low. This is the state in which a four-cell count starts, so a change between 15 and 16 takes effect cleanly at the output edge.
+
+`first` is e of the first cell. It is high for exactly one clock period and rises one flop delay after the clock edge that starts the last period of the divider cycle. `out` is the inverse of e of the third cell. It rises at the start of each divider cycle and is low for the last period of the third cell's input clock (4 to 7 clock periods).
+
+The chain has no reset. From power-up it can start in an unused state, and up to three output intervals are then short before the count settles.
+
+## 2. Ports
+
+The ports of the two subcircuits are listed below in their netlist order.
+
+| Subcircuit | Port | Direction | Function |
+|---|---|---|---|
+| divider | clk | in | ring output, full swing |
+| divider | mod4 to mod0 | in | modulus M in plain binary, mod4 the MSB, 1.8 V CMOS |
+| divider | out | out | div_clk to the logic, one rising edge each divider cycle, about 20 fF load |
+| divider | first | out | first-cell output, to the D input of retime flop 1 |
+| divider | VDD, VSS | supply | |
+| retime | clk | in | ring output, the same net as the divider's clk |
+| retime | d | in | first (flop 1) or div_a (flop 2) |
+| retime | q | out | div_a (flop 1) or div_b (flop 2) |
+| retime | VDD, VSS | supply | |
+
+The divider holds 196 transistors (three cells of 47, a last cell of 53 with the range gate, and the output inverter). A retime flop holds 11. Flop 1, flop 2 and the dummy flop on div_b add 33.
+
+## 3. Timing
+
+### 3.1 Modulus
+
+The value of mod registered at rising edge k of out sets the length of the interval from edge k to edge k+1. The chain makes its last read for the interval before edge k one clock period ahead of the cycle start, which is before edge k, so mod can change at any time after edge k. The first read of the new interval is the rising edge of the third cell's clock, four clock periods after the cycle start, which falls 4 T - 0.245 ns after edge k at tt (T is the clock period).
+
+mod must be settled no later than 4 T - 0.65 ns after rising edge k of out and held until edge k+1. The 0.4 ns between the settling time and the read covers the range-select gate and the setup of the third cell. The window at common clock frequencies is given below for tt.
+
+| Clock | First read after out | mod settled by |
+|---|---|---|
+| 1.2 GHz | 3.09 ns | 2.68 ns |
+| 1.5 GHz | 2.42 ns | 2.02 ns |
+| 1.7 GHz | 2.11 ns | 1.70 ns |
+| 1.9 GHz | 1.86 ns | 1.46 ns |
+
+At 1.9 GHz, a logic delay of 1.67 ns was caught too late and a delay of 1.51 ns was caught in time, so the true limit lies between them. With the logic's delay of 0.3 to 1.5 ns the contract holds up to about 1.75 GHz at tt.
+
+### 3.2 Edges
+
+out rises 0.64 ns after the clock edge that starts the cycle at tt (0.87 ns at ss). div_a rises 0.13 ns after the same edge, so div_clk follows div_a by about 0.5 ns.
+
+### 3.3 Retime pair
+
+Flop 1 samples first on the clock edge that starts the cycle, one period after first rises. Flop 2 samples div_a one period later. div_a and div_b each drive one detector clock pin (sky130_fd_sc_hd__dfrtp_1 CLK), one retime input and the same wire estimate, and all three flops share one clock net. The retime flop takes a rising input up to 17 ps after its clock edge and needs none ahead of it (setup -2 ps at tt), so first, which rises 110 to 150 ps after its clock edge, leaves a wide setup margin and about 95 ps of hold margin.
+
+## 4. Results
+
+The figures below are from the schematic with junction areas and estimated wire loads. Each line names its bench and corner, run with `signoff sim signoff/ullfracn.toml BENCH --corner C`.
+
+| Figure | Value | Bench, corner |
+|---|---|---|
+| count at 1.9 GHz, M = 8, 15, 16, 24, 31 | 8, 15, 16, 24, 31 | divider, tt |
+| count at 0.6 GHz, same moduli | 8, 15, 16, 24, 31 | divider, tt |
+| count at 1.9 GHz, same moduli | 8, 16, 16, 24, 32 (fails) | divider, ss |
+| count at 0.6 GHz, same moduli | 8, 15, 16, 24, 31 | divider, ss |
+| first_delay_ps | 108.6 (tt), 150.9 (ss) | divider |
+| out_delay_ps | 644 (tt), 874 (ss) | divider |
+| out high and low at M = 8, 1.2 GHz | 3.33 ns, 3.33 ns | divider, tt |
+| power_mw at 1.2 GHz, M = 24 | 0.216 (tt), 0.201 (ss) | divider |
+| miscounts over 24 intervals, 15-16 and 24-23-25, mod at 0.41 ns and 1.67 ns | 0 | divider_seq, tt, 1.5 GHz |
+| setup_margin_pct, worst of 0.6 and 1.2 GHz | 86.8 | retime, tt |
+| hold_margin_pct, worst of 0.6 and 1.2 GHz | 5.7 (95 ps) | retime, tt |
+| ab_delay_err_ps | 2.3 | retime, tt |
+| ab_mismatch_ps (clock-to-output, A against B) | 1.1 | retime, tt |
+
+ab_delay_err_ps includes about 1.2 ps by which one clock edge differs from the next, because the divider's load on the clock net depends on its state.
+
+## 5. Limits and open items
+
+The first cell does not divide by 3 at ss with a 1.9 GHz clock (see the note on the first cell at ss). The highest clock at which the chain counts at ss has not been searched. The ring's highest tt frequency is now 1.70 GHz, so 1.25 times that (2.1 GHz) has not been run at tt either.
+
+The divider bench has not been run at ff. divider_seq and retime have been run at tt only. No mismatch samples have been run.
