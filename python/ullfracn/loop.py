@@ -27,14 +27,15 @@ RUN_S         = 2.5e-6
 JUDGE_CYCLES  = 40
 POWER_S       = 1.0e-6
 PHASE_LEAD_S  = 1.0e-9                      # divider leads the reference at the first edge
-ALIGN_S       = 80e-9                       # open-loop run that finds the first divider edge
-PRESET_S      = 80e-9                       # run with vctl held by the preset
-PRESET_WINDOW_S = 40e-9                     # its last part, where the frequency is read
+ALIGN_S       = 40e-9                       # open-loop run that finds the first divider edge
+PRESET_S      = 60e-9                       # run with vctl held by the preset
+PRESET_WINDOW_S = 30e-9                     # its last part, where the frequency is read
 PRESET_VOLTS  = {1: 0.5, 2: 0.85, 3: 1.2}
 REF_PATH_S    = 0.1e-9                      # source edge to the reference node, roughly
 MOD_LATENCY   = 0
-BENCH_DEVICES = 2 + 2 + 2 + 2               # reference buffer, power-down driver, spine load input
-RESET_S       = 10e-9
+BENCH_CELLS   = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__inv_1",
+                 "sky130_fd_sc_hd__clkbuf_16")   # reference buffer, power-down driver, spine load
+RESET_S       = 2e-9
 PUMP_CODE     = 16
 TRIM_CODE     = 16
 SEL_MARGIN_S  = 3e-9
@@ -215,7 +216,8 @@ def main():
                       ROOT / "model" / "datapath_cosim.spice"))
     counts = count_devices(text, "ullfracn_top")
     interface = count_devices(text, "datapath_cosim")
-    devices = sum(counts.values()) + sum(interface.values()) + BENCH_DEVICES
+    bench = [count_devices(text, cell) for cell in BENCH_CELLS]
+    devices = sum(counts.values()) + sum(interface.values()) + sum(sum(c.values()) for c in bench)
     print(f"device_count = {devices}")
 
     # first divider edge at the preset, for the phase offset
