@@ -32,7 +32,8 @@ loop: setup netlists model
 	$(PYTHON) -m ullfracn.lockplot $(BUILD)/signoff/ullfracn.sim.loop/spec/loop/tt doc/plots/lock_tt.png
 
 plots: setup
-	$(PYTHON) -m ullfracn.ring_bench --plot doc/plots/ring_tuning_tt.png
+	signoff sim signoff/ullfracn.toml ring --corner tt
+	$(PYTHON) -m ullfracn.ring_bench --plot
 
 signoff: setup netlists model
 	signoff run signoff/ullfracn.toml

@@ -30,7 +30,7 @@ tree yet; where it does not, the item is listed in signoff/pending.
        of ref_clk
      - loop bench prints sel_margin_ns and fails below 3 ns; datapath bench
        checks that sel changes only on the falling edge
-     - yes
+     - yes (8.29 ns at tt)
    * - DR-2
      - C1 80 pF with a 0.75 to 1.33 gain window gives 2.09 dB of peaking at ff
        and 2.82 MHz at ss, worse with the ring's vctl load
@@ -62,7 +62,7 @@ tree yet; where it does not, the item is listed in signoff/pending.
        whole A/B skew, path swap as fallback
      - retime bench prints the A/B delay error; detector bench skew with
        mismatch; model spur rows
-     - retime bench yes; skew with mismatch no
+     - retime bench yes (2.3 ps at tt); skew with mismatch no
    * - DR-6
      - a stopped reference leaves locked asserted with vctl at 0
      - serious
@@ -81,7 +81,8 @@ tree yet; where it does not, the item is listed in signoff/pending.
      - 2.5 us loop run under 850 devices, trim computed from the untrimmed
        offset and checked once
      - loop bench prints device_count and cpu_s
-     - yes
+     - yes; 798 devices, but about 80 CPU minutes a corner, so the run is
+       still over budget (listed)
    * - DR-9
      - ring flicker can push jitter over 12 ps at 125 C
      - moderate
@@ -96,7 +97,7 @@ tree yet; where it does not, the item is listed in signoff/pending.
      - replica-biased pump with no cascode above the UP source, 2% match over
        0.6 to 1.1 V
      - pump bench prints UP/DN mismatch over vctl
-     - yes (tt)
+     - yes (0.18% at tt, nominal devices)
    * - DR-11
      - a 4-bit pump code reaches only 1.875x; classical mode reaches modulus 26
      - minor
@@ -130,8 +131,10 @@ as it stands in this tree.
      - range extension miscounts when M alternates between 15 and 16
      - bypassed cell held in the state that starts a full count, range
        switched only at the output edge
-     - divider_seq bench with 15-16-15 and 24-23-25 sequences
-     - see divider
+     - divider_seq bench with 15-16-15 and 24-23-25 sequences, mod set 0.41
+       and 1.67 ns after the output edge; project row divider_sequence at
+       every corner
+     - fixed; 0 miscounts in 24 intervals at tt
    * - R2-3
      - a LOAD outside the present band keeps the band and never relocks
      - compare the new target with the stored band fit, restart band search
@@ -144,7 +147,10 @@ as it stands in this tree.
      - budget ring drift over supply and temperature, space the bands or
        regulate the ring
      - calibrate at one supply and temperature extreme, run at the other
-     - open (listed)
+     - holds, open and listed. The ring alone at tt in band 13 gives
+       1.363 GHz at 1.89 V and 1.056 GHz at 1.71 V for vctl 0.85 V, and
+       reaches only 1.197 GHz at 1.2 V on 1.71 V, so a loop locked at 1.89 V
+       loses lock when the supply falls
    * - R2-5
      - no configuration checks the drawn pump
      - a configuration of kind analog for the drawn pump and mirror with DRC,

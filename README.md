@@ -20,7 +20,45 @@ the fractional phase.
 
 ## 1. Results
 
-RESULTS_TABLE
+The figures below come from the runs named beside them. Every figure is from
+the schematic (hand-written SPICE with junction areas and estimated wire
+loads); nothing is drawn or extracted yet, and the model is not built. The
+lock figures at tt come from one run of the loop bench script on the whole
+transistor loop with the datapath co-simulated, outside signoff but with the
+header and cells that signoff writes for the loop bench, so its decks are the
+ones CI runs. The block figures come from `signoff sim` and `signoff run` of
+the named benches.
+
+| Figure | Limit | tt | ss | ff | Source and run |
+|---|---|---|---|---|---|
+| Frequency error, last 40 reference cycles, N.F 23.99, cancellation on | ≤ 100 ppm | 2.8 ppm | not reached, see below | not run to the end | schematic, loop bench |
+| Supply power of the analog loop at 1.2 GHz | ≤ 40 mW | 4.62 mW | | | schematic, loop bench (logic not counted) |
+| Least time from a sel edge to a detector pulse | ≥ 3 ns | 8.29 ns | | | schematic, loop bench |
+| Devices in the loop deck | < 850 | 798 | 798 | 798 | loop bench |
+| CPU time of the loop bench | | 4811 s | | | loop bench |
+| Lowest frequency of the band range | ≤ 0.6 GHz | 0.367 | 0.216 | 0.663 (not met) | schematic, ring bench |
+| Highest frequency of the band range | ≥ 1.2 GHz | 1.699 | 1.214 | 2.618 | schematic, ring bench (estimated output loads) |
+| Least overlap of adjacent bands | ≥ 10% | 45.5% | 41.3% | 65.4% | schematic, ring bench |
+| Oscillator gain at 1.1995 GHz | about 360 MHz/V | 482 MHz/V (band 13) | | 507 MHz/V (band 7) | schematic, loop bench presets (ff from the CI run) |
+| Divider intervals miscounted, 15-16-15 and 24-23-25 | 0 | 0 | 6 (not met) | 0 | schematic, divider_seq bench |
+| Pump UP/DN mismatch over vctl 0.6 to 1.1 V | ≤ 2% | 0.18% | 0.14% | 0.13% | schematic, cp bench, nominal devices |
+| Pump current at code 16 | 95 uA | 94.9 uA | 76.2 uA | 119.6 uA | schematic, cp bench |
+| Weighted detector error p-p, cancellation on and off | | 96 ps and 1009 ps | | | behavioural loop (model stand-ins with the real filter), behave bench |
+
+The lock transient at tt is in `doc/plots/lock_tt.png` and the ring's tuning
+curves in `doc/plots/ring_tuning_tt.png`. At ss the oscillator with its real
+loads reaches only about 1.196 GHz at vctl 1.2 V, so the loop bench stops before
+the loop run. In the one whole CI run made here, the tt and ff loop runs had
+not finished after 110 minutes; that run released the datapath reset at 2 ns
+and read shorter presets. The bench was returned to the settings of the tt run
+in the table (reset released at 10 ns, 80 ns preset runs), whose loop run took
+75 minutes.
+
+Not run yet: bandwidth, peaking, relock, jitter, cancellation gain and
+fractional spur (the model), reference spur and static offset with mismatch
+(the detector and pump bench), the logic bench and the OpenROAD flow. Each is
+listed with its reason in `signoff/pending`, which CI prints.
+
 
 ## 2. Quick start
 
