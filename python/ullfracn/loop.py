@@ -197,8 +197,12 @@ def main():
 
     # tuning in the band the target needs, then the preset on the whole deck
     (folder / "tune").mkdir(exist_ok=True)
-    band, ring_vctl, _ = ringtune.lock_point(header, netlist, folder / "tune", target)
+    search, _ = ringtune.simulate(header, netlist, folder / "tune",
+                                  [(band, ringtune.SEARCH_VCTL) for band in range(16)],
+                                  name="search")
+    band = ringtune.choose_band(search, target)
     ring_hz = ringtune.tune(header, netlist, folder / "tune", band, ringtune.TUNE_VCTL)
+    ring_vctl, _ = ringtune.vctl_for(ringtune.TUNE_VCTL, ring_hz, target)
     print(f"band = {band}")
     print(f"vctl_ring_bench_v = {ring_vctl:.4f}")
 
