@@ -14,4 +14,4 @@ slower run was not found, because ngspice writes nothing of a run in progress.
 
 The bench was returned to the settings of the run that finished, whose decks
 were checked to be the same text, so CI repeats that run. The time limit of the
-loop bench is 105 minutes.
+loop bench is 112 minutes.

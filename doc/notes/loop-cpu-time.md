@@ -17,7 +17,7 @@ limit and no step limit. Wall times moved between -12% and +15% of the base
 run on a shared machine, so none is a clear saving. Leaving out the
 co-simulation saved 20%, but the loop needs it.
 
-The bench keeps the whole deck, one thread a run, and a time limit of 105
+The bench keeps the whole deck, one thread a run, and a time limit of 112
 minutes a corner. The split that the specification allows for runs over 30
 minutes a corner (a behavioural settling run and ten reference cycles on
 transistors) is not built yet and is listed as pending.
