@@ -134,7 +134,8 @@ as it stands in this tree.
      - divider_seq bench with 15-16-15 and 24-23-25 sequences, mod set 0.41
        and 1.67 ns after the output edge; project row divider_sequence at
        every corner
-     - fixed; 0 miscounts in 24 intervals at tt
+     - fixed at tt and ff (0 miscounts in 24 intervals); at ss 6 of 24
+       intervals miscount, listed
    * - R2-3
      - a LOAD outside the present band keeps the band and never relocks
      - compare the new target with the stored band fit, restart band search
