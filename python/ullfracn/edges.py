@@ -5,8 +5,8 @@
 import numpy as np
 
 
-def rising_edges(time, value, threshold):
-    """Times at which value rises through threshold, linearly interpolated."""
+def waveform(time, value):
+    """time and value as checked float arrays."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or time.shape != value.shape or time.size < 2:
@@ -15,12 +15,21 @@ def rising_edges(time, value, threshold):
         raise ValueError("waveform holds NaN or infinite samples")
     if np.any(np.diff(time) <= 0):
         raise ValueError("time must increase")
+    return time, value
 
-    below = value[:-1] < threshold
-    above = value[1:] >= threshold
-    index = np.flatnonzero(below & above)
+
+def interpolate(time, value, index, threshold):
+    """Threshold crossing times between samples index and index + 1."""
     fraction = (threshold - value[index]) / (value[index + 1] - value[index])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def rising_edges(time, value, threshold):
+    """Times at which value rises through threshold, linearly interpolated."""
+    time, value = waveform(time, value)
+    below = value[:-1] < threshold
+    above = value[1:] >= threshold
+    return interpolate(time, value, np.flatnonzero(below & above), threshold)
 
 
 def frequency(edges):

@@ -4,17 +4,7 @@
 
 import numpy as np
 
-
-def _series(time, value):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise ValueError("time and value must be equal 1-D arrays of two or more samples")
-    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
-        raise ValueError("waveform holds NaN or infinite samples")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time must increase")
-    return time, value
+from .edges import frequency, interpolate, waveform
 
 
 def frequency_error_ppm(edges, start, stop, target_hz):
@@ -28,20 +18,15 @@ def frequency_error_ppm(edges, start, stop, target_hz):
     if inside.size < 3:
         raise ValueError(f"only {inside.size} edges within the window")
 
-    # whole periods between the first and last edge
-    frequency = (inside.size - 1) / (inside[-1] - inside[0])
-    return (frequency / target_hz - 1.0) * 1e6
+    return (frequency(inside) / target_hz - 1.0) * 1e6
 
 
 def high_intervals(time, value, threshold):
     """(start, stop) pairs of the spans where value is above threshold."""
-    time, value = _series(time, value)
+    time, value = waveform(time, value)
     above = value > threshold
     change = np.flatnonzero(above[1:] != above[:-1])
-
-    # linear interpolation of each crossing
-    fraction = (threshold - value[change]) / (value[change + 1] - value[change])
-    crossing = time[change] + fraction * (time[change + 1] - time[change])
+    crossing = interpolate(time, value, change, threshold)
     rising = above[change + 1]
 
     intervals = []
@@ -59,11 +44,9 @@ def high_intervals(time, value, threshold):
 
 def crossings(time, value, threshold):
     """Times at which value crosses threshold in either direction."""
-    time, value = _series(time, value)
+    time, value = waveform(time, value)
     above = value > threshold
-    change = np.flatnonzero(above[1:] != above[:-1])
-    fraction = (threshold - value[change]) / (value[change + 1] - value[change])
-    return time[change] + fraction * (time[change + 1] - time[change])
+    return interpolate(time, value, np.flatnonzero(above[1:] != above[:-1]), threshold)
 
 
 def least_gap(edges, intervals):
@@ -82,7 +65,7 @@ def least_gap(edges, intervals):
 
 def mean_power(time, current, vdd, start, stop):
     """Average of vdd times the current drawn over [start, stop]."""
-    time, current = _series(time, current)
+    time, current = waveform(time, current)
     if start < time[0] or stop > time[-1] or stop <= start:
         raise ValueError("the power window lies outside the run")
     grid = np.linspace(start, stop, 20001)

@@ -4,14 +4,12 @@
 
 import os
 import pathlib
-import resource
-import subprocess
 import sys
 import time
 
 import numpy as np
 
-from . import build, ringtune
+from . import build, ngspice, ringtune
 from .edges import frequency, rising_edges
 from .lock import crossings, frequency_error_ppm, high_intervals, least_gap, mean_power
 from .netcount import count_devices
@@ -126,19 +124,9 @@ SAVES = (["time", "v(vctl)", "v(ref)", "v(div_clk)", "v(xtop.vco)", "v(xtop.div_
 
 
 def run_ngspice(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    log = folder / f"{name}.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    words = log.read_text(errors="replace").lower()
-    if result.returncode != 0 or "simulation interrupted" in words or "fatal error" in words \
-            or not (folder / f"{name}.raw").is_file():
-        raise RuntimeError(f"ngspice failed on {path}; see {log}")
+    cpu = ngspice.run(folder, name, text)
+    if not (folder / f"{name}.raw").is_file():
+        raise RuntimeError(f"ngspice wrote no {name}.raw in {folder}")
     return cpu
 
 

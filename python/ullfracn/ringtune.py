@@ -5,11 +5,11 @@
 import os
 import pathlib
 import re
-import subprocess
 
 import numpy as np
 
 from .edges import frequency, rising_edges
+from .ngspice import run as run_ngspice
 
 # ---------------------------------------------------------------- settings
 STEPS_A_CYCLE  = 50
@@ -85,22 +85,6 @@ def deck(header, netlist, points, load, vdd, prefix):
         lines.append(f"wrdata {prefix}_{index}.txt v(out) i(vdd)")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def run_ngspice(folder, name, text):
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    errors = [line for line in log.read_text(errors="replace").splitlines()
-              if re.search(r"\berror\b|\bfatal\b|interrupted|aborted", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        first = errors[0] if errors else f"exit code {result.returncode}"
-        raise RuntimeError(f"ngspice failed on {path}: {first}")
 
 
 def read_wrdata(path, columns):
