@@ -7,7 +7,7 @@ export PYTHONPATH := $(CURDIR)/python
 export PDK_ROOT   ?= /opt/pdk
 BUILD   := build
 
-.PHONY: all setup netlists model test loop plots signoff clean
+.PHONY: all setup netlists model test loop loop-whole plots signoff clean
 
 all: netlists model
 
@@ -29,7 +29,12 @@ test: setup
 
 loop: setup netlists model
 	signoff sim signoff/ullfracn.toml loop --corner tt
-	$(PYTHON) -m ullfracn.lockplot $(BUILD)/signoff/ullfracn.sim.loop/spec/loop/tt doc/plots/lock_tt.png
+	$(PYTHON) -m ullfracn.lockplot $(BUILD)/signoff/ullfracn.sim.loop/spec/loop/tt doc/plots/lock_tt.png settle
+
+# the whole transistor deck for 2.5 us at tt, over an hour
+loop-whole: setup netlists model
+	signoff sim signoff/ullfracn.toml loop_whole --corner tt
+	$(PYTHON) -m ullfracn.lockplot $(BUILD)/signoff/ullfracn.sim.loop_whole/spec/loop_whole/tt doc/plots/lock_whole_tt.png loop
 
 plots: setup
 	signoff sim signoff/ullfracn.toml ring --corner tt

@@ -19,21 +19,14 @@ xrt2    vco div_a div_b VDD VSS retime
 * dummy D load on div_b, so that div_a and div_b see equal loads
 xrtd    vco div_b dummy VDD VSS retime
 
-* detectors
-xpfda   ref div_a up_a upb_a dn_a dnb_a VDD VSS pfd
-xpfdb   ref div_b up_b upb_b dn_b dnb_b VDD VSS pfd
-
-* split pump, bias and filter
-xcp     up_a dn_a up_b dn_b
+* detectors, pump, bias and filter
+xcore   ref div_a div_b pump4 pump3 pump2 pump1 pump0 trim4 trim3 trim2 trim1 trim0
++       preset1 preset0 pd
 +       sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
-+       pump4 pump3 pump2 pump1 pump0 trim4 trim3 trim2 trim1 trim0
-+       ibias cpout VDD VSS cp
-xbias   pd preset1 preset0 ibias vctl VDD VSS bias
-xflt    cpout vctl VSS filter
++       vctl VDD VSS ullfracn_core
 
 * wire estimates
 cwvco   vco   VSS 15f   $ ring to divider, retime clocks and buffer
 cwdiva  div_a VSS 4f
 cwdivb  div_b VSS 4f
-cwref   ref   VSS 8f    $ reference to both detectors
 .ends

@@ -80,9 +80,12 @@ tree yet; where it does not, the item is listed in signoff/pending.
      - moderate
      - 2.5 us loop run under 850 devices, trim computed from the untrimmed
        offset and checked once
-     - loop bench prints device_count and cpu_s
-     - yes; 798 devices, but about 80 CPU minutes a corner, so the run is
-       still over budget (listed)
+     - loop bench prints device_count and cpu_s; the 2.5 us whole-deck
+       run took 4811 CPU s at tt, four times the plan's estimate, so the loop
+       bench makes the specification's two runs in its place: a settling run
+       with behavioural oscillator and divider fitted to the whole deck at
+       the corner, then ten reference cycles of the whole deck
+     - yes; 798 devices; the whole-deck run is make loop-whole
    * - DR-9
      - ring flicker can push jitter over 12 ps at 125 C
      - moderate

@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from ullfracn.lock import (crossings, frequency_error_ppm, high_intervals,
-                           least_gap, mean_power)
+from ullfracn.lock import (crossings, frequency_error_ppm, high_intervals, interval_counts,
+                           least_gap, mean_power, modulus_words)
 
 
 def square(frequency, stop, step=2e-12, duty=0.5, phase=0.0):
@@ -114,3 +114,59 @@ def test_mean_power_window_outside():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(ValueError):
         mean_power(time, np.ones(11), 1.8, 0.5e-6, 2e-6)
+
+
+# divider counts against the modulus words
+
+def bus(time, steps, width=5, vdd=1.8):
+    """Waveforms of a bus that takes value v from time t, for (t, v) in steps."""
+    value = np.zeros(time.size, dtype=int)
+    for start, word in steps:
+        value[time >= start] = word
+    return [np.where((value >> bit) & 1, vdd, 0.0) for bit in reversed(range(width))]
+
+
+def divided(lengths, period=1e-9, delay=0.17e-9):
+    """Oscillator edges and the divider edges after the given interval lengths."""
+    vco = np.arange(sum(lengths) + 5) * period
+    index = np.cumsum([0] + list(lengths))
+    return vco, vco[index] + delay
+
+
+def test_modulus_words_weights():
+    time = np.linspace(0, 10e-9, 101)
+    words = modulus_words(time, bus(time, [(0, 23), (5e-9, 18)]), 1.8)
+    assert words[1][0] == 23 and words[1][-1] == 18
+
+
+def test_interval_counts_match():
+    lengths = [24, 23, 25, 24, 24, 22, 26]
+    vco, divider = divided(lengths)
+    time = np.linspace(0, vco[-1], 20001)
+    steps = [(edge + 2e-9, word) for edge, word in zip(divider[:-1], lengths)]
+    rows = interval_counts(vco, divider, modulus_words(time, bus(time, steps), 1.8), 0.0)
+    assert rows[:, 0].tolist() == lengths
+    assert np.array_equal(rows[:, 0], rows[:, 1])
+
+
+def test_interval_counts_catch_one_period_off():
+    lengths = [24, 23, 25, 24]
+    vco, divider = divided([24, 24, 25, 24])      # second interval one period long
+    time = np.linspace(0, vco[-1], 20001)
+    steps = [(edge + 2e-9, word) for edge, word in zip(divider[:-1], lengths)]
+    rows = interval_counts(vco, divider, modulus_words(time, bus(time, steps), 1.8), 0.0)
+    assert np.sum(rows[:, 0] != rows[:, 1]) == 1
+
+
+def test_interval_counts_reject_garbled():
+    vco, divider = divided([24, 24])
+    time = np.linspace(0, vco[-1], 2001)
+    words = modulus_words(time, bus(time, [(0, 24)]), 1.8)
+    with pytest.raises(ValueError):
+        interval_counts(vco, divider[::-1], words, 0.0)
+    with pytest.raises(ValueError):
+        interval_counts(vco[:10], divider, words, 0.0)
+    with pytest.raises(ValueError):
+        interval_counts(vco, divider, words, divider[-1])
+    with pytest.raises(ValueError):
+        modulus_words(time, [], 1.8)

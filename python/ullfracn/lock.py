@@ -71,3 +71,39 @@ def mean_power(time, current, vdd, start, stop):
     grid = np.linspace(start, stop, 20001)
     drawn = np.interp(grid, time, current)
     return vdd * float(np.trapezoid(drawn, grid) / (stop - start))
+
+
+def modulus_words(time, bits, vdd):
+    """(time, value) steps of a bus given as waveforms, most significant first."""
+    time = np.asarray(time, dtype=float)
+    if not bits:
+        raise ValueError("no bits given")
+    levels = [waveform(time, bit)[1] > vdd / 2 for bit in bits]
+    value = np.zeros(time.size, dtype=int)
+    for level in levels:
+        value = 2 * value + level
+    return time, value
+
+
+def interval_counts(vco_edges, divider_edges, words, after):
+    """[counted, asked] oscillator periods of each divider interval that
+    starts after 'after'. The word asked for an interval is the bus value at
+    its middle: the datapath registers it on the divider edge that opens the
+    interval (MOD_LATENCY 0)."""
+    vco_edges = np.asarray(vco_edges, dtype=float)
+    divider_edges = np.asarray(divider_edges, dtype=float)
+    time, value = words
+    for edges in (vco_edges, divider_edges):
+        if np.any(np.diff(edges) <= 0):
+            raise ValueError("edge times must increase")
+    divider_edges = divider_edges[divider_edges > after]
+    if divider_edges.size < 2:
+        raise ValueError("fewer than two divider edges to count between")
+    if vco_edges.size == 0 or vco_edges[0] > divider_edges[0] or vco_edges[-1] < divider_edges[-1]:
+        raise ValueError("the oscillator edges do not span the divider intervals")
+    rows = []
+    for opening, closing in zip(divider_edges[:-1], divider_edges[1:]):
+        counted = int(np.sum((vco_edges > opening) & (vco_edges <= closing)))
+        middle = np.searchsorted(time, 0.5 * (opening + closing))
+        rows.append((counted, int(value[min(middle, len(value) - 1)])))
+    return np.array(rows, dtype=int).reshape(-1, 2)

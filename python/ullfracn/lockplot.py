@@ -12,17 +12,27 @@ from .loop import JUDGE_CYCLES, REF_HZ, N_INT, F_FRAC
 from .spiceraw import read_raw
 
 
-def plot(run_folder, output, vdd=1.8):
+RUNS = {
+    "settle": ("settle.raw", "v(vco)",
+               "Settling run: transistor detectors, pump, bias and filter,\n"
+               "behavioural oscillator and divider fitted at tt (loop bench), N.F = 23.99"),
+    "loop":   ("loop.raw", "v(xtop.vco)",
+               "Whole transistor loop, N.F = 23.99, cancellation on, tt (schematic, loop_whole bench)"),
+}
+
+
+def plot(run_folder, output, run="settle", vdd=1.8):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    wave = read_raw(pathlib.Path(run_folder) / "loop.raw")
+    raw, vco, title = RUNS[run]
+    wave = read_raw(pathlib.Path(run_folder) / raw)
     time_s = wave["time"]
     target = (N_INT + F_FRAC / 2**20) * REF_HZ
 
     # oscillator phase against the ideal output
-    edges = rising_edges(time_s, wave["v(xtop.vco)"], vdd / 2)
+    edges = rising_edges(time_s, wave[vco], vdd / 2)
     index = np.arange(edges.size)
     phase_ps = (edges - index / target) * 1e12
     phase_ps -= phase_ps[-1]
@@ -36,16 +46,15 @@ def plot(run_folder, output, vdd=1.8):
     lower.plot(edges * 1e6, phase_ps, linewidth=0.8)
     lower.set_ylabel("output phase (ps)")
     lower.set_xlabel("time (us)")
-    upper.set_title("Transistor loop, N.F = 23.99, cancellation on, tt (schematic, loop bench)",
-                    fontsize=9)
+    upper.set_title(title, fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
 
 
 def main(argv):
-    if len(argv) != 2:
-        raise SystemExit("usage: python3 -m ullfracn.lockplot RUN_FOLDER OUTPUT_PNG")
-    plot(argv[0], argv[1])
+    if len(argv) not in (2, 3) or (len(argv) == 3 and argv[2] not in RUNS):
+        raise SystemExit(f"usage: python3 -m ullfracn.lockplot RUN_FOLDER OUTPUT_PNG [{'|'.join(RUNS)}]")
+    plot(*argv)
     return 0
 
 

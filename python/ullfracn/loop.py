@@ -1,9 +1,22 @@
 # ==========================================================================
-# loop.py : whole transistor loop, started off lock
+# loop.py : the loop bench, started off lock
 # ==========================================================================
+# The whole transistor loop takes over an hour a corner for the 2.5 us the
+# specification asks, so two runs serve in its place, as it allows:
+#   settling run   the detectors, pump, bias and filter on transistors with
+#                  the datapath co-simulated, around a behavioural oscillator
+#                  and divider fitted to the whole deck at this corner; it
+#                  gives lock_ppm over its last 40 reference cycles;
+#   transistor run the whole deck for ten reference cycles, started at the
+#                  settled vctl with the divider 1 ns ahead; it gives the
+#                  divider counts, the sign of the correction and power_mw.
+# sel_margin_ns is the least of the two. --whole runs the whole deck for
+# 2.5 us instead (make loop-whole).
 
+import argparse
 import os
 import pathlib
+import resource
 import sys
 import time
 
@@ -11,25 +24,30 @@ import numpy as np
 
 from . import build, ngspice, ringtune
 from .edges import frequency, rising_edges
-from .lock import crossings, frequency_error_ppm, high_intervals, least_gap, mean_power
+from .lock import (crossings, frequency_error_ppm, high_intervals, interval_counts, least_gap,
+                   mean_power, modulus_words)
 from .netcount import count_devices
 from .spiceraw import read_raw
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
+WHOLE_INCLUDES = (ROOT / "cells" / "ullfracn_core.spice", ROOT / "cells" / "ullfracn_top.spice")
 
 # ---------------------------------------------------------------- settings
 REF_HZ        = 50e6
 N_INT         = 23
 F_FRAC        = round(0.99 * 2**20)         # N.F = 23.99
+TARGET_HZ     = (N_INT + F_FRAC / 2**20) * REF_HZ
 RUN_S         = 2.5e-6
 JUDGE_CYCLES  = 40
-POWER_S       = 1.0e-6
+POWER_S       = 1.0e-6                      # power window of the whole-deck run
+CHECK_CYCLES  = 10                          # reference cycles of the transistor run
 PHASE_LEAD_S  = 1.0e-9                      # divider leads the reference at the first edge
-ALIGN_S       = 80e-9                       # open-loop run that finds the first divider edge
+ALIGN_S       = 40e-9                       # open-loop run: the first two divider edges
 PRESET_S      = 80e-9                       # run with vctl held by the preset
 PRESET_WINDOW_S = 40e-9                     # its last part, where the frequency is read
 PRESET_VOLTS  = {1: 0.5, 2: 0.85, 3: 1.2}
 REF_PATH_S    = 0.1e-9                      # source edge to the reference node, roughly
+QUIET_S       = 4e-9                        # before a reference edge, no pulse is on
 MOD_LATENCY   = 0
 BENCH_CELLS   = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__inv_1",
                  "sky130_fd_sc_hd__clkbuf_16")   # reference buffer, power-down driver, spine load
@@ -39,6 +57,14 @@ TRIM_CODE     = 16
 SEL_MARGIN_S  = 3e-9
 MAX_DEVICES   = 850
 STEPS_A_CYCLE = 50
+
+# settling run
+LAW_POINTS     = 41                         # rows of the oscillator's tuning table
+RING_VCTL_F    = 90e-15                     # ring control gate, 2/3 Cox W L of 8 x 2 um
+DIVIDER_START  = 16                         # oscillator edges to the first divider edge
+SETTLE_ALIGN_S = 30e-9
+SETTLE_STEP_S  = 50e-12
+SETTLE_MOST_S  = 200e-12                    # the d_osc and bridge edges set the steps
 
 
 def bits(value, width):
@@ -59,22 +85,27 @@ def environment():
             os.environ["SIGNOFF_CORNER"])
 
 
-# ---------------------------------------------------------------- deck
-def deck(header, netlist, vdd, band, vctl, ref_start, stop, saves, raw, preset=0):
-    target = (N_INT + F_FRAC / 2**20) * REF_HZ
-    step = 1.0 / (target * STEPS_A_CYCLE)
+# ---------------------------------------------------------------- decks
+def control_levels(band):
+    """Node levels of the band, pump, trim and preset codes, in port order."""
+    return {name: " ".join(level(bit) for bit in bits(value, width))
+            for name, value, width in (("band", band, 4), ("pump", PUMP_CODE, 5),
+                                       ("trim", TRIM_CODE, 5))}
+
+
+def deck(header, netlist, vdd, ref_start, stop, saves, raw, loop, div_node, ics, step,
+         preset=0, includes=(), most=None):
+    """A loop deck: reference, reset, datapath and the run around the loop text."""
     ref_period = 1.0 / REF_HZ
-    band_levels = " ".join(level(bit) for bit in bits(band, 4))
-    pump_levels = " ".join(level(bit) for bit in bits(PUMP_CODE, 5))
-    trim_levels = " ".join(level(bit) for bit in bits(TRIM_CODE, 5))
-    preset_levels = " ".join(level(bit) for bit in bits(preset, 2))
     mods = " ".join(f"mod{index}" for index in reversed(range(5)))
     sels = " ".join(f"sel{index}" for index in reversed(range(16)))
-    return f"""ullfracn loop on transistors
+    preset_levels = " ".join(level(bit) for bit in bits(preset, 2))
+    ic_text = " ".join(f"v({node})={value:.4f}" for node, value in ics.items())
+    include_text = "".join(f".include {path}\n" for path in includes)
+    return f"""ullfracn loop
 .include {header}
 .include {netlist}
-.include {ROOT}/cells/ullfracn_top.spice
-.include {ROOT}/model/datapath_cosim.spice
+{include_text}.include {ROOT}/model/datapath_cosim.spice
 
 * supplies
 vdd    VDD  0 {vdd}
@@ -90,58 +121,116 @@ xrf2   refb  0 0 VDDL VDDL ref  sky130_fd_sc_hd__inv_4
 vpd    pdsrc 0 {vdd}
 xpd    pdsrc 0 0 VDDL VDDL pd sky130_fd_sc_hd__inv_1
 vrst   rst_n 0 pwl(0 0 {RESET_S} 0 {RESET_S + 100e-12} {vdd})
+xdp    ref {div_node} rst_n {mods} {sels} VDDL 0 datapath_cosim
 
-* loop
-xtop   ref {band_levels} {pump_levels} {trim_levels} {preset_levels} pd {mods} {sels}
-+      div_clk clk_out vctl VDD 0 ullfracn_top
-xdp    ref div_clk rst_n {mods} {sels} VDDL 0 datapath_cosim
-
-* clock spine load
-xspine clk_out 0 0 VDD VDD spine sky130_fd_sc_hd__clkbuf_16
-cspine clk_out 0 300f
-
-* Start from the operating point with every bias settled. One ring stage node
-* is held low and both detectors are held in reset for the operating point
-* only, so that the ring starts at once and no pump pulse stands at t = 0.
-.ic v(vctl)={vctl:.4f} v(xtop.cpout)={vctl:.4f} v(xtop.xflt.nz)={vctl:.4f} v(xtop.xring.n1)=0
-.ic v(xtop.xpfda.rstb)=0 v(xtop.xpfdb.rstb)=0
+{loop.format(preset=preset_levels, mods=mods, sels=sels)}
+* Start from the operating point with every bias settled. The values below
+* hold for the operating point only: both detectors are held in reset, so
+* that no pump pulse stands at t = 0, and in the whole deck one ring node is
+* held low, so that the ring starts at once.
+.ic {ic_text}
 
 .control
 set num_threads=1
 option method=trap
 save {' '.join(saves)}
-tran {step:.4g} {stop:.6g} 0 {step:.4g}
+tran {step:.4g} {stop:.6g} 0 {most or step:.4g}
 write {raw}
 .endc
 .end
 """
 
 
+def transistor_loop(band):
+    """The whole transistor loop, with the clock spine load."""
+    codes = control_levels(band)
+    return f"""* loop on transistors
+xtop   ref {codes['band']} {codes['pump']} {codes['trim']} {{preset}} pd {{mods}} {{sels}}
++      div_clk clk_out vctl VDD 0 ullfracn_top
+
+* clock spine load
+xspine clk_out 0 0 VDD VDD spine sky130_fd_sc_hd__clkbuf_16
+cspine clk_out 0 300f
+"""
+
+
+def transistor_ics(vctl, filter_v=None):
+    """Starting state of the whole deck: one ring node low kicks the ring."""
+    held = vctl if filter_v is None else filter_v
+    return {"vctl": vctl, "xtop.xcore.cpout": held, "xtop.xcore.xflt.nz": held,
+            "xtop.xring.n1": 0.0, "xtop.xcore.xpfda.rstb": 0.0, "xtop.xcore.xpfdb.rstb": 0.0}
+
+
+def behavioural_loop(band, vdd, law_v, law_hz, fit):
+    """Detectors, pump, bias and filter on transistors; oscillator and divider
+    behavioural, fitted to the whole deck at this corner."""
+    codes = control_levels(band)
+    controls = " ".join(f"{v:.4f}" for v in law_v)
+    frequencies = " ".join(f"{hz:.6e}" for hz in law_hz)
+    d_mods = " ".join(f"d_mod{index}" for index in reversed(range(5)))
+    return f"""* oscillator: the whole deck's tuning in band {band} at this corner, as a
+* control-to-frequency table whose phase d_osc integrates
+aosc   vctl d_vco ring_law
+.model ring_law d_osc cntl_array=[{controls}]
++      freq_array=[{frequencies}]
++      duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12
+cring  vctl 0 {RING_VCTL_F:.3g}   $ gate of the ring's control device, 16 um2
+
+* divider and retime pair (model/divider_model.sv), with the whole deck's
+* delay from an oscillator edge to div_a and its edge rate
+amod   [{{mods}}] [{d_mods}] mod_in
+.model mod_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
+adiv   [{d_mods} d_vco] [d_div_a d_div_b] divider
+.model divider d_cosim simulation="./{build.DIVIDER_SO}" delay={fit['delay']:.4g} irreversible=2
+aout   [d_div_a d_div_b d_vco] [div_a div_b vco] divider_out
+.model divider_out dac_bridge out_low=0 out_high={vdd} t_rise={fit['rise']:.4g} t_fall={fit['rise']:.4g}
+
+* detectors, pump, bias and filter on transistors
+xcore  ref div_a div_b {codes['pump']} {codes['trim']} {{preset}} pd {{sels}}
++      vctl VDD 0 ullfracn_core
+"""
+
+
+def behavioural_ics(vctl):
+    return {"vctl": vctl, "xcore.cpout": vctl, "xcore.xflt.nz": vctl,
+            "xcore.xpfda.rstb": 0.0, "xcore.xpfdb.rstb": 0.0}
+
+
+PULSES = ("up_a", "dn_a", "up_b", "dn_b")
+SEL_SAVES = [f"v(sel{index})" for index in range(16)]
+MOD_SAVES = [f"v(mod{index})" for index in range(5)]
 PRE_SAVES = ["time", "v(vctl)", "v(xtop.vco)", "v(xtop.div_a)"]
-SAVES = (["time", "v(vctl)", "v(ref)", "v(div_clk)", "v(xtop.vco)", "v(xtop.div_a)",
-          "v(xtop.div_b)", "v(xtop.up_a)", "v(xtop.dn_a)", "v(xtop.up_b)", "v(xtop.dn_b)",
-          "i(vdd)"] + [f"v(sel{index})" for index in range(16)] + [f"v(mod{index})" for index in range(5)])
+WHOLE_SAVES = (["time", "v(vctl)", "v(ref)", "v(div_clk)", "v(xtop.vco)", "v(xtop.div_a)",
+                "v(xtop.div_b)", "v(xtop.xcore.xflt.nz)", "i(vdd)"]
+               + [f"v(xtop.xcore.{name})" for name in PULSES] + SEL_SAVES + MOD_SAVES)
+SETTLE_SAVES = (["time", "v(vctl)", "v(ref)", "v(vco)", "v(div_a)", "v(xcore.xflt.nz)"]
+                + [f"v(xcore.{name})" for name in PULSES] + SEL_SAVES)
 
 
-def run_ngspice(folder, name, text):
-    cpu = ngspice.run(folder, name, text)
-    if not (folder / f"{name}.raw").is_file():
-        raise RuntimeError(f"ngspice wrote no {name}.raw in {folder}")
-    return cpu
+def run_deck(folder, name, text):
+    """Run a deck and return its waveforms."""
+    raw = folder / f"{name}.raw"
+    raw.unlink(missing_ok=True)
+    ngspice.run(folder, name, text)
+    if not raw.is_file():
+        raise RuntimeError(f"ngspice wrote no {raw.name} in {folder}")
+    return read_raw(raw)
+
+
+def whole_step():
+    return 1.0 / (TARGET_HZ * STEPS_A_CYCLE)
 
 
 def open_loop(folder, name, header, netlist, vdd, band, vctl, stop, preset=0):
-    """Waveforms of a run with the reference held low."""
-    raw = folder / f"{name}.raw"
-    raw.unlink(missing_ok=True)
-    cpu = run_ngspice(folder, name, deck(header, netlist, vdd, band, vctl, 1.0, stop,
-                                         PRE_SAVES, raw.name, preset))
-    return read_raw(raw), cpu
+    """Waveforms of the whole deck with the reference held low."""
+    text = deck(header, netlist, vdd, 1.0, stop, PRE_SAVES, f"{name}.raw", transistor_loop(band),
+                "div_clk", transistor_ics(vctl), whole_step(), preset, WHOLE_INCLUDES)
+    return run_deck(folder, name, text)
 
 
 def held(folder, header, netlist, vdd, band, preset):
     """(vctl, frequency) of the whole deck with vctl held by the bias block's preset."""
-    wave, cpu = open_loop(folder, f"preset{preset}", header, netlist, vdd, band,
+    wave = open_loop(folder, f"preset{preset}", header, netlist, vdd, band,
                           PRESET_VOLTS[preset], PRESET_S, preset)
     time_s = wave["time"]
     start = PRESET_S - PRESET_WINDOW_S
@@ -151,17 +240,18 @@ def held(folder, header, netlist, vdd, band, preset):
         raise RuntimeError(f"only {edges.size} oscillator edges in the preset {preset} window")
     inside = time_s >= start
     vctl = float(np.mean(wave["v(vctl)"][inside]))
-    return vctl, frequency(edges), cpu
+    return vctl, frequency(edges)
 
 
-def preset_point(folder, header, netlist, vdd, band, ring_vctl, ring_hz, target):
-    """vctl of the whole deck at target, from two preset points and the ring's curve shape."""
+def deck_law(folder, header, netlist, vdd, band, ring_vctl, ring_hz, target):
+    """Tuning of the whole deck in the band: the ring bench's curve scaled
+    through two held preset points. Returns (vctl grid, Hz)."""
     guess = np.interp(target, ring_hz, ring_vctl)
     points = [held(folder, header, netlist, vdd, band, 2),
               held(folder, header, netlist, vdd, band, 3 if guess > PRESET_VOLTS[2] else 1)]
     shape = np.polyfit(ring_vctl, ring_hz, 3)
-    ratios = [(vctl, hz / np.polyval(shape, vctl)) for vctl, hz, _ in points]
-    for (vctl, hz, _), index in zip(points, range(2)):
+    ratios = [(vctl, hz / np.polyval(shape, vctl)) for vctl, hz in points]
+    for (vctl, hz), index in zip(points, range(2)):
         print(f"held_{index}_v = {vctl:.4f}")
         print(f"held_{index}_ghz = {hz / 1e9:.5f}")
 
@@ -169,99 +259,219 @@ def preset_point(folder, header, netlist, vdd, band, ring_vctl, ring_hz, target)
     (v1, k1), (v2, k2) = ratios
     grid = np.linspace(min(ring_vctl), max(ring_vctl), 4001)
     deck_hz = np.polyval(shape, grid) * (k1 + (k2 - k1) * (grid - v1) / (v2 - v1))
-    if not deck_hz[0] <= target <= deck_hz[-1] or np.any(np.diff(deck_hz) <= 0):
+    if np.any(np.diff(deck_hz) <= 0):
+        raise RuntimeError("the whole deck's tuning is not monotonic in the band")
+    if not deck_hz[0] <= target <= deck_hz[-1]:
         raise RuntimeError("the target is outside the band on the whole deck")
-    vctl = float(np.interp(target, deck_hz, grid))
-    slope = float(np.interp(vctl, grid[1:], np.diff(deck_hz) / np.diff(grid)))
-    return vctl, slope, sum(cpu for _, _, cpu in points)
+    return grid, deck_hz
+
+
+def divider_fit(wave, vdd):
+    """Delay from an oscillator edge to div_a, and div_a's 0-100% edge time,
+    from the alignment run of the whole deck."""
+    time_s = wave["time"]
+    vco = rising_edges(time_s, wave["v(xtop.vco)"], vdd / 2)
+    div_a = rising_edges(time_s, wave["v(xtop.div_a)"], vdd / 2)
+    div_a = div_a[div_a > vco[0]]
+    if div_a.size < 2:
+        raise RuntimeError("fewer than two divider edges in the alignment run")
+    delay = float(np.mean([edge - vco[vco < edge][-1] for edge in div_a]))
+    low = rising_edges(time_s, wave["v(xtop.div_a)"], 0.2 * vdd)
+    high = rising_edges(time_s, wave["v(xtop.div_a)"], 0.8 * vdd)
+    count = min(low.size, high.size)
+    rise = float(np.median(high[:count] - low[:count])) / 0.6
+    if not (0 < rise < 1e-9 and 0 < delay < 1e-9):
+        raise RuntimeError(f"divider fit out of range: delay {delay:.3g} s, edge {rise:.3g} s")
+    # d_osc's own 1 ps, then d_cosim's delay, then half the bridge's ramp
+    return {"delay": max(delay - 1e-12 - rise / 2, 1e-12), "rise": rise, "measured": delay}
+
+
+def first_edge(wave, name, after, vdd):
+    edges = rising_edges(wave["time"], wave[name], vdd / 2)
+    edges = edges[edges > after]
+    if not edges.size:
+        raise RuntimeError(f"no {name} edge after {after * 1e9:.1f} ns")
+    return float(edges[0])
+
+
+def sel_margin(wave, prefix, after, vdd):
+    """Least time between a sel edge after 'after' and a detector pulse."""
+    time_s = wave["time"]
+    pulses = np.concatenate([high_intervals(time_s, wave[f"v({prefix}{name})"], vdd / 2)
+                             for name in PULSES])
+    sel_edges = np.concatenate([crossings(time_s, wave[f"v(sel{index})"], vdd / 2)
+                                for index in range(16)])
+    sel_edges = sel_edges[sel_edges > after]
+    if not sel_edges.size:
+        return 0, float("nan")
+    return sel_edges.size, least_gap(sel_edges, pulses)
+
+
+def device_total():
+    text = "\n".join(pathlib.Path(path).read_text() for path in
+                     (os.environ["SIGNOFF_NETLIST"], *WHOLE_INCLUDES,
+                      ROOT / "model" / "datapath_cosim.spice"))
+    counts = count_devices(text, "ullfracn_top")
+    interface = count_devices(text, "datapath_cosim")
+    bench = [count_devices(text, cell) for cell in BENCH_CELLS]
+    return sum(counts.values()) + sum(interface.values()) + sum(sum(c.values()) for c in bench)
+
+
+# ---------------------------------------------------------------- runs
+def settling_run(folder, header, netlist, vdd, band, law_v, law_hz, vctl, fit):
+    """2.5 us from the preset with the divider 1 ns ahead, behavioural
+    oscillator and divider. Returns (waveforms, reference start)."""
+    grid = np.linspace(law_v[0], law_v[-1], LAW_POINTS)
+    table_hz = np.interp(grid, law_v, law_hz)
+    build.build_divider(folder, MOD_LATENCY, DIVIDER_START)
+    loop = behavioural_loop(band, vdd, grid, table_hz, fit)
+    ics = behavioural_ics(vctl)
+    step = SETTLE_STEP_S
+    includes = (ROOT / "cells" / "ullfracn_core.spice",)
+
+    # where the behavioural divider's first edge falls, reference held low
+    wave = run_deck(folder, "settle_align",
+                    deck(header, netlist, vdd, 1.0, SETTLE_ALIGN_S, ["time", "v(div_a)"],
+                         "settle_align.raw", loop, "div_a", ics, step, 0, includes,
+                         SETTLE_MOST_S))
+    ref_start = first_edge(wave, "v(div_a)", RESET_S, vdd) + PHASE_LEAD_S - REF_PATH_S
+
+    wave = run_deck(folder, "settle",
+                    deck(header, netlist, vdd, ref_start, RUN_S, SETTLE_SAVES, "settle.raw",
+                         loop, "div_a", ics, step, 0, includes, SETTLE_MOST_S))
+    return wave, ref_start
+
+
+def transistor_run(folder, header, netlist, vdd, band, vctl, filter_v, ref_start):
+    """Ten reference cycles of the whole deck, started at the settled vctl and
+    filter state with the divider 1 ns ahead."""
+    stop = ref_start + (CHECK_CYCLES + 0.5) / REF_HZ
+    text = deck(header, netlist, vdd, ref_start, stop, WHOLE_SAVES, "transistor.raw",
+                transistor_loop(band), "div_clk", transistor_ics(vctl, filter_v), whole_step(),
+                0, WHOLE_INCLUDES)
+    return run_deck(folder, "transistor", text)
+
+
+def whole_run(folder, header, netlist, vdd, band, vctl, ref_start):
+    """The 2.5 us whole-deck run from the preset (make target, not in CI)."""
+    text = deck(header, netlist, vdd, ref_start, RUN_S, WHOLE_SAVES, "loop.raw",
+                transistor_loop(band), "div_clk", transistor_ics(vctl), whole_step(),
+                0, WHOLE_INCLUDES)
+    return run_deck(folder, "loop", text)
+
+
+def lock_figures(wave, vco, vdd, label):
+    """lock over the last reference cycles of a run."""
+    time_s = wave["time"]
+    stop = time_s[-1]
+    start = stop - JUDGE_CYCLES / REF_HZ
+    edges = rising_edges(time_s, wave[vco], vdd / 2)
+    error = frequency_error_ppm(edges, start, stop, TARGET_HZ)
+    print(f"{label}lock_ppm = {abs(error):.3f}")
+    print(f"{label}lock_signed_ppm = {error:.3f}")
+
+
+def transistor_figures(wave, vdd):
+    """Counts, correction and power of the transistor run; returns failures."""
+    failures = []
+    time_s = wave["time"]
+    ref_edges = rising_edges(time_s, wave["v(ref)"], vdd / 2)
+    vco_edges = rising_edges(time_s, wave["v(xtop.vco)"], vdd / 2)
+    div_edges = rising_edges(time_s, wave["v(xtop.div_a)"], vdd / 2)
+    words = modulus_words(time_s, [wave[f"v(mod{index})"] for index in reversed(range(5))], vdd)
+    check = interval_counts(vco_edges, div_edges, words, ref_edges[0])
+    wrong = int(np.sum(check[:, 0] != check[:, 1]))
+    print(f"intervals_checked = {len(check)}")
+    print(f"count_errors = {wrong}")
+    if wrong or len(check) < CHECK_CYCLES - 1:
+        failures.append(f"{wrong} of {len(check)} divider intervals hold the wrong count")
+
+    # C1 is read before each reference edge, when no pulse is on
+    held_c1 = np.interp(ref_edges - QUIET_S, time_s, wave["v(xtop.xcore.xflt.nz)"])
+    correction = float(held_c1[-1] - held_c1[0])
+    print(f"correction_mv = {correction * 1e3:.3f}")
+    if not correction < 0:
+        failures.append("with the divider ahead, the filter did not move vctl down")
+    power = mean_power(time_s, -wave["i(vdd)"], vdd, ref_edges[0], time_s[-1])
+    print(f"power_mw = {power * 1e3:.3f}")
+    return failures
 
 
 # ---------------------------------------------------------------- main
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ullfracn.loop")
+    parser.add_argument("--whole", action="store_true",
+                        help="run the whole deck for 2.5 us in place of the two runs")
+    options = parser.parse_args(argv)
     folder, header, netlist, vdd, corner = environment()
     started = time.time()
-    target = (N_INT + F_FRAC / 2**20) * REF_HZ
-    cpu = 0.0
 
-    # tuning in the band the target needs, then the preset on the whole deck
+    # tuning in the band the target needs, then the whole deck's tuning
     (folder / "tune").mkdir(exist_ok=True)
     search, _ = ringtune.simulate(header, netlist, folder / "tune",
                                   [(band, ringtune.SEARCH_VCTL) for band in range(16)],
                                   name="search")
-    band = ringtune.choose_band(search, target)
+    band = ringtune.choose_band(search, TARGET_HZ)
     ring_hz = ringtune.tune(header, netlist, folder / "tune", band, ringtune.TUNE_VCTL)
-    ring_vctl, _ = ringtune.vctl_for(ringtune.TUNE_VCTL, ring_hz, target)
+    ring_vctl, _ = ringtune.vctl_for(ringtune.TUNE_VCTL, ring_hz, TARGET_HZ)
     print(f"band = {band}")
     print(f"vctl_ring_bench_v = {ring_vctl:.4f}")
 
     build.build_datapath(folder, N_INT, F_FRAC, cancel=True, dither=True, dwa=True,
                          mod_latency=MOD_LATENCY)
-    vctl, kvco, used = preset_point(folder, header, netlist, vdd, band,
-                                    np.array(ringtune.TUNE_VCTL), ring_hz, target)
-    cpu += used
+    law_v, law_hz = deck_law(folder, header, netlist, vdd, band,
+                                   np.array(ringtune.TUNE_VCTL), ring_hz, TARGET_HZ)
+    vctl = float(np.interp(TARGET_HZ, law_hz, law_v))
+    kvco = float(np.interp(vctl, law_v[1:], np.diff(law_hz) / np.diff(law_v)))
     print(f"vctl_preset_v = {vctl:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
-
-    # device count of the whole deck
-    text = "\n".join(pathlib.Path(path).read_text() for path in
-                     (netlist, ROOT / "cells" / "ullfracn_top.spice",
-                      ROOT / "model" / "datapath_cosim.spice"))
-    counts = count_devices(text, "ullfracn_top")
-    interface = count_devices(text, "datapath_cosim")
-    bench = [count_devices(text, cell) for cell in BENCH_CELLS]
-    devices = sum(counts.values()) + sum(interface.values()) + sum(sum(c.values()) for c in bench)
+    devices = device_total()
     print(f"device_count = {devices}")
 
-    # first divider edge at the preset, for the phase offset
-    wave, used = open_loop(folder, "align", header, netlist, vdd, band, vctl, ALIGN_S)
-    cpu += used
-    divider = rising_edges(wave["time"], wave["v(xtop.div_a)"], vdd / 2)
-    first = divider[divider > RESET_S]
-    if not first.size:
-        raise RuntimeError("no divider edge after reset in the alignment run")
-    ref_start = first[0] + PHASE_LEAD_S - REF_PATH_S
-
-    # the loop run
-    raw = folder / "loop.raw"
-    cpu += run_ngspice(folder, "loop", deck(header, netlist, vdd, band, vctl, ref_start,
-                                            RUN_S, SAVES, raw.name))
-    wave = read_raw(raw)
-    time_s = wave["time"]
-    ref_edges = rising_edges(time_s, wave["v(ref)"], vdd / 2)
-    divider_edges = rising_edges(time_s, wave["v(xtop.div_a)"], vdd / 2)
-    lead = divider_edges[divider_edges < ref_edges[0]]
-    print(f"initial_phase_ns = {(ref_edges[0] - lead[-1]) * 1e9:.3f}" if lead.size
-          else "initial_phase_ns = nan")
-
-    # lock over the last reference cycles
-    stop = time_s[-1]
-    start = stop - JUDGE_CYCLES / REF_HZ
-    vco_edges = rising_edges(time_s, wave["v(xtop.vco)"], vdd / 2)
-    error = frequency_error_ppm(vco_edges, start, stop, target)
-    print(f"lock_ppm = {abs(error):.3f}")
-    print(f"lock_signed_ppm = {error:.3f}")
-
-    # supply power of the analog loop
-    power = mean_power(time_s, -wave["i(vdd)"], vdd, stop - POWER_S, stop)
-    print(f"power_mw = {power * 1e3:.3f}")
-
-    # select edges against detector pulses
-    pulses = np.concatenate([high_intervals(time_s, wave[f"v(xtop.{name})"], vdd / 2)
-                             for name in ("up_a", "dn_a", "up_b", "dn_b")])
-    sel_edges = np.concatenate([crossings(time_s, wave[f"v(sel{index})"], vdd / 2)
-                                for index in range(16)])
-    sel_edges = sel_edges[sel_edges > ref_edges[0]]
-    margin = least_gap(sel_edges, pulses) if sel_edges.size else float("nan")
-    print(f"sel_edges = {sel_edges.size}")
-    print(f"sel_margin_ns = {margin * 1e9:.3f}")
-    print(f"vctl_end_v = {wave['v(vctl)'][-1]:.4f}")
-    print(f"cpu_s = {cpu:.0f}")
-    print(f"wall_s = {time.time() - started:.0f}")
+    # first divider edge of the whole deck at the preset
+    align = open_loop(folder, "align", header, netlist, vdd, band, vctl, ALIGN_S)
+    ref_start = first_edge(align, "v(xtop.div_a)", RESET_S, vdd) + PHASE_LEAD_S - REF_PATH_S
 
     failures = []
-    if not sel_edges.size:
+    if options.whole:
+        wave = whole_run(folder, header, netlist, vdd, band, vctl, ref_start)
+        lock_figures(wave, "v(xtop.vco)", vdd, "")
+        stop = wave["time"][-1]
+        power = mean_power(wave["time"], -wave["i(vdd)"], vdd, stop - POWER_S, stop)
+        print(f"power_mw = {power * 1e3:.3f}")
+        edges, margin = sel_margin(wave, "xtop.xcore.", ref_start, vdd)
+    else:
+        # settling run: behavioural oscillator and divider fitted at this corner
+        fit = divider_fit(align, vdd)
+        print(f"divider_delay_ps = {fit['measured'] * 1e12:.1f}")
+        settle, settle_ref = settling_run(folder, header, netlist, vdd, band,
+                                                law_v, law_hz, vctl, fit)
+        lock_figures(settle, "v(vco)", vdd, "")
+        settle_edges, settle_margin = sel_margin(settle, "xcore.", settle_ref, vdd)
+        ref_edges = rising_edges(settle["time"], settle["v(ref)"], vdd / 2)
+        end = ref_edges[-1] - QUIET_S
+        vctl_end = float(np.interp(end, settle["time"], settle["v(vctl)"]))
+        filter_end = float(np.interp(end, settle["time"], settle["v(xcore.xflt.nz)"]))
+        print(f"settle_vctl_v = {vctl_end:.4f}")
+
+        # ten reference cycles on transistors, started in lock
+        wave = transistor_run(folder, header, netlist, vdd, band, vctl_end, filter_end,
+                                    ref_start)
+        failures += transistor_figures(wave, vdd)
+        edges, margin = sel_margin(wave, "xtop.xcore.", ref_start, vdd)
+        if settle_edges and (not edges or settle_margin < margin):
+            margin = settle_margin
+        edges += settle_edges
+
+    print(f"sel_edges = {edges}")
+    print(f"sel_margin_ns = {margin * 1e9:.3f}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {children.ru_utime + children.ru_stime:.0f}")
+    print(f"wall_s = {time.time() - started:.0f}")
+
+    if not edges:
         failures.append("no sel edge was seen, so the residue never reached the pump")
-    elif margin < SEL_MARGIN_S:
+    elif not margin >= SEL_MARGIN_S:
         failures.append(f"a sel edge lies {margin * 1e9:.2f} ns from a detector pulse")
     if devices >= MAX_DEVICES:
         failures.append(f"the deck holds {devices} devices")

@@ -23,36 +23,51 @@ the fractional phase.
 The figures below come from the runs named beside them. Every figure is from
 the schematic (hand-written SPICE with junction areas and estimated wire
 loads); nothing is drawn or extracted yet, and the model is not built. The
-lock figures at tt come from one run of the loop bench script on the whole
-transistor loop with the datapath co-simulated, outside signoff but with the
-header and cells that signoff writes for the loop bench, so its decks are the
-ones CI runs. The block figures come from `signoff sim` and `signoff run` of
-the named benches.
+block figures come from `signoff sim` and `signoff run` of the named benches.
+
+The loop bench makes two runs at its corner, as the specification allows where
+the whole transistor loop would take over 30 minutes a corner (it takes about
+80 CPU minutes here):
+
+- the **settling run**, 2.5 us from the vctl preset with the divider 1 ns
+  ahead: detectors, pump, bias and filter on transistors and the datapath
+  co-simulated, around a behavioural oscillator and divider fitted to the
+  whole transistor deck at that corner (its tuning in the band from two held
+  preset runs, its delay from an oscillator edge to div_a from an alignment
+  run). It gives the frequency error.
+- the **transistor run**, ten reference cycles of the whole transistor deck,
+  started at the settled vctl and filter state with the divider 1 ns ahead. It
+  gives the divider counts, the sign of the correction and the power.
+
+The whole transistor deck for 2.5 us is `make loop-whole` (bench loop_whole,
+not in CI); it was run once at tt, outside signoff with the header and cells
+that signoff writes, before the loop bench was split.
 
 | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| Frequency error, last 40 reference cycles, N.F 23.99, cancellation on | ≤ 100 ppm | 2.8 ppm | not reached, see below | not run to the end | schematic, loop bench |
-| Supply power of the analog loop at 1.2 GHz | ≤ 40 mW | 4.62 mW | | | schematic, loop bench (logic not counted) |
-| Least time from a sel edge to a detector pulse | ≥ 3 ns | 8.29 ns | | | schematic, loop bench |
-| Devices in the loop deck | < 850 | 798 | 798 | 798 | loop bench |
-| CPU time of the loop bench | | 4811 s | | | loop bench |
+| Frequency error, last 40 reference cycles, N.F 23.99, cancellation on | ≤ 100 ppm | 26.3 ppm | not reached, see below | | schematic, loop bench, settling run |
+| The same, whole transistor loop | ≤ 100 ppm | 2.8 ppm | | | schematic, loop_whole run once (4811 CPU s) |
+| Divider intervals with the wrong count, ten cycles on transistors | 0 | 0 of 9 | | | schematic, loop bench, transistor run |
+| Change of the C1 voltage over ten cycles, divider 1 ns ahead | below 0 | -3.36 mV | | | schematic, loop bench, transistor run |
+| Supply power of the analog loop at 1.2 GHz | ≤ 40 mW | 4.60 mW | | | schematic, loop bench, transistor run (logic not counted) |
+| Least time from a sel edge to a detector pulse | ≥ 3 ns | 8.29 ns | | | schematic, loop bench, both runs |
+| Devices in the whole loop deck | < 850 | 798 | 798 | 798 | loop bench |
+| CPU time of the loop bench | | 991 s | | | loop bench, all its runs, one thread |
 | Lowest frequency of the band range | ≤ 0.6 GHz | 0.367 | 0.216 | 0.663 (not met) | schematic, ring bench |
 | Highest frequency of the band range | ≥ 1.2 GHz | 1.699 | 1.214 | 2.618 | schematic, ring bench (estimated output loads) |
 | Least overlap of adjacent bands | ≥ 10% | 45.5% | 41.3% | 65.4% | schematic, ring bench |
-| Oscillator gain at 1.1995 GHz | about 360 MHz/V | 482 MHz/V (band 13) | | 507 MHz/V (band 7) | schematic, loop bench presets (ff from the CI run) |
+| Oscillator gain at 1.1995 GHz | about 360 MHz/V | 482 MHz/V (band 13) | | 507 MHz/V (band 7) | schematic, loop bench presets (ff from a CI run) |
 | Divider intervals miscounted, 15-16-15 and 24-23-25 | 0 | 0 | 6 (not met) | 0 | schematic, divider_seq bench |
 | Pump UP/DN mismatch over vctl 0.6 to 1.1 V | ≤ 2% | 0.18% | 0.14% | 0.13% | schematic, cp bench, nominal devices |
 | Pump current at code 16 | 95 uA | 94.9 uA | 76.2 uA | 119.6 uA | schematic, cp bench |
 | Weighted detector error p-p, cancellation on and off | | 96 ps and 1009 ps | | | behavioural loop (model stand-ins with the real filter), behave bench |
 
-The lock transient at tt is in `doc/plots/lock_tt.png` and the ring's tuning
-curves in `doc/plots/ring_tuning_tt.png`. At ss the oscillator with its real
-loads reaches only about 1.196 GHz at vctl 1.2 V, so the loop bench stops before
-the loop run. In the one whole CI run made here, the tt and ff loop runs had
-not finished after 110 minutes; that run released the datapath reset at 2 ns
-and read shorter presets. The bench was returned to the settings of the tt run
-in the table (reset released at 10 ns, 80 ns preset runs), whose loop run took
-75 minutes.
+The settling run at tt is plotted in `doc/plots/lock_tt.png`, the whole-deck
+run in `doc/plots/lock_whole_tt.png` and the ring's tuning curves in
+`doc/plots/ring_tuning_tt.png`. At ss the oscillator with its real loads
+reaches only about 1.196 GHz at vctl 1.2 V, so the loop bench stops before its
+loop runs. The ss and ff columns of the loop figures are filled from CI runs
+only; none has been read here yet.
 
 Not run yet: bandwidth, peaking, relock, jitter, cancellation gain and
 fractional spur (the model), reference spur and static offset with mismatch
@@ -63,10 +78,10 @@ listed with its reason in `signoff/pending`, which CI prints.
 ## 2. Quick start
 
 On a fresh machine of this kind (Debian with the SKY130 PDK under `$PDK_ROOT`,
-ngspice, Icarus Verilog, OpenVAF and `signoff` on PATH), two commands install
-the Python packages and run the work. The first runs the main job, the whole
-transistor loop at the typical corner: it prints its lock figures and writes
-`doc/plots/lock_tt.png`. The second passes the tests.
+ngspice, Icarus Verilog, Verilator, OpenVAF and `signoff` on PATH), two commands install
+the Python packages and run the work. The first runs the main job, the loop bench at
+the typical corner (settling run and ten cycles of the whole transistor loop):
+it prints its lock figures and writes `doc/plots/lock_tt.png`. The second passes the tests.
 
 ```
 make loop
@@ -86,13 +101,14 @@ and checks that the rest are on PATH.
 | ngspice 45 with XSPICE and d_cosim | every bench and the loop |
 | Icarus Verilog 13 | the datapath bench and the logic co-simulated in the loop |
 | OpenVAF | the Verilog-A oscillator of the behavioural loop |
+| Verilator, through ngspice's vlnggen, and g++ | the behavioural divider of the loop bench's settling run and of the behave bench |
 | Python 3 with numpy, scipy, matplotlib, pytest | measurements, plots and tests |
 
 ## 4. Repository
 
 | Folder | Contents |
 |---|---|
-| cells/ | one analog block a file, and the analog top `ullfracn_top.spice` |
+| cells/ | one analog block a file, the reference-rate part `ullfracn_core.spice` and the analog top `ullfracn_top.spice` |
 | rtl/ | the fractional datapath in SystemVerilog |
 | model/ | Verilog-A oscillator, co-simulation wrapper, behavioural detectors and pump |
 | benches/ | ngspice decks, one bench a file |

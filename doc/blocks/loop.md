@@ -1,47 +1,69 @@
-# Transistor loop bench
+# Loop bench
 
 ## 1. Design
 
-The bench `loop` (python/ullfracn/loop.py) runs the whole loop on transistors at
-one corner: the analog top of cells/ullfracn_top.spice with every block from
-cells/, the fractional datapath co-simulated through model/datapath_cosim.spice,
-a reference of 50 MHz from a 50 ohm source behind two kit inverters, and the
-clock spine load of one sky130_fd_sc_hd__clkbuf_16 input and 300 fF. The run is
-at N.F = 23.99 (1.1995 GHz) with cancellation, dither and DWA on, pump code 16
-and trim code 16. Every simulation of the bench is written into its own run
-folder, and nothing is kept between runs.
+The bench `loop` (python/ullfracn/loop.py) closes the loop at one corner at
+N.F = 23.99 (1.1995 GHz) with cancellation, dither and DWA on, pump code 16 and
+trim code 16, the fractional datapath co-simulated through
+model/datapath_cosim.spice, and a reference of 50 MHz from a 50 ohm source
+behind two kit inverters. The whole deck is the analog top of
+cells/ullfracn_top.spice with every block from cells/ and the clock spine load
+of one sky130_fd_sc_hd__clkbuf_16 input and 300 fF. Every simulation of the
+bench is written into its own run folder, and nothing is kept between runs.
+
+The whole deck takes about 80 CPU minutes a corner for the 2.5 us that the
+specification asks (doc/notes/loop-cpu-time.md), so the bench makes the two
+runs that the specification allows in its place: a settling run with
+behavioural oscillator and divider fitted at the corner, and ten reference
+cycles on transistors started in lock. Each figure below names its run. The
+2.5 us whole-deck run is the bench `loop_whole` (`make loop-whole`), not in CI.
+
+The settling run keeps cells/ullfracn_core.spice, the two detectors, the
+split pump, its bias and the filter, on transistors. Around it:
+
+- the oscillator is an XSPICE d_osc whose control-to-frequency table is the
+  whole deck's tuning in the chosen band at that corner (step 3 below), with a
+  90 fF load on vctl for the ring's control gate;
+- the divider and retime pair are model/divider_model.sv, verilated, with the
+  whole deck's delay from an oscillator edge to div_a and div_a's edge time
+  (step 4), fed by the datapath's mod pins through kit inverters as in the
+  whole deck.
 
 ## 2. Sequence
-
-The bench takes the steps below at its corner.
 
 | Step | What is run | What it gives |
 |---|---|---|
 | 1 | ring bench decks of the ring alone: 16 bands at 0.85 V, then the chosen band at 0.5 to 1.2 V | band (nearer of two neighbours, as the band search does) and the ring's curve |
 | 2 | the datapath is compiled with the frequency word | datapath.vvp in the run folder |
-| 3 | the whole deck for 80 ns with vctl held by the bias block's preset at 0.85 V and at the 0.5 or 1.2 V level | two points of the real oscillator, which correct the ring's curve for the real loads |
-| 4 | the whole deck for 80 ns with the reference held low | time of the first divider edge at the preset |
-| 5 | the whole deck for 2.5 us, reference 1 ns after the first divider edge | the figures below |
+| 3 | the whole deck for 80 ns with vctl held by the bias block's preset at 0.85 V and at the 0.5 or 1.2 V level | two points of the real oscillator, which scale the ring's curve into the whole deck's tuning, and the preset |
+| 4 | the whole deck for 40 ns with the reference held low | first divider edge; delay from an oscillator edge to div_a and its edge time |
+| 5 | settling run: 30 ns with the reference held low, then 2.5 us with the reference 1 ns after the first divider edge | lock_ppm, sel margin, the settled vctl and C1 voltage |
+| 6 | transistor run: the whole deck from the settled vctl and filter state for ten reference cycles, the reference 1 ns after the first divider edge | divider counts, correction, power, sel margin |
 
 Each run starts from the operating point with every bias settled. For the
-operating point only, one ring stage node is held low, so that the ring starts
-at once, and both detectors are held in reset, so that no pump pulse stands at
-t = 0. vctl and both filter capacitors are set to the preset by .ic.
+operating point only, both detectors are held in reset, so that no pump pulse
+stands at t = 0, and in the whole deck one ring stage node is held low, so that
+the ring starts at once.
 
 ## 3. Figures
 
-The bench prints the figures below. A run with no sel edge, with a sel edge
-closer than 3 ns to a detector pulse, or with 850 devices or more exits
-non-zero, and so does any failed simulation.
+A run with no sel edge, with a sel edge closer than 3 ns to a detector pulse,
+with a divider interval of the wrong count, with a correction of the wrong
+sign, or with 850 devices or more exits non-zero, and so does any failed
+simulation.
 
-| Figure | Meaning |
-|---|---|
-| lock_ppm | magnitude of the mean oscillator frequency error over the last 40 reference cycles, from oscillator edge times |
-| lock_signed_ppm | the same with its sign |
-| power_mw | analog supply power over the last 1 us (the co-simulated logic and its output inverters are on a separate supply and not counted) |
-| sel_margin_ns | least time between a sel pin edge and any detector pulse after the first reference edge |
-| sel_edges | sel pin edges seen after the first reference edge |
-| initial_phase_ns | reference edge minus the divider edge before it, at the first reference edge |
-| device_count | kit devices of the deck: analog top, datapath output inverters, reference buffer and spine load |
-| vctl_preset_v, vctl_end_v, band, kvco_mhz_per_v | preset, final vctl and the oscillator's gain at the preset |
-| cpu_s | CPU seconds of the ngspice runs of steps 3 to 5 |
+| Figure | Run | Meaning |
+|---|---|---|
+| lock_ppm, lock_signed_ppm | settling | magnitude and sign of the mean oscillator frequency error over the last 40 reference cycles, from oscillator edge times |
+| settle_vctl_v | settling | vctl 4 ns before the last reference edge, where the transistor run starts |
+| intervals_checked, count_errors | transistor | divider intervals after the first reference edge, and those whose oscillator periods differ from the mod word the datapath issued for them |
+| correction_mv | transistor | change of the C1 voltage from the first to the last reference edge, read 4 ns before each; with the divider ahead it must be negative |
+| power_mw | transistor | analog supply power from the first reference edge to the end (the co-simulated logic and its output inverters are on a separate supply and not counted) |
+| sel_margin_ns, sel_edges | both | least time between a sel pin edge and any detector pulse after the first reference edge, and the sel edges seen |
+| device_count | whole deck | kit devices of the deck: analog top, datapath output inverters, reference buffer and spine load |
+| band, vctl_ring_bench_v, held_*, vctl_preset_v, kvco_mhz_per_v, divider_delay_ps | steps 1 to 4 | band, presets, the whole deck's gain at the preset and delay from an oscillator edge to div_a |
+| cpu_s | all | CPU seconds of every process the bench started |
+
+With `--whole` (bench loop_whole), steps 5 and 6 are replaced by the whole deck
+for 2.5 us, which prints lock_ppm, power_mw over its last 1 us and the sel
+margin.

@@ -17,7 +17,18 @@ limit and no step limit. Wall times moved between -12% and +15% of the base
 run on a shared machine, so none is a clear saving. Leaving out the
 co-simulation saved 20%, but the loop needs it.
 
-The bench keeps the whole deck, one thread a run, and a time limit of 112
-minutes a corner. The split that the specification allows for runs over 30
-minutes a corner (a behavioural settling run and ten reference cycles on
-transistors) is not built yet and is listed as pending.
+Fix: the split that the specification allows for runs over 30 minutes a
+corner. The settling run keeps the detectors, pump, bias and filter on
+transistors and the datapath in d_cosim, and replaces the ring by an XSPICE
+d_osc, whose table is the whole deck's tuning in the band at that corner, and
+the divider and retime pair by model/divider_model.sv, with the whole deck's
+delay from an oscillator edge to div_a. The oscillator is then a stream of
+events rather than a waveform to integrate: a 200 ns trial at tt took about
+400 time points a reference cycle against about 740 for the whole deck, over
+half the devices, and the 2.5 us run took 377 CPU seconds against 4811 for
+the whole deck. Ten reference cycles of the whole deck,
+started at the settled vctl, follow it. The 2.5 us whole-deck run is kept as
+`make loop-whole`. The loop bench at tt (`signoff sim ... loop --corner tt`)
+then took 991 CPU seconds in all: about 2 minutes for each held preset run,
+1 for the alignment run, 5 for the settling run and 6 for the ten cycles of
+the whole deck.
