@@ -45,29 +45,38 @@ that signoff writes, before the loop bench was split.
 
 | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| Frequency error, last 40 reference cycles, N.F 23.99, cancellation on | ≤ 100 ppm | 26.3 ppm | not reached, see below | | schematic, loop bench, settling run |
+| Frequency error, last 40 reference cycles, N.F 23.99, cancellation on | ≤ 100 ppm | 26.3 ppm | 50.3 ppm | 14.2 ppm | schematic, loop bench, settling run |
 | The same, whole transistor loop | ≤ 100 ppm | 2.8 ppm | | | schematic, loop_whole run once (4811 CPU s) |
-| Divider intervals with the wrong count, ten cycles on transistors | 0 | 0 of 9 | | | schematic, loop bench, transistor run |
-| Change of the C1 voltage over ten cycles, divider 1 ns ahead | below 0 | -3.36 mV | | | schematic, loop bench, transistor run |
-| Supply power of the analog loop at 1.2 GHz | ≤ 40 mW | 4.60 mW | | | schematic, loop bench, transistor run (logic not counted) |
-| Least time from a sel edge to a detector pulse | ≥ 3 ns | 8.29 ns | | | schematic, loop bench, both runs |
+| Divider intervals with the wrong count, ten cycles on transistors | 0 | 0 of 9 | 0 of 9 | 0 of 9 | schematic, loop bench, transistor run |
+| Change of the C1 voltage over ten cycles, divider 1 ns ahead | below 0 | -3.36 mV | -4.63 mV | -3.72 mV | schematic, loop bench, transistor run |
+| Supply power of the analog loop at 1.2 GHz | ≤ 40 mW | 4.60 mW | 3.93 mW | 5.96 mW | schematic, loop bench, transistor run (logic not counted) |
+| Least time from a sel edge to a detector pulse | ≥ 3 ns | 8.29 ns | 8.29 ns | 8.30 ns | schematic, loop bench, both runs |
 | Devices in the whole loop deck | < 850 | 798 | 798 | 798 | loop bench |
-| CPU time of the loop bench | | 991 s | | | loop bench, all its runs, one thread |
+| CPU time of the loop bench | | 991 s | 936 s | 1154 s | loop bench, all its runs, one thread |
 | Lowest frequency of the band range | ≤ 0.6 GHz | 0.367 | 0.216 | 0.663 (not met) | schematic, ring bench |
 | Highest frequency of the band range | ≥ 1.2 GHz | 1.699 | 1.214 | 2.618 | schematic, ring bench (estimated output loads) |
 | Least overlap of adjacent bands | ≥ 10% | 45.5% | 41.3% | 65.4% | schematic, ring bench |
-| Oscillator gain at 1.1995 GHz | about 360 MHz/V | 482 MHz/V (band 13) | | 507 MHz/V (band 7) | schematic, loop bench presets (ff from a CI run) |
+| Locked vctl, band | 0.6 to 1.1 V (plan) | 0.854 V, band 13 | 1.197 V, band 15 (outside) | 0.928 V, band 7 | schematic, loop bench, settling run |
+| Oscillator gain at 1.1995 GHz | about 360 MHz/V | 482 MHz/V | 234 MHz/V | 507 MHz/V | schematic, loop bench, held preset runs of the whole deck |
 | Divider intervals miscounted, 15-16-15 and 24-23-25 | 0 | 0 | 6 (not met) | 0 | schematic, divider_seq bench |
 | Pump UP/DN mismatch over vctl 0.6 to 1.1 V | ≤ 2% | 0.18% | 0.14% | 0.13% | schematic, cp bench, nominal devices |
 | Pump current at code 16 | 95 uA | 94.9 uA | 76.2 uA | 119.6 uA | schematic, cp bench |
 | Weighted detector error p-p, cancellation on and off | | 96 ps and 1009 ps | | | behavioural loop (model stand-ins with the real filter), behave bench |
 
-The settling run at tt is plotted in `doc/plots/lock_tt.png`, the whole-deck
-run in `doc/plots/lock_whole_tt.png` and the ring's tuning curves in
-`doc/plots/ring_tuning_tt.png`. At ss the oscillator with its real loads
-reaches only about 1.196 GHz at vctl 1.2 V, so the loop bench stops before its
-loop runs. The ss and ff columns of the loop figures are filled from CI runs
-only; none has been read here yet.
+The tt column of the loop bench comes from `signoff sim signoff/ullfracn.toml
+loop --corner tt`; the ss and ff columns, and the tt figures again, from the
+CI run (`.ci/run` in a clean clone, empty HOME) of 2026-12-20, whose tt
+figures equal those of the single run. The settling run at tt is plotted in
+`doc/plots/lock_tt.png`, the whole-deck run in `doc/plots/lock_whole_tt.png`
+and the ring's tuning curves in `doc/plots/ring_tuning_tt.png`.
+
+At ss the loop locks in band 15 at vctl 1.197 V, 3 mV below the ring's
+1.2 V control limit and above the plan's lock range of 0.6 to 1.1 V: the
+whole deck's tuning there is the ring bench's curve scaled through held
+points at 0.799 and 1.133 V, so the last 64 mV are an extrapolation, and the
+ten transistor cycles show the right count and sign, not the frequency to
+better than a few per cent. The top band at ss needs more speed; that is
+corner closure, listed in `signoff/pending` (ss_top_band).
 
 Not run yet: bandwidth, peaking, relock, jitter, cancellation gain and
 fractional spur (the model), reference spur and static offset with mismatch
