@@ -17,8 +17,8 @@ then lock at ss is listed as pending with this reason.
 
 Later, with the loop bench split into the settling and transistor runs, the
 held preset runs at ss give band 15 1.0552 GHz at 0.799 V and 1.1825 GHz at
-1.133 V, and the fitted tuning reaches 1.1995 GHz at 1.197 V, inside the
-fitted range, so the bench presets and runs. In the CI run of 2026-12-20 the
+1.133 V, and the fitted tuning reaches 1.1995 GHz at 1.197 V, below the top
+of its vctl grid, so the bench presets and runs. In the CI run of 2026-12-20 the
 loop locked there to 50.3 ppm and the ten transistor cycles counted right
 with a correction of the right sign, so the row for lock at every corner is
 met. The cause above still stands: the lock point is 3 mV below the ring's
