@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from ullfracn.lock import (crossings, frequency_error_ppm, high_intervals, interval_counts,
-                           least_gap, mean_power, modulus_words)
+                           least_gap, mean_power, modulus_words, quiet_change)
 
 
 def square(frequency, stop, step=2e-12, duty=0.5, phase=0.0):
@@ -170,3 +170,40 @@ def test_interval_counts_reject_garbled():
         interval_counts(vco, divider, words, divider[-1])
     with pytest.raises(ValueError):
         modulus_words(time, [], 1.8)
+
+
+# change of the filter voltage between quiet points
+
+def stepped(time, edges, step, pulse=2e-9, spike=0.5):
+    """A level that falls by step at each edge, with a spike over each pulse after it."""
+    value = 0.85 - step * np.searchsorted(edges, time, side="right")
+    for edge in edges:
+        value = value + np.where((time >= edge) & (time < edge + pulse), spike, 0.0)
+    return value
+
+
+def test_quiet_change_known_answer():
+    edges = 10e-9 + np.arange(11) * 20e-9
+    time = np.linspace(0, 230e-9, 23001)
+    change = quiet_change(time, stepped(time, edges, 0.3e-3), edges, 4e-9)
+    assert change == pytest.approx(-3.0e-3, rel=1e-3)     # ten steps, not the spikes
+
+
+def test_quiet_change_sign_both_ways():
+    edges = 10e-9 + np.arange(6) * 20e-9
+    time = np.linspace(0, 130e-9, 13001)
+    assert quiet_change(time, stepped(time, edges, 1e-3), edges, 4e-9) < 0
+    assert quiet_change(time, stepped(time, edges, -1e-3), edges, 4e-9) > 0
+
+
+def test_quiet_change_rejects_bad_edges():
+    time = np.linspace(0, 100e-9, 1001)
+    value = np.zeros(1001)
+    with pytest.raises(ValueError):
+        quiet_change(time, value, [2e-9, 50e-9], 4e-9)      # read before the run
+    with pytest.raises(ValueError):
+        quiet_change(time, value, [20e-9, 150e-9], 4e-9)    # edge after the run
+    with pytest.raises(ValueError):
+        quiet_change(time, value, [50e-9, 20e-9], 4e-9)     # swapped
+    with pytest.raises(ValueError):
+        quiet_change(time, value, [50e-9], 4e-9)

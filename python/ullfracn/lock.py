@@ -107,3 +107,17 @@ def interval_counts(vco_edges, divider_edges, words, after):
         middle = np.searchsorted(time, 0.5 * (opening + closing))
         rows.append((counted, int(value[min(middle, len(value) - 1)])))
     return np.array(rows, dtype=int).reshape(-1, 2)
+
+
+def quiet_change(time, value, edges, quiet):
+    """Change of value from the first to the last edge, each read 'quiet'
+    seconds before its edge, when no pump pulse is on."""
+    time, value = waveform(time, value)
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise ValueError("two or more increasing edges are needed")
+    reads = edges[[0, -1]] - quiet
+    if reads[0] < time[0] or edges[-1] > time[-1]:
+        raise ValueError("the edges lie outside the run")
+    held = np.interp(reads, time, value)
+    return float(held[1] - held[0])

@@ -25,7 +25,7 @@ import numpy as np
 from . import build, ngspice, ringtune
 from .edges import frequency, rising_edges
 from .lock import (crossings, frequency_error_ppm, high_intervals, interval_counts, least_gap,
-                   mean_power, modulus_words)
+                   mean_power, modulus_words, quiet_change)
 from .netcount import count_devices
 from .spiceraw import read_raw
 
@@ -307,9 +307,9 @@ def sel_margin(wave, prefix, after, vdd):
     return sel_edges.size, least_gap(sel_edges, pulses)
 
 
-def device_total():
+def device_total(netlist):
     text = "\n".join(pathlib.Path(path).read_text() for path in
-                     (os.environ["SIGNOFF_NETLIST"], *WHOLE_INCLUDES,
+                     (netlist, *WHOLE_INCLUDES,
                       ROOT / "model" / "datapath_cosim.spice"))
     counts = count_devices(text, "ullfracn_top")
     interface = count_devices(text, "datapath_cosim")
@@ -360,15 +360,15 @@ def whole_run(folder, header, netlist, vdd, band, vctl, ref_start):
     return run_deck(folder, "loop", text)
 
 
-def lock_figures(wave, vco, vdd, label):
+def lock_figures(wave, vco, vdd):
     """lock over the last reference cycles of a run."""
     time_s = wave["time"]
     stop = time_s[-1]
     start = stop - JUDGE_CYCLES / REF_HZ
     edges = rising_edges(time_s, wave[vco], vdd / 2)
     error = frequency_error_ppm(edges, start, stop, TARGET_HZ)
-    print(f"{label}lock_ppm = {abs(error):.3f}")
-    print(f"{label}lock_signed_ppm = {error:.3f}")
+    print(f"lock_ppm = {abs(error):.3f}")
+    print(f"lock_signed_ppm = {error:.3f}")
 
 
 def transistor_figures(wave, vdd):
@@ -386,9 +386,8 @@ def transistor_figures(wave, vdd):
     if wrong or len(check) < CHECK_CYCLES - 1:
         failures.append(f"{wrong} of {len(check)} divider intervals hold the wrong count")
 
-    # C1 is read before each reference edge, when no pulse is on
-    held_c1 = np.interp(ref_edges - QUIET_S, time_s, wave["v(xtop.xcore.xflt.nz)"])
-    correction = float(held_c1[-1] - held_c1[0])
+    # C1 is read before the first and last reference edges, when no pulse is on
+    correction = quiet_change(time_s, wave["v(xtop.xcore.xflt.nz)"], ref_edges, QUIET_S)
     print(f"correction_mv = {correction * 1e3:.3f}")
     if not correction < 0:
         failures.append("with the divider ahead, the filter did not move vctl down")
@@ -425,7 +424,7 @@ def main(argv=None):
     kvco = float(np.interp(vctl, law_v[1:], np.diff(law_hz) / np.diff(law_v)))
     print(f"vctl_preset_v = {vctl:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
-    devices = device_total()
+    devices = device_total(netlist)
     print(f"device_count = {devices}")
 
     # first divider edge of the whole deck at the preset
@@ -435,7 +434,7 @@ def main(argv=None):
     failures = []
     if options.whole:
         wave = whole_run(folder, header, netlist, vdd, band, vctl, ref_start)
-        lock_figures(wave, "v(xtop.vco)", vdd, "")
+        lock_figures(wave, "v(xtop.vco)", vdd)
         stop = wave["time"][-1]
         power = mean_power(wave["time"], -wave["i(vdd)"], vdd, stop - POWER_S, stop)
         print(f"power_mw = {power * 1e3:.3f}")
@@ -446,7 +445,7 @@ def main(argv=None):
         print(f"divider_delay_ps = {fit['measured'] * 1e12:.1f}")
         settle, settle_ref = settling_run(folder, header, netlist, vdd, band,
                                                 law_v, law_hz, vctl, fit)
-        lock_figures(settle, "v(vco)", vdd, "")
+        lock_figures(settle, "v(vco)", vdd)
         settle_edges, settle_margin = sel_margin(settle, "xcore.", settle_ref, vdd)
         ref_edges = rising_edges(settle["time"], settle["v(ref)"], vdd / 2)
         end = ref_edges[-1] - QUIET_S

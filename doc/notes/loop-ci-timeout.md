@@ -17,6 +17,6 @@ no margin there.
 
 Fix: the loop bench no longer runs the whole deck for 2.5 us. It makes the two
 runs that the specification allows where the whole run takes over 30 minutes
-a corner (doc/notes/loop-cpu-time.md), about 31 CPU minutes at tt in all
+a corner (doc/notes/loop-cpu-time.md), about 17 CPU minutes at tt in all
 (one thread), with a limit of 90 minutes for a loaded CI host. The 2.5 us whole-deck run stays as `make
 loop-whole` (bench loop_whole, not in CI).
