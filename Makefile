@@ -6,8 +6,9 @@ PYTHON  ?= python3
 export PYTHONPATH := $(CURDIR)/python
 export PDK_ROOT   ?= /opt/pdk
 BUILD   := build
+JOBS    ?= 4
 
-.PHONY: all setup netlists model test loop loop-whole plots signoff clean
+.PHONY: all setup netlists model test loop loop-whole plots crossings signoff clean
 
 all: netlists model
 
@@ -39,6 +40,10 @@ loop-whole: setup netlists model
 plots: setup
 	signoff sim signoff/ullfracn.toml ring --corner tt
 	$(PYTHON) -m ullfracn.ring_bench --plot
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: setup
+	$(PYTHON) -m ullfracn.crossings --jobs $(JOBS)
 
 signoff: setup netlists model
 	signoff run signoff/ullfracn.toml
