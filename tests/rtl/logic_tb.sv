@@ -13,6 +13,7 @@ module logic_tb;
   localparam real STEP_OPEN  = 2.0;
   localparam real STEP_SHUT  = 0.5;
   localparam real EDGE_TOL   = 0.002;
+  localparam real EDGE_STEP  = 0.001;
   localparam real NEVER      = 1.0e30;
   localparam real NOMINAL_S  = 307.2;
   localparam real GAIN_LOW   = 0.85;
@@ -20,6 +21,9 @@ module logic_tb;
   localparam real LOCK_LOW   = 0.6;
   localparam real LOCK_HIGH  = 1.1;
   localparam real COLD_US    = 900.0;
+
+  // fractional, so that path B carries cells once shared
+  localparam real RELEASE_RATIO = 20.3;
 
   localparam logic [3:0] ADDR_CTRL   = 4'h0;
   localparam logic [3:0] ADDR_N      = 4'h1;
@@ -199,7 +203,7 @@ module logic_tb;
     a_widest = 0.0;
     ceiling_hz     = NEVER;
     ring_dead      = 1'b0;
-    release_offset = -1.0;
+    release_offset = -REF_NS;
     div_edges = 0;
     ref_edges = 0;
   endtask
@@ -250,8 +254,11 @@ module logic_tb;
     real t0, h, rate, volts, hz, ta, tb, charge, start, amps, dt, high;
     real i_r1, i_r3;
     bit  hold;
+    logic ref_last;
 
     model_reset();
+    rate     = 0.0;
+    ref_last = ref_clk;
     ref_running = 1'b1;
     next_rise   = REF_NS;
     next_fall   = REF_NS * 1.5;
@@ -271,6 +278,16 @@ module logic_tb;
         ref_clk   = 1'b0;
         next_fall = next_fall + REF_NS;
       end
+
+      // Wait one picosecond after a reference edge so that the clears and
+      // sel launched on it are seen by the rest of the step.
+      if (ref_clk !== ref_last) begin
+        #(EDGE_STEP);
+        phase        = phase + rate * EDGE_STEP;
+        cycles_total = cycles_total + rate * EDGE_STEP;
+        t0           = $realtime;
+      end
+      ref_last = ref_clk;
       if (clr_a) {up_a, dn_a} = 2'b00;
       if (clr_b) {up_b, dn_b} = 2'b00;
 
@@ -287,13 +304,15 @@ module logic_tb;
       if (hz > ceiling_hz) hz = ceiling_hz;
       rate  = hz * 1.0e-9;
 
-      // divider phase chosen by the case at release
-      if (clr_a_last && clr_a === 1'b0 && release_offset >= 0.0 && rate > 0.0 && !need_mod) begin
-        start = next_rise + release_offset - t0;
-        while (start < 2.0) start = start + REF_NS;
+      // The release request is seen half a cycle before the falling edge
+      // that releases A, so the next divider edge can be placed on either
+      // side of that edge.
+      if (clr_a_last && dut.clear_a === 1'b0 && release_offset > -REF_NS && rate > 0.0 && !need_mod) begin
+        start = next_fall + release_offset - t0;
+        while (start < 1.0) start = start + REF_NS;
         phase = threshold_a - rate * start;
       end
-      clr_a_last = clr_a;
+      clr_a_last = dut.clear_a;
 
       h = (hold || (clr_a && clr_b)) ? STEP_OPEN : STEP_SHUT;
       if (ref_running && next_rise - t0 < h) h = next_rise - t0;
@@ -524,7 +543,7 @@ module logic_tb;
   task automatic check_lock(input real ratio, input bit check_band);
     int  want, entry, status, code;
     bit  close_call;
-    real c0, c1, c2, quotient, target, slope, gain, volts, hz;
+    real c0, c1, c2, scale, quotient, target, slope, gain, volts, hz;
 
     target = ratio * REF_HZ;
     entry  = table_entry(band);
@@ -535,13 +554,17 @@ module logic_tb;
             $sformatf("band %0d, the search rule gives %0d at N.F %0.5f", band, want, ratio));
     end
 
+    // counts of the fit, scaled to the present word after an in-band step
     c0 = real'(dut.u_sequencer.counts[0]);
     c1 = real'(dut.u_sequencer.counts[1]);
     c2 = real'(dut.u_sequencer.counts[2]);
-    quotient = rule_quotient(c0, c1, c2, entry);
+    scale = word_ratio(int'(dut.u_sequencer.word_fit[24:20]), int'(dut.u_sequencer.word_fit[19:0]))
+          / word_ratio(int'(dut.word_n), int'(dut.word_f));
+    quotient = rule_quotient(c0 * scale, c1 * scale, c2 * scale, entry);
     code     = clamp_code(quotient);
     check(int'(pump) == code || near_half(quotient),
-          $sformatf("pump code %0d, the rule on counts %0.0f %0.0f %0.0f gives %0d", pump, c0, c1, c2, code));
+          $sformatf("pump code %0d, the rule on counts %0.0f %0.0f %0.0f x %0.5f gives %0d",
+                    pump, c0, c1, c2, scale, code));
 
     volts = lock_volts(band, ratio);
     slope = osc_slope(band, volts) / target * 1024.0;
@@ -753,6 +776,7 @@ module logic_tb;
     power_on(0, 24.0, CTRL_RUN | CTRL_MANUAL, 16);
     write_reg(ADDR_BAND, 0);
     wait_state(STATE_FAIL, 200.0, ok);
+    #(2.0 * REF_NS);
     check(ok, "manual band 0 at 24.0 did not fail calibration");
     check(cal_fail === 1'b1, "cal_fail not set");
     check(locked === 1'b0, "locked set after a failed calibration");
@@ -767,6 +791,7 @@ module logic_tb;
     #(1000.0);
     ring_dead = 1'b1;
     wait_state(STATE_FAIL, 100.0, ok);
+    #(2.0 * REF_NS);
     check(ok, "a stopped divider did not time the window out");
     check(cal_fail === 1'b1, "cal_fail not set on a time-out");
     check(locked === 1'b0, "locked set with the divider stopped");
@@ -849,22 +874,27 @@ module logic_tb;
 
   task automatic case_release_phase(input real offset);
     bit ok;
-    begin_case($sformatf("release_phase_%0.1fns", offset));
-    power_on(0, 20.0, CTRL_RUN, 16);
+    int want;
+    bit close_call;
+    begin_case($sformatf("release_at_%0.1fns", offset));
+    fit = 0;
+    expected_band(RELEASE_RATIO, want, close_call);
+    power_on(0, RELEASE_RATIO, CTRL_RUN | CTRL_MANUAL, 16);
+    write_reg(ADDR_BAND, want);
     wait_locked(COLD_US, ok);
     check(ok, "no lock");
     if (ok) begin
-      // Two divider periods lost at once are a slip. The loop is released
+      // Three divider periods lost at once are a slip. The loop is released
       // again with the divider at the chosen phase to the reference.
       release_offset = offset;
-      phase = phase - 2.0 * 20.0;
+      phase = phase - 3.0 * 20.0;
       wait_state(10, 10.0, ok);
       check(ok, "the slip did not clear the detectors");
       wait_state(8, 10.0, ok);
       check(ok, "loop not released again after a slip");
       wait_locked(200.0, ok);
-      check(ok, $sformatf("no lock after release at %0.1f ns", offset));
-      if (ok) check_lock(20.0, 1'b1);
+      check(ok, $sformatf("no lock after release with the divider edge at %0.1f ns", offset));
+      if (ok) check_lock(RELEASE_RATIO, 1'b1);
       check(lost_lock === 1'b0, "lost_lock set after one slip");
     end
     end_case();
@@ -895,7 +925,7 @@ module logic_tb;
     if (wanted("reference_loss"))       case_reference_loss();
     if (wanted("slow_slip"))            case_slow_slip();
     for (int i = 0; i < 8; i++)
-      if (wanted($sformatf("release_phase_%0.1fns", 2.5 * i))) case_release_phase(2.5 * i);
+      if (wanted($sformatf("release_at_%0.1fns", -0.3 - 2.5 * i))) case_release_phase(-0.3 - 2.5 * i);
 
     $display("logic bench: %0d cases, %0d checks passed, %0d failed", cases_run, total_passed, total_failed);
     $finish;
