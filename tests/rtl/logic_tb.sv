@@ -10,8 +10,8 @@ module logic_tb;
 
   localparam real REF_NS     = 20.0;
   localparam real REF_HZ     = 50.0e6;
-  localparam real STEP_OPEN  = 2.0;
-  localparam real STEP_SHUT  = 0.5;
+  localparam real STEP_OPEN  = 4.0;
+  localparam real STEP_SHUT  = 1.0;
   localparam real EDGE_TOL   = 0.002;
   localparam real EDGE_STEP  = 0.001;
   localparam real NEVER      = 1.0e30;

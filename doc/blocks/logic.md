@@ -1,0 +1,249 @@
+# Logic (ullfracn_ctrl)
+
+## 1. Design
+
+ullfracn_ctrl is the synthesisable logic of the synthesizer, written in SystemVerilog with
+one module a file in rtl/. It holds the register bank, the start-up sequencer with band
+search and gain calibration, the lock detector, the reference watchdog and the fractional
+datapath (ullfracn_datapath, instantiated unchanged). Every register has an asynchronous
+active-low reset, and there is no initial block, delay or real arithmetic.
+
+Three clocks are used. The register bank, sequencer, calibration arithmetic and lock
+detector run on the rising edge of ref_clk. The divider edge counter, the watchdog, the
+word hand-off and the modulus run on div_clk. The detector clears, the sharing of cells
+and the DAC select are launched on the falling edge of ref_clk, away from every detector
+pulse. The table below lists the modules.
+
+| Module | Clock | Function |
+|---|---|---|
+| ullfracn_ctrl | all | top, output gating by the watchdog, falling-edge release flops |
+| ullfracn_regs | ref_clk | registers, pair check on LOAD, status flags |
+| ullfracn_handoff | div_clk | accepted word and mode into the divider domain at one divider edge |
+| ullfracn_sequencer | ref_clk | power-up, band search, gain calibration, release, relock |
+| ullfracn_gaincalc | ref_clk | pump code and band test from the stored fit, 16 cycles |
+| ullfracn_counter | div_clk to ref_clk | Gray count of divider edges, read on ref_clk |
+| ullfracn_lockdet | ref_clk | lock windows and running edge difference |
+| ullfracn_watchdog | ref_clk to div_clk | reference loss seen from div_clk |
+| ullfracn_sync | any | two-flop synchronizer |
+| ullfracn_datapath | div_clk, ref_clk falling | MASH 1-1, phase accumulator, modulus, DWA |
+
+## 2. Ports
+
+The ports of ullfracn_ctrl are listed below.
+
+| Port | Direction | Clock | Meaning |
+|---|---|---|---|
+| ref_clk, div_clk | in | | reference and divider output (div_a) |
+| rst_n | in | async | reset, active low |
+| reg_addr[3:0], reg_wdata[23:0], reg_we | in | ref_clk | register write, taken on the rising edge |
+| reg_rdata[23:0] | out | ref_clk | read data, registered, one cycle after reg_addr |
+| band[4:0] | out | ref_clk | ring band code, 0 slowest |
+| pump[4:0] | out | ref_clk | pump code, Icp = 95 uA x (pump + 16)/32 |
+| trim[4:0] | out | ref_clk | pump offset trim, from TRIM |
+| preset[1:0] | out | ref_clk | 0 off, 1 holds vctl at 0.5 V, 2 at 0.85 V, 3 at 1.2 V |
+| pd | out | ref_clk | analog power-down, high while CTRL.enable is low |
+| clr_a, clr_b | out | ref_clk falling | detector A and B held clear while high |
+| mod[4:0] | out | div_clk | divider modulus |
+| sel[15:0] | out | ref_clk falling | cell steering, low = path A |
+| locked, lost_lock, cal_fail | out | ref_clk | status, locked and lost_lock also forced by the watchdog |
+
+## 3. Registers
+
+Every register is 24 bits wide on the bus. Unused bits read 0. The map is given below.
+
+| Address | Name | Bits | Reset | Meaning |
+|---|---|---|---|---|
+| 0x0 | CTRL | 0 | 0 | enable: sequencer runs, pd low |
+| | | 1 | 1 | cancel: PFD/DAC cancellation, taken at LOAD |
+| | | 2 | 1 | dither: LFSR dither of the MASH, taken at LOAD |
+| | | 3 | 1 | DWA rotation of the cells, taken at LOAD |
+| | | 4 | 0 | manual band: BAND is used and band search is skipped |
+| | | 5 | 1 | gain calibration: pump code from the fit, else the table entry |
+| | | 6 | 0 | LOAD: writing 1 checks and loads the N and F shadows, reads 0 |
+| 0x1 | N | 4:0 | 20 | integer part shadow |
+| 0x2 | F | 19:0 | 0 | fractional part shadow, steps of 2^-20 |
+| 0x3 | BAND | 4:0 | 0 | write: manual band code; read: band in use |
+| 0x4 | TRIM | 4:0 | 16 | pump offset trim |
+| 0x5 | STATUS | 0 | 0 | refused pair, sticky |
+| | | 1 | 0 | pump code clamped at 0 or 31, sticky |
+| | | 2 | 0 | cal_fail, sticky |
+| | | 3 | 0 | lost_lock, sticky |
+| | | 4 | 0 | locked, read only |
+| | | 8:5 | 0 | sequencer state (Section 4), read only |
+| 0x6 | PUMP | 4:0 | 16 | pump code in use, read only |
+| 0x8 to 0xB | TABLE | 19:0 | 0x084210 | pump table entries 4k to 4k+3 at bits 4:0, 9:5, 14:10 and 19:15 |
+
+Sticky bits are cleared by writing 1 to them. The pump table holds 16 five-bit entries
+indexed by band[4:1], each the code that gives nominal loop gain at 307.2 counts per volt.
+
+N and F are written to shadows and only a LOAD acts on them, so they may be written in
+either order. On LOAD the pair is checked as a whole. A pair outside 12.0 to 24.0 (N
+under 12, N over 24, or N of 24 with F not zero) is refused, STATUS bit 0 is set and the
+old word stays. An accepted pair is copied with the mode bits into the divider domain at
+one divider edge by a request and acknowledge toggle. A LOAD that arrives while the last
+word is still being handed over waits for it.
+
+## 4. Sequencer
+
+The sequencer leaves IDLE when CTRL.enable is set and steps through the states below.
+The state number is readable in STATUS.
+
+| State | Number | preset | Detectors | Leaves when |
+|---|---|---|---|---|
+| IDLE | 0 | 0 | both clear, pd high | enable set |
+| POWER | 1 | 2 | both clear | 128 cycles |
+| SEARCH_SETTLE, SEARCH_COUNT | 2, 3 | 2 | both clear | band chosen |
+| CAL_SETTLE, CAL_COUNT | 4, 5 | 1, 2, 3 | both clear | three counts taken |
+| CAL_FIT | 6 | 2 | both clear | code computed |
+| PARK | 7 | 2 | both clear | 512 cycles |
+| TRACK_A | 8 | 0 | A released, B clear, sel = 0 | first good lock window |
+| SHARED | 9 | 0 | both released, sel from the DWA | a failed window or slip |
+| REARM | 10 | 0 | both clear | 4 cycles |
+| RECALC | 11 | 0 | unchanged | band test done |
+| FAIL | 12 | 2 | both clear | LOAD or enable cleared |
+| NO_REF | 13 | 2 | both clear | reference back |
+
+Band search holds vctl at preset 2, waits 16 cycles after each band change and counts
+divider edges over 256 reference cycles. It starts at band 0 and steps up until the count
+exceeds 256. Of the last two bands it keeps the one whose count is nearer 256, the upper on
+a tie. If band 31 still counts 256 or less, band 31 is kept and calibration decides.
+
+Gain calibration counts over 1024 reference cycles at presets 1, 2 and 3 after 128 cycles
+of settling at each, giving c0, c1 and c2 (clamped at 4095). cal_fail is set when 1024
+lies outside [c0, c2]. The pump code is
+
+    b = (c2 - c0)/2,  a = (c2 + c0)/2 - c1,  x = (1024 - c1)/b,  s = (b + 2 a x)/0.35
+    pump = clamp(round((T + 16) x 307.2 / s) - 16, 0, 31)
+
+where T is the table entry of the band. ullfracn_gaincalc evaluates this as one exact
+integer quotient, rounded half up, so the code equals the real-valued rule except that
+a tie rounds up. A clamped code sets STATUS bit 1. A slope that is not positive at the
+target sets cal_fail. The counts and the word at calibration are kept as the fit.
+
+After the fit, vctl is held at preset 2 for 512 cycles so that C1 returns near 0.85 V, and
+the loop is released on path A alone: clr_a falls on a falling ref_clk edge, clr_b stays
+high and sel is 0. When the first lock window passes, clr_b falls and sel follows the DWA,
+both on a falling ref_clk edge, so detector B starts on the same divider edge as A.
+
+A failed lock window or a slip clears both detectors for 4 cycles and releases path A
+again in the same band. A second failure since the band was chosen restarts band search
+and sets lost_lock.
+
+A LOAD while the loop is closed runs the band test on the stored fit. The counts are
+scaled by the ratio of the word at calibration to the new word. The new target is in band
+when it lies between the fitted parabola at 0.6 V and at 1.1 V. If so, the pump code is
+recomputed from the scaled fit and the loop stays closed. If not, locked is cleared and
+band search restarts. A LOAD in any other running state restarts band search.
+
+A count window times out when the divider gives no edge for 64 reference cycles. That sets
+cal_fail, and the sequencer waits in FAIL with vctl held at 0.85 V.
+
+## 5. Lock detector and watchdog
+
+The lock detector counts divider edges over windows of 1024 reference cycles. A window is
+good when its count is within 1023 to 1025, and locked is set after two good windows in a
+row. At that moment the difference of divider edges and reference cycles is stored. It is
+compared on every reference cycle, and a move of 2 from the stored value is a slip, which
+clears locked. A failed window clears locked as well.
+
+The divider count crosses into ref_clk as a 16-bit Gray count through two flops, so each
+sample is the old or the new count. The stored difference can therefore read one edge
+either way, and a threshold of 2 does not trip on that.
+
+The watchdog on div_clk reads a 4-bit Gray count of reference cycles through two flops.
+If it does not move for 8 divider cycles, the reference is taken as lost. Then locked is
+cleared, lost_lock is set, preset is forced to 2 and both detectors are cleared, directly
+at the outputs, because the ref_clk logic is frozen. The reference counts as back after 4
+steps of the Gray count, and the sequencer then starts again from band search. A single
+toggle bit would not serve here, because the divider samples it at the reference rate
+right on its edge in lock, and at half the rate it aliases to a stopped clock.
+
+## 6. Verification
+
+### 6.1 Logic testbench
+
+tests/rtl/logic_tb.sv closes the sequencer's loops around a reference-cycle model of the
+loop written in SystemVerilog. The oscillator frequency is the band's polynomial in vctl,
+a divider counts oscillator periods with the logic's mod, and two tri-state detectors
+drive a pump of 16 cells split by sel into a forward-Euler model of the third-order
+filter. While a preset is active, vctl is held at the preset level and C1 charges through
+R1 and R3. Reference edges fall on step boundaries, divider edges are placed inside a
+step from the oscillator phase, and the detector charge is summed piece by piece. Steps
+are 1 ns with the loop closed and 4 ns otherwise. Halving both steps changed no printed
+figure of any case.
+
+The band tables, pump current and filter come from tests/rtl/loop_fits.svh, written by
+python/ullfracn/fits_sv.py from ring tuning tables of the ring bench's CSV form, one a
+corner:
+
+    python3 -m ullfracn.fits_sv tt=TT.csv ss=SS.csv ff=FF.csv
+
+The committed include is generated from a synthetic table set (tests/cases/), not from
+ring runs: 32 bands 6% apart, Kvco/f of 0.35/V at 0.85 V with a bend, the whole bank
+x0.8 at ss and x1.25 at ff. The pump currents at code 16 are those of the cp bench (94.9,
+76.2 and 119.6 uA), the preset levels those of the bias bench, and the filter values
+those of the architecture at the RC corners of the design review (DR-2) with 90 fF of
+ring load. The include must be regenerated from the 32-band ring's three corner runs
+once they exist. Until then the bench shows the logic against a plausible ring, not
+against this ring.
+
+Every case prints its checks passed and failed. A locked loop is checked for the
+following: the band that the search rule gives on the model's own 0.85 V counts (either
+neighbour where the two distances differ by under 2 counts), the pump code that the rule
+gives on the counts the logic took (scaled to the present word), the loop gain from the
+model's local slope at the lock point within 0.85 to 1.2 of nominal unless the code is
+clamped, the lock point within 0.6 to 1.1 V, the mean oscillator frequency within 200
+ppm of the target over 20 us, both detectors released with no pulse wider than 3 ns, and
+STATUS reading locked and shared.
+
+The cases and their results are listed below. The run is the logic bench in Icarus 13 on
+the synthetic fits.
+
+| Case | What it shows | Checks |
+|---|---|---|
+| cold_tt/ss/ff at 12.0, 17.77, 24.0 | cold start to lock at each fit | 9 x 12 passed |
+| step_in_band | 20.0 to 20.748 stays in band, pump code from the scaled fit, no search | 15 passed |
+| write_orders_top | 23.5 to 24.0 written N first, back to 23.5 written F first, no refusal | 28 passed |
+| refused_pair | 24.5 and 11.99 refused and flagged, old word kept, lock held | 8 passed |
+| trip_12_24_12 | LOADs out of band restart band search and relock | 26 passed |
+| load_outside_0v6_1v1 | a LOAD landing at 1.15 V in the band restarts band search | 15 passed |
+| cal_fail_out_of_band | manual band 0 at 24.0 sets cal_fail, holds 0.85 V | 5 passed |
+| cal_fail_timeout | a stopped divider times the window out | 3 passed |
+| pump_code_clamp | table entries of 0 clamp the code at 0 and set STATUS | 13 passed |
+| reference_loss | reference stopped for 3.6 us, held at 0.85 V, relock after return | 18 passed |
+| slow_slip | a 500 ppm error clears locked and restarts band search | 5 passed |
+| release_at | slip at 20.3, path A released with the divider edge 0.3 to 17.8 ns before the releasing edge, in 2.5 ns steps | 8 x 15 passed |
+
+The whole bench gave 27 cases, 364 checks passed and 0 failed, in 166 CPU seconds.
+The figures of the cold starts are below, from the same run.
+
+| Fit | N.F | Band | Pump | c0, c1, c2 | Lock (V) | Gain |
+|---|---|---|---|---|---|---|
+| tt | 12.0 | 10 | 9 | 904, 1053, 1164 | 0.774 | 0.998 |
+| tt | 17.77 | 16 | 13 | 866, 1008, 1114 | 0.895 | 1.002 |
+| tt | 24.0 | 21 | 14 | 858, 999, 1104 | 0.923 | 1.001 |
+| ss | 12.0 | 14 | 10 | 903, 1048, 1159 | 0.749 | 1.070 |
+| ss | 17.77 | 20 | 13 | 865, 1003, 1110 | 0.865 | 1.038 |
+| ss | 24.0 | 26 | 9 | 908, 1054, 1166 | 0.733 | 1.048 |
+| ff | 12.0 | 5 | 14 | 855, 997, 1100 | 0.974 | 0.939 |
+| ff | 17.77 | 12 | 13 | 869, 1013, 1117 | 0.925 | 0.965 |
+| ff | 24.0 | 17 | 14 | 861, 1003, 1107 | 0.954 | 0.962 |
+
+The ss gains sit above 1 and the ff gains below because the presets follow the supply
+(0.478, 0.808 and 1.143 V at ss), while the rule takes them 0.35 V apart.
+
+### 6.2 Reset test
+
+tests/rtl/ctrl_reset_tb.sv starts with every input unknown, asserts rst_n, starts both
+clocks with the bus still unknown, then releases reset with the bus idle. Every output bit
+is tested on its own at each edge for 64 reference cycles. It found 0 unknown bits in 209
+samples. With the reset of the hand-off registers removed it finds 5 (mod).
+
+### 6.3 Lint and sign-off
+
+Verilator 5.046 with --lint-only -Wall on ullfracn_ctrl gives no warning. The sign-off
+bench `logic` (python/ullfracn/logic_bench.py) compiles and runs both Icarus benches and
+prints failures, cases, checks, reset_unknown and cpu_s. A bench that does not compile or
+run, or a log whose case lines do not add up to its summary, stops the bench with an
+error and prints no figure. The planted fault tests/faults/logic_band_first_past.patch
+keeps the first band past the target, and the logic bench fails on it.
