@@ -7,7 +7,7 @@ export PYTHONPATH := $(CURDIR)/python
 export PDK_ROOT   ?= /opt/pdk
 BUILD   := build
 
-.PHONY: all setup netlists model test loop loop-whole plots signoff clean
+.PHONY: all setup netlists model test loop loop-whole logic logic-fits plots signoff clean
 
 all: netlists model
 
@@ -35,6 +35,14 @@ loop: setup netlists model
 loop-whole: setup netlists model
 	signoff sim signoff/ullfracn.toml loop_whole --corner tt
 	$(PYTHON) -m ullfracn.lockplot $(BUILD)/signoff/ullfracn.sim.loop_whole/spec/loop_whole/tt doc/plots/lock_whole_tt.png loop
+
+logic: setup
+	signoff sim signoff/ullfracn.toml logic --corner tt
+
+# loop fits of the logic testbench, from one ring tuning table a corner:
+# make logic-fits RING_TABLES="tt=TT.csv ss=SS.csv ff=FF.csv" RING_RUNS="..."
+logic-fits:
+	$(PYTHON) -m ullfracn.fits_sv $(RING_TABLES) --description "$(RING_RUNS)"
 
 plots: setup
 	signoff sim signoff/ullfracn.toml ring --corner tt

@@ -210,6 +210,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="write the loop model fits of the logic testbench")
     parser.add_argument("tables", nargs="*", help="CORNER=PATH of a ring tuning table, for tt, ss and ff")
     parser.add_argument("--output", default=str(OUTPUT))
+    parser.add_argument("--description", help="the runs that made the tables, for the header")
     parser.add_argument("--synthetic", metavar="FOLDER",
                         help="write the synthetic tables into FOLDER and generate from them")
     options = parser.parse_args(argv)
@@ -230,7 +231,7 @@ def main(argv=None):
         if corner not in CORNERS or not path:
             parser.error(f"expected CORNER=PATH with CORNER one of {CORNERS}, got {item!r}")
         tables[corner] = path
-    generate(tables, options.output)
+    generate(tables, options.output, options.description)
     return 0
 
 

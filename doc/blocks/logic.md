@@ -135,8 +135,10 @@ when it lies between the fitted parabola at 0.6 V and at 1.1 V. If so, the pump 
 recomputed from the scaled fit and the loop stays closed. If not, locked is cleared and
 band search restarts. A LOAD in any other running state restarts band search.
 
-A count window times out when the divider gives no edge for 64 reference cycles. That sets
-cal_fail, and the sequencer waits in FAIL with vctl held at 0.85 V.
+A band search or calibration window times out when the divider gives no edge for 64
+reference cycles. That sets cal_fail, and the sequencer waits in FAIL with vctl held at
+0.85 V. A lock window of a stopped divider counts 0 and fails, so two of them lead back
+to band search, whose first window then times out.
 
 ## 5. Lock detector and watchdog
 
@@ -176,7 +178,7 @@ The band tables, pump current and filter come from tests/rtl/loop_fits.svh, writ
 python/ullfracn/fits_sv.py from ring tuning tables of the ring bench's CSV form, one a
 corner:
 
-    python3 -m ullfracn.fits_sv tt=TT.csv ss=SS.csv ff=FF.csv
+    make logic-fits RING_TABLES="tt=TT.csv ss=SS.csv ff=FF.csv" RING_RUNS="the runs"
 
 The committed include is generated from a synthetic table set (tests/cases/), not from
 ring runs: 32 bands 6% apart, Kvco/f of 0.35/V at 0.85 V with a bend, the whole bank
