@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ullfracn import fits_sv, logic_bench
+from ullfracn import calrule, fits_sv, logic_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -203,3 +203,89 @@ def test_reset_test_sees_a_register_without_reset(tmp_path):
             assert count == 1
         (copy / path.name).write_text(text)
     assert run_reset_test(tmp_path, sorted(copy.glob("*.sv"))) > 0
+
+
+# ----------------------------------------------------------------------------
+# Calibration rule and its arithmetic in the logic
+# ----------------------------------------------------------------------------
+
+def test_search_band_keeps_the_nearer():
+    assert calrule.search_band([100, 200, 250, 270]) == 2       # 6 below, 14 above
+    assert calrule.search_band([100, 200, 240, 262]) == 3       # 16 below, 6 above
+    assert calrule.search_band([100, 200, 246, 266]) == 3       # tie keeps the upper
+    assert calrule.search_band([300, 400]) == 0
+    assert calrule.search_band([100, 200]) == 1
+    with pytest.raises(ValueError):
+        calrule.search_band([])
+
+
+def test_pump_code_known_answers():
+    word = calrule.word_value(20, 0)
+    # straight line of 307.2 counts per volt through 1024: nominal, code = entry
+    assert calrule.pump_code(916, 1024, 1132, 16, word) == (16, False, False)
+    # twice the slope halves pump + 16
+    assert calrule.pump_code(809, 1024, 1239, 16, word) == (0, False, False)
+    assert calrule.pump_code(809, 1024, 1239, 0, word) == (0, True, False)
+    assert calrule.pump_code(970, 1024, 1078, 16, word) == (31, True, False)
+    assert calrule.pump_code(1100, 1024, 1000, 16, word) == (31, True, True)
+    # the same fit seen from a word 10% higher is scaled down
+    assert calrule.pump_code(916, 1024, 1132, 16, word, calrule.word_value(22, 0))[0] != 16
+    assert calrule.calibration_fails(1030, 1100, 1200)
+    assert not calrule.calibration_fails(900, 1000, 1100)
+
+
+def test_in_band_edges():
+    word = calrule.word_value(20, 0)
+    assert calrule.in_band(916, 1024, 1132, word, word)
+    # a word that needs the fit at 1.15 V of a straight line is out
+    assert not calrule.in_band(916, 1024, 1132, word * 1024 // 1116, word)
+    assert not calrule.in_band(916, 1024, 1132, word * 1024 // 940, word)
+    assert calrule.in_band(916, 1024, 1132, word * 1024 // 1090, word)
+    with pytest.raises(ValueError):
+        calrule.in_band(916, 1024, 5000, word, word)
+    with pytest.raises(ValueError):
+        calrule.word_value(24, 1)
+
+
+def calc_vectors(count, seed=7):
+    rng = np.random.default_rng(seed)
+    rows = []
+    for index in range(count):
+        c1 = int(rng.integers(700, 1400))
+        low = int(rng.integers(-60, 400)) if index % 10 else int(rng.integers(-60, 10))
+        high = int(rng.integers(-60, 400))
+        c0, c2 = max(c1 - low, 0), min(c1 + high, calrule.COUNT_MAX)
+        entry = int(rng.integers(0, 32))
+        fit = calrule.word_value(int(rng.integers(12, 24)), int(rng.integers(0, 1 << 20)))
+        now = fit if index % 3 == 0 else int(fit * rng.uniform(0.85, 1.15))
+        now = min(max(now, calrule.word_value(12, 0)), calrule.word_value(24, 0))
+        code, clamped, bad = calrule.pump_code(c0, c1, c2, entry, fit, now)
+        band = calrule.in_band(c0, c1, c2, fit, now)
+        rows.append((c0, c1, c2, entry, fit, now, code, int(clamped), int(bad), int(band)))
+    return rows
+
+
+def test_gaincalc_matches_rule(tmp_path):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog or vvp not on PATH")
+    rows = calc_vectors(400)
+    assert sum(row[8] for row in rows) > 5 and sum(row[7] for row in rows) > 20
+    assert 50 < sum(row[9] for row in rows) < 350
+    vectors = tmp_path / "vectors.txt"
+    vectors.write_text("".join(" ".join(str(value) for value in row) + "\n" for row in rows))
+    image = tmp_path / "gaincalc.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "tests" / "rtl" / "gaincalc_tb.sv"),
+                    str(ROOT / "rtl" / "ullfracn_gaincalc.sv"), str(ROOT / "rtl" / "ullfracn_multiplier.sv")],
+                   check=True, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", str(image), f"+vectors={vectors}"],
+                            capture_output=True, text=True, timeout=120)
+    last = re.search(r"(\d+) vectors, (\d+) passed, (\d+) failed", result.stdout)
+    assert last is not None, result.stdout
+    assert (int(last[1]), int(last[2]), int(last[3])) == (400, 400, 0), result.stdout
+
+    # a garbled vector file must fail
+    vectors.write_text("1 2 3\n")
+    result = subprocess.run(["vvp", "-n", str(image), f"+vectors={vectors}"],
+                            capture_output=True, text=True, timeout=60)
+    last = re.search(r"(\d+) vectors, (\d+) passed, (\d+) failed", result.stdout)
+    assert last is not None and int(last[3]) > 0, result.stdout

@@ -44,6 +44,7 @@ module logic_tb;
 
   localparam int STATE_SEARCH = 3;
   localparam int STATE_SHARED = 9;
+  localparam int STATE_RECALC = 11;
   localparam int STATE_FAIL   = 12;
 
   // ==========================================================================
@@ -544,6 +545,9 @@ module logic_tb;
     int  want, entry, status, code;
     bit  close_call;
     real c0, c1, c2, scale, quotient, target, slope, gain, volts, hz;
+
+    // a LOAD in band leaves locked set while the code is recomputed
+    for (int i = 0; i < 1000 && int'(dut.u_sequencer.state) == STATE_RECALC; i++) @(posedge ref_clk);
 
     target = ratio * REF_HZ;
     entry  = table_entry(band);

@@ -20,7 +20,8 @@ pulse. The table below lists the modules.
 | ullfracn_regs | ref_clk | registers, pair check on LOAD, status flags |
 | ullfracn_handoff | div_clk | accepted word and mode into the divider domain at one divider edge |
 | ullfracn_sequencer | ref_clk | power-up, band search, gain calibration, release, relock |
-| ullfracn_gaincalc | ref_clk | pump code and band test from the stored fit, 16 cycles |
+| ullfracn_gaincalc | ref_clk | pump code and band test from the stored fit, about 150 cycles |
+| ullfracn_multiplier | ref_clk | shift-and-add multiplier shared by the fit arithmetic |
 | ullfracn_counter | div_clk to ref_clk | Gray count of divider edges, read on ref_clk |
 | ullfracn_lockdet | ref_clk | lock windows and running edge difference |
 | ullfracn_watchdog | ref_clk to div_clk | reference loss seen from div_clk |
@@ -116,8 +117,10 @@ lies outside [c0, c2]. The pump code is
     pump = clamp(round((T + 16) x 307.2 / s) - 16, 0, 31)
 
 where T is the table entry of the band. ullfracn_gaincalc evaluates this as one exact
-integer quotient, rounded half up, so the code equals the real-valued rule except that
-a tie rounds up. A clamped code sets STATUS bit 1. A slope that is not positive at the
+integer quotient, rounded half up, with its eight products taken one after the other on a
+shared serial multiplier. The code therefore equals the real-valued rule, with a tie
+rounded up. python/ullfracn/calrule.py holds the same rule in exact fractions, for the
+model and the tests. A clamped code sets STATUS bit 1. A slope that is not positive at the
 target sets cal_fail. The counts and the word at calibration are kept as the fit.
 
 After the fit, vctl is held at preset 2 for 512 cycles so that C1 returns near 0.85 V, and
@@ -132,7 +135,8 @@ and sets lost_lock.
 A LOAD while the loop is closed runs the band test on the stored fit. The counts are
 scaled by the ratio of the word at calibration to the new word. The new target is in band
 when it lies between the fitted parabola at 0.6 V and at 1.1 V. If so, the pump code is
-recomputed from the scaled fit and the loop stays closed. If not, locked is cleared and
+recomputed from the scaled fit and the loop stays closed. The test and the new code take
+about 130 reference cycles (2.6 us), and the loop runs on with the old code meanwhile. If not, locked is cleared and
 band search restarts. A LOAD in any other running state restarts band search.
 
 A band search or calibration window times out when the divider gives no edge for 64
@@ -234,14 +238,21 @@ The figures of the cold starts are below, from the same run.
 The ss gains sit above 1 and the ff gains below because the presets follow the supply
 (0.478, 0.808 and 1.143 V at ss), while the rule takes them 0.35 V apart.
 
-### 6.2 Reset test
+### 6.2 Fit arithmetic
+
+tests/rtl/gaincalc_tb.sv drives ullfracn_gaincalc with 400 seeded random vectors (counts,
+table entries and word pairs within 15% of each other, with flat, falling and clamped
+cases) and compares the code, the clamp flag, the slope flag and the band test with
+calrule.py. All 400 agree (pytest, tests/test_logic.py).
+
+### 6.3 Reset test
 
 tests/rtl/ctrl_reset_tb.sv starts with every input unknown, asserts rst_n, starts both
 clocks with the bus still unknown, then releases reset with the bus idle. Every output bit
 is tested on its own at each edge for 64 reference cycles. It found 0 unknown bits in 209
 samples. With the reset of the hand-off registers removed it finds 5 (mod).
 
-### 6.3 Lint and sign-off
+### 6.4 Lint and sign-off
 
 Verilator 5.046 with --lint-only -Wall on ullfracn_ctrl gives no warning. The sign-off
 bench `logic` (python/ullfracn/logic_bench.py) compiles and runs both Icarus benches and
