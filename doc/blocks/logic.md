@@ -220,8 +220,9 @@ the synthetic fits.
 | slow_slip | a 500 ppm error clears locked and restarts band search | 5 passed |
 | release_at | slip at 20.3, path A released with the divider edge 0.3 to 17.8 ns before the releasing edge, in 2.5 ns steps | 8 x 15 passed |
 
-The whole bench gave 27 cases, 364 checks passed and 0 failed, in 166 CPU seconds.
-The figures of the cold starts are below, from the same run.
+The sign-off bench (signoff sim, logic at tt) gave 27 cases, 364 checks passed and 0
+failed, and 0 unknown bits in the reset test, in 147 CPU seconds. The figures of the cold
+starts are below, from the same run.
 
 | Fit | N.F | Band | Pump | c0, c1, c2 | Lock (V) | Gain |
 |---|---|---|---|---|---|---|
@@ -254,7 +255,9 @@ samples. With the reset of the hand-off registers removed it finds 5 (mod).
 
 ### 6.4 Lint and sign-off
 
-Verilator 5.046 with --lint-only -Wall on ullfracn_ctrl gives no warning. The sign-off
+Verilator 5.046 with --lint-only -Wall on ullfracn_ctrl gives no warning. A generic Yosys
+synthesis (read_slang, synth -flatten, no cell library) gives 9714 cells, 1400 of them
+flip-flops. That is a size estimate only, and the OpenROAD flow gives the real figures. The sign-off
 bench `logic` (python/ullfracn/logic_bench.py) compiles and runs both Icarus benches and
 prints failures, cases, checks, reset_unknown and cpu_s. A bench that does not compile or
 run, or a log whose case lines do not add up to its summary, stops the bench with an
