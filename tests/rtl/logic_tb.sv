@@ -156,8 +156,12 @@ module logic_tb;
   int     good_windows = 0;
   int     entries [16];
 
+  int     sel_moves    = 0;
+
   always @(posedge ref_clk)
     if (dut.u_lockdet.window_done && dut.u_lockdet.window_good) good_windows++;
+
+  always @(sel) sel_moves++;
 
   function automatic real osc_hz(input int code, input real volts);
     real u;
@@ -584,9 +588,14 @@ module logic_tb;
     $display("  N.F %0.5f: band %0d, pump %0d, counts %0.0f %0.0f %0.0f, lock at %0.3f V, gain %0.3f",
              ratio, band, pump, c0, c1, c2, volts, gain);
 
-    b_widest = 0.0;
-    a_widest = 0.0;
+    b_widest  = 0.0;
+    a_widest  = 0.0;
+    sel_moves = 0;
     measure_hz(20.0, hz);
+    if (dut.word_f != '0 && dut.word_cancel)
+      check(sel_moves > 100, $sformatf("sel moved %0d times in 20 us at a fractional word", sel_moves));
+    else
+      check(sel == '0, "cells on path B at an integer word");
     check(hz / target - 1.0 < 2.0e-4 && 1.0 - hz / target < 2.0e-4,
           $sformatf("oscillator %0.6f MHz against %0.6f MHz", hz / 1.0e6, target / 1.0e6));
     check(clr_a === 1'b0 && clr_b === 1'b0, "a detector still held clear in lock");

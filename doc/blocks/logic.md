@@ -199,8 +199,9 @@ neighbour where the two distances differ by under 2 counts), the pump code that 
 gives on the counts the logic took (scaled to the present word), the loop gain from the
 model's local slope at the lock point within 0.85 to 1.2 of nominal unless the code is
 clamped, the lock point within 0.6 to 1.1 V, the mean oscillator frequency within 200
-ppm of the target over 20 us, both detectors released with no pulse wider than 3 ns, and
-STATUS reading locked and shared.
+ppm of the target over 20 us, both detectors released with no pulse wider than 3 ns, sel
+moving at a fractional word with cancellation on and 0 at an integer word, and STATUS
+reading locked and shared.
 
 The cases and their results are listed below. The run is the logic bench in Icarus 13 on
 the synthetic fits.
