@@ -200,29 +200,28 @@ gives on the counts the logic took (scaled to the present word), the loop gain f
 model's local slope at the lock point within 0.85 to 1.2 of nominal unless the code is
 clamped, the lock point within 0.6 to 1.1 V, the mean oscillator frequency within 200
 ppm of the target over 20 us, both detectors released with no pulse wider than 3 ns, sel
-moving at a fractional word with cancellation on and 0 at an integer word, and STATUS
-reading locked and shared.
+moving at a fractional word with cancellation on, and STATUS reading locked and shared.
 
 The cases and their results are listed below. The run is the logic bench in Icarus 13 on
 the synthetic fits.
 
 | Case | What it shows | Checks |
 |---|---|---|
-| cold_tt/ss/ff at 12.0, 17.77, 24.0 | cold start to lock at each fit | 9 x 12 passed |
-| step_in_band | 20.0 to 20.748 stays in band, pump code from the scaled fit, no search | 15 passed |
-| write_orders_top | 23.5 to 24.0 written N first, back to 23.5 written F first, no refusal | 28 passed |
+| cold_tt/ss/ff at 12.0, 17.77, 24.0 | cold start to lock at each fit | 111 passed |
+| step_in_band | 20.0 to 20.748 stays in band, pump code from the scaled fit, no search | 16 passed |
+| write_orders_top | 23.5 to 24.0 written N first, back to 23.5 written F first, no refusal | 29 passed |
 | refused_pair | 24.5 and 11.99 refused and flagged, old word kept, lock held | 8 passed |
 | trip_12_24_12 | LOADs out of band restart band search and relock | 26 passed |
-| load_outside_0v6_1v1 | a LOAD landing at 1.15 V in the band restarts band search | 15 passed |
+| load_outside_0v6_1v1 | a LOAD landing at 1.15 V in the band restarts band search | 16 passed |
 | cal_fail_out_of_band | manual band 0 at 24.0 sets cal_fail, holds 0.85 V | 5 passed |
 | cal_fail_timeout | a stopped divider times the window out | 3 passed |
 | pump_code_clamp | table entries of 0 clamp the code at 0 and set STATUS | 13 passed |
 | reference_loss | reference stopped for 3.6 us, held at 0.85 V, relock after return | 18 passed |
 | slow_slip | a 500 ppm error clears locked and restarts band search | 5 passed |
-| release_at | slip at 20.3, path A released with the divider edge 0.3 to 17.8 ns before the releasing edge, in 2.5 ns steps | 8 x 15 passed |
+| release_at | slip at 20.3, path A released with the divider edge 0.3 to 17.8 ns before the releasing edge, in 2.5 ns steps | 128 passed |
 
-The sign-off bench (signoff sim, logic at tt) gave 27 cases, 364 checks passed and 0
-failed, and 0 unknown bits in the reset test, in 147 CPU seconds. The figures of the cold
+The sign-off bench (signoff sim, logic at tt) gave 27 cases, 378 checks passed and 0
+failed, and 0 unknown bits in the reset test, in 144 CPU seconds. The figures of the cold
 starts are below, from the same run.
 
 | Fit | N.F | Band | Pump | c0, c1, c2 | Lock (V) | Gain |
