@@ -168,7 +168,9 @@ module ullfracn_sequencer #(
       wait_cycles   <= (wait_cycles == '0) ? '0 : wait_cycles - 11'd1;
 
       if (!enable) begin
+        // the slowest band, so the divider starts slow at the next power-up
         state   <= IDLE;
+        band    <= '0;
         preset  <= PRESET_OFF;
         pd      <= 1'b1;
         clear_a <= 1'b1;

@@ -164,9 +164,32 @@ steps of the Gray count, and the sequencer then starts again from band search. A
 toggle bit would not serve here, because the divider samples it at the reference rate
 right on its edge in lock, and at half the rate it aliases to a stopped clock.
 
-## 6. Verification
+## 6. Clock domain crossings
 
-### 6.1 Logic testbench
+Every signal that crosses between the clocks is listed below with the way it crosses.
+The word and mode need no timing across the crossing, because they are held still from
+the request toggle until its acknowledge returns.
+
+| From | To | Signal | Scheme |
+|---|---|---|---|
+| div_clk | ref_clk | divider edge count | 16-bit Gray count, two flops |
+| div_clk | ref_clk | hand-off acknowledge | toggle, two flops |
+| div_clk | ref_clk | reference lost | level, two flops |
+| div_clk | outputs | reference lost | level, gates locked, lost_lock, preset, clr_a, clr_b |
+| ref_clk | div_clk | hand-off request | toggle, two flops |
+| ref_clk | div_clk | word and mode | held, copied when the request arrives |
+| ref_clk | div_clk | reference cycle count | 4-bit Gray count, two flops |
+| ref_clk | ref_clk falling | clear and share requests | half-cycle path |
+| div_clk | ref_clk falling | residue into the DWA | half-cycle path, as in the datapath |
+
+div_clk normally runs at the reference rate, and within about 25% of it during band
+search and calibration. While the loop follows a LOAD to a much lower word it can run at
+the ring's highest frequency over the new modulus, up to about 136 MHz for 1.5 GHz over
+11, so the div_clk domain is timed at 7 ns.
+
+## 7. Verification
+
+### 7.1 Logic testbench
 
 tests/rtl/logic_tb.sv closes the sequencer's loops around a reference-cycle model of the
 loop written in SystemVerilog. The oscillator frequency is the band's polynomial in vctl,
@@ -239,21 +262,21 @@ starts are below, from the same run.
 The ss gains sit above 1 and the ff gains below because the presets follow the supply
 (0.478, 0.808 and 1.143 V at ss), while the rule takes them 0.35 V apart.
 
-### 6.2 Fit arithmetic
+### 7.2 Fit arithmetic
 
 tests/rtl/gaincalc_tb.sv drives ullfracn_gaincalc with 400 seeded random vectors (counts,
 table entries and word pairs within 15% of each other, with flat, falling and clamped
 cases) and compares the code, the clamp flag, the slope flag and the band test with
 calrule.py. All 400 agree (pytest, tests/test_logic.py).
 
-### 6.3 Reset test
+### 7.3 Reset test
 
 tests/rtl/ctrl_reset_tb.sv starts with every input unknown, asserts rst_n, starts both
 clocks with the bus still unknown, then releases reset with the bus idle. Every output bit
 is tested on its own at each edge for 64 reference cycles. It found 0 unknown bits in 209
 samples. With the reset of the hand-off registers removed it finds 5 (mod).
 
-### 6.4 Lint and sign-off
+### 7.4 Lint and sign-off
 
 Verilator 5.046 with --lint-only -Wall on ullfracn_ctrl gives no warning. A generic Yosys
 synthesis (read_slang, synth -flatten, no cell library) gives 9714 cells, 1400 of them
