@@ -114,7 +114,7 @@ of settling at each, giving c0, c1 and c2 (clamped at 4095). cal_fail is set whe
 lies outside [c0, c2]. The pump code is
 
     b = (c2 - c0)/2,  a = (c2 + c0)/2 - c1,  x = (1024 - c1)/b,  s = (b + 2 a x)/0.35
-    pump = clamp(round((T + 16) x 307.2 / s) - 16, 0, 31)
+    pump = clamp(round(307.2 (T + 16) / s) - 16, 0, 31)
 
 where T is the table entry of the band. ullfracn_gaincalc evaluates this as one exact
 integer quotient, rounded half up, with its eight products taken one after the other on a
@@ -135,9 +135,10 @@ and sets lost_lock.
 A LOAD while the loop is closed runs the band test on the stored fit. The counts are
 scaled by the ratio of the word at calibration to the new word. The new target is in band
 when it lies between the fitted parabola at 0.6 V and at 1.1 V. If so, the pump code is
-recomputed from the scaled fit and the loop stays closed. The test and the new code take
-about 130 reference cycles (2.6 us), and the loop runs on with the old code meanwhile. If not, locked is cleared and
-band search restarts. A LOAD in any other running state restarts band search.
+recomputed from the scaled fit and the loop stays closed. If not, locked is cleared and
+band search restarts. The test and the new code take about 130 reference cycles (2.6 us),
+and the loop runs on with the old code meanwhile. A LOAD in any other running state
+restarts band search.
 
 A band search or calibration window times out when the divider gives no edge for 64
 reference cycles. That sets cal_fail, and the sequencer waits in FAIL with vctl held at
@@ -185,7 +186,7 @@ the request toggle until its acknowledge returns.
 div_clk normally runs at the reference rate, and within about 25% of it during band
 search and calibration. While the loop follows a LOAD to a much lower word it can run at
 the ring's highest frequency over the new modulus, up to about 136 MHz for 1.5 GHz over
-11, so the div_clk domain is timed at 7 ns.
+11, so the div_clk domain should be timed at 7 ns.
 
 ## 7. Verification
 
@@ -198,8 +199,8 @@ drive a pump of 16 cells split by sel into a forward-Euler model of the third-or
 filter. While a preset is active, vctl is held at the preset level and C1 charges through
 R1 and R3. Reference edges fall on step boundaries, divider edges are placed inside a
 step from the oscillator phase, and the detector charge is summed piece by piece. Steps
-are 1 ns with the loop closed and 4 ns otherwise. Halving both steps changed no printed
-figure of any case.
+are 1 ns with the loop closed and 4 ns otherwise. A run with half these steps printed the
+same band, code, counts and lock point in every case.
 
 The band tables, pump current and filter come from tests/rtl/loop_fits.svh, written by
 python/ullfracn/fits_sv.py from ring tuning tables of the ring bench's CSV form, one a
@@ -280,9 +281,11 @@ samples. With the reset of the hand-off registers removed it finds 5 (mod).
 
 Verilator 5.046 with --lint-only -Wall on ullfracn_ctrl gives no warning. A generic Yosys
 synthesis (read_slang, synth -flatten, no cell library) gives 9714 cells, 1400 of them
-flip-flops. That is a size estimate only, and the OpenROAD flow gives the real figures. The sign-off
-bench `logic` (python/ullfracn/logic_bench.py) compiles and runs both Icarus benches and
-prints failures, cases, checks, reset_unknown and cpu_s. A bench that does not compile or
-run, or a log whose case lines do not add up to its summary, stops the bench with an
-error and prints no figure. The planted fault tests/faults/logic_band_first_past.patch
-keeps the first band past the target, and the logic bench fails on it.
+flip-flops. That is a size estimate only, and the OpenROAD flow gives the real figures.
+
+The sign-off bench `logic` (python/ullfracn/logic_bench.py) compiles and runs both Icarus
+benches and prints failures, cases, checks, reset_unknown and cpu_s. A bench that does not
+compile or run, or a log whose case lines do not add up to its summary, stops the bench
+with an error and prints no figure. The planted fault tests/faults/logic_band_first_past.patch
+keeps the first band past the target. On a patched copy the bench printed failures = 10,
+every one a band one above the rule's.
