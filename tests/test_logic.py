@@ -289,3 +289,37 @@ def test_gaincalc_matches_rule(tmp_path):
                             capture_output=True, text=True, timeout=60)
     last = re.search(r"(\d+) vectors, (\d+) passed, (\d+) failed", result.stdout)
     assert last is not None and int(last[3]) > 0, result.stdout
+
+
+# ----------------------------------------------------------------------------
+# Bench script
+# ----------------------------------------------------------------------------
+
+def test_bench_script_fails_without_rtl(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setattr(logic_bench, "RTL", tmp_path / "empty")
+    assert logic_bench.main() == 1
+    assert "failures" not in capsys.readouterr().out
+
+
+def test_bench_script_fails_on_broken_rtl(tmp_path, monkeypatch, capsys):
+    broken = tmp_path / "rtl"
+    broken.mkdir()
+    for path in RTL:
+        text = path.read_text()
+        if path.name == "ullfracn_lockdet.sv":
+            text = text.replace("endmodule", "")
+        (broken / path.name).write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setattr(logic_bench, "RTL", broken)
+    assert logic_bench.main() == 1
+    assert "failures" not in capsys.readouterr().out
+
+
+def test_one_bench_case_runs(tmp_path):
+    image = tmp_path / "logic_tb.vvp"
+    logic_bench.compile_bench(logic_bench.LOOP_BENCH, image)
+    result = subprocess.run(["vvp", "-n", str(image), "+only=cal_fail"], capture_output=True,
+                            text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    assert logic_bench.parse_bench(result.stdout) == {"cases": 2, "failures": 0, "passed": 8}
