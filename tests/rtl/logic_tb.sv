@@ -177,6 +177,7 @@ module logic_tb;
   function automatic real osc_slope(input int code, input real volts);
     real u;
     int  base;
+    if (code >= FIT_BANDS) code = FIT_BANDS - 1;
     u    = volts - FIT_V0;
     base = (fit * FIT_BANDS + code) * FIT_TERMS;
     return fit_k[base + 1] + u * (2.0 * fit_k[base + 2] + u * 3.0 * fit_k[base + 3]);
@@ -546,7 +547,7 @@ module logic_tb;
   // A locked loop in its band: band by the rule, vctl in the lock window,
   // gain inside the calibrated window, B pulses paired with A, frequency.
   task automatic check_lock(input real ratio, input bit check_band);
-    int  want, entry, status, code;
+    int  want, seen, entry, status, code;
     bit  close_call;
     real c0, c1, c2, scale, quotient, target, slope, gain, volts, hz;
 
@@ -556,9 +557,11 @@ module logic_tb;
     target = ratio * REF_HZ;
     entry  = table_entry(band);
 
+    // codes above a shorter table run as its top band
     if (check_band) begin
       expected_band(ratio, want, close_call);
-      check(int'(band) == want || (close_call && (int'(band) - want == 1 || want - int'(band) == 1)),
+      seen = (int'(band) < FIT_BANDS) ? int'(band) : FIT_BANDS - 1;
+      check(seen == want || (close_call && (seen - want == 1 || want - seen == 1)),
             $sformatf("band %0d, the search rule gives %0d at N.F %0.5f", band, want, ratio));
     end
 

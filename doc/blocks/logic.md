@@ -245,7 +245,7 @@ the synthetic fits.
 | release_at | slip at 20.3, path A released with the divider edge 0.3 to 17.8 ns before the releasing edge, in 2.5 ns steps | 128 passed |
 
 The sign-off bench (signoff sim, logic at tt) gave 27 cases, 378 checks passed and 0
-failed, and 0 unknown bits in the reset test, in 144 CPU seconds. The figures of the cold
+failed, and 0 unknown bits in the reset test, in 168 CPU seconds. The figures of the cold
 starts are below, from the same run.
 
 | Fit | N.F | Band | Pump | c0, c1, c2 | Lock (V) | Gain |
