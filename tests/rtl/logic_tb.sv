@@ -828,6 +828,25 @@ module logic_tb;
     end_case();
   endtask
 
+  task automatic case_modes();
+    bit ok;
+    begin_case("classical_mode");
+    power_on(0, 17.77, CTRL_RUN & ~CTRL_CANCEL, 16);
+    wait_locked(COLD_US, ok);
+    check(ok, "no lock with cancellation off");
+    if (ok) check_lock(17.77, 1'b1);
+    check(sel == '0, "cells on path B with cancellation off");
+    end_case();
+
+    begin_case("table_code");
+    power_on(1, 17.77, CTRL_RUN & ~CTRL_GAIN, 21);
+    wait_locked(COLD_US, ok);
+    check(ok, "no lock with gain calibration off");
+    check(int'(pump) == 21, $sformatf("pump code %0d with gain calibration off, table entry 21", pump));
+    check(cal_fail === 1'b0 && lost_lock === 1'b0, "a flag set with gain calibration off");
+    end_case();
+  endtask
+
   task automatic case_reference_loss();
     bit  ok;
     int  status;
@@ -937,6 +956,7 @@ module logic_tb;
     if (wanted("load_outside_0v6_1v1")) case_outside_window();
     if (wanted("cal_fail"))             case_cal_fail();
     if (wanted("pump_code_clamp"))      case_saturated();
+    if (wanted("modes"))                case_modes();
     if (wanted("reference_loss"))       case_reference_loss();
     if (wanted("slow_slip"))            case_slow_slip();
     for (int i = 0; i < 8; i++)

@@ -2,7 +2,7 @@
 
 The release cases force a slip by removing divider phase from the loop model. Removing two
 divider periods at once did not clear locked: the running difference moved by 1 at most,
-and the loop regained the lost phase in about 6 us (logic bench, release case at N.F 20.3).
+and the loop regained the lost phase in about 6 us (logic bench, release case at N.F 20.0).
 
 The difference stored at lock may or may not include the edge that falls on the sampling
 reference edge, so a loss of two edges can read as one for as long as the loop takes to
