@@ -240,12 +240,14 @@ the synthetic fits.
 | cal_fail_out_of_band | manual band 0 at 24.0 sets cal_fail, holds 0.85 V | 5 passed |
 | cal_fail_timeout | a stopped divider times the window out | 3 passed |
 | pump_code_clamp | table entries of 0 clamp the code at 0 and set STATUS | 13 passed |
+| classical_mode | cold start at 17.77 with cancellation off, every cell on path A | 12 passed |
+| table_code | gain calibration off at the ss fit, the code is the table entry | 3 passed |
 | reference_loss | reference stopped for 3.6 us, held at 0.85 V, relock after return | 18 passed |
 | slow_slip | a 500 ppm error clears locked and restarts band search | 5 passed |
 | release_at | slip at 20.3, path A released with the divider edge 0.3 to 17.8 ns before the releasing edge, in 2.5 ns steps | 128 passed |
 
-The sign-off bench (signoff sim, logic at tt) gave 27 cases, 378 checks passed and 0
-failed, and 0 unknown bits in the reset test, in 168 CPU seconds. The figures of the cold
+The sign-off bench (signoff sim, logic at tt) gave 29 cases, 393 checks passed and 0
+failed, and 0 unknown bits in the reset test, in 185 CPU seconds. The figures of the cold
 starts are below, from the same run.
 
 | Fit | N.F | Band | Pump | c0, c1, c2 | Lock (V) | Gain |
