@@ -289,5 +289,5 @@ The sign-off bench `logic` (python/ullfracn/logic_bench.py) compiles and runs bo
 benches and prints failures, cases, checks, reset_unknown and cpu_s. A bench that does not
 compile or run, or a log whose case lines do not add up to its summary, stops the bench
 with an error and prints no figure. The planted fault tests/faults/logic_band_first_past.patch
-keeps the first band past the target. On a patched copy the bench printed failures = 10,
+keeps the first band past the target. On a patched copy the bench printed failures = 11,
 every one a band one above the rule's.
