@@ -31,8 +31,8 @@ xdv2  divb  VSS VSS VDD VDD div  sky130_fd_sc_hd__inv_4
 vss   VSS 0 0
 
 * ---------------------------------------------------------------- detectors
-xpfda ref div up_a upb_a dn_a dnb_a VDD VSS pfd
-xpfdb ref div up_b upb_b dn_b dnb_b VDD VSS pfd
+xpfda ref div 0 up_a upb_a dn_a dnb_a VDD VSS pfd
+xpfdb ref div 0 up_b upb_b dn_b dnb_b VDD VSS pfd
 
 * ---------------------------------------------------------------- pump load
 * The real pump at code 16, trim 16, eight cells on each path, with its output

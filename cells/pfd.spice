@@ -2,7 +2,7 @@
 * pfd.spice : phase-frequency detector with delayed reset
 * ==========================================================================
 
-.subckt pfd ref div up upb dn dnb VDD VSS
+.subckt pfd ref div clr up upb dn dnb VDD VSS
 
 * ---------------------------------------------------------------- flops
 xfup  ref  VDD rstb VSS VSS VDD VDD qup  sky130_fd_sc_hd__dfrtp_1  $ smallest kit flop, Q sees one inverter
@@ -17,7 +17,9 @@ xdn2  dnb  VSS VSS VDD VDD dn           sky130_fd_sc_hd__inv_2    $ as xup2
 * ---------------------------------------------------------------- reset
 * The AND is taken after the output buffers, so the reset cannot start before
 * both pump pins are fully high. That delay alone sets the 0.34 ns overlap.
-xand  up   dn  VSS VSS VDD VDD rstb     sky130_fd_sc_hd__nand2_1  $ both reset pins, light load
+* clr holds both flops in reset through the same gate, so a cleared detector
+* gives no pulse at all.
+xrst  up   dn  clr VSS VSS VDD VDD rstb sky130_fd_sc_hd__a21oi_1  $ NMOS pair as the nand2 it replaces
 
 * ---------------------------------------------------------------- wire estimates
 cwq1  qup  VSS 1f

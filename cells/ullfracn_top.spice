@@ -3,7 +3,7 @@
 * ==========================================================================
 
 .subckt ullfracn_top ref band3 band2 band1 band0 pump4 pump3 pump2 pump1 pump0
-+ trim4 trim3 trim2 trim1 trim0 preset1 preset0 pd
++ trim4 trim3 trim2 trim1 trim0 preset1 preset0 pd clr_a clr_b
 + mod4 mod3 mod2 mod1 mod0
 + sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
 + div_clk clk_out vctl VDD VSS
@@ -14,19 +14,14 @@ xbuf    vco clk_out VDD VSS buffer
 
 * divider and retime pair
 xdiv    vco mod4 mod3 mod2 mod1 mod0 div_clk first VDD VSS divider
-xrt1    vco first div_a VDD VSS retime
-xrt2    vco div_a div_b VDD VSS retime
-* dummy D load on div_b, so that div_a and div_b see equal loads
-xrtd    vco div_b dummy VDD VSS retime
+xedge   vco first div_a div_b VDD VSS ullfracn_edge
 
 * detectors, pump, bias and filter
 xcore   ref div_a div_b pump4 pump3 pump2 pump1 pump0 trim4 trim3 trim2 trim1 trim0
-+       preset1 preset0 pd
++       preset1 preset0 pd clr_a clr_b
 +       sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
 +       vctl VDD VSS ullfracn_core
 
 * wire estimates
 cwvco   vco   VSS 15f   $ ring to divider, retime clocks and buffer
-cwdiva  div_a VSS 4f
-cwdivb  div_b VSS 4f
 .ends

@@ -30,7 +30,8 @@ from .netcount import count_devices
 from .spiceraw import read_raw
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-WHOLE_INCLUDES = (ROOT / "cells" / "ullfracn_core.spice", ROOT / "cells" / "ullfracn_top.spice")
+WHOLE_INCLUDES = (ROOT / "cells" / "ullfracn_core.spice", ROOT / "cells" / "ullfracn_edge.spice",
+                  ROOT / "cells" / "ullfracn_top.spice")
 
 # ---------------------------------------------------------------- settings
 REF_HZ        = 50e6
@@ -145,7 +146,7 @@ def transistor_loop(band):
     """The whole transistor loop, with the clock spine load."""
     codes = control_levels(band)
     return f"""* loop on transistors
-xtop   ref {codes['band']} {codes['pump']} {codes['trim']} {{preset}} pd {{mods}} {{sels}}
+xtop   ref {codes['band']} {codes['pump']} {codes['trim']} {{preset}} pd 0 0 {{mods}} {{sels}}
 +      div_clk clk_out vctl VDD 0 ullfracn_top
 
 * clock spine load
@@ -186,7 +187,7 @@ aout   [d_div_a d_div_b d_vco] [div_a div_b vco] divider_out
 .model divider_out dac_bridge out_low=0 out_high={vdd} t_rise={fit['rise']:.4g} t_fall={fit['rise']:.4g}
 
 * detectors, pump, bias and filter on transistors
-xcore  ref div_a div_b {codes['pump']} {codes['trim']} {{preset}} pd {{sels}}
+xcore  ref div_a div_b {codes['pump']} {codes['trim']} {{preset}} pd 0 0 {{sels}}
 +      vctl VDD 0 ullfracn_core
 """
 
