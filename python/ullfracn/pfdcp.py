@@ -66,8 +66,8 @@ def environment():
 
 
 def sample_run():
-    """True when signoff runs a mismatch sample rather than the nominal devices."""
-    return os.environ.get("SIGNOFF_SAMPLE", "").strip() not in ("", "0", "nominal")
+    """True when signoff runs a mismatch sample: it sets SIGNOFF_SEED only then."""
+    return bool(os.environ.get("SIGNOFF_SEED", "").strip())
 
 
 # ---------------------------------------------------------------- measurements

@@ -3,11 +3,12 @@
 ## 1. Design
 
 The bench `loop` (python/ullfracn/loop.py) closes the loop at one corner at
-N.F = 23.99 (1.1995 GHz) with cancellation, dither and DWA on, pump code 16 and
-trim code 16, the fractional datapath co-simulated through
-model/datapath_cosim.spice, and a reference of 50 MHz from a 50 ohm source
-behind two kit inverters. The whole deck is the analog top of
-cells/ullfracn_top.spice with every block from cells/ and the clock spine load
+N.F = 23.99 (1.1995 GHz) with cancellation, dither and DWA on, pump code 16,
+trim code 16 and both detector clears (clr_a, clr_b) tied low, the fractional
+datapath co-simulated through model/datapath_cosim.spice, and a reference of
+50 MHz from a 50 ohm source behind two kit inverters. The whole deck is the
+analog top of cells/ullfracn_top.spice, with the retime pair of
+cells/ullfracn_edge.spice and every block from cells/, and the clock spine load
 of one sky130_fd_sc_hd__clkbuf_16 input and 300 fF. Every simulation of the
 bench is written into its own run folder, and nothing is kept between runs.
 
