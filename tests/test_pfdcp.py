@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from ullfracn.pfdcp import (cycle_charges, echoed, line_deviation, next_phases, overlaps,
-                            skew, spur_dbc, trim_code, trim_step_s, zero_phase)
+                            skew, spur_dbc, trim_code, trim_step_current, trim_step_s,
+                            zero_phase)
 
 REF = 20e-9
 OSC = 1 / 1.2e9
@@ -193,6 +194,15 @@ def test_spur_garbled():
 
 
 # ---------------------------------------------------------------- trim
+def test_trim_step_current():
+    assert trim_step_current({"leak_0": 554e-9, "leak_31": -514e-9}) == pytest.approx(34.45e-9,
+                                                                                     rel=1e-3)
+    with pytest.raises(RuntimeError):
+        trim_step_current({"leak_0": -554e-9, "leak_31": 514e-9})
+    with pytest.raises(RuntimeError):
+        trim_step_current({"leak_0": 554e-9})
+
+
 def test_trim_step_and_code():
     step = trim_step_s(34.46e-9, 95e-6)
     assert step == pytest.approx(7.255e-12, rel=1e-3)

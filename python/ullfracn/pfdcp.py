@@ -33,18 +33,17 @@ CLEAR_S       = 2e-9                        # detectors released before it
 WINDOW_LEAD_S = 2e-9                        # a cycle's charge is read from here
 STEP_S        = 10e-12                      # largest step of the charge runs
 SPUR_STEP_S   = 20e-12
-SPUR_SETTLE   = 3                           # reference cycles before the ripple is read
-SPUR_CYCLES   = 4
+SPUR_SETTLE   = 2                           # reference cycles before the ripple is read
+SPUR_CYCLES   = 3
 HARMONICS     = 10
 RING_VCTL_F   = 90e-15                      # ring control gate, as in the loop bench
-OFFSET_PHASES = (0.0, 40e-12, 80e-12)       # first try, divider late
+OFFSET_PHASES = (-20e-12, 100e-12)          # first try, divider late
 REFINE_SPAN_S = 20e-12
 REFINE_TRIES  = 2
 CURVE_POINTS  = 9                           # 0 to one oscillator period
-NEAR_ZERO     = (20e-12, 60e-12)            # extra points where the offset lies
-CHECK_SPAN_S  = 20e-12                      # trimmed check, either side of zero
+BELOW_ZERO    = -40e-12                     # extra point for a negative offset
 SKEW_MODULUS  = 24
-SKEW_STOP_S   = 26e-9
+SKEW_STOP_S   = 23.5e-9                     # the first divider edge comes near 20.6 ns
 SKEW_STEP_S   = 10e-12
 
 
@@ -585,9 +584,8 @@ def block_figures(folder, header, netlist, vdd, pump_code=16, vctl=0.85, period_
     folder.mkdir(parents=True, exist_ok=True)
     cells, icp, step = static_run(folder, header, netlist, vdd, vctl, pump_code)
 
-    # charge from zero to one oscillator period, with points near the offset
-    curve = list(np.linspace(0.0, period_s, CURVE_POINTS))
-    phases = sorted(set(curve) | {-40e-12, *NEAR_ZERO})
+    # charge from zero to one oscillator period, and below zero for the offset
+    phases = [BELOW_ZERO, *np.linspace(0.0, period_s, CURVE_POINTS)]
     measured, charges, overlap = charge_run(folder, "curve", header, netlist, vdd, phases,
                                             vctl=vctl, pump_code=pump_code)
     offset, slope, _ = find_offset(folder, "curve", header, netlist, vdd, measured, charges,
@@ -613,13 +611,13 @@ def trim_step_s(step_a, slope_a):
 
 
 def offset_figures(folder, header, netlist, vdd, offset, slope, step_a):
-    """Trim code from the untrimmed offset, checked by one run."""
+    """Trim code from the untrimmed offset, checked by one run at zero phase.
+    The trim moves the charge curve and leaves its slope, so the trimmed
+    offset is the net charge at zero phase over the untrimmed slope."""
     step = trim_step_s(step_a, slope)
     code = trim_code(offset, step)
-    phases = [-CHECK_SPAN_S, CHECK_SPAN_S]
-    measured, charges, _ = charge_run(folder, "trimmed", header, netlist, vdd, phases, trim=code)
-    trimmed, _, _ = find_offset(folder, "trimmed", header, netlist, vdd, measured, charges,
-                                trim=code)
+    _, charges, _ = charge_run(folder, "trimmed", header, netlist, vdd, [0.0], trim=code)
+    trimmed = -charges[0] / slope
     print(f"trim_step_ps = {step * 1e12:.3f}")
     print(f"trim_code = {code}")
     print(f"offset_trim_ps = {abs(trimmed) * 1e12:.3f}")
