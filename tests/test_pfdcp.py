@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from ullfracn.pfdcp import (cycle_charges, echoed, line_deviation, next_phases, overlaps,
-                            skew, spur_dbc, trim_code, trim_step_current, trim_step_s,
+                            skew, spur_dbc, trim_code, trim_leaks, trim_step_s,
                             zero_phase)
 
 REF = 20e-9
@@ -194,26 +194,60 @@ def test_spur_garbled():
 
 
 # ---------------------------------------------------------------- trim
-def test_trim_step_current():
-    assert trim_step_current({"leak_0": 554e-9, "leak_31": -514e-9}) == pytest.approx(34.45e-9,
-                                                                                     rel=1e-3)
+UNIT = 34.46e-9
+
+
+def leaks(weights):
+    """Leaks at the codes of the static run for the given bit weights."""
+    def leak(code):
+        return 20e-9 + sum(w for bit, w in enumerate(weights) if not (code >> bit) & 1)
+    return {f"leak_{code}": leak(code) for code in (31, 30, 29, 27, 23, 15, 0)}
+
+
+def test_trim_leaks_known():
+    weights = UNIT * np.array([1, 2, 4, 8, 16])
+    step, read = trim_leaks(leaks(weights))
+    assert step == pytest.approx(UNIT, rel=1e-9)
+    assert read == pytest.approx(weights, rel=1e-9)
+
+
+def test_trim_leaks_fails():
+    values = leaks(UNIT * np.array([1, 2, 4, 8, 16]))
+    del values["leak_27"]
     with pytest.raises(RuntimeError):
-        trim_step_current({"leak_0": -554e-9, "leak_31": 514e-9})
+        trim_leaks(values)
     with pytest.raises(RuntimeError):
-        trim_step_current({"leak_0": 554e-9})
+        trim_leaks(leaks(-UNIT * np.array([1, 2, 4, 8, 16])))
 
 
 def test_trim_step_and_code():
-    step = trim_step_s(34.46e-9, 95e-6)
+    weights = UNIT * np.array([1, 2, 4, 8, 16])
+    step = trim_step_s(UNIT, 95e-6)
     assert step == pytest.approx(7.255e-12, rel=1e-3)
-    assert trim_code(44e-12, step) == 10
-    assert trim_code(-44e-12, step) == 22
-    assert trim_code(300e-12, step) == 0
-    assert trim_code(-300e-12, step) == 31
+    code, left = trim_code(44e-12, 95e-6, weights)
+    assert code == 10 and left == pytest.approx(44e-12 - 6 * step, abs=0.01e-12)
+    assert trim_code(-44e-12, 95e-6, weights)[0] == 22
+    assert trim_code(300e-12, 95e-6, weights)[0] == 0
+    assert trim_code(-300e-12, 95e-6, weights)[0] == 31
+
+
+def test_trim_code_follows_bit_weights():
+    uniform = UNIT * np.array([1, 2, 4, 8, 16])
+    heavy = uniform * np.array([1, 1, 1, 1.33, 1])
+    assert trim_code(-52e-12, 101e-6, uniform)[0] == 24
+    code, left = trim_code(-52e-12, 101e-6, heavy)
+    assert code == 23 and abs(left) < 5e-12
+
+
+@pytest.mark.parametrize("offset, slope, weights", [
+    (10e-12, 0, UNIT * np.ones(5)),
+    (np.nan, 95e-6, UNIT * np.ones(5)),
+    (10e-12, 95e-6, UNIT * np.ones(4)),
+    (10e-12, 95e-6, -UNIT * np.ones(5)),
+])
+def test_trim_code_fails(offset, slope, weights):
     with pytest.raises(ValueError):
-        trim_code(10e-12, 0)
-    with pytest.raises(ValueError):
-        trim_code(np.nan, step)
+        trim_code(offset, slope, weights)
 
 
 # ---------------------------------------------------------------- line and log

@@ -37,13 +37,14 @@ SPUR_SETTLE   = 2                           # reference cycles before the ripple
 SPUR_CYCLES   = 3
 HARMONICS     = 10
 RING_VCTL_F   = 90e-15                      # ring control gate, as in the loop bench
-OFFSET_PHASES = (-20e-12, 100e-12)          # first try, divider late
+OFFSET_PHASES = (-80e-12, 120e-12)          # first try, divider late
 REFINE_SPAN_S = 20e-12
+TRIM_CODES    = (31, 30, 29, 27, 23, 15, 0)
 REFINE_TRIES  = 2
 CURVE_POINTS  = 9                           # 0 to one oscillator period
-BELOW_ZERO    = -40e-12                     # extra point for a negative offset
+BELOW_ZERO    = -80e-12                     # extra point for a negative offset
 SKEW_MODULUS  = 24
-SKEW_STOP_S   = 23.5e-9                     # the first divider edge comes near 20.6 ns
+SKEW_STOP_S   = 24.5e-9                     # the first divider edge comes near 20.6 ns
 SKEW_STEP_S   = 10e-12
 
 
@@ -233,12 +234,22 @@ def spur_dbc(time, vctl, kvco, ref_hz, start, cycles, harmonics=HARMONICS):
     return float(levels_dbc[worst]), worst + 1, levels_dbc
 
 
-def trim_code(offset_s, step_s, zero=TRIM_CODE):
-    """Trim code that cancels offset_s. One code below zero adds one step of
-    UP leak, which moves the zero-charge phase by -step_s."""
-    if not step_s > 0 or not np.isfinite(offset_s):
-        raise ValueError("the trim step must be positive and the offset finite")
-    return int(min(max(zero - round(offset_s / step_s), 0), 31))
+def trim_code(offset_s, slope_a, weights_a, ref_hz=REF_HZ, zero=TRIM_CODE):
+    """Trim code whose UP leak, against the one at code zero, best cancels
+    offset_s. weights_a holds the leak of each bit while clear, from bit 0 up.
+    Returns (code, offset left)."""
+    weights_a = np.asarray(weights_a, dtype=float)
+    if weights_a.shape != (5,) or not np.all(weights_a > 0) or not slope_a > 0:
+        raise ValueError("five positive bit leaks and a positive slope are needed")
+    if not np.isfinite(offset_s):
+        raise ValueError("the offset must be finite")
+
+    def leak(code):
+        return sum(weight for bit, weight in enumerate(weights_a) if not (code >> bit) & 1)
+
+    left = {code: offset_s - (leak(code) - leak(zero)) / ref_hz / slope_a for code in range(32)}
+    code = min(left, key=lambda candidate: abs(left[candidate]))
+    return code, float(left[code])
 
 
 def echoed(log_text, prefix):
@@ -332,7 +343,7 @@ write {raw}
 
 def static_deck(header, netlist, vdd, vctl, pump_code, cells=True):
     """Operating points: each cell alone on each path with its pulse held
-    high, all cells on path A, and the trim leak at codes 0 and 31."""
+    high, all cells on path A, and the trim leak at TRIM_CODES."""
     lines = [f"""pfdcp cell currents and trim step
 .include {header}
 .include {netlist}
@@ -383,8 +394,8 @@ let whole = i(vhold) - $idle
 echo "static icp_a = $&whole"
 alter vua dc=0
 """)
-    # trim leak at both ends of the code
-    for code in (0, 31):
+    # trim leak with every bit set, with each bit alone cleared, and at code 0
+    for code in TRIM_CODES:
         for index, bit in enumerate(bits(code, 5)):
             lines.append(f"alter vt{4 - index} dc={vdd if bit else 0}\n")
         lines.append(f'op\nlet leak = i(vhold)\necho "static leak_{code} = $&leak"\n')
@@ -519,11 +530,11 @@ def charge_run(folder, name, header, netlist, vdd, phases, trim=TRIM_CODE, vctl=
 
 
 def static_run(folder, header, netlist, vdd, vctl=HOLD_V, pump_code=PUMP_CODE, cells=True):
-    """Cell currents in A, Icp of path A and the trim step current. Without
-    cells, only the trim step is run and the others come back empty."""
+    """Cell currents in A, Icp of path A and the trim leaks. Without cells,
+    only the trim is run and the others come back empty."""
     ngspice.run(folder, "static", static_deck(header, netlist, vdd, vctl, pump_code, cells))
     values = echoed((folder / "static.log").read_text(errors="replace"), "static")
-    step = trim_step_current(values)
+    step = trim_leaks(values)
     if not cells:
         return {}, None, step
     cells = {}
@@ -540,15 +551,19 @@ def static_run(folder, header, netlist, vdd, vctl=HOLD_V, pump_code=PUMP_CODE, c
     return cells, values["icp_a"], step
 
 
-def trim_step_current(values):
-    """Leak of one trim step, from the leaks at codes 0 and 31."""
-    for key in ("leak_0", "leak_31"):
-        if key not in values:
-            raise RuntimeError(f"static run printed no {key}")
+def trim_leaks(values):
+    """(mean step, leak of each bit from bit 0 up) in A. A bit adds its leak
+    while it is clear, so its weight is the leak with it alone cleared less
+    the leak with every bit set."""
+    for code in TRIM_CODES:
+        if f"leak_{code}" not in values:
+            raise RuntimeError(f"static run printed no leak_{code}")
     step = (values["leak_0"] - values["leak_31"]) / 31
-    if not step > 0:
+    weights = np.array([values[f"leak_{31 - (1 << bit)}"] - values["leak_31"]
+                        for bit in range(5)])
+    if not step > 0 or not np.all(weights > 0):
         raise RuntimeError("the trim leak does not fall as the code rises")
-    return step
+    return step, weights
 
 
 def find_offset(folder, name, header, netlist, vdd, phases, charges, **deck):
@@ -582,7 +597,7 @@ def block_figures(folder, header, netlist, vdd, pump_code=16, vctl=0.85, period_
     and sample of the header. Runs its own decks in folder."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    cells, icp, step = static_run(folder, header, netlist, vdd, vctl, pump_code)
+    cells, icp, trim = static_run(folder, header, netlist, vdd, vctl, pump_code)
 
     # charge from zero to one oscillator period, and below zero for the offset
     phases = [BELOW_ZERO, *np.linspace(0.0, period_s, CURVE_POINTS)]
@@ -599,7 +614,7 @@ def block_figures(folder, header, netlist, vdd, pump_code=16, vctl=0.85, period_
         "skew_s": skew_run(folder, header, netlist, vdd, vctl, pump_code),
         "phase_s": measured[inside], "charge_c": charges[inside],
         "offset_s": offset, "offset_slope_a": slope,
-        "icp_a": icp, "trim_step_a": step,
+        "icp_a": icp, "trim_a": trim,
     }
 
 
@@ -610,16 +625,19 @@ def trim_step_s(step_a, slope_a):
     return step_a / REF_HZ / slope_a
 
 
-def offset_figures(folder, header, netlist, vdd, offset, slope, step_a):
-    """Trim code from the untrimmed offset, checked by one run at zero phase.
-    The trim moves the charge curve and leaves its slope, so the trimmed
-    offset is the net charge at zero phase over the untrimmed slope."""
+def offset_figures(folder, header, netlist, vdd, offset, slope, trim):
+    """Trim code from the untrimmed offset and the leak of each trim bit,
+    checked by one run at zero phase. The trim moves the charge curve and
+    leaves its slope, so the trimmed offset is the net charge at zero phase
+    over the untrimmed slope."""
+    step_a, weights = trim
     step = trim_step_s(step_a, slope)
-    code = trim_code(offset, step)
+    code, left = trim_code(offset, slope, weights)
     _, charges, _ = charge_run(folder, "trimmed", header, netlist, vdd, [0.0], trim=code)
     trimmed = -charges[0] / slope
     print(f"trim_step_ps = {step * 1e12:.3f}")
     print(f"trim_code = {code}")
+    print(f"offset_trim_expected_ps = {left * 1e12:.3f}")
     print(f"offset_trim_ps = {abs(trimmed) * 1e12:.3f}")
     print(f"offset_trim_signed_ps = {trimmed * 1e12:.3f}")
 
@@ -642,7 +660,7 @@ def nominal(folder, header, netlist, vdd):
     print(f"offset_signed_ps = {offset * 1e12:.3f}")
     print(f"offset_slope_ua = {figures['offset_slope_a'] * 1e6:.3f}")
     offset_figures(folder, header, netlist, vdd, offset, figures["offset_slope_a"],
-                   figures["trim_step_a"])
+                   figures["trim_a"])
 
     # model figures
     print(f"skew_ps = {figures['skew_s'] * 1e12:.3f}")
@@ -672,14 +690,14 @@ def nominal(folder, header, netlist, vdd):
 
 def sample(folder, header, netlist, vdd):
     """Offset and trim only, for a mismatch sample."""
-    _, _, step = static_run(folder, header, netlist, vdd, cells=False)
+    _, _, trim = static_run(folder, header, netlist, vdd, cells=False)
     measured, charges, _ = charge_run(folder, "offset", header, netlist, vdd,
                                       list(OFFSET_PHASES))
     offset, slope, _ = find_offset(folder, "offset", header, netlist, vdd, measured, charges)
     print(f"offset_ps = {abs(offset) * 1e12:.3f}")
     print(f"offset_signed_ps = {offset * 1e12:.3f}")
     print(f"offset_slope_ua = {slope * 1e6:.3f}")
-    offset_figures(folder, header, netlist, vdd, offset, slope, step)
+    offset_figures(folder, header, netlist, vdd, offset, slope, trim)
 
 
 def main(argv=None):
