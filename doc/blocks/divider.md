@@ -36,6 +36,15 @@ The ports of the two subcircuits are listed below in their netlist order.
 
 The divider holds 196 transistors (three cells of 47, a last cell of 53 with the range gate, and the output inverter). A retime flop holds 11. Flop 1, flop 2 and the dummy flop on div_b add 33.
 
+Flop 1, flop 2, the dummy flop on div_b and the div_a and div_b wire estimates form the retime pair cell `ullfracn_edge` (cells/ullfracn_edge.spice), which the analog top instantiates. Its ports are listed below.
+
+| Subcircuit | Port | Direction | Function |
+|---|---|---|---|
+| ullfracn_edge | vco | in | ring output, clock of all three flops |
+| ullfracn_edge | first | in | first-cell output of the divider |
+| ullfracn_edge | div_a, div_b | out | retimed divider edge to detector A, and the same edge one period later to detector B |
+| ullfracn_edge | VDD, VSS | supply | |
+
 ## 3. Timing
 
 ### 3.1 Modulus
