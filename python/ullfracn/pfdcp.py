@@ -285,6 +285,21 @@ def clear_source(release, vdd):
             f"xclr  clrsrc 0 0 VDD VDD clr sky130_fd_sc_hd__inv_1\n")
 
 
+def detectors_and_pump(up_a, dn_a, up_b, dn_b, sels, pump, trim, vctl, inputs="ref div_a div_b clr"):
+    """Both detectors, the pump and its bias, with the output held at vctl.
+    Every deck places them first and in the order of ullfracn_core. The kit
+    draws each device's mismatch in netlist order, so this keeps one sample
+    the same chip in every deck of the bench."""
+    ref, div_a, div_b, clr = inputs.split()
+    return f"""xpfda {ref} {div_a} {clr} {up_a} upb_a {dn_a} dnb_a VDD 0 pfd
+xpfdb {ref} {div_b} {clr} {up_b} upb_b {dn_b} dnb_b VDD 0 pfd
+xcp   up_a dn_a up_b dn_b {sels}
++     {pump} {trim} ibias out VDD 0 cp
+xbias 0 0 0 ibias out VDD 0 bias
+vhold out 0 {vctl}
+"""
+
+
 def cycle_edges(phases):
     """Reference and divider edge times of one cycle a phase."""
     period = 1.0 / REF_HZ
@@ -306,6 +321,11 @@ def charge_deck(header, netlist, vdd, phases, trim, vctl, pump_code, raw):
 .include {header}
 .include {netlist}
 
+* detectors, pump and bias, output held
+* The bias block's vctl pin sits on the held node, as it sits on the filter
+* in the loop, so its leakage counts in the net charge.
+{detectors_and_pump("up_a", "dn_a", "up_b", "dn_b", sels, levels(pump_code, 5),
+                    levels(trim, 5), vctl)}
 vdd   VDD 0 {vdd}
 
 * clocks
@@ -313,18 +333,6 @@ vdd   VDD 0 {vdd}
 {clock_source("diva", "div_a", div_edges, vdd, period / 2)}
 {clock_source("divb", "div_b", div_edges + osc_period, vdd, period / 2)}
 {clear_source(FIRST_EDGE_S - CLEAR_S, vdd)}
-* detectors
-xpfda ref div_a clr up_a upb_a dn_a dnb_a VDD 0 pfd
-xpfdb ref div_b clr up_b upb_b dn_b dnb_b VDD 0 pfd
-
-* pump and bias, output held
-* The bias block's vctl pin sits on the held node, as it sits on the filter
-* in the loop, so its leakage counts in the net charge.
-xbias 0 0 0 ibias out VDD 0 bias
-xcp   up_a dn_a up_b dn_b {sels}
-+     {levels(pump_code, 5)} {levels(trim, 5)} ibias out VDD 0 cp
-vhold out 0 {vctl}
-
 * wire estimates of the loop top
 cwref ref   0 8f
 cwda  div_a 0 4f
@@ -344,10 +352,15 @@ write {raw}
 def static_deck(header, netlist, vdd, vctl, pump_code, cells=True):
     """Operating points: each cell alone on each path with its pulse held
     high, all cells on path A, and the trim leak at TRIM_CODES."""
+    sels = " ".join(f"sel{index}" for index in reversed(range(CELLS)))
+    trims = "trim4 trim3 trim2 trim1 trim0"
     lines = [f"""pfdcp cell currents and trim step
 .include {header}
 .include {netlist}
 
+* detectors cleared and unconnected, pump pins driven
+{detectors_and_pump("idle_up_a", "idle_dn_a", "idle_up_b", "idle_dn_b", sels,
+                    "pump4 pump3 pump2 pump1 pump0", trims, vctl, "0 0 0 VDD")}
 vdd   VDD 0 {vdd}
 vua   up_a 0 0
 vda   dn_a 0 0
@@ -360,13 +373,7 @@ vdb   dn_b 0 0
         lines.append(f"vp{4 - index} pump{4 - index} 0 {vdd if bit else 0}\n")
     for index, bit in enumerate(bits(TRIM_CODE, 5)):
         lines.append(f"vt{4 - index} trim{4 - index} 0 {vdd if bit else 0}\n")
-    sels = " ".join(f"sel{index}" for index in reversed(range(CELLS)))
-    lines.append(f"""
-xbias 0 0 0 ibias out VDD 0 bias
-xcp   up_a dn_a up_b dn_b {sels}
-+     pump4 pump3 pump2 pump1 pump0 trim4 trim3 trim2 trim1 trim0 ibias out VDD 0 cp
-vhold out 0 {vctl}
-
+    lines.append("""
 .control
 set num_threads=1
 op
@@ -418,6 +425,9 @@ def skew_deck(header, netlist, vdd, vctl, pump_code, raw):
 .include {netlist}
 .include {EDGE}
 
+* detectors, pump and bias, eight cells on each path
+{detectors_and_pump("up_a", "dn_a", "up_b", "dn_b", sels, levels(pump_code, 5),
+                    levels(TRIM_CODE, 5), vctl)}
 vdd   VDD 0 {vdd}
 
 * oscillator node and its loads
@@ -440,14 +450,6 @@ xref1 refin 0 0 VDD VDD refb sky130_fd_sc_hd__inv_2
 xref2 refb  0 0 VDD VDD ref  sky130_fd_sc_hd__inv_4
 cwref ref 0 8f
 {clear_source(release, vdd)}
-* detectors, pump and bias, eight cells on each path
-xpfda ref div_a clr up_a upb_a dn_a dnb_a VDD 0 pfd
-xpfdb ref div_b clr up_b upb_b dn_b dnb_b VDD 0 pfd
-xbias 0 0 0 ibias out VDD 0 bias
-xcp   up_a dn_a up_b dn_b {sels}
-+     {levels(pump_code, 5)} {levels(TRIM_CODE, 5)} ibias out VDD 0 cp
-vhold out 0 {vctl}
-
 .control
 set num_threads=1
 option method=gear
@@ -473,18 +475,17 @@ def spur_deck(header, netlist, vdd, phase, vctl, pump_code, raw):
 .include {netlist}
 .include {CORE}
 
+* detectors, pump, bias and filter
+xcore ref div_a div_b {levels(pump_code, 5)} {levels(TRIM_CODE, 5)} 0 0 0 clr clr
++     {sels} vctl VDD 0 ullfracn_core
+cring vctl 0 {RING_VCTL_F:.3g}   $ ring control gate
 vdd   VDD 0 {vdd}
 
 * clocks
 {clock_source("ref", "ref", ref_edges, vdd, period / 2)}
 {clock_source("diva", "div_a", div_edges, vdd, period / 2)}
 {clock_source("divb", "div_b", div_edges + osc_period, vdd, period / 2)}
-{clear_source(FIRST_EDGE_S - CLEAR_S, vdd)}
-* detectors, pump, bias and filter
-xcore ref div_a div_b {levels(pump_code, 5)} {levels(TRIM_CODE, 5)} 0 0 0 clr clr
-+     {sels} vctl VDD 0 ullfracn_core
-cring vctl 0 {RING_VCTL_F:.3g}   $ ring control gate
-cwda  div_a 0 4f
+{clear_source(FIRST_EDGE_S - CLEAR_S, vdd)}cwda  div_a 0 4f
 cwdb  div_b 0 4f
 
 .ic v(vctl)={vctl} v(xcore.cpout)={vctl} v(xcore.xflt.nz)={vctl}
