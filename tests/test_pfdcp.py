@@ -5,6 +5,7 @@
 import numpy as np
 import pytest
 
+from ullfracn import pfdcp
 from ullfracn.pfdcp import (cycle_charges, echoed, line_deviation, next_phases, overlaps,
                             skew, spur_dbc, trim_code, trim_leaks, trim_step_s,
                             zero_phase)
@@ -271,3 +272,21 @@ def test_echoed_values_and_garbled():
     assert echoed(text, "static") == {"up_a_0": 5.95e-6, "leak_0": -1e-9}
     with pytest.raises(ValueError):
         echoed("static up_a_0 = 5.9.5\n", "static")
+
+
+# ---------------------------------------------------------------- deck order
+def instances(text):
+    return [line.split()[0] for line in text.splitlines() if line[:1].lower() == "x"]
+
+
+def test_every_deck_starts_with_the_same_blocks():
+    ip = ["xpfda", "xpfdb", "xcp", "xbias"]
+    decks = [pfdcp.static_deck("h", "n", VDD, 0.85, 16),
+             pfdcp.static_deck("h", "n", VDD, 0.85, 16, cells=False),
+             pfdcp.charge_deck("h", "n", VDD, [0, 0], 16, 0.85, 16, "c.raw"),
+             pfdcp.skew_deck("h", "n", VDD, 0.85, 16, "s.raw")]
+    for text in decks:
+        assert instances(text)[:4] == ip
+    assert instances(pfdcp.spur_deck("h", "n", VDD, 30e-12, 0.85, 16, "r.raw"))[0] == "xcore"
+    core = pfdcp.CORE.read_text()
+    assert [name for name in instances(core) if name in ip] == ip

@@ -44,9 +44,9 @@ point.
 
 | Figure | Method |
 |---|---|
-| offset | zero of the net charge, by linear interpolation between the two neighbouring phases whose charges differ in sign; where none do, up to two more runs at 20 ps either side of the zero of a straight line through the points |
+| offset | zero of the net charge, by linear interpolation between the two neighbouring phases whose charges differ in sign. If no pair brackets it, up to two more runs are made at 20 ps either side of the zero of a line fitted through the points. |
 | trim code | the code whose leak against code 16 best cancels the offset at the charge slope, from the leak of each bit (the leak with that bit alone cleared, less the leak with every bit set) |
-| trimmed offset | net charge at zero phase at the trim code, over the untrimmed slope, since the trim shifts the charge curve without tilting it |
+| trimmed offset | net charge at zero phase at the trim code, over the untrimmed slope, because the trim shifts the charge curve without tilting it |
 | trim step | mean leak of one step, (leak at code 0 - leak at code 31)/31, times the reference period over the charge slope |
 | overlap | time both UP and DN are above VDD/2 at the pump pins, least over every cycle of the curve run and both detectors |
 | skew | B's delay from its oscillator edge to the middle of its two bus gate drives (dn_b rising and the pump's dnb_b falling), less A's, read on the first divider edge pair after release |
