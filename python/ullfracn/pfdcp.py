@@ -42,7 +42,6 @@ REFINE_SPAN_S = 20e-12
 TRIM_CODES    = (31, 30, 29, 27, 23, 15, 0)
 REFINE_TRIES  = 2
 CURVE_POINTS  = 9                           # 0 to one oscillator period
-BELOW_ZERO    = -80e-12                     # extra point for a negative offset
 SKEW_MODULUS  = 24
 SKEW_STOP_S   = 24.5e-9                     # the first divider edge comes near 20.6 ns
 SKEW_STEP_S   = 10e-12
@@ -512,22 +511,24 @@ def run_raw(folder, name, text):
 
 
 def charge_run(folder, name, header, netlist, vdd, phases, trim=TRIM_CODE, vctl=HOLD_V,
-               pump_code=PUMP_CODE):
+               pump_code=PUMP_CODE, steady=False):
     """Net charge of each phase into the held output, and the least reset
     overlap of either detector. The first phase is run twice and its first
-    cycle, which starts from the operating point, is not read."""
-    phases = [phases[0], *phases]
+    cycle, which starts from the operating point, is not read. With steady,
+    every phase is run twice and only its second cycle is read, so that each
+    cycle read follows one like it, as in lock."""
+    run = [phase for phase in phases for _ in range(2)] if steady else [phases[0], *phases]
     raw = f"{name}.raw"
-    wave = run_raw(folder, name, charge_deck(header, netlist, vdd, phases, trim, vctl,
+    wave = run_raw(folder, name, charge_deck(header, netlist, vdd, run, trim, vctl,
                                              pump_code, raw))
     period = 1.0 / REF_HZ
-    ref_edges, _ = cycle_edges(phases)
-    starts = ref_edges[1:] - WINDOW_LEAD_S
+    ref_edges, _ = cycle_edges(run)
+    starts = (ref_edges[1::2] if steady else ref_edges[1:]) - WINDOW_LEAD_S
     charges = cycle_charges(wave["time"], wave["i(vhold)"], starts, period)
     least = min(float(np.min(overlaps(wave["time"], wave[f"v(up_{path})"],
                                       wave[f"v(dn_{path})"], vdd / 2, starts, period)))
                 for path in ("a", "b"))
-    return np.array(phases[1:]), charges, least
+    return np.array(phases, dtype=float), charges, least
 
 
 def static_run(folder, header, netlist, vdd, vctl=HOLD_V, pump_code=PUMP_CODE, cells=True):
@@ -535,21 +536,21 @@ def static_run(folder, header, netlist, vdd, vctl=HOLD_V, pump_code=PUMP_CODE, c
     only the trim is run and the others come back empty."""
     ngspice.run(folder, "static", static_deck(header, netlist, vdd, vctl, pump_code, cells))
     values = echoed((folder / "static.log").read_text(errors="replace"), "static")
-    step = trim_leaks(values)
+    trim = trim_leaks(values)
     if not cells:
-        return {}, None, step
-    cells = {}
+        return {}, None, trim
+    currents = {}
     for name in ("up_a", "dn_a", "up_b", "dn_b"):
         keys = [f"{name}_{index}" for index in range(CELLS)]
         missing = [key for key in keys if key not in values]
         if missing:
             raise RuntimeError(f"static run printed no {', '.join(missing[:3])}")
-        cells[name] = np.array([values[key] for key in keys])
-        if not np.all(cells[name] > 0):
+        currents[name] = np.array([values[key] for key in keys])
+        if not np.all(currents[name] > 0):
             raise RuntimeError(f"a {name} cell current is not positive")
     if "icp_a" not in values:
         raise RuntimeError("static run printed no icp_a")
-    return cells, values["icp_a"], step
+    return currents, values["icp_a"], trim
 
 
 def trim_leaks(values):
@@ -567,22 +568,24 @@ def trim_leaks(values):
     return step, weights
 
 
-def find_offset(folder, name, header, netlist, vdd, phases, charges, **deck):
-    """Zero-charge phase of the points given, with up to REFINE_TRIES more
-    runs where they do not bracket it. Returns (phase, slope, points run)."""
+def offset_run(folder, header, netlist, vdd, **deck):
+    """Zero-charge phase and the charge slope there, from steady cycles at
+    OFFSET_PHASES and up to REFINE_TRIES more runs where those do not
+    bracket it."""
+    phases, charges, _ = charge_run(folder, "offset", header, netlist, vdd, list(OFFSET_PHASES),
+                                    steady=True, **deck)
     phases, charges = list(phases), list(charges)
-    for attempt in range(REFINE_TRIES + 1):
+    for attempt in range(REFINE_TRIES):
         try:
-            offset, slope = zero_phase(phases, charges)
-            return offset, slope, (np.array(phases), np.array(charges))
+            return zero_phase(phases, charges)
         except ValueError:
-            if attempt == REFINE_TRIES:
-                raise
-        more, more_charges, _ = charge_run(folder, f"{name}_refine{attempt}", header, netlist,
-                                           vdd, list(next_phases(phases, charges)), **deck)
+            pass
+        more, more_charges, _ = charge_run(folder, f"offset_refine{attempt}", header, netlist,
+                                           vdd, list(next_phases(phases, charges)), steady=True,
+                                           **deck)
         phases += list(more)
         charges += list(more_charges)
-    raise RuntimeError("unreachable")
+    return zero_phase(phases, charges)
 
 
 def skew_run(folder, header, netlist, vdd, vctl=HOLD_V, pump_code=PUMP_CODE):
@@ -598,22 +601,17 @@ def block_figures(folder, header, netlist, vdd, pump_code=16, vctl=0.85, period_
     and sample of the header. Runs its own decks in folder."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    cells, icp, trim = static_run(folder, header, netlist, vdd, vctl, pump_code)
-
-    # charge from zero to one oscillator period, and below zero for the offset
-    phases = [BELOW_ZERO, *np.linspace(0.0, period_s, CURVE_POINTS)]
-    measured, charges, overlap = charge_run(folder, "curve", header, netlist, vdd, phases,
-                                            vctl=vctl, pump_code=pump_code)
-    offset, slope, _ = find_offset(folder, "curve", header, netlist, vdd, measured, charges,
-                                   vctl=vctl, pump_code=pump_code)
-    inside = (measured >= 0) & (measured <= period_s * (1 + 1e-9))
-
+    currents, icp, trim = static_run(folder, header, netlist, vdd, vctl, pump_code)
+    offset, slope = offset_run(folder, header, netlist, vdd, vctl=vctl, pump_code=pump_code)
+    phases, charges, overlap = charge_run(folder, "curve", header, netlist, vdd,
+                                          list(np.linspace(0.0, period_s, CURVE_POINTS)),
+                                          vctl=vctl, pump_code=pump_code)
     return {
-        "cell_up_a": cells["up_a"], "cell_dn_a": cells["dn_a"],
-        "cell_up_b": cells["up_b"], "cell_dn_b": cells["dn_b"],
+        "cell_up_a": currents["up_a"], "cell_dn_a": currents["dn_a"],
+        "cell_up_b": currents["up_b"], "cell_dn_b": currents["dn_b"],
         "overlap_s": overlap,
         "skew_s": skew_run(folder, header, netlist, vdd, vctl, pump_code),
-        "phase_s": measured[inside], "charge_c": charges[inside],
+        "phase_s": phases, "charge_c": charges,
         "offset_s": offset, "offset_slope_a": slope,
         "icp_a": icp, "trim_a": trim,
     }
@@ -634,7 +632,8 @@ def offset_figures(folder, header, netlist, vdd, offset, slope, trim):
     step_a, weights = trim
     step = trim_step_s(step_a, slope)
     code, left = trim_code(offset, slope, weights)
-    _, charges, _ = charge_run(folder, "trimmed", header, netlist, vdd, [0.0], trim=code)
+    _, charges, _ = charge_run(folder, "trimmed", header, netlist, vdd, [0.0], trim=code,
+                               steady=True)
     trimmed = -charges[0] / slope
     print(f"trim_step_ps = {step * 1e12:.3f}")
     print(f"trim_code = {code}")
@@ -692,9 +691,7 @@ def nominal(folder, header, netlist, vdd):
 def sample(folder, header, netlist, vdd):
     """Offset and trim only, for a mismatch sample."""
     _, _, trim = static_run(folder, header, netlist, vdd, cells=False)
-    measured, charges, _ = charge_run(folder, "offset", header, netlist, vdd,
-                                      list(OFFSET_PHASES))
-    offset, slope, _ = find_offset(folder, "offset", header, netlist, vdd, measured, charges)
+    offset, slope = offset_run(folder, header, netlist, vdd)
     print(f"offset_ps = {abs(offset) * 1e12:.3f}")
     print(f"offset_signed_ps = {offset * 1e12:.3f}")
     print(f"offset_slope_ua = {slope * 1e6:.3f}")
