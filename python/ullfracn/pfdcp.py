@@ -284,7 +284,8 @@ def clear_source(release, vdd):
             f"xclr  clrsrc 0 0 VDD VDD clr sky130_fd_sc_hd__inv_1\n")
 
 
-def detectors_and_pump(up_a, dn_a, up_b, dn_b, sels, pump, trim, vctl, inputs="ref div_a div_b clr"):
+def detectors_and_pump(up_a, dn_a, up_b, dn_b, sels, pump, trim, vctl,
+                       inputs="ref div_a div_b clr"):
     """Both detectors, the pump and its bias, with the output held at vctl.
     Every deck places them first and in the order of ullfracn_core. The kit
     draws each device's mismatch in netlist order, so this keeps one sample

@@ -22,8 +22,9 @@ The runs of one nominal pass are listed below.
 | Run | Circuit | Gives |
 |---|---|---|
 | static | pump and bias, output held, operating points | each cell's UP and DN current on each path, Icp of path A, trim leak of each bit |
-| curve | detectors, pump and bias, output held | net charge per reference cycle from -80 ps to one oscillator period, reset overlap, offset |
-| trimmed | as curve, at the computed trim code | offset after trim |
+| offset | detectors, pump and bias, output held | net charge at -80 ps and +120 ps, offset and charge slope |
+| curve | as offset | net charge per reference cycle from zero to one oscillator period, reset overlap |
+| trimmed | as offset, at the computed trim code | offset after trim |
 | skew | divider at M = 24, ullfracn_edge, buffer, detectors, pump and bias | A/B skew |
 | ring | ring bench decks of python/ullfracn/ringtune.py | Kvco near 1.2 GHz |
 | spur | ullfracn_core with its filter, vctl loaded by 90 fF for the ring's control gate | vctl ripple in integer mode |
@@ -38,9 +39,11 @@ samples need no other figure.
 The phase error is the delay of divider A's source edge after the reference's, so a
 late divider is positive. The two source paths are the same, so the detectors see the
 same difference. The net charge of a cycle is the current into the held output,
-integrated over one reference period from 2 ns before the reference edge. Every run
-repeats its first phase once and drops that cycle, which starts from the operating
-point.
+integrated over one reference period from 2 ns before the reference edge. The offset
+and trimmed runs hold each phase for two cycles and read the second, so that the cycle
+read follows one like it, as in lock. A cycle after a different phase carries up to
+0.2 fC of the one before (2 ps at 100 uA). The curve run steps through its phases one
+cycle each, after one cycle at zero phase that is not read.
 
 | Figure | Method |
 |---|---|
@@ -91,3 +94,61 @@ in fC).
 arrays cell_up_a, cell_dn_a, cell_up_b and cell_dn_b (16 currents in A), overlap_s,
 skew_s, phase_s and charge_c (the curve from 0 to period_s), offset_s, offset_slope_a,
 icp_a and trim_a (mean step and bit leaks in A).
+
+## 4. Results
+
+The figures below are from the pfdcp bench on the schematic, run with
+`signoff sim signoff/ullfracn.toml pfdcp --corner tt,ss,ff` (nominal devices and eight
+mismatch samples at each corner). The nominal figures at each corner are listed first.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| offset before trim, signed (ps) | +31.7 | -1.6 | +57.6 |
+| charge slope at the offset (uA) | 97.0 | 77.9 | 121.1 |
+| mean trim step (ps) | 7.11 | 6.98 | 7.21 |
+| trim code | 12 | 16 | 8 |
+| offset after trim, predicted and measured (ps) | +3.3, +7.4 | -1.6, +1.2 | -0.1, +2.8 |
+| A/B skew (ps) | 0.67 | 0.76 | 0.04 |
+| least reset overlap (ps) | 338.8 | 474.6 | 254.7 |
+| Icp of path A (uA) | 94.9 | 76.2 | 119.6 |
+| cell UP, DN (uA) | 5.953, 5.961 | 4.782, 4.783 | 7.480, 7.499 |
+| charge slope over 0 to 833 ps (uA) | 90.3 | 72.4 | 115.7 |
+| charge deviation from a line (%) | 1.53 | 1.47 | 0.85 |
+| ring band, vctl (V), Kvco (MHz/V) | 13, 0.837, 465 | 15, 1.147, 283 | 7, 0.928, 475 |
+| reference spur (dBc) | -76.0 | -101.2 | -67.4 |
+| CPU (s) | 430 | 436 | 470 |
+
+The charge slope at the offset is 2.2%, 2.3% and 1.3% above Icp at tt, ss and ff, so
+there is no dead zone, although the reset overlap falls to 255 ps at ff. The skew
+moves to -11.2 ps at tt when the dummy load on div_b is left out of ullfracn_edge
+(one skew run, 5 ps step, with the spine's clkbuf_16).
+
+The mismatch samples are summarised below. The specification's limits are 80 ps
+before trim and 20 ps after trim (the latter a stretch row).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| offset before trim, signed range (ps) | -117.2 to +83.1 | -167.9 to +62.6 | -48.8 to +93.8 |
+| samples over 80 ps | 4 | 3 | 2 |
+| offset after trim, worst magnitude (ps) | 10.8 | 60.5 | 11.3 |
+| samples over 20 ps after trim | 0 | 2 | 0 |
+| CPU of a sample (s) | 81 to 185 | 58 to 175 | 63 to 82 |
+
+The offset row is missed by up to 88 ps (ss sample 2), and the trimmed row at ss samples
+2 and 4, where the untrimmed offset lies beyond the trim range (code 31). The cause is in
+the pump and is described in the note on the offset with mismatch. The CPU times were
+taken with other jobs on the host, two runs at a time.
+
+## 5. Limits of the bench
+
+- vctl is loaded in the spur run by 90 fF for the ring's control gate, as in the loop
+  bench's settling run, and not by the ring itself.
+- The skew is read on one divider edge pair with the reference held low, at nominal
+  devices only. The spine's clkbuf_16 behind the output buffer is left out of the skew
+  run, and its 300 fF wire is kept.
+- Every figure is taken at pump code 16 with the output at 0.85 V.
+- Mismatch samples print the offset and trim figures only. The cell currents, skew and
+  charge curve of a sample come from `block_figures` when the model bench calls it.
+- With nominal devices the trim moves the measured offset by 0.86 (tt) and 0.95 (ff)
+  of what the static bit leaks predict. The cause was not found, and the trimmed
+  check reports what the run reads.
