@@ -6,4 +6,4 @@ The offset comes from the pump's buses, not from the detectors. Between pulses a
 
 Detector B switches the B buses every cycle even with no cell on path B. Holding it cleared moved the offset from +31.7 to about +9 ps at tt with nominal devices (from the net charge at zero phase), from -117.2 to -9.5 ps in tt sample 4, and from -167.9 to +104.2 ps in ss sample 2. How the idle B buses carry that much charge was not isolated.
 
-The pump was not changed here, because it is the block that is drawn and a new dump buffer needs its own pump bench and layout. A dump buffer with a low output impedance (a second stage inside the feedback loop), dump gates sized for a drop of a few mV at the idle current, and a detector B held cleared while no cell is on path B are the changes to try, in that order. The rows offset and offset_trimmed stay unmet until then.
+The pump was not changed here, because it is the block that is drawn and a new dump buffer needs its own pump bench and layout. A dump buffer with a low output impedance (a second stage inside the feedback loop), out and dump gates whose drops match at the bus current, and a detector B held cleared while no cell is on path B are the changes to try, in that order. The rows offset and offset_trimmed stay unmet until then.
