@@ -6,7 +6,7 @@ Two sky130_fd_sc_hd__dfrtp_1 flops with D tied high are clocked by ref and div. 
 drives an inv_1 (upb, dnb) and an inv_2 (up, dn). An a21oi_1 of the buffered up and dn
 and of clr resets both flops, so the reset starts only after both pump pins are fully
 high, and clr holds the detector cleared. Its NMOS pair for up and dn is the one of the
-nand2_1 it replaced, so the reset delay is unchanged. The
+nand2_1 it replaced, and the overlap grew by 10 ps at tt. The
 overlap that results is 0.34 ns at tt, which covers the pump's bus gates, and there is
 no dead zone. Both loop instances (ref against div_a, ref against div_b) are the same
 netlist with the same pump load, so they add no A/B skew of their own.
@@ -26,30 +26,31 @@ The ports are listed below in subcircuit order.
 
 ## 3. Results
 
-The figures in this section were taken with the nand2_1 reset gate, before the clr input
-was added. The pfd bench drives both detectors from a kit inv_2 and inv_4 on each input, with 80 ps
+The pfd bench drives both detectors from a kit inv_2 and inv_4 on each input, with 80 ps
 source edges, and loads them with the real pump and bias block at code 16, trim 16,
-eight cells on each path, with out held at 0.85 V. Widths are read at the pump pins of
-path A. The figures below are from that bench at tt and ss.
+eight cells on each path, with out held at 0.85 V. Both detectors see the same div
+input here, and clr is tied low. Widths are read at the pump pins of path A. The tt
+column below was run with the a21oi_1 reset gate. The ss column was run with the
+nand2_1 gate before clr was added, and has not been run again.
 
 | Figure | tt | ss |
 |---|---|---|
-| reset overlap at zero phase (ps) | 342 | 476 |
+| reset overlap at zero phase (ps) | 352 | 476 |
 | up - dn width at 0, +20, -20 ps (ps) | -1.1, 18.8, -21.4 | -1.9, 18.0, -22.2 |
-| up - dn width at +1, -1 ns (ps) | 999.0, -1001.8 | 998.2, -1002.7 |
-| pump charge slope over +-20 ps (uA) | 99.9 | 80.6 |
-| Icp from +-1 ns cycles (uA) | 95.1 | 76.7 |
-| UP and DN charge gain from 1 ns cycles (uA) | 95.8, 94.4 | 77.1, 76.3 |
+| up - dn width at +1, -1 ns (ps) | 999.0, -1001.7 | 998.2, -1002.7 |
+| pump charge slope over +-20 ps (uA) | 99.8 | 80.6 |
+| Icp from +-1 ns cycles (uA) | 95.0 | 76.7 |
+| UP and DN charge gain from 1 ns cycles (uA) | 95.6, 94.3 | 77.1, 76.3 |
 | pulsed UP/DN mismatch (%) | 1.4 | 1.1 |
-| static phase offset, untrimmed, nominal devices (ps) | -43.8 | -12.4 |
+| static phase offset, untrimmed, nominal devices (ps) | -42.6 | -12.4 |
 | charge change of a zero cycle after a 1 ns UP cycle (fC) | -2.0 | -1.7 |
 
 The ff corner was not run on this bench.
 
-The offset is negative, so DN delivers more charge at zero phase. The trim code that
-cancels it at tt is about 10 (six steps of 7.3 ps of UP leak). No mismatch samples were
-run, so the A/B skew with mismatch and the offset with mismatch are left to the
-detector and pump bench of the loop.
+The offset is negative in this bench's sign, so DN delivers more charge at zero phase.
+The detector and pump bench (pfdcp) reads the offset with divider B one oscillator
+period after divider A, as in the loop, and with mismatch samples. Its figures are in
+its own datasheet.
 
 ## 4. Device count
 
