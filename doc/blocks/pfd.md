@@ -5,10 +5,8 @@
 Two sky130_fd_sc_hd__dfrtp_1 flops with D tied high are clocked by ref and div. Each Q
 drives an inv_1 (upb, dnb) and an inv_2 (up, dn). An a21oi_1 of the buffered up and dn
 and of clr resets both flops, so the reset starts only after both pump pins are fully
-high, and clr holds the detector cleared. Its NMOS pair for up and dn is the one of the
-nand2_1 it replaced, and the overlap grew by 10 ps at tt. The
-overlap that results is 0.34 ns at tt, which covers the pump's bus gates, and there is
-no dead zone. Both loop instances (ref against div_a, ref against div_b) are the same
+high, and clr holds the detector cleared. The overlap that results is about 0.35 ns at
+tt and 0.25 ns at ff, which covers the pump's bus gates, and there is no dead zone. Both loop instances (ref against div_a, ref against div_b) are the same
 netlist with the same pump load, so they add no A/B skew of their own.
 
 ## 2. Ports
