@@ -44,11 +44,15 @@ xao    vbn     am      VSS     VSS  sky130_fd_pr__nfet_01v8      w=1 l=1        
 xcbn   vbn     VSS                  sky130_fd_pr__cap_mim_m3_1   w=22.4 l=22.4  $ 1 pF, dominant pole of the replica loop
 
 * dump follower, keeps the idle buses at the output voltage
-xbt    btail   vbp     VDD     VDD  sky130_fd_pr__pfet_01v8      w=2 l=1 m=6        ad=0.58 as=0.58 pd=4.58 ps=4.58  $ six cells, recovers dump inside a cycle
-xbp    bm      out     btail   VDD  sky130_fd_pr__pfet_01v8_lvt  w=4 l=0.5          ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt, input range up to 1.2 V
-xbn    dump    dump    btail   VDD  sky130_fd_pr__pfet_01v8_lvt  w=4 l=0.5          ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt, input range up to 1.2 V
-xbm    bm      bm      VSS     VSS  sky130_fd_pr__nfet_01v8      w=1 l=1            ad=0.29 as=0.29 pd=2.58 ps=2.58  $ mirror load
-xbo    dump    bm      VSS     VSS  sky130_fd_pr__nfet_01v8      w=1 l=1            ad=0.29 as=0.29 pd=2.58 ps=2.58  $ mirror load
+* The tail and widths are eight times the first sizing. The output is the
+* follower's own diode-connected input, so the idle cells' UP-DN difference
+* moves dump by that current over gm, and each bus then steps at the start of
+* its pulse, which set the offset of the mismatch samples.
+xbt    btail   vbp     VDD     VDD  sky130_fd_pr__pfet_01v8      w=2 l=1 m=48       ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 48 cells, dump within mV of out
+xbp    bm      out     btail   VDD  sky130_fd_pr__pfet_01v8_lvt  w=32 l=0.5         ad=9.28 as=9.28 pd=64.6 ps=64.6  $ lvt, input range up to 1.2 V
+xbn    dump    dump    btail   VDD  sky130_fd_pr__pfet_01v8_lvt  w=32 l=0.5         ad=9.28 as=9.28 pd=64.6 ps=64.6  $ lvt, input range up to 1.2 V
+xbm    bm      bm      VSS     VSS  sky130_fd_pr__nfet_01v8      w=8 l=1            ad=2.32 as=2.32 pd=16.6 ps=16.6  $ mirror load
+xbo    dump    bm      VSS     VSS  sky130_fd_pr__nfet_01v8      w=8 l=1            ad=2.32 as=2.32 pd=16.6 ps=16.6  $ mirror load
 xcdm   dump    VSS                  sky130_fd_pr__cap_mim_m3_1   w=31.6 l=31.6 m=3  $ 6 pF, dump moves 16 mV in a 1 ns pulse
 
 * ---------------------------------------------------------------- pulse inverters
