@@ -7,7 +7,12 @@ The pump holds 16 unit cells. Each cell has an UP source (PMOS 2/1 um) and a DN 
 sources to the path A buses (sel low) or the path B buses (sel high). Each of the four
 buses (UP A, UP B, DN A, DN B) is switched by a transmission gate to out while its pulse
 is high and to a dump node otherwise. A follower holds dump at the output voltage, so the
-sources stay in saturation and no cell node swings when a bus changes over. A select
+sources stay in saturation and no cell node swings when a bus changes over. The
+follower's output is its own diode-connected input, so the idle cells' UP-DN difference
+moves dump by that current over its gm, and each bus then steps by the dump error when
+its pulse starts. Its tail is 48 cells of current (about 290 uA at tt), eight times the
+first sizing, which brought the worst mismatch samples of the pfdcp bench from -168 ps
+to +56 ps (ss) and from -117 ps to +25 ps (tt). A select
 change moves a cell between two buses that both sit at dump, far from the pulses, and
 leaves out untouched.
 
