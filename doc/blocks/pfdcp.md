@@ -97,47 +97,46 @@ icp_a and trim_a (mean step and bit leaks in A).
 
 ## 4. Results
 
-The figures below are from the pfdcp bench on the schematic, run with
-`signoff sim signoff/ullfracn.toml pfdcp --corner tt,ss,ff` (nominal devices and eight
-mismatch samples at each corner). The nominal figures at each corner are listed first.
+The figures below are from the pfdcp bench on the schematic with the dump follower of
+cells/cp.spice at its present size, run with `signoff sim signoff/ullfracn.toml pfdcp`
+at tt and at ss and ff (nominal devices and eight mismatch samples at each corner). The
+nominal figures at each corner are listed first.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| offset before trim, signed (ps) | +31.7 | -1.6 | +57.6 |
-| charge slope at the offset (uA) | 97.0 | 77.9 | 121.1 |
-| mean trim step (ps) | 7.11 | 6.98 | 7.21 |
-| trim code | 12 | 16 | 8 |
-| offset after trim, predicted and measured (ps) | +3.3, +7.4 | -1.6, +1.2 | -0.1, +2.8 |
+| offset before trim, signed (ps) | +38.0 | +4.8 | +60.8 |
+| charge slope at the offset (uA) | 97.8 | 78.5 | 122.0 |
+| mean trim step (ps) | 7.05 | 6.93 | 7.16 |
+| trim code | 11 | 15 | 8 |
+| offset after trim, predicted and measured (ps) | +2.8, +5.6 | -2.1, -0.3 | +3.6, +5.7 |
 | A/B skew (ps) | 0.67 | 0.76 | 0.04 |
 | least reset overlap (ps) | 338.8 | 474.6 | 254.7 |
 | Icp of path A (uA) | 94.9 | 76.2 | 119.6 |
 | cell UP, DN (uA) | 5.953, 5.961 | 4.782, 4.783 | 7.480, 7.499 |
-| charge slope over 0 to 833 ps (uA) | 90.3 | 72.4 | 115.7 |
-| charge deviation from a line (%) | 1.53 | 1.47 | 0.85 |
+| charge slope over 0 to 833 ps (uA) | 95.3 | 76.3 | 119.0 |
+| charge deviation from a line (%) | 0.67 | 0.65 | 0.43 |
 | ring band, vctl (V), Kvco (MHz/V) | 13, 0.837, 465 | 15, 1.147, 283 | 7, 0.928, 475 |
-| reference spur (dBc) | -76.0 | -101.2 | -67.4 |
-| CPU (s) | 430 | 436 | 470 |
+| reference spur (dBc) | -73.8 | -90.2 | -67.6 |
+| CPU (s) | 364 | 378 | 368 |
 
-The charge slope at the offset is 2.2%, 2.3% and 1.3% above Icp at tt, ss and ff, so
+The charge slope at the offset is 3.0%, 3.1% and 2.0% above Icp at tt, ss and ff, so
 there is no dead zone, although the reset overlap falls to 255 ps at ff. The skew
 moves to -11.2 ps at tt when the dummy load on div_b is left out of ullfracn_edge
-(one skew run, 5 ps step, with the spine's clkbuf_16).
+(one skew run before the follower change, 5 ps step, with the spine's clkbuf_16).
 
 The mismatch samples are summarised below. The specification's limits are 80 ps
 before trim and 20 ps after trim (the latter a stretch row).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| offset before trim, signed range (ps) | -117.2 to +83.1 | -167.9 to +62.6 | -48.8 to +93.8 |
-| samples over 80 ps | 4 | 3 | 2 |
-| offset after trim, worst magnitude (ps) | 10.8 | 60.5 | 11.3 |
-| samples over 20 ps after trim | 0 | 2 | 0 |
-| CPU of a sample (s) | 81 to 185 | 58 to 175 | 63 to 82 |
+| offset before trim, signed range (ps) | -9.3 to +57.9 | -46.5 to +36.4 | +25.0 to +79.9 |
+| offset after trim, worst magnitude (ps) | 10.2 | 7.3 | 9.1 |
+| CPU of a sample (s) | 72 to 97 | 62 to 102 | 72 to 95 |
 
-The offset row is missed by up to 88 ps (ss sample 2), and the trimmed row at ss samples
-2 and 4, where the untrimmed offset lies beyond the trim range (code 31). The cause is in
-the pump and is described in the note on the offset with mismatch. The CPU times were
-taken with other jobs on the host, two runs at a time.
+Every sample meets both limits, but ff sample 1 meets 80 ps by 0.14 ps, and the ff
+nominal offset of +60.8 ps leaves little room for mismatch. The note on the offset with
+mismatch gives the cause and the change to try next. The CPU times were taken with
+other jobs on the host, two runs at a time.
 
 ## 5. Limits of the bench
 
@@ -149,6 +148,6 @@ taken with other jobs on the host, two runs at a time.
 - Every figure is taken at pump code 16 with the output at 0.85 V.
 - Mismatch samples print the offset and trim figures only. The cell currents, skew and
   charge curve of a sample come from `block_figures` when the model bench calls it.
-- With nominal devices the trim moves the measured offset by 0.86 (tt) and 0.95 (ff)
+- With nominal devices the trim moves the measured offset by 0.92 (tt) and 0.96 (ff)
   of what the static bit leaks predict. The cause was not found, and the trimmed
   check reports what the run reads.
