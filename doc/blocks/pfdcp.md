@@ -1,0 +1,153 @@
+# Detector and pump bench (pfdcp)
+
+## 1. Design
+
+The bench `pfdcp` (python/ullfracn/pfdcp.py) measures the two detectors and the split
+pump with its bias on transistors, at one corner and one mismatch sample. It prints the
+static phase offset before and after trim, the integer-mode reference spur, and the
+figures that the model takes from the blocks. The same code, `block_figures`, gives the
+model bench its figures at the model's own corner and sample, so every block figure is
+measured once.
+
+The reference and both divider inputs are PWL sources with 80 ps edges, each driven
+through 50 ohm into a kit inv_2 and inv_4, as in the loop bench. Divider B follows
+divider A by one oscillator period (833 ps at 1.2 GHz), so detector B switches its
+buses at the time it does in the loop. Both detectors are held by clr through the
+operating point and released 2 ns before the first reference edge. Unless stated
+otherwise, the pump code is 16, the trim code is 16 (no leak), every cell is on path A
+(sel low) and the pump output is held at 0.85 V.
+
+The runs of one nominal pass are listed below.
+
+| Run | Circuit | Gives |
+|---|---|---|
+| static | pump and bias, output held, operating points | each cell's UP and DN current on each path, Icp of path A, trim leak of each bit |
+| offset | detectors, pump and bias, output held | net charge at -80 ps and +120 ps, offset and charge slope |
+| curve | as offset | net charge per reference cycle from zero to one oscillator period, reset overlap |
+| trimmed | as offset, at the computed trim code | offset after trim |
+| skew | divider at M = 24, ullfracn_edge, buffer, detectors, pump and bias | A/B skew |
+| ring | ring bench decks of python/ullfracn/ringtune.py | Kvco near 1.2 GHz |
+| spur | ullfracn_core with its filter, vctl loaded by 90 fF for the ring's control gate | vctl ripple in integer mode |
+
+A mismatch sample (signoff sets SIGNOFF_SEED) runs the trim operating points, the
+offset at -80 ps and +120 ps, and the trimmed check, and prints the offset and trim
+figures only. signoff accepts such a run for the rows offset and offset_trimmed, whose
+samples need no other figure.
+
+## 2. Measurements
+
+The phase error is the delay of divider A's source edge after the reference's, so a
+late divider is positive. The two source paths are the same, so the detectors see the
+same difference. The net charge of a cycle is the current into the held output,
+integrated over one reference period from 2 ns before the reference edge. The offset
+and trimmed runs hold each phase for two cycles and read the second, so that the cycle
+read follows one like it, as in lock. A cycle after a different phase carries up to
+0.2 fC of the one before (2 ps at 100 uA). The curve run steps through its phases one
+cycle each, after one cycle at zero phase that is not read.
+
+| Figure | Method |
+|---|---|
+| offset | zero of the net charge, by linear interpolation between the two neighbouring phases whose charges differ in sign. If no pair brackets it, up to two more runs are made at 20 ps either side of the zero of a line fitted through the points. |
+| trim code | the code whose leak against code 16 best cancels the offset at the charge slope, from the leak of each bit (the leak with that bit alone cleared, less the leak with every bit set) |
+| trimmed offset | net charge at zero phase at the trim code, over the untrimmed slope, because the trim shifts the charge curve without tilting it |
+| trim step | mean leak of one step, (leak at code 0 - leak at code 31)/31, times the reference period over the charge slope |
+| overlap | time both UP and DN are above VDD/2 at the pump pins, least over every cycle of the curve run and both detectors |
+| skew | B's delay from its oscillator edge to the middle of its two bus gate drives (dn_b rising and the pump's dnb_b falling), less A's, read on the first divider edge pair after release |
+| charge slope and linearity | least-squares line over 0 to 833 ps and the largest deviation from it, as a share of the charge span |
+| reference spur | ripple amplitude V_k of vctl at each harmonic f_k of 50 MHz (k = 1 to 10) over three whole cycles after two, less the ramp left by any net charge, as 20 log10(Kvco V_k / (2 f_k)), worst of all k |
+
+The offset is positive when DN gives more charge at zero phase, so the divider must lag
+to balance it. Kvco is the slope of the ring bench's tuning in the band that
+ringtune.lock_point chooses for 1.2 GHz at the corner, taken at the vctl that meets it.
+The spur run places divider A at the untrimmed offset in every cycle, with the trim at
+16 and sel static.
+
+Every transient uses Gear integration with a 10 ps largest step, and the spur run
+20 ps. The charge of a cycle is a small difference of two pulse charges, and coarser
+trapezoidal steps moved the offset by several ps (see the note on the charge time step).
+
+## 3. Figures
+
+The bench prints the figures below.
+
+| Figure | Unit | Meaning |
+|---|---|---|
+| offset_ps, offset_signed_ps | ps | static phase offset before trim, magnitude and sign |
+| offset_slope_ua | uA | charge slope between the two phases around the offset |
+| trim_step_ps | ps | mean trim step |
+| trim_code | | trim code computed from the untrimmed offset |
+| offset_trim_expected_ps | ps | offset left at that code, predicted from the bit leaks |
+| offset_trim_ps, offset_trim_signed_ps | ps | offset after trim, from the trimmed run |
+| skew_ps | ps | A/B skew, positive when B is late |
+| overlap_ps | ps | least reset overlap |
+| icp_a_ua | uA | UP current of path A with all 16 cells on it |
+| cell_up_a_min_ua .. cell_dn_b_max_ua | uA | least and greatest current of a single cell, UP and DN, on each path |
+| charge_slope_ua, charge_nl_pct | uA, % | slope of the charge curve and its deviation from a line |
+| ring_band, ring_vctl_v, kvco_mhz_per_v | | band, vctl and gain of the ring near 1.2 GHz |
+| ref_spur_dbc, ref_spur_harmonic | dBc | worst reference spur and its harmonic |
+| cpu_s | s | CPU seconds of every ngspice run of the bench |
+
+The charge curve is written to charge_curve.csv in the run folder (phase in ps, charge
+in fC).
+
+`block_figures(folder, header, netlist, vdd, pump_code, vctl, period_s)` returns the
+arrays cell_up_a, cell_dn_a, cell_up_b and cell_dn_b (16 currents in A), overlap_s,
+skew_s, phase_s and charge_c (the curve from 0 to period_s), offset_s, offset_slope_a,
+icp_a and trim_a (mean step and bit leaks in A).
+
+## 4. Results
+
+The figures below are from the pfdcp bench on the schematic with the dump follower of
+cells/cp.spice at its present size, run with `signoff sim signoff/ullfracn.toml pfdcp`
+at tt and at ss and ff (nominal devices and eight mismatch samples at each corner). The
+nominal figures at each corner are listed first.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| offset before trim, signed (ps) | +38.0 | +4.8 | +60.8 |
+| charge slope at the offset (uA) | 97.8 | 78.5 | 122.0 |
+| mean trim step (ps) | 7.05 | 6.93 | 7.16 |
+| trim code | 11 | 15 | 8 |
+| offset after trim, predicted and measured (ps) | +2.8, +5.6 | -2.1, -0.3 | +3.6, +5.7 |
+| A/B skew (ps) | 0.67 | 0.76 | 0.04 |
+| least reset overlap (ps) | 338.8 | 474.6 | 254.7 |
+| Icp of path A (uA) | 94.9 | 76.2 | 119.6 |
+| cell UP, DN (uA) | 5.953, 5.961 | 4.782, 4.783 | 7.480, 7.499 |
+| charge slope over 0 to 833 ps (uA) | 95.3 | 76.3 | 119.0 |
+| charge deviation from a line (%) | 0.67 | 0.65 | 0.43 |
+| ring band, vctl (V), Kvco (MHz/V) | 13, 0.837, 465 | 15, 1.147, 283 | 7, 0.928, 475 |
+| reference spur (dBc) | -73.8 | -90.2 | -67.6 |
+| CPU (s) | 364 | 378 | 368 |
+
+The charge slope at the offset is 3.0%, 3.1% and 2.0% above Icp at tt, ss and ff, so
+there is no dead zone, although the reset overlap falls to 255 ps at ff. The skew
+moves to -11.2 ps at tt when the dummy load on div_b is left out of ullfracn_edge
+(one skew run before the follower change, 5 ps step, with the spine's clkbuf_16).
+
+The mismatch samples are summarised below. The specification's limits are 80 ps
+before trim and 20 ps after trim (the latter a stretch row).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| offset before trim, signed range (ps) | -9.3 to +57.9 | -46.5 to +36.4 | +25.0 to +79.9 |
+| offset after trim, worst magnitude (ps) | 10.2 | 7.3 | 9.1 |
+| CPU of a sample (s) | 72 to 97 | 62 to 102 | 72 to 95 |
+
+Every sample meets both limits, but ff sample 1 meets 80 ps by 0.14 ps, and the ff
+nominal offset of +60.8 ps leaves little room for mismatch. The note on the offset with
+mismatch gives the cause and the change to try next. The CPU times were taken with
+other jobs on the host, two runs at a time.
+
+## 5. Limits of the bench
+
+- vctl is loaded in the spur run by 90 fF for the ring's control gate, as in the loop
+  bench's settling run, and not by the ring itself.
+- The skew is read on one divider edge pair with the reference held low, at nominal
+  devices only. The spine's clkbuf_16 behind the output buffer is left out of the skew
+  run, and its 300 fF wire is kept.
+- Every figure is taken at pump code 16 with the output at 0.85 V.
+- Mismatch samples print the offset and trim figures only. The cell currents, skew and
+  charge curve of a sample come from `block_figures` when the model bench calls it.
+- With nominal devices the trim moves the measured offset by 0.92 (tt) and 0.96 (ff)
+  of what the static bit leaks predict. The cause was not found, and the trimmed
+  check reports what the run reads.
