@@ -199,26 +199,27 @@ def word_label(ratio):
     return (text + "0" if text.endswith(".") else text).replace(".", "p")
 
 
-def loop_figures(folder, header, netlist, vdd, ring, ratios=LOOP_WORDS, ref_hz=REF_HZ):
-    """Bandwidth and peaking of each word and the worst of them.
+def loop_figures(folder, header, netlist, vdd, ring, ratios=LOOP_WORDS, judged=LOOP_WORDS,
+                 ref_hz=REF_HZ):
+    """Bandwidth and peaking of each word, and the worst over the judged words.
 
     ring is the result of ring_points. Returns the figures and, by word, the
     transfers the noise budget needs.
     """
     folder = pathlib.Path(folder)
     words = [ring["words"][ratio] for ratio in ratios]
-    icp = {}
+    blocks = {}
     for word in words:
-        if word["code"] not in icp:
-            figures = pfdcp.block_figures(folder, header, netlist, vdd, pump_code=word["code"],
-                                          vctl=word["vctl"], period_s=1 / (word["ratio"] * ref_hz))
-            icp[word["code"]] = float(figures["icp_a"])
+        if word["code"] not in blocks:
+            blocks[word["code"]] = pfdcp.block_figures(folder, header, netlist, vdd,
+                                                       pump_code=word["code"], vctl=word["vctl"],
+                                                       period_s=1 / (word["ratio"] * ref_hz))
     impedances = filter_impedance(folder, header, netlist, vdd,
                                   [(word["band"], word["vctl"]) for word in words])
 
     figures, transfers = {}, {}
     for word, (frequency, impedance) in zip(words, impedances):
-        current = icp[word["code"]]
+        current = float(blocks[word["code"]]["icp_a"])
         gain = open_loop(frequency, impedance, current, word["kvco"], word["ratio"], 0.5 / ref_hz)
         closed = closed_loop(gain)
         bandwidth, peaking = bandwidth_hz(frequency, closed), peaking_db(closed)
@@ -230,8 +231,9 @@ def loop_figures(folder, header, netlist, vdd, ring, ratios=LOOP_WORDS, ref_hz=R
         if word["saturated"]:
             figures[f"pump_saturated_{label}"] = 1
         transfers[word["ratio"]] = {"frequency": frequency, "impedance": impedance, "gain": gain,
-                                    "icp": current, "kvco": word["kvco"], "ratio": word["ratio"]}
+                                    "icp": current, "kvco": word["kvco"], "ratio": word["ratio"],
+                                    "overlap_s": float(blocks[word["code"]]["overlap_s"])}
     figures["bw_mhz"] = worst_bandwidth([figures[f"bw_mhz_{word_label(r)}"] * 1e6
-                                         for r in ratios]) / 1e6
-    figures["peaking_db"] = worst_peaking([figures[f"peaking_db_{word_label(r)}"] for r in ratios])
+                                         for r in judged]) / 1e6
+    figures["peaking_db"] = worst_peaking([figures[f"peaking_db_{word_label(r)}"] for r in judged])
     return figures, transfers

@@ -1,0 +1,97 @@
+# ==========================================================================
+# budget.py : small-signal figures of the model bench
+# ==========================================================================
+
+import argparse
+import os
+import pathlib
+import resource
+import sys
+import time
+
+import numpy as np
+
+from . import loopgain, noise
+
+RING_WORDS = loopgain.LOOP_WORDS + (noise.JITTER_WORD,)
+ESTIMATE = ("note: random jitter and phase noise are estimates from simulated impulse "
+            "sensitivity and device noise (.noise); ngspice devices are silent in transient")
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"model: {', '.join(missing)} not set; run through signoff")
+    return (pathlib.Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+            os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
+
+
+def small_signal(folder, header, netlist, vdd):
+    """Bandwidth, peaking and the noise budget, with the spectra for the plot."""
+    folder = pathlib.Path(folder)
+    for part in ("ring", "loop", "noise"):
+        (folder / part).mkdir(parents=True, exist_ok=True)
+    ring = loopgain.ring_points(folder / "ring", header, netlist, RING_WORDS)
+    figures, transfers = loopgain.loop_figures(folder / "loop", header, netlist, vdd, ring,
+                                               ratios=RING_WORDS, judged=loopgain.LOOP_WORDS)
+    budget, spectra = noise.budget(folder / "noise", header, netlist, vdd, ring, transfers)
+    return {**figures, **budget}, spectra
+
+
+def plot(spectra_path, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    data = np.load(spectra_path)
+    figure, axis = plt.subplots(figsize=(7, 4.2), dpi=110)
+    frequency = data["frequency"]
+    axis.semilogx(frequency, data["free"], color="0.6", linestyle=":", label="ring, free running")
+    for name, colour in (("ring", "C0"), ("pump", "C1"), ("filter", "C2")):
+        axis.semilogx(frequency, noise.dbc_from_phase(data[name]), color=colour, label=name)
+    axis.semilogx(data["residue_frequency"], noise.dbc_from_phase(data["residue_on"]), color="C3",
+                  label="quantization, cancellation on")
+    axis.semilogx(data["residue_frequency"], noise.dbc_from_phase(data["residue_off"]), color="C3",
+                  linestyle="--", label="quantization, cancellation off")
+    axis.axvspan(noise.BAND_LOW_HZ, noise.BAND_HIGH_HZ, color="0.95", zorder=0)
+    axis.set_xlim(1e3, 1e8)
+    axis.set_ylim(-160, -60)
+    axis.set_xlabel("offset frequency (Hz)")
+    axis.set_ylabel("L(f) at the output (dBc/Hz)")
+    axis.set_title(f"Phase noise by source, N.F {noise.JITTER_WORD}, estimate")
+    axis.grid(True, which="both", color="0.85", linewidth=0.5)
+    axis.legend(fontsize=7, loc="upper right")
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ullfracn.budget")
+    parser.add_argument("--plot", nargs=2, metavar=("RUN_DIR", "PNG"),
+                        help="plot the spectra a model run left in RUN_DIR")
+    options = parser.parse_args(argv)
+    if options.plot:
+        plot(pathlib.Path(options.plot[0]) / "phase_noise.npz", options.plot[1])
+        return 0
+
+    folder, header, netlist, vdd = environment()
+    started = time.time()
+    if os.environ.get("SIGNOFF_SEED"):
+        # a mismatch sample serves the fractional spur alone
+        print("note: mismatch sample, small-signal figures left to the nominal run")
+        figures = {}
+    else:
+        figures, spectra = small_signal(folder, header, netlist, vdd)
+        np.savez(folder / "phase_noise.npz", **spectra)
+        print(ESTIMATE)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {children.ru_utime + children.ru_stime + time.process_time():.0f}")
+    print(f"wall_s = {time.time() - started:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
