@@ -79,6 +79,8 @@ def main(argv=None):
     started = time.time()
     if os.environ.get("SIGNOFF_SEED"):
         # a mismatch sample serves the fractional spur alone
+        if ".subckt ring " not in pathlib.Path(netlist).read_text().lower():
+            raise SystemExit(f"model: {netlist} holds no ring")
         print("note: mismatch sample, small-signal figures left to the nominal run")
         figures = {}
     else:
