@@ -221,13 +221,6 @@ def test_pump_duty():
 
 
 # ---------------------------------------------------------------- deck helpers
-def test_noisy_netlist_swaps_fixed_width_resistors():
-    text = "xr1 a b 0 sky130_fd_pr__res_high_po_1p41 l=24.85\nxr2 a b 0 sky130_fd_pr__res_xhigh_po_0p35 l=3\n"
-    swapped = noise.noisy_netlist(text)
-    assert "sky130_fd_pr__res_high_po w=1.41 l=24.85" in swapped
-    assert "sky130_fd_pr__res_xhigh_po w=0.35 l=3" in swapped
-
-
 def test_device_totals_leave_out_their_parts():
     vectors = {"frequency": np.ones(2), "onoise_spectrum": np.ones(2),
                "onoise.m.xring.xa.mnfet": np.ones(2), "onoise.m.xring.xa.mnfet.1overf": np.ones(2),

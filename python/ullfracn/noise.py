@@ -37,6 +37,7 @@ BIAS_POINTS     = 12
 NOISE_SWEEP     = "dec 10 1e3 3e9"
 SHARED_SHARE    = 0.1                       # n2 over n1 share that marks a bias device
 PUMP_TRIM       = 16
+FILTER_FLOOR    = 2e-9                      # V/rtHz, R1 and R3 alone give about 15
 
 
 # ---------------------------------------------------------------- jitter integration
@@ -287,18 +288,6 @@ def shaped_filter(frequency, psd_volts, gain, kvco):
 
 
 # ---------------------------------------------------------------- decks
-def noisy_netlist(text):
-    """The netlist with every fixed-width poly resistor as the kit's generic one.
-
-    The kit's fixed-width poly resistors are voltage-dependent expressions,
-    which ngspice's .noise treats as noiseless. The generic models of the
-    same layer and width give their 4kTR.
-    """
-    return re.sub(r"sky130_fd_pr__res_(x?high)_po_(\d)p(\d+)",
-                  lambda match: f"sky130_fd_pr__res_{match.group(1)}_po w={match.group(2)}.{match.group(3)}",
-                  text)
-
-
 def ring_lines(band, vctl, vdd, name="xring", control="vctl"):
     names, bits = loopgain.band_ports(band)
     sources = [f"v{name}_{port} {name}_{port} 0 {vdd if bit else 0}" for port, bit in zip(names, bits)]
@@ -462,11 +451,9 @@ def ring_kicks(folder, header, netlist, vdd, word, ref_hz=REF_HZ):
 
 def device_noise(folder, header, netlist, vdd, word, levels, pump_code):
     """Stage currents and per-device spectra at each bias point, pump and filter noise."""
-    noisy = folder / "noisy_netlist.spice"
-    noisy.write_text(noisy_netlist(pathlib.Path(netlist).read_text()))
     for old in folder.glob("noise_*.raw"):
         old.unlink()
-    run_ngspice(folder, "noise", noise_deck(header, noisy, vdd, word, levels, pump_code, "noise"))
+    run_ngspice(folder, "noise", noise_deck(header, netlist, vdd, word, levels, pump_code, "noise"))
     log = (folder / "noise.log").read_text(errors="replace")
 
     stage, first, second = [], [], []
@@ -478,6 +465,12 @@ def device_noise(folder, header, netlist, vdd, word, levels, pump_code):
         second.append(device_spectra(two))
     _, pump = read_noise(folder / "noise_o3.raw")
     _, filt = read_noise(folder / "noise_fvctl.raw")
+
+    # The kit's .lib resistor models are silent in .noise; only a model set
+    # that gives the poly resistors their 4kTR can serve this budget.
+    floor = np.min(np.asarray(filt["onoise_spectrum"], dtype=float)[frequency < 1e5])
+    if not floor > FILTER_FLOOR:
+        raise RuntimeError(f"filter noise {floor:.3g} V/rtHz on vctl: the resistors are silent")
     return {"frequency": frequency, "stage_current": np.array(stage), "first": first,
             "second": second, "pump": np.asarray(pump["onoise_spectrum"], dtype=float) ** 2,
             "filter": np.asarray(filt["onoise_spectrum"], dtype=float) ** 2}
