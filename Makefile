@@ -7,7 +7,7 @@ export PYTHONPATH := $(CURDIR)/python
 export PDK_ROOT   ?= /opt/pdk
 BUILD   := build
 
-.PHONY: all setup netlists model test loop loop-whole plots signoff clean
+.PHONY: all setup netlists model test loop loop-whole plots noise-plot signoff clean
 
 all: netlists model
 
@@ -39,6 +39,11 @@ loop-whole: setup netlists model
 plots: setup
 	signoff sim signoff/ullfracn.toml ring --corner tt
 	$(PYTHON) -m ullfracn.ring_bench --plot
+
+# the model bench at tt and its phase noise by source
+noise-plot: setup netlists model
+	signoff sim signoff/ullfracn.toml model --corner tt
+	$(PYTHON) -m ullfracn.budget --plot $(BUILD)/signoff/ullfracn.sim.model/spec/model/tt doc/plots/phase_noise_tt.png
 
 signoff: setup netlists model
 	signoff run signoff/ullfracn.toml

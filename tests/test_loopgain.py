@@ -117,3 +117,23 @@ def test_sweep_that_misses_the_band_raises():
 
 def test_word_labels():
     assert [word_label(r) for r in (12.0, 18.3, 24.0, 23.99)] == ["12p0", "18p3", "24p0", "23p99"]
+
+
+# ---------------------------------------------------------------- ring points
+def test_ring_points_apply_the_rule_to_a_known_bank(monkeypatch, tmp_path):
+    from ullfracn import loopgain
+
+    def bank(header, netlist, workdir, points, load=None, name="tune"):
+        hz = [(0.6e9 + 0.05e9 * band) + 300e6 * (vctl - 0.85) for band, vctl in points]
+        return np.array(hz), np.zeros(len(points))
+
+    monkeypatch.setattr(loopgain.ringtune, "simulate", bank)
+    ring = loopgain.ring_points(tmp_path, "header", "netlist", (20.0, 14.5))
+    word = ring["words"][20.0]
+    assert ring["bands"] == 16
+    assert (word["band"], word["code"]) == (8, 16)
+    assert word["vctl"] == pytest.approx(0.85, abs=1e-9)
+    assert word["kvco"] == pytest.approx(300e6, rel=1e-9)
+    # 0.725 GHz: band 3 counts 264 and band 2 counts 247, so band 3 is nearer
+    assert ring["words"][14.5]["band"] == 3
+    assert ring["words"][14.5]["vctl"] == pytest.approx(0.85 - 0.025 / 0.3, abs=1e-9)

@@ -235,3 +235,13 @@ def test_split_devices_by_their_second_stage_share():
     second = [{"onoise.m.xring.xbias.m": np.ones(3), "onoise.m.xring.xstage.m": np.zeros(3)}] * 2
     local, shared = noise.split_devices(first, second)
     assert len(local) == 1 and len(shared) == 1
+
+
+def test_noise_deck_uses_sparse_and_reads_each_spectrum_plot():
+    word = {"band": 13, "vctl": 0.8}
+    levels = [(0.1, 1.7, 0.9), (1.7, 0.1, 0.9)]
+    text = noise.noise_deck("header.spice", "cells.spice", 1.8, word, levels, 16, "noise")
+    assert "set sparse" in text
+    plots = [line.split()[1] for line in text.splitlines() if line.startswith("setplot")]
+    assert plots == ["noise1", "noise3", "noise5", "noise7", "noise9", "noise11"]
+    assert text.count("noise v(") == len(plots)
