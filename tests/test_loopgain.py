@@ -137,3 +137,44 @@ def test_ring_points_apply_the_rule_to_a_known_bank(monkeypatch, tmp_path):
     # 0.725 GHz: band 3 counts 264 and band 2 counts 247, so band 3 is nearer
     assert ring["words"][14.5]["band"] == 3
     assert ring["words"][14.5]["vctl"] == pytest.approx(0.85 - 0.025 / 0.3, abs=1e-9)
+
+
+def fake_bank(header, netlist, workdir, points, load=None, name="tune"):
+    hz = [(0.6e9 + 0.05e9 * band) + 300e6 * (vctl - 0.85) for band, vctl in points]
+    return np.array(hz), np.zeros(len(points))
+
+
+def test_unreachable_word_is_kept_with_its_reason(monkeypatch, tmp_path):
+    from ullfracn import loopgain
+    monkeypatch.setattr(loopgain.ringtune, "simulate", fake_bank)
+    ring = loopgain.ring_points(tmp_path, "header", "netlist", (9.0, 20.0))
+    assert "cal_fail" in ring["words"][9.0]["failure"]
+    assert ring["words"][20.0]["failure"] is None
+
+
+def test_loop_figures_leave_the_worst_out_when_a_word_fails(monkeypatch, tmp_path):
+    from ullfracn import loopgain
+    monkeypatch.setattr(loopgain.ringtune, "simulate", fake_bank)
+
+    def blocks(folder, header, netlist, vdd, pump_code=16, vctl=0.85, period_s=None):
+        return {"icp_a": 95e-6 * (pump_code + 16) / 32, "overlap_s": 0.3e-9}
+
+    def filters(folder, header, netlist, vdd, loads, name="filter"):
+        s = 2j * np.pi * FREQUENCY
+        return [(FREQUENCY, 6e3 + 1 / (s * 120e-12)) for _ in loads]
+
+    monkeypatch.setattr(loopgain.pfdcp, "block_figures", blocks)
+    monkeypatch.setattr(loopgain, "filter_impedance", filters)
+    ring = loopgain.ring_points(tmp_path, "header", "netlist", (9.0, 20.0, 16.0))
+
+    figures, transfers, failures = loopgain.loop_figures(tmp_path, "h", "n", 1.8, ring,
+                                                         ratios=(9.0, 20.0, 16.0), judged=(9.0, 20.0))
+    assert figures["cal_fail_9p0"] == 1 and "bw_mhz" not in figures and "peaking_db" not in figures
+    assert set(transfers) == {20.0, 16.0} and len(failures) == 2
+
+    figures, _, failures = loopgain.loop_figures(tmp_path, "h", "n", 1.8, ring,
+                                                 ratios=(20.0, 16.0), judged=(20.0, 16.0))
+    assert not failures
+    worst = max((figures["bw_mhz_20p0"], figures["bw_mhz_16p0"]), key=lambda bw: abs(bw - 2.0))
+    assert figures["bw_mhz"] == worst
+    assert figures["peaking_db"] == max(figures["peaking_db_20p0"], figures["peaking_db_16p0"])

@@ -28,15 +28,20 @@ def environment():
 
 
 def small_signal(folder, header, netlist, vdd):
-    """Bandwidth, peaking and the noise budget, with the spectra for the plot."""
+    """Bandwidth, peaking and the noise budget, the spectra for the plot, and
+    the reasons for any figure left out."""
     folder = pathlib.Path(folder)
     for part in ("ring", "loop", "noise"):
         (folder / part).mkdir(parents=True, exist_ok=True)
     ring = loopgain.ring_points(folder / "ring", header, netlist, RING_WORDS)
-    figures, transfers = loopgain.loop_figures(folder / "loop", header, netlist, vdd, ring,
-                                               ratios=RING_WORDS, judged=loopgain.LOOP_WORDS)
+    figures, transfers, failures = loopgain.loop_figures(folder / "loop", header, netlist, vdd, ring,
+                                                         ratios=RING_WORDS,
+                                                         judged=loopgain.LOOP_WORDS)
+    if noise.JITTER_WORD not in transfers:
+        failures.append(f"the noise budget needs a loop at N.F {noise.JITTER_WORD}; jitter is not printed")
+        return figures, None, failures
     budget, spectra = noise.budget(folder / "noise", header, netlist, vdd, ring, transfers)
-    return {**figures, **budget}, spectra
+    return {**figures, **budget}, spectra, failures
 
 
 def plot(spectra_path, out):
@@ -84,9 +89,12 @@ def main(argv=None):
         print("note: mismatch sample, small-signal figures left to the nominal run")
         figures = {}
     else:
-        figures, spectra = small_signal(folder, header, netlist, vdd)
-        np.savez(folder / "phase_noise.npz", **spectra)
-        print(ESTIMATE)
+        figures, spectra, failures = small_signal(folder, header, netlist, vdd)
+        for failure in failures:
+            print(f"model: {failure}", file=sys.stderr)
+        if spectra is not None:
+            np.savez(folder / "phase_noise.npz", **spectra)
+            print(ESTIMATE)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -62,17 +62,24 @@ def ring_points(folder, header, netlist, ratios, ref_hz=REF_HZ):
         return [table[band][tuning.index(min(tuning, key=lambda t: abs(t - v)))]
                 for v in calibration.GAIN_VCTL]
 
+    # A word the ring cannot reach keeps its reason and no lock point, so
+    # that the other words are still measured.
     results = {}
     for ratio in ratios:
         rule = calibration.calibrate(search, gain_points, ratio)
-        if rule["cal_fail"]:
-            raise RuntimeError(f"N.F {ratio}: gain calibration fails with counts {rule['counts']}")
         band = rule["band"]
-        vctl, kvco = ringtune.vctl_for(tuning, table[band], ratio * ref_hz)
-        results[ratio] = {"ratio": ratio, "band": band, "vctl": vctl, "kvco": kvco,
-                          "code": rule["code"], "saturated": rule["saturated"],
-                          "counts": rule["counts"], "tuning_v": np.array(tuning),
-                          "tuning_hz": np.array(table[band])}
+        word = {"ratio": ratio, "band": band, "counts": rule["counts"], "failure": None}
+        results[ratio] = word
+        if rule["cal_fail"]:
+            word["failure"] = f"gain calibration sets cal_fail with counts {rule['counts']} in band {band}"
+            continue
+        try:
+            vctl, kvco = ringtune.vctl_for(tuning, table[band], ratio * ref_hz)
+        except ValueError as error:
+            word["failure"] = f"no lock point in band {band}: {error}"
+            continue
+        word.update(vctl=vctl, kvco=kvco, code=rule["code"], saturated=rule["saturated"],
+                    tuning_v=np.array(tuning), tuning_hz=np.array(table[band]))
     return {"bands": bands, "search_hz": search, "words": results}
 
 
@@ -203,11 +210,20 @@ def loop_figures(folder, header, netlist, vdd, ring, ratios=LOOP_WORDS, judged=L
                  ref_hz=REF_HZ):
     """Bandwidth and peaking of each word, and the worst over the judged words.
 
-    ring is the result of ring_points. Returns the figures and, by word, the
-    transfers the noise budget needs.
+    ring is the result of ring_points. Returns the figures, the transfers the
+    noise budget needs by word, and the reasons for words left unmeasured.
     """
     folder = pathlib.Path(folder)
-    words = [ring["words"][ratio] for ratio in ratios]
+    figures, transfers, failures = {}, {}, []
+    for ratio in ratios:
+        word = ring["words"][ratio]
+        if word["failure"]:
+            figures[f"band_{word_label(ratio)}"] = word["band"]
+            figures[f"cal_fail_{word_label(ratio)}"] = 1
+            failures.append(f"N.F {ratio}: {word['failure']}")
+    words = [ring["words"][ratio] for ratio in ratios if not ring["words"][ratio]["failure"]]
+    if not words:
+        return figures, transfers, failures
     blocks = {}
     for word in words:
         if word["code"] not in blocks:
@@ -217,7 +233,6 @@ def loop_figures(folder, header, netlist, vdd, ring, ratios=LOOP_WORDS, judged=L
     impedances = filter_impedance(folder, header, netlist, vdd,
                                   [(word["band"], word["vctl"]) for word in words])
 
-    figures, transfers = {}, {}
     for word, (frequency, impedance) in zip(words, impedances):
         current = float(blocks[word["code"]]["icp_a"])
         gain = open_loop(frequency, impedance, current, word["kvco"], word["ratio"], 0.5 / ref_hz)
@@ -233,7 +248,12 @@ def loop_figures(folder, header, netlist, vdd, ring, ratios=LOOP_WORDS, judged=L
         transfers[word["ratio"]] = {"frequency": frequency, "impedance": impedance, "gain": gain,
                                     "icp": current, "kvco": word["kvco"], "ratio": word["ratio"],
                                     "overlap_s": float(blocks[word["code"]]["overlap_s"])}
-    figures["bw_mhz"] = worst_bandwidth([figures[f"bw_mhz_{word_label(r)}"] * 1e6
-                                         for r in judged]) / 1e6
-    figures["peaking_db"] = worst_peaking([figures[f"peaking_db_{word_label(r)}"] for r in judged])
-    return figures, transfers
+    # the worst is printed only when every judged word was measured
+    if all(ratio in transfers for ratio in judged):
+        figures["bw_mhz"] = worst_bandwidth([figures[f"bw_mhz_{word_label(r)}"] * 1e6
+                                             for r in judged]) / 1e6
+        figures["peaking_db"] = worst_peaking([figures[f"peaking_db_{word_label(r)}"]
+                                               for r in judged])
+    else:
+        failures.append("bw_mhz and peaking_db are not printed, because a judged word has no loop")
+    return figures, transfers, failures
