@@ -350,7 +350,7 @@ def noise_deck(header, netlist, vdd, ring_word, bias_levels, pump_code, prefix):
         "hs1   o1 0 vs1 1",
         "hs2   o2 0 vs2 1",
         "",
-        "* pump with both paths of A on, output held at vctl",
+        "* pump with UP and DN of path A on, output held at vctl",
         *[f"vp{4 - k} pump{4 - k} 0 {vdd if bit else 0}" for k, bit in enumerate(code_bits)],
         *[f"vt{4 - k} trim{4 - k} 0 {vdd if bit else 0}" for k, bit in enumerate(trim_bits)],
         f"vup   up 0 {vdd}",
@@ -394,10 +394,12 @@ def device_spectra(vectors):
     """Per-device output noise density (V/rtHz) from a .noise spectrum plot."""
     names = [name for name in vectors if name.startswith(("onoise.", "onoise_"))
              and name != "onoise_spectrum"]
+    known = set(names)
     totals = {}
     for name in names:
-        if any(name != other and (name.startswith(other + ".") or name.startswith(other + "_"))
-               for other in names):
+        # a part (flicker, thermal, gate terms) extends its device's name
+        cuts = [position for position, letter in enumerate(name) if letter in "._"]
+        if any(name[:position] in known for position in cuts):
             continue
         totals[name] = np.asarray(vectors[name], dtype=float)
     if not totals:
