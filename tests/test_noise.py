@@ -245,3 +245,26 @@ def test_noise_deck_uses_sparse_and_reads_each_spectrum_plot():
     plots = [line.split()[1] for line in text.splitlines() if line.startswith("setplot")]
     assert plots == ["noise1", "noise3", "noise5", "noise7", "noise9", "noise11"]
     assert text.count("noise v(") == len(plots)
+
+
+# ---------------------------------------------------------------- worst over words
+def budget_figures(jitter, cancel, l1m, corner):
+    return {"jitter_ps": jitter, "cancel_gain_db": cancel, "ring_l1m_dbc": l1m,
+            "ring_f3_corner_mhz": corner, "jitter_off_ps": 30.0}
+
+
+@pytest.mark.parametrize("order", [(23.99, 18.3), (18.3, 23.99)])
+def test_worst_budget_in_both_orders(order):
+    words = {23.99: budget_figures(10.0, 9.0, -86.0, 80.0), 18.3: budget_figures(11.0, 7.0, -90.0, 120.0)}
+    worst = noise.worst_budget({ratio: words[ratio] for ratio in order})
+    assert worst == {"jitter_ps": 11.0, "cancel_gain_db": 7.0, "ring_l1m_dbc": -86.0,
+                     "ring_f3_corner_mhz": 120.0}
+
+
+def test_worst_budget_refuses_garbled_words():
+    with pytest.raises(ValueError):
+        noise.worst_budget({18.3: budget_figures(11.0, 7.0, -90.0, 120.0)})
+    with pytest.raises(ValueError):
+        noise.worst_budget({23.99: budget_figures(float("nan"), 7.0, -90.0, 120.0)})
+    with pytest.raises(ValueError):
+        noise.worst_budget({23.99: {"jitter_ps": 10.0}})

@@ -13,7 +13,7 @@ import numpy as np
 
 from . import loopgain, noise
 
-RING_WORDS = loopgain.LOOP_WORDS + (noise.JITTER_WORD,)
+RING_WORDS = tuple(dict.fromkeys(loopgain.LOOP_WORDS + noise.JITTER_WORDS))
 ESTIMATE = ("note: random jitter and phase noise are estimates from simulated impulse "
             "sensitivity and device noise (.noise); ngspice devices are silent in transient")
 
@@ -37,11 +37,22 @@ def small_signal(folder, header, netlist, vdd):
     figures, transfers, failures = loopgain.loop_figures(folder / "loop", header, netlist, vdd, ring,
                                                          ratios=RING_WORDS,
                                                          judged=loopgain.LOOP_WORDS)
-    if noise.JITTER_WORD not in transfers:
-        failures.append(f"the noise budget needs a loop at N.F {noise.JITTER_WORD}; jitter is not printed")
+    missing = [ratio for ratio in noise.JITTER_WORDS if ratio not in transfers]
+    if missing:
+        failures.append(f"no loop at N.F {missing}, so the noise budget is not run")
         return figures, None, failures
-    budget, spectra = noise.budget(folder / "noise", header, netlist, vdd, ring, transfers)
-    return {**figures, **budget}, spectra, failures
+
+    by_word, spectra = {}, None
+    for ratio in noise.JITTER_WORDS:
+        label = loopgain.word_label(ratio)
+        budget, word_spectra = noise.budget(folder / "noise" / label, header, netlist, vdd, ring,
+                                            transfers, ratio)
+        by_word[ratio] = budget
+        figures.update({f"{name}_{label}": value for name, value in budget.items()})
+        if ratio == noise.TOP_WORD:
+            spectra = word_spectra
+    figures.update(noise.worst_budget(by_word))
+    return figures, spectra, failures
 
 
 def plot(spectra_path, out):
@@ -61,12 +72,12 @@ def plot(spectra_path, out):
                   linestyle="--", label="quantization, cancellation off")
     axis.axvspan(noise.BAND_LOW_HZ, noise.BAND_HIGH_HZ, color="0.95", zorder=0)
     axis.set_xlim(1e3, 1e8)
-    axis.set_ylim(-160, -60)
+    axis.set_ylim(-170, -60)
     axis.set_xlabel("offset frequency (Hz)")
     axis.set_ylabel("L(f) at the output (dBc/Hz)")
-    axis.set_title(f"Phase noise by source, N.F {noise.JITTER_WORD}, estimate")
+    axis.set_title(f"Phase noise by source, N.F {noise.TOP_WORD}, estimate")
     axis.grid(True, which="both", color="0.85", linewidth=0.5)
-    axis.legend(fontsize=7, loc="upper right")
+    axis.legend(fontsize=7, loc="lower left")
     figure.tight_layout()
     figure.savefig(out)
 

@@ -21,7 +21,8 @@ from .spiceraw import read_raw
 REF_HZ          = 50e6
 BAND_LOW_HZ     = 10e3
 BAND_HIGH_HZ    = 25e6
-JITTER_WORD     = 23.99
+JITTER_WORDS    = (23.99, 18.3)
+TOP_WORD        = 23.99                     # 1.1995 GHz, where the ring's L(1 MHz) is judged
 DATAPATH_CYCLES = 2**17
 WELCH_SEGMENT   = 2**14
 
@@ -496,7 +497,7 @@ def split_devices(first, second):
 
 
 # ---------------------------------------------------------------- budget
-def budget(folder, header, netlist, vdd, ring, transfers, ratio=JITTER_WORD, ref_hz=REF_HZ):
+def budget(folder, header, netlist, vdd, ring, transfers, ratio=TOP_WORD, ref_hz=REF_HZ):
     """Noise figures of one word, and the output spectra by source."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -557,3 +558,21 @@ def budget(folder, header, netlist, vdd, ring, transfers, ratio=JITTER_WORD, ref
             "residue_frequency": residue["residue_on"][0], "residue_on": residue["residue_on"][1],
             "residue_off": residue["residue_off"][1]}
     return figures, plot
+
+
+def worst_budget(by_word, top_word=TOP_WORD):
+    """Row figures over the budget's words: the most jitter, the least
+    cancellation and the highest 1/f^3 corner, with L(1 MHz) of the top word."""
+    names = ("jitter_ps", "cancel_gain_db", "ring_l1m_dbc", "ring_f3_corner_mhz")
+    if top_word not in by_word:
+        raise ValueError(f"the budget holds no N.F {top_word}")
+    for ratio, figures in by_word.items():
+        if not all(isinstance(figures.get(name), float) and math.isfinite(figures[name])
+                   for name in names):
+            raise ValueError(f"N.F {ratio}: budget figures missing or not finite")
+    return {
+        "jitter_ps": max(figures["jitter_ps"] for figures in by_word.values()),
+        "cancel_gain_db": min(figures["cancel_gain_db"] for figures in by_word.values()),
+        "ring_l1m_dbc": by_word[top_word]["ring_l1m_dbc"],
+        "ring_f3_corner_mhz": max(figures["ring_f3_corner_mhz"] for figures in by_word.values()),
+    }
