@@ -70,8 +70,9 @@ printed as well, because the noise budget uses its loop.
 
 ## 4. Noise budget
 
-The budget is taken at N.F 23.99 (1.1995 GHz) with cancellation, dither and
-DWA on, and each source is shaped by its own transfer to the output.
+The budget is taken at two fractional words, N.F 23.99 (1.1995 GHz) and 18.3
+(0.915 GHz), with cancellation, dither and DWA on. Each source is shaped by
+its own transfer to the output, which is listed in the table below.
 
 | Source | How it is obtained | Transfer to the output |
 |---|---|---|
@@ -111,23 +112,25 @@ Each term is integrated from 10 kHz to 25 MHz, with the spectrum taken as a
 power law between points. Reference noise and DAC cell mismatch are not in the
 budget.
 
-The figures of the budget are listed below.
+The row figures are the worst over the two words, and every figure of the
+budget is also printed for each word with the word appended (jitter_ps_23p99).
+They are listed below.
 
 | Figure | Meaning |
 |---|---|
-| jitter_ps | integrated jitter with cancellation on, all sources, estimate |
-| jitter_off_ps | the same in classical mode |
-| cancel_gain_db | 20 log of jitter_off_ps over jitter_ps |
-| ring_l1m_dbc | free-running ring L(1 MHz) at 1.1995 GHz, estimate |
-| ring_f3_corner_mhz | 1/f^3 corner of the free-running ring |
+| jitter_ps | integrated jitter with cancellation on, all sources, estimate, the larger of the two words |
+| cancel_gain_db | 20 log of jitter_off_ps over jitter_ps, the smaller of the two words |
+| ring_l1m_dbc | free-running ring L(1 MHz) at 1.1995 GHz (word 23.99), estimate |
+| ring_f3_corner_mhz | 1/f^3 corner of the free-running ring, the higher of the two words |
+| jitter_off_ps_W | integrated jitter in classical mode |
 | jitter_ring_ps, jitter_pump_ps, jitter_filter_ps, jitter_residue_on_ps, jitter_residue_off_ps | each source alone at the output |
 | ring_isf_rms_fs_per_fc, ring_isf_mean_fs_per_fc | rms and mean timing advance per kick charge |
 | ring_shared_devices, ring_local_devices | devices counted as shared and as stage devices |
 | pump_duty_pct | share of the reference cycle a pump cell drives the filter |
 | cpu_s | CPU seconds of the bench and every process it started |
 
-The spectra of a run are left in phase_noise.npz in its folder.
-`python3 -m ullfracn.budget --plot RUN_DIR PNG` draws them (doc/plots/phase_noise_tt.png).
+The spectra of word 23.99 are left in phase_noise.npz in the run folder, and
+`make noise-plot` draws them at tt (doc/plots/phase_noise_tt.png).
 
 ## 5. Results
 
