@@ -134,7 +134,55 @@ The spectra of word 23.99 are left in phase_noise.npz in the run folder, and
 
 ## 5. Results
 
-## 6. Mismatch samples
+The figures below come from the model bench (`signoff sim signoff/ullfracn.toml
+model --corner C`) on the schematic, with the detector figures of the
+stand-in described in Section 6. Phase noise and jitter are estimates.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| bw_mhz | 2.50 (18.3) | 1.62 (24.0) | not printed | 1.2 to 2.8 |
+| peaking_db | 0.99 | 1.00 | not printed | at most 2 |
+| jitter_ps | 13.03 (18.3) | 12.64 (18.3) | 11.66 (18.3) | at most 12 |
+| cancel_gain_db | 9.60 (23.99) | 6.92 (23.99) | 10.90 (23.99) | at least 6 |
+| ring_l1m_dbc | -86.7 | -89.4 | -86.5 | plan -95 |
+| ring_f3_corner_mhz | 87.9 | 42.5 | 151.5 | plan 5 |
+| cpu_s | 189 | 182 | 205 | |
+
+At ff the ring's lowest band does not reach 0.6 GHz, so N.F 12.0 sets
+cal_fail (counts 1132, 1296 and 1505 in band 0) and the worst bandwidth and
+peaking are not printed. The other words at ff give 2.51 MHz and 1.20 dB
+(18.3) and 2.44 MHz and 1.22 dB (24.0).
+
+The jitter row is missed at tt and ss at N.F 18.3. The words at 23.99 alone
+give 10.81, 9.89 and 10.43 ps. The sources at tt are listed below in ps.
+
+| Source | 23.99 | 18.3 |
+|---|---|---|
+| ring | 9.63 | 11.65 |
+| pump | 4.39 | 5.05 |
+| filter | 1.05 | 1.25 |
+| quantization, cancellation on | 1.93 | 2.64 |
+| quantization, cancellation off | 30.86 | 42.12 |
+| total, cancellation on | 10.81 | 13.03 |
+| total, cancellation off | 32.65 | 44.01 |
+
+The ring's noise is set by the flicker of its bias mirror, and the pump's by
+its replica DN source. Both are well above the plan's budget of 4.7 ps for
+the ring and 1.0 ps for pump, filter and reference together.
+
+## 6. Special cases
 
 A run with SIGNOFF_SEED set serves the fractional spur row alone. The
-small-signal figures are left to the nominal run of the corner.
+small-signal figures are left to the nominal run of the corner, and signoff
+judges the sampled row from the samples and the other rows from the nominal
+run.
+
+A word that sets cal_fail, or whose target lies outside its band's tuning,
+is printed as cal_fail_W = 1 with its band, and the run goes on with the
+other words. The worst bandwidth and peaking are printed only when every one
+of 12.0, 18.3 and 24.0 has a loop, and the noise budget runs only when both
+of its words have one. A figure that is not printed fails its row.
+
+Until the detector and pump bench is merged, the pump figures come from a
+stand-in that measures the pump current at the calibrated code and vctl with
+every cell on path A, and takes the reset overlap as 0.34 ns at every corner.
