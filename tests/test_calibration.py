@@ -2,8 +2,6 @@
 # test_calibration.py : band search and pump code rule
 # ==========================================================================
 
-import math
-
 import numpy as np
 import pytest
 
