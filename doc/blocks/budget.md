@@ -55,7 +55,7 @@ where the exponential is the detector's half-cycle sampling delay at 50 MHz.
 The closed loop L/(1 + L) is the reference-to-output phase transfer over N.
 Its -3 dB frequency is bw_mhz and its largest gain is peaking_db.
 
-The words and the figures printed for each are listed below. The row figures
+The figures printed for each word are listed below. The row figures
 bw_mhz and peaking_db are the worst over 12.0, 18.3 and 24.0. For bandwidth
 that is the value farthest from 2 MHz, for peaking the largest. Word 23.99 is
 printed as well, because the noise budget uses its loop.
