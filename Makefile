@@ -8,7 +8,7 @@ export PDK_ROOT   ?= /opt/pdk
 BUILD   := build
 JOBS    ?= 4
 
-.PHONY: all setup netlists model test loop loop-whole logic logic-fits plots crossings signoff clean
+.PHONY: all setup netlists model test loop loop-whole logic logic-fits plots noise-plot crossings signoff clean
 
 all: netlists model
 
@@ -48,6 +48,11 @@ logic-fits:
 plots: setup
 	signoff sim signoff/ullfracn.toml ring --corner tt
 	$(PYTHON) -m ullfracn.ring_bench --plot
+
+# the model bench at tt and its phase noise by source
+noise-plot: setup netlists model
+	signoff sim signoff/ullfracn.toml model --corner tt
+	$(PYTHON) -m ullfracn.budget --plot $(BUILD)/signoff/ullfracn.sim.model/spec/model/tt doc/plots/phase_noise_tt.png
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: setup

@@ -1,0 +1,188 @@
+# Model bench: loop gain and noise budget
+
+## 1. Design
+
+The small-signal part of the model bench (python/ullfracn/budget.py) reads
+the loop's bandwidth, peaking and integrated jitter from block simulations
+made at the bench's own corner. Every figure is recomputed in the run folder
+of that corner, and nothing is kept between runs. The ring is used through
+the ring bench's decks (python/ullfracn/ringtune.py) and the pump through the
+detector and pump block figures, so both follow a redesign of those blocks
+without change here.
+
+Random jitter and phase noise are estimates. ngspice devices are silent in
+transient, so the ring's noise is built from its impulse sensitivity and from
+device noise at frozen points of its cycle, and the bench says so in its
+output.
+
+## 2. Calibration rule
+
+The model applies the logic's calibration rule to the ring as simulated at the
+corner (python/ullfracn/calibration.py). The count a window gives is the whole
+part of the number of divider periods at the word's mean ratio. The search
+holds vctl at 0.85 V, counts over 256 reference cycles and steps up from band 0
+until a count exceeds 256. Of that band and the one below, the count nearer
+256 wins, and the upper band wins a tie. Gain calibration counts over 1024
+reference cycles at 0.5, 0.85 and 1.2 V (c0, c1, c2) and fits
+
+    b = (c2 - c0)/2,  a = (c2 + c0)/2 - c1,  x = (1024 - c1)/b,  s = (b + 2 a x)/0.35
+
+in counts per volt. The pump code is round((T + 16) 307.2 / s) - 16, rounded
+half up and clamped to 0 and 31, with T the pump table entry of the band
+(reset value 16). The table is indexed by the top four bits of the band code.
+
+The rule's outcomes are listed in the table below.
+
+| Case | Result |
+|---|---|
+| no band count exceeds 256 | the top band |
+| band 0 already exceeds 256 | band 0 |
+| 1024 outside [c0, c2], or c2 not above c0 | cal_fail, no code |
+| rounded code below 0 or above 31 | code 0 or 31, saturation flag set |
+
+## 3. Loop gain
+
+For each word the bench takes the band and pump code of the rule, the lock
+vctl and the local Kvco from a quadratic fit of the band's tuning around the
+target, and the pump current at that code and vctl with every cell on path A.
+The filter's transimpedance Z(f), from pump current to vctl, comes from an AC
+run of cells/filter.spice with the ring's control input on vctl, biased at the
+lock vctl in the chosen band. The open loop is
+
+    L(f) = Icp Z(f) Kvco / (N j2 pi f) exp(-j pi f / f_ref)
+
+where the exponential is the detector's half-cycle sampling delay at 50 MHz.
+The closed loop L/(1 + L) is the reference-to-output phase transfer over N.
+Its -3 dB frequency is bw_mhz and its largest gain is peaking_db.
+
+The figures printed for each word are listed below. The row figures
+bw_mhz and peaking_db are the worst over 12.0, 18.3 and 24.0. For bandwidth
+that is the value farthest from 2 MHz, for peaking the largest. Word 23.99 is
+printed as well, because the noise budget uses its loop.
+
+| Figure | Meaning |
+|---|---|
+| band_W, pump_code_W | band and pump code of the rule at word W |
+| vctl_v_W, kvco_mhz_per_v_W | lock vctl and local gain of the ring |
+| icp_ua_W | pump current at the code and the lock vctl |
+| bw_mhz_W, peaking_db_W | -3 dB bandwidth and peaking at word W |
+| pump_saturated_W | printed as 1 only when the code was clamped |
+
+## 4. Noise budget
+
+The budget is taken at two fractional words, N.F 23.99 (1.1995 GHz) and 18.3
+(0.915 GHz), with cancellation, dither and DWA on. Each source is shaped by
+its own transfer to the output, which is listed in the table below.
+
+| Source | How it is obtained | Transfer to the output |
+|---|---|---|
+| ring | impulse sensitivity from charge kicks, device noise from .noise at 12 frozen points of the cycle | 1/(1 + L) |
+| pump | .noise of the pump and bias with path A's UP and DN both on, times the share of the cycle a cell drives the filter | (2 pi N / Icp) L/(1 + L) |
+| filter | .noise on vctl of the filter loaded by the ring, pump output open | (Kvco / f) / (1 + L) |
+| quantization residue | error sequence of the bit-exact datapath reference over 2^17 reference cycles, cancellation on and off | 2 pi L/(1 + L) |
+
+The ring's impulse sensitivity is read from one transient of the ring at the
+lock vctl in its band. After 40 free cycles, 40 kicks of 1 fC (20 ps wide) are
+injected into the first stage output, 5.38 cycles apart, so that their phases
+spread over the cycle. The edges between two kicks are fitted by a line, and
+a kick's timing shift is the step between the lines on its two sides. The
+bias points are 12 evenly spaced instants of a free cycle. At each, the three
+stage outputs are held at their transient voltages, and .noise (Sparse
+solver) gives each device's noise current into the first and second stage
+outputs. A device that reaches the second stage as strongly as the first is
+shared by the stages (the bias network), and its noise adds in phase in all
+three. Stage devices are counted three times as uncorrelated copies. The
+phase spectrum near zero offset uses the cycle mean of sensitivity times the
+signed noise amplitude (the sign of the stage current), and the terms near
+the harmonics use the mean of sensitivity squared times the noise at the
+carrier. The 1/f^3 corner is where the first part meets the second.
+
+The poly resistors are noisy in .noise with the model set that signoff
+includes, but silent with the kit's .lib models. The bench fails when the
+filter's noise on vctl below 100 kHz is under 2 nV/rtHz (R1 and R3 give
+about 15 nV/rtHz), so a silent model set cannot pass unseen.
+
+A pump cell drives the filter for the reset overlap plus r/16 of an
+oscillator period on path A or 1 - r/16 on path B. Averaged over the
+datapath's residues r this is about a third of a period, and the pump's noise
+is scaled by that share of the reference cycle. The pump noise is taken with
+UP and DN both on, which overstates the part of the cycle where only one is on.
+
+Each term is integrated from 10 kHz to 25 MHz, with the spectrum taken as a
+power law between points. Reference noise and DAC cell mismatch are not in the
+budget.
+
+The row figures are the worst over the two words, and every figure of the
+budget is also printed for each word with the word appended (jitter_ps_23p99).
+They are listed below.
+
+| Figure | Meaning |
+|---|---|
+| jitter_ps | integrated jitter with cancellation on, all sources, estimate, the larger of the two words |
+| cancel_gain_db | 20 log of jitter_off_ps over jitter_ps, the smaller of the two words |
+| ring_l1m_dbc | free-running ring L(1 MHz) at 1.1995 GHz (word 23.99), estimate |
+| ring_f3_corner_mhz | 1/f^3 corner of the free-running ring, the higher of the two words |
+| jitter_off_ps_W | integrated jitter in classical mode |
+| jitter_ring_ps, jitter_pump_ps, jitter_filter_ps, jitter_residue_on_ps, jitter_residue_off_ps | each source alone at the output |
+| ring_isf_rms_fs_per_fc, ring_isf_mean_fs_per_fc | rms and mean timing advance per kick charge |
+| ring_shared_devices, ring_local_devices | devices counted as shared and as stage devices |
+| pump_duty_pct | share of the reference cycle a pump cell drives the filter |
+| cpu_s | CPU seconds of the bench and every process it started |
+
+The spectra of word 23.99 are left in phase_noise.npz in the run folder, and
+`make noise-plot` draws them at tt (doc/plots/phase_noise_tt.png).
+
+## 5. Results
+
+The figures below come from the model bench (`signoff sim signoff/ullfracn.toml
+model --corner C`) on the schematic, with the detector figures of the
+stand-in described in Section 6. Phase noise and jitter are estimates.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| bw_mhz | 2.50 (18.3) | 1.62 (24.0) | not printed | 1.2 to 2.8 |
+| peaking_db | 0.99 | 1.00 | not printed | at most 2 |
+| jitter_ps | 13.03 (18.3) | 12.64 (18.3) | 11.66 (18.3) | at most 12 |
+| cancel_gain_db | 9.60 (23.99) | 6.92 (23.99) | 10.90 (23.99) | at least 6 |
+| ring_l1m_dbc | -86.7 | -89.4 | -86.5 | plan -95 |
+| ring_f3_corner_mhz | 87.9 | 42.5 | 151.5 | plan 5 |
+| cpu_s | 189 | 182 | 205 | |
+
+At ff the ring's lowest band does not reach 0.6 GHz, so N.F 12.0 sets
+cal_fail (counts 1132, 1296 and 1505 in band 0) and the worst bandwidth and
+peaking are not printed. The other words at ff give 2.51 MHz and 1.20 dB
+(18.3) and 2.44 MHz and 1.22 dB (24.0).
+
+The jitter row is missed at tt and ss at N.F 18.3. The words at 23.99 alone
+give 10.81, 9.89 and 10.43 ps. The sources at tt are listed below in ps.
+
+| Source | 23.99 | 18.3 |
+|---|---|---|
+| ring | 9.63 | 11.65 |
+| pump | 4.39 | 5.05 |
+| filter | 1.05 | 1.25 |
+| quantization, cancellation on | 1.93 | 2.64 |
+| quantization, cancellation off | 30.86 | 42.12 |
+| total, cancellation on | 10.81 | 13.03 |
+| total, cancellation off | 32.65 | 44.01 |
+
+The ring's noise is set by the flicker of its bias mirror, and the pump's by
+its replica DN source. Both are well above the plan's budget of 4.7 ps for
+the ring and 1.0 ps for pump, filter and reference together.
+
+## 6. Special cases
+
+A run with SIGNOFF_SEED set serves the fractional spur row alone. The
+small-signal figures are left to the nominal run of the corner, and signoff
+judges the sampled row from the samples and the other rows from the nominal
+run.
+
+A word that sets cal_fail, or whose target lies outside its band's tuning,
+is printed as cal_fail_W = 1 with its band, and the run goes on with the
+other words. The worst bandwidth and peaking are printed only when every one
+of 12.0, 18.3 and 24.0 has a loop, and the noise budget runs only when both
+of its words have one. A figure that is not printed fails its row.
+
+Until the detector and pump bench is merged, the pump figures come from a
+stand-in that measures the pump current at the calibrated code and vctl with
+every cell on path A, and takes the reset overlap as 0.34 ns at every corner.
