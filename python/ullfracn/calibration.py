@@ -7,6 +7,8 @@ import numbers
 
 import numpy as np
 
+from . import calrule
+
 # ---------------------------------------------------------------- rule constants
 REF_HZ          = 50e6
 SEARCH_CYCLES   = 256
@@ -37,25 +39,12 @@ def _count(value, name):
 
 # ---------------------------------------------------------------- band search
 def band_choice(counts):
-    """Band kept by the search, from each band's count at 0.85 V over 256 cycles.
-
-    The search steps up from band 0 and stops at the first count above the
-    target. Of that band and the one below it, the nearer count wins, and the
-    upper band wins a tie.
-    """
+    """Band kept by the search, from each band's count at 0.85 V over 256 cycles
+    (the logic's rule, calrule.search_band)."""
     counts = [_count(value, f"count of band {band}") for band, value in enumerate(counts)]
     if len(counts) < 2:
         raise ValueError("band search needs the counts of two or more bands")
-
-    for band, count in enumerate(counts):
-        if count > SEARCH_TARGET:
-            break
-    if band == 0:
-        return 0
-    below, above = band - 1, band
-    if abs(counts[above] - SEARCH_TARGET) <= abs(SEARCH_TARGET - counts[below]):
-        return above
-    return below
+    return calrule.search_band([int(count) for count in counts])
 
 
 # ---------------------------------------------------------------- gain calibration
@@ -63,7 +52,8 @@ def pump_status(c0, c1, c2, table_entry=TABLE_RESET):
     """Pump code, saturation flag and cal_fail from the three gain counts.
 
     Returns a dict with "code", "saturated", "cal_fail" and the fit ("slope"
-    in counts per volt, "x" the target in preset steps from 0.85 V).
+    in counts per volt, "x" the target in preset steps from 0.85 V). The code
+    is the logic's own (calrule.pump_code).
     """
     c0, c1, c2 = (_count(value, name) for value, name in ((c0, "c0"), (c1, "c1"), (c2, "c2")))
     if isinstance(table_entry, bool) or not isinstance(table_entry, numbers.Integral) \
@@ -71,26 +61,20 @@ def pump_status(c0, c1, c2, table_entry=TABLE_RESET):
         raise ValueError(f"table entry {table_entry!r} is not a five-bit code")
 
     status = {"code": None, "saturated": False, "cal_fail": False, "slope": math.nan, "x": math.nan}
-    if not c0 <= GAIN_TARGET <= c2:
+    counts = [int(value) for value in (c0, c1, c2)]
+    if calrule.calibration_fails(*counts):
+        status["cal_fail"] = True
+        return status
+    code, saturated, slope_bad = calrule.pump_code(*counts, int(table_entry), word_fit=1)
+    if slope_bad:
         status["cal_fail"] = True
         return status
 
     b = (c2 - c0) / 2
     a = (c2 + c0) / 2 - c1
-    if not b > 0:
-        status["cal_fail"] = True
-        return status
     x = (GAIN_TARGET - c1) / b
-    slope = (b + 2 * a * x) / PRESET_STEP_V
-    status.update(slope=slope, x=x)
-    if not slope > 0:
-        status["cal_fail"] = True
-        return status
-
-    # round half up, as the logic's adder does
-    raw = math.floor((table_entry + 16) * NOMINAL_SLOPE / slope + 0.5) - 16
-    code = min(max(raw, CODE_MIN), CODE_MAX)
-    status.update(code=int(code), saturated=code != raw)
+    status.update(code=int(code), saturated=saturated, x=x,
+                  slope=(b + 2 * a * x) / PRESET_STEP_V)
     return status
 
 
