@@ -77,6 +77,82 @@ cwx   a_x   VSS   0.5f
 .ends divcell
 
 * --------------------------------------------------------------------------
+* second cell
+* --------------------------------------------------------------------------
+* The 2/3 cell with flop e replaced by a latch that is open while ck is
+* low. The first cell reads this output one clock period after the edge
+* that raises ck, and a flop would spend most of that period on its own
+* clock-to-output delay at ss. The latch output settles while ck is low,
+* half a period of ck or more ahead, and holds while ck is high.
+
+.subckt divsecond ck m p a e VDD VSS
+
+* program bit complement
+xpbp  pb    p     VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ static, minimum
+xpbn  pb    p     VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ static, minimum
+
+* flop a, D = not(a or b)
+xa1p1 a_n1  ab    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ two in series with ck
+xa1p2 a_n1  bb    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ two in series with ck
+xa1p3 a_x   ck    a_n1  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ charges x in half a period
+xa1n1 a_x   ab    a_n2  VSS  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86  $ stack of two
+xa1n2 a_n2  bb    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86  $ stack of two
+xa2p  a_y   ck    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ precharge
+xa2n1 a_y   a_x   a_n3  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ fast y keeps the output glitch small
+xa2n2 a_n3  ck    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ fast y keeps the output glitch small
+xa3p  ab    a_y   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ drives two gates and an inverter
+xa3n1 ab    ck    a_n4  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak against the y race
+xa3n2 a_n4  a_y   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak against the y race
+xaip  a     ab    VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ clocks the next cell
+xain  a     ab    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ clocks the next cell
+
+* flop b, D = a and m and p
+xb1p1 b_n1  a     VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ two in series with ck
+xb1p2 b_n1  m     VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ two in series with ck
+xb1p3 b_n1  p     VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ two in series with ck
+xb1p4 b_x   ck    b_n1  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ charges x in half a period
+xb1n1 b_x   a     b_n2  VSS  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86  $ stack of three
+xb1n2 b_n2  m     b_n3  VSS  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86  $ stack of three
+xb1n3 b_n3  p     VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86  $ stack of three
+xb2p  b_y   ck    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ precharge
+xb2n1 b_y   b_x   b_n4  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ fast y keeps the output glitch small
+xb2n2 b_n4  ck    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ fast y keeps the output glitch small
+xb3p  bb    b_y   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ drives flop a and an inverter
+xb3n1 bb    ck    b_n5  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak against the y race
+xb3n2 b_n5  b_y   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak against the y race
+xbip  b     bb    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ local, two gates
+xbin  b     bb    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ local, two gates
+
+* latch e, open while ck is low, D = (a and m and not p) or b
+xe1p1 e_n1  b     VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ three in series with ck
+xe1p2 e_n2  a     e_n1  VDD  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ three in series with ck
+xe1p3 e_n2  m     e_n1  VDD  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ three in series with ck
+xe1p4 e_n2  pb    e_n1  VDD  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ three in series with ck
+xe1p5 e_x   ck    e_n2  VDD  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ three in series with ck
+xe1n1 e_x   a     e_n3  VSS  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86  $ stack of three
+xe1n2 e_n3  m     e_n4  VSS  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86  $ stack of three
+xe1n3 e_n4  pb    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86  $ stack of three
+xe1n4 e_x   b     VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ single, minimum
+xe2p1 e_n5  ck    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ keeps z while ck is high
+xe2p2 e_z   e_x   e_n5  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ keeps z while ck is high
+xe2n  e_z   e_x   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ one inverter gate
+xe3p  eb    e_z   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ static, minimum
+xe3n  eb    e_z   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ static, minimum
+xeip  e     eb    VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10  $ first cell flops b and e
+xein  e     eb    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86  $ first cell flops b and e
+
+* wire estimate
+cwa   a     VSS   3f
+cwe   e     VSS   2f
+cwab  ab    VSS   1f
+cwbb  bb    VSS   1f
+cwb   b     VSS   1f
+cweb  eb    VSS   0.5f
+cwz   e_z   VSS   0.5f
+cwx   a_x   VSS   0.5f
+.ends divsecond
+
+* --------------------------------------------------------------------------
 * last cell with hold
 * --------------------------------------------------------------------------
 * While ext is low the cell is loaded every cycle with its start state
@@ -164,7 +240,7 @@ cwb   b     VSS   1f
 
 * cells, first to last
 x0    clk   m1    mod0  c1    first VDD VSS  divcell
-x1    c1    m2    mod1  c2    m1    VDD VSS  divcell
+x1    c1    m2    mod1  c2    m1    VDD VSS  divsecond
 x2    c2    m3    mod2  c3    m2    VDD VSS  divcell
 x3    c3    mod3  mod4  m3    VDD   VSS      divlast
 
