@@ -1,45 +1,33 @@
-divider with the modulus changed by kit flops on out
+divider counts while the modulus steps at the output edge
 * ==========================================================================
-* divider_seq_tb.sp : moduli 15-16 and 24-23-25 from out
+* divider_seq_tb.sp : counts under a stepping modulus
 * ==========================================================================
 
 * --------------------------------------------------------------------------
-* supplies and clock
+* clock
 * --------------------------------------------------------------------------
+* The clock runs at the ring's highest frequency at the corner, which is
+* recognised by its supply: 1.50 GHz at ss, 1.70 GHz at tt, 2.62 GHz at ff.
+.param fclk   = {vdd < 1.75 ? 1.5e9 : (vdd > 1.85 ? 2.62e9 : 1.7e9)}
+.param period = {1/fclk}
+.param edge   = 60p
+
 vdd   VDD   0     {vdd}
-vsrc  src   0     pulse(0 {vdd} 0.2n 60p 60p 203p 526p)
-vrst  rstb  0     pwl(0 0 25n 0 25.1n {vdd})
-xdrv  src   0     0     VDD   VDD   clk   sky130_fd_sc_hd__clkinv_4
-xhi   0     0     0     VDD   VDD   high  sky130_fd_sc_hd__inv_1
+vzero zero  0     0
+vsrc  src   0     pulse(0 {vdd} 0.2n {edge} {edge} {period/2 - edge} {period})
+xdre  src   0     0     VDD   VDD   clk_early  sky130_fd_sc_hd__clkinv_4
+xdrl  src   0     0     VDD   VDD   clk_late   sky130_fd_sc_hd__clkinv_4
 
 * --------------------------------------------------------------------------
-* sequencers
+* modulus registers
 * --------------------------------------------------------------------------
-* Early sequencers are clocked by out itself (flop and one gate, about
-* 0.5 ns). Late ones are clocked through eight buffers so that the pins
-* settle at least 1.5 ns after the edge, the slow end of the logic.
-
-.subckt toggle ck rstb mod4 mod3 mod2 mod1 mod0 VDD
-xff   ck    d     rstb  0     0     VDD   VDD   q     sky130_fd_sc_hd__dfrtp_1
-xinv  q     0     0     VDD   VDD   d     sky130_fd_sc_hd__inv_1
-xb4   q     0     0     VDD   VDD   mod4  sky130_fd_sc_hd__buf_2
-xi3   q     0     0     VDD   VDD   mod3  sky130_fd_sc_hd__inv_1
-xi2   q     0     0     VDD   VDD   mod2  sky130_fd_sc_hd__inv_1
-xi1   q     0     0     VDD   VDD   mod1  sky130_fd_sc_hd__inv_1
-xi0   q     0     0     VDD   VDD   mod0  sky130_fd_sc_hd__inv_1
-.ends toggle
-
-* Count of three: 24, 23, 25
-.subckt cycle3 ck rstb high mod4 mod3 mod2 mod1 mod0 VDD
-xf0   ck    d0    rstb  0     0     VDD   VDD   s0    sky130_fd_sc_hd__dfrtp_1
-xf1   ck    s0    rstb  0     0     VDD   VDD   s1    sky130_fd_sc_hd__dfrtp_1
-xnor  s0    s1    0     0     VDD   VDD   d0    sky130_fd_sc_hd__nor2_1
-xb4   high  0     0     VDD   VDD   mod4  sky130_fd_sc_hd__buf_1
-xi3   s0    0     0     VDD   VDD   mod3  sky130_fd_sc_hd__inv_1
-xb2   s0    0     0     VDD   VDD   mod2  sky130_fd_sc_hd__buf_1
-xb1   s0    0     0     VDD   VDD   mod1  sky130_fd_sc_hd__buf_1
-xi0   d0    0     0     VDD   VDD   mod0  sky130_fd_sc_hd__inv_1
-.ends cycle3
+* A state machine on div_clk stands for the logic's modulus register and
+* steps through the programmed words, each launched 150 ps after its clock
+* edge and driven onto the pins by kit buffers. The early register is
+* clocked by out itself, so the pins settle about 0.4 ns after the edge at
+* tt. The late one is clocked through eight kit buffers, so the pins settle
+* 1.5 ns or more after the edge (the slow end of the logic), and this
+* delay follows the corner.
 
 .subckt late a y VDD
 xb1   a     0     0     VDD   VDD   n1    sky130_fd_sc_hd__buf_1
@@ -59,103 +47,68 @@ c6    n6    0     10f
 c7    n7    0     10f
 .ends late
 
+.subckt pins w4 w3 w2 w1 w0 mod4 mod3 mod2 mod1 mod0 VDD
+xb4   w4    0     0     VDD   VDD   mod4  sky130_fd_sc_hd__buf_1
+xb3   w3    0     0     VDD   VDD   mod3  sky130_fd_sc_hd__buf_1
+xb2   w2    0     0     VDD   VDD   mod2  sky130_fd_sc_hd__buf_1
+xb1   w1    0     0     VDD   VDD   mod1  sky130_fd_sc_hd__buf_1
+xb0   w0    0     0     VDD   VDD   mod0  sky130_fd_sc_hd__buf_1
+cw4   mod4  0     4f
+cw3   mod3  0     4f
+cw2   mod2  0     4f
+cw1   mod1  0     4f
+cw0   mod0  0     4f
+.ends pins
+
+xdel  out_late ck_late VDD late
+
+abin  [out_early ck_late zero] [d_ck_early d_ck_late d_zero] word_in
+.model word_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+
+asqe  [d_zero] d_ck_early d_zero [d_w4e d_w3e d_w2e d_w1e d_w0e] word_table
+asql  [d_zero] d_ck_late  d_zero [d_w4l d_w3l d_w2l d_w1l d_w0l] word_table
+.model word_table d_state clk_delay=150p reset_delay=10p
++ state_file="divider_seq.states" reset_state=0
+
+about [d_w4e d_w3e d_w2e d_w1e d_w0e d_w4l d_w3l d_w2l d_w1l d_w0l]
++ [w4e w3e w2e w1e w0e w4l w3l w2l w1l w0l] word_out
+.model word_out dac_bridge out_low=0 out_high={vdd} t_rise=60p t_fall=60p
+
+xpne  w4e w3e w2e w1e w0e mod4_early mod3_early mod2_early mod1_early mod0_early VDD pins
+xpnl  w4l w3l w2l w1l w0l mod4_late  mod3_late  mod2_late  mod1_late  mod0_late  VDD pins
+
 * --------------------------------------------------------------------------
-* four dividers
+* dividers and their loads
 * --------------------------------------------------------------------------
-* te: 15-16 early, tl: 15-16 late, ce: 24-23-25 early, cl: 24-23-25 late
+xearly clk_early mod4_early mod3_early mod2_early mod1_early mod0_early out_early first_early VDD 0 divider
+xlate  clk_late  mod4_late  mod3_late  mod2_late  mod1_late  mod0_late  out_late  first_late  VDD 0 divider
+coe   out_early 0 17f
+col   out_late  0 17f
+xrte  clk_early first_early ret_early VDD 0 retime
+xrtl  clk_late  first_late  ret_late  VDD 0 retime
+cre   ret_early 0 4f
+crl   ret_late  0 4f
 
-xte   clk   mod4_te mod3_te mod2_te mod1_te mod0_te out_te first_te VDD 0 divider
-xste  out_te rstb mod4_te mod3_te mod2_te mod1_te mod0_te VDD toggle
-cte   out_te 0 17f
+* --------------------------------------------------------------------------
+* run
+* --------------------------------------------------------------------------
+* 360 periods hold the power-up intervals and one whole pass of the words
+* from any starting point. Counts and steps are judged by the post script.
+.tran {period/50} {360*period} 0 {period/50} uic
 
-xtl   clk   mod4_tl mod3_tl mod2_tl mod1_tl mod0_tl out_tl first_tl VDD 0 divider
-xdtl  out_tl dck_tl VDD late
-xstl  dck_tl rstb mod4_tl mod3_tl mod2_tl mod1_tl mod0_tl VDD toggle
-ctl   out_tl 0 17f
-
-xce   clk   mod4_ce mod3_ce mod2_ce mod1_ce mod0_ce out_ce first_ce VDD 0 divider
-xsce  out_ce rstb high mod4_ce mod3_ce mod2_ce mod1_ce mod0_ce VDD cycle3
-cce   out_ce 0 17f
-
-xcl   clk   mod4_cl mod3_cl mod2_cl mod1_cl mod0_cl out_cl first_cl VDD 0 divider
-xdcl  out_cl dck_cl VDD late
-xscl  dck_cl rstb high mod4_cl mod3_cl mod2_cl mod1_cl mod0_cl VDD cycle3
-ccl   out_cl 0 17f
-
-* first-cell loads
-xrte  clk   first_te r_te VDD 0 retime
-xrtl  clk   first_tl r_tl VDD 0 retime
-xrce  clk   first_ce r_ce VDD 0 retime
-xrcl  clk   first_cl r_cl VDD 0 retime
-
-.tran 10p 10n
+* The state machines only launch words onto the pins and take no part in
+* the chain's timing, so they keep the default truncation tolerance.
+.options xtrtol=7
 
 .control
-let vsup  = @vdd[dc]
-let half  = vsup/2
-let edge  = 60p
-* The ring's highest frequency at tt. At 1.9 GHz the late sequencers
-* settle after the chain reads the pins, so that case is not run here.
-let per   = 1/1.5e9
-let width = per/2 - edge
-alter @vsrc[pulse] = [ 0 $&vsup 0.2n $&edge $&edge $&width $&per ]
-let tstep = per/50
-tran $&tstep 130n 0 $&tstep uic
-
-* ------------------------------------------------------------ each interval
-* The modulus in force over an interval is read from the pins just before
-* its closing edge, so a count is checked against the value registered at
-* its opening edge.
-let miscounts = 0
-let intervals = 0
-foreach case te tl ce cl
-  let ropen = -1
-  meas tran ropen when v(out_{$case})=$&half rise=1 td=27n
-  let k = 0
-  while k < 6
-    let tnext = -1
-    meas tran tnext when v(out_{$case})=$&half rise=1 td=$&ropen
-    let tread = tnext - per/2
-    let modulus = 0
-    let weight = 1
-    foreach pin mod0 mod1 mod2 mod3 mod4
-      let level = 0
-      meas tran level find v({$pin}_{$case}) at=$&tread
-      if level > half
-        let modulus = modulus + weight
-      end
-      let weight = 2*weight
-    end
-    let count = floor((tnext - ropen)/per + 0.5)
-    let index = k + 1
-    echo "count_{$case}_$&index = $&count"
-    if count <> modulus
-      let miscounts = miscounts + 1
-      echo "expected_{$case}_$&index = $&modulus"
-    end
-    let intervals = intervals + 1
-    let ropen = tnext
-    let k = k + 1
-  end
+set num_threads=1
+shell env PYTHONPATH=$ROOT/python python3 -m ullfracn.divider_seq states divider_seq.states
+if $shellstatus > 0
+  quit 1
 end
-echo "intervals = $&intervals"
-echo "miscounts = $&miscounts"
-
-* ------------------------------------------------------------- mod timing
-* Settling of mod4 after the out edge that clocks it, and the next rising
-* edge of the third cell's clock, where the chain first reads the pins.
-foreach case te tl
-  let tedge = -1
-  let tmod = -1
-  let tread = -1
-  meas tran tedge when v(out_{$case})=$&half rise=1 td=40n
-  meas tran tmod when v(mod4_{$case})=$&half cross=1 td=$&tedge
-  meas tran tread when v(x{$case}.c2)=$&half rise=1 td=$&tedge
-  let mod_delay_ns = (tmod - tedge)*1e9
-  let read_after_out_ns = (tread - tedge)*1e9
-  echo "mod_delay_{$case}_ns = $&mod_delay_ns"
-  echo "read_after_out_{$case}_ns = $&read_after_out_ns"
-end
+run
+set filetype=binary
+write divider_seq.raw v(clk_early) v(out_early) v(mod4_early) v(mod3_early) v(mod2_early) v(mod1_early) v(mod0_early) v(clk_late) v(out_late) v(mod4_late) v(mod3_late) v(mod2_late) v(mod1_late) v(mod0_late)
 .endc
 
 .end
