@@ -7,8 +7,8 @@ divider counts while the modulus steps at the output edge
 * clock
 * --------------------------------------------------------------------------
 * The clock runs at the ring's highest frequency at the corner, which is
-* recognised by its supply: 1.50 GHz at ss, 1.70 GHz at tt, 2.62 GHz at ff.
-.param fclk   = {vdd < 1.75 ? 1.5e9 : (vdd > 1.85 ? 2.62e9 : 1.7e9)}
+* recognised by its supply: 1.50 GHz at ss, 1.70 GHz at tt, 2.20 GHz at ff.
+.param fclk   = {vdd < 1.75 ? 1.5e9 : (vdd > 1.85 ? 2.2e9 : 1.7e9)}
 .param period = {1/fclk}
 .param edge   = 60p
 

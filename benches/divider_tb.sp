@@ -44,11 +44,24 @@ let half  = vsup/2
 let edge  = 60p
 
 * ------------------------------------------------------------------ counts
-* Intervals are taken between rising edges 5 and 8 of out. The chain has
+* Intervals are taken between rising edges 4 and 6 of out. The chain has
 * no reset and can power up with its last cell in an unused state, which
-* gives up to three short intervals before the count settles.
+* gives up to three short intervals before the count settles. The high
+* clock is 1.25 times the ring's highest frequency at the corner, which is
+* recognised by its supply (1.50 GHz at ss, 1.70 GHz at tt, 2.20 GHz at ff).
+let fring = 1.7e9
+if vsup < 1.75
+  let fring = 1.5e9
+end
+if vsup > 1.85
+  let fring = 2.2e9
+end
+let fhigh = 1.25*fring
+let fhigh_ghz = fhigh/1e9
+echo "f_high_ghz = $&fhigh_ghz"
+
 let freqs  = vector(2)
-let freqs[0] = 1.9e9
+let freqs[0] = fhigh
 let freqs[1] = 0.6e9
 let moduli = vector(5)
 let moduli[0] = 8
@@ -74,14 +87,14 @@ while f < 2
       let rest = floor(rest/2)
       let bit = bit + 1
     end
-    let tstop = (9*modulus + 12)*per
+    let tstop = (7*modulus + 12)*per
     let tstep = per/50
     tran $&tstep $&tstop 0 $&tstep uic
-    let t5 = -1
-    let t8 = -1
-    meas tran t5 when v(out)=$&half rise=5
-    meas tran t8 when v(out)=$&half rise=8
-    let count = floor(1000*(t8 - t5)/(3*per) + 0.5)/1000
+    let t4 = -1
+    let t6 = -1
+    meas tran t4 when v(out)=$&half rise=4
+    meas tran t6 when v(out)=$&half rise=6
+    let count = floor(1000*(t6 - t4)/(2*per) + 0.5)/1000
     if f = 0
       echo "count_m$&modulus = $&count"
     else
@@ -91,6 +104,52 @@ while f < 2
   end
   let f = f + 1
 end
+
+* ------------------------------------------------------------------ toggle
+* M = 31 (every cell divides by 3) and M = 15 (range extension) at clocks
+* rising in steps of 20% above the high clock, up to the first that
+* miscounts. f_toggle_ghz is the highest step at which both count right.
+* A divider that stops gives no edges, so tl4 and tl6 may fail and then
+* keep their start values.
+let ftoggle = fhigh
+let ftry = fhigh
+let step = 1
+let passing = 1
+while step < 4
+  if passing = 1
+    let ftry = 1.2*ftry
+    let per   = 1/ftry
+    let width = per/2 - edge
+    alter @vsrc[pulse] = [ 0 $&vsup 0.2n $&edge $&edge $&width $&per ]
+    let n = 0
+    while n < 2
+      let modulus = 31 - 16*n
+      alter vm4 dc = $&vsup*n
+      alter vm3 dc = 0
+      alter vm2 dc = 0
+      alter vm1 dc = 0
+      alter vm0 dc = 0
+      let tstop = (7*modulus + 12)*per
+      let tstep = per/50
+      tran $&tstep $&tstop 0 $&tstep uic
+      let tl4 = -1
+      let tl6 = -1
+      meas tran tl4 when v(out)=$&half rise=4
+      meas tran tl6 when v(out)=$&half rise=6
+      let count = floor((tl6 - tl4)/(2*per) + 0.5)
+      if count <> modulus
+        let passing = 0
+      end
+      let n = n + 1
+    end
+    if passing = 1
+      let ftoggle = ftry
+    end
+  end
+  let step = step + 1
+end
+let f_toggle_ghz = ftoggle/1e9
+echo "f_toggle_ghz = $&f_toggle_ghz"
 
 * ------------------------------------------------------- delays and widths
 * At 1.2 GHz and M = 8, which gives the narrowest out pulse.
