@@ -14,6 +14,8 @@ Each cell divides its input clock by 2, or by 3 once in every output cycle when 
 
 A cell spends its extra period before it raises e, so the extra periods run from the last cell to the first without overlap and every bit of one output interval is read from the same modulus. While mod4 is low, the last cell is loaded at each of its clock edges with a high and b and e low. This is the state in which a four-cell count starts, so a change between 15 and 16 takes effect cleanly at the output edge.
 
+In the second cell, e is a latch that is open while the cell's clock (c1) is low and holds while it is high, in place of a flop. The first cell reads m1 only at the clock edge after c1 rises, while the latch holds the value that a flop would have taken at that rise. The value is settled half a period of c1 or more before the read, so the second cell's clock-to-output delay is no longer part of the first cell's one-period path. That path is now the first cell's own loop from the clock through flop a into flops b and e.
+
 `first` is e of the first cell. It is high for exactly one clock period and rises one flop delay after the clock edge that starts the last period of the divider cycle. `out` is the inverse of e of the third cell. It rises at the start of each divider cycle and is low for the last period of the third cell's input clock (4 to 7 clock periods).
 
 The chain has no reset. From power-up it can start in an unused state, and up to three output intervals are then short before the count settles.
@@ -34,7 +36,7 @@ The ports of the two subcircuits are listed below in their netlist order.
 | retime | q | out | div_a (flop 1) or div_b (flop 2) |
 | retime | VDD, VSS | supply | |
 
-The divider holds 196 transistors (three cells of 47, a last cell of 53 with the range gate, and the output inverter). A retime flop holds 11. Flop 1, flop 2 and the dummy flop on div_b add 33.
+The divider holds 195 transistors (the first and third cells of 47, the second cell of 46, a last cell of 53 with the range gate, and the output inverter). A retime flop holds 11. Flop 1, flop 2 and the dummy flop on div_b add 33.
 
 ## 3. Timing
 
@@ -42,7 +44,7 @@ The divider holds 196 transistors (three cells of 47, a last cell of 53 with the
 
 The value of mod registered at rising edge k of out sets the length of the interval from edge k to edge k+1. The chain makes its last read for the interval before edge k one clock period ahead of the cycle start, which is before edge k, so mod can change at any time after edge k. The first read of the new interval is the rising edge of the third cell's clock, four clock periods after the cycle start, which falls 4 T - 0.245 ns after edge k at tt (T is the clock period).
 
-mod must be settled no later than 4 T - 0.65 ns after rising edge k of out and held until edge k+1. The 0.4 ns between the settling time and the read covers the range-select gate and the setup of the third cell. The window at common clock frequencies is given below for tt.
+mod must be settled no later than 4 T - 0.65 ns after rising edge k of out at tt and held until edge k+1. The 0.4 ns between the settling time and the read covers the range-select gate and the setup of the third cell. The window at common clock frequencies is given below for tt.
 
 | Clock | First read after out | mod settled by |
 |---|---|---|
@@ -51,7 +53,7 @@ mod must be settled no later than 4 T - 0.65 ns after rising edge k of out and h
 | 1.7 GHz | 2.11 ns | 1.70 ns |
 | 1.9 GHz | 1.86 ns | 1.46 ns |
 
-At 1.9 GHz, a logic delay of 1.67 ns was caught too late and a delay of 1.51 ns was caught in time, so the true limit lies between them. With the logic's delay of 0.3 to 1.5 ns the contract holds up to about 1.75 GHz at tt.
+At 1.9 GHz and tt, a logic delay of 1.67 ns was caught too late and a delay of 1.51 ns was caught in time, so the true limit lies between them. With the logic's delay of 0.3 to 1.5 ns the contract holds up to about 1.75 GHz at tt. At ff, words that settled 1.26 to 1.32 ns after out were caught in time at 2.2 GHz and too late at 2.62 GHz, so the ring's top at ff must stay near 2.2 GHz unless the logic launches mod sooner.
 
 ### 3.2 Edges
 
@@ -61,30 +63,26 @@ out rises 0.64 ns after the clock edge that starts the cycle at tt (0.87 ns at s
 
 Flop 1 samples first on the clock edge that starts the cycle, one period after first rises. Flop 2 samples div_a one period later. div_a and div_b each drive one detector clock pin (sky130_fd_sc_hd__dfrtp_1 CLK), one retime input and the same wire estimate, and all three flops share one clock net. The retime flop takes a rising input up to 17 ps after its clock edge and needs none ahead of it (setup -2 ps at tt), so first, which rises 110 to 150 ps after its clock edge, leaves a wide setup margin and about 95 ps of hold margin.
 
-## 4. Results
+## 4. Verification
+
+The divider bench counts M = 8, 15, 16, 24 and 31 at 0.6 GHz and at a high clock of 1.25 times the ring's highest frequency at the corner. It then raises the clock in steps of 20% at M = 31 and M = 15, and f_toggle_ghz is the highest step at which both count right. The ring tops used by both divider benches are given below. The benches recognise the corner by its supply.
+
+| Corner | Ring top | High clock of the divider bench |
+|---|---|---|
+| ss | 1.50 GHz | 1.875 GHz |
+| tt | 1.70 GHz | 2.125 GHz |
+| ff | 2.20 GHz | 2.75 GHz |
+
+The divider_seq bench runs two dividers at the ring top, each with its own modulus register on div_clk. The register steps through the words 16, 15, 18, 15, 14, 17, 14, 11, 26, 24, 23, 25, 24, 15 and repeats them, so every step across the range boundary by up to 3 (15-16-15, 15-18-15, 14-17-14), the steps around the top (24-23-25-24) and the moduli 11 and 26 occur once a pass. Each word is launched 150 ps after the register's clock and driven onto the pins by kit buffers. The early register is clocked by out, and its words settle 0.26 to 0.37 ns after the edge. The late register is clocked through eight kit buffers, so its words settle 1.5 ns or more after the edge at tt, the slow end of the logic, and the delay follows the corner.
+
+The post script skips the first three intervals and reads the modulus in force over each later interval from the pins half a clock period before its closing edge. miscounts is the number of intervals whose count differs from that modulus, plus the number of programmed steps that no pair of checked intervals covered, so a run that checks nothing fails the row.
+
+## 5. Results
 
 The figures below are from the schematic with junction areas and estimated wire loads. Each line names its bench and corner, run with `signoff sim signoff/ullfracn.toml BENCH --corner C`.
 
-| Figure | Value | Bench, corner |
-|---|---|---|
-| count at 1.9 GHz, M = 8, 15, 16, 24, 31 | 8, 15, 16, 24, 31 | divider, tt |
-| count at 0.6 GHz, same moduli | 8, 15, 16, 24, 31 | divider, tt |
-| count at 1.9 GHz, same moduli | 8, 16, 16, 24, 32 (fails) | divider, ss |
-| count at 0.6 GHz, same moduli | 8, 15, 16, 24, 31 | divider, ss |
-| first_delay_ps | 108.6 (tt), 150.9 (ss) | divider |
-| out_delay_ps | 644 (tt), 874 (ss) | divider |
-| out high and low at M = 8, 1.2 GHz | 3.33 ns, 3.33 ns | divider, tt |
-| power_mw at 1.2 GHz, M = 24 | 0.216 (tt), 0.201 (ss) | divider |
-| miscounts over 24 intervals, 15-16 and 24-23-25, mod at 0.41 ns and 1.67 ns | 0 | divider_seq, tt, 1.5 GHz |
-| setup_margin_pct, worst of 0.6 and 1.2 GHz | 86.8 | retime, tt |
-| hold_margin_pct, worst of 0.6 and 1.2 GHz | 5.7 (95 ps) | retime, tt |
-| ab_delay_err_ps | 2.3 | retime, tt |
-| ab_mismatch_ps (clock-to-output, A against B) | 1.1 | retime, tt |
+RESULTS
 
-ab_delay_err_ps includes about 1.2 ps by which one clock edge differs from the next, because the divider's load on the clock net depends on its state.
+## 6. Limits and open items
 
-## 5. Limits and open items
-
-The first cell does not divide by 3 at ss with a 1.9 GHz clock (see the note on the first cell at ss). The highest clock at which the chain counts at ss has not been searched. The ring's highest tt frequency is now 1.70 GHz, so 1.25 times that (2.1 GHz) has not been run at tt either.
-
-The divider bench has not been run at ff. divider_seq and retime have been run at tt only. No mismatch samples have been run.
+LIMITS
