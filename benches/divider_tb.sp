@@ -60,6 +60,13 @@ let fhigh = 1.25*fring
 let fhigh_ghz = fhigh/1e9
 echo "f_high_ghz = $&fhigh_ghz"
 
+* A vector made after the first tran lives in that run's plot and is gone
+* after the next one, so the toggle ladder's state is made here.
+let ftoggle = fhigh
+let ftry = fhigh
+let step = 1
+let passing = 1
+
 let freqs  = vector(2)
 let freqs[0] = fhigh
 let freqs[1] = 0.6e9
@@ -111,10 +118,6 @@ end
 * miscounts. f_toggle_ghz is the highest step at which both count right.
 * A divider that stops gives no edges, so tl4 and tl6 may fail and then
 * keep their start values.
-let ftoggle = fhigh
-let ftry = fhigh
-let step = 1
-let passing = 1
 while step < 4
   if passing = 1
     let ftry = 1.2*ftry
