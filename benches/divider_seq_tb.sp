@@ -24,7 +24,7 @@ xdrl  src   0     0     VDD   VDD   clk_late   sky130_fd_sc_hd__clkinv_4
 * A state machine on div_clk stands for the logic's modulus register and
 * steps through the programmed words, each launched 150 ps after its clock
 * edge and driven onto the pins by kit buffers. The early register is
-* clocked by out itself, so the pins settle about 0.4 ns after the edge at
+* clocked by out itself, so the pins settle about 0.3 ns after the edge at
 * tt. The late one is clocked through eight kit buffers, so the pins settle
 * 1.5 ns or more after the edge (the slow end of the logic), and this
 * delay follows the corner.

@@ -81,8 +81,38 @@ The post script skips the first three intervals and reads the modulus in force o
 
 The figures below are from the schematic with junction areas and estimated wire loads. Each line names its bench and corner, run with `signoff sim signoff/ullfracn.toml BENCH --corner C`.
 
-RESULTS
+The figures below are from the schematic with junction areas and estimated wire loads. Each was run with `signoff sim signoff/ullfracn.toml BENCH --corner C` on the chain with the latched second cell.
+
+| Figure | tt | ss | ff | Bench |
+|---|---|---|---|---|
+| high clock (GHz) | 2.125 | 1.875 | 2.75 | divider |
+| count at the high clock, M = 8, 15, 16, 24, 31 | 8, 15, 16, 24, 31 | 8, 15, 16, 24, 31 | 8, 15, 16, 24, 31 | divider |
+| count at 0.6 GHz, same moduli | 8, 15, 16, 24, 31 | 8, 15, 16, 24, 31 | 8, 15, 16, 24, 31 | divider |
+| f_toggle_ghz (GHz) | 3.672 (last step) | 2.7 | 4.752 (last step) | divider |
+| first_delay_ps | 108.6 | 151.4 | 83.9 | divider |
+| out_delay_ps | 634 | 861 | 492 | divider |
+| out high and low at M = 8, 1.2 GHz (ns) | 3.33, 3.33 | 3.35, 3.31 | 3.33, 3.34 | divider |
+| power_mw at 1.2 GHz, M = 24 | 0.205 | 0.191 | 0.220 | divider |
+| miscounts | 0 | 0 | 0 | divider_seq |
+| intervals checked, early and late | 18, 17 | 18, 18 | 18, 17 | divider_seq |
+| early words settled after out (ns) | 0.27 to 0.33 | 0.31 to 0.37 | 0.26 to 0.32 | divider_seq |
+| late words settled after out (ns) | 1.55 to 1.61 | 1.93 to 2.00 | 1.26 to 1.32 | divider_seq |
+
+At ss the ladder step of 3.24 GHz miscounted, so the chain toggles at 2.7 GHz there, 1.44 times the high clock. At tt and ff every step counted right, so the limit lies above the last step. The settling times of the words were read from the bench's waveforms.
+
+The retime figures below were measured before the second cell was changed and have not been rerun. The first cell and the clock net, which set them, were not changed.
+
+| Figure | Value | Bench, corner |
+|---|---|---|
+| setup_margin_pct, worst of 0.6 and 1.2 GHz | 86.8 | retime, tt |
+| hold_margin_pct, worst of 0.6 and 1.2 GHz | 5.7 (95 ps) | retime, tt |
+| ab_delay_err_ps | 2.3 | retime, tt |
+| ab_mismatch_ps (clock-to-output, A against B) | 1.1 | retime, tt |
+
+ab_delay_err_ps includes about 1.2 ps by which one clock edge differs from the next, because the divider's load on the clock net depends on its state.
 
 ## 6. Limits and open items
 
-LIMITS
+The modulus timing sets the highest ring frequency at which the sequence counts right. With late words from the slow end of the logic, the chain counted every interval at 2.2 GHz at ff and miscounted 14 of 18 at 2.62 GHz (see the note on late modulus words at ff). A ring top above 2.2 GHz at ff needs mod launched sooner, or out moved earlier in the divider cycle.
+
+The retime bench has not been run at ss or ff, and it was not rerun after the second cell was changed. No mismatch samples have been run on any divider bench.
