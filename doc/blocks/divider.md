@@ -53,7 +53,7 @@ mod must be settled no later than 4 T - 0.65 ns after rising edge k of out at tt
 | 1.7 GHz | 2.11 ns | 1.70 ns |
 | 1.9 GHz | 1.86 ns | 1.46 ns |
 
-At 1.9 GHz and tt, a logic delay of 1.67 ns was caught too late and a delay of 1.51 ns was caught in time, so the true limit lies between them. With the logic's delay of 0.3 to 1.5 ns the contract holds up to about 1.75 GHz at tt. At ff, words that settled 1.26 to 1.32 ns after out were caught in time at 2.2 GHz and too late at 2.62 GHz, so the ring's top at ff must stay near 2.2 GHz unless the logic launches mod sooner.
+At 1.9 GHz and tt, a logic delay of 1.67 ns was caught too late and a delay of 1.51 ns was caught in time, so the true limit lies between them. With the logic's delay of 0.3 to 1.5 ns the contract holds up to about 1.75 GHz at tt. At ss and 1.5 GHz, a step of mod4 that settled 2.00 ns after out was caught in time and one at 2.18 ns was caught too late, so the logic's slow end leaves little margin there. At ff, words that settled 1.26 to 1.32 ns after out were caught in time at 2.2 GHz and too late at 2.62 GHz, so the ring's top at ff must stay near 2.2 GHz unless the logic launches mod sooner.
 
 ### 3.2 Edges
 
