@@ -57,7 +57,7 @@ At 1.9 GHz and tt, a logic delay of 1.67 ns was caught too late and a delay of 1
 
 ### 3.2 Edges
 
-out rises 0.64 ns after the clock edge that starts the cycle at tt (0.87 ns at ss). div_a rises 0.13 ns after the same edge, so div_clk follows div_a by about 0.5 ns.
+out rises 0.63 ns after the clock edge that starts the cycle at tt (0.86 ns at ss, 0.49 ns at ff). div_a rises 0.13 ns after the same edge, so div_clk follows div_a by about 0.5 ns.
 
 ### 3.3 Retime pair
 
@@ -73,13 +73,11 @@ The divider bench counts M = 8, 15, 16, 24 and 31 at 0.6 GHz and at a high clock
 | tt | 1.70 GHz | 2.125 GHz |
 | ff | 2.20 GHz | 2.75 GHz |
 
-The divider_seq bench runs two dividers at the ring top, each with its own modulus register on div_clk. The register steps through the words 16, 15, 18, 15, 14, 17, 14, 11, 26, 24, 23, 25, 24, 15 and repeats them, so every step across the range boundary by up to 3 (15-16-15, 15-18-15, 14-17-14), the steps around the top (24-23-25-24) and the moduli 11 and 26 occur once a pass. Each word is launched 150 ps after the register's clock and driven onto the pins by kit buffers. The early register is clocked by out, and its words settle 0.26 to 0.37 ns after the edge. The late register is clocked through eight kit buffers, so its words settle 1.5 ns or more after the edge at tt, the slow end of the logic, and the delay follows the corner.
+The divider_seq bench runs two dividers at the ring top, each with its own modulus register on div_clk. The register steps through the words 16, 15, 18, 15, 14, 17, 14, 11, 26, 24, 23, 25, 24, 15 and repeats them, so every step across the range boundary by up to 3 (15-16-15, 15-18-15, 14-17-14), the steps around the top (24-23-25-24) and the moduli 11 and 26 occur once a pass. Each word is launched 150 ps after the register's clock and driven onto the pins by kit buffers. The early register is clocked by out, and its words settle about 0.3 ns after the edge. The late register is clocked through eight kit buffers, so its words settle 1.5 ns or more after the edge at tt, the slow end of the logic, and the delay follows the corner.
 
 The post script skips the first three intervals and reads the modulus in force over each later interval from the pins half a clock period before its closing edge. miscounts is the number of intervals whose count differs from that modulus, plus the number of programmed steps that no pair of checked intervals covered, so a run that checks nothing fails the row.
 
 ## 5. Results
-
-The figures below are from the schematic with junction areas and estimated wire loads. Each line names its bench and corner, run with `signoff sim signoff/ullfracn.toml BENCH --corner C`.
 
 The figures below are from the schematic with junction areas and estimated wire loads. Each was run with `signoff sim signoff/ullfracn.toml BENCH --corner C` on the chain with the latched second cell.
 
@@ -88,7 +86,7 @@ The figures below are from the schematic with junction areas and estimated wire 
 | high clock (GHz) | 2.125 | 1.875 | 2.75 | divider |
 | count at the high clock, M = 8, 15, 16, 24, 31 | 8, 15, 16, 24, 31 | 8, 15, 16, 24, 31 | 8, 15, 16, 24, 31 | divider |
 | count at 0.6 GHz, same moduli | 8, 15, 16, 24, 31 | 8, 15, 16, 24, 31 | 8, 15, 16, 24, 31 | divider |
-| f_toggle_ghz (GHz) | 3.672 (last step) | 2.7 | 4.752 (last step) | divider |
+| f_toggle_ghz | 3.672 (last step) | 2.7 | 4.752 (last step) | divider |
 | first_delay_ps | 108.6 | 151.4 | 83.9 | divider |
 | out_delay_ps | 634 | 861 | 492 | divider |
 | out high and low at M = 8, 1.2 GHz (ns) | 3.33, 3.33 | 3.35, 3.31 | 3.33, 3.34 | divider |
@@ -98,16 +96,16 @@ The figures below are from the schematic with junction areas and estimated wire 
 | early words settled after out (ns) | 0.27 to 0.33 | 0.31 to 0.37 | 0.26 to 0.32 | divider_seq |
 | late words settled after out (ns) | 1.55 to 1.61 | 1.93 to 2.00 | 1.26 to 1.32 | divider_seq |
 
-At ss the ladder step of 3.24 GHz miscounted, so the chain toggles at 2.7 GHz there, 1.44 times the high clock. At tt and ff every step counted right, so the limit lies above the last step. The settling times of the words were read from the bench's waveforms.
+At ss the ladder step of 3.24 GHz miscounted, so the chain toggles at 2.7 GHz there, 1.44 times the high clock. At tt and ff every step counted right, so the limit lies above the last step. The settling times of the words were read from the waveform file of each run with a scratch script and are not printed by the bench.
 
-The retime figures below were measured before the second cell was changed and have not been rerun. The first cell and the clock net, which set them, were not changed.
+The retime bench was rerun at tt with the latched second cell and gave the same figures as before the change, given below.
 
 | Figure | Value | Bench, corner |
 |---|---|---|
 | setup_margin_pct, worst of 0.6 and 1.2 GHz | 86.8 | retime, tt |
 | hold_margin_pct, worst of 0.6 and 1.2 GHz | 5.7 (95 ps) | retime, tt |
-| ab_delay_err_ps | 2.3 | retime, tt |
-| ab_mismatch_ps (clock-to-output, A against B) | 1.1 | retime, tt |
+| ab_delay_err_ps | 2.31 | retime, tt |
+| ab_mismatch_ps (clock-to-output, A against B) | 1.13 | retime, tt |
 
 ab_delay_err_ps includes about 1.2 ps by which one clock edge differs from the next, because the divider's load on the clock net depends on its state.
 
@@ -115,4 +113,4 @@ ab_delay_err_ps includes about 1.2 ps by which one clock edge differs from the n
 
 The modulus timing sets the highest ring frequency at which the sequence counts right. With late words from the slow end of the logic, the chain counted every interval at 2.2 GHz at ff and miscounted 14 of 18 at 2.62 GHz (see the note on late modulus words at ff). A ring top above 2.2 GHz at ff needs mod launched sooner, or out moved earlier in the divider cycle.
 
-The retime bench has not been run at ss or ff, and it was not rerun after the second cell was changed. No mismatch samples have been run on any divider bench.
+The retime bench has not been run at ss or ff. No mismatch samples have been run on any divider bench.
