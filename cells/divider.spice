@@ -80,10 +80,11 @@ cwx   a_x   VSS   0.5f
 * second cell
 * --------------------------------------------------------------------------
 * The 2/3 cell with flop e replaced by a latch that is open while ck is
-* low. The first cell reads this output one clock period after the edge
-* that raises ck, and a flop would spend most of that period on its own
-* clock-to-output delay at ss. The latch output settles while ck is low,
-* half a period of ck or more ahead, and holds while ck is high.
+* low. The first cell reads e one period of its own clock after ck rises,
+* and a flop's clock-to-output delay took most of that period at ss. The
+* latch settles while ck is low, well ahead of the read, and holds while
+* ck is high. Node e_x can still fall while ck is high, which e_z ignores
+* because its pull-up is gated by ck.
 
 .subckt divsecond ck m p a e VDD VSS
 
