@@ -16,6 +16,7 @@ RTL = ROOT / "rtl"
 # case of d_cosim paths, so they stay in lower case.
 DATAPATH_VVP = "datapath.vvp"
 DIVIDER_SO = "divider.so"
+LOGIC_SO = "logic.so"
 OSC_OSDI = "osc.osdi"
 
 F_BITS = 20
@@ -104,6 +105,35 @@ def build_divider(workdir, mod_latency=0, start=6):
                f"-GMOD_LATENCY={mod_latency}", f"-GSTART={start}", "divider.v"]
     _run(command, scratch, "vlnggen")
     built = scratch / DIVIDER_SO
+    if not built.is_file():
+        raise BuildError(f"vlnggen wrote no {built}")
+    shutil.move(built, target)
+    shutil.rmtree(scratch, ignore_errors=True)
+    return target
+
+
+# ---------------------------------------------------------------- model logic
+def build_logic(workdir, top="digital_model", sources=None, parameters=None):
+    """Verilate a model wrapper with the RTL into workdir/logic.so for d_cosim."""
+    if sources is None:
+        sources = [MODEL / f"{top}.sv", MODEL / "divider_model.sv", *sorted(RTL.glob("*.sv"))]
+    sources = [Path(source).resolve() for source in sources]
+    if missing := [str(path) for path in sources if not path.is_file()]:
+        raise BuildError(f"missing sources: {', '.join(missing)}")
+
+    folder = _folder(workdir)
+    target = folder / LOGIC_SO
+    target.unlink(missing_ok=True)
+    # vlnggen names its library after one .v file, so the sources are joined
+    # into one in a folder of its own.
+    scratch = folder / "logic_build"
+    shutil.rmtree(scratch, ignore_errors=True)
+    scratch.mkdir()
+    (scratch / "logic.v").write_text("\n".join(path.read_text() for path in sources))
+    command = ["ngspice", "vlnggen", "--", "-sv", "--top-module", top]
+    command += [f"-G{name}={value}" for name, value in (parameters or {}).items()]
+    _run(command + ["logic.v"], scratch, "vlnggen")
+    built = scratch / LOGIC_SO
     if not built.is_file():
         raise BuildError(f"vlnggen wrote no {built}")
     shutil.move(built, target)

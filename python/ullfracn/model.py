@@ -1,0 +1,733 @@
+# ==========================================================================
+# model.py : ngspice loop model, spur, relock and step
+# ==========================================================================
+
+import argparse
+import math
+import os
+import pathlib
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from . import build, ngspice, pfdcp, ringtune
+from .spiceraw import read_raw
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+
+# ---------------------------------------------------------------- settings
+REF_HZ         = 50e6
+V0             = 0.85                       # centre of the oscillator fit
+FIT_VCTL       = ringtune.TUNE_VCTL
+RING_VCTL_F    = 90e-15                     # ring control gate, 2/3 Cox W L of 8 x 2 um
+CELLS          = 16
+TABLE_ENTRY    = 16                         # pump-table reset value
+NOMINAL_SLOPE  = 307.2                      # counts per volt at Kvco/N = 15 MHz/V
+CAL_CYCLES     = 1024
+CAL_VCTL       = (0.5, 0.85, 1.2)
+
+STEP_S         = 5e-12                      # largest time step of a model run
+START_LEAD_S   = 0.0                        # divider ahead of the reference at the start
+DIVIDER_START  = 8                          # oscillator edges to the first divider edge
+RESET_S        = 1e-9
+
+# fractional spur
+SPUR_WORDS     = (23.99, 12.01, 23.3125, 12.1875)
+SPUR_LOW_HZ    = 0.3e6
+SPUR_HIGH_HZ   = 25e6
+SPUR_SETTLE_S  = 1.2e-6
+SPUR_WINDOW_S  = 3.0e-6
+
+# relock
+RELOCK_TARGET_HZ = 0.9e9                    # band whose fit sets the step
+RELOCK_FROM_V    = 0.7
+RELOCK_TO_V      = 1.0
+RELOCK_PPM       = 100.0
+RELOCK_BEFORE_S  = 0.5e-6
+RELOCK_AFTER_S   = 6.0e-6
+RELOCK_WINDOW_S  = 0.32e-6                  # frequency averaged over 16 reference cycles
+IN_BAND_V        = (0.6, 1.1)
+
+# phase step
+STEP_WORD      = 23.99
+STEP_LEAD_S    = 100e-12
+STEP_RUN_S     = 3.0e-6
+SETTLE_SHARE   = 0.1
+
+
+# ---------------------------------------------------------------- oscillator fit
+def band_count():
+    """Number of ring bands, from the band code width that ringtune drives."""
+    return 2 ** len(ringtune.band_bits(0))
+
+
+def fit_law(vctl, hz, v0=V0):
+    """f0, k1, k2 of f = f0 + k1 (vctl - v0) + k2 (vctl - v0)^2 by least squares."""
+    vctl = np.asarray(vctl, dtype=float)
+    hz = np.asarray(hz, dtype=float)
+    if vctl.ndim != 1 or vctl.shape != hz.shape or vctl.size < 3:
+        raise ValueError("need three or more (vctl, frequency) pairs")
+    if not (np.all(np.isfinite(vctl)) and np.all(np.isfinite(hz))) or np.any(hz <= 0):
+        raise ValueError("vctl and frequency must be finite, frequency positive")
+    k2, k1, f0 = np.polyfit(vctl - v0, hz, 2)
+    fitted = f0 + k1 * (vctl - v0) + k2 * (vctl - v0) ** 2
+    error = float(np.max(np.abs(fitted / hz - 1)))
+    return {"f0": float(f0), "k1": float(k1), "k2": float(k2), "v0": v0, "fit_error": error}
+
+
+def law_hz(fit, vctl):
+    dv = np.asarray(vctl, dtype=float) - fit["v0"]
+    return fit["f0"] + fit["k1"] * dv + fit["k2"] * dv * dv
+
+
+def vctl_at(fit, hz):
+    """vctl at which the fitted law gives hz, on its rising branch."""
+    a, b, c = fit["k2"], fit["k1"], fit["f0"] - hz
+    if b <= 0:
+        raise ValueError("the fitted law does not rise at v0")
+    if abs(a) < 1e-3 * abs(b):
+        dv = -c / b
+    else:
+        root = b * b - 4 * a * c
+        if root < 0:
+            raise ValueError(f"the fitted law never reaches {hz:.4g} Hz")
+        dv = (-b + math.sqrt(root)) / (2 * a)
+    return fit["v0"] + dv
+
+
+def fit_band(header, netlist, folder, target_hz, search=None):
+    """Band chosen for target_hz, the fitted law of that band and the search."""
+    if search is None:
+        points = [(band, ringtune.SEARCH_VCTL) for band in range(band_count())]
+        search, _ = ringtune.simulate(header, netlist, folder, points, name="search")
+    band = ringtune.choose_band(search, target_hz)
+    hz = ringtune.tune(header, netlist, folder, band, FIT_VCTL)
+    fit = fit_law(FIT_VCTL, hz)
+    fit.update(band=band, tuned_hz=hz)
+    return fit, search
+
+
+# ---------------------------------------------------------------- gain calibration
+def calibration_counts(fit, ratio, cycles=CAL_CYCLES):
+    """Divider edges over the count window at the three preset voltages."""
+    return [math.floor(cycles * float(law_hz(fit, v)) / (ratio * REF_HZ)) for v in CAL_VCTL]
+
+
+def calibration_pump_code(counts, table_entry=TABLE_ENTRY):
+    """Pump code by the gain calibration rule, and whether the clamp acted.
+
+    Stand-in for calibration.pump_code until that module lands.
+    """
+    c0, c1, c2 = counts
+    if not c0 <= CAL_CYCLES <= c2:
+        raise ValueError(f"calibration fails: {CAL_CYCLES} lies outside the counts {c0} to {c2}")
+    b = (c2 - c0) / 2
+    a = (c2 + c0) / 2 - c1
+    x = (CAL_CYCLES - c1) / b
+    slope = (b + 2 * a * x) / 0.35
+    code = round((table_entry + 16) * NOMINAL_SLOPE / slope) - 16
+    clamped = min(max(code, 0), 31)
+    return clamped, clamped != code
+
+
+# ---------------------------------------------------------------- phase and spur
+def checked_edges(edges, least=16):
+    edges = np.asarray(edges, dtype=float).ravel()
+    if edges.size < least:
+        raise ValueError(f"{edges.size} edges, at least {least} are needed")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("edge times must be finite and increasing")
+    return edges
+
+
+def phase_error(edges):
+    """Edge times less a straight line through them: (time, error in s)."""
+    edges = checked_edges(edges)
+    index = np.arange(edges.size, dtype=float)
+    slope, offset = np.polyfit(index, edges, 1)
+    return edges, edges - (offset + slope * index)
+
+
+def tone_amplitudes(time, signal, frequencies):
+    """Amplitude of the best sine at each frequency, fitted together with a
+    quadratic trend that takes up the tail of the loop's settling."""
+    centre = time - time.mean()
+    scale = np.abs(centre).max()
+    trend = np.column_stack([np.ones_like(centre), centre / scale, (centre / scale) ** 2])
+    basis, _ = np.linalg.qr(trend)
+    residual = signal - basis @ (basis.T @ signal)
+    amplitudes = np.empty(len(frequencies))
+    for index, hz in enumerate(frequencies):
+        waves = np.column_stack([np.cos(2 * np.pi * hz * centre), np.sin(2 * np.pi * hz * centre)])
+        waves -= basis @ (basis.T @ waves)
+        solution, *_ = np.linalg.lstsq(waves, residual, rcond=None)
+        amplitudes[index] = math.hypot(*solution)
+    return amplitudes
+
+
+def largest_tone(time, signal, low_hz, high_hz, oversample=8):
+    """(frequency, amplitude) of the largest sine in [low_hz, high_hz]."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.size < 16:
+        raise ValueError("time and signal must be equal arrays of 16 or more samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise ValueError("time or signal holds NaN or infinite samples")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must increase")
+    span = time[-1] - time[0]
+    nyquist = 0.5 * (time.size - 1) / span
+    if not 0 < low_hz < high_hz <= nyquist:
+        raise ValueError(f"band {low_hz:.4g} to {high_hz:.4g} Hz is empty or beyond {nyquist:.4g} Hz")
+
+    spacing = 1.0 / (oversample * span)
+    grid = np.arange(low_hz, high_hz + spacing, spacing)
+    amplitudes = tone_amplitudes(time, signal, grid)
+    best = int(np.argmax(amplitudes))
+
+    # golden-section refinement between the neighbours of the best point
+    lower, upper = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(30):
+        first = upper - ratio * (upper - lower)
+        second = lower + ratio * (upper - lower)
+        values = tone_amplitudes(time, signal, [first, second])
+        if values[0] >= values[1]:
+            upper = second
+        else:
+            lower = first
+    hz = 0.5 * (lower + upper)
+    amplitude = float(tone_amplitudes(time, signal, [hz])[0])
+    if amplitude < amplitudes[best]:
+        hz, amplitude = float(grid[best]), float(amplitudes[best])
+    return hz, amplitude
+
+
+def spur_dbc(edges, carrier_hz, low_hz=SPUR_LOW_HZ, high_hz=SPUR_HIGH_HZ):
+    """Largest tone of the output phase off the carrier, in dBc, from edge times."""
+    if not carrier_hz > 0:
+        raise ValueError("the carrier frequency must be positive")
+    time, error = phase_error(edges)
+    hz, amplitude = largest_tone(time, error, low_hz, high_hz)
+    if amplitude <= 0:
+        raise ValueError("no tone was found")
+    # a phase tone of beta radians gives two sidebands of beta/2
+    beta = 2 * np.pi * carrier_hz * amplitude
+    return {"dbc": 20 * math.log10(beta / 2), "offset_hz": hz, "amplitude_s": amplitude}
+
+
+def worst_spur(readings):
+    """(word, dBc) of the largest spur in {word: dBc}."""
+    if not readings:
+        raise ValueError("no spur readings")
+    values = {word: float(dbc) for word, dbc in readings.items()}
+    if not all(math.isfinite(value) for value in values.values()):
+        raise ValueError("a spur reading is not a finite number")
+    word = max(values, key=values.get)
+    return word, values[word]
+
+
+def word_tag(ratio):
+    return f"{ratio:.4f}".rstrip("0").replace(".", "p")
+
+
+# ---------------------------------------------------------------- step response
+def reference_phase_error(ref_edges, vco_edges, ratio, final_cycles=20):
+    """Output phase against the reference at each reference edge, in seconds of
+    the output period, less its mean over the last final_cycles edges. Positive
+    when the output is ahead."""
+    ref_edges = checked_edges(ref_edges, 4)
+    vco_edges = checked_edges(vco_edges)
+    inside = ref_edges[(ref_edges > vco_edges[0]) & (ref_edges < vco_edges[-1])]
+    if inside.size < final_cycles + 2:
+        raise ValueError(f"only {inside.size} reference edges inside the output edges")
+    cycles = np.interp(inside, vco_edges, np.arange(vco_edges.size, dtype=float))
+    count = np.arange(inside.size, dtype=float)
+    error = (cycles - cycles[0] - count * ratio) / (ratio * REF_HZ)
+    error -= error[-final_cycles:].mean()
+    return inside, error
+
+
+def step_response(times, error, share=SETTLE_SHARE):
+    """Peak of the error against its first value, that peak's time, and the
+    time to settle within share of the first error, all from the first edge.
+
+    The peak is the largest excursion of opposite sign to the first error,
+    the overshoot of a type II loop."""
+    times = np.asarray(times, dtype=float)
+    error = np.asarray(error, dtype=float)
+    if times.shape != error.shape or times.size < 8:
+        raise ValueError("times and errors must be equal arrays of 8 or more")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(error))):
+        raise ValueError("times or errors hold NaN or infinite values")
+    first = error[0]
+    if first == 0:
+        raise ValueError("the first error is zero, so there is no step")
+    opposite = -np.sign(first) * error
+    peak_index = int(np.argmax(opposite))
+    if opposite[peak_index] <= 0:
+        raise ValueError("the error never crosses zero")
+    outside = np.flatnonzero(np.abs(error) > share * abs(first))
+    if outside[-1] == times.size - 1:
+        raise ValueError("the error has not settled by the end of the run")
+    return {"first_s": float(first), "peak_s": float(error[peak_index]),
+            "peak_time_s": float(times[peak_index] - times[0]),
+            "settle_s": float(times[outside[-1] + 1] - times[0])}
+
+
+def relative_difference_pct(model, reference, keys=("peak_s", "peak_time_s", "settle_s")):
+    """Largest relative difference of the named figures, in percent."""
+    worst = 0.0
+    for key in keys:
+        if reference[key] == 0 or not math.isfinite(model[key]):
+            raise ValueError(f"{key} cannot be compared")
+        worst = max(worst, 100 * abs(model[key] - reference[key]) / abs(reference[key]))
+    return worst
+
+
+def settle_time(edges, target_hz, start, window=RELOCK_WINDOW_S, ppm=RELOCK_PPM):
+    """Time after start until the mean frequency over every later window
+    stays within ppm of target_hz. Windows hop by a quarter of their length,
+    and a window counts at its end."""
+    edges = checked_edges(edges)
+    if not edges[0] <= start < edges[-1] - window:
+        raise ValueError("the start lies outside the edges")
+    ends = np.arange(start + window, edges[-1], window / 4)
+    index = np.arange(edges.size, dtype=float)
+    counts = np.interp(ends, edges, index) - np.interp(ends - window, edges, index)
+    error = (counts / window / target_hz - 1) * 1e6
+    outside = np.flatnonzero(np.abs(error) > ppm)
+    if outside.size and outside[-1] == ends.size - 1:
+        raise ValueError(f"still {error[-1]:.0f} ppm off at the end of the run")
+    if not outside.size:
+        return 0.0
+    return float(ends[outside[-1] + 1] - start)
+
+
+# ---------------------------------------------------------------- decks
+def word_bits(ratio):
+    """(N, F) bits of a division ratio, most significant first."""
+    n_int = int(math.floor(ratio))
+    f_frac = int(round((ratio - n_int) * 2**20))
+    if f_frac == 2**20:
+        n_int, f_frac = n_int + 1, 0
+    build.check_word(n_int, f_frac)
+    return [(n_int >> bit) & 1 for bit in reversed(range(5))], \
+           [(f_frac >> bit) & 1 for bit in reversed(range(20))]
+
+
+def level_source(name, node, levels, vdd):
+    """A held level, or a PWL source for [(time, bit), ...] steps."""
+    if len(levels) == 1:
+        return f"{name:<6} {node:<8} 0 {vdd if levels[0][1] else 0}"
+    points = [f"0 {vdd if levels[0][1] else 0}"]
+    for (when, bit), (_, before) in zip(levels[1:], levels[:-1]):
+        points.append(f"{when:.6g} {vdd if before else 0} {when + 1e-12:.6g} {vdd if bit else 0}")
+    return f"{name:<6} {node:<8} 0 pwl({' '.join(points)})"
+
+
+def logic_datapath(words, vdd, cancel=True, dither=True, dwa=True):
+    """Divider and datapath through d_cosim, with the word on pins. words is
+    [(time, N.F), ...]; a later entry steps the word at that time. A wrapper
+    of the whole logic replaces this text, on the same digital nets."""
+    steps = [(when, word_bits(ratio)) for when, ratio in words]
+    lines = ["* word and modes on pins"]
+    for bit in reversed(range(20)):
+        levels = [(when, f_bits[19 - bit]) for when, (_, f_bits) in steps]
+        lines.append(level_source(f"vf{bit}", f"f{bit}", levels, vdd))
+    for bit in reversed(range(5)):
+        levels = [(when, n_bits[4 - bit]) for when, (n_bits, _) in steps]
+        lines.append(level_source(f"vn{bit}", f"n{bit}", levels, vdd))
+    for name, on in (("cancel", cancel), ("dither", dither), ("dwa", dwa)):
+        lines.append(level_source(f"v{name}", name, [(0, on)], vdd))
+
+    pins = ["dwa", "dither", "cancel"] + [f"f{bit}" for bit in reversed(range(20))] \
+        + [f"n{bit}" for bit in reversed(range(5))]
+    d_pins = " ".join(f"d_{name}" for name in pins)
+    sels = " ".join(f"d_sel{index}" for index in reversed(range(CELLS)))
+    lines += [
+        f"aword  [{' '.join(pins)}]",
+        f"+      [{d_pins}] level_in",
+        "",
+        "* divider, retime pair and datapath, verilated (model/digital_model.sv)",
+        f"alogic [{d_pins} d_rst_n d_osc d_ref]",
+        f"+      [{sels} d_div_a d_div_b] logic",
+        f'.model logic d_cosim simulation="./{build.LOGIC_SO}" delay=10p irreversible=1',
+    ]
+    return "\n".join(lines)
+
+
+def shape_table(figures):
+    """(tau in ns, factor) pairs that bend the pump current of a lone pulse so
+    that its charge follows the measured charge against phase."""
+    phase = np.asarray(figures["phase_s"], dtype=float)
+    charge = np.asarray(figures["charge_c"], dtype=float)
+    if phase.size < 3 or phase.shape != charge.shape or np.any(np.diff(phase) <= 0):
+        raise ValueError("the charge curve needs three or more increasing phases")
+    slope = np.gradient(charge, phase)
+    factor = slope / float(np.sum(figures["cell_up_a"]))
+    if not np.all(np.isfinite(factor)) or np.any(factor <= 0):
+        raise ValueError("the charge curve does not rise with phase")
+    return list(zip(phase * 1e9, factor))
+
+
+def pump_text(figures):
+    """Behavioural detectors and split pump from the measured block figures."""
+    skew = float(figures["skew_s"])
+    delay_a = 1e-12 + max(-skew, 0.0)
+    delay_b = 1e-12 + max(skew, 0.0)
+    treset = max(float(figures["overlap_s"]) - 1e-12, 1e-12)
+    table = shape_table(figures)
+    pwl = ", ".join(f"{tau:.5g}, {factor:.5g}" for tau, factor in table)
+
+    def weight(path, side):
+        currents = figures[f"cell_{side}_{path}"]
+        if len(currents) != CELLS or np.any(np.asarray(currents) <= 0):
+            raise ValueError(f"cell_{side}_{path} must hold {CELLS} positive currents")
+        on = "(1 - v(sel{0}))" if path == "a" else "v(sel{0})"
+        return " + ".join(f"{current * 1e6:.6g} * {on.format(index)}"
+                          for index, current in enumerate(currents))
+
+    lines = [
+        "* A/B skew of the divider, retime and detector paths",
+        "askewa d_div_a pfd_div_a skew_a",
+        "askewb d_div_b pfd_div_b skew_b",
+        f".model skew_a d_buffer rise_delay={delay_a:.4g} fall_delay={delay_a:.4g}",
+        f".model skew_b d_buffer rise_delay={delay_b:.4g} fall_delay={delay_b:.4g}",
+        "",
+        "* detectors, reset delay set by the measured overlap",
+        "aup_a  one d_ref     null clr_a q_up_a null pfd_flop",
+        "adn_a  one pfd_div_a null clr_a q_dn_a null pfd_flop",
+        "aclr_a [q_up_a q_dn_a] clr_a pfd_reset",
+        "aup_b  one d_ref     null clr_b q_up_b null pfd_flop",
+        "adn_b  one pfd_div_b null clr_b q_dn_b null pfd_flop",
+        "aclr_b [q_up_b q_dn_b] clr_b pfd_reset",
+        ".model pfd_flop d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0",
+        f".model pfd_reset d_and rise_delay={treset:.4g} fall_delay=1p",
+        "apulse [q_up_a q_dn_a q_up_b q_dn_b] [up_a dn_a up_b dn_b] pulse_out",
+        ".model pulse_out dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=5p t_fall=5p",
+        "",
+        "* select lines as weights of 0 (path A) to 1 (path B)",
+        f"asel   [{' '.join(f'd_sel{index}' for index in reversed(range(CELLS)))}]",
+        f"+      [{' '.join(f'sel{index}' for index in reversed(range(CELLS)))}] sel_out",
+        ".model sel_out dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=20p t_fall=20p",
+        "",
+        "* path currents in uA from each cell's own UP and DN current",
+        f"bua    ua 0 v = {weight('a', 'up')}",
+        f"bda    da 0 v = {weight('a', 'dn')}",
+        f"bub    ub 0 v = {weight('b', 'up')}",
+        f"bdb    db 0 v = {weight('b', 'dn')}",
+        "",
+        "* time since a lone pulse began, 1 V a ns, cleared between pulses",
+    ]
+    for path in "ab":
+        lines += [
+            f"ctau_{path} tau_{path} 0 1p",
+            f"btau_{path} 0 tau_{path} i = 1m * abs(v(up_{path}) - v(dn_{path}))"
+            f" - 0.1 * v(tau_{path}) * (1 - v(up_{path})) * (1 - v(dn_{path}))",
+            f"bshape_{path} shape_{path} 0 v = pwl(v(tau_{path}), {pwl})",
+        ]
+    lines += [
+        "",
+        "* pump into the filter; a lone pulse follows the measured charge curve",
+    ]
+    terms = []
+    for path in "ab":
+        up, down = f"v(u{path})", f"v(d{path})"
+        net = f"(v(up_{path}) - v(dn_{path}))"
+        terms.append(f"v(up_{path}) * {up} - v(dn_{path}) * {down} + (v(shape_{path}) - 1)"
+                     f" * ({up} * max({net}, 0) + {down} * min({net}, 0))")
+    lines.append(f"bpump  0 cp i = 1u * ({terms[0]}\n+      + {terms[1]})")
+    return "\n".join(lines)
+
+
+def model_deck(header, netlist, vdd, fit, figures, words, stop, lead=START_LEAD_S, vctl=None,
+               saves=("v(phase_i)", "v(phase_q)", "v(vctl)"), save_from=0.0, raw="model.raw",
+               step=STEP_S, cancel=True):
+    """The whole model deck: oscillator, divider, logic, detectors, pump and filter."""
+    first_ratio = words[0][1]
+    target = first_ratio * REF_HZ
+    if vctl is None:
+        vctl = vctl_at(fit, target)
+    period = 1.0 / target
+    ref_period = 1.0 / REF_HZ
+    # first divider edge: the first oscillator rise is a quarter period in
+    divider_edge = period / 4 + (DIVIDER_START - 1) * period + 11e-12
+    ref_start = divider_edge + lead
+    if ref_start <= RESET_S + 1e-9:
+        raise ValueError("the first divider edge falls inside the logic reset")
+    return f"""ullfracn model
+.include {header}
+.include {netlist}
+
+* ---------------------------------------------------------------- supplies
+vdd    VDD 0 {vdd}
+
+* ---------------------------------------------------------------- reference and reset
+* 1 ps edges on breakpoints, so the bridge adds no jitter to the reference
+vref   refsrc 0 pulse(0 {vdd} {ref_start - 0.5e-12:.6g} 1p 1p {ref_period / 2:.6g} {ref_period:.6g})
+vrst   rstsrc 0 pwl(0 0 {RESET_S:.4g} 0 {RESET_S + 1e-12:.6g} {vdd})
+aref   [refsrc rstsrc] [d_ref d_rst_n] level_in
+.model level_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
+aone   [VDD] [one] level_in
+
+{logic_datapath(words, vdd, cancel=cancel)}
+
+* ---------------------------------------------------------------- oscillator
+* fitted to the ring of band {fit['band']} at this corner; the steep limiter
+* makes the step control resolve every edge that the divider samples
+nosc   vctl osc oscb phase_i phase_q VDD 0 ring_osc
+.model ring_osc osc f0={fit['f0']:.6e} v0={fit['v0']} k1={fit['k1']:.6e} k2={fit['k2']:.6e}
++      cvctl={RING_VCTL_F:.3g} slope=60
+cosc   osc 0 5f
+aosc   [osc] [d_osc] level_in
+
+* ---------------------------------------------------------------- detectors and pump
+{pump_text(figures)}
+
+* ---------------------------------------------------------------- filter
+xfilt  cp vctl 0 filter
+
+.ic v(phase_i)=-1 v(phase_q)=0 v(vctl)={vctl:.5f} v(cp)={vctl:.5f} v(xfilt.nz)={vctl:.5f}
++   v(tau_a)=0 v(tau_b)=0
+
+.control
+set num_threads=1
+pre_osdi {build.OSC_OSDI}
+option method=trap
+save {' '.join(saves)}
+tran {step:.4g} {stop:.6g} {save_from:.6g} {step:.4g}
+rusage trantime tranpoints
+write {raw}
+.endc
+.end
+"""
+
+
+# ---------------------------------------------------------------- waveforms
+def output_edges(time, phase_i, phase_q, after=0.0):
+    """Rising edges of the oscillator output from its two states: out rises
+    where the phase atan2(i, -q) passes a whole turn."""
+    time = np.asarray(time, dtype=float)
+    turns = np.unwrap(np.arctan2(np.asarray(phase_i), -np.asarray(phase_q))) / (2 * np.pi)
+    if np.any(np.diff(turns) <= 0):
+        raise ValueError("the oscillator phase does not advance at every step")
+    whole = np.arange(math.ceil(turns[0]), math.floor(turns[-1]) + 1)
+    edges = np.interp(whole, turns, time)
+    return edges[edges >= after]
+
+
+# ---------------------------------------------------------------- runs
+class Model:
+    """Oscillator fits, pump figures and runs of one corner or sample."""
+
+    def __init__(self, folder, header, netlist, vdd):
+        self.folder = pathlib.Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.header, self.netlist, self.vdd = header, netlist, vdd
+        self.search = None
+        self.fits = {}
+        self.pumps = {}
+        build.build_osc(self.folder)
+        build.build_logic(self.folder, parameters={"START": DIVIDER_START})
+
+    def fit(self, target_hz):
+        """Fitted law of the band that the band search picks for target_hz."""
+        if self.search is None:
+            points = [(band, ringtune.SEARCH_VCTL) for band in range(band_count())]
+            self.search, _ = ringtune.simulate(self.header, self.netlist, self.folder / "tune",
+                                               points, name="search")
+        band = ringtune.choose_band(self.search, target_hz)
+        if band not in self.fits:
+            hz = ringtune.tune(self.header, self.netlist, self.folder / "tune", band, FIT_VCTL)
+            self.fits[band] = dict(fit_law(FIT_VCTL, hz), band=band)
+        return self.fits[band]
+
+    def pump(self, code):
+        """Block figures at a pump code, simulated once."""
+        if code not in self.pumps:
+            self.pumps[code] = pfdcp.block_figures(self.folder / f"pump{code:02d}", self.header,
+                                                   self.netlist, self.vdd, pump_code=code)
+        return self.pumps[code]
+
+    def calibrated(self, ratio):
+        """(fit, pump code, clamped) at a word, as band search and gain calibration leave them."""
+        fit = self.fit(ratio * REF_HZ)
+        code, clamped = calibration_pump_code(calibration_counts(fit, ratio))
+        return fit, code, clamped
+
+    def run(self, name, fit, figures, words, stop, lead=START_LEAD_S, vctl=None, save_from=0.0):
+        """Run one model deck and return its waveforms."""
+        raw = self.folder / f"{name}.raw"
+        raw.unlink(missing_ok=True)
+        text = model_deck(self.header, self.netlist, self.vdd, fit, figures, words, stop,
+                          lead=lead, vctl=vctl, save_from=save_from, raw=raw.name)
+        ngspice.run(self.folder, name, text)
+        if not raw.is_file():
+            raise RuntimeError(f"ngspice wrote no {raw.name} in {self.folder}")
+        return read_raw(raw)
+
+
+def reference_edges(fit, ratio, lead, stop):
+    """Reference edge times of a model run, as model_deck places them."""
+    period = 1.0 / (ratio * REF_HZ)
+    start = period / 4 + (DIVIDER_START - 1) * period + 11e-12 + lead
+    return np.arange(start, stop, 1.0 / REF_HZ)
+
+
+def wave_edges(wave, after=0.0):
+    return output_edges(wave["time"], wave["v(phase_i)"], wave["v(phase_q)"], after)
+
+
+# ---------------------------------------------------------------- figures
+def spur_figures(context, words=SPUR_WORDS, workers=2):
+    """Fractional spur of each word and the worst, with the calibrated pump."""
+    stop = SPUR_SETTLE_S + SPUR_WINDOW_S
+    plans = []
+    for ratio in words:
+        fit, code, clamped = context.calibrated(ratio)
+        plans.append((ratio, fit, code, clamped, context.pump(code)))
+
+    def one(plan):
+        ratio, fit, code, _, figures = plan
+        wave = context.run(f"spur_{word_tag(ratio)}", fit, figures, [(0.0, ratio)], stop,
+                           save_from=SPUR_SETTLE_S - 10e-9)
+        return spur_dbc(wave_edges(wave, SPUR_SETTLE_S), ratio * REF_HZ)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        readings = list(pool.map(one, plans))
+
+    figures = {}
+    for (ratio, fit, code, clamped, _), reading in zip(plans, readings):
+        tag = word_tag(ratio)
+        figures[f"spur_{tag}_dbc"] = reading["dbc"]
+        figures[f"spur_{tag}_offset_mhz"] = reading["offset_hz"] / 1e6
+        figures[f"band_{tag}"] = fit["band"]
+        figures[f"pump_code_{tag}"] = code
+        figures[f"pump_clamped_{tag}"] = int(clamped)
+    word, worst = worst_spur({ratio: figures[f"spur_{word_tag(ratio)}_dbc"] for ratio in words})
+    figures["frac_spur_dbc"] = worst
+    figures["frac_spur_word"] = word
+    return figures
+
+
+def relock_words(fit):
+    """The step of the relock run: the band's frequencies at 0.7 and 1.0 V."""
+    low, high = (float(law_hz(fit, v)) / REF_HZ for v in (RELOCK_FROM_V, RELOCK_TO_V))
+    if not 12.0 <= low < high <= 24.0:
+        raise ValueError(f"the step {low:.4f} to {high:.4f} lies outside 12.0 to 24.0")
+    return low, high
+
+
+def relock_figures(context):
+    """Time to settle within 100 ppm after a step inside one band.
+
+    The datapath alone is co-simulated, so the band and the pump code of the
+    first word are held through the step. The band counts as changed when vctl
+    settles outside the band's 0.6 to 1.1 V window, where the whole logic
+    would restart band search."""
+    fit = context.fit(RELOCK_TARGET_HZ)
+    low, high = relock_words(fit)
+    code, _ = calibration_pump_code(calibration_counts(fit, low))
+    stop = RELOCK_BEFORE_S + RELOCK_AFTER_S
+    wave = context.run("relock", fit, context.pump(code), [(0.0, low), (RELOCK_BEFORE_S, high)], stop)
+    edges = wave_edges(wave)
+    settle = settle_time(edges, high * REF_HZ, RELOCK_BEFORE_S)
+    end = wave["time"] > stop - RELOCK_WINDOW_S
+    vctl_end = float(np.mean(wave["v(vctl)"][end]))
+    return {"relock_us": settle * 1e6, "relock_from": low, "relock_to": high,
+            "relock_band": fit["band"], "relock_vctl_v": vctl_end,
+            "relock_band_held": int(IN_BAND_V[0] <= vctl_end <= IN_BAND_V[1])}
+
+
+def step_figures(context, ratio=STEP_WORD, lead=STEP_LEAD_S):
+    """Response of the model to a reference phase step of lead."""
+    fit, code, _ = context.calibrated(ratio)
+    wave = context.run("step", fit, context.pump(code), [(0.0, ratio)], STEP_RUN_S, lead=lead)
+    refs = reference_edges(fit, ratio, lead, STEP_RUN_S)
+    times, error = reference_phase_error(refs, wave_edges(wave), ratio)
+    response = step_response(times, error)
+    return {"step_first_ps": response["first_s"] * 1e12, "step_peak_ps": response["peak_s"] * 1e12,
+            "step_peak_time_us": response["peak_time_s"] * 1e6,
+            "step_settle_us": response["settle_s"] * 1e6}
+
+
+# ---------------------------------------------------------------- loop bench comparison
+def compare_with_loop(folder, header, netlist, vdd, law_v, law_hz, vctl, settle, ratio,
+                      lead, pump_code, band):
+    """model_error_pct of the model against the loop bench's settling run.
+
+    The model starts as the settling run does (its vctl preset, the divider
+    lead ahead, its word, band and pump code), with the oscillator fitted to
+    the settling run's own tuning table."""
+    context = Model(folder, header, netlist, vdd)
+    near = np.abs(np.asarray(law_v) - V0) <= 0.35
+    fit = dict(fit_law(np.asarray(law_v)[near], np.asarray(law_hz)[near]), band=band)
+    stop = float(settle["time"][-1])
+    wave = context.run("loop_start", fit, context.pump(pump_code), [(0.0, ratio)], stop,
+                       lead=lead, vctl=vctl)
+    model_times, model_error = reference_phase_error(reference_edges(fit, ratio, lead, stop),
+                                                     wave_edges(wave), ratio)
+    model = step_response(model_times, model_error)
+
+    from .edges import rising_edges
+    ref_edges = rising_edges(settle["time"], settle["v(ref)"], vdd / 2)
+    vco_edges = rising_edges(settle["time"], settle["v(vco)"], vdd / 2)
+    loop_times, loop_error = reference_phase_error(ref_edges, vco_edges, ratio)
+    loop = step_response(loop_times, loop_error)
+    return {"model_error_pct": relative_difference_pct(model, loop), "model": model, "loop": loop}
+
+
+# ---------------------------------------------------------------- main
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"model: {', '.join(missing)} not set; run through signoff")
+    return (pathlib.Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+            os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        if isinstance(value, float):
+            print(f"{name} = {value:.4g}")
+        else:
+            print(f"{name} = {value}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ullfracn.model")
+    parser.add_argument("--only", choices=["spur", "relock", "step"], action="append",
+                        help="run these parts only (default: all, or the spur alone in a sample run)")
+    options = parser.parse_args(argv)
+    folder, header, netlist, vdd = environment()
+    started = time.time()
+
+    parts = options.only or (["spur"] if os.environ.get("SIGNOFF_SEED") else ["spur", "relock", "step"])
+    context = Model(folder / "model", header, netlist, vdd)
+    failures = []
+    if "spur" in parts:
+        print_figures(spur_figures(context))
+    if "relock" in parts:
+        figures = relock_figures(context)
+        print_figures(figures)
+        if not figures["relock_band_held"]:
+            failures.append(f"vctl settled at {figures['relock_vctl_v']:.3f} V after the step, "
+                            "outside the band's window, so the band would change")
+    if "step" in parts:
+        print_figures(step_figures(context))
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {children.ru_utime + children.ru_stime:.0f}")
+    print(f"wall_s = {time.time() - started:.0f}")
+    for failure in failures:
+        print(f"model: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
