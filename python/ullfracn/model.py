@@ -36,10 +36,10 @@ RESET_S        = 1e-9
 
 # fractional spur
 SPUR_WORDS     = (23.99, 12.01, 23.3125, 12.1875)
-SPUR_LOW_HZ    = 0.3e6
+SPUR_LOW_HZ    = 0.4e6                      # 1.6 cycles of the record, below 23.99 and 12.01
 SPUR_HIGH_HZ   = 25e6
 SPUR_SETTLE_S  = 1.2e-6
-SPUR_WINDOW_S  = 3.0e-6
+SPUR_WINDOW_S  = 4.0e-6
 
 # relock
 RELOCK_TARGET_HZ = 0.9e9                    # band whose fit sets the step
@@ -153,23 +153,30 @@ def phase_error(edges):
 
 def tone_amplitudes(time, signal, frequencies):
     """Amplitude of the best sine at each frequency, fitted together with a
-    quadratic trend that takes up the tail of the loop's settling."""
+    quadratic trend that takes up the tail of the loop's settling, and the
+    share of the sine that the trend leaves (near 0 below about one cycle in
+    the record, where the amplitude means nothing)."""
     centre = time - time.mean()
     scale = np.abs(centre).max()
     trend = np.column_stack([np.ones_like(centre), centre / scale, (centre / scale) ** 2])
     basis, _ = np.linalg.qr(trend)
     residual = signal - basis @ (basis.T @ signal)
     amplitudes = np.empty(len(frequencies))
+    retained = np.empty(len(frequencies))
     for index, hz in enumerate(frequencies):
         waves = np.column_stack([np.cos(2 * np.pi * hz * centre), np.sin(2 * np.pi * hz * centre)])
+        before = np.linalg.norm(waves, axis=0)
         waves -= basis @ (basis.T @ waves)
+        retained[index] = float(np.min(np.linalg.norm(waves, axis=0) / before))
         solution, *_ = np.linalg.lstsq(waves, residual, rcond=None)
         amplitudes[index] = math.hypot(*solution)
-    return amplitudes
+    return amplitudes, retained
 
 
-def largest_tone(time, signal, low_hz, high_hz, oversample=8):
-    """(frequency, amplitude) of the largest sine in [low_hz, high_hz]."""
+def largest_tone(time, signal, low_hz, high_hz, oversample=8, least_retained=0.5):
+    """(frequency, amplitude) of the largest sine in [low_hz, high_hz].
+
+    Frequencies too low to tell from the trend in this record are left out."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if time.shape != signal.shape or time.size < 16:
@@ -185,7 +192,12 @@ def largest_tone(time, signal, low_hz, high_hz, oversample=8):
 
     spacing = 1.0 / (oversample * span)
     grid = np.arange(low_hz, high_hz + spacing, spacing)
-    amplitudes = tone_amplitudes(time, signal, grid)
+    amplitudes, retained = tone_amplitudes(time, signal, grid)
+    usable = retained >= least_retained
+    if not usable[0]:
+        raise ValueError(f"the record of {span * 1e6:.2f} us is too short to read tones at "
+                         f"{low_hz / 1e6:.3g} MHz")
+    amplitudes = np.where(usable, amplitudes, 0.0)
     best = int(np.argmax(amplitudes))
 
     # golden-section refinement between the neighbours of the best point
@@ -194,13 +206,13 @@ def largest_tone(time, signal, low_hz, high_hz, oversample=8):
     for _ in range(30):
         first = upper - ratio * (upper - lower)
         second = lower + ratio * (upper - lower)
-        values = tone_amplitudes(time, signal, [first, second])
+        values, _ = tone_amplitudes(time, signal, [first, second])
         if values[0] >= values[1]:
             upper = second
         else:
             lower = first
     hz = 0.5 * (lower + upper)
-    amplitude = float(tone_amplitudes(time, signal, [hz])[0])
+    amplitude = float(tone_amplitudes(time, signal, [hz])[0][0])
     if amplitude < amplitudes[best]:
         hz, amplitude = float(grid[best]), float(amplitudes[best])
     return hz, amplitude
@@ -325,7 +337,7 @@ def level_source(name, node, levels, vdd):
         return f"{name:<6} {node:<8} 0 {vdd if levels[0][1] else 0}"
     points = [f"0 {vdd if levels[0][1] else 0}"]
     for (when, bit), (_, before) in zip(levels[1:], levels[:-1]):
-        points.append(f"{when:.6g} {vdd if before else 0} {when + 1e-12:.6g} {vdd if bit else 0}")
+        points.append(f"{when:.12g} {vdd if before else 0} {when + 1e-12:.12g} {vdd if bit else 0}")
     return f"{name:<6} {node:<8} 0 pwl({' '.join(points)})"
 
 

@@ -1,0 +1,319 @@
+# ==========================================================================
+# test_model.py : model fits, spur reading and step figures
+# ==========================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from ullfracn import model
+
+CARRIER = 1.2e9
+
+
+def jittered_edges(tones, carrier=CARRIER, stop=4e-6, drift_ppm=0.0, start=0.0):
+    """Edge times of a carrier whose edges move by sum(A sin(2 pi f t + p))."""
+    period = 1.0 / (carrier * (1 + drift_ppm * 1e-6))
+    ideal = start + np.arange(0.0, stop, period)
+    shift = np.zeros_like(ideal)
+    for amplitude, hz, phase in tones:
+        shift += amplitude * np.sin(2 * np.pi * hz * ideal + phase)
+    return ideal + shift
+
+
+def expected_dbc(amplitude, carrier=CARRIER):
+    return 20 * math.log10(math.pi * carrier * amplitude)
+
+
+# ---------------------------------------------------------------- oscillator fit
+
+def test_fit_recovers_quadratic_law():
+    vctl = np.array(model.FIT_VCTL)
+    hz = 1.1e9 + 380e6 * (vctl - 0.85) - 90e6 * (vctl - 0.85) ** 2
+    fit = model.fit_law(vctl, hz)
+    assert fit["f0"] == pytest.approx(1.1e9, rel=1e-9)
+    assert fit["k1"] == pytest.approx(380e6, rel=1e-6)
+    assert fit["k2"] == pytest.approx(-90e6, rel=1e-6)
+    assert fit["fit_error"] < 1e-9
+
+
+def test_fit_inverse_on_rising_branch():
+    fit = {"f0": 0.9e9, "k1": 300e6, "k2": -60e6, "v0": 0.85}
+    for volts in (0.55, 0.85, 1.15):
+        assert model.vctl_at(fit, model.law_hz(fit, volts)) == pytest.approx(volts, abs=1e-9)
+
+
+def test_fit_refuses_garbled_points():
+    with pytest.raises(ValueError):
+        model.fit_law([0.5, 0.85], [1e9, 1.1e9])
+    with pytest.raises(ValueError):
+        model.fit_law([0.5, 0.85, 1.2], [1e9, float("nan"), 1.2e9])
+    with pytest.raises(ValueError):
+        model.vctl_at({"f0": 1e9, "k1": -1e8, "k2": 0.0, "v0": 0.85}, 1.1e9)
+
+
+def test_band_count_follows_band_code():
+    assert model.band_count() == 2 ** len(model.ringtune.band_bits(0))
+
+
+# ---------------------------------------------------------------- gain calibration
+
+def counts_for(slope, c1=1020):
+    """c0, c1, c2 of a straight law of slope counts per volt."""
+    return [round(c1 - 0.35 * slope), c1, round(c1 + 0.35 * slope)]
+
+
+def test_pump_code_nominal_gain():
+    assert model.calibration_pump_code(counts_for(307.2)) == (16, False)
+
+
+def test_pump_code_factor_of_two():
+    # twice the gain needs half of (code + 16)
+    assert model.calibration_pump_code(counts_for(614.4)) == (0, False)
+
+
+def test_pump_code_clamps_high():
+    code, clamped = model.calibration_pump_code(counts_for(153.6))
+    assert (code, clamped) == (31, True)
+
+
+def test_pump_code_uses_table_entry():
+    assert model.calibration_pump_code(counts_for(307.2), table_entry=20) == (20, False)
+
+
+def test_pump_code_refuses_target_outside_counts():
+    with pytest.raises(ValueError):
+        model.calibration_pump_code([1030, 1100, 1170])
+
+
+def test_calibration_counts_from_law():
+    fit = {"f0": 1.2e9, "k1": 360e6, "k2": 0.0, "v0": 0.85}
+    counts = model.calibration_counts(fit, 24.0)
+    assert counts == [math.floor(1024 * model.law_hz(fit, v) / 1.2e9) for v in (0.5, 0.85, 1.2)]
+    assert counts[1] == 1024
+
+
+# ---------------------------------------------------------------- spur reading
+
+def test_tone_read_within_a_tenth_of_a_db():
+    edges = jittered_edges([(2e-12, 3.125e6, 0.4)])
+    reading = model.spur_dbc(edges, CARRIER)
+    assert reading["dbc"] == pytest.approx(expected_dbc(2e-12), abs=0.1)
+    assert reading["offset_hz"] == pytest.approx(3.125e6, rel=1e-2)
+
+
+def test_tone_read_under_drift_and_frequency_offset():
+    edges = jittered_edges([(3e-12, 0.5e6, 1.0)], stop=4e-6, drift_ppm=40.0, start=1e-6)
+    edges += 8e-12 * np.exp(-(edges - edges[0]) / 1.5e-6)
+    reading = model.spur_dbc(edges, CARRIER)
+    assert reading["dbc"] == pytest.approx(expected_dbc(3e-12), abs=0.3)
+    assert reading["offset_hz"] == pytest.approx(0.5e6, rel=0.05)
+
+
+def test_tone_factor_of_two_is_six_db():
+    low = model.spur_dbc(jittered_edges([(1e-12, 6.25e6, 0.0)]), CARRIER)["dbc"]
+    high = model.spur_dbc(jittered_edges([(2e-12, 6.25e6, 0.0)]), CARRIER)["dbc"]
+    assert high - low == pytest.approx(6.02, abs=0.1)
+
+
+def test_largest_of_two_tones_in_both_orders():
+    for big, small in ((2.5e6, 9.375e6), (9.375e6, 2.5e6)):
+        edges = jittered_edges([(3e-12, big, 0.2), (1e-12, small, 1.1)])
+        reading = model.spur_dbc(edges, CARRIER)
+        assert reading["offset_hz"] == pytest.approx(big, rel=1e-2)
+        assert reading["dbc"] == pytest.approx(expected_dbc(3e-12), abs=0.2)
+
+
+def test_tone_outside_band_is_ignored():
+    edges = jittered_edges([(5e-12, 40e6, 0.0), (1e-12, 5e6, 0.0)])
+    reading = model.spur_dbc(edges, CARRIER, high_hz=25e6)
+    assert reading["offset_hz"] == pytest.approx(5e6, rel=1e-2)
+
+
+def test_spur_reading_refuses_garbled_edges():
+    edges = jittered_edges([(1e-12, 5e6, 0.0)])
+    with pytest.raises(ValueError):
+        model.spur_dbc(edges[::-1], CARRIER)
+    broken = edges.copy()
+    broken[100] = float("nan")
+    with pytest.raises(ValueError):
+        model.spur_dbc(broken, CARRIER)
+    with pytest.raises(ValueError):
+        model.spur_dbc(edges[:10], CARRIER)
+    with pytest.raises(ValueError):
+        model.spur_dbc(edges, 0.0)
+    with pytest.raises(ValueError):
+        model.spur_dbc(edges, CARRIER, low_hz=30e6, high_hz=20e6)
+
+
+def test_worst_spur_in_both_orders():
+    assert model.worst_spur({23.99: -48.0, 23.3125: -39.5}) == (23.3125, -39.5)
+    assert model.worst_spur({23.3125: -52.0, 23.99: -41.0}) == (23.99, -41.0)
+
+
+def test_worst_spur_refuses_missing_reading():
+    with pytest.raises(ValueError):
+        model.worst_spur({})
+    with pytest.raises(ValueError):
+        model.worst_spur({23.99: float("nan"), 12.01: -50.0})
+
+
+def test_word_tags_are_distinct():
+    assert model.word_tag(23.99) == "23p99"
+    assert model.word_tag(12.1875) == "12p1875"
+
+
+# ---------------------------------------------------------------- oscillator edges
+
+def test_output_edges_from_quadrature():
+    time = np.arange(0.0, 20e-9, 5e-12)
+    angle = 2 * np.pi * 1e9 * time
+    edges = model.output_edges(time, -np.cos(angle), -np.sin(angle))
+    # out rises where i = -cos crosses zero upward, a quarter period in
+    assert edges[0] == pytest.approx(0.25e-9, abs=1e-15)
+    assert np.diff(edges) == pytest.approx(np.full(edges.size - 1, 1e-9), abs=1e-15)
+
+
+def test_output_edges_refuse_reversed_phase():
+    time = np.arange(0.0, 10e-9, 5e-12)
+    angle = 2 * np.pi * 1e9 * time
+    with pytest.raises(ValueError):
+        model.output_edges(time, -np.cos(angle), np.sin(angle))
+
+
+# ---------------------------------------------------------------- step figures
+
+def damped(first, stop=3e-6, rate=2.0e6, ring=1.0e6):
+    """Reference edge times and a decaying, ringing error starting at first."""
+    times = np.arange(0.0, stop, 20e-9)
+    error = first * np.exp(-rate * times) * np.cos(2 * np.pi * ring * times)
+    return times, error
+
+
+def test_step_response_known_overshoot():
+    times, error = damped(1e-9)
+    response = model.step_response(times, error)
+    # the first trough of exp(-2e6 t) cos(2 pi 1e6 t) is near t = 0.46 us
+    trough = np.argmin(error)
+    assert response["peak_s"] == pytest.approx(error[trough])
+    assert response["peak_s"] < 0
+    assert response["peak_time_s"] == pytest.approx(times[trough])
+    assert response["first_s"] == pytest.approx(1e-9)
+
+
+def test_step_response_sign_follows_first_error():
+    times, error = damped(-1e-9)
+    response = model.step_response(times, error)
+    assert response["peak_s"] > 0
+    assert response["peak_time_s"] == pytest.approx(times[np.argmax(error)])
+
+
+def test_step_response_settling_time():
+    times = np.arange(0.0, 4e-6, 10e-9)
+    error = 1e-9 * np.exp(-times / 0.5e-6) * np.cos(2 * np.pi * 0.2e6 * times)
+    response = model.step_response(times, error)
+    outside = np.flatnonzero(np.abs(error) > 0.1e-9)
+    assert response["settle_s"] == pytest.approx(times[outside[-1] + 1])
+    assert 0.7e-6 < response["settle_s"] < 1.2e-6
+
+
+def test_step_response_refuses_unsettled_or_garbled():
+    times = np.arange(0.0, 1e-6, 20e-9)
+    with pytest.raises(ValueError):
+        model.step_response(times, 1e-9 * np.cos(2 * np.pi * 3e6 * times))
+    with pytest.raises(ValueError):
+        model.step_response(times, np.exp(-times / 1e-7))
+    with pytest.raises(ValueError):
+        model.step_response(times[:5], np.zeros(5))
+
+
+def test_relative_difference_in_both_orders():
+    first = {"peak_s": -20e-12, "peak_time_s": 0.5e-6, "settle_s": 1.0e-6}
+    second = {"peak_s": -24e-12, "peak_time_s": 0.5e-6, "settle_s": 1.1e-6}
+    assert model.relative_difference_pct(second, first) == pytest.approx(20.0)
+    assert model.relative_difference_pct(first, second) == pytest.approx(100 * 4 / 24)
+
+
+def test_reference_phase_error_known_lead():
+    ratio = 24.0
+    period = 1.0 / (ratio * model.REF_HZ)
+    refs = np.arange(0.0, 2e-6, 1.0 / model.REF_HZ)
+    vco = np.arange(-1e-9, 2.1e-6, period)
+    # the output runs 30 ps ahead of its final phase for the first half
+    vco = vco - np.where(vco < 1e-6, 30e-12, 0.0)
+    times, error = model.reference_phase_error(refs, vco, ratio)
+    assert error[1] == pytest.approx(30e-12, abs=1e-15)
+    assert error[-1] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_settle_time_known_step():
+    target = 1.1e9
+    start = 0.5e-6
+    edges = [0.0]
+    time_now = 0.0
+    while time_now < 6e-6:
+        offset = 2000e-6 * math.exp(-(time_now - start) / 0.6e-6) if time_now > start else 0.0
+        time_now += 1.0 / (target * (1 + offset))
+        edges.append(time_now)
+    settle = model.settle_time(np.array(edges), target, start)
+    # 2000 ppm decays to 100 ppm after 0.6 us ln 20 = 1.8 us, plus the window lag
+    assert 1.8e-6 < settle < 1.8e-6 + model.RELOCK_WINDOW_S + 0.1e-6
+
+
+def test_settle_time_refuses_unsettled():
+    edges = np.arange(0.0, 3e-6, 1.0 / 1.1e9)
+    with pytest.raises(ValueError):
+        model.settle_time(edges, 1.2e9, 0.5e-6)
+
+
+# ---------------------------------------------------------------- deck
+
+def nominal_figures(icell=5.9e-6):
+    phase = np.linspace(0.0, 1 / 1.2e9, 9)
+    return {"cell_up_a": np.full(16, icell), "cell_dn_a": np.full(16, icell),
+            "cell_up_b": np.full(16, icell), "cell_dn_b": np.full(16, icell),
+            "overlap_s": 300e-12, "skew_s": 4e-12, "phase_s": phase,
+            "charge_c": 16 * icell * phase, "offset_s": 0.0, "icp_a": 16 * icell}
+
+
+def test_shape_table_flat_for_linear_pump():
+    table = model.shape_table(nominal_figures())
+    assert all(factor == pytest.approx(1.0) for _, factor in table)
+
+
+def test_shape_table_refuses_falling_charge():
+    figures = nominal_figures()
+    figures["charge_c"] = -figures["charge_c"]
+    with pytest.raises(ValueError):
+        model.shape_table(figures)
+
+
+def test_pump_text_skew_delays_path_b():
+    text = model.pump_text(nominal_figures())
+    assert ".model skew_a d_buffer rise_delay=1e-12" in text
+    assert ".model skew_b d_buffer rise_delay=5e-12" in text
+    assert "rise_delay=2.99e-10" in text
+
+
+def test_pump_text_refuses_short_cell_list():
+    figures = nominal_figures()
+    figures["cell_up_b"] = np.full(15, 5.9e-6)
+    with pytest.raises(ValueError):
+        model.pump_text(figures)
+
+
+def test_word_bits_and_step():
+    n_bits, f_bits = model.word_bits(23.99)
+    assert int("".join(map(str, n_bits)), 2) == 23
+    assert int("".join(map(str, f_bits)), 2) == round(0.99 * 2**20)
+    text = model.logic_datapath([(0.0, 12.5), (1e-6, 13.0)], 1.8)
+    assert "vn0    n0       0 pwl(0 0 1e-06 0 1.000001e-06 1.8)" in text
+    with pytest.raises(ValueError):
+        model.word_bits(24.5)
+
+
+def test_spur_reading_refuses_record_too_short_for_band():
+    edges = jittered_edges([(2e-12, 3e6, 0.0)], stop=1e-6)
+    with pytest.raises(ValueError):
+        model.spur_dbc(edges, CARRIER, low_hz=0.4e6)
