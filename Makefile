@@ -7,7 +7,7 @@ export PYTHONPATH := $(CURDIR)/python
 export PDK_ROOT   ?= /opt/pdk
 BUILD   := build
 
-.PHONY: all setup netlists model test loop loop-whole plots signoff clean
+.PHONY: all setup netlists model test loop loop-whole spur-compare plots signoff clean
 
 all: netlists model
 
@@ -35,6 +35,11 @@ loop: setup netlists model
 loop-whole: setup netlists model
 	signoff sim signoff/ullfracn.toml loop_whole --corner tt
 	$(PYTHON) -m ullfracn.lockplot $(BUILD)/signoff/ullfracn.sim.loop_whole/spec/loop_whole/tt doc/plots/lock_whole_tt.png loop
+
+# one sixteenth word in the model and the settling run, about 20 minutes
+spur-compare: setup netlists model
+	signoff sim signoff/ullfracn.toml spur_compare --corner tt
+	$(PYTHON) -m ullfracn.model --table $(BUILD)/signoff/ullfracn.sim.spur_compare/spec/spur_compare/tt
 
 plots: setup
 	signoff sim signoff/ullfracn.toml ring --corner tt

@@ -22,7 +22,7 @@ import time
 
 import numpy as np
 
-from . import build, ngspice, ringtune
+from . import build, model, ngspice, ringtune
 from .edges import frequency, rising_edges
 from .lock import (crossings, frequency_error_ppm, high_intervals, interval_counts, least_gap,
                    mean_power, modulus_words, quiet_change)
@@ -452,6 +452,16 @@ def main(argv=None):
         vctl_end = float(np.interp(end, settle["time"], settle["v(vctl)"]))
         filter_end = float(np.interp(end, settle["time"], settle["v(xcore.xflt.nz)"]))
         print(f"settle_vctl_v = {vctl_end:.4f}")
+
+        # the model from the settling run's start
+        agreement = model.compare_with_loop(folder / "model", header, netlist, vdd, law_v, law_hz,
+                                            vctl, settle, TARGET_HZ / REF_HZ, PHASE_LEAD_S,
+                                            PUMP_CODE, band)
+        for source in ("model", "loop"):
+            for key, scale, unit in (("peak_s", 1e12, "ps"), ("peak_time_s", 1e6, "us"),
+                                     ("settle_s", 1e6, "us")):
+                print(f"{source}_{key[:-2]}_{unit} = {agreement[source][key] * scale:.4g}")
+        print(f"model_error_pct = {agreement['model_error_pct']:.2f}")
 
         # ten reference cycles on transistors, started in lock
         wave = transistor_run(folder, header, netlist, vdd, band, vctl_end, filter_end,

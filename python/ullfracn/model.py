@@ -693,6 +693,72 @@ def compare_with_loop(folder, header, netlist, vdd, law_v, law_hz, vctl, settle,
     return {"model_error_pct": relative_difference_pct(model, loop), "model": model, "loop": loop}
 
 
+# ---------------------------------------------------------------- spur against the settling run
+COMPARE_WORD      = 23.3125                 # F = 5/16, the residue repeats every 16 cycles
+COMPARE_FROM_S    = 1.0e-6
+COMPARE_LOW_HZ    = 1.2e6                   # 1.8 cycles of the 1.5 us record
+COMPARE_TABLE     = ROOT / "doc" / "spur_compare.md"
+
+
+def spur_compare(folder, header, netlist, vdd, ratio=COMPARE_WORD):
+    """Spur of one word in the loop bench's settling run and in the model
+    started the same way, read over the same part of the run."""
+    from . import loop
+    from .edges import rising_edges
+
+    folder = pathlib.Path(folder)
+    target = ratio * REF_HZ
+    tune = folder / "tune"
+    points = [(band, ringtune.SEARCH_VCTL) for band in range(band_count())]
+    search, _ = ringtune.simulate(header, netlist, tune, points, name="search")
+    band = ringtune.choose_band(search, target)
+    ring_hz = ringtune.tune(header, netlist, tune, band, ringtune.TUNE_VCTL)
+
+    # settling run at the word
+    n_bits, f_bits = word_bits(ratio)
+    n_int = int("".join(map(str, n_bits)), 2)
+    f_frac = int("".join(map(str, f_bits)), 2)
+    build.build_datapath(folder, n_int, f_frac)
+    law_v, law_hz = loop.deck_law(folder, header, netlist, vdd, band,
+                                  np.array(ringtune.TUNE_VCTL), ring_hz, target)
+    vctl = float(np.interp(target, law_hz, law_v))
+    align = loop.open_loop(folder, "align", header, netlist, vdd, band, vctl, loop.ALIGN_S)
+    settle, _ = loop.settling_run(folder, header, netlist, vdd, band, law_v, law_hz, vctl,
+                                  loop.divider_fit(align, vdd))
+    stop = float(settle["time"][-1])
+    loop_edges = rising_edges(settle["time"], settle["v(vco)"], vdd / 2)
+    loop_spur = spur_dbc(loop_edges[loop_edges >= COMPARE_FROM_S], target, COMPARE_LOW_HZ)
+
+    # model from the same start
+    context = Model(folder / "model", header, netlist, vdd)
+    near = np.abs(np.asarray(law_v) - V0) <= 0.35
+    fit = dict(fit_law(np.asarray(law_v)[near], np.asarray(law_hz)[near]), band=band)
+    wave = context.run("loop_start", fit, context.pump(loop.PUMP_CODE), [(0.0, ratio)], stop,
+                       lead=loop.PHASE_LEAD_S, vctl=vctl)
+    model_spur = spur_dbc(wave_edges(wave, COMPARE_FROM_S), target, COMPARE_LOW_HZ)
+    return {"compare_word": ratio, "compare_band": band,
+            "spur_loop_dbc": loop_spur["dbc"], "spur_loop_offset_mhz": loop_spur["offset_hz"] / 1e6,
+            "spur_model_dbc": model_spur["dbc"], "spur_model_offset_mhz": model_spur["offset_hz"] / 1e6}
+
+
+def write_compare_table(values, run, path=COMPARE_TABLE):
+    """The two spurs side by side as a short datasheet page."""
+    text = f"""# Fractional spur, model against the settling run
+
+## 1. Result
+
+The word N.F = {values['compare_word']:g} (F a multiple of 1/16) was run at the typical corner in band {int(values['compare_band'])}, in the loop bench's settling run and in the model started from the same state. Both spurs are read from the output edges from {COMPARE_FROM_S * 1e6:g} us to the end of the {2.5:g} us run, as the largest tone from {COMPARE_LOW_HZ / 1e6:g} to {SPUR_HIGH_HZ / 1e6:g} MHz off the carrier. The run was `{run}`.
+
+The two readings are listed below.
+
+| Run | Spur | Offset |
+|---|---|---|
+| settling run (transistor detectors, pump, bias and filter) | {values['spur_loop_dbc']:.1f} dBc | {values['spur_loop_offset_mhz']:.3f} MHz |
+| model | {values['spur_model_dbc']:.1f} dBc | {values['spur_model_offset_mhz']:.3f} MHz |
+"""
+    pathlib.Path(path).write_text(text)
+
+
 # ---------------------------------------------------------------- main
 def environment():
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
@@ -715,9 +781,34 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ullfracn.model")
     parser.add_argument("--only", choices=["spur", "relock", "step"], action="append",
                         help="run these parts only (default: all, or the spur alone in a sample run)")
+    parser.add_argument("--spur-compare", action="store_true",
+                        help="spur of one word in the model and the loop bench's settling run")
+    parser.add_argument("--table", nargs=1, metavar="RUN_FOLDER",
+                        help="write the comparison table from a spur-compare run folder")
     options = parser.parse_args(argv)
+    if options.table:
+        run = pathlib.Path(options.table[0])
+        log = run / "spur_compare.txt"
+        if not log.is_file():
+            print(f"Error: no {log}", file=sys.stderr)
+            return 1
+        values = {}
+        for line in log.read_text().splitlines():
+            name, _, value = line.partition(" = ")
+            values[name] = float(value)
+        write_compare_table(values, f"signoff sim signoff/ullfracn.toml spur_compare --corner tt ({run})")
+        return 0
+
     folder, header, netlist, vdd = environment()
     started = time.time()
+    if options.spur_compare:
+        values = spur_compare(folder / "compare", header, netlist, vdd)
+        print_figures(values)
+        (folder / "spur_compare.txt").write_text("".join(f"{name} = {value}\n"
+                                                         for name, value in values.items()))
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_s = {children.ru_utime + children.ru_stime:.0f}")
+        return 0
 
     parts = options.only or (["spur"] if os.environ.get("SIGNOFF_SEED") else ["spur", "relock", "step"])
     context = Model(folder / "model", header, netlist, vdd)
