@@ -11,7 +11,11 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-import numpy as np
+# One BLAS thread, set before numpy loads. The tone fits are small, and a
+# threaded BLAS on a loaded host runs them ten times slower.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
 
 from . import build, ngspice, pfdcp, ringtune
 from .spiceraw import read_raw
@@ -161,15 +165,26 @@ def tone_amplitudes(time, signal, frequencies):
     trend = np.column_stack([np.ones_like(centre), centre / scale, (centre / scale) ** 2])
     basis, _ = np.linalg.qr(trend)
     residual = signal - basis @ (basis.T @ signal)
-    amplitudes = np.empty(len(frequencies))
-    retained = np.empty(len(frequencies))
-    for index, hz in enumerate(frequencies):
-        waves = np.column_stack([np.cos(2 * np.pi * hz * centre), np.sin(2 * np.pi * hz * centre)])
-        before = np.linalg.norm(waves, axis=0)
-        waves -= basis @ (basis.T @ waves)
-        retained[index] = float(np.min(np.linalg.norm(waves, axis=0) / before))
-        solution, *_ = np.linalg.lstsq(waves, residual, rcond=None)
-        amplitudes[index] = math.hypot(*solution)
+    frequencies = np.asarray(frequencies, dtype=float)
+    amplitudes = np.empty(frequencies.size)
+    retained = np.empty(frequencies.size)
+    for start in range(0, frequencies.size, 128):
+        chunk = frequencies[start:start + 128]
+        angle = 2 * np.pi * np.outer(centre, chunk)
+        cosine, sine = np.cos(angle), np.sin(angle)
+        before = np.minimum(np.linalg.norm(cosine, axis=0), np.linalg.norm(sine, axis=0))
+        cosine -= basis @ (basis.T @ cosine)
+        sine -= basis @ (basis.T @ sine)
+        cc = np.einsum("ij,ij->j", cosine, cosine)
+        ss = np.einsum("ij,ij->j", sine, sine)
+        cs = np.einsum("ij,ij->j", cosine, sine)
+        cr = residual @ cosine
+        sr = residual @ sine
+        determinant = cc * ss - cs * cs
+        a = (ss * cr - cs * sr) / determinant
+        b = (cc * sr - cs * cr) / determinant
+        amplitudes[start:start + 128] = np.hypot(a, b)
+        retained[start:start + 128] = np.sqrt(np.minimum(cc, ss)) / before
     return amplitudes, retained
 
 
