@@ -1,0 +1,60 @@
+# Loop model
+
+## 1. Design
+
+The model is an ngspice loop built by python/ullfracn/model.py at each corner and mismatch sample. Every part of it is taken from a block simulation made in the same run folder:
+
+- The oscillator is model/osc.va with f = f0 + k1 (vctl - v0) + k2 (vctl - v0)^2 about v0 = 0.85 V. f0, k1 and k2 are a least-squares fit to the ring's own transients at 0.5, 0.6, 0.7, 0.85, 1.0, 1.1 and 1.2 V in the band that the band search picks for the word (ringtune on the corner's netlist). A 90 fF load stands for the ring's control gate.
+- The divider, the retime pair and the fractional datapath run in one verilated library through d_cosim (model/digital_model.sv around model/divider_model.sv and rtl/ullfracn_datapath.sv). The word and the modes come in on pins, so one build serves every word and a run can step the word.
+- The two detectors are XSPICE flip-flops whose reset delay gives the measured overlap of the kit detector. div_b is delayed against div_a by the measured A/B skew.
+- The split pump is one behavioural source. Each of the 16 cells carries its own measured UP and DN current on path A and on path B, and its sel line moves it between the paths. While one pulse of a detector is on alone, the current is bent by a table so that the charge of that pulse follows the measured net charge against phase (an ideal width-times-current detector would hide the spur that a nonlinear pump makes).
+- The filter is cells/filter.spice at the corner, with the kit's resistors and MIM capacitors.
+- The pump code is the one the gain calibration chooses for the word at that corner, from divider counts over 1024 reference cycles at 0.5, 0.85 and 1.2 V computed from the fit, with the pump-table entry at its reset value of 16.
+
+The detector and pump figures (cell currents, overlap, skew, charge against phase) come from `pfdcp.block_figures`, run at the calibrated pump code. The version in this branch simulates the cell currents (one cell at a time on each path, output held at 0.85 V) and the overlap of one detector. It sets the skew to zero and builds the charge curve from the overlap and the measured currents, so it carries no pump nonlinearity.
+
+## 2. Runs
+
+Each run starts in lock as far as the fit allows: vctl and both filter capacitors at the fit's voltage for the word, the oscillator on its circle, and the first divider edge on the first reference edge. The reference reaches the detectors from a source with 1 ps edges on breakpoints, so it carries no bridge jitter. The runs of one corner are listed below.
+
+| Run | Word | Length | Read |
+|---|---|---|---|
+| spur, one a word | 23.99, 12.01, 23.3125, 12.1875 | 5.2 us | output edges from 1.2 us on |
+| relock | the band's frequencies at 0.7 V and 1.0 V, stepped at 0.5 us | 6.5 us | output edges after the step |
+| phase step | 23.99, divider 100 ps ahead at the start | 3 us | output phase at each reference edge |
+
+A sample run (SIGNOFF_SEED set) makes the spur runs alone. The relock and phase-step runs use the band of a 0.9 GHz target and of 23.99.
+
+## 3. Figures
+
+The figures of the bench `model` are listed below. Every figure comes from the model.
+
+| Figure | Meaning |
+|---|---|
+| spur_W_dbc, spur_W_offset_mhz | largest tone of word W (23p99 for 23.99) and its offset from the carrier |
+| band_W, pump_code_W, pump_clamped_W | band and calibrated pump code of word W, and 1 where the code was clamped |
+| frac_spur_dbc, frac_spur_word | the largest of the spur_W_dbc and its word |
+| relock_us | time from the step until the output frequency stays within 100 ppm of the new target |
+| relock_from, relock_to, relock_band | the step's two words and its band |
+| relock_vctl_v, relock_band_held | vctl over the last 0.32 us, and 1 when it lies inside 0.6 to 1.1 V |
+| step_first_ps, step_peak_ps, step_peak_time_us, step_settle_us | output phase error at the first reference edge, its largest excursion of the opposite sign and that excursion's time, and the time to settle within 10% of the first error |
+
+The bench exits non-zero when any simulation fails, when a reading cannot be made, and when vctl settles outside the band's 0.6 to 1.1 V window after the relock step.
+
+## 4. Measurements
+
+The fractional spur is read from the output phase. The output's rising edges are taken from the oscillator's two states, where atan2(i, -q) passes a whole turn, and a straight line through the edge times is removed. The largest sine between 0.4 and 25 MHz is then found by a least-squares scan, fitted together with a quadratic trend that takes up the tail of the loop's settling, and refined between grid points. A phase tone of beta radians gives sidebands of 20 log(beta/2) dBc. Frequencies that the trend can take up (below about 1.6 cycles of the 4 us record) are left out, and a band that starts there is refused.
+
+Relock is read from the mean output frequency over windows of 0.32 us (16 reference cycles) that hop by 0.08 us, each counted at its end. With the datapath alone co-simulated, the step is applied through the datapath's word pins, and the band and the pump code of the first word are held. A step that leaves vctl outside the band's 0.6 to 1.1 V window counts as a band change, since the whole logic would restart band search there.
+
+The phase step is read as the output phase at each reference edge against the word, less its mean over the last 20 reference edges.
+
+## 5. Agreement with the loop bench
+
+The loop bench runs the model from its settling run's start (the same vctl preset, the divider 1 ns ahead, N.F = 23.99, the same band and pump code 16), with the oscillator fitted to the settling run's own tuning table from 0.5 to 1.2 V. Both responses are read as in the phase step. model_error_pct is the largest relative difference of the peak, its time and the settling time within 10%.
+
+`make spur-compare` runs N.F = 23.3125 in the settling run and in the model started the same way, and writes both spurs into doc/spur_compare.md. It is not part of CI.
+
+## 6. Time step
+
+The bridge from the oscillator into the verilated divider moves a divider edge to the first time point after the crossing. The model's limiter is steep (slope 60), so the step control places points close to every output edge, and the largest step is 5 ps. The reference and the divider run on events, so the run costs about 12 CPU seconds a simulated microsecond at 1.2 GHz on an idle host.
