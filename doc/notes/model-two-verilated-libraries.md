@@ -7,10 +7,11 @@ and its bridge toggled, but neither library drove an output: div_a, div_b,
 mod and sel stayed low, so detector A gave one UP pulse that never ended and
 vctl ran to 1.85 V within 0.2 us.
 
-Cause: both libraries are built by vlnggen from the same shim and export the
-same names, so the second one loaded binds to the first one's code. Each
-library alone works (the behavioural loop bench runs divider.so beside an
-Icarus datapath).
+Cause, as far as was checked: both libraries are built by vlnggen from the
+same shim and export the same names, and d_cosim opens them with RTLD_GLOBAL,
+so the second one binds to the first one's code (the same mechanism as with
+two Icarus instances). Each library alone works, and the behavioural loop
+bench runs divider.so beside an Icarus datapath.
 
 Fix: the divider, the retime pair and the datapath are joined in one wrapper,
 model/digital_model.sv, verilated into one library (logic.so). mod no longer
