@@ -51,14 +51,14 @@ RELOCK_FROM_V    = 0.7
 RELOCK_TO_V      = 1.0
 RELOCK_PPM       = 100.0
 RELOCK_BEFORE_S  = 0.5e-6
-RELOCK_AFTER_S   = 6.0e-6
+RELOCK_AFTER_S   = 5.5e-6
 RELOCK_WINDOW_S  = 0.32e-6                  # frequency averaged over 16 reference cycles
 IN_BAND_V        = (0.6, 1.1)
 
 # phase step
 STEP_WORD      = 23.99
 STEP_LEAD_S    = 100e-12
-STEP_RUN_S     = 3.0e-6
+STEP_RUN_S     = 2.5e-6
 SETTLE_SHARE   = 0.1
 
 
