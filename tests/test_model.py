@@ -317,3 +317,21 @@ def test_spur_reading_refuses_record_too_short_for_band():
     edges = jittered_edges([(2e-12, 3e6, 0.0)], stop=1e-6)
     with pytest.raises(ValueError):
         model.spur_dbc(edges, CARRIER, low_hz=0.4e6)
+
+
+def test_relock_step_from_band_fit():
+    fit = {"f0": 0.9e9, "k1": 330e6, "k2": 0.0, "v0": 0.85}
+    low, high = model.relock_words(fit)
+    assert low == pytest.approx((0.9e9 - 0.15 * 330e6) / 50e6)
+    assert high == pytest.approx((0.9e9 + 0.15 * 330e6) / 50e6)
+
+
+def test_relock_step_refuses_words_out_of_range():
+    with pytest.raises(ValueError):
+        model.relock_words({"f0": 1.25e9, "k1": 330e6, "k2": 0.0, "v0": 0.85})
+
+
+def test_pump_gain_step():
+    text = model.pump_text(nominal_figures(), gain=[(0.5e-6, 0.9)])
+    assert "vgain  gain 0 pwl(0 1 5e-07 1 5.00001e-07 0.9)" in text
+    assert "1u * v(gain) *" in text

@@ -401,8 +401,9 @@ def shape_table(figures):
     return list(zip(phase * 1e9, factor))
 
 
-def pump_text(figures):
-    """Behavioural detectors and split pump from the measured block figures."""
+def pump_text(figures, gain=()):
+    """Behavioural detectors and split pump from the measured block figures.
+    gain is [(time, factor), ...] steps of every cell's current."""
     skew = float(figures["skew_s"])
     delay_a = 1e-12 + max(-skew, 0.0)
     delay_b = 1e-12 + max(skew, 0.0)
@@ -467,13 +468,19 @@ def pump_text(figures):
         net = f"(v(up_{path}) - v(dn_{path}))"
         terms.append(f"v(up_{path}) * {up} - v(dn_{path}) * {down} + (v(shape_{path}) - 1)"
                      f" * ({up} * max({net}, 0) + {down} * min({net}, 0))")
-    lines.append(f"bpump  0 cp i = 1u * ({terms[0]}\n+      + {terms[1]})")
+    if gain:
+        points = " ".join(f"{when:.12g} {before:.6g} {when + 1e-12:.12g} {factor:.6g}"
+                          for (when, factor), (_, before) in zip(gain, [(0.0, 1.0), *gain]))
+        lines += [f"vgain  gain 0 pwl(0 1 {points})",
+                  f"bpump  0 cp i = 1u * v(gain) * ({terms[0]}\n+      + {terms[1]})"]
+    else:
+        lines.append(f"bpump  0 cp i = 1u * ({terms[0]}\n+      + {terms[1]})")
     return "\n".join(lines)
 
 
 def model_deck(header, netlist, vdd, fit, figures, words, stop, lead=START_LEAD_S, vctl=None,
                saves=("v(phase_i)", "v(phase_q)", "v(vctl)"), save_from=0.0, raw="model.raw",
-               step=STEP_S, cancel=True):
+               step=STEP_S, cancel=True, gain=()):
     """The whole model deck: oscillator, divider, logic, detectors, pump and filter."""
     first_ratio = words[0][1]
     target = first_ratio * REF_HZ
@@ -513,7 +520,7 @@ cosc   osc 0 5f
 aosc   [osc] [d_osc] level_in
 
 * ---------------------------------------------------------------- detectors and pump
-{pump_text(figures)}
+{pump_text(figures, gain)}
 
 * ---------------------------------------------------------------- filter
 xfilt  cp vctl 0 filter
@@ -586,12 +593,13 @@ class Model:
         code, clamped = calibration_pump_code(calibration_counts(fit, ratio))
         return fit, code, clamped
 
-    def run(self, name, fit, figures, words, stop, lead=START_LEAD_S, vctl=None, save_from=0.0):
+    def run(self, name, fit, figures, words, stop, lead=START_LEAD_S, vctl=None, save_from=0.0,
+            gain=()):
         """Run one model deck and return its waveforms."""
         raw = self.folder / f"{name}.raw"
         raw.unlink(missing_ok=True)
         text = model_deck(self.header, self.netlist, self.vdd, fit, figures, words, stop,
-                          lead=lead, vctl=vctl, save_from=save_from, raw=raw.name)
+                          lead=lead, vctl=vctl, save_from=save_from, raw=raw.name, gain=gain)
         ngspice.run(self.folder, name, text)
         if not raw.is_file():
             raise RuntimeError(f"ngspice wrote no {raw.name} in {self.folder}")
@@ -652,21 +660,28 @@ def relock_words(fit):
 def relock_figures(context):
     """Time to settle within 100 ppm after a step inside one band.
 
-    The datapath alone is co-simulated, so the band and the pump code of the
-    first word are held through the step. The band counts as changed when vctl
-    settles outside the band's 0.6 to 1.1 V window, where the whole logic
-    would restart band search."""
+    The datapath alone is co-simulated, so the band is held through the step,
+    and the pump code that the calibration recomputes from its stored counts
+    is applied as a step of every cell's current by the nominal ratio of
+    (code + 16). The band counts as changed when vctl settles outside the
+    band's 0.6 to 1.1 V window, where the whole logic would restart band
+    search."""
     fit = context.fit(RELOCK_TARGET_HZ)
     low, high = relock_words(fit)
-    code, _ = calibration_pump_code(calibration_counts(fit, low))
+    counts = calibration_counts(fit, low)
+    code, _ = calibration_pump_code(counts)
+    after, _ = calibration_pump_code([count * low / high for count in counts])
+    gain = [(RELOCK_BEFORE_S, (after + 16) / (code + 16))]
     stop = RELOCK_BEFORE_S + RELOCK_AFTER_S
-    wave = context.run("relock", fit, context.pump(code), [(0.0, low), (RELOCK_BEFORE_S, high)], stop)
+    wave = context.run("relock", fit, context.pump(code), [(0.0, low), (RELOCK_BEFORE_S, high)],
+                       stop, gain=gain)
     edges = wave_edges(wave)
     settle = settle_time(edges, high * REF_HZ, RELOCK_BEFORE_S)
     end = wave["time"] > stop - RELOCK_WINDOW_S
     vctl_end = float(np.mean(wave["v(vctl)"][end]))
     return {"relock_us": settle * 1e6, "relock_from": low, "relock_to": high,
-            "relock_band": fit["band"], "relock_vctl_v": vctl_end,
+            "relock_band": fit["band"], "relock_pump_before": code, "relock_pump_after": after,
+            "relock_vctl_v": vctl_end,
             "relock_band_held": int(IN_BAND_V[0] <= vctl_end <= IN_BAND_V[1])}
 
 

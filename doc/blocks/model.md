@@ -20,8 +20,8 @@ Each run starts in lock as far as the fit allows: vctl and both filter capacitor
 | Run | Word | Length | Read |
 |---|---|---|---|
 | spur, one a word | 23.99, 12.01, 23.3125, 12.1875 | 5.2 us | output edges from 1.2 us on |
-| relock | the band's frequencies at 0.7 V and 1.0 V, stepped at 0.5 us | 6.5 us | output edges after the step |
-| phase step | 23.99, divider 100 ps ahead at the start | 3 us | output phase at each reference edge |
+| relock | the band's frequencies at 0.7 V and 1.0 V, stepped at 0.5 us | 6 us | output edges after the step |
+| phase step | 23.99, divider 100 ps ahead at the start | 2.5 us | output phase at each reference edge |
 
 A sample run (SIGNOFF_SEED set) makes the spur runs alone. The relock and phase-step runs use the band of a 0.9 GHz target and of 23.99.
 
@@ -36,6 +36,7 @@ The figures of the bench `model` are listed below. Every figure comes from the m
 | frac_spur_dbc, frac_spur_word | the largest of the spur_W_dbc and its word |
 | relock_us | time from the step until the output frequency stays within 100 ppm of the new target |
 | relock_from, relock_to, relock_band | the step's two words and its band |
+| relock_pump_before, relock_pump_after | pump code before the step and as recomputed for the new word |
 | relock_vctl_v, relock_band_held | vctl over the last 0.32 us, and 1 when it lies inside 0.6 to 1.1 V |
 | step_first_ps, step_peak_ps, step_peak_time_us, step_settle_us | output phase error at the first reference edge, its largest excursion of the opposite sign and that excursion's time, and the time to settle within 10% of the first error |
 
@@ -45,7 +46,7 @@ The bench exits non-zero when any simulation fails, when a reading cannot be mad
 
 The fractional spur is read from the output phase. The output's rising edges are taken from the oscillator's two states, where atan2(i, -q) passes a whole turn, and a straight line through the edge times is removed. The largest sine between 0.4 and 25 MHz is then found by a least-squares scan, fitted together with a quadratic trend that takes up the tail of the loop's settling, and refined between grid points. A phase tone of beta radians gives sidebands of 20 log(beta/2) dBc. Frequencies that the trend can take up (below about 1.6 cycles of the 4 us record) are left out, and a band that starts there is refused.
 
-Relock is read from the mean output frequency over windows of 0.32 us (16 reference cycles) that hop by 0.08 us, each counted at its end. With the datapath alone co-simulated, the step is applied through the datapath's word pins, and the band and the pump code of the first word are held. A step that leaves vctl outside the band's 0.6 to 1.1 V window counts as a band change, since the whole logic would restart band search there.
+Relock is read from the mean output frequency over windows of 0.32 us (16 reference cycles) that hop by 0.08 us, each counted at its end. With the datapath alone co-simulated, the step is applied through the datapath's word pins and the band is held. The calibration recomputes the pump code from its three counts scaled to the new word, and the model applies the new code at the step as a change of every cell's current by the nominal ratio of (code + 16). A step that leaves vctl outside the band's 0.6 to 1.1 V window counts as a band change, since the whole logic would restart band search there.
 
 The phase step is read as the output phase at each reference edge against the word, less its mean over the last 20 reference edges.
 
