@@ -10,8 +10,9 @@
 #   transistor run the whole deck for ten reference cycles, started at the
 #                  settled vctl with the divider 1 ns ahead; it gives the
 #                  divider counts, the sign of the correction and power_mw.
-# sel_margin_ns is the least of the two. --whole runs the whole deck for
-# 2.5 us instead (make loop-whole).
+# sel_margin_ns is the least of the two. model_error_pct compares the model,
+# run from the settling run's start, with the settling run. --whole runs the
+# whole deck for 2.5 us instead (make loop-whole).
 
 import argparse
 import os
