@@ -102,18 +102,6 @@ def vctl_at(fit, hz):
     return fit["v0"] + dv
 
 
-def fit_band(header, netlist, folder, target_hz, search=None):
-    """Band chosen for target_hz, the fitted law of that band and the search."""
-    if search is None:
-        points = [(band, ringtune.SEARCH_VCTL) for band in range(band_count())]
-        search, _ = ringtune.simulate(header, netlist, folder, points, name="search")
-    band = ringtune.choose_band(search, target_hz)
-    hz = ringtune.tune(header, netlist, folder, band, FIT_VCTL)
-    fit = fit_law(FIT_VCTL, hz)
-    fit.update(band=band, tuned_hz=hz)
-    return fit, search
-
-
 # ---------------------------------------------------------------- gain calibration
 def calibration_counts(fit, ratio, cycles=CAL_CYCLES):
     """Divider edges over the count window at the three preset voltages."""
