@@ -754,7 +754,7 @@ def spur_compare(folder, header, netlist, vdd, ratio=COMPARE_WORD):
     wave = context.run("loop_start", fit, context.pump(loop.PUMP_CODE), [(0.0, ratio)], stop,
                        lead=loop.PHASE_LEAD_S, vctl=vctl)
     model_spur = spur_dbc(wave_edges(wave, COMPARE_FROM_S), target, COMPARE_LOW_HZ)
-    return {"compare_word": ratio, "compare_band": band,
+    return {"compare_word": ratio, "compare_band": band, "compare_stop_us": stop * 1e6,
             "spur_loop_dbc": loop_spur["dbc"], "spur_loop_offset_mhz": loop_spur["offset_hz"] / 1e6,
             "spur_model_dbc": model_spur["dbc"], "spur_model_offset_mhz": model_spur["offset_hz"] / 1e6}
 
@@ -765,7 +765,7 @@ def write_compare_table(values, run, path=COMPARE_TABLE):
 
 ## 1. Result
 
-The word N.F = {values['compare_word']:g} (F a multiple of 1/16) was run at the typical corner in band {int(values['compare_band'])}, in the loop bench's settling run and in the model started from the same state. Both spurs are read from the output edges from {COMPARE_FROM_S * 1e6:g} us to the end of the {2.5:g} us run, as the largest tone from {COMPARE_LOW_HZ / 1e6:g} to {SPUR_HIGH_HZ / 1e6:g} MHz off the carrier. The run was `{run}`.
+The word N.F = {values['compare_word']:g} (F a multiple of 1/16) was run at the typical corner in band {int(values['compare_band'])}, in the loop bench's settling run and in the model started from the same state. Both spurs are read from the output edges from {COMPARE_FROM_S * 1e6:g} us to the end of the {values['compare_stop_us']:.3g} us run, as the largest tone from {COMPARE_LOW_HZ / 1e6:g} to {SPUR_HIGH_HZ / 1e6:g} MHz off the carrier. The run was `{run}`.
 
 The two readings are listed below.
 
