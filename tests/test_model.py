@@ -87,11 +87,22 @@ def test_pump_code_refuses_target_outside_counts():
         model.calibration_pump_code([1030, 1100, 1170])
 
 
-def test_calibration_counts_from_law():
-    fit = {"f0": 1.2e9, "k1": 360e6, "k2": 0.0, "v0": 0.85}
-    counts = model.calibration_counts(fit, 24.0)
-    assert counts == [math.floor(1024 * model.law_hz(fit, v) / 1.2e9) for v in (0.5, 0.85, 1.2)]
-    assert counts[1] == 1024
+def test_calibration_counts_from_preset_frequencies():
+    counts = model.calibration_counts([0.9e9, 1.2e9, 1.4e9], 24.0)
+    assert counts == [768, 1024, 1194]
+    with pytest.raises(ValueError):
+        model.calibration_counts([0.9e9, 1.2e9], 24.0)
+
+
+def test_window_fit_keeps_local_slope():
+    vctl = np.array(model.FIT_VCTL)
+    # a ring-like curve that bends more than a quadratic
+    hz = 1e9 * (1 + 0.45 * (vctl - 0.85) - 0.3 * (vctl - 0.85) ** 3)
+    fit = model.window_fit(vctl, hz, 7)
+    assert fit["k1"] == pytest.approx(0.45e9 - 0.3e9 * 0.15**2, rel=1e-6)
+    assert fit["preset_hz"] == pytest.approx([hz[0], hz[3], hz[-1]])
+    assert fit["band"] == 7
+    assert 0 < fit["fit_error"] < 5e-3
 
 
 # ---------------------------------------------------------------- spur reading

@@ -456,8 +456,7 @@ def main(argv=None):
 
         # the model from the settling run's start
         agreement = model.compare_with_loop(folder / "model", header, netlist, vdd, law_v, law_hz,
-                                            vctl, settle, TARGET_HZ / REF_HZ, PHASE_LEAD_S,
-                                            PUMP_CODE, band)
+                                            vctl, settle, TARGET_HZ / REF_HZ, PUMP_CODE, band)
         for source in ("model", "loop"):
             for key, scale, unit in (("peak_s", 1e12, "ps"), ("peak_time_s", 1e6, "us"),
                                      ("settle_s", 1e6, "us")):

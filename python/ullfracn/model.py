@@ -26,6 +26,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 REF_HZ         = 50e6
 V0             = 0.85                       # centre of the oscillator fit
 FIT_VCTL       = ringtune.TUNE_VCTL
+FIT_WINDOW_V   = (0.7, 1.0)                 # points fitted, where lock and the relock step lie
+LOCK_WINDOW_V  = (0.6, 1.1)
 RING_VCTL_F    = 90e-15                     # ring control gate, 2/3 Cox W L of 8 x 2 um
 CELLS          = 16
 TABLE_ENTRY    = 16                         # pump-table reset value
@@ -53,7 +55,6 @@ RELOCK_PPM       = 100.0
 RELOCK_BEFORE_S  = 0.5e-6
 RELOCK_AFTER_S   = 5.5e-6
 RELOCK_WINDOW_S  = 0.32e-6                  # frequency averaged over 16 reference cycles
-IN_BAND_V        = (0.6, 1.1)
 
 # phase step
 STEP_WORD      = 23.99
@@ -87,6 +88,20 @@ def law_hz(fit, vctl):
     return fit["f0"] + fit["k1"] * dv + fit["k2"] * dv * dv
 
 
+def window_fit(vctl, hz, band, window=FIT_WINDOW_V, judged=LOCK_WINDOW_V):
+    """Law fitted over the window, its largest error over the judged span, and
+    the frequencies at the calibration presets."""
+    vctl = np.asarray(vctl, dtype=float)
+    hz = np.asarray(hz, dtype=float)
+    inside = (vctl >= window[0] - 1e-9) & (vctl <= window[1] + 1e-9)
+    fit = fit_law(vctl[inside], hz[inside])
+    judge = (vctl >= judged[0] - 1e-9) & (vctl <= judged[1] + 1e-9)
+    fit["fit_error"] = float(np.max(np.abs(law_hz(fit, vctl[judge]) / hz[judge] - 1)))
+    fit["preset_hz"] = [float(np.interp(volts, vctl, hz)) for volts in CAL_VCTL]
+    fit["band"] = band
+    return fit
+
+
 def vctl_at(fit, hz):
     """vctl at which the fitted law gives hz, on its rising branch."""
     a, b, c = fit["k2"], fit["k1"], fit["f0"] - hz
@@ -103,9 +118,11 @@ def vctl_at(fit, hz):
 
 
 # ---------------------------------------------------------------- gain calibration
-def calibration_counts(fit, ratio, cycles=CAL_CYCLES):
-    """Divider edges over the count window at the three preset voltages."""
-    return [math.floor(cycles * float(law_hz(fit, v)) / (ratio * REF_HZ)) for v in CAL_VCTL]
+def calibration_counts(preset_hz, ratio, cycles=CAL_CYCLES):
+    """Divider edges over the count window at the three preset frequencies."""
+    if len(preset_hz) != len(CAL_VCTL):
+        raise ValueError(f"need the frequencies at {len(CAL_VCTL)} presets")
+    return [math.floor(cycles * hz / (ratio * REF_HZ)) for hz in preset_hz]
 
 
 def calibration_pump_code(counts, table_entry=TABLE_ENTRY):
@@ -557,7 +574,12 @@ class Model:
         build.build_logic(self.folder, parameters={"START": DIVIDER_START})
 
     def fit(self, target_hz):
-        """Fitted law of the band that the band search picks for target_hz."""
+        """Fitted law of the band that the band search picks for target_hz.
+
+        A ring curve bends more than a quadratic over 0.5 to 1.2 V, which
+        would put the slope at the lock point some 10% off, so the law is
+        fitted over FIT_WINDOW_V alone. Its error is judged over the lock
+        window, and the calibration counts use the ring's own frequencies."""
         if self.search is None:
             points = [(band, ringtune.SEARCH_VCTL) for band in range(band_count())]
             self.search, _ = ringtune.simulate(self.header, self.netlist, self.folder / "tune",
@@ -565,7 +587,7 @@ class Model:
         band = ringtune.choose_band(self.search, target_hz)
         if band not in self.fits:
             hz = ringtune.tune(self.header, self.netlist, self.folder / "tune", band, FIT_VCTL)
-            self.fits[band] = dict(fit_law(FIT_VCTL, hz), band=band)
+            self.fits[band] = window_fit(FIT_VCTL, hz, band)
         return self.fits[band]
 
     def pump(self, code):
@@ -578,7 +600,7 @@ class Model:
     def calibrated(self, ratio):
         """(fit, pump code, clamped) at a word, as band search and gain calibration leave them."""
         fit = self.fit(ratio * REF_HZ)
-        code, clamped = calibration_pump_code(calibration_counts(fit, ratio))
+        code, clamped = calibration_pump_code(calibration_counts(fit["preset_hz"], ratio))
         return fit, code, clamped
 
     def run(self, name, fit, figures, words, stop, lead=START_LEAD_S, vctl=None, save_from=0.0,
@@ -656,7 +678,7 @@ def relock_figures(context):
     search."""
     fit = context.fit(RELOCK_TARGET_HZ)
     low, high = relock_words(fit)
-    counts = calibration_counts(fit, low)
+    counts = calibration_counts(fit["preset_hz"], low)
     code, _ = calibration_pump_code(counts)
     after, _ = calibration_pump_code([count * low / high for count in counts])
     gain = [(RELOCK_BEFORE_S, (after + 16) / (code + 16))]
@@ -670,7 +692,7 @@ def relock_figures(context):
     return {"relock_us": settle * 1e6, "relock_from": low, "relock_to": high,
             "relock_band": fit["band"], "relock_pump_before": code, "relock_pump_after": after,
             "relock_vctl_v": vctl_end,
-            "relock_band_held": int(IN_BAND_V[0] <= vctl_end <= IN_BAND_V[1])}
+            "relock_band_held": int(LOCK_WINDOW_V[0] <= vctl_end <= LOCK_WINDOW_V[1])}
 
 
 def step_figures(context, ratio=STEP_WORD, lead=STEP_LEAD_S):
@@ -687,27 +709,29 @@ def step_figures(context, ratio=STEP_WORD, lead=STEP_LEAD_S):
 
 # ---------------------------------------------------------------- loop bench comparison
 def compare_with_loop(folder, header, netlist, vdd, law_v, law_hz, vctl, settle, ratio,
-                      lead, pump_code, band):
+                      pump_code, band):
     """model_error_pct of the model against the loop bench's settling run.
 
-    The model starts as the settling run does (its vctl preset, the divider
-    lead ahead, its word, band and pump code), with the oscillator fitted to
-    the settling run's own tuning table."""
+    The model starts as the settling run does (its vctl preset, its word,
+    band and pump code), with the divider as far ahead as the settling run's
+    output phase shows at its first reference edge, and with the oscillator
+    fitted to the settling run's own tuning table."""
+    from .edges import rising_edges
+
+    ref_edges = rising_edges(settle["time"], settle["v(ref)"], vdd / 2)
+    vco_edges = rising_edges(settle["time"], settle["v(vco)"], vdd / 2)
+    loop_times, loop_error = reference_phase_error(ref_edges, vco_edges, ratio)
+    loop = step_response(loop_times, loop_error)
+    lead = loop["first_s"]
+
     context = Model(folder, header, netlist, vdd)
-    near = np.abs(np.asarray(law_v) - V0) <= 0.35
-    fit = dict(fit_law(np.asarray(law_v)[near], np.asarray(law_hz)[near]), band=band)
+    fit = window_fit(law_v, law_hz, band)
     stop = float(settle["time"][-1])
     wave = context.run("loop_start", fit, context.pump(pump_code), [(0.0, ratio)], stop,
                        lead=lead, vctl=vctl)
     model_times, model_error = reference_phase_error(reference_edges(fit, ratio, lead, stop),
                                                      wave_edges(wave), ratio)
     model = step_response(model_times, model_error)
-
-    from .edges import rising_edges
-    ref_edges = rising_edges(settle["time"], settle["v(ref)"], vdd / 2)
-    vco_edges = rising_edges(settle["time"], settle["v(vco)"], vdd / 2)
-    loop_times, loop_error = reference_phase_error(ref_edges, vco_edges, ratio)
-    loop = step_response(loop_times, loop_error)
     return {"model_error_pct": relative_difference_pct(model, loop), "model": model, "loop": loop}
 
 
@@ -749,8 +773,7 @@ def spur_compare(folder, header, netlist, vdd, ratio=COMPARE_WORD):
 
     # model from the same start
     context = Model(folder / "model", header, netlist, vdd)
-    near = np.abs(np.asarray(law_v) - V0) <= 0.35
-    fit = dict(fit_law(np.asarray(law_v)[near], np.asarray(law_hz)[near]), band=band)
+    fit = window_fit(law_v, law_hz, band)
     wave = context.run("loop_start", fit, context.pump(loop.PUMP_CODE), [(0.0, ratio)], stop,
                        lead=loop.PHASE_LEAD_S, vctl=vctl)
     model_spur = spur_dbc(wave_edges(wave, COMPARE_FROM_S), target, COMPARE_LOW_HZ)
