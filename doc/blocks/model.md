@@ -4,12 +4,12 @@
 
 The model is an ngspice loop built by python/ullfracn/model.py at each corner and mismatch sample. Every part of it is taken from a block simulation made in the same run folder:
 
-- The oscillator is model/osc.va with f = f0 + k1 (vctl - v0) + k2 (vctl - v0)^2 about v0 = 0.85 V. f0, k1 and k2 are a least-squares fit to the ring's own transients at 0.5, 0.6, 0.7, 0.85, 1.0, 1.1 and 1.2 V in the band that the band search picks for the word (ringtune on the corner's netlist). A 90 fF load stands for the ring's control gate.
+- The oscillator is model/osc.va with f = f0 + k1 (vctl - v0) + k2 (vctl - v0)^2 about v0 = 0.85 V. The ring's own transients are run at 0.5, 0.6, 0.7, 0.85, 1.0, 1.1 and 1.2 V in the band that the band search picks for the word (ringtune on the corner's netlist). f0, k1 and k2 are fitted to the points from 0.7 to 1.0 V, where lock and the relock step lie, because the ring's curve bends more than a quadratic and a fit over the whole range puts the slope at 0.85 V about 10% low. The fit's largest error over 0.6 to 1.1 V is printed. A 90 fF load stands for the ring's control gate.
 - The divider, the retime pair and the fractional datapath run in one verilated library through d_cosim (model/digital_model.sv around model/divider_model.sv and rtl/ullfracn_datapath.sv). The word and the modes come in on pins, so one build serves every word and a run can step the word.
 - The two detectors are XSPICE flip-flops whose reset delay gives the measured overlap of the kit detector. div_b is delayed against div_a by the measured A/B skew.
 - The split pump is one behavioural source. Each of the 16 cells carries its own measured UP and DN current on path A and on path B, and its sel line moves it between the paths. While one pulse of a detector is on alone, the current is bent by a table so that the charge of that pulse follows the measured net charge against phase (an ideal width-times-current detector would hide the spur that a nonlinear pump makes).
 - The filter is cells/filter.spice at the corner, with the kit's resistors and MIM capacitors.
-- The pump code is the one the gain calibration chooses for the word at that corner, from divider counts over 1024 reference cycles at 0.5, 0.85 and 1.2 V computed from the fit, with the pump-table entry at its reset value of 16.
+- The pump code is the one the gain calibration chooses for the word at that corner, from the divider counts over 1024 reference cycles that the ring's own frequencies at 0.5, 0.85 and 1.2 V give, with the pump-table entry at its reset value of 16.
 
 The detector and pump figures (cell currents, overlap, skew, charge against phase) come from `pfdcp.block_figures`, run at the calibrated pump code. The version in this branch simulates the cell currents (one cell at a time on each path, output held at 0.85 V) and the overlap of one detector. It sets the skew to zero and builds the charge curve from the overlap and the measured currents, so it carries no pump nonlinearity.
 
@@ -53,7 +53,9 @@ The phase step is read as the output phase at each reference edge against the wo
 
 ## 5. Agreement with the loop bench
 
-The loop bench runs the model from its settling run's start (the same vctl preset, the divider 1 ns ahead, N.F = 23.99, the same band and pump code 16), with the oscillator fitted to the settling run's own tuning table from 0.5 to 1.2 V. Both responses are read as in the phase step. model_error_pct is the largest relative difference of the peak, its time and the settling time within 10%.
+The loop bench runs the model from its settling run's start (the same vctl preset, N.F = 23.99, the same band and pump code 16), with the oscillator fitted to the settling run's own tuning table from 0.7 to 1.0 V. The divider starts as far ahead as the settling run's output phase shows at its first reference edge (1.042 ns at tt for the nominal 1 ns, because the reference buffers are slower than the bench's estimate). Both responses are read as in the phase step. model_error_pct is the largest relative difference of the peak, its time and the settling time within 10%.
+
+Note that both responses overshoot by about 10% of the first error, so the settling time within 10% is decided where the overshoot crosses that level, and the trough is broad, so its time moves with a few ps of difference. Both figures are sensitive for that reason.
 
 `make spur-compare` runs N.F = 23.3125 in the settling run and in the model started the same way, and writes both spurs into doc/spur_compare.md. It is not part of CI.
 
