@@ -867,9 +867,10 @@ def main(argv=None):
 
     # oscillator fits of the bands used
     for band, fit in sorted(context.fits.items()):
-        print_figures({f"fit_{band:02d}_f0_ghz": fit["f0"] / 1e9, f"fit_{band:02d}_k1_mhz_per_v": fit["k1"] / 1e6,
-                       f"fit_{band:02d}_k2_mhz_per_v2": fit["k2"] / 1e6,
-                       f"fit_{band:02d}_error_pct": 100 * fit["fit_error"]})
+        name = f"fit_{band:02d}"
+        print_figures({f"{name}_f0_ghz": fit["f0"] / 1e9, f"{name}_k1_mhz_per_v": fit["k1"] / 1e6,
+                       f"{name}_k2_mhz_per_v2": fit["k2"] / 1e6,
+                       f"{name}_error_pct": 100 * fit["fit_error"]})
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {children.ru_utime + children.ru_stime:.0f}")
