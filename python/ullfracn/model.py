@@ -629,11 +629,17 @@ def wave_edges(wave, after=0.0):
 
 # ---------------------------------------------------------------- figures
 def spur_figures(context, words=SPUR_WORDS, workers=2):
-    """Fractional spur of each word and the worst, with the calibrated pump."""
+    """Fractional spur of each word and the worst, with the calibrated pump.
+    Returns (figures, failures); frac_spur_dbc is left out when a word
+    could not be run, since the worst over part of the set means nothing."""
     stop = SPUR_SETTLE_S + SPUR_WINDOW_S
-    plans = []
+    plans, failures = [], []
     for ratio in words:
-        fit, code, clamped = context.calibrated(ratio)
+        try:
+            fit, code, clamped = context.calibrated(ratio)
+        except ValueError as error:
+            failures.append(f"N.F {ratio:g}: {error}")
+            continue
         plans.append((ratio, fit, code, clamped, context.pump(code)))
 
     def one(plan):
@@ -653,10 +659,11 @@ def spur_figures(context, words=SPUR_WORDS, workers=2):
         figures[f"band_{tag}"] = fit["band"]
         figures[f"pump_code_{tag}"] = code
         figures[f"pump_clamped_{tag}"] = int(clamped)
-    word, worst = worst_spur({ratio: figures[f"spur_{word_tag(ratio)}_dbc"] for ratio in words})
-    figures["frac_spur_dbc"] = worst
-    figures["frac_spur_word"] = word
-    return figures
+    if not failures:
+        word, worst = worst_spur({ratio: figures[f"spur_{word_tag(ratio)}_dbc"] for ratio in words})
+        figures["frac_spur_dbc"] = worst
+        figures["frac_spur_word"] = word
+    return figures, failures
 
 
 def relock_words(fit):
@@ -855,7 +862,9 @@ def main(argv=None):
     context = Model(folder / "model", header, netlist, vdd)
     failures = []
     if "spur" in parts:
-        print_figures(spur_figures(context))
+        figures, missed = spur_figures(context)
+        print_figures(figures)
+        failures += missed
     if "relock" in parts:
         figures = relock_figures(context)
         print_figures(figures)

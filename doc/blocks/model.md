@@ -41,7 +41,7 @@ The figures of the bench `model` are listed below. Every figure comes from the m
 | relock_vctl_v, relock_band_held | vctl over the last 0.32 us, and 1 when it lies inside 0.6 to 1.1 V |
 | step_first_ps, step_peak_ps, step_peak_time_us, step_settle_us | output phase error at the first reference edge, its largest excursion of the opposite sign and that excursion's time, and the time to settle within 10% of the first error |
 
-The bench exits non-zero when any simulation fails, when a reading cannot be made, and when vctl settles outside the band's 0.6 to 1.1 V window after the relock step.
+The bench exits non-zero when any simulation fails, when a reading cannot be made, when the gain calibration fails for a word (1024 outside the counts at 0.5 and 1.2 V), and when vctl settles outside the band's 0.6 to 1.1 V window after the relock step. A word that cannot be calibrated is not run, the other figures are still printed, and frac_spur_dbc is left out.
 
 ## 4. Measurements
 
