@@ -13,7 +13,21 @@ The model is an ngspice loop built by python/ullfracn/model.py at each corner an
 
 The detector and pump figures (cell currents, overlap, skew, charge against phase) come from `pfdcp.block_figures`, run at the calibrated pump code. The version in this branch simulates the cell currents (one cell at a time on each path, output held at 0.85 V) and the overlap of one detector. It sets the skew to zero and builds the charge curve from the overlap and the measured currents, so it carries no pump nonlinearity.
 
-## 2. Runs
+## 2. Logic interface
+
+The verilated library (model/digital_model.sv) meets the rest of the deck on the XSPICE digital nets below, and `logic_datapath` in model.py writes its instance and the word sources. A wrapper of the whole logic top takes its place on the same nets, and adds band, pump, preset and the detector clears, which the deck would then read in place of the fitted band, the calibrated code and the held start.
+
+| Net | Direction | Meaning |
+|---|---|---|
+| d_ref | in | reference, 1 ps edges |
+| d_rst_n | in | reset, released at 1 ns |
+| d_osc | in | oscillator output through its bridge |
+| d_n4 ... d_n0, d_f19 ... d_f0 | in | frequency word, stepped by PWL sources |
+| d_cancel, d_dither, d_dwa | in | modes, all on |
+| d_sel15 ... d_sel0 | out | 1 puts the cell on path B |
+| d_div_a, d_div_b | out | divider edge and the same edge one oscillator period later |
+
+## 3. Runs
 
 Each run starts in lock as far as the fit allows: vctl and both filter capacitors at the fit's voltage for the word, the oscillator on its circle, and the first divider edge on the first reference edge. The reference reaches the detectors from a source with 1 ps edges on breakpoints, so it carries no bridge jitter. The runs of one corner are listed below.
 
@@ -25,7 +39,7 @@ Each run starts in lock as far as the fit allows: vctl and both filter capacitor
 
 A sample run (SIGNOFF_SEED set) makes the spur runs alone. The relock and phase-step runs use the band of a 0.9 GHz target and of 23.99.
 
-## 3. Figures
+## 4. Figures
 
 The figures of the bench `model` are listed below. Every figure comes from the model.
 
@@ -43,7 +57,7 @@ The figures of the bench `model` are listed below. Every figure comes from the m
 
 The bench exits non-zero when any simulation fails, when a reading cannot be made, when the gain calibration fails for a word (1024 outside the counts at 0.5 and 1.2 V), and when vctl settles outside the band's 0.6 to 1.1 V window after the relock step. A word that cannot be calibrated is not run, the other figures are still printed, and frac_spur_dbc is left out.
 
-## 4. Measurements
+## 5. Measurements
 
 The fractional spur is read from the output phase. The output's rising edges are taken from the oscillator's two states, where atan2(i, -q) passes a whole turn, and a straight line through the edge times is removed. The largest sine between 0.4 and 25 MHz is then found by a least-squares scan, fitted together with a quadratic trend that takes up the tail of the loop's settling, and refined between grid points. A phase tone of beta radians gives sidebands of 20 log(beta/2) dBc. Frequencies that the trend can take up (below about 1.6 cycles of the 4 us record) are left out, and a band that starts there is refused.
 
@@ -51,7 +65,7 @@ Relock is read from the mean output frequency over windows of 0.32 us (16 refere
 
 The phase step is read as the output phase at each reference edge against the word, less its mean over the last 20 reference edges.
 
-## 5. Agreement with the loop bench
+## 6. Agreement with the loop bench
 
 The loop bench runs the model from its settling run's start (the same vctl preset, N.F = 23.99, the same band and pump code 16), with the oscillator fitted to the settling run's own tuning table from 0.7 to 1.0 V. The divider starts as far ahead as the settling run's output phase shows at its first reference edge (1.042 ns at tt for the nominal 1 ns, because the reference buffers are slower than the bench's estimate). Both responses are read as in the phase step. model_error_pct is the largest relative difference of the peak, its time and the settling time within 10%.
 
@@ -59,6 +73,6 @@ Note that both responses overshoot by about 10% of the first error, so the settl
 
 `make spur-compare` runs N.F = 23.3125 in the settling run and in the model started the same way, and writes both spurs into doc/spur_compare.md. It is not part of CI.
 
-## 6. Time step
+## 7. Time step
 
 The bridge from the oscillator into the verilated divider moves a divider edge to the first time point after the crossing. The model's limiter is steep (slope 60), so the step control places points close to every output edge, and the largest step is 5 ps. The reference and the divider run on events, so the run costs about 12 CPU seconds a simulated microsecond at 1.2 GHz on an idle host.
