@@ -79,7 +79,7 @@ The bridge from the oscillator into the verilated divider moves a divider edge t
 
 ## 8. Results
 
-The figures below come from the model, with the detector and pump figures of the version of `block_figures` described in Section 1, and each column is one run of `signoff sim signoff/ullfracn.toml model --corner CORNER --samples 0`. The CPU time is the bench's own cpu_s on a host shared with other runs.
+The figures below come from the model, with the detector and pump figures of the version of `block_figures` described in Section 1, and each column is one run of `signoff sim signoff/ullfracn.toml model --corner CORNER --samples 0`. The ss run was made before a word that the calibration refuses was handled on its own, which changes nothing at ss. The CPU time is the bench's own cpu_s on a host shared with other runs.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -99,4 +99,4 @@ The figures below come from the model, with the detector and pump figures of the
 | step_settle_us | 1.06 | 1.06 | 1.04 |
 | cpu_s | 536 | 678 | 492 |
 
-At every corner the largest spur is the 2 MHz tone of the near-integer words, which is the period of 25 reference cycles of the MASH input at 23.99 and 12.01. The words whose F is a multiple of 1/16 read 10 to 18 dB lower. At ff the lowest band starts above 0.6 GHz, so the gain calibration fails for 12.01 and 12.1875, and frac_spur_dbc is not measured there. The ss run was made before the calibration counts were taken from the ring's own preset frequencies, and the ss spur and relock figures above come from that run.
+At every corner the largest spur is the 2 MHz tone of the near-integer words, which is the period of 25 reference cycles of the MASH input at 23.99 and 12.01. The words whose F is a multiple of 1/16 read 10 to 18 dB lower. At ff the lowest band starts above 0.6 GHz, so the gain calibration fails for 12.01 and 12.1875, and frac_spur_dbc is not measured there.
