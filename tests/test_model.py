@@ -346,3 +346,14 @@ def test_pump_gain_step():
     text = model.pump_text(nominal_figures(), gain=[(0.5e-6, 0.9)])
     assert "vgain  gain 0 pwl(0 1 5e-07 1 5.00001e-07 0.9)" in text
     assert "1u * v(gain) *" in text
+
+
+def test_shape_table_follows_a_bent_curve():
+    figures = nominal_figures()
+    phase = figures["phase_s"]
+    # 20% less charge for the first half of the period, then the full slope
+    slope = 16 * 5.9e-6
+    figures["charge_c"] = slope * np.where(phase < phase[4], 0.8 * phase, phase - 0.2 * phase[4])
+    table = dict(model.shape_table(figures))
+    assert table[phase[1] * 1e9] == pytest.approx(0.8)
+    assert table[phase[7] * 1e9] == pytest.approx(1.0)

@@ -399,10 +399,12 @@ def shape_table(figures):
     charge = np.asarray(figures["charge_c"], dtype=float)
     if phase.size < 3 or phase.shape != charge.shape or np.any(np.diff(phase) <= 0):
         raise ValueError("the charge curve needs three or more increasing phases")
-    slope = np.gradient(charge, phase)
-    factor = slope / float(np.sum(figures["cell_up_a"]))
-    if not np.all(np.isfinite(factor)) or np.any(factor <= 0):
-        raise ValueError("the charge curve does not rise with phase")
+    if not charge[-1] > charge[0]:
+        raise ValueError("the charge curve does not rise over the period")
+    # a local dip is kept, since charge injection can make one near zero phase
+    factor = np.gradient(charge, phase) / float(np.sum(figures["cell_up_a"]))
+    if not np.all(np.isfinite(factor)):
+        raise ValueError("the charge curve holds values that are not finite")
     return list(zip(phase * 1e9, factor))
 
 
