@@ -9,4 +9,4 @@ The two readings are listed below.
 | Run | Spur | Offset |
 |---|---|---|
 | settling run (transistor detectors, pump, bias and filter) | -49.3 dBc | 1.200 MHz |
-| model | -61.2 dBc | 1.200 MHz |
+| model | -54.8 dBc | 1.200 MHz |
