@@ -71,7 +71,7 @@ The loop bench runs the model from its settling run's start (the same vctl prese
 
 Note that both responses overshoot by about 10% of the first error, so the settling time within 10% is decided where the overshoot crosses that level, and the trough is broad, so its time moves with a few ps of difference. Both figures are sensitive for that reason.
 
-`make spur-compare` runs N.F = 23.3125 in the settling run and in the model started the same way, and writes both spurs into doc/spur_compare.md. It is not part of CI. In its run at tt both readings fell on the lower edge of the band (1.2 MHz), where the tail of the settling from the 1 ns start still stands 1 us into a 2.5 us run, at -49.3 dBc in the settling run and -54.8 dBc in the model. Read from 2 MHz up on the same runs, the settling run holds a tone at 3.25 MHz (near 3.125 MHz, the repeat rate of the residue at this word) at -50.9 dBc, and the model -60.2 dBc at 2 MHz. The model's linear charge curve is the likely cause of the 9 dB between them, and the measured curve of the detector and pump bench is needed to tell.
+`make spur-compare` runs N.F = 23.3125 in the settling run and in the model started the same way, and writes both spurs into doc/spur_compare.md. It is not part of CI. In its run at tt both readings fell on the lower edge of the band (1.2 MHz), where the tail of the settling from the 1 ns start still stands 1 us into a 2.5 us run, at -49.3 dBc in the settling run and -54.8 dBc in the model. Read from 2 MHz up on the same runs, the settling run holds a tone at 3.25 MHz (near 3.125 MHz, the repeat rate of the residue at this word) at -50.9 dBc, and the model -60.2 dBc at 2 MHz. The linear charge curve and the zero skew of the present block figures are the likely causes of the 9 dB between them, and the measured figures of the detector and pump bench are needed to tell.
 
 ## 7. Time step
 
