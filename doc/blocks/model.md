@@ -69,6 +69,16 @@ The phase step is read as the output phase at each reference edge against the wo
 
 The loop bench runs the model from its settling run's start (the same vctl preset, N.F = 23.99, the same band and pump code 16), with the oscillator fitted to the settling run's own tuning table from 0.7 to 1.0 V. The divider starts as far ahead as the settling run's output phase shows at its first reference edge (1.042 ns at tt for the nominal 1 ns, because the reference buffers are slower than the bench's estimate). Both responses are read as in the phase step. model_error_pct is the largest relative difference of the peak, its time and the settling time within 10%.
 
+The loop bench at tt (`signoff sim signoff/ullfracn.toml loop --corner tt`) gave the figures below, from the model and from the settling run.
+
+| Figure | Model | Settling run |
+|---|---|---|
+| first error | 1042 ps | 1042 ps |
+| peak (overshoot) | -104.3 ps | -109.9 ps |
+| time of the peak | 0.38 us | 0.38 us |
+| settling within 10% | 0.40 us | 0.44 us |
+| model_error_pct (limit 20) | 9.1 | |
+
 Note that both responses overshoot by about 10% of the first error, so the settling time within 10% is decided where the overshoot crosses that level, and the trough is broad, so its time moves with a few ps of difference. Both figures are sensitive for that reason.
 
 `make spur-compare` runs N.F = 23.3125 in the settling run and in the model started the same way, and writes both spurs into doc/spur_compare.md. It is not part of CI. In its run at tt both readings fell on the lower edge of the band (1.2 MHz), where the tail of the settling from the 1 ns start still stands 1 us into a 2.5 us run, at -49.3 dBc in the settling run and -54.8 dBc in the model. Read from 2 MHz up on the same runs, the settling run holds a tone at 3.25 MHz (near 3.125 MHz, the repeat rate of the residue at this word) at -50.9 dBc, and the model -60.2 dBc at 2 MHz. The linear charge curve and the zero skew of the present block figures are the likely causes of the 9 dB between them, and the measured figures of the detector and pump bench are needed to tell.
