@@ -73,7 +73,7 @@ The loop bench at tt (`signoff sim signoff/ullfracn.toml loop --corner tt`) gave
 
 | Figure | Model | Settling run |
 |---|---|---|
-| first error | 1042 ps | 1042 ps |
+| first error | set from the settling run | 1042 ps |
 | peak (overshoot) | -104.3 ps | -109.9 ps |
 | time of the peak | 0.38 us | 0.38 us |
 | settling within 10% | 0.40 us | 0.44 us |
