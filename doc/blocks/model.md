@@ -48,7 +48,7 @@ The figures of the bench `model` are listed below. Every figure comes from the m
 | spur_W_dbc, spur_W_offset_mhz | largest tone of word W (23p99 for 23.99) and its offset from the carrier |
 | band_W, pump_code_W, pump_clamped_W | band and calibrated pump code of word W, and 1 where the code was clamped |
 | frac_spur_dbc, frac_spur_word | the largest of the spur_W_dbc and its word |
-| fit_BB_f0_ghz, fit_BB_k1_mhz_per_v, fit_BB_k2_mhz_per_v2, fit_BB_error_pct | oscillator fit of band BB and its largest error over the seven points |
+| fit_BB_f0_ghz, fit_BB_k1_mhz_per_v, fit_BB_k2_mhz_per_v2, fit_BB_error_pct | oscillator fit of band BB and its largest error from 0.6 to 1.1 V |
 | relock_us | time from the step until the output frequency stays within 100 ppm of the new target |
 | relock_from, relock_to, relock_band | the step's two words and its band |
 | relock_pump_before, relock_pump_after | pump code before the step and as recomputed for the new word |
