@@ -89,24 +89,37 @@ The bridge from the oscillator into the verilated divider moves a divider edge t
 
 ## 8. Results
 
-The figures below come from the model, with the detector and pump figures of the version of `block_figures` described in Section 1, and each column is one run of `signoff sim signoff/ullfracn.toml model --corner CORNER --samples 0`. The ss run was made before a word that the calibration refuses was handled on its own, which changes nothing at ss. The CPU time is the bench's own cpu_s on a host shared with other runs.
+The figures below come from the model, with the detector and pump figures of the version of `block_figures` described in Section 1, and each column is one run of `signoff sim signoff/ullfracn.toml model --corner CORNER`, with `--samples 0` at ss and ff and `--samples 2` at tt. The ss run was made before a word that the calibration refuses was handled on its own, and before the detector overlap was read on a second pair of edges, which moves it by under 1 ps. The CPU time is the bench's own cpu_s on a host shared with other runs.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| spur_23p99_dbc | -44.4 | -45.6 | -44.4 |
-| spur_12p01_dbc | -44.0 | -44.3 | not run, calibration fails |
-| spur_23p3125_dbc | -62.5 | -61.2 | -60.9 |
+| spur_23p99_dbc | -44.2 | -45.6 | -44.4 |
+| spur_12p01_dbc | -43.9 | -44.3 | not run, calibration fails |
+| spur_23p3125_dbc | -62.7 | -61.2 | -60.9 |
 | spur_12p1875_dbc | -53.9 | -55.6 | not run, calibration fails |
-| frac_spur_dbc (limit -35) | -44.0 (12.01) | -44.3 (12.01) | not measured |
+| frac_spur_dbc (limit -35) | -43.9 (12.01) | -44.3 (12.01) | not measured |
 | pump codes 23.99, 12.01, 23.3125, 12.1875 | 12, 4, 12, 4 | 19, 3, 17, 2 | 11, none, 11, none |
 | relock step and band | 16.17 to 18.67, band 10 | 17.74 to 20.13, band 14 | 16.65 to 19.09, band 3 |
 | relock pump code before and after | 6, 8 | 7, 13 | 9, 7 |
 | relock_us (limit 15) | 3.68 | 4.64 | 2.88 |
 | relock_vctl_v | 1.00 | 1.00 | 1.00 |
-| step_first_ps | 98.2 | 97.4 | 98.0 |
-| step_peak_ps | -21.2 | -20.8 | -23.0 |
+| step_first_ps | 98.1 | 97.4 | 98.0 |
+| step_peak_ps | -21.3 | -20.8 | -23.0 |
 | step_peak_time_us | 0.50 | 0.52 | 0.32 |
 | step_settle_us | 1.06 | 1.06 | 1.04 |
-| cpu_s | 536 | 678 | 492 |
+| cpu_s | 679 | 678 | 492 |
 
 At every corner the largest spur is the 2 MHz tone of the near-integer words, which is the period of 25 reference cycles of the MASH input at 23.99 and 12.01. The words whose F is a multiple of 1/16 read 10 to 18 dB lower. At ff the lowest band starts above 0.6 GHz, so the gain calibration fails for 12.01 and 12.1875, and frac_spur_dbc is not measured there.
+
+The two mismatch samples of the tt run are listed below. A sample run makes the spur runs alone, and signoff takes frac_spur from it and the other rows from the nominal run.
+
+| Figure | Sample 1 | Sample 2 |
+|---|---|---|
+| spur_23p99_dbc | -43.96 | -43.87 |
+| spur_12p01_dbc | -43.70 | -43.39 |
+| spur_23p3125_dbc | -59.86 | -62.15 |
+| spur_12p1875_dbc | -54.99 | -53.10 |
+| frac_spur_dbc (limit -35) | -43.70 | -43.39 |
+| cpu_s | 551 | 652 |
+
+The samples carry the cell currents of the mismatched pump (about 3% between cells) and the ring's own mismatch, but no A/B skew, since the present block figures set it to zero. The specification's five samples were not run here.
