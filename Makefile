@@ -8,7 +8,7 @@ export PDK_ROOT   ?= /opt/pdk
 BUILD   := build
 JOBS    ?= 4
 
-.PHONY: all setup netlists model test loop loop-whole logic logic-fits plots noise-plot crossings signoff clean
+.PHONY: all setup netlists model test loop loop-whole logic logic-fits spur-compare plots noise-plot crossings signoff clean
 
 all: netlists model
 
@@ -44,6 +44,11 @@ logic: setup
 # make logic-fits RING_TABLES="tt=TT.csv ss=SS.csv ff=FF.csv" RING_RUNS="..."
 logic-fits:
 	$(PYTHON) -m ullfracn.fits_sv $(RING_TABLES) --description "$(RING_RUNS)"
+
+# one sixteenth word in the model and the settling run, about 20 minutes
+spur-compare: setup netlists model
+	signoff sim signoff/ullfracn.toml spur_compare --corner tt
+	$(PYTHON) -m ullfracn.model --table $(BUILD)/signoff/ullfracn.sim.spur_compare/spec/spur_compare/tt
 
 plots: setup
 	signoff sim signoff/ullfracn.toml ring --corner tt

@@ -3,11 +3,8 @@
 # ==========================================================================
 
 import argparse
-import os
 import pathlib
-import resource
 import sys
-import time
 
 import numpy as np
 
@@ -18,16 +15,7 @@ ESTIMATE = ("note: random jitter and phase noise are estimates from simulated im
             "sensitivity and device noise (.noise); ngspice devices are silent in transient")
 
 
-def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SystemExit(f"model: {', '.join(missing)} not set; run through signoff")
-    return (pathlib.Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
-            os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
-
-
-def small_signal(folder, header, netlist, vdd):
+def small_signal(folder, header, netlist, vdd, pump=None):
     """Bandwidth, peaking and the noise budget, the spectra for the plot, and
     the reasons for any figure left out."""
     folder = pathlib.Path(folder)
@@ -36,7 +24,7 @@ def small_signal(folder, header, netlist, vdd):
     ring = loopgain.ring_points(folder / "ring", header, netlist, RING_WORDS)
     figures, transfers, failures = loopgain.loop_figures(folder / "loop", header, netlist, vdd, ring,
                                                          ratios=RING_WORDS,
-                                                         judged=loopgain.LOOP_WORDS)
+                                                         judged=loopgain.LOOP_WORDS, pump=pump)
     missing = [ratio for ratio in noise.JITTER_WORDS if ratio not in transfers]
     if missing:
         failures.append(f"no loop at N.F {missing}, so the noise budget is not run")
@@ -84,33 +72,10 @@ def plot(spectra_path, out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ullfracn.budget")
-    parser.add_argument("--plot", nargs=2, metavar=("RUN_DIR", "PNG"),
+    parser.add_argument("--plot", nargs=2, metavar=("RUN_DIR", "PNG"), required=True,
                         help="plot the spectra a model run left in RUN_DIR")
     options = parser.parse_args(argv)
-    if options.plot:
-        plot(pathlib.Path(options.plot[0]) / "phase_noise.npz", options.plot[1])
-        return 0
-
-    folder, header, netlist, vdd = environment()
-    started = time.time()
-    if os.environ.get("SIGNOFF_SEED"):
-        # a mismatch sample serves the fractional spur alone
-        if ".subckt ring " not in pathlib.Path(netlist).read_text().lower():
-            raise SystemExit(f"model: {netlist} holds no ring")
-        print("note: mismatch sample, small-signal figures left to the nominal run")
-        figures = {}
-    else:
-        figures, spectra, failures = small_signal(folder, header, netlist, vdd)
-        for failure in failures:
-            print(f"model: {failure}", file=sys.stderr)
-        if spectra is not None:
-            np.savez(folder / "phase_noise.npz", **spectra)
-            print(ESTIMATE)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {children.ru_utime + children.ru_stime + time.process_time():.0f}")
-    print(f"wall_s = {time.time() - started:.0f}")
+    plot(pathlib.Path(options.plot[0]) / "phase_noise.npz", options.plot[1])
     return 0
 
 

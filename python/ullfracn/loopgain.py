@@ -207,11 +207,13 @@ def word_label(ratio):
 
 
 def loop_figures(folder, header, netlist, vdd, ring, ratios=LOOP_WORDS, judged=LOOP_WORDS,
-                 ref_hz=REF_HZ):
+                 ref_hz=REF_HZ, pump=None):
     """Bandwidth and peaking of each word, and the worst over the judged words.
 
-    ring is the result of ring_points. Returns the figures, the transfers the
-    noise budget needs by word, and the reasons for words left unmeasured.
+    ring is the result of ring_points. pump(code), where given, returns the
+    block figures at a pump code, so that a bench simulates each code once.
+    Returns the figures, the transfers the noise budget needs by word, and
+    the reasons for words left unmeasured.
     """
     folder = pathlib.Path(folder)
     figures, transfers, failures = {}, {}, []
@@ -226,7 +228,11 @@ def loop_figures(folder, header, netlist, vdd, ring, ratios=LOOP_WORDS, judged=L
         return figures, transfers, failures
     blocks = {}
     for word in words:
-        if word["code"] not in blocks:
+        if word["code"] in blocks:
+            continue
+        if pump is not None:
+            blocks[word["code"]] = pump(word["code"])
+        else:
             blocks[word["code"]] = pfdcp.block_figures(folder, header, netlist, vdd,
                                                        pump_code=word["code"], vctl=word["vctl"],
                                                        period_s=1 / (word["ratio"] * ref_hz))

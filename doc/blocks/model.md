@@ -1,0 +1,125 @@
+# Loop model
+
+## 1. Design
+
+The model is an ngspice loop built by python/ullfracn/model.py at each corner and mismatch sample. Every part of it is taken from a block simulation made in the same run folder:
+
+- The oscillator is model/osc.va with f = f0 + k1 (vctl - v0) + k2 (vctl - v0)^2 about v0 = 0.85 V. The ring's own transients are run at 0.5, 0.6, 0.7, 0.85, 1.0, 1.1 and 1.2 V in the band that the band search picks for the word (ringtune on the corner's netlist). f0, k1 and k2 are fitted to the points from 0.7 to 1.0 V, where lock and the relock step lie, because the ring's curve bends more than a quadratic and a fit over the whole range puts the slope at 0.85 V about 10% low. The fit's largest error over 0.6 to 1.1 V is printed. A 90 fF load stands for the ring's control gate.
+- The divider, the retime pair and the fractional datapath run in one verilated library through d_cosim (model/digital_model.sv around model/divider_model.sv and rtl/ullfracn_datapath.sv). The word and the modes come in on pins, so one build serves every word and a run can step the word.
+- The two detectors are XSPICE flip-flops whose reset delay gives the measured overlap of the kit detector. div_b is delayed against div_a by the measured A/B skew.
+- The split pump is one behavioural source. Each of the 16 cells carries its own measured UP and DN current on path A and on path B, and its sel line moves it between the paths. While one pulse of a detector is on alone, the current is bent by a table of the time since that pulse began, so that the charge of the pulse follows the measured net charge against phase (an ideal width-times-current detector would hide the spur that a nonlinear pump makes). The curve is measured for positive phase (UP alone), and DN-alone pulses use the same table.
+- The filter is cells/filter.spice at the corner, with the kit's resistors and MIM capacitors.
+- The pump code is the one the gain calibration chooses for the word at that corner, from the divider counts over 1024 reference cycles that the ring's own frequencies at 0.5, 0.85 and 1.2 V give, with the pump-table entry at its reset value of 16.
+
+The detector and pump figures (cell currents, overlap, skew, charge against phase) come from `pfdcp.block_figures`, run at the calibrated pump code. The version in this branch simulates the cell currents (one cell at a time on each path, output held at 0.85 V) and the overlap of one detector. It sets the skew to zero and builds the charge curve from the overlap and the measured currents, so it carries no pump nonlinearity.
+
+## 2. Logic interface
+
+The verilated library (model/digital_model.sv) meets the rest of the deck on the XSPICE digital nets below, and `logic_datapath` in model.py writes its instance and the word sources. A wrapper of the whole logic top takes its place on the same nets, and adds band, pump, preset and the detector clears, which the deck would then read in place of the fitted band, the calibrated code and the held start.
+
+| Net | Direction | Meaning |
+|---|---|---|
+| d_ref | in | reference, 1 ps edges |
+| d_rst_n | in | reset, released at 1 ns |
+| d_osc | in | oscillator output through its bridge |
+| d_n4 ... d_n0, d_f19 ... d_f0 | in | frequency word, stepped by PWL sources |
+| d_cancel, d_dither, d_dwa | in | modes, all on |
+| d_sel15 ... d_sel0 | out | 1 puts the cell on path B |
+| d_div_a, d_div_b | out | divider edge and the same edge one oscillator period later |
+
+## 3. Runs
+
+Each run starts in lock as far as the fit allows: vctl and both filter capacitors at the fit's voltage for the word, the oscillator on its circle, and the first divider edge on the first reference edge. The reference reaches the detectors from a source with 1 ps edges on breakpoints, so it carries no bridge jitter. The runs of one corner are listed below.
+
+| Run | Word | Length | Read |
+|---|---|---|---|
+| spur, one a word | 23.99, 12.01, 23.3125, 12.1875 | 5.2 us | output edges from 1.2 us on |
+| relock | the band's frequencies at 0.7 V and 1.0 V, stepped at 0.5 us | 6 us | output edges after the step |
+| phase step | 23.99, divider 100 ps ahead at the start | 2.5 us | output phase at each reference edge |
+
+A sample run (SIGNOFF_SEED set) makes the spur runs alone. The relock and phase-step runs use the band of a 0.9 GHz target and of 23.99.
+
+## 4. Figures
+
+The figures of the bench `model` are listed below. Every figure comes from the model.
+
+| Figure | Meaning |
+|---|---|
+| spur_W_dbc, spur_W_offset_mhz | largest tone of word W (23p99 for 23.99) and its offset from the carrier |
+| band_W, pump_code_W, pump_clamped_W | band and calibrated pump code of word W, and 1 where the code was clamped |
+| frac_spur_dbc, frac_spur_word | the largest of the spur_W_dbc and its word |
+| fit_BB_f0_ghz, fit_BB_k1_mhz_per_v, fit_BB_k2_mhz_per_v2, fit_BB_error_pct | oscillator fit of band BB and its largest error from 0.6 to 1.1 V |
+| relock_us | time from the step until the output frequency stays within 100 ppm of the new target |
+| relock_from, relock_to, relock_band | the step's two words and its band |
+| relock_pump_before, relock_pump_after | pump code before the step and as recomputed for the new word |
+| relock_vctl_v, relock_band_held | vctl over the last 0.32 us, and 1 when it lies inside 0.6 to 1.1 V |
+| step_first_ps, step_peak_ps, step_peak_time_us, step_settle_us | output phase error at the first reference edge, its largest excursion of the opposite sign and that excursion's time, and the time to settle within 10% of the first error |
+
+The bench exits non-zero when any simulation fails, when a reading cannot be made, when the gain calibration fails for a word (1024 outside the counts at 0.5 and 1.2 V), and when vctl settles outside the band's 0.6 to 1.1 V window after the relock step. A word that cannot be calibrated is not run, the other figures are still printed, and frac_spur_dbc is left out.
+
+## 5. Measurements
+
+The fractional spur is read from the output phase. The output's rising edges are taken from the oscillator's two states, where atan2(i, -q) passes a whole turn, and a straight line through the edge times is removed. The largest sine between 0.4 and 25 MHz is then found by a least-squares scan, fitted together with a quadratic trend that takes up the tail of the loop's settling, and refined between grid points. A phase tone of beta radians gives sidebands of 20 log(beta/2) dBc. Frequencies that the trend can take up (below about 1.6 cycles of the 4 us record) are left out, and a band that starts there is refused.
+
+Relock is read from the mean output frequency over windows of 0.32 us (16 reference cycles) that hop by 0.08 us, each counted at its end. With the datapath alone co-simulated, the step is applied through the datapath's word pins and the band is held. The calibration recomputes the pump code from its three counts scaled to the new word, and the model applies the new code at the step as a change of every cell's current by the nominal ratio of (code + 16). A step that leaves vctl outside the band's 0.6 to 1.1 V window counts as a band change, since the whole logic would restart band search there.
+
+The phase step is read as the output phase at each reference edge against the word, less its mean over the last 20 reference edges.
+
+## 6. Agreement with the loop bench
+
+The loop bench runs the model from its settling run's start (the same vctl preset, N.F = 23.99, the same band and pump code 16), with the oscillator fitted to the settling run's own tuning table from 0.7 to 1.0 V. The divider starts as far ahead as the settling run's output phase shows at its first reference edge (1.042 ns at tt for the nominal 1 ns, because the reference buffers are slower than the bench's estimate). Both responses are read as in the phase step. model_error_pct is the largest relative difference of the peak, its time and the settling time within 10%.
+
+The loop bench at tt (`signoff sim signoff/ullfracn.toml loop --corner tt`) gave the figures below, from the model and from the settling run.
+
+| Figure | Model | Settling run |
+|---|---|---|
+| first error | set from the settling run | 1042 ps |
+| peak (overshoot) | -104.3 ps | -109.9 ps |
+| time of the peak | 0.38 us | 0.38 us |
+| settling within 10% | 0.40 us | 0.44 us |
+| model_error_pct (limit 20) | 9.1 | |
+
+Note that both responses overshoot by about 10% of the first error, so the settling time within 10% is decided where the overshoot crosses that level, and the trough is broad, so its time moves with a few ps of difference. Both figures are sensitive for that reason.
+
+`make spur-compare` runs N.F = 23.3125 in the settling run and in the model started the same way, and writes both spurs into doc/spur_compare.md. It is not part of CI. In its run at tt both readings fell on the lower edge of the band (1.2 MHz), where the tail of the settling from the 1 ns start still stands 1 us into a 2.5 us run, at -49.3 dBc in the settling run and -54.8 dBc in the model. Read from 2 MHz up on the same runs, the settling run holds a tone at 3.25 MHz (near 3.125 MHz, the repeat rate of the residue at this word) at -50.9 dBc, and the model -60.2 dBc at 2 MHz. The linear charge curve and the zero skew of the present block figures are the likely causes of the 9 dB between them, and the measured figures of the detector and pump bench are needed to tell.
+
+## 7. Time step
+
+The bridge from the oscillator into the verilated divider moves a divider edge to the first time point after the crossing. The model's limiter is steep (slope 60), so the step control places points close to every output edge, and the largest step is 5 ps. The reference and the divider run on events, so the run costs about 12 CPU seconds a simulated microsecond at 1.2 GHz on an idle host.
+
+## 8. Results
+
+The figures below come from the model, with the detector and pump figures of the version of `block_figures` described in Section 1, and each column is one run of `signoff sim signoff/ullfracn.toml model --corner CORNER`, with `--samples 0` at ss and ff and `--samples 2` at tt. The ss run was made before a word that the calibration refuses was handled on its own, and before the detector overlap was read on a second pair of edges, which moves it by under 1 ps. The CPU time is the bench's own cpu_s on a host shared with other runs.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| spur_23p99_dbc | -44.2 | -45.6 | -44.4 |
+| spur_12p01_dbc | -43.9 | -44.3 | not run, calibration fails |
+| spur_23p3125_dbc | -62.7 | -61.2 | -60.9 |
+| spur_12p1875_dbc | -53.9 | -55.6 | not run, calibration fails |
+| frac_spur_dbc (limit -35) | -43.9 (12.01) | -44.3 (12.01) | not measured |
+| pump codes 23.99, 12.01, 23.3125, 12.1875 | 12, 4, 12, 4 | 19, 3, 17, 2 | 11, none, 11, none |
+| relock step and band | 16.17 to 18.67, band 10 | 17.74 to 20.13, band 14 | 16.65 to 19.09, band 3 |
+| relock pump code before and after | 6, 8 | 7, 13 | 9, 7 |
+| relock_us (limit 15) | 3.68 | 4.64 | 2.88 |
+| relock_vctl_v | 1.00 | 1.00 | 1.00 |
+| step_first_ps | 98.1 | 97.4 | 98.0 |
+| step_peak_ps | -21.3 | -20.8 | -23.0 |
+| step_peak_time_us | 0.50 | 0.52 | 0.32 |
+| step_settle_us | 1.06 | 1.06 | 1.04 |
+| cpu_s | 679 | 678 | 492 |
+
+At every corner the largest spur is the 2 MHz tone of the near-integer words, which is the period of 25 reference cycles of the MASH input at 23.99 and 12.01. The words whose F is a multiple of 1/16 read 10 to 18 dB lower. At ff the lowest band starts above 0.6 GHz, so the gain calibration fails for 12.01 and 12.1875, and frac_spur_dbc is not measured there.
+
+The two mismatch samples of the tt run are listed below. A sample run makes the spur runs alone, and signoff takes frac_spur from it and the other rows from the nominal run.
+
+| Figure | Sample 1 | Sample 2 |
+|---|---|---|
+| spur_23p99_dbc | -43.96 | -43.87 |
+| spur_12p01_dbc | -43.70 | -43.39 |
+| spur_23p3125_dbc | -59.86 | -62.15 |
+| spur_12p1875_dbc | -54.99 | -53.10 |
+| frac_spur_dbc (limit -35) | -43.70 | -43.39 |
+| cpu_s | 551 | 652 |
+
+The samples carry the cell currents of the mismatched pump (about 3% between cells) and the ring's own mismatch, but no A/B skew, since the present block figures set it to zero. The specification's five samples were not run here.
