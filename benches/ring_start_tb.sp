@@ -15,8 +15,10 @@ vpd    pdsrc 0  pwl(0 0 2n 0 2.08n {vdd})
 xpd    pdsrc 0 0 VDD VDD pd sky130_fd_sc_hd__inv_2
 
 * --------------------------------------------------------------- rings
-xlow   vlow  0   0   0   0   pd outl outbl VDD 0 ring
-xhigh  vhigh VDD VDD VDD VDD pd outh outbh VDD 0 ring
+xlow   vlow  0   0   0   0   0   pd outl outbl irefl VDD 0 ring
+xrefl  pd    irefl VDD 0 ringref
+xhigh  vhigh VDD VDD VDD VDD VDD pd outh outbh irefh VDD 0 ring
+xrefh  pd    irefh VDD 0 ringref
 
 * --------------------------------------------------------------- loads
 cdivl  outl  0  10f

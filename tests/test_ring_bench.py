@@ -11,10 +11,10 @@ from ullfracn.ringtune import band_bits, choose_band, measure, vctl_for
 VCTL = np.array([0.4, 0.5, 0.6, 0.7, 0.85, 1.0, 1.1, 1.2, 1.3])
 
 
-def bank(top_hz=1.7e9, unit=0.14, slope=0.3):
+def bank(top_hz=1.7e9, unit=0.087, slope=0.3, vctl=VCTL):
     """Linear tuning, each band slower than the next by one bank unit."""
-    return np.array([top_hz * (1 + slope * (VCTL - 1.2)) / (1 + unit * (15 - band))
-                     for band in range(16)])
+    return np.array([top_hz * (1 + slope * (vctl - 1.2)) / (1 + unit * (31 - band))
+                     for band in range(32)])
 
 
 # ---------------------------------------------------------------- spans and range
@@ -33,7 +33,7 @@ def test_range_of_a_known_bank():
     table = bank()
     low, high = continuous_range(band_spans(VCTL, table))
     assert low == pytest.approx(table[0][1])
-    assert high == pytest.approx(table[15][7])
+    assert high == pytest.approx(table[31][7])
 
 
 def test_range_stops_at_a_gap():
@@ -42,8 +42,8 @@ def test_range_stops_at_a_gap():
 
 
 @pytest.mark.parametrize("table", [
-    np.zeros((16, 3)),
-    np.full((16, VCTL.size), np.nan),
+    np.zeros((32, 3)),
+    np.full((32, VCTL.size), np.nan),
     np.ones((1, VCTL.size)),
 ])
 def test_garbled_table_raises(table):
@@ -76,30 +76,36 @@ def test_gap_is_negative_and_far_pairs_are_ignored():
 
 
 # ---------------------------------------------------------------- band choice
+SEARCH = np.linspace(0.4e9, 1.64e9, 32)      # 40 MHz a band
+
+
 def test_band_choice_takes_the_nearer_of_the_last_two():
-    search = np.linspace(0.4e9, 1.6e9, 16)
-    assert choose_band(search, 1.0e9) == 8
-    assert choose_band(search, 1.03e9) == 8
-    assert choose_band(search, 0.99e9) == 7
-    assert choose_band(search, 1.10e9) == 9
+    assert choose_band(SEARCH, 1.0e9) == 15
+    assert choose_band(SEARCH, 1.01e9) == 15
+    assert choose_band(SEARCH, 1.03e9) == 16
+    assert choose_band(SEARCH, 0.99e9) == 15
+
+
+def test_band_choice_takes_the_upper_band_on_a_tie():
+    assert choose_band(SEARCH, 1.02e9) == 16
 
 
 def test_band_choice_at_the_ends():
-    search = np.linspace(0.4e9, 1.6e9, 16)
-    assert choose_band(search, 0.3e9) == 0
-    assert choose_band(search, 1.9e9) == 15
+    assert choose_band(SEARCH, 0.3e9) == 0
+    assert choose_band(SEARCH, 1.9e9) == 31
 
 
 def test_band_choice_rejects_a_short_search():
     with pytest.raises(ValueError):
-        choose_band(np.ones(15), 1e9)
+        choose_band(np.ones(16), 1e9)
 
 
 def test_band_bits_are_msb_first():
-    assert band_bits(8) == [1, 0, 0, 0]
-    assert band_bits(1) == [0, 0, 0, 1]
+    assert band_bits(16) == [1, 0, 0, 0, 0]
+    assert band_bits(1) == [0, 0, 0, 0, 1]
+    assert band_bits(31) == [1, 1, 1, 1, 1]
     with pytest.raises(ValueError):
-        band_bits(16)
+        band_bits(32)
 
 
 # ---------------------------------------------------------------- vctl fit
@@ -141,7 +147,7 @@ def test_measure_without_enough_cycles_raises():
 # ---------------------------------------------------------------- table
 def test_table_round_trip(tmp_path):
     from ullfracn import ring_bench
-    table = bank()[:, :len(ring_bench.SWEEP_VCTL)]
+    table = bank(vctl=np.array(ring_bench.SWEEP_VCTL))
     write_table(tmp_path / "t.csv", table, table * 1e-12)
     vctl, frequencies, powers = read_table(tmp_path / "t.csv")
     assert vctl == pytest.approx(ring_bench.SWEEP_VCTL)

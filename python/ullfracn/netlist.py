@@ -10,7 +10,7 @@ import sys
 from .netcount import count_devices, parse_subcircuits
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-BLOCKS = ("ring", "buffer", "divider", "retime", "pfd", "cp", "filter", "bias")
+BLOCKS = ("ring", "ringref", "buffer", "divider", "retime", "pfd", "cp", "filter", "bias")
 TOP = "ullfracn_top"
 CORE = "ullfracn_core"                     # the reference-rate part inside the top
 

@@ -5,6 +5,7 @@
 import argparse
 import os
 import pathlib
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -15,15 +16,17 @@ from . import ringtune
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 
 # ---------------------------------------------------------------- settings
-SWEEP_VCTL   = (0.4, 0.5, 0.6, 0.7, 0.85, 1.0, 1.1, 1.2, 1.3)
+SWEEP_VCTL   = (0.5, 0.85, 1.2)
+FINE_VCTL    = (0.6, 0.7, 1.0, 1.1)              # added in the two lock bands
 WINDOW_VCTL  = (0.5, 1.2)
 RANGE_HZ     = (0.6e9, 1.2e9)
 TOP_HZ       = 1.2e9
 WORKERS      = 3
 CAP_STEP_V   = (0.6, 1.1)
 TABLE_NAME   = "tuning.csv"
-PLOT_PATH    = ROOT / "doc" / "plots" / "ring_tuning_tt.png"
-DEFAULT_RUN  = ROOT / "build" / "signoff" / "ullfracn.sim.ring" / "spec" / "ring" / "tt"
+PLOT_PATH    = ROOT / "doc" / "plots" / "ring_tuning.png"
+RUNS         = ROOT / "build" / "signoff" / "ullfracn.sim.ring" / "spec" / "ring"
+CORNERS      = ("tt", "ss", "ff")
 
 
 # ---------------------------------------------------------------- figures
@@ -95,33 +98,22 @@ def least_overlap(spans, frequency_range=RANGE_HZ):
     return min(shares)
 
 
-def band_holding(vctl_values, table, target_hz, window=WINDOW_VCTL):
-    """Band whose tuning meets target_hz nearest the middle of the window."""
-    centre = sum(window) / 2
-    best = None
-    for band, row in enumerate(np.asarray(table, dtype=float)):
-        try:
-            vctl, _ = ringtune.vctl_for(vctl_values, row, target_hz)
-        except ValueError:
-            continue
-        if window[0] <= vctl <= window[1] and (best is None or abs(vctl - centre) < best[0]):
-            best = (abs(vctl - centre), band)
-    if best is None:
-        raise ValueError(f"no band meets {target_hz:.4g} Hz within the vctl window")
-    return best[1]
-
-
 # ---------------------------------------------------------------- simulations
 def sweep(header, netlist, folder):
-    points = {band: [(band, vctl) for vctl in SWEEP_VCTL] for band in range(16)}
+    """Frequency and ring power of every band at every sweep vctl, one deck a worker."""
+    groups = [list(range(start, ringtune.BANDS, WORKERS)) for start in range(WORKERS)]
 
-    def one(band):
-        return ringtune.simulate(header, netlist, folder, points[band], name=f"band{band:02d}")
+    def one(index):
+        points = [(band, vctl) for band in groups[index] for vctl in SWEEP_VCTL]
+        return ringtune.simulate(header, netlist, folder, points, name=f"sweep{index}")
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(one, range(16)))
-    frequencies = np.array([result[0] for result in results])
-    powers = np.array([result[1] for result in results])
+        results = list(pool.map(one, range(WORKERS)))
+    shape = (ringtune.BANDS, len(SWEEP_VCTL))
+    frequencies, powers = np.zeros(shape), np.zeros(shape)
+    for group, (hz, watts) in zip(groups, results):
+        frequencies[group] = np.reshape(hz, (len(group), -1))
+        powers[group] = np.reshape(watts, (len(group), -1))
     return frequencies, powers
 
 
@@ -132,13 +124,15 @@ def vctl_capacitance(header, netlist, folder, band, vdd):
     text = f"""ring vctl load
 .include {header}
 .include {netlist}
+.param vdd_mod={vdd}
 
-vdd   VDD  0 {{vdd}}
+vdd   VDD  0 {vdd}
+vddr  VDDR 0 {vdd}
 vctl  vctl 0 pwl(0 {low} 3n {low} 5n {high} 12n {high})
-xdut  vctl {bits} 0 out outb VDD 0 ring
-cout  out  0 {ringtune.LOAD[0]:.4g}
-coutb outb 0 {ringtune.LOAD[1]:.4g}
-.ic v(xdut.n1)=0 v(xdut.n2)={{vdd}} v(xdut.n3)=0
+xdut  vctl {bits} 0 out outb iref VDDR 0 ring
+xref  0 iref VDDR 0 ringref
+{ringtune.load_text()}
+.ic v(xdut.n1)=0 v(xdut.n2)=1.0 v(xdut.n3)=0
 
 .control
 set num_threads=1
@@ -166,7 +160,7 @@ def write_table(path, frequencies, powers):
     header = "band," + ",".join(f"f_{vctl:.2f}" for vctl in SWEEP_VCTL) + "," + \
         ",".join(f"p_{vctl:.2f}" for vctl in SWEEP_VCTL)
     rows = [header]
-    for band in range(16):
+    for band in range(len(frequencies)):
         rows.append(f"{band}," + ",".join(f"{value:.6e}" for value in frequencies[band]) + "," +
                     ",".join(f"{value:.6e}" for value in powers[band]))
     pathlib.Path(path).write_text("\n".join(rows) + "\n")
@@ -174,35 +168,40 @@ def write_table(path, frequencies, powers):
 
 def read_table(path):
     lines = pathlib.Path(path).read_text().split()
-    if len(lines) != 17:
-        raise ValueError(f"{path}: expected a header and 16 bands, got {len(lines)} lines")
+    if len(lines) != ringtune.BANDS + 1:
+        raise ValueError(f"{path}: expected a header and {ringtune.BANDS} bands, got {len(lines)} lines")
     names = lines[0].split(",")
     vctl = np.array([float(name[2:]) for name in names if name.startswith("f_")])
     data = np.array([[float(value) for value in line.split(",")] for line in lines[1:]])
-    if data.shape != (16, 1 + 2 * vctl.size):
+    if data.shape != (ringtune.BANDS, 1 + 2 * vctl.size) or vctl.size < 3:
         raise ValueError(f"{path}: garbled table of shape {data.shape}")
     return vctl, data[:, 1:1 + vctl.size], data[:, 1 + vctl.size:]
 
 
-def plot(table_path, image_path=PLOT_PATH, corner="tt"):
+def plot(tables, image_path=PLOT_PATH):
+    """Tuning curves of every band, one panel a corner, from the corners' run tables."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    vctl, frequencies, _ = read_table(table_path)
-    figure, axes = plt.subplots(figsize=(6.0, 4.2), dpi=100)
-    colours = plt.cm.viridis(np.linspace(0, 0.95, 16))
-    for band in range(16):
-        axes.plot(vctl, frequencies[band] / 1e9, color=colours[band], linewidth=1.2)
-        axes.annotate(str(band), (vctl[-1], frequencies[band][-1] / 1e9), fontsize=6,
-                      xytext=(2, 0), textcoords="offset points", va="center")
-    axes.axvspan(*WINDOW_VCTL, color="0.92", zorder=0)
-    for limit in RANGE_HZ:
-        axes.axhline(limit / 1e9, color="0.4", linestyle="--", linewidth=0.8)
-    axes.set_xlabel("vctl (V)")
-    axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"Ring tuning by band, schematic, {corner}, ring bench", fontsize=10)
-    axes.grid(True, linewidth=0.3)
+    figure, panels = plt.subplots(1, len(tables), figsize=(4.2 * len(tables), 4.2), dpi=100,
+                                  sharey=True, squeeze=False)
+    colours = plt.cm.viridis(np.linspace(0, 0.95, ringtune.BANDS))
+    for axes, (corner, path) in zip(panels[0], tables.items()):
+        vctl, frequencies, _ = read_table(path)
+        for band, row in enumerate(frequencies):
+            axes.plot(vctl, row / 1e9, color=colours[band], linewidth=1.0)
+            if band % 4 == 3:
+                axes.annotate(str(band), (vctl[-1], row[-1] / 1e9), fontsize=6,
+                              xytext=(2, 0), textcoords="offset points", va="center")
+        axes.axvspan(*WINDOW_VCTL, color="0.92", zorder=0)
+        for limit in RANGE_HZ:
+            axes.axhline(limit / 1e9, color="0.4", linestyle="--", linewidth=0.8)
+        axes.set_xlabel("vctl (V)")
+        axes.set_title(f"{corner}", fontsize=10)
+        axes.grid(True, linewidth=0.3)
+    panels[0][0].set_ylabel("frequency (GHz)")
+    figure.suptitle("Ring tuning by band, schematic with its next stages, ring bench", fontsize=10)
     figure.tight_layout()
     pathlib.Path(image_path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(image_path)
@@ -219,18 +218,46 @@ def environment():
             os.environ["SIGNOFF_NETLIST"])
 
 
+def search_band(frequencies, target_hz):
+    """Band the band search rule picks for target_hz from the sweep's 0.85 V column."""
+    search = np.asarray(frequencies)[:, SWEEP_VCTL.index(ringtune.SEARCH_VCTL)]
+    return ringtune.choose_band(search, target_hz)
+
+
+def lock_points(header, netlist, folder, frequencies, powers):
+    """(band, vctl, Kvco, ring power) at 0.6 and 1.2 GHz, from the sweep and a
+    finer run of the two bands."""
+    bands = {name: search_band(frequencies, hz) for name, hz in zip(("0g6", "1g2"), RANGE_HZ)}
+    points = [(band, vctl) for band in bands.values() for vctl in FINE_VCTL]
+    fine_hz, fine_w = ringtune.simulate(header, netlist, folder, points, name="fine")
+    vctl_values = np.array(SWEEP_VCTL + FINE_VCTL)
+    order = np.argsort(vctl_values)
+    locks = {}
+    for index, ((name, band), target) in enumerate(zip(bands.items(), RANGE_HZ)):
+        rows = slice(index * len(FINE_VCTL), (index + 1) * len(FINE_VCTL))
+        hz = np.concatenate([frequencies[band], fine_hz[rows]])[order]
+        watts = np.concatenate([powers[band], fine_w[rows]])[order]
+        vctl, kvco = ringtune.vctl_for(vctl_values[order], hz, target)
+        locks[name] = (band, vctl, kvco, float(np.interp(vctl, vctl_values[order], watts)))
+    return locks
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="ullfracn.ring_bench")
-    parser.add_argument("--plot", nargs="?", const=str(DEFAULT_RUN / TABLE_NAME), metavar="TABLE",
-                        help="draw the tuning plot from a run's table and stop")
+    parser.add_argument("--plot", nargs="*", metavar="TABLE",
+                        help="draw the tuning plot from the tt, ss and ff run tables and stop")
     arguments = parser.parse_args(argv)
-    if arguments.plot:
-        plot(arguments.plot)
+    if arguments.plot is not None:
+        paths = arguments.plot or [RUNS / corner / TABLE_NAME for corner in CORNERS]
+        if len(paths) != len(CORNERS):
+            raise SystemExit("ring_bench: --plot takes the tt, ss and ff tables")
+        plot(dict(zip(CORNERS, paths)))
         print(f"wrote {PLOT_PATH}")
         return 0
 
     folder, header, netlist = environment()
     vdd = ringtune.supply_volts(header)
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         frequencies, powers = sweep(header, netlist, folder)
         write_table(folder / TABLE_NAME, frequencies, powers)
@@ -239,9 +266,8 @@ def main(argv):
         low, high = continuous_range(spans)
         overlap = least_overlap(spans)
 
-        band = band_holding(SWEEP_VCTL, frequencies, TOP_HZ)
-        vctl, kvco = ringtune.vctl_for(SWEEP_VCTL, frequencies[band], TOP_HZ)
-        power = float(np.interp(vctl, SWEEP_VCTL, powers[band]))
+        locks = lock_points(header, netlist, folder, frequencies, powers)
+        band, vctl, kvco, power = locks["1g2"]
         capacitance = vctl_capacitance(header, netlist, folder, band, vdd)
     except (RuntimeError, ValueError) as error:
         print(f"ring_bench: {error}", file=sys.stderr)
@@ -250,11 +276,15 @@ def main(argv):
     print(f"f_low_ghz = {low / 1e9:.4f}")
     print(f"f_high_ghz = {high / 1e9:.4f}")
     print(f"overlap_pct = {overlap:.2f}")
-    print(f"band_top = {band}")
-    print(f"vctl_top_v = {vctl:.4f}")
-    print(f"kvco_mhz_per_v_top = {kvco / 1e6:.1f}")
+    for (name, (band, vctl, kvco, _)), target in zip(locks.items(), RANGE_HZ):
+        print(f"band_{name} = {band}")
+        print(f"vctl_{name}_v = {vctl:.4f}")
+        print(f"kvco_over_f_{name} = {kvco / target:.3f}")
+    print(f"kvco_mhz_per_v_top = {locks['1g2'][2] / 1e6:.1f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"vctl_cap_ff = {capacitance * 1e15:.1f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime:.0f}")
     return 0
 
 

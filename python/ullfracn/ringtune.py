@@ -12,25 +12,26 @@ from .edges import frequency, rising_edges
 from .ngspice import run as run_ngspice
 
 # ---------------------------------------------------------------- settings
+BANDS          = 32
 STEPS_A_CYCLE  = 50
-SETTLE_CYCLES  = 5
-MEASURE_CYCLES = 14
-LEAST_CYCLES   = 5
-LOAD           = (25e-15, 10e-15)           # out, outb
+SETTLE_CYCLES  = 3
+MEASURE_CYCLES = 7
+LEAST_CYCLES   = 4
 SEARCH_VCTL    = 0.85
 TUNE_VCTL      = (0.5, 0.6, 0.7, 0.85, 1.0, 1.1, 1.2)
+MOD_WORD       = 16                         # divider held at one modulus as the ring's load
 
 # Rough tt fit of the band bank, used only to size each run's time step and
-# length. The step is taken at 1.6 times the fit so that a fast corner still
-# gets 50 steps a cycle, and a slow corner still gets five whole cycles.
-FIT_TOP_HZ   = 1.45e9
-FIT_SLOPE    = 0.45                         # per volt above 0.5 V
-FIT_UNIT     = 0.139                        # band unit over the fixed node load
-FAST_MARGIN  = 1.6
+# length. The step is taken at 1.3 times the fit so that a fast corner still
+# gets about 50 steps a cycle, and a slow corner still gets five whole cycles.
+FIT_TOP_HZ   = 1.45e9                       # band 31 at 0.85 V
+FIT_SLOPE    = 0.4                          # per volt about 0.85 V
+FIT_UNIT     = 0.087                        # band unit over the fixed node load
+FAST_MARGIN  = 1.3
 
 
 def guess_hz(band, vctl):
-    return FIT_TOP_HZ * (1 + FIT_SLOPE * max(vctl - 0.5, 0.0)) / (1 + FIT_UNIT * (15 - band))
+    return FIT_TOP_HZ * max(1 + FIT_SLOPE * (vctl - SEARCH_VCTL), 0.5) / (1 + FIT_UNIT * (BANDS - 1 - band))
 
 
 def supply_volts(header):
@@ -44,45 +45,66 @@ def supply_volts(header):
 
 
 def band_bits(band):
-    if not 0 <= band <= 15:
-        raise ValueError(f"band {band} is outside 0 to 15")
-    return [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
+    if not 0 <= band < BANDS:
+        raise ValueError(f"band {band} is outside 0 to {BANDS - 1}")
+    return [(band >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
 
 
 # ---------------------------------------------------------------- deck
-def deck(header, netlist, points, load, vdd, prefix):
-    out_load, outb_load = load
+BAND_SOURCES = ("vb4", "vb3", "vb2", "vb1", "vb0")
+
+
+def load_text(node="out"):
+    """The ring's real next stages on node, as in the analog top."""
+    mods = " ".join(f"mod{index}" for index in reversed(range(5)))
+    levels = "\n".join(f"vmod{index} mod{index} 0 {{vdd_mod}}" if (MOD_WORD >> index) & 1 else
+                       f"vmod{index} mod{index} 0 0" for index in reversed(range(5)))
+    return f"""* next stages: divider, retime pair and dummy, buffer with its spine load
+{levels}
+xdiv   {node} {mods} div_clk first VDD 0 divider
+xrt1   {node} first div_a VDD 0 retime
+xrt2   {node} div_a div_b VDD 0 retime
+xrtd   {node} div_b dummy VDD 0 retime
+xbuf   {node} clk_out VDD 0 buffer
+xspine clk_out 0 0 VDD VDD spine sky130_fd_sc_hd__clkbuf_16
+cspine clk_out 0 300f
+cwvco  {node} 0 15f
+"""
+
+
+def deck(header, netlist, points, vdd, prefix, temp=None):
+    """One deck that runs every (band, vctl) point in turn, at vdd and temp."""
     lines = [
         "ring tuning point by point",
         f".include {header}",
         f".include {netlist}",
+        f".param vdd_mod={vdd}",
         "",
-        "vdd   VDD   0 {vdd}",
+        f"vdd   VDD   0 {vdd}",
+        f"vddr  VDDR  0 {vdd}",
         "vctl  vctl  0 0.85",
-        "vb3   band3 0 0",
-        "vb2   band2 0 0",
-        "vb1   band1 0 0",
-        "vb0   band0 0 0",
-        "xdut  vctl band3 band2 band1 band0 0 out outb VDD 0 ring",
-        f"cout  out  0 {out_load:.4g}",
-        f"coutb outb 0 {outb_load:.4g}",
-        "",
+        *[f"{name}   band{4 - index} 0 0" for index, name in enumerate(BAND_SOURCES)],
+        "xdut  vctl band4 band3 band2 band1 band0 0 out outb iref VDDR 0 ring",
+        "xref  0 iref VDDR 0 ringref",
+        load_text(),
         "* an unbalanced start kicks the ring from the operating point",
-        ".ic v(xdut.n1)=0 v(xdut.n2)={vdd} v(xdut.n3)=0",
+        ".ic v(xdut.n1)=0 v(xdut.n2)=1.0 v(xdut.n3)=0",
         "",
         ".control",
         "set num_threads=1",
         "option method=trap",
     ]
+    if temp is not None:
+        lines.append(f"option temp={temp:g}")
     for index, (band, vctl) in enumerate(points):
         guess = guess_hz(band, vctl)
         step = 1.0 / (STEPS_A_CYCLE * FAST_MARGIN * guess)
         stop = (SETTLE_CYCLES + MEASURE_CYCLES) / guess
-        for name, bit in zip(("vb3", "vb2", "vb1", "vb0"), band_bits(band)):
+        for name, bit in zip(BAND_SOURCES, band_bits(band)):
             lines.append(f"alter {name} dc={vdd if bit else 0}")
         lines.append(f"alter vctl dc={vctl:.4f}")
         lines.append(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}")
-        lines.append(f"wrdata {prefix}_{index}.txt v(out) i(vdd)")
+        lines.append(f"wrdata {prefix}_{index}.txt v(out) i(vddr)")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -109,14 +131,16 @@ def measure(time, out, current, vdd, settle):
 
 
 # ---------------------------------------------------------------- sweeps
-def simulate(header, netlist, workdir, points, load=LOAD, name="tune"):
-    """(frequency in Hz, supply power in W) arrays over (band, vctl) points."""
-    vdd = supply_volts(header)
+def simulate(header, netlist, workdir, points, name="tune", vdd=None, temp=None):
+    """(frequency in Hz, supply power in W) arrays over (band, vctl) points.
+
+    The power is that of the ring and its reference, on a supply of their own."""
+    vdd = supply_volts(header) if vdd is None else vdd
     folder = pathlib.Path(workdir)
     folder.mkdir(parents=True, exist_ok=True)
     for index in range(len(points)):
         (folder / f"{name}_{index}.txt").unlink(missing_ok=True)
-    run_ngspice(folder, name, deck(header, netlist, points, load, vdd, name))
+    run_ngspice(folder, name, deck(header, netlist, points, vdd, name, temp))
 
     frequencies, powers = [], []
     for index, (band, vctl) in enumerate(points):
@@ -134,25 +158,25 @@ def simulate(header, netlist, workdir, points, load=LOAD, name="tune"):
     return np.array(frequencies), np.array(powers)
 
 
-def tune(header, netlist, workdir, band, vctl_values, load=LOAD):
+def tune(header, netlist, workdir, band, vctl_values):
     frequencies, _ = simulate(header, netlist, workdir, [(band, v) for v in vctl_values],
-                              load, name=f"band{band:02d}")
+                              name=f"band{band:02d}")
     return frequencies
 
 
 def choose_band(search_hz, target_hz):
     search_hz = np.asarray(search_hz, dtype=float)
-    if search_hz.shape != (16,) or not np.all(np.isfinite(search_hz)):
-        raise ValueError("band search needs one finite frequency for each of the 16 bands")
+    if search_hz.shape != (BANDS,) or not np.all(np.isfinite(search_hz)):
+        raise ValueError(f"band search needs one finite frequency for each of the {BANDS} bands")
 
     # step up from band 0 until the search frequency passes the target
-    for band in range(16):
-        if search_hz[band] >= target_hz:
+    for band in range(BANDS):
+        if search_hz[band] > target_hz:
             break
     if band == 0:
         return 0
     below, above = band - 1, band
-    if search_hz[above] < target_hz:
+    if search_hz[above] <= target_hz:
         return above
     nearer_above = search_hz[above] - target_hz <= target_hz - search_hz[below]
     return above if nearer_above else below
@@ -182,11 +206,11 @@ def vctl_for(vctl_values, frequencies, target_hz):
     return vctl, float(np.polyval(np.polyder(fit), vctl))
 
 
-def lock_point(header, netlist, workdir, target_hz, load=LOAD):
+def lock_point(header, netlist, workdir, target_hz):
     """(band, vctl in V, Kvco in Hz/V) where the ring meets target_hz."""
-    search, _ = simulate(header, netlist, workdir, [(band, SEARCH_VCTL) for band in range(16)],
-                         load, name="search")
+    search, _ = simulate(header, netlist, workdir, [(band, SEARCH_VCTL) for band in range(BANDS)],
+                         name="search")
     band = choose_band(search, target_hz)
-    frequencies = tune(header, netlist, workdir, band, TUNE_VCTL, load)
+    frequencies = tune(header, netlist, workdir, band, TUNE_VCTL)
     vctl, kvco = vctl_for(TUNE_VCTL, frequencies, target_hz)
     return band, vctl, kvco

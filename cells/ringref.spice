@@ -1,0 +1,37 @@
+* ==========================================================================
+* ringref.spice : supply-independent reference current of the ring
+* ==========================================================================
+
+.subckt ringref pd iref VDD VSS
+
+* --------------------------------------------------------------- core
+* xm1 holds its own gate voltage across xr, so the loop settles where
+* I = Vgs/R, near 18 uA. The current falls about 13% from -40 to 125 C
+* (Vgs a little below its flat point, xr rising 0.5e-3/K), which cancels the
+* rise of the current-fed ring at fixed current.
+xm1    b     a     VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  w=8    l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58        $ sets the temperature slope
+xm2    p     b     a     VSS  sky130_fd_pr__nfet_01v8_lvt  w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58  m=8    $ wide lvt keeps b near 1.4 V
+xr     a     VSS   VSS        sky130_fd_pr__res_high_po_0p35 l=33                                                   $ about 31 kohm
+xp1    p     p     VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=4    l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58  m=16   $ long and wide, saturated at 1.71 V
+xp2    b     p     VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  w=4    l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58  m=16   $ copy of xp1
+
+* --------------------------------------------------------------- output
+xout   iref  a     VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  w=8    l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58 m=10   $ 10 x xm1, about 180 uA
+
+* --------------------------------------------------------------- start-up
+* With no current a is low, st goes high and xst pulls p down until the loop
+* carries current and a turns st off again.
+xsp    st    a     VDD   VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=4    ad=0.12  as=0.12  pd=1.42  ps=1.42         $ weak, xsn wins once a is up
+xsn    st    a     VSS   VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58         $ holds st near 0 V in operation
+xst    p     st    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42         $ kick current only
+
+* --------------------------------------------------------------- power-down
+xoa    a     pd    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42         $ stops the loop and xout
+xos    st    pd    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42         $ keeps the start-up off
+
+* --------------------------------------------------------------- wire estimate
+cwa    a     VSS   5f
+cwp    p     VSS   5f
+cwi    iref  VSS   10f
+
+.ends ringref

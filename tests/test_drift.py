@@ -1,0 +1,111 @@
+# ==========================================================================
+# test_drift.py : band search window, opposite-corner vctl and sensitivity
+# ==========================================================================
+
+import numpy as np
+import pytest
+
+from ullfracn.drift import (guess_window, largest_magnitude, needed_vctl, opposite,
+                            search_result, supply_sensitivity)
+
+BANDS = np.arange(32)
+LADDER = 0.4e9 * 1.045 ** BANDS             # 4.5% a band
+
+
+def known(bands):
+    return {int(band): float(LADDER[band]) for band in bands}
+
+
+# ---------------------------------------------------------------- box
+def test_opposite_swaps_supply_and_temperature():
+    assert opposite((1.71, -40.0)) == (1.89, 125.0)
+    assert opposite((1.89, -40.0)) == (1.71, 125.0)
+    assert opposite(opposite((1.71, 125.0))) == (1.71, 125.0)
+
+
+# ---------------------------------------------------------------- band search
+def test_search_keeps_the_nearer_of_the_last_two():
+    target = LADDER[10] * 1.01                   # just above band 10
+    assert search_result(known(range(8, 13)), target) == 10
+    target = LADDER[11] * 0.99                   # just below band 11
+    assert search_result(known(range(8, 13)), target) == 11
+
+
+def test_search_takes_the_upper_band_on_a_tie():
+    target = (LADDER[10] + LADDER[11]) / 2
+    assert search_result(known([10, 11]), target) == 11
+
+
+def test_search_at_the_ends_of_the_code():
+    assert search_result(known([0, 1]), LADDER[0] / 2) == 0
+    assert search_result(known([30, 31]), LADDER[31] * 2) == 31
+
+
+def test_search_needs_both_neighbours():
+    target = LADDER[10] * 1.01
+    assert search_result(known([11, 12]), target) is None
+    assert search_result(known([5, 6]), target) is None
+
+
+def test_search_rejects_a_falling_ladder():
+    with pytest.raises(ValueError):
+        search_result({3: 1.0e9, 4: 0.9e9}, 0.95e9)
+
+
+def test_window_brackets_the_crossing():
+    coarse = known([0, 8, 16, 24, 31])
+    window = guess_window(coarse, LADDER[13] * 1.01)
+    assert 13 in window and 14 in window
+    assert guess_window(coarse, LADDER[0] / 3)[0] == 0
+    assert guess_window(coarse, LADDER[31] * 3)[-1] == 31
+
+
+# ---------------------------------------------------------------- vctl needed
+VCTL = np.array([0.4, 0.5, 0.7, 0.85, 1.0, 1.2, 1.3])
+
+
+def test_needed_vctl_inside_the_sweep():
+    hz = 1e9 * (1 + 0.4 * (VCTL - 0.85))
+    vctl, extrapolated = needed_vctl(VCTL, hz, 1e9 * (1 + 0.4 * 0.1))
+    assert vctl == pytest.approx(0.95, abs=1e-6)
+    assert not extrapolated
+
+
+@pytest.mark.parametrize("target, expected", [(1e9 * (1 + 0.4 * 0.65), 1.5),
+                                              (1e9 * (1 - 0.4 * 0.65), 0.2)])
+def test_needed_vctl_extrapolates_at_both_ends(target, expected):
+    hz = 1e9 * (1 + 0.4 * (VCTL - 0.85))
+    vctl, extrapolated = needed_vctl(VCTL, hz, target)
+    assert vctl == pytest.approx(expected, abs=1e-6)
+    assert extrapolated
+
+
+def test_needed_vctl_rejects_a_broken_curve():
+    with pytest.raises(ValueError):
+        needed_vctl(VCTL, np.full(VCTL.shape, 1e9), 1e9)
+    with pytest.raises(ValueError):
+        needed_vctl(VCTL[:2], [1e9, 1.1e9], 1.05e9)
+
+
+# ---------------------------------------------------------------- supply and worst values
+def test_supply_sensitivity_of_a_known_ring():
+    # 1% of supply moves 0.5% of frequency
+    assert supply_sensitivity(1.0e9, 1.0e9 * (1 + 0.5 * (1.89 / 1.71 - 1))) == pytest.approx(0.5)
+    assert supply_sensitivity(1.0e9, 0.99e9) < 0
+
+
+def test_supply_sensitivity_rejects_bad_inputs():
+    with pytest.raises(ValueError):
+        supply_sensitivity(0.0, 1e9)
+    with pytest.raises(ValueError):
+        supply_sensitivity(1e9, 1e9, 1.89, 1.71)
+
+
+@pytest.mark.parametrize("values", [[1.0, -3.0, 2.0], [2.0, 1.0, -3.0]])
+def test_largest_magnitude_keeps_its_sign_in_any_order(values):
+    assert largest_magnitude(values) == -3.0
+
+
+def test_largest_magnitude_rejects_nan():
+    with pytest.raises(ValueError):
+        largest_magnitude([1.0, float("nan")])
