@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from ullfracn.drift import (guess_window, largest_magnitude, needed_vctl, opposite,
-                            search_result, supply_sensitivity)
+from ullfracn.drift import largest_magnitude, needed_vctl, opposite, supply_sensitivity
+from ullfracn.ringtune import band_search, guess_window, search_result
 
 BANDS = np.arange(32)
 LADDER = 0.4e9 * 1.045 ** BANDS             # 4.5% a band
@@ -58,6 +58,29 @@ def test_window_brackets_the_crossing():
     assert 13 in window and 14 in window
     assert guess_window(coarse, LADDER[0] / 3)[0] == 0
     assert guess_window(coarse, LADDER[31] * 3)[-1] == 31
+
+
+def test_band_search_simulates_only_near_the_crossing():
+    asked = []
+
+    def frequencies(points, name):
+        asked.extend(band for band, _ in points)
+        return [LADDER[band] for band, _ in points]
+
+    coarse = known([0, 8, 16, 24, 31])
+    band, search = band_search(frequencies, coarse, LADDER[20] * 1.005)
+    assert band == 20
+    assert len(asked) <= 5 and set(asked) <= set(range(17, 24))
+
+
+def test_band_search_widens_a_missed_window():
+    curved = 1e8 * (BANDS + 1.0) ** 2           # far from even steps in log
+
+    def frequencies(points, name):
+        return [curved[band] for band, _ in points]
+
+    band, _ = band_search(frequencies, {0: curved[0], 31: curved[31]}, curved[3] * 1.01)
+    assert band == 3
 
 
 # ---------------------------------------------------------------- vctl needed

@@ -207,3 +207,19 @@ def test_quiet_change_rejects_bad_edges():
         quiet_change(time, value, [50e-9, 20e-9], 4e-9)     # swapped
     with pytest.raises(ValueError):
         quiet_change(time, value, [50e-9], 4e-9)
+
+
+# frequency word of the loop bench
+
+def test_frequency_word_of_the_range_ends():
+    from ullfracn.loop import frequency_word
+    assert frequency_word("23.99") == (23, round(0.99 * 2**20))
+    assert frequency_word("12.37") == (12, round(0.37 * 2**20))
+    assert frequency_word("24") == (24, 0)
+
+
+@pytest.mark.parametrize("text", ["11.9", "24.5", "twelve", ""])
+def test_frequency_word_refuses_bad_settings(text):
+    from ullfracn.loop import frequency_word
+    with pytest.raises(ValueError):
+        frequency_word(text)

@@ -21,9 +21,7 @@ from . import ringtune
 TARGETS_HZ    = (0.6e9, 0.9e9, 1.2e9)
 SUPPLIES      = (1.71, 1.89)
 TEMPERATURES  = (-40.0, 125.0)
-COARSE_BANDS  = (0, 8, 16, 24, 31)
-WINDOW        = 2                           # bands each side of the guessed crossing
-TUNE_VCTL     = (0.4, 0.5, 0.7, 0.85, 1.0, 1.2, 1.3)
+TUNE_VCTL     = (0.5, 0.85, 1.2)             # quadratic through three, extended past the ends
 SUPPLY_HZ     = 0.9e9                       # band used for the supply sensitivity
 WORKERS       = 3
 TABLE_NAME    = "drift.csv"
@@ -40,43 +38,6 @@ def opposite(corner):
 
 
 # ---------------------------------------------------------------- measures
-def search_result(search_hz, target_hz, bands=ringtune.BANDS):
-    """Band the search rule picks from the bands simulated so far, or None.
-
-    search_hz maps band to its frequency at the search vctl. The rule steps
-    up from band 0 to the first band above the target and keeps the nearer
-    of it and the band below (the upper on a tie)."""
-    known = sorted(search_hz)
-    if any(band < 0 or band >= bands for band in known):
-        raise ValueError("band outside the code range")
-    values = [search_hz[band] for band in known]
-    if np.any(np.diff(values) <= 0):
-        raise ValueError("search frequencies do not rise with band")
-    above = [band for band in known if search_hz[band] > target_hz]
-    if not above:
-        return bands - 1 if bands - 1 in search_hz else None
-    first = above[0]
-    if first == 0:
-        return 0
-    if first - 1 not in search_hz:
-        return None
-    below_hz, above_hz = search_hz[first - 1], search_hz[first]
-    return first if above_hz - target_hz <= target_hz - below_hz else first - 1
-
-
-def guess_window(coarse_hz, target_hz, bands=ringtune.BANDS, width=WINDOW):
-    """Bands around the crossing of target_hz, from a coarse search."""
-    known = sorted(coarse_hz)
-    if len(known) < 2:
-        raise ValueError("need two or more coarse bands")
-    logs = np.log([coarse_hz[band] for band in known])
-    if np.any(np.diff(logs) <= 0):
-        raise ValueError("coarse frequencies do not rise with band")
-    crossing = float(np.interp(np.log(target_hz), logs, known))
-    centre = int(np.clip(round(crossing), 0, bands - 1))
-    return list(range(max(centre - width, 0), min(centre + width, bands - 1) + 1))
-
-
 def needed_vctl(vctl_values, frequencies, target_hz):
     """vctl at target_hz on a rising tuning curve, extrapolated past its ends.
 
@@ -111,48 +72,24 @@ def largest_magnitude(values):
 
 
 # ---------------------------------------------------------------- simulations
-class Runs:
-    """ngspice runs of the ring at one supply and temperature each."""
-
-    def __init__(self, header, netlist, folder):
-        self.header, self.netlist, self.folder = header, netlist, pathlib.Path(folder)
-        self.count = 0
-
-    def frequencies(self, corner, points, tag):
-        vdd, temp = corner
-        name = f"{tag}_{vdd:.2f}_{temp:+.0f}".replace(".", "p").replace("+", "p").replace("-", "m")
-        hz, _ = ringtune.simulate(self.header, self.netlist, self.folder, points, name=name,
-                                  vdd=vdd, temp=temp)
-        return hz
-
-
-def choose(runs, corner, coarse_hz, target_hz, tag):
-    """Band for target_hz at corner, simulating bands near the crossing."""
-    search = dict(coarse_hz)
-    window = guess_window(coarse_hz, target_hz)
-    for attempt in range(4):
-        missing = [band for band in window if band not in search]
-        if missing:
-            hz = runs.frequencies(corner, [(band, ringtune.SEARCH_VCTL) for band in missing],
-                                  f"{tag}_{attempt}")
-            search.update(zip(missing, hz))
-        band = search_result(search, target_hz)
-        if band is not None:
-            return band, search
-        low, high = min(window), max(window)
-        above = any(search[b] > target_hz for b in window)
-        window = (list(range(max(low - 2 * WINDOW - 1, 0), low)) if above
-                  else list(range(high + 1, min(high + 2 * WINDOW + 2, ringtune.BANDS))))
-    raise RuntimeError(f"band search for {target_hz:.4g} Hz at {corner} did not settle")
+def corner_name(corner):
+    vdd, temp = corner
+    return f"{vdd * 100:.0f}v_{'m' if temp < 0 else 'p'}{abs(temp):.0f}c"
 
 
 def drift(header, netlist, folder):
-    runs = Runs(header, netlist, folder)
+    """Rows of (corner, target, band, vctl needed at the opposite corner,
+    move at 0.85 V) and the supply sensitivity at each temperature."""
     corners = box()
 
+    def frequencies(corner, points, name):
+        hz, _ = ringtune.simulate(header, netlist, folder, points, name=f"{name}_{corner_name(corner)}",
+                                  vdd=corner[0], temp=corner[1])
+        return hz
+
     def coarse(corner):
-        points = [(band, ringtune.SEARCH_VCTL) for band in COARSE_BANDS]
-        return dict(zip(COARSE_BANDS, runs.frequencies(corner, points, "coarse")))
+        points = [(band, ringtune.SEARCH_VCTL) for band in ringtune.COARSE_BANDS]
+        return dict(zip(ringtune.COARSE_BANDS, frequencies(corner, points, "coarse")))
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         coarse_hz = dict(zip(corners, pool.map(coarse, corners)))
@@ -161,18 +98,18 @@ def drift(header, netlist, folder):
 
     def one(task):
         corner, target = task
-        tag = f"search{target / 1e9:.1f}".replace(".", "g")
-        band, search = choose(runs, corner, coarse_hz[corner], target, tag)
-        far = opposite(corner)
-        tune_tag = f"tune{target / 1e9:.1f}_{corner[0]:.2f}_{corner[1]:+.0f}"
-        tune_tag = tune_tag.replace(".", "p").replace("+", "p").replace("-", "m")
-        hz = runs.frequencies(far, [(band, vctl) for vctl in TUNE_VCTL], tune_tag)
+        tag = f"f{target / 1e8:.0f}"
+        band, search = ringtune.band_search(
+            lambda points, name: frequencies(corner, points, name), coarse_hz[corner], target,
+            f"search_{tag}")
+        hz = frequencies(opposite(corner), [(band, vctl) for vctl in TUNE_VCTL],
+                         f"tune_{tag}_from_{corner_name(corner)}")
         vctl, extrapolated = needed_vctl(TUNE_VCTL, hz, target)
         here = search[band]
         there = float(hz[TUNE_VCTL.index(ringtune.SEARCH_VCTL)])
         return dict(vdd=corner[0], temp=corner[1], target_hz=target, band=band,
                     vctl_v=vctl, extrapolated=extrapolated,
-                    move_pct=100 * (there / here - 1))
+                    move_pct=100 * (there / here - 1), search_hz=here)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         rows = list(pool.map(one, tasks))
@@ -181,10 +118,8 @@ def drift(header, netlist, folder):
     def sensitivity(temp):
         row = next(r for r in rows if r["temp"] == temp and r["vdd"] == SUPPLIES[0]
                    and r["target_hz"] == SUPPLY_HZ)
-        points = [(row["band"], ringtune.SEARCH_VCTL)]
-        low, = runs.frequencies((SUPPLIES[0], temp), points, "supply")
-        high, = runs.frequencies((SUPPLIES[1], temp), points, "supply")
-        return supply_sensitivity(low, high)
+        high, = frequencies((SUPPLIES[1], temp), [(row["band"], ringtune.SEARCH_VCTL)], "supply")
+        return supply_sensitivity(row["search_hz"], high)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         sensitivities = list(pool.map(sensitivity, TEMPERATURES))
@@ -192,7 +127,7 @@ def drift(header, netlist, folder):
 
 
 def write_rows(path, rows):
-    names = ["vdd", "temp", "target_hz", "band", "vctl_v", "extrapolated", "move_pct"]
+    names = ["vdd", "temp", "target_hz", "band", "vctl_v", "extrapolated", "move_pct", "search_hz"]
     with open(path, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=names)
         writer.writeheader()

@@ -12,6 +12,11 @@
 #                  divider counts, the sign of the correction and power_mw.
 # sel_margin_ns is the least of the two. --whole runs the whole deck for
 # 2.5 us instead (make loop-whole).
+#
+# The logic is in the shared state from the first cycle: the co-simulated
+# datapath runs with cancellation on from reset, as after release, and the
+# sequencer is not part of these runs. The word is N.F 23.99 unless --nf or
+# the NF environment variable sets another (make loop NF=12.37).
 
 import argparse
 import os
@@ -34,15 +39,17 @@ WHOLE_INCLUDES = (ROOT / "cells" / "ullfracn_core.spice", ROOT / "cells" / "ullf
 
 # ---------------------------------------------------------------- settings
 REF_HZ        = 50e6
+DEFAULT_NF    = "23.99"
+NF_RANGE      = (12.0, 24.0)
 N_INT         = 23
-F_FRAC        = round(0.99 * 2**20)         # N.F = 23.99
+F_FRAC        = round(0.99 * 2**20)
 TARGET_HZ     = (N_INT + F_FRAC / 2**20) * REF_HZ
 RUN_S         = 2.5e-6
 JUDGE_CYCLES  = 40
 POWER_S       = 1.0e-6                      # power window of the whole-deck run
 CHECK_CYCLES  = 10                          # reference cycles of the transistor run
 PHASE_LEAD_S  = 1.0e-9                      # divider leads the reference at the first edge
-ALIGN_S       = 40e-9                       # open-loop run: the first two divider edges
+ALIGN_SPARE   = 4                           # open-loop run: cycles past the second divider edge
 PRESET_S      = 80e-9                       # run with vctl held by the preset
 PRESET_WINDOW_S = 40e-9                     # its last part, where the frequency is read
 PRESET_VOLTS  = {1: 0.5, 2: 0.85, 3: 1.2}
@@ -62,9 +69,30 @@ STEPS_A_CYCLE = 50
 LAW_POINTS     = 41                         # rows of the oscillator's tuning table
 RING_VCTL_F    = 90e-15                     # ring control gate, 2/3 Cox W L of 8 x 2 um
 DIVIDER_START  = 16                         # oscillator edges to the first divider edge
-SETTLE_ALIGN_S = 30e-9
 SETTLE_STEP_S  = 50e-12
 SETTLE_MOST_S  = 200e-12                    # the d_osc and bridge edges set the steps
+
+
+def frequency_word(text):
+    """(N, F) of an N.F setting given as text, F in 2^-20 steps."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise ValueError(f"N.F {text!r} is not a number") from None
+    if not NF_RANGE[0] <= value <= NF_RANGE[1]:
+        raise ValueError(f"N.F {value} is outside {NF_RANGE[0]} to {NF_RANGE[1]}")
+    integer = int(np.floor(value))
+    fraction = round((value - integer) * 2**20)
+    if fraction == 2**20:
+        integer, fraction = integer + 1, 0
+    return integer, fraction
+
+
+def set_word(text):
+    """Make N.F the word of every run of this process."""
+    global N_INT, F_FRAC, TARGET_HZ
+    N_INT, F_FRAC = frequency_word(text)
+    TARGET_HZ = (N_INT + F_FRAC / 2**20) * REF_HZ
 
 
 def bits(value, width):
@@ -89,7 +117,7 @@ def environment():
 def control_levels(band):
     """Node levels of the band, pump, trim and preset codes, in port order."""
     return {name: " ".join(level(bit) for bit in bits(value, width))
-            for name, value, width in (("band", band, 4), ("pump", PUMP_CODE, 5),
+            for name, value, width in (("band", band, 5), ("pump", PUMP_CODE, 5),
                                        ("trim", TRIM_CODE, 5))}
 
 
@@ -126,8 +154,8 @@ xdp    ref {div_node} rst_n {mods} {sels} VDDL 0 datapath_cosim
 {loop.format(preset=preset_levels, mods=mods, sels=sels)}
 * Start from the operating point with every bias settled. The values below
 * hold for the operating point only: both detectors are held in reset, so
-* that no pump pulse stands at t = 0, and in the whole deck one ring node is
-* held low, so that the ring starts at once.
+* that no pump pulse stands at t = 0. In the whole deck the ring's start
+* clamps hold it unbalanced with its rail near its running level.
 .ic {ic_text}
 
 .control
@@ -151,14 +179,16 @@ xtop   ref {codes['band']} {codes['pump']} {codes['trim']} {{preset}} pd {{mods}
 * clock spine load
 xspine clk_out 0 0 VDD VDD spine sky130_fd_sc_hd__clkbuf_16
 cspine clk_out 0 300f
-"""
+
+{ringtune.start_text("xtop.xring")}"""
 
 
 def transistor_ics(vctl, filter_v=None):
-    """Starting state of the whole deck: one ring node low kicks the ring."""
+    """Starting state of the whole deck; the ring's own start clamps are in
+    the loop text."""
     held = vctl if filter_v is None else filter_v
     return {"vctl": vctl, "xtop.xcore.cpout": held, "xtop.xcore.xflt.nz": held,
-            "xtop.xring.n1": 0.0, "xtop.xcore.xpfda.rstb": 0.0, "xtop.xcore.xpfdb.rstb": 0.0}
+            "xtop.xcore.xpfda.rstb": 0.0, "xtop.xcore.xpfdb.rstb": 0.0}
 
 
 def behavioural_loop(band, vdd, law_v, law_hz, fit):
@@ -331,7 +361,8 @@ def settling_run(folder, header, netlist, vdd, band, law_v, law_hz, vctl, fit):
 
     # where the behavioural divider's first edge falls, reference held low
     wave = run_deck(folder, "settle_align",
-                    deck(header, netlist, vdd, 1.0, SETTLE_ALIGN_S, ["time", "v(div_a)"],
+                    deck(header, netlist, vdd, 1.0, RESET_S + 1.5 * DIVIDER_START / TARGET_HZ,
+                         ["time", "v(div_a)"],
                          "settle_align.raw", loop, "div_a", ics, step, 0, includes,
                          SETTLE_MOST_S))
     ref_start = first_edge(wave, "v(div_a)", RESET_S, vdd) + PHASE_LEAD_S - REF_PATH_S
@@ -401,17 +432,28 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ullfracn.loop")
     parser.add_argument("--whole", action="store_true",
                         help="run the whole deck for 2.5 us in place of the two runs")
+    parser.add_argument("--nf", default=os.environ.get("NF") or DEFAULT_NF,
+                        help="frequency word N.F, 12.0 to 24.0 (default: $NF or 23.99)")
     options = parser.parse_args(argv)
     folder, header, netlist, vdd, corner = environment()
     started = time.time()
+    try:
+        set_word(options.nf)
+    except ValueError as error:
+        raise SystemExit(f"loop: {error}")
+    print(f"target_ghz = {TARGET_HZ / 1e9:.6f}")
 
-    # tuning in the band the target needs, then the whole deck's tuning
-    (folder / "tune").mkdir(exist_ok=True)
-    search, _ = ringtune.simulate(header, netlist, folder / "tune",
-                                  [(band, ringtune.SEARCH_VCTL) for band in range(16)],
-                                  name="search")
-    band = ringtune.choose_band(search, TARGET_HZ)
-    ring_hz = ringtune.tune(header, netlist, folder / "tune", band, ringtune.TUNE_VCTL)
+    # band by the band search rule, then the ring's curve and the whole deck's
+    tune = folder / "tune"
+    tune.mkdir(exist_ok=True)
+
+    def ring_runs(points, name):
+        return ringtune.simulate(header, netlist, tune, points, name=name)[0]
+
+    coarse = ringtune.COARSE_BANDS
+    coarse_hz = dict(zip(coarse, ring_runs([(b, ringtune.SEARCH_VCTL) for b in coarse], "coarse")))
+    band, _ = ringtune.band_search(ring_runs, coarse_hz, TARGET_HZ)
+    ring_hz = ringtune.tune(header, netlist, tune, band, ringtune.TUNE_VCTL)
     ring_vctl, _ = ringtune.vctl_for(ringtune.TUNE_VCTL, ring_hz, TARGET_HZ)
     print(f"band = {band}")
     print(f"vctl_ring_bench_v = {ring_vctl:.4f}")
@@ -428,7 +470,9 @@ def main(argv=None):
     print(f"device_count = {devices}")
 
     # first divider edge of the whole deck at the preset
-    align = open_loop(folder, "align", header, netlist, vdd, band, vctl, ALIGN_S)
+    cycles = DIVIDER_START + 2 * (N_INT + F_FRAC / 2**20) + ALIGN_SPARE
+    align = open_loop(folder, "align", header, netlist, vdd, band, vctl,
+                      RESET_S + cycles / TARGET_HZ)
     ref_start = first_edge(align, "v(xtop.div_a)", RESET_S, vdd) + PHASE_LEAD_S - REF_PATH_S
 
     failures = []

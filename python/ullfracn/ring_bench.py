@@ -132,8 +132,7 @@ vctl  vctl 0 pwl(0 {low} 3n {low} 5n {high} 12n {high})
 xdut  vctl {bits} 0 out outb iref VDDR 0 ring
 xref  0 iref VDDR 0 ringref
 {ringtune.load_text()}
-.ic v(xdut.n1)=0 v(xdut.n2)=1.0 v(xdut.n3)=0
-
+{ringtune.start_text("xdut")}
 .control
 set num_threads=1
 option method=trap

@@ -14,11 +14,14 @@ from .ngspice import run as run_ngspice
 # ---------------------------------------------------------------- settings
 BANDS          = 32
 STEPS_A_CYCLE  = 50
-SETTLE_CYCLES  = 3
-MEASURE_CYCLES = 7
+SETTLE_CYCLES  = 6
+MEASURE_CYCLES = 6
+RAIL_START_V   = 1.3                        # ring rail held here for the operating point
 LEAST_CYCLES   = 4
 SEARCH_VCTL    = 0.85
 TUNE_VCTL      = (0.5, 0.6, 0.7, 0.85, 1.0, 1.1, 1.2)
+COARSE_BANDS   = (0, 8, 16, 24, 31)         # first look of the band search
+WINDOW         = 1                          # bands each side of the guessed crossing
 MOD_WORD       = 16                         # divider held at one modulus as the ring's load
 
 # Rough tt fit of the band bank, used only to size each run's time step and
@@ -72,6 +75,20 @@ cwvco  {node} 0 15f
 """
 
 
+def start_text(ring):
+    """Clamps that hold the ring unbalanced and its rail near its running level
+    for the operating point only, then let go."""
+    held = ((f"{ring}.n1", 0.0), (f"{ring}.n2", RAIL_START_V), (f"{ring}.n3", 0.0),
+            (f"{ring}.vring", RAIL_START_V))
+    lines = ["* Start: .ic is dropped when the operating point needs gmin stepping, and",
+             "* a ring that starts from its stalled point begins with the rail near",
+             "* 1.65 V, whose fall kicks the bias node for several ns. These clamps act",
+             "* at t = 0 only."]
+    lines += [f"bstart{index} 0 {node} i=(time > 0) ? 0 : 0.05*({volts} - v({node}))"
+              for index, (node, volts) in enumerate(held)]
+    return "\n".join(lines) + "\n"
+
+
 def deck(header, netlist, points, vdd, prefix, temp=None):
     """One deck that runs every (band, vctl) point in turn, at vdd and temp."""
     lines = [
@@ -87,8 +104,7 @@ def deck(header, netlist, points, vdd, prefix, temp=None):
         "xdut  vctl band4 band3 band2 band1 band0 0 out outb iref VDDR 0 ring",
         "xref  0 iref VDDR 0 ringref",
         load_text(),
-        "* an unbalanced start kicks the ring from the operating point",
-        ".ic v(xdut.n1)=0 v(xdut.n2)=1.0 v(xdut.n3)=0",
+        start_text("xdut"),
         "",
         ".control",
         "set num_threads=1",
@@ -180,6 +196,64 @@ def choose_band(search_hz, target_hz):
         return above
     nearer_above = search_hz[above] - target_hz <= target_hz - search_hz[below]
     return above if nearer_above else below
+
+
+def search_result(search_hz, target_hz, bands=BANDS):
+    """Band the search rule picks from the bands simulated so far, or None.
+
+    search_hz maps band to its frequency at the search vctl. The rule steps
+    up from band 0 to the first band above the target and keeps the nearer
+    of it and the band below (the upper on a tie)."""
+    known = sorted(search_hz)
+    if any(band < 0 or band >= bands for band in known):
+        raise ValueError("band outside the code range")
+    values = [search_hz[band] for band in known]
+    if np.any(np.diff(values) <= 0):
+        raise ValueError("search frequencies do not rise with band")
+    above = [band for band in known if search_hz[band] > target_hz]
+    if not above:
+        return bands - 1 if bands - 1 in search_hz else None
+    first = above[0]
+    if first == 0:
+        return 0
+    if first - 1 not in search_hz:
+        return None
+    below_hz, above_hz = search_hz[first - 1], search_hz[first]
+    return first if above_hz - target_hz <= target_hz - below_hz else first - 1
+
+
+def guess_window(coarse_hz, target_hz, bands=BANDS, width=WINDOW):
+    """Bands around the crossing of target_hz, from a coarse search."""
+    known = sorted(coarse_hz)
+    if len(known) < 2:
+        raise ValueError("need two or more coarse bands")
+    logs = np.log([coarse_hz[band] for band in known])
+    if np.any(np.diff(logs) <= 0):
+        raise ValueError("coarse frequencies do not rise with band")
+    crossing = float(np.interp(np.log(target_hz), logs, known))
+    centre = int(np.clip(round(crossing), 0, bands - 1))
+    return list(range(max(centre - width, 0), min(centre + width, bands - 1) + 1))
+
+
+def band_search(frequencies, coarse_hz, target_hz, name="search"):
+    """Band for target_hz by the band search rule, simulating only the bands
+    near the crossing. frequencies(points, name) runs (band, vctl) points."""
+    search = dict(coarse_hz)
+    window = guess_window(coarse_hz, target_hz)
+    for attempt in range(4):
+        missing = [band for band in window if band not in search]
+        if missing:
+            hz = frequencies([(band, SEARCH_VCTL) for band in missing], f"{name}_{attempt}")
+            search.update(zip(missing, hz))
+        band = search_result(search, target_hz)
+        if band is not None:
+            return band, search
+        low, high = min(window), max(window)
+        if any(search[other] > target_hz for other in window):
+            window = list(range(max(low - 2 * WINDOW - 1, 0), low))
+        else:
+            window = list(range(high + 1, min(high + 2 * WINDOW + 2, BANDS)))
+    raise RuntimeError(f"band search for {target_hz:.4g} Hz did not settle")
 
 
 def vctl_for(vctl_values, frequencies, target_hz):

@@ -11,6 +11,16 @@ cells/ullfracn_top.spice with every block from cells/ and the clock spine load
 of one sky130_fd_sc_hd__clkbuf_16 input and 300 fF. Every simulation of the
 bench is written into its own run folder, and nothing is kept between runs.
 
+Another word can be given with `--nf` or the NF environment variable
+(`make loop NF=12.37`), from 12.0 to 24.0. The runs whose length depends on
+the divider are sized from the target frequency, so that each holds the
+same number of oscillator cycles at every word.
+
+The logic is in the shared state from the first cycle. The co-simulated
+datapath runs with cancellation on from reset, as after release, and the
+sequencer, the band search and the gain calibration are not part of the
+bench.
+
 The whole deck takes about 80 CPU minutes a corner for the 2.5 us that the
 specification asks (doc/notes/loop-cpu-time.md), so the bench makes the two
 runs that the specification allows in its place: a settling run with
@@ -33,17 +43,18 @@ split pump, its bias and the filter, on transistors. Around it:
 
 | Step | What is run | What it gives |
 |---|---|---|
-| 1 | ring bench decks of the ring alone: 16 bands at 0.85 V, then the chosen band at 0.5 to 1.2 V | band (nearer of two neighbours, as the band search does) and the ring's curve |
+| 1 | ring bench decks of the ring, its reference and its real next stages: five coarse bands at 0.85 V, the bands near the target, then the chosen band at 0.5 to 1.2 V | band (nearer of two neighbours, as the band search does) and the ring's curve |
 | 2 | the datapath is compiled with the frequency word | datapath.vvp in the run folder |
 | 3 | the whole deck for 80 ns with vctl held by the bias block's preset at 0.85 V and at the 0.5 or 1.2 V level | two points of the real oscillator, which scale the ring's curve into the whole deck's tuning, and the preset |
-| 4 | the whole deck for 40 ns with the reference held low | first divider edge; delay from an oscillator edge to div_a and its edge time |
-| 5 | settling run: 30 ns with the reference held low, then 2.5 us with the reference 1 ns after the first divider edge | lock_ppm, sel margin, the settled vctl and C1 voltage |
+| 4 | the whole deck with the reference held low, for 10 ns of reset and 2 N.F + 20 oscillator cycles | first divider edge; delay from an oscillator edge to div_a and its edge time |
+| 5 | settling run: 10 ns of reset and 24 oscillator cycles with the reference held low, then 2.5 us with the reference 1 ns after the first divider edge | lock_ppm, sel margin, the settled vctl and C1 voltage |
 | 6 | transistor run: the whole deck from the settled vctl and filter state for ten reference cycles, the reference 1 ns after the first divider edge | divider counts, correction, power, sel margin |
 
 Each run starts from the operating point with every bias settled. For the
 operating point only, both detectors are held in reset, so that no pump pulse
-stands at t = 0, and in the whole deck one ring stage node is held low, so that
-the ring starts at once.
+stands at t = 0. In the whole deck, clamps that act at t = 0 only hold the
+ring unbalanced with its rail at 1.3 V, so that the ring starts at once
+without a large step on its rail.
 
 ## 3. Figures
 
@@ -61,7 +72,8 @@ simulation.
 | power_mw | transistor | analog supply power from the first reference edge to the end (the co-simulated logic and its output inverters are on a separate supply and not counted) |
 | sel_margin_ns, sel_edges | both | least time between a sel pin edge and any detector pulse after the first reference edge, and the sel edges seen |
 | device_count | whole deck | kit devices of the deck: analog top, datapath output inverters, reference buffer and spine load |
-| band, vctl_ring_bench_v, held_*, vctl_preset_v, kvco_mhz_per_v, divider_delay_ps | steps 1 to 4 | band, presets, the whole deck's gain at the preset and delay from an oscillator edge to div_a |
+| target_ghz | all | the target frequency of the word |
+| band, vctl_ring_bench_v, held_*, vctl_preset_v, kvco_mhz_per_v, divider_delay_ps | steps 1 to 4 | band (0 to 31), presets, the whole deck's gain at the preset and delay from an oscillator edge to div_a |
 | cpu_s | all | CPU seconds of every process the bench started |
 
 With `--whole` (bench loop_whole), steps 5 and 6 are replaced by the whole deck
