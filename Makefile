@@ -43,7 +43,7 @@ drift: setup netlists
 	signoff sim signoff/ullfracn.toml drift --corner tt
 
 plots: setup
-	for corner in tt ss ff; do signoff sim signoff/ullfracn.toml ring --corner $$corner || exit 1; done
+	signoff sim signoff/ullfracn.toml ring --corner tt,ss,ff -j 1
 	$(PYTHON) -m ullfracn.ring_bench --plot
 
 signoff: setup netlists model

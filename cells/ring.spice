@@ -24,9 +24,9 @@ xcd    vring VSS   sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4                     
 * --------------------------------------------------------------- stage 1
 xip1   n1    n3    vring vring sky130_fd_pr__pfet_01v8      w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  m=4    $ Lmin, keeps the rail near 1.3 V
 xin1   n1    n3    VSS   VSS  sky130_fd_pr__nfet_01v8      w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  m=2    $ balances xip1
-xtp1   t1    n1    VDD   VDD  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58         $ same tap on every node
+xtp1   t1    n1    VDD   VDD  sky130_fd_pr__pfet_01v8_hvt  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58         $ hvt, off while its gate is at the rail
 xtn1   t1    n1    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58         $ same tap on every node
-xdp1   d1    n1    VDD   VDD  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58         $ dummy of the outb driver
+xdp1   d1    n1    VDD   VDD  sky130_fd_pr__pfet_01v8_hvt  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58         $ dummy of the outb driver
 xdn1   d1    n1    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58         $ dummy of the outb driver
 xcf1   n1    VSS   sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4                                                             $ fixed load, sets the top band
 xc1_0  n1    k1_0  sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95                                                       $ unit, about 8.5 fF
@@ -44,9 +44,9 @@ cw1    n1    VSS   5f
 * --------------------------------------------------------------- stage 2
 xip2   n2    n1    vring vring sky130_fd_pr__pfet_01v8      w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  m=4    $ as stage 1
 xin2   n2    n1    VSS   VSS  sky130_fd_pr__nfet_01v8      w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  m=2    $ as stage 1
-xtp2   t2    n2    VDD   VDD  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58         $ as stage 1
+xtp2   t2    n2    VDD   VDD  sky130_fd_pr__pfet_01v8_hvt  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58         $ as stage 1
 xtn2   t2    n2    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58         $ as stage 1
-xdp2   d2    n2    VDD   VDD  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58         $ as stage 1
+xdp2   d2    n2    VDD   VDD  sky130_fd_pr__pfet_01v8_hvt  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58         $ as stage 1
 xdn2   d2    n2    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58         $ as stage 1
 xcf2   n2    VSS   sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xc2_0  n2    k2_0  sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95 m=1
@@ -64,7 +64,7 @@ cw2    n2    VSS   5f
 * --------------------------------------------------------------- stage 3
 xip3   n3    n2    vring vring sky130_fd_pr__pfet_01v8      w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  m=4    $ as stage 1
 xin3   n3    n2    VSS   VSS  sky130_fd_pr__nfet_01v8      w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  m=2    $ as stage 1
-xtp3   t3    n3    VDD   VDD  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58         $ first stage of the out taper
+xtp3   t3    n3    VDD   VDD  sky130_fd_pr__pfet_01v8_hvt  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58         $ first stage of the out taper
 xtn3   t3    n3    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58         $ first stage of the out taper
 xcf3   n3    VSS   sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xc3_0  n3    k3_0  sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95 m=1
@@ -99,9 +99,9 @@ xbp4   bn4   band4 VDD   VDD  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.24
 xbn4   bn4   band4 VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42         $ static gate drive
 
 * --------------------------------------------------------------- outputs
-xop    out   t3    VDD   VDD  sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58         $ divider, three retime clocks and the buffer
-xon    out   t3    VSS   VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58         $ divider, three retime clocks and the buffer
-xobp   outb  n3    VDD   VDD  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58         $ 10 fF, one stage for skew
+xop    out   t3    VDD   VDD  sky130_fd_pr__pfet_01v8      w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58         $ divider, three retime clocks and the buffer
+xon    out   t3    VSS   VSS  sky130_fd_pr__nfet_01v8      w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58         $ divider, three retime clocks and the buffer
+xobp   outb  n3    VDD   VDD  sky130_fd_pr__pfet_01v8_hvt  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58         $ 10 fF, one stage for skew
 xobn   outb  n3    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58         $ 10 fF, one stage for skew
 cwo    out   VSS   4f
 cwob   outb  VSS   4f

@@ -14,8 +14,9 @@ from .ngspice import run as run_ngspice
 # ---------------------------------------------------------------- settings
 BANDS          = 32
 STEPS_A_CYCLE  = 50
-SETTLE_CYCLES  = 6
+SETTLE_S       = 5e-9                       # rail and bias node after the start clamps let go
 MEASURE_CYCLES = 6
+SLOW_MARGIN    = 0.7                        # slowest corner against the fit
 RAIL_START_V   = 1.3                        # ring rail held here for the operating point
 LEAST_CYCLES   = 4
 SEARCH_VCTL    = 0.85
@@ -26,7 +27,8 @@ MOD_WORD       = 16                         # divider held at one modulus as the
 
 # Rough tt fit of the band bank, used only to size each run's time step and
 # length. The step is taken at 1.3 times the fit so that a fast corner still
-# gets about 50 steps a cycle, and a slow corner still gets five whole cycles.
+# gets about 50 steps a cycle, and the measured part lasts six cycles at 0.7
+# times the fit so that a slow corner still gets them.
 FIT_TOP_HZ   = 1.45e9                       # band 31 at 0.85 V
 FIT_SLOPE    = 0.4                          # per volt about 0.85 V
 FIT_UNIT     = 0.087                        # band unit over the fixed node load
@@ -115,7 +117,7 @@ def deck(header, netlist, points, vdd, prefix, temp=None):
     for index, (band, vctl) in enumerate(points):
         guess = guess_hz(band, vctl)
         step = 1.0 / (STEPS_A_CYCLE * FAST_MARGIN * guess)
-        stop = (SETTLE_CYCLES + MEASURE_CYCLES) / guess
+        stop = SETTLE_S + MEASURE_CYCLES / (SLOW_MARGIN * guess)
         for name, bit in zip(BAND_SOURCES, band_bits(band)):
             lines.append(f"alter {name} dc={vdd if bit else 0}")
         lines.append(f"alter vctl dc={vctl:.4f}")
@@ -164,7 +166,7 @@ def simulate(header, netlist, workdir, points, name="tune", vdd=None, temp=None)
         if not path.is_file():
             raise RuntimeError(f"{path} missing: band {band} vctl {vctl} was not simulated")
         time, (out, current) = read_wrdata(path, 2)
-        settle = SETTLE_CYCLES / guess_hz(band, vctl)
+        settle = SETTLE_S
         try:
             hz, watts = measure(time, out, current, vdd, settle)
         except ValueError as error:

@@ -62,9 +62,9 @@ The ring and drift benches load the ring output with its real next stages:
 the divider at modulus 16, retime flop 1, flop 2 and the dummy flop, and the
 buffer with one sky130_fd_sc_hd__clkbuf_16 input and 300 fF, plus the 15 fF
 wire estimate of the analog top. Ring power is taken from a supply of its
-own that feeds only the ring and ringref. Each point runs six cycles to
-settle and six to measure, started from clamps that hold the rail at 1.3 V
-for the operating point only.
+own that feeds only the ring and ringref. Each point starts from clamps that
+hold the ring unbalanced and its rail at 1.3 V for the operating point only,
+settles for 5 ns and is measured over at least six cycles.
 
 The band search rule of the logic is applied to frequencies at vctl 0.85 V:
 from band 0 up to the first band above the target, then the nearer of that
