@@ -159,3 +159,23 @@ def test_garbled_table_file_raises(tmp_path):
     path.write_text("band,f_0.50\n0,1e9\n")
     with pytest.raises(ValueError):
         read_table(path)
+
+
+# ---------------------------------------------------------------- lock band from the sweep
+def test_search_band_reads_the_085_column():
+    from ullfracn import ring_bench
+    vctl = np.array(ring_bench.SWEEP_VCTL)
+    table = bank(vctl=vctl)
+    column = table[:, ring_bench.SWEEP_VCTL.index(0.85)]
+    target = column[20] * 1.001
+    assert ring_bench.search_band(table, target) == 20
+    # a target met only at 1.2 V must not pick the band that holds it there
+    assert ring_bench.search_band(table, column[31] * 1.01) == 31
+
+
+def test_plot_refuses_a_short_table(tmp_path):
+    from ullfracn import ring_bench
+    path = tmp_path / "t.csv"
+    path.write_text("band,f_0.50\n" + "\n".join(f"{band},1e9" for band in range(32)) + "\n")
+    with pytest.raises(ValueError):
+        ring_bench.plot({"tt": path}, tmp_path / "p.png")

@@ -7,7 +7,9 @@ The ring is a current-fed oscillator of three inverters. A wide lvt PMOS
 that node to VSS. The rail voltage is not supplied but set by the inverters
 at the current they are given, between about 1.2 and 1.4 V, so the swing of
 the ring nodes does not follow VDD. Taps and the output drivers run from VDD
-and square the ring's swing up to full logic levels.
+and square the ring's swing up to full logic levels. The tap PMOS devices
+are hvt, so that they stay off with the rail at their gate when VDD is
+1.89 V.
 
 The ring current is 2.6 times the current drawn from the diode node iref.
 Two currents are drawn from it: a degenerated lvt nfet driven by vctl, and a
