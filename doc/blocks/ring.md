@@ -80,3 +80,57 @@ then the bands around the crossing.
 
 The figures below come from the schematic with junction areas and wire
 estimates.
+The ring bench figures at the three corners of the specification are listed
+below (`signoff sim signoff/ullfracn.toml ring --corner tt,ss,ff`). The
+tuning curves of every band are plotted in doc/plots/ring_tuning.png from
+the same runs.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Lowest frequency of the continuous range (GHz) | at most 0.6 | 0.372 | 0.276 | 0.524 |
+| Highest frequency of the continuous range (GHz) | at least 1.2 | 1.660 | 1.304 | 2.183 |
+| Least overlap of adjacent bands in 0.6 to 1.2 GHz (%) | at least 10 | 75.3 | 68.4 | 85.7 |
+| Band and lock vctl of 0.6 GHz (V) | 0.6 to 1.1 | 13, 0.845 | 20, 0.891 | 0, 0.852 |
+| Band and lock vctl of 1.2 GHz (V) | 0.6 to 1.1 | 28, 0.914 | 31, 0.953 | 23, 0.840 |
+| Kvco/f at 0.6 and 1.2 GHz (1/V) | | 0.44, 0.44 | 0.38, 0.36 | 0.49, 0.48 |
+| Kvco at 1.2 GHz (MHz/V) | | 531 | 432 | 577 |
+| Ring and reference power at 1.2 GHz (mW) | at most 8 | 1.76 | 1.43 | 2.08 |
+| vctl load (fF) | under 500 | 56 | 58 | 55 |
+| CPU time of the bench (s) | | 545 | 486 | 939 |
+
+The plan asks for 70% overlap and for lock within 0.1 V of 0.85 V. At ss the
+least overlap is 68.4% and 1.2 GHz locks in band 31 at 0.953 V, 0.103 V from
+0.85 V, because the binary bank's largest step falls in the top band, which
+only ss uses for 1.2 GHz. Kvco/f is 0.36 to 0.49 per volt, so Kvco/N is 18
+to 24 MHz/V rather than 15. The gain calibration sets the pump code from
+the measured slope, which gives codes near 4 to 11 for these gains.
+
+The drift bench figures are listed below
+(`signoff sim signoff/ullfracn.toml drift --corner tt,ss,ff`). The rows
+drift_window and drift_window_low hold the highest and lowest vctl.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Lowest vctl needed at the opposite corner (V) | at least 0.5 | 0.717 | 0.657 | 0.708 |
+| Highest vctl needed at the opposite corner (V) | at most 1.2 | 1.009 | 0.993 | 1.033 |
+| Largest move at fixed band and vctl 0.85 V, opposite corners (%) | at most 7 | 4.9 | 5.8 | 6.6 |
+| Supply sensitivity at fixed band and vctl (% per %) | | 0.39 | 0.39 | 0.32 |
+| CPU time of the bench (s) | | 568 | 623 | 656 |
+
+Supply sets most of the move. The reference current alone moves 2.4% at tt,
+4.4% at ss and 2.7% at ff from 1.71 to 1.89 V, and the rail source adds the
+rest through its output conductance.
+
+The start-up and reference benches give the figures below.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Tenth edge after pd release, band 0 at vctl 0.5 V (ns) | 16.2 | 20.8 | 10.1 |
+| Tenth edge after pd release, band 31 at vctl 1.2 V (ns) | 6.3 | 6.8 | 4.3 |
+| Reference current at 1.71 V, 230 ns after pd release (uA) | 178.0 | 149.9 | 208.4 |
+| Change of the reference current from 1.71 to 1.89 V (%) | 2.4 | 4.4 | 2.7 |
+
+The ring and drift benches take 8 to 16 CPU minutes a corner, against about
+6 and 8 minutes planned. Each point with the real next stages costs about
+5.5 times the ring alone (the divider alone about 3 times), and the fast
+bands at ff need the most time steps.
