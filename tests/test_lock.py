@@ -223,3 +223,10 @@ def test_frequency_word_refuses_bad_settings(text):
     from ullfracn.loop import frequency_word
     with pytest.raises(ValueError):
         frequency_word(text)
+
+
+def test_lock_plot_reads_the_word_of_the_run(tmp_path):
+    from ullfracn.lockplot import run_target
+    (tmp_path / "command.log").write_text("target_ghz = 0.618500\nband = 14\n")
+    assert run_target(tmp_path) == pytest.approx(0.6185e9)
+    assert run_target(tmp_path / "missing") == pytest.approx(1.1995e9, rel=1e-5)

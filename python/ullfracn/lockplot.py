@@ -3,6 +3,7 @@
 # ==========================================================================
 
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -15,10 +16,20 @@ from .spiceraw import read_raw
 RUNS = {
     "settle": ("settle.raw", "v(vco)",
                "Settling run: transistor detectors, pump, bias and filter,\n"
-               "behavioural oscillator and divider fitted at tt (loop bench), N.F = 23.99"),
+               "behavioural oscillator and divider fitted at tt (loop bench), N.F = {word:.2f}"),
     "loop":   ("loop.raw", "v(xtop.vco)",
-               "Whole transistor loop, N.F = 23.99, cancellation on, tt (schematic, loop_whole bench)"),
+               "Whole transistor loop, N.F = {word:.2f}, cancellation on, tt (schematic, loop_whole bench)"),
 }
+
+
+def run_target(run_folder):
+    """Target frequency the run printed, or that of the default word."""
+    log = pathlib.Path(run_folder) / "command.log"
+    if log.is_file():
+        match = re.search(r"^target_ghz\s*=\s*([0-9.eE+-]+)", log.read_text(), re.MULTILINE)
+        if match:
+            return float(match.group(1)) * 1e9
+    return (N_INT + F_FRAC / 2**20) * REF_HZ
 
 
 def plot(run_folder, output, run="settle", vdd=1.8):
@@ -29,7 +40,7 @@ def plot(run_folder, output, run="settle", vdd=1.8):
     raw, vco, title = RUNS[run]
     wave = read_raw(pathlib.Path(run_folder) / raw)
     time_s = wave["time"]
-    target = (N_INT + F_FRAC / 2**20) * REF_HZ
+    target = run_target(run_folder)
 
     # oscillator phase against the ideal output
     edges = rising_edges(time_s, wave[vco], vdd / 2)
@@ -46,7 +57,7 @@ def plot(run_folder, output, run="settle", vdd=1.8):
     lower.plot(edges * 1e6, phase_ps, linewidth=0.8)
     lower.set_ylabel("output phase (ps)")
     lower.set_xlabel("time (us)")
-    upper.set_title(title, fontsize=8)
+    upper.set_title(title.format(word=target / REF_HZ), fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
 

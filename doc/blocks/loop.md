@@ -79,3 +79,28 @@ simulation.
 With `--whole` (bench loop_whole), steps 5 and 6 are replaced by the whole deck
 for 2.5 us, which prints lock_ppm, power_mw over its last 1 us and the sel
 margin.
+
+## 4. Results with the current-fed ring
+
+The runs below were made with the current-fed ring, its reference and the
+5-bit band bank (`signoff sim signoff/ullfracn.toml loop --corner tt` and
+`--corner ss`, and `make loop NF=12.37` at tt). All figures are from the
+schematic. The settling runs at tt are plotted in doc/plots/lock_tt.png and
+doc/plots/lock_tt_nf12.37.png.
+
+| Figure | Limit | tt, N.F 23.99 | ss, N.F 23.99 | tt, N.F 12.37 |
+|---|---|---|---|---|
+| lock_ppm (settling run) | at most 100 | 33.1 | 32.5 | 0.84 |
+| band, settled vctl (V) | 0.6 to 1.1 (plan) | 28, 0.915 | 31, 1.007 | 14, 0.842 |
+| Kvco of the whole deck at the preset (MHz/V) | | 545 | 443 | 278 |
+| count_errors of intervals_checked | 0 | 0 of 9 | 0 of 9 | 0 of 9 |
+| correction_mv | below 0 | -3.28 | -6.07 | -3.36 |
+| power_mw | at most 40 | 4.26 | 3.13 | 3.12 |
+| sel_margin_ns | at least 3 | 8.26 | 7.92 | 7.87 |
+| device_count | under 850 | 807 | 807 | 807 |
+| cpu_s | | 1569 | 1357 | 1290 |
+
+The three runs ran side by side on a shared machine, so their CPU times are
+higher than a run alone. The pump code is held at 16, so with Kvco/N near 19
+to 23 MHz/V the loop gain in these runs is above the nominal one that gain
+calibration would set.
