@@ -82,10 +82,10 @@ def start_text(ring):
     for the operating point only, then let go."""
     held = ((f"{ring}.n1", 0.0), (f"{ring}.n2", RAIL_START_V), (f"{ring}.n3", 0.0),
             (f"{ring}.vring", RAIL_START_V))
-    lines = ["* Start: .ic is dropped when the operating point needs gmin stepping, and",
-             "* a ring that starts from its stalled point begins with the rail near",
-             "* 1.65 V, whose fall kicks the bias node for several ns. These clamps act",
-             "* at t = 0 only."]
+    lines = ["* ring start clamps, at t = 0 only",
+             "* .ic is lost when the operating point falls back on gmin stepping, and a",
+             "* ring started from its stalled point has its rail near 1.65 V, whose fall",
+             "* upsets the bias node for several ns."]
     lines += [f"bstart{index} 0 {node} i=(time > 0) ? 0 : 0.05*({volts} - v({node}))"
               for index, (node, volts) in enumerate(held)]
     return "\n".join(lines) + "\n"
