@@ -1,10 +1,6 @@
 # ==========================================================================
 # drift.py : lock vctl across the supply and temperature box
 # ==========================================================================
-# signoff sets the process. The bench sets supply and temperature in its own
-# decks, chooses the band for each target at each corner of the box by the
-# band search rule, and finds the vctl the same band needs at the opposite
-# corner.
 
 import csv
 import os

@@ -1,9 +1,9 @@
 # Ring bench: frequencies read before the bias node settled
 
-The first ring bench runs with the current-fed ring gave band 29 at vctl
-0.85 V 0.794 V of lock vctl for 1.2 GHz at tt with five cycles of settling,
-and 0.855 V with three. A 30-cycle trace of one point showed the frequency
-still falling by 0.2% every three cycles after 18 ns.
+The first ring bench runs with the current-fed ring put the lock vctl of
+1.2 GHz at tt at 0.794 V with five cycles of settling and at 0.855 V with
+three. A 30-cycle trace of one point (band 29, vctl 0.85 V) showed the
+frequency still falling by 0.2% every three cycles after 18 ns.
 
 The ring started from its operating point, in which the stalled inverters
 draw little current and the rail sits near 1.65 V with xsrc out of

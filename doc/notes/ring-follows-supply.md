@@ -18,4 +18,7 @@ and has its own start-up. Neither the current nor the swing follows VDD.
 With an ideal current into the rail the ring moved -0.1% from 1.71 to 1.89 V
 in a scratch transient at tt (band 15, vctl 0.85 V), so the taps and output
 stages on VDD add almost nothing. The remaining supply sensitivity comes from
-the rail source and the reference, and the drift bench prints it.
+the rail source and the reference. The drift bench gives 0.32 to 0.39% of
+frequency for 1% of supply at tt, ss and ff, and at most 6.6% of movement at
+a fixed band and vctl between opposite corners of the supply and
+temperature box.
