@@ -7,8 +7,10 @@ export PYTHONPATH := $(CURDIR)/python
 export PDK_ROOT   ?= /opt/pdk
 BUILD   := build
 JOBS    ?= 4
+NF      ?=
+LOOPDIR := $(BUILD)/signoff/ullfracn.sim.loop/spec/loop/tt
 
-.PHONY: all setup netlists model test loop loop-whole logic logic-fits spur-compare plots noise-plot crossings signoff clean
+.PHONY: all setup netlists model test loop loop-whole logic logic-fits spur-compare drift plots noise-plot crossings signoff clean
 
 all: netlists model
 
@@ -28,9 +30,10 @@ model:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
+# NF=12.37 runs the loop at another word; its plot is named after the word
 loop: setup netlists model
-	signoff sim signoff/ullfracn.toml loop --corner tt
-	$(PYTHON) -m ullfracn.lockplot $(BUILD)/signoff/ullfracn.sim.loop/spec/loop/tt doc/plots/lock_tt.png settle
+	env $(if $(NF),NF=$(NF)) signoff sim signoff/ullfracn.toml loop --corner tt
+	$(PYTHON) -m ullfracn.lockplot $(LOOPDIR) doc/plots/lock_tt$(if $(NF),_nf$(NF)).png settle
 
 # the whole transistor deck for 2.5 us at tt, over an hour
 loop-whole: setup netlists model
@@ -50,8 +53,11 @@ spur-compare: setup netlists model
 	signoff sim signoff/ullfracn.toml spur_compare --corner tt
 	$(PYTHON) -m ullfracn.model --table $(BUILD)/signoff/ullfracn.sim.spur_compare/spec/spur_compare/tt
 
+drift: setup netlists
+	signoff sim signoff/ullfracn.toml drift --corner tt
+
 plots: setup
-	signoff sim signoff/ullfracn.toml ring --corner tt
+	signoff sim signoff/ullfracn.toml ring --corner tt,ss,ff -j 1
 	$(PYTHON) -m ullfracn.ring_bench --plot
 
 # the model bench at tt and its phase noise by source

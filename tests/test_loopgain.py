@@ -130,7 +130,7 @@ def test_ring_points_apply_the_rule_to_a_known_bank(monkeypatch, tmp_path):
     monkeypatch.setattr(loopgain.ringtune, "simulate", bank)
     ring = loopgain.ring_points(tmp_path, "header", "netlist", (20.0, 14.5))
     word = ring["words"][20.0]
-    assert ring["bands"] == 16
+    assert ring["bands"] == 2 ** len(loopgain.ringtune.band_bits(0))
     assert (word["band"], word["code"]) == (8, 16)
     assert word["vctl"] == pytest.approx(0.85, abs=1e-9)
     assert word["kvco"] == pytest.approx(300e6, rel=1e-9)

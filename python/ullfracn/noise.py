@@ -289,13 +289,18 @@ def shaped_filter(frequency, psd_volts, gain, kvco):
 
 
 # ---------------------------------------------------------------- decks
-def ring_lines(band, vctl, vdd, name="xring", control="vctl"):
+def ring_lines(band, vctl, vdd, name="xring", control="vctl", loaded=True, started=True):
+    """The ring with its own reference; loaded, it drives its real next stages
+    (one loaded ring a deck, as the stage nodes are global); started, it has
+    the start clamps of a transient."""
     names, bits = loopgain.band_ports(band)
     sources = [f"v{name}_{port} {name}_{port} 0 {vdd if bit else 0}" for port, bit in zip(names, bits)]
     ports = " ".join(f"{name}_{port}" for port in names)
-    return sources + [f"{name} {control} {ports} 0 {name}_out {name}_outb VDD 0 ring",
-                      f"c{name}o  {name}_out  0 {ringtune.LOAD[0]:.4g}",
-                      f"c{name}ob {name}_outb 0 {ringtune.LOAD[1]:.4g}"]
+    lines = sources + [f"{name} {control} {ports} 0 {name}_out {name}_outb {name}_iref VDD 0 ring",
+                       f"{name}_ref 0 {name}_iref VDD 0 ringref"]
+    if loaded:
+        lines += [f".param vdd_mod={vdd}", ringtune.load_text(f"{name}_out")]
+    return lines + ([ringtune.start_text(name)] if started else [])
 
 
 def kick_deck(header, netlist, vdd, band, vctl, period_s, kicks):
@@ -315,7 +320,6 @@ def kick_deck(header, netlist, vdd, band, vctl, period_s, kicks):
         f"vctl  vctl 0 {vctl:.5f}",
         *ring_lines(band, vctl, vdd),
         f"ikick 0 {first} pwl({' '.join(points)})",
-        f".ic v({first})=0 v({second})={vdd} v({third})=0",
         ".control",
         "set num_threads=1",
         "option method=trap",
@@ -342,7 +346,7 @@ def noise_deck(header, netlist, vdd, ring_word, bias_levels, pump_code, prefix):
         "",
         "* ring with its stage outputs held",
         f"vctl  vctl 0 {vctl:.5f} ac 1",
-        *ring_lines(band, vctl, vdd),
+        *ring_lines(band, vctl, vdd, started=False),
         f"vs1   {first} h1 0",
         "vh1   h1 0 0",
         f"vs2   {second} h2 0",
@@ -368,7 +372,7 @@ def noise_deck(header, netlist, vdd, ring_word, bias_levels, pump_code, prefix):
         f"vfb   fbias 0 {vctl:.5f}",
         f"rfb   fbias fin {loopgain.BIAS_OHMS:g}",
         "xflt  fin fvctl 0 filter",
-        *ring_lines(band, vctl, vdd, name="xload", control="fvctl"),
+        *ring_lines(band, vctl, vdd, name="xload", control="fvctl", loaded=False, started=False),
         "",
         ".control",
         "set num_threads=1",

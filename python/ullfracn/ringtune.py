@@ -12,25 +12,31 @@ from .edges import frequency, rising_edges
 from .ngspice import run as run_ngspice
 
 # ---------------------------------------------------------------- settings
+BANDS          = 32
 STEPS_A_CYCLE  = 50
-SETTLE_CYCLES  = 5
-MEASURE_CYCLES = 14
-LEAST_CYCLES   = 5
-LOAD           = (25e-15, 10e-15)           # out, outb
+SETTLE_S       = 5e-9                       # rail and bias node after the start clamps let go
+MEASURE_CYCLES = 6
+SLOW_MARGIN    = 0.7                        # slowest corner against the fit
+RAIL_START_V   = 1.3                        # ring rail held here for the operating point
+LEAST_CYCLES   = 4
 SEARCH_VCTL    = 0.85
 TUNE_VCTL      = (0.5, 0.6, 0.7, 0.85, 1.0, 1.1, 1.2)
+COARSE_BANDS   = (0, 8, 16, 24, 31)         # first look of the band search
+WINDOW         = 1                          # bands each side of the guessed crossing
+MOD_WORD       = 16                         # divider held at one modulus as the ring's load
 
 # Rough tt fit of the band bank, used only to size each run's time step and
-# length. The step is taken at 1.6 times the fit so that a fast corner still
-# gets 50 steps a cycle, and a slow corner still gets five whole cycles.
-FIT_TOP_HZ   = 1.45e9
-FIT_SLOPE    = 0.45                         # per volt above 0.5 V
-FIT_UNIT     = 0.139                        # band unit over the fixed node load
-FAST_MARGIN  = 1.6
+# length. The step is taken at 1.3 times the fit so that a fast corner still
+# gets about 50 steps a cycle, and the measured part lasts six cycles at 0.7
+# times the fit so that a slow corner still gets them.
+FIT_TOP_HZ   = 1.45e9                       # band 31 at 0.85 V
+FIT_SLOPE    = 0.4                          # per volt about 0.85 V
+FIT_UNIT     = 0.087                        # band unit over the fixed node load
+FAST_MARGIN  = 1.3
 
 
 def guess_hz(band, vctl):
-    return FIT_TOP_HZ * (1 + FIT_SLOPE * max(vctl - 0.5, 0.0)) / (1 + FIT_UNIT * (15 - band))
+    return FIT_TOP_HZ * max(1 + FIT_SLOPE * (vctl - SEARCH_VCTL), 0.5) / (1 + FIT_UNIT * (BANDS - 1 - band))
 
 
 def supply_volts(header):
@@ -44,45 +50,79 @@ def supply_volts(header):
 
 
 def band_bits(band):
-    if not 0 <= band <= 15:
-        raise ValueError(f"band {band} is outside 0 to 15")
-    return [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
+    if not 0 <= band < BANDS:
+        raise ValueError(f"band {band} is outside 0 to {BANDS - 1}")
+    return [(band >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
 
 
 # ---------------------------------------------------------------- deck
-def deck(header, netlist, points, load, vdd, prefix):
-    out_load, outb_load = load
+BAND_SOURCES = ("vb4", "vb3", "vb2", "vb1", "vb0")
+
+
+def load_text(node="out"):
+    """The ring's real next stages on node, as in the analog top."""
+    mods = " ".join(f"mod{index}" for index in reversed(range(5)))
+    levels = "\n".join(f"vmod{index} mod{index} 0 {{vdd_mod}}" if (MOD_WORD >> index) & 1 else
+                       f"vmod{index} mod{index} 0 0" for index in reversed(range(5)))
+    return f"""* next stages: divider, retime pair and dummy, buffer with its spine load
+{levels}
+xdiv   {node} {mods} div_clk first VDD 0 divider
+xrt1   {node} first div_a VDD 0 retime
+xrt2   {node} div_a div_b VDD 0 retime
+xrtd   {node} div_b dummy VDD 0 retime
+xbuf   {node} clk_out VDD 0 buffer
+xspine clk_out 0 0 VDD VDD spine sky130_fd_sc_hd__clkbuf_16
+cspine clk_out 0 300f
+cwvco  {node} 0 15f
+"""
+
+
+def start_text(ring):
+    """Clamps that hold the ring unbalanced and its rail near its running level
+    for the operating point only, then let go."""
+    held = ((f"{ring}.n1", 0.0), (f"{ring}.n2", RAIL_START_V), (f"{ring}.n3", 0.0),
+            (f"{ring}.vring", RAIL_START_V))
+    lines = ["* ring start clamps, at t = 0 only",
+             "* .ic is lost when the operating point falls back on gmin stepping, and a",
+             "* ring started from its stalled point has its rail near 1.65 V, whose fall",
+             "* upsets the bias node for several ns."]
+    lines += [f"bstart{index} 0 {node} i=(time > 0) ? 0 : 0.05*({volts} - v({node}))"
+              for index, (node, volts) in enumerate(held)]
+    return "\n".join(lines) + "\n"
+
+
+def deck(header, netlist, points, vdd, prefix, temp=None):
+    """One deck that runs every (band, vctl) point in turn, at vdd and temp."""
     lines = [
         "ring tuning point by point",
         f".include {header}",
         f".include {netlist}",
+        f".param vdd_mod={vdd}",
         "",
-        "vdd   VDD   0 {vdd}",
+        f"vdd   VDD   0 {vdd}",
+        f"vddr  VDDR  0 {vdd}",
         "vctl  vctl  0 0.85",
-        "vb3   band3 0 0",
-        "vb2   band2 0 0",
-        "vb1   band1 0 0",
-        "vb0   band0 0 0",
-        "xdut  vctl band3 band2 band1 band0 0 out outb VDD 0 ring",
-        f"cout  out  0 {out_load:.4g}",
-        f"coutb outb 0 {outb_load:.4g}",
-        "",
-        "* an unbalanced start kicks the ring from the operating point",
-        ".ic v(xdut.n1)=0 v(xdut.n2)={vdd} v(xdut.n3)=0",
+        *[f"{name}   band{4 - index} 0 0" for index, name in enumerate(BAND_SOURCES)],
+        "xdut  vctl band4 band3 band2 band1 band0 0 out outb iref VDDR 0 ring",
+        "xref  0 iref VDDR 0 ringref",
+        load_text(),
+        start_text("xdut"),
         "",
         ".control",
         "set num_threads=1",
         "option method=trap",
     ]
+    if temp is not None:
+        lines.append(f"option temp={temp:g}")
     for index, (band, vctl) in enumerate(points):
         guess = guess_hz(band, vctl)
         step = 1.0 / (STEPS_A_CYCLE * FAST_MARGIN * guess)
-        stop = (SETTLE_CYCLES + MEASURE_CYCLES) / guess
-        for name, bit in zip(("vb3", "vb2", "vb1", "vb0"), band_bits(band)):
+        stop = SETTLE_S + MEASURE_CYCLES / (SLOW_MARGIN * guess)
+        for name, bit in zip(BAND_SOURCES, band_bits(band)):
             lines.append(f"alter {name} dc={vdd if bit else 0}")
         lines.append(f"alter vctl dc={vctl:.4f}")
         lines.append(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}")
-        lines.append(f"wrdata {prefix}_{index}.txt v(out) i(vdd)")
+        lines.append(f"wrdata {prefix}_{index}.txt v(out) i(vddr)")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -109,14 +149,16 @@ def measure(time, out, current, vdd, settle):
 
 
 # ---------------------------------------------------------------- sweeps
-def simulate(header, netlist, workdir, points, load=LOAD, name="tune"):
-    """(frequency in Hz, supply power in W) arrays over (band, vctl) points."""
-    vdd = supply_volts(header)
+def simulate(header, netlist, workdir, points, name="tune", vdd=None, temp=None):
+    """(frequency in Hz, supply power in W) arrays over (band, vctl) points.
+
+    The power is that of the ring and its reference, on a supply of their own."""
+    vdd = supply_volts(header) if vdd is None else vdd
     folder = pathlib.Path(workdir)
     folder.mkdir(parents=True, exist_ok=True)
     for index in range(len(points)):
         (folder / f"{name}_{index}.txt").unlink(missing_ok=True)
-    run_ngspice(folder, name, deck(header, netlist, points, load, vdd, name))
+    run_ngspice(folder, name, deck(header, netlist, points, vdd, name, temp))
 
     frequencies, powers = [], []
     for index, (band, vctl) in enumerate(points):
@@ -124,7 +166,7 @@ def simulate(header, netlist, workdir, points, load=LOAD, name="tune"):
         if not path.is_file():
             raise RuntimeError(f"{path} missing: band {band} vctl {vctl} was not simulated")
         time, (out, current) = read_wrdata(path, 2)
-        settle = SETTLE_CYCLES / guess_hz(band, vctl)
+        settle = SETTLE_S
         try:
             hz, watts = measure(time, out, current, vdd, settle)
         except ValueError as error:
@@ -134,28 +176,86 @@ def simulate(header, netlist, workdir, points, load=LOAD, name="tune"):
     return np.array(frequencies), np.array(powers)
 
 
-def tune(header, netlist, workdir, band, vctl_values, load=LOAD):
+def tune(header, netlist, workdir, band, vctl_values):
     frequencies, _ = simulate(header, netlist, workdir, [(band, v) for v in vctl_values],
-                              load, name=f"band{band:02d}")
+                              name=f"band{band:02d}")
     return frequencies
 
 
 def choose_band(search_hz, target_hz):
     search_hz = np.asarray(search_hz, dtype=float)
-    if search_hz.shape != (16,) or not np.all(np.isfinite(search_hz)):
-        raise ValueError("band search needs one finite frequency for each of the 16 bands")
+    if search_hz.shape != (BANDS,) or not np.all(np.isfinite(search_hz)):
+        raise ValueError(f"band search needs one finite frequency for each of the {BANDS} bands")
 
     # step up from band 0 until the search frequency passes the target
-    for band in range(16):
-        if search_hz[band] >= target_hz:
+    for band in range(BANDS):
+        if search_hz[band] > target_hz:
             break
     if band == 0:
         return 0
     below, above = band - 1, band
-    if search_hz[above] < target_hz:
+    if search_hz[above] <= target_hz:
         return above
     nearer_above = search_hz[above] - target_hz <= target_hz - search_hz[below]
     return above if nearer_above else below
+
+
+def search_result(search_hz, target_hz, bands=BANDS):
+    """Band the search rule picks from the bands simulated so far, or None.
+
+    search_hz maps band to its frequency at the search vctl. The rule steps
+    up from band 0 to the first band above the target and keeps the nearer
+    of it and the band below (the upper on a tie)."""
+    known = sorted(search_hz)
+    if any(band < 0 or band >= bands for band in known):
+        raise ValueError("band outside the code range")
+    values = [search_hz[band] for band in known]
+    if np.any(np.diff(values) <= 0):
+        raise ValueError("search frequencies do not rise with band")
+    above = [band for band in known if search_hz[band] > target_hz]
+    if not above:
+        return bands - 1 if bands - 1 in search_hz else None
+    first = above[0]
+    if first == 0:
+        return 0
+    if first - 1 not in search_hz:
+        return None
+    below_hz, above_hz = search_hz[first - 1], search_hz[first]
+    return first if above_hz - target_hz <= target_hz - below_hz else first - 1
+
+
+def guess_window(coarse_hz, target_hz, bands=BANDS, width=WINDOW):
+    """Bands around the crossing of target_hz, from a coarse search."""
+    known = sorted(coarse_hz)
+    if len(known) < 2:
+        raise ValueError("need two or more coarse bands")
+    logs = np.log([coarse_hz[band] for band in known])
+    if np.any(np.diff(logs) <= 0):
+        raise ValueError("coarse frequencies do not rise with band")
+    crossing = float(np.interp(np.log(target_hz), logs, known))
+    centre = int(np.clip(round(crossing), 0, bands - 1))
+    return list(range(max(centre - width, 0), min(centre + width, bands - 1) + 1))
+
+
+def band_search(frequencies, coarse_hz, target_hz, name="search"):
+    """Band for target_hz by the band search rule, simulating only the bands
+    near the crossing. frequencies(points, name) runs (band, vctl) points."""
+    search = dict(coarse_hz)
+    window = guess_window(coarse_hz, target_hz)
+    for attempt in range(4):
+        missing = [band for band in window if band not in search]
+        if missing:
+            hz = frequencies([(band, SEARCH_VCTL) for band in missing], f"{name}_{attempt}")
+            search.update(zip(missing, hz))
+        band = search_result(search, target_hz)
+        if band is not None:
+            return band, search
+        low, high = min(window), max(window)
+        if any(search[other] > target_hz for other in window):
+            window = list(range(max(low - 2 * WINDOW - 1, 0), low))
+        else:
+            window = list(range(high + 1, min(high + 2 * WINDOW + 2, BANDS)))
+    raise RuntimeError(f"band search for {target_hz:.4g} Hz did not settle")
 
 
 def vctl_for(vctl_values, frequencies, target_hz):
@@ -182,11 +282,11 @@ def vctl_for(vctl_values, frequencies, target_hz):
     return vctl, float(np.polyval(np.polyder(fit), vctl))
 
 
-def lock_point(header, netlist, workdir, target_hz, load=LOAD):
+def lock_point(header, netlist, workdir, target_hz):
     """(band, vctl in V, Kvco in Hz/V) where the ring meets target_hz."""
-    search, _ = simulate(header, netlist, workdir, [(band, SEARCH_VCTL) for band in range(16)],
-                         load, name="search")
+    search, _ = simulate(header, netlist, workdir, [(band, SEARCH_VCTL) for band in range(BANDS)],
+                         name="search")
     band = choose_band(search, target_hz)
-    frequencies = tune(header, netlist, workdir, band, TUNE_VCTL, load)
+    frequencies = tune(header, netlist, workdir, band, TUNE_VCTL)
     vctl, kvco = vctl_for(TUNE_VCTL, frequencies, target_hz)
     return band, vctl, kvco
