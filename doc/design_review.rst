@@ -30,7 +30,7 @@ tree yet; where it does not, the item is listed in signoff/pending.
        of ref_clk
      - loop bench prints sel_margin_ns and fails below 3 ns; datapath bench
        checks that sel changes only on the falling edge
-     - yes (8.29 ns at tt)
+     - yes (8.26 ns at tt, loop bench of the current ring)
    * - DR-2
      - C1 80 pF with a 0.75 to 1.33 gain window gives 2.09 dB of peaking at ff
        and 2.82 MHz at ss, worse with the ring's vctl load
@@ -39,7 +39,7 @@ tree yet; where it does not, the item is listed in signoff/pending.
        calibrated gain window 0.85 to 1.2
      - bandwidth and peaking rows at every corner, filter script test at the
        RC corners
-     - no (model)
+     - yes (model bench bandwidth and peaking, see the README)
    * - DR-3
      - first band whose 0.85 V count reaches the target puts lock at 0.36 V,
        and cal_fail at ss from N.F 21.48
@@ -47,14 +47,14 @@ tree yet; where it does not, the item is listed in signoff/pending.
      - choose the nearer of two neighbouring bands, cal_fail only outside the
        chosen band's 0.5 and 1.2 V counts
      - logic bench at N.F 12.0, mid-band and 24.0; model lock there
-     - no (logic)
+     - yes (logic bench cold starts at each fit; model bench bands by the same rule)
    * - DR-4
      - gain calibration measures the chord, not the slope at lock, so loop
        gain reaches 0.62 of nominal
      - serious
      - three counts over 1024 cycles, parabola, slope at the target
      - ring bench local gain against the fit; logic bench pump code
-     - no (logic)
+     - yes (logic bench pump code against the model's local slope)
    * - DR-5
      - unequal retime loads give 12 to 21 ps of A/B skew, a -32.5 dBc spur
      - serious
@@ -62,19 +62,19 @@ tree yet; where it does not, the item is listed in signoff/pending.
        whole A/B skew, path swap as fallback
      - retime bench prints the A/B delay error; detector bench skew with
        mismatch; model spur rows
-     - retime bench yes (2.3 ps at tt); skew with mismatch no
+     - retime bench yes (2.3 ps at tt); pfdcp skew 0.04 to 0.76 ps at nominal devices; skew with mismatch no
    * - DR-6
      - a stopped reference leaves locked asserted with vctl at 0
      - serious
      - div_clk watchdog, vctl held at 0.85 V, restart on return
      - logic bench loss-of-reference case
-     - no (logic)
+     - yes (logic bench reference_loss and cal_fail_timeout)
    * - DR-7
      - N and F written one at a time pass through refused or out-of-band words
      - serious
      - shadow registers checked as a pair on LOAD
      - logic bench cases for both write orders
-     - no (logic)
+     - yes (logic bench write_orders_top, refused_pair, step_in_band)
    * - DR-8
      - the loop run and a trim sweep exceed the CPU budget
      - moderate
@@ -85,14 +85,14 @@ tree yet; where it does not, the item is listed in signoff/pending.
        bench makes the specification's two runs in its place: a settling run
        with behavioural oscillator and divider fitted to the whole deck at
        the corner, then ten reference cycles of the whole deck
-     - yes; 798 devices; the whole-deck run is make loop-whole
+     - yes; 807 devices with the ring reference; the whole-deck run is make loop-whole
    * - DR-9
      - ring flicker can push jitter over 12 ps at 125 C
      - moderate
      - starving devices 1 um or longer beside an unstarved path, 1/f^3 corner
        budgeted at 5 MHz
      - noise budget prints the 1/f^3 corner at every corner
-     - ring sizing yes; noise budget no
+     - ring sizing yes; the noise budget prints the corner, which misses the plan's 5 MHz (listed as ring_noise_budget)
    * - DR-10
      - 0.51 V left for the UP source at ss and vctl 1.2 V, too little for a
        cascode
@@ -129,32 +129,34 @@ as it stands in this tree.
      - clear on both detectors; acquire on path A alone, clear B on a falling
        ref_clk edge before sharing cells; repeat after a slip
      - release at every phase in the logic bench
-     - not built (sequencer)
+     - built: the detectors have clear inputs and the logic releases on path A;
+       logic bench release at 8 divider phases
    * - R2-2
      - range extension miscounts when M alternates between 15 and 16
      - bypassed cell held in the state that starts a full count, range
        switched only at the output edge
-     - divider_seq bench with 15-16-15 and 24-23-25 sequences, mod set 0.41
-       and 1.67 ns after the output edge; project row divider_sequence at
-       every corner
-     - fixed at tt and ff (0 miscounts in 24 intervals); at ss 6 of 24
-       intervals miscount, listed
+     - divider_seq bench with 15-16-15, 15-18-15, 14-17-14, 24-23-25 and the
+       moduli 11 and 26, each word launched early and late on div_clk at the
+       ring's top frequency of the corner; project row divider_sequence at
+       every corner; fault divider_last_cell_free
+     - fixed at every corner (0 miscounts, divider_seq bench); the ss misses
+       came from the late mod4 step, and the first cell at ss was mended by
+       a latched second cell
    * - R2-3
      - a LOAD outside the present band keeps the band and never relocks
      - compare the new target with the stored band fit, restart band search
        when it is outside the usable vctl range
      - logic case 12.0 to 24.0 to 12.0
-     - not built (sequencer)
+     - built; logic bench trip_12_24_12
    * - R2-4
      - the band chosen at one supply leaves too little vctl range after the
        supply moves by 10%
      - budget ring drift over supply and temperature, space the bands or
        regulate the ring
      - calibrate at one supply and temperature extreme, run at the other
-     - holds, open and listed. The ring alone at tt in band 13 gives
-       1.363 GHz at 1.89 V and 1.056 GHz at 1.71 V for vctl 0.85 V, and
-       reaches only 1.197 GHz at 1.2 V on 1.71 V, so a loop locked at 1.89 V
-       loses lock when the supply falls
+     - fixed by the current-fed ring with its own reference (R3-1); drift
+       bench at every process corner, project rows drift_window and
+       drift_window_low
    * - R2-5
      - no configuration checks the drawn pump
      - a configuration of kind analog for the drawn pump and mirror with DRC,
@@ -166,4 +168,109 @@ as it stands in this tree.
      - running count of divider against reference edges, lock within 1 and
        lost at 2
      - logic case with a small permanent error
-     - not built (lock detector)
+     - built; logic bench slow_slip
+
+3. Findings on the first loop
+=============================
+
+The first transistor loop was read as netlists and waveforms, and the changed
+plan was read once more. The cases below were worked with the loop's measured
+figures.
+
+.. list-table:: Findings on the first loop
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - R3-1
+     - the ring follows its supply 2.5 times faster than its control (band 13
+       at 0.85 V: 1.363 GHz at 1.89 V, 1.056 GHz at 1.71 V), so lock is lost
+       inside the supply range
+     - serious
+     - current-fed ring on a rail that its inverters set, fed from a
+       self-biased reference block (cells/ringref.spice); no current or swing
+       follows VDD
+     - drift bench at every process corner, rows drift_window and
+       drift_window_low
+     - met (vctl 0.657 to 1.033 V, at most 6.6% movement at a fixed band and
+       vctl, drift bench)
+   * - R3-2
+     - the band range misses 0.6 GHz at ff and reaches 1.2 GHz at ss only at
+       1.197 V, and the ring bench loads are lighter than the real ones
+     - serious
+     - 5-bit band bank; the ring bench loads the ring with the divider, the
+       retime pair and its dummy, and the buffer with its spine load
+     - ring bench rows and the lock vctl of 0.6 and 1.2 GHz at every corner
+     - met (0.276 to 0.524 GHz low, 1.304 to 2.183 GHz high, lock 0.840 to
+       0.953 V, ring bench)
+   * - R3-3
+     - with 41% overlap lock can sit 0.21 V from 0.85 V, and drift then needs
+       vctl beyond 1.2 V
+     - serious
+     - bands overlap by 70% so that the nearer-band rule places lock within
+       0.1 V of 0.85 V
+     - ring bench overlap and lock vctl; drift bench
+     - drift met; at ss the overlap is 68.4% and 1.2 GHz locks 0.103 V from
+       0.85 V, listed as ring_band_plan
+   * - R3-4
+     - a released loop would stay on path A through the whole 2.5 us loop
+       bench
+     - serious
+     - the loop bench starts the logic in the shared state, as after release
+     - loop bench sel_edges and sel margin
+     - yes (the co-simulated datapath shares the cells from reset)
+   * - R3-5
+     - an in-band LOAD can leave lock at 1.16 V with no drift room, and slips
+       repeat silently
+     - serious
+     - in band judged at the fit's 0.6 and 1.1 V points; a second failed
+       window restarts band search and sets lost_lock
+     - logic bench load_outside_0v6_1v1 and slow_slip
+     - yes
+   * - R3-6
+     - the relock step could cross a band edge at ss, where a band search
+       costs 110 to 184 us
+     - serious
+     - step chosen from one band's fit at each corner; the model fails if
+       the band changed
+     - model bench relock_us
+     - partly: the step is chosen from the band's fit and a settled vctl
+       outside 0.6 to 1.1 V fails the run, but the whole logic is not yet
+       co-simulated (listed as relock_whole_logic)
+   * - R3-7
+     - a 5-bit pump code wraps at ss, giving a loop gain near 0.35
+     - moderate
+     - the code saturates at 0 and 31, and STATUS flags it
+     - logic bench pump_code_clamp; model bandwidth at every corner
+     - yes
+   * - R3-8
+     - the reset overlap of two buffer delays may not turn the bus switches
+       fully on, a dead zone near zero phase
+     - moderate
+     - none needed: the pfdcp bench finds no dead zone at any corner
+     - pfdcp bench overlap_ps and the charge against phase
+     - yes (least overlap 255 ps at ff, charge slope at the offset 2 to 3%
+       above Icp, pfdcp bench)
+   * - R3-9
+     - the model bench runs 8 times and pfdcp 27 times in CI, and jitter down
+       to 10 kHz needs a long residue
+     - moderate
+     - the residue from the bit-exact datapath reference over 2^17 cycles;
+       sample runs compute only the sampled row's figure
+     - CPU time of each bench, printed as cpu_s
+     - yes
+   * - R3-10
+     - cancellation was shown at one word only; a word whose F is a multiple
+       of 1/16 carried an estimated -27 dBc
+     - moderate
+     - the fractional spur row takes the worst over near-integer words and
+       exact sixteenths, each printed
+     - model bench frac_spur at every corner and with 5 mismatch samples;
+       make spur-compare
+     - yes
+

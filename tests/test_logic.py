@@ -69,7 +69,7 @@ GOOD_HEADER = "band,f_0.40,f_0.60,f_0.85,f_1.10\n"
     "",
     GOOD_HEADER + "0,1e8,2e8,3e8,4e8\n",                                  # one band only
     "code,f_0.40,f_0.60,f_0.85,f_1.10\n0,1,2,3,4\n1,2,3,4,5\n",         # first column
-    "band,f_0.40,f_0.60,f_0.85\n0,1e8,2e8,3e8\n1,2e8,3e8,4e8\n",       # three points
+    "band,f_0.40,f_0.85\n0,1e8,2e8\n1,2e8,3e8\n",                       # two points
     GOOD_HEADER + "0,1e8,2e8,3e8,4e8\n1,2e8,3e8,4e8\n",                  # short row
     GOOD_HEADER + "0,1e8,2e8,3e8,4e8\n2,2e8,3e8,4e8,5e8\n",              # band skipped
     GOOD_HEADER + "0,1e8,2e8,-3e8,4e8\n1,2e8,3e8,4e8,5e8\n",             # negative
@@ -108,13 +108,28 @@ def test_render_needs_every_corner_and_band_count():
 
 
 def test_committed_include_is_current(tmp_path):
-    tables = {corner: CASES / f"ring_synthetic_{corner}.csv" for corner in fits_sv.CORNERS}
-    for corner, path in tables.items():
-        _, table = fits_sv.read_tuning(path)
+    committed = (ROOT / "tests" / "rtl" / "loop_fits.svh").read_text()
+    description = committed.splitlines()[5].removeprefix("// Band tables: ").removesuffix(".")
+    tables = {corner: CASES / f"ring_tuning_{corner}.csv" for corner in fits_sv.CORNERS}
+    text = fits_sv.generate(tables, tmp_path / "loop_fits.svh", description)
+    assert text == committed
+    assert "ring bench" in description
+
+
+def test_three_point_table_gives_its_parabola():
+    vctl = np.array([0.5, 0.85, 1.2])
+    rows = np.array([[0.8e9, 1.0e9, 1.15e9], [0.9e9, 1.1e9, 1.3e9]])
+    fits = fits_sv.fit_bands(vctl, rows)
+    assert fits.shape == (2, 4)
+    assert np.allclose(fits[:, 3], 0)
+    for fit, row in zip(fits, rows):
+        assert np.allclose(np.polynomial.polynomial.polyval(vctl - fits_sv.V0, fit), row)
+
+
+def test_synthetic_tables_are_the_committed_cases():
+    for corner in fits_sv.CORNERS:
+        _, table = fits_sv.read_tuning(CASES / f"ring_synthetic_{corner}.csv")
         assert np.allclose(table, fits_sv.synthetic_table(corner), rtol=1e-6)
-    text = fits_sv.generate(tables, tmp_path / "loop_fits.svh", fits_sv.SYNTH_DESCRIPTION)
-    assert text == (ROOT / "tests" / "rtl" / "loop_fits.svh").read_text()
-    assert "synthetic" in text.splitlines()[5]
 
 
 # ----------------------------------------------------------------------------

@@ -57,8 +57,8 @@ def read_tuning(path):
     if names[0] != "band":
         raise ValueError(f"{path}: first column must be band")
     columns = [index for index, name in enumerate(names) if name.startswith("f_")]
-    if len(columns) < DEGREE + 1:
-        raise ValueError(f"{path}: {len(columns)} vctl points, need {DEGREE + 1}")
+    if len(columns) < 3:
+        raise ValueError(f"{path}: {len(columns)} vctl points, need 3 or more")
     vctl = np.array([float(names[index][2:]) for index in columns])
 
     rows = []
@@ -81,14 +81,19 @@ def read_tuning(path):
 
 
 def fit_bands(vctl, table, window=FIT_WINDOW):
-    """Polynomial coefficients k0..k3 of each band in (vctl - V0), in Hz."""
+    """Polynomial coefficients k0..k3 of each band in (vctl - V0), in Hz.
+
+    A table of three points (the ring bench's 0.5, 0.85 and 1.2 V) gives the
+    parabola through them, the curve the gain calibration fits, with k3 = 0."""
     vctl = np.asarray(vctl, dtype=float)
     inside = (vctl >= window[0] - 1e-9) & (vctl <= window[1] + 1e-9)
-    if inside.sum() < DEGREE + 1:
+    if inside.sum() < 3:
         raise ValueError("too few vctl points inside the fit window")
+    degree = min(DEGREE, int(inside.sum()) - 1)
     x = vctl[inside] - V0
-    return np.array([np.polynomial.polynomial.polyfit(x, row[inside], DEGREE)
-                     for row in np.asarray(table, dtype=float)])
+    fits = [np.polynomial.polynomial.polyfit(x, row[inside], degree)
+            for row in np.asarray(table, dtype=float)]
+    return np.array([np.pad(fit, (0, DEGREE - degree)) for fit in fits])
 
 
 def synthetic_table(corner):

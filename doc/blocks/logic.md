@@ -208,14 +208,13 @@ corner:
 
     make logic-fits RING_TABLES="tt=TT.csv ss=SS.csv ff=FF.csv" RING_RUNS="the runs"
 
-The committed include is generated from a synthetic table set (tests/cases/), not from
-ring runs: 32 bands 6% apart, Kvco/f of 0.35/V at 0.85 V with a bend, the whole bank
-x0.8 at ss and x1.25 at ff. The pump currents at code 16 are those of the cp bench (94.9,
-76.2 and 119.6 uA), the preset levels those of the bias bench, and the filter values
-those of the architecture at the RC corners of the design review (DR-2) with 90 fF of
-ring load. The include must be regenerated from the 32-band ring's three corner runs
-once they exist. Until then the bench shows the logic against a plausible ring, not
-against this ring.
+The committed include is generated from the ring bench's tuning tables of the
+current-fed 32-band ring at tt, ss and ff (tests/cases/ring_tuning_*.csv, three vctl
+points a band, so each band's law is the parabola through 0.5, 0.85 and 1.2 V). The pump
+currents at code 16 are those of the cp bench (94.9, 76.2 and 119.6 uA), the preset
+levels those of the bias bench, and the filter values those of the architecture at the
+RC corners of the design review (DR-2) with 90 fF of ring load. A synthetic table set
+(tests/cases/ring_synthetic_*.csv) is kept for the generator's tests.
 
 Every case prints its checks passed and failed. A locked loop is checked for the
 following: the band that the search rule gives on the model's own 0.85 V counts (either
@@ -227,7 +226,7 @@ ppm of the target over 20 us, both detectors released with no pulse wider than 3
 moving at a fractional word with cancellation on, and STATUS reading locked and shared.
 
 The cases and their results are listed below. The run is the logic bench in Icarus 13 on
-the synthetic fits.
+the ring bench's fits.
 
 | Case | What it shows | Checks |
 |---|---|---|
@@ -246,21 +245,22 @@ the synthetic fits.
 | slow_slip | a 500 ppm error clears locked and restarts band search | 5 passed |
 | release_at | slip at 20.3, path A released with the divider edge 0.3 to 17.8 ns before the releasing edge, in 2.5 ns steps | 128 passed |
 
-The sign-off bench (signoff sim, logic at tt) gave 29 cases, 393 checks passed and 0
-failed, and 0 unknown bits in the reset test, in 185 CPU seconds. The figures of the cold
-starts are below, from the same run.
+The sign-off bench (signoff sim signoff/ullfracn.toml logic --corner tt, on the ring
+bench's fits) gave 29 cases, 393 checks passed and 0 failed, and 0 unknown bits in the
+reset test, in 175 CPU seconds. The figures of the cold starts are below, from the same
+run.
 
 | Fit | N.F | Band | Pump | c0, c1, c2 | Lock (V) | Gain |
 |---|---|---|---|---|---|---|
-| tt | 12.0 | 10 | 9 | 904, 1053, 1164 | 0.774 | 0.998 |
-| tt | 17.77 | 16 | 13 | 866, 1008, 1114 | 0.895 | 1.002 |
-| tt | 24.0 | 21 | 14 | 858, 999, 1104 | 0.923 | 1.001 |
-| ss | 12.0 | 14 | 10 | 903, 1048, 1159 | 0.749 | 1.070 |
-| ss | 17.77 | 20 | 13 | 865, 1003, 1110 | 0.865 | 1.038 |
-| ss | 24.0 | 26 | 9 | 908, 1054, 1166 | 0.733 | 1.048 |
-| ff | 12.0 | 5 | 14 | 855, 997, 1100 | 0.974 | 0.939 |
-| ff | 17.77 | 12 | 13 | 869, 1013, 1117 | 0.925 | 0.965 |
-| ff | 24.0 | 17 | 14 | 861, 1003, 1107 | 0.954 | 0.962 |
+| tt | 12.0 | 13 | 8 | 903, 1026, 1195 | 0.845 | 1.008 |
+| tt | 17.77 | 23 | 8 | 903, 1025, 1192 | 0.847 | 1.001 |
+| tt | 24.0 | 28 | 7 | 879, 996, 1157 | 0.920 | 0.983 |
+| ss | 12.0 | 21 | 14 | 934, 1041, 1174 | 0.760 | 1.067 |
+| ss | 17.77 | 28 | 15 | 941, 1043, 1173 | 0.752 | 1.053 |
+| ss | 24.0 | 31 | 13 | 876, 972, 1091 | 0.962 | 1.038 |
+| ff | 12.0 | 0 | 5 | 901, 1042, 1250 | 0.852 | 0.968 |
+| ff | 17.77 | 14 | 4 | 878, 1016, 1217 | 0.910 | 0.952 |
+| ff | 24.0 | 22 | 4 | 869, 1005, 1203 | 0.934 | 0.963 |
 
 The ss gains sit above 1 and the ff gains below because the presets follow the supply
 (0.478, 0.808 and 1.143 V at ss), while the rule takes them 0.35 V apart.

@@ -11,7 +11,7 @@ The model is an ngspice loop built by python/ullfracn/model.py at each corner an
 - The filter is cells/filter.spice at the corner, with the kit's resistors and MIM capacitors.
 - The pump code is the one the gain calibration chooses for the word at that corner, from the divider counts over 1024 reference cycles that the ring's own frequencies at 0.5, 0.85 and 1.2 V give, with the pump-table entry at its reset value of 16.
 
-The detector and pump figures (cell currents, overlap, skew, charge against phase) come from `pfdcp.block_figures`, run at the calibrated pump code. The version in this branch simulates the cell currents (one cell at a time on each path, output held at 0.85 V) and the overlap of one detector. It sets the skew to zero and builds the charge curve from the overlap and the measured currents, so it carries no pump nonlinearity.
+The detector and pump figures (cell currents, overlap, skew, charge against phase) come from `pfdcp.block_figures`, the same code as the pfdcp bench, run on transistors at the calibrated pump code and at the corner and sample of the run. The small-signal part of the bench (bandwidth, peaking and the noise budget, doc/blocks/budget.md) takes its pump current and overlap from the same runs, so each pump code is simulated once a run.
 
 ## 2. Logic interface
 
