@@ -33,7 +33,6 @@ from .edges import frequency, rising_edges
 from .lock import (crossings, frequency_error_ppm, high_intervals, interval_counts, least_gap,
                    mean_power, modulus_words, quiet_change)
 from .netcount import count_devices
-from .spiceraw import read_raw
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 WHOLE_INCLUDES = (ROOT / "cells" / "ullfracn_core.spice", ROOT / "cells" / "ullfracn_edge.spice",
@@ -239,16 +238,6 @@ SETTLE_SAVES = (["time", "v(vctl)", "v(ref)", "v(vco)", "v(div_a)", "v(xcore.xfl
                 + [f"v(xcore.{name})" for name in PULSES] + SEL_SAVES)
 
 
-def run_deck(folder, name, text):
-    """Run a deck and return its waveforms."""
-    raw = folder / f"{name}.raw"
-    raw.unlink(missing_ok=True)
-    ngspice.run(folder, name, text)
-    if not raw.is_file():
-        raise RuntimeError(f"ngspice wrote no {raw.name} in {folder}")
-    return read_raw(raw)
-
-
 def whole_step():
     return 1.0 / (TARGET_HZ * STEPS_A_CYCLE)
 
@@ -257,7 +246,7 @@ def open_loop(folder, name, header, netlist, vdd, band, vctl, stop, preset=0):
     """Waveforms of the whole deck with the reference held low."""
     text = deck(header, netlist, vdd, 1.0, stop, PRE_SAVES, f"{name}.raw", transistor_loop(band),
                 "div_clk", transistor_ics(vctl), whole_step(), preset, WHOLE_INCLUDES)
-    return run_deck(folder, name, text)
+    return ngspice.run_raw(folder, name, text)
 
 
 def held(folder, header, netlist, vdd, band, preset):
@@ -362,14 +351,14 @@ def settling_run(folder, header, netlist, vdd, band, law_v, law_hz, vctl, fit):
     includes = (ROOT / "cells" / "ullfracn_core.spice",)
 
     # where the behavioural divider's first edge falls, reference held low
-    wave = run_deck(folder, "settle_align",
+    wave = ngspice.run_raw(folder, "settle_align",
                     deck(header, netlist, vdd, 1.0, RESET_S + 1.5 * DIVIDER_START / TARGET_HZ,
                          ["time", "v(div_a)"],
                          "settle_align.raw", loop, "div_a", ics, step, 0, includes,
                          SETTLE_MOST_S))
     ref_start = first_edge(wave, "v(div_a)", RESET_S, vdd) + PHASE_LEAD_S - REF_PATH_S
 
-    wave = run_deck(folder, "settle",
+    wave = ngspice.run_raw(folder, "settle",
                     deck(header, netlist, vdd, ref_start, RUN_S, SETTLE_SAVES, "settle.raw",
                          loop, "div_a", ics, step, 0, includes, SETTLE_MOST_S))
     return wave, ref_start
@@ -382,7 +371,7 @@ def transistor_run(folder, header, netlist, vdd, band, vctl, filter_v, ref_start
     text = deck(header, netlist, vdd, ref_start, stop, WHOLE_SAVES, "transistor.raw",
                 transistor_loop(band), "div_clk", transistor_ics(vctl, filter_v), whole_step(),
                 0, WHOLE_INCLUDES)
-    return run_deck(folder, "transistor", text)
+    return ngspice.run_raw(folder, "transistor", text)
 
 
 def whole_run(folder, header, netlist, vdd, band, vctl, ref_start):
@@ -390,7 +379,7 @@ def whole_run(folder, header, netlist, vdd, band, vctl, ref_start):
     text = deck(header, netlist, vdd, ref_start, RUN_S, WHOLE_SAVES, "loop.raw",
                 transistor_loop(band), "div_clk", transistor_ics(vctl), whole_step(),
                 0, WHOLE_INCLUDES)
-    return run_deck(folder, "loop", text)
+    return ngspice.run_raw(folder, "loop", text)
 
 
 def lock_figures(wave, vco, vdd):

@@ -18,7 +18,6 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 import numpy as np  # noqa: E402
 
 from . import budget, build, calibration, ngspice, pfdcp, ringtune
-from .spiceraw import read_raw
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 
@@ -599,14 +598,9 @@ class Model:
     def run(self, name, fit, figures, words, stop, lead=START_LEAD_S, vctl=None, save_from=0.0,
             gain=()):
         """Run one model deck and return its waveforms."""
-        raw = self.folder / f"{name}.raw"
-        raw.unlink(missing_ok=True)
         text = model_deck(self.header, self.netlist, self.vdd, fit, figures, words, stop,
-                          lead=lead, vctl=vctl, save_from=save_from, raw=raw.name, gain=gain)
-        ngspice.run(self.folder, name, text)
-        if not raw.is_file():
-            raise RuntimeError(f"ngspice wrote no {raw.name} in {self.folder}")
-        return read_raw(raw)
+                          lead=lead, vctl=vctl, save_from=save_from, raw=f"{name}.raw", gain=gain)
+        return ngspice.run_raw(self.folder, name, text)
 
 
 def reference_edges(fit, ratio, lead, stop):

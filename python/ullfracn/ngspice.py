@@ -7,6 +7,8 @@ import re
 import resource
 import subprocess
 
+from .spiceraw import read_raw
+
 
 def run(folder, name, text):
     """Write folder/name.sp, run it in batch mode, and return its CPU seconds."""
@@ -26,3 +28,13 @@ def run(folder, name, text):
         first = errors[0] if errors else f"exit code {result.returncode}"
         raise RuntimeError(f"ngspice failed on {path}: {first}")
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def run_raw(folder, name, text):
+    """Run a deck that writes name.raw, and return its waveforms."""
+    raw = pathlib.Path(folder) / f"{name}.raw"
+    raw.unlink(missing_ok=True)
+    run(folder, name, text)
+    if not raw.is_file():
+        raise RuntimeError(f"ngspice wrote no {raw.name} in {folder}")
+    return read_raw(raw)

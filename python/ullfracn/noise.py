@@ -14,7 +14,7 @@ import numpy as np
 
 from . import datapath_ref, loopgain, ringtune
 from .edges import rising_edges
-from .ngspice import run as run_ngspice
+from .ngspice import run as run_ngspice, run_raw
 from .spiceraw import read_raw
 
 # ---------------------------------------------------------------- settings
@@ -433,13 +433,8 @@ def ring_kicks(folder, header, netlist, vdd, word, ref_hz=REF_HZ):
     """Impulse sensitivity and the free-running cycle of the ring at a lock point."""
     period = 1 / (word["ratio"] * ref_hz)
     kicks = kick_times(period)
-    raw = folder / "kicks.raw"
-    raw.unlink(missing_ok=True)
-    run_ngspice(folder, "kicks", kick_deck(header, netlist, vdd, word["band"], word["vctl"],
-                                           period, kicks))
-    if not raw.is_file():
-        raise RuntimeError("the kick run wrote no waveforms")
-    wave = read_raw(raw)
+    wave = run_raw(folder, "kicks", kick_deck(header, netlist, vdd, word["band"], word["vctl"],
+                                              period, kicks))
     time_s = np.real(wave["time"])
     edges = rising_edges(time_s, np.real(wave["v(xring_out)"]), vdd / 2)
     phases, isf, fitted = sensitivity(edges, kicks, period, KICK_CHARGE_C)

@@ -14,7 +14,6 @@ import numpy as np
 from . import ngspice, ringtune
 from .edges import rising_edges
 from .lock import high_intervals
-from .spiceraw import read_raw
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 CORE = ROOT / "cells" / "ullfracn_core.spice"
@@ -502,15 +501,6 @@ write {raw}
 
 
 # ---------------------------------------------------------------- runs
-def run_raw(folder, name, text):
-    raw = folder / f"{name}.raw"
-    raw.unlink(missing_ok=True)
-    ngspice.run(folder, name, text)
-    if not raw.is_file():
-        raise RuntimeError(f"ngspice wrote no {raw.name} in {folder}")
-    return read_raw(raw)
-
-
 def charge_run(folder, name, header, netlist, vdd, phases, trim=TRIM_CODE, vctl=HOLD_V,
                pump_code=PUMP_CODE, steady=False):
     """Net charge of each phase into the held output, and the least reset
@@ -520,7 +510,7 @@ def charge_run(folder, name, header, netlist, vdd, phases, trim=TRIM_CODE, vctl=
     cycle read follows one like it, as in lock."""
     run = [phase for phase in phases for _ in range(2)] if steady else [phases[0], *phases]
     raw = f"{name}.raw"
-    wave = run_raw(folder, name, charge_deck(header, netlist, vdd, run, trim, vctl,
+    wave = ngspice.run_raw(folder, name, charge_deck(header, netlist, vdd, run, trim, vctl,
                                              pump_code, raw))
     period = 1.0 / REF_HZ
     ref_edges, _ = cycle_edges(run)
@@ -590,7 +580,7 @@ def offset_run(folder, header, netlist, vdd, **deck):
 
 
 def skew_run(folder, header, netlist, vdd, vctl=HOLD_V, pump_code=PUMP_CODE):
-    wave = run_raw(folder, "skew", skew_deck(header, netlist, vdd, vctl, pump_code, "skew.raw"))
+    wave = ngspice.run_raw(folder, "skew", skew_deck(header, netlist, vdd, vctl, pump_code, "skew.raw"))
     gate = {path: 0.5 * (wave[f"v(dn_{path})"] + vdd - wave[f"v(xcp.dnb_{path})"])
             for path in ("a", "b")}
     return skew(wave["time"], wave["v(vco)"], wave["v(div_a)"], wave["v(div_b)"],
@@ -679,7 +669,7 @@ def nominal(folder, header, netlist, vdd):
     print(f"ring_band = {band}")
     print(f"ring_vctl_v = {lock_vctl:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
-    wave = run_raw(folder, "spur", spur_deck(header, netlist, vdd, offset, HOLD_V, PUMP_CODE,
+    wave = ngspice.run_raw(folder, "spur", spur_deck(header, netlist, vdd, offset, HOLD_V, PUMP_CODE,
                                              "spur.raw"))
     ref_edges, _ = cycle_edges([offset] * (SPUR_SETTLE + SPUR_CYCLES))
     start = ref_edges[SPUR_SETTLE] - WINDOW_LEAD_S
