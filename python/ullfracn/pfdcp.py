@@ -511,7 +511,7 @@ def charge_run(folder, name, header, netlist, vdd, phases, trim=TRIM_CODE, vctl=
     run = [phase for phase in phases for _ in range(2)] if steady else [phases[0], *phases]
     raw = f"{name}.raw"
     wave = ngspice.run_raw(folder, name, charge_deck(header, netlist, vdd, run, trim, vctl,
-                                             pump_code, raw))
+                                                     pump_code, raw))
     period = 1.0 / REF_HZ
     ref_edges, _ = cycle_edges(run)
     starts = (ref_edges[1::2] if steady else ref_edges[1:]) - WINDOW_LEAD_S
@@ -580,7 +580,8 @@ def offset_run(folder, header, netlist, vdd, **deck):
 
 
 def skew_run(folder, header, netlist, vdd, vctl=HOLD_V, pump_code=PUMP_CODE):
-    wave = ngspice.run_raw(folder, "skew", skew_deck(header, netlist, vdd, vctl, pump_code, "skew.raw"))
+    wave = ngspice.run_raw(folder, "skew",
+                           skew_deck(header, netlist, vdd, vctl, pump_code, "skew.raw"))
     gate = {path: 0.5 * (wave[f"v(dn_{path})"] + vdd - wave[f"v(xcp.dnb_{path})"])
             for path in ("a", "b")}
     return skew(wave["time"], wave["v(vco)"], wave["v(div_a)"], wave["v(div_b)"],
@@ -669,8 +670,8 @@ def nominal(folder, header, netlist, vdd):
     print(f"ring_band = {band}")
     print(f"ring_vctl_v = {lock_vctl:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
-    wave = ngspice.run_raw(folder, "spur", spur_deck(header, netlist, vdd, offset, HOLD_V, PUMP_CODE,
-                                             "spur.raw"))
+    wave = ngspice.run_raw(folder, "spur", spur_deck(header, netlist, vdd, offset, HOLD_V,
+                                                     PUMP_CODE, "spur.raw"))
     ref_edges, _ = cycle_edges([offset] * (SPUR_SETTLE + SPUR_CYCLES))
     start = ref_edges[SPUR_SETTLE] - WINDOW_LEAD_S
     worst, harmonic, _ = spur_dbc(wave["time"], wave["v(vctl)"], kvco, REF_HZ, start,
