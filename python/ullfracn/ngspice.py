@@ -11,18 +11,23 @@ from .spiceraw import read_raw
 
 
 def run(folder, name, text):
-    """Write folder/name.sp, run it in batch mode, and return its CPU seconds."""
+    """Write folder/name.sp, run it in batch mode, and return its CPU seconds.
+
+    Standard output goes to name.log and standard error to name.err. ngspice
+    writes its notes to standard error unbuffered, so one file for both can
+    cut an echoed line in two."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(text)
-    log = folder / f"{name}.log"
+    log, err = folder / f"{name}.log", folder / f"{name}.err"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
+    with open(log, "w") as out_handle, open(err, "w") as err_handle:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out_handle,
+                                stderr=err_handle)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    errors = [line for line in log.read_text(errors="replace").splitlines()
+    text = log.read_text(errors="replace") + err.read_text(errors="replace")
+    errors = [line for line in text.splitlines()
               if re.search(r"\berror\b|\bfatal\b|interrupted|aborted", line, re.IGNORECASE)]
     if result.returncode != 0 or errors:
         first = errors[0] if errors else f"exit code {result.returncode}"
