@@ -135,8 +135,11 @@ The spectra of word 23.99 are left in phase_noise.npz in the run folder, and
 ## 5. Results
 
 The figures below come from the model bench (`signoff sim signoff/ullfracn.toml
-model --corner C`) on the schematic, with the detector figures of the
-stand-in described in Section 6. Phase noise and jitter are estimates.
+model --corner C`, since renamed model_run) on the schematic of the previous
+ring, the 16-band ring with the floor device, with stand-in detector figures
+(the pump current measured, the reset overlap taken as 0.34 ns). They have
+not been rerun on the current-fed ring or with the pfdcp bench's block
+figures. Phase noise and jitter are estimates.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -183,6 +186,5 @@ other words. The worst bandwidth and peaking are printed only when every one
 of 12.0, 18.3 and 24.0 has a loop, and the noise budget runs only when both
 of its words have one. A figure that is not printed fails its row.
 
-Until the detector and pump bench is merged, the pump figures come from a
-stand-in that measures the pump current at the calibrated code and vctl with
-every cell on path A, and takes the reset overlap as 0.34 ns at every corner.
+The pump current and reset overlap now come from `pfdcp.block_figures` at the
+calibrated code, the same runs that the transient model takes.

@@ -69,7 +69,7 @@ The phase step is read as the output phase at each reference edge against the wo
 
 The loop bench runs the model from its settling run's start (the same vctl preset, N.F = 23.99, the same band and pump code 16), with the oscillator fitted to the settling run's own tuning table from 0.7 to 1.0 V. The divider starts as far ahead as the settling run's output phase shows at its first reference edge (1.042 ns at tt for the nominal 1 ns, because the reference buffers are slower than the bench's estimate). Both responses are read as in the phase step. model_error_pct is the largest relative difference of the peak, its time and the settling time within 10%.
 
-The loop bench at tt (`signoff sim signoff/ullfracn.toml loop --corner tt`) gave the figures below, from the model and from the settling run.
+The loop bench at tt (`signoff sim signoff/ullfracn.toml loop --corner tt`, previous ring, stand-in pump figures) gave the figures below, from the model and from the settling run.
 
 | Figure | Model | Settling run |
 |---|---|---|
@@ -89,7 +89,7 @@ The bridge from the oscillator into the verilated divider moves a divider edge t
 
 ## 8. Results
 
-The figures below come from the model, with the detector and pump figures of the version of `block_figures` described in Section 1, and each column is one run of `signoff sim signoff/ullfracn.toml model --corner CORNER`, with `--samples 0` at ss and ff and `--samples 2` at tt. The ss run was made before a word that the calibration refuses was handled on its own, and before the detector overlap was read on a second pair of edges, which moves it by under 1 ps. The CPU time is the bench's own cpu_s on a host shared with other runs.
+The figures below come from the model on the previous ring (the 16-band ring with the floor device), with stand-in detector and pump figures (cell currents and overlap simulated, zero skew, a charge curve built from the overlap and the currents), and each column is one run of `signoff sim signoff/ullfracn.toml model --corner CORNER`, with `--samples 0` at ss and ff and `--samples 2` at tt. The ss run was made before a word that the calibration refuses was handled on its own, and before the detector overlap was read on a second pair of edges, which moves it by under 1 ps. The CPU time is the bench's own cpu_s on a host shared with other runs.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -123,3 +123,8 @@ The two mismatch samples of the tt run are listed below. A sample run makes the 
 | cpu_s | 551 | 652 |
 
 The samples carry the cell currents of the mismatched pump (about 3% between cells) and the ring's own mismatch, but no A/B skew, since the present block figures set it to zero. The specification's five samples were not run here.
+
+## 9. Sign-off run
+
+In the CI run of 2026-12-20, with the current-fed ring and the pfdcp bench's block figures, no corner run finished within its 40 minutes: the detectors and pump are simulated at every calibrated pump code (codes 6 to 12 were reached), and each code costs several minutes. The bench therefore runs as model_run (`make model-run`) and not under the name that the rows read, and the model rows stay on signoff/pending. Simulating the detectors and pump at one code and scaling the currents and charges by the DAC's ratio is the next step.
+
