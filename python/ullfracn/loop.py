@@ -10,9 +10,10 @@
 #   transistor run the whole deck for ten reference cycles, started at the
 #                  settled vctl with the divider 1 ns ahead; it gives the
 #                  divider counts, the sign of the correction and power_mw.
-# sel_margin_ns is the least of the two. model_error_pct compares the model,
-# run from the settling run's start, with the settling run. --whole runs the
-# whole deck for 2.5 us instead (make loop-whole).
+# sel_margin_ns is the least of the two. --model runs the model from the
+# settling run's start and prints model_error_pct against the settling run
+# (bench loop_model, make loop-model). --whole runs the whole deck for 2.5 us
+# instead (make loop-whole).
 #
 # The logic is in the shared state from the first cycle: the co-simulated
 # datapath runs with cancellation on from reset, as after release, and the
@@ -421,6 +422,8 @@ def transistor_figures(wave, vdd):
 # ---------------------------------------------------------------- main
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ullfracn.loop")
+    parser.add_argument("--model", action="store_true",
+                        help="run the model from the settling run's start and print model_error_pct")
     parser.add_argument("--whole", action="store_true",
                         help="run the whole deck for 2.5 us in place of the two runs")
     parser.add_argument("--nf", default=os.environ.get("NF") or DEFAULT_NF,
@@ -489,13 +492,15 @@ def main(argv=None):
         print(f"settle_vctl_v = {vctl_end:.4f}")
 
         # the model from the settling run's start
-        agreement = model.compare_with_loop(folder / "model", header, netlist, vdd, law_v, law_hz,
-                                            vctl, settle, TARGET_HZ / REF_HZ, PUMP_CODE, band)
-        for source in ("model", "loop"):
-            for key, scale, unit in (("peak_s", 1e12, "ps"), ("peak_time_s", 1e6, "us"),
-                                     ("settle_s", 1e6, "us")):
-                print(f"{source}_{key[:-2]}_{unit} = {agreement[source][key] * scale:.4g}")
-        print(f"model_error_pct = {agreement['model_error_pct']:.2f}")
+        if options.model:
+            agreement = model.compare_with_loop(folder / "model", header, netlist, vdd, law_v, law_hz,
+                                                vctl, settle, TARGET_HZ / REF_HZ, PUMP_CODE,
+                                                band)
+            for source in ("model", "loop"):
+                for key, scale, unit in (("peak_s", 1e12, "ps"), ("peak_time_s", 1e6, "us"),
+                                         ("settle_s", 1e6, "us")):
+                    print(f"{source}_{key[:-2]}_{unit} = {agreement[source][key] * scale:.4g}")
+            print(f"model_error_pct = {agreement['model_error_pct']:.2f}")
 
         # ten reference cycles on transistors, started in lock
         wave = transistor_run(folder, header, netlist, vdd, band, vctl_end, filter_end,
