@@ -43,7 +43,14 @@ with their reasons in `signoff/pending`, which CI prints.
 | Static phase offset after trim, worst of 8 samples (stretch) | ≤ 20 ps | 10.2 ps | 7.3 ps | 9.1 ps | schematic, pfdcp bench with mismatch |
 | A/B skew, detectors to pumps, nominal devices | ≤ 8 ps (plan) | 0.67 ps | 1.36 ps | 0.18 ps | schematic, pfdcp bench |
 | Least reset overlap of the detectors | | 339 ps | 475 ps | 255 ps | schematic, pfdcp bench |
-LOOPROWS
+| Frequency error, last 40 reference cycles, N.F 23.99, cancellation on | ≤ 100 ppm | 33.1 ppm | 32.5 ppm | not run | schematic, loop bench, settling run, signoff sim of tt and ss |
+| The same at N.F 12.37 | ≤ 100 ppm | 0.84 ppm | | | schematic, loop bench, settling run, make loop NF=12.37 |
+| Divider intervals with the wrong count, ten cycles on transistors | 0 | 0 of 9 | 0 of 9 | not run | schematic, loop bench, transistor run |
+| Change of the C1 voltage over ten cycles, divider 1 ns ahead | below 0 | -3.28 mV | -6.07 mV | not run | schematic, loop bench, transistor run |
+| Supply power of the analog loop at 1.2 GHz | ≤ 40 mW | 4.26 mW | 3.13 mW | not run | schematic, loop bench, transistor run (logic not counted) |
+| Locked vctl, band (N.F 23.99) | 0.6 to 1.1 V (plan) | 0.915 V, 28 | 1.007 V, 31 | not run | schematic, loop bench, settling run |
+| Least time from a sel edge to a detector pulse | ≥ 3 ns | 8.26 ns | 7.92 ns | not run | schematic, loop bench, both runs |
+| Devices in the whole loop deck | < 850 | 807 | 807 | 807 | loop bench |
 | Divider intervals miscounted, steps across the range boundary, around the top, 11 and 26 | 0 (project row) | 0 of 35 | 0 of 36 | 0 of 35 | schematic, divider_seq bench at the ring's top of each corner, signoff sim |
 | Logic bench failures, cases | 0, ≥ 4 | 0, 29 | | | RTL in Icarus, logic bench on the ring bench's fits at tt, ss and ff, signoff sim |
 | Unknown output bits after reset | 0 | 0 | | | RTL in Icarus, logic bench reset test |
@@ -73,8 +80,9 @@ whole transistor loop would take over 30 minutes a corner:
   started at the settled vctl and filter state with the divider 1 ns ahead.
   It gives the divider counts, the sign of the correction and the power.
 
-The loop bench also runs the model from the settling run's start and prints
-model_error_pct. The whole transistor deck for 2.5 us is `make loop-whole`
+With --model (bench loop_model, `make loop-model`) the loop bench also runs
+the model from the settling run's start and prints model_error_pct; that
+bench is kept out of the sign-off run with the model. The whole transistor deck for 2.5 us is `make loop-whole`
 (bench loop_whole, not in CI). The settling run at tt is plotted in
 `doc/plots/lock_tt.png`, one near the bottom of the range (N.F 12.37, `make
 loop NF=12.37`, 0.84 ppm, band 14 at 0.842 V) in
