@@ -39,7 +39,8 @@ tree yet; where it does not, the item is listed in signoff/pending.
        calibrated gain window 0.85 to 1.2
      - bandwidth and peaking rows at every corner, filter script test at the
        RC corners
-     - yes (model bench bandwidth and peaking, see the README)
+     - model bench built; kept out of the sign-off run until a corner run fits
+       the CI budget (listed)
    * - DR-3
      - first band whose 0.85 V count reaches the target puts lock at 0.36 V,
        and cal_fail at ss from N.F 21.48
@@ -263,7 +264,8 @@ figures.
      - the residue from the bit-exact datapath reference over 2^17 cycles;
        sample runs compute only the sampled row's figure
      - CPU time of each bench, printed as cpu_s
-     - yes
+     - residue and sample runs built; the model bench still overruns the CI
+       budget (listed as ci_time and model_pump_codes)
    * - R3-10
      - cancellation was shown at one word only; a word whose F is a multiple
        of 1/16 carried an estimated -27 dBc
@@ -272,5 +274,6 @@ figures.
        exact sixteenths, each printed
      - model bench frac_spur at every corner and with 5 mismatch samples;
        make spur-compare
-     - yes
+     - built (make model-run, make spur-compare); kept out of the sign-off
+       run with the model bench (listed)
 
