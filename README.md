@@ -38,7 +38,7 @@ with their reasons in `signoff/pending`, which CI prints.
 | Lock vctl of 1.2 GHz, band | 0.6 to 1.1 V (plan) | 0.914 V, 28 | 0.953 V, 31 | 0.840 V, 23 | schematic, ring bench |
 | vctl at the opposite corner of the supply and temperature box | 0.5 to 1.2 V (project row) | 0.717 to 1.009 V | 0.657 to 0.993 V | 0.708 to 1.033 V | schematic, drift bench, signoff sim of each corner |
 | Ring movement at a fixed band and vctl over that box | ≤ 7% (plan) | 4.9% | 5.8% | 6.6% | schematic, drift bench, signoff sim of each corner |
-| Reference spur, integer mode | ≤ -35 dBc | -73.8 | -90.2 | -67.6 | schematic, pfdcp bench, signoff sim of each corner (the CI run's pfdcp bench lacked the spine buffer of the ring's loads, since mended) |
+| Reference spur, integer mode | ≤ -35 dBc | -72.7 | -90.2 | -67.6 | schematic, pfdcp bench: tt from signoff sim with the current ring's gain (531 MHz/V, 1183 CPU s); ss and ff from signoff sim with the previous ring's gain, as the CI run's bench lacked the spine buffer of the ring's loads (since mended) |
 | Static phase offset before trim, worst of 8 samples | ≤ 80 ps | 57.9 ps | 46.5 ps | 79.9 ps | schematic, pfdcp bench with mismatch |
 | Static phase offset after trim, worst of 8 samples (stretch) | ≤ 20 ps | 10.2 ps | 7.3 ps | 9.1 ps | schematic, pfdcp bench with mismatch |
 | A/B skew, detectors to pumps, nominal devices | ≤ 8 ps (plan) | 0.67 ps | 1.36 ps | 0.18 ps | schematic, pfdcp bench |
