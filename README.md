@@ -43,12 +43,12 @@ with their reasons in `signoff/pending`, which CI prints.
 | Static phase offset after trim, worst of 8 samples (stretch) | ≤ 20 ps | 10.2 ps | 7.3 ps | 9.1 ps | schematic, pfdcp bench with mismatch |
 | A/B skew, detectors to pumps, nominal devices | ≤ 8 ps (plan) | 0.67 ps | 1.36 ps | 0.18 ps | schematic, pfdcp bench |
 | Least reset overlap of the detectors | | 339 ps | 475 ps | 255 ps | schematic, pfdcp bench |
-| Frequency error, last 40 reference cycles, N.F 23.99, cancellation on | ≤ 100 ppm | 33.1 ppm | 32.5 ppm | not run | schematic, loop bench, settling run, signoff sim of tt and ss |
+| Frequency error, last 40 reference cycles, N.F 23.99, cancellation on | ≤ 100 ppm | 7.7 ppm | 28.8 ppm | 4.2 ppm | schematic, loop bench, settling runs of the CI run, read with the bench's own measurement (lock.frequency_error_ppm) from their waveforms while the bench's transistor runs were still going; earlier signoff sim runs gave 33.1 ppm at tt and 32.5 ppm at ss |
 | The same at N.F 12.37 | ≤ 100 ppm | 0.84 ppm | | | schematic, loop bench, settling run, make loop NF=12.37 |
 | Divider intervals with the wrong count, ten cycles on transistors | 0 | 0 of 9 | 0 of 9 | not run | schematic, loop bench, transistor run |
 | Change of the C1 voltage over ten cycles, divider 1 ns ahead | below 0 | -3.28 mV | -6.07 mV | not run | schematic, loop bench, transistor run |
 | Supply power of the analog loop at 1.2 GHz | ≤ 40 mW | 4.26 mW | 3.13 mW | not run | schematic, loop bench, transistor run (logic not counted) |
-| Locked vctl, band (N.F 23.99) | 0.6 to 1.1 V (plan) | 0.915 V, 28 | 1.007 V, 31 | not run | schematic, loop bench, settling run |
+| Locked vctl, band (N.F 23.99) | 0.6 to 1.1 V (plan) | 0.915 V, 28 | 1.007 V, 31 | 0.838 V | schematic, loop bench, settling run (ff from the CI run's waveforms) |
 | Least time from a sel edge to a detector pulse | ≥ 3 ns | 8.26 ns | 7.92 ns | not run | schematic, loop bench, both runs |
 | Devices in the whole loop deck | < 850 | 807 | 807 | 807 | loop bench |
 | Divider intervals miscounted, steps across the range boundary, around the top, 11 and 26 | 0 (project row) | 0 of 35 | 0 of 36 | 0 of 35 | schematic, divider_seq bench at the ring's top of each corner, signoff sim |
