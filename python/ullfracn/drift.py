@@ -3,7 +3,6 @@
 # ==========================================================================
 
 import csv
-import os
 import pathlib
 import resource
 import sys
@@ -11,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import ringtune
+from . import ngspice, ringtune
 
 # ---------------------------------------------------------------- settings
 TARGETS_HZ    = (0.6e9, 0.9e9, 1.2e9)
@@ -132,12 +131,7 @@ def write_rows(path, rows):
 
 # ---------------------------------------------------------------- main
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SystemExit(f"drift: {', '.join(missing)} not set; run through signoff")
-    return (pathlib.Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
-            os.environ["SIGNOFF_NETLIST"])
+    return ngspice.signoff_environment("drift")
 
 
 def main():

@@ -796,12 +796,7 @@ The two readings are listed below.
 
 # ---------------------------------------------------------------- main
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SystemExit(f"model: {', '.join(missing)} not set; run through signoff")
-    return (pathlib.Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
-            os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
+    return ngspice.signoff_environment("model", vdd=True)
 
 
 def print_figures(figures):

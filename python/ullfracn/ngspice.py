@@ -2,6 +2,7 @@
 # ngspice.py : batch runs of ngspice decks
 # ==========================================================================
 
+import os
 import pathlib
 import re
 import resource
@@ -43,3 +44,19 @@ def run_raw(folder, name, text):
     if not raw.is_file():
         raise RuntimeError(f"ngspice wrote no {raw.name} in {folder}")
     return read_raw(raw)
+
+
+def signoff_environment(bench, vdd=False, corner=False):
+    """Run folder, header and netlist that signoff gives a command bench, with
+    the supply and corner where asked; exits when run outside signoff."""
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
+    names += ["SIGNOFF_VDD"] if vdd else []
+    names += ["SIGNOFF_CORNER"] if corner else []
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"{bench}: {', '.join(missing)} not set; run through signoff")
+    values = [pathlib.Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+              os.environ["SIGNOFF_NETLIST"]]
+    values += [float(os.environ["SIGNOFF_VDD"])] if vdd else []
+    values += [os.environ["SIGNOFF_CORNER"]] if corner else []
+    return tuple(values)

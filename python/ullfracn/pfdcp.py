@@ -55,12 +55,7 @@ def levels(value, width):
 
 
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SystemExit(f"pfdcp: {', '.join(missing)} not set; run through signoff")
-    return (pathlib.Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
-            os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
+    return ngspice.signoff_environment("pfdcp", vdd=True)
 
 
 def sample_run():

@@ -3,7 +3,6 @@
 # ==========================================================================
 
 import argparse
-import os
 import pathlib
 import resource
 import sys
@@ -11,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import ringtune
+from . import ngspice, ringtune
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 
@@ -209,12 +208,7 @@ def plot(tables, image_path=PLOT_PATH):
 
 # ---------------------------------------------------------------- main
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SystemExit(f"ring_bench: {', '.join(missing)} not set; run through signoff")
-    return (pathlib.Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
-            os.environ["SIGNOFF_NETLIST"])
+    return ngspice.signoff_environment("ring_bench")
 
 
 def search_band(frequencies, target_hz):
