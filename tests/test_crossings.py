@@ -29,3 +29,16 @@ def test_other_bench_or_corner_is_not_read():
 def test_garbled_run_fails(text):
     with pytest.raises(ValueError):
         figures(text, "bias", "slow_cold")
+
+
+def test_spans_and_truncated_lists_are_kept():
+    text = "retime tt: t_clk_q=4.9043e-09..9.4876e-09, after_up_fc=-0.45781 and 1 more, q=2\n"
+    values = figures(text, "retime", "tt")
+    assert values == {"t_clk_q": (4.9043e-09, 9.4876e-09), "after_up_fc": (-0.45781, 1), "q": 2.0}
+
+
+@pytest.mark.parametrize("text", ["retime tt: a=1..\n", "retime tt: a=1 and more\n",
+                                  "retime tt: a=1..2..3\n"])
+def test_garbled_spans_fail(text):
+    with pytest.raises(ValueError):
+        figures(text, "retime", "tt")

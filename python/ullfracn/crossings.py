@@ -35,6 +35,33 @@ CORNER_TEXT = {
 
 
 # ---------------------------------------------------------------- reading
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def value(text):
+    """A figure as signoff sim sums it up: one number, a span 'a..b' of the
+    values printed under one name, or 'a and N more'."""
+    text = text.strip()
+    if re.fullmatch(NUMBER, text):
+        return float(text)
+    span = re.fullmatch(rf"({NUMBER})\.\.({NUMBER})", text)
+    if span:
+        return (float(span.group(1)), float(span.group(2)))
+    more = re.fullmatch(rf"({NUMBER}) and (\d+) more", text)
+    if more:
+        return (float(more.group(1)), int(more.group(2)))
+    raise ValueError(f"unparsed value {text!r}")
+
+
+def shown(figure):
+    if isinstance(figure, float):
+        return f"{figure:.4g}"
+    first, second = figure
+    if isinstance(second, int):
+        return f"{first:.4g} and {second} more"
+    return f"{first:.4g} to {second:.4g}"
+
+
 def figures(text, bench, corner):
     """Figures of one `signoff sim` run, from its 'BENCH CORNER: a=1, b=2' line."""
     pattern = rf"^{re.escape(bench)} {re.escape(corner)}: (.+)$"
@@ -46,14 +73,20 @@ def figures(text, bench, corner):
         name, equals, number = item.partition("=")
         if not equals or not name.strip():
             raise ValueError(f"{bench} at {corner}: unparsed figure {item!r}")
-        values[name.strip()] = float(number)
+        try:
+            values[name.strip()] = value(number)
+        except ValueError as error:
+            raise ValueError(f"{bench} at {corner}: {name.strip()}: {error}") from error
     return values
 
 
 # ---------------------------------------------------------------- runs
 def run(bench, corner, folder):
     log = folder / f"{bench}.{corner}.log"
-    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner], cwd=ROOT,
+    # one output folder a run, as two runs of one bench may not share one
+    out = folder / "runs" / f"{bench}.{corner}"
+    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1",
+                           "--out", str(out.relative_to(ROOT))], cwd=ROOT,
                           capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
     if done.returncode != 0:
@@ -90,7 +123,7 @@ def report(results):
             cells = []
             for corner in CORNERS:
                 values, _ = results[bench, corner]
-                cells.append(f"{values[name]:.4g}" if values and name in values else "")
+                cells.append(shown(values[name]) if values and name in values else "")
             lines.append(f"| {name} | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 
