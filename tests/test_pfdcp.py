@@ -6,9 +6,10 @@ import numpy as np
 import pytest
 
 from ullfracn import pfdcp
-from ullfracn.pfdcp import (cycle_charges, echoed, line_deviation, next_phases, overlaps,
-                            skew, spur_dbc, trim_code, trim_leaks, trim_step_s,
-                            zero_phase)
+from ullfracn.pfdcp import (crossing, cycle_charges, largest_step, line_deviation,
+                            next_phase, offset_search, overlaps, pace_windows, ring_band,
+                            settled_zero, skew, spur_dbc, static_states, static_values,
+                            trim_code, trim_leaks, trim_step_s, tune_search, zero_phase)
 
 REF = 20e-9
 OSC = 1 / 1.2e9
@@ -88,14 +89,70 @@ def test_zero_phase_fails(phases, charges):
         zero_phase(phases, charges)
 
 
-def test_next_phases_bracket_the_line():
-    phases = np.array([0, 40e-12])
-    charges = 95e-6 * (phases - 130e-12)
-    low, high = next_phases(phases, charges, 20e-12)
-    assert low == pytest.approx(110e-12, abs=0.01e-12)
-    assert high == pytest.approx(150e-12, abs=0.01e-12)
+def bent_charge(phase):
+    """Net charge of a pump whose slope rises from 95 to 101 uA through zero
+    phase, with its zero at 42 ps."""
+    def base(value):
+        return 98e-6 * value + 3e-6 * 40e-12 * np.log(np.cosh(value / 40e-12))
+    return base(phase) - base(42e-12)
+
+
+def test_settled_zero_near_a_point():
+    assert settled_zero([0, 40e-12], [-4e-15, 0.2e-15]) == pytest.approx((38.095e-12, 105e-6),
+                                                                          rel=1e-3)
+    # bracketed, but the zero lies far from both points
+    assert settled_zero([-80e-12, 120e-12], [-12e-15, 8e-15]) is None
+    # not bracketed, last charge within the tolerance
+    zero, slope = settled_zero([0, 41.99e-12], [-4.2e-15, -0.001e-15])
+    assert zero == pytest.approx(42e-12, abs=0.01e-12) and slope == pytest.approx(100e-6, rel=1e-3)
+    assert settled_zero([0, 30e-12], [-4.2e-15, -1.2e-15]) is None
+
+
+@pytest.mark.parametrize("phases, charges", [
+    ([0], [1e-15]),
+    ([0, 40e-12], [1e-15, np.nan]),
+    ([0, 40e-12], [1e-15, 0.001e-15]),          # falls as the divider lags
+])
+def test_settled_zero_fails(phases, charges):
     with pytest.raises(ValueError):
-        next_phases(phases, -charges)
+        settled_zero(phases, charges)
+
+
+def test_next_phase_steps():
+    assert next_phase([0], [-4.2e-15], 100e-6) == pytest.approx(42e-12)
+    assert next_phase([0], [4.2e-15], 100e-6) == pytest.approx(-42e-12)
+    # secant through the last two, in either order
+    charges = [95e-6 * (phase - 130e-12) for phase in (0, 40e-12)]
+    assert next_phase([0, 40e-12], charges, 1) == pytest.approx(130e-12)
+    assert next_phase([40e-12, 0], charges[::-1], 1) == pytest.approx(130e-12)
+    # bracketed: the zero between the neighbours
+    assert next_phase([0, 100e-12], [-1e-15, 3e-15], 1) == pytest.approx(25e-12)
+    with pytest.raises(ValueError):
+        next_phase([0], [1e-15], 0)
+    with pytest.raises(ValueError):
+        next_phase([0, 40e-12], [1e-15, 2e-15][::-1], 1)
+
+
+@pytest.mark.parametrize("slope", [80e-6, 100e-6, 130e-6])
+def test_offset_search_finds_a_bent_zero(slope):
+    phases = []
+
+    def charge_at(phase):
+        phases.append(phase)
+        return bent_charge(phase)
+
+    zero, read = offset_search(charge_at, slope)
+    assert zero == pytest.approx(42e-12, abs=0.1e-12)
+    assert read == pytest.approx(101e-6, rel=0.02)
+    assert phases[0] == 0 and len(phases) <= 4
+    # a line through -80 and +120 ps reads the same curve over 1 ps low
+    line = zero_phase([-80e-12, 120e-12], [bent_charge(-80e-12), bent_charge(120e-12)])[0]
+    assert line < 41e-12
+
+
+def test_offset_search_gives_up():
+    with pytest.raises(RuntimeError):
+        offset_search(lambda phase: 1e-15 * np.exp(phase / 50e-12), 100e-6, tries=2)
 
 
 # ---------------------------------------------------------------- overlap
@@ -267,13 +324,6 @@ def test_line_deviation_known():
         line_deviation(phases, np.zeros_like(phases))
 
 
-def test_echoed_values_and_garbled():
-    text = "static up_a_0 = 5.95E-06\nnoise\nstatic leak_0 = -1e-9\n"
-    assert echoed(text, "static") == {"up_a_0": 5.95e-6, "leak_0": -1e-9}
-    with pytest.raises(ValueError):
-        echoed("static up_a_0 = 5.9.5\n", "static")
-
-
 # ---------------------------------------------------------------- deck order
 def instances(text):
     return [line.split()[0] for line in text.splitlines() if line[:1].lower() == "x"]
@@ -281,12 +331,105 @@ def instances(text):
 
 def test_every_deck_starts_with_the_same_blocks():
     ip = ["xpfda", "xpfdb", "xcp", "xbias"]
-    decks = [pfdcp.static_deck("h", "n", VDD, 0.85, 16),
-             pfdcp.static_deck("h", "n", VDD, 0.85, 16, cells=False),
-             pfdcp.charge_deck("h", "n", VDD, [0, 0], 16, 0.85, 16, "c.raw"),
+    decks = [pfdcp.static_deck("h", "n", VDD, 0.85, 16, "s.raw"),
+             pfdcp.charge_circuit("h", "n", VDD, 0.85, 16),
              pfdcp.skew_deck("h", "n", VDD, 0.85, 16, "s.raw")]
     for text in decks:
         assert instances(text)[:4] == ip
     assert instances(pfdcp.spur_deck("h", "n", VDD, 30e-12, 0.85, 16, "r.raw"))[0] == "xcore"
     core = pfdcp.CORE.read_text()
     assert [name for name in instances(core) if name in ip] == ip
+
+
+# ---------------------------------------------------------------- static sweep
+def test_static_states_and_values():
+    states = static_states(VDD)
+    labels = [label for label, _ in states]
+    assert labels[0] == "idle" and labels[-1] == "icp_a" and len(states) == 66
+    alone = dict(states)["dn_b_3"]
+    assert alone["sel3"] == VDD and alone["sel4"] == 0 and alone["dn_b"] == VDD
+    assert alone["up_b"] == 0 and alone["dn_a"] == 0
+    current = np.full(len(states), 2e-9)
+    current[labels.index("up_a_5")] += 6e-6
+    current[labels.index("dn_a_5")] -= 5.9e-6
+    current[labels.index("icp_a")] += 95e-6
+    values = static_values(states, current)
+    assert values["up_a_5"] == pytest.approx(6e-6)
+    assert values["dn_a_5"] == pytest.approx(5.9e-6)
+    assert values["icp_a"] == pytest.approx(95e-6)
+    assert values["up_b_0"] == pytest.approx(0, abs=1e-15)
+    with pytest.raises(RuntimeError):
+        static_values(states, current[:-1])
+    current[3] = np.nan
+    with pytest.raises(RuntimeError):
+        static_values(states, current)
+
+
+# ---------------------------------------------------------------- pacer
+def test_pace_windows_cover_both_detectors():
+    ref = np.array([5e-9, 25e-9])
+    windows = pace_windows(ref, ref + np.array([-80e-12, 120e-12]), [True, True])
+    assert windows[0] == pytest.approx((5e-9 - 80e-12 - pfdcp.PACE_LEAD_S,
+                                        5e-9 - 80e-12 + OSC + pfdcp.PACE_TAIL_S))
+    assert windows[1] == pytest.approx((25e-9 - pfdcp.PACE_LEAD_S,
+                                        25e-9 + 120e-12 + OSC + pfdcp.PACE_TAIL_S))
+    assert len(pace_windows(ref, ref, [False, True])) == 1
+
+
+def test_largest_step_inside_windows_only():
+    time = np.concatenate([np.arange(0, 1e-9, 200e-12), np.arange(1e-9, 2e-9, 5e-12),
+                           [2.004e-9], np.arange(2.1e-9, 4e-9, 200e-12)])
+    assert largest_step(time, [(1e-9 - 20e-12, 2e-9)]) == pytest.approx(5e-12, rel=1e-6)
+    # a coarse step that starts inside the window
+    assert largest_step(time, [(1e-9, 2.1e-9)]) == pytest.approx(96e-12, rel=1e-3)
+    with pytest.raises(ValueError):
+        largest_step(time, [(5e-9, 6e-9)])
+    with pytest.raises(ValueError):
+        largest_step(time[::-1], [(1e-9, 2e-9)])
+
+
+# ---------------------------------------------------------------- ring gain
+def bank_hz(band, top=1.45e9, unit=0.087):
+    return top / (1 + unit * (31 - band))
+
+
+@pytest.mark.parametrize("target, unit", [(1.2e9, 0.087), (0.7e9, 0.087), (1.2e9, 0.03),
+                                          (0.3e9, 0.087), (1.5e9, 0.087)])
+def test_ring_band_matches_the_full_search(target, unit):
+    from ullfracn import ringtune
+    runs = []
+
+    def frequencies(bands):
+        runs.append(list(bands))
+        return [bank_hz(band, unit=unit) for band in bands]
+
+    band, known = ring_band(frequencies, target)
+    full = ringtune.choose_band(np.array([bank_hz(band, unit=unit) for band in range(32)]), target)
+    assert band == full
+    assert sum(len(bands) for bands in runs) <= 7
+
+
+def test_ring_band_fails_on_a_falling_bank():
+    with pytest.raises(ValueError):
+        ring_band(lambda bands: [bank_hz(31 - band) for band in bands], 1.2e9)
+
+
+def tuning_hz(vctl):
+    return 0.8e9 + 0.5e9 * vctl + 0.2e9 * vctl ** 2
+
+
+@pytest.mark.parametrize("target", [1.2e9, 1.26e9, 1.45e9, 1.6e9, 1.17e9])
+def test_tune_points_reach_the_nearest_three(target):
+    from ullfracn import ringtune
+    grid = ringtune.TUNE_VCTL
+    known = tune_search(lambda vctls: [tuning_hz(vctl) for vctl in vctls],
+                        {0.85: tuning_hz(0.85)}, target)
+    full = sorted(grid, key=lambda vctl: abs(tuning_hz(vctl) - target))[:3]
+    assert sorted(known, key=lambda vctl: abs(known[vctl] - target))[:3] == full
+    assert len(known) <= 5
+
+
+def test_crossing_from_one_and_two_points():
+    assert crossing({0.85: 1.1e9}, 1.2e9) == pytest.approx(1.0)
+    assert crossing({0.85: 1.3e9}, 1.2e9) == pytest.approx(0.7)
+    assert crossing({0.85: 1.1e9, 1.0: 1.3e9}, 1.2e9) == pytest.approx(0.925)

@@ -60,3 +60,84 @@ def signoff_environment(bench, vdd=False, corner=False):
     values += [float(os.environ["SIGNOFF_VDD"])] if vdd else []
     values += [os.environ["SIGNOFF_CORNER"]] if corner else []
     return tuple(values)
+
+
+class Session:
+    """One ngspice process in pipe mode that keeps its circuit loaded, for a
+    search whose next run depends on the last. Loading SKY130's models and
+    expanding the cells costs about 10 s a process, which a session pays once.
+
+    The deck holds the circuit without a .control block. Standard output goes
+    to name.log and standard error to name.err, as for run."""
+
+    FAILED = re.compile(r"\berror\b|\bfatal\b|interrupted|aborted", re.IGNORECASE)
+
+    def __init__(self, folder, name, text):
+        self.folder = pathlib.Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.name = name
+        (self.folder / f"{name}.sp").write_text(text)
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.err_path = self.folder / f"{name}.err"
+        self.err = open(self.err_path, "w")
+        self.marks = 0
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=self.err, text=True)
+        self.command([])
+
+    def command(self, lines):
+        """Send lines and wait until ngspice has done them; returns what they printed."""
+        self.marks += 1
+        mark = f"session mark {self.marks}"
+        try:
+            self.process.stdin.write("".join(f"{line}\n" for line in lines) + f"echo {mark}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise RuntimeError(f"ngspice session {self.name} ended early") from None
+        printed = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise RuntimeError(f"ngspice session {self.name} ended early")
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            printed.append(line)
+        self.log.flush()
+        self.err.flush()
+        failed = [line for line in printed + self.err_path.read_text(errors="replace").splitlines()
+                  if self.FAILED.search(line)]
+        if failed:
+            raise RuntimeError(f"ngspice failed in {self.folder / self.name}.sp: {failed[0].strip()}")
+        return "".join(printed)
+
+    def raw(self, name, vectors):
+        """Write the vectors of the last analysis to name.raw and read them back."""
+        path = self.folder / f"{name}.raw"
+        path.unlink(missing_ok=True)
+        self.command([f"write {name}.raw {' '.join(vectors)}"])
+        if not path.is_file():
+            raise RuntimeError(f"ngspice wrote no {path.name} in {self.folder}")
+        return read_raw(path)
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+        code = self.process.wait()
+        self.log.close()
+        self.err.close()
+        return code
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        code = self.close()
+        if kind is None and code != 0:
+            raise RuntimeError(f"ngspice session {self.name} exited with code {code}")
+        return False

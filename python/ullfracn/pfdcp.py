@@ -3,9 +3,9 @@
 # ==========================================================================
 
 import argparse
+import concurrent.futures
 import os
 import pathlib
-import re
 import resource
 import sys
 
@@ -30,20 +30,28 @@ SOURCE_EDGE_S = 80e-12
 FIRST_EDGE_S  = 5e-9                        # first reference edge
 CLEAR_S       = 2e-9                        # detectors released before it
 WINDOW_LEAD_S = 2e-9                        # a cycle's charge is read from here
-STEP_S        = 10e-12                      # largest step of the charge runs
-SPUR_STEP_S   = 20e-12
+QUIET_STEP_S  = 200e-12                     # largest step outside the paced windows
+PACE_HZ       = 25e9                        # pacer sine, steps near 5 ps
+CURVE_PACE_HZ = 15e9                        # steps near 9 ps, for the model's curve
+PACE_LIMIT_S  = 10e-12                      # largest step allowed in a paced window at PACE_HZ
+PACE_LEAD_S   = 0.2e-9                      # window opens before the earlier edge
+PACE_TAIL_S   = 1.2e-9                      # and closes after divider B's
 SPUR_SETTLE   = 2                           # reference cycles before the ripple is read
 SPUR_CYCLES   = 3
 HARMONICS     = 10
 RING_VCTL_F   = 90e-15                      # ring control gate, as in the loop bench
-OFFSET_PHASES = (-80e-12, 120e-12)          # first try, divider late
-REFINE_SPAN_S = 20e-12
 TRIM_CODES    = (31, 30, 29, 27, 23, 15, 0)
-REFINE_TRIES  = 2
+PULSE_PINS    = ("up_a", "dn_a", "up_b", "dn_b")
+OFFSET_START  = 0.0                         # first phase of the offset search
+OFFSET_TRIES  = 4                           # runs of the search after the first
+OFFSET_TOL_C  = 0.01e-15                    # charge taken as zero, 0.1 ps at 100 uA
+STEP_RATIO    = 2770                        # pump current at code 16 over a trim step
+OFFSET_NEAR_S = 5e-12                       # a zero this near a run phase is read off its neighbours
 CURVE_POINTS  = 9                           # 0 to one oscillator period
 SKEW_MODULUS  = 24
-SKEW_STOP_S   = 24.5e-9                     # the first divider edge comes near 20.6 ns
-SKEW_STEP_S   = 10e-12
+SKEW_READ_S   = 19.5e-9                     # the first divider edge comes near 20.6 ns
+SKEW_STOP_S   = 24.5e-9
+SKEW_STEP_S   = 25e-12                      # largest step before the read window
 
 
 def bits(value, width):
@@ -115,18 +123,66 @@ def zero_phase(phases, charges):
     raise ValueError("the charges do not change sign over the phases given")
 
 
-def next_phases(phases, charges, span=REFINE_SPAN_S):
-    """Two phases around the zero of a straight line through the points, for a
-    run that did not bracket it."""
+def settled_zero(phases, charges, near=OFFSET_NEAR_S, tolerance=OFFSET_TOL_C):
+    """(phase, slope) of zero charge once the points pin it down, or None.
+    The zero must lie between two neighbouring points of opposite charge and
+    within 'near' of one of them, or a point's charge must be within
+    'tolerance' of zero (the zero then lies on the line through the last two)."""
     phases = np.asarray(phases, dtype=float)
     charges = np.asarray(charges, dtype=float)
-    if phases.size < 2 or phases.shape != charges.shape:
-        raise ValueError("two or more points are needed")
-    slope, intercept = np.polyfit(phases, charges, 1)
+    if phases.ndim != 1 or phases.shape != charges.shape or phases.size < 2:
+        raise ValueError("phases and charges must be equal 1-D arrays of two or more")
+    try:
+        zero, slope = zero_phase(phases, charges)
+    except ValueError as error:
+        if "sign" not in str(error):
+            raise
+    else:
+        if np.min(np.abs(phases - zero)) <= near:
+            return zero, slope
+    if abs(charges[-1]) <= tolerance:
+        slope = (charges[-1] - charges[-2]) / (phases[-1] - phases[-2])
+        if not slope > 0:
+            raise ValueError("net charge falls as the divider lags")
+        return float(phases[-1] - charges[-1] / slope), float(slope)
+    return None
+
+
+def next_phase(phases, charges, slope_a):
+    """Next phase of the offset search: the zero between the bracketing
+    neighbours where there are some, else the zero of the line through the
+    last two points, or through a lone point at slope_a."""
+    phases = np.asarray(phases, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if phases.ndim != 1 or phases.shape != charges.shape or phases.size < 1:
+        raise ValueError("phases and charges must be equal 1-D arrays")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(charges))):
+        raise ValueError("phases or charges hold NaN or infinite values")
+    if phases.size == 1:
+        if not slope_a > 0:
+            raise ValueError("the first step needs a positive slope")
+        return float(phases[0] - charges[0] / slope_a)
+    if np.min(charges) < 0 < np.max(charges):
+        return zero_phase(phases, charges)[0]
+    slope = (charges[-1] - charges[-2]) / (phases[-1] - phases[-2])
     if not slope > 0:
         raise ValueError("net charge does not rise as the divider lags")
-    guess = -intercept / slope
-    return (guess - span, guess + span)
+    return float(phases[-1] - charges[-1] / slope)
+
+
+def offset_search(charge_at, slope_a, start=OFFSET_START, tries=OFFSET_TRIES):
+    """Zero-charge phase and the slope there. charge_at(phase) gives the net
+    charge of a cycle at that phase, and slope_a sizes the first step."""
+    phases, charges = [start], [charge_at(start)]
+    for _ in range(tries):
+        phase = next_phase(phases, charges, slope_a)
+        phases.append(phase)
+        charges.append(charge_at(phase))
+        result = settled_zero(phases, charges)
+        if result is not None:
+            return result
+    raise RuntimeError(f"offset search did not settle in {tries + 1} runs: phases "
+                       + ", ".join(f"{phase * 1e12:.1f}" for phase in phases) + " ps")
 
 
 def overlaps(time, up, dn, threshold, starts, period):
@@ -245,28 +301,24 @@ def trim_code(offset_s, slope_a, weights_a, ref_hz=REF_HZ, zero=TRIM_CODE):
     return code, float(left[code])
 
 
-def echoed(log_text, prefix):
-    """{name: value} of the lines 'prefix name = value' in an ngspice log."""
-    values = {}
-    for match in re.finditer(rf"^{re.escape(prefix)}\s+(\S+)\s*=\s*(\S+)\s*$", log_text,
-                             re.MULTILINE):
-        try:
-            values[match.group(1)] = float(match.group(2))
-        except ValueError as error:
-            raise ValueError(f"garbled value in '{match.group(0)}'") from error
-    return values
-
-
 # ---------------------------------------------------------------- decks
+def clock_points(edges, vdd, width):
+    """PWL points of rising edges at the given times, each held high for width."""
+    points = [0.0, 0.0]
+    for edge in edges:
+        points += [edge, 0.0, edge + SOURCE_EDGE_S, vdd, edge + width, vdd,
+                   edge + width + SOURCE_EDGE_S, 0.0]
+    return points
+
+
+def pwl_text(points):
+    return " ".join(f"{value:.6e}" for value in points)
+
+
 def clock_source(name, node, edges, vdd, width):
     """A PWL source with rising edges at the given times, through 50 ohm and
     a kit inv_2 and inv_4, as the loop bench drives its reference."""
-    points = ["0 0"]
-    for edge in edges:
-        points += [f"{edge:.6e} 0", f"{edge + SOURCE_EDGE_S:.6e} {vdd}",
-                   f"{edge + width:.6e} {vdd}", f"{edge + width + SOURCE_EDGE_S:.6e} 0"]
-    text = " ".join(points)
-    return (f"v{name}  {name}src 0 pwl({text})\n"
+    return (f"v{name}  {name}src 0 pwl({pwl_text(clock_points(edges, vdd, width))})\n"
             f"r{name}  {name}src {name}in 50\n"
             f"x{name}1 {name}in 0 0 VDD VDD {name}b sky130_fd_sc_hd__inv_2\n"
             f"x{name}2 {name}b  0 0 VDD VDD {node} sky130_fd_sc_hd__inv_4\n")
@@ -301,16 +353,70 @@ def cycle_edges(phases):
     return ref, ref + np.asarray(phases, dtype=float)
 
 
-def charge_deck(header, netlist, vdd, phases, trim, vctl, pump_code, raw):
-    """Both detectors and the pump with its bias, every cell on path A, the
-    pump output held at vctl. Divider A lags the reference by each phase in
-    turn, one reference cycle each, and divider B follows it by one
-    oscillator period."""
-    period = 1.0 / REF_HZ
+def pace_windows(ref_edges, div_edges, read):
+    """(start, stop) around the edges of each cycle that is read: from before
+    the earlier of its reference and divider A edges to after divider B's."""
     osc_period = 1.0 / OSC_HZ
-    ref_edges, div_edges = cycle_edges(phases)
-    stop = ref_edges[-1] + period - WINDOW_LEAD_S
+    return [(min(ref, div) - PACE_LEAD_S, max(ref, div + osc_period) + PACE_TAIL_S)
+            for ref, div, flag in zip(ref_edges, div_edges, read) if flag]
+
+
+def pace_points(windows):
+    """PWL points of the pacer's switch: 1 inside each window, else 0."""
+    points = [0.0, 0.0]
+    for start, stop in windows:
+        points += [start, 0.0, start + 20e-12, 1.0, stop, 1.0, stop + 20e-12, 0.0]
+    return points
+
+
+def pacer(windows, pace_hz=PACE_HZ):
+    """A sine on a node of its own, switched on inside each window. ngspice
+    holds one largest step for a whole run, so the truncation error of this
+    sine sets the step near the edges, and the quiet rest of each cycle runs
+    at up to QUIET_STEP_S."""
+    return (f"* time step pacer\n"
+            f"vpace    pacewin 0 pwl({pwl_text(pace_points(windows))})\n"
+            f"vpacesin pacesin 0 sin(0 1 {pace_hz:.6e})\n"
+            f"bpace    pace    0 v=v(pacewin)*v(pacesin)\n"
+            f"cpace    pace    0 1p\n")
+
+
+def largest_step(time, windows):
+    """Largest time step that starts inside any window, its ramp left out."""
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise ValueError("time must be an increasing 1-D array")
+    if not windows:
+        raise ValueError("no windows to check")
+    steps = np.diff(time)
+    largest = 0.0
+    for start, stop in windows:
+        inside = (time[:-1] >= start + 20e-12) & (time[:-1] < stop)
+        if not np.any(inside):
+            raise ValueError(f"no time point in the window from {start * 1e9:.2f} ns")
+        largest = max(largest, float(steps[inside].max()))
+    return largest
+
+
+def check_steps(wave, windows, name, pace_hz=PACE_HZ):
+    largest = largest_step(wave["time"], windows)
+    if largest > PACE_LIMIT_S * PACE_HZ / pace_hz:
+        raise RuntimeError(f"{name}: a step of {largest * 1e12:.1f} ps inside a paced window")
+
+
+def charge_circuit(header, netlist, vdd, vctl, pump_code):
+    """Both detectors and the pump with its bias, every cell on path A, the
+    pump output held at vctl, with no control block: each run of a
+    ChargeBench sets the clock edges, the pacer and the trim code. Divider A
+    lags the reference by a phase and divider B follows it by one oscillator
+    period. The trim pins follow the voltage of vtrimcode as a table."""
+    period = 1.0 / REF_HZ
     sels = " ".join(["0"] * CELLS)
+    trims = " ".join(f"trim{bit}" for bit in reversed(range(5)))
+    tables = "".join(
+        f"btrim{bit} trim{bit} 0 v=pwl(v(trimcode), "
+        + ", ".join(f"{code}, {vdd * ((code >> bit) & 1):g}" for code in range(32)) + ")\n"
+        for bit in range(5))
     return f"""pfdcp net charge against phase
 .include {header}
 .include {netlist}
@@ -318,89 +424,134 @@ def charge_deck(header, netlist, vdd, phases, trim, vctl, pump_code, raw):
 * detectors, pump and bias, output held
 * The bias block's vctl pin sits on the held node, as it sits on the filter
 * in the loop, so its leakage counts in the net charge.
-{detectors_and_pump("up_a", "dn_a", "up_b", "dn_b", sels, levels(pump_code, 5),
-                    levels(trim, 5), vctl)}
+{detectors_and_pump("up_a", "dn_a", "up_b", "dn_b", sels, levels(pump_code, 5), trims, vctl)}
 vdd   VDD 0 {vdd}
 
+* trim code
+vtrimcode trimcode 0 {TRIM_CODE}
+{tables}
 * clocks
-{clock_source("ref", "ref", ref_edges, vdd, period / 2)}
-{clock_source("diva", "div_a", div_edges, vdd, period / 2)}
-{clock_source("divb", "div_b", div_edges + osc_period, vdd, period / 2)}
+{clock_source("ref", "ref", [FIRST_EDGE_S], vdd, period / 2)}
+{clock_source("diva", "div_a", [FIRST_EDGE_S], vdd, period / 2)}
+{clock_source("divb", "div_b", [FIRST_EDGE_S + 1.0 / OSC_HZ], vdd, period / 2)}
 {clear_source(FIRST_EDGE_S - CLEAR_S, vdd)}
 * wire estimates of the loop top
 cwref ref   0 8f
 cwda  div_a 0 4f
 cwdb  div_b 0 4f
 
-.control
-set num_threads=1
-option method=gear
-save time i(vhold) v(up_a) v(dn_a) v(up_b) v(dn_b)
-tran 1p {stop:.6e} 0 {STEP_S:.3g}
-write {raw}
-.endc
+{pacer([(FIRST_EDGE_S - PACE_LEAD_S, FIRST_EDGE_S + PACE_TAIL_S)])}
 .end
 """
 
 
-def static_deck(header, netlist, vdd, vctl, pump_code, cells=True):
-    """Operating points: each cell alone on each path with its pulse held
-    high, all cells on path A, and the trim leak at TRIM_CODES."""
+class ChargeBench:
+    """The charge circuit in one ngspice session: the trim leaks, and runs of
+    net charge against phase."""
+
+    VECTORS = ("i(vhold)", "v(up_a)", "v(dn_a)", "v(up_b)", "v(dn_b)")
+
+    def __init__(self, folder, header, netlist, vdd, vctl=HOLD_V, pump_code=PUMP_CODE):
+        self.vdd, self.pump_code = vdd, pump_code
+        self.session = ngspice.Session(folder, "charge",
+                                       charge_circuit(header, netlist, vdd, vctl, pump_code))
+        self.session.command(["option method=trap", f"save {' '.join(self.VECTORS)}"])
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        return self.session.__exit__(kind, value, trace)
+
+    def trim(self):
+        """(mean step, leak of each bit) from one DC sweep of the trim code
+        with both detectors cleared."""
+        self.session.command(["dc vtrimcode 0 31 1"])
+        current = self.session.raw("leaks", ["i(vhold)"])["i(vhold)"]
+        if current.shape != (32,) or not np.all(np.isfinite(current)):
+            raise RuntimeError("the trim sweep did not give 32 finite currents")
+        return trim_leaks({f"leak_{code}": current[code] for code in TRIM_CODES})
+
+    def run(self, name, phases, trim=TRIM_CODE, pace_hz=PACE_HZ):
+        """Net charge into the held output of one reference cycle at each
+        phase in turn, and the least reset overlap of either detector. The
+        first cycle starts from the operating point, which leaves the slow
+        bias nodes within 0.03 fC of where a like cycle leaves them."""
+        vdd, period = self.vdd, 1.0 / REF_HZ
+        ref_edges, div_edges = cycle_edges(phases)
+        windows = pace_windows(ref_edges, div_edges, [True] * len(phases))
+        stop = ref_edges[-1] + period - WINDOW_LEAD_S
+        sources = {"vref": clock_points(ref_edges, vdd, period / 2),
+                   "vdiva": clock_points(div_edges, vdd, period / 2),
+                   "vdivb": clock_points(div_edges + 1.0 / OSC_HZ, vdd, period / 2),
+                   "vpace": pace_points(windows)}
+        self.session.command([f"alter vtrimcode dc={trim}",
+                              *(f"alter @{source}[pwl] = [ {pwl_text(points)} ]"
+                                for source, points in sources.items()),
+                              f"alter @vpacesin[sin] = [ 0 1 {pace_hz:.6e} ]",
+                              f"tran 1p {stop:.6e} 0 {QUIET_STEP_S:.3g}"])
+        wave = self.session.raw(name, self.VECTORS)
+        check_steps(wave, windows, name, pace_hz)
+        starts = ref_edges - WINDOW_LEAD_S
+        charges = cycle_charges(wave["time"], wave["i(vhold)"], starts, period)
+        least = min(float(np.min(overlaps(wave["time"], wave[f"v(up_{path})"],
+                                          wave[f"v(dn_{path})"], vdd / 2, starts, period)))
+                    for path in ("a", "b"))
+        return np.array(phases, dtype=float), charges, least
+
+
+def static_states(vdd):
+    """(label, {pin: level}) of each operating point of the static run, in
+    sweep order: idle, each cell alone on each path with its pulse held high
+    (the others steered to the other path), and all cells on path A with UP
+    held."""
+    def state(sels=(0,) * CELLS, pulse=None):
+        levels = {f"sel{cell}": level for cell, level in enumerate(sels)}
+        levels.update({pin: vdd if pin == pulse else 0.0 for pin in PULSE_PINS})
+        return levels
+
+    states = [("idle", state())]
+    for path, alone in (("a", 0.0), ("b", vdd)):
+        for index in range(CELLS):
+            sels = [alone if cell == index else vdd - alone for cell in range(CELLS)]
+            for pulse in ("up", "dn"):
+                states.append((f"{pulse}_{path}_{index}", state(sels, f"{pulse}_{path}")))
+    states.append(("icp_a", state(pulse="up_a")))
+    return states
+
+
+def static_deck(header, netlist, vdd, vctl, pump_code, raw):
+    """Operating points of static_states as one DC sweep of a state index.
+    Each point starts from the one before, which spares the gmin stepping
+    that a fresh operating point needs in this circuit."""
+    states = static_states(vdd)
     sels = " ".join(f"sel{index}" for index in reversed(range(CELLS)))
-    trims = "trim4 trim3 trim2 trim1 trim0"
-    lines = [f"""pfdcp cell currents and trim step
+    pins = [*(f"sel{index}" for index in range(CELLS)), *PULSE_PINS]
+    lines = [f"""pfdcp cell currents
 .include {header}
 .include {netlist}
 
 * detectors cleared and unconnected, pump pins driven
 {detectors_and_pump("idle_up_a", "idle_dn_a", "idle_up_b", "idle_dn_b", sels,
-                    "pump4 pump3 pump2 pump1 pump0", trims, vctl, "0 0 0 VDD")}
+                    levels(pump_code, 5), levels(TRIM_CODE, 5), vctl, "0 0 0 VDD")}
 vdd   VDD 0 {vdd}
-vua   up_a 0 0
-vda   dn_a 0 0
-vub   up_b 0 0
-vdb   dn_b 0 0
 """]
-    for index in range(CELLS):
-        lines.append(f"vsel{index} sel{index} 0 0\n")
-    for index, bit in enumerate(bits(pump_code, 5)):
-        lines.append(f"vp{4 - index} pump{4 - index} 0 {vdd if bit else 0}\n")
-    for index, bit in enumerate(bits(TRIM_CODE, 5)):
-        lines.append(f"vt{4 - index} trim{4 - index} 0 {vdd if bit else 0}\n")
-    lines.append("""
+
+    # pins as tables of the state index
+    lines.append("vstate state 0 0\n")
+    for pin in pins:
+        table = ", ".join(f"{number}, {pin_levels[pin]:g}"
+                          for number, (_, pin_levels) in enumerate(states))
+        lines.append(f"b{pin} {pin} 0 v=pwl(v(state), {table})\n")
+    lines.append(f"""
 .control
 set num_threads=1
-op
-let now = i(vhold)
-set idle = "$&now"
-echo "static idle = $idle"
+save i(vhold)
+dc vstate 0 {len(states) - 1} 1
+write {raw}
+.endc
+.end
 """)
-    # each cell alone on a path, the others steered to the other one
-    for path, alone in (("a", 0), ("b", vdd)) if cells else ():
-        for index in range(CELLS):
-            for cell in range(CELLS):
-                level = alone if cell == index else vdd - alone
-                lines.append(f"alter vsel{cell} dc={level}\n")
-            for source, pulse, sign in (("u", "up", 1), ("d", "dn", -1)):
-                lines.append(f"alter v{source}{path} dc={vdd}\nop\n"
-                             f"let cell = {sign}*(i(vhold) - $idle)\n"
-                             f'echo "static {pulse}_{path}_{index} = $&cell"\n'
-                             f"alter v{source}{path} dc=0\n")
-    for cell in range(CELLS):
-        lines.append(f"alter vsel{cell} dc=0\n")
-    if cells:
-        lines.append(f"""alter vua dc={vdd}
-op
-let whole = i(vhold) - $idle
-echo "static icp_a = $&whole"
-alter vua dc=0
-""")
-    # trim leak with every bit set, with each bit alone cleared, and at code 0
-    for code in TRIM_CODES:
-        for index, bit in enumerate(bits(code, 5)):
-            lines.append(f"alter vt{4 - index} dc={vdd if bit else 0}\n")
-        lines.append(f'op\nlet leak = i(vhold)\necho "static leak_{code} = $&leak"\n')
-    lines.append(".endc\n.end\n")
     return "".join(lines)
 
 
@@ -444,9 +595,10 @@ xref1 refin 0 0 VDD VDD refb sky130_fd_sc_hd__inv_2
 xref2 refb  0 0 VDD VDD ref  sky130_fd_sc_hd__inv_4
 cwref ref 0 8f
 {clear_source(release, vdd)}
+{pacer([(SKEW_READ_S, SKEW_STOP_S)])}
 .control
 set num_threads=1
-option method=gear
+option method=trap
 save time v(vco) v(div_a) v(div_b) v(dn_a) v(dn_b) v(xcp.dnb_a) v(xcp.dnb_b)
 tran 1p {SKEW_STOP_S:.6e} 0 {SKEW_STEP_S:.3g}
 write {raw}
@@ -462,6 +614,7 @@ def spur_deck(header, netlist, vdd, phase, vctl, pump_code, raw):
     period = 1.0 / REF_HZ
     osc_period = 1.0 / OSC_HZ
     ref_edges, div_edges = cycle_edges([phase] * (SPUR_SETTLE + SPUR_CYCLES))
+    read = [cycle >= SPUR_SETTLE for cycle in range(SPUR_SETTLE + SPUR_CYCLES)]
     stop = ref_edges[-1] + period - WINDOW_LEAD_S
     sels = " ".join(["0"] * CELLS)
     return f"""pfdcp vctl ripple in integer mode
@@ -484,11 +637,12 @@ cwdb  div_b 0 4f
 
 .ic v(vctl)={vctl} v(xcore.cpout)={vctl} v(xcore.xflt.nz)={vctl}
 
+{pacer(pace_windows(ref_edges, div_edges, read))}
 .control
 set num_threads=1
-option method=gear
+option method=trap
 save time v(vctl)
-tran 1p {stop:.6e} 0 {SPUR_STEP_S:.3g}
+tran 1p {stop:.6e} 0 {QUIET_STEP_S:.3g}
 write {raw}
 .endc
 .end
@@ -496,47 +650,35 @@ write {raw}
 
 
 # ---------------------------------------------------------------- runs
-def charge_run(folder, name, header, netlist, vdd, phases, trim=TRIM_CODE, vctl=HOLD_V,
-               pump_code=PUMP_CODE, steady=False):
-    """Net charge of each phase into the held output, and the least reset
-    overlap of either detector. The first phase is run twice and its first
-    cycle, which starts from the operating point, is not read. With steady,
-    every phase is run twice and only its second cycle is read, so that each
-    cycle read follows one like it, as in lock."""
-    run = [phase for phase in phases for _ in range(2)] if steady else [phases[0], *phases]
-    raw = f"{name}.raw"
-    wave = ngspice.run_raw(folder, name, charge_deck(header, netlist, vdd, run, trim, vctl,
-                                                     pump_code, raw))
-    period = 1.0 / REF_HZ
-    ref_edges, _ = cycle_edges(run)
-    starts = (ref_edges[1::2] if steady else ref_edges[1:]) - WINDOW_LEAD_S
-    charges = cycle_charges(wave["time"], wave["i(vhold)"], starts, period)
-    least = min(float(np.min(overlaps(wave["time"], wave[f"v(up_{path})"],
-                                      wave[f"v(dn_{path})"], vdd / 2, starts, period)))
-                for path in ("a", "b"))
-    return np.array(phases, dtype=float), charges, least
+def static_values(states, current):
+    """{label: value} of a static sweep: each cell current and icp_a as the
+    rise of the held output's current above idle, the sign turned for DN."""
+    current = np.asarray(current, dtype=float)
+    if current.shape != (len(states),):
+        raise RuntimeError(f"static run gave {current.size} points, not {len(states)}")
+    if not np.all(np.isfinite(current)):
+        raise RuntimeError("static run holds values that are not finite")
+    values = {}
+    for (label, _), value in zip(states[1:], current[1:]):
+        values[label] = (-1 if label.startswith("dn_") else 1) * (value - current[0])
+    return values
 
 
-def static_run(folder, header, netlist, vdd, vctl=HOLD_V, pump_code=PUMP_CODE, cells=True):
-    """Cell currents in A, Icp of path A and the trim leaks. Without cells,
-    only the trim is run and the others come back empty."""
-    ngspice.run(folder, "static", static_deck(header, netlist, vdd, vctl, pump_code, cells))
-    values = echoed((folder / "static.log").read_text(errors="replace"), "static")
-    trim = trim_leaks(values)
-    if not cells:
-        return {}, None, trim
+def static_run(folder, header, netlist, vdd, vctl=HOLD_V, pump_code=PUMP_CODE):
+    """Cell currents in A ({path and side: 16 currents}) and Icp of path A."""
+    wave = ngspice.run_raw(folder, "static", static_deck(header, netlist, vdd, vctl, pump_code,
+                                                         "static.raw"))
+    if "i(vhold)" not in wave:
+        raise RuntimeError("static run wrote no i(vhold)")
+    values = static_values(static_states(vdd), wave["i(vhold)"])
+    if not values["icp_a"] > 0:
+        raise RuntimeError("icp_a is not positive")
     currents = {}
     for name in ("up_a", "dn_a", "up_b", "dn_b"):
-        keys = [f"{name}_{index}" for index in range(CELLS)]
-        missing = [key for key in keys if key not in values]
-        if missing:
-            raise RuntimeError(f"static run printed no {', '.join(missing[:3])}")
-        currents[name] = np.array([values[key] for key in keys])
+        currents[name] = np.array([values[f"{name}_{index}"] for index in range(CELLS)])
         if not np.all(currents[name] > 0):
             raise RuntimeError(f"a {name} cell current is not positive")
-    if "icp_a" not in values:
-        raise RuntimeError("static run printed no icp_a")
-    return currents, values["icp_a"], trim
+    return currents, values["icp_a"]
 
 
 def trim_leaks(values):
@@ -554,54 +696,184 @@ def trim_leaks(values):
     return step, weights
 
 
-def offset_run(folder, header, netlist, vdd, **deck):
-    """Zero-charge phase and the charge slope there, from steady cycles at
-    OFFSET_PHASES and up to REFINE_TRIES more runs where those do not
-    bracket it."""
-    phases, charges, _ = charge_run(folder, "offset", header, netlist, vdd, list(OFFSET_PHASES),
-                                    steady=True, **deck)
-    phases, charges = list(phases), list(charges)
-    for attempt in range(REFINE_TRIES):
-        try:
-            return zero_phase(phases, charges)
-        except ValueError:
-            pass
-        more, more_charges, _ = charge_run(folder, f"offset_refine{attempt}", header, netlist,
-                                           vdd, list(next_phases(phases, charges)), steady=True,
-                                           **deck)
-        phases += list(more)
-        charges += list(more_charges)
-    return zero_phase(phases, charges)
+def offset_run(bench, trim):
+    """Zero-charge phase and the charge slope there, by offset_search over
+    runs of one cycle each. The pump and the trim both mirror ibias,
+    so the first step takes the slope from the trim step by STEP_RATIO
+    (tt, ss and ff agree within 2%)."""
+    runs = []
+
+    def charge_at(phase):
+        runs.append(phase)
+        _, charges, _ = bench.run(f"offset{len(runs) - 1}", [phase])
+        return float(charges[0])
+
+    return offset_search(charge_at, STEP_RATIO * trim[0] * (16 + bench.pump_code) / 32)
 
 
 def skew_run(folder, header, netlist, vdd, vctl=HOLD_V, pump_code=PUMP_CODE):
     wave = ngspice.run_raw(folder, "skew",
                            skew_deck(header, netlist, vdd, vctl, pump_code, "skew.raw"))
+    check_steps(wave, [(SKEW_READ_S, SKEW_STOP_S)], "skew")
     gate = {path: 0.5 * (wave[f"v(dn_{path})"] + vdd - wave[f"v(xcp.dnb_{path})"])
             for path in ("a", "b")}
     return skew(wave["time"], wave["v(vco)"], wave["v(div_a)"], wave["v(div_b)"],
-                gate["a"], gate["b"], vdd / 2, 1e-9)
+                gate["a"], gate["b"], vdd / 2, SKEW_READ_S)
+
+
+def charge_figures(folder, header, netlist, vdd, vctl, pump_code, period_s=None, trimmed=False):
+    """Trim leaks, offset and slope from one charge session, with the
+    trimmed check where asked and the charge curve from 0 to period_s with
+    the least overlap where period_s is given."""
+    with ChargeBench(folder, header, netlist, vdd, vctl, pump_code) as bench:
+        trim = bench.trim()
+        offset, slope = offset_run(bench, trim)
+        figures = {"trim_a": trim, "offset_s": offset, "offset_slope_a": slope}
+        if trimmed:
+            figures["trimmed"] = trimmed_offset(bench, offset, slope, trim)
+        if period_s is not None:
+            phases, charges, overlap = bench.run("curve",
+                                                 list(np.linspace(0.0, period_s, CURVE_POINTS)),
+                                                 pace_hz=CURVE_PACE_HZ)
+            figures.update({"phase_s": phases, "charge_c": charges, "overlap_s": overlap})
+    return figures
+
+
+def block_tasks(pool, folder, header, netlist, vdd, pump_code, vctl, period_s, trimmed=False):
+    """Futures of the block runs on pool: charge session, static, skew."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    charge = pool.submit(charge_figures, folder, header, netlist, vdd, vctl, pump_code, period_s,
+                         trimmed)
+    static = pool.submit(static_run, folder, header, netlist, vdd, vctl, pump_code)
+    skew_s = pool.submit(skew_run, folder, header, netlist, vdd, vctl, pump_code)
+    return charge, static, skew_s
+
+
+def block_results(charge, static, skew_s):
+    figures = charge.result()
+    currents, icp = static.result()
+    return {
+        "cell_up_a": currents["up_a"], "cell_dn_a": currents["dn_a"],
+        "cell_up_b": currents["up_b"], "cell_dn_b": currents["dn_b"],
+        "skew_s": skew_s.result(), "icp_a": icp, **figures,
+    }
+
+
+def workers():
+    """Two threads: each ngspice run is a process of one thread, so the
+    bench keeps two runs going at most."""
+    return concurrent.futures.ThreadPoolExecutor(max_workers=2)
 
 
 def block_figures(folder, header, netlist, vdd, pump_code=16, vctl=0.85, period_s=1 / 1.2e9):
     """Figures of the detectors and pump that the model takes, at the corner
-    and sample of the header. Runs its own decks in folder."""
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    currents, icp, trim = static_run(folder, header, netlist, vdd, vctl, pump_code)
-    offset, slope = offset_run(folder, header, netlist, vdd, vctl=vctl, pump_code=pump_code)
-    phases, charges, overlap = charge_run(folder, "curve", header, netlist, vdd,
-                                          list(np.linspace(0.0, period_s, CURVE_POINTS)),
-                                          vctl=vctl, pump_code=pump_code)
-    return {
-        "cell_up_a": currents["up_a"], "cell_dn_a": currents["dn_a"],
-        "cell_up_b": currents["up_b"], "cell_dn_b": currents["dn_b"],
-        "overlap_s": overlap,
-        "skew_s": skew_run(folder, header, netlist, vdd, vctl, pump_code),
-        "phase_s": phases, "charge_c": charges,
-        "offset_s": offset, "offset_slope_a": slope,
-        "icp_a": icp, "trim_a": trim,
-    }
+    and sample of the header. Runs its own decks in folder, two at a time."""
+    with workers() as pool:
+        return block_results(*block_tasks(pool, folder, header, netlist, vdd, pump_code, vctl,
+                                          period_s))
+
+
+# ---------------------------------------------------------------- ring gain
+def ring_band(frequencies, target_hz, first=(0, ringtune.BANDS - 1), tries=8):
+    """Band that the band search rule picks, from as few bands as it needs.
+    frequencies(bands) gives each band's frequency at the search vctl. The
+    period of the bank is near linear in the band, so each round runs the two
+    bands around the crossing that a line through the nearest known periods
+    places. Returns (band, {band: Hz} of the bands run)."""
+    known = {}
+
+    def run(bands):
+        bands = sorted(set(bands) - set(known))
+        if bands:
+            known.update(zip(bands, (float(hz) for hz in frequencies(bands))))
+
+    run(first)
+    for _ in range(tries):
+        band = ringtune.search_result(known, target_hz)
+        if band is not None:
+            return band, known
+        below = [band for band in known if known[band] <= target_hz]
+        above = [band for band in known if known[band] > target_hz]
+        if not above:
+            run([ringtune.BANDS - 1])
+            continue
+        if not below:
+            run([0])
+            continue
+        low, high = max(below), min(above)
+        periods = 1 / known[low], 1 / known[high]
+        crossing = low + (periods[0] - 1 / target_hz) / (periods[0] - periods[1]) * (high - low)
+        guess = int(np.clip(np.floor(crossing), low, high - 1))
+        bands = [band for band in (guess, guess + 1) if low < band < high]
+        run(bands or [(low + high) // 2])
+    raise RuntimeError(f"band search for {target_hz:.4g} Hz did not settle")
+
+
+def tune_points_needed(known, target_hz, grid=ringtune.TUNE_VCTL, count=3):
+    """Points of grid not yet in known ({vctl: Hz}) that could still be among
+    the count nearest to target_hz in frequency. Frequency rises with vctl, so
+    a point beyond a known one on the far side of the target is farther."""
+    distance = {vctl: abs(hz - target_hz) for vctl, hz in known.items()}
+    if len(distance) < count:
+        limit = np.inf
+    else:
+        limit = sorted(distance.values())[count - 1]
+    needed = []
+    for vctl in grid:
+        if vctl in known:
+            continue
+        bound = 0.0
+        for other, hz in known.items():
+            if (vctl > other and hz >= target_hz) or (vctl < other and hz <= target_hz):
+                bound = max(bound, distance[other])
+        if bound < limit:
+            needed.append(vctl)
+    return needed
+
+
+def tune_search(frequencies, known, target_hz, grid=ringtune.TUNE_VCTL):
+    """{vctl: Hz} over the points of grid that could be among the three
+    nearest to target_hz, from known and runs of frequencies(vctls), two
+    points a run, nearest the expected crossing first."""
+    known = dict(known)
+    for _ in range(len(grid)):
+        needed = tune_points_needed(known, target_hz, grid)
+        if not needed:
+            return known
+        needed = sorted(needed, key=lambda vctl: abs(vctl - crossing(known, target_hz)))[:2]
+        known.update(zip(needed, (float(hz) for hz in frequencies(needed))))
+    raise RuntimeError("the tuning points did not settle")
+
+
+def crossing(tuning, target_hz, step=0.15):
+    """vctl where target_hz is expected, from the two known points ({vctl: Hz})
+    nearest to it in frequency, or a step from a lone point."""
+    vctls = sorted(tuning, key=lambda vctl: abs(tuning[vctl] - target_hz))[:2]
+    if len(vctls) == 1:
+        return vctls[0] + (step if tuning[vctls[0]] < target_hz else -step)
+    (v0, v1), (f0, f1) = vctls, (tuning[vctls[0]], tuning[vctls[1]])
+    return v0 + (target_hz - f0) * (v1 - v0) / (f1 - f0)
+
+
+def lock_point(header, netlist, folder, target_hz):
+    """(band, vctl in V, Kvco in Hz/V) where the ring meets target_hz, as
+    ringtune.lock_point finds them, from the fewest ring runs that give the
+    same band and the same three tuning points."""
+    runs = []
+
+    def frequencies(points):
+        runs.append(points)
+        hz, _ = ringtune.simulate(header, netlist, folder, points, name=f"ring{len(runs) - 1}")
+        return hz
+
+    band, search = ring_band(lambda bands: frequencies([(band, ringtune.SEARCH_VCTL)
+                                                        for band in bands]), target_hz)
+    tuning = tune_search(lambda vctls: frequencies([(band, vctl) for vctl in vctls]),
+                         {ringtune.SEARCH_VCTL: search[band]}, target_hz)
+    vctls = sorted(tuning)
+    vctl, kvco = ringtune.vctl_for(vctls, [tuning[value] for value in vctls], target_hz)
+    return band, vctl, kvco
 
 
 # ---------------------------------------------------------------- main
@@ -611,22 +883,31 @@ def trim_step_s(step_a, slope_a):
     return step_a / REF_HZ / slope_a
 
 
-def offset_figures(folder, header, netlist, vdd, offset, slope, trim):
+def trimmed_offset(bench, offset, slope, trim):
     """Trim code from the untrimmed offset and the leak of each trim bit,
     checked by one run at zero phase. The trim moves the charge curve and
     leaves its slope, so the trimmed offset is the net charge at zero phase
-    over the untrimmed slope."""
+    over the untrimmed slope. Returns the figures to print."""
     step_a, weights = trim
-    step = trim_step_s(step_a, slope)
     code, left = trim_code(offset, slope, weights)
-    _, charges, _ = charge_run(folder, "trimmed", header, netlist, vdd, [0.0], trim=code,
-                               steady=True)
+    _, charges, _ = bench.run("trimmed", [0.0], trim=code)
     trimmed = -charges[0] / slope
-    print(f"trim_step_ps = {step * 1e12:.3f}")
-    print(f"trim_code = {code}")
-    print(f"offset_trim_expected_ps = {left * 1e12:.3f}")
-    print(f"offset_trim_ps = {abs(trimmed) * 1e12:.3f}")
-    print(f"offset_trim_signed_ps = {trimmed * 1e12:.3f}")
+    return {"trim_step_ps": f"{trim_step_s(step_a, slope) * 1e12:.3f}",
+            "trim_code": f"{code}",
+            "offset_trim_expected_ps": f"{left * 1e12:.3f}",
+            "offset_trim_ps": f"{abs(trimmed) * 1e12:.3f}",
+            "offset_trim_signed_ps": f"{trimmed * 1e12:.3f}"}
+
+
+def show(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+
+
+def offset_lines(offset, slope):
+    return {"offset_ps": f"{abs(offset) * 1e12:.3f}",
+            "offset_signed_ps": f"{offset * 1e12:.3f}",
+            "offset_slope_ua": f"{slope * 1e6:.3f}"}
 
 
 def write_curve(path, phases, charges):
@@ -640,14 +921,33 @@ def spread(name, values, scale=1e6, unit="ua"):
     print(f"{name}_max_{unit} = {np.max(values) * scale:.4f}")
 
 
+def spur_run(folder, header, netlist, vdd, offset, kvco):
+    """Worst reference spur and its harmonic with divider A at offset."""
+    ref_edges, div_edges = cycle_edges([offset] * (SPUR_SETTLE + SPUR_CYCLES))
+    wave = ngspice.run_raw(folder, "spur", spur_deck(header, netlist, vdd, offset, HOLD_V,
+                                                     PUMP_CODE, "spur.raw"))
+    read = [cycle >= SPUR_SETTLE for cycle in range(SPUR_SETTLE + SPUR_CYCLES)]
+    check_steps(wave, pace_windows(ref_edges, div_edges, read), "spur")
+    start = ref_edges[SPUR_SETTLE] - WINDOW_LEAD_S
+    worst, harmonic, _ = spur_dbc(wave["time"], wave["v(vctl)"], kvco, REF_HZ, start,
+                                  SPUR_CYCLES)
+    return worst, harmonic
+
+
 def nominal(folder, header, netlist, vdd):
-    figures = block_figures(folder, header, netlist, vdd, PUMP_CODE, HOLD_V, 1 / OSC_HZ)
-    offset = figures["offset_s"]
-    print(f"offset_ps = {abs(offset) * 1e12:.3f}")
-    print(f"offset_signed_ps = {offset * 1e12:.3f}")
-    print(f"offset_slope_ua = {figures['offset_slope_a'] * 1e6:.3f}")
-    offset_figures(folder, header, netlist, vdd, offset, figures["offset_slope_a"],
-                   figures["trim_a"])
+    folder = pathlib.Path(folder)
+    with workers() as pool:
+        ring = pool.submit(lock_point, header, netlist, folder / "ring", OSC_HZ)
+        tasks = block_tasks(pool, folder, header, netlist, vdd, PUMP_CODE, HOLD_V, 1 / OSC_HZ,
+                            trimmed=True)
+        spur = pool.submit(lambda: spur_run(folder, header, netlist, vdd,
+                                            tasks[0].result()["offset_s"], ring.result()[2]))
+        figures = block_results(*tasks)
+        band, lock_vctl, kvco = ring.result()
+        worst, harmonic = spur.result()
+
+    show(offset_lines(figures["offset_s"], figures["offset_slope_a"]))
+    show(figures["trimmed"])
 
     # model figures
     print(f"skew_ps = {figures['skew_s'] * 1e12:.3f}")
@@ -661,28 +961,18 @@ def nominal(folder, header, netlist, vdd):
     write_curve(folder / "charge_curve.csv", figures["phase_s"], figures["charge_c"])
 
     # reference spur at the ring's gain near 1.2 GHz
-    band, lock_vctl, kvco = ringtune.lock_point(header, netlist, folder / "ring", OSC_HZ)
     print(f"ring_band = {band}")
     print(f"ring_vctl_v = {lock_vctl:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
-    wave = ngspice.run_raw(folder, "spur", spur_deck(header, netlist, vdd, offset, HOLD_V,
-                                                     PUMP_CODE, "spur.raw"))
-    ref_edges, _ = cycle_edges([offset] * (SPUR_SETTLE + SPUR_CYCLES))
-    start = ref_edges[SPUR_SETTLE] - WINDOW_LEAD_S
-    worst, harmonic, _ = spur_dbc(wave["time"], wave["v(vctl)"], kvco, REF_HZ, start,
-                                  SPUR_CYCLES)
     print(f"ref_spur_dbc = {worst:.2f}")
     print(f"ref_spur_harmonic = {harmonic}")
 
 
 def sample(folder, header, netlist, vdd):
-    """Offset and trim only, for a mismatch sample."""
-    _, _, trim = static_run(folder, header, netlist, vdd, cells=False)
-    offset, slope = offset_run(folder, header, netlist, vdd)
-    print(f"offset_ps = {abs(offset) * 1e12:.3f}")
-    print(f"offset_signed_ps = {offset * 1e12:.3f}")
-    print(f"offset_slope_ua = {slope * 1e6:.3f}")
-    offset_figures(folder, header, netlist, vdd, offset, slope, trim)
+    """Offset and trim only, for a mismatch sample: one charge session."""
+    figures = charge_figures(folder, header, netlist, vdd, HOLD_V, PUMP_CODE, trimmed=True)
+    show(offset_lines(figures["offset_s"], figures["offset_slope_a"]))
+    show(figures["trimmed"])
 
 
 def main(argv=None):
