@@ -32,7 +32,7 @@ CLEAR_S       = 2e-9                        # detectors released before it
 WINDOW_LEAD_S = 2e-9                        # a cycle's charge is read from here
 QUIET_STEP_S  = 200e-12                     # largest step outside the paced windows
 PACE_HZ       = 25e9                        # pacer sine, steps near 5 ps
-CURVE_PACE_HZ = 15e9                        # steps near 9 ps, for the model's curve
+COARSE_PACE   = 12e9                        # steps near 11 ps, for the curve and the spur
 PACE_LIMIT_S  = 10e-12                      # largest step allowed in a paced window at PACE_HZ
 PACE_LEAD_S   = 0.2e-9                      # window opens before the earlier edge
 PACE_TAIL_S   = 1.2e-9                      # and closes after divider B's
@@ -41,6 +41,7 @@ SPUR_CYCLES   = 3
 HARMONICS     = 10
 RING_VCTL_F   = 90e-15                      # ring control gate, as in the loop bench
 TRIM_CODES    = (31, 30, 29, 27, 23, 15, 0)
+TRIM_TABLE    = TRIM_CODES + tuple(range(32))
 PULSE_PINS    = ("up_a", "dn_a", "up_b", "dn_b")
 OFFSET_START  = 0.0                         # first phase of the offset search
 OFFSET_TRIES  = 4                           # runs of the search after the first
@@ -49,9 +50,9 @@ STEP_RATIO    = 2770                        # pump current at code 16 over a tri
 OFFSET_NEAR_S = 5e-12                       # a zero this near a run phase is read off its neighbours
 CURVE_POINTS  = 9                           # 0 to one oscillator period
 SKEW_MODULUS  = 24
-SKEW_READ_S   = 19.5e-9                     # the first divider edge comes near 20.6 ns
-SKEW_STOP_S   = 24.5e-9
-SKEW_STEP_S   = 25e-12                      # largest step before the read window
+SKEW_READ_S   = 19e-9                       # divider first rises near 19.8 ns, div_a near 20.6 ns
+SKEW_STOP_S   = 23e-9
+SKEW_STEP_S   = 50e-12                      # largest step before the read window
 
 
 def bits(value, width):
@@ -409,13 +410,15 @@ def charge_circuit(header, netlist, vdd, vctl, pump_code):
     pump output held at vctl, with no control block: each run of a
     ChargeBench sets the clock edges, the pacer and the trim code. Divider A
     lags the reference by a phase and divider B follows it by one oscillator
-    period. The trim pins follow the voltage of vtrimcode as a table."""
+    period. The trim pins follow the voltage of vtrimcode as an index into
+    TRIM_TABLE, whose first entries are the codes of the leak sweep."""
     period = 1.0 / REF_HZ
     sels = " ".join(["0"] * CELLS)
     trims = " ".join(f"trim{bit}" for bit in reversed(range(5)))
     tables = "".join(
         f"btrim{bit} trim{bit} 0 v=pwl(v(trimcode), "
-        + ", ".join(f"{code}, {vdd * ((code >> bit) & 1):g}" for code in range(32)) + ")\n"
+        + ", ".join(f"{index}, {vdd * ((code >> bit) & 1):g}"
+                    for index, code in enumerate(TRIM_TABLE)) + ")\n"
         for bit in range(5))
     return f"""pfdcp net charge against phase
 .include {header}
@@ -428,7 +431,7 @@ def charge_circuit(header, netlist, vdd, vctl, pump_code):
 vdd   VDD 0 {vdd}
 
 * trim code
-vtrimcode trimcode 0 {TRIM_CODE}
+vtrimcode trimcode 0 {TRIM_TABLE.index(TRIM_CODE, len(TRIM_CODES))}
 {tables}
 * clocks
 {clock_source("ref", "ref", [FIRST_EDGE_S], vdd, period / 2)}
@@ -464,13 +467,13 @@ class ChargeBench:
         return self.session.__exit__(kind, value, trace)
 
     def trim(self):
-        """(mean step, leak of each bit) from one DC sweep of the trim code
+        """(mean step, leak of each bit) from one DC sweep over TRIM_CODES
         with both detectors cleared."""
-        self.session.command(["dc vtrimcode 0 31 1"])
+        self.session.command([f"dc vtrimcode 0 {len(TRIM_CODES) - 1} 1"])
         current = self.session.raw("leaks", ["i(vhold)"])["i(vhold)"]
-        if current.shape != (32,) or not np.all(np.isfinite(current)):
-            raise RuntimeError("the trim sweep did not give 32 finite currents")
-        return trim_leaks({f"leak_{code}": current[code] for code in TRIM_CODES})
+        if current.shape != (len(TRIM_CODES),) or not np.all(np.isfinite(current)):
+            raise RuntimeError("the trim sweep did not give a finite current at every code")
+        return trim_leaks({f"leak_{code}": value for code, value in zip(TRIM_CODES, current)})
 
     def run(self, name, phases, trim=TRIM_CODE, pace_hz=PACE_HZ):
         """Net charge into the held output of one reference cycle at each
@@ -485,7 +488,7 @@ class ChargeBench:
                    "vdiva": clock_points(div_edges, vdd, period / 2),
                    "vdivb": clock_points(div_edges + 1.0 / OSC_HZ, vdd, period / 2),
                    "vpace": pace_points(windows)}
-        self.session.command([f"alter vtrimcode dc={trim}",
+        self.session.command([f"alter vtrimcode dc={TRIM_TABLE.index(trim, len(TRIM_CODES))}",
                               *(f"alter @{source}[pwl] = [ {pwl_text(points)} ]"
                                 for source, points in sources.items()),
                               f"alter @vpacesin[sin] = [ 0 1 {pace_hz:.6e} ]",
@@ -637,7 +640,7 @@ cwdb  div_b 0 4f
 
 .ic v(vctl)={vctl} v(xcore.cpout)={vctl} v(xcore.xflt.nz)={vctl}
 
-{pacer(pace_windows(ref_edges, div_edges, read))}
+{pacer(pace_windows(ref_edges, div_edges, read), COARSE_PACE)}
 .control
 set num_threads=1
 option method=trap
@@ -734,7 +737,7 @@ def charge_figures(folder, header, netlist, vdd, vctl, pump_code, period_s=None,
         if period_s is not None:
             phases, charges, overlap = bench.run("curve",
                                                  list(np.linspace(0.0, period_s, CURVE_POINTS)),
-                                                 pace_hz=CURVE_PACE_HZ)
+                                                 pace_hz=COARSE_PACE)
             figures.update({"phase_s": phases, "charge_c": charges, "overlap_s": overlap})
     return figures
 
@@ -834,14 +837,16 @@ def tune_points_needed(known, target_hz, grid=ringtune.TUNE_VCTL, count=3):
 
 def tune_search(frequencies, known, target_hz, grid=ringtune.TUNE_VCTL):
     """{vctl: Hz} over the points of grid that could be among the three
-    nearest to target_hz, from known and runs of frequencies(vctls), two
-    points a run, nearest the expected crossing first."""
+    nearest to target_hz, from known and runs of frequencies(vctls): two
+    points in the first run, then one a run, nearest the expected crossing
+    first."""
     known = dict(known)
-    for _ in range(len(grid)):
+    for attempt in range(len(grid)):
         needed = tune_points_needed(known, target_hz, grid)
         if not needed:
             return known
-        needed = sorted(needed, key=lambda vctl: abs(vctl - crossing(known, target_hz)))[:2]
+        needed = sorted(needed, key=lambda vctl: abs(vctl - crossing(known, target_hz)))
+        needed = needed[:2 if attempt == 0 else 1]
         known.update(zip(needed, (float(hz) for hz in frequencies(needed))))
     raise RuntimeError("the tuning points did not settle")
 
@@ -927,7 +932,7 @@ def spur_run(folder, header, netlist, vdd, offset, kvco):
     wave = ngspice.run_raw(folder, "spur", spur_deck(header, netlist, vdd, offset, HOLD_V,
                                                      PUMP_CODE, "spur.raw"))
     read = [cycle >= SPUR_SETTLE for cycle in range(SPUR_SETTLE + SPUR_CYCLES)]
-    check_steps(wave, pace_windows(ref_edges, div_edges, read), "spur")
+    check_steps(wave, pace_windows(ref_edges, div_edges, read), "spur", COARSE_PACE)
     start = ref_edges[SPUR_SETTLE] - WINDOW_LEAD_S
     worst, harmonic, _ = spur_dbc(wave["time"], wave["v(vctl)"], kvco, REF_HZ, start,
                                   SPUR_CYCLES)
