@@ -1,0 +1,46 @@
+# ==========================================================================
+# test_ngspice.py : ngspice session runner
+# ==========================================================================
+
+import numpy as np
+import pytest
+
+from ullfracn import ngspice
+
+RC = """session test
+v1 a 0 pwl(0 0 1n 0 1.01n 1)
+r1 a b 1k
+c1 b 0 1p
+.end
+"""
+
+
+def test_session_keeps_the_circuit_between_runs(tmp_path):
+    with ngspice.Session(tmp_path, "rc", RC) as session:
+        session.command(["option method=trap", "save v(b)"])
+        session.command(["tran 10p 4n"])
+        first = session.raw("first", ["v(b)"])
+        session.command(["alter @v1[pwl] = [ 0 0 2n 0 2.01n 1 ]", "tran 10p 4n"])
+        second = session.raw("second", ["v(b)"])
+    # one time constant after each step, 1 - 1/e
+    assert np.interp(2.01e-9, first["time"], first["v(b)"]) == pytest.approx(0.632, abs=0.01)
+    assert np.interp(3.01e-9, second["time"], second["v(b)"]) == pytest.approx(0.632, abs=0.01)
+    assert np.interp(2.0e-9, second["time"], second["v(b)"]) == pytest.approx(0, abs=1e-6)
+    assert (tmp_path / "rc.log").read_text().count("tran 10p 4n") == 2
+
+
+def test_session_fails_on_an_error(tmp_path):
+    with pytest.raises(RuntimeError):
+        with ngspice.Session(tmp_path, "rc", RC) as session:
+            session.command(["tran 10p 4n"])
+            session.command(["alter nosuch dc=1"])
+    with pytest.raises(RuntimeError):
+        with ngspice.Session(tmp_path, "rc", RC) as session:
+            session.raw("missing", ["v(nosuch)"])
+
+
+def test_session_fails_on_a_broken_deck(tmp_path):
+    with pytest.raises(RuntimeError):
+        with ngspice.Session(tmp_path, "bad", RC.replace("c1 b 0 1p", "x1 b 0 nosuchcell")) \
+                as session:
+            session.command(["tran 10p 4n"])

@@ -17,54 +17,71 @@ operating point and released 2 ns before the first reference edge. Unless stated
 otherwise, the pump code is 16, the trim code is 16 (no leak), every cell is on path A
 (sel low) and the pump output is held at 0.85 V.
 
-The runs of one nominal pass are listed below.
+The runs of one nominal pass are listed below. They run two at a time, each ngspice
+process on one thread.
 
 | Run | Circuit | Gives |
 |---|---|---|
-| static | pump and bias, output held, operating points | each cell's UP and DN current on each path, Icp of path A, trim leak of each bit |
-| offset | detectors, pump and bias, output held | net charge at -80 ps and +120 ps, offset and charge slope |
-| curve | as offset | net charge per reference cycle from zero to one oscillator period, reset overlap |
-| trimmed | as offset, at the computed trim code | offset after trim |
+| static | pump and bias, output held, one DC sweep over 66 operating points | each cell's UP and DN current on each path, Icp of path A |
+| charge | detectors, pump and bias, output held, one ngspice session | trim leak of each bit (DC sweep), offset and charge slope, trimmed offset, charge curve and reset overlap |
 | skew | divider at M = 24, ullfracn_edge, buffer, detectors, pump and bias | A/B skew |
 | ring | ring bench decks of python/ullfracn/ringtune.py | Kvco near 1.2 GHz |
 | spur | ullfracn_core with its filter, vctl loaded by 90 fF for the ring's control gate | vctl ripple in integer mode |
 
-A mismatch sample (signoff sets SIGNOFF_SEED) runs the trim operating points, the
-offset at -80 ps and +120 ps, and the trimmed check, and prints the offset and trim
-figures only. signoff accepts such a run for the rows offset and offset_trimmed, whose
-samples need no other figure.
+The charge session loads the circuit once and sets the clock edges, the trim code
+and the pacer of each transient with `alter`, since the next phase of the offset
+search depends on the last. A mismatch sample (signoff sets SIGNOFF_SEED) runs the
+charge session alone without the curve and prints the offset and trim figures only.
+signoff accepts such a run for the rows offset and offset_trimmed, whose samples
+need no other figure.
+
+The ring runs give the same band, vctl and Kvco as ringtune.lock_point from fewer
+points. The band search starts from bands 0 and 31 and runs the two bands around
+the crossing that a line through the nearest periods places, until the search rule
+of ringtune.search_result has what it needs (four bands at tt). The tuning runs only
+the vctl points that could be among the three nearest the target, three at tt,
+with the search point at 0.85 V.
 
 ## 2. Measurements
 
 The phase error is the delay of divider A's source edge after the reference's, so a
 late divider is positive. The two source paths are the same, so the detectors see the
 same difference. The net charge of a cycle is the current into the held output,
-integrated over one reference period from 2 ns before the reference edge. The offset
-and trimmed runs hold each phase for two cycles and read the second, so that the cycle
-read follows one like it, as in lock. A cycle after a different phase carries up to
-0.2 fC of the one before (2 ps at 100 uA). The curve run steps through its phases one
-cycle each, after one cycle at zero phase that is not read.
+integrated over one reference period from 2 ns before the reference edge. Each
+charge run starts from the operating point, and its first cycle is read. That cycle
+lands within 0.03 fC (0.3 ps) of one that follows a like cycle (tt, phases of 0 and
++-80 ps).
 
 | Figure | Method |
 |---|---|
-| offset | zero of the net charge, by linear interpolation between the two neighbouring phases whose charges differ in sign. If no pair brackets it, up to two more runs are made at 20 ps either side of the zero of a line fitted through the points. |
+| offset | secant search for zero net charge, from a run at zero phase whose first step takes the slope as 2770 trim steps at pump code 16, in proportion to 16 + code elsewhere (the pump and the trim both mirror ibias), until the zero lies within 5 ps of a run phase between two runs of opposite charge, or a run reads under 0.01 fC. Two or three runs of one cycle each. |
+| charge slope at the offset | slope between the two runs that bracket the zero |
 | trim code | the code whose leak against code 16 best cancels the offset at the charge slope, from the leak of each bit (the leak with that bit alone cleared, less the leak with every bit set) |
 | trimmed offset | net charge at zero phase at the trim code, over the untrimmed slope, because the trim shifts the charge curve without tilting it |
 | trim step | mean leak of one step, (leak at code 0 - leak at code 31)/31, times the reference period over the charge slope |
 | overlap | time both UP and DN are above VDD/2 at the pump pins, least over every cycle of the curve run and both detectors |
-| skew | B's delay from its oscillator edge to the middle of its two bus gate drives (dn_b rising and the pump's dnb_b falling), less A's, read on the first divider edge pair after release |
+| skew | B's delay from its oscillator edge to the middle of its two bus gate drives (dn_b rising and the pump's dnb_b falling), less A's, read on the first divider edge pair after 19 ns |
 | charge slope and linearity | least-squares line over 0 to 833 ps and the largest deviation from it, as a share of the charge span |
 | reference spur | ripple amplitude V_k of vctl at each harmonic f_k of 50 MHz (k = 1 to 10) over three whole cycles after two, less the ramp left by any net charge, as 20 log10(Kvco V_k / (2 f_k)), worst of all k |
 
 The offset is positive when DN gives more charge at zero phase, so the divider must lag
-to balance it. Kvco is the slope of the ring bench's tuning in the band that
-ringtune.lock_point chooses for 1.2 GHz at the corner, taken at the vctl that meets it.
-The spur run places divider A at the untrimmed offset in every cycle, with the trim at
-16 and sel static.
+to balance it. The charge curve bends near zero phase (94.6 uA from -80 to 0 ps and
+99.3 uA from 0 to 40 ps at tt), so a line through points far from the zero reads it
+low. Kvco is the slope of the ring bench's tuning in the band that the band search
+rule chooses for 1.2 GHz at the corner, taken at the vctl that meets it. The spur run
+places divider A at the untrimmed offset in every cycle, with the trim at 16 and sel
+static.
 
-Every transient uses Gear integration with a 10 ps largest step, and the spur run
-20 ps. The charge of a cycle is a small difference of two pulse charges, and coarser
-trapezoidal steps moved the offset by several ps (see the note on the charge time step).
+Every transient uses the trapezoidal rule with a 200 ps largest step. ngspice keeps
+one largest step for a whole run, so a pacer paces the edges: a sine on a node of its
+own, switched on in a window from 0.2 ns before the earlier of the reference and
+divider A edges to 1.2 ns after divider B's edge, whose truncation error holds the
+step near 5 ps there (25 GHz). The curve and the spur runs pace at 12 GHz (steps
+near 11 ps) and the skew run paces from 19 ns, before the divider's first edge, with
+a 50 ps largest step before it. Each run checks the largest step in its windows
+(10 ps at 25 GHz, in proportion at 12 GHz) and fails above it. The charge of a cycle
+is a small difference of two pulse charges, and the note on the offset read low
+gives the steps that it needs.
 
 ## 3. Figures
 
@@ -73,7 +90,7 @@ The bench prints the figures below.
 | Figure | Unit | Meaning |
 |---|---|---|
 | offset_ps, offset_signed_ps | ps | static phase offset before trim, magnitude and sign |
-| offset_slope_ua | uA | charge slope between the two phases around the offset |
+| offset_slope_ua | uA | charge slope between the two runs that bracket the offset |
 | trim_step_ps | ps | mean trim step |
 | trim_code | | trim code computed from the untrimmed offset |
 | offset_trim_expected_ps | ps | offset left at that code, predicted from the bit leaks |
@@ -85,7 +102,7 @@ The bench prints the figures below.
 | charge_slope_ua, charge_nl_pct | uA, % | slope of the charge curve and its deviation from a line |
 | ring_band, ring_vctl_v, kvco_mhz_per_v | | band, vctl and gain of the ring near 1.2 GHz |
 | ref_spur_dbc, ref_spur_harmonic | dBc | worst reference spur and its harmonic |
-| cpu_s | s | CPU seconds of every ngspice run of the bench |
+| cpu_s | s | CPU seconds of every ngspice run of the bench, both threads |
 
 The charge curve is written to charge_curve.csv in the run folder (phase in ps, charge
 in fC).
