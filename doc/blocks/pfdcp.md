@@ -107,53 +107,56 @@ The bench prints the figures below.
 The charge curve is written to charge_curve.csv in the run folder (phase in ps, charge
 in fC).
 
-`block_figures(folder, header, netlist, vdd, pump_code, vctl, period_s)` returns the
+`block_figures(folder, header, netlist, vdd, pump_code, vctl, period_s)` runs the
+static, charge and skew runs, two at a time, and returns the
 arrays cell_up_a, cell_dn_a, cell_up_b and cell_dn_b (16 currents in A), overlap_s,
 skew_s, phase_s and charge_c (the curve from 0 to period_s), offset_s, offset_slope_a,
 icp_a and trim_a (mean step and bit leaks in A).
 
 ## 4. Results
 
-The figures below are from the pfdcp bench on the schematic with the dump follower of
-cells/cp.spice at its present size, run with `signoff sim signoff/ullfracn.toml pfdcp`
-at tt and at ss and ff (nominal devices and eight mismatch samples at each corner). The
-nominal figures at each corner are listed first.
+The figures below are from the pfdcp bench on the schematic, run with
+`signoff sim signoff/ullfracn.toml pfdcp` at tt, ss and ff with nominal devices, and
+at ff with eight mismatch samples (`--samples 8 -j 1`). The nominal figures at each
+corner are listed first.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| offset before trim, signed (ps) | +38.0 | +4.8 | +60.8 |
-| charge slope at the offset (uA) | 97.8 | 78.5 | 122.0 |
-| mean trim step (ps) | 7.05 | 6.93 | 7.16 |
-| trim code | 11 | 15 | 8 |
-| offset after trim, predicted and measured (ps) | +2.8, +5.6 | -2.1, -0.3 | +3.6, +5.7 |
-| A/B skew (ps) | 0.67 | 0.76 | 0.04 |
-| least reset overlap (ps) | 338.8 | 474.6 | 254.7 |
+| offset before trim, signed (ps) | +41.6 | +9.0 | +63.0 |
+| charge slope at the offset (uA) | 100.4 | 78.3 | 124.3 |
+| mean trim step (ps) | 6.87 | 6.95 | 7.02 |
+| trim code | 10 | 15 | 7 |
+| offset after trim, predicted and measured (ps) | +0.39, +0.50 | +2.00, +2.00 | -0.24, -0.24 |
+| A/B skew (ps) | 0.75 | 1.30 | 0.03 |
+| least reset overlap (ps) | 337.8 | 474.1 | 253.7 |
 | Icp of path A (uA) | 94.9 | 76.2 | 119.6 |
 | cell UP, DN (uA) | 5.953, 5.961 | 4.782, 4.783 | 7.480, 7.499 |
-| charge slope over 0 to 833 ps (uA) | 95.3 | 76.3 | 119.0 |
-| charge deviation from a line (%) | 0.67 | 0.65 | 0.43 |
-| ring band, vctl (V), Kvco (MHz/V) | 13, 0.837, 465 | 15, 1.147, 283 | 7, 0.928, 475 |
-| reference spur (dBc) | -73.8 | -90.2 | -67.6 |
-| CPU (s) | 364 | 378 | 368 |
+| charge slope over 0 to 833 ps (uA) | 95.4 | 76.3 | 118.9 |
+| charge deviation from a line (%) | 0.79 | 0.61 | 0.39 |
+| ring band, vctl (V), Kvco (MHz/V) | 28, 0.914, 531 | 31, 0.953, 432 | 23, 0.840, 577 |
+| reference spur (dBc) | -73.6 | -86.9 | -66.6 |
+| CPU (s) | 301 | 304 | 524 to 570 |
 
-The charge slope at the offset is 3.0%, 3.1% and 2.0% above Icp at tt, ss and ff, so
-there is no dead zone, although the reset overlap falls to 255 ps at ff. The skew
+The charge slope at the offset is 5.7%, 2.8% and 3.9% above Icp at tt, ss and ff, so
+there is no dead zone, although the reset overlap falls to 254 ps at ff. The skew
 moves to -11.2 ps at tt when the dummy load on div_b is left out of ullfracn_edge
-(one skew run before the follower change, 5 ps step, with the spine's clkbuf_16).
+(one skew run of an earlier bench, 5 ps step, with the spine's clkbuf_16).
 
-The mismatch samples are summarised below. The specification's limits are 80 ps
+The ff mismatch samples are summarised below. The specification's limits are 80 ps
 before trim and 20 ps after trim (the latter a stretch row).
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| offset before trim, signed range (ps) | -9.3 to +57.9 | -46.5 to +36.4 | +25.0 to +79.9 |
-| offset after trim, worst magnitude (ps) | 10.2 | 7.3 | 9.1 |
-| CPU of a sample (s) | 72 to 97 | 62 to 102 | 72 to 95 |
+| Figure | ff |
+|---|---|
+| offset before trim, signed range (ps) | +28.9 to +81.1 |
+| offset after trim, worst magnitude (ps) | 5.5 |
+| CPU of a sample (s) | 39 to 93 |
 
-Every sample meets both limits, but ff sample 1 meets 80 ps by 0.14 ps, and the ff
-nominal offset of +60.8 ps leaves little room for mismatch. The note on the offset with
-mismatch gives the cause and the change to try next. The CPU times were taken with
-other jobs on the host, two runs at a time.
+ff sample 1 misses 80 ps by 1.1 ps. Before the bench read the offset correctly it met
+80 ps by 0.14 ps (note on the offset read low), and the tt and ss samples were not
+rerun. A tt sample built as signoff builds sample 1 read +60.0 ps before and +2.5 ps
+after trim in 58 CPU s. The note on the offset with mismatch gives the cause and the
+change to try next. The CPU times were taken with other jobs on the host, at a load
+of 8 to 14 on 8 cores.
 
 ## 5. Limits of the bench
 
@@ -165,6 +168,5 @@ other jobs on the host, two runs at a time.
 - Every figure is taken at pump code 16 with the output at 0.85 V.
 - Mismatch samples print the offset and trim figures only. The cell currents, skew and
   charge curve of a sample come from `block_figures` when the model bench calls it.
-- With nominal devices the trim moves the measured offset by 0.92 (tt) and 0.96 (ff)
-  of what the static bit leaks predict. The cause was not found, and the trimmed
-  check reports what the run reads.
+- At ff (-40 C) no point of the static DC sweep converges from the one before, so
+  each falls back to gmin stepping and the sweep costs about 2.5 times its tt time.

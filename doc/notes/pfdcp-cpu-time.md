@@ -10,7 +10,7 @@ The runs of the nominal pass at tt are listed below, with their wall times on on
 | offset | 91 s, two steady cycles at 10 ps steps | 23 s, two runs of one cycle |
 | trimmed | 61 s | 11 s |
 | curve | 227 s | 59 s |
-| skew | 108 s | about 65 s |
+| skew | 108 s | 65 s |
 | ring band search and tuning | 408 s for 32 bands, 167 s for 7 tuning points | 92 s for 4 bands and 3 tuning points |
 | spur | 70 s | 35 s |
 
@@ -26,8 +26,8 @@ The independent runs go two at a time. The CPU of the new bench is listed below 
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| nominal (CPU s) | 314 | 304 | 524 and 570 |
-| a mismatch sample (CPU s) | | | 39 to 93, eight samples |
+| nominal (CPU s) | 301 | 304 | 524 and 570 |
+| a mismatch sample (CPU s) | 58, sample 1 | | 39 to 93, eight samples |
 
 At ff the static sweep (66 points with gmin stepping) and the ring runs take most of the time. Higher itl2, rshunt and gmin did not make the DC continuation converge at ff.
 
@@ -40,6 +40,7 @@ The figures that moved are listed below. The cell currents, Icp, band, vctl and 
 | A/B skew (ps) | 0.67 | 0.75 | 1.30 (was 1.36) | 0.03 (was 0.18) |
 | least reset overlap (ps) | 338.8 | 337.8 | 474.1 (was 475) | 253.7 (was 255) |
 | charge slope over 0 to 833 ps (uA) | 95.31 | 95.37 | 76.32 | 118.91 |
+| charge deviation from a line (%) | 0.67 | 0.79 | 0.61 | 0.39 |
 | reference spur (dBc) | -72.7 | -73.6 | -86.9 | -66.6 |
 
-The offsets rise because the old bench read them low (see the note on the offset read low), not because of the shorter runs. The ss and ff values marked "was" are from the CI run before the change and the block description.
+The offsets rise because the old bench read them low (see the note on the offset read low), not because of the shorter runs. With mismatch the ff samples read +28.9 to +81.1 ps before trim (were +25.0 to +79.9) and at most 5.5 ps after trim (was 9.1). The curve runs at 12 GHz pacing, and its deviation from a line reads 0.12 points higher at tt than at 15 GHz (0.67%), which stands for the accuracy of the curve that the model takes. The ss and ff values marked "was" are from the CI run before the change and the block description.
