@@ -433,3 +433,22 @@ def test_crossing_from_one_and_two_points():
     assert crossing({0.85: 1.1e9}, 1.2e9) == pytest.approx(1.0)
     assert crossing({0.85: 1.3e9}, 1.2e9) == pytest.approx(0.7)
     assert crossing({0.85: 1.1e9, 1.0: 1.3e9}, 1.2e9) == pytest.approx(0.925)
+
+
+def test_trim_tables_give_each_code():
+    text = pfdcp.charge_circuit("h", "n", VDD, 0.85, 16)
+    tables = {}
+    for line in text.splitlines():
+        if line.startswith("btrim"):
+            values = [float(value) for value in line.split("pwl(v(trimcode),")[1].rstrip(")").split(",")]
+            tables[int(line[5])] = dict(zip(values[0::2], values[1::2]))
+    assert sorted(tables) == [0, 1, 2, 3, 4]
+
+    def code_at(index):
+        return sum(1 << bit for bit in range(5) if tables[bit][index] == VDD)
+
+    # the leak sweep's seven codes first, then every code at its own place
+    assert [code_at(index) for index in range(len(pfdcp.TRIM_CODES))] == list(pfdcp.TRIM_CODES)
+    for code in (0, 10, 16, 31):
+        assert code_at(pfdcp.TRIM_TABLE.index(code, len(pfdcp.TRIM_CODES))) == code
+    assert f"vtrimcode trimcode 0 {len(pfdcp.TRIM_CODES) + 16}" in text
