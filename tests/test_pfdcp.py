@@ -440,7 +440,8 @@ def test_trim_tables_give_each_code():
     tables = {}
     for line in text.splitlines():
         if line.startswith("btrim"):
-            values = [float(value) for value in line.split("pwl(v(trimcode),")[1].rstrip(")").split(",")]
+            table = line.split("pwl(v(trimcode),")[1].rstrip(")")
+            values = [float(value) for value in table.split(",")]
             tables[int(line[5])] = dict(zip(values[0::2], values[1::2]))
     assert sorted(tables) == [0, 1, 2, 3, 4]
 

@@ -109,7 +109,8 @@ class Session:
         failed = [line for line in printed + self.err_path.read_text(errors="replace").splitlines()
                   if self.FAILED.search(line)]
         if failed:
-            raise RuntimeError(f"ngspice failed in {self.folder / self.name}.sp: {failed[0].strip()}")
+            raise RuntimeError(f"ngspice failed in {self.folder / self.name}.sp: "
+                               f"{failed[0].strip()}")
         return "".join(printed)
 
     def raw(self, name, vectors):
