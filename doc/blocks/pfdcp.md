@@ -17,54 +17,71 @@ operating point and released 2 ns before the first reference edge. Unless stated
 otherwise, the pump code is 16, the trim code is 16 (no leak), every cell is on path A
 (sel low) and the pump output is held at 0.85 V.
 
-The runs of one nominal pass are listed below.
+The runs of one nominal pass are listed below. They run two at a time, each ngspice
+process on one thread.
 
 | Run | Circuit | Gives |
 |---|---|---|
-| static | pump and bias, output held, operating points | each cell's UP and DN current on each path, Icp of path A, trim leak of each bit |
-| offset | detectors, pump and bias, output held | net charge at -80 ps and +120 ps, offset and charge slope |
-| curve | as offset | net charge per reference cycle from zero to one oscillator period, reset overlap |
-| trimmed | as offset, at the computed trim code | offset after trim |
+| static | pump and bias, output held, one DC sweep over 66 operating points | each cell's UP and DN current on each path, Icp of path A |
+| charge | detectors, pump and bias, output held, one ngspice session | trim leak of each bit (DC sweep), offset and charge slope, trimmed offset, charge curve and reset overlap |
 | skew | divider at M = 24, ullfracn_edge, buffer, detectors, pump and bias | A/B skew |
 | ring | ring bench decks of python/ullfracn/ringtune.py | Kvco near 1.2 GHz |
 | spur | ullfracn_core with its filter, vctl loaded by 90 fF for the ring's control gate | vctl ripple in integer mode |
 
-A mismatch sample (signoff sets SIGNOFF_SEED) runs the trim operating points, the
-offset at -80 ps and +120 ps, and the trimmed check, and prints the offset and trim
-figures only. signoff accepts such a run for the rows offset and offset_trimmed, whose
-samples need no other figure.
+The charge session loads the circuit once and sets the clock edges, the trim code
+and the pacer of each transient with `alter`, since the next phase of the offset
+search depends on the last. A mismatch sample (signoff sets SIGNOFF_SEED) runs the
+charge session alone without the curve and prints the offset and trim figures only.
+signoff accepts such a run for the rows offset and offset_trimmed, whose samples
+need no other figure.
+
+The ring runs give the same band, vctl and Kvco as ringtune.lock_point from fewer
+points. The band search starts from bands 0 and 31 and runs the two bands around
+the crossing that a line through the nearest periods places, until the search rule
+of ringtune.search_result has what it needs (four bands at tt). The tuning runs only
+the vctl points that could be among the three nearest the target, three at tt,
+with the search point at 0.85 V.
 
 ## 2. Measurements
 
 The phase error is the delay of divider A's source edge after the reference's, so a
 late divider is positive. The two source paths are the same, so the detectors see the
 same difference. The net charge of a cycle is the current into the held output,
-integrated over one reference period from 2 ns before the reference edge. The offset
-and trimmed runs hold each phase for two cycles and read the second, so that the cycle
-read follows one like it, as in lock. A cycle after a different phase carries up to
-0.2 fC of the one before (2 ps at 100 uA). The curve run steps through its phases one
-cycle each, after one cycle at zero phase that is not read.
+integrated over one reference period from 2 ns before the reference edge. Each
+charge run starts from the operating point, and its first cycle is read. That cycle
+lands within 0.03 fC (0.3 ps) of one that follows a like cycle (tt, phases of 0 and
++-80 ps).
 
 | Figure | Method |
 |---|---|
-| offset | zero of the net charge, by linear interpolation between the two neighbouring phases whose charges differ in sign. If no pair brackets it, up to two more runs are made at 20 ps either side of the zero of a line fitted through the points. |
+| offset | secant search for zero net charge, from a run at zero phase whose first step takes the slope as 2770 trim steps at pump code 16, in proportion to 16 + code elsewhere (the pump and the trim both mirror ibias), until the zero lies within 5 ps of a run phase between two runs of opposite charge, or a run reads under 0.01 fC. Two or three runs of one cycle each. |
+| charge slope at the offset | slope between the two runs that bracket the zero |
 | trim code | the code whose leak against code 16 best cancels the offset at the charge slope, from the leak of each bit (the leak with that bit alone cleared, less the leak with every bit set) |
 | trimmed offset | net charge at zero phase at the trim code, over the untrimmed slope, because the trim shifts the charge curve without tilting it |
 | trim step | mean leak of one step, (leak at code 0 - leak at code 31)/31, times the reference period over the charge slope |
 | overlap | time both UP and DN are above VDD/2 at the pump pins, least over every cycle of the curve run and both detectors |
-| skew | B's delay from its oscillator edge to the middle of its two bus gate drives (dn_b rising and the pump's dnb_b falling), less A's, read on the first divider edge pair after release |
+| skew | B's delay from its oscillator edge to the middle of its two bus gate drives (dn_b rising and the pump's dnb_b falling), less A's, read on the first divider edge pair after 19 ns |
 | charge slope and linearity | least-squares line over 0 to 833 ps and the largest deviation from it, as a share of the charge span |
 | reference spur | ripple amplitude V_k of vctl at each harmonic f_k of 50 MHz (k = 1 to 10) over three whole cycles after two, less the ramp left by any net charge, as 20 log10(Kvco V_k / (2 f_k)), worst of all k |
 
 The offset is positive when DN gives more charge at zero phase, so the divider must lag
-to balance it. Kvco is the slope of the ring bench's tuning in the band that
-ringtune.lock_point chooses for 1.2 GHz at the corner, taken at the vctl that meets it.
-The spur run places divider A at the untrimmed offset in every cycle, with the trim at
-16 and sel static.
+to balance it. The charge curve bends near zero phase (94.6 uA from -80 to 0 ps and
+99.3 uA from 0 to 40 ps at tt), so a line through points far from the zero reads it
+low. Kvco is the slope of the ring bench's tuning in the band that the band search
+rule chooses for 1.2 GHz at the corner, taken at the vctl that meets it. The spur run
+places divider A at the untrimmed offset in every cycle, with the trim at 16 and sel
+static.
 
-Every transient uses Gear integration with a 10 ps largest step, and the spur run
-20 ps. The charge of a cycle is a small difference of two pulse charges, and coarser
-trapezoidal steps moved the offset by several ps (see the note on the charge time step).
+Every transient uses the trapezoidal rule with a 200 ps largest step. ngspice keeps
+one largest step for a whole run, so a pacer paces the edges: a sine on a node of its
+own, switched on in a window from 0.2 ns before the earlier of the reference and
+divider A edges to 1.2 ns after divider B's edge, whose truncation error holds the
+step near 5 ps there (25 GHz). The curve and the spur runs pace at 12 GHz (steps
+near 11 ps) and the skew run paces from 19 ns, before the divider's first edge, with
+a 50 ps largest step before it. Each run checks the largest step in its windows
+(10 ps at 25 GHz, in proportion at 12 GHz) and fails above it. The charge of a cycle
+is a small difference of two pulse charges, and the note on the offset read low
+gives the steps that it needs.
 
 ## 3. Figures
 
@@ -73,7 +90,7 @@ The bench prints the figures below.
 | Figure | Unit | Meaning |
 |---|---|---|
 | offset_ps, offset_signed_ps | ps | static phase offset before trim, magnitude and sign |
-| offset_slope_ua | uA | charge slope between the two phases around the offset |
+| offset_slope_ua | uA | charge slope between the two runs that bracket the offset |
 | trim_step_ps | ps | mean trim step |
 | trim_code | | trim code computed from the untrimmed offset |
 | offset_trim_expected_ps | ps | offset left at that code, predicted from the bit leaks |
@@ -85,58 +102,61 @@ The bench prints the figures below.
 | charge_slope_ua, charge_nl_pct | uA, % | slope of the charge curve and its deviation from a line |
 | ring_band, ring_vctl_v, kvco_mhz_per_v | | band, vctl and gain of the ring near 1.2 GHz |
 | ref_spur_dbc, ref_spur_harmonic | dBc | worst reference spur and its harmonic |
-| cpu_s | s | CPU seconds of every ngspice run of the bench |
+| cpu_s | s | CPU seconds of every ngspice run of the bench, both threads |
 
 The charge curve is written to charge_curve.csv in the run folder (phase in ps, charge
 in fC).
 
-`block_figures(folder, header, netlist, vdd, pump_code, vctl, period_s)` returns the
+`block_figures(folder, header, netlist, vdd, pump_code, vctl, period_s)` runs the
+static, charge and skew runs, two at a time, and returns the
 arrays cell_up_a, cell_dn_a, cell_up_b and cell_dn_b (16 currents in A), overlap_s,
 skew_s, phase_s and charge_c (the curve from 0 to period_s), offset_s, offset_slope_a,
 icp_a and trim_a (mean step and bit leaks in A).
 
 ## 4. Results
 
-The figures below are from the pfdcp bench on the schematic with the dump follower of
-cells/cp.spice at its present size, run with `signoff sim signoff/ullfracn.toml pfdcp`
-at tt and at ss and ff (nominal devices and eight mismatch samples at each corner). The
-nominal figures at each corner are listed first.
+The figures below are from the pfdcp bench on the schematic, run with
+`signoff sim signoff/ullfracn.toml pfdcp` at tt, ss and ff with nominal devices, and
+at ff with eight mismatch samples (`--samples 8 -j 1`). The nominal figures at each
+corner are listed first.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| offset before trim, signed (ps) | +38.0 | +4.8 | +60.8 |
-| charge slope at the offset (uA) | 97.8 | 78.5 | 122.0 |
-| mean trim step (ps) | 7.05 | 6.93 | 7.16 |
-| trim code | 11 | 15 | 8 |
-| offset after trim, predicted and measured (ps) | +2.8, +5.6 | -2.1, -0.3 | +3.6, +5.7 |
-| A/B skew (ps) | 0.67 | 0.76 | 0.04 |
-| least reset overlap (ps) | 338.8 | 474.6 | 254.7 |
+| offset before trim, signed (ps) | +41.6 | +9.0 | +63.0 |
+| charge slope at the offset (uA) | 100.4 | 78.3 | 124.3 |
+| mean trim step (ps) | 6.87 | 6.95 | 7.02 |
+| trim code | 10 | 15 | 7 |
+| offset after trim, predicted and measured (ps) | +0.39, +0.50 | +2.00, +2.00 | -0.24, -0.24 |
+| A/B skew (ps) | 0.75 | 1.30 | 0.03 |
+| least reset overlap (ps) | 337.8 | 474.1 | 253.7 |
 | Icp of path A (uA) | 94.9 | 76.2 | 119.6 |
 | cell UP, DN (uA) | 5.953, 5.961 | 4.782, 4.783 | 7.480, 7.499 |
-| charge slope over 0 to 833 ps (uA) | 95.3 | 76.3 | 119.0 |
-| charge deviation from a line (%) | 0.67 | 0.65 | 0.43 |
-| ring band, vctl (V), Kvco (MHz/V) | 13, 0.837, 465 | 15, 1.147, 283 | 7, 0.928, 475 |
-| reference spur (dBc) | -73.8 | -90.2 | -67.6 |
-| CPU (s) | 364 | 378 | 368 |
+| charge slope over 0 to 833 ps (uA) | 95.4 | 76.3 | 118.9 |
+| charge deviation from a line (%) | 0.79 | 0.61 | 0.39 |
+| ring band, vctl (V), Kvco (MHz/V) | 28, 0.914, 531 | 31, 0.953, 432 | 23, 0.840, 577 |
+| reference spur (dBc) | -73.6 | -86.9 | -66.6 |
+| CPU (s) | 301 | 304 | 524 to 570 |
 
-The charge slope at the offset is 3.0%, 3.1% and 2.0% above Icp at tt, ss and ff, so
-there is no dead zone, although the reset overlap falls to 255 ps at ff. The skew
+The charge slope at the offset is 5.7%, 2.8% and 3.9% above Icp at tt, ss and ff, so
+there is no dead zone, although the reset overlap falls to 254 ps at ff. The skew
 moves to -11.2 ps at tt when the dummy load on div_b is left out of ullfracn_edge
-(one skew run before the follower change, 5 ps step, with the spine's clkbuf_16).
+(one skew run of an earlier bench, 5 ps step, with the spine's clkbuf_16).
 
-The mismatch samples are summarised below. The specification's limits are 80 ps
+The ff mismatch samples are summarised below. The specification's limits are 80 ps
 before trim and 20 ps after trim (the latter a stretch row).
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| offset before trim, signed range (ps) | -9.3 to +57.9 | -46.5 to +36.4 | +25.0 to +79.9 |
-| offset after trim, worst magnitude (ps) | 10.2 | 7.3 | 9.1 |
-| CPU of a sample (s) | 72 to 97 | 62 to 102 | 72 to 95 |
+| Figure | ff |
+|---|---|
+| offset before trim, signed range (ps) | +28.9 to +81.1 |
+| offset after trim, worst magnitude (ps) | 5.5 |
+| CPU of a sample (s) | 39 to 93 |
 
-Every sample meets both limits, but ff sample 1 meets 80 ps by 0.14 ps, and the ff
-nominal offset of +60.8 ps leaves little room for mismatch. The note on the offset with
-mismatch gives the cause and the change to try next. The CPU times were taken with
-other jobs on the host, two runs at a time.
+ff sample 1 misses 80 ps by 1.1 ps. Before the bench read the offset correctly it met
+80 ps by 0.14 ps (note on the offset read low), and the tt and ss samples were not
+rerun. A tt sample built as signoff builds sample 1 read +60.0 ps before and +2.5 ps
+after trim in 58 CPU s. The note on the offset with mismatch gives the cause and the
+change to try next. The CPU times were taken with other jobs on the host, at a load
+of 8 to 14 on 8 cores.
 
 ## 5. Limits of the bench
 
@@ -148,6 +168,5 @@ other jobs on the host, two runs at a time.
 - Every figure is taken at pump code 16 with the output at 0.85 V.
 - Mismatch samples print the offset and trim figures only. The cell currents, skew and
   charge curve of a sample come from `block_figures` when the model bench calls it.
-- With nominal devices the trim moves the measured offset by 0.92 (tt) and 0.96 (ff)
-  of what the static bit leaks predict. The cause was not found, and the trimmed
-  check reports what the run reads.
+- At ff (-40 C) no point of the static DC sweep converges from the one before, so
+  each falls back to gmin stepping and the sweep costs about 2.5 times its tt time.
