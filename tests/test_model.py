@@ -357,3 +357,149 @@ def test_shape_table_follows_a_bent_curve():
     table = dict(model.shape_table(figures))
     assert table[phase[1] * 1e9] == pytest.approx(0.8)
     assert table[phase[7] * 1e9] == pytest.approx(1.0)
+
+
+# ---------------------------------------------------------------- pump code scaling
+def reference_figures(icell=5.9e-6):
+    figures = nominal_figures(icell)
+    figures.update(offset_slope_a=16 * icell, trim_a=(39e-9, np.full(5, 39e-9)))
+    return figures
+
+
+def test_dac_ratio_follows_code_plus_sixteen():
+    assert model.dac_ratio(16) == 1.0
+    assert model.dac_ratio(0) == pytest.approx(0.5)
+    assert model.dac_ratio(31) == pytest.approx(47 / 32)
+    assert model.dac_ratio(31, reference=0) == pytest.approx(47 / 16)
+
+
+def test_dac_ratio_refuses_codes_outside_five_bits():
+    for code in (-1, 32, 3.0, True, None):
+        with pytest.raises(ValueError):
+            model.dac_ratio(code)
+    with pytest.raises(ValueError):
+        model.dac_ratio(5, reference=40)
+
+
+def test_scaled_pump_scales_currents_and_keeps_timing():
+    reference = reference_figures()
+    scaled = model.scaled_pump(reference, 0)
+    assert scaled["icp_a"] == pytest.approx(8 * 5.9e-6)
+    assert np.allclose(scaled["cell_dn_b"], 5.9e-6 / 2)
+    assert np.allclose(scaled["charge_c"], reference["charge_c"] / 2)
+    assert scaled["offset_slope_a"] == pytest.approx(reference["offset_slope_a"] / 2)
+    for key in ("skew_s", "overlap_s", "offset_s", "phase_s", "trim_a"):
+        assert scaled[key] is reference[key]
+    assert scaled["pump_code"] == 0
+    # the reference itself is left alone, and the shape of the pulse too
+    assert reference["icp_a"] == pytest.approx(16 * 5.9e-6)
+    assert model.shape_table(scaled) == model.shape_table(reference)
+
+
+def test_scaled_pump_refuses_missing_or_garbled_figures():
+    figures = reference_figures()
+    del figures["charge_c"]
+    with pytest.raises(ValueError):
+        model.scaled_pump(figures, 4)
+    figures = reference_figures()
+    figures["cell_up_a"] = np.full(16, np.nan)
+    with pytest.raises(ValueError):
+        model.scaled_pump(figures, 4)
+
+
+def test_scaling_error_known_answer():
+    reference = reference_figures()
+    simulated = model.scaled_pump(reference, 31)
+    simulated["icp_a"] *= 1.02
+    simulated["cell_up_b"] = simulated["cell_up_b"].copy()
+    simulated["cell_up_b"][3] *= 0.95
+    curve = simulated["charge_c"].copy()
+    span = curve.max() - curve.min()
+    curve[4] += 0.03 * span
+    simulated["charge_c"] = curve
+    errors = model.scaling_error(model.scaled_pump(reference, 31), simulated)
+    assert errors["icp_a_pct"] == pytest.approx(100 * (1 / 1.02 - 1) * -1, rel=1e-6)
+    assert errors["cell_up_b_pct"] == pytest.approx(100 * (1 / 0.95 - 1), rel=1e-6)
+    assert errors["cell_dn_a_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert errors["charge_c_pct"] == pytest.approx(3.0, rel=1e-6)
+
+
+def test_scaling_error_refuses_other_phases():
+    reference = reference_figures()
+    simulated = model.scaled_pump(reference, 0)
+    simulated["phase_s"] = simulated["phase_s"] * 2
+    with pytest.raises(ValueError):
+        model.scaling_error(model.scaled_pump(reference, 0), simulated)
+
+
+# ---------------------------------------------------------------- band search of the model
+LADDER = 0.55e9 * 1.031 ** np.arange(32)
+
+
+def test_bracket_bands_known_answer():
+    search = {band: LADDER[band] for band in (0, 8, 16, 24, 31)}
+    # between bands 8 and 16, the crossing lies near band 12
+    wanted = model.bracket_bands(search, LADDER[12] * 1.001)
+    assert wanted == [11, 12, 13]
+    search.update({band: LADDER[band] for band in wanted})
+    assert model.bracket_bands(search, LADDER[12] * 1.001) == []
+    # beyond the top band and below band 0 nothing more is needed
+    assert model.bracket_bands(search, LADDER[31] * 2) == []
+    assert model.bracket_bands(search, LADDER[0] / 2) == []
+
+
+def test_bracket_bands_refuses_garbled_search():
+    with pytest.raises(ValueError):
+        model.bracket_bands({0: 1e9, 31: 0.9e9}, 0.95e9)
+    with pytest.raises(ValueError):
+        model.bracket_bands({0: 1e9, 31: float("nan")}, 0.95e9)
+    with pytest.raises(ValueError):
+        model.bracket_bands({}, 0.95e9)
+
+
+class FakeModel(model.Model):
+    """Model with the ring's runs replaced by a known bank, and no build."""
+
+    def __init__(self, bank):
+        self.search, self.tuning, self.fits, self.runs = {}, {}, {}, 0
+        self.bank, self.points = bank, []
+
+    def ring_run(self, points, name):
+        self.points += points
+        return np.array([self.bank(band, volts) for band, volts in points])
+
+
+def bent_bank(band, volts):
+    return LADDER[band] * (1 + 0.42 * (volts - 0.85) - 0.2 * (volts - 0.85) ** 2)
+
+
+def test_model_search_picks_the_full_search_band_for_both_rules():
+    from ullfracn import calibration, ringtune
+    full = np.array([bent_bank(band, ringtune.SEARCH_VCTL) for band in range(32)])
+    words = np.linspace(12.0, 24.0, 97)
+    context = FakeModel(bent_bank)
+    context.search_for(words * model.REF_HZ)
+    for ratio in words:
+        target = ratio * model.REF_HZ
+        assert context.band_for(target) == ringtune.choose_band(full, target)
+        counts = calibration.counts_for(full, ratio, calibration.SEARCH_CYCLES)
+        assert context.count_band(ratio) == calibration.band_choice(counts)
+
+
+def test_model_search_runs_few_bands_and_tunes_once():
+    from ullfracn import budget
+    context = FakeModel(bent_bank)
+    spur = [ratio * model.REF_HZ for ratio in model.SPUR_WORDS]
+    context.prepare(spur + [model.RELOCK_TARGET_HZ], budget.RING_WORDS)
+    searched = [point for point in context.points if point[1] == 0.85 and point[0] in context.search]
+    assert len(context.search) < 24
+    tuned = {band for band, volts in context.points if volts == 0.5}
+    assert tuned == set(context.tuning)
+    before = len(context.points)
+    ring = context.ring_words(budget.RING_WORDS)
+    fit = context.fit(23.99 * model.REF_HZ)
+    assert len(context.points) == before
+    word = ring["words"][18.3]
+    assert word["failure"] is None and word["band"] in context.tuning
+    assert fit["band"] == context.band_for(23.99 * model.REF_HZ)
+    assert searched

@@ -15,13 +15,15 @@ ESTIMATE = ("note: random jitter and phase noise are estimates from simulated im
             "sensitivity and device noise (.noise); ngspice devices are silent in transient")
 
 
-def small_signal(folder, header, netlist, vdd, pump=None):
+def small_signal(folder, header, netlist, vdd, pump=None, ring=None):
     """Bandwidth, peaking and the noise budget, the spectra for the plot, and
-    the reasons for any figure left out."""
+    the reasons for any figure left out. ring, where given, holds the lock
+    points of RING_WORDS as loopgain.ring_points returns them."""
     folder = pathlib.Path(folder)
     for part in ("ring", "loop", "noise"):
         (folder / part).mkdir(parents=True, exist_ok=True)
-    ring = loopgain.ring_points(folder / "ring", header, netlist, RING_WORDS)
+    if ring is None:
+        ring = loopgain.ring_points(folder / "ring", header, netlist, RING_WORDS)
     figures, transfers, failures = loopgain.loop_figures(folder / "loop", header, netlist, vdd, ring,
                                                          ratios=RING_WORDS,
                                                          judged=loopgain.LOOP_WORDS, pump=pump)

@@ -50,15 +50,25 @@ def ring_points(folder, header, netlist, ratios, ref_hz=REF_HZ):
                                                                     calibration.SEARCH_CYCLES))
                      for ratio in ratios})
     tuning = list(ringtune.TUNE_VCTL)
-    missing = [v for v in calibration.GAIN_VCTL if not any(abs(v - t) < 1e-9 for t in tuning)]
-    if missing:
-        raise RuntimeError(f"the ring tuning holds no point at {missing} V")
     points = [(band, v) for band in chosen for v in tuning]
     frequencies, _ = ringtune.simulate(header, netlist, folder, points, name="tune")
     table = {band: frequencies[index * len(tuning):(index + 1) * len(tuning)]
              for index, band in enumerate(chosen)}
+    return word_points(search, tuning, table, ratios, ref_hz)
+
+
+def word_points(search, tuning, table, ratios, ref_hz=REF_HZ):
+    """Band, lock point, Kvco and calibrated code of each word, from each
+    band's frequency at the search vctl and the tuning curves in table
+    (band to frequencies at the tuning vctl values)."""
+    tuning = list(tuning)
+    missing = [v for v in calibration.GAIN_VCTL if not any(abs(v - t) < 1e-9 for t in tuning)]
+    if missing:
+        raise RuntimeError(f"the ring tuning holds no point at {missing} V")
 
     def gain_points(band):
+        if band not in table:
+            raise RuntimeError(f"band {band} was not tuned")
         return [table[band][tuning.index(min(tuning, key=lambda t: abs(t - v)))]
                 for v in calibration.GAIN_VCTL]
 
@@ -80,7 +90,7 @@ def ring_points(folder, header, netlist, ratios, ref_hz=REF_HZ):
             continue
         word.update(vctl=vctl, kvco=kvco, code=rule["code"], saturated=rule["saturated"],
                     tuning_v=np.array(tuning), tuning_hz=np.array(table[band]))
-    return {"bands": bands, "search_hz": search, "words": results}
+    return {"bands": len(search), "search_hz": np.asarray(search), "words": results}
 
 
 # ---------------------------------------------------------------- filter

@@ -17,7 +17,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
 
-from . import budget, build, calibration, ngspice, pfdcp, ringtune
+from . import budget, build, calibration, loopgain, ngspice, pfdcp, ringtune
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 
@@ -44,6 +44,12 @@ SPUR_LOW_HZ    = 0.4e6                      # 1.6 cycles of the record, below 23
 SPUR_HIGH_HZ   = 25e6
 SPUR_SETTLE_S  = 1.2e-6
 SPUR_WINDOW_S  = 4.0e-6
+
+# pump figures, simulated at one code and scaled by the DAC's (code + 16)
+PUMP_REFERENCE = 16
+DAC_OFFSET     = 16
+SCALED_KEYS    = ("cell_up_a", "cell_dn_a", "cell_up_b", "cell_dn_b", "icp_a", "charge_c",
+                  "offset_slope_a")
 
 # relock
 RELOCK_TARGET_HZ = 0.9e9                    # band whose fit sets the step
@@ -130,6 +136,58 @@ def calibration_pump_code(counts, table_entry=TABLE_ENTRY):
         c0, _, c2 = counts
         raise ValueError(f"calibration fails: {CAL_CYCLES} lies outside the counts {c0} to {c2}")
     return status["code"], status["saturated"]
+
+
+# ---------------------------------------------------------------- pump code scaling
+def dac_ratio(code, reference=PUMP_REFERENCE):
+    """Pump current at code over that at reference: the DAC returns
+    (16 + code) units of the 32-unit bias diode to the cell sources."""
+    for value in (code, reference):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) \
+                or not 0 <= value <= calibration.CODE_MAX:
+            raise ValueError(f"pump code {value!r} is not a five-bit code")
+    return (code + DAC_OFFSET) / (reference + DAC_OFFSET)
+
+
+def scaled_pump(figures, code, reference=PUMP_REFERENCE):
+    """Block figures at code from those simulated at reference. Currents and
+    charges follow the DAC; skew, overlap, offset, trim leak and the phases
+    of the charge curve are kept."""
+    missing = [key for key in SCALED_KEYS if key not in figures]
+    if missing:
+        raise ValueError(f"block figures hold no {', '.join(missing)}")
+    ratio = dac_ratio(code, reference)
+    scaled = dict(figures)
+    for key in SCALED_KEYS:
+        values = np.asarray(figures[key], dtype=float)
+        if not np.all(np.isfinite(values)):
+            raise ValueError(f"{key} holds values that are not finite")
+        scaled[key] = float(values) * ratio if values.ndim == 0 else values * ratio
+    scaled["pump_code"] = code
+    return scaled
+
+
+def scaling_error(scaled, simulated):
+    """Differences of scaled figures against figures simulated at the same
+    code: each current in percent of its simulated value, and the charge
+    curve as its largest difference in percent of the simulated curve's span."""
+    errors = {}
+    for key in ("icp_a", "cell_up_a", "cell_dn_a", "cell_up_b", "cell_dn_b", "offset_slope_a"):
+        mine = np.asarray(scaled[key], dtype=float)
+        theirs = np.asarray(simulated[key], dtype=float)
+        if mine.shape != theirs.shape or np.any(theirs == 0):
+            raise ValueError(f"{key} cannot be compared")
+        errors[f"{key}_pct"] = float(np.max(np.abs(mine / theirs - 1)) * 100)
+    mine = np.asarray(scaled["charge_c"], dtype=float)
+    theirs = np.asarray(simulated["charge_c"], dtype=float)
+    same = np.allclose(scaled["phase_s"], simulated["phase_s"], rtol=1e-9, atol=0)
+    if mine.shape != theirs.shape or not same:
+        raise ValueError("the charge curves lie on different phases")
+    span = float(theirs.max() - theirs.min())
+    if not span > 0:
+        raise ValueError("the simulated charge curve is flat")
+    errors["charge_c_pct"] = float(np.max(np.abs(mine - theirs)) / span * 100)
+    return errors
 
 
 # ---------------------------------------------------------------- phase and spur
@@ -552,18 +610,128 @@ def output_edges(time, phase_i, phase_q, after=0.0):
 
 
 # ---------------------------------------------------------------- runs
+def search_thresholds(target_hz):
+    """Frequencies at which the two band rules step past a target: the
+    ring's own rule on the frequency, and the logic's on a 256-cycle count,
+    which must exceed 256."""
+    target = calibration.SEARCH_TARGET
+    return target_hz, target_hz * (target + 1) / target
+
+
+def bracket_bands(search, threshold, bands=ringtune.BANDS, width=ringtune.WINDOW):
+    """Bands still to simulate before a band rule can be applied to threshold.
+
+    search maps band to its frequency at the search vctl. The rules need the
+    first band above threshold and the band below it; the frequencies rise
+    with band, so the bands below those two need no run. A missing pair is
+    looked for around the crossing of a log-frequency line between the
+    nearest known bands."""
+    known = sorted(search)
+    values = [search[band] for band in known]
+    if not known or any(band < 0 or band >= bands for band in known):
+        raise ValueError("search bands missing or outside the code range")
+    if not all(math.isfinite(value) and value > 0 for value in values) \
+            or np.any(np.diff(values) <= 0):
+        raise ValueError("search frequencies must be positive and rise with band")
+    above = [band for band in known if search[band] > threshold]
+    if not above:
+        return [] if bands - 1 in search else [bands - 1]
+    first = above[0]
+    if first == 0 or first - 1 in search:
+        return []
+    lower = [band for band in known if band < first]
+    if not lower:
+        return list(range(max(first - 2 * width - 1, 0), first))
+    below = lower[-1]
+    share = math.log(threshold / search[below]) / math.log(search[first] / search[below])
+    centre = min(max(round(below + share * (first - below)), below + 1), first)
+    return [band for band in range(centre - width, centre + width + 1)
+            if below < band <= first and band not in search]
+
+
+def filled_search(search, bands=ringtune.BANDS):
+    """Search frequencies of every band, those not simulated read from a
+    log-frequency line between their simulated neighbours. Where
+    bracket_bands is satisfied, either band rule gives the same band from
+    this array as from a full search."""
+    known = sorted(search)
+    if known[0] != 0 or known[-1] != bands - 1:
+        raise ValueError("the search must hold the lowest and the highest band")
+    logs = np.log([search[band] for band in known])
+    return np.exp(np.interp(np.arange(bands), known, logs))
+
+
 class Model:
-    """Oscillator fits, pump figures and runs of one corner or sample."""
+    """Ring fits, pump figures and runs of one corner or sample.
+
+    The ring's search points and tuning curves are simulated once and serve
+    every word, the model's fits and the loop gain alike. The detectors and
+    pump are simulated once, at PUMP_REFERENCE."""
 
     def __init__(self, folder, header, netlist, vdd):
         self.folder = pathlib.Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.header, self.netlist, self.vdd = header, netlist, vdd
-        self.search = None
+        self.search = {}
+        self.tuning = {}
         self.fits = {}
-        self.pumps = {}
+        self.reference = None
+        self.runs = 0
         build.build_osc(self.folder)
         build.build_logic(self.folder, parameters={"START": DIVIDER_START})
+
+    # ring
+    def ring_run(self, points, name):
+        frequencies, _ = ringtune.simulate(self.header, self.netlist, self.folder / "tune",
+                                           points, name=name)
+        return frequencies
+
+    def search_for(self, targets_hz):
+        """Simulate the search points that both band rules need for the targets."""
+        if not self.search:
+            coarse = ringtune.COARSE_BANDS
+            self.search.update(zip(coarse, self.ring_run(
+                [(band, ringtune.SEARCH_VCTL) for band in coarse], "coarse")))
+        for _ in range(8):
+            missing = sorted({band for target in targets_hz for threshold in search_thresholds(target)
+                              for band in bracket_bands(self.search, threshold)})
+            if not missing:
+                return filled_search(self.search)
+            self.runs += 1
+            self.search.update(zip(missing, self.ring_run(
+                [(band, ringtune.SEARCH_VCTL) for band in missing], f"search{self.runs}")))
+        raise RuntimeError("the band search did not settle in eight runs")
+
+    def band_for(self, target_hz):
+        """Band of the ring's own search rule."""
+        return ringtune.choose_band(self.search_for([target_hz]), target_hz)
+
+    def count_band(self, ratio):
+        """Band of the logic's search rule, on 256-cycle counts."""
+        search = self.search_for([ratio * REF_HZ])
+        return calibration.band_choice(calibration.counts_for(search, ratio,
+                                                              calibration.SEARCH_CYCLES))
+
+    def tune(self, bands):
+        """Tuning curves of the bands not yet run, in one deck."""
+        missing = sorted(set(bands) - set(self.tuning))
+        if not missing:
+            return
+        points = [(band, volts) for band in missing for volts in FIT_VCTL]
+        self.runs += 1
+        hz = self.ring_run(points, f"tune{self.runs}")
+        for index, band in enumerate(missing):
+            self.tuning[band] = hz[index * len(FIT_VCTL):(index + 1) * len(FIT_VCTL)]
+
+    def prepare(self, targets_hz=(), ratios=()):
+        """Search and tune, in as few decks as possible, every band that the
+        fits of targets_hz and the loop words ratios use."""
+        targets = [*targets_hz, *(ratio * REF_HZ for ratio in ratios)]
+        if not targets:
+            return
+        self.search_for(targets)
+        self.tune({self.band_for(target) for target in targets_hz}
+                  | {self.count_band(ratio) for ratio in ratios})
 
     def fit(self, target_hz):
         """Fitted law of the band that the band search picks for target_hz.
@@ -572,22 +740,27 @@ class Model:
         would put the slope at the lock point some 10% off, so the law is
         fitted over FIT_WINDOW_V alone. Its error is judged over the lock
         window, and the calibration counts use the ring's own frequencies."""
-        if self.search is None:
-            points = [(band, ringtune.SEARCH_VCTL) for band in range(band_count())]
-            self.search, _ = ringtune.simulate(self.header, self.netlist, self.folder / "tune",
-                                               points, name="search")
-        band = ringtune.choose_band(self.search, target_hz)
+        band = self.band_for(target_hz)
         if band not in self.fits:
-            hz = ringtune.tune(self.header, self.netlist, self.folder / "tune", band, FIT_VCTL)
-            self.fits[band] = window_fit(FIT_VCTL, hz, band)
+            self.tune([band])
+            self.fits[band] = window_fit(FIT_VCTL, self.tuning[band], band)
         return self.fits[band]
 
+    def ring_words(self, ratios):
+        """Band, lock point, Kvco and calibrated code of loop words, as
+        loopgain.ring_points gives them, from this model's ring runs."""
+        self.prepare(ratios=ratios)
+        search = self.search_for([ratio * REF_HZ for ratio in ratios])
+        return loopgain.word_points(search, FIT_VCTL, self.tuning, ratios)
+
+    # pump
     def pump(self, code):
-        """Block figures at a pump code, simulated once."""
-        if code not in self.pumps:
-            self.pumps[code] = pfdcp.block_figures(self.folder / f"pump{code:02d}", self.header,
-                                                   self.netlist, self.vdd, pump_code=code)
-        return self.pumps[code]
+        """Block figures at a pump code, scaled from the reference code."""
+        if self.reference is None:
+            self.reference = pfdcp.block_figures(self.folder / f"pump{PUMP_REFERENCE:02d}",
+                                                 self.header, self.netlist, self.vdd,
+                                                 pump_code=PUMP_REFERENCE)
+        return scaled_pump(self.reference, code)
 
     def calibrated(self, ratio):
         """(fit, pump code, clamped) at a word, as band search and gain calibration leave them."""
@@ -794,7 +967,62 @@ The two readings are listed below.
     pathlib.Path(path).write_text(text)
 
 
+# ---------------------------------------------------------------- pump scaling check
+SCALING_CODES = (0, 31)
+
+
+def pump_scaling(folder, header, netlist, vdd, codes=SCALING_CODES, reference=PUMP_REFERENCE):
+    """Block figures simulated at each code against those scaled from the
+    reference code, side by side."""
+    folder = pathlib.Path(folder)
+    runs = (reference, *codes)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        simulated = dict(zip(runs, pool.map(
+            lambda code: pfdcp.block_figures(folder / f"pump{code:02d}", header, netlist, vdd,
+                                             pump_code=code), runs)))
+    values = {}
+    for code in runs:
+        figures = simulated[code]
+        factors = [factor for _, factor in shape_table(figures)]
+        values[f"icp_ua_{code}"] = figures["icp_a"] * 1e6
+        values[f"skew_ps_{code}"] = figures["skew_s"] * 1e12
+        values[f"overlap_ps_{code}"] = figures["overlap_s"] * 1e12
+        values[f"offset_ps_{code}"] = figures["offset_s"] * 1e12
+        values[f"shape_min_{code}"] = min(factors)
+        values[f"shape_max_{code}"] = max(factors)
+    base = [factor for _, factor in shape_table(simulated[reference])]
+    for code in codes:
+        scaled = scaled_pump(simulated[reference], code, reference)
+        for name, value in scaling_error(scaled, simulated[code]).items():
+            values[f"scaling_{name}_{code}"] = value
+        factors = [factor for _, factor in shape_table(simulated[code])]
+        values[f"scaling_shape_pct_{code}"] = 100 * max(abs(a - b) for a, b in zip(base, factors))
+    return values
+
+
 # ---------------------------------------------------------------- main
+def cpu_seconds():
+    """CPU seconds of this process and every child it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
+class Stages:
+    """CPU and wall seconds of each stage, to standard error."""
+
+    def __init__(self):
+        self.cpu, self.wall = cpu_seconds(), time.time()
+
+    def mark(self, name):
+        cpu, wall = cpu_seconds(), time.time()
+        print(f"model: stage {name} cpu_s = {cpu - self.cpu:.0f} wall_s = {wall - self.wall:.0f}",
+              file=sys.stderr, flush=True)
+        self.cpu, self.wall = cpu, wall
+
+
 def environment():
     return ngspice.signoff_environment("model", vdd=True)
 
@@ -813,6 +1041,8 @@ def main(argv=None):
                         help="run these parts only (default: all, or the spur alone in a sample run)")
     parser.add_argument("--spur-compare", action="store_true",
                         help="spur of one word in the model and the loop bench's settling run")
+    parser.add_argument("--pump-scaling", action="store_true",
+                        help="block figures at codes 0 and 31 against the scaled reference code")
     parser.add_argument("--table", nargs=1, metavar="RUN_FOLDER",
                         help="write the comparison table from a spur-compare run folder")
     options = parser.parse_args(argv)
@@ -831,6 +1061,11 @@ def main(argv=None):
 
     folder, header, netlist, vdd = environment()
     started = time.time()
+    if options.pump_scaling:
+        print_figures(pump_scaling(folder / "scaling", header, netlist, vdd))
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_s = {children.ru_utime + children.ru_stime:.0f}")
+        return 0
     if options.spur_compare:
         values = spur_compare(folder / "compare", header, netlist, vdd)
         print_figures(values)
@@ -844,12 +1079,24 @@ def main(argv=None):
                              else ["small", "spur", "relock", "step"])
     failures = []
 
+    stages = Stages()
     context = Model(folder / "model", header, netlist, vdd)
+    stages.mark("build")
+
+    # every band the parts use, searched and tuned together
+    targets = {"spur": [ratio * REF_HZ for ratio in SPUR_WORDS], "relock": [RELOCK_TARGET_HZ],
+               "step": [STEP_WORD * REF_HZ]}
+    context.prepare([target for part in parts for target in targets.get(part, ())],
+                    budget.RING_WORDS if "small" in parts else ())
+    stages.mark("ring")
+    context.pump(PUMP_REFERENCE)
+    stages.mark("pump")
 
     # bandwidth, peaking and the noise budget
     if "small" in parts:
         figures, spectra, missed = budget.small_signal(folder / "small", header, netlist, vdd,
-                                                       pump=context.pump)
+                                                       pump=context.pump,
+                                                       ring=context.ring_words(budget.RING_WORDS))
         print_figures(figures)
         # a word the rule cannot calibrate leaves its figure out, so its row
         # fails as unmeasured while the rest of the bench still runs
@@ -858,19 +1105,23 @@ def main(argv=None):
         if spectra is not None:
             np.savez(folder / "phase_noise.npz", **spectra)
             print(budget.ESTIMATE)
+        stages.mark("small")
 
     if "spur" in parts:
         figures, missed = spur_figures(context)
         print_figures(figures)
         failures += missed
+        stages.mark("spur")
     if "relock" in parts:
         figures = relock_figures(context)
         print_figures(figures)
         if not figures["relock_band_held"]:
             failures.append(f"vctl settled at {figures['relock_vctl_v']:.3f} V after the step, "
                             "outside the band's window, so the band would change")
+        stages.mark("relock")
     if "step" in parts:
         print_figures(step_figures(context))
+        stages.mark("step")
 
     # oscillator fits of the bands used
     for band, fit in sorted(context.fits.items()):
