@@ -10,7 +10,7 @@ JOBS    ?= 4
 NF      ?=
 LOOPDIR := $(BUILD)/signoff/ullfracn.sim.loop/spec/loop/tt
 
-.PHONY: all setup netlists model test loop loop-model loop-whole logic logic-fits model-run spur-compare drift plots noise-plot crossings signoff clean
+.PHONY: all setup netlists model test loop loop-model loop-whole logic logic-fits model-run pump-scaling spur-compare drift plots noise-plot crossings signoff clean
 
 all: netlists model
 
@@ -64,14 +64,18 @@ plots: setup
 	signoff sim signoff/ullfracn.toml ring --corner tt,ss,ff -j 1
 	$(PYTHON) -m ullfracn.ring_bench --plot
 
-# the model bench at tt, outside the sign-off run for now
+# the model bench at tt
 model-run: setup netlists model
-	signoff sim signoff/ullfracn.toml model_run --corner tt --samples 0
+	signoff sim signoff/ullfracn.toml model --corner tt --samples 0
+
+# block figures at pump codes 0 and 31 against those scaled from code 16
+pump-scaling: setup netlists
+	signoff sim signoff/ullfracn.toml pump_scaling --corner tt --samples 0
 
 # the model bench at tt and its phase noise by source
 noise-plot: setup netlists model
-	signoff sim signoff/ullfracn.toml model_run --corner tt --samples 0
-	$(PYTHON) -m ullfracn.budget --plot $(BUILD)/signoff/ullfracn.sim.model_run/spec/model_run/tt doc/plots/phase_noise_tt.png
+	signoff sim signoff/ullfracn.toml model --corner tt --samples 0
+	$(PYTHON) -m ullfracn.budget --plot $(BUILD)/signoff/ullfracn.sim.model/spec/model/tt doc/plots/phase_noise_tt.png
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: setup

@@ -15,10 +15,12 @@ ESTIMATE = ("note: random jitter and phase noise are estimates from simulated im
             "sensitivity and device noise (.noise); ngspice devices are silent in transient")
 
 
-def small_signal(folder, header, netlist, vdd, pump=None, ring=None):
+def small_signal(folder, header, netlist, vdd, pump=None, ring=None, mark=None):
     """Bandwidth, peaking and the noise budget, the spectra for the plot, and
     the reasons for any figure left out. ring, where given, holds the lock
-    points of RING_WORDS as loopgain.ring_points returns them."""
+    points of RING_WORDS as loopgain.ring_points returns them, and mark(name),
+    where given, is called at the end of each stage."""
+    mark = mark or (lambda name: None)
     folder = pathlib.Path(folder)
     for part in ("ring", "loop", "noise"):
         (folder / part).mkdir(parents=True, exist_ok=True)
@@ -27,6 +29,7 @@ def small_signal(folder, header, netlist, vdd, pump=None, ring=None):
     figures, transfers, failures = loopgain.loop_figures(folder / "loop", header, netlist, vdd, ring,
                                                          ratios=RING_WORDS,
                                                          judged=loopgain.LOOP_WORDS, pump=pump)
+    mark("loop gain")
     missing = [ratio for ratio in noise.JITTER_WORDS if ratio not in transfers]
     if missing:
         failures.append(f"no loop at N.F {missing}, so the noise budget is not run")
@@ -38,6 +41,7 @@ def small_signal(folder, header, netlist, vdd, pump=None, ring=None):
         budget, word_spectra = noise.budget(folder / "noise" / label, header, netlist, vdd, ring,
                                             transfers, ratio)
         by_word[ratio] = budget
+        mark(f"noise {label}")
         figures.update({f"{name}_{label}": value for name, value in budget.items()})
         if ratio == noise.TOP_WORD:
             spectra = word_spectra

@@ -1096,7 +1096,8 @@ def main(argv=None):
     if "small" in parts:
         figures, spectra, missed = budget.small_signal(folder / "small", header, netlist, vdd,
                                                        pump=context.pump,
-                                                       ring=context.ring_words(budget.RING_WORDS))
+                                                       ring=context.ring_words(budget.RING_WORDS),
+                                                       mark=stages.mark)
         print_figures(figures)
         # a word the rule cannot calibrate leaves its figure out, so its row
         # fails as unmeasured while the rest of the bench still runs
