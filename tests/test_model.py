@@ -95,7 +95,7 @@ def test_calibration_counts_from_preset_frequencies():
 
 
 def test_window_fit_keeps_local_slope():
-    vctl = np.array(model.FIT_VCTL)
+    vctl = np.array(model.ringtune.TUNE_VCTL)
     # a ring-like curve that bends more than a quadratic
     hz = 1e9 * (1 + 0.45 * (vctl - 0.85) - 0.3 * (vctl - 0.85) ** 3)
     fit = model.window_fit(vctl, hz, 7)
@@ -103,6 +103,9 @@ def test_window_fit_keeps_local_slope():
     assert fit["preset_hz"] == pytest.approx([hz[0], hz[3], hz[-1]])
     assert fit["band"] == 7
     assert 0 < fit["fit_error"] < 5e-3
+    # judged at the presets, the law's error there is the cube's
+    fit = model.window_fit(vctl, hz, 7, judged=(0.5, 1.2))
+    assert fit["fit_error"] == pytest.approx(abs(model.law_hz(fit, 0.5) / hz[0] - 1), rel=1e-6)
 
 
 # ---------------------------------------------------------------- spur reading
@@ -440,7 +443,7 @@ def test_bracket_bands_known_answer():
     search = {band: LADDER[band] for band in (0, 8, 16, 24, 31)}
     # between bands 8 and 16, the crossing lies near band 12
     wanted = model.bracket_bands(search, LADDER[12] * 1.001)
-    assert wanted == [11, 12, 13]
+    assert wanted == [12, 13]
     search.update({band: LADDER[band] for band in wanted})
     assert model.bracket_bands(search, LADDER[12] * 1.001) == []
     # beyond the top band and below band 0 nothing more is needed
@@ -484,6 +487,23 @@ def test_model_search_picks_the_full_search_band_for_both_rules():
         assert context.band_for(target) == ringtune.choose_band(full, target)
         counts = calibration.counts_for(full, ratio, calibration.SEARCH_CYCLES)
         assert context.count_band(ratio) == calibration.band_choice(counts)
+
+
+def test_model_tuning_takes_the_search_point():
+    context = FakeModel(bent_bank)
+    context.prepare([23.99 * model.REF_HZ])
+    band = context.band_for(23.99 * model.REF_HZ)
+    assert context.points.count((band, 0.85)) == 1
+    expected = [bent_bank(band, volts) for volts in model.FIT_VCTL]
+    assert np.allclose(context.tuning[band], expected)
+    fit = context.fit(23.99 * model.REF_HZ)
+    assert fit["preset_hz"] == pytest.approx([expected[0], expected[2], expected[-1]])
+
+
+def test_model_tuning_refuses_band_without_search_point():
+    context = FakeModel(bent_bank)
+    with pytest.raises(RuntimeError):
+        context.tune([5])
 
 
 def test_model_search_runs_few_bands_and_tunes_once():

@@ -5,6 +5,7 @@
 import argparse
 import pathlib
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -35,13 +36,18 @@ def small_signal(folder, header, netlist, vdd, pump=None, ring=None, mark=None):
         failures.append(f"no loop at N.F {missing}, so the noise budget is not run")
         return figures, None, failures
 
+    # the words two at a time
+    def one(ratio):
+        return noise.budget(folder / "noise" / loopgain.word_label(ratio), header, netlist, vdd,
+                            ring, transfers, ratio)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(one, noise.JITTER_WORDS))
+    mark("noise budget")
     by_word, spectra = {}, None
-    for ratio in noise.JITTER_WORDS:
+    for ratio, (budget, word_spectra) in zip(noise.JITTER_WORDS, results):
         label = loopgain.word_label(ratio)
-        budget, word_spectra = noise.budget(folder / "noise" / label, header, netlist, vdd, ring,
-                                            transfers, ratio)
         by_word[ratio] = budget
-        mark(f"noise {label}")
         figures.update({f"{name}_{label}": value for name, value in budget.items()})
         if ratio == noise.TOP_WORD:
             spectra = word_spectra

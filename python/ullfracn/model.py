@@ -24,7 +24,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 # ---------------------------------------------------------------- settings
 REF_HZ         = 50e6
 V0             = 0.85                       # centre of the oscillator fit
-FIT_VCTL       = ringtune.TUNE_VCTL
+FIT_VCTL       = (0.5, 0.7, 0.85, 1.0, 1.2)  # presets and fit window; 0.85 V is the search point
 FIT_WINDOW_V   = (0.7, 1.0)                 # points fitted, where lock and the relock step lie
 LOCK_WINDOW_V  = (0.6, 1.1)
 RING_VCTL_F    = 90e-15                     # ring control gate, 2/3 Cox W L of 8 x 2 um
@@ -52,7 +52,7 @@ SCALED_KEYS    = ("cell_up_a", "cell_dn_a", "cell_up_b", "cell_dn_b", "icp_a", "
                   "offset_slope_a")
 
 # relock
-RELOCK_TARGET_HZ = 0.9e9                    # band whose fit sets the step
+RELOCK_TARGET_HZ = 18.3 * REF_HZ            # band whose fit sets the step, a loop word's
 RELOCK_FROM_V    = 0.7
 RELOCK_TO_V      = 1.0
 RELOCK_PPM       = 100.0
@@ -618,14 +618,14 @@ def search_thresholds(target_hz):
     return target_hz, target_hz * (target + 1) / target
 
 
-def bracket_bands(search, threshold, bands=ringtune.BANDS, width=ringtune.WINDOW):
+def bracket_bands(search, threshold, bands=ringtune.BANDS):
     """Bands still to simulate before a band rule can be applied to threshold.
 
     search maps band to its frequency at the search vctl. The rules need the
     first band above threshold and the band below it; the frequencies rise
     with band, so the bands below those two need no run. A missing pair is
     looked for around the crossing of a log-frequency line between the
-    nearest known bands."""
+    nearest known bands, the two bands either side of it at first."""
     known = sorted(search)
     values = [search[band] for band in known]
     if not known or any(band < 0 or band >= bands for band in known):
@@ -641,12 +641,12 @@ def bracket_bands(search, threshold, bands=ringtune.BANDS, width=ringtune.WINDOW
         return []
     lower = [band for band in known if band < first]
     if not lower:
-        return list(range(max(first - 2 * width - 1, 0), first))
+        return list(range(max(first - 2, 0), first))
     below = lower[-1]
     share = math.log(threshold / search[below]) / math.log(search[first] / search[below])
-    centre = min(max(round(below + share * (first - below)), below + 1), first)
-    return [band for band in range(centre - width, centre + width + 1)
-            if below < band <= first and band not in search]
+    crossing = below + share * (first - below)
+    wanted = {min(max(math.floor(crossing), below + 1), first), min(math.ceil(crossing), first)}
+    return sorted(band for band in wanted if band not in search)
 
 
 def filled_search(search, bands=ringtune.BANDS):
@@ -713,15 +713,20 @@ class Model:
                                                               calibration.SEARCH_CYCLES))
 
     def tune(self, bands):
-        """Tuning curves of the bands not yet run, in one deck."""
+        """Tuning curves of the bands not yet run, in one deck. The search
+        run gave each band's point at the search vctl."""
         missing = sorted(set(bands) - set(self.tuning))
         if not missing:
             return
-        points = [(band, volts) for band in missing for volts in FIT_VCTL]
+        if any(band not in self.search for band in missing):
+            raise RuntimeError("a band is tuned before its search point was run")
+        others = [volts for volts in FIT_VCTL if abs(volts - ringtune.SEARCH_VCTL) > 1e-9]
         self.runs += 1
-        hz = self.ring_run(points, f"tune{self.runs}")
-        for index, band in enumerate(missing):
-            self.tuning[band] = hz[index * len(FIT_VCTL):(index + 1) * len(FIT_VCTL)]
+        hz = iter(self.ring_run([(band, volts) for band in missing for volts in others],
+                                f"tune{self.runs}"))
+        for band in missing:
+            self.tuning[band] = np.array([self.search[band] if volts not in others else next(hz)
+                                          for volts in FIT_VCTL])
 
     def prepare(self, targets_hz=(), ratios=()):
         """Search and tune, in as few decks as possible, every band that the
@@ -738,12 +743,14 @@ class Model:
 
         A ring curve bends more than a quadratic over 0.5 to 1.2 V, which
         would put the slope at the lock point some 10% off, so the law is
-        fitted over FIT_WINDOW_V alone. Its error is judged over the lock
-        window, and the calibration counts use the ring's own frequencies."""
+        fitted over FIT_WINDOW_V alone. Its error is judged at the presets
+        outside the window, and the calibration counts use the ring's own
+        frequencies there."""
         band = self.band_for(target_hz)
         if band not in self.fits:
             self.tune([band])
-            self.fits[band] = window_fit(FIT_VCTL, self.tuning[band], band)
+            self.fits[band] = window_fit(FIT_VCTL, self.tuning[band], band,
+                                         judged=(FIT_VCTL[0], FIT_VCTL[-1]))
         return self.fits[band]
 
     def ring_words(self, ratios):
@@ -788,10 +795,11 @@ def wave_edges(wave, after=0.0):
 
 
 # ---------------------------------------------------------------- figures
-def spur_figures(context, words=SPUR_WORDS, workers=2):
+def spur_figures(context, words=SPUR_WORDS, pool=None):
     """Fractional spur of each word and the worst, with the calibrated pump.
     Returns (figures, failures); frac_spur_dbc is left out when a word
-    could not be run, since the worst over part of the set means nothing."""
+    could not be run, since the worst over part of the set means nothing.
+    The words run on pool, or two at a time."""
     stop = SPUR_SETTLE_S + SPUR_WINDOW_S
     plans, failures = [], []
     for ratio in words:
@@ -808,8 +816,11 @@ def spur_figures(context, words=SPUR_WORDS, workers=2):
                            save_from=SPUR_SETTLE_S - 10e-9)
         return spur_dbc(wave_edges(wave, SPUR_SETTLE_S), ratio * REF_HZ)
 
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        readings = list(pool.map(one, plans))
+    if pool is None:
+        with ThreadPoolExecutor(max_workers=2) as own:
+            readings = list(own.map(one, plans))
+    else:
+        readings = [job.result() for job in [pool.submit(one, plan) for plan in plans]]
 
     figures = {}
     for (ratio, fit, code, clamped, _), reading in zip(plans, readings):
@@ -1083,14 +1094,18 @@ def main(argv=None):
     context = Model(folder / "model", header, netlist, vdd)
     stages.mark("build")
 
-    # every band the parts use, searched and tuned together
-    targets = {"spur": [ratio * REF_HZ for ratio in SPUR_WORDS], "relock": [RELOCK_TARGET_HZ],
-               "step": [STEP_WORD * REF_HZ]}
-    context.prepare([target for part in parts for target in targets.get(part, ())],
-                    budget.RING_WORDS if "small" in parts else ())
-    stages.mark("ring")
-    context.pump(PUMP_REFERENCE)
-    stages.mark("pump")
+    # every band the parts use, searched and tuned in as few decks as
+    # possible beside the detectors and pump at the reference code
+    fits = {"spur": [ratio * REF_HZ for ratio in SPUR_WORDS], "relock": [RELOCK_TARGET_HZ],
+            "step": [STEP_WORD * REF_HZ]}
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        reference = pool.submit(context.pump, PUMP_REFERENCE)
+        context.prepare([target for part in parts for target in fits.get(part, ())],
+                        budget.RING_WORDS if "small" in parts else ())
+        for target in (target for part in parts for target in fits.get(part, ())):
+            context.fit(target)
+        reference.result()
+    stages.mark("ring and pump")
 
     # bandwidth, peaking and the noise budget
     if "small" in parts:
@@ -1108,21 +1123,23 @@ def main(argv=None):
             print(budget.ESTIMATE)
         stages.mark("small")
 
-    if "spur" in parts:
-        figures, missed = spur_figures(context)
-        print_figures(figures)
-        failures += missed
-        stages.mark("spur")
-    if "relock" in parts:
-        figures = relock_figures(context)
-        print_figures(figures)
-        if not figures["relock_band_held"]:
-            failures.append(f"vctl settled at {figures['relock_vctl_v']:.3f} V after the step, "
-                            "outside the band's window, so the band would change")
-        stages.mark("relock")
-    if "step" in parts:
-        print_figures(step_figures(context))
-        stages.mark("step")
+    # transient runs, two at a time
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        relock = pool.submit(relock_figures, context) if "relock" in parts else None
+        step = pool.submit(step_figures, context) if "step" in parts else None
+        if "spur" in parts:
+            figures, missed = spur_figures(context, pool=pool)
+            print_figures(figures)
+            failures += missed
+        if relock is not None:
+            figures = relock.result()
+            print_figures(figures)
+            if not figures["relock_band_held"]:
+                failures.append(f"vctl settled at {figures['relock_vctl_v']:.3f} V after the "
+                                "step, outside the band's window, so the band would change")
+        if step is not None:
+            print_figures(step.result())
+    stages.mark("transients")
 
     # oscillator fits of the bands used
     for band, fit in sorted(context.fits.items()):
