@@ -27,7 +27,7 @@ DATAPATH_CYCLES = 2**17
 WELCH_SEGMENT   = 2**14
 
 RING_NODES      = ("n1", "n2", "n3")        # the stage outputs ringtune starts from
-KICKS           = 40
+KICKS           = 24
 KICK_STRIDE     = 5.381966                  # cycles from one kick to the next
 KICK_SETTLE     = 2                         # cycles before a kick's edges count
 LEAD_CYCLES     = 40                        # the bias network settles for about 30 cycles
@@ -304,6 +304,9 @@ def ring_lines(band, vctl, vdd, name="xring", control="vctl", loaded=True, start
 
 
 def kick_deck(header, netlist, vdd, band, vctl, period_s, kicks):
+    """The ring kicked on its first stage. Its next stages are left out: they
+    hang behind the two-stage output taper, and with them the run costs
+    several times as much."""
     peak = 2 * KICK_CHARGE_C / KICK_WIDTH_S
     points = ["0 0"]
     for time_s in kicks:
@@ -318,7 +321,7 @@ def kick_deck(header, netlist, vdd, band, vctl, period_s, kicks):
         f".include {netlist}",
         f"vdd   VDD  0 {vdd}",
         f"vctl  vctl 0 {vctl:.5f}",
-        *ring_lines(band, vctl, vdd),
+        *ring_lines(band, vctl, vdd, loaded=False),
         f"ikick 0 {first} pwl({' '.join(points)})",
         ".control",
         "set num_threads=1",
@@ -344,9 +347,10 @@ def noise_deck(header, netlist, vdd, ring_word, bias_levels, pump_code, prefix):
         f".include {netlist}",
         f"vdd   VDD  0 {vdd}",
         "",
-        "* ring with its stage outputs held",
+        "* ring with its stage outputs held; its next stages, behind the output",
+        "* taper, add no noise to the stage outputs and only slow the operating points",
         f"vctl  vctl 0 {vctl:.5f} ac 1",
-        *ring_lines(band, vctl, vdd, started=False),
+        *ring_lines(band, vctl, vdd, loaded=False, started=False),
         f"vs1   {first} h1 0",
         "vh1   h1 0 0",
         f"vs2   {second} h2 0",
