@@ -82,11 +82,15 @@ its own transfer to the output, which is listed in the table below.
 | quantization residue | error sequence of the bit-exact datapath reference over 2^17 reference cycles, cancellation on and off | 2 pi L/(1 + L) |
 
 The ring's impulse sensitivity is read from one transient of the ring at the
-lock vctl in its band. After 40 free cycles, 40 kicks of 1 fC (20 ps wide) are
+lock vctl in its band. After 40 free cycles, 24 kicks of 1 fC (20 ps wide) are
 injected into the first stage output, 5.38 cycles apart, so that their phases
 spread over the cycle. The edges between two kicks are fitted by a line, and
 a kick's timing shift is the step between the lines on its two sides. The
-bias points are 12 evenly spaced instants of a free cycle. At each, the three
+bias points are 12 evenly spaced instants of a free cycle. The kick run and
+the noise run hold the ring without its next stages, which hang behind its
+two-stage output taper: with them the kick run cost about 440 CPU seconds a
+word at tt and the operating points of the noise run fell back on source
+stepping. At each bias point the three
 stage outputs are held at their transient voltages, and .noise (Sparse
 solver) gives each device's noise current into the first and second stage
 outputs. A device that reaches the second stage as strongly as the first is
@@ -135,7 +139,7 @@ The spectra of word 23.99 are left in phase_noise.npz in the run folder, and
 ## 5. Results
 
 The figures below come from the model bench (`signoff sim signoff/ullfracn.toml
-model --corner C`, since renamed model_run) on the schematic of the previous
+model --corner C`) on the schematic of the previous
 ring, the 16-band ring with the floor device, with stand-in detector figures
 (the pump current measured, the reset overlap taken as 0.34 ns). They have
 not been rerun on the current-fed ring or with the pfdcp bench's block

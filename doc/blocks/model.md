@@ -4,14 +4,16 @@
 
 The model is an ngspice loop built by python/ullfracn/model.py at each corner and mismatch sample. Every part of it is taken from a block simulation made in the same run folder:
 
-- The oscillator is model/osc.va with f = f0 + k1 (vctl - v0) + k2 (vctl - v0)^2 about v0 = 0.85 V. The ring's own transients are run at 0.5, 0.6, 0.7, 0.85, 1.0, 1.1 and 1.2 V in the band that the band search picks for the word (ringtune on the corner's netlist). f0, k1 and k2 are fitted to the points from 0.7 to 1.0 V, where lock and the relock step lie, because the ring's curve bends more than a quadratic and a fit over the whole range puts the slope at 0.85 V about 10% low. The fit's largest error over 0.6 to 1.1 V is printed. A 90 fF load stands for the ring's control gate.
+- The oscillator is model/osc.va with f = f0 + k1 (vctl - v0) + k2 (vctl - v0)^2 about v0 = 0.85 V. The ring's own transients, with its real next stages, are run at 0.5, 0.7, 0.85, 1.0 and 1.2 V in the band that the band search picks for the word (ringtune on the corner's netlist). f0, k1 and k2 are fitted to the points from 0.7 to 1.0 V, where lock and the relock step lie, because the ring's curve bends more than a quadratic and a fit over the whole range puts the slope at 0.85 V about 10% low. The fit's error at 0.5 and 1.2 V, outside the window, is printed. A 90 fF load stands for the ring's control gate.
 - The divider, the retime pair and the fractional datapath run in one verilated library through d_cosim (model/digital_model.sv around model/divider_model.sv and rtl/ullfracn_datapath.sv). The word and the modes come in on pins, so one build serves every word and a run can step the word.
 - The two detectors are XSPICE flip-flops whose reset delay gives the measured overlap of the kit detector. div_b is delayed against div_a by the measured A/B skew.
 - The split pump is one behavioural source. Each of the 16 cells carries its own measured UP and DN current on path A and on path B, and its sel line moves it between the paths. While one pulse of a detector is on alone, the current is bent by a table of the time since that pulse began, so that the charge of the pulse follows the measured net charge against phase (an ideal width-times-current detector would hide the spur that a nonlinear pump makes). The curve is measured for positive phase (UP alone), and DN-alone pulses use the same table.
 - The filter is cells/filter.spice at the corner, with the kit's resistors and MIM capacitors.
 - The pump code is the one the gain calibration chooses for the word at that corner, from the divider counts over 1024 reference cycles that the ring's own frequencies at 0.5, 0.85 and 1.2 V give, with the pump-table entry at its reset value of 16.
 
-The detector and pump figures (cell currents, overlap, skew, charge against phase) come from `pfdcp.block_figures`, the same code as the pfdcp bench, run on transistors at the calibrated pump code and at the corner and sample of the run. The small-signal part of the bench (bandwidth, peaking and the noise budget, doc/blocks/budget.md) takes its pump current and overlap from the same runs, so each pump code is simulated once a run.
+The detector and pump figures (cell currents, overlap, skew, charge against phase) come from `pfdcp.block_figures`, the same code as the pfdcp bench, run on transistors once a run at pump code 16 and at the corner and sample of the run. The figures at a calibrated code are scaled from them by (code + 16)/32, the DAC's own ratio: cell currents, Icp and the charge curve are scaled, and skew, overlap and the phases of the charge curve are kept. Against block_figures run at codes 0 and 31 at tt, the scaled currents differ by at most 1.8% and the pulse shape factors by at most 2.5 points (doc/notes/model-pump-scaling.md). The small-signal part of the bench (bandwidth, peaking and the noise budget, doc/blocks/budget.md) takes its pump current and overlap from the same figures.
+
+The ring's band search and tuning serve every word of the run. The search point (0.85 V) of bands 0, 8, 16, 24 and 31 is run first, then, for each word, the bands either side of the crossing on a log-frequency line, until both the ring's own rule and the logic's 256-cycle count rule can be applied. The bands used are then tuned in one deck, with the search point taken as their 0.85 V point. Bands not run take values between their run neighbours, which cannot change either rule's choice while the frequencies rise with band.
 
 ## 2. Logic interface
 
@@ -37,7 +39,7 @@ Each run starts in lock as far as the fit allows: vctl and both filter capacitor
 | relock | the band's frequencies at 0.7 V and 1.0 V, stepped at 0.5 us | 6 us | output edges after the step |
 | phase step | 23.99, divider 100 ps ahead at the start | 2.5 us | output phase at each reference edge |
 
-A sample run (SIGNOFF_SEED set) makes the spur runs alone. The relock and phase-step runs use the band of a 0.9 GHz target and of 23.99.
+A sample run (SIGNOFF_SEED set) makes the spur runs alone, with only the bands and the pump figures that they need. The relock and phase-step runs use the band of 18.3 (one of the loop-gain words, so its tuning is run once) and of 23.99. The transient runs go two at a time, as do the noise budget's two words, and the pump's reference run goes beside the ring runs.
 
 ## 4. Figures
 
@@ -48,7 +50,7 @@ The figures of the bench `model` are listed below. Every figure comes from the m
 | spur_W_dbc, spur_W_offset_mhz | largest tone of word W (23p99 for 23.99) and its offset from the carrier |
 | band_W, pump_code_W, pump_clamped_W | band and calibrated pump code of word W, and 1 where the code was clamped |
 | frac_spur_dbc, frac_spur_word | the largest of the spur_W_dbc and its word |
-| fit_BB_f0_ghz, fit_BB_k1_mhz_per_v, fit_BB_k2_mhz_per_v2, fit_BB_error_pct | oscillator fit of band BB and its largest error from 0.6 to 1.1 V |
+| fit_BB_f0_ghz, fit_BB_k1_mhz_per_v, fit_BB_k2_mhz_per_v2, fit_BB_error_pct | oscillator fit of band BB and its largest error at 0.5 and 1.2 V |
 | relock_us | time from the step until the output frequency stays within 100 ppm of the new target |
 | relock_from, relock_to, relock_band | the step's two words and its band |
 | relock_pump_before, relock_pump_after | pump code before the step and as recomputed for the new word |
