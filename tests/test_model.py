@@ -460,6 +460,17 @@ def test_bracket_bands_refuses_garbled_search():
         model.bracket_bands({}, 0.95e9)
 
 
+def test_filled_search_reads_between_run_bands():
+    search = {0: 0.5e9, 16: 0.8e9, 31: 1.6e9}
+    filled = model.filled_search(search)
+    assert filled.shape == (32,)
+    assert filled[[0, 16, 31]] == pytest.approx([0.5e9, 0.8e9, 1.6e9])
+    assert filled[8] == pytest.approx(np.sqrt(0.5e9 * 0.8e9))
+    assert np.all(np.diff(filled) > 0)
+    with pytest.raises(ValueError):
+        model.filled_search({0: 0.5e9, 16: 0.8e9})
+
+
 class FakeModel(model.Model):
     """Model with the ring's runs replaced by a known bank, and no build."""
 
