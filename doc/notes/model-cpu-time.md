@@ -10,7 +10,7 @@ The changes below were made, each for the cost named beside it.
 | one band search for the whole run, from bands 0, 8, 16, 24 and 31 and the bands either side of each word's crossing | 32 search points twice, now 12 |
 | the bands used tuned in one deck at 0.5, 0.7, 1.0 and 1.2 V, with the search point as 0.85 V | 7 points a band, now 4 |
 | relock in the band of N.F 18.3, which the loop gain tunes anyway | one band of tuning |
-| noise budget's kick run on the ring without its next stages, 24 kicks in place of 40 (doc/notes/noise-kick-loaded-ring.md) | 440 CPU s a word, now about 60 |
+| noise budget's kick run on the ring without its next stages, 24 kicks in place of 40 (doc/notes/noise-kick-loaded-ring.md) | 440 CPU s a word, now 188 s for both words with their noise runs |
 | noise run on the ring without its next stages | operating points that fell back on source stepping |
 | pump reference beside the ring runs, noise words, spur words, relock and step two at a time | wall time only |
 
