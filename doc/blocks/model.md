@@ -128,5 +128,4 @@ The samples carry the cell currents of the mismatched pump (about 3% between cel
 
 ## 9. Sign-off run
 
-In the CI run of 2026-12-20, with the current-fed ring and the pfdcp bench's block figures, no corner run finished within its 40 minutes: the detectors and pump are simulated at every calibrated pump code (codes 6 to 12 were reached), and each code costs several minutes. The bench therefore runs as model_run (`make model-run`) and not under the name that the rows read, and the model rows stay on signoff/pending. Simulating the detectors and pump at one code and scaling the currents and charges by the DAC's ratio is the next step.
-
+In the CI run of 2026-12-20, with the current-fed ring and the pfdcp bench's block figures, no corner run finished within its 40 minutes, because the detectors and pump were simulated at every calibrated pump code. With one reference code, shared ring runs and the noise budget's kick runs on the bare ring (doc/notes/model-cpu-time.md), a corner run at tt took 1613 CPU s and 1109 s of wall time on a loaded host, and the bench is back in the sign-off run under the name `model` with a limit of 55 minutes. The pump's block figures at code 16 are about 555 CPU s of that, and the four spur runs about 110 CPU s each.
