@@ -139,43 +139,35 @@ The spectra of word 23.99 are left in phase_noise.npz in the run folder, and
 ## 5. Results
 
 The figures below come from the model bench (`signoff sim signoff/ullfracn.toml
-model --corner C`) on the schematic of the previous
-ring, the 16-band ring with the floor device, with stand-in detector figures
-(the pump current measured, the reset overlap taken as 0.34 ns). They have
-not been rerun on the current-fed ring or with the pfdcp bench's block
-figures. Phase noise and jitter are estimates.
+model --corner C --samples 0`) on the schematic of the current-fed ring, with
+the pfdcp bench's block figures at code 16 scaled to each calibrated code.
+Phase noise and jitter are estimates.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| bw_mhz | 2.50 (18.3) | 1.62 (24.0) | not printed | 1.2 to 2.8 |
-| peaking_db | 0.99 | 1.00 | not printed | at most 2 |
-| jitter_ps | 13.03 (18.3) | 12.64 (18.3) | 11.66 (18.3) | at most 12 |
-| cancel_gain_db | 9.60 (23.99) | 6.92 (23.99) | 10.90 (23.99) | at least 6 |
-| ring_l1m_dbc | -86.7 | -89.4 | -86.5 | plan -95 |
-| ring_f3_corner_mhz | 87.9 | 42.5 | 151.5 | plan 5 |
-| cpu_s | 189 | 182 | 205 | |
+| bw_mhz | 2.33 (18.3) | 2.16 (12.0) | 2.43 (12.0) | 1.2 to 2.8 |
+| peaking_db | 1.04 (24.0) | 0.86 (24.0) | 1.23 (24.0) | at most 2 |
+| jitter_ps | 7.41 (18.3) | 7.54 (18.3) | 6.87 (18.3) | at most 12 |
+| cancel_gain_db | 12.58 (23.99) | 10.83 (23.99) | 14.61 (23.99) | at least 6 |
+| ring_l1m_dbc | -93.8 | -93.0 | -94.0 | plan -95 |
+| ring_f3_corner_mhz | 5.43 | 5.78 | 5.68 | plan 5 |
+| pump codes 12.0, 18.3, 24.0 | 8, 9, 7 | 11, 12, 12 | 6, 6, 6 | |
 
-At ff the ring's lowest band does not reach 0.6 GHz, so N.F 12.0 sets
-cal_fail (counts 1132, 1296 and 1505 in band 0) and the worst bandwidth and
-peaking are not printed. The other words at ff give 2.51 MHz and 1.20 dB
-(18.3) and 2.44 MHz and 1.22 dB (24.0).
-
-The jitter row is missed at tt and ss at N.F 18.3. The words at 23.99 alone
-give 10.81, 9.89 and 10.43 ps. The sources at tt are listed below in ps.
+The sources at tt are listed below in ps.
 
 | Source | 23.99 | 18.3 |
 |---|---|---|
-| ring | 9.63 | 11.65 |
-| pump | 4.39 | 5.05 |
-| filter | 1.05 | 1.25 |
-| quantization, cancellation on | 1.93 | 2.64 |
-| quantization, cancellation off | 30.86 | 42.12 |
-| total, cancellation on | 10.81 | 13.03 |
-| total, cancellation off | 32.65 | 44.01 |
+| ring | 4.46 | 4.77 |
+| pump | 4.78 | 4.96 |
+| filter | 1.23 | 1.17 |
+| quantization, cancellation on | 1.78 | 2.49 |
+| quantization, cancellation off | 28.54 | 39.71 |
+| total, cancellation on | 6.89 | 7.41 |
+| total, cancellation off | 29.30 | 40.32 |
 
-The ring's noise is set by the flicker of its bias mirror, and the pump's by
-its replica DN source. Both are well above the plan's budget of 4.7 ps for
-the ring and 1.0 ps for pump, filter and reference together.
+The pump's share is near 5 ps at every corner, against the plan's 1.0 ps for
+pump, filter and reference together. It comes from its replica DN source,
+whose flicker reaches all 16 cells.
 
 ## 6. Special cases
 
@@ -190,5 +182,6 @@ other words. The worst bandwidth and peaking are printed only when every one
 of 12.0, 18.3 and 24.0 has a loop, and the noise budget runs only when both
 of its words have one. A figure that is not printed fails its row.
 
-The pump current and reset overlap now come from `pfdcp.block_figures` at the
-calibrated code, the same runs that the transient model takes.
+The pump current and reset overlap come from `pfdcp.block_figures` at code 16,
+scaled to the calibrated code by (code + 16)/32, the same figures that the
+transient model takes.

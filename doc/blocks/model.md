@@ -91,40 +91,32 @@ The bridge from the oscillator into the verilated divider moves a divider edge t
 
 ## 8. Results
 
-The figures below come from the model on the previous ring (the 16-band ring with the floor device), with stand-in detector and pump figures (cell currents and overlap simulated, zero skew, a charge curve built from the overlap and the currents), and each column is one run of `signoff sim signoff/ullfracn.toml model --corner CORNER`, with `--samples 0` at ss and ff and `--samples 2` at tt. The ss run was made before a word that the calibration refuses was handled on its own, and before the detector overlap was read on a second pair of edges, which moves it by under 1 ps. The CPU time is the bench's own cpu_s on a host shared with other runs.
+The figures below come from the model on the current-fed ring, with the pfdcp bench's block figures at code 16 scaled to each calibrated code. Each column is one run of `signoff sim signoff/ullfracn.toml model --corner CORNER --samples 0` on the schematic, on a host shared with other runs (a load of about 9 on 8 cores).
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| spur_23p99_dbc | -44.2 | -45.6 | -44.4 |
-| spur_12p01_dbc | -43.9 | -44.3 | not run, calibration fails |
-| spur_23p3125_dbc | -62.7 | -61.2 | -60.9 |
-| spur_12p1875_dbc | -53.9 | -55.6 | not run, calibration fails |
-| frac_spur_dbc (limit -35) | -43.9 (12.01) | -44.3 (12.01) | not measured |
-| pump codes 23.99, 12.01, 23.3125, 12.1875 | 12, 4, 12, 4 | 19, 3, 17, 2 | 11, none, 11, none |
-| relock step and band | 16.17 to 18.67, band 10 | 17.74 to 20.13, band 14 | 16.65 to 19.09, band 3 |
-| relock pump code before and after | 6, 8 | 7, 13 | 9, 7 |
-| relock_us (limit 15) | 3.68 | 4.64 | 2.88 |
-| relock_vctl_v | 1.00 | 1.00 | 1.00 |
-| step_first_ps | 98.1 | 97.4 | 98.0 |
-| step_peak_ps | -21.3 | -20.8 | -23.0 |
-| step_peak_time_us | 0.50 | 0.52 | 0.32 |
-| step_settle_us | 1.06 | 1.06 | 1.04 |
-| cpu_s | 679 | 678 | 492 |
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| spur_23p99_dbc | -33.88 | -34.72 | -37.29 | |
+| spur_12p01_dbc | -34.98 | -35.84 | -40.79 | |
+| spur_23p3125_dbc | -56.28 | -59.10 | -55.52 | |
+| spur_12p1875_dbc | -49.09 | -51.05 | -49.48 | |
+| frac_spur_dbc | -33.88 (23.99) | -34.72 (23.99) | -37.29 (23.99) | at most -35 |
+| bands 23.99, 12.01, 23.3125, 12.1875 | 28, 13, 28, 13 | 31, 20, 31, 21 | 23, 0, 22, 1 | |
+| pump codes 23.99, 12.01, 23.3125, 12.1875 | 7, 8, 8, 7 | 12, 11, 12, 12 | 6, 6, 6, 6 | |
+| relock step and band | 17.52 to 19.96, band 24 | 17.39 to 19.41, band 28 | 17.19 to 19.88, band 16 | |
+| relock pump code before and after | 10, 6 | 14, 11 | 8, 4 | |
+| relock_us | 3.76 | 4.64 | 2.88 | at most 15 |
+| relock_vctl_v | 1.00 | 1.00 | 1.00 | 0.6 to 1.1 |
+| step_first_ps | 94.97 | 95.84 | 95.45 | |
+| step_peak_ps | -20.15 | -18.19 | -22.36 | |
+| step_peak_time_us | 0.50 | 0.52 | 0.32 | |
+| step_settle_us | 2.04 | 2.04 | 1.56 | |
+| fit error at 0.5 and 1.2 V, largest band | 1.96% | 1.50% | 2.55% | |
+| cpu_s | 1613 | 1710 | 1681 | |
+| wall_s | 1109 | 1155 | 984 | |
 
-At every corner the largest spur is the 2 MHz tone of the near-integer words, which is the period of 25 reference cycles of the MASH input at 23.99 and 12.01. The words whose F is a multiple of 1/16 read 10 to 18 dB lower. At ff the lowest band starts above 0.6 GHz, so the gain calibration fails for 12.01 and 12.1875, and frac_spur_dbc is not measured there.
+The fractional spur misses the specification's -35 dBc at tt and ss. At every corner the largest spur is the tone of the near-integer words at F times 50 MHz (0.51 MHz), inside the loop bandwidth (doc/notes/model-frac-spur-tt.md). The words whose F is a multiple of 1/16 read 14 to 24 dB lower. The bandwidth, peaking and noise figures of the same runs are listed in doc/blocks/budget.md.
 
-The two mismatch samples of the tt run are listed below. A sample run makes the spur runs alone, and signoff takes frac_spur from it and the other rows from the nominal run.
-
-| Figure | Sample 1 | Sample 2 |
-|---|---|---|
-| spur_23p99_dbc | -43.96 | -43.87 |
-| spur_12p01_dbc | -43.70 | -43.39 |
-| spur_23p3125_dbc | -59.86 | -62.15 |
-| spur_12p1875_dbc | -54.99 | -53.10 |
-| frac_spur_dbc (limit -35) | -43.70 | -43.39 |
-| cpu_s | 551 | 652 |
-
-The samples carry the cell currents of the mismatched pump (about 3% between cells) and the ring's own mismatch, but no A/B skew, since the present block figures set it to zero. The specification's five samples were not run here.
+No mismatch sample of the present bench was run, so the frac_spur row's five samples at tt are still to be run.
 
 ## 9. Sign-off run
 
