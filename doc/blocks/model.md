@@ -121,3 +121,6 @@ No mismatch sample of the present bench was run, so the frac_spur row's five sam
 ## 9. Sign-off run
 
 In the CI run of 2026-12-20, with the current-fed ring and the pfdcp bench's block figures, no corner run finished within its 40 minutes, because the detectors and pump were simulated at every calibrated pump code. With one reference code, shared ring runs and the noise budget's kick runs on the bare ring (doc/notes/model-cpu-time.md), a corner run at tt took 1613 CPU s and 1109 s of wall time on a loaded host, and the bench is back in the sign-off run under the name `model` with a limit of 55 minutes. The pump's block figures at code 16 are about 555 CPU s of that, and the four spur runs about 110 CPU s each.
+
+The fault `filter_c1_bank_short` (tests/faults/filter_c1_bank_short.patch) gives C1's MIM bank 6 units in place of 66. On a patched copy at tt (`signoff sim signoff/ullfracn.toml model --corner tt --samples 0`, 1657 CPU s) the bench read 9.51 dB of peaking and a bandwidth of 3.28 MHz, against 1.04 dB and 2.33 MHz on the clean design, so the peaking row fails.
+
