@@ -5,6 +5,7 @@
 import argparse
 import pathlib
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -15,26 +16,37 @@ ESTIMATE = ("note: random jitter and phase noise are estimates from simulated im
             "sensitivity and device noise (.noise); ngspice devices are silent in transient")
 
 
-def small_signal(folder, header, netlist, vdd, pump=None):
+def small_signal(folder, header, netlist, vdd, pump=None, ring=None, mark=None):
     """Bandwidth, peaking and the noise budget, the spectra for the plot, and
-    the reasons for any figure left out."""
+    the reasons for any figure left out. ring, where given, holds the lock
+    points of RING_WORDS as loopgain.ring_points returns them, and mark(name),
+    where given, is called at the end of each stage."""
+    mark = mark or (lambda name: None)
     folder = pathlib.Path(folder)
     for part in ("ring", "loop", "noise"):
         (folder / part).mkdir(parents=True, exist_ok=True)
-    ring = loopgain.ring_points(folder / "ring", header, netlist, RING_WORDS)
+    if ring is None:
+        ring = loopgain.ring_points(folder / "ring", header, netlist, RING_WORDS)
     figures, transfers, failures = loopgain.loop_figures(folder / "loop", header, netlist, vdd, ring,
                                                          ratios=RING_WORDS,
                                                          judged=loopgain.LOOP_WORDS, pump=pump)
+    mark("loop gain")
     missing = [ratio for ratio in noise.JITTER_WORDS if ratio not in transfers]
     if missing:
         failures.append(f"no loop at N.F {missing}, so the noise budget is not run")
         return figures, None, failures
 
+    # the words two at a time
+    def one(ratio):
+        return noise.budget(folder / "noise" / loopgain.word_label(ratio), header, netlist, vdd,
+                            ring, transfers, ratio)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(one, noise.JITTER_WORDS))
+    mark("noise budget")
     by_word, spectra = {}, None
-    for ratio in noise.JITTER_WORDS:
+    for ratio, (budget, word_spectra) in zip(noise.JITTER_WORDS, results):
         label = loopgain.word_label(ratio)
-        budget, word_spectra = noise.budget(folder / "noise" / label, header, netlist, vdd, ring,
-                                            transfers, ratio)
         by_word[ratio] = budget
         figures.update({f"{name}_{label}": value for name, value in budget.items()})
         if ratio == noise.TOP_WORD:

@@ -4,14 +4,16 @@
 
 The model is an ngspice loop built by python/ullfracn/model.py at each corner and mismatch sample. Every part of it is taken from a block simulation made in the same run folder:
 
-- The oscillator is model/osc.va with f = f0 + k1 (vctl - v0) + k2 (vctl - v0)^2 about v0 = 0.85 V. The ring's own transients are run at 0.5, 0.6, 0.7, 0.85, 1.0, 1.1 and 1.2 V in the band that the band search picks for the word (ringtune on the corner's netlist). f0, k1 and k2 are fitted to the points from 0.7 to 1.0 V, where lock and the relock step lie, because the ring's curve bends more than a quadratic and a fit over the whole range puts the slope at 0.85 V about 10% low. The fit's largest error over 0.6 to 1.1 V is printed. A 90 fF load stands for the ring's control gate.
+- The oscillator is model/osc.va with f = f0 + k1 (vctl - v0) + k2 (vctl - v0)^2 about v0 = 0.85 V. The ring's own transients, with its real next stages, are run at 0.5, 0.7, 0.85, 1.0 and 1.2 V in the band that the band search picks for the word (ringtune on the corner's netlist). f0, k1 and k2 are fitted to the points from 0.7 to 1.0 V, where lock and the relock step lie, because the ring's curve bends more than a quadratic and a fit over the whole range puts the slope at 0.85 V about 10% low. The fit's error at 0.5 and 1.2 V, outside the window, is printed. A 90 fF load stands for the ring's control gate.
 - The divider, the retime pair and the fractional datapath run in one verilated library through d_cosim (model/digital_model.sv around model/divider_model.sv and rtl/ullfracn_datapath.sv). The word and the modes come in on pins, so one build serves every word and a run can step the word.
 - The two detectors are XSPICE flip-flops whose reset delay gives the measured overlap of the kit detector. div_b is delayed against div_a by the measured A/B skew.
 - The split pump is one behavioural source. Each of the 16 cells carries its own measured UP and DN current on path A and on path B, and its sel line moves it between the paths. While one pulse of a detector is on alone, the current is bent by a table of the time since that pulse began, so that the charge of the pulse follows the measured net charge against phase (an ideal width-times-current detector would hide the spur that a nonlinear pump makes). The curve is measured for positive phase (UP alone), and DN-alone pulses use the same table.
 - The filter is cells/filter.spice at the corner, with the kit's resistors and MIM capacitors.
 - The pump code is the one the gain calibration chooses for the word at that corner, from the divider counts over 1024 reference cycles that the ring's own frequencies at 0.5, 0.85 and 1.2 V give, with the pump-table entry at its reset value of 16.
 
-The detector and pump figures (cell currents, overlap, skew, charge against phase) come from `pfdcp.block_figures`, the same code as the pfdcp bench, run on transistors at the calibrated pump code and at the corner and sample of the run. The small-signal part of the bench (bandwidth, peaking and the noise budget, doc/blocks/budget.md) takes its pump current and overlap from the same runs, so each pump code is simulated once a run.
+The detector and pump figures (cell currents, overlap, skew, charge against phase) come from `pfdcp.block_figures`, the same code as the pfdcp bench, run on transistors once a run at pump code 16 and at the corner and sample of the run. The figures at a calibrated code are scaled from them by (code + 16)/32, the DAC's own ratio: cell currents, Icp and the charge curve are scaled, and skew, overlap and the phases of the charge curve are kept. Against block_figures run at codes 0 and 31 at tt, the scaled currents differ by at most 1.8% and the pulse shape factors by at most 2.5 points (doc/notes/model-pump-scaling.md). The small-signal part of the bench (bandwidth, peaking and the noise budget, doc/blocks/budget.md) takes its pump current and overlap from the same figures.
+
+The ring's band search and tuning serve every word of the run. The search point (0.85 V) of bands 0, 8, 16, 24 and 31 is run first, then, for each word, the bands either side of the crossing on a log-frequency line, until both the ring's own rule and the logic's 256-cycle count rule can be applied. The bands used are then tuned in one deck, with the search point taken as their 0.85 V point. Bands not run take values between their run neighbours, which cannot change either rule's choice while the frequencies rise with band.
 
 ## 2. Logic interface
 
@@ -37,7 +39,7 @@ Each run starts in lock as far as the fit allows: vctl and both filter capacitor
 | relock | the band's frequencies at 0.7 V and 1.0 V, stepped at 0.5 us | 6 us | output edges after the step |
 | phase step | 23.99, divider 100 ps ahead at the start | 2.5 us | output phase at each reference edge |
 
-A sample run (SIGNOFF_SEED set) makes the spur runs alone. The relock and phase-step runs use the band of a 0.9 GHz target and of 23.99.
+A sample run (SIGNOFF_SEED set) makes the spur runs alone, with only the bands and the pump figures that they need. The relock and phase-step runs use the band of 18.3 (one of the loop-gain words, so its tuning is run once) and of 23.99. The transient runs go two at a time, as do the noise budget's two words, and the pump's reference run goes beside the ring runs.
 
 ## 4. Figures
 
@@ -48,7 +50,7 @@ The figures of the bench `model` are listed below. Every figure comes from the m
 | spur_W_dbc, spur_W_offset_mhz | largest tone of word W (23p99 for 23.99) and its offset from the carrier |
 | band_W, pump_code_W, pump_clamped_W | band and calibrated pump code of word W, and 1 where the code was clamped |
 | frac_spur_dbc, frac_spur_word | the largest of the spur_W_dbc and its word |
-| fit_BB_f0_ghz, fit_BB_k1_mhz_per_v, fit_BB_k2_mhz_per_v2, fit_BB_error_pct | oscillator fit of band BB and its largest error from 0.6 to 1.1 V |
+| fit_BB_f0_ghz, fit_BB_k1_mhz_per_v, fit_BB_k2_mhz_per_v2, fit_BB_error_pct | oscillator fit of band BB and its largest error at 0.5 and 1.2 V |
 | relock_us | time from the step until the output frequency stays within 100 ppm of the new target |
 | relock_from, relock_to, relock_band | the step's two words and its band |
 | relock_pump_before, relock_pump_after | pump code before the step and as recomputed for the new word |
@@ -89,42 +91,36 @@ The bridge from the oscillator into the verilated divider moves a divider edge t
 
 ## 8. Results
 
-The figures below come from the model on the previous ring (the 16-band ring with the floor device), with stand-in detector and pump figures (cell currents and overlap simulated, zero skew, a charge curve built from the overlap and the currents), and each column is one run of `signoff sim signoff/ullfracn.toml model --corner CORNER`, with `--samples 0` at ss and ff and `--samples 2` at tt. The ss run was made before a word that the calibration refuses was handled on its own, and before the detector overlap was read on a second pair of edges, which moves it by under 1 ps. The CPU time is the bench's own cpu_s on a host shared with other runs.
+The figures below come from the model on the current-fed ring, with the pfdcp bench's block figures at code 16 scaled to each calibrated code. Each column is one run of `signoff sim signoff/ullfracn.toml model --corner CORNER --samples 0` on the schematic, on a host shared with other runs (a load of about 9 on 8 cores).
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| spur_23p99_dbc | -44.2 | -45.6 | -44.4 |
-| spur_12p01_dbc | -43.9 | -44.3 | not run, calibration fails |
-| spur_23p3125_dbc | -62.7 | -61.2 | -60.9 |
-| spur_12p1875_dbc | -53.9 | -55.6 | not run, calibration fails |
-| frac_spur_dbc (limit -35) | -43.9 (12.01) | -44.3 (12.01) | not measured |
-| pump codes 23.99, 12.01, 23.3125, 12.1875 | 12, 4, 12, 4 | 19, 3, 17, 2 | 11, none, 11, none |
-| relock step and band | 16.17 to 18.67, band 10 | 17.74 to 20.13, band 14 | 16.65 to 19.09, band 3 |
-| relock pump code before and after | 6, 8 | 7, 13 | 9, 7 |
-| relock_us (limit 15) | 3.68 | 4.64 | 2.88 |
-| relock_vctl_v | 1.00 | 1.00 | 1.00 |
-| step_first_ps | 98.1 | 97.4 | 98.0 |
-| step_peak_ps | -21.3 | -20.8 | -23.0 |
-| step_peak_time_us | 0.50 | 0.52 | 0.32 |
-| step_settle_us | 1.06 | 1.06 | 1.04 |
-| cpu_s | 679 | 678 | 492 |
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| spur_23p99_dbc | -33.88 | -34.72 | -37.29 | |
+| spur_12p01_dbc | -34.98 | -35.84 | -40.79 | |
+| spur_23p3125_dbc | -56.28 | -59.10 | -55.52 | |
+| spur_12p1875_dbc | -49.09 | -51.05 | -49.48 | |
+| frac_spur_dbc | -33.88 (23.99) | -34.72 (23.99) | -37.29 (23.99) | at most -35 |
+| bands 23.99, 12.01, 23.3125, 12.1875 | 28, 13, 28, 13 | 31, 20, 31, 21 | 23, 0, 22, 1 | |
+| pump codes 23.99, 12.01, 23.3125, 12.1875 | 7, 8, 8, 7 | 12, 11, 12, 12 | 6, 6, 6, 6 | |
+| relock step and band | 17.52 to 19.96, band 24 | 17.39 to 19.41, band 28 | 17.19 to 19.88, band 16 | |
+| relock pump code before and after | 10, 6 | 14, 11 | 8, 4 | |
+| relock_us | 3.76 | 4.64 | 2.88 | at most 15 |
+| relock_vctl_v | 1.00 | 1.00 | 1.00 | 0.6 to 1.1 |
+| step_first_ps | 94.97 | 95.84 | 95.45 | |
+| step_peak_ps | -20.15 | -18.19 | -22.36 | |
+| step_peak_time_us | 0.50 | 0.52 | 0.32 | |
+| step_settle_us | 2.04 | 2.04 | 1.56 | |
+| fit error at 0.5 and 1.2 V, largest band | 1.96% | 1.50% | 2.55% | |
+| cpu_s | 1613 | 1710 | 1681 | |
+| wall_s | 1109 | 1155 | 984 | |
 
-At every corner the largest spur is the 2 MHz tone of the near-integer words, which is the period of 25 reference cycles of the MASH input at 23.99 and 12.01. The words whose F is a multiple of 1/16 read 10 to 18 dB lower. At ff the lowest band starts above 0.6 GHz, so the gain calibration fails for 12.01 and 12.1875, and frac_spur_dbc is not measured there.
+The fractional spur misses the specification's -35 dBc at tt and ss. At every corner the largest spur is the tone of the near-integer words at F times 50 MHz (0.51 MHz), inside the loop bandwidth (doc/notes/model-frac-spur-tt.md). The words whose F is a multiple of 1/16 read 14 to 24 dB lower. The bandwidth, peaking and noise figures of the same runs are listed in doc/blocks/budget.md.
 
-The two mismatch samples of the tt run are listed below. A sample run makes the spur runs alone, and signoff takes frac_spur from it and the other rows from the nominal run.
-
-| Figure | Sample 1 | Sample 2 |
-|---|---|---|
-| spur_23p99_dbc | -43.96 | -43.87 |
-| spur_12p01_dbc | -43.70 | -43.39 |
-| spur_23p3125_dbc | -59.86 | -62.15 |
-| spur_12p1875_dbc | -54.99 | -53.10 |
-| frac_spur_dbc (limit -35) | -43.70 | -43.39 |
-| cpu_s | 551 | 652 |
-
-The samples carry the cell currents of the mismatched pump (about 3% between cells) and the ring's own mismatch, but no A/B skew, since the present block figures set it to zero. The specification's five samples were not run here.
+No mismatch sample of the present bench was run, so the frac_spur row's five samples at tt are still to be run.
 
 ## 9. Sign-off run
 
-In the CI run of 2026-12-20, with the current-fed ring and the pfdcp bench's block figures, no corner run finished within its 40 minutes: the detectors and pump are simulated at every calibrated pump code (codes 6 to 12 were reached), and each code costs several minutes. The bench therefore runs as model_run (`make model-run`) and not under the name that the rows read, and the model rows stay on signoff/pending. Simulating the detectors and pump at one code and scaling the currents and charges by the DAC's ratio is the next step.
+In the CI run of 2026-12-20, with the current-fed ring and the pfdcp bench's block figures, no corner run finished within its 40 minutes, because the detectors and pump were simulated at every calibrated pump code. With one reference code, shared ring runs and the noise budget's kick runs on the bare ring (doc/notes/model-cpu-time.md), a corner run at tt took 1613 CPU s and 1109 s of wall time on a loaded host, and the bench is back in the sign-off run under the name `model` with a limit of 55 minutes. The pump's block figures at code 16 are about 555 CPU s of that, and the four spur runs about 110 CPU s each.
+
+The fault `filter_c1_bank_short` (tests/faults/filter_c1_bank_short.patch) gives C1's MIM bank 6 units in place of 66. On a patched copy at tt (`signoff sim signoff/ullfracn.toml model --corner tt --samples 0`, 1657 CPU s) the bench read 9.51 dB of peaking and a bandwidth of 3.28 MHz, against 1.04 dB and 2.33 MHz on the clean design, so the peaking row fails.
 
