@@ -10,10 +10,10 @@
 #   transistor run the whole deck for ten reference cycles, started at the
 #                  settled vctl with the divider 1 ns ahead; it gives the
 #                  divider counts, the sign of the correction and power_mw.
-# sel_margin_ns is the least of the two. --model runs the model from the
-# settling run's start and prints model_error_pct against the settling run
-# (bench loop_model, make loop-model). --whole runs the whole deck for 2.5 us
-# instead (make loop-whole).
+# sel_margin_ns is the least of the two. The model is run from the settling
+# run's start beside the transistor run, and model_error_pct compares the
+# two step responses (--no-model leaves it out). --whole runs the whole deck
+# for 2.5 us instead (make loop-whole). Independent runs go two at a time.
 #
 # The logic is in the shared state from the first cycle: the co-simulated
 # datapath runs with cancellation on from reset, as after release, and the
@@ -26,6 +26,7 @@ import pathlib
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -66,6 +67,7 @@ TRIM_CODE     = 16
 SEL_MARGIN_S  = 3e-9
 MAX_DEVICES   = 850
 STEPS_A_CYCLE = 50
+WORKERS       = 2                           # ngspice runs side by side, one thread each
 
 # settling run
 LAW_POINTS     = 41                         # rows of the oscillator's tuning table
@@ -107,6 +109,36 @@ def level(bit):
 
 def environment():
     return ngspice.signoff_environment("loop", vdd=True, corner=True)
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+class Stages:
+    """CPU and wall seconds of each stage, printed to standard error."""
+
+    def __init__(self, stream=sys.stderr):
+        self.stream = stream
+        self.mark = (child_cpu(), time.time())
+
+    def done(self, name):
+        """Close a stage: CPU of every child that ended in it, and its wall time."""
+        cpu, wall = child_cpu(), time.time()
+        print(f"loop: {name:<24} cpu {cpu - self.mark[0]:6.0f} s  wall {wall - self.mark[1]:6.0f} s",
+              file=self.stream, flush=True)
+        self.mark = (cpu, wall)
+
+    def timed(self, name, function):
+        """function, printing its own wall time when it returns."""
+        def run(*args, **kwargs):
+            start = time.time()
+            result = function(*args, **kwargs)
+            print(f"loop:   {name:<22} wall {time.time() - start:6.0f} s", file=self.stream,
+                  flush=True)
+            return result
+        return run
 
 
 # ---------------------------------------------------------------- decks
@@ -259,12 +291,20 @@ def held(folder, header, netlist, vdd, band, preset):
     return vctl, frequency(edges)
 
 
-def deck_law(folder, header, netlist, vdd, band, ring_vctl, ring_hz, target):
-    """Tuning of the whole deck in the band: the ring bench's curve scaled
-    through two held preset points. Returns (vctl grid, Hz)."""
+def second_preset(ring_vctl, ring_hz, target):
+    """The preset level, 0.5 or 1.2 V, on the side of 0.85 V where the ring
+    bench puts the target."""
     guess = np.interp(target, ring_hz, ring_vctl)
-    points = [held(folder, header, netlist, vdd, band, 2),
-              held(folder, header, netlist, vdd, band, 3 if guess > PRESET_VOLTS[2] else 1)]
+    return 3 if guess > PRESET_VOLTS[2] else 1
+
+
+def deck_law(folder, header, netlist, vdd, band, ring_vctl, ring_hz, target, points=None):
+    """Tuning of the whole deck in the band: the ring bench's curve scaled
+    through two held preset points. Returns (vctl grid, Hz). points are the
+    two held runs' (vctl, Hz) where they were run already."""
+    if points is None:
+        points = [held(folder, header, netlist, vdd, band, 2),
+                  held(folder, header, netlist, vdd, band, second_preset(ring_vctl, ring_hz, target))]
     shape = np.polyfit(ring_vctl, ring_hz, 3)
     ratios = [(vctl, hz / np.polyval(shape, vctl)) for vctl, hz in points]
     for (vctl, hz), index in zip(points, range(2)):
@@ -413,11 +453,33 @@ def transistor_figures(wave, vdd):
     return failures
 
 
+# ---------------------------------------------------------------- side by side
+def halves(points):
+    """points in two parts, the first the larger, leaving out an empty part."""
+    middle = (len(points) + 1) // 2
+    return [part for part in (points[:middle], points[middle:]) if part]
+
+
+def ring_points(pool, header, netlist, folder, points, name):
+    """Ring frequencies at (band, vctl) points, from two decks side by side."""
+    jobs = [pool.submit(ringtune.simulate, header, netlist, folder, part, name=f"{name}{letter}")
+            for part, letter in zip(halves(points), "ab")]
+    return np.concatenate([job.result()[0] for job in jobs])
+
+
+def report_model(agreement):
+    for source in ("model", "loop"):
+        for key, scale, unit in (("peak_s", 1e12, "ps"), ("peak_time_s", 1e6, "us"),
+                                 ("settle_s", 1e6, "us")):
+            print(f"{source}_{key[:-2]}_{unit} = {agreement[source][key] * scale:.4g}")
+    print(f"model_error_pct = {agreement['model_error_pct']:.2f}")
+
+
 # ---------------------------------------------------------------- main
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ullfracn.loop")
-    parser.add_argument("--model", action="store_true",
-                        help="run the model from the settling run's start and print model_error_pct")
+    parser.add_argument("--no-model", action="store_true",
+                        help="leave out the model run and model_error_pct")
     parser.add_argument("--whole", action="store_true",
                         help="run the whole deck for 2.5 us in place of the two runs")
     parser.add_argument("--nf", default=os.environ.get("NF") or DEFAULT_NF,
@@ -430,26 +492,57 @@ def main(argv=None):
     except ValueError as error:
         raise SystemExit(f"loop: {error}")
     print(f"target_ghz = {TARGET_HZ / 1e9:.6f}")
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        failures = closed_loop(pool, options, folder, header, netlist, vdd)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {children.ru_utime + children.ru_stime:.0f}")
+    print(f"wall_s = {time.time() - started:.0f}")
+    for failure in failures:
+        print(f"loop: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
-    # band by the band search rule, then the ring's curve and the whole deck's
+
+def closed_loop(pool, options, folder, header, netlist, vdd):
+    """Every run of the bench at one corner; prints the figures and returns
+    the failures."""
+    stages = Stages()
+    build.build_datapath(folder, N_INT, F_FRAC, cancel=True, dither=True, dwa=True,
+                         mod_latency=MOD_LATENCY)
+
+    # band by the band search rule
     tune = folder / "tune"
     tune.mkdir(exist_ok=True)
 
     def ring_runs(points, name):
-        return ringtune.simulate(header, netlist, tune, points, name=name)[0]
+        return ring_points(pool, header, netlist, tune, points, name)
 
     coarse = ringtune.COARSE_BANDS
     coarse_hz = dict(zip(coarse, ring_runs([(b, ringtune.SEARCH_VCTL) for b in coarse], "coarse")))
-    band, _ = ringtune.band_search(ring_runs, coarse_hz, TARGET_HZ)
-    ring_hz = ringtune.tune(header, netlist, tune, band, ringtune.TUNE_VCTL)
-    ring_vctl, _ = ringtune.vctl_for(ringtune.TUNE_VCTL, ring_hz, TARGET_HZ)
+    band, search = ringtune.band_search(ring_runs, coarse_hz, TARGET_HZ)
     print(f"band = {band}")
-    print(f"vctl_ring_bench_v = {ring_vctl:.4f}")
+    stages.done("ring search")
 
-    build.build_datapath(folder, N_INT, F_FRAC, cancel=True, dither=True, dwa=True,
-                         mod_latency=MOD_LATENCY)
-    law_v, law_hz = deck_law(folder, header, netlist, vdd, band,
-                                   np.array(ringtune.TUNE_VCTL), ring_hz, TARGET_HZ)
+    # The held runs need only the band, so they start beside the ring's curve.
+    # The second preset is chosen from the band's search point at 0.85 V,
+    # and checked against the curve once it is in.
+    def held_run(preset):
+        return pool.submit(stages.timed(f"held run {preset}", held),
+                           folder, header, netlist, vdd, band, preset)
+
+    held_jobs = {2: held_run(2)}
+    guessed = 3 if TARGET_HZ > search[band] else 1
+    held_jobs[guessed] = held_run(guessed)
+    tune_vctl = np.array(ringtune.TUNE_VCTL)
+    ring_hz = ring_points(pool, header, netlist, tune, [(band, v) for v in tune_vctl],
+                          f"band{band:02d}")
+    ring_vctl, _ = ringtune.vctl_for(tune_vctl, ring_hz, TARGET_HZ)
+    print(f"vctl_ring_bench_v = {ring_vctl:.4f}")
+    second = second_preset(tune_vctl, ring_hz, TARGET_HZ)
+    if second not in held_jobs:
+        held_jobs[second] = held_run(second)
+    law_v, law_hz = deck_law(folder, header, netlist, vdd, band, tune_vctl, ring_hz, TARGET_HZ,
+                             [held_jobs[2].result(), held_jobs[second].result()])
+    stages.done("ring tune, held runs")
     vctl = float(np.interp(TARGET_HZ, law_hz, law_v))
     kvco = float(np.interp(vctl, law_v[1:], np.diff(law_hz) / np.diff(law_v)))
     print(f"vctl_preset_v = {vctl:.4f}")
@@ -462,10 +555,12 @@ def main(argv=None):
     align = open_loop(folder, "align", header, netlist, vdd, band, vctl,
                       RESET_S + cycles / TARGET_HZ)
     ref_start = first_edge(align, "v(xtop.div_a)", RESET_S, vdd) + PHASE_LEAD_S - REF_PATH_S
+    stages.done("alignment run")
 
     failures = []
     if options.whole:
         wave = whole_run(folder, header, netlist, vdd, band, vctl, ref_start)
+        stages.done("whole run")
         lock_figures(wave, "v(xtop.vco)", vdd)
         stop = wave["time"][-1]
         power = mean_power(wave["time"], -wave["i(vdd)"], vdd, stop - POWER_S, stop)
@@ -476,7 +571,8 @@ def main(argv=None):
         fit = divider_fit(align, vdd)
         print(f"divider_delay_ps = {fit['measured'] * 1e12:.1f}")
         settle, settle_ref = settling_run(folder, header, netlist, vdd, band,
-                                                law_v, law_hz, vctl, fit)
+                                          law_v, law_hz, vctl, fit)
+        stages.done("settling runs")
         lock_figures(settle, "v(vco)", vdd)
         settle_edges, settle_margin = sel_margin(settle, "xcore.", settle_ref, vdd)
         ref_edges = rising_edges(settle["time"], settle["v(ref)"], vdd / 2)
@@ -485,41 +581,33 @@ def main(argv=None):
         filter_end = float(np.interp(end, settle["time"], settle["v(xcore.xflt.nz)"]))
         print(f"settle_vctl_v = {vctl_end:.4f}")
 
-        # the model from the settling run's start
-        if options.model:
-            agreement = model.compare_with_loop(folder / "model", header, netlist, vdd, law_v, law_hz,
-                                                vctl, settle, TARGET_HZ / REF_HZ, PUMP_CODE,
-                                                band)
-            for source in ("model", "loop"):
-                for key, scale, unit in (("peak_s", 1e12, "ps"), ("peak_time_s", 1e6, "us"),
-                                         ("settle_s", 1e6, "us")):
-                    print(f"{source}_{key[:-2]}_{unit} = {agreement[source][key] * scale:.4g}")
-            print(f"model_error_pct = {agreement['model_error_pct']:.2f}")
+        # the model from the settling run's start, beside the transistor run
+        if not options.no_model:
+            agreement = pool.submit(stages.timed("model comparison", model.compare_with_loop),
+                                    folder / "model", header, netlist, vdd, law_v, law_hz, vctl,
+                                    settle, TARGET_HZ / REF_HZ, PUMP_CODE, band)
 
         # ten reference cycles on transistors, started in lock
-        wave = transistor_run(folder, header, netlist, vdd, band, vctl_end, filter_end,
-                                    ref_start)
+        wave = stages.timed("transistor run", transistor_run)(
+            folder, header, netlist, vdd, band, vctl_end, filter_end, ref_start)
         failures += transistor_figures(wave, vdd)
         edges, margin = sel_margin(wave, "xtop.xcore.", ref_start, vdd)
         if settle_edges and (not edges or settle_margin < margin):
             margin = settle_margin
         edges += settle_edges
+        if not options.no_model:
+            report_model(agreement.result())
+        stages.done("transistor run, model")
 
     print(f"sel_edges = {edges}")
     print(f"sel_margin_ns = {margin * 1e9:.3f}")
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {children.ru_utime + children.ru_stime:.0f}")
-    print(f"wall_s = {time.time() - started:.0f}")
-
     if not edges:
         failures.append("no sel edge was seen, so the residue never reached the pump")
     elif not margin >= SEL_MARGIN_S:
         failures.append(f"a sel edge lies {margin * 1e9:.2f} ns from a detector pulse")
     if devices >= MAX_DEVICES:
         failures.append(f"the deck holds {devices} devices")
-    for failure in failures:
-        print(f"loop: {failure}", file=sys.stderr)
-    return 1 if failures else 0
+    return failures
 
 
 if __name__ == "__main__":
