@@ -10,7 +10,7 @@ JOBS    ?= 4
 NF      ?=
 LOOPDIR := $(BUILD)/signoff/ullfracn.sim.loop/spec/loop/tt
 
-.PHONY: all setup netlists model test loop loop-model loop-whole logic logic-fits model-run spur-compare drift plots noise-plot crossings signoff clean
+.PHONY: all setup netlists model test loop loop-whole logic logic-fits model-run spur-compare drift plots noise-plot crossings signoff clean
 
 all: netlists model
 
@@ -34,10 +34,6 @@ test: setup
 loop: setup netlists model
 	env $(if $(NF),NF=$(NF)) signoff sim signoff/ullfracn.toml loop --corner tt
 	$(PYTHON) -m ullfracn.lockplot $(LOOPDIR) doc/plots/lock_tt$(if $(NF),_nf$(NF)).png settle
-
-# the loop bench with the model's comparison at tt
-loop-model: setup netlists model
-	env $(if $(NF),NF=$(NF)) signoff sim signoff/ullfracn.toml loop_model --corner tt
 
 # the whole transistor deck for 2.5 us at tt, over an hour
 loop-whole: setup netlists model
