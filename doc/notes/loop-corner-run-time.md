@@ -36,11 +36,12 @@ The following changes keep every deck's text and so every figure:
 - the model comparison runs by default beside the transistor run, so
   model_error_pct is printed at every corner (--no-model leaves it out).
 
-The ring decks are the only ones whose text changed, by the split. At ff
-the band (23) and vctl_ring_bench_v (0.8387 V) match a sequential run of the
-same code, stopped during its held runs, and lock_ppm (4.234) matches the
-CI run's settling run (4.2 ppm). The split costs about 14 CPU s a deck,
-which is why the ring search rose from 88 to 116 CPU s.
+The ring decks are the only ones whose text changed, by the split. The
+seven tuning points of band 28 at tt gave the same frequencies to the last
+bit from the two split decks as from one deck, so every later deck, and
+every figure, is unchanged. The split costs about 14 CPU s a deck, which is
+why the ring search at ff rose from 88 to 116 CPU s. At ff lock_ppm (4.234)
+matches the CI run's settling run (4.2 ppm), and at tt (7.721) its 7.7 ppm.
 
 These changes cut the wall time, not the CPU time. At ff the bench still
 needs about four times the CPU budget, because the whole deck is slow at
@@ -49,16 +50,29 @@ run was shortened, because every length is set by what its measurement needs
 (80 ns for the bias to settle within 0.1% in a held run, two divider edges
 in the alignment run, 2.5 us and ten reference cycles in the two loop runs).
 
-## Model agreement at ff
+## Model agreement
 
-model_error_pct was 70.6% at ff, against 20%. The step responses agree
-closely: a peak of -104.7 ps against -110.3 ps, both at 0.26 us, and the
-reference-edge phase errors of the two runs are within 60 ps of each other
-over the whole response. The miss is in the settling time, 0.10 us in the
-model against 0.34 us in the loop. The settling band is 10% of the first
-error, 105.1 ps in the model and 105.7 ps in the loop, and the overshoot at
-ff is 10.4% of the first error. The loop's overshoot crosses the band and
-the model's stays 0.4 ps inside it, so the settling time jumps from the
-first entry into the band to the end of the overshoot. The cause is that
-settling figure, which is not continuous where the overshoot is near 10%
-of the first error, and not the model or the run.
+model_error_pct was 70.6% at ff and 142.9% at tt, against 20%. The step
+responses agree closely at both corners, as the table shows. The phase
+errors at the reference edges of the two runs lie within 60 ps of each
+other over the whole response.
+
+| Figure                   | ff loop | ff model | tt loop | tt model |
+|--------------------------|--------:|---------:|--------:|---------:|
+| First error (ps)         |  1056.9 |   1051.4 |  1011.3 |   1007.2 |
+| Peak (ps)                |  -110.2 |   -104.7 |   -92.6 |   -102.8 |
+| Time of the peak (us)    |    0.26 |     0.26 |    0.32 |     0.32 |
+| Settling time (us)       |    0.34 |     0.10 |    0.14 |     0.34 |
+
+The miss is in the settling time. Its band is 10% of the first error, and
+the overshoot of this loop is 9 to 10.4% of the first error at both
+corners, so whether the overshoot leaves the band is decided by a few ps.
+Where it does, the settling time is the end of the overshoot (0.34 us),
+and where it does not, the first entry into the band (0.10 to 0.14 us). At
+ff the loop's overshoot leaves its 105.7 ps band and the model's stays
+0.4 ps inside its own; at tt it is the other way round. Read from the same
+waveforms with a band of 5% the figure would be 5.0% at ff and 11.0% at tt,
+and with 20% it would be 5.0% and 16.7%. The cause is the settling figure,
+which jumps where the overshoot is near the band, and not the model or
+the runs. The runs are python/ullfracn/loop.py at ff (signoff sim) and tt
+(the same script with the same header, one run at a time).
