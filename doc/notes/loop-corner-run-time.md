@@ -52,8 +52,8 @@ in the alignment run, 2.5 us and ten reference cycles in the two loop runs).
 
 ## Model agreement
 
-model_error_pct was 70.6% at ff and 142.9% at tt, against 20%. The step
-responses agree closely at both corners, as the table shows. The phase
+model_error_pct was 70.6% at ff, 142.9% at tt and 43.0% at ss, against
+20%. At ff and tt the step responses agree closely, as the table shows. The phase
 errors at the reference edges of the two runs lie within 60 ps of each
 other over the whole response.
 
@@ -76,3 +76,13 @@ and with 20% it would be 5.0% and 16.7%. The cause is the settling figure,
 which jumps where the overshoot is near the band, and not the model or
 the runs. The runs are python/ullfracn/loop.py at ff (signoff sim) and tt
 (the same script with the same header, one run at a time).
+
+At ss the peak differs: -56.1 ps in the model at 0.38 us against -98.5 ps
+in the loop at 0.48 us. The model starts at the loop's vctl preset, 1.007 V,
+outside the 0.7 to 1.0 V over which its oscillator law is fitted, and there
+the law runs 464 ppm faster than the loop's tuning table, with a gain 4.4%
+high. The model therefore sees a frequency step on top of the phase step,
+which pushes the phase ahead and roughly halves the overshoot. The sign
+holds at every corner: the law is 215 ppm slow at tt (model peak larger)
+and 72 ppm fast at ff (model peak smaller). The cause at ss is the model's
+oscillator fit at a lock point outside its window.
