@@ -942,7 +942,8 @@ def spur_compare(folder, header, netlist, vdd, ratio=COMPARE_WORD):
     law_v, law_hz = loop.deck_law(folder, header, netlist, vdd, band,
                                   np.array(ringtune.TUNE_VCTL), ring_hz, target)
     vctl = float(np.interp(target, law_hz, law_v))
-    align = loop.open_loop(folder, "align", header, netlist, vdd, band, vctl, loop.ALIGN_S)
+    align = loop.open_loop(folder, "align", header, netlist, vdd, band, vctl,
+                           loop.align_stop(ratio))
     settle, _ = loop.settling_run(folder, header, netlist, vdd, band, law_v, law_hz, vctl,
                                   loop.divider_fit(align, vdd))
     stop = float(settle["time"][-1])
