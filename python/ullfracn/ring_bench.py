@@ -21,6 +21,8 @@ WINDOW_VCTL  = (0.5, 1.2)
 RANGE_HZ     = (0.6e9, 1.2e9)
 TOP_HZ       = 1.2e9
 WORKERS      = 3
+CALIBRATION_BANDS = (0, 16, 31)                 # full operating point, windows from the fit
+REFERENCE_BAND    = 16                          # operating point kept as the others' nodeset
 CAP_STEP_V   = (0.6, 1.1)
 TABLE_NAME   = "tuning.csv"
 PLOT_PATH    = ROOT / "doc" / "plots" / "ring_tuning.png"
@@ -99,20 +101,41 @@ def least_overlap(spans, frequency_range=RANGE_HZ):
 
 # ---------------------------------------------------------------- simulations
 def sweep(header, netlist, folder):
-    """Frequency and ring power of every band at every sweep vctl, one deck a worker."""
-    groups = [list(range(start, ringtune.BANDS, WORKERS)) for start in range(WORKERS)]
+    """Frequency and ring power of every band at every sweep vctl, one vctl a worker.
 
-    def one(index):
-        points = [(band, vctl) for band in groups[index] for vctl in SWEEP_VCTL]
-        return ringtune.simulate(header, netlist, folder, points, name=f"sweep{index}")
+    Each worker first runs the calibration bands from a full operating point
+    and writes the operating point of the middle band. The other bands follow
+    with that operating point as their nodeset and with windows sized from the
+    calibration bands, so every point still starts from its own operating
+    point and settles for the same time."""
+    calibration = [(band, vctl) for vctl in SWEEP_VCTL for band in CALIBRATION_BANDS]
+    rest = [band for band in range(ringtune.BANDS) if band not in CALIBRATION_BANDS]
+
+    def one(vctl):
+        name = f"sweep{SWEEP_VCTL.index(vctl)}"
+        points = [(band, vctl) for band in CALIBRATION_BANDS]
+        hz, watts = ringtune.simulate(header, netlist, folder, points, name=f"{name}a",
+                                      reference=(REFERENCE_BAND, vctl))
+        nodes = ringtune.read_nodeset(folder / f"{name}a_op.ic")
+        known = dict(zip(points, hz))
+        others = [(band, vctl) for band in rest]
+        more_hz, more_watts = ringtune.simulate(header, netlist, folder, others, name=f"{name}b",
+                                                guesses=ringtune.scaled_guesses(known, others),
+                                                nodeset=nodes)
+        return dict(zip(points + others, zip(np.concatenate([hz, more_hz]),
+                                            np.concatenate([watts, more_watts]))))
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(one, range(WORKERS)))
+        results = {}
+        for part in pool.map(one, SWEEP_VCTL):
+            results.update(part)
     shape = (ringtune.BANDS, len(SWEEP_VCTL))
     frequencies, powers = np.zeros(shape), np.zeros(shape)
-    for group, (hz, watts) in zip(groups, results):
-        frequencies[group] = np.reshape(hz, (len(group), -1))
-        powers[group] = np.reshape(watts, (len(group), -1))
+    for (band, vctl), (hz, watts) in results.items():
+        frequencies[band, SWEEP_VCTL.index(vctl)] = hz
+        powers[band, SWEEP_VCTL.index(vctl)] = watts
+    if len(results) != len(calibration) + len(rest) * len(SWEEP_VCTL):
+        raise RuntimeError("the sweep left points out")
     return frequencies, powers
 
 
@@ -217,21 +240,40 @@ def search_band(frequencies, target_hz):
     return ringtune.choose_band(search, target_hz)
 
 
+def fine_values(sweep_hz, target_hz):
+    """The fine vctl values that the three nearest points of the full grid
+    hold, judged from the quadratic through the sweep points."""
+    grid = np.array(sorted(SWEEP_VCTL + FINE_VCTL))
+    fit = np.polyfit(SWEEP_VCTL, sweep_hz, 2)
+    nearest = np.argsort(np.abs(np.polyval(fit, grid) - target_hz))[:3]
+    return [float(value) for value in grid[np.sort(nearest)] if value in FINE_VCTL]
+
+
 def lock_points(header, netlist, folder, frequencies, powers):
-    """(band, vctl, Kvco, ring power) at 0.6 and 1.2 GHz, from the sweep and a
-    finer run of the two bands."""
+    """(band, vctl, Kvco, ring power) at 0.6 and 1.2 GHz, from the sweep and
+    the fine vctl values near each lock in its band."""
     bands = {name: search_band(frequencies, hz) for name, hz in zip(("0g6", "1g2"), RANGE_HZ)}
-    points = [(band, vctl) for band in bands.values() for vctl in FINE_VCTL]
-    fine_hz, fine_w = ringtune.simulate(header, netlist, folder, points, name="fine")
-    vctl_values = np.array(SWEEP_VCTL + FINE_VCTL)
-    order = np.argsort(vctl_values)
+    points, guesses = [], []
+    for band, target in zip(bands.values(), RANGE_HZ):
+        fit = np.polyfit(SWEEP_VCTL, frequencies[band], 2)
+        for vctl in fine_values(frequencies[band], target):
+            if (band, vctl) not in points:
+                points.append((band, vctl))
+                guesses.append(float(np.polyval(fit, vctl)))
+    fine_hz, fine_w = ringtune.simulate(header, netlist, folder, points, name="fine",
+                                        guesses=guesses) if points else ([], [])
+    fine = dict(zip(points, zip(fine_hz, fine_w)))
+
     locks = {}
-    for index, ((name, band), target) in enumerate(zip(bands.items(), RANGE_HZ)):
-        rows = slice(index * len(FINE_VCTL), (index + 1) * len(FINE_VCTL))
-        hz = np.concatenate([frequencies[band], fine_hz[rows]])[order]
-        watts = np.concatenate([powers[band], fine_w[rows]])[order]
-        vctl, kvco = ringtune.vctl_for(vctl_values[order], hz, target)
-        locks[name] = (band, vctl, kvco, float(np.interp(vctl, vctl_values[order], watts)))
+    for (name, band), target in zip(bands.items(), RANGE_HZ):
+        values = {vctl: (frequencies[band][index], powers[band][index])
+                  for index, vctl in enumerate(SWEEP_VCTL)}
+        values.update({vctl: result for (other, vctl), result in fine.items() if other == band})
+        vctl_values = np.array(sorted(values))
+        hz = np.array([values[vctl][0] for vctl in vctl_values])
+        watts = np.array([values[vctl][1] for vctl in vctl_values])
+        vctl, kvco = ringtune.vctl_for(vctl_values, hz, target)
+        locks[name] = (band, vctl, kvco, float(np.interp(vctl, vctl_values, watts)))
     return locks
 
 
@@ -259,9 +301,13 @@ def main(argv):
         low, high = continuous_range(spans)
         overlap = least_overlap(spans)
 
-        locks = lock_points(header, netlist, folder, frequencies, powers)
+        # the vctl load needs only the 1.2 GHz band, so it runs beside the fine points
+        top_band = search_band(frequencies, TOP_HZ)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            load = pool.submit(vctl_capacitance, header, netlist, folder, top_band, vdd)
+            locks = lock_points(header, netlist, folder, frequencies, powers)
+            capacitance = load.result()
         band, vctl, kvco, power = locks["1g2"]
-        capacitance = vctl_capacitance(header, netlist, folder, band, vdd)
     except (RuntimeError, ValueError) as error:
         print(f"ring_bench: {error}", file=sys.stderr)
         return 1

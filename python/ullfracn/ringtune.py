@@ -34,6 +34,15 @@ FIT_SLOPE    = 0.4                          # per volt about 0.85 V
 FIT_UNIT     = 0.087                        # band unit over the fixed node load
 FAST_MARGIN  = 1.3
 
+# Margins about a guess scaled from points measured earlier in the same run,
+# which is within a few per cent at every corner.
+MEASURED_FAST = 1.06
+MEASURED_SLOW = 0.93
+
+# Nodes that a source of the tuning deck drives, left out of a nodeset
+DRIVEN_NODES = {"vdd", "vddr", "vctl", *(f"band{bit}" for bit in range(5)),
+                *(f"mod{bit}" for bit in range(5))}
+
 
 def guess_hz(band, vctl):
     return FIT_TOP_HZ * max(1 + FIT_SLOPE * (vctl - SEARCH_VCTL), 0.5) / (1 + FIT_UNIT * (BANDS - 1 - band))
@@ -91,8 +100,35 @@ def start_text(ring):
     return "\n".join(lines) + "\n"
 
 
-def deck(header, netlist, points, vdd, prefix, temp=None):
-    """One deck that runs every (band, vctl) point in turn, at vdd and temp."""
+def timing(guess, measured):
+    """Time step and stop time of one point from its guessed frequency.
+
+    The stop time is put half a step off the step grid, because ngspice 45
+    stops with a time step too small when a run ends on a multiple of its
+    maximum step."""
+    fast, slow = (MEASURED_FAST, MEASURED_SLOW) if measured else (FAST_MARGIN, SLOW_MARGIN)
+    step = float(f"{1.0 / (STEPS_A_CYCLE * fast * guess):.4g}")
+    stop = (np.floor((SETTLE_S + MEASURE_CYCLES / (slow * guess)) / step) + 0.5) * step
+    return step, stop
+
+
+def nodeset_lines(nodes):
+    return [f".nodeset v({node})={volts:.9g}" for node, volts in sorted(nodes.items())
+            if node not in DRIVEN_NODES]
+
+
+def band_lines(band, vdd):
+    return [f"alter {name} dc={vdd if bit else 0}" for name, bit in zip(BAND_SOURCES, band_bits(band))]
+
+
+def deck(header, netlist, points, vdd, prefix, temp=None, guesses=None, nodeset=None, reference=None):
+    """One deck that runs every (band, vctl) point in turn, at vdd and temp.
+
+    guesses are frequencies measured nearby in the same run, which size each
+    point tighter than the tt fit. nodeset holds operating-point node voltages
+    at the same vctl, which spare each point's operating point its gmin
+    stepping. reference is a (band, vctl) whose operating point the deck writes
+    to prefix_op.ic first."""
     lines = [
         "ring tuning point by point",
         f".include {header}",
@@ -107,6 +143,7 @@ def deck(header, netlist, points, vdd, prefix, temp=None):
         "xref  0 iref VDDR 0 ringref",
         load_text(),
         start_text("xdut"),
+        *nodeset_lines(nodeset or {}),
         "",
         ".control",
         "set num_threads=1",
@@ -114,17 +151,56 @@ def deck(header, netlist, points, vdd, prefix, temp=None):
     ]
     if temp is not None:
         lines.append(f"option temp={temp:g}")
+    if reference is not None:
+        band, vctl = reference
+        lines += band_lines(band, vdd)
+        lines += [f"alter vctl dc={vctl:.4f}", "op", f"wrnodev {prefix}_op.ic"]
     for index, (band, vctl) in enumerate(points):
-        guess = guess_hz(band, vctl)
-        step = 1.0 / (STEPS_A_CYCLE * FAST_MARGIN * guess)
-        stop = SETTLE_S + MEASURE_CYCLES / (SLOW_MARGIN * guess)
-        for name, bit in zip(BAND_SOURCES, band_bits(band)):
-            lines.append(f"alter {name} dc={vdd if bit else 0}")
+        if guesses is None:
+            step, stop = timing(guess_hz(band, vctl), measured=False)
+        else:
+            step, stop = timing(guesses[index], measured=True)
+        lines += band_lines(band, vdd)
         lines.append(f"alter vctl dc={vctl:.4f}")
-        lines.append(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}")
+        lines.append(f"tran {step:.4g} {stop:.9g} 0 {step:.4g}")
         lines.append(f"wrdata {prefix}_{index}.txt v(out) i(vddr)")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def read_nodeset(path):
+    """Node voltages of a wrnodev file."""
+    nodes = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        if not line.startswith(".ic"):
+            continue
+        match = re.fullmatch(r"\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)", line.strip())
+        if not match:
+            raise ValueError(f"{path}: unreadable line {line!r}")
+        nodes[match.group(1)] = float(match.group(2))
+    if not nodes:
+        raise ValueError(f"{path}: no node voltages")
+    return nodes
+
+
+def scaled_guesses(known, points):
+    """Guesses for points from the fit, scaled by the ratio of measured to
+    fitted frequency of the known points, interpolated over band.
+
+    known maps (band, vctl) to a measured frequency. Points at a vctl with
+    known points of its own use only those."""
+    if not known:
+        raise ValueError("no measured points to scale the guesses by")
+    guesses = []
+    for band, vctl in points:
+        same = {key: hz for key, hz in known.items() if abs(key[1] - vctl) < 1e-9}
+        ratios = {}
+        for (known_band, known_vctl), hz in (same or known).items():
+            ratios.setdefault(known_band, []).append(hz / guess_hz(known_band, known_vctl))
+        bands = sorted(ratios)
+        scale = np.interp(band, bands, [np.mean(ratios[known_band]) for known_band in bands])
+        guesses.append(guess_hz(band, vctl) * scale)
+    return guesses
 
 
 def read_wrdata(path, columns):
@@ -149,16 +225,26 @@ def measure(time, out, current, vdd, settle):
 
 
 # ---------------------------------------------------------------- sweeps
-def simulate(header, netlist, workdir, points, name="tune", vdd=None, temp=None):
+def simulate(header, netlist, workdir, points, name="tune", vdd=None, temp=None,
+             guesses=None, nodeset=None, reference=None):
     """(frequency in Hz, supply power in W) arrays over (band, vctl) points.
 
-    The power is that of the ring and its reference, on a supply of their own."""
+    The power is that of the ring and its reference, on a supply of their own.
+    guesses, nodeset and reference are those of deck(); the reference
+    operating point is left in workdir/name_op.ic for read_nodeset."""
     vdd = supply_volts(header) if vdd is None else vdd
+    if guesses is not None and len(guesses) != len(points):
+        raise ValueError("one guess is needed for each point")
+    if name != name.lower():
+        raise ValueError(f"run name {name!r}: ngspice writes its files in lower case")
     folder = pathlib.Path(workdir)
     folder.mkdir(parents=True, exist_ok=True)
     for index in range(len(points)):
         (folder / f"{name}_{index}.txt").unlink(missing_ok=True)
-    run_ngspice(folder, name, deck(header, netlist, points, vdd, name, temp))
+    (folder / f"{name}_op.ic").unlink(missing_ok=True)
+    run_ngspice(folder, name, deck(header, netlist, points, vdd, name, temp, guesses, nodeset, reference))
+    if reference is not None and not (folder / f"{name}_op.ic").is_file():
+        raise RuntimeError(f"{name}: the reference operating point was not written")
 
     frequencies, powers = [], []
     for index, (band, vctl) in enumerate(points):
@@ -283,10 +369,15 @@ def vctl_for(vctl_values, frequencies, target_hz):
 
 
 def lock_point(header, netlist, workdir, target_hz):
-    """(band, vctl in V, Kvco in Hz/V) where the ring meets target_hz."""
-    search, _ = simulate(header, netlist, workdir, [(band, SEARCH_VCTL) for band in range(BANDS)],
-                         name="search")
-    band = choose_band(search, target_hz)
+    """(band, vctl in V, Kvco in Hz/V) where the ring meets target_hz.
+
+    The band search looks at the coarse bands and then only near the
+    crossing, which picks the band that choose_band picks from all 32."""
+    def runs(points, name):
+        return simulate(header, netlist, workdir, points, name=name)[0]
+
+    coarse = dict(zip(COARSE_BANDS, runs([(band, SEARCH_VCTL) for band in COARSE_BANDS], "coarse")))
+    band, _ = band_search(runs, coarse, target_hz)
     frequencies = tune(header, netlist, workdir, band, TUNE_VCTL)
     vctl, kvco = vctl_for(TUNE_VCTL, frequencies, target_hz)
     return band, vctl, kvco
