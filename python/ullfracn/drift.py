@@ -74,50 +74,96 @@ def corner_name(corner):
 
 def drift(header, netlist, folder):
     """Rows of (corner, target, band, vctl needed at the opposite corner,
-    move at 0.85 V) and the supply sensitivity at each temperature."""
-    corners = box()
+    move at 0.85 V) and the supply sensitivity at each temperature.
 
-    def frequencies(corner, points, name):
-        hz, _ = ringtune.simulate(header, netlist, folder, points, name=f"{name}_{corner_name(corner)}",
-                                  vdd=corner[0], temp=corner[1])
+    Each corner of the box gets its operating point at the search vctl first,
+    which serves as the nodeset of its search runs. A point at a corner is
+    simulated once a run, so the tuning of a band reuses its search point."""
+    corners = box()
+    search_vctl = ringtune.SEARCH_VCTL
+    nodesets = {}
+    found = {corner: {} for corner in corners}
+
+    def frequencies(corner, points, name, nodeset=None):
+        tag = f"{name}_{corner_name(corner)}"
+        guesses = None
+        if found[corner]:
+            known = {(band, search_vctl): hz for band, hz in found[corner].items()}
+            guesses = ringtune.scaled_guesses(known, points)
+        hz, _ = ringtune.simulate(header, netlist, folder, points, name=tag, vdd=corner[0],
+                                  temp=corner[1], guesses=guesses, nodeset=nodeset)
+        return hz
+
+    def reference(corner):
+        tag = f"op_{corner_name(corner)}"
+        ringtune.simulate(header, netlist, folder, [], name=tag, vdd=corner[0], temp=corner[1],
+                          reference=(ringtune.REFERENCE_BAND, search_vctl))
+        return ringtune.read_nodeset(folder / f"{tag}_op.ic")
+
+    def searched(corner, points, name):
+        hz = frequencies(corner, points, name, nodesets[corner])
+        found[corner].update((band, value) for (band, _), value in zip(points, hz))
         return hz
 
     def coarse(corner):
-        points = [(band, ringtune.SEARCH_VCTL) for band in ringtune.COARSE_BANDS]
-        return dict(zip(ringtune.COARSE_BANDS, frequencies(corner, points, "coarse")))
+        searched(corner, [(band, search_vctl) for band in ringtune.COARSE_BANDS], "coarse")
+
+    def search(corner):
+        # the first windows of every target in one run, then the rule for each
+        bands = sorted({band for target in TARGETS_HZ
+                        for band in ringtune.guess_window(found[corner], target)} - set(found[corner]))
+        if bands:
+            searched(corner, [(band, search_vctl) for band in bands], "search")
+        chosen = {}
+        for target in TARGETS_HZ:
+            tag = f"search_f{target / 1e8:.0f}"
+            band, _ = ringtune.band_search(lambda points, name: searched(corner, points, name),
+                                           found[corner], target, tag)
+            chosen[target] = band
+        return chosen
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        coarse_hz = dict(zip(corners, pool.map(coarse, corners)))
+        nodesets.update(zip(corners, pool.map(reference, corners)))
+        list(pool.map(coarse, corners))
+        bands = dict(zip(corners, pool.map(search, corners)))
 
-    tasks = [(corner, target) for corner in corners for target in TARGETS_HZ]
+    # tuning of each chosen band at the opposite corner, with the supply points
+    wanted = {corner: set() for corner in corners}
+    for corner in corners:
+        for band in bands[corner].values():
+            wanted[opposite(corner)].update((band, vctl) for vctl in TUNE_VCTL)
+    for temp in TEMPERATURES:
+        wanted[(SUPPLIES[1], temp)].add((bands[(SUPPLIES[0], temp)][SUPPLY_HZ], search_vctl))
+    tuned = {corner: {(band, search_vctl): hz for band, hz in found[corner].items()}
+             for corner in corners}
 
-    def one(task):
-        corner, target = task
-        tag = f"f{target / 1e8:.0f}"
-        band, search = ringtune.band_search(
-            lambda points, name: frequencies(corner, points, name), coarse_hz[corner], target,
-            f"search_{tag}")
-        hz = frequencies(opposite(corner), [(band, vctl) for vctl in TUNE_VCTL],
-                         f"tune_{tag}_from_{corner_name(corner)}")
-        vctl, extrapolated = needed_vctl(TUNE_VCTL, hz, target)
-        here = search[band]
-        there = float(hz[TUNE_VCTL.index(ringtune.SEARCH_VCTL)])
-        return dict(vdd=corner[0], temp=corner[1], target_hz=target, band=band,
-                    vctl_v=vctl, extrapolated=extrapolated,
-                    move_pct=100 * (there / here - 1), search_hz=here)
+    def tune(corner):
+        points = sorted(wanted[corner] - set(tuned[corner]))
+        if points:
+            tuned[corner].update(zip(points, frequencies(corner, points, "tune")))
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        rows = list(pool.map(one, tasks))
+        list(pool.map(tune, corners))
+
+    rows = []
+    for corner in corners:
+        there = opposite(corner)
+        for target in TARGETS_HZ:
+            band = bands[corner][target]
+            hz = [tuned[there][(band, vctl)] for vctl in TUNE_VCTL]
+            vctl, extrapolated = needed_vctl(TUNE_VCTL, hz, target)
+            here = found[corner][band]
+            rows.append(dict(vdd=corner[0], temp=corner[1], target_hz=target, band=band,
+                             vctl_v=vctl, extrapolated=extrapolated,
+                             move_pct=100 * (tuned[there][(band, search_vctl)] / here - 1),
+                             search_hz=here))
 
     # supply sensitivity at fixed band and vctl, each temperature
-    def sensitivity(temp):
-        row = next(r for r in rows if r["temp"] == temp and r["vdd"] == SUPPLIES[0]
-                   and r["target_hz"] == SUPPLY_HZ)
-        high, = frequencies((SUPPLIES[1], temp), [(row["band"], ringtune.SEARCH_VCTL)], "supply")
-        return supply_sensitivity(row["search_hz"], high)
-
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        sensitivities = list(pool.map(sensitivity, TEMPERATURES))
+    sensitivities = []
+    for temp in TEMPERATURES:
+        band = bands[(SUPPLIES[0], temp)][SUPPLY_HZ]
+        sensitivities.append(supply_sensitivity(found[(SUPPLIES[0], temp)][band],
+                                                tuned[(SUPPLIES[1], temp)][(band, search_vctl)]))
     return rows, sensitivities
 
 

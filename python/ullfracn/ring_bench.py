@@ -20,9 +20,8 @@ FINE_VCTL    = (0.6, 0.7, 1.0, 1.1)              # added in the two lock bands
 WINDOW_VCTL  = (0.5, 1.2)
 RANGE_HZ     = (0.6e9, 1.2e9)
 TOP_HZ       = 1.2e9
-WORKERS      = 3
+WORKERS      = 2
 CALIBRATION_BANDS = (0, 16, 31)                 # full operating point, windows from the fit
-REFERENCE_BAND    = 16                          # operating point kept as the others' nodeset
 CAP_STEP_V   = (0.6, 1.1)
 TABLE_NAME   = "tuning.csv"
 PLOT_PATH    = ROOT / "doc" / "plots" / "ring_tuning.png"
@@ -115,7 +114,7 @@ def sweep(header, netlist, folder):
         name = f"sweep{SWEEP_VCTL.index(vctl)}"
         points = [(band, vctl) for band in CALIBRATION_BANDS]
         hz, watts = ringtune.simulate(header, netlist, folder, points, name=f"{name}a",
-                                      reference=(REFERENCE_BAND, vctl))
+                                      reference=(ringtune.REFERENCE_BAND, vctl))
         nodes = ringtune.read_nodeset(folder / f"{name}a_op.ic")
         known = dict(zip(points, hz))
         others = [(band, vctl) for band in rest]

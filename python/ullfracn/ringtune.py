@@ -39,6 +39,11 @@ FAST_MARGIN  = 1.3
 MEASURED_FAST = 1.06
 MEASURED_SLOW = 0.93
 
+# Band of the operating point kept as a nodeset. With every band switch on it
+# serves every band: a nodeset that holds off a switch which the point turns on
+# leaves Newton failing, and ngspice falls back on gmin stepping.
+REFERENCE_BAND = 0
+
 # Nodes that a source of the tuning deck drives, left out of a nodeset
 DRIVEN_NODES = {"vdd", "vddr", "vctl", *(f"band{bit}" for bit in range(5)),
                 *(f"mod{bit}" for bit in range(5))}
