@@ -132,3 +132,39 @@ def test_largest_magnitude_keeps_its_sign_in_any_order(values):
 def test_largest_magnitude_rejects_nan():
     with pytest.raises(ValueError):
         largest_magnitude([1.0, float("nan")])
+
+
+# ---------------------------------------------------------------- whole bench on a model ring
+def box_ring_hz(band, vctl, vdd, temp):
+    """Faster at high supply and low temperature, by a few per cent."""
+    corner = (1 + 0.3 * (vdd - 1.8)) * (1 - 2e-4 * (temp - 27))
+    return corner * 0.42e9 * 1.052 ** band * (1 + 0.4 * (vctl - 0.85) - 0.1 * (vctl - 0.85) ** 2)
+
+
+def test_drift_matches_a_full_search_and_runs_each_point_once(monkeypatch, tmp_path):
+    from ullfracn import drift, ringtune
+    asked = []
+
+    def simulate(header, netlist, workdir, points, name="tune", vdd=None, temp=None,
+                 guesses=None, nodeset=None, reference=None):
+        if reference is not None:
+            (tmp_path / f"{name}_op.ic").write_text(".ic v(iref) = 0.93\n")
+        asked.extend((vdd, temp, band, vctl) for band, vctl in points)
+        hz = np.array([box_ring_hz(band, vctl, vdd, temp) for band, vctl in points])
+        return hz, np.zeros_like(hz)
+
+    monkeypatch.setattr(ringtune, "simulate", simulate)
+    rows, sensitivities = drift.drift("h", "n", tmp_path)
+
+    assert len(asked) == len(set(asked))
+    assert len(rows) == 4 * len(drift.TARGETS_HZ)
+    for row in rows:
+        vdd, temp, target = row["vdd"], row["temp"], row["target_hz"]
+        search = [box_ring_hz(band, ringtune.SEARCH_VCTL, vdd, temp) for band in range(32)]
+        assert row["band"] == ringtune.choose_band(search, target)
+        there = drift.opposite((vdd, temp))
+        hz = [box_ring_hz(row["band"], vctl, *there) for vctl in drift.TUNE_VCTL]
+        assert row["vctl_v"] == pytest.approx(drift.needed_vctl(drift.TUNE_VCTL, hz, target)[0])
+        assert box_ring_hz(row["band"], row["vctl_v"], *there) == pytest.approx(target, rel=0.01)
+    expected = ((1 + 0.3 * 0.09) / (1 - 0.3 * 0.09) - 1) / (1.89 / 1.71 - 1)
+    assert sensitivities == pytest.approx([expected, expected], rel=1e-6)

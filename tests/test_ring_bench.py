@@ -179,3 +179,35 @@ def test_plot_refuses_a_short_table(tmp_path):
     path.write_text("band,f_0.50\n" + "\n".join(f"{band},1e9" for band in range(32)) + "\n")
     with pytest.raises(ValueError):
         ring_bench.plot({"tt": path}, tmp_path / "p.png")
+
+
+# ---------------------------------------------------------------- fine points near the lock
+def curved_band(vctl):
+    return 1e9 * (1 + 0.45 * (np.asarray(vctl) - 0.85) - 0.15 * (np.asarray(vctl) - 0.85) ** 2)
+
+
+@pytest.mark.parametrize("lock, fine", [(0.84, [0.7, 1.0]), (0.93, [1.0, 1.1]), (0.62, [0.6, 0.7])])
+def test_fine_values_are_those_the_fit_uses(lock, fine):
+    from ullfracn import ring_bench
+    sweep = curved_band(ring_bench.SWEEP_VCTL)
+    assert ring_bench.fine_values(sweep, float(curved_band(lock))) == fine
+
+
+def test_lock_points_fit_the_three_nearest_points(monkeypatch, tmp_path):
+    from ullfracn import ring_bench
+    vctl = np.array(ring_bench.SWEEP_VCTL)
+    table = np.array([curved_band(vctl) * 1.04 ** (band - 20) for band in range(32)])
+    asked = []
+
+    def simulate(header, netlist, workdir, points, name="tune", **options):
+        asked.extend(points)
+        hz = np.array([float(curved_band(v)) * 1.04 ** (band - 20) for band, v in points])
+        return hz, hz * 1e-12
+
+    monkeypatch.setattr(ring_bench.ringtune, "simulate", simulate)
+    locks = ring_bench.lock_points("h", "n", tmp_path, table, table * 1e-12)
+    for (name, (band, lock, kvco, power)), target in zip(locks.items(), ring_bench.RANGE_HZ):
+        assert band == ring_bench.search_band(table, target)
+        assert float(curved_band(lock)) * 1.04 ** (band - 20) == pytest.approx(target, rel=1e-4)
+        assert power == pytest.approx(target * 1e-12, rel=0.01)
+    assert len(asked) <= 4 and all(v in ring_bench.FINE_VCTL for _, v in asked)

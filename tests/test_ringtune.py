@@ -1,0 +1,134 @@
+# ==========================================================================
+# test_ringtune.py : tuning-run sizing, nodesets and band search runs
+# ==========================================================================
+
+import numpy as np
+import pytest
+
+from ullfracn import ringtune
+
+TOP_HZ = 1.9e9
+
+
+def ring_hz(band, vctl):
+    """A smooth bank: 4.5% a band, Kvco/f 0.4/V, a little bend."""
+    du = vctl - 0.85
+    return TOP_HZ / 1.045 ** (31 - band) * (1 + 0.4 * du - 0.1 * du ** 2)
+
+
+# ---------------------------------------------------------------- run sizing
+@pytest.mark.parametrize("measured", [False, True])
+def test_timing_gives_the_steps_and_cycles_asked_for(measured):
+    guess = 1.1e9
+    step, stop = ringtune.timing(guess, measured)
+    fast = ringtune.MEASURED_FAST if measured else ringtune.FAST_MARGIN
+    slow = ringtune.MEASURED_SLOW if measured else ringtune.SLOW_MARGIN
+    assert 1 / (guess * step) == pytest.approx(ringtune.STEPS_A_CYCLE * fast, rel=1e-3)
+    cycles = (stop - ringtune.SETTLE_S) * guess
+    assert ringtune.MEASURE_CYCLES / slow - 1 / 50 <= cycles <= ringtune.MEASURE_CYCLES / slow + 1 / 50
+
+
+def test_timing_keeps_the_stop_off_the_step_grid():
+    for guess in np.linspace(0.3e9, 2.5e9, 57):
+        step, stop = ringtune.timing(guess, measured=True)
+        steps = stop / step
+        assert abs(steps - round(steps)) == pytest.approx(0.5, abs=1e-6)
+
+
+def test_measured_margins_are_tighter_than_the_fit_margins():
+    loose = ringtune.timing(1e9, measured=False)
+    tight = ringtune.timing(1e9, measured=True)
+    assert tight[0] > loose[0] and tight[1] < loose[1]
+
+
+def test_scaled_guesses_follow_a_faster_corner():
+    # the fitted shape, 1.55 times faster at band 0 and 1.35 at band 31
+    def corner_hz(band, vctl):
+        return ringtune.guess_hz(band, vctl) * (1.55 - 0.2 * (band / 31) ** 1.5)
+
+    known = {(band, 0.85): corner_hz(band, 0.85) for band in (0, 16, 31)}
+    points = [(band, 0.85) for band in (3, 16, 27)]
+    fitted = [ringtune.guess_hz(band, vctl) for band, vctl in points]
+    scaled = ringtune.scaled_guesses(known, points)
+    actual = [corner_hz(band, vctl) for band, vctl in points]
+    assert np.all(np.abs(np.array(scaled) / actual - 1) < 0.03)
+    assert np.all(np.abs(np.array(fitted) / actual - 1) > 0.15)
+
+
+def test_scaled_guesses_prefer_their_own_vctl():
+    known = {(0, 0.5): 2 * ringtune.guess_hz(0, 0.5), (31, 0.5): 2 * ringtune.guess_hz(31, 0.5),
+             (0, 1.2): 3 * ringtune.guess_hz(0, 1.2), (31, 1.2): 3 * ringtune.guess_hz(31, 1.2)}
+    low, high = ringtune.scaled_guesses(known, [(10, 0.5), (10, 1.2)])
+    assert low == pytest.approx(2 * ringtune.guess_hz(10, 0.5))
+    assert high == pytest.approx(3 * ringtune.guess_hz(10, 1.2))
+
+
+def test_scaled_guesses_need_a_measured_point():
+    with pytest.raises(ValueError):
+        ringtune.scaled_guesses({}, [(3, 0.85)])
+
+
+# ---------------------------------------------------------------- deck text
+def test_deck_writes_the_reference_op_before_the_points():
+    nodes = {"iref": 0.93, "xdut.vring": 1.3, "vctl": 0.85, "band4": 1.8}
+    text = ringtune.deck("h.spice", "n.spice", [(5, 0.85), (7, 0.85)], 1.8, "run",
+                         guesses=[0.7e9, 0.8e9], nodeset=nodes, reference=(0, 0.85))
+    lines = text.splitlines()
+    assert ".nodeset v(iref)=0.93" in lines and ".nodeset v(xdut.vring)=1.3" in lines
+    assert not any(line.startswith(".nodeset v(vctl)") or line.startswith(".nodeset v(band4)")
+                   for line in lines)
+    assert lines.index("wrnodev run_op.ic") < min(index for index, line in enumerate(lines)
+                                                  if line.startswith("tran"))
+    assert sum(line.startswith("tran") for line in lines) == 2
+
+
+def test_deck_refuses_a_short_guess_list(tmp_path):
+    with pytest.raises(ValueError):
+        ringtune.simulate("h.spice", "n.spice", tmp_path, [(5, 0.85), (7, 0.85)], name="run",
+                          vdd=1.8, guesses=[1e9])
+
+
+def test_upper_case_run_names_are_refused(tmp_path):
+    with pytest.raises(ValueError):
+        ringtune.simulate("h.spice", "n.spice", tmp_path, [(5, 0.85)], name="Search", vdd=1.8)
+
+
+# ---------------------------------------------------------------- nodesets
+def test_read_nodeset(tmp_path):
+    path = tmp_path / "op.ic"
+    path.write_text("* Intermediate Transient Solution\n.ic v(vdd) = 1.8\n"
+                    ".ic v(xdut.n1) = -0.0347312\n.ic v(iref) = 0.929956\n")
+    assert ringtune.read_nodeset(path) == {"vdd": 1.8, "xdut.n1": -0.0347312, "iref": 0.929956}
+
+
+@pytest.mark.parametrize("text", ["* header only\n", ".ic v(iref) = nan-ish\n", ".ic iref 0.9\n"])
+def test_garbled_nodeset_raises(tmp_path, text):
+    path = tmp_path / "op.ic"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        ringtune.read_nodeset(path)
+
+
+def test_missing_nodeset_raises(tmp_path):
+    with pytest.raises(OSError):
+        ringtune.read_nodeset(tmp_path / "none.ic")
+
+
+# ---------------------------------------------------------------- lock point
+def test_lock_point_searches_only_near_the_target(monkeypatch):
+    asked = []
+
+    def simulate(header, netlist, workdir, points, name="tune", **options):
+        asked.extend(points)
+        hz = np.array([ring_hz(band, vctl) for band, vctl in points])
+        return hz, np.zeros_like(hz)
+
+    monkeypatch.setattr(ringtune, "simulate", simulate)
+    target = 1.2e9
+    band, vctl, kvco = ringtune.lock_point("h", "n", "w", target)
+    search = [ring_hz(band, ringtune.SEARCH_VCTL) for band in range(ringtune.BANDS)]
+    assert band == ringtune.choose_band(search, target)
+    assert ring_hz(band, vctl) == pytest.approx(target, rel=1e-3)
+    assert kvco > 0
+    searched = {point[0] for point in asked if point[1] == ringtune.SEARCH_VCTL}
+    assert len(searched) < 12
