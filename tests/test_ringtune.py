@@ -23,13 +23,13 @@ def test_timing_gives_the_steps_and_cycles_asked_for(measured):
     step, stop = ringtune.timing(guess, measured)
     fast = ringtune.MEASURED_FAST if measured else ringtune.FAST_MARGIN
     slow = ringtune.MEASURED_SLOW if measured else ringtune.SLOW_MARGIN
-    asked = ringtune.LEAST_CYCLES + 1 if measured else ringtune.MEASURE_CYCLES
+    asked = ringtune.MEASURE_CYCLES
     assert 1 / (guess * step) == pytest.approx(ringtune.STEPS_A_CYCLE * fast, rel=1e-3)
     cycles = (stop - ringtune.SETTLE_S) * guess
     assert asked / slow - 1 / 50 <= cycles <= asked / slow + 1 / 50
 
 
-@pytest.mark.parametrize("error", [0.94, 1.0, 1.06])
+@pytest.mark.parametrize("error", [0.9, 1.0, 1.1])
 def test_a_measured_window_holds_the_least_cycles_for_a_guess_a_little_off(error):
     guess = 0.9e9
     step, stop = ringtune.timing(guess, measured=True)

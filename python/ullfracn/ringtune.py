@@ -35,10 +35,9 @@ FIT_UNIT     = 0.087                        # band unit over the fixed node load
 FAST_MARGIN  = 1.3
 
 # Margins about a guess scaled from points measured earlier in the same run,
-# which is within a few per cent at every corner. Such a run asks only for the
-# least whole cycles, which stay within 0.12% of six or more after the 5 ns.
+# which is within a few per cent at every corner
 MEASURED_FAST = 1.03
-MEASURED_SLOW = 0.9
+MEASURED_SLOW = 0.93
 
 # Band of the operating point kept as a nodeset. With every band switch on it
 # serves every band: a nodeset that holds off a switch which the point turns on
@@ -112,12 +111,9 @@ def timing(guess, measured):
     The stop time is put half a step off the step grid, because ngspice 45
     stops with a time step too small when a run ends on a multiple of its
     maximum step."""
-    if measured:
-        fast, slow, cycles = MEASURED_FAST, MEASURED_SLOW, LEAST_CYCLES + 1
-    else:
-        fast, slow, cycles = FAST_MARGIN, SLOW_MARGIN, MEASURE_CYCLES
+    fast, slow = (MEASURED_FAST, MEASURED_SLOW) if measured else (FAST_MARGIN, SLOW_MARGIN)
     step = float(f"{1.0 / (STEPS_A_CYCLE * fast * guess):.4g}")
-    stop = (np.floor((SETTLE_S + cycles / (slow * guess)) / step) + 0.5) * step
+    stop = (np.floor((SETTLE_S + MEASURE_CYCLES / (slow * guess)) / step) + 0.5) * step
     return step, stop
 
 

@@ -66,12 +66,11 @@ buffer with one sky130_fd_sc_hd__clkbuf_16 input and 300 fF, plus the 15 fF
 wire estimate of the analog top. Ring power is taken from a supply of its
 own that feeds only the ring and ringref. Each point starts from clamps that
 hold the ring unbalanced and its rail at 1.3 V for the operating point only,
-settles for 5 ns and is measured over the whole cycles that follow. A point
-sized from the fit of the bank gets at least six cycles, and a point sized
-from bands already measured in the same run gets at least four, at about 51
-steps a cycle. The operating point of band 0 at the same vctl, supply and
-temperature serves as the nodeset of the other points, which spares them
-gmin stepping.
+settles for 5 ns and is measured over the whole cycles that follow, five or
+more. A point sized from bands already measured in the same run gets about
+51 steps a cycle, one sized from the fit of the bank 50 or more. The
+operating point of band 0 at the same vctl, supply and temperature serves as
+the nodeset of the other points, which spares them gmin stepping.
 
 The band search rule of the logic is applied to frequencies at vctl 0.85 V:
 from band 0 up to the first band above the target, then the nearer of that
