@@ -146,7 +146,7 @@ def test_drift_matches_a_full_search_and_runs_each_point_once(monkeypatch, tmp_p
     asked = []
 
     def simulate(header, netlist, workdir, points, name="tune", vdd=None, temp=None,
-                 guesses=None, nodeset=None, reference=None):
+                 guesses=None, nodeset=None, reference=None, cycles=None):
         if reference is not None:
             (tmp_path / f"{name}_op.ic").write_text(".ic v(iref) = 0.93\n")
         asked.extend((vdd, temp, band, vctl) for band, vctl in points)

@@ -143,3 +143,17 @@ def test_lock_point_searches_only_near_the_target(monkeypatch):
     assert kvco > 0
     searched = {point[0] for point in asked if point[1] == ringtune.SEARCH_VCTL}
     assert len(searched) < 12
+
+
+# ---------------------------------------------------------------- measure
+def test_measure_caps_the_cycles_counted():
+    # 1 GHz for eight cycles, then 1.1 GHz
+    time = np.linspace(0, 18e-9, 36001)
+    hz = np.where(time < 8e-9, 1e9, 1.1e9)
+    phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(hz[:-1] * np.diff(time))])
+    out = 0.9 + 0.9 * np.sin(phase)
+    current = np.full(time.shape, -1e-3)
+    capped, _ = ringtune.measure(time, out, current, 1.8, settle=1.9e-9, cycles=6)
+    whole, _ = ringtune.measure(time, out, current, 1.8, settle=1.9e-9)
+    assert capped == pytest.approx(1e9, rel=1e-4)
+    assert whole > 1.05e9

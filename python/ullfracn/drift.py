@@ -91,7 +91,8 @@ def drift(header, netlist, folder):
             known = {(band, search_vctl): hz for band, hz in found[corner].items()}
             guesses = ringtune.scaled_guesses(known, points)
         hz, _ = ringtune.simulate(header, netlist, folder, points, name=tag, vdd=corner[0],
-                                  temp=corner[1], guesses=guesses, nodeset=nodeset)
+                                  temp=corner[1], guesses=guesses, nodeset=nodeset,
+                                  cycles=ringtune.MEASURE_CYCLES)
         return hz
 
     def reference(corner):

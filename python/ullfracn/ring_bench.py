@@ -114,13 +114,14 @@ def sweep(header, netlist, folder):
         name = f"sweep{SWEEP_VCTL.index(vctl)}"
         points = [(band, vctl) for band in CALIBRATION_BANDS]
         hz, watts = ringtune.simulate(header, netlist, folder, points, name=f"{name}a",
-                                      reference=(ringtune.REFERENCE_BAND, vctl))
+                                      reference=(ringtune.REFERENCE_BAND, vctl),
+                                      cycles=ringtune.MEASURE_CYCLES)
         nodes = ringtune.read_nodeset(folder / f"{name}a_op.ic")
         known = dict(zip(points, hz))
         others = [(band, vctl) for band in rest]
         more_hz, more_watts = ringtune.simulate(header, netlist, folder, others, name=f"{name}b",
                                                 guesses=ringtune.scaled_guesses(known, others),
-                                                nodeset=nodes)
+                                                nodeset=nodes, cycles=ringtune.MEASURE_CYCLES)
         return dict(zip(points + others, zip(np.concatenate([hz, more_hz]),
                                             np.concatenate([watts, more_watts]))))
 
@@ -259,8 +260,8 @@ def lock_points(header, netlist, folder, frequencies, powers):
             if (band, vctl) not in points:
                 points.append((band, vctl))
                 guesses.append(float(np.polyval(fit, vctl)))
-    fine_hz, fine_w = ringtune.simulate(header, netlist, folder, points, name="fine",
-                                        guesses=guesses) if points else ([], [])
+    fine_hz, fine_w = ringtune.simulate(header, netlist, folder, points, name="fine", guesses=guesses,
+                                        cycles=ringtune.MEASURE_CYCLES) if points else ([], [])
     fine = dict(zip(points, zip(fine_hz, fine_w)))
 
     locks = {}

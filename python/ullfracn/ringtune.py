@@ -216,10 +216,13 @@ def read_wrdata(path, columns):
     return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
 
 
-def measure(time, out, current, vdd, settle):
-    """Frequency and supply power over the whole cycles after settle."""
+def measure(time, out, current, vdd, settle, cycles=None):
+    """Frequency and supply power over the whole cycles after settle, at most
+    cycles of them where given."""
     edges = rising_edges(time, out, vdd / 2)
     edges = edges[edges >= settle]
+    if cycles is not None:
+        edges = edges[:cycles + 1]
     if edges.size < LEAST_CYCLES + 1:
         raise ValueError(f"only {max(edges.size - 1, 0)} whole cycles after settling")
     inside = (time > edges[0]) & (time < edges[-1])
@@ -231,12 +234,14 @@ def measure(time, out, current, vdd, settle):
 
 # ---------------------------------------------------------------- sweeps
 def simulate(header, netlist, workdir, points, name="tune", vdd=None, temp=None,
-             guesses=None, nodeset=None, reference=None):
+             guesses=None, nodeset=None, reference=None, cycles=None):
     """(frequency in Hz, supply power in W) arrays over (band, vctl) points.
 
     The power is that of the ring and its reference, on a supply of their own.
     guesses, nodeset and reference are those of deck(); the reference
-    operating point is left in workdir/name_op.ic for read_nodeset."""
+    operating point is left in workdir/name_op.ic for read_nodeset. cycles
+    caps the whole cycles measured, so that points run with the loose windows
+    of the fit read the same early cycles as points sized from measured ones."""
     vdd = supply_volts(header) if vdd is None else vdd
     if guesses is not None and len(guesses) != len(points):
         raise ValueError("one guess is needed for each point")
@@ -259,7 +264,7 @@ def simulate(header, netlist, workdir, points, name="tune", vdd=None, temp=None,
         time, (out, current) = read_wrdata(path, 2)
         settle = SETTLE_S
         try:
-            hz, watts = measure(time, out, current, vdd, settle)
+            hz, watts = measure(time, out, current, vdd, settle, cycles)
         except ValueError as error:
             raise RuntimeError(f"band {band} vctl {vctl}: {error}") from error
         frequencies.append(hz)
