@@ -18,7 +18,7 @@ SUPPLIES      = (1.71, 1.89)
 TEMPERATURES  = (-40.0, 125.0)
 TUNE_VCTL     = (0.5, 0.85, 1.2)             # quadratic through three, extended past the ends
 SUPPLY_HZ     = 0.9e9                       # band used for the supply sensitivity
-WORKERS       = 2
+WORKERS       = 3
 TABLE_NAME    = "drift.csv"
 
 
