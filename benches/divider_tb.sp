@@ -44,9 +44,10 @@ let half  = vsup/2
 let edge  = 60p
 
 * ------------------------------------------------------------------ counts
-* Intervals are taken between rising edges 4 and 6 of out. The chain has
+* Intervals are taken between rising edges 6 and 8 of out. The chain has
 * no reset and can power up with its last cell in an unused state, which
-* gives up to three short intervals before the count settles. The high
+* gave four short intervals before the count settled at ss, 1.71 V and
+* -40 C (M = 31 at 0.6 GHz). The high
 * clock is 1.25 times the ring's highest frequency at the corner, which is
 * recognised by its supply (1.50 GHz at ss, 1.70 GHz at tt, 2.20 GHz at ff).
 let fring = 1.7e9
@@ -94,14 +95,14 @@ while f < 2
       let rest = floor(rest/2)
       let bit = bit + 1
     end
-    let tstop = (7*modulus + 12)*per
+    let tstop = (9*modulus + 12)*per
     let tstep = per/50
     tran $&tstep $&tstop 0 $&tstep uic
-    let t4 = -1
     let t6 = -1
-    meas tran t4 when v(out)=$&half rise=4
+    let t8 = -1
     meas tran t6 when v(out)=$&half rise=6
-    let count = floor(1000*(t6 - t4)/(2*per) + 0.5)/1000
+    meas tran t8 when v(out)=$&half rise=8
+    let count = floor(1000*(t8 - t6)/(2*per) + 0.5)/1000
     if f = 0
       echo "count_m$&modulus = $&count"
     else
@@ -116,7 +117,7 @@ end
 * M = 31 (every cell divides by 3) and M = 15 (range extension) at clocks
 * rising in steps of 20% above the high clock, up to the first that
 * miscounts. f_toggle_ghz is the highest step at which both count right.
-* A divider that stops gives no edges, so tl4 and tl6 may fail and then
+* A divider that stops gives no edges, so tl6 and tl8 may fail and then
 * keep their start values.
 while step < 4
   if passing = 1
@@ -132,14 +133,14 @@ while step < 4
       alter vm2 dc = 0
       alter vm1 dc = 0
       alter vm0 dc = 0
-      let tstop = (7*modulus + 12)*per
+      let tstop = (9*modulus + 12)*per
       let tstep = per/50
       tran $&tstep $&tstop 0 $&tstep uic
-      let tl4 = -1
       let tl6 = -1
-      meas tran tl4 when v(out)=$&half rise=4
+      let tl8 = -1
       meas tran tl6 when v(out)=$&half rise=6
-      let count = floor((tl6 - tl4)/(2*per) + 0.5)
+      meas tran tl8 when v(out)=$&half rise=8
+      let count = floor((tl8 - tl6)/(2*per) + 0.5)
       if count <> modulus
         let passing = 0
       end

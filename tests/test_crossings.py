@@ -42,3 +42,8 @@ def test_spans_and_truncated_lists_are_kept():
 def test_garbled_spans_fail(text):
     with pytest.raises(ValueError):
         figures(text, "retime", "tt")
+
+
+def test_failed_measure_is_kept_as_none():
+    values = figures("divider ss_rc_low: tl4=none, count=31\n", "divider", "ss_rc_low")
+    assert values == {"tl4": "none", "count": 31.0}

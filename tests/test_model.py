@@ -534,3 +534,12 @@ def test_model_search_runs_few_bands_and_tunes_once():
     assert word["failure"] is None and word["band"] in context.tuning
     assert fit["band"] == context.band_for(23.99 * model.REF_HZ)
     assert searched
+
+
+def test_comparison_window_holds_the_preset():
+    from ullfracn.model import FIT_WINDOW_V, comparison_window
+    assert comparison_window(0.85) == FIT_WINDOW_V
+    low, high = comparison_window(1.007)
+    assert low == FIT_WINDOW_V[0] and abs(high - 1.107) < 1e-12
+    low, high = comparison_window(0.55)
+    assert abs(low - 0.45) < 1e-12 and high == FIT_WINDOW_V[1]

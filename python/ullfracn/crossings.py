@@ -40,13 +40,16 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 def value(text):
     """A figure as signoff sim sums it up: one number, a span 'a..b' of the
-    values printed under one name, or 'a and N more'."""
+    values printed under one name, 'a and N more', or 'none' for a measure
+    that the bench lets fail."""
     text = text.strip()
     if re.fullmatch(NUMBER, text):
         return float(text)
     span = re.fullmatch(rf"({NUMBER})\.\.({NUMBER})", text)
     if span:
         return (float(span.group(1)), float(span.group(2)))
+    if text == "none":
+        return text
     more = re.fullmatch(rf"({NUMBER}) and (\d+) more", text)
     if more:
         return (float(more.group(1)), int(more.group(2)))
@@ -54,6 +57,8 @@ def value(text):
 
 
 def shown(figure):
+    if isinstance(figure, str):
+        return figure
     if isinstance(figure, float):
         return f"{figure:.4g}"
     first, second = figure
@@ -81,6 +86,22 @@ def figures(text, bench, corner):
 
 
 # ---------------------------------------------------------------- runs
+def outcome(bench, corner, text, code=0):
+    if code != 0:
+        return None, f"exit code {code}"
+    try:
+        return figures(text, bench, corner), ""
+    except ValueError as error:
+        return None, str(error)
+
+
+def reread(bench, corner, folder):
+    log = folder / f"{bench}.{corner}.log"
+    if not log.is_file():
+        return None, f"{log.relative_to(ROOT)} is missing"
+    return outcome(bench, corner, log.read_text())
+
+
 def run(bench, corner, folder):
     log = folder / f"{bench}.{corner}.log"
     # one output folder a run, as two runs of one bench may not share one
@@ -89,12 +110,7 @@ def run(bench, corner, folder):
                            "--out", str(out.relative_to(ROOT))], cwd=ROOT,
                           capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        return None, f"exit code {done.returncode}"
-    try:
-        return figures(done.stdout, bench, corner), ""
-    except ValueError as error:
-        return None, str(error)
+    return outcome(bench, corner, done.stdout, done.returncode)
 
 
 def report(results):
@@ -131,13 +147,20 @@ def report(results):
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m ullfracn.crossings")
     parser.add_argument("--jobs", type=int, default=4, help="benches run at once")
+    parser.add_argument("--only", nargs="+", metavar="BENCH",
+                        help="run these benches again and read the others from their last logs")
     options = parser.parse_args(argv)
+    known = [bench for _, bench in BENCHES]
+    if options.only and not set(options.only) <= set(known):
+        raise SystemExit(f"crossings: --only takes {', '.join(known)}")
     folder = ROOT / "build" / "crossings"
     folder.mkdir(parents=True, exist_ok=True)
 
     pairs = [(bench, corner) for _, bench in BENCHES for corner in CORNERS]
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:
-        outcomes = list(pool.map(lambda pair: run(*pair, folder), pairs))
+        outcomes = list(pool.map(
+            lambda pair: (run if not options.only or pair[0] in options.only else reread)(*pair, folder),
+            pairs))
     results = dict(zip(pairs, outcomes))
     REPORT.write_text(report(results))
     failures = [f"{bench} at {corner}: {why}" for (bench, corner), (values, why)

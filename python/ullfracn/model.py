@@ -886,6 +886,13 @@ def step_figures(context, ratio=STEP_WORD, lead=STEP_LEAD_S):
 
 
 # ---------------------------------------------------------------- loop bench comparison
+def comparison_window(vctl, reach=0.1):
+    """Fit window for the comparison, widened so that the loop's preset lies
+    inside it. At ss the loop presets near 1.007 V, beyond the usual window,
+    and a law extrapolated there ran 464 ppm fast."""
+    return (min(FIT_WINDOW_V[0], vctl - reach), max(FIT_WINDOW_V[1], vctl + reach))
+
+
 def compare_with_loop(folder, header, netlist, vdd, law_v, law_hz, vctl, settle, ratio,
                       pump_code, band):
     """model_error_pct of the model against the loop bench's settling run.
@@ -903,7 +910,7 @@ def compare_with_loop(folder, header, netlist, vdd, law_v, law_hz, vctl, settle,
     lead = loop["first_s"]
 
     context = Model(folder, header, netlist, vdd)
-    fit = window_fit(law_v, law_hz, band)
+    fit = window_fit(law_v, law_hz, band, window=comparison_window(vctl))
     stop = float(settle["time"][-1])
     wave = context.run("loop_start", fit, context.pump(pump_code), [(0.0, ratio)], stop,
                        lead=lead, vctl=vctl)
