@@ -69,19 +69,19 @@ xidbn  dnb_b   dn_b    VSS     VSS  sky130_fd_pr__nfet_01v8      w=0.5 l=0.15   
 * Each bus goes to out during its pulse and to dump otherwise, so the cell
 * sources never leave saturation and no cell node swings at the output.
 * Transmission gates, because a single device drops up to 0.6 V at 140 uA.
-xouan  out     up_a    bus_ua  VSS  sky130_fd_pr__nfet_01v8      w=4 l=0.15         ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 40 mV at 140 uA over 0.4 to 1.3 V
+xouan  out     up_a    bus_ua  VSS  sky130_fd_pr__nfet_01v8      w=5.5 l=0.15       ad=1.595 as=1.595 pd=11.6 ps=11.6  $ charge against the PMOS, centres the offset over corners
 xouap  out     upb_a   bus_ua  VDD  sky130_fd_pr__pfet_01v8      w=8 l=0.15         ad=2.32 as=2.32 pd=16.6 ps=16.6  $ 40 mV at 140 uA over 0.4 to 1.3 V
-xduan  dump    upb_a   bus_ua  VSS  sky130_fd_pr__nfet_01v8      w=4 l=0.15         ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same drop as the out gate
-xduap  dump    up_a    bus_ua  VDD  sky130_fd_pr__pfet_01v8      w=8 l=0.15         ad=2.32 as=2.32 pd=16.6 ps=16.6  $ same drop as the out gate
-xoubn  out     up_b    bus_ub  VSS  sky130_fd_pr__nfet_01v8      w=4 l=0.15         ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as UP A
+xduan  dump    upb_a   bus_ua  VSS  sky130_fd_pr__nfet_01v8      w=4 l=0.15         ad=1.16 as=1.16 pd=8.58 ps=8.58  $ narrower than the out gate, a wider one raises the offset
+xduap  dump    up_a    bus_ua  VDD  sky130_fd_pr__pfet_01v8      w=8 l=0.15         ad=2.32 as=2.32 pd=16.6 ps=16.6  $ as the out gate
+xoubn  out     up_b    bus_ub  VSS  sky130_fd_pr__nfet_01v8      w=5.5 l=0.15       ad=1.595 as=1.595 pd=11.6 ps=11.6  $ as UP A
 xoubp  out     upb_b   bus_ub  VDD  sky130_fd_pr__pfet_01v8      w=8 l=0.15         ad=2.32 as=2.32 pd=16.6 ps=16.6  $ as UP A
 xdubn  dump    upb_b   bus_ub  VSS  sky130_fd_pr__nfet_01v8      w=4 l=0.15         ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as UP A
 xdubp  dump    up_b    bus_ub  VDD  sky130_fd_pr__pfet_01v8      w=8 l=0.15         ad=2.32 as=2.32 pd=16.6 ps=16.6  $ as UP A
-xodan  out     dn_a    bus_da  VSS  sky130_fd_pr__nfet_01v8      w=4 l=0.15         ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as UP A
+xodan  out     dn_a    bus_da  VSS  sky130_fd_pr__nfet_01v8      w=5.5 l=0.15       ad=1.595 as=1.595 pd=11.6 ps=11.6  $ as UP A
 xodap  out     dnb_a   bus_da  VDD  sky130_fd_pr__pfet_01v8      w=8 l=0.15         ad=2.32 as=2.32 pd=16.6 ps=16.6  $ as UP A
 xddan  dump    dnb_a   bus_da  VSS  sky130_fd_pr__nfet_01v8      w=4 l=0.15         ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as UP A
 xddap  dump    dn_a    bus_da  VDD  sky130_fd_pr__pfet_01v8      w=8 l=0.15         ad=2.32 as=2.32 pd=16.6 ps=16.6  $ as UP A
-xodbn  out     dn_b    bus_db  VSS  sky130_fd_pr__nfet_01v8      w=4 l=0.15         ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as UP A
+xodbn  out     dn_b    bus_db  VSS  sky130_fd_pr__nfet_01v8      w=5.5 l=0.15       ad=1.595 as=1.595 pd=11.6 ps=11.6  $ as UP A
 xodbp  out     dnb_b   bus_db  VDD  sky130_fd_pr__pfet_01v8      w=8 l=0.15         ad=2.32 as=2.32 pd=16.6 ps=16.6  $ as UP A
 xddbn  dump    dnb_b   bus_db  VSS  sky130_fd_pr__nfet_01v8      w=4 l=0.15         ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as UP A
 xddbp  dump    dn_b    bus_db  VDD  sky130_fd_pr__pfet_01v8      w=8 l=0.15         ad=2.32 as=2.32 pd=16.6 ps=16.6  $ as UP A
