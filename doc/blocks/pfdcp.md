@@ -66,11 +66,11 @@ lands within 0.03 fC (0.3 ps) of one that follows a like cycle (tt, phases of 0 
 
 The offset is positive when DN gives more charge at zero phase, so the divider must lag
 to balance it. The charge curve bends near zero phase (94.6 uA from -80 to 0 ps and
-99.3 uA from 0 to 40 ps at tt), so a line through points far from the zero reads it
-low. Kvco is the slope of the ring bench's tuning in the band that the band search
-rule chooses for 1.2 GHz at the corner, taken at the vctl that meets it. The spur run
-places divider A at the untrimmed offset in every cycle, with the trim at 16 and sel
-static.
+99.3 uA from 0 to 40 ps at tt with the first out gates), so a line through points
+far from the zero reads it low. Kvco is the slope of the ring bench's tuning in the
+band that the band search rule chooses for 1.2 GHz at the corner, taken at the vctl
+that meets it. The spur run places divider A at the untrimmed offset in every cycle,
+with the trim at 16 and sel static.
 
 Every transient uses the trapezoidal rule with a 200 ps largest step. ngspice keeps
 one largest step for a whole run, so a pacer paces the edges: a sine on a node of its
@@ -115,48 +115,48 @@ icp_a and trim_a (mean step and bit leaks in A).
 
 ## 4. Results
 
-The figures below are from the pfdcp bench on the schematic, run with
-`signoff sim signoff/ullfracn.toml pfdcp` at tt, ss and ff with nominal devices, and
-at ff with eight mismatch samples (`--samples 8 -j 1`). The nominal figures at each
-corner are listed first.
+The figures below are from the pfdcp bench on the schematic with the out-gate NMOS
+of the pump at 5.5 um, run with `signoff sim signoff/ullfracn.toml pfdcp --samples 8
+-j 1` at ff and at tt and ss (one run each), which gives the nominal figures and
+eight mismatch samples at each corner. The nominal figures at each corner are listed
+first.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| offset before trim, signed (ps) | +41.6 | +9.0 | +63.0 |
-| charge slope at the offset (uA) | 100.4 | 78.3 | 124.3 |
-| mean trim step (ps) | 6.87 | 6.95 | 7.02 |
-| trim code | 10 | 15 | 7 |
-| offset after trim, predicted and measured (ps) | +0.39, +0.50 | +2.00, +2.00 | -0.24, -0.24 |
-| A/B skew (ps) | 0.75 | 1.30 | 0.03 |
-| least reset overlap (ps) | 337.8 | 474.1 | 253.7 |
-| Icp of path A (uA) | 94.9 | 76.2 | 119.6 |
-| cell UP, DN (uA) | 5.953, 5.961 | 4.782, 4.783 | 7.480, 7.499 |
-| charge slope over 0 to 833 ps (uA) | 95.4 | 76.3 | 118.9 |
-| charge deviation from a line (%) | 0.79 | 0.61 | 0.39 |
+| offset before trim, signed (ps) | +10.7 | -15.6 | +41.3 |
+| charge slope at the offset (uA) | 101.3 | 76.8 | 123.6 |
+| mean trim step (ps) | 6.80 | 7.09 | 7.06 |
+| trim code | 14 | 18 | 10 |
+| offset after trim, predicted and measured (ps) | -2.88, -2.88 | -1.43, -1.43 | -1.09, -1.09 |
+| A/B skew (ps) | 0.73 | 1.30 | -0.11 |
+| least reset overlap (ps) | 342.7 | 480.1 | 257.5 |
+| Icp of path A (uA) | 95.1 | 76.2 | 119.7 |
+| cell UP, DN (uA) | 5.953, 5.961 | 4.782, 4.784 | 7.480, 7.499 |
+| charge slope over 0 to 833 ps (uA) | 96.4 | 76.6 | 118.8 |
+| charge deviation from a line (%) | 1.02 | 0.71 | 0.39 |
 | ring band, vctl (V), Kvco (MHz/V) | 28, 0.914, 531 | 31, 0.953, 432 | 23, 0.840, 577 |
-| reference spur (dBc) | -73.6 | -86.9 | -66.6 |
-| CPU (s) | 301 | 304 | 524 to 570 |
+| reference spur (dBc) | -70.6 | -79.0 | -63.4 |
+| CPU (s) | 259 | 253 | 507 |
 
-The charge slope at the offset is 5.7%, 2.8% and 3.9% above Icp at tt, ss and ff, so
-there is no dead zone, although the reset overlap falls to 254 ps at ff. The skew
+The charge slope at the offset is 6.6%, 0.7% and 3.3% above Icp at tt, ss and ff, so
+there is no dead zone, although the reset overlap falls to 258 ps at ff. The skew
 moves to -11.2 ps at tt when the dummy load on div_b is left out of ullfracn_edge
 (one skew run of an earlier bench, 5 ps step, with the spine's clkbuf_16).
 
-The ff mismatch samples are summarised below. The specification's limits are 80 ps
+The mismatch samples are summarised below. The specification's limits are 80 ps
 before trim and 20 ps after trim (the latter a stretch row).
 
-| Figure | ff |
-|---|---|
-| offset before trim, signed range (ps) | +28.9 to +81.1 |
-| offset after trim, worst magnitude (ps) | 5.5 |
-| CPU of a sample (s) | 39 to 93 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| offset before trim, signed range (ps) | -41.9 to +32.5 | -73.9 to +18.7 | +7.3 to +59.2 |
+| offset after trim, worst magnitude (ps) | 9.1 | 3.2 | 8.7 |
+| CPU of a sample (s) | 31 to 59 | 38 to 57 | 52 to 84 |
 
-ff sample 1 misses 80 ps by 1.1 ps. Before the bench read the offset correctly it met
-80 ps by 0.14 ps (note on the offset read low), and the tt and ss samples were not
-rerun. A tt sample built as signoff builds sample 1 read +60.0 ps before and +2.5 ps
-after trim in 58 CPU s. The note on the offset with mismatch gives the cause and the
-change to try next. The CPU times were taken with other jobs on the host, at a load
-of 8 to 14 on 8 cores.
+Both rows are met at every corner and sample. The least margin is ss sample 6
+(-73.9 ps). In tt sample 5 (+9.1 ps) the bit leaks of that sample place no code
+nearer zero than code 16, so the trim leaves it as it was. The note on balancing the
+out gates gives the runs that chose the width. The CPU times were taken with other
+jobs on the host, at a load of 8 to 14 on 8 cores.
 
 ## 5. Limits of the bench
 

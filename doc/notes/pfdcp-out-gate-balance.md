@@ -36,8 +36,18 @@ Fix: the out-gate NMOS of every bus (xouan, xoubn, xodan, xodbn in the pump) is 
 so that ss sits below zero and ff above it by about as much. In the second full run
 (note on the offset with mismatch) the ss samples lay up to 42 ps from their nominal
 offset and the ff samples up to 18 ps above theirs, so 5.5 um leaves a like margin at
-both, where 6 um would favour ff. With it the signoff
-runs of the schematic (`signoff sim signoff/ullfracn.toml pfdcp --corner ff --samples 8
--j 1`) read a nominal ff offset of +41.3 ps, and the eight ff samples +7.3 to +59.2 ps
-before trim (sample 1 worst) and at most 8.7 ps after trim (sample 7). Both rows are met
-at ff.
+both, where 6 um would favour ff. The signoff runs of the schematic with it (`signoff sim signoff/ullfracn.toml pfdcp
+--samples 8 -j 1`, once at ff and once at tt and ss) are listed below.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| nominal offset before trim (ps) | +10.7 | -15.6 | +41.3 |
+| sample offsets before trim (ps) | -41.9 to +32.5 | -73.9 to +18.7 | +7.3 to +59.2 |
+| worst sample offset after trim (ps) | 9.1 | 3.2 | 8.7 |
+
+Both offset rows are met at every corner and sample. The least margin is now ss sample
+6 (-73.9 ps, 6 ps from the limit) against 21 ps at ff, so a slightly narrower out gate
+(near 5.2 um by the slopes above) would balance the two, but it was not run with
+samples. The other figures of the bench moved little: skew, overlap and Icp by under
+1%, the charge deviation from a line at tt from 0.79 to 1.02%, and the reference spur
+by 3 to 8 dB, still below -63 dBc.
