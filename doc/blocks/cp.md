@@ -45,13 +45,16 @@ code 16 and a fixed time at the 20 ns reference period. The step in ps scales wi
 
 ## 4. Results
 
-The cp bench (DC, out forced, bias block included) gave the figures below.
+The cp bench (DC, out forced, bias block included) gave the figures below. The
+mismatch row is from `signoff sim signoff/ullfracn.toml cp` at each corner with the
+out-gate NMOS at 5.5 um (it read 0.18, 0.14 and 0.13% at 4 um), and the other rows
+are from the run before that change.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Icp at code 16, 0.85 V (uA) | 94.9 | 76.2 | 119.6 |
 | Icp at code 0 / 31 (uA) | 48.4 / 137.4 | 38.9 / 110.0 | 60.7 / 173.7 |
-| UP/DN mismatch, worst over 0.6 to 1.1 V, A and B (%) | 0.18 | 0.14 | 0.13 |
+| UP/DN mismatch, worst over 0.6 to 1.1 V, A and B (%) | 0.15 | 0.12 | 0.15 |
 | UP at 0.4 / 1.3 V (uA) | 95.5 / 92.9 | 76.8 / 73.3 | 120.0 / 117.5 |
 | DN at 0.4 / 1.3 V (uA) | 95.1 / 92.9 | 76.4 / 73.0 | 119.7 / 117.6 |
 | trim step (ps) | 7.26 | 7.14 | 7.30 |
