@@ -6,7 +6,9 @@ The pump holds 16 unit cells. Each cell has an UP source (PMOS 2/1 um) and a DN 
 (NMOS 1/1 um) that run all the time. A static select pair in each cell steers both
 sources to the path A buses (sel low) or the path B buses (sel high). Each of the four
 buses (UP A, UP B, DN A, DN B) is switched by a transmission gate to out while its pulse
-is high and to a dump node otherwise. A follower holds dump at the output voltage, so the
+is high and to a dump node otherwise. Every PMOS of these gates is 8 um wide. The
+NMOS of an out gate is 5.5 um and that of a dump gate 4 um, because their channel
+charges set the static offset and these widths centre it over corners. A follower holds dump at the output voltage, so the
 sources stay in saturation and no cell node swings when a bus changes over. The
 follower's output is its own diode-connected input, so the idle cells' UP-DN difference
 moves dump by that current over its gm, and each bus then steps by the dump error when
