@@ -6,7 +6,9 @@ The pump holds 16 unit cells. Each cell has an UP source (PMOS 2/1 um) and a DN 
 (NMOS 1/1 um) that run all the time. A static select pair in each cell steers both
 sources to the path A buses (sel low) or the path B buses (sel high). Each of the four
 buses (UP A, UP B, DN A, DN B) is switched by a transmission gate to out while its pulse
-is high and to a dump node otherwise. A follower holds dump at the output voltage, so the
+is high and to a dump node otherwise. Every PMOS of these gates is 8 um wide. The
+NMOS of an out gate is 5.5 um and that of a dump gate 4 um, because their channel
+charges set the static offset and these widths centre it over corners. A follower holds dump at the output voltage, so the
 sources stay in saturation and no cell node swings when a bus changes over. The
 follower's output is its own diode-connected input, so the idle cells' UP-DN difference
 moves dump by that current over its gm, and each bus then steps by the dump error when
@@ -45,13 +47,16 @@ code 16 and a fixed time at the 20 ns reference period. The step in ps scales wi
 
 ## 4. Results
 
-The cp bench (DC, out forced, bias block included) gave the figures below.
+The cp bench (DC, out forced, bias block included) gave the figures below. The
+mismatch row is from `signoff sim signoff/ullfracn.toml cp` at each corner with the
+out-gate NMOS at 5.5 um (it read 0.18, 0.14 and 0.13% at 4 um), and the other rows
+are from the run before that change.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Icp at code 16, 0.85 V (uA) | 94.9 | 76.2 | 119.6 |
 | Icp at code 0 / 31 (uA) | 48.4 / 137.4 | 38.9 / 110.0 | 60.7 / 173.7 |
-| UP/DN mismatch, worst over 0.6 to 1.1 V, A and B (%) | 0.18 | 0.14 | 0.13 |
+| UP/DN mismatch, worst over 0.6 to 1.1 V, A and B (%) | 0.15 | 0.12 | 0.15 |
 | UP at 0.4 / 1.3 V (uA) | 95.5 / 92.9 | 76.8 / 73.3 | 120.0 / 117.5 |
 | DN at 0.4 / 1.3 V (uA) | 95.1 / 92.9 | 76.4 / 73.0 | 119.7 / 117.6 |
 | trim step (ps) | 7.26 | 7.14 | 7.30 |
