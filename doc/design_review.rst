@@ -39,8 +39,8 @@ tree yet; where it does not, the item is listed in signoff/pending.
        calibrated gain window 0.85 to 1.2
      - bandwidth and peaking rows at every corner, filter script test at the
        RC corners
-     - model bench built; kept out of the sign-off run until a corner run fits
-       the CI budget (listed)
+     - yes (model bench in the sign-off run: 2.33/2.16 MHz and 1.04/0.86 dB at
+       tt/ss, signoff sim of 2026-12-21)
    * - DR-3
      - first band whose 0.85 V count reaches the target puts lock at 0.36 V,
        and cal_fail at ss from N.F 21.48
@@ -264,8 +264,9 @@ figures.
      - the residue from the bit-exact datapath reference over 2^17 cycles;
        sample runs compute only the sampled row's figure
      - CPU time of each bench, printed as cpu_s
-     - residue and sample runs built; the model bench still overruns the CI
-       budget (listed as ci_time and model_pump_codes)
+     - residue and sample runs built; pump figures simulated once a run at
+       code 16 and scaled; the loop and model benches still overrun the CI
+       budget (listed as ci_time)
    * - R3-10
      - cancellation was shown at one word only; a word whose F is a multiple
        of 1/16 carried an estimated -27 dBc
@@ -274,6 +275,6 @@ figures.
        exact sixteenths, each printed
      - model bench frac_spur at every corner and with 5 mismatch samples;
        make spur-compare
-     - built (make model-run, make spur-compare); kept out of the sign-off
-       run with the model bench (listed)
+     - yes, in the sign-off run; the row is missed (-31.2 dBc at tt, -32.8 at
+       ss, listed as frac_spur and frac_spur_corners)
 
