@@ -7,3 +7,5 @@ This is the first run with the pfdcp bench's measured figures at every part: a s
 No fix is made here. The frac_spur and frac_spur_corners rows are unmet at tt.
 
 After the pump's out-gate NMOS went from 4 to 5.5 um (doc/notes/pfdcp-out-gate-balance.md), the same bench read -31.16 dBc at 23.99 and -33.44 dBc at 12.01 at tt, and -34.00 and -32.78 dBc at ss (signoff sim of 2026-12-21, schematic, nominal devices). The pfdcp bench's charge curve bends a little more with the wider gates (deviation from a line 0.79 to 1.02% at tt). Two mismatch samples at tt read -25.21 and -21.44 dBc, both at 23.99, so the cell currents' mismatch adds far more than the bend. The next runs are the model with a straight charge curve and with matched cell currents, one change at a time, to tell the two apart.
+
+In the CI run of 2026-12-21 the five mismatch samples at tt read -25.21, -21.44, -33.66, -26.09 and -29.45 dBc, and the nominal corners -31.16 (tt), -32.78 (ss) and -39.74 dBc (ff).
