@@ -6,10 +6,10 @@ import numpy as np
 import pytest
 
 from ullfracn import pfdcp
-from ullfracn.pfdcp import (crossing, cycle_charges, largest_step, line_deviation,
-                            next_phase, offset_search, overlaps, pace_windows, ring_band,
-                            settled_zero, skew, spur_dbc, static_states, static_values,
-                            trim_code, trim_leaks, trim_step_s, tune_search, zero_phase)
+from ullfracn.pfdcp import (cycle_charges, largest_step, line_deviation, next_phase,
+                            offset_search, overlaps, pace_windows, settled_zero, skew, spur_dbc,
+                            static_states, static_values, trim_code, trim_leaks, trim_step_s,
+                            zero_phase)
 
 REF = 20e-9
 OSC = 1 / 1.2e9
@@ -386,53 +386,6 @@ def test_largest_step_inside_windows_only():
         largest_step(time, [(5e-9, 6e-9)])
     with pytest.raises(ValueError):
         largest_step(time[::-1], [(1e-9, 2e-9)])
-
-
-# ---------------------------------------------------------------- ring gain
-def bank_hz(band, top=1.45e9, unit=0.087):
-    return top / (1 + unit * (31 - band))
-
-
-@pytest.mark.parametrize("target, unit", [(1.2e9, 0.087), (0.7e9, 0.087), (1.2e9, 0.03),
-                                          (0.3e9, 0.087), (1.5e9, 0.087)])
-def test_ring_band_matches_the_full_search(target, unit):
-    from ullfracn import ringtune
-    runs = []
-
-    def frequencies(bands):
-        runs.append(list(bands))
-        return [bank_hz(band, unit=unit) for band in bands]
-
-    band, known = ring_band(frequencies, target)
-    full = ringtune.choose_band(np.array([bank_hz(band, unit=unit) for band in range(32)]), target)
-    assert band == full
-    assert sum(len(bands) for bands in runs) <= 7
-
-
-def test_ring_band_fails_on_a_falling_bank():
-    with pytest.raises(ValueError):
-        ring_band(lambda bands: [bank_hz(31 - band) for band in bands], 1.2e9)
-
-
-def tuning_hz(vctl):
-    return 0.8e9 + 0.5e9 * vctl + 0.2e9 * vctl ** 2
-
-
-@pytest.mark.parametrize("target", [1.2e9, 1.26e9, 1.45e9, 1.6e9, 1.17e9])
-def test_tune_points_reach_the_nearest_three(target):
-    from ullfracn import ringtune
-    grid = ringtune.TUNE_VCTL
-    known = tune_search(lambda vctls: [tuning_hz(vctl) for vctl in vctls],
-                        {0.85: tuning_hz(0.85)}, target)
-    full = sorted(grid, key=lambda vctl: abs(tuning_hz(vctl) - target))[:3]
-    assert sorted(known, key=lambda vctl: abs(known[vctl] - target))[:3] == full
-    assert len(known) <= 5
-
-
-def test_crossing_from_one_and_two_points():
-    assert crossing({0.85: 1.1e9}, 1.2e9) == pytest.approx(1.0)
-    assert crossing({0.85: 1.3e9}, 1.2e9) == pytest.approx(0.7)
-    assert crossing({0.85: 1.1e9, 1.0: 1.3e9}, 1.2e9) == pytest.approx(0.925)
 
 
 def test_trim_tables_give_each_code():

@@ -143,6 +143,8 @@ def test_lock_point_searches_only_near_the_target(monkeypatch):
     assert kvco > 0
     searched = {point[0] for point in asked if point[1] == ringtune.SEARCH_VCTL}
     assert len(searched) < 12
+    tuned = {point[1] for point in asked if point[0] == band}
+    assert len(tuned) <= 5
 
 
 # ---------------------------------------------------------------- measure
@@ -157,3 +159,24 @@ def test_measure_caps_the_cycles_counted():
     whole, _ = ringtune.measure(time, out, current, 1.8, settle=1.9e-9)
     assert capped == pytest.approx(1e9, rel=1e-4)
     assert whole > 1.05e9
+
+
+# ---------------------------------------------------------------- tuning points
+def tuning_hz(vctl):
+    return 0.8e9 + 0.5e9 * vctl + 0.2e9 * vctl ** 2
+
+
+@pytest.mark.parametrize("target", [1.2e9, 1.26e9, 1.45e9, 1.6e9, 1.17e9])
+def test_tune_points_reach_the_nearest_three(target):
+    grid = ringtune.TUNE_VCTL
+    known = ringtune.tune_search(lambda vctls: [tuning_hz(vctl) for vctl in vctls],
+                        {0.85: tuning_hz(0.85)}, target)
+    full = sorted(grid, key=lambda vctl: abs(tuning_hz(vctl) - target))[:3]
+    assert sorted(known, key=lambda vctl: abs(known[vctl] - target))[:3] == full
+    assert len(known) <= 5
+
+
+def test_crossing_from_one_and_two_points():
+    assert ringtune.crossing({0.85: 1.1e9}, 1.2e9) == pytest.approx(1.0)
+    assert ringtune.crossing({0.85: 1.3e9}, 1.2e9) == pytest.approx(0.7)
+    assert ringtune.crossing({0.85: 1.1e9, 1.0: 1.3e9}, 1.2e9) == pytest.approx(0.925)

@@ -12,7 +12,7 @@ import sys
 import numpy as np
 
 from . import ngspice, ringtune
-from .edges import rising_edges
+from .edges import rising_edges, waveform
 from .lock import high_intervals
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -75,15 +75,8 @@ def sample_run():
 # ---------------------------------------------------------------- measurements
 def cycle_charges(time, current, starts, period):
     """Charge of current over [start, start + period) for each start."""
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
+    time, current = waveform(time, current)
     starts = np.asarray(starts, dtype=float)
-    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
-        raise ValueError("time and current must be equal 1-D arrays")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
-        raise ValueError("waveform holds NaN or infinite samples")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time must increase")
     if period <= 0 or starts.size == 0:
         raise ValueError("no cycles to integrate")
     if starts.min() < time[0] or starts.max() + period > time[-1] * (1 + 1e-12):
@@ -777,110 +770,6 @@ def block_figures(folder, header, netlist, vdd, pump_code=16, vctl=0.85, period_
                                           period_s))
 
 
-# ---------------------------------------------------------------- ring gain
-def ring_band(frequencies, target_hz, first=(0, ringtune.BANDS - 1), tries=8):
-    """Band that the band search rule picks, from as few bands as it needs.
-    frequencies(bands) gives each band's frequency at the search vctl. The
-    period of the bank is near linear in the band, so each round runs the two
-    bands around the crossing that a line through the nearest known periods
-    places. Returns (band, {band: Hz} of the bands run)."""
-    known = {}
-
-    def run(bands):
-        bands = sorted(set(bands) - set(known))
-        if bands:
-            known.update(zip(bands, (float(hz) for hz in frequencies(bands))))
-
-    run(first)
-    for _ in range(tries):
-        band = ringtune.search_result(known, target_hz)
-        if band is not None:
-            return band, known
-        below = [band for band in known if known[band] <= target_hz]
-        above = [band for band in known if known[band] > target_hz]
-        if not above:
-            run([ringtune.BANDS - 1])
-            continue
-        if not below:
-            run([0])
-            continue
-        low, high = max(below), min(above)
-        periods = 1 / known[low], 1 / known[high]
-        crossing = low + (periods[0] - 1 / target_hz) / (periods[0] - periods[1]) * (high - low)
-        guess = int(np.clip(np.floor(crossing), low, high - 1))
-        bands = [band for band in (guess, guess + 1) if low < band < high]
-        run(bands or [(low + high) // 2])
-    raise RuntimeError(f"band search for {target_hz:.4g} Hz did not settle")
-
-
-def tune_points_needed(known, target_hz, grid=ringtune.TUNE_VCTL, count=3):
-    """Points of grid not yet in known ({vctl: Hz}) that could still be among
-    the count nearest to target_hz in frequency. Frequency rises with vctl, so
-    a point beyond a known one on the far side of the target is farther."""
-    distance = {vctl: abs(hz - target_hz) for vctl, hz in known.items()}
-    if len(distance) < count:
-        limit = np.inf
-    else:
-        limit = sorted(distance.values())[count - 1]
-    needed = []
-    for vctl in grid:
-        if vctl in known:
-            continue
-        bound = 0.0
-        for other, hz in known.items():
-            if (vctl > other and hz >= target_hz) or (vctl < other and hz <= target_hz):
-                bound = max(bound, distance[other])
-        if bound < limit:
-            needed.append(vctl)
-    return needed
-
-
-def tune_search(frequencies, known, target_hz, grid=ringtune.TUNE_VCTL):
-    """{vctl: Hz} over the points of grid that could be among the three
-    nearest to target_hz, from known and runs of frequencies(vctls): two
-    points in the first run, then one a run, nearest the expected crossing
-    first."""
-    known = dict(known)
-    for attempt in range(len(grid)):
-        needed = tune_points_needed(known, target_hz, grid)
-        if not needed:
-            return known
-        needed = sorted(needed, key=lambda vctl: abs(vctl - crossing(known, target_hz)))
-        needed = needed[:2 if attempt == 0 else 1]
-        known.update(zip(needed, (float(hz) for hz in frequencies(needed))))
-    raise RuntimeError("the tuning points did not settle")
-
-
-def crossing(tuning, target_hz, step=0.15):
-    """vctl where target_hz is expected, from the two known points ({vctl: Hz})
-    nearest to it in frequency, or a step from a lone point."""
-    vctls = sorted(tuning, key=lambda vctl: abs(tuning[vctl] - target_hz))[:2]
-    if len(vctls) == 1:
-        return vctls[0] + (step if tuning[vctls[0]] < target_hz else -step)
-    (v0, v1), (f0, f1) = vctls, (tuning[vctls[0]], tuning[vctls[1]])
-    return v0 + (target_hz - f0) * (v1 - v0) / (f1 - f0)
-
-
-def lock_point(header, netlist, folder, target_hz):
-    """(band, vctl in V, Kvco in Hz/V) where the ring meets target_hz, as
-    ringtune.lock_point finds them, from the fewest ring runs that give the
-    same band and the same three tuning points."""
-    runs = []
-
-    def frequencies(points):
-        runs.append(points)
-        hz, _ = ringtune.simulate(header, netlist, folder, points, name=f"ring{len(runs) - 1}")
-        return hz
-
-    band, search = ring_band(lambda bands: frequencies([(band, ringtune.SEARCH_VCTL)
-                                                        for band in bands]), target_hz)
-    tuning = tune_search(lambda vctls: frequencies([(band, vctl) for vctl in vctls]),
-                         {ringtune.SEARCH_VCTL: search[band]}, target_hz)
-    vctls = sorted(tuning)
-    vctl, kvco = ringtune.vctl_for(vctls, [tuning[value] for value in vctls], target_hz)
-    return band, vctl, kvco
-
-
 # ---------------------------------------------------------------- main
 def trim_step_s(step_a, slope_a):
     """Phase moved by one trim step: its leak over a reference period, at the
@@ -942,7 +831,7 @@ def spur_run(folder, header, netlist, vdd, offset, kvco):
 def nominal(folder, header, netlist, vdd):
     folder = pathlib.Path(folder)
     with workers() as pool:
-        ring = pool.submit(lock_point, header, netlist, folder / "ring", OSC_HZ)
+        ring = pool.submit(ringtune.lock_point, header, netlist, folder / "ring", OSC_HZ)
         tasks = block_tasks(pool, folder, header, netlist, vdd, PUMP_CODE, HOLD_V, 1 / OSC_HZ,
                             trimmed=True)
         spur = pool.submit(lambda: spur_run(folder, header, netlist, vdd,

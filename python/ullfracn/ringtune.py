@@ -378,16 +378,70 @@ def vctl_for(vctl_values, frequencies, target_hz):
     return vctl, float(np.polyval(np.polyder(fit), vctl))
 
 
+def tune_points_needed(known, target_hz, grid=TUNE_VCTL, count=3):
+    """Points of grid not yet in known ({vctl: Hz}) that could still be among
+    the count nearest to target_hz in frequency. Frequency rises with vctl, so
+    a point beyond a known one on the far side of the target is farther."""
+    distance = {vctl: abs(hz - target_hz) for vctl, hz in known.items()}
+    if len(distance) < count:
+        limit = np.inf
+    else:
+        limit = sorted(distance.values())[count - 1]
+    needed = []
+    for vctl in grid:
+        if vctl in known:
+            continue
+        bound = 0.0
+        for other, hz in known.items():
+            if (vctl > other and hz >= target_hz) or (vctl < other and hz <= target_hz):
+                bound = max(bound, distance[other])
+        if bound < limit:
+            needed.append(vctl)
+    return needed
+
+
+def tune_search(frequencies, known, target_hz, grid=TUNE_VCTL):
+    """{vctl: Hz} over the points of grid that could be among the three
+    nearest to target_hz, from known and runs of frequencies(vctls): two
+    points in the first run, then one a run, nearest the expected crossing
+    first."""
+    known = dict(known)
+    for attempt in range(len(grid)):
+        needed = tune_points_needed(known, target_hz, grid)
+        if not needed:
+            return known
+        needed = sorted(needed, key=lambda vctl: abs(vctl - crossing(known, target_hz)))
+        needed = needed[:2 if attempt == 0 else 1]
+        known.update(zip(needed, (float(hz) for hz in frequencies(needed))))
+    raise RuntimeError("the tuning points did not settle")
+
+
+def crossing(tuning, target_hz, step=0.15):
+    """vctl where target_hz is expected, from the two known points ({vctl: Hz})
+    nearest to it in frequency, or a step from a lone point."""
+    vctls = sorted(tuning, key=lambda vctl: abs(tuning[vctl] - target_hz))[:2]
+    if len(vctls) == 1:
+        return vctls[0] + (step if tuning[vctls[0]] < target_hz else -step)
+    (v0, v1), (f0, f1) = vctls, (tuning[vctls[0]], tuning[vctls[1]])
+    return v0 + (target_hz - f0) * (v1 - v0) / (f1 - f0)
+
+
 def lock_point(header, netlist, workdir, target_hz):
     """(band, vctl in V, Kvco in Hz/V) where the ring meets target_hz.
 
     The band search looks at the coarse bands and then only near the
-    crossing, which picks the band that choose_band picks from all 32."""
-    def runs(points, name):
-        return simulate(header, netlist, workdir, points, name=name)[0]
+    crossing, which picks the band that choose_band picks from all 32, and
+    the band is tuned only at the points of TUNE_VCTL that can be among the
+    three that vctl_for fits."""
+    runs = []
 
-    coarse = dict(zip(COARSE_BANDS, runs([(band, SEARCH_VCTL) for band in COARSE_BANDS], "coarse")))
-    band, _ = band_search(runs, coarse, target_hz)
-    frequencies = tune(header, netlist, workdir, band, TUNE_VCTL)
-    vctl, kvco = vctl_for(TUNE_VCTL, frequencies, target_hz)
-    return band, vctl, kvco
+    def frequencies(points, name=None):
+        runs.append(points)
+        return simulate(header, netlist, workdir, points, name=name or f"ring{len(runs) - 1}")[0]
+
+    coarse = dict(zip(COARSE_BANDS, frequencies([(band, SEARCH_VCTL) for band in COARSE_BANDS])))
+    band, search = band_search(frequencies, coarse, target_hz)
+    tuning = tune_search(lambda vctls: frequencies([(band, vctl) for vctl in vctls]),
+                         {SEARCH_VCTL: search[band]}, target_hz)
+    vctls = sorted(tuning)
+    return (band, *vctl_for(vctls, [tuning[value] for value in vctls], target_hz))

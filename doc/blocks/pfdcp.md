@@ -35,12 +35,10 @@ charge session alone without the curve and prints the offset and trim figures on
 signoff accepts such a run for the rows offset and offset_trimmed, whose samples
 need no other figure.
 
-The ring runs give the same band, vctl and Kvco as ringtune.lock_point from fewer
-points. The band search starts from bands 0 and 31 and runs the two bands around
-the crossing that a line through the nearest periods places, until the search rule
-of ringtune.search_result has what it needs (four bands at tt). The tuning runs only
-the vctl points that could be among the three nearest the target, three at tt,
-with the search point at 0.85 V.
+The ring's band, vctl and Kvco near 1.2 GHz come from ringtune.lock_point. Its band
+search runs the coarse bands and then the bands near the crossing, and its tuning
+runs only the vctl points that could be among the three nearest the target, with
+the search point at 0.85 V.
 
 ## 2. Measurements
 
