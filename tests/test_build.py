@@ -179,6 +179,103 @@ def test_osc_frequency_law_and_phase(tmp_path):
     assert values["amplitude"] == pytest.approx(1.0, abs=0.01)
 
 
+def test_turns_law_exact_at_long_steps(tmp_path):
+    """The phase in turns follows the law to 1 ppm with a 200 ps step, and out
+    rises a quarter period in, within the lead of a time point."""
+    build.build_turns(tmp_path)
+    values = ngspice(tmp_path, """\
+        oscillator in turns
+        vdd  VDD 0 1.8
+        vlow slow 0 0.85
+        vhi  fast 0 1.05
+        n1 slow out1 outb1 i1 q1 t1 VDD 0 law
+        n2 fast out2 outb2 i2 q2 t2 VDD 0 law
+        .model law osc_turns f0=1.2e9 v0=0.85 k1=360e6 k2=-200e6
+        .ic v(t1)=-0.25 v(t2)=-0.25
+        .options method=trap
+        .control
+        pre_osdi osc_turns.osdi
+        tran 200p 20n 0 200p
+        meas tran a1 find v(t1) at=10n
+        meas tran b1 find v(t1) at=20n
+        meas tran a2 find v(t2) at=10n
+        meas tran b2 find v(t2) at=20n
+        let slow_hz = (b1 - a1) / 10n
+        let fast_hz = (b2 - a2) / 10n
+        print slow_hz fast_hz
+        meas tran first_rise when v(out1)=0.9 rise=1
+        meas tran amplitude max v(i1) from=15n to=20n
+        .endc
+        .end
+        """)
+    assert values["slow_hz"] == pytest.approx(1.2e9, rel=1e-6)
+    assert values["fast_hz"] == pytest.approx(1.2e9 + 360e6 * 0.2 - 200e6 * 0.04, rel=1e-6)
+    assert values["first_rise"] == pytest.approx(1 / 1.2e9 / 4, abs=0.2e-12)
+    assert values["amplitude"] == pytest.approx(1.0, abs=1e-6)
+
+
+def turns_raw(folder, sources, extra=""):
+    """Time points of a run with one oscillator in turns on vctl, and a
+    pacer on up and dn, with a 200 ps largest step."""
+    build.build_turns(folder)
+    ngspice(folder, f"""\
+        time points
+        vdd  VDD 0 1.8
+        {sources}
+        n1 vctl out outb i q t VDD 0 law
+        .model law osc_turns f0=0.6e9 v0=0.85 k1=300e6
+        npace up dn 0 pace
+        .model pace pulse_pace step=5p
+        rload up 0 1k
+        {extra}
+        .ic v(t)=-0.25
+        .options method=trap
+        .control
+        pre_osdi osc_turns.osdi
+        tran 200p 40n 0 200p
+        write test.raw v(t) v(up) v(dn)
+        .endc
+        .end
+        """)
+    from ullfracn.spiceraw import read_raw
+    return read_raw(Path(folder) / "test.raw")
+
+
+def test_turns_places_a_point_just_after_each_rise(tmp_path):
+    """With vctl swept, the first time point past each whole turn lies within
+    1e-4 turns of it, while the step between edges is far longer."""
+    import numpy as np
+
+    wave = turns_raw(tmp_path, "vctl vctl 0 pwl(0 0.6 40n 1.1)\nvup up 0 0\nvdn dn 0 0")
+    time, turns = np.real(wave["time"]), np.real(wave["v(t)"])
+    assert np.all(np.diff(turns) > 0)
+    whole = np.arange(0, np.floor(turns[-1]) + 1)
+    first = np.searchsorted(turns, whole)
+    past = turns[first] - whole
+    assert whole.size > 20
+    assert np.all(past >= 0) and np.all(past <= 1.05e-4)
+    assert np.max(np.diff(time)) > 150e-12
+
+
+def test_pulse_pace_short_steps_while_inputs_differ(tmp_path):
+    """up alone from 5 to 6 ns is run in steps of 5 ps at most; both high,
+    and both low after them, the steps grow again."""
+    import numpy as np
+
+    sources = ("vctl vctl 0 0.85\n"
+               "vup up 0 pwl(0 0 5n 0 5.005n 1 7n 1 7.005n 0)\n"
+               "vdn dn 0 pwl(0 0 6n 0 6.005n 1 7n 1 7.005n 0)")
+    wave = turns_raw(tmp_path, sources)
+    time = np.real(wave["time"])
+    steps = np.diff(time)
+    alone = (time[1:] > 5.01e-9) & (time[1:] < 6e-9)
+    assert alone.sum() >= 190
+    assert np.max(steps[alone]) <= 5.001e-12
+    together = (time[1:] > 6.1e-9) & (time[1:] < 7e-9)
+    assert np.max(steps[together]) > 50e-12
+    assert np.max(steps[time[1:] > 8e-9]) > 50e-12
+
+
 # ---------------------------------------------------------------- divider
 @pytest.mark.parametrize("latency, intervals", [(0, [10, 10, 13, 13]), (1, [10, 10, 10, 13])])
 def test_divider_latency(tmp_path, latency, intervals):

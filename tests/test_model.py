@@ -399,6 +399,16 @@ def test_scaled_pump_scales_currents_and_keeps_timing():
     assert model.shape_table(scaled) == model.shape_table(reference)
 
 
+def test_scaled_pump_without_offset_slope():
+    """The model's own block figures hold no offset: the rest scales alone."""
+    reference = nominal_figures()
+    scaled = model.scaled_pump(reference, 31)
+    assert "offset_slope_a" not in scaled
+    assert scaled["icp_a"] == pytest.approx(16 * 5.9e-6 * 47 / 32)
+    assert np.allclose(scaled["charge_c"], reference["charge_c"] * 47 / 32)
+    assert scaled["overlap_s"] == reference["overlap_s"]
+
+
 def test_scaled_pump_refuses_missing_or_garbled_figures():
     figures = reference_figures()
     del figures["charge_c"]

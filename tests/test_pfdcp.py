@@ -406,3 +406,41 @@ def test_trim_tables_give_each_code():
     for code in (0, 10, 16, 31):
         assert code_at(pfdcp.TRIM_TABLE.index(code, len(pfdcp.TRIM_CODES))) == code
     assert f"vtrimcode trimcode 0 {len(pfdcp.TRIM_CODES) + 16}" in text
+
+
+# ---------------------------------------------------------------- block figures
+def fake_block_runs(monkeypatch, calls):
+    curve = {"phase_s": np.linspace(0.0, OSC, 9), "charge_c": np.linspace(0.0, 1e-13, 9),
+             "overlap_s": 3e-10}
+
+    def charge(*args):
+        calls.append("offset")
+        return {**curve, "offset_s": 2e-12, "offset_slope_a": 9e-5, "trim_a": (4e-8, np.ones(5))}
+
+    def curve_only(*args):
+        calls.append("curve")
+        return dict(curve)
+
+    currents = {name: np.full(16, 5e-6) for name in ("up_a", "dn_a", "up_b", "dn_b")}
+    monkeypatch.setattr(pfdcp, "charge_figures", charge)
+    monkeypatch.setattr(pfdcp, "curve_figures", curve_only)
+    monkeypatch.setattr(pfdcp, "static_run", lambda *args: (currents, 8e-5))
+    monkeypatch.setattr(pfdcp, "skew_run", lambda *args: 1.5e-12)
+
+
+def test_block_figures_without_offset_runs_the_curve_alone(monkeypatch, tmp_path):
+    calls = []
+    fake_block_runs(monkeypatch, calls)
+    figures = pfdcp.block_figures(tmp_path, "header", "netlist", VDD, offset=False, threads=1)
+    assert calls == ["curve"]
+    assert "offset_s" not in figures and "trim_a" not in figures
+    assert figures["overlap_s"] == 3e-10 and figures["skew_s"] == 1.5e-12
+    assert figures["icp_a"] == 8e-5 and np.allclose(figures["cell_dn_b"], 5e-6)
+
+
+def test_block_figures_with_offset_runs_the_whole_session(monkeypatch, tmp_path):
+    calls = []
+    fake_block_runs(monkeypatch, calls)
+    figures = pfdcp.block_figures(tmp_path, "header", "netlist", VDD)
+    assert calls == ["offset"]
+    assert figures["offset_s"] == 2e-12 and figures["offset_slope_a"] == 9e-5

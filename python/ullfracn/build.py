@@ -18,6 +18,7 @@ DATAPATH_VVP = "datapath.vvp"
 DIVIDER_SO = "divider.so"
 LOGIC_SO = "logic.so"
 OSC_OSDI = "osc.osdi"
+TURNS_OSDI = "osc_turns.osdi"
 
 F_BITS = 20
 
@@ -142,18 +143,23 @@ def build_logic(workdir, top="digital_model", sources=None, parameters=None):
 
 
 # ---------------------------------------------------------------- oscillator
-def build_osc(workdir, source=None):
-    """Compile model/osc.va (or source) into workdir/osc.osdi."""
+def build_osc(workdir, source=None, name=OSC_OSDI):
+    """Compile model/osc.va (or source) into workdir/name."""
     source = Path(source or MODEL / "osc.va").resolve()
     if not source.is_file():
         raise BuildError(f"missing source {source}")
     folder = _folder(workdir)
-    target = folder / OSC_OSDI
+    target = folder / name
     target.unlink(missing_ok=True)
     _run(["openvaf", str(source), "-o", str(target)], folder, "openvaf")
     if not target.is_file():
         raise BuildError(f"openvaf wrote no {target}")
     return target
+
+
+def build_turns(workdir):
+    """Compile the model bench's oscillator and pacer, model/osc_turns.va."""
+    return build_osc(workdir, MODEL / "osc_turns.va", TURNS_OSDI)
 
 
 # ---------------------------------------------------------------- command line

@@ -33,7 +33,8 @@ TABLE_ENTRY    = 16                         # pump-table reset value
 CAL_CYCLES     = 1024
 CAL_VCTL       = (0.5, 0.85, 1.2)
 
-STEP_S         = 5e-12                      # largest time step of a model run
+STEP_S         = 200e-12                    # largest time step of a model run
+PACE_S         = 5e-12                      # largest step in the lone part of a detector pulse
 START_LEAD_S   = 0.0                        # divider ahead of the reference at the start
 DIVIDER_START  = 8                          # oscillator edges to the first divider edge
 RESET_S        = 1e-9
@@ -48,8 +49,8 @@ SPUR_WINDOW_S  = 4.0e-6
 # pump figures, simulated at one code and scaled by the DAC's (code + 16)
 PUMP_REFERENCE = 16
 DAC_OFFSET     = 16
-SCALED_KEYS    = ("cell_up_a", "cell_dn_a", "cell_up_b", "cell_dn_b", "icp_a", "charge_c",
-                  "offset_slope_a")
+SCALED_KEYS    = ("cell_up_a", "cell_dn_a", "cell_up_b", "cell_dn_b", "icp_a", "charge_c")
+SCALED_EXTRA   = ("offset_slope_a",)          # scaled where the figures hold it
 
 # relock
 RELOCK_TARGET_HZ = 18.3 * REF_HZ            # band whose fit sets the step, a loop word's
@@ -158,7 +159,7 @@ def scaled_pump(figures, code, reference=PUMP_REFERENCE):
         raise ValueError(f"block figures hold no {', '.join(missing)}")
     ratio = dac_ratio(code, reference)
     scaled = dict(figures)
-    for key in SCALED_KEYS:
+    for key in (*SCALED_KEYS, *(key for key in SCALED_EXTRA if key in figures)):
         values = np.asarray(figures[key], dtype=float)
         if not np.all(np.isfinite(values)):
             raise ValueError(f"{key} holds values that are not finite")
@@ -566,26 +567,30 @@ aone   [VDD] [one] level_in
 {logic_datapath(words, vdd, cancel=cancel)}
 
 * ---------------------------------------------------------------- oscillator
-* fitted to the ring of band {fit['band']} at this corner; the steep limiter
-* makes the step control resolve every edge that the divider samples
-nosc   vctl osc oscb phase_i phase_q VDD 0 ring_osc
-.model ring_osc osc f0={fit['f0']:.6e} v0={fit['v0']} k1={fit['k1']:.6e} k2={fit['k2']:.6e}
+* fitted to the ring of band {fit['band']} at this corner. A time point falls
+* just after each rising edge, so the bridge to the divider adds no jitter.
+nosc   vctl osc oscb phase_i phase_q phase_t VDD 0 ring_osc
+.model ring_osc osc_turns f0={fit['f0']:.6e} v0={fit['v0']} k1={fit['k1']:.6e} k2={fit['k2']:.6e}
 +      cvctl={RING_VCTL_F:.3g} slope=60
-cosc   osc 0 5f
 aosc   [osc] [d_osc] level_in
 
 * ---------------------------------------------------------------- detectors and pump
 {pump_text(figures, gain)}
 
+* short steps in the lone part of each pulse
+npace_a up_a dn_a 0 pulse_pace
+npace_b up_b dn_b 0 pulse_pace
+.model pulse_pace pulse_pace step={PACE_S:.4g}
+
 * ---------------------------------------------------------------- filter
 xfilt  cp vctl 0 filter
 
-.ic v(phase_i)=-1 v(phase_q)=0 v(vctl)={vctl:.5f} v(cp)={vctl:.5f} v(xfilt.nz)={vctl:.5f}
+.ic v(phase_t)=-0.25 v(vctl)={vctl:.5f} v(cp)={vctl:.5f} v(xfilt.nz)={vctl:.5f}
 +   v(tau_a)=0 v(tau_b)=0
 
 .control
 set num_threads=1
-pre_osdi {build.OSC_OSDI}
+pre_osdi {build.TURNS_OSDI}
 option method=trap
 save {' '.join(saves)}
 tran {step:.4g} {stop:.6g} {save_from:.6g} {step:.4g}
@@ -677,7 +682,7 @@ class Model:
         self.fits = {}
         self.reference = None
         self.runs = 0
-        build.build_osc(self.folder)
+        build.build_turns(self.folder)
         build.build_logic(self.folder, parameters={"START": DIVIDER_START})
 
     # ring
@@ -766,7 +771,8 @@ class Model:
         if self.reference is None:
             self.reference = pfdcp.block_figures(self.folder / f"pump{PUMP_REFERENCE:02d}",
                                                  self.header, self.netlist, self.vdd,
-                                                 pump_code=PUMP_REFERENCE)
+                                                 pump_code=PUMP_REFERENCE, offset=False,
+                                                 threads=1)
         return scaled_pump(self.reference, code)
 
     def calibrated(self, ratio):

@@ -735,12 +735,27 @@ def charge_figures(folder, header, netlist, vdd, vctl, pump_code, period_s=None,
     return figures
 
 
-def block_tasks(pool, folder, header, netlist, vdd, pump_code, vctl, period_s, trimmed=False):
-    """Futures of the block runs on pool: charge session, static, skew."""
+def curve_figures(folder, header, netlist, vdd, vctl, pump_code, period_s):
+    """Charge curve from 0 to period_s and the least overlap, from a charge
+    session that runs the curve alone."""
+    with ChargeBench(folder, header, netlist, vdd, vctl, pump_code) as bench:
+        phases, charges, overlap = bench.run("curve", list(np.linspace(0.0, period_s, CURVE_POINTS)),
+                                             pace_hz=COARSE_PACE)
+    return {"phase_s": phases, "charge_c": charges, "overlap_s": overlap}
+
+
+def block_tasks(pool, folder, header, netlist, vdd, pump_code, vctl, period_s, trimmed=False,
+                offset=True):
+    """Futures of the block runs on pool: charge session, static, skew. Without
+    offset, the charge session runs the curve alone."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    charge = pool.submit(charge_figures, folder, header, netlist, vdd, vctl, pump_code, period_s,
-                         trimmed)
+    if offset:
+        charge = pool.submit(charge_figures, folder, header, netlist, vdd, vctl, pump_code,
+                             period_s, trimmed)
+    else:
+        charge = pool.submit(curve_figures, folder, header, netlist, vdd, vctl, pump_code,
+                             period_s)
     static = pool.submit(static_run, folder, header, netlist, vdd, vctl, pump_code)
     skew_s = pool.submit(skew_run, folder, header, netlist, vdd, vctl, pump_code)
     return charge, static, skew_s
@@ -756,18 +771,21 @@ def block_results(charge, static, skew_s):
     }
 
 
-def workers():
-    """Two threads: each ngspice run is a process of one thread, so the
-    bench keeps two runs going at most."""
-    return concurrent.futures.ThreadPoolExecutor(max_workers=2)
+def workers(count=2):
+    """Threads for the runs: each ngspice run is a process of one thread, so
+    the bench keeps two runs going at most."""
+    return concurrent.futures.ThreadPoolExecutor(max_workers=count)
 
 
-def block_figures(folder, header, netlist, vdd, pump_code=16, vctl=0.85, period_s=1 / 1.2e9):
-    """Figures of the detectors and pump that the model takes, at the corner
-    and sample of the header. Runs its own decks in folder, two at a time."""
-    with workers() as pool:
+def block_figures(folder, header, netlist, vdd, pump_code=16, vctl=0.85, period_s=1 / 1.2e9,
+                  offset=True, threads=2):
+    """Figures of the detectors and pump, at the corner and sample of the
+    header, with the offset, its slope and the trim leaks unless offset is
+    false. The model takes none of those three. Runs its own decks in folder,
+    threads at a time."""
+    with workers(threads) as pool:
         return block_results(*block_tasks(pool, folder, header, netlist, vdd, pump_code, vctl,
-                                          period_s))
+                                          period_s, offset=offset))
 
 
 # ---------------------------------------------------------------- main
