@@ -4,7 +4,7 @@
 
 The model is an ngspice loop built by python/ullfracn/model.py at each corner and mismatch sample. Every part of it is taken from a block simulation made in the same run folder:
 
-- The oscillator is model/osc.va with f = f0 + k1 (vctl - v0) + k2 (vctl - v0)^2 about v0 = 0.85 V. The ring's own transients, with its real next stages, are run at 0.5, 0.7, 0.85, 1.0 and 1.2 V in the band that the band search picks for the word (ringtune on the corner's netlist). f0, k1 and k2 are fitted to the points from 0.7 to 1.0 V, where lock and the relock step lie, because the ring's curve bends more than a quadratic and a fit over the whole range puts the slope at 0.85 V about 10% low. The fit's error at 0.5 and 1.2 V, outside the window, is printed. A 90 fF load stands for the ring's control gate.
+- The oscillator is model/osc_turns.va with f = f0 + k1 (vctl - v0) + k2 (vctl - v0)^2 about v0 = 0.85 V, its phase carried in turns. The ring's own transients, with its real next stages, are run at 0.5, 0.7, 0.85, 1.0 and 1.2 V in the band that the band search picks for the word (ringtune on the corner's netlist). f0, k1 and k2 are fitted to the points from 0.7 to 1.0 V, where lock and the relock step lie, because the ring's curve bends more than a quadratic and a fit over the whole range puts the slope at 0.85 V about 10% low. The fit's error at 0.5 and 1.2 V, outside the window, is printed. A 90 fF load stands for the ring's control gate.
 - The divider, the retime pair and the fractional datapath run in one verilated library through d_cosim (model/digital_model.sv around model/divider_model.sv and rtl/ullfracn_datapath.sv). The word and the modes come in on pins, so one build serves every word and a run can step the word.
 - The two detectors are XSPICE flip-flops whose reset delay gives the measured overlap of the kit detector. div_b is delayed against div_a by the measured A/B skew.
 - The split pump is one behavioural source. Each of the 16 cells carries its own measured UP and DN current on path A and on path B, and its sel line moves it between the paths. While one pulse of a detector is on alone, the current is bent by a table of the time since that pulse began, so that the charge of the pulse follows the measured net charge against phase (an ideal width-times-current detector would hide the spur that a nonlinear pump makes). The curve is measured for positive phase (UP alone), and DN-alone pulses use the same table.
@@ -31,7 +31,7 @@ The verilated library (model/digital_model.sv) meets the rest of the deck on the
 
 ## 3. Runs
 
-Each run starts in lock as far as the fit allows: vctl and both filter capacitors at the fit's voltage for the word, the oscillator on its circle, and the first divider edge on the first reference edge. The reference reaches the detectors from a source with 1 ps edges on breakpoints, so it carries no bridge jitter. The runs of one corner are listed below.
+Each run starts in lock as far as the fit allows: vctl and both filter capacitors at the fit's voltage for the word, the oscillator a quarter turn before its first rising edge, and the first divider edge on the first reference edge. The reference reaches the detectors from a source with 1 ps edges on breakpoints, so it carries no bridge jitter. The runs of one corner are listed below.
 
 | Run | Word | Length | Read |
 |---|---|---|---|
@@ -39,7 +39,7 @@ Each run starts in lock as far as the fit allows: vctl and both filter capacitor
 | relock | the band's frequencies at 0.7 V and 1.0 V, stepped at 0.5 us | 6 us | output edges after the step |
 | phase step | 23.99, divider 100 ps ahead at the start | 2.5 us | output phase at each reference edge |
 
-A sample run (SIGNOFF_SEED set) makes the spur runs alone, with only the bands and the pump figures that they need. The relock and phase-step runs use the band of 18.3 (one of the loop-gain words, so its tuning is run once) and of 23.99. The transient runs go two at a time, as do the noise budget's two words, and the pump's reference run goes beside the ring runs.
+A sample run (SIGNOFF_SEED set) makes the spur runs alone, with only the bands and the pump figures that they need. The relock and phase-step runs use the band of 18.3 (one of the loop-gain words, so its tuning is run once) and of 23.99. The transient runs go two at a time, as do the noise budget's two words, and the pump's reference runs go one at a time beside the ring runs. The model takes no offset, so its pump figures are run without the offset search and the trim leaks.
 
 ## 4. Figures
 
@@ -87,7 +87,12 @@ Note that both responses overshoot by about 10% of the first error, so the settl
 
 ## 7. Time step
 
-The bridge from the oscillator into the verilated divider moves a divider edge to the first time point after the crossing. The model's limiter is steep (slope 60), so the step control places points close to every output edge, and the largest step is 5 ps. The reference and the divider run on events, so the run costs about 12 CPU seconds a simulated microsecond at 1.2 GHz on an idle host.
+The largest step of a model run is 200 ps. Two things would go wrong with a long step, and the model's oscillator file holds a device for each:
+
+- The bridge from the oscillator into the verilated divider moves a divider edge to the first time point after the crossing. The oscillator therefore bounds each step so that a time point falls within 1e-4 turns after every rising edge (0.08 ps at 1.2 GHz), and the out node carries no capacitor that would delay the crossing behind that point.
+- The charge of a detector pulse is misread when its lone part (UP or DN on alone) is crossed by a few long steps. A pacer on each path's UP and DN holds the step to 5 ps while the two differ by more than 10 mV. Both on, and both off, run at the long step.
+
+The oscillator's phase is one integrator in turns. The two-integrator circle of model/osc.va runs (w h)^2/12 slow at a step h under trap, which at 20 ps moved the spur of 23.99 by 1.7 dB. The figures of the bench moved by at most 0.12 dB of spur and none of the row figures otherwise (doc/notes/model-cpu-time.md). A spur run at 23.99 takes about 116 000 time points (1.19 million at the former 5 ps step).
 
 ## 8. Results
 
