@@ -237,14 +237,30 @@ def test_split_devices_by_their_second_stage_share():
     assert len(local) == 1 and len(shared) == 1
 
 
-def test_noise_deck_uses_sparse_and_reads_each_spectrum_plot():
+def test_noise_decks_use_sparse_and_read_each_spectrum_plot():
     word = {"band": 13, "vctl": 0.8}
     levels = [(0.1, 1.7, 0.9), (1.7, 0.1, 0.9)]
-    text = noise.noise_deck("header.spice", "cells.spice", 1.8, word, levels, 16, "noise")
-    assert "set sparse" in text
-    plots = [line.split()[1] for line in text.splitlines() if line.startswith("setplot")]
-    assert plots == ["noise1", "noise3", "noise5", "noise7", "noise9", "noise11"]
-    assert text.count("noise v(") == len(plots)
+    ring, pump = noise.noise_decks("header.spice", "cells.spice", 1.8, word, levels, 16, "noise")
+    for text, plots, writes in ((ring, ["noise1", "noise3", "noise5", "noise7"],
+                                 ["noise_o1_0.raw", "noise_o2_0.raw", "noise_o1_1.raw",
+                                  "noise_o2_1.raw"]),
+                                (pump, ["noise1", "noise3"], ["noise_o3.raw", "noise_fvctl.raw"])):
+        assert "set sparse" in text
+        assert [line.split()[1] for line in text.splitlines() if line.startswith("setplot")] == plots
+        assert [line.split()[1] for line in text.splitlines() if line.startswith("write")] == writes
+        assert text.count("noise v(") == len(plots)
+        assert "vctl  vctl 0 0.80000 ac 1" in text
+
+
+def test_noise_decks_keep_the_pump_out_of_the_ring_deck():
+    word = {"band": 13, "vctl": 0.8}
+    ring, pump = noise.noise_decks("header.spice", "cells.spice", 1.8, word, [(0.1, 1.7, 0.9)], 9,
+                                   "noise")
+    assert "xcp" not in ring and "xflt" not in ring and "stage_current_0" in ring
+    assert "xcp" in pump and "xflt" in pump and "xring " not in pump
+    # code 9 on the pump pins, most significant first
+    assert [line.split()[3] for line in pump.splitlines() if line.startswith("vp")] == \
+        ["0", "1.8", "0", "0", "1.8"]
 
 
 # ---------------------------------------------------------------- worst over words

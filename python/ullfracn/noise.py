@@ -335,21 +335,43 @@ def kick_deck(header, netlist, vdd, band, vctl, period_s, kicks):
     ])
 
 
-def noise_deck(header, netlist, vdd, ring_word, bias_levels, pump_code, prefix):
-    """Ring stage currents at frozen bias points, pump and filter noise, one run."""
+def noise_decks(header, netlist, vdd, ring_word, bias_levels, pump_code, prefix):
+    """Two decks: ring stage currents at frozen bias points, then pump and
+    filter noise. The ring runs without the pump, whose 16 cells make each
+    of its 24 analyses some fifteen times as long, and the two circuits share
+    only ideal sources."""
     band, vctl = ring_word["band"], ring_word["vctl"]
     first, second, third = (f"xring.{node}" for node in RING_NODES)
     code_bits = [(pump_code >> index) & 1 for index in (4, 3, 2, 1, 0)]
     trim_bits = [(PUMP_TRIM >> index) & 1 for index in (4, 3, 2, 1, 0)]
-    lines = [
-        "ring, pump and filter noise",
-        f".include {header}",
-        f".include {netlist}",
-        f"vdd   VDD  0 {vdd}",
-        "",
+
+    def deck(title, circuit, analyses):
+        return "\n".join([
+            title,
+            f".include {header}",
+            f".include {netlist}",
+            f"vdd   VDD  0 {vdd}",
+            f"vctl  vctl 0 {vctl:.5f} ac 1",
+            "",
+            *circuit,
+            "",
+            ".control",
+            "set num_threads=1",
+            "set sparse",
+            *analyses,
+            ".endc",
+            ".end",
+            "",
+        ])
+
+    def noise_lines(output, number, raw):
+        return [f"noise v({output}) vctl {NOISE_SWEEP} 1", f"setplot noise{2 * number - 1}",
+                f"write {raw}"]
+
+    # ring
+    ring = [
         "* ring with its stage outputs held; its next stages, behind the output",
         "* taper, add no noise to the stage outputs and only slow the operating points",
-        f"vctl  vctl 0 {vctl:.5f} ac 1",
         *ring_lines(band, vctl, vdd, loaded=False, started=False),
         f"vs1   {first} h1 0",
         "vh1   h1 0 0",
@@ -358,7 +380,19 @@ def noise_deck(header, netlist, vdd, ring_word, bias_levels, pump_code, prefix):
         f"vh3   {third} 0 0",
         "hs1   o1 0 vs1 1",
         "hs2   o2 0 vs2 1",
-        "",
+    ]
+    analyses, number = [], 0
+    for index, levels in enumerate(bias_levels):
+        analyses += [f"alter vh1 dc={levels[0]:.5f}", f"alter vh2 dc={levels[1]:.5f}",
+                     f"alter vh3 dc={levels[2]:.5f}", "op", "let stage = i(vs1)",
+                     f'echo "stage_current_{index} = $&stage"']
+        for output in ("o1", "o2"):
+            number += 1
+            analyses += noise_lines(output, number, f"{prefix}_{output}_{index}.raw")
+    ring_deck = deck("ring noise at frozen bias points", ring, analyses)
+
+    # pump and filter
+    pump = [
         "* pump with UP and DN of path A on, output held at vctl",
         *[f"vp{4 - k} pump{4 - k} 0 {vdd if bit else 0}" for k, bit in enumerate(code_bits)],
         *[f"vt{4 - k} trim{4 - k} 0 {vdd if bit else 0}" for k, bit in enumerate(trim_bits)],
@@ -372,31 +406,15 @@ def noise_deck(header, netlist, vdd, ring_word, bias_levels, pump_code, prefix):
         "hcp   o3 0 vscp 1",
         "cvnc  vnc 0 1p",
         "",
-        "* filter loaded by a second ring, pump output open",
+        "* filter loaded by a ring, pump output open",
         f"vfb   fbias 0 {vctl:.5f}",
         f"rfb   fbias fin {loopgain.BIAS_OHMS:g}",
         "xflt  fin fvctl 0 filter",
         *ring_lines(band, vctl, vdd, name="xload", control="fvctl", loaded=False, started=False),
-        "",
-        ".control",
-        "set num_threads=1",
-        "set sparse",
     ]
-    analyses = 0
-    for index, levels in enumerate(bias_levels):
-        lines += [f"alter vh1 dc={levels[0]:.5f}", f"alter vh2 dc={levels[1]:.5f}",
-                  f"alter vh3 dc={levels[2]:.5f}", "op", "let stage = i(vs1)",
-                  f'echo "stage_current_{index} = $&stage"']
-        for output in ("o1", "o2"):
-            analyses += 1
-            lines += [f"noise v({output}) vctl {NOISE_SWEEP} 1", f"setplot noise{2 * analyses - 1}",
-                      f"write {prefix}_{output}_{index}.raw"]
-    for output in ("o3", "fvctl"):
-        analyses += 1
-        lines += [f"noise v({output}) vctl {NOISE_SWEEP} 1", f"setplot noise{2 * analyses - 1}",
-                  f"write {prefix}_{output}.raw"]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    analyses = [line for number, output in enumerate(("o3", "fvctl"), 1)
+                for line in noise_lines(output, number, f"{prefix}_{output}.raw")]
+    return ring_deck, deck("pump and filter noise", pump, analyses)
 
 
 def device_spectra(vectors):
@@ -459,7 +477,9 @@ def device_noise(folder, header, netlist, vdd, word, levels, pump_code):
     """Stage currents and per-device spectra at each bias point, pump and filter noise."""
     for old in folder.glob("noise_*.raw"):
         old.unlink()
-    run_ngspice(folder, "noise", noise_deck(header, netlist, vdd, word, levels, pump_code, "noise"))
+    ring_deck, pump_deck = noise_decks(header, netlist, vdd, word, levels, pump_code, "noise")
+    run_ngspice(folder, "noise", ring_deck)
+    run_ngspice(folder, "noise_pump", pump_deck)
     log = (folder / "noise.log").read_text(errors="replace")
 
     stage, first, second = [], [], []
