@@ -246,8 +246,9 @@ def test_noise_decks_use_sparse_and_read_each_spectrum_plot():
                                   "noise_o2_1.raw"]),
                                 (pump, ["noise1", "noise3"], ["noise_o3.raw", "noise_fvctl.raw"])):
         assert "set sparse" in text
-        assert [line.split()[1] for line in text.splitlines() if line.startswith("setplot")] == plots
-        assert [line.split()[1] for line in text.splitlines() if line.startswith("write")] == writes
+        lines = text.splitlines()
+        assert [line.split()[1] for line in lines if line.startswith("setplot")] == plots
+        assert [line.split()[1] for line in lines if line.startswith("write")] == writes
         assert text.count("noise v(") == len(plots)
         assert "vctl  vctl 0 0.80000 ac 1" in text
 

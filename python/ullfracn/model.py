@@ -50,7 +50,7 @@ SPUR_WINDOW_S  = 4.0e-6
 PUMP_REFERENCE = 16
 DAC_OFFSET     = 16
 SCALED_KEYS    = ("cell_up_a", "cell_dn_a", "cell_up_b", "cell_dn_b", "icp_a", "charge_c")
-SCALED_EXTRA   = ("offset_slope_a",)          # scaled where the figures hold it
+SCALED_EXTRA   = ("offset_slope_a",)        # scaled where the figures hold it
 
 # relock
 RELOCK_TARGET_HZ = 18.3 * REF_HZ            # band whose fit sets the step, a loop word's

@@ -739,7 +739,8 @@ def curve_figures(folder, header, netlist, vdd, vctl, pump_code, period_s):
     """Charge curve from 0 to period_s and the least overlap, from a charge
     session that runs the curve alone."""
     with ChargeBench(folder, header, netlist, vdd, vctl, pump_code) as bench:
-        phases, charges, overlap = bench.run("curve", list(np.linspace(0.0, period_s, CURVE_POINTS)),
+        phases, charges, overlap = bench.run("curve",
+                                             list(np.linspace(0.0, period_s, CURVE_POINTS)),
                                              pace_hz=COARSE_PACE)
     return {"phase_s": phases, "charge_c": charges, "overlap_s": overlap}
 

@@ -1,27 +1,63 @@
-# Model: a corner run took over 40 minutes
+# Model: CPU time of a corner run
 
-In the CI run of 2026-12-20 no corner run of the model bench finished within its 40 minutes. The bench now prints the CPU and wall seconds of each stage on standard error. The first profiled run at tt (`signoff sim signoff/ullfracn.toml model --corner tt`, with the detectors and pump already simulated at one code) spent 22 CPU s building the verilated logic, 445 s on the ring (a 32-band search run twice, once for the model's fits and once for the loop gain, and seven tuning points in each of four bands), 555 s on the detectors and pump, and over 440 s on the noise budget's kick run of its first word alone before it was stopped.
+A corner run of the model bench now takes about 260 CPU s at tt and 400 at ff, and a mismatch sample at tt about 230 to 320, on a host that other runs kept at a load of 7 to 10 on 8 cores. Every run below is `signoff sim signoff/ullfracn.toml model` on the schematic, and every figure comes from the model. No run was made on an idle host.
+
+## 1. Profile
+
+The bench prints the CPU and wall seconds of each stage on standard error. The stages of a tt run before and after the changes of section 2 are listed below in CPU seconds (`--corner tt --samples 0`, the same host).
+
+| Stage | Before | After |
+|---|---|---|
+| build of the verilated logic and the oscillator | 14 | 8 |
+| ring search and tuning (24 points) beside the pump's block figures at code 16 | 221 | 157 |
+| loop gain | 3 | 2 |
+| noise budget, two words | 111 | 39 |
+| four spur runs, relock and phase step | 383 | 55 |
+| whole run, CPU (wall) | 725 (401 s) | 259 (169 s) |
+
+The ff run took INSERT_FF_BEFORE CPU s before and 401 CPU s (266 s of wall time) after. At ff the pump's static sweep falls back to gmin stepping at every point, and the ring and pump stage takes 281 CPU s.
+
+A mismatch sample runs the ring for the four spur words, the pump's block figures and the four spur runs. The two samples of `--corner tt --samples 2` took 322 and 227 CPU s after the changes (INSERT_SAMPLE_BEFORE before). Sample 1 tuned four bands (16 points) where sample 2 tuned three, and in both the pump's static sweep fell back to gmin stepping at every point (doc/notes/pfdcp-static-sample-gmin.md), which costs about 25 CPU s against a nominal run.
+
+## 2. Changes
 
 The changes below were made, each for the cost named beside it.
 
 | Change | Cost it cut |
 |---|---|
-| detectors and pump simulated at code 16 only, scaled to each calibrated code (doc/notes/model-pump-scaling.md) | about 555 CPU s for each further code, about five a corner |
-| one band search for the whole run, from bands 0, 8, 16, 24 and 31 and the bands either side of each word's crossing | 32 search points twice, now 12 |
-| the bands used tuned in one deck at 0.5, 0.7, 1.0 and 1.2 V, with the search point as 0.85 V | 7 points a band, now 4 |
-| relock in the band of N.F 18.3, which the loop gain tunes anyway | one band of tuning |
-| noise budget's kick run on the ring without its next stages, 24 kicks in place of 40 (doc/notes/noise-kick-loaded-ring.md) | 440 CPU s a word, now 188 s for both words with their noise runs |
-| noise run on the ring without its next stages | operating points that fell back on source stepping |
-| pump reference beside the ring runs, noise words, spur words, relock and step two at a time | wall time only |
+| model decks at a 200 ps largest step, with the oscillator's phase carried in turns, a time point placed after each rising edge and 5 ps steps in the lone part of each detector pulse (doc/notes/model-time-step.md) | a spur run at 23.99 from 1.19 million time points and 78 s of analysis to 116 000 points and 8 s |
+| ring noise in a deck of its own, without the pump's 16 cells | the noise deck of a word from 25 s to 1.2 s (ring) and 1.7 s (pump and filter) |
+| pump figures of the model without the offset search and the trim leaks, which the model does not take | one DC sweep and two or more one-cycle runs |
+| logic library compiled without optimization | 12.9 s of build to 8.2 s, with no slower spur run (7.1 and 8.0 CPU s for the 23.99 deck with the two libraries) |
+| pump's block runs one at a time beside the ring runs | wall time only, and two ngspice runs at most |
 
-The run at tt afterwards (same command) took 1613 CPU s and 1109 s of wall time on a host with a load of about 9 on 8 cores. Its stages are listed below in CPU seconds.
+The separate ring noise deck gives the same device spectra as the joint one to 0.18% of the total ring noise at any bias point, and every noise figure of the bench moved by at most one unit in its fourth digit.
 
-| Stage | CPU s |
-|---|---|
-| build of the verilated logic and the oscillator | 23 |
-| ring search and tuning (24 points) beside the pump's block figures at code 16 (about 555) | 838 |
-| loop gain | 5 |
-| noise budget, two words | 188 |
-| four spur runs, relock and phase step | 572 |
+## 3. Figures
 
-This is still over the 600 CPU s a corner that the CI budget leaves the bench. The pump's block figures are the largest part, and the spur runs take about 110 CPU s each (1.19 million time points for 5.2 us at 23.99, set by the 5 ps step limit). A sample run makes the ring runs of the spur words, the pump figures and the four spur runs, so it is also over its 300 CPU s.
+The figures that moved at tt are listed below (before and after as in section 1). The bandwidth, peaking, relock time, jitter, cancellation and every band, pump code and fit are unchanged to the printed digits.
+
+| Figure | Before | After |
+|---|---|---|
+| spur_23p99_dbc | -31.15 | -31.23 |
+| spur_12p01_dbc | -33.44 | -33.57 |
+| spur_23p3125_dbc | -54.25 | -54.26 |
+| spur_12p1875_dbc | -48.02 | -47.93 |
+| relock_vctl_v | 1.000 | 0.9998 |
+| ring_f3_corner_mhz_23p99 | 5.187 | 5.188 |
+| step_first_ps | 93.86 | 96.09 |
+| step_peak_ps (time) | -19.13 (0.32 us) | -17.30 (1.52 us) |
+
+INSERT_FF_TABLE
+
+INSERT_SAMPLE_TABLE
+
+The phase step's first error lost about 2 ps with the former 1 ps lag of the oscillator output, and its peak is discussed in doc/notes/model-time-step.md.
+
+## 4. Earlier cut
+
+The first profiled run, in the CI run of 2026-12-20, spent 555 CPU s on the detectors and pump at each calibrated code and 445 s on the ring. Those were cut to one pump code scaled to each calibrated code (doc/notes/model-pump-scaling.md), one band search and tuning deck for the whole run, and the noise budget's kick runs on the bare ring (doc/notes/noise-kick-loaded-ring.md). A run at tt then took 1613 CPU s on a host with a load of about 9.
+
+## 5. Left
+
+The ring's 20 to 26 points (about 4 CPU s each on the loaded host, with about 2.5 s of it loading the cells for each of three decks) and the pump's skew and curve runs are now most of a run. One ngspice session for all the ring decks of a run would save two loads. It was not tried here, since ringtune serves the ring, drift, loop and pfdcp benches as well.

@@ -1,0 +1,16 @@
+# Pump static sweep: gmin stepping at every point of a mismatch sample
+
+The static sweep of the pump's cell currents (one DC sweep of a state index, each point starting from the one before) converges by continuation at tt nominal, with gmin stepping only at its first point. In the mismatch samples of the model bench at tt (`signoff sim signoff/ullfracn.toml model --corner tt --samples 2`, schematic) it fell back to dynamic gmin stepping at 66 of 66 points in sample 1 and 65 in sample 2. The sweep of sample 1 took 41 s of wall time in that run, against about 5 s at tt nominal.
+
+The static deck of sample 1 was rerun by ngspice alone. The attempts and their results are listed below.
+
+| Run of the sample 1 static deck | gmin stepping | User time |
+|---|---|---|
+| ngspice with no init file | 3 points | 5.6 s |
+| ngspice with the sign-off run's init folder (ngbehavior=hsa) | 66 points | 27.5 s |
+| the same, option itl2=400 | 66 points | 42.4 s |
+| the same, option gmin=1e-10 | 66 points | 39.1 s |
+| the same, option rshunt=1e12 | 66 points | 40.1 s |
+| the same, every pin held at the idle state | 66 points | |
+
+With every pin held, the 66 points read the same current to the last digit, so the mismatch is not drawn again at each point, and the sweep simply does not continue from the point before. The cell currents are the same either way. The cause inside ngspice was not found and nothing is changed, so a sample's pump figures cost about 25 CPU s more than a nominal run's. At ff the same sweep falls back to gmin stepping at nominal too (doc/notes/pfdcp-cpu-time.md).
