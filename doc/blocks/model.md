@@ -92,7 +92,7 @@ The largest step of a model run is 200 ps. Two things would go wrong with a long
 - The bridge from the oscillator into the verilated divider moves a divider edge to the first time point after the crossing. The oscillator therefore bounds each step so that a time point falls within 1e-4 turns after every rising edge (0.08 ps at 1.2 GHz), and the out node carries no capacitor that would delay the crossing behind that point.
 - The charge of a detector pulse is misread when its lone part (UP or DN on alone) is crossed by a few long steps. A pacer on each path's UP and DN holds the step to 5 ps while the two differ by more than 10 mV. Both on, and both off, run at the long step.
 
-The oscillator's phase is one integrator in turns. The two-integrator circle of model/osc.va runs (w h)^2/12 slow at a step h under trap, which at 20 ps moved the spur of 23.99 by 1.7 dB. The figures of the bench moved by at most 0.12 dB of spur and none of the row figures otherwise (doc/notes/model-cpu-time.md). A spur run at 23.99 takes about 116 000 time points (1.19 million at the former 5 ps step).
+The oscillator's phase is one integrator in turns. The two-integrator circle of model/osc.va runs (w h)^2/12 slow at a step h under trap, which at 20 ps moved the spur of 23.99 by 1.7 dB. At tt and ff the spurs moved by at most 0.31 dB (12.01 at ff), and the other row figures did not move (doc/notes/model-cpu-time.md). A spur run at 23.99 takes about 116 000 time points (1.19 million at the former 5 ps step).
 
 ## 8. Results
 

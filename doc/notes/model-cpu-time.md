@@ -15,7 +15,7 @@ The bench prints the CPU and wall seconds of each stage on standard error. The s
 | four spur runs, relock and phase step | 383 | 55 |
 | whole run, CPU (wall) | 725 (401 s) | 259 (169 s) |
 
-The ff run took INSERT_FF_BEFORE CPU s before and 401 CPU s (266 s of wall time) after. At ff the pump's static sweep falls back to gmin stepping at every point, and the ring and pump stage takes 281 CPU s.
+The ff runs (`--corner ff --samples 0`) took 771 CPU s (460 s of wall time) before and 401 CPU s (266 s) after. At ff the pump's static sweep falls back to gmin stepping at every point, and the ring and pump stage takes 268 and 281 CPU s in the two runs. The noise budget went from 109 to 44 CPU s and the transient runs from 376 to 59.
 
 A mismatch sample runs the ring for the four spur words, the pump's block figures and the four spur runs. The two samples of `--corner tt --samples 2` took 322 and 227 CPU s after the changes (INSERT_SAMPLE_BEFORE before). Sample 1 tuned four bands (16 points) where sample 2 tuned three, and in both the pump's static sweep fell back to gmin stepping at every point (doc/notes/pfdcp-static-sample-gmin.md), which costs about 25 CPU s against a nominal run.
 
@@ -48,11 +48,22 @@ The figures that moved at tt are listed below (before and after as in section 1)
 | step_first_ps | 93.86 | 96.09 |
 | step_peak_ps (time) | -19.13 (0.32 us) | -17.30 (1.52 us) |
 
-INSERT_FF_TABLE
+The figures that moved at ff are listed below. Again the bandwidth (2.432 MHz), peaking (1.227 dB), relock time (2.88 us), jitter (6.88 ps), cancellation (14.6 dB), bands, pump codes and fits are unchanged.
+
+| Figure | Before | After |
+|---|---|---|
+| spur_23p99_dbc | -39.76 | -39.70 |
+| spur_12p01_dbc | -39.74 | -39.43 |
+| spur_23p3125_dbc | -56.76 | -56.68 |
+| spur_12p1875_dbc | -49.11 | -49.13 |
+| frac_spur_dbc | -39.74 (12.01) | -39.43 (12.01) |
+| relock_vctl_v | 1.000 | 0.9997 |
+| step_first_ps | 95.84 | 98.33 |
+| step_peak_ps (time) | -22.56 (0.32 us) | -16.13 (0.50 us) |
 
 INSERT_SAMPLE_TABLE
 
-The phase step's first error lost about 2 ps with the former 1 ps lag of the oscillator output, and its peak is discussed in doc/notes/model-time-step.md.
+The phase step's first error gained about 2 ps with the former lag of the oscillator output removed. Its peak was not settled in the step at the former deck: the ff phase-step deck of the run before, rerun by ngspice at a 2.5 ps step, read -17.61 ps at 0.50 us, against -22.56 ps at 5 ps, and the deck of the run after read -16.19 ps at a 5 ps step and -16.13 ps at 200 ps (doc/notes/model-time-step.md). The phase step is not a row of the specification.
 
 ## 4. Earlier cut
 

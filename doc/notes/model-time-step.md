@@ -27,4 +27,4 @@ The fourth attempt added a pacer on each path's UP and DN that holds the step to
 
 ## 2. Result
 
-The oscillator and the pacer are in model/osc_turns.va, and the model decks run at a 200 ps largest step. A time point falls within 1e-4 turns (0.08 ps at 1.2 GHz) after each rising edge, and a turn of the phase is never crossed by more than 0.24 turns at 1.2 GHz, so the output edges are read as before. The figures of the whole bench are compared in doc/notes/model-cpu-time.md. Note that the phase step moved (step_peak_ps from -19.13 to -17.30 ps at tt) because its peak lies within a few ps of the 0.5 MHz spur's own swing in a 2.5 us run, and the former 1 ps lag and bridge jitter of the divider edge were enough to move it. It is not a row of the specification.
+The oscillator and the pacer are in model/osc_turns.va, and the model decks run at a 200 ps largest step. A time point falls within 1e-4 turns (0.08 ps at 1.2 GHz) after each rising edge, and a turn of the phase is never crossed by more than 0.24 turns at 1.2 GHz, so the output edges are read as before. The figures of the whole bench are compared in doc/notes/model-cpu-time.md. Note that the phase step's peak moved (step_peak_ps from -19.13 to -17.30 ps at tt and from -22.56 to -16.13 ps at ff), because the former deck had not settled it in the step. The ff phase-step deck of the run before the change, rerun by ngspice at a 2.5 ps step, read -17.61 ps at 0.50 us in place of -22.56 ps at 0.32 us, while the deck after the change read -16.19 ps at 5 ps and -16.13 ps at 200 ps. The phase step is not a row of the specification.
