@@ -9,6 +9,8 @@ The static deck of sample 1 was rerun by ngspice alone. The attempts and their r
 | ngspice with no init file | 3 points | 5.6 s |
 | ngspice with the sign-off run's init folder (ngbehavior=hsa) | 66 points | 27.5 s |
 | the same, option itl2=400 | 66 points | 42.4 s |
+| the same, option itl2=10 | 66 points | 31.1 s |
+| the same, option itl2=5 | stopped unfinished | over 720 s |
 | the same, option gmin=1e-10 | 66 points | 39.1 s |
 | the same, option rshunt=1e12 | 66 points | 40.1 s |
 | the same, every pin held at the idle state | 66 points | |
