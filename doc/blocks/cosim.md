@@ -69,6 +69,8 @@ The parameters and their defaults are listed below.
 
 Under trap the model runs slow by about (2 pi f h)^2 / 12 for a step h, which is 120 ppm at 5 ps. `build_osc` compiles it with OpenVAF into osc.osdi.
 
+The model bench uses model/osc_turns.va in its place, compiled by `build_turns` into osc_turns.osdi. Its module osc_turns takes the same law and parameters less alpha, and carries the phase in turns on an eighth port (turns) between q and VDD, from which i = sin and q = -cos are read. Under trap its frequency has no error from the step. It bounds each step so that a time point falls within lead (1e-4 turns) after every rising edge of out, where a bridge reads it, and .ic v(turns)=-0.25 puts the first rising edge a quarter period after t = 0. The same file holds pulse_pace (ports up, dn and VSS), which holds the step to step (5 ps) while its two inputs differ by more than level (10 mV).
+
 ## 6. Behavioural divider, detectors and pump
 
 model/divider_model.sv is verilated by `build_divider` into divider.so. It takes {mod[4:0], clk} and gives {div_a, div_b}. div_a rises on the oscillator edge that ends an interval and stays high for four oscillator periods, and div_b follows one period later. The divider reads mod three oscillator edges after its own edge. With MOD_LATENCY = 0 the value registered at divider edge k sets the interval from k to k+1, and with 1 it sets the interval from k+1 to k+2. START sets the length of the first interval in oscillator edges.
