@@ -536,10 +536,22 @@ def test_model_search_runs_few_bands_and_tunes_once():
     assert searched
 
 
-def test_comparison_window_holds_the_preset():
-    from ullfracn.model import FIT_WINDOW_V, comparison_window
-    assert comparison_window(0.85) == FIT_WINDOW_V
+def test_comparison_window_is_centred_on_the_preset():
+    from ullfracn.model import comparison_window
     low, high = comparison_window(1.007)
-    assert low == FIT_WINDOW_V[0] and abs(high - 1.107) < 1e-12
-    low, high = comparison_window(0.55)
-    assert abs(low - 0.45) < 1e-12 and high == FIT_WINDOW_V[1]
+    assert abs(low - 0.907) < 1e-12 and abs(high - 1.107) < 1e-12
+    low, high = comparison_window(0.55, reach=0.05)
+    assert abs(low - 0.5) < 1e-12 and abs(high - 0.6) < 1e-12
+
+
+def test_comparison_fit_meets_the_table_at_the_preset():
+    # cubic tuning curve of band 28 at tt, rounded to 1 MHz
+    curve = (-413e6, 215e6, 522e6, 1164e6)
+    vctl = np.linspace(0.5, 1.2, 701)
+    hz = np.polyval(curve, vctl - 0.85)
+    preset = 0.9156
+    wanted = np.polyval(curve, preset - 0.85)
+    wide = model.window_fit(vctl, hz, 28, window=(0.7, preset + 0.1))
+    centred = model.window_fit(vctl, hz, 28, window=model.comparison_window(preset))
+    assert model.law_hz(wide, preset) / wanted - 1 < -150e-6
+    assert abs(model.law_hz(centred, preset) / wanted - 1) < 5e-6

@@ -887,10 +887,10 @@ def step_figures(context, ratio=STEP_WORD, lead=STEP_LEAD_S):
 
 # ---------------------------------------------------------------- loop bench comparison
 def comparison_window(vctl, reach=0.1):
-    """Fit window for the comparison, widened so that the loop's preset lies
-    inside it. At ss the loop presets near 1.007 V, beyond the usual window,
-    and a law extrapolated there ran 464 ppm fast."""
-    return (min(FIT_WINDOW_V[0], vctl - reach), max(FIT_WINDOW_V[1], vctl + reach))
+    """Fit window for the comparison, centred on the loop's preset. A law
+    fitted over the usual window missed the tuning table there by 208 ppm at
+    tt, which the model then saw as a frequency step on top of the phase step."""
+    return (vctl - reach, vctl + reach)
 
 
 def compare_with_loop(folder, header, netlist, vdd, law_v, law_hz, vctl, settle, ratio,
