@@ -27,4 +27,4 @@ The figures below come from the model against the settling run (schematic). Each
 
 The change is kept. At tt the overshoot now agrees within 2.3 ps from 0.22 us on, and the figure is set by one reference cycle of settling time. At ss the miss is in the time of the peak, because the loop's overshoot is flat within 3 ps from 0.40 to 0.56 us.
 
-In both runs the model still falls faster over the first ten cycles, by up to 70 ps at tt and 86 ps at ss. The phase error integrates to zero over the response in both runs (the filter returns to the preset), so a faster fall leaves a smaller overshoot area. At ss the positive area over the first 0.3 us is 81 fs in the model against 95 fs in the settling run, and the tail is shallower by the same share.
+In both runs the model still falls faster over the first ten cycles, by up to 70 ps at tt and 86 ps at ss. The phase error integrates to zero over the response in both runs (the filter returns to the preset), so a faster fall leaves a smaller overshoot area. At ss the positive area over the first 0.3 us is 81 ps·us in the model against 95 ps·us in the settling run, and the tail is shallower by the same share.
