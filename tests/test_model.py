@@ -555,3 +555,82 @@ def test_comparison_fit_meets_the_table_at_the_preset():
     centred = model.window_fit(vctl, hz, 28, window=model.comparison_window(preset))
     assert model.law_hz(wide, preset) / wanted - 1 < -150e-6
     assert abs(model.law_hz(centred, preset) / wanted - 1) < 5e-6
+
+# ---------------------------------------------------------------- lone pulses into the filter
+
+def test_shape_table_reads_the_dn_curve():
+    figures = nominal_figures()
+    figures["phase_dn_s"] = figures["phase_s"]
+    figures["charge_dn_c"] = 0.9 * figures["charge_c"]
+    up = [factor for _, factor in model.shape_table(figures)]
+    down = [factor for _, factor in model.shape_table(figures, "dn")]
+    assert up == pytest.approx([1.0] * 9)
+    assert down == pytest.approx([0.9] * 9)
+
+
+def test_pump_text_gives_dn_its_own_shape():
+    figures = nominal_figures()
+    plain = model.pump_text(figures)
+    assert "shape_dn" not in plain
+    figures["phase_dn_s"] = figures["phase_s"]
+    figures["charge_dn_c"] = 0.9 * figures["charge_c"]
+    text = model.pump_text(figures)
+    assert "bshdn_a shape_dn_a 0 v = pwl(v(tau_a), 0, 0.9," in text
+    assert "(v(shape_dn_b) - 1) * v(db) * min((v(up_b) - v(dn_b)), 0)" in text
+    assert "(v(shape_a) - 1) * v(ua) * max((v(up_a) - v(dn_a)), 0)" in text
+
+
+def test_lone_pulse_sequence_rises_on_both_sides():
+    phases, up, down = model.lone_pulse_sequence((0.0, 0.5e-9, 1.0e-9))
+    assert phases == [0.0, 0.0, 0.5e-9, 1.0e-9, 0.0, -0.5e-9, -1.0e-9]
+    assert [phases[index] for index in up] == [0.0, 0.5e-9, 1.0e-9]
+    assert [phases[index] for index in down] == [0.0, -0.5e-9, -1.0e-9]
+    for widths in ((0.0, 1e-9), (0.0, 1e-9, 0.5e-9), (0.1e-9, 0.5e-9, 1e-9)):
+        with pytest.raises(ValueError):
+            model.lone_pulse_sequence(widths)
+
+
+def test_lone_pulse_curves_count_dn_positive():
+    phases, up, down = model.lone_pulse_sequence((0.0, 0.5e-9, 1.0e-9))
+    # UP at 97 uA, DN at 90 uA, 1 fC of UP offset at zero phase
+    charges = [1e-15 + (97e-6 if phase > 0 else 90e-6) * phase for phase in phases]
+    curves = model.lone_pulse_curves(phases, charges, up, down)
+    assert curves["phase_s"] == pytest.approx([0.0, 0.5e-9, 1.0e-9])
+    assert curves["phase_dn_s"] == pytest.approx([0.0, 0.5e-9, 1.0e-9])
+    assert curves["charge_c"] == pytest.approx([1e-15, 49.5e-15, 98e-15])
+    assert curves["charge_dn_c"] == pytest.approx([-1e-15, 44e-15, 89e-15])
+    figures = {**nominal_figures(), **curves}
+    figures["cell_dn_a"] = np.full(16, 90e-6 / 16)
+    assert [factor for _, factor in model.shape_table(figures, "dn")] == pytest.approx([1.0] * 3)
+
+
+def test_lone_pulse_curves_refuse_bad_charges():
+    phases, up, down = model.lone_pulse_sequence((0.0, 0.5e-9, 1.0e-9))
+    good = [90e-6 * phase for phase in phases]
+    with pytest.raises(ValueError):
+        model.lone_pulse_curves(phases, [-charge for charge in good], up, down)
+    with pytest.raises(ValueError):
+        model.lone_pulse_curves(phases, good[:-1], up, down)
+    with pytest.raises(ValueError):
+        model.lone_pulse_curves(phases, good[:-1] + [float("nan")], up, down)
+
+
+def test_filter_load_puts_the_filter_behind_a_sense_source():
+    from ullfracn import pfdcp
+    block = pfdcp.detectors_and_pump("up_a", "dn_a", "up_b", "dn_b", " ".join(["0"] * 16),
+                                     "VDD 0 0 0 0", "VDD 0 0 0 0", 0.9156)
+    text = model.filter_load(block, 0.9156)
+    assert "vhold out 0" not in text
+    assert "vsense out cpf 0" in text and "xflt   cpf vctl 0 filter" in text
+    assert "ibias vctl VDD 0 bias" in text
+    with pytest.raises(RuntimeError):
+        model.filter_load(block, 0.85)
+
+
+def test_lone_pulse_deck_reads_the_sense_current(tmp_path):
+    phases, _, _ = model.lone_pulse_sequence()
+    text = model.lone_pulse_deck("h.spice", "n.spice", 1.8, 0.9156, 16, phases, "lone.raw")
+    assert text.startswith("lone pulses into the loop filter\n")
+    assert "save i(vsense)" in text and "write lone.raw" in text
+    assert ".ic v(cpf)=0.91560 v(vctl)=0.91560 v(xflt.nz)=0.91560" in text
+    assert text.count("sky130_fd_sc_hd__inv_4") == 3

@@ -440,17 +440,19 @@ def logic_datapath(words, vdd, cancel=True, dither=True, dwa=True):
     return "\n".join(lines)
 
 
-def shape_table(figures):
+def shape_table(figures, side="up"):
     """(tau in ns, factor) pairs that bend the pump current of a lone pulse so
-    that its charge follows the measured charge against phase."""
-    phase = np.asarray(figures["phase_s"], dtype=float)
-    charge = np.asarray(figures["charge_c"], dtype=float)
+    that its charge follows the measured charge against phase. The DN side
+    reads the DN curve, whose charge is counted positive."""
+    suffix = "" if side == "up" else "_dn"
+    phase = np.asarray(figures[f"phase{suffix}_s"], dtype=float)
+    charge = np.asarray(figures[f"charge{suffix}_c"], dtype=float)
     if phase.size < 3 or phase.shape != charge.shape or np.any(np.diff(phase) <= 0):
         raise ValueError("the charge curve needs three or more increasing phases")
     if not charge[-1] > charge[0]:
         raise ValueError("the charge curve does not rise over the period")
     # a local dip is kept, since charge injection can make one near zero phase
-    factor = np.gradient(charge, phase) / float(np.sum(figures["cell_up_a"]))
+    factor = np.gradient(charge, phase) / float(np.sum(figures[f"cell_{side}_a"]))
     if not np.all(np.isfinite(factor)):
         raise ValueError("the charge curve holds values that are not finite")
     return list(zip(phase * 1e9, factor))
@@ -458,13 +460,17 @@ def shape_table(figures):
 
 def pump_text(figures, gain=()):
     """Behavioural detectors and split pump from the measured block figures.
-    gain is [(time, factor), ...] steps of every cell's current."""
+    A lone DN pulse follows the DN charge curve where the figures hold one,
+    else the UP curve. gain is [(time, factor), ...] steps of every cell's
+    current."""
     skew = float(figures["skew_s"])
     delay_a = 1e-12 + max(-skew, 0.0)
     delay_b = 1e-12 + max(skew, 0.0)
     treset = max(float(figures["overlap_s"]) - 1e-12, 1e-12)
-    table = shape_table(figures)
-    pwl = ", ".join(f"{tau:.5g}, {factor:.5g}" for tau, factor in table)
+    pwl = ", ".join(f"{tau:.5g}, {factor:.5g}" for tau, factor in shape_table(figures))
+    both = "charge_dn_c" in figures
+    if both:
+        pwl_dn = ", ".join(f"{tau:.5g}, {factor:.5g}" for tau, factor in shape_table(figures, "dn"))
 
     def weight(path, side):
         currents = figures[f"cell_{side}_{path}"]
@@ -513,6 +519,8 @@ def pump_text(figures, gain=()):
             f" - 0.1 * v(tau_{path}) * (1 - v(up_{path})) * (1 - v(dn_{path}))",
             f"bshape_{path} shape_{path} 0 v = pwl(v(tau_{path}), {pwl})",
         ]
+        if both:
+            lines.append(f"bshdn_{path} shape_dn_{path} 0 v = pwl(v(tau_{path}), {pwl_dn})")
     lines += [
         "",
         "* pump into the filter; a lone pulse follows the measured charge curve",
@@ -521,8 +529,13 @@ def pump_text(figures, gain=()):
     for path in "ab":
         up, down = f"v(u{path})", f"v(d{path})"
         net = f"(v(up_{path}) - v(dn_{path}))"
-        terms.append(f"v(up_{path}) * {up} - v(dn_{path}) * {down} + (v(shape_{path}) - 1)"
-                     f" * ({up} * max({net}, 0) + {down} * min({net}, 0))")
+        if both:
+            terms.append(f"v(up_{path}) * {up} - v(dn_{path}) * {down}"
+                         f" + (v(shape_{path}) - 1) * {up} * max({net}, 0)"
+                         f" + (v(shape_dn_{path}) - 1) * {down} * min({net}, 0)")
+        else:
+            terms.append(f"v(up_{path}) * {up} - v(dn_{path}) * {down} + (v(shape_{path}) - 1)"
+                         f" * ({up} * max({net}, 0) + {down} * min({net}, 0))")
     if gain:
         points = " ".join(f"{when:.12g} {before:.6g} {when + 1e-12:.12g} {factor:.6g}"
                           for (when, factor), (_, before) in zip(gain, [(0.0, 1.0), *gain]))
@@ -893,6 +906,102 @@ def comparison_window(vctl, reach=0.1):
     return (vctl - reach, vctl + reach)
 
 
+LONE_PULSE_S = tuple(step * 0.2e-9 for step in range(9))   # widths of the curves into the filter
+
+
+def filter_load(text, vctl):
+    """Block text of the detectors and pump with the held output replaced by
+    the loop filter and the ring's gate, through a sense source. The bias
+    block's vctl pin moves to vctl, as in the core."""
+    held, bias = f"vhold out 0 {vctl}", "ibias out VDD 0 bias"
+    if held not in text or bias not in text:
+        raise RuntimeError("the block text holds no held output or bias pin to replace")
+    load = (f"vsense out cpf 0\n"
+            f"xflt   cpf vctl 0 filter\n"
+            f"cring  vctl 0 {RING_VCTL_F:.3g}")
+    return text.replace(held, load).replace(bias, "ibias vctl VDD 0 bias")
+
+
+def lone_pulse_deck(header, netlist, vdd, vctl, pump_code, phases, raw):
+    """One reference cycle at each phase, every cell on path A, the pump
+    driving the loop filter from vctl."""
+    period = 1.0 / REF_HZ
+    ref_edges, div_edges = pfdcp.cycle_edges(phases)
+    windows = pfdcp.pace_windows(ref_edges, div_edges, [True] * len(phases))
+    stop = ref_edges[-1] + period - pfdcp.WINDOW_LEAD_S
+    block = pfdcp.detectors_and_pump("up_a", "dn_a", "up_b", "dn_b", " ".join(["0"] * CELLS),
+                                     pfdcp.levels(pump_code, 5),
+                                     pfdcp.levels(pfdcp.TRIM_CODE, 5), vctl)
+    return f"""lone pulses into the loop filter
+.include {header}
+.include {netlist}
+
+* ---------------------------------------------------------------- detectors, pump and filter
+{filter_load(block, vctl)}
+vdd   VDD 0 {vdd}
+
+* ---------------------------------------------------------------- clocks
+{pfdcp.clock_source("ref", "ref", ref_edges, vdd, period / 2)}
+{pfdcp.clock_source("diva", "div_a", div_edges, vdd, period / 2)}
+{pfdcp.clock_source("divb", "div_b", div_edges + 1.0 / pfdcp.OSC_HZ, vdd, period / 2)}
+{pfdcp.clear_source(pfdcp.FIRST_EDGE_S - pfdcp.CLEAR_S, vdd)}
+cwref ref   0 8f
+cwda  div_a 0 4f
+cwdb  div_b 0 4f
+
+{pfdcp.pacer(windows, pfdcp.COARSE_PACE)}
+.ic v(cpf)={vctl:.5f} v(vctl)={vctl:.5f} v(xflt.nz)={vctl:.5f}
+
+.control
+set num_threads=1
+option method=trap
+save i(vsense)
+tran 1p {stop:.6e} 0 {pfdcp.QUIET_STEP_S:.3g}
+write {raw}
+.endc
+.end
+"""
+
+
+def lone_pulse_sequence(widths=LONE_PULSE_S):
+    """Phases of the run: a lead-in cycle, the UP widths rising, then a
+    zero cycle and the DN widths rising, so that every cycle follows one
+    of like width. Returns (phases, UP indices, DN indices)."""
+    widths = [float(width) for width in widths]
+    if len(widths) < 3 or widths[0] != 0 or np.any(np.diff(widths) <= 0):
+        raise ValueError("widths must rise from zero, three or more")
+    phases = [0.0, *widths, 0.0, *(-width for width in widths[1:])]
+    up = list(range(1, len(widths) + 1))
+    down = [len(widths) + 1, *range(len(widths) + 2, len(phases))]
+    return phases, up, down
+
+
+def lone_pulse_curves(phases, charges, up, down):
+    """UP and DN charge curves from the charge of each cycle, DN counted positive."""
+    phases = np.asarray(phases, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if phases.shape != charges.shape or not np.all(np.isfinite(charges)):
+        raise ValueError("one finite charge is needed for each phase")
+    up_curve = charges[up]
+    down_curve = -charges[down]
+    for name, curve in (("UP", up_curve), ("DN", down_curve)):
+        if not curve[-1] > curve[0]:
+            raise ValueError(f"the {name} charge does not grow with the pulse")
+    return {"phase_s": phases[up], "charge_c": up_curve,
+            "phase_dn_s": -phases[down], "charge_dn_c": down_curve}
+
+
+def pump_into_filter(folder, header, netlist, vdd, vctl, pump_code, widths=LONE_PULSE_S):
+    """UP and DN charge curves of lone pulses into the loop filter at vctl."""
+    phases, up, down = lone_pulse_sequence(widths)
+    text = lone_pulse_deck(header, netlist, vdd, vctl, pump_code, phases, "lone.raw")
+    wave = ngspice.run_raw(folder, "lone", text)
+    ref_edges, _ = pfdcp.cycle_edges(phases)
+    charges = pfdcp.cycle_charges(wave["time"], wave["i(vsense)"],
+                                  ref_edges - pfdcp.WINDOW_LEAD_S, 1.0 / REF_HZ)
+    return lone_pulse_curves(phases, charges, up, down)
+
+
 def compare_with_loop(folder, header, netlist, vdd, law_v, law_hz, vctl, settle, ratio,
                       pump_code, band):
     """model_error_pct of the model against the loop bench's settling run.
@@ -900,7 +1009,9 @@ def compare_with_loop(folder, header, netlist, vdd, law_v, law_hz, vctl, settle,
     The model starts as the settling run does (its vctl preset, its word,
     band and pump code), with the divider as far ahead as the settling run's
     output phase shows at its first reference edge, and with the oscillator
-    fitted to the settling run's own tuning table."""
+    fitted to the settling run's own tuning table. Its lone pulses follow
+    the UP and DN charge curves into the loop filter from the preset, since
+    the first cycles of the step are DN pulses of about 1 ns."""
     from .edges import rising_edges
 
     ref_edges = rising_edges(settle["time"], settle["v(ref)"], vdd / 2)
@@ -912,8 +1023,9 @@ def compare_with_loop(folder, header, netlist, vdd, law_v, law_hz, vctl, settle,
     context = Model(folder, header, netlist, vdd)
     fit = window_fit(law_v, law_hz, band, window=comparison_window(vctl))
     stop = float(settle["time"][-1])
-    wave = context.run("loop_start", fit, context.pump(pump_code), [(0.0, ratio)], stop,
-                       lead=lead, vctl=vctl)
+    figures = {**context.pump(pump_code),
+               **pump_into_filter(context.folder / "lone", header, netlist, vdd, vctl, pump_code)}
+    wave = context.run("loop_start", fit, figures, [(0.0, ratio)], stop, lead=lead, vctl=vctl)
     model_times, model_error = reference_phase_error(reference_edges(fit, ratio, lead, stop),
                                                      wave_edges(wave), ratio)
     model = step_response(model_times, model_error)
