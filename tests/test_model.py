@@ -582,9 +582,11 @@ def test_pump_text_gives_dn_its_own_shape():
 
 def test_lone_pulse_sequence_rises_on_both_sides():
     phases, up, down = model.lone_pulse_sequence((0.0, 0.5e-9, 1.0e-9))
-    assert phases == [0.0, 0.0, 0.5e-9, 1.0e-9, 0.0, -0.5e-9, -1.0e-9]
+    assert phases == [0.0, -1.0e-9, -0.5e-9, 0.0, 0.0, 0.5e-9, 1.0e-9]
     assert [phases[index] for index in up] == [0.0, 0.5e-9, 1.0e-9]
     assert [phases[index] for index in down] == [0.0, -0.5e-9, -1.0e-9]
+    # the widest DN cycle is the first after the lead-in
+    assert down[-1] == 1 and up[0] == down[0] + 1
     for widths in ((0.0, 1e-9), (0.0, 1e-9, 0.5e-9), (0.1e-9, 0.5e-9, 1e-9)):
         with pytest.raises(ValueError):
             model.lone_pulse_sequence(widths)

@@ -964,15 +964,17 @@ write {raw}
 
 
 def lone_pulse_sequence(widths=LONE_PULSE_S):
-    """Phases of the run: a lead-in cycle, the UP widths rising, then a
-    zero cycle and the DN widths rising, so that every cycle follows one
-    of like width. Returns (phases, UP indices, DN indices)."""
+    """Phases of the run and the cycles of each curve, widths rising. The DN
+    widths come first, widest from rest and then falling, as in the first
+    cycles of the loop's step. Two zero cycles follow, then the UP widths
+    rising. Returns (phases, UP indices, DN indices)."""
     widths = [float(width) for width in widths]
     if len(widths) < 3 or widths[0] != 0 or np.any(np.diff(widths) <= 0):
         raise ValueError("widths must rise from zero, three or more")
-    phases = [0.0, *widths, 0.0, *(-width for width in widths[1:])]
-    up = list(range(1, len(widths) + 1))
-    down = [len(widths) + 1, *range(len(widths) + 2, len(phases))]
+    count = len(widths)
+    phases = [0.0, *(-width for width in reversed(widths[1:])), 0.0, 0.0, *widths[1:]]
+    down = [count, *reversed(range(1, count))]
+    up = [count + 1, *range(count + 2, len(phases))]
     return phases, up, down
 
 
