@@ -964,10 +964,10 @@ write {raw}
 
 
 def lone_pulse_sequence(widths=LONE_PULSE_S):
-    """Phases of the run and the cycles of each curve, widths rising. The DN
-    widths come first, widest from rest and then falling, as in the first
-    cycles of the loop's step. Two zero cycles follow, then the UP widths
-    rising. Returns (phases, UP indices, DN indices)."""
+    """Phases of the run, and the UP and DN cycles in order of rising width.
+    The DN widths come first, widest from rest and then falling, as in the
+    first cycles of the loop's step. Two zero cycles follow, then the UP
+    widths rising."""
     widths = [float(width) for width in widths]
     if len(widths) < 3 or widths[0] != 0 or np.any(np.diff(widths) <= 0):
         raise ValueError("widths must rise from zero, three or more")

@@ -18,13 +18,73 @@ The wider window of attempt 1 still left the law off the tuning table at the pre
 
 The comparison now fits the law over 0.1 V either side of the preset (model.comparison_window). At tt the law then meets the table within 0.1 ppm at the preset, with a gain of 542.4 against 544.9 MHz/V.
 
-The figures below come from the model against the settling run (schematic). Each model run was started from the saved waveforms of a loop bench run by calling model.compare_with_loop alone, with the tuning table rebuilt from that run's ring and held runs. With the code of attempt 1 this gave 142.86% at tt, the same as the bench.
+The figures below come from the model against the settling run (schematic). Each model run was started from the saved waveforms of a loop bench run by calling model.compare_with_loop alone, with the tuning table rebuilt from that run's ring and held runs. With the code of attempt 1 this gave 142.86% at tt, the same as the bench. The settling runs are listed below.
 
-| Corner | Settling run | Peak, loop and model (ps) | Peak time (us) | Settling time (us) | model_error_pct |
-|---|---|---|---|---|---|
-| tt | idle-host loop run of 2026-12-21 | -90.05, -88.03 | 0.32, 0.32 | 0.14, 0.12 | 14.29 |
-| ss | /tmp/agreement/run1 | -95.91, -87.61 | 0.48, 0.38 | 0.18, 0.16 | 20.83 |
+| Corner | Settling run |
+|---|---|
+| tt | loop bench on the idle host, signoff sim of 2026-12-21 |
+| ss | loop bench, signoff sim of 2026-12-21 (1152 CPU s, 931 s wall on the shared host) |
+| ff | loop bench, signoff sim of 2026-12-21 with the code of this attempt (1737 CPU s, 1498 s wall on the shared host) |
+
+Attempt 2 gave the figures below. The ff figure is the bench's own.
+
+| Corner | Peak, loop and model (ps) | Peak time (us) | Settling time (us) | model_error_pct |
+|---|---|---|---|---|
+| tt | -90.05, -88.03 | 0.32, 0.32 | 0.14, 0.12 | 14.29 |
+| ss | -95.91, -87.61 | 0.48, 0.38 | 0.18, 0.16 | 20.83 |
+| ff | -111.4, -107.3 | 0.26, 0.26 | 0.34, 0.34 | 3.66 |
 
 The change is kept. At tt the overshoot now agrees within 2.3 ps from 0.22 us on, and the figure is set by one reference cycle of settling time. At ss the miss is in the time of the peak, because the loop's overshoot is flat within 3 ps from 0.40 to 0.56 us.
 
-In both runs the model still falls faster over the first ten cycles, by up to 70 ps at tt and 86 ps at ss. The phase error integrates to zero over the response in both runs (the filter returns to the preset), so a faster fall leaves a smaller overshoot area. At ss the positive area over the first 0.3 us is 81 ps·us in the model against 95 ps·us in the settling run, and the tail is shallower by the same share.
+In every run the model still falls faster over the first ten cycles, by up to 70 ps at tt and 86 ps at ss. The phase error integrates to zero over the response in both runs (the filter returns to the preset), so a faster fall leaves a smaller overshoot area. At ss the positive area over the first 0.3 us is 81 ps·us in the model against 95 ps·us in the settling run, and the tail is shallower by the same share.
+
+## Attempt 3: lone pulses into the loop filter, both sides
+
+The faster fall comes from the pump's charge in the first cycles, where the divider leads by about 1 ns and every cell is on path A. Two effects were found:
+
+- the model gave a lone DN pulse the shape of the UP charge curve, scaled by the DN cell currents. Into an output held at 0.9156 V at tt, a 1 ns DN pulse delivered 91 fC and a 1 ns UP pulse 97 fC;
+- in the loop the pump drives the filter. During the first 1 ns DN pulse at tt, out falls 33 mV while dump lags, and the buses that reach out at the end of the pulse bring back about 7 fC from dump (the mechanism of the note "Pump charge remembered the previous cycle"). The settling run's first cycle delivered 83.3 fC, against 96.0 fC in the model of attempt 2.
+
+These charges come from the pump current, rebuilt from the filter's node voltages with nominal R and C, in a rerun of the settling deck at tt to 0.8 us with cpout saved and in a model run with the filter nodes saved. The charges of lone pulses come from diagnostic runs of the detectors and pump alone (schematic). Into the filter, the same 1 ns DN pulse delivered 85.1 fC from rest and 88.1 and 90.5 fC in the next two cycles.
+
+The comparison now runs one more deck (model.lone_pulse_deck): both detectors, the pump and its bias as in the pump bench, with the held output replaced by the loop filter behind a sense source (model.filter_load), every cell on path A, from the preset. It gives one reference cycle at each width from 0 to 1.6 ns in 0.2 ns steps on each side (model.pump_into_filter). The model's pump follows the UP curve for lone UP pulses and the DN curve for lone DN pulses (model.pump_text). Without a DN curve in the figures the pump text is unchanged, so the model bench is not affected. In this attempt the UP widths ran first, rising, and the DN widths after them, rising.
+
+| Corner | Peak, loop and model (ps) | Peak time (us) | Settling time (us) | model_error_pct |
+|---|---|---|---|---|
+| tt | -90.05, -96.63 | 0.32, 0.32 | 0.14, 0.12 | 14.29 |
+| ss | -95.91, -91.86 | 0.48, 0.50 | 0.18, 0.18 | 4.22 |
+| ff | -111.39, -114.34 | 0.26, 0.32 | 0.34, 0.40 | 23.08 |
+
+A check with both curves taken into a held output gave 14.29% at tt and 20.83% at ss, so at ss the gain comes from the filter, not from the DN curve alone. Attempt 3 was replaced by attempt 4.
+
+## Attempt 4: DN curve from rest, widest first
+
+The step itself starts from rest with its widest DN pulse, and the pulses then narrow. The first pulse from rest delivers about 3 fC less than the next one of the same width, so the DN widths now run first, the widest straight after the lead-in cycle and then falling. Two zero cycles follow, then the UP widths rising (model.lone_pulse_sequence).
+
+| Corner | Peak, loop and model (ps) | Peak time (us) | Settling time (us) | model_error_pct |
+|---|---|---|---|---|
+| tt | -90.05, -90.54 | 0.32, 0.32 | 0.14, 0.14 | 0.55 |
+| ss | -95.91, -89.10 | 0.48, 0.40 | 0.18, 0.18 | 16.67 |
+| ff | -111.39, -110.50 | 0.26, 0.32 | 0.34, 0.34 | 23.08 |
+
+The difference of the two phase errors over the first 1 us, cycle by cycle, is listed below for each attempt (root mean square, with the largest in parentheses, in ps).
+
+| Corner | Attempt 2 | Attempt 3 | Attempt 4 |
+|---|---|---|---|
+| tt | 21.4 (70.4) | 17.8 (50.7) | 15.2 (52.8) |
+| ss | 32.8 (85.7) | 13.9 (34.8) | 15.8 (37.3) |
+| ff | 18.5 (65.1) | 14.3 (32.2) | 8.9 (32.2) |
+
+Attempt 4 is kept, because it brings the two responses closest at every corner. The figure is still missed at ff, by the time of the peak.
+
+The pump curves of this comparison are not those of the model bench, which still gives both sides the UP curve into a held output. model_error_pct therefore checks the model with the comparison's own pump curves, and the rows of the model bench do not yet take them.
+
+## Analysis: the figure where the overshoot is near 10%
+
+Two of the three terms of the figure jump by a reference cycle or more for a change of a few ps in the response.
+
+The settling time is the first entry into the 10% band unless the overshoot leaves it, and then the end of the overshoot, two to three times later. The settling runs overshoot by 9.09% of the first error at tt, 8.95% at ss and 10.72% at ff, that is 9.0 and 11.3 ps inside the band and 7.5 ps outside it. Where the first entry decides, one reference cycle (20 ns) is 14% of the settling run's 0.14 us at tt and 11% of 0.18 us at ss, so a second cycle fails the row.
+
+The time of the peak is read on an overshoot that stays within a few ps of its peak for several cycles, with a cycle-to-cycle ripple of 4 to 6 ps from the fractional residue. At ss the settling run stays within 3 ps of its peak (-95.91 ps at 0.48 us) from 0.40 to 0.56 us. At ff it reaches -111.39 ps at 0.26 us and -108.30 ps at 0.32 us, 3.1 ps apart and 23% of the peak time apart. The row allows 0.096 us at ss and 0.052 us at ff.
+
+To hold the row at every corner the model must therefore follow the settling run's phase error within about 1.5 ps near the peak, 0.15% of the first error. That is 0.14 fC of charge in a cycle at 95 uA, against 2 to 6 fC of dump memory in the pump (5.8 fC in a zero cycle after a 1.6 ns UP pulse at tt, in the lone-pulse run of attempt 3) and the 3 fC difference between a first pulse from rest and the next. In attempts 2 to 4 each corner was met by some attempt, but no attempt met all three. Every miss is in the time of the peak, and in each the model's error at a time inside the row's limit lies within 1.7 ps of its peak (0.16 ps at ss in attempt 2, 1.7 ps at ff in attempt 3 and 1.2 ps at ff in attempt 4).
