@@ -10,7 +10,7 @@ JOBS    ?= 4
 NF      ?=
 LOOPDIR := $(BUILD)/signoff/ullfracn.sim.loop/spec/loop/tt
 
-.PHONY: all setup netlists model test loop loop-whole logic logic-fits model-run pump-scaling spur-compare drift plots noise-plot crossings signoff clean
+.PHONY: all setup netlists model test loop loop-whole logic logic-fits model-run agreement pump-scaling spur-compare drift plots noise-plot crossings signoff clean
 
 all: netlists model
 
@@ -63,6 +63,10 @@ plots: setup
 # the model bench at tt
 model-run: setup netlists model
 	signoff sim signoff/ullfracn.toml model --corner tt --samples 0
+
+# the model comparison alone, from a saved loop bench run: make agreement RUN=FOLDER
+agreement: setup
+	$(PYTHON) -m ullfracn.agreement $(RUN)
 
 # block figures at pump codes 0 and 31 against those scaled from code 16
 pump-scaling: setup netlists
