@@ -18,7 +18,7 @@ The wider window of attempt 1 still left the law off the tuning table at the pre
 
 The comparison now fits the law over 0.1 V either side of the preset (model.comparison_window). At tt the law then meets the table within 0.1 ppm at the preset, with a gain of 542.4 against 544.9 MHz/V.
 
-The figures below come from the model against the settling run (schematic). Each model run was started from the saved waveforms of a loop bench run by calling model.compare_with_loop alone, with the tuning table rebuilt from that run's ring and held runs. With the code of attempt 1 this gave 142.86% at tt, the same as the bench. The settling runs are listed below.
+The figures below come from the model against the settling run (schematic). Each model run was started from the saved waveforms of a loop bench run by calling model.compare_with_loop alone, with the tuning table rebuilt from that run's ring and held runs. With the code of attempt 1 this gave 142.86% at tt, the same as the bench. The same comparison is now `make agreement RUN=FOLDER`, with FOLDER a corner folder of a loop bench run. The settling runs are listed below.
 
 | Corner | Settling run |
 |---|---|
@@ -34,7 +34,7 @@ Attempt 2 gave the figures below. The ff figure is the bench's own.
 | ss | -95.91, -87.61 | 0.48, 0.38 | 0.18, 0.16 | 20.83 |
 | ff | -111.4, -107.3 | 0.26, 0.26 | 0.34, 0.34 | 3.66 |
 
-The change is kept. At tt the overshoot now agrees within 2.3 ps from 0.22 us on, and the figure is set by one reference cycle of settling time. At ss the miss is in the time of the peak, because the loop's overshoot is flat within 3 ps from 0.40 to 0.56 us.
+The change is kept. At tt the overshoot now agrees within 2.3 ps from 0.22 us on, and the figure is set by one reference cycle of settling time. At ss the miss is in the time of the peak, because the loop's overshoot stays within 3 ps of its peak from 0.40 to 0.50 us.
 
 In every run the model still falls faster over the first ten cycles, by up to 70 ps at tt and 86 ps at ss. The phase error integrates to zero over the response in both runs (the filter returns to the preset), so a faster fall leaves a smaller overshoot area. At ss the positive area over the first 0.3 us is 81 ps·us in the model against 95 ps·us in the settling run, and the tail is shallower by the same share.
 
@@ -47,7 +47,7 @@ The faster fall comes from the pump's charge in the first cycles, where the divi
 
 These charges come from the pump current, rebuilt from the filter's node voltages with nominal R and C, in a rerun of the settling deck at tt to 0.8 us with cpout saved and in a model run with the filter nodes saved. The charges of lone pulses come from diagnostic runs of the detectors and pump alone (schematic). Into the filter, the same 1 ns DN pulse delivered 85.1 fC from rest and 88.1 and 90.5 fC in the next two cycles.
 
-The comparison now runs one more deck (model.lone_pulse_deck): both detectors, the pump and its bias as in the pump bench, with the held output replaced by the loop filter behind a sense source (model.filter_load), every cell on path A, from the preset. It gives one reference cycle at each width from 0 to 1.6 ns in 0.2 ns steps on each side (model.pump_into_filter). The model's pump follows the UP curve for lone UP pulses and the DN curve for lone DN pulses (model.pump_text). Without a DN curve in the figures the pump text is unchanged, so the model bench is not affected. In this attempt the UP widths ran first, rising, and the DN widths after them, rising.
+The comparison now runs one more deck (model.lone_pulse_deck): both detectors, the pump and its bias as in the pump bench, with the held output replaced by the loop filter behind a sense source (model.filter_load), every cell on path A, from the preset. It gives one reference cycle at each width from 0 to 1.6 ns in 0.2 ns steps on each side (model.pump_into_filter). The model's pump follows the UP curve for lone UP pulses and the DN curve for lone DN pulses (model.pump_text). Without a DN curve in the figures the pump text is unchanged, so the model bench is not affected. In this attempt the UP widths ran first, rising, and the DN widths after them, rising. The deck took 46 CPU s at tt on the shared host (load 9).
 
 | Corner | Peak, loop and model (ps) | Peak time (us) | Settling time (us) | model_error_pct |
 |---|---|---|---|---|
@@ -85,6 +85,6 @@ Two of the three terms of the figure jump by a reference cycle or more for a cha
 
 The settling time is the first entry into the 10% band unless the overshoot leaves it, and then the end of the overshoot, two to three times later. The settling runs overshoot by 9.09% of the first error at tt, 8.95% at ss and 10.72% at ff, that is 9.0 and 11.3 ps inside the band and 7.5 ps outside it. Where the first entry decides, one reference cycle (20 ns) is 14% of the settling run's 0.14 us at tt and 11% of 0.18 us at ss, so a second cycle fails the row.
 
-The time of the peak is read on an overshoot that stays within a few ps of its peak for several cycles, with a cycle-to-cycle ripple of 4 to 6 ps from the fractional residue. At ss the settling run stays within 3 ps of its peak (-95.91 ps at 0.48 us) from 0.40 to 0.56 us. At ff it reaches -111.39 ps at 0.26 us and -108.30 ps at 0.32 us, 3.1 ps apart and 23% of the peak time apart. The row allows 0.096 us at ss and 0.052 us at ff.
+The time of the peak is read on an overshoot that stays within a few ps of its peak for several cycles, with a cycle-to-cycle ripple of 4 to 6 ps from the fractional residue. At ss the settling run stays within 3 ps of its peak (-95.91 ps at 0.48 us) from 0.40 to 0.50 us. At ff it reaches -111.39 ps at 0.26 us and -108.30 ps at 0.32 us, 3.1 ps apart and 23% of the peak time apart. The row allows 0.096 us at ss and 0.052 us at ff.
 
 To hold the row at every corner the model must therefore follow the settling run's phase error within about 1.5 ps near the peak, 0.15% of the first error. That is 0.14 fC of charge in a cycle at 95 uA, against 2 to 6 fC of dump memory in the pump (5.8 fC in a zero cycle after a 1.6 ns UP pulse at tt, in the lone-pulse run of attempt 3) and the 3 fC difference between a first pulse from rest and the next. In attempts 2 to 4 each corner was met by some attempt, but no attempt met all three. Every miss is in the time of the peak, and in each the model's error at a time inside the row's limit lies within 1.7 ps of its peak (0.16 ps at ss in attempt 2, 1.7 ps at ff in attempt 3 and 1.2 ps at ff in attempt 4).
