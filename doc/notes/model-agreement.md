@@ -47,7 +47,7 @@ The faster fall comes from the pump's charge in the first cycles, where the divi
 
 These charges come from the pump current, rebuilt from the filter's node voltages with nominal R and C, in a rerun of the settling deck at tt to 0.8 us with cpout saved and in a model run with the filter nodes saved. The charges of lone pulses come from diagnostic runs of the detectors and pump alone (schematic). Into the filter, the same 1 ns DN pulse delivered 85.1 fC from rest and 88.1 and 90.5 fC in the next two cycles.
 
-The comparison now runs one more deck (model.lone_pulse_deck): both detectors, the pump and its bias as in the pump bench, with the held output replaced by the loop filter behind a sense source (model.filter_load), every cell on path A, from the preset. It gives one reference cycle at each width from 0 to 1.6 ns in 0.2 ns steps on each side (model.pump_into_filter). The model's pump follows the UP curve for lone UP pulses and the DN curve for lone DN pulses (model.pump_text). Without a DN curve in the figures the pump text is unchanged, so the model bench is not affected. In this attempt the UP widths ran first, rising, and the DN widths after them, rising. The deck took 46 CPU s at tt on the shared host (load 9).
+The comparison now runs one more deck (model.lone_pulse_deck): both detectors, the pump and its bias as in the pump bench, with the held output replaced by the loop filter behind a sense source (model.filter_load), every cell on path A, from the preset. It gives one reference cycle at each width from 0 to 1.6 ns in 0.2 ns steps on each side (model.pump_into_filter). The model's pump follows the UP curve for lone UP pulses and the DN curve for lone DN pulses (model.pump_text). Without a DN curve in the figures the pump text is unchanged, so the model bench is not affected. In this attempt the UP widths ran first, rising, and the DN widths after them, rising.
 
 | Corner | Peak, loop and model (ps) | Peak time (us) | Settling time (us) | model_error_pct |
 |---|---|---|---|---|
@@ -59,7 +59,7 @@ A check with both curves taken into a held output gave 14.29% at tt and 20.83% a
 
 ## Attempt 4: DN curve from rest, widest first
 
-The step itself starts from rest with its widest DN pulse, and the pulses then narrow. The first pulse from rest delivers about 3 fC less than the next one of the same width, so the DN widths now run first, the widest straight after the lead-in cycle and then falling. Two zero cycles follow, then the UP widths rising (model.lone_pulse_sequence).
+The step itself starts from rest with its widest DN pulse, and the pulses then narrow. The first pulse from rest delivers about 3 fC less than the next one of the same width, so the DN widths now run first, the widest straight after the lead-in cycle and then falling. Two zero cycles follow, then the UP widths rising (model.lone_pulse_sequence). The deck of 19 cycles took 46 CPU s at tt on the shared host (load 9).
 
 | Corner | Peak, loop and model (ps) | Peak time (us) | Settling time (us) | model_error_pct |
 |---|---|---|---|---|
