@@ -67,6 +67,8 @@ The step itself starts from rest with its widest DN pulse, and the pulses then n
 | ss | -95.91, -89.10 | 0.48, 0.40 | 0.18, 0.18 | 16.67 |
 | ff | -111.39, -110.50 | 0.26, 0.32 | 0.34, 0.34 | 23.08 |
 
+The loop bench at tt with this attempt (signoff sim of 2026-12-21, 1189 CPU s and 1005 s wall on the shared host, against 1154 CPU s and 873 s wall for the idle-host run of attempt 1) gave 0.38%, with a model peak of -90.39 ps at 0.32 us and settling at 0.14 us. The model run from the saved waveform gave 0.55% because it took the block figures of an earlier pump run, whose cell currents differ from the bench's by 20 ppm. The model comparison took 155 s wall in the bench.
+
 A variant that ran the first DN cycle from rest at the step's own first width (990.8 ps at tt) brought the first cycles closer at tt, but its DN charge rose at 48 uA between 0.99 and 1.2 ns and at 121 uA between 1.2 and 1.4 ns, because its points followed different cycles. The model then overshot to -96.61 ps against -90.05 ps, and the figure at tt was 7.29%. It was tried at tt only and not kept.
 
 The difference of the two phase errors over the first 1 us, cycle by cycle, is listed below for each attempt (root mean square, with the largest in parentheses, in ps).
