@@ -55,7 +55,7 @@ unmet are listed with their reasons in `signoff/pending`, which CI prints.
 | Divider intervals with the wrong count, ten cycles on transistors | 0 | 0 of 9 | 0 of 9 | 0 of 9 | schematic, loop bench transistor run |
 | Change of the C1 voltage over ten cycles, divider 1 ns ahead | below 0 | -3.28 mV | -6.27 mV | -3.21 mV | schematic, loop bench transistor run |
 | Supply power of the analog loop at 1.2 GHz | ≤ 40 mW | 4.63 mW | 3.36 mW | 5.51 mW | schematic, loop bench transistor run (logic not counted) |
-| Model against the settling run (peak, its time, settling) | ≤ 20% | **142.9%** | **144.4%** | 17.7% | loop bench, model from the settling run's start; missed |
+| Model against the settling run (peak, its time, settling) | ≤ 20% | 0.38% | 16.67% | **23.08%** | loop bench at tt; at ss and ff the model from the loop bench's saved settling run (make agreement), 2026-12-21; missed |
 | Locked vctl, band (N.F 23.99) | 0.6 to 1.1 V (plan) | 0.915 V, 28 | 1.007 V, 31 | 0.836 V, 23 | loop bench settling run |
 | Least time from a sel edge to a detector pulse | ≥ 3 ns | 8.26 ns | 7.93 ns | 8.27 ns | loop bench, both runs |
 | Devices in the whole loop deck | < 850 | 810 | 810 | 810 | loop bench |
@@ -71,8 +71,8 @@ jitter and cancellation are noise-budget estimates. The fractional spur is
 the one row of the model that is missed: it is the first figure made on the
 measured pump figures, and its cause is not yet found
 (doc/notes/model-frac-spur-tt.md). The model's agreement with the settling
-run is missed at tt and ss mostly on the settling time, because the loop's
-overshoot lies at the 10% band that defines it
+run is missed at ff on the time of the peak, because the loop's overshoot
+holds within a few ps of its peak over several reference cycles
 (doc/notes/model-agreement.md).
 
 The loop bench makes the two runs that the specification allows where the
@@ -90,6 +90,9 @@ whole transistor loop would take over 30 minutes a corner:
 
 The loop bench also runs the model from the settling run's start, beside
 the transistor run, and prints model_error_pct (`--no-model` leaves it out).
+For that run the model's pump follows UP and DN charge curves of lone pulses
+into the loop filter, from one more deck at the preset. `make agreement
+RUN=FOLDER` repeats the comparison alone from a saved loop bench run.
 The whole transistor deck for 2.5 us is `make loop-whole` (bench
 loop_whole, not in CI). The settling run at tt is plotted in
 `doc/plots/lock_tt.png`, one near the bottom of the range (N.F 12.37, `make
