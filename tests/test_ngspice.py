@@ -44,3 +44,15 @@ def test_session_fails_on_a_broken_deck(tmp_path):
         with ngspice.Session(tmp_path, "bad", RC.replace("c1 b 0 1p", "x1 b 0 nosuchcell")) \
                 as session:
             session.command(["tran 10p 4n"])
+
+
+MEASURED = RC.replace(".end\n", ".meas tran late when v(b)=0.5 rise=1 td=3.5n\n.end\n")
+
+
+def test_session_takes_an_allowed_failure_and_no_other(tmp_path):
+    with ngspice.Session(tmp_path, "allowed", MEASURED, allowed=[r"measure\s+late\b", r"\.meas tran late .*failed"]) \
+            as session:
+        session.command(["tran 10p 4n"])
+    with pytest.raises(RuntimeError):
+        with ngspice.Session(tmp_path, "refused", MEASURED) as session:
+            session.command(["tran 10p 4n"])

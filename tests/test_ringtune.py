@@ -2,6 +2,9 @@
 # test_ringtune.py : tuning-run sizing, nodesets and band search runs
 # ==========================================================================
 
+import pathlib
+import re
+
 import numpy as np
 import pytest
 
@@ -180,3 +183,164 @@ def test_crossing_from_one_and_two_points():
     assert ringtune.crossing({0.85: 1.1e9}, 1.2e9) == pytest.approx(1.0)
     assert ringtune.crossing({0.85: 1.3e9}, 1.2e9) == pytest.approx(0.7)
     assert ringtune.crossing({0.85: 1.1e9, 1.0: 1.3e9}, 1.2e9) == pytest.approx(0.925)
+
+
+# ---------------------------------------------------------------- sessions
+class FakeSession:
+    """Stands in for ngspice: each tran writes a sine at ring_hz of its point."""
+
+    def __init__(self, folder, name, text, allowed=()):
+        self.folder = pathlib.Path(folder)
+        self.name = name
+        self.text = text
+        self.allowed = allowed
+        self.sent = []
+        self.levels = {}
+        self.vctl = None
+        self.run = None
+
+    def command(self, lines):
+        self.sent.append(list(lines))
+        for line in lines:
+            if match := re.fullmatch(r"alter vb(\d) dc=(\S+)", line):
+                self.levels[int(match.group(1))] = float(match.group(2)) > 0
+            elif match := re.fullmatch(r"alter vctl dc=(\S+)", line):
+                self.vctl = float(match.group(1))
+            elif match := re.fullmatch(r"tran (\S+) (\S+) 0 \S+", line):
+                step, stop = float(match.group(1)), float(match.group(2))
+                band = sum(self.levels[bit] << bit for bit in range(5))
+                time = np.arange(0, stop, step)
+                out = 0.9 + 0.9 * np.sin(2 * np.pi * ring_hz(band, self.vctl) * time)
+                self.run = np.column_stack([time, out, time, np.full(time.shape, -1e-3)])
+            elif match := re.fullmatch(r"wrdata (\S+) v\(out\) i\(vddr\)", line):
+                np.savetxt(self.folder / match.group(1), self.run)
+        return ""
+
+    def close(self):
+        return 0
+
+    def __exit__(self, kind, value, trace):
+        return False
+
+
+def test_session_runs_each_point_and_reads_its_frequency(monkeypatch, tmp_path):
+    monkeypatch.setattr(ringtune, "Session", FakeSession)
+    session = ringtune.TuningSession("h.spice", "n.spice", tmp_path, "corner", vdd=1.71, temp=-40.0,
+                                     nodeset={"iref": 0.93, "vctl": 0.85})
+    points = [(3, 0.5), (29, 1.2)]
+    hz, watts = session.run(points)
+    assert hz == pytest.approx([ring_hz(3, 0.5), ring_hz(29, 1.2)], rel=2e-3)
+    assert watts == pytest.approx([1.71e-3, 1.71e-3], rel=1e-6)
+
+    # the second run is sized from guesses and keeps its own files
+    guesses = [ring_hz(17, 0.85)]
+    hz, _ = session.run([(17, 0.85)], guesses)
+    assert hz == pytest.approx(guesses, rel=2e-3)
+    assert (tmp_path / "corner_0_1.txt").is_file() and (tmp_path / "corner_1_0.txt").is_file()
+
+    fake = session.session
+    assert ".nodeset v(iref)=0.93" in fake.text and ".control" not in fake.text
+    setup = fake.sent[0]
+    assert all(option in setup for option in ringtune.FAST_OPTIONS)
+    assert "option temp=-40" in setup and "save v(out) i(vddr) i(vctl)" in setup
+    assert len(fake.sent) == 1 + 3
+
+
+def test_session_refuses_a_short_guess_list_and_a_missing_file(monkeypatch, tmp_path):
+    monkeypatch.setattr(ringtune, "Session", FakeSession)
+    session = ringtune.TuningSession("h.spice", "n.spice", tmp_path, "run", vdd=1.8)
+    with pytest.raises(ValueError):
+        session.run([(5, 0.85), (7, 0.85)], [1e9])
+    monkeypatch.setattr(FakeSession, "command", lambda self, lines: "")
+    with pytest.raises(RuntimeError):
+        session.run([(5, 0.85)])
+    with pytest.raises(ValueError):
+        ringtune.TuningSession("h.spice", "n.spice", tmp_path, "Corner", vdd=1.8)
+
+
+def test_point_groups_size_each_point_and_name_its_file():
+    groups = ringtune.point_groups([(1, 0.5), (30, 1.2)], 1.8, "run", guesses=[0.4e9, 1.6e9])
+    assert len(groups) == 2
+    for index, (group, guess) in enumerate(zip(groups, (0.4e9, 1.6e9))):
+        step, stop = ringtune.timing(guess, measured=True)
+        assert group[-2] == f"tran {step:.4g} {stop:.9g} 0 {step:.4g}"
+        assert group[-1] == f"wrdata run_{index}.txt v(out) i(vddr)"
+    assert groups[1][:5] == ["alter vb4 dc=1.8", "alter vb3 dc=1.8", "alter vb2 dc=1.8",
+                             "alter vb1 dc=1.8", "alter vb0 dc=0"]
+    assert ringtune.point_lines([(1, 0.5)], 1.8, "run") == ringtune.point_groups([(1, 0.5)], 1.8, "run")[0]
+
+
+def test_fast_deck_adds_the_solver_options_only_when_asked():
+    plain = ringtune.deck("h.spice", "n.spice", [(5, 0.85)], 1.8, "run")
+    fast = ringtune.deck("h.spice", "n.spice", [(5, 0.85)], 1.8, "run", fast=True)
+    assert not any(option in plain for option in ringtune.FAST_OPTIONS)
+    assert all(option in fast.splitlines() for option in ringtune.FAST_OPTIONS)
+    assert plain.splitlines() == [line for line in fast.splitlines()
+                                  if line not in ringtune.FAST_OPTIONS and not line.startswith("save")]
+
+
+def test_supply_lines_move_the_rails_and_the_high_modulus_pins():
+    assert ringtune.supply_lines(1.71) == ["alter vdd dc=1.71", "alter vddr dc=1.71", "alter vmod4 dc=1.71"]
+
+
+# ---------------------------------------------------------------- reference operating points
+def fake_op_run(values):
+    """run_ngspice stand-in that writes one op file a wrnodev line, with iref from values."""
+    decks = []
+
+    def run(folder, name, text):
+        decks.append(text)
+        files = re.findall(r"^wrnodev (\S+)$", text, re.MULTILINE)
+        for path, iref in zip(files, values):
+            (pathlib.Path(folder) / path).write_text(f".ic v(iref) = {iref}\n.ic v(vdd) = 1.8\n")
+        return 0.0
+
+    return run, decks
+
+
+def test_reference_ops_come_back_in_the_order_asked(monkeypatch, tmp_path):
+    run, decks = fake_op_run([0.91, 0.92, 0.93])
+    monkeypatch.setattr(ringtune, "run_ngspice", run)
+    cases = [(1.71, -40.0, 0.85), (1.89, 125.0, 0.85), (1.8, None, 0.5)]
+    nodesets = ringtune.reference_ops("h.spice", "n.spice", tmp_path, "reference", cases)
+    assert [nodes["iref"] for nodes in nodesets] == [0.91, 0.92, 0.93]
+    lines = decks[0].splitlines()
+    assert lines.count("op") == 3
+    assert lines.index("option temp=125") < lines.index("wrnodev reference_1_op.ic")
+    assert lines.index("alter vdd dc=1.89") < lines.index("wrnodev reference_1_op.ic")
+    assert sum(line.startswith("option temp") for line in lines) == 2
+
+
+def test_reference_ops_fail_on_a_missing_or_garbled_file(monkeypatch, tmp_path):
+    run, _ = fake_op_run([0.91])
+    monkeypatch.setattr(ringtune, "run_ngspice", run)
+    with pytest.raises(RuntimeError):
+        ringtune.reference_ops("h.spice", "n.spice", tmp_path, "reference",
+                               [(1.8, None, 0.5), (1.8, None, 1.2)])
+    run, _ = fake_op_run(["0.9x"])
+    monkeypatch.setattr(ringtune, "run_ngspice", run)
+    with pytest.raises(ValueError):
+        ringtune.reference_ops("h.spice", "n.spice", tmp_path, "reference2", [(1.8, None, 0.5)])
+    with pytest.raises(ValueError):
+        ringtune.reference_ops("h.spice", "n.spice", tmp_path, "reference3", [])
+
+
+# ---------------------------------------------------------------- close band choices
+def test_close_pair_finds_a_choice_near_a_tie():
+    search = {11: 570e6, 12: 590e6, 13: 609.9e6, 14: 630e6}
+    assert ringtune.close_pair(search, 600e6) == (12, 13)
+    assert ringtune.close_pair(search, 600e6, margin=1e-4) is None
+    # a clear choice, and the ends of the code
+    assert ringtune.close_pair(search, 593e6) is None
+    assert ringtune.close_pair({0: 600.5e6, 1: 640e6}, 600e6) is None
+    assert ringtune.close_pair(search, 700e6) is None
+
+
+@pytest.mark.parametrize("above", [609.7e6, 610.3e6])
+def test_close_pair_holds_in_either_lean(above):
+    assert ringtune.close_pair({12: 590e6, 13: above}, 600e6) == (12, 13)
+
+
+def test_close_pair_needs_the_band_below():
+    with pytest.raises(ValueError):
+        ringtune.close_pair({11: 570e6, 13: 609.9e6}, 600e6)

@@ -68,11 +68,14 @@ class Session:
     expanding the cells costs about 10 s a process, which a session pays once.
 
     The deck holds the circuit without a .control block. Standard output goes
-    to name.log and standard error to name.err, as for run."""
+    to name.log and standard error to name.err, as for run. A line that
+    matches a pattern of allowed, such as the report of a measure that may
+    fail, is not taken as a failure."""
 
     FAILED = re.compile(r"\berror\b|\bfatal\b|interrupted|aborted", re.IGNORECASE)
 
-    def __init__(self, folder, name, text):
+    def __init__(self, folder, name, text, allowed=()):
+        self.allowed = [re.compile(pattern) for pattern in allowed]
         self.folder = pathlib.Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.name = name
@@ -107,7 +110,7 @@ class Session:
         self.log.flush()
         self.err.flush()
         failed = [line for line in printed + self.err_path.read_text(errors="replace").splitlines()
-                  if self.FAILED.search(line)]
+                  if self.FAILED.search(line) and not any(pattern.search(line) for pattern in self.allowed)]
         if failed:
             raise RuntimeError(f"ngspice failed in {self.folder / self.name}.sp: "
                                f"{failed[0].strip()}")

@@ -9,6 +9,7 @@ import re
 import numpy as np
 
 from .edges import frequency, rising_edges
+from .ngspice import Session
 from .ngspice import run as run_ngspice
 
 # ---------------------------------------------------------------- settings
@@ -47,6 +48,25 @@ REFERENCE_BAND = 0
 # Nodes that a source of the tuning deck drives, left out of a nodeset
 DRIVEN_NODES = {"vdd", "vddr", "vctl", *(f"band{bit}" for bit in range(5)),
                 *(f"mod{bit}" for bit in range(5))}
+
+# ---------------------------------------------------------------- sessions
+# Solver of the sessions. KLU gives the same waveforms as the default
+# solver. Device bypass skips a transistor whose terminal voltages moved
+# less than the tolerances since its last evaluation, which reads a point up
+# to 0.11% higher.
+FAST_OPTIONS = ("option klu", "option bypass=1")
+SAVED        = ("v(out)", "i(vddr)", "i(vctl)")
+
+# A session ends each run at this rising edge after the settling time, one
+# past the last that measure counts, so that a window sized with a margin
+# stops early on the same waveform. In a window that ends first the measure
+# fails, which is expected.
+STOP_EDGE    = MEASURE_CYCLES + 2
+STOP_FAILED  = (r"^Error: measure\s+ring_stop\s", r"^\s*\.meas tran ring_stop .* failed!$")
+
+# Band choices nearer than this part of the target to a tie are run again
+# without bypass, whose error could otherwise change the band chosen.
+TIE_MARGIN   = 0.003
 
 
 def guess_hz(band, vctl):
@@ -126,14 +146,9 @@ def band_lines(band, vdd):
     return [f"alter {name} dc={vdd if bit else 0}" for name, bit in zip(BAND_SOURCES, band_bits(band))]
 
 
-def deck(header, netlist, points, vdd, prefix, temp=None, guesses=None, nodeset=None, reference=None):
-    """One deck that runs every (band, vctl) point in turn, at vdd and temp.
-
-    guesses are frequencies measured nearby in the same run, which size each
-    point tighter than the tt fit. nodeset holds operating-point node voltages
-    at the same vctl, which spare each point's operating point its gmin
-    stepping. reference is a (band, vctl) whose operating point the deck writes
-    to prefix_op.ic first."""
+def circuit_text(header, netlist, vdd, nodeset=None, stop=False):
+    """The tuning circuit at vdd without its control lines. stop adds the
+    measure that ends a run at STOP_EDGE under autostop."""
     lines = [
         "ring tuning point by point",
         f".include {header}",
@@ -150,25 +165,62 @@ def deck(header, netlist, points, vdd, prefix, temp=None, guesses=None, nodeset=
         start_text("xdut"),
         *nodeset_lines(nodeset or {}),
         "",
+    ]
+    if stop:
+        lines += [f".meas tran ring_stop when v(out)={vdd / 2:g} rise={STOP_EDGE} td={SETTLE_S:g}", ""]
+    return "\n".join(lines)
+
+
+def point_groups(points, vdd, prefix, guesses=None):
+    """Control lines of each (band, vctl) point, which writes prefix_N.txt."""
+    groups = []
+    for index, (band, vctl) in enumerate(points):
+        if guesses is None:
+            step, stop = timing(guess_hz(band, vctl), measured=False)
+        else:
+            step, stop = timing(guesses[index], measured=True)
+        groups.append([*band_lines(band, vdd),
+                       f"alter vctl dc={vctl:.4f}",
+                       f"tran {step:.4g} {stop:.9g} 0 {step:.4g}",
+                       f"wrdata {prefix}_{index}.txt v(out) i(vddr)"])
+    return groups
+
+
+def point_lines(points, vdd, prefix, guesses=None):
+    return [line for group in point_groups(points, vdd, prefix, guesses) for line in group]
+
+
+def supply_lines(vdd):
+    """Control lines that move every supply of the circuit to vdd."""
+    lines = [f"alter vdd dc={vdd}", f"alter vddr dc={vdd}"]
+    lines += [f"alter vmod{index} dc={vdd}" for index in range(5) if (MOD_WORD >> index) & 1]
+    return lines
+
+
+def deck(header, netlist, points, vdd, prefix, temp=None, guesses=None, nodeset=None, reference=None,
+         fast=False):
+    """One deck that runs every (band, vctl) point in turn, at vdd and temp.
+
+    guesses are frequencies measured nearby in the same run, which size each
+    point tighter than the tt fit. nodeset holds operating-point node voltages
+    at the same vctl, which spare each point's operating point its gmin
+    stepping. reference is a (band, vctl) whose operating point the deck writes
+    to prefix_op.ic first. fast adds the solver options of FAST_OPTIONS."""
+    lines = [
+        circuit_text(header, netlist, vdd, nodeset),
         ".control",
         "set num_threads=1",
         "option method=trap",
     ]
     if temp is not None:
         lines.append(f"option temp={temp:g}")
+    if fast:
+        lines += [*FAST_OPTIONS, f"save {' '.join(SAVED)}"]
     if reference is not None:
         band, vctl = reference
         lines += band_lines(band, vdd)
         lines += [f"alter vctl dc={vctl:.4f}", "op", f"wrnodev {prefix}_op.ic"]
-    for index, (band, vctl) in enumerate(points):
-        if guesses is None:
-            step, stop = timing(guess_hz(band, vctl), measured=False)
-        else:
-            step, stop = timing(guesses[index], measured=True)
-        lines += band_lines(band, vdd)
-        lines.append(f"alter vctl dc={vctl:.4f}")
-        lines.append(f"tran {step:.4g} {stop:.9g} 0 {step:.4g}")
-        lines.append(f"wrdata {prefix}_{index}.txt v(out) i(vddr)")
+    lines += point_lines(points, vdd, prefix, guesses)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -233,43 +285,131 @@ def measure(time, out, current, vdd, settle, cycles=None):
 
 
 # ---------------------------------------------------------------- sweeps
+def clear_points(folder, prefix, count):
+    for index in range(count):
+        (pathlib.Path(folder) / f"{prefix}_{index}.txt").unlink(missing_ok=True)
+
+
+def read_points(folder, prefix, points, vdd, cycles=None):
+    """(frequency in Hz, supply power in W) arrays from the files that
+    point_lines wrote for points."""
+    frequencies, powers = [], []
+    for index, (band, vctl) in enumerate(points):
+        path = pathlib.Path(folder) / f"{prefix}_{index}.txt"
+        if not path.is_file():
+            raise RuntimeError(f"{path} missing: band {band} vctl {vctl} was not simulated")
+        time, (out, current) = read_wrdata(path, 2)
+        try:
+            hz, watts = measure(time, out, current, vdd, SETTLE_S, cycles)
+        except ValueError as error:
+            raise RuntimeError(f"band {band} vctl {vctl}: {error}") from error
+        frequencies.append(hz)
+        powers.append(watts)
+    return np.array(frequencies), np.array(powers)
+
+
+def check_run_name(name):
+    if name != name.lower():
+        raise ValueError(f"run name {name!r}: ngspice writes its files in lower case")
+
+
 def simulate(header, netlist, workdir, points, name="tune", vdd=None, temp=None,
-             guesses=None, nodeset=None, reference=None, cycles=None):
+             guesses=None, nodeset=None, reference=None, cycles=None, fast=False):
     """(frequency in Hz, supply power in W) arrays over (band, vctl) points.
 
     The power is that of the ring and its reference, on a supply of their own.
-    guesses, nodeset and reference are those of deck(); the reference
+    guesses, nodeset, reference and fast are those of deck(); the reference
     operating point is left in workdir/name_op.ic for read_nodeset. cycles
     caps the whole cycles measured, so that points run with the loose windows
     of the fit read the same early cycles as points sized from measured ones."""
     vdd = supply_volts(header) if vdd is None else vdd
     if guesses is not None and len(guesses) != len(points):
         raise ValueError("one guess is needed for each point")
-    if name != name.lower():
-        raise ValueError(f"run name {name!r}: ngspice writes its files in lower case")
+    check_run_name(name)
     folder = pathlib.Path(workdir)
     folder.mkdir(parents=True, exist_ok=True)
-    for index in range(len(points)):
-        (folder / f"{name}_{index}.txt").unlink(missing_ok=True)
+    clear_points(folder, name, len(points))
     (folder / f"{name}_op.ic").unlink(missing_ok=True)
-    run_ngspice(folder, name, deck(header, netlist, points, vdd, name, temp, guesses, nodeset, reference))
+    run_ngspice(folder, name, deck(header, netlist, points, vdd, name, temp, guesses, nodeset, reference,
+                                   fast))
     if reference is not None and not (folder / f"{name}_op.ic").is_file():
         raise RuntimeError(f"{name}: the reference operating point was not written")
+    return read_points(folder, name, points, vdd, cycles)
 
-    frequencies, powers = [], []
-    for index, (band, vctl) in enumerate(points):
-        path = folder / f"{name}_{index}.txt"
-        if not path.is_file():
-            raise RuntimeError(f"{path} missing: band {band} vctl {vctl} was not simulated")
-        time, (out, current) = read_wrdata(path, 2)
-        settle = SETTLE_S
-        try:
-            hz, watts = measure(time, out, current, vdd, settle, cycles)
-        except ValueError as error:
-            raise RuntimeError(f"band {band} vctl {vctl}: {error}") from error
-        frequencies.append(hz)
-        powers.append(watts)
-    return np.array(frequencies), np.array(powers)
+
+def reference_ops(header, netlist, workdir, name, cases):
+    """Node voltages of the reference band's operating point at each
+    (vdd, temp, vctl) of cases, from one deck. temp None keeps the header's."""
+    check_run_name(name)
+    if not cases:
+        raise ValueError("no operating points asked for")
+    folder = pathlib.Path(workdir)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [circuit_text(header, netlist, cases[0][0]), ".control", "set num_threads=1",
+             "option method=trap", "option klu"]
+    for index, (vdd, temp, vctl) in enumerate(cases):
+        (folder / f"{name}_{index}_op.ic").unlink(missing_ok=True)
+        lines += supply_lines(vdd)
+        if temp is not None:
+            lines.append(f"option temp={temp:g}")
+        lines += band_lines(REFERENCE_BAND, vdd)
+        lines += [f"alter vctl dc={vctl:.4f}", "op", f"wrnodev {name}_{index}_op.ic"]
+    lines += [".endc", ".end", ""]
+    run_ngspice(folder, name, "\n".join(lines))
+    paths = [folder / f"{name}_{index}_op.ic" for index in range(len(cases))]
+    missing = [path.name for path in paths if not path.is_file()]
+    if missing:
+        raise RuntimeError(f"{name}: operating points not written: {', '.join(missing)}")
+    return [read_nodeset(path) for path in paths]
+
+
+class TuningSession:
+    """Tuning points at one supply and temperature in one ngspice process,
+    which loads the kit once for every run it is given."""
+
+    def __init__(self, header, netlist, workdir, name, vdd=None, temp=None, nodeset=None):
+        check_run_name(name)
+        self.folder = pathlib.Path(workdir)
+        self.name = name
+        self.vdd = supply_volts(header) if vdd is None else vdd
+        self.runs = 0
+        self.bypass = True
+        self.session = Session(self.folder, name,
+                               circuit_text(header, netlist, self.vdd, nodeset, stop=True) + ".end\n",
+                               allowed=STOP_FAILED)
+        setup = ["set num_threads=1", "option method=trap", *FAST_OPTIONS, f"save {' '.join(SAVED)}",
+                 "set autostop"]
+        if temp is not None:
+            setup.append(f"option temp={temp:g}")
+        self.session.command(setup)
+
+    def run(self, points, guesses=None, bypass=True):
+        """(frequency, power) arrays over points, as simulate gives them with
+        the cycle cap. bypass False runs them with every device evaluated."""
+        if guesses is not None and len(guesses) != len(points):
+            raise ValueError("one guess is needed for each point")
+        if bypass != self.bypass:
+            self.session.command([f"option bypass={int(bypass)}"])
+            self.bypass = bypass
+        prefix = f"{self.name}_{self.runs}"
+        self.runs += 1
+        clear_points(self.folder, prefix, len(points))
+        # one exchange a point, so that a failure names the point that failed
+        for group in point_groups(points, self.vdd, prefix, guesses):
+            self.session.command(group)
+        return read_points(self.folder, prefix, points, self.vdd, MEASURE_CYCLES)
+
+    def command(self, lines):
+        return self.session.command(lines)
+
+    def close(self):
+        return self.session.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        return self.session.__exit__(kind, value, trace)
 
 
 def tune(header, netlist, workdir, band, vctl_values):
@@ -318,6 +458,22 @@ def search_result(search_hz, target_hz, bands=BANDS):
         return None
     below_hz, above_hz = search_hz[first - 1], search_hz[first]
     return first if above_hz - target_hz <= target_hz - below_hz else first - 1
+
+
+def close_pair(search_hz, target_hz, margin=TIE_MARGIN):
+    """(below, above) bands between which the search rule decides for
+    target_hz by less than margin of it, or None.
+
+    search_hz maps band to its frequency at the search vctl and must hold
+    the pair that the rule compares."""
+    above = [band for band in sorted(search_hz) if search_hz[band] > target_hz]
+    if not above or above[0] == 0:
+        return None
+    first = above[0]
+    if first - 1 not in search_hz:
+        raise ValueError(f"band {first - 1} below the crossing of {target_hz:.4g} Hz is not known")
+    difference = (search_hz[first] - target_hz) - (target_hz - search_hz[first - 1])
+    return (first - 1, first) if abs(difference) < margin * target_hz else None
 
 
 def guess_window(coarse_hz, target_hz, bands=BANDS, width=WINDOW):
