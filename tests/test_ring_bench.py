@@ -2,6 +2,8 @@
 # test_ring_bench.py : ring range, overlap, band choice and vctl fit
 # ==========================================================================
 
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 import pytest
 
@@ -193,21 +195,130 @@ def test_fine_values_are_those_the_fit_uses(lock, fine):
     assert ring_bench.fine_values(sweep, float(curved_band(lock))) == fine
 
 
-def test_lock_points_fit_the_three_nearest_points(monkeypatch, tmp_path):
+def bank_hz(band, vctl):
+    return float(curved_band(vctl)) * 1.04 ** (band - 20)
+
+
+class FakeTuning:
+    """Stands in for a tuning session over a model bank."""
+
+    def __init__(self, folder, charge=2e-14):
+        self.folder = folder
+        self.vdd = 1.8
+        self.charge = charge
+        self.runs = []
+        self.bypass = []
+        self.commands = []
+
+    def run(self, points, guesses=None, bypass=True):
+        self.runs.append((list(points), guesses))
+        self.bypass.append(bypass)
+        hz = np.array([bank_hz(band, vctl) for band, vctl in points])
+        return hz, hz * 1e-12
+
+    def command(self, lines):
+        self.commands.append(list(lines))
+        if "wrdata vctlcap.txt i(vctl)" in lines:
+            # charge drawn over the ramp from 3 to 5 ns, as a negative source current
+            time = np.linspace(0, 12e-9, 1201)
+            current = np.where((time > 3e-9) & (time < 5e-9), -self.charge / 2e-9, 0.0)
+            np.savetxt(self.folder / "vctlcap.txt", np.column_stack([time, current]))
+        return ""
+
+
+def test_sweep_runs_each_point_once_with_calibrated_windows(tmp_path):
+    from ullfracn import ring_bench
+    sessions = [FakeTuning(tmp_path) for _ in ring_bench.SWEEP_VCTL]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        frequencies, powers = ring_bench.sweep(sessions, pool)
+    for session, vctl in zip(sessions, ring_bench.SWEEP_VCTL):
+        (first, loose), (rest, sized) = session.runs
+        assert first == [(band, vctl) for band in ring_bench.CALIBRATION_BANDS] and loose is None
+        assert len(rest) == 32 - len(ring_bench.CALIBRATION_BANDS) and all(v == vctl for _, v in rest)
+        assert sized == pytest.approx([bank_hz(band, vctl) for band, _ in rest], rel=0.1)
+    expected = np.array([[bank_hz(band, vctl) for vctl in ring_bench.SWEEP_VCTL] for band in range(32)])
+    assert frequencies == pytest.approx(expected, rel=1e-12)
+    assert powers == pytest.approx(expected * 1e-12, rel=1e-12)
+
+
+def test_lock_points_fit_the_three_nearest_points(tmp_path):
     from ullfracn import ring_bench
     vctl = np.array(ring_bench.SWEEP_VCTL)
     table = np.array([curved_band(vctl) * 1.04 ** (band - 20) for band in range(32)])
-    asked = []
-
-    def simulate(header, netlist, workdir, points, name="tune", **options):
-        asked.extend(points)
-        hz = np.array([float(curved_band(v)) * 1.04 ** (band - 20) for band, v in points])
-        return hz, hz * 1e-12
-
-    monkeypatch.setattr(ring_bench.ringtune, "simulate", simulate)
-    locks = ring_bench.lock_points("h", "n", tmp_path, table, table * 1e-12)
+    sessions = [FakeTuning(tmp_path) for _ in ring_bench.SWEEP_VCTL]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        locks, capacitance = ring_bench.finish(sessions, pool, table, table * 1e-12)
     for (name, (band, lock, kvco, power)), target in zip(locks.items(), ring_bench.RANGE_HZ):
         assert band == ring_bench.search_band(table, target)
-        assert float(curved_band(lock)) * 1.04 ** (band - 20) == pytest.approx(target, rel=1e-4)
+        assert bank_hz(band, lock) == pytest.approx(target, rel=1e-4)
         assert power == pytest.approx(target * 1e-12, rel=0.01)
-    assert len(asked) <= 4 and all(v in ring_bench.FINE_VCTL for _, v in asked)
+    asked = [point for session in sessions for points, _ in session.runs for point in points]
+    assert 0 < len(asked) <= 4 and len(set(asked)) == len(asked)
+    assert all(v in ring_bench.FINE_VCTL for _, v in asked)
+
+    # each fine point runs in the session nearest to it in vctl
+    for session, sweep_vctl in zip(sessions, ring_bench.SWEEP_VCTL):
+        for points, _ in session.runs:
+            assert all(min(ring_bench.SWEEP_VCTL, key=lambda other: abs(other - v)) == sweep_vctl
+                       for _, v in points)
+
+    # the load step is the middle session's last run
+    middle = sessions[len(sessions) // 2]
+    assert middle.commands[-1][-1] == "wrdata vctlcap.txt i(vctl)"
+    assert "option bypass=0" in middle.commands[-1]
+    assert capacitance == pytest.approx(2e-14 / 0.5, rel=0.01)
+    assert not any(session.commands for session in sessions if session is not middle)
+
+
+def test_fine_requests_group_by_the_nearest_sweep_vctl():
+    from ullfracn import ring_bench
+    vctl = np.array(ring_bench.SWEEP_VCTL)
+    table = np.array([curved_band(vctl) * 1.04 ** (band - 20) for band in range(32)])
+    requests = ring_bench.fine_requests(table)
+    for sweep_vctl, (points, guesses) in requests.items():
+        for (band, v), guess in zip(points, guesses):
+            assert min(ring_bench.SWEEP_VCTL, key=lambda other: abs(other - v)) == sweep_vctl
+            assert guess == pytest.approx(bank_hz(band, v), rel=0.01)
+
+
+@pytest.mark.parametrize("charge, expected", [(2e-14, 40e-15), (5.6e-14, 112e-15)])
+def test_vctl_load_of_a_known_charge(tmp_path, charge, expected):
+    from ullfracn import ring_bench
+    assert ring_bench.vctl_capacitance(FakeTuning(tmp_path, charge), 28) == pytest.approx(expected, rel=0.01)
+
+
+def test_vctl_load_of_the_wrong_sign_fails(tmp_path):
+    from ullfracn import ring_bench
+    with pytest.raises(RuntimeError):
+        ring_bench.vctl_capacitance(FakeTuning(tmp_path, -2e-14), 28)
+
+
+@pytest.mark.parametrize("lean", [-1, 1])
+def test_a_close_lock_choice_is_run_again_without_bypass(tmp_path, lean):
+    from ullfracn import ring_bench
+    column = ring_bench.SWEEP_VCTL.index(0.85)
+    table = np.array([[bank_hz(band, vctl) for vctl in ring_bench.SWEEP_VCTL] for band in range(32)])
+    # 0.6 GHz between two bands, leaning one way as read and the other when run again
+    below = int(np.argmax(table[:, column] > 0.6e9)) - 1
+    middle = (table[below, column] + table[below + 1, column]) / 2
+    table *= 0.6e9 / middle * (1 - 4e-4 * lean)
+    session = FakeTuning(tmp_path)
+    exact = table[[below, below + 1], column] * (1 + 8e-4 * lean)
+    session.run = lambda points, guesses=None, bypass=True: (session.runs.append((points, bypass)) or
+                                                             (exact, exact * 1e-12))
+    frequencies, powers = ring_bench.settle_ties(session, table.copy(), table * 1e-12)
+    assert session.runs == [([(below, 0.85), (below + 1, 0.85)], False)]
+    assert frequencies[[below, below + 1], column] == pytest.approx(exact)
+    assert ring_bench.search_band(frequencies, 0.6e9) == (below if lean > 0 else below + 1)
+    assert ring_bench.search_band(table, 0.6e9) != ring_bench.search_band(frequencies, 0.6e9)
+
+
+def test_a_clear_lock_choice_is_not_run_again(tmp_path):
+    from ullfracn import ring_bench
+    table = np.array([[bank_hz(band, vctl) for vctl in ring_bench.SWEEP_VCTL] for band in range(32)])
+    column = ring_bench.SWEEP_VCTL.index(0.85)
+    for target in ring_bench.RANGE_HZ:
+        assert ring_bench.ringtune.close_pair(dict(enumerate(table[:, column])), target) is None
+    session = FakeTuning(tmp_path)
+    frequencies, _ = ring_bench.settle_ties(session, table.copy(), table * 1e-12)
+    assert session.runs == [] and frequencies == pytest.approx(table)

@@ -21,7 +21,7 @@ WINDOW_VCTL  = (0.5, 1.2)
 RANGE_HZ     = (0.6e9, 1.2e9)
 TOP_HZ       = 1.2e9
 WORKERS      = 3
-CALIBRATION_BANDS = (0, 16, 31)                 # full operating point, windows from the fit
+CALIBRATION_BANDS = (0, 16, 31)                 # windows from the fit
 CAP_STEP_V   = (0.6, 1.1)
 TABLE_NAME   = "tuning.csv"
 PLOT_PATH    = ROOT / "doc" / "plots" / "ring_tuning.png"
@@ -99,73 +99,76 @@ def least_overlap(spans, frequency_range=RANGE_HZ):
 
 
 # ---------------------------------------------------------------- simulations
-def sweep(header, netlist, folder):
-    """Frequency and ring power of every band at every sweep vctl, one vctl a worker.
+def open_sessions(header, netlist, folder, vdd, pool):
+    """One tuning session a sweep vctl, each with the reference band's
+    operating point at its vctl as the nodeset of all its points."""
+    nodesets = ringtune.reference_ops(header, netlist, folder, "reference",
+                                      [(vdd, None, vctl) for vctl in SWEEP_VCTL])
 
-    Each worker first runs the calibration bands from a full operating point
-    and writes the operating point of the middle band. The other bands follow
-    with that operating point as their nodeset and with windows sized from the
-    calibration bands, so every point still starts from its own operating
-    point and settles for the same time."""
-    calibration = [(band, vctl) for vctl in SWEEP_VCTL for band in CALIBRATION_BANDS]
+    def start(index):
+        return ringtune.TuningSession(header, netlist, folder, f"sweep{index}", vdd,
+                                      nodeset=nodesets[index])
+
+    return list(pool.map(start, range(len(SWEEP_VCTL))))
+
+
+def sweep(sessions, pool):
+    """Frequency and ring power of every band at every sweep vctl, one vctl a session.
+
+    Each session first runs the calibration bands with windows from the fit,
+    then the other bands with windows sized from them. Every point starts
+    from its own operating point and settles for the same time."""
     rest = [band for band in range(ringtune.BANDS) if band not in CALIBRATION_BANDS]
 
-    def one(vctl):
-        name = f"sweep{SWEEP_VCTL.index(vctl)}"
+    def one(vctl, session):
         points = [(band, vctl) for band in CALIBRATION_BANDS]
-        hz, watts = ringtune.simulate(header, netlist, folder, points, name=f"{name}a",
-                                      reference=(ringtune.REFERENCE_BAND, vctl),
-                                      cycles=ringtune.MEASURE_CYCLES)
-        nodes = ringtune.read_nodeset(folder / f"{name}a_op.ic")
+        hz, watts = session.run(points)
         known = dict(zip(points, hz))
         others = [(band, vctl) for band in rest]
-        more_hz, more_watts = ringtune.simulate(header, netlist, folder, others, name=f"{name}b",
-                                                guesses=ringtune.scaled_guesses(known, others),
-                                                nodeset=nodes, cycles=ringtune.MEASURE_CYCLES)
+        more_hz, more_watts = session.run(others, ringtune.scaled_guesses(known, others))
         return dict(zip(points + others, zip(np.concatenate([hz, more_hz]),
                                             np.concatenate([watts, more_watts]))))
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = {}
-        for part in pool.map(one, SWEEP_VCTL):
-            results.update(part)
+    results = {}
+    for part in pool.map(one, SWEEP_VCTL, sessions):
+        results.update(part)
     shape = (ringtune.BANDS, len(SWEEP_VCTL))
     frequencies, powers = np.zeros(shape), np.zeros(shape)
     for (band, vctl), (hz, watts) in results.items():
         frequencies[band, SWEEP_VCTL.index(vctl)] = hz
         powers[band, SWEEP_VCTL.index(vctl)] = watts
-    if len(results) != len(calibration) + len(rest) * len(SWEEP_VCTL):
+    if len(results) != len(CALIBRATION_BANDS) * len(SWEEP_VCTL) + len(rest) * len(SWEEP_VCTL):
         raise RuntimeError("the sweep left points out")
     return frequencies, powers
 
 
-def vctl_capacitance(header, netlist, folder, band, vdd):
-    """Charge drawn by vctl over a step, read as a capacitance."""
-    low, high = CAP_STEP_V
-    bits = " ".join(("VDD" if bit else "0") for bit in ringtune.band_bits(band))
-    text = f"""ring vctl load
-.include {header}
-.include {netlist}
-.param vdd_mod={vdd}
+def settle_ties(session, frequencies, powers):
+    """Search column with the bands of a close lock choice run again
+    without bypass in the session of the search vctl."""
+    column = SWEEP_VCTL.index(ringtune.SEARCH_VCTL)
+    for target in RANGE_HZ:
+        pair = ringtune.close_pair(dict(enumerate(frequencies[:, column])), target)
+        if pair is None:
+            continue
+        points = [(band, ringtune.SEARCH_VCTL) for band in pair]
+        hz, watts = session.run(points, [frequencies[band, column] for band in pair], bypass=False)
+        for band, value, power in zip(pair, hz, watts):
+            frequencies[band, column], powers[band, column] = value, power
+    return frequencies, powers
 
-vdd   VDD  0 {vdd}
-vddr  VDDR 0 {vdd}
-vctl  vctl 0 pwl(0 {low} 3n {low} 5n {high} 12n {high})
-xdut  vctl {bits} 0 out outb iref VDDR 0 ring
-xref  0 iref VDDR 0 ringref
-{ringtune.load_text()}
-{ringtune.start_text("xdut")}
-.control
-set num_threads=1
-option method=trap
-tran 10p 12n 0 10p
-wrdata vctlcap.txt i(vctl)
-.endc
-.end
-"""
-    path = pathlib.Path(folder) / "vctlcap.txt"
+
+def vctl_capacitance(session, band):
+    """Charge drawn by vctl over a step, read as a capacitance. The step is
+    the session's last run, because vctl keeps its ramp."""
+    low, high = CAP_STEP_V
+    path = session.folder / "vctlcap.txt"
     path.unlink(missing_ok=True)
-    ringtune.run_ngspice(folder, "vctlcap", text)
+    # bypass misreads the small gate current of the step by about 2%
+    session.command(["option bypass=0", "unset autostop",
+                     *ringtune.band_lines(band, session.vdd),
+                     f"alter @vctl[pwl] = [ 0 {low} 3n {low} 5n {high} 12n {high} ]",
+                     "tran 10p 12n 0 10p",
+                     "wrdata vctlcap.txt i(vctl)"])
     time, (current,) = ringtune.read_wrdata(path, 1)
 
     # whole window from 1 ns, so the ring's periodic gate current averages out
@@ -249,23 +252,32 @@ def fine_values(sweep_hz, target_hz):
     return [float(value) for value in grid[np.sort(nearest)] if value in FINE_VCTL]
 
 
-def lock_points(header, netlist, folder, frequencies, powers):
-    """(band, vctl, Kvco, ring power) at 0.6 and 1.2 GHz, from the sweep and
-    the fine vctl values near each lock in its band."""
-    bands = {name: search_band(frequencies, hz) for name, hz in zip(("0g6", "1g2"), RANGE_HZ)}
-    points, guesses = [], []
-    for band, target in zip(bands.values(), RANGE_HZ):
+def lock_bands(frequencies):
+    return {name: search_band(frequencies, hz) for name, hz in zip(("0g6", "1g2"), RANGE_HZ)}
+
+
+def fine_requests(frequencies):
+    """(points, guesses) of the fine vctl values near each lock, grouped by
+    the sweep vctl nearest to each point."""
+    requests = {vctl: ([], []) for vctl in SWEEP_VCTL}
+    asked = set()
+    for band, target in zip(lock_bands(frequencies).values(), RANGE_HZ):
         fit = np.polyfit(SWEEP_VCTL, frequencies[band], 2)
         for vctl in fine_values(frequencies[band], target):
-            if (band, vctl) not in points:
-                points.append((band, vctl))
-                guesses.append(float(np.polyval(fit, vctl)))
-    fine_hz, fine_w = ringtune.simulate(header, netlist, folder, points, name="fine", guesses=guesses,
-                                        cycles=ringtune.MEASURE_CYCLES) if points else ([], [])
-    fine = dict(zip(points, zip(fine_hz, fine_w)))
+            if (band, vctl) in asked:
+                continue
+            asked.add((band, vctl))
+            nearest = min(SWEEP_VCTL, key=lambda sweep_vctl: abs(sweep_vctl - vctl))
+            requests[nearest][0].append((band, vctl))
+            requests[nearest][1].append(float(np.polyval(fit, vctl)))
+    return requests
 
+
+def lock_points(frequencies, powers, fine):
+    """(band, vctl, Kvco, ring power) at 0.6 and 1.2 GHz, from the sweep and
+    fine, which maps each (band, vctl) of fine_requests to (Hz, W)."""
     locks = {}
-    for (name, band), target in zip(bands.items(), RANGE_HZ):
+    for (name, band), target in zip(lock_bands(frequencies).items(), RANGE_HZ):
         values = {vctl: (frequencies[band][index], powers[band][index])
                   for index, vctl in enumerate(SWEEP_VCTL)}
         values.update({vctl: result for (other, vctl), result in fine.items() if other == band})
@@ -275,6 +287,29 @@ def lock_points(header, netlist, folder, frequencies, powers):
         vctl, kvco = ringtune.vctl_for(vctl_values, hz, target)
         locks[name] = (band, vctl, kvco, float(np.interp(vctl, vctl_values, watts)))
     return locks
+
+
+def finish(sessions, pool, frequencies, powers):
+    """Lock points and vctl load, the fine points in the session nearest in
+    vctl and the load step last in the middle session."""
+    requests = fine_requests(frequencies)
+    top_band = search_band(frequencies, TOP_HZ)
+    middle = len(SWEEP_VCTL) // 2
+
+    def one(index):
+        points, guesses = requests[SWEEP_VCTL[index]]
+        fine = {}
+        if points:
+            hz, watts = sessions[index].run(points, guesses)
+            fine = dict(zip(points, zip(hz, watts)))
+        capacitance = vctl_capacitance(sessions[index], top_band) if index == middle else None
+        return fine, capacitance
+
+    fine, capacitance = {}, None
+    for part, load in pool.map(one, range(len(sessions))):
+        fine.update(part)
+        capacitance = load if load is not None else capacitance
+    return lock_points(frequencies, powers, fine), capacitance
 
 
 def main(argv):
@@ -293,24 +328,26 @@ def main(argv):
     folder, header, netlist = environment()
     vdd = ringtune.supply_volts(header)
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    sessions = []
     try:
-        frequencies, powers = sweep(header, netlist, folder)
-        write_table(folder / TABLE_NAME, frequencies, powers)
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            sessions = open_sessions(header, netlist, folder, vdd, pool)
+            frequencies, powers = sweep(sessions, pool)
+            frequencies, powers = settle_ties(sessions[SWEEP_VCTL.index(ringtune.SEARCH_VCTL)],
+                                              frequencies, powers)
+            write_table(folder / TABLE_NAME, frequencies, powers)
 
-        spans = band_spans(SWEEP_VCTL, frequencies)
-        low, high = continuous_range(spans)
-        overlap = least_overlap(spans)
-
-        # the vctl load needs only the 1.2 GHz band, so it runs beside the fine points
-        top_band = search_band(frequencies, TOP_HZ)
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            load = pool.submit(vctl_capacitance, header, netlist, folder, top_band, vdd)
-            locks = lock_points(header, netlist, folder, frequencies, powers)
-            capacitance = load.result()
+            spans = band_spans(SWEEP_VCTL, frequencies)
+            low, high = continuous_range(spans)
+            overlap = least_overlap(spans)
+            locks, capacitance = finish(sessions, pool, frequencies, powers)
         band, vctl, kvco, power = locks["1g2"]
     except (RuntimeError, ValueError) as error:
         print(f"ring_bench: {error}", file=sys.stderr)
         return 1
+    finally:
+        for session in sessions:
+            session.close()
 
     print(f"f_low_ghz = {low / 1e9:.4f}")
     print(f"f_high_ghz = {high / 1e9:.4f}")
