@@ -143,20 +143,38 @@ def box_ring_hz(band, vctl, vdd, temp):
 
 def test_drift_matches_a_full_search_and_runs_each_point_once(monkeypatch, tmp_path):
     from ullfracn import drift, ringtune
-    asked = []
+    asked, loose, opened = [], [], []
 
-    def simulate(header, netlist, workdir, points, name="tune", vdd=None, temp=None,
-                 guesses=None, nodeset=None, reference=None, cycles=None):
-        if reference is not None:
-            (tmp_path / f"{name}_op.ic").write_text(".ic v(iref) = 0.93\n")
-        asked.extend((vdd, temp, band, vctl) for band, vctl in points)
-        hz = np.array([box_ring_hz(band, vctl, vdd, temp) for band, vctl in points])
-        return hz, np.zeros_like(hz)
+    class Session:
+        def __init__(self, header, netlist, workdir, name, vdd=None, temp=None, nodeset=None):
+            assert nodeset == {"iref": 0.9 + vdd / 100 + temp / 1e5}
+            self.vdd, self.temp, self.closed = vdd, temp, False
+            opened.append(self)
 
-    monkeypatch.setattr(ringtune, "simulate", simulate)
+        def run(self, points, guesses=None, bypass=True):
+            assert not self.closed
+            asked.extend((self.vdd, self.temp, band, vctl) for band, vctl in points)
+            if guesses is None:
+                loose.extend((self.vdd, self.temp, band) for band, _ in points)
+            hz = np.array([box_ring_hz(band, vctl, self.vdd, self.temp) for band, vctl in points])
+            return hz, np.zeros_like(hz)
+
+        def close(self):
+            self.closed = True
+            return 0
+
+    def reference_ops(header, netlist, workdir, name, cases):
+        assert all(vctl == ringtune.SEARCH_VCTL for _, _, vctl in cases)
+        return [{"iref": 0.9 + vdd / 100 + temp / 1e5} for vdd, temp, _ in cases]
+
+    monkeypatch.setattr(ringtune, "TuningSession", Session)
+    monkeypatch.setattr(ringtune, "reference_ops", reference_ops)
     rows, sensitivities = drift.drift("h", "n", tmp_path)
 
     assert len(asked) == len(set(asked))
+    assert len(opened) == 4 and all(session.closed for session in opened)
+    ends = {ringtune.COARSE_BANDS[0], ringtune.COARSE_BANDS[-1]}
+    assert sorted(loose) == sorted((vdd, temp, band) for vdd, temp in drift.box() for band in ends)
     assert len(rows) == 4 * len(drift.TARGETS_HZ)
     for row in rows:
         vdd, temp, target = row["vdd"], row["temp"], row["target_hz"]
@@ -168,3 +186,63 @@ def test_drift_matches_a_full_search_and_runs_each_point_once(monkeypatch, tmp_p
         assert box_ring_hz(row["band"], row["vctl_v"], *there) == pytest.approx(target, rel=0.01)
     expected = ((1 + 0.3 * 0.09) / (1 - 0.3 * 0.09) - 1) / (1.89 / 1.71 - 1)
     assert sensitivities == pytest.approx([expected, expected], rel=1e-6)
+
+
+def test_drift_closes_its_sessions_when_a_run_fails(monkeypatch, tmp_path):
+    from ullfracn import drift, ringtune
+    opened = []
+
+    class Session:
+        def __init__(self, *args, **options):
+            self.closed = False
+            opened.append(self)
+
+        def run(self, points, guesses=None, bypass=True):
+            raise RuntimeError("ngspice failed")
+
+        def close(self):
+            self.closed = True
+            return 0
+
+    monkeypatch.setattr(ringtune, "TuningSession", Session)
+    monkeypatch.setattr(ringtune, "reference_ops", lambda *args: [{} for _ in drift.box()])
+    with pytest.raises(RuntimeError):
+        drift.drift("h", "n", tmp_path)
+    assert len(opened) == 4 and all(session.closed for session in opened)
+
+
+@pytest.mark.parametrize("lean", [-1, 1])
+def test_drift_settles_a_close_band_choice_without_bypass(monkeypatch, tmp_path, lean):
+    from ullfracn import drift, ringtune
+    corner = (1.89, 125.0)
+    # 0.6 GHz lies 0.05% off the middle of bands 12 and 13 at this corner, and
+    # bypass reads both bands 0.1% off in the other direction
+    middle = (box_ring_hz(12, 0.85, *corner) + box_ring_hz(13, 0.85, *corner)) / 2
+    shift = 600e6 / middle * (1 + 5e-4 * lean)
+    exact = []
+
+    def ring(band, vctl, vdd, temp, bypass):
+        hz = box_ring_hz(band, vctl, vdd, temp) * (shift if (vdd, temp) == corner else 1)
+        return hz * (1 - 1e-3 * lean if bypass and band in (12, 13) else 1)
+
+    class Session:
+        def __init__(self, header, netlist, workdir, name, vdd=None, temp=None, nodeset=None):
+            self.vdd, self.temp = vdd, temp
+
+        def run(self, points, guesses=None, bypass=True):
+            if not bypass:
+                exact.extend((self.vdd, self.temp, band) for band, _ in points)
+            hz = np.array([ring(band, vctl, self.vdd, self.temp, bypass) for band, vctl in points])
+            return hz, np.zeros_like(hz)
+
+        def close(self):
+            return 0
+
+    monkeypatch.setattr(ringtune, "TuningSession", Session)
+    monkeypatch.setattr(ringtune, "reference_ops", lambda *args: [{} for _ in drift.box()])
+    rows, _ = drift.drift("h", "n", tmp_path)
+    row = next(row for row in rows if (row["vdd"], row["temp"]) == corner and row["target_hz"] == 600e6)
+    search = [ring(band, 0.85, *corner, bypass=False) for band in range(32)]
+    assert row["band"] == ringtune.choose_band(search, 600e6) == (13 if lean < 0 else 12)
+    assert {(*corner, 12), (*corner, 13)} <= set(exact)
+    assert len(exact) == len(set(exact)) and all(point[:2] == corner for point in exact)

@@ -76,75 +76,81 @@ def drift(header, netlist, folder):
     """Rows of (corner, target, band, vctl needed at the opposite corner,
     move at 0.85 V) and the supply sensitivity at each temperature.
 
-    Each corner of the box gets its operating point at the search vctl first,
-    which serves as the nodeset of its search runs. A point at a corner is
-    simulated once a run, so the tuning of a band reuses its search point."""
+    One deck first writes each corner's operating point at the search vctl,
+    which serves as the nodeset of every point of that corner's session. A
+    point at a corner is simulated once, so the tuning of a band reuses its
+    search point. The two bands of a close choice are the exception, run
+    again without bypass."""
     corners = box()
     search_vctl = ringtune.SEARCH_VCTL
-    nodesets = {}
     found = {corner: {} for corner in corners}
+    sessions = {}
 
-    def frequencies(corner, points, name, nodeset=None):
-        tag = f"{name}_{corner_name(corner)}"
+    def frequencies(corner, points, loose=False, bypass=True):
         guesses = None
-        if found[corner]:
+        if not loose:
             known = {(band, search_vctl): hz for band, hz in found[corner].items()}
             guesses = ringtune.scaled_guesses(known, points)
-        hz, _ = ringtune.simulate(header, netlist, folder, points, name=tag, vdd=corner[0],
-                                  temp=corner[1], guesses=guesses, nodeset=nodeset,
-                                  cycles=ringtune.MEASURE_CYCLES)
+        hz, _ = sessions[corner].run(points, guesses, bypass)
         return hz
 
-    def reference(corner):
-        tag = f"op_{corner_name(corner)}"
-        ringtune.simulate(header, netlist, folder, [], name=tag, vdd=corner[0], temp=corner[1],
-                          reference=(ringtune.REFERENCE_BAND, search_vctl))
-        return ringtune.read_nodeset(folder / f"{tag}_op.ic")
-
-    def searched(corner, points, name):
-        hz = frequencies(corner, points, name, nodesets[corner])
+    def searched(corner, points, loose=False, bypass=True):
+        hz = frequencies(corner, points, loose, bypass)
         found[corner].update((band, value) for (band, _), value in zip(points, hz))
         return hz
 
-    def coarse(corner):
-        searched(corner, [(band, search_vctl) for band in ringtune.COARSE_BANDS], "coarse")
+    def start(corner, nodeset):
+        sessions[corner] = ringtune.TuningSession(header, netlist, folder, f"corner_{corner_name(corner)}",
+                                                  vdd=corner[0], temp=corner[1], nodeset=nodeset)
 
     def search(corner):
+        # the ends of the coarse bands from the fit, the middle ones sized from the ends
+        ends = (ringtune.COARSE_BANDS[0], ringtune.COARSE_BANDS[-1])
+        searched(corner, [(band, search_vctl) for band in ends], loose=True)
+        searched(corner, [(band, search_vctl) for band in ringtune.COARSE_BANDS if band not in ends])
+
         # the first windows of every target in one run, then the rule for each
         bands = sorted({band for target in TARGETS_HZ
                         for band in ringtune.guess_window(found[corner], target)} - set(found[corner]))
         if bands:
-            searched(corner, [(band, search_vctl) for band in bands], "search")
+            searched(corner, [(band, search_vctl) for band in bands])
         chosen = {}
         for target in TARGETS_HZ:
-            tag = f"search_f{target / 1e8:.0f}"
-            band, _ = ringtune.band_search(lambda points, name: searched(corner, points, name),
-                                           found[corner], target, tag)
+            band, _ = ringtune.band_search(lambda points, name: searched(corner, points),
+                                           found[corner], target)
+            pair = ringtune.close_pair(found[corner], target)
+            if pair is not None:
+                searched(corner, [(other, search_vctl) for other in pair], bypass=False)
+                band = ringtune.search_result(found[corner], target)
             chosen[target] = band
         return chosen
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        nodesets.update(zip(corners, pool.map(reference, corners)))
-        list(pool.map(coarse, corners))
-        bands = dict(zip(corners, pool.map(search, corners)))
+    try:
+        nodesets = ringtune.reference_ops(header, netlist, folder, "reference",
+                                          [(vdd, temp, search_vctl) for vdd, temp in corners])
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            list(pool.map(start, corners, nodesets))
+            bands = dict(zip(corners, pool.map(search, corners)))
 
-    # tuning of each chosen band at the opposite corner, with the supply points
-    wanted = {corner: set() for corner in corners}
-    for corner in corners:
-        for band in bands[corner].values():
-            wanted[opposite(corner)].update((band, vctl) for vctl in TUNE_VCTL)
-    for temp in TEMPERATURES:
-        wanted[(SUPPLIES[1], temp)].add((bands[(SUPPLIES[0], temp)][SUPPLY_HZ], search_vctl))
-    tuned = {corner: {(band, search_vctl): hz for band, hz in found[corner].items()}
-             for corner in corners}
+            # tuning of each chosen band at the opposite corner, with the supply points
+            wanted = {corner: set() for corner in corners}
+            for corner in corners:
+                for band in bands[corner].values():
+                    wanted[opposite(corner)].update((band, vctl) for vctl in TUNE_VCTL)
+            for temp in TEMPERATURES:
+                wanted[(SUPPLIES[1], temp)].add((bands[(SUPPLIES[0], temp)][SUPPLY_HZ], search_vctl))
+            tuned = {corner: {(band, search_vctl): hz for band, hz in found[corner].items()}
+                     for corner in corners}
 
-    def tune(corner):
-        points = sorted(wanted[corner] - set(tuned[corner]))
-        if points:
-            tuned[corner].update(zip(points, frequencies(corner, points, "tune")))
+            def tune(corner):
+                points = sorted(wanted[corner] - set(tuned[corner]))
+                if points:
+                    tuned[corner].update(zip(points, frequencies(corner, points)))
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        list(pool.map(tune, corners))
+            list(pool.map(tune, corners))
+    finally:
+        for session in sessions.values():
+            session.close()
 
     rows = []
     for corner in corners:
