@@ -8,13 +8,19 @@ divider counts while the modulus steps at the output edge
 * --------------------------------------------------------------------------
 * The clock runs at the ring's highest frequency at the corner, which is
 * recognised by its supply: 1.50 GHz at ss, 1.70 GHz at tt, 2.20 GHz at ff.
+* The clock source is behavioural, with the trapezoid of a pulse source
+* (delay 0.2 ns, 60 ps edges). A pulse source makes every corner a
+* breakpoint, after which ngspice cuts the step to a tenth and the order to
+* one, and those steps were a fifth of the run.
 .param fclk   = {vdd < 1.75 ? 1.5e9 : (vdd > 1.85 ? 2.2e9 : 1.7e9)}
 .param period = {1/fclk}
 .param edge   = 60p
+.param delay  = 0.2n
+.func  phase(t) {(t - delay) - floor((t - delay)/period)*period}
 
 vdd   VDD   0     {vdd}
 vzero zero  0     0
-vsrc  src   0     pulse(0 {vdd} 0.2n {edge} {edge} {period/2 - edge} {period})
+bsrc  src   0     v = time < delay ? 0 : vdd*max(0, min(1, min(phase(time)/edge, (period/2 + edge - phase(time))/edge)))
 xdre  src   0     0     VDD   VDD   clk_early  sky130_fd_sc_hd__clkinv_4
 xdrl  src   0     0     VDD   VDD   clk_late   sky130_fd_sc_hd__clkinv_4
 
@@ -92,13 +98,19 @@ crl   ret_late  0 4f
 * --------------------------------------------------------------------------
 * run
 * --------------------------------------------------------------------------
-* 360 periods hold the power-up intervals and one whole pass of the words
-* from any starting point. Counts and steps are judged by the post script.
-.tran {period/50} {360*period} 0 {period/50} uic
+* 330 periods hold the three power-up intervals and the fifteen after them,
+* which check every programmed step once. Counts and steps are judged by the
+* post script.
+.tran {period/50} {330*period} 0 {period/50} uic
 
 * The state machines only launch words onto the pins and take no part in
 * the chain's timing, so they keep the default truncation tolerance.
 .options xtrtol=7
+
+* solver and saved vectors
+.options klu bypass=1
+.save v(clk_early) v(out_early) v(mod4_early) v(mod3_early) v(mod2_early) v(mod1_early) v(mod0_early)
++ v(clk_late) v(out_late) v(mod4_late) v(mod3_late) v(mod2_late) v(mod1_late) v(mod0_late)
 
 .control
 set num_threads=1

@@ -2,6 +2,9 @@
 # test_divider_seq.py : counts and steps of the sequence bench
 # ==========================================================================
 
+import pathlib
+import re
+
 import numpy as np
 import pytest
 
@@ -119,3 +122,27 @@ def test_states_command_writes_the_table(tmp_path):
     assert divider_seq.main(["divider_seq", "states", str(path)]) == 0
     assert path.read_text() == state_table()
     assert divider_seq.main(["divider_seq", "states"]) == 2
+
+
+# ---------------------------------------------------------------- bench length
+def run_periods(text):
+    match = re.search(r"^\.tran \{period/50\} \{(\d+)\*period\}", text, re.MULTILINE)
+    if not match:
+        raise ValueError("no .tran line in periods")
+    return int(match.group(1))
+
+
+def test_bench_runs_the_power_up_words_and_a_whole_pass():
+    # the state machine starts at the first word, and the chain may spend the
+    # first three intervals and part of a fourth word in power-up
+    deck = pathlib.Path(__file__).resolve().parents[1] / "benches" / "divider_seq_tb.sp"
+    periods = run_periods(deck.read_text())
+    needed = sum(SEQUENCE[:divider_seq.SETTLING + 1]) + sum(SEQUENCE)
+    assert needed == 321
+    assert needed <= periods <= 1.1 * needed
+
+
+@pytest.mark.parametrize("text", [".tran 10p 200n 0 10p uic\n", "* no analysis\n"])
+def test_bench_length_needs_a_tran_in_periods(text):
+    with pytest.raises(ValueError):
+        run_periods(text)
