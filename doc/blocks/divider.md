@@ -101,9 +101,11 @@ The figures below are from the schematic with junction areas and estimated wire 
 | out high and low at M = 8, 1.2 GHz (ns) | 3.33, 3.33 | 3.35, 3.31 | 3.33, 3.34 | divider |
 | power_mw at 1.2 GHz, M = 24 | 0.205 | 0.191 | 0.220 | divider |
 | miscounts | 0 | 0 | 0 | divider_seq |
-| intervals checked, early and late | 18, 17 | 18, 18 | 18, 17 | divider_seq |
+| intervals checked, early and late | 15, 16 | 16, 16 | 16, 15 | divider_seq |
 | early words settled after out (ns) | 0.27 to 0.33 | 0.31 to 0.37 | 0.26 to 0.32 | divider_seq |
 | late words settled after out (ns) | 1.55 to 1.61 | 1.93 to 2.00 | 1.26 to 1.32 | divider_seq |
+
+The miscounts and intervals of divider_seq are from the bench of 330 periods with its behavioural clock. The settling times of the words were read on the earlier bench of 360 periods with a pulse clock, whose out edges lay within 0.6 ps of the present bench's at tt.
 
 At ss the ladder step of 3.24 GHz miscounted, so the chain toggles at 2.7 GHz there, 1.44 times the high clock. At tt and ff every step counted right, so the limit lies above the last step. The settling times of the words were read from the waveform file of each run with a scratch script and are not printed by the bench.
 
