@@ -15,6 +15,7 @@ import pytest
 from ullfracn import loop
 
 TARGET_HZ = 1.1995e9
+RING_START_S = 0.7e-9                       # first ring edge of the whole deck at tt
 
 
 def figures(text):
@@ -52,21 +53,26 @@ class Bench:
     """Stand-ins for every simulation of the bench, counting the runs that
     are in progress at once."""
 
-    def __init__(self, monkeypatch, tune_offset_hz=0.0, model_fails=False):
+    def __init__(self, monkeypatch, tune_offset_hz=0.0, model_fails=False,
+                 margins=(8e-9, 8e-9)):
         self.lock = threading.Lock()
         self.active = 0
         self.most = 0
         self.held = []
         self.decks = []
+        self.fitted = []
         self.tune_offset_hz = tune_offset_hz
         self.model_fails = model_fails
-        self.model_started = self.transistor_done = None
-        for name, value in (("held", self.held_run), ("open_loop", self.open_loop),
+        self.margins = dict(zip(("xcore.", "xtop.xcore."), margins))
+        self.model_started = self.transistor_started = self.transistor_done = None
+        self.settle_done = None
+        for name, value in (("held_run", self.held_run), ("held_point", self.held_point),
+                            ("open_loop", self.open_loop),
                             ("first_edge", lambda *args: 20e-9),
-                            ("divider_fit", lambda *args: {"measured": 150e-12}),
+                            ("divider_fit", self.divider_fit),
                             ("settling_run", self.settling_run),
                             ("lock_figures", lambda *args: print("lock_ppm = 7.700")),
-                            ("sel_margin", lambda *args: (3, 8e-9)),
+                            ("sel_margin", lambda wave, prefix, *args: (3, self.margins[prefix])),
                             ("transistor_run", self.transistor_run),
                             ("transistor_figures", lambda *args: print("power_mw = 4.260") or []),
                             ("device_total", lambda netlist: 807)):
@@ -96,8 +102,16 @@ class Bench:
     def held_run(self, folder, header, netlist, vdd, band, preset):
         self.held.append(preset)
         self.busy()
+        return {"preset": preset, "band": band}
+
+    def held_point(self, wave, vdd, preset):
+        assert wave["preset"] == preset
         volts = loop.PRESET_VOLTS[preset]
-        return volts, 0.99 * self.law(band, volts)
+        return volts, 0.99 * self.law(wave["band"], volts)
+
+    def divider_fit(self, wave, vdd):
+        self.fitted.append(wave["preset"])
+        return {"measured": 150e-12}
 
     def open_loop(self, *args):
         self.busy()
@@ -105,16 +119,19 @@ class Bench:
 
     def settling_run(self, *args):
         self.busy()
+        time.sleep(0.1)
         time_s = np.arange(0.0, 2.5e-6, 50e-12)
         ref = np.where((time_s * 50e6) % 1.0 < 0.5, 1.8, 0.0)
         vctl = np.full(time_s.size, 0.9)
+        self.settle_done = time.time()
         return {"time": time_s, "v(ref)": ref, "v(vctl)": vctl, "v(xcore.xflt.nz)": vctl}, 1e-8
 
     def transistor_run(self, *args):
+        self.transistor_started = time.time()
         self.busy()
         time.sleep(0.1)
         self.transistor_done = time.time()
-        return {}
+        return {}, 15e-9
 
     def compare(self, folder, header, netlist, vdd, law_v, law_hz, vctl, settle, ratio, pump_code,
                 band):
@@ -133,7 +150,8 @@ class Bench:
             return loop.closed_loop(pool, options, tmp_path, "header", "netlist", 1.8)
 
 
-def test_model_comparison_runs_beside_the_transistor_run(monkeypatch, tmp_path, capsys):
+def test_settling_run_goes_beside_the_transistor_run_and_the_model_follows(monkeypatch, tmp_path,
+                                                                          capsys):
     bench = Bench(monkeypatch)
     assert bench.run(tmp_path) == []
     printed = figures(capsys.readouterr().out)
@@ -141,8 +159,25 @@ def test_model_comparison_runs_beside_the_transistor_run(monkeypatch, tmp_path, 
     assert printed["model_peak_ps"] == pytest.approx(-300)
     assert printed["loop_settle_us"] == pytest.approx(0.8)
     assert printed["band"] == 10
-    assert bench.model_started < bench.transistor_done
+    assert bench.transistor_started < bench.settle_done
+    assert bench.model_started > max(bench.transistor_done, bench.settle_done)
     assert bench.most == loop.WORKERS
+
+
+def test_divider_fit_comes_from_the_held_run_at_085_v(monkeypatch, tmp_path, capsys):
+    bench = Bench(monkeypatch)
+    bench.run(tmp_path)
+    assert bench.fitted == [2]
+    assert figures(capsys.readouterr().out)["divider_delay_ps"] == pytest.approx(150.0)
+
+
+@pytest.mark.parametrize("margins, least", [((4e-9, 8e-9), 4.0), ((8e-9, 4e-9), 4.0)])
+def test_sel_margin_is_the_least_of_the_two_runs(monkeypatch, tmp_path, capsys, margins, least):
+    bench = Bench(monkeypatch, margins=margins)
+    assert bench.run(tmp_path) == []
+    printed = figures(capsys.readouterr().out)
+    assert printed["sel_margin_ns"] == pytest.approx(least)
+    assert printed["sel_edges"] == 6
 
 
 def test_no_model_leaves_the_comparison_out(monkeypatch, tmp_path, capsys):
@@ -211,3 +246,226 @@ def test_alignment_run_holds_two_divider_edges():
         assert stop > loop.RESET_S + edges / (ratio * loop.REF_HZ)
         assert stop < loop.RESET_S + (edges + 2 * loop.ALIGN_SPARE) / (ratio * loop.REF_HZ)
     assert loop.align_stop(12.37) > loop.align_stop(23.99)
+
+
+def test_alignment_for_the_first_edge_reaches_past_it():
+    for ratio in (12.37, 23.99):
+        period = 1 / (ratio * loop.REF_HZ)
+        stop = loop.edge_stop(ratio)
+        # the first edge comes DIVIDER_START cycles after the ring starts
+        assert stop > RING_START_S + loop.DIVIDER_START * period + 2 * period
+        assert stop > loop.RESET_S
+        assert stop < loop.align_stop(ratio) - ratio * period
+
+
+# ---------------------------------------------------------------- deck text
+def test_control_lines_after_the_run_come_before_the_write():
+    text = loop.deck("h.spice", "n.spice", 1.8, 1.0, 1e-6, ["time"], "x.raw", "* loop\n", "div",
+                     {"vctl": 0.9}, 50e-12, after=["eprvcd d_vco > x.vcd"])
+    lines = text.splitlines()
+    assert lines.index("eprvcd d_vco > x.vcd") == lines.index("write x.raw") - 1
+    assert lines.index("tran 5e-11 1e-06 0 5e-11") < lines.index("eprvcd d_vco > x.vcd")
+    plain = loop.deck("h.spice", "n.spice", 1.8, 1.0, 1e-6, ["time"], "x.raw", "* loop\n", "div",
+                      {"vctl": 0.9}, 50e-12)
+    assert "tran 5e-11 1e-06 0 5e-11\nwrite x.raw\n" in plain
+
+
+class FakeSession:
+    """Stand-in for an ngspice session of the transistor run: div_a rises at
+    the times given, and each pause ends one step past its condition."""
+
+    STEP = 1 / (TARGET_HZ * 25)
+
+    def __init__(self, rises, log):
+        self.rises = rises
+        self.log = log
+        self.now = 0.0
+        self.end = None
+        self.condition = None
+
+    def __call__(self, folder, name, text, expected=()):
+        self.log.append(("deck", name, text, tuple(expected)))
+        return self
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *args):
+        return False
+
+    def level(self, at):
+        return 1.8 * float(np.sum(np.asarray(self.rises) <= at) % 2)
+
+    def command(self, lines):
+        self.log.append(("command", list(lines)))
+        for line in lines:
+            if line.startswith("stop when"):
+                self.condition = line.split()[2:]
+            if line.startswith("tran"):
+                self.end = float(line.split()[2])
+            if line.startswith(("tran", "resume")):
+                self.advance()
+        return ""
+
+    def advance(self):
+        name, relation, value = self.condition
+        while self.now < self.end:
+            self.now += self.STEP
+            if name == "time" and self.now > float(value):
+                return
+            if name != "time" and ((relation == ">") == (self.level(self.now) > float(value))):
+                return
+
+    def raw(self, name, vectors):
+        self.log.append(("raw", name, list(vectors)))
+        time_s = np.arange(0.0, self.now + self.STEP / 2, self.STEP)
+        wave = {"time": time_s, "v(xtop.div_a)": np.array([self.level(at) for at in time_s])}
+        return wave
+
+
+def transistor_commands(monkeypatch, tmp_path, rises):
+    log = []
+    monkeypatch.setattr(loop.ngspice, "Session", FakeSession(rises, log))
+    monkeypatch.setattr(loop.ngspice.Session, "PAUSED", ("paused",), raising=False)
+    loop.set_word("23.99")
+    wave, ref_start = loop.transistor_run(tmp_path, "h.spice", "n.spice", 1.8, 28, 0.9156)
+    return log, wave, ref_start
+
+
+def test_transistor_run_starts_the_reference_1_ns_after_its_first_divider_edge(monkeypatch,
+                                                                               tmp_path):
+    log, wave, ref_start = transistor_commands(monkeypatch, tmp_path, [14.06e-9, 24e-9])
+    _, name, text, expected = log[0]
+    assert name == "transistor" and ".control" not in text and expected == ("paused",)
+    assert "v(xtop.xcore.cpout)=0.9156 v(xtop.xcore.xflt.nz)=0.9156" in text
+    assert "v(vctl)=0.9156" in text
+    commands = [line for entry in log if entry[0] == "command" for line in entry[1]]
+    step = 1 / (TARGET_HZ * 25)
+    assert any(line.startswith(f"tran {step:.4g} ") and line.endswith(f" 0 {step:.4g}")
+               for line in commands)
+    assert ref_start == pytest.approx(14.06e-9 + 0.9e-9, abs=5e-12)
+    alter = [line for line in commands if line.startswith("alter @vref[pulse]")]
+    assert len(alter) == 1 and f" {ref_start:.6g} " in alter[0]
+    assert commands[-2:] == [f"stop when time > {ref_start + 10.5 / loop.REF_HZ:.6g}", "resume"]
+    assert wave["time"][-1] > ref_start + 10.5 / loop.REF_HZ
+
+
+def test_transistor_run_waits_out_a_divider_pulse_that_spans_the_reset(monkeypatch, tmp_path):
+    log, _, ref_start = transistor_commands(monkeypatch, tmp_path, [9e-9, 11e-9, 14.06e-9])
+    commands = [line for entry in log if entry[0] == "command" for line in entry[1]]
+    assert "stop when v(xtop.div_a) < 0.9" in commands
+    assert ref_start == pytest.approx(14.06e-9 + 0.9e-9, abs=5e-12)
+
+
+def test_transistor_run_fails_without_a_divider_edge(monkeypatch, tmp_path):
+    with pytest.raises(RuntimeError, match="no divider edge"):
+        transistor_commands(monkeypatch, tmp_path, [5e-9])
+
+
+# ---------------------------------------------------------------- oscillator events
+VCD = """$date December 21, 2026 $end
+$version ngspice 45 $end
+$timescale 1 fs $end
+$var wire 1 ! d_vco $end
+$var wire 1 " d_other $end
+$enddefinitions $end
+$dumpvars
+0!
+1"
+$end
+#416836
+1!
+#833673
+0!
+0"
+#1250510
+1!
+"""
+
+
+def test_vcd_changes_of_one_node():
+    times, levels = loop.vcd_changes(VCD, "d_vco")
+    assert list(levels) == [0, 1, 0, 1]
+    assert times == pytest.approx([0.0, 416.836e-12, 833.673e-12, 1250.510e-12], abs=1e-18)
+    times, levels = loop.vcd_changes(VCD.replace("1 fs", "1 ps"), "d_other")
+    assert list(levels) == [1, 0] and times[1] == pytest.approx(833.673e-9)
+    times, _ = loop.vcd_changes(VCD.replace("1 fs", "10fs"), "d_vco")
+    assert times[1] == pytest.approx(4168.36e-12)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace("$enddefinitions $end", ""),
+    lambda text: text.replace("$timescale 1 fs $end", ""),
+    lambda text: text.replace("1 fs", "1 parsec"),
+    lambda text: text.replace("#833673", "#833.673"),
+    lambda text: text.replace("0!\n0\"", "x!\n0\""),
+    lambda text: text.replace("d_vco", "d_osc"),
+    lambda text: text.split("#416836")[0],
+    lambda text: text.replace("#1250510", "#1"),
+])
+def test_vcd_changes_refuse_a_garbled_dump(garble):
+    with pytest.raises(ValueError):
+        loop.vcd_changes(garble(VCD), "d_vco")
+
+
+def test_ramps_cross_half_way_and_keep_the_other_crossings():
+    time_s = np.linspace(0.0, 2e-9, 21)
+    ref = np.clip((time_s - 0.95e-9) / 0.1e-9, 0.0, 1.0) * 1.8
+    wave = {"time": time_s, "v(ref)": ref}
+    times = np.array([0.0, 0.3e-9, 0.7e-9, 1.1e-9])
+    result = loop.with_ramps(wave, "v(vco)", times, np.array([0, 1, 0, 1]), 124e-12, 1.8)
+    rising = loop.rising_edges(result["time"], result["v(vco)"], 0.9)
+    assert rising == pytest.approx([0.362e-9, 1.162e-9], abs=1e-16)
+    assert loop.rising_edges(result["time"], result["v(ref)"], 0.9) == \
+        pytest.approx(loop.rising_edges(time_s, ref, 0.9), abs=1e-18)
+    assert result["time"][-1] == time_s[-1]
+    assert result["v(vco)"][0] == 0.0
+
+
+def test_ramps_refuse_a_change_inside_the_last_ramp():
+    wave = {"time": np.linspace(0.0, 2e-9, 21)}
+    with pytest.raises(ValueError, match="inside its last ramp"):
+        loop.with_ramps(wave, "v(vco)", np.array([0.0, 0.3e-9, 0.35e-9]), np.array([0, 1, 0]),
+                        124e-12, 1.8)
+
+
+def test_settling_run_draws_the_oscillator_from_its_events(monkeypatch, tmp_path):
+    decks = {}
+    period = 1 / TARGET_HZ
+
+    def run_raw(folder, name, text):
+        decks[name] = text
+        time_s = np.arange(0.0, 40e-9, 10e-12)
+        if name == "settle_align":
+            return {"time": time_s, "v(div_a)": np.where(time_s > 14e-9, 1.8, 0.0)}
+        marks = "".join(f"#{round(index * period / 2 * 1e15)}\n{(index + 1) % 2}!\n"
+                        for index in range(1, 80))
+        (tmp_path / "settle.vcd").write_text(VCD.split("#416836")[0] + marks)
+        return {"time": time_s, "v(ref)": np.zeros(time_s.size)}
+
+    monkeypatch.setattr(loop.ngspice, "run_raw", run_raw)
+    monkeypatch.setattr(loop.build, "build_divider", lambda *args: None)
+    loop.set_word("23.99")
+    law_v = np.linspace(0.5, 1.2, 11)
+    fit = {"delay": 93e-12, "rise": 124.11e-12}
+    wave, ref_start = loop.settling_run(tmp_path, "h", "n", 1.8, 28, law_v,
+                                        1e9 + 0.5e9 * (law_v - 0.5), 0.9156, fit)
+    assert ref_start == pytest.approx(14e-9 + loop.PHASE_LEAD_S - loop.REF_PATH_S, abs=1e-11)
+    assert "eprvcd d_vco > settle.vcd" in decks["settle"]
+    assert "aout   [d_div_a d_div_b] [div_a div_b] divider_out" in decks["settle"]
+    assert "v(vco)" not in decks["settle"]
+    edges = loop.rising_edges(wave["time"], wave["v(vco)"], 0.9)
+    assert edges[0] == pytest.approx(period + 124.1e-12 / 2, abs=2e-15)
+    assert np.diff(edges) == pytest.approx(period, abs=2e-15)
+
+
+def test_settling_run_fails_without_its_event_dump(monkeypatch, tmp_path):
+    (tmp_path / "settle.vcd").write_text(VCD)                  # left by an earlier run
+    monkeypatch.setattr(loop.ngspice, "run_raw", lambda folder, name, text: {
+        "time": np.arange(0.0, 40e-9, 10e-12),
+        "v(div_a)": np.where(np.arange(0.0, 40e-9, 10e-12) > 14e-9, 1.8, 0.0)})
+    monkeypatch.setattr(loop.build, "build_divider", lambda *args: None)
+    law_v = np.linspace(0.5, 1.2, 11)
+    with pytest.raises(RuntimeError, match="settle.vcd"):
+        loop.settling_run(tmp_path, "h", "n", 1.8, 28, law_v, 1e9 + 0.5e9 * (law_v - 0.5), 0.9,
+                          {"delay": 93e-12, "rise": 124e-12})

@@ -8,12 +8,14 @@
 #                  and divider fitted to the whole deck at this corner; it
 #                  gives lock_ppm over its last 40 reference cycles;
 #   transistor run the whole deck for ten reference cycles, started at the
-#                  settled vctl with the divider 1 ns ahead; it gives the
-#                  divider counts, the sign of the correction and power_mw.
-# sel_margin_ns is the least of the two. The model is run from the settling
-# run's start beside the transistor run, and model_error_pct compares the
-# two step responses (--no-model leaves it out). --whole runs the whole deck
-# for 2.5 us instead (make loop-whole). Independent runs go two at a time.
+#                  lock vctl of the deck's tuning law with the divider 1 ns
+#                  ahead, as the settling run starts; it gives the divider
+#                  counts, the sign of the correction and power_mw.
+# sel_margin_ns is the least of the two. The two runs go side by side, and
+# the model, run from the settling run's start, follows them; model_error_pct
+# compares the two step responses (--no-model leaves it out). --whole runs
+# the whole deck for 2.5 us instead (make loop-whole). Independent runs go
+# two at a time.
 #
 # The logic is in the shared state from the first cycle: the co-simulated
 # datapath runs with cancellation on from reset, as after release, and the
@@ -23,6 +25,7 @@
 import argparse
 import os
 import pathlib
+import re
 import resource
 import sys
 import time
@@ -52,7 +55,7 @@ JUDGE_CYCLES  = 40
 POWER_S       = 1.0e-6                      # power window of the whole-deck run
 CHECK_CYCLES  = 10                          # reference cycles of the transistor run
 PHASE_LEAD_S  = 1.0e-9                      # divider leads the reference at the first edge
-ALIGN_SPARE   = 4                           # open-loop run: cycles past the second divider edge
+ALIGN_SPARE   = 4                           # open-loop run: cycles past the last divider edge
 PRESET_S      = 80e-9                       # run with vctl held by the preset
 PRESET_WINDOW_S = 40e-9                     # its last part, where the frequency is read
 PRESET_VOLTS  = {1: 0.5, 2: 0.85, 3: 1.2}
@@ -67,6 +70,7 @@ TRIM_CODE     = 16
 SEL_MARGIN_S  = 3e-9
 MAX_DEVICES   = 850
 STEPS_A_CYCLE = 50
+CHECK_STEPS   = 25                          # transistor run, which reads no frequency
 WORKERS       = 2                           # ngspice runs side by side, one thread each
 
 # settling run
@@ -150,14 +154,25 @@ def control_levels(band):
 
 
 def deck(header, netlist, vdd, ref_start, stop, saves, raw, loop, div_node, ics, step,
-         preset=0, includes=(), most=None):
-    """A loop deck: reference, reset, datapath and the run around the loop text."""
+         preset=0, includes=(), most=None, after=(), control=True):
+    """A loop deck: reference, reset, datapath and the run around the loop text.
+    after holds control lines run once the transient is done. Without control
+    the deck holds the circuit alone, for an ngspice session."""
     ref_period = 1.0 / REF_HZ
     mods = " ".join(f"mod{index}" for index in reversed(range(5)))
     sels = " ".join(f"sel{index}" for index in reversed(range(16)))
     preset_levels = " ".join(level(bit) for bit in bits(preset, 2))
     ic_text = " ".join(f"v({node})={value:.4f}" for node, value in ics.items())
     include_text = "".join(f".include {path}\n" for path in includes)
+    after_text = "".join(f"{line}\n" for line in after)
+    run_text = f""".control
+set num_threads=1
+option method=trap
+save {' '.join(saves)}
+tran {step:.4g} {stop:.6g} 0 {most or step:.4g}
+{after_text}write {raw}
+.endc
+""" if control else ""
     return f"""ullfracn loop
 .include {header}
 .include {netlist}
@@ -186,14 +201,7 @@ xdp    ref {div_node} rst_n {mods} {sels} VDDL 0 datapath_cosim
 * clamps hold it unbalanced with its rail near its running level.
 .ic {ic_text}
 
-.control
-set num_threads=1
-option method=trap
-save {' '.join(saves)}
-tran {step:.4g} {stop:.6g} 0 {most or step:.4g}
-write {raw}
-.endc
-.end
+{run_text}.end
 """
 
 
@@ -211,11 +219,10 @@ cspine clk_out 0 300f
 {ringtune.start_text("xtop.xring")}"""
 
 
-def transistor_ics(vctl, filter_v=None):
+def transistor_ics(vctl):
     """Starting state of the whole deck; the ring's own start clamps are in
     the loop text."""
-    held = vctl if filter_v is None else filter_v
-    return {"vctl": vctl, "xtop.xcore.cpout": held, "xtop.xcore.xflt.nz": held,
+    return {"vctl": vctl, "xtop.xcore.cpout": vctl, "xtop.xcore.xflt.nz": vctl,
             "xtop.xcore.xpfda.rstb": 0.0, "xtop.xcore.xpfdb.rstb": 0.0}
 
 
@@ -235,12 +242,14 @@ aosc   vctl d_vco ring_law
 cring  vctl 0 {RING_VCTL_F:.3g}   $ gate of the ring's control device, 16 um2
 
 * divider and retime pair (model/divider_model.sv), with the whole deck's
-* delay from an oscillator edge to div_a and its edge rate
+* delay from an oscillator edge to div_a and its edge rate. The oscillator
+* has no output bridge, because its ramps would set most of the time steps;
+* its edges are written from the event node instead.
 amod   [{{mods}}] [{d_mods}] mod_in
 .model mod_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
 adiv   [{d_mods} d_vco] [d_div_a d_div_b] divider
 .model divider d_cosim simulation="./{build.DIVIDER_SO}" delay={fit['delay']:.4g} irreversible=2
-aout   [d_div_a d_div_b d_vco] [div_a div_b vco] divider_out
+aout   [d_div_a d_div_b] [div_a div_b] divider_out
 .model divider_out dac_bridge out_low=0 out_high={vdd} t_rise={fit['rise']:.4g} t_fall={fit['rise']:.4g}
 
 * detectors, pump, bias and filter on transistors
@@ -261,7 +270,7 @@ PRE_SAVES = ["time", "v(vctl)", "v(xtop.vco)", "v(xtop.div_a)"]
 WHOLE_SAVES = (["time", "v(vctl)", "v(ref)", "v(div_clk)", "v(xtop.vco)", "v(xtop.div_a)",
                 "v(xtop.div_b)", "v(xtop.xcore.xflt.nz)", "i(vdd)"]
                + [f"v(xtop.xcore.{name})" for name in PULSES] + SEL_SAVES + MOD_SAVES)
-SETTLE_SAVES = (["time", "v(vctl)", "v(ref)", "v(vco)", "v(div_a)", "v(xcore.xflt.nz)"]
+SETTLE_SAVES = (["time", "v(vctl)", "v(ref)", "v(div_a)", "v(xcore.xflt.nz)"]
                 + [f"v(xcore.{name})" for name in PULSES] + SEL_SAVES)
 
 
@@ -270,9 +279,16 @@ def whole_step():
 
 
 def align_stop(ratio):
-    """Length of the alignment run: reset, then two divider edges and a spare."""
+    """Length of an alignment run for divider_fit: reset, then two divider
+    edges and a spare."""
     cycles = DIVIDER_START + 2 * ratio + ALIGN_SPARE
     return RESET_S + cycles / (ratio * REF_HZ)
+
+
+def edge_stop(ratio):
+    """Length of the alignment run for the first divider edge alone. That
+    edge comes DIVIDER_START oscillator cycles after the start."""
+    return RESET_S + (DIVIDER_START + ALIGN_SPARE) / (ratio * REF_HZ)
 
 
 def open_loop(folder, name, header, netlist, vdd, band, vctl, stop, preset=0):
@@ -282,10 +298,19 @@ def open_loop(folder, name, header, netlist, vdd, band, vctl, stop, preset=0):
     return ngspice.run_raw(folder, name, text)
 
 
+def held_run(folder, header, netlist, vdd, band, preset):
+    """Waveforms of the whole deck with vctl held by the bias block's preset."""
+    return open_loop(folder, f"preset{preset}", header, netlist, vdd, band,
+                     PRESET_VOLTS[preset], PRESET_S, preset)
+
+
 def held(folder, header, netlist, vdd, band, preset):
     """(vctl, frequency) of the whole deck with vctl held by the bias block's preset."""
-    wave = open_loop(folder, f"preset{preset}", header, netlist, vdd, band,
-                          PRESET_VOLTS[preset], PRESET_S, preset)
+    return held_point(held_run(folder, header, netlist, vdd, band, preset), vdd, preset)
+
+
+def held_point(wave, vdd, preset):
+    """(vctl, frequency) over the last part of a held run."""
     time_s = wave["time"]
     start = PRESET_S - PRESET_WINDOW_S
     edges = rising_edges(time_s, wave["v(xtop.vco)"], vdd / 2)
@@ -379,10 +404,82 @@ def device_total(netlist):
     return sum(counts.values()) + sum(interface.values()) + sum(sum(c.values()) for c in bench)
 
 
+# ---------------------------------------------------------------- oscillator events
+VCD_UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+
+
+def vcd_changes(text, node):
+    """(times in s, levels) of one node in an eprvcd dump: its value at the
+    dump's start, then every change. Only 0 and 1 are accepted."""
+    tokens = text.split()
+    if "$enddefinitions" not in tokens:
+        raise ValueError("VCD without $enddefinitions")
+    header = tokens[:tokens.index("$enddefinitions")]
+    body = tokens[tokens.index("$enddefinitions") + 2:]
+    scale = code = None
+    for index, token in enumerate(header):
+        if token == "$timescale":
+            number, unit = header[index + 1], header[index + 2]
+            match = re.fullmatch(r"(\d+)([a-z]+)", number)
+            if match:
+                number, unit = match.groups()
+            if unit not in VCD_UNITS or not number.isdigit():
+                raise ValueError(f"VCD timescale {number} {unit} is not understood")
+            scale = int(number) * VCD_UNITS[unit]
+        elif token == "$var" and index + 4 < len(header) and header[index + 4] == node:
+            code = header[index + 3]
+    if scale is None or code is None:
+        raise ValueError(f"VCD holds no timescale or no variable {node}")
+
+    # the $dumpvars values stand at the dump's start, before any time mark
+    times, levels, now = [], [], 0.0
+    for token in body:
+        if token in ("$dumpvars", "$end"):
+            continue
+        if token.startswith("#"):
+            if not token[1:].isdigit():
+                raise ValueError(f"VCD time {token!r} is not a whole number")
+            now = int(token[1:]) * scale
+        elif token[1:] == code:
+            if token[0] not in "01":
+                raise ValueError(f"{node} takes the value {token[0]!r} at {now} s")
+            times.append(now)
+            levels.append(int(token[0]))
+    if len(times) < 2:
+        raise ValueError(f"{node} has fewer than two values in the VCD")
+    if np.any(np.diff(times) < 0):
+        raise ValueError("VCD times go backwards")
+    return np.array(times), np.array(levels)
+
+
+def with_ramps(wave, name, times, levels, rise, vdd):
+    """wave with name added as a dac_bridge would draw the levels: a ramp of
+    rise from each change. Every vector is put on a time grid that holds the
+    ramps' ends, by linear interpolation, which keeps each crossing time."""
+    start = wave["time"][0]
+    ramp_t = [start]
+    ramp_v = [levels[0] * vdd]
+    for when, old, new in zip(times[1:], levels[:-1], levels[1:]):
+        if new == old:
+            continue
+        if when <= ramp_t[-1]:
+            raise ValueError(f"{name} changes at {when:.6g} s, inside its last ramp")
+        ramp_t += [when, when + rise]
+        ramp_v += [old * vdd, new * vdd]
+    grid = np.union1d(wave["time"], ramp_t)
+    grid = grid[grid <= wave["time"][-1]]
+    result = {key: np.interp(grid, wave["time"], values) for key, values in wave.items()
+              if key != "time"}
+    result["time"] = grid
+    result[name] = np.interp(grid, ramp_t, ramp_v)
+    return result
+
+
 # ---------------------------------------------------------------- runs
 def settling_run(folder, header, netlist, vdd, band, law_v, law_hz, vctl, fit):
     """2.5 us from the preset with the divider 1 ns ahead, behavioural
-    oscillator and divider. Returns (waveforms, reference start)."""
+    oscillator and divider. Returns (waveforms, reference start); v(vco) is
+    drawn from the oscillator's events with the divider's edge time."""
     grid = np.linspace(law_v[0], law_v[-1], LAW_POINTS)
     table_hz = np.interp(grid, law_v, law_hz)
     build.build_divider(folder, MOD_LATENCY, DIVIDER_START)
@@ -399,20 +496,63 @@ def settling_run(folder, header, netlist, vdd, band, law_v, law_hz, vctl, fit):
                          SETTLE_MOST_S))
     ref_start = first_edge(wave, "v(div_a)", RESET_S, vdd) + PHASE_LEAD_S - REF_PATH_S
 
+    path = pathlib.Path(folder) / "settle.vcd"
+    path.unlink(missing_ok=True)
     wave = ngspice.run_raw(folder, "settle",
                     deck(header, netlist, vdd, ref_start, RUN_S, SETTLE_SAVES, "settle.raw",
-                         loop, "div_a", ics, step, 0, includes, SETTLE_MOST_S))
-    return wave, ref_start
+                         loop, "div_a", ics, step, 0, includes, SETTLE_MOST_S,
+                         [f"eprvcd d_vco > {path.name}"]))
+    if not path.is_file():
+        raise RuntimeError(f"ngspice wrote no {path.name} in {folder}")
+    times, levels = vcd_changes(path.read_text(), "d_vco")
+    rise = float(f"{fit['rise']:.4g}")
+    return with_ramps(wave, "v(vco)", times, levels, rise, vdd), ref_start
 
 
-def transistor_run(folder, header, netlist, vdd, band, vctl, filter_v, ref_start):
-    """Ten reference cycles of the whole deck, started at the settled vctl and
-    filter state with the divider 1 ns ahead."""
-    stop = ref_start + (CHECK_CYCLES + 0.5) / REF_HZ
-    text = deck(header, netlist, vdd, ref_start, stop, WHOLE_SAVES, "transistor.raw",
-                transistor_loop(band), "div_clk", transistor_ics(vctl, filter_v), whole_step(),
-                0, WHOLE_INCLUDES)
-    return ngspice.run_raw(folder, "transistor", text)
+def transistor_run(folder, header, netlist, vdd, band, vctl):
+    """Ten reference cycles of the whole deck, started at vctl with the
+    divider 1 ns ahead. Returns (waveforms, reference start).
+
+    The run pauses at the first divider edge after the reset, and the
+    reference is set to start 1 ns after it, so the run is its own alignment
+    run. The step is capped at half the whole deck's usual rate: the run
+    reads counts, charge and power but no frequency, and the truncation error
+    sets most of its steps anyway."""
+    period = 1.0 / REF_HZ
+    step = 1.0 / (TARGET_HZ * CHECK_STEPS)
+    bound = edge_stop(TARGET_HZ / REF_HZ) + PHASE_LEAD_S + (CHECK_CYCLES + 0.5) * period
+    text = deck(header, netlist, vdd, 1.0, bound, WHOLE_SAVES, "transistor.raw",
+                transistor_loop(band), "div_clk", transistor_ics(vctl), step, 0, WHOLE_INCLUDES,
+                control=False)
+    with ngspice.Session(folder, "transistor", text, ngspice.Session.PAUSED) as session:
+        session.command(["set noaskquit", "set num_threads=1", "option method=trap",
+                         f"save {' '.join(WHOLE_SAVES)}", f"stop when time > {RESET_S:.6g}",
+                         f"tran {step:.4g} {bound:.6g} 0 {step:.4g}"])
+
+        # on to the first divider edge after the reset
+        for attempt in range(3):
+            wave = session.raw("align", PRE_SAVES[1:])
+            edges = rising_edges(wave["time"], wave["v(xtop.div_a)"], vdd / 2)
+            edges = edges[edges > RESET_S]
+            if edges.size:
+                break
+            side = "<" if wave["v(xtop.div_a)"][-1] > vdd / 2 else ">"
+            session.command(["delete all", f"stop when v(xtop.div_a) {side} {vdd / 2:.4g}",
+                             "resume"])
+        else:
+            raise RuntimeError(f"no divider edge after {RESET_S * 1e9:.0f} ns in the transistor run")
+        ref_start = float(edges[0]) + PHASE_LEAD_S - REF_PATH_S
+        stop = ref_start + (CHECK_CYCLES + 0.5) * period
+        if stop > bound or wave["time"][-1] >= ref_start:
+            raise RuntimeError(f"the first divider edge at {edges[0] * 1e9:.3f} ns leaves the "
+                               f"transistor run no room")
+
+        # reference from 1 ns after that edge, ten cycles on
+        session.command(["delete all",
+                         f"alter @vref[pulse] = [ 0 {vdd} {ref_start:.6g} 1e-10 1e-10 "
+                         f"{period / 2 - 100e-12:.6g} {period:.6g} ]",
+                         f"stop when time > {stop:.6g}", "resume"])
+        return session.raw("transistor", WHOLE_SAVES[1:]), ref_start
 
 
 def whole_run(folder, header, netlist, vdd, band, vctl, ref_start):
@@ -531,13 +671,13 @@ def closed_loop(pool, options, folder, header, netlist, vdd):
     # The held runs need only the band, so they start beside the ring's curve.
     # The second preset is chosen from the band's search point at 0.85 V,
     # and checked against the curve once it is in.
-    def held_run(preset):
-        return pool.submit(stages.timed(f"held run {preset}", held),
+    def held_job(preset):
+        return pool.submit(stages.timed(f"held run {preset}", held_run),
                            folder, header, netlist, vdd, band, preset)
 
-    held_jobs = {2: held_run(2)}
+    held_jobs = {2: held_job(2)}
     guessed = 3 if TARGET_HZ > search[band] else 1
-    held_jobs[guessed] = held_run(guessed)
+    held_jobs[guessed] = held_job(guessed)
     tune_vctl = np.array(ringtune.TUNE_VCTL)
     ring_hz = ring_points(pool, header, netlist, tune, [(band, v) for v in tune_vctl],
                           f"band{band:02d}")
@@ -545,9 +685,10 @@ def closed_loop(pool, options, folder, header, netlist, vdd):
     print(f"vctl_ring_bench_v = {ring_vctl:.4f}")
     second = second_preset(tune_vctl, ring_hz, TARGET_HZ)
     if second not in held_jobs:
-        held_jobs[second] = held_run(second)
+        held_jobs[second] = held_job(second)
+    held_waves = {preset: held_jobs[preset].result() for preset in (2, second)}
     law_v, law_hz = deck_law(folder, header, netlist, vdd, band, tune_vctl, ring_hz, TARGET_HZ,
-                             [held_jobs[2].result(), held_jobs[second].result()])
+                             [held_point(held_waves[preset], vdd, preset) for preset in (2, second)])
     stages.done("ring tune, held runs")
     vctl = float(np.interp(TARGET_HZ, law_hz, law_v))
     kvco = float(np.interp(vctl, law_v[1:], np.diff(law_hz) / np.diff(law_v)))
@@ -556,14 +697,18 @@ def closed_loop(pool, options, folder, header, netlist, vdd):
     devices = device_total(netlist)
     print(f"device_count = {devices}")
 
-    # first divider edge of the whole deck at the preset
-    align = open_loop(folder, "align", header, netlist, vdd, band, vctl,
-                      align_stop(TARGET_HZ / REF_HZ))
-    ref_start = first_edge(align, "v(xtop.div_a)", RESET_S, vdd) + PHASE_LEAD_S - REF_PATH_S
-    stages.done("alignment run")
+    # The divider's delay hardly moves with vctl (0.2 ps between 0.85 V and
+    # the lock point at tt), so it is read from the held run at 0.85 V, and
+    # the settling run waits for no alignment run.
+    fit = divider_fit(held_waves[2], vdd)
+    print(f"divider_delay_ps = {fit['measured'] * 1e12:.1f}")
 
     failures = []
     if options.whole:
+        align = open_loop(folder, "align", header, netlist, vdd, band, vctl,
+                          edge_stop(TARGET_HZ / REF_HZ))
+        ref_start = first_edge(align, "v(xtop.div_a)", RESET_S, vdd) + PHASE_LEAD_S - REF_PATH_S
+        stages.done("alignment run")
         wave = whole_run(folder, header, netlist, vdd, band, vctl, ref_start)
         stages.done("whole run")
         lock_figures(wave, "v(xtop.vco)", vdd)
@@ -572,37 +717,33 @@ def closed_loop(pool, options, folder, header, netlist, vdd):
         print(f"power_mw = {power * 1e3:.3f}")
         edges, margin = sel_margin(wave, "xtop.xcore.", ref_start, vdd)
     else:
-        # settling run: behavioural oscillator and divider fitted at this corner
-        fit = divider_fit(align, vdd)
-        print(f"divider_delay_ps = {fit['measured'] * 1e12:.1f}")
-        settle, settle_ref = settling_run(folder, header, netlist, vdd, band,
-                                          law_v, law_hz, vctl, fit)
-        stages.done("settling runs")
+        # The settling and transistor runs go side by side. The model follows
+        # both, because its pump figures take two runs at once.
+        settling = pool.submit(stages.timed("settling runs", settling_run), folder, header,
+                               netlist, vdd, band, law_v, law_hz, vctl, fit)
+        checking = pool.submit(stages.timed("transistor run", transistor_run), folder, header,
+                               netlist, vdd, band, vctl)
+        settle, settle_ref = settling.result()
         lock_figures(settle, "v(vco)", vdd)
         settle_edges, settle_margin = sel_margin(settle, "xcore.", settle_ref, vdd)
         ref_edges = rising_edges(settle["time"], settle["v(ref)"], vdd / 2)
         end = ref_edges[-1] - QUIET_S
-        vctl_end = float(np.interp(end, settle["time"], settle["v(vctl)"]))
-        filter_end = float(np.interp(end, settle["time"], settle["v(xcore.xflt.nz)"]))
-        print(f"settle_vctl_v = {vctl_end:.4f}")
+        print(f"settle_vctl_v = {float(np.interp(end, settle['time'], settle['v(vctl)'])):.4f}")
 
-        # the model from the settling run's start, beside the transistor run
-        if not options.no_model:
-            agreement = pool.submit(stages.timed("model comparison", model.compare_with_loop),
-                                    folder / "model", header, netlist, vdd, law_v, law_hz, vctl,
-                                    settle, TARGET_HZ / REF_HZ, PUMP_CODE, band)
-
-        # ten reference cycles on transistors, started in lock
-        wave = stages.timed("transistor run", transistor_run)(
-            folder, header, netlist, vdd, band, vctl_end, filter_end, ref_start)
+        wave, ref_start = checking.result()
+        stages.done("settling, transistor runs")
         failures += transistor_figures(wave, vdd)
         edges, margin = sel_margin(wave, "xtop.xcore.", ref_start, vdd)
         if settle_edges and (not edges or settle_margin < margin):
             margin = settle_margin
         edges += settle_edges
+
+        # the model from the settling run's start
         if not options.no_model:
-            report_model(agreement.result())
-        stages.done("transistor run, model")
+            report_model(model.compare_with_loop(folder / "model", header, netlist, vdd, law_v,
+                                                 law_hz, vctl, settle, TARGET_HZ / REF_HZ,
+                                                 PUMP_CODE, band))
+            stages.done("model comparison")
 
     print(f"sel_edges = {edges}")
     print(f"sel_margin_ns = {margin * 1e9:.3f}")

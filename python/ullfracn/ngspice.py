@@ -68,11 +68,14 @@ class Session:
     expanding the cells costs about 10 s a process, which a session pays once.
 
     The deck holds the circuit without a .control block. Standard output goes
-    to name.log and standard error to name.err, as for run."""
+    to name.log and standard error to name.err, as for run. Lines that match
+    one of the patterns in expected are not taken for failures, such as the
+    note of a transient paused by a stop command."""
 
     FAILED = re.compile(r"\berror\b|\bfatal\b|interrupted|aborted", re.IGNORECASE)
+    PAUSED = (r"^\s*(tran )?simulation interrupted\s*$",)
 
-    def __init__(self, folder, name, text):
+    def __init__(self, folder, name, text, expected=()):
         self.folder = pathlib.Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.name = name
@@ -81,6 +84,7 @@ class Session:
         self.err_path = self.folder / f"{name}.err"
         self.err = open(self.err_path, "w")
         self.marks = 0
+        self.expected = [re.compile(pattern) for pattern in expected]
         self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=self.err, text=True)
@@ -107,7 +111,8 @@ class Session:
         self.log.flush()
         self.err.flush()
         failed = [line for line in printed + self.err_path.read_text(errors="replace").splitlines()
-                  if self.FAILED.search(line)]
+                  if self.FAILED.search(line)
+                  and not any(pattern.search(line) for pattern in self.expected)]
         if failed:
             raise RuntimeError(f"ngspice failed in {self.folder / self.name}.sp: "
                                f"{failed[0].strip()}")

@@ -83,13 +83,16 @@ whole transistor loop would take over 30 minutes a corner:
   co-simulated in the shared state, around a behavioural oscillator and
   divider fitted to the whole transistor deck at that corner (its tuning in
   the band from two held preset runs, its delay from an oscillator edge to
-  div_a from an alignment run). It gives the frequency error.
+  div_a from the one at 0.85 V). It gives the frequency error.
 - the **transistor run**, ten reference cycles of the whole transistor deck,
-  started at the settled vctl and filter state with the divider 1 ns ahead.
-  It gives the divider counts, the sign of the correction and the power.
+  started at the lock vctl of the deck's tuning law (the vctl preset) with
+  the divider 1 ns ahead, as the settling run starts. A short alignment run
+  places the first divider edge. It gives the divider counts, the sign of
+  the correction and the power.
 
-The loop bench also runs the model from the settling run's start, beside
-the transistor run, and prints model_error_pct (`--no-model` leaves it out).
+The two runs go side by side. The loop bench then runs the model from the
+settling run's start and prints model_error_pct (`--no-model` leaves it
+out).
 The whole transistor deck for 2.5 us is `make loop-whole` (bench
 loop_whole, not in CI). The settling run at tt is plotted in
 `doc/plots/lock_tt.png`, one near the bottom of the range (N.F 12.37, `make
