@@ -469,3 +469,29 @@ def test_settling_run_fails_without_its_event_dump(monkeypatch, tmp_path):
     with pytest.raises(RuntimeError, match="settle.vcd"):
         loop.settling_run(tmp_path, "h", "n", 1.8, 28, law_v, 1e9 + 0.5e9 * (law_v - 0.5), 0.9,
                           {"delay": 93e-12, "rise": 124e-12})
+
+
+def test_whole_run_takes_its_reference_start_from_a_short_alignment_run(monkeypatch, tmp_path,
+                                                                         capsys):
+    bench = Bench(monkeypatch)
+    stops, starts = [], []
+
+    def open_loop(folder, name, header, netlist, vdd, band, vctl, stop, preset=0):
+        stops.append((name, stop))
+        return {}
+
+    def whole_run(folder, header, netlist, vdd, band, vctl, ref_start):
+        starts.append(ref_start)
+        time_s = np.linspace(0.0, 2.5e-6, 101)
+        return {"time": time_s, "i(vdd)": np.full(time_s.size, -2e-3)}
+
+    monkeypatch.setattr(loop, "open_loop", open_loop)
+    monkeypatch.setattr(loop, "whole_run", whole_run)
+    options = argparse.Namespace(no_model=False, whole=True)
+    with ThreadPoolExecutor(max_workers=loop.WORKERS) as pool:
+        assert loop.closed_loop(pool, options, tmp_path, "header", "netlist", 1.8) == []
+    assert stops == [("align", pytest.approx(loop.edge_stop(loop.TARGET_HZ / loop.REF_HZ)))]
+    assert starts == [pytest.approx(20e-9 + loop.PHASE_LEAD_S - loop.REF_PATH_S)]
+    printed = figures(capsys.readouterr().out)
+    assert printed["power_mw"] == pytest.approx(3.6)
+    assert "model_error_pct" not in printed and bench.transistor_started is None
