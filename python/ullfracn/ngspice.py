@@ -70,9 +70,11 @@ class Session:
     The deck holds the circuit without a .control block. Standard output goes
     to name.log and standard error to name.err, as for run. A line that
     matches a pattern of allowed, such as the report of a measure that may
-    fail, is not taken as a failure."""
+    fail or the note of a transient paused by a stop command (PAUSED), is
+    not taken as a failure."""
 
     FAILED = re.compile(r"\berror\b|\bfatal\b|interrupted|aborted", re.IGNORECASE)
+    PAUSED = (r"^\s*(tran )?simulation interrupted\s*$",)
 
     def __init__(self, folder, name, text, allowed=()):
         self.allowed = [re.compile(pattern) for pattern in allowed]
