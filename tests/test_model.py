@@ -285,15 +285,18 @@ def test_settle_time_refuses_unsettled():
 
 def nominal_figures(icell=5.9e-6):
     phase = np.linspace(0.0, 1 / 1.2e9, 9)
+    down = np.linspace(-1 / 1.2e9, 0.0, 9)
     return {"cell_up_a": np.full(16, icell), "cell_dn_a": np.full(16, icell),
             "cell_up_b": np.full(16, icell), "cell_dn_b": np.full(16, icell),
             "overlap_s": 300e-12, "skew_s": 4e-12, "phase_s": phase,
-            "charge_c": 16 * icell * phase, "offset_s": 0.0, "icp_a": 16 * icell}
+            "charge_c": 16 * icell * phase, "phase_dn_s": down, "charge_dn_c": 16 * icell * down,
+            "offset_s": 0.0, "icp_a": 16 * icell}
 
 
 def test_shape_table_flat_for_linear_pump():
-    table = model.shape_table(nominal_figures())
-    assert all(factor == pytest.approx(1.0) for _, factor in table)
+    for side in ("up", "dn"):
+        table = model.shape_table(nominal_figures(), side)
+        assert all(factor == pytest.approx(1.0) for _, factor in table)
 
 
 def test_shape_table_refuses_falling_charge():
@@ -301,6 +304,59 @@ def test_shape_table_refuses_falling_charge():
     figures["charge_c"] = -figures["charge_c"]
     with pytest.raises(ValueError):
         model.shape_table(figures)
+    figures = nominal_figures()
+    figures["charge_dn_c"] = -figures["charge_dn_c"]
+    with pytest.raises(ValueError):
+        model.shape_table(figures, "dn")
+
+
+def test_shape_table_dn_side_runs_over_the_lone_width():
+    figures = nominal_figures()
+    down = figures["phase_dn_s"]
+    # DN cells 10% weaker than their static current over the longest half
+    slope = 16 * 5.9e-6
+    figures["charge_dn_c"] = slope * np.where(down < down[4], 0.9 * (down - down[4]) + down[4], down)
+    table = model.shape_table(figures, "dn")
+    widths = [tau for tau, _ in table]
+    assert widths == pytest.approx(list(-down[::-1] * 1e9))
+    factors = dict(table)
+    assert factors[-down[7] * 1e9] == pytest.approx(1.0)
+    assert factors[-down[1] * 1e9] == pytest.approx(0.9)
+    # the UP side is left alone
+    assert all(factor == pytest.approx(1.0) for _, factor in model.shape_table(figures, "up"))
+
+
+def test_shape_table_dn_scaled_by_dn_cells():
+    figures = nominal_figures()
+    figures["cell_dn_a"] = np.full(16, 2 * 5.9e-6)
+    assert all(factor == pytest.approx(0.5) for _, factor in model.shape_table(figures, "dn"))
+    assert all(factor == pytest.approx(1.0) for _, factor in model.shape_table(figures, "up"))
+
+
+def test_shape_table_refuses_swapped_or_missing_curves():
+    figures = nominal_figures()
+    figures["phase_dn_s"], figures["phase_s"] = figures["phase_s"], figures["phase_dn_s"]
+    for side in ("up", "dn"):
+        with pytest.raises(ValueError):
+            model.shape_table(figures, side)
+    figures = nominal_figures()
+    del figures["charge_dn_c"]
+    with pytest.raises(KeyError):
+        model.shape_table(figures, "dn")
+    with pytest.raises(ValueError):
+        model.shape_table(nominal_figures(), "both")
+
+
+def test_pump_text_shapes_up_and_dn_pulses_apart():
+    figures = nominal_figures()
+    figures["charge_dn_c"] = 0.9 * figures["charge_dn_c"]
+    text = model.pump_text(figures)
+    sup = next(line for line in text.splitlines() if line.startswith("bsup_a"))
+    sdn = next(line for line in text.splitlines() if line.startswith("bsdn_b"))
+    assert "1, 0.83333, 1)" in sup
+    assert "0.9, 0.83333, 0.9)" in sdn
+    assert "(v(sup_a) - 1) * v(ua) * max(" in text
+    assert "(v(sdn_b) - 1) * v(db) * min(" in text
 
 
 def test_pump_text_skew_delays_path_b():
@@ -390,6 +446,7 @@ def test_scaled_pump_scales_currents_and_keeps_timing():
     assert scaled["icp_a"] == pytest.approx(8 * 5.9e-6)
     assert np.allclose(scaled["cell_dn_b"], 5.9e-6 / 2)
     assert np.allclose(scaled["charge_c"], reference["charge_c"] / 2)
+    assert np.allclose(scaled["charge_dn_c"], reference["charge_dn_c"] / 2)
     assert scaled["offset_slope_a"] == pytest.approx(reference["offset_slope_a"] / 2)
     for key in ("skew_s", "overlap_s", "offset_s", "phase_s", "trim_a"):
         assert scaled[key] is reference[key]
@@ -397,6 +454,7 @@ def test_scaled_pump_scales_currents_and_keeps_timing():
     # the reference itself is left alone, and the shape of the pulse too
     assert reference["icp_a"] == pytest.approx(16 * 5.9e-6)
     assert model.shape_table(scaled) == model.shape_table(reference)
+    assert model.shape_table(scaled, "dn") == model.shape_table(reference, "dn")
 
 
 def test_scaled_pump_refuses_missing_or_garbled_figures():

@@ -49,7 +49,7 @@ SPUR_WINDOW_S  = 4.0e-6
 PUMP_REFERENCE = 16
 DAC_OFFSET     = 16
 SCALED_KEYS    = ("cell_up_a", "cell_dn_a", "cell_up_b", "cell_dn_b", "icp_a", "charge_c",
-                  "offset_slope_a")
+                  "charge_dn_c", "offset_slope_a")
 
 # relock
 RELOCK_TARGET_HZ = 18.3 * REF_HZ            # band whose fit sets the step, a loop word's
@@ -440,19 +440,35 @@ def logic_datapath(words, vdd, cancel=True, dither=True, dwa=True):
     return "\n".join(lines)
 
 
-def shape_table(figures):
+def shape_table(figures, side="up"):
     """(tau in ns, factor) pairs that bend the pump current of a lone pulse so
-    that its charge follows the measured charge against phase."""
-    phase = np.asarray(figures["phase_s"], dtype=float)
-    charge = np.asarray(figures["charge_c"], dtype=float)
+    that its charge follows the measured charge against phase. side "up" takes
+    the curve of a lagging divider (UP alone first), "dn" that of a leading
+    one, whose lone pulse lasts minus its phase."""
+    if side == "up":
+        phase = np.asarray(figures["phase_s"], dtype=float)
+        charge = np.asarray(figures["charge_c"], dtype=float)
+        current = float(np.sum(figures["cell_up_a"]))
+    elif side == "dn":
+        phase = np.asarray(figures["phase_dn_s"], dtype=float)
+        charge = np.asarray(figures["charge_dn_c"], dtype=float)
+        current = float(np.sum(figures["cell_dn_a"]))
+    else:
+        raise ValueError(f"side {side!r} is neither up nor dn")
     if phase.size < 3 or phase.shape != charge.shape or np.any(np.diff(phase) <= 0):
         raise ValueError("the charge curve needs three or more increasing phases")
+    if side == "up" and not (phase[0] >= 0 and phase[-1] > 0):
+        raise ValueError("the UP curve must run from zero phase to a lagging divider")
+    if side == "dn" and not (phase[0] < 0 and phase[-1] <= 0):
+        raise ValueError("the DN curve must run from a leading divider to zero phase")
     if not charge[-1] > charge[0]:
         raise ValueError("the charge curve does not rise over the period")
     # a local dip is kept, since charge injection can make one near zero phase
-    factor = np.gradient(charge, phase) / float(np.sum(figures["cell_up_a"]))
+    factor = np.gradient(charge, phase) / current
     if not np.all(np.isfinite(factor)):
         raise ValueError("the charge curve holds values that are not finite")
+    if side == "dn":
+        return list(zip(-phase[::-1] * 1e9, factor[::-1]))
     return list(zip(phase * 1e9, factor))
 
 
@@ -463,8 +479,8 @@ def pump_text(figures, gain=()):
     delay_a = 1e-12 + max(-skew, 0.0)
     delay_b = 1e-12 + max(skew, 0.0)
     treset = max(float(figures["overlap_s"]) - 1e-12, 1e-12)
-    table = shape_table(figures)
-    pwl = ", ".join(f"{tau:.5g}, {factor:.5g}" for tau, factor in table)
+    shapes = {side: ", ".join(f"{tau:.5g}, {factor:.5g}" for tau, factor in shape_table(figures, side))
+              for side in ("up", "dn")}
 
     def weight(path, side):
         currents = figures[f"cell_{side}_{path}"]
@@ -511,18 +527,21 @@ def pump_text(figures, gain=()):
             f"ctau_{path} tau_{path} 0 1p",
             f"btau_{path} 0 tau_{path} i = 1m * abs(v(up_{path}) - v(dn_{path}))"
             f" - 0.1 * v(tau_{path}) * (1 - v(up_{path})) * (1 - v(dn_{path}))",
-            f"bshape_{path} shape_{path} 0 v = pwl(v(tau_{path}), {pwl})",
+            *(f"bs{side}_{path} s{side}_{path} 0 v = pwl(v(tau_{path}), {shapes[side]})"
+              for side in ("up", "dn")),
         ]
     lines += [
         "",
-        "* pump into the filter; a lone pulse follows the measured charge curve",
+        "* pump into the filter; a lone UP pulse follows the charge curve of a",
+        "* lagging divider and a lone DN pulse that of a leading one",
     ]
     terms = []
     for path in "ab":
         up, down = f"v(u{path})", f"v(d{path})"
         net = f"(v(up_{path}) - v(dn_{path}))"
-        terms.append(f"v(up_{path}) * {up} - v(dn_{path}) * {down} + (v(shape_{path}) - 1)"
-                     f" * ({up} * max({net}, 0) + {down} * min({net}, 0))")
+        terms.append(f"v(up_{path}) * {up} - v(dn_{path}) * {down}"
+                     f" + (v(sup_{path}) - 1) * {up} * max({net}, 0)"
+                     f" + (v(sdn_{path}) - 1) * {down} * min({net}, 0)")
     if gain:
         points = " ".join(f"{when:.12g} {before:.6g} {when + 1e-12:.12g} {factor:.6g}"
                           for (when, factor), (_, before) in zip(gain, [(0.0, 1.0), *gain]))

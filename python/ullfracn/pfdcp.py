@@ -719,8 +719,9 @@ def skew_run(folder, header, netlist, vdd, vctl=HOLD_V, pump_code=PUMP_CODE):
 
 def charge_figures(folder, header, netlist, vdd, vctl, pump_code, period_s=None, trimmed=False):
     """Trim leaks, offset and slope from one charge session, with the
-    trimmed check where asked and the charge curve from 0 to period_s with
-    the least overlap where period_s is given."""
+    trimmed check where asked. Where period_s is given, the charge curves
+    from 0 to period_s (UP alone first) and from -period_s to 0 (DN alone
+    first), with the least overlap of both."""
     with ChargeBench(folder, header, netlist, vdd, vctl, pump_code) as bench:
         trim = bench.trim()
         offset, slope = offset_run(bench, trim)
@@ -731,7 +732,12 @@ def charge_figures(folder, header, netlist, vdd, vctl, pump_code, period_s=None,
             phases, charges, overlap = bench.run("curve",
                                                  list(np.linspace(0.0, period_s, CURVE_POINTS)),
                                                  pace_hz=COARSE_PACE)
-            figures.update({"phase_s": phases, "charge_c": charges, "overlap_s": overlap})
+            # Path A's lone pulse is a DN pulse whenever the cells are split,
+            # and its charge does not follow the UP curve.
+            down, down_charges, down_overlap = bench.run(
+                "curve_dn", list(np.linspace(-period_s, 0.0, CURVE_POINTS)), pace_hz=COARSE_PACE)
+            figures.update({"phase_s": phases, "charge_c": charges, "phase_dn_s": down,
+                            "charge_dn_c": down_charges, "overlap_s": min(overlap, down_overlap)})
     return figures
 
 
@@ -852,6 +858,9 @@ def nominal(folder, header, netlist, vdd):
     slope, deviation = line_deviation(figures["phase_s"], figures["charge_c"])
     print(f"charge_slope_ua = {slope * 1e6:.3f}")
     print(f"charge_nl_pct = {deviation * 100:.3f}")
+    slope, deviation = line_deviation(figures["phase_dn_s"], figures["charge_dn_c"])
+    print(f"charge_dn_slope_ua = {slope * 1e6:.3f}")
+    print(f"charge_dn_nl_pct = {deviation * 100:.3f}")
     write_curve(folder / "charge_curve.csv", figures["phase_s"], figures["charge_c"])
 
     # reference spur at the ring's gain near 1.2 GHz
