@@ -288,7 +288,7 @@ def nominal_figures(icell=5.9e-6):
     down = np.linspace(-1 / 1.2e9, 0.0, 9)
     return {"cell_up_a": np.full(16, icell), "cell_dn_a": np.full(16, icell),
             "cell_up_b": np.full(16, icell), "cell_dn_b": np.full(16, icell),
-            "overlap_s": 300e-12, "skew_s": 4e-12, "phase_s": phase,
+            "overlap_s": 300e-12, "skew_s": 4e-12, "skew_up_s": -3e-12, "phase_s": phase,
             "charge_c": 16 * icell * phase, "phase_dn_s": down, "charge_dn_c": 16 * icell * down,
             "offset_s": 0.0, "icp_a": 16 * icell}
 
@@ -364,6 +364,21 @@ def test_pump_text_skew_delays_path_b():
     assert ".model skew_a d_buffer rise_delay=1e-12" in text
     assert ".model skew_b d_buffer rise_delay=5e-12" in text
     assert "rise_delay=2.99e-10" in text
+
+
+def test_pump_text_up_skew_delays_the_reference_of_path_a():
+    text = model.pump_text(nominal_figures())
+    assert ".model skew_ra d_buffer rise_delay=4e-12" in text
+    assert ".model skew_rb d_buffer rise_delay=1e-12" in text
+    assert "aup_a  one pfd_ref_a " in text and "aup_b  one pfd_ref_b " in text
+    figures = nominal_figures()
+    figures["skew_up_s"] = 6e-12
+    text = model.pump_text(figures)
+    assert ".model skew_ra d_buffer rise_delay=1e-12" in text
+    assert ".model skew_rb d_buffer rise_delay=7e-12" in text
+    del figures["skew_up_s"]
+    with pytest.raises(KeyError):
+        model.pump_text(figures)
 
 
 def test_pump_text_refuses_short_cell_list():

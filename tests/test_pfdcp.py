@@ -202,6 +202,37 @@ def test_skew_fails_two_periods_apart():
         skew(*skew_waves(400e-12, 400e-12, edges_apart=2), VDD / 2, 1e-9)
 
 
+def up_waves(start_a, start_b):
+    time = np.arange(0, 4e-9, 0.5e-12)
+    return time, pulse(time, [start_a], 1e-9), pulse(time, [start_b], 1e-9)
+
+
+def test_up_skew_known_sign():
+    late = pfdcp.up_skew(*up_waves(2.300e-9, 2.309e-9), VDD / 2, 2e-9)
+    early = pfdcp.up_skew(*up_waves(2.309e-9, 2.300e-9), VDD / 2, 2e-9)
+    assert late == pytest.approx(9e-12, abs=0.2e-12)
+    assert early == pytest.approx(-9e-12, abs=0.2e-12)
+
+
+def test_up_skew_reads_after_the_reference_edge_only():
+    time, pulse_a, pulse_b = up_waves(2.300e-9, 2.304e-9)
+    pulse_b = pulse_b + pulse(time, [1.0e-9], 0.3e-9)
+    assert pfdcp.up_skew(time, pulse_a, pulse_b, VDD / 2, 2e-9) == pytest.approx(4e-12, abs=0.2e-12)
+
+
+def test_up_skew_fails_without_pulse():
+    time, pulse_a, _ = up_waves(2.3e-9, 2.3e-9)
+    with pytest.raises(ValueError):
+        pfdcp.up_skew(time, pulse_a, np.zeros_like(time), VDD / 2, 2e-9)
+
+
+def test_skew_deck_reference_edge_follows_both_dn_pulses():
+    text = pfdcp.skew_deck("h", "n", VDD, 0.85, 16, "s.raw")
+    assert f"vref  refsrc 0 pwl(0 0 {pfdcp.SKEW_REF_S:.6e} 0" in text
+    assert "v(xcp.upb_a) v(xcp.upb_b)" in text
+    assert pfdcp.SKEW_READ_S + 2 / 1.2e9 < pfdcp.SKEW_REF_S < pfdcp.SKEW_STOP_S - 0.5e-9
+
+
 def test_skew_fails_without_pulse():
     time, vco, div_a, div_b, pulse_a, _ = skew_waves(400e-12, 400e-12)
     with pytest.raises(ValueError):

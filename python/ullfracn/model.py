@@ -478,6 +478,9 @@ def pump_text(figures, gain=()):
     skew = float(figures["skew_s"])
     delay_a = 1e-12 + max(-skew, 0.0)
     delay_b = 1e-12 + max(skew, 0.0)
+    skew_up = float(figures["skew_up_s"])
+    ref_a = 1e-12 + max(-skew_up, 0.0)
+    ref_b = 1e-12 + max(skew_up, 0.0)
     treset = max(float(figures["overlap_s"]) - 1e-12, 1e-12)
     shapes = {side: ", ".join(f"{tau:.5g}, {factor:.5g}" for tau, factor in shape_table(figures, side))
               for side in ("up", "dn")}
@@ -497,11 +500,17 @@ def pump_text(figures, gain=()):
         f".model skew_a d_buffer rise_delay={delay_a:.4g} fall_delay={delay_a:.4g}",
         f".model skew_b d_buffer rise_delay={delay_b:.4g} fall_delay={delay_b:.4g}",
         "",
+        "* A/B skew of the UP pulses from the one reference edge",
+        "askewra d_ref pfd_ref_a skew_ra",
+        "askewrb d_ref pfd_ref_b skew_rb",
+        f".model skew_ra d_buffer rise_delay={ref_a:.4g} fall_delay={ref_a:.4g}",
+        f".model skew_rb d_buffer rise_delay={ref_b:.4g} fall_delay={ref_b:.4g}",
+        "",
         "* detectors, reset delay set by the measured overlap",
-        "aup_a  one d_ref     null clr_a q_up_a null pfd_flop",
+        "aup_a  one pfd_ref_a null clr_a q_up_a null pfd_flop",
         "adn_a  one pfd_div_a null clr_a q_dn_a null pfd_flop",
         "aclr_a [q_up_a q_dn_a] clr_a pfd_reset",
-        "aup_b  one d_ref     null clr_b q_up_b null pfd_flop",
+        "aup_b  one pfd_ref_b null clr_b q_up_b null pfd_flop",
         "adn_b  one pfd_div_b null clr_b q_dn_b null pfd_flop",
         "aclr_b [q_up_b q_dn_b] clr_b pfd_reset",
         ".model pfd_flop d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0",

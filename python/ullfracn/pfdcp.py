@@ -53,6 +53,7 @@ SKEW_MODULUS  = 24
 SKEW_READ_S   = 19e-9                       # divider first rises near 19.8 ns, div_a near 20.6 ns
 SKEW_STOP_S   = 23e-9
 SKEW_STEP_S   = 50e-12                      # largest step before the read window
+SKEW_REF_S    = 22e-9                       # reference edge, after both DN pulses have started
 
 
 def bits(value, width):
@@ -240,6 +241,19 @@ def skew(time, vco, div_a, div_b, pulse_a, pulse_b, threshold, after):
     if between != 1:
         raise ValueError(f"div_b follows div_a by {between} oscillator edges, not one")
     return float((start_b - clock_b[-1]) - (start_a - clock_a[-1]))
+
+
+def up_skew(time, pulse_a, pulse_b, threshold, after):
+    """B's UP pulse start less A's, both from one reference edge: the first
+    rising crossing of each after 'after'."""
+    starts = []
+    for signal in (pulse_a, pulse_b):
+        edges = rising_edges(time, signal, threshold)
+        edges = edges[edges > after]
+        if not edges.size:
+            raise ValueError("an UP pulse is missing")
+        starts.append(edges[0])
+    return float(starts[1] - starts[0])
 
 
 def spur_dbc(time, vctl, kvco, ref_hz, start, cycles, harmonics=HARMONICS):
@@ -555,8 +569,8 @@ def skew_deck(header, netlist, vdd, vctl, pump_code, raw):
     """The retime pair on a 1.2 GHz clock from a kit inverter pair, as the
     ring's output taper drives it, with first from the divider at M = 24 and
     every load the oscillator node carries in the loop top. The reference
-    stays low, so each detector's DN pulse starts at its divider edge and
-    stays on."""
+    stays low until both DN pulses have started at their divider edges, and
+    its one edge at SKEW_REF_S then starts both UP pulses."""
     osc_period = 1.0 / OSC_HZ
     release = 1e-9
     mods = levels(SKEW_MODULUS, 5)
@@ -584,8 +598,8 @@ xedge vco first div_a div_b VDD 0 ullfracn_edge
 xbuf  vco clk_out VDD 0 buffer
 cspn  clk_out 0 300f   $ spine wire, the clkbuf_16 behind it left out
 
-* reference held low, detectors released
-vref  refsrc 0 0
+* reference, one edge after both DN pulses, detectors released
+vref  refsrc 0 pwl(0 0 {SKEW_REF_S:.6e} 0 {SKEW_REF_S + SOURCE_EDGE_S:.6e} {vdd})
 rref  refsrc refin 50
 xref1 refin 0 0 VDD VDD refb sky130_fd_sc_hd__inv_2
 xref2 refb  0 0 VDD VDD ref  sky130_fd_sc_hd__inv_4
@@ -596,6 +610,7 @@ cwref ref 0 8f
 set num_threads=1
 option method=trap
 save time v(vco) v(div_a) v(div_b) v(dn_a) v(dn_b) v(xcp.dnb_a) v(xcp.dnb_b)
++    v(up_a) v(up_b) v(xcp.upb_a) v(xcp.upb_b)
 tran 1p {SKEW_STOP_S:.6e} 0 {SKEW_STEP_S:.3g}
 write {raw}
 .endc
@@ -708,13 +723,17 @@ def offset_run(bench, trim):
 
 
 def skew_run(folder, header, netlist, vdd, vctl=HOLD_V, pump_code=PUMP_CODE):
+    """A/B skew of the DN pulses from the divider, and of the UP pulses from
+    the reference, each at the pump's bus gates."""
     wave = ngspice.run_raw(folder, "skew",
                            skew_deck(header, netlist, vdd, vctl, pump_code, "skew.raw"))
     check_steps(wave, [(SKEW_READ_S, SKEW_STOP_S)], "skew")
-    gate = {path: 0.5 * (wave[f"v(dn_{path})"] + vdd - wave[f"v(xcp.dnb_{path})"])
-            for path in ("a", "b")}
-    return skew(wave["time"], wave["v(vco)"], wave["v(div_a)"], wave["v(div_b)"],
-                gate["a"], gate["b"], vdd / 2, SKEW_READ_S)
+    gate = {(side, path): 0.5 * (wave[f"v({side}_{path})"] + vdd - wave[f"v(xcp.{side}b_{path})"])
+            for side in ("up", "dn") for path in ("a", "b")}
+    return {"skew_s": skew(wave["time"], wave["v(vco)"], wave["v(div_a)"], wave["v(div_b)"],
+                           gate["dn", "a"], gate["dn", "b"], vdd / 2, SKEW_READ_S),
+            "skew_up_s": up_skew(wave["time"], gate["up", "a"], gate["up", "b"], vdd / 2,
+                                 SKEW_REF_S)}
 
 
 def charge_figures(folder, header, netlist, vdd, vctl, pump_code, period_s=None, trimmed=False):
@@ -758,7 +777,7 @@ def block_results(charge, static, skew_s):
     return {
         "cell_up_a": currents["up_a"], "cell_dn_a": currents["dn_a"],
         "cell_up_b": currents["up_b"], "cell_dn_b": currents["dn_b"],
-        "skew_s": skew_s.result(), "icp_a": icp, **figures,
+        **skew_s.result(), "icp_a": icp, **figures,
     }
 
 
@@ -851,6 +870,7 @@ def nominal(folder, header, netlist, vdd):
 
     # model figures
     print(f"skew_ps = {figures['skew_s'] * 1e12:.3f}")
+    print(f"skew_up_ps = {figures['skew_up_s'] * 1e12:.3f}")
     print(f"overlap_ps = {figures['overlap_s'] * 1e12:.2f}")
     print(f"icp_a_ua = {figures['icp_a'] * 1e6:.3f}")
     for name in ("up_a", "dn_a", "up_b", "dn_b"):
