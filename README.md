@@ -68,10 +68,12 @@ the verilated divider and datapath, behavioural detectors and pump built
 from the pfdcp bench's block figures at pump code 16 (scaled to each
 calibrated code, doc/notes/model-pump-scaling.md) and the filter's netlist;
 jitter and cancellation are noise-budget estimates. The fractional spur is
-the one row of the model that is missed: it is the first figure made on the
-measured pump figures, and its cause is not yet found
-(doc/notes/model-frac-spur-tt.md). The model's agreement with the settling
-run is missed at tt and ss mostly on the settling time, because the loop's
+the one row of the model that is missed. Its causes lie in the circuits:
+the pump's lone DN pulses carry about 4% less charge per ps than its lone UP
+pulses, the replica adds up to 8% of UP/DN mismatch in the samples, and the
+retime pair and detectors give up to 46 ps of A/B skew with mismatch against
+the plan's 8 ps (doc/notes/model-frac-spur-tt.md). The model's agreement
+with the settling run is missed at tt and ss mostly on the settling time, because the loop's
 overshoot lies at the 10% band that defines it
 (doc/notes/model-agreement.md).
 
