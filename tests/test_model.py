@@ -285,15 +285,18 @@ def test_settle_time_refuses_unsettled():
 
 def nominal_figures(icell=5.9e-6):
     phase = np.linspace(0.0, 1 / 1.2e9, 9)
+    down = np.linspace(-1 / 1.2e9, 0.0, 9)
     return {"cell_up_a": np.full(16, icell), "cell_dn_a": np.full(16, icell),
             "cell_up_b": np.full(16, icell), "cell_dn_b": np.full(16, icell),
-            "overlap_s": 300e-12, "skew_s": 4e-12, "phase_s": phase,
-            "charge_c": 16 * icell * phase, "offset_s": 0.0, "icp_a": 16 * icell}
+            "overlap_s": 300e-12, "skew_s": 4e-12, "skew_up_s": -3e-12, "phase_s": phase,
+            "charge_c": 16 * icell * phase, "phase_dn_s": down, "charge_dn_c": 16 * icell * down,
+            "offset_s": 0.0, "icp_a": 16 * icell}
 
 
 def test_shape_table_flat_for_linear_pump():
-    table = model.shape_table(nominal_figures())
-    assert all(factor == pytest.approx(1.0) for _, factor in table)
+    for side in ("up", "dn"):
+        table = model.shape_table(nominal_figures(), side)
+        assert all(factor == pytest.approx(1.0) for _, factor in table)
 
 
 def test_shape_table_refuses_falling_charge():
@@ -301,6 +304,59 @@ def test_shape_table_refuses_falling_charge():
     figures["charge_c"] = -figures["charge_c"]
     with pytest.raises(ValueError):
         model.shape_table(figures)
+    figures = nominal_figures()
+    figures["charge_dn_c"] = -figures["charge_dn_c"]
+    with pytest.raises(ValueError):
+        model.shape_table(figures, "dn")
+
+
+def test_shape_table_dn_side_runs_over_the_lone_width():
+    figures = nominal_figures()
+    down = figures["phase_dn_s"]
+    # DN cells 10% weaker than their static current over the longest half
+    slope = 16 * 5.9e-6
+    figures["charge_dn_c"] = slope * np.where(down < down[4], 0.9 * (down - down[4]) + down[4], down)
+    table = model.shape_table(figures, "dn")
+    widths = [tau for tau, _ in table]
+    assert widths == pytest.approx(list(-down[::-1] * 1e9))
+    factors = dict(table)
+    assert factors[-down[7] * 1e9] == pytest.approx(1.0)
+    assert factors[-down[1] * 1e9] == pytest.approx(0.9)
+    # the UP side is left alone
+    assert all(factor == pytest.approx(1.0) for _, factor in model.shape_table(figures, "up"))
+
+
+def test_shape_table_dn_scaled_by_dn_cells():
+    figures = nominal_figures()
+    figures["cell_dn_a"] = np.full(16, 2 * 5.9e-6)
+    assert all(factor == pytest.approx(0.5) for _, factor in model.shape_table(figures, "dn"))
+    assert all(factor == pytest.approx(1.0) for _, factor in model.shape_table(figures, "up"))
+
+
+def test_shape_table_refuses_swapped_or_missing_curves():
+    figures = nominal_figures()
+    figures["phase_dn_s"], figures["phase_s"] = figures["phase_s"], figures["phase_dn_s"]
+    for side in ("up", "dn"):
+        with pytest.raises(ValueError):
+            model.shape_table(figures, side)
+    figures = nominal_figures()
+    del figures["charge_dn_c"]
+    with pytest.raises(KeyError):
+        model.shape_table(figures, "dn")
+    with pytest.raises(ValueError):
+        model.shape_table(nominal_figures(), "both")
+
+
+def test_pump_text_shapes_up_and_dn_pulses_apart():
+    figures = nominal_figures()
+    figures["charge_dn_c"] = 0.9 * figures["charge_dn_c"]
+    text = model.pump_text(figures)
+    sup = next(line for line in text.splitlines() if line.startswith("bsup_a"))
+    sdn = next(line for line in text.splitlines() if line.startswith("bsdn_b"))
+    assert "1, 0.83333, 1)" in sup
+    assert "0.9, 0.83333, 0.9)" in sdn
+    assert "(v(sup_a) - 1) * v(ua) * max(" in text
+    assert "(v(sdn_b) - 1) * v(db) * min(" in text
 
 
 def test_pump_text_skew_delays_path_b():
@@ -308,6 +364,21 @@ def test_pump_text_skew_delays_path_b():
     assert ".model skew_a d_buffer rise_delay=1e-12" in text
     assert ".model skew_b d_buffer rise_delay=5e-12" in text
     assert "rise_delay=2.99e-10" in text
+
+
+def test_pump_text_up_skew_delays_the_reference_of_path_a():
+    text = model.pump_text(nominal_figures())
+    assert ".model skew_ra d_buffer rise_delay=4e-12" in text
+    assert ".model skew_rb d_buffer rise_delay=1e-12" in text
+    assert "aup_a  one pfd_ref_a " in text and "aup_b  one pfd_ref_b " in text
+    figures = nominal_figures()
+    figures["skew_up_s"] = 6e-12
+    text = model.pump_text(figures)
+    assert ".model skew_ra d_buffer rise_delay=1e-12" in text
+    assert ".model skew_rb d_buffer rise_delay=7e-12" in text
+    del figures["skew_up_s"]
+    with pytest.raises(KeyError):
+        model.pump_text(figures)
 
 
 def test_pump_text_refuses_short_cell_list():
@@ -390,6 +461,7 @@ def test_scaled_pump_scales_currents_and_keeps_timing():
     assert scaled["icp_a"] == pytest.approx(8 * 5.9e-6)
     assert np.allclose(scaled["cell_dn_b"], 5.9e-6 / 2)
     assert np.allclose(scaled["charge_c"], reference["charge_c"] / 2)
+    assert np.allclose(scaled["charge_dn_c"], reference["charge_dn_c"] / 2)
     assert scaled["offset_slope_a"] == pytest.approx(reference["offset_slope_a"] / 2)
     for key in ("skew_s", "overlap_s", "offset_s", "phase_s", "trim_a"):
         assert scaled[key] is reference[key]
@@ -397,6 +469,7 @@ def test_scaled_pump_scales_currents_and_keeps_timing():
     # the reference itself is left alone, and the shape of the pulse too
     assert reference["icp_a"] == pytest.approx(16 * 5.9e-6)
     assert model.shape_table(scaled) == model.shape_table(reference)
+    assert model.shape_table(scaled, "dn") == model.shape_table(reference, "dn")
 
 
 def test_scaled_pump_without_offset_slope():
@@ -568,28 +641,6 @@ def test_comparison_fit_meets_the_table_at_the_preset():
 
 # ---------------------------------------------------------------- lone pulses into the filter
 
-def test_shape_table_reads_the_dn_curve():
-    figures = nominal_figures()
-    figures["phase_dn_s"] = figures["phase_s"]
-    figures["charge_dn_c"] = 0.9 * figures["charge_c"]
-    up = [factor for _, factor in model.shape_table(figures)]
-    down = [factor for _, factor in model.shape_table(figures, "dn")]
-    assert up == pytest.approx([1.0] * 9)
-    assert down == pytest.approx([0.9] * 9)
-
-
-def test_pump_text_gives_dn_its_own_shape():
-    figures = nominal_figures()
-    plain = model.pump_text(figures)
-    assert "shape_dn" not in plain
-    figures["phase_dn_s"] = figures["phase_s"]
-    figures["charge_dn_c"] = 0.9 * figures["charge_c"]
-    text = model.pump_text(figures)
-    assert "bshdn_a shape_dn_a 0 v = pwl(v(tau_a), 0, 0.9," in text
-    assert "(v(shape_dn_b) - 1) * v(db) * min((v(up_b) - v(dn_b)), 0)" in text
-    assert "(v(shape_a) - 1) * v(ua) * max((v(up_a) - v(dn_a)), 0)" in text
-
-
 def test_lone_pulse_sequence_rises_on_both_sides():
     phases, up, down = model.lone_pulse_sequence((0.0, 0.5e-9, 1.0e-9))
     assert phases == [0.0, -1.0e-9, -0.5e-9, 0.0, 0.0, 0.5e-9, 1.0e-9]
@@ -602,15 +653,15 @@ def test_lone_pulse_sequence_rises_on_both_sides():
             model.lone_pulse_sequence(widths)
 
 
-def test_lone_pulse_curves_count_dn_positive():
+def test_lone_pulse_curves_take_the_pump_bench_form():
     phases, up, down = model.lone_pulse_sequence((0.0, 0.5e-9, 1.0e-9))
     # UP at 97 uA, DN at 90 uA, 1 fC of UP offset at zero phase
     charges = [1e-15 + (97e-6 if phase > 0 else 90e-6) * phase for phase in phases]
     curves = model.lone_pulse_curves(phases, charges, up, down)
     assert curves["phase_s"] == pytest.approx([0.0, 0.5e-9, 1.0e-9])
-    assert curves["phase_dn_s"] == pytest.approx([0.0, 0.5e-9, 1.0e-9])
+    assert curves["phase_dn_s"] == pytest.approx([-1.0e-9, -0.5e-9, 0.0])
     assert curves["charge_c"] == pytest.approx([1e-15, 49.5e-15, 98e-15])
-    assert curves["charge_dn_c"] == pytest.approx([-1e-15, 44e-15, 89e-15])
+    assert curves["charge_dn_c"] == pytest.approx([-89e-15, -44e-15, 1e-15])
     figures = {**nominal_figures(), **curves}
     figures["cell_dn_a"] = np.full(16, 90e-6 / 16)
     assert [factor for _, factor in model.shape_table(figures, "dn")] == pytest.approx([1.0] * 3)

@@ -49,7 +49,8 @@ SPUR_WINDOW_S  = 4.0e-6
 # pump figures, simulated at one code and scaled by the DAC's (code + 16)
 PUMP_REFERENCE = 16
 DAC_OFFSET     = 16
-SCALED_KEYS    = ("cell_up_a", "cell_dn_a", "cell_up_b", "cell_dn_b", "icp_a", "charge_c")
+SCALED_KEYS    = ("cell_up_a", "cell_dn_a", "cell_up_b", "cell_dn_b", "icp_a", "charge_c",
+                  "charge_dn_c")
 SCALED_EXTRA   = ("offset_slope_a",)        # scaled where the figures hold it
 
 # relock
@@ -443,19 +444,33 @@ def logic_datapath(words, vdd, cancel=True, dither=True, dwa=True):
 
 def shape_table(figures, side="up"):
     """(tau in ns, factor) pairs that bend the pump current of a lone pulse so
-    that its charge follows the measured charge against phase. The DN side
-    reads the DN curve, whose charge is counted positive."""
-    suffix = "" if side == "up" else "_dn"
-    phase = np.asarray(figures[f"phase{suffix}_s"], dtype=float)
-    charge = np.asarray(figures[f"charge{suffix}_c"], dtype=float)
+    that its charge follows the measured charge against phase. side "up" takes
+    the curve of a lagging divider (UP alone first), "dn" that of a leading
+    one, whose lone pulse lasts minus its phase."""
+    if side == "up":
+        phase = np.asarray(figures["phase_s"], dtype=float)
+        charge = np.asarray(figures["charge_c"], dtype=float)
+        current = float(np.sum(figures["cell_up_a"]))
+    elif side == "dn":
+        phase = np.asarray(figures["phase_dn_s"], dtype=float)
+        charge = np.asarray(figures["charge_dn_c"], dtype=float)
+        current = float(np.sum(figures["cell_dn_a"]))
+    else:
+        raise ValueError(f"side {side!r} is neither up nor dn")
     if phase.size < 3 or phase.shape != charge.shape or np.any(np.diff(phase) <= 0):
         raise ValueError("the charge curve needs three or more increasing phases")
+    if side == "up" and not (phase[0] >= 0 and phase[-1] > 0):
+        raise ValueError("the UP curve must run from zero phase to a lagging divider")
+    if side == "dn" and not (phase[0] < 0 and phase[-1] <= 0):
+        raise ValueError("the DN curve must run from a leading divider to zero phase")
     if not charge[-1] > charge[0]:
         raise ValueError("the charge curve does not rise over the period")
     # a local dip is kept, since charge injection can make one near zero phase
-    factor = np.gradient(charge, phase) / float(np.sum(figures[f"cell_{side}_a"]))
+    factor = np.gradient(charge, phase) / current
     if not np.all(np.isfinite(factor)):
         raise ValueError("the charge curve holds values that are not finite")
+    if side == "dn":
+        return list(zip(-phase[::-1] * 1e9, factor[::-1]))
     return list(zip(phase * 1e9, factor))
 
 
@@ -467,11 +482,12 @@ def pump_text(figures, gain=()):
     skew = float(figures["skew_s"])
     delay_a = 1e-12 + max(-skew, 0.0)
     delay_b = 1e-12 + max(skew, 0.0)
+    skew_up = float(figures["skew_up_s"])
+    ref_a = 1e-12 + max(-skew_up, 0.0)
+    ref_b = 1e-12 + max(skew_up, 0.0)
     treset = max(float(figures["overlap_s"]) - 1e-12, 1e-12)
-    pwl = ", ".join(f"{tau:.5g}, {factor:.5g}" for tau, factor in shape_table(figures))
-    both = "charge_dn_c" in figures
-    if both:
-        pwl_dn = ", ".join(f"{tau:.5g}, {factor:.5g}" for tau, factor in shape_table(figures, "dn"))
+    shapes = {side: ", ".join(f"{tau:.5g}, {factor:.5g}" for tau, factor in shape_table(figures, side))
+              for side in ("up", "dn")}
 
     def weight(path, side):
         currents = figures[f"cell_{side}_{path}"]
@@ -488,11 +504,17 @@ def pump_text(figures, gain=()):
         f".model skew_a d_buffer rise_delay={delay_a:.4g} fall_delay={delay_a:.4g}",
         f".model skew_b d_buffer rise_delay={delay_b:.4g} fall_delay={delay_b:.4g}",
         "",
+        "* A/B skew of the UP pulses from the one reference edge",
+        "askewra d_ref pfd_ref_a skew_ra",
+        "askewrb d_ref pfd_ref_b skew_rb",
+        f".model skew_ra d_buffer rise_delay={ref_a:.4g} fall_delay={ref_a:.4g}",
+        f".model skew_rb d_buffer rise_delay={ref_b:.4g} fall_delay={ref_b:.4g}",
+        "",
         "* detectors, reset delay set by the measured overlap",
-        "aup_a  one d_ref     null clr_a q_up_a null pfd_flop",
+        "aup_a  one pfd_ref_a null clr_a q_up_a null pfd_flop",
         "adn_a  one pfd_div_a null clr_a q_dn_a null pfd_flop",
         "aclr_a [q_up_a q_dn_a] clr_a pfd_reset",
-        "aup_b  one d_ref     null clr_b q_up_b null pfd_flop",
+        "aup_b  one pfd_ref_b null clr_b q_up_b null pfd_flop",
         "adn_b  one pfd_div_b null clr_b q_dn_b null pfd_flop",
         "aclr_b [q_up_b q_dn_b] clr_b pfd_reset",
         ".model pfd_flop d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0",
@@ -518,25 +540,21 @@ def pump_text(figures, gain=()):
             f"ctau_{path} tau_{path} 0 1p",
             f"btau_{path} 0 tau_{path} i = 1m * abs(v(up_{path}) - v(dn_{path}))"
             f" - 0.1 * v(tau_{path}) * (1 - v(up_{path})) * (1 - v(dn_{path}))",
-            f"bshape_{path} shape_{path} 0 v = pwl(v(tau_{path}), {pwl})",
+            *(f"bs{side}_{path} s{side}_{path} 0 v = pwl(v(tau_{path}), {shapes[side]})"
+              for side in ("up", "dn")),
         ]
-        if both:
-            lines.append(f"bshdn_{path} shape_dn_{path} 0 v = pwl(v(tau_{path}), {pwl_dn})")
     lines += [
         "",
-        "* pump into the filter; a lone pulse follows the measured charge curve",
+        "* pump into the filter; a lone UP pulse follows the charge curve of a",
+        "* lagging divider and a lone DN pulse that of a leading one",
     ]
     terms = []
     for path in "ab":
         up, down = f"v(u{path})", f"v(d{path})"
         net = f"(v(up_{path}) - v(dn_{path}))"
-        if both:
-            terms.append(f"v(up_{path}) * {up} - v(dn_{path}) * {down}"
-                         f" + (v(shape_{path}) - 1) * {up} * max({net}, 0)"
-                         f" + (v(shape_dn_{path}) - 1) * {down} * min({net}, 0)")
-        else:
-            terms.append(f"v(up_{path}) * {up} - v(dn_{path}) * {down} + (v(shape_{path}) - 1)"
-                         f" * ({up} * max({net}, 0) + {down} * min({net}, 0))")
+        terms.append(f"v(up_{path}) * {up} - v(dn_{path}) * {down}"
+                     f" + (v(sup_{path}) - 1) * {up} * max({net}, 0)"
+                     f" + (v(sdn_{path}) - 1) * {down} * min({net}, 0)")
     if gain:
         points = " ".join(f"{when:.12g} {before:.6g} {when + 1e-12:.12g} {factor:.6g}"
                           for (when, factor), (_, before) in zip(gain, [(0.0, 1.0), *gain]))
@@ -985,7 +1003,9 @@ def lone_pulse_sequence(widths=LONE_PULSE_S):
 
 
 def lone_pulse_curves(phases, charges, up, down):
-    """UP and DN charge curves from the charge of each cycle, DN counted positive."""
+    """UP and DN charge curves from the charge of each cycle, in the form of
+    the pump bench's: the DN curve runs from a leading divider to zero phase
+    with its net charge."""
     phases = np.asarray(phases, dtype=float)
     charges = np.asarray(charges, dtype=float)
     if phases.shape != charges.shape or not np.all(np.isfinite(charges)):
@@ -996,7 +1016,7 @@ def lone_pulse_curves(phases, charges, up, down):
         if not curve[-1] > curve[0]:
             raise ValueError(f"the {name} charge does not grow with the pulse")
     return {"phase_s": phases[up], "charge_c": up_curve,
-            "phase_dn_s": -phases[down], "charge_dn_c": down_curve}
+            "phase_dn_s": phases[down][::-1], "charge_dn_c": -down_curve[::-1]}
 
 
 def pump_into_filter(folder, header, netlist, vdd, vctl, pump_code, widths=LONE_PULSE_S):
