@@ -717,8 +717,9 @@ def closed_loop(pool, options, folder, header, netlist, vdd):
         print(f"power_mw = {power * 1e3:.3f}")
         edges, margin = sel_margin(wave, "xtop.xcore.", ref_start, vdd)
     else:
-        # The settling and transistor runs go side by side. The model follows
-        # both, because its pump figures take two runs at once.
+        # The settling and transistor runs go side by side, and the model
+        # starts once the settling run is in, beside the longer transistor
+        # run. For that overlap the bench runs up to three ngspice processes.
         settling = pool.submit(stages.timed("settling runs", settling_run), folder, header,
                                netlist, vdd, band, law_v, law_hz, vctl, fit)
         checking = pool.submit(stages.timed("transistor run", transistor_run), folder, header,
@@ -730,6 +731,13 @@ def closed_loop(pool, options, folder, header, netlist, vdd):
         end = ref_edges[-1] - QUIET_S
         print(f"settle_vctl_v = {float(np.interp(end, settle['time'], settle['v(vctl)'])):.4f}")
 
+        # the model from the settling run's start
+        if not options.no_model:
+            comparing = ThreadPoolExecutor(max_workers=1)
+            agreement = comparing.submit(stages.timed("model comparison", model.compare_with_loop),
+                                         folder / "model", header, netlist, vdd, law_v, law_hz,
+                                         vctl, settle, TARGET_HZ / REF_HZ, PUMP_CODE, band)
+
         wave, ref_start = checking.result()
         stages.done("settling, transistor runs")
         failures += transistor_figures(wave, vdd)
@@ -738,12 +746,10 @@ def closed_loop(pool, options, folder, header, netlist, vdd):
             margin = settle_margin
         edges += settle_edges
 
-        # the model from the settling run's start
         if not options.no_model:
-            report_model(model.compare_with_loop(folder / "model", header, netlist, vdd, law_v,
-                                                 law_hz, vctl, settle, TARGET_HZ / REF_HZ,
-                                                 PUMP_CODE, band))
-            stages.done("model comparison")
+            report_model(agreement.result())
+            comparing.shutdown()
+            stages.done("transistor run, model")
 
     print(f"sel_edges = {edges}")
     print(f"sel_margin_ns = {margin * 1e9:.3f}")
