@@ -265,8 +265,8 @@ figures.
        sample runs compute only the sampled row's figure
      - CPU time of each bench, printed as cpu_s
      - residue and sample runs built; pump figures simulated once a run at
-       code 16 and scaled; the loop and model benches still overrun the CI
-       budget (listed as ci_time)
+       code 16 and scaled; CI takes 34 minutes, within the 45-minute budget
+       and over the 30-minute aim (listed as ci_time)
    * - R3-10
      - cancellation was shown at one word only; a word whose F is a multiple
        of 1/16 carried an estimated -27 dBc
@@ -275,6 +275,8 @@ figures.
        exact sixteenths, each printed
      - model bench frac_spur at every corner and with 5 mismatch samples;
        make spur-compare
-     - yes, in the sign-off run; the row is missed (-31.2 dBc at tt, -32.8 at
-       ss, listed as frac_spur and frac_spur_corners)
+     - yes, in the sign-off run; the row is missed (-30.5 dBc at tt, -33.5 at
+       ss, -20.1 in the worst mismatch sample, listed as frac_spur and
+       frac_spur_corners); causes found in the pump's lone DN charge, the
+       replica and the retime skew with mismatch
 

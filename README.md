@@ -25,43 +25,43 @@ the fractional phase.
 Every figure below is from the schematic (hand-written SPICE with junction
 areas and estimated wire loads) or from the RTL; nothing is drawn or
 extracted yet. Unless a row names another run, the figures come from the CI
-run of 2026-12-21 (`.ci/run` in a clean clone with an empty HOME, `signoff
-run signoff/ullfracn.toml`, with the pump's out gates at 5.5 um). Rows still
+run of 2026-12-21 on commit 9d7b706 (`.ci/run` in a clean clone with an
+empty HOME, `signoff run signoff/ullfracn.toml`, 34 minutes). Rows still
 unmet are listed with their reasons in `signoff/pending`, which CI prints.
 
 | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| Lowest frequency of the band range | ≤ 0.6 GHz | 0.372 | 0.276 | 0.524 | schematic, ring bench with real next stages |
-| Highest frequency of the band range | ≥ 1.2 GHz | 1.660 | 1.304 | 2.184 | schematic, ring bench |
-| Least overlap of adjacent bands | ≥ 10% (plan 70%) | 75.0% | 68.3% | 85.6% | schematic, ring bench |
-| Lock vctl of 0.6 GHz, band | 0.6 to 1.1 V (plan) | 0.844 V, 13 | 0.889 V, 20 | 0.852 V, 0 | schematic, ring bench |
-| Lock vctl of 1.2 GHz, band | 0.6 to 1.1 V (plan) | 0.913 V, 28 | 0.954 V, 31 | 0.840 V, 23 | schematic, ring bench |
-| vctl at the opposite corner of the supply and temperature box | 0.5 to 1.2 V (project row) | 0.713 to 1.005 V | 0.658 to 0.993 V | 0.708 to 1.029 V | schematic, drift bench |
-| Ring movement at a fixed band and vctl over that box | ≤ 7% (plan) | 4.6% | 5.8% | 6.4% | schematic, drift bench |
+| Lowest frequency of the band range | ≤ 0.6 GHz | 0.372 | 0.277 | 0.524 | schematic, ring bench with real next stages |
+| Highest frequency of the band range | ≥ 1.2 GHz | 1.660 | 1.305 | 2.183 | schematic, ring bench |
+| Least overlap of adjacent bands | ≥ 10% (plan 70%) | 75.1% | 68.3% | 85.5% | schematic, ring bench |
+| Lock vctl of 0.6 GHz, band | 0.6 to 1.1 V (plan) | 0.843 V, 13 | 0.889 V, 20 | 0.850 V, 0 | schematic, ring bench |
+| Lock vctl of 1.2 GHz, band | 0.6 to 1.1 V (plan) | 0.913 V, 28 | 0.956 V, 31 | 0.839 V, 23 | schematic, ring bench |
+| vctl at the opposite corner of the supply and temperature box | 0.5 to 1.2 V (project row) | 0.712 to 1.005 V | 0.659 to 0.993 V | 0.706 to 1.029 V | schematic, drift bench |
+| Ring movement at a fixed band and vctl over that box | ≤ 7% (plan) | 4.7% | 5.8% | 6.5% | schematic, drift bench |
 | Loop bandwidth, worst of N.F 12.0, 18.3 and 24.0 | 1.2 to 2.8 MHz | 2.334 | 2.157 | 2.432 | model bench |
 | Peaking | ≤ 2 dB | 1.04 | 0.86 | 1.23 | model bench |
-| Relock after the N.F step, band held | ≤ 15 us | 3.92 | 4.64 | 2.88 | model bench |
-| Integrated jitter, 10 kHz to 40 MHz (estimate) | ≤ 12 ps | 7.42 | 7.55 | 6.88 | model bench noise budget |
-| Cancellation gain (estimate) | ≥ 6 dB | 12.58 | 10.82 | 14.60 | model bench noise budget |
-| Fractional spur, worst word, nominal devices | ≤ -35 dBc | **-31.2** | **-32.8** | -39.7 | model bench; missed |
-| Fractional spur, worst of 5 mismatch samples at tt | ≤ -35 dBc | **-21.4** (samples -25.2, -21.4, -33.7, -26.1, -29.5) | | | model bench with mismatch; missed |
+| Relock after the N.F step, band held | ≤ 15 us | 3.68 | 4.64 | 2.88 | model bench |
+| Integrated jitter, 10 kHz to 25 MHz (estimate) | ≤ 12 ps | 7.42 | 7.55 | 6.88 | model bench noise budget |
+| Cancellation gain (estimate) | ≥ 6 dB | 12.58 | 10.83 | 14.60 | model bench noise budget |
+| Fractional spur, worst word, nominal devices | ≤ -35 dBc | **-30.5** | **-33.5** | -41.0 | model bench; missed |
+| Fractional spur, worst of 5 mismatch samples at tt | ≤ -35 dBc | **-20.1** (samples -27.3, -20.1, -31.2, -24.7, -28.3) | | | model bench with mismatch; missed |
 | Reference spur, integer mode | ≤ -35 dBc | -70.6 | -79.0 | -63.4 | schematic, pfdcp bench at each corner's ring gain |
 | Static phase offset before trim, worst of 8 samples | ≤ 80 ps | 41.9 ps | 73.9 ps | 59.2 ps | schematic, pfdcp bench with mismatch |
 | Static phase offset after trim, worst of 8 samples (stretch) | ≤ 20 ps | 9.1 ps | 3.2 ps | 8.7 ps | schematic, pfdcp bench with mismatch |
-| A/B skew, detectors to pumps, nominal devices | ≤ 8 ps (plan) | 0.73 ps | 1.30 ps | -0.11 ps | schematic, pfdcp bench |
-| Least reset overlap of the detectors | | 343 ps | 480 ps | 258 ps | schematic, pfdcp bench |
-| Frequency error, last 40 reference cycles, N.F 23.99 | ≤ 100 ppm | 2.5 ppm | 26.6 ppm | 4.9 ppm | schematic, loop bench settling run |
+| A/B skew, detectors to pumps, nominal devices (DN, UP) | ≤ 8 ps (plan) | 0.73, -0.00 ps | 1.30, -0.03 ps | -0.11, -0.00 ps | schematic, pfdcp bench |
+| Least reset overlap of the detectors | | 342 ps | 480 ps | 257 ps | schematic, pfdcp bench |
+| Frequency error, last 40 reference cycles, N.F 23.99 | ≤ 100 ppm | 6.0 ppm | 24.9 ppm | 5.4 ppm | schematic, loop bench settling run |
 | The same at N.F 12.37 | ≤ 100 ppm | 0.84 ppm | | | schematic, loop bench settling run, make loop NF=12.37, 2026-12-20 |
 | Divider intervals with the wrong count, ten cycles on transistors | 0 | 0 of 9 | 0 of 9 | 0 of 9 | schematic, loop bench transistor run |
-| Change of the C1 voltage over ten cycles, divider 1 ns ahead | below 0 | -3.28 mV | -6.27 mV | -3.21 mV | schematic, loop bench transistor run |
-| Supply power of the analog loop at 1.2 GHz | ≤ 40 mW | 4.63 mW | 3.36 mW | 5.51 mW | schematic, loop bench transistor run (logic not counted) |
-| Model against the settling run (peak, its time, settling) | ≤ 20% | 0.38% | 16.67% | **23.08%** | loop bench at tt; at ss and ff the model from the loop bench's saved settling run (make agreement), 2026-12-21; missed |
+| Change of the C1 voltage over ten cycles, divider 1 ns ahead | below 0 | -3.39 mV | -6.24 mV | -3.35 mV | schematic, loop bench transistor run |
+| Supply power of the analog loop at 1.2 GHz | ≤ 40 mW | 4.63 mW | 3.32 mW | 5.51 mW | schematic, loop bench transistor run (logic not counted) |
+| Model against the settling run (peak, its time, settling) | ≤ 20% | 8.21% | **25.0%** | **23.08%** | model and loop bench settling run; missed |
 | Locked vctl, band (N.F 23.99) | 0.6 to 1.1 V (plan) | 0.915 V, 28 | 1.007 V, 31 | 0.836 V, 23 | loop bench settling run |
-| Least time from a sel edge to a detector pulse | ≥ 3 ns | 8.26 ns | 7.93 ns | 8.27 ns | loop bench, both runs |
+| Least time from a sel edge to a detector pulse | ≥ 3 ns | 8.25 ns | 7.94 ns | 8.26 ns | loop bench, both runs |
 | Devices in the whole loop deck | < 850 | 810 | 810 | 810 | loop bench |
-| Divider intervals miscounted, steps across the range boundary, around the top, 11 and 26 | 0 (project row) | 0 of 35 | 0 of 36 | 0 of 35 | schematic, divider_seq bench at the ring's top of each corner, 2026-12-20 |
-| Logic bench failures, cases | 0, ≥ 4 | 0, 29 | | | RTL in Icarus, logic bench on the ring bench's fits at tt, ss and ff, 2026-12-20 |
-| Unknown output bits after reset | 0 | 0 | | | RTL in Icarus, logic bench reset test, 2026-12-20 |
+| Divider intervals miscounted, steps across the range boundary, around the top, 11 and 26 | 0 (project row) | 0 | 0 | 0 | schematic, divider_seq bench at the ring's top of each corner |
+| Logic bench failures, cases | 0, ≥ 4 | 0, 29 | | | RTL in Icarus, logic bench on the ring bench's fits at tt, ss and ff |
+| Unknown output bits after reset | 0 | 0 | | | RTL in Icarus, logic bench reset test |
 
 The figures of the model bench come from the ring's Verilog-A fit per band,
 the verilated divider and datapath, behavioural detectors and pump built
@@ -73,7 +73,7 @@ the pump's lone DN pulses carry about 4% less charge per ps than its lone UP
 pulses, the replica adds up to 8% of UP/DN mismatch in the samples, and the
 retime pair and detectors give up to 46 ps of A/B skew with mismatch against
 the plan's 8 ps (doc/notes/model-frac-spur-tt.md). The model's agreement
-with the settling run is missed at ff on the time of the peak, because the
+with the settling run is missed at ss and ff on the time of the peak, because the
 loop's overshoot holds within a few ps of its peak over several reference
 cycles
 (doc/notes/model-agreement.md).

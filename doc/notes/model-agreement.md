@@ -92,3 +92,15 @@ The settling time is the first entry into the 10% band unless the overshoot leav
 The time of the peak is read on an overshoot that stays within a few ps of its peak for several cycles, with a cycle-to-cycle ripple of 4 to 6 ps from the fractional residue. At ss the settling run stays within 3 ps of its peak (-95.91 ps at 0.48 us) from 0.40 to 0.50 us. At ff it reaches -111.39 ps at 0.26 us and -108.30 ps at 0.32 us, 3.1 ps apart and 23% of the peak time apart. The row allows 0.096 us at ss and 0.052 us at ff.
 
 To hold the row at every corner the model must therefore follow the settling run's phase error within about 1.5 ps near the peak, 0.15% of the first error. That is 0.14 fC of charge in a cycle at 95 uA, against 2 to 6 fC of dump memory in the pump (5.8 fC in a zero cycle after a 1.6 ns UP pulse at tt, in the lone-pulse run of attempt 3) and the 3 fC difference between a first pulse from rest and the next. In attempts 2 to 4 each corner was met by some attempt, but no attempt met all three. Every miss is in the time of the peak, and in each the model's error at a time inside the row's limit lies within 1.7 ps of its peak (0.16 ps at ss in attempt 2, 1.7 ps at ff in attempt 3 and 1.2 ps at ff in attempt 4).
+
+## In the CI run
+
+The CI run of 2026-12-21 on commit 9d7b706 ran the loop bench with attempt 4 and with the model decks at a 200 ps largest step (doc/notes/model-time-step.md). The figures are listed below (model against settling run, schematic).
+
+| Corner | Peak, loop and model (ps) | Peak time (us) | Settling time (us) | model_error_pct |
+|---|---|---|---|---|
+| tt | -91.05, -83.57 | 0.32, 0.32 | 0.14, 0.14 | 8.21 |
+| ss | -95.31, -80.40 | 0.40, 0.50 | 0.18, 0.18 | 25.00 |
+| ff | -110.3, -104.8 | 0.26, 0.32 | 0.34, 0.34 | 23.08 |
+
+At ss the settling run of this commit, whose oscillator now has no output bridge, put its peak at 0.40 us in place of 0.48 us, on the same flat overshoot. Both misses are in the time of the peak, as the analysis above expects, and the row stays missed at ss and ff.

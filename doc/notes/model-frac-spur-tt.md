@@ -137,6 +137,10 @@ The largest skew fell from 60.7 to 21.3 ps, but the nominal skew moved to -18 ps
 
 A lone pulse of one polarity moves the dump node by up to 16 mV, and the idle bus of the other polarity carries that step into the output when it switches. With the dump capacitor at 24 pF (xcdm m=12) in a scratch netlist at tt nominal, the DN curve's slope rose from 92.4 to about 94.0 uA and the UP curve stayed. The split pump at the cancelling phases (/tmp/spur/d_tt_dump/dac_up.txt, transistor run) moved by 15.4 ps over the residues with a fundamental of 7.94 ps, the same -30.5 dBc as before. The dump node is therefore not what sets the split pump's residue, and the change was not kept. The model and the pfdcp rows were not run on it.
 
-## 6. Left open
+## 6. In the CI run
+
+The CI run of 2026-12-21 on commit 9d7b706 (model bench, schematic pump figures, with both charge curves and both skews) read -30.52 dBc at tt, -33.45 dBc at ss and -41.0 dBc at ff with nominal devices, and -27.32, -20.07, -31.18, -24.70 and -28.29 dBc in the five mismatch samples at tt. Every tt reading is worst at N.F 23.99, and the ff reading at 12.01.
+
+## 7. Left open
 
 The frac_spur and frac_spur_corners rows stay missed. The work left lies in the circuits, in this order of size: equal charge per ps for lone UP and DN pulses with a replica that holds them within 2% (Section 4.1), at most 8 ps of A/B skew with mismatch from the retime pair and the detectors (Section 4.2), and a straighter UP curve (Section 4.1). Raising the DN current by the measured 4.4% would leave -34.5 dBc at tt nominal by the analysis above, so it alone does not meet the row, and it was not run. The charge curves are read with steps near 11 ps. At tt nominal a run with 5 ps steps (/tmp/spur/o_tt/curves_fine.txt) moved the UP slope by 0.02 uA and the DN slope by 0.05 uA, so the step does not make the 4.4%.
