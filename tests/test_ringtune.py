@@ -270,15 +270,6 @@ def test_point_groups_size_each_point_and_name_its_file():
     assert ringtune.point_lines([(1, 0.5)], 1.8, "run") == ringtune.point_groups([(1, 0.5)], 1.8, "run")[0]
 
 
-def test_fast_deck_adds_the_solver_options_only_when_asked():
-    plain = ringtune.deck("h.spice", "n.spice", [(5, 0.85)], 1.8, "run")
-    fast = ringtune.deck("h.spice", "n.spice", [(5, 0.85)], 1.8, "run", fast=True)
-    assert not any(option in plain for option in ringtune.FAST_OPTIONS)
-    assert all(option in fast.splitlines() for option in ringtune.FAST_OPTIONS)
-    assert plain.splitlines() == [line for line in fast.splitlines()
-                                  if line not in ringtune.FAST_OPTIONS and not line.startswith("save")]
-
-
 def test_supply_lines_move_the_rails_and_the_high_modulus_pins():
     assert ringtune.supply_lines(1.71) == ["alter vdd dc=1.71", "alter vddr dc=1.71", "alter vmod4 dc=1.71"]
 

@@ -476,9 +476,8 @@ def shape_table(figures, side="up"):
 
 def pump_text(figures, gain=()):
     """Behavioural detectors and split pump from the measured block figures.
-    A lone DN pulse follows the DN charge curve where the figures hold one,
-    else the UP curve. gain is [(time, factor), ...] steps of every cell's
-    current."""
+    A lone UP pulse follows the UP charge curve and a lone DN pulse the DN
+    curve. gain is [(time, factor), ...] steps of every cell's current."""
     skew = float(figures["skew_s"])
     delay_a = 1e-12 + max(-skew, 0.0)
     delay_b = 1e-12 + max(skew, 0.0)

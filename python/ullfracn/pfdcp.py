@@ -748,29 +748,27 @@ def charge_figures(folder, header, netlist, vdd, vctl, pump_code, period_s=None,
         if trimmed:
             figures["trimmed"] = trimmed_offset(bench, offset, slope, trim)
         if period_s is not None:
-            phases, charges, overlap = bench.run("curve",
-                                                 list(np.linspace(0.0, period_s, CURVE_POINTS)),
-                                                 pace_hz=COARSE_PACE)
-            # Path A's lone pulse is a DN pulse whenever the cells are split,
-            # and its charge does not follow the UP curve.
-            down, down_charges, down_overlap = bench.run(
-                "curve_dn", list(np.linspace(-period_s, 0.0, CURVE_POINTS)), pace_hz=COARSE_PACE)
-            figures.update({"phase_s": phases, "charge_c": charges, "phase_dn_s": down,
-                            "charge_dn_c": down_charges, "overlap_s": min(overlap, down_overlap)})
+            figures.update(charge_curves(bench, period_s))
     return figures
 
 
-def curve_figures(folder, header, netlist, vdd, vctl, pump_code, period_s):
-    """Charge curve from 0 to period_s and the least overlap, from a charge
-    session that runs the curves alone, UP alone first and DN alone first."""
-    with ChargeBench(folder, header, netlist, vdd, vctl, pump_code) as bench:
-        phases, charges, overlap = bench.run("curve",
-                                             list(np.linspace(0.0, period_s, CURVE_POINTS)),
-                                             pace_hz=COARSE_PACE)
-        down, down_charges, down_overlap = bench.run(
-            "curve_dn", list(np.linspace(-period_s, 0.0, CURVE_POINTS)), pace_hz=COARSE_PACE)
+def charge_curves(bench, period_s):
+    """Charge curves from 0 to period_s (UP alone first) and from -period_s
+    to 0 (DN alone first), with the least overlap of both. Path A's lone
+    pulse is a DN pulse whenever the cells are split, and its charge does
+    not follow the UP curve."""
+    phases, charges, overlap = bench.run("curve", list(np.linspace(0.0, period_s, CURVE_POINTS)),
+                                         pace_hz=COARSE_PACE)
+    down, down_charges, down_overlap = bench.run(
+        "curve_dn", list(np.linspace(-period_s, 0.0, CURVE_POINTS)), pace_hz=COARSE_PACE)
     return {"phase_s": phases, "charge_c": charges, "phase_dn_s": down,
             "charge_dn_c": down_charges, "overlap_s": min(overlap, down_overlap)}
+
+
+def curve_figures(folder, header, netlist, vdd, vctl, pump_code, period_s):
+    """The charge curves alone, from a charge session of their own."""
+    with ChargeBench(folder, header, netlist, vdd, vctl, pump_code) as bench:
+        return charge_curves(bench, period_s)
 
 
 def block_tasks(pool, folder, header, netlist, vdd, pump_code, vctl, period_s, trimmed=False,

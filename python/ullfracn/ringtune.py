@@ -197,15 +197,14 @@ def supply_lines(vdd):
     return lines
 
 
-def deck(header, netlist, points, vdd, prefix, temp=None, guesses=None, nodeset=None, reference=None,
-         fast=False):
+def deck(header, netlist, points, vdd, prefix, temp=None, guesses=None, nodeset=None, reference=None):
     """One deck that runs every (band, vctl) point in turn, at vdd and temp.
 
     guesses are frequencies measured nearby in the same run, which size each
     point tighter than the tt fit. nodeset holds operating-point node voltages
     at the same vctl, which spare each point's operating point its gmin
     stepping. reference is a (band, vctl) whose operating point the deck writes
-    to prefix_op.ic first. fast adds the solver options of FAST_OPTIONS."""
+    to prefix_op.ic first."""
     lines = [
         circuit_text(header, netlist, vdd, nodeset),
         ".control",
@@ -214,8 +213,6 @@ def deck(header, netlist, points, vdd, prefix, temp=None, guesses=None, nodeset=
     ]
     if temp is not None:
         lines.append(f"option temp={temp:g}")
-    if fast:
-        lines += [*FAST_OPTIONS, f"save {' '.join(SAVED)}"]
     if reference is not None:
         band, vctl = reference
         lines += band_lines(band, vdd)
@@ -314,11 +311,11 @@ def check_run_name(name):
 
 
 def simulate(header, netlist, workdir, points, name="tune", vdd=None, temp=None,
-             guesses=None, nodeset=None, reference=None, cycles=None, fast=False):
+             guesses=None, nodeset=None, reference=None, cycles=None):
     """(frequency in Hz, supply power in W) arrays over (band, vctl) points.
 
     The power is that of the ring and its reference, on a supply of their own.
-    guesses, nodeset, reference and fast are those of deck(); the reference
+    guesses, nodeset and reference are those of deck(); the reference
     operating point is left in workdir/name_op.ic for read_nodeset. cycles
     caps the whole cycles measured, so that points run with the loose windows
     of the fit read the same early cycles as points sized from measured ones."""
@@ -330,8 +327,7 @@ def simulate(header, netlist, workdir, points, name="tune", vdd=None, temp=None,
     folder.mkdir(parents=True, exist_ok=True)
     clear_points(folder, name, len(points))
     (folder / f"{name}_op.ic").unlink(missing_ok=True)
-    run_ngspice(folder, name, deck(header, netlist, points, vdd, name, temp, guesses, nodeset, reference,
-                                   fast))
+    run_ngspice(folder, name, deck(header, netlist, points, vdd, name, temp, guesses, nodeset, reference))
     if reference is not None and not (folder / f"{name}_op.ic").is_file():
         raise RuntimeError(f"{name}: the reference operating point was not written")
     return read_points(folder, name, points, vdd, cycles)
