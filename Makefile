@@ -3,6 +3,7 @@
 # ==========================================================================
 
 PYTHON  ?= python3
+PYTHON_EXE ?= $(PYTHON)
 export PYTHONPATH := $(CURDIR)/python
 export PDK_ROOT   ?= /opt/pdk
 BUILD   := build
@@ -10,7 +11,7 @@ JOBS    ?= 4
 NF      ?=
 LOOPDIR := $(BUILD)/signoff/ullfracn.sim.loop/spec/loop/tt
 
-.PHONY: all setup netlists model test loop loop-whole logic logic-fits model-run agreement pump-scaling spur-compare drift plots noise-plot crossings signoff clean
+.PHONY: all setup netlists model layout test loop loop-whole logic logic-fits model-run agreement pump-scaling spur-compare drift plots noise-plot crossings signoff clean
 
 all: netlists model
 
@@ -25,6 +26,11 @@ model:
 	mkdir -p $(BUILD)/model
 	$(PYTHON) -m ullfracn.build osc --folder $(BUILD)/model
 	$(PYTHON) -m ullfracn.build datapath --folder $(BUILD)/model
+
+# the drawn pump, written by KLayout's Python
+layout:
+	mkdir -p $(BUILD)/layout
+	$(PYTHON_EXE) layout/cp.py $(BUILD)/layout/cp.gds
 
 # ---------------------------------------------------------------- checks
 test: setup

@@ -251,13 +251,4 @@ xdb15  bus_db  sel15   cd15    VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15  
 xsp15  selb15  sel15   VDD     VDD  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15      ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsn15  selb15  sel15   VSS     VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15      ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* ---------------------------------------------------------------- wire estimates
-cwout  out    VSS 15f   $ output run to the filter
-cwua   bus_ua VSS 8f    $ bus along the 16 cells
-cwub   bus_ub VSS 8f    $ bus along the 16 cells
-cwda   bus_da VSS 8f    $ bus along the 16 cells
-cwdb   bus_db VSS 8f    $ bus along the 16 cells
-cwvbp  vbp    VDD 10f
-cwvbn  vbn    VSS 10f
-cwdump dump   VSS 5f
 .ends

@@ -1,0 +1,550 @@
+# ==========================================================================
+# cp.py : layout of the split charge pump
+# ==========================================================================
+
+import re
+import sys
+
+import klayout.db as db
+
+# ---------------------------------------------------------------- layers
+NWELL = (64, 20)
+DIFF  = (65, 20)
+TAP   = (65, 44)
+POLY  = (66, 20)
+LICON = (66, 44)
+LI    = (67, 20)
+MCON  = (67, 44)
+MET1  = (68, 20)
+VIA1  = (68, 44)
+MET2  = (69, 20)
+VIA2  = (69, 44)
+MET3  = (70, 20)
+VIA3  = (70, 44)
+MET4  = (71, 20)
+CAPM  = (89, 44)
+NSDM  = (93, 44)
+PSDM  = (94, 20)
+NPC   = (95, 20)
+LVTN  = (125, 44)
+TEXT  = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+
+# ---------------------------------------------------------------- row frame (nm)
+# Every row is drawn upright in its own frame and mirrored when its gates
+# face the channel below: tap strip, source bar, diffusion, drain bar, gate bar.
+ROW_FOOT = -400
+TAP_Y    = (0, 410)
+TAPLI_Y  = (40, 370)
+SBAR_Y   = (540, 870)
+DIFF_Y0  = 1120
+END_SD   = 285            # diffusion beyond the outer gates
+MID_SD   = 280            # diffusion between gates
+STUB     = 500            # pitch of vertical met2 stubs
+TRACK    = 500            # pitch of met1 tracks in a channel
+EDGE     = 350            # channel edge to the first track centre
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("cp")
+
+
+# ---------------------------------------------------------------- drawing
+def rect(layer, x1, y1, x2, y2):
+    x1, x2 = sorted((round(x1), round(x2)))
+    y1, y2 = sorted((round(y1), round(y2)))
+    assert all(v % 5 == 0 for v in (x1, y1, x2, y2)), (layer, x1, y1, x2, y2)
+    top.shapes(layout.layer(*layer)).insert(db.Box(x1, y1, x2, y2))
+
+
+def square(layer, x, y, size):
+    rect(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+
+
+def cuts(layer, x1, y1, x2, y2, size, pitch):
+    """Centred array of square cuts inside a box."""
+    nx = max(1, (x2 - x1 - size) // pitch + 1)
+    ny = max(1, (y2 - y1 - size) // pitch + 1)
+    x0 = x1 + (x2 - x1 - size - (nx - 1) * pitch) // 2
+    y0 = y1 + (y2 - y1 - size - (ny - 1) * pitch) // 2
+    x0, y0 = x0 - x0 % 5, y0 - y0 % 5
+    for i in range(nx):
+        for j in range(ny):
+            x, y = x0 + i * pitch, y0 + j * pitch
+            rect(layer, x, y, x + size, y + size)
+
+
+# contact stack: level 0 li, 1 met1, 2 met2, 3 met3, 4 met4
+PAD = {0: (LI, 330), 1: (MET1, 320), 2: (MET2, 370), 3: (MET3, 400), 4: (MET4, 400)}
+CUT = {0: (MCON, 170), 1: (VIA1, 150), 2: (VIA2, 200), 3: (VIA3, 200)}
+
+
+def stack(x, y, low, high):
+    for level in range(low, high + 1):
+        layer, size = PAD[level]
+        if level == 2 and high == 2:
+            size = 320
+        square(layer, x, y, size)
+        if level < high:
+            layer, size = CUT[level]
+            square(layer, x, y, size)
+
+
+def label(layer, x, y, text):
+    top.shapes(layout.layer(*TEXT[layer])).insert(db.Text(text, db.Trans(round(x), round(y))))
+
+
+# ---------------------------------------------------------------- rows
+class Row:
+    """A row of one device type with its tap strip and terminal bars."""
+
+    def __init__(self, name, kind, flip, height):
+        self.name, self.kind, self.flip, self.height = name, kind, flip, height
+        self.dbar = (DIFF_Y0 + height + 250, DIFF_Y0 + height + 580)
+        self.gbar = (self.dbar[1] + 170, self.dbar[1] + 500)
+        self.crown = self.gbar[1] + 50
+        self.size = self.crown - ROW_FOOT
+        self.rail = "VDD" if kind == "p" else "VSS"
+        self.pins = []            # (net, x, y) of every stub pad
+        self.span = None
+        self.lvt = []
+
+    def place(self, y):
+        self.y0 = y
+
+    def y(self, v):
+        return self.y0 + (self.crown - v if self.flip else v - ROW_FOOT)
+
+    def rect(self, layer, x1, y1, x2, y2):
+        rect(layer, x1, self.y(y1), x2, self.y(y2))
+
+    def grow(self, x1, x2):
+        self.span = (x1, x2) if self.span is None else (min(self.span[0], x1), max(self.span[1], x2))
+
+    def pin(self, net, x, bar):
+        yc = (bar[0] + bar[1]) // 2
+        if bar is self.gbar:
+            self.rect(LICON, x - 85, yc - 85, x + 85, yc + 85)
+            self.rect(LI, x - 165, yc - 165, x + 165, yc + 165)
+        stack(x, self.y(yc), 0, 2)
+        self.pins.append((net, x, self.y(yc)))
+
+    def fet(self, x, w, l, nf, d, g, s, lvt=False, at=None):
+        """Transistor of nf fingers from x; at gives the stub x of s, d and g."""
+        length = 2 * END_SD + nf * l + (nf - 1) * MID_SD
+        gates = [x + END_SD + k * (l + MID_SD) for k in range(nf)]
+        if at is None:
+            order = ["d", "g"] if s == self.rail else ["s", "d", "g"]
+            at = {t: x + 165 + STUB * k for k, t in enumerate(order)}
+        self.rect(DIFF, x, DIFF_Y0, x + length, DIFF_Y0 + w)
+
+        # gates and gate bar
+        for gx in gates:
+            self.rect(POLY, gx, DIFF_Y0 - 130, gx + l, self.gbar[1])
+        gx1 = min(gates[0], at["g"] - 165)
+        gx2 = max(gates[-1] + l, at["g"] + 165)
+        self.rect(POLY, gx1, self.gbar[0], gx2, self.gbar[1])
+        self.pin(g, at["g"], self.gbar)
+
+        # source and drain columns
+        count = max(1, (w - 120 - 170) // 340 + 1)
+        cy = DIFF_Y0 + (w - 170 - 340 * (count - 1)) // 2
+        columns = {"s": [], "d": []}
+        for j in range(nf + 1):
+            cx = x + 60 if j == 0 else gates[j - 1] + l + 55
+            for k in range(count):
+                self.rect(LICON, cx, cy + 340 * k, cx + 170, cy + 340 * k + 170)
+            low, high = cy - 80, cy + 340 * (count - 1) + 250
+            if j % 2 == 0:
+                self.rect(LI, cx, SBAR_Y[0], cx + 170, high)
+                columns["s"].append(cx)
+            else:
+                self.rect(LI, cx, low, cx + 170, self.dbar[1])
+                columns["d"].append(cx)
+
+        # terminal bars
+        sx = columns["s"] + ([at["s"] - 165, at["s"] - 5] if "s" in at else [])
+        self.rect(LI, min(sx), SBAR_Y[0], max(sx) + 170, SBAR_Y[1])
+        if "s" in at:
+            self.pin(s, at["s"], SBAR_Y)
+        else:
+            self.rect(LI, min(sx), TAPLI_Y[0], max(sx) + 170, SBAR_Y[1])
+        dx = columns["d"] + [at["d"] - 165, at["d"] - 5]
+        self.rect(LI, min(dx), self.dbar[0], max(dx) + 170, self.dbar[1])
+        self.pin(d, at["d"], self.dbar)
+
+        left = min(x, gx1, min(sx), min(dx))
+        right = max(x + length, gx2, max(sx) + 170, max(dx) + 170)
+        self.grow(left, right)
+        if lvt:
+            self.lvt.append((x, x + length))
+        return right
+
+    def finish(self, x1, x2, spine):
+        """Implants, tap strip, poly contact implant and the rail to its spine."""
+        x1, x2 = min(x1, self.span[0]), max(x2, self.span[1])
+        body, plug = (PSDM, NSDM) if self.kind == "p" else (NSDM, PSDM)
+        self.rect(body, x1 - 125, DIFF_Y0 - 125, x2 + 125, DIFF_Y0 + self.height + 125)
+        self.rect(NPC, x1, self.gbar[0] - 20, x2, self.gbar[1] + 20)
+        if self.lvt:
+            a, b = self.lvt[0][0], self.lvt[-1][1]
+            self.rect(LVTN, a - 180, DIFF_Y0 - 180, b + 180, DIFF_Y0 + self.height + 180)
+        self.rect(TAP, x1, TAP_Y[0], x2, TAP_Y[1])
+        self.rect(plug, x1 - 125, TAP_Y[0] - 125, x2 + 125, TAP_Y[1] + 125)
+        n = (x2 - x1 - 240 - 170) // 340 + 1
+        c0 = x1 + 120 + (x2 - x1 - 240 - 170 - 340 * (n - 1)) // 2
+        c0 -= c0 % 5
+        for k in range(n):
+            self.rect(LICON, c0 + 340 * k, 120, c0 + 340 * k + 170, 290)
+        self.rect(LI, x1, TAPLI_Y[0], x2, TAPLI_Y[1])
+        m = 340 * (n - 1) // 360 + 1
+        for k in range(m):
+            self.rect(MCON, c0 + 360 * k, 120, c0 + 360 * k + 170, 290)
+        self.rect(MET1, spine - 160, 25, x2 - 60, 385)
+        square(VIA1, spine, self.y(205), 150)
+        self.bounds = (x1, x2)
+
+
+def mim(x, y, w, l):
+    """MIM capacitor: capm top plate on a met3 bottom plate, via3 to met4."""
+    rect(CAPM, x, y, x + w, y + l)
+    rect(MET3, x - 500, y - 500, x + w + 500, y + l + 500)
+    cuts(VIA3, x + 300, y + 300, x + w - 300, y + l - 300, 200, 1000)
+    rect(MET4, x, y, x + w, y + l)
+
+
+# ---------------------------------------------------------------- channels
+class Channel:
+    """Horizontal met1 tracks between rows, one slot per net or per group of local nets."""
+
+    def __init__(self, name, slots):
+        self.name, self.slots = name, slots
+        self.size = 2 * EDGE + TRACK * (len(slots) - 1)
+        self.points = {}          # net -> x of every stub and drop
+        self.stubs = []           # (net, x, y1, y2) met2 for the overlap check
+
+    def place(self, y):
+        self.y0 = y
+
+    def slot(self, net):
+        for k, names in enumerate(self.slots):
+            for name in names:
+                if name == net or (name.endswith("*") and re.fullmatch(name[:-1] + r"\d+", net)):
+                    return k
+        raise KeyError(f"{net} has no track in {self.name}")
+
+    def track(self, net):
+        return self.y0 + self.size - EDGE - TRACK * self.slot(net)
+
+    def stub(self, net, x, y):
+        yt = self.track(net)
+        rect(MET2, x - 100, min(y, yt), x + 100, max(y, yt))
+        self.points.setdefault(net, []).append(x)
+        self.stubs.append((net, x, min(y, yt) - 160, max(y, yt) + 160))
+
+    def drop(self, net, x):
+        yt = self.track(net)
+        stack(x, yt, 1, 3)
+        self.points.setdefault(net, []).append(x)
+        self.stubs.append((net, x, yt - 185, yt + 185))
+        return yt
+
+    def draw(self, spine_x):
+        spans = {}
+        for net, xs in self.points.items():
+            yt = self.track(net)
+            if net in spine_x:
+                xs = xs + [spine_x[net]]
+                square(VIA1, spine_x[net], yt, 150)
+            for x in xs:
+                stack(x, yt, 1, 2)
+            rect(MET1, min(xs) - 160, yt - 115, max(xs) + 160, yt + 115)
+            spans.setdefault(self.slot(net), []).append((min(xs), max(xs), net))
+        for k, runs in spans.items():
+            runs.sort()
+            for (a1, b1, n1), (a2, b2, n2) in zip(runs, runs[1:]):
+                if a2 - b1 < 460:
+                    raise ValueError(f"{self.name}: tracks {n1} and {n2} overlap")
+        for i, (n1, x1, lo1, hi1) in enumerate(self.stubs):
+            for n2, x2, lo2, hi2 in self.stubs[i + 1:]:
+                if n1 != n2 and abs(x1 - x2) < 460 and lo1 < hi2 + 140 and lo2 < hi1 + 140:
+                    raise ValueError(f"{self.name}: stubs of {n1} and {n2} meet at x {x1}")
+        return [y for y in (self.track(n) for n in self.points)]
+
+
+# ---------------------------------------------------------------- devices
+def fet(w, l, nf, d, g, s, lvt=False):
+    return dict(w=w, l=l, nf=nf, d=d, g=g, s=s, lvt=lvt)
+
+
+PULSE = [("upb_a", "up_a"), ("upb_b", "up_b"), ("dnb_a", "dn_a"), ("dnb_b", "dn_b")]
+ORDER = [0, 2, 4, 6, 8, 10, 12, 14, 15, 13, 11, 9, 7, 5, 3, 1]
+
+
+def steering(kind, side):
+    """Transmission-gate halves of the two buses of one path (A or B)."""
+    up, dn = f"up_{side}", f"dn_{side}"
+    upb, dnb = f"upb_{side}", f"dnb_{side}"
+    if kind == "p":
+        return [fet(2000, 150, 4, "out", upb, f"bus_u{side}"), fet(2000, 150, 4, "dump", up, f"bus_u{side}"),
+                fet(2000, 150, 4, "out", dnb, f"bus_d{side}"), fet(2000, 150, 4, "dump", dn, f"bus_d{side}")]
+    return [fet(2750, 150, 2, "out", up, f"bus_u{side}"), fet(2000, 150, 2, "dump", upb, f"bus_u{side}"),
+            fet(2750, 150, 2, "out", dn, f"bus_d{side}"), fet(2000, 150, 2, "dump", dnb, f"bus_d{side}")]
+
+
+trim = [fet(420, 2000, 16, "tp", "tp", "VDD"), fet(420, 2000, 1, "out", "tp", "VDD")]
+for k in range(4):
+    trim += [fet(420, 2000, 2 ** k, f"tl{k}", "tp", "VDD"), fet(420, 150, 2 ** k, "out", f"trim{k}", f"tl{k}")]
+dac = []
+for k in range(4):
+    dac += [fet(500, 2000, 2 ** k, f"dac{k}", "ibias", "VSS"), fet(420, 150, 2 ** k, "vbp", f"pump{k}", f"dac{k}")]
+dac += [fet(420, 2600, 1, "tp", "ibias", "VSS"), fet(420, 2600, 1, "out", "ibias", "VSS")]
+
+# name, type, gates face down, devices left of the array
+ROWS = {
+    "tail":     ("p", True,  [fet(2000, 1000, 24, "btail", "vbp", "VDD")] * 2),
+    "follower": ("p", True,  [fet(4000, 500, 8, "bm", "out", "btail", True),
+                              fet(4000, 500, 8, "dump", "dump", "btail", True),
+                              fet(4000, 500, 1, "am", "vrep", "atail", True),
+                              fet(4000, 500, 1, "vbn", "out", "atail", True)]
+                             + [fet(1000, 150, 1, out, inp, "VDD") for out, inp in PULSE]),
+    "trim":     ("p", True,  trim),
+    "trim4":    ("p", True,  [fet(420, 2000, 16, "tl4", "tp", "VDD"), fet(420, 150, 16, "out", "trim4", "tl4")]),
+    "up":       ("p", True,  [fet(2000, 1000, 4, "vbp", "vbp", "VDD"),
+                              fet(2000, 1000, 1, "rp1", "vbp", "VDD"),
+                              fet(2000, 1000, 1, "atail", "vbp", "VDD"),
+                              fet(840, 150, 1, "rp2", "VSS", "rp1"),
+                              fet(500, 150, 1, "vrep", "VSS", "rp2"),
+                              fet(500, 150, 1, "vrep", "VSS", "rn2")]),
+    "up_a":     ("p", True,  steering("p", "a")),
+    "up_b":     ("p", False, steering("p", "b")),
+    "dn_a":     ("n", True,  steering("n", "a")),
+    "dn_b":     ("n", False, steering("n", "b")),
+    "dn":       ("n", True,  [fet(1000, 1000, 1, "rn1", "vbn", "VSS"),
+                              fet(420, 150, 1, "rn2", "VDD", "rn1"),
+                              fet(420, 150, 1, "vrep", "VDD", "rn2"),
+                              fet(420, 150, 1, "vrep", "VDD", "rp2"),
+                              fet(1000, 1000, 1, "am", "am", "VSS"),
+                              fet(1000, 1000, 1, "vbn", "am", "VSS")]),
+    "mirror":   ("n", True,  [fet(500, 2000, 32, "ibias", "ibias", "VSS")]),
+    "dac4":     ("n", True,  [fet(500, 2000, 16, "vbp", "ibias", "VSS"),
+                              fet(500, 2000, 16, "dac4", "ibias", "VSS"),
+                              fet(420, 150, 16, "vbp", "pump4", "dac4")]),
+    "dac":      ("n", True,  dac),
+    "load":     ("n", True,  [fet(4000, 1000, 2, "bm", "bm", "VSS"), fet(4000, 1000, 2, "dump", "bm", "VSS")]
+                             + [fet(500, 150, 1, out, inp, "VSS") for out, inp in PULSE]),
+}
+ARRAY_HEIGHT = {"up": 2000, "up_a": 840, "up_b": 840, "dn_a": 420, "dn_b": 420, "dn": 1000}
+
+BUS_UP = [["bus_ua"], ["bus_da"], ["sel*", "up_a"], ["upb_a"], ["dn_a"], ["dnb_a"], ["cu*", "out"],
+          ["dump"], ["dnb_b"], ["dn_b"], ["upb_b"], ["selb*", "up_b"], ["bus_db"], ["bus_ub"]]
+BUS_DN = [["bus_da"], ["bus_ua"], ["selb*", "up_a"], ["upb_a"], ["dn_a"], ["dnb_a"], ["cd*", "out"],
+          ["dump"], ["dnb_b"], ["dn_b"], ["upb_b"], ["sel*", "up_b"], ["bus_ub"], ["bus_db"]]
+PULSE_SLOTS = [[n] for pair in PULSE for n in pair]
+
+# top to bottom; rows send their stubs to the channel on their gate side
+STACK = [
+    ("row", "tail"),
+    ("chan", "c_tail", [["btail"], ["vbp"]]),
+    ("row", "follower"),
+    ("chan", "c_follower", [["btail"], ["bm"], ["out"], ["dump"], ["am"], ["vrep"], ["atail"], ["vbn"]]
+     + PULSE_SLOTS),
+    ("row", "trim"),
+    ("chan", "c_trim", [["tp"], ["out"], ["tl*"], ["trim0"], ["trim1"], ["trim2"], ["trim3"]]),
+    ("row", "trim4"),
+    ("chan", "c_trim4", [["tp"], ["out"], ["tl*"], ["trim4"]]),
+    ("row", "up"),
+    ("chan", "c_up", [["vbp"], ["VDD"], ["cu*", "sel*", "selb*", "rp1"], ["VSS"], ["rp2"], ["vrep"],
+                      ["rn2"], ["atail"]]),
+    ("row", "up_a"),
+    ("chan", "c_upbus", BUS_UP),
+    ("row", "up_b"),
+    ("gap", 400),
+    ("row", "dn_a"),
+    ("chan", "c_dnbus", BUS_DN),
+    ("row", "dn_b"),
+    ("row", "dn"),
+    ("chan", "c_dn", [["vbn"], ["VSS"], ["cd*", "sel*", "selb*", "rn1"], ["VDD"], ["rn2"], ["vrep"],
+                      ["rp2"], ["am"]]),
+    ("row", "mirror"),
+    ("chan", "c_mirror", [["ibias"]]),
+    ("row", "dac4"),
+    ("chan", "c_dac4", [["vbp"], ["ibias"], ["dac*"], ["pump4"]]),
+    ("row", "dac"),
+    ("chan", "c_dac", [["vbp"], ["ibias"], ["dac*"], ["pump0"], ["pump1"], ["pump2"], ["pump3"], ["tp"],
+                       ["out"]]),
+    ("row", "load"),
+    ("chan", "c_load", [["bm"], ["dump"]] + PULSE_SLOTS),
+]
+
+SPINES = (["VSS", "VDD", "ibias", "vbp", "vbn", "out", "dump", "btail", "bm", "am", "atail", "vrep",
+           "rp2", "rn2", "tp"] + [n for pair in PULSE for n in pair]
+          + [f"pump{k}" for k in range(5)] + [f"trim{k}" for k in range(5)])
+PORTS = ["up_a", "dn_a", "up_b", "dn_b"] + [f"pump{k}" for k in range(5)] + [f"trim{k}" for k in range(5)] \
+    + ["ibias", "out", "VDD", "VSS"]
+MIMS = [("vbp", "VDD", 22400, 22400), ("vbn", "VSS", 22400, 22400)] + [("dump", "VSS", 31600, 31600)] * 3
+
+
+# ---------------------------------------------------------------- ring
+def strip(x1, y1, x2, y2, plug, corner=0):
+    """Tap strip with contacts up to met1; corner keeps the contacts off the ends."""
+    rect(TAP, x1, y1, x2, y2)
+    rect(plug, x1 - 125, y1 - 125, x2 + 125, y2 + 125)
+    rect(LI, x1, y1 + 40, x2, y2 - 40) if x2 - x1 > y2 - y1 else rect(LI, x1 + 40, y1, x2 - 40, y2)
+    rect(MET1, x1 + 25, y1 + 25, x2 - 25, y2 - 25)
+    if x2 - x1 > y2 - y1:
+        cuts(LICON, x1 + 120 + corner, y1 + 120, x2 - 120 - corner, y2 - 120, 170, 340)
+        cuts(MCON, x1 + 120 + corner, y1 + 120, x2 - 120 - corner, y2 - 120, 170, 360)
+    else:
+        cuts(LICON, x1 + 120, y1 + 120 + corner, x2 - 120, y2 - 120 - corner, 170, 340)
+        cuts(MCON, x1 + 120, y1 + 120 + corner, x2 - 120, y2 - 120 - corner, 170, 360)
+
+
+# ---------------------------------------------------------------- block
+def build(path):
+    spine_x = {net: 1600 + 600 * k for k, net in enumerate(SPINES)}
+    x0 = spine_x[SPINES[-1]] + 1500
+    reach = {net: [] for net in SPINES}
+
+    # rows and channels, bottom up
+    rows, channels = {}, {}
+    for name, (kind, flip, devices) in ROWS.items():
+        height = max([d["w"] for d in devices] + [ARRAY_HEIGHT.get(name, 0)])
+        rows[name] = Row(name, kind, flip, height)
+    y = 2000
+    for item in reversed(STACK):
+        if item[0] == "gap":
+            y += item[1]
+            continue
+        part = rows[item[1]] if item[0] == "row" else channels.setdefault(item[1], Channel(item[1], item[2]))
+        part.place(y)
+        y += part.size
+    rows_top = y
+
+    # devices beside the array
+    left_end = x0
+    for name, (kind, flip, devices) in ROWS.items():
+        x, lvt = x0, devices[0]["lvt"]
+        for device in devices:
+            if device["lvt"] != lvt:
+                x, lvt = x + 800, device["lvt"]
+            x = rows[name].fet(x, **device) + 400
+        if name in ARRAY_HEIGHT:
+            left_end = max(left_end, x)
+
+    # unit cells in common-centroid order, a dummy source at each end
+    bus_x = {net: left_end + 700 + 700 * k for k, net in enumerate(["bus_ua", "bus_ub", "bus_da", "bus_db"])}
+    first = bus_x["bus_db"] + 1000
+    cells = [None] + ORDER + [None]
+    for position, cell in enumerate(cells):
+        cx = first + 3300 * position
+        up, dn = rows["up"], rows["dn"]
+        if cell is None:
+            up.fet(cx, 2000, 1000, 1, "VDD", "VDD", "VDD", at={"d": cx + 800, "g": cx + 300})
+            dn.fet(cx, 1000, 1000, 1, "VSS", "VSS", "VSS", at={"d": cx + 800, "g": cx + 300})
+            continue
+        i = cell
+        pins = {"s": cx + 800, "d": cx + 1400, "g": cx + 2000}
+        up.fet(cx, 2000, 1000, 1, f"cu{i}", "vbp", "VDD", at={"d": cx + 800, "g": cx + 300})
+        up.fet(cx + 1900, 840, 150, 1, f"selb{i}", f"sel{i}", "VDD", at={"g": cx + 2000, "d": cx + 2700})
+        rows["up_a"].fet(cx + 700, 840, 150, 1, "bus_ua", f"sel{i}", f"cu{i}", at=pins)
+        rows["up_b"].fet(cx + 700, 840, 150, 1, "bus_ub", f"selb{i}", f"cu{i}", at=pins)
+        rows["dn_a"].fet(cx + 700, 420, 150, 1, "bus_da", f"selb{i}", f"cd{i}", at=pins)
+        rows["dn_b"].fet(cx + 700, 420, 150, 1, "bus_db", f"sel{i}", f"cd{i}", at=pins)
+        dn.fet(cx, 1000, 1000, 1, f"cd{i}", "vbn", "VSS", at={"d": cx + 800, "g": cx + 300})
+        dn.fet(cx + 1900, 420, 150, 1, f"selb{i}", f"sel{i}", "VSS", at={"g": cx + 2000, "d": cx + 2700})
+
+    right = max(row.span[1] for row in rows.values())
+    for row in rows.values():
+        row.finish(x0 - 300, right + 300, spine_x[row.rail])
+        reach[row.rail].append(row.y(205))
+    p_rows = [rows[n] for n, (kind, _, _) in ROWS.items() if kind == "p"]
+    rect(NWELL, x0 - 700, min(r.y0 for r in p_rows), right + 700, max(r.y0 + r.size for r in p_rows))
+
+    # stubs into the channel on the gate side
+    for k, item in enumerate(STACK):
+        if item[0] == "row":
+            row = rows[item[1]]
+            near = STACK[k + 1] if row.flip else STACK[k - 1]
+            for net, x, y in row.pins:
+                channels[near[1]].stub(net, x, y)
+
+    # met3 verticals: cell nets and the buses between the two channels
+    floor = 1200
+    for position, cell in enumerate(cells):
+        if cell is None:
+            continue
+        cx = first + 3300 * position
+        for net, x, names in ((f"sel{cell}", cx + 2000, ["c_up", "c_upbus", "c_dnbus", "c_dn"]),
+                              (f"selb{cell}", cx + 2700, ["c_up", "c_upbus", "c_dnbus", "c_dn"]),
+                              (f"cu{cell}", cx + 800, ["c_up", "c_upbus"]),
+                              (f"cd{cell}", cx + 800, ["c_dnbus", "c_dn"])):
+            ys = [channels[name].drop(net, x) for name in names]
+            low = floor if net.startswith("sel") and not net.startswith("selb") else min(ys)
+            rect(MET3, x - 200, low - 200, x + 200, max(ys) + 200)
+            if low == floor:
+                label(MET3, x, floor, net)
+    for net, x in bus_x.items():
+        ys = [channels[name].drop(net, x) for name in ("c_upbus", "c_dnbus")]
+        rect(MET3, x - 200, min(ys) - 200, x + 200, max(ys) + 200)
+
+    for channel in channels.values():
+        channel.draw(spine_x)
+        for net in channel.points:
+            if net in reach:
+                reach[net].append(channel.track(net))
+
+    # capacitors above the rows, lanes to the spines
+    xm = x0 + 1000
+    lanes = []
+    base = rows_top + 5500
+    lanes += [("VSS", MET3, rows_top + 800, xm + 3 * 34100), ("dump", MET4, rows_top + 2300, xm + 3 * 34100)]
+    for k in range(3):
+        cx = xm + 34100 * k
+        mim(cx, base, 31600, 31600)
+        rect(MET3, cx, rows_top + 800, cx + 2000, base)
+        rect(MET4, cx + 4000, rows_top + 2300, cx + 6000, base)
+    upper = base + 31600 + 3000
+    crown = upper + 22400
+    for k, (top_net, bottom_net) in enumerate((("vbp", "VDD"), ("vbn", "VSS"))):
+        cx = xm + 24900 * k
+        mim(cx, upper, 22400, 22400)
+        y3, y4 = crown + 2000 + 3000 * k, crown + 3500 + 3000 * k
+        rect(MET3, cx, crown, cx + 2000, y3 + 1000)
+        rect(MET4, cx + 4000, crown, cx + 6000, y4 + 1000)
+        lanes += [(bottom_net, MET3, y3, cx + 2000), (top_net, MET4, y4, cx + 6000)]
+    for net, layer, y, end in lanes:
+        x = spine_x[net]
+        rect(layer, x - 300, y, end, y + 1000)
+        if layer == MET4:
+            cuts(VIA3, x - 200, y + 100, x + 200, y + 900, 200, 400)
+            rect(MET3, x - 300, y, x + 300, y + 1000)
+        cuts(VIA2, x - 160, y + 100, x + 160, y + 900, 200, 400)
+        reach[net] += [y, y + 1000]
+
+    # ring of substrate taps
+    xr = max(right + 1500, xm + 3 * 34100 + 1500)
+    yr = crown + 10500
+    strip(0, 0, xr, 410, PSDM)
+    strip(0, yr - 410, xr, yr, PSDM)
+    strip(0, 0, 410, yr, PSDM, 600)
+    strip(xr - 410, 0, xr, yr, PSDM, 600)
+    reach["VSS"].append(205)
+    square(VIA1, spine_x["VSS"], 205, 150)
+
+    # spines and port labels
+    for net, ys in reach.items():
+        x = spine_x[net]
+        rect(MET2, x - 160, min(ys) - 300, x + 160, max(ys) + 300)
+        if net in PORTS:
+            label(MET2, x, min(ys), net)
+
+    layout.write(path)
+    return xr, yr
+
+
+# ---------------------------------------------------------------- main
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or not sys.argv[1].endswith(".gds"):
+        sys.exit("usage: cp.py OUTPUT.gds")
+    size = build(sys.argv[1])
+    print(f"cp: {size[0] / 1000:.1f} x {size[1] / 1000:.1f} um written to {sys.argv[1]}")
