@@ -221,6 +221,7 @@ class Channel:
         self.size = 2 * EDGE + TRACK * (len(slots) - 1)
         self.points = {}          # net -> x of every stub and drop
         self.stubs = []           # (net, x, y1, y2) met2 for the overlap check
+        self.ends = {}            # net -> x a track runs on to without a via
 
     def place(self, y):
         self.y0 = y
@@ -257,6 +258,7 @@ class Channel:
                 square(VIA1, spine_x[net], yt, 150)
             for x in xs:
                 stack(x, yt, 1, 2)
+            xs = xs + [self.ends.get(net, xs[0])]
             rect(MET1, min(xs) - 160, yt - 115, max(xs) + 160, yt + 115)
             spans.setdefault(self.slot(net), []).append((min(xs), max(xs), net))
         for k, runs in spans.items():
@@ -432,8 +434,9 @@ def build(path):
             left_end = max(left_end, x)
 
     # unit cells in common-centroid order, a dummy source at each end
-    bus_x = {net: left_end + 700 + 700 * k for k, net in enumerate(["bus_ua", "bus_ub", "bus_da", "bus_db"])}
-    first = bus_x["bus_db"] + 1000
+    # A and B verticals side by side, each DN pair outside its UP pair
+    bus_x = {net: left_end + 1000 + 1400 * k for k, net in enumerate(["bus_da", "bus_ua", "bus_ub", "bus_db"])}
+    first = bus_x["bus_db"] + 1400
     cells = [None] + ORDER + [None]
     for position, cell in enumerate(cells):
         cx = first + 3300 * position
@@ -480,12 +483,27 @@ def build(path):
                               (f"cd{cell}", cx + 800, ["c_dnbus", "c_dn"])):
             ys = [channels[name].drop(net, x) for name in names]
             low = floor if net.startswith("sel") and not net.startswith("selb") else min(ys)
-            rect(MET3, x - 200, low - 200, x + 200, max(ys) + 200)
+            high = max(ys)
+            if net.startswith("cu"):
+                low = channels["c_upbus"].y0 - 1500
+            if net.startswith("cd"):
+                high = channels["c_dnbus"].y0 + channels["c_dnbus"].size + 1500
+            rect(MET3, x - 200, low - 200, x + 200, high + 200)
+            if net.startswith("sel") and not net.startswith("selb"):
+                for name in ("c_upbus", "c_dnbus"):
+                    channels[name].ends[net] = cx + 2700
             if low == floor:
                 label(MET3, x, floor, net)
+    # every bus vertical spans both channels, and the short tracks run on to the
+    # last vertical, so that each bus crosses the same wires as its mirror
+    low = channels["c_dnbus"].track("bus_db")
+    high = channels["c_upbus"].track("bus_ua")
     for net, x in bus_x.items():
-        ys = [channels[name].drop(net, x) for name in ("c_upbus", "c_dnbus")]
-        rect(MET3, x - 200, min(ys) - 200, x + 200, max(ys) + 200)
+        for name in ("c_upbus", "c_dnbus"):
+            channels[name].drop(net, x)
+        rect(MET3, x - 200, low - 200, x + 200, high + 200)
+    channels["c_upbus"].ends["bus_da"] = bus_x["bus_db"]
+    channels["c_dnbus"].ends["bus_ua"] = bus_x["bus_ub"]
 
     for channel in channels.values():
         channel.draw(spine_x)
