@@ -539,15 +539,20 @@ def build(path):
         cuts(VIA2, x - 160, y + 100, x + 160, y + 900, 200, 400)
         reach[net] += [y, y + 1000]
 
-    # ring of substrate taps
+    # substrate tap ring inside an n-well tap ring
     xr = max(right + 1500, xm + 3 * 34100 + 1500)
     yr = crown + 10500
-    strip(0, 0, xr, 410, PSDM)
-    strip(0, yr - 410, xr, yr, PSDM)
-    strip(0, 0, 410, yr, PSDM, 600)
-    strip(xr - 410, 0, xr, yr, PSDM, 600)
-    reach["VSS"].append(205)
-    square(VIA1, spine_x["VSS"], 205, 150)
+    for a, plug in ((0, PSDM), (-1800, NSDM)):
+        strip(a, a, xr - a, a + 410, plug)
+        strip(a, yr - a - 410, xr - a, yr - a, plug)
+        strip(a, a, a + 410, yr - a, plug, 600)
+        strip(xr - a - 410, a, xr - a, yr - a, plug, 600)
+    for x1, y1, x2, y2 in ((-2200, -2200, xr + 2200, -1000), (-2200, yr + 1000, xr + 2200, yr + 2200),
+                           (-2200, -2200, -1000, yr + 2200), (xr + 1000, -2200, xr + 2200, yr + 2200)):
+        rect(NWELL, x1, y1, x2, y2)
+    for net, y in (("VSS", 205), ("VDD", -1595)):
+        reach[net].append(y)
+        square(VIA1, spine_x[net], y, 150)
 
     # spines and port labels
     for net, ys in reach.items():
