@@ -471,8 +471,8 @@ def build(path):
             for net, x, y in row.pins:
                 channels[near[1]].stub(net, x, y)
 
-    # met3 verticals: cell nets and the buses between the two channels
-    floor = 1200
+    # met3 verticals of the cells
+    upbus, dnbus = channels["c_upbus"], channels["c_dnbus"]
     for position, cell in enumerate(cells):
         if cell is None:
             continue
@@ -482,18 +482,15 @@ def build(path):
                               (f"cu{cell}", cx + 800, ["c_up", "c_upbus"]),
                               (f"cd{cell}", cx + 800, ["c_dnbus", "c_dn"])):
             ys = [channels[name].drop(net, x) for name in names]
-            low = floor if net.startswith("sel") and not net.startswith("selb") else min(ys)
-            high = max(ys)
-            if net.startswith("cu"):
-                low = channels["c_upbus"].y0 - 1500
-            if net.startswith("cd"):
-                high = channels["c_dnbus"].y0 + channels["c_dnbus"].size + 1500
-            rect(MET3, x - 200, low - 200, x + 200, high + 200)
-            if net.startswith("sel") and not net.startswith("selb"):
-                for name in ("c_upbus", "c_dnbus"):
-                    channels[name].ends[net] = cx + 2700
-            if low == floor:
-                label(MET3, x, floor, net)
+            rect(MET3, x - 200, min(ys) - 200, x + 200, max(ys) + 200)
+        label(MET3, cx + 2000, channels["c_dn"].track(f"sel{cell}"), f"sel{cell}")
+
+        # Each cell node and select runs past both buses of its channel, so
+        # that an A bus and its B mirror cross the same wires.
+        rect(MET3, cx + 600, upbus.y0 - 1700, cx + 1000, upbus.track(f"cu{cell}"))
+        rect(MET3, cx + 600, dnbus.track(f"cd{cell}"), cx + 1000, dnbus.y0 + dnbus.size + 1700)
+        upbus.ends[f"sel{cell}"] = dnbus.ends[f"sel{cell}"] = cx + 2700
+
     # every bus vertical spans both channels, and the short tracks run on to the
     # last vertical, so that each bus crosses the same wires as its mirror
     low = channels["c_dnbus"].track("bus_db")
@@ -511,25 +508,22 @@ def build(path):
             if net in reach:
                 reach[net].append(channel.track(net))
 
-    # capacitors above the rows, lanes to the spines
-    xm = x0 + 1000
-    lanes = []
-    base = rows_top + 5500
-    lanes += [("VSS", MET3, rows_top + 800, xm + 3 * 34100), ("dump", MET4, rows_top + 2300, xm + 3 * 34100)]
+    # capacitors over the outer rows: dump above the array, the bias pair below
+    xm, dump = x0 + 1000, 3 * 31600 + 2 * 2500
+    crown = rows["tail"].y0 + rows["tail"].size
+    yd = crown - 500 - 31600
     for k in range(3):
-        cx = xm + 34100 * k
-        mim(cx, base, 31600, 31600)
-        rect(MET3, cx, rows_top + 800, cx + 2000, base)
-        rect(MET4, cx + 4000, rows_top + 2300, cx + 6000, base)
-    upper = base + 31600 + 3000
-    crown = upper + 22400
-    for k, (top_net, bottom_net) in enumerate((("vbp", "VDD"), ("vbn", "VSS"))):
-        cx = xm + 24900 * k
-        mim(cx, upper, 22400, 22400)
-        y3, y4 = crown + 2000 + 3000 * k, crown + 3500 + 3000 * k
-        rect(MET3, cx, crown, cx + 2000, y3 + 1000)
-        rect(MET4, cx + 4000, crown, cx + 6000, y4 + 1000)
-        lanes += [(bottom_net, MET3, y3, cx + 2000), (top_net, MET4, y4, cx + 6000)]
+        mim(xm + 34100 * k, yd, 31600, 31600)
+    rect(MET3, xm, yd, xm + dump, yd + 31600)
+    rect(MET4, xm, yd, xm + dump, yd + 31600)
+    yb = channels["c_dn"].y0 - 2000 - 22400
+    mim(xm, yb, 22400, 22400)
+    mim(xm + 24900, yb, 22400, 22400)
+    rect(MET3, xm + 24900, 3500, xm + 26900, yb)
+    rect(MET4, xm + 28900, 1500, xm + 30900, yb)
+    lanes = [("VSS", MET3, yd + 2000, xm), ("dump", MET4, yd + 5000, xm),
+             ("VDD", MET3, yb + 2000, xm), ("vbp", MET4, yb + 5000, xm),
+             ("VSS", MET3, 3500, xm + 26900), ("vbn", MET4, 1500, xm + 30900)]
     for net, layer, y, end in lanes:
         x = spine_x[net]
         rect(layer, x - 300, y, end, y + 1000)
@@ -540,8 +534,8 @@ def build(path):
         reach[net] += [y, y + 1000]
 
     # substrate tap ring inside an n-well tap ring
-    xr = max(right + 1500, xm + 3 * 34100 + 1500)
-    yr = crown + 10500
+    xr = max(right, xm + dump) + 1500
+    yr = crown + 1500
     for a, plug in ((0, PSDM), (-1800, NSDM)):
         strip(a, a, xr - a, a + 410, plug)
         strip(a, yr - a - 410, xr - a, yr - a, plug)
