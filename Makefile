@@ -11,7 +11,7 @@ JOBS    ?= 4
 NF      ?=
 LOOPDIR := $(BUILD)/signoff/ullfracn.sim.loop/spec/loop/tt
 
-.PHONY: all setup netlists model layout test loop loop-whole logic logic-fits model-run agreement pump-scaling spur-compare drift plots noise-plot crossings signoff clean
+.PHONY: all setup netlists model layout layout-plot test loop loop-whole logic logic-fits model-run agreement pump-scaling spur-compare drift plots noise-plot crossings signoff clean
 
 all: netlists model
 
@@ -31,6 +31,10 @@ model:
 layout:
 	mkdir -p $(BUILD)/layout
 	$(PYTHON_EXE) layout/cp.py $(BUILD)/layout/cp.gds
+
+# picture of the drawn pump
+layout-plot: layout
+	$(PYTHON_EXE) doc/plots/cp_layout.py $(BUILD)/layout/cp.gds doc/plots/cp_layout.png
 
 # ---------------------------------------------------------------- checks
 test: setup

@@ -34,7 +34,7 @@ TEXT  = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 # face the channel below: tap strip, source bar, diffusion, drain bar, gate bar.
 ROW_FOOT = -400
 TAP_Y    = (0, 410)
-TAPLI_Y  = (40, 370)
+TAPLI_Y  = (40, 370)      # li of the tap strip
 SBAR_Y   = (540, 870)
 DIFF_Y0  = 1120
 END_SD   = 285            # diffusion beyond the outer gates
@@ -42,6 +42,11 @@ MID_SD   = 280            # diffusion between gates
 STUB     = 500            # pitch of vertical met2 stubs
 TRACK    = 500            # pitch of met1 tracks in a channel
 EDGE     = 350            # channel edge to the first track centre
+SPINE    = 600            # pitch of the met2 spines on the left
+COLUMN   = 3300           # pitch of the unit cells
+
+# stub and vertical x in a cell column: source gates, cell node, bus, selects
+BIAS, NODE, BUS, SEL, SELB = 300, 800, 1400, 2000, 2700
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -91,6 +96,28 @@ def stack(x, y, low, high):
 
 def label(layer, x, y, text):
     top.shapes(layout.layer(*TEXT[layer])).insert(db.Text(text, db.Trans(round(x), round(y))))
+
+
+def strip(x1, y1, x2, y2, plug, corner=0):
+    """Tap strip with contacts up to met1; corner keeps the contacts off the ends."""
+    rect(TAP, x1, y1, x2, y2)
+    rect(plug, x1 - 125, y1 - 125, x2 + 125, y2 + 125)
+    rect(LI, x1, y1 + 40, x2, y2 - 40) if x2 - x1 > y2 - y1 else rect(LI, x1 + 40, y1, x2 - 40, y2)
+    rect(MET1, x1 + 25, y1 + 25, x2 - 25, y2 - 25)
+    if x2 - x1 > y2 - y1:
+        cuts(LICON, x1 + 120 + corner, y1 + 120, x2 - 120 - corner, y2 - 120, 170, 340)
+        cuts(MCON, x1 + 120 + corner, y1 + 120, x2 - 120 - corner, y2 - 120, 170, 360)
+    else:
+        cuts(LICON, x1 + 120, y1 + 120 + corner, x2 - 120, y2 - 120 - corner, 170, 340)
+        cuts(MCON, x1 + 120, y1 + 120 + corner, x2 - 120, y2 - 120 - corner, 170, 360)
+
+
+def mim(x, y, w, l):
+    """MIM capacitor: capm top plate on a met3 bottom plate, via3 to met4."""
+    rect(CAPM, x, y, x + w, y + l)
+    rect(MET3, x - 500, y - 500, x + w + 500, y + l + 500)
+    cuts(VIA3, x + 300, y + 300, x + w - 300, y + l - 300, 200, 1000)
+    rect(MET4, x, y, x + w, y + l)
 
 
 # ---------------------------------------------------------------- rows
@@ -166,7 +193,7 @@ class Row:
         self.rect(LI, min(sx), SBAR_Y[0], max(sx) + 170, SBAR_Y[1])
         if "s" in at:
             self.pin(s, at["s"], SBAR_Y)
-        else:
+        else:                     # source on the rail, joined to the tap in li
             self.rect(LI, min(sx), TAPLI_Y[0], max(sx) + 170, SBAR_Y[1])
         dx = columns["d"] + [at["d"] - 165, at["d"] - 5]
         self.rect(LI, min(dx), self.dbar[0], max(dx) + 170, self.dbar[1])
@@ -180,7 +207,7 @@ class Row:
         return right
 
     def finish(self, x1, x2, spine):
-        """Implants, tap strip, poly contact implant and the rail to its spine."""
+        """Implants, tap strip and the rail on to its spine."""
         x1, x2 = min(x1, self.span[0]), max(x2, self.span[1])
         body, plug = (PSDM, NSDM) if self.kind == "p" else (NSDM, PSDM)
         self.rect(body, x1 - 125, DIFF_Y0 - 125, x2 + 125, DIFF_Y0 + self.height + 125)
@@ -188,28 +215,10 @@ class Row:
         if self.lvt:
             a, b = self.lvt[0][0], self.lvt[-1][1]
             self.rect(LVTN, a - 180, DIFF_Y0 - 180, b + 180, DIFF_Y0 + self.height + 180)
-        self.rect(TAP, x1, TAP_Y[0], x2, TAP_Y[1])
-        self.rect(plug, x1 - 125, TAP_Y[0] - 125, x2 + 125, TAP_Y[1] + 125)
-        n = (x2 - x1 - 240 - 170) // 340 + 1
-        c0 = x1 + 120 + (x2 - x1 - 240 - 170 - 340 * (n - 1)) // 2
-        c0 -= c0 % 5
-        for k in range(n):
-            self.rect(LICON, c0 + 340 * k, 120, c0 + 340 * k + 170, 290)
-        self.rect(LI, x1, TAPLI_Y[0], x2, TAPLI_Y[1])
-        m = 340 * (n - 1) // 360 + 1
-        for k in range(m):
-            self.rect(MCON, c0 + 360 * k, 120, c0 + 360 * k + 170, 290)
-        self.rect(MET1, spine - 160, 25, x2 - 60, 385)
+        strip(x1, min(self.y(TAP_Y[0]), self.y(TAP_Y[1])), x2, max(self.y(TAP_Y[0]), self.y(TAP_Y[1])), plug)
+        self.rect(MET1, spine - 160, 25, x1 + 25, 385)
         square(VIA1, spine, self.y(205), 150)
-        self.bounds = (x1, x2)
 
-
-def mim(x, y, w, l):
-    """MIM capacitor: capm top plate on a met3 bottom plate, via3 to met4."""
-    rect(CAPM, x, y, x + w, y + l)
-    rect(MET3, x - 500, y - 500, x + w + 500, y + l + 500)
-    cuts(VIA3, x + 300, y + 300, x + w - 300, y + l - 300, 200, 1000)
-    rect(MET4, x, y, x + w, y + l)
 
 
 # ---------------------------------------------------------------- channels
@@ -270,7 +279,6 @@ class Channel:
             for n2, x2, lo2, hi2 in self.stubs[i + 1:]:
                 if n1 != n2 and abs(x1 - x2) < 460 and lo1 < hi2 + 140 and lo2 < hi1 + 140:
                     raise ValueError(f"{self.name}: stubs of {n1} and {n2} meet at x {x1}")
-        return [y for y in (self.track(n) for n in self.points)]
 
 
 # ---------------------------------------------------------------- devices
@@ -279,11 +287,14 @@ def fet(w, l, nf, d, g, s, lvt=False):
 
 
 PULSE = [("upb_a", "up_a"), ("upb_b", "up_b"), ("dnb_a", "dn_a"), ("dnb_b", "dn_b")]
+
+# cells along the array; cells 2k and 2k + 1 sit mirrored about its centre
 ORDER = [0, 2, 4, 6, 8, 10, 12, 14, 15, 13, 11, 9, 7, 5, 3, 1]
 
 
 def steering(kind, side):
     """Transmission-gate halves of the two buses of one path (A or B)."""
+    # wide gates as fingers of 2 to 2.75 um, whose widths LVS adds
     up, dn = f"up_{side}", f"dn_{side}"
     upb, dnb = f"upb_{side}", f"dnb_{side}"
     if kind == "p":
@@ -301,9 +312,9 @@ for k in range(4):
     dac += [fet(500, 2000, 2 ** k, f"dac{k}", "ibias", "VSS"), fet(420, 150, 2 ** k, "vbp", f"pump{k}", f"dac{k}")]
 dac += [fet(420, 2600, 1, "tp", "ibias", "VSS"), fet(420, 2600, 1, "out", "ibias", "VSS")]
 
-# name, type, gates face down, devices left of the array
+# rows: type, gates facing down, devices from the left edge
 ROWS = {
-    "tail":     ("p", True,  [fet(2000, 1000, 24, "btail", "vbp", "VDD")] * 2),
+    "tail":     ("p", True,  [fet(2000, 1000, 24, "btail", "vbp", "VDD")] * 2),     # 48 cells in two halves
     "follower": ("p", True,  [fet(4000, 500, 8, "bm", "out", "btail", True),
                               fet(4000, 500, 8, "dump", "dump", "btail", True),
                               fet(4000, 500, 1, "am", "vrep", "atail", True),
@@ -335,6 +346,7 @@ ROWS = {
     "load":     ("n", True,  [fet(4000, 1000, 2, "bm", "bm", "VSS"), fet(4000, 1000, 2, "dump", "bm", "VSS")]
                              + [fet(500, 150, 1, out, inp, "VSS") for out, inp in PULSE]),
 }
+# diffusion height of the rows that hold the unit cells
 ARRAY_HEIGHT = {"up": 2000, "up_a": 840, "up_b": 840, "dn_a": 420, "dn_b": 420, "dn": 1000}
 
 BUS_UP = [["bus_ua"], ["bus_da"], ["sel*", "up_a"], ["upb_a"], ["dn_a"], ["dnb_a"], ["cu*", "out"],
@@ -383,27 +395,11 @@ SPINES = (["VSS", "VDD", "ibias", "vbp", "vbn", "out", "dump", "btail", "bm", "a
           + [f"pump{k}" for k in range(5)] + [f"trim{k}" for k in range(5)])
 PORTS = ["up_a", "dn_a", "up_b", "dn_b"] + [f"pump{k}" for k in range(5)] + [f"trim{k}" for k in range(5)] \
     + ["ibias", "out", "VDD", "VSS"]
-MIMS = [("vbp", "VDD", 22400, 22400), ("vbn", "VSS", 22400, 22400)] + [("dump", "VSS", 31600, 31600)] * 3
-
-
-# ---------------------------------------------------------------- ring
-def strip(x1, y1, x2, y2, plug, corner=0):
-    """Tap strip with contacts up to met1; corner keeps the contacts off the ends."""
-    rect(TAP, x1, y1, x2, y2)
-    rect(plug, x1 - 125, y1 - 125, x2 + 125, y2 + 125)
-    rect(LI, x1, y1 + 40, x2, y2 - 40) if x2 - x1 > y2 - y1 else rect(LI, x1 + 40, y1, x2 - 40, y2)
-    rect(MET1, x1 + 25, y1 + 25, x2 - 25, y2 - 25)
-    if x2 - x1 > y2 - y1:
-        cuts(LICON, x1 + 120 + corner, y1 + 120, x2 - 120 - corner, y2 - 120, 170, 340)
-        cuts(MCON, x1 + 120 + corner, y1 + 120, x2 - 120 - corner, y2 - 120, 170, 360)
-    else:
-        cuts(LICON, x1 + 120, y1 + 120 + corner, x2 - 120, y2 - 120 - corner, 170, 340)
-        cuts(MCON, x1 + 120, y1 + 120 + corner, x2 - 120, y2 - 120 - corner, 170, 360)
 
 
 # ---------------------------------------------------------------- block
 def build(path):
-    spine_x = {net: 1600 + 600 * k for k, net in enumerate(SPINES)}
+    spine_x = {net: 1600 + SPINE * k for k, net in enumerate(SPINES)}
     x0 = spine_x[SPINES[-1]] + 1500
     reach = {net: [] for net in SPINES}
 
@@ -420,9 +416,8 @@ def build(path):
         part = rows[item[1]] if item[0] == "row" else channels.setdefault(item[1], Channel(item[1], item[2]))
         part.place(y)
         y += part.size
-    rows_top = y
 
-    # devices beside the array
+    # devices from the left edge
     left_end = x0
     for name, (kind, flip, devices) in ROWS.items():
         x, lvt = x0, devices[0]["lvt"]
@@ -433,34 +428,37 @@ def build(path):
         if name in ARRAY_HEIGHT:
             left_end = max(left_end, x)
 
-    # unit cells in common-centroid order, a dummy source at each end
-    # A and B verticals side by side, each DN pair outside its UP pair
+    # bus verticals, each DN bus outside its UP bus
     bus_x = {net: left_end + 1000 + 1400 * k for k, net in enumerate(["bus_da", "bus_ua", "bus_ub", "bus_db"])}
+
+    # unit cells in common-centroid order, a dummy source at each end
     first = bus_x["bus_db"] + 1400
     cells = [None] + ORDER + [None]
-    for position, cell in enumerate(cells):
-        cx = first + 3300 * position
-        up, dn = rows["up"], rows["dn"]
-        if cell is None:
-            up.fet(cx, 2000, 1000, 1, "VDD", "VDD", "VDD", at={"d": cx + 800, "g": cx + 300})
-            dn.fet(cx, 1000, 1000, 1, "VSS", "VSS", "VSS", at={"d": cx + 800, "g": cx + 300})
+    up, dn = rows["up"], rows["dn"]
+    for position, i in enumerate(cells):
+        cx = first + COLUMN * position
+        sources = {"d": cx + NODE, "g": cx + BIAS}
+        if i is None:
+            up.fet(cx, 2000, 1000, 1, "VDD", "VDD", "VDD", at=sources)
+            dn.fet(cx, 1000, 1000, 1, "VSS", "VSS", "VSS", at=sources)
             continue
-        i = cell
-        pins = {"s": cx + 800, "d": cx + 1400, "g": cx + 2000}
-        up.fet(cx, 2000, 1000, 1, f"cu{i}", "vbp", "VDD", at={"d": cx + 800, "g": cx + 300})
-        up.fet(cx + 1900, 840, 150, 1, f"selb{i}", f"sel{i}", "VDD", at={"g": cx + 2000, "d": cx + 2700})
-        rows["up_a"].fet(cx + 700, 840, 150, 1, "bus_ua", f"sel{i}", f"cu{i}", at=pins)
-        rows["up_b"].fet(cx + 700, 840, 150, 1, "bus_ub", f"selb{i}", f"cu{i}", at=pins)
-        rows["dn_a"].fet(cx + 700, 420, 150, 1, "bus_da", f"selb{i}", f"cd{i}", at=pins)
-        rows["dn_b"].fet(cx + 700, 420, 150, 1, "bus_db", f"sel{i}", f"cd{i}", at=pins)
-        dn.fet(cx, 1000, 1000, 1, f"cd{i}", "vbn", "VSS", at={"d": cx + 800, "g": cx + 300})
-        dn.fet(cx + 1900, 420, 150, 1, f"selb{i}", f"sel{i}", "VSS", at={"g": cx + 2000, "d": cx + 2700})
+        switches = {"s": cx + NODE, "d": cx + BUS, "g": cx + SEL}
+        inverter = {"g": cx + SEL, "d": cx + SELB}
+        up.fet(cx, 2000, 1000, 1, f"cu{i}", "vbp", "VDD", at=sources)
+        up.fet(cx + 1900, 840, 150, 1, f"selb{i}", f"sel{i}", "VDD", at=inverter)
+        rows["up_a"].fet(cx + 700, 840, 150, 1, "bus_ua", f"sel{i}", f"cu{i}", at=switches)
+        rows["up_b"].fet(cx + 700, 840, 150, 1, "bus_ub", f"selb{i}", f"cu{i}", at=switches)
+        rows["dn_a"].fet(cx + 700, 420, 150, 1, "bus_da", f"selb{i}", f"cd{i}", at=switches)
+        rows["dn_b"].fet(cx + 700, 420, 150, 1, "bus_db", f"sel{i}", f"cd{i}", at=switches)
+        dn.fet(cx, 1000, 1000, 1, f"cd{i}", "vbn", "VSS", at=sources)
+        dn.fet(cx + 1900, 420, 150, 1, f"selb{i}", f"sel{i}", "VSS", at=inverter)
 
+    # taps, implants and well
     right = max(row.span[1] for row in rows.values())
     for row in rows.values():
         row.finish(x0 - 300, right + 300, spine_x[row.rail])
         reach[row.rail].append(row.y(205))
-    p_rows = [rows[n] for n, (kind, _, _) in ROWS.items() if kind == "p"]
+    p_rows = [rows[name] for name, (kind, _, _) in ROWS.items() if kind == "p"]
     rect(NWELL, x0 - 700, min(r.y0 for r in p_rows), right + 700, max(r.y0 + r.size for r in p_rows))
 
     # stubs into the channel on the gate side
@@ -471,56 +469,60 @@ def build(path):
             for net, x, y in row.pins:
                 channels[near[1]].stub(net, x, y)
 
-    # met3 verticals of the cells
+    # cell verticals
     upbus, dnbus = channels["c_upbus"], channels["c_dnbus"]
-    for position, cell in enumerate(cells):
-        if cell is None:
+    for position, i in enumerate(cells):
+        if i is None:
             continue
-        cx = first + 3300 * position
-        for net, x, names in ((f"sel{cell}", cx + 2000, ["c_up", "c_upbus", "c_dnbus", "c_dn"]),
-                              (f"selb{cell}", cx + 2700, ["c_up", "c_upbus", "c_dnbus", "c_dn"]),
-                              (f"cu{cell}", cx + 800, ["c_up", "c_upbus"]),
-                              (f"cd{cell}", cx + 800, ["c_dnbus", "c_dn"])):
+        cx = first + COLUMN * position
+        for net, x, names in ((f"sel{i}", cx + SEL, ["c_up", "c_upbus", "c_dnbus", "c_dn"]),
+                              (f"selb{i}", cx + SELB, ["c_up", "c_upbus", "c_dnbus", "c_dn"]),
+                              (f"cu{i}", cx + NODE, ["c_up", "c_upbus"]),
+                              (f"cd{i}", cx + NODE, ["c_dnbus", "c_dn"])):
             ys = [channels[name].drop(net, x) for name in names]
             rect(MET3, x - 200, min(ys) - 200, x + 200, max(ys) + 200)
-        label(MET3, cx + 2000, channels["c_dn"].track(f"sel{cell}"), f"sel{cell}")
+        label(MET3, cx + SEL, channels["c_dn"].track(f"sel{i}"), f"sel{i}")
 
         # Each cell node and select runs past both buses of its channel, so
         # that an A bus and its B mirror cross the same wires.
-        rect(MET3, cx + 600, upbus.y0 - 1700, cx + 1000, upbus.track(f"cu{cell}"))
-        rect(MET3, cx + 600, dnbus.track(f"cd{cell}"), cx + 1000, dnbus.y0 + dnbus.size + 1700)
-        upbus.ends[f"sel{cell}"] = dnbus.ends[f"sel{cell}"] = cx + 2700
+        rect(MET3, cx + NODE - 200, upbus.y0 - 1700, cx + NODE + 200, upbus.track(f"cu{i}"))
+        rect(MET3, cx + NODE - 200, dnbus.track(f"cd{i}"), cx + NODE + 200, dnbus.y0 + dnbus.size + 1700)
+        upbus.ends[f"sel{i}"] = dnbus.ends[f"sel{i}"] = cx + SELB
 
-    # every bus vertical spans both channels, and the short tracks run on to the
-    # last vertical, so that each bus crosses the same wires as its mirror
-    low = channels["c_dnbus"].track("bus_db")
-    high = channels["c_upbus"].track("bus_ua")
+    # Every bus vertical spans both channels and the short bus tracks run on to
+    # the last vertical, for the same reason.
+    low, high = dnbus.track("bus_db"), upbus.track("bus_ua")
     for net, x in bus_x.items():
-        for name in ("c_upbus", "c_dnbus"):
-            channels[name].drop(net, x)
+        upbus.drop(net, x)
+        dnbus.drop(net, x)
         rect(MET3, x - 200, low - 200, x + 200, high + 200)
-    channels["c_upbus"].ends["bus_da"] = bus_x["bus_db"]
-    channels["c_dnbus"].ends["bus_ua"] = bus_x["bus_ub"]
+    upbus.ends["bus_da"] = bus_x["bus_db"]
+    dnbus.ends["bus_ua"] = bus_x["bus_ub"]
 
+    # tracks
     for channel in channels.values():
         channel.draw(spine_x)
         for net in channel.points:
             if net in reach:
                 reach[net].append(channel.track(net))
 
-    # capacitors over the outer rows: dump above the array, the bias pair below
-    xm, dump = x0 + 1000, 3 * 31600 + 2 * 2500
+    # dump capacitor over the rows above the array
+    xm, span = x0 + 1000, 3 * 31600 + 2 * 2500
     crown = rows["tail"].y0 + rows["tail"].size
     yd = crown - 500 - 31600
     for k in range(3):
         mim(xm + 34100 * k, yd, 31600, 31600)
-    rect(MET3, xm, yd, xm + dump, yd + 31600)
-    rect(MET4, xm, yd, xm + dump, yd + 31600)
+    rect(MET3, xm, yd, xm + span, yd + 31600)
+    rect(MET4, xm, yd, xm + span, yd + 31600)
+
+    # bias capacitors over the rows below it, the right one tapped from beneath
     yb = channels["c_dn"].y0 - 2000 - 22400
     mim(xm, yb, 22400, 22400)
     mim(xm + 24900, yb, 22400, 22400)
     rect(MET3, xm + 24900, 3500, xm + 26900, yb)
     rect(MET4, xm + 28900, 1500, xm + 30900, yb)
+
+    # plates to the spines
     lanes = [("VSS", MET3, yd + 2000, xm), ("dump", MET4, yd + 5000, xm),
              ("VDD", MET3, yb + 2000, xm), ("vbp", MET4, yb + 5000, xm),
              ("VSS", MET3, 3500, xm + 26900), ("vbn", MET4, 1500, xm + 30900)]
@@ -534,7 +536,7 @@ def build(path):
         reach[net] += [y, y + 1000]
 
     # substrate tap ring inside an n-well tap ring
-    xr = max(right, xm + dump) + 1500
+    xr = max(right, xm + span) + 1500
     yr = crown + 1500
     for a, plug in ((0, PSDM), (-1800, NSDM)):
         strip(a, a, xr - a, a + 410, plug)
