@@ -212,13 +212,12 @@ class Row:
         body, plug = (PSDM, NSDM) if self.kind == "p" else (NSDM, PSDM)
         self.rect(body, x1 - 125, DIFF_Y0 - 125, x2 + 125, DIFF_Y0 + self.height + 125)
         self.rect(NPC, x1, self.gbar[0] - 20, x2, self.gbar[1] + 20)
-        if self.lvt:
+        if self.lvt:              # one implant over the run of lvt devices
             a, b = self.lvt[0][0], self.lvt[-1][1]
             self.rect(LVTN, a - 180, DIFF_Y0 - 180, b + 180, DIFF_Y0 + self.height + 180)
         strip(x1, min(self.y(TAP_Y[0]), self.y(TAP_Y[1])), x2, max(self.y(TAP_Y[0]), self.y(TAP_Y[1])), plug)
         self.rect(MET1, spine - 160, 25, x1 + 25, 385)
         square(VIA1, spine, self.y(205), 150)
-
 
 
 # ---------------------------------------------------------------- channels

@@ -23,8 +23,8 @@ the fractional phase.
 ## 1. Results
 
 Every figure below is from the schematic (hand-written SPICE with junction
-areas and estimated wire loads) or from the RTL; nothing is drawn or
-extracted yet. Unless a row names another run, the figures come from the CI
+areas and estimated wire loads) or from the RTL; none comes from a drawn
+or extracted layout yet. Unless a row names another run, the figures come from the CI
 run of 2026-12-21 on commit 9d7b706 (`.ci/run` in a clean clone with an
 empty HOME, `signoff run signoff/ullfracn.toml`, 34 minutes). Rows still
 unmet are listed with their reasons in `signoff/pending`, which CI prints.
@@ -107,9 +107,10 @@ loop NF=12.37`, 0.84 ppm, band 14 at 0.842 V) in
 ff in `doc/plots/ring_tuning.png`.
 
 Each block's shortest bench was also run at four crossings of the ranges
-outside CI (`make crossings`, results in `doc/crossings.md`). Not built yet:
-the OpenROAD flow of the logic and the drawn pump. Each is listed with its
-reason in `signoff/pending`.
+outside CI (`make crossings`, results in `doc/crossings.md`). The pump is
+drawn (`make layout`) and passes DRC and LVS, but no bench simulates its
+extracted netlist yet. Not built yet: the OpenROAD flow of the logic. Each
+open item is listed with its reason in `signoff/pending`.
 
 ## 2. Quick start
 
@@ -139,6 +140,7 @@ and checks that the rest are on PATH.
 | OpenVAF | the Verilog-A oscillator of the behavioural loop |
 | Verilator, through ngspice's vlnggen, and g++ | the behavioural divider of the loop bench's settling run, the model's divider and datapath, and the logic's lint |
 | Python 3 with numpy, scipy, matplotlib, pytest | measurements, plots and tests |
+| KLayout's Python module, in the Python named by `$PYTHON_EXE` | the pump's layout, its picture and the layout test |
 
 ## 4. Repository
 
@@ -148,6 +150,7 @@ and checks that the rest are on PATH.
 | rtl/ | the logic top `ullfracn_ctrl.sv` and its modules, and the fractional datapath, in SystemVerilog |
 | model/ | Verilog-A oscillator, co-simulation wrappers, verilated divider and datapath, behavioural detectors and pump |
 | benches/ | ngspice decks, one bench a file |
+| layout/ | the klayout.db script of the drawn pump |
 | python/ullfracn/ | measurements, bench scripts and plots |
 | tests/ | pytest, the Icarus benches of the datapath and the logic, cases, and the planted faults |
 | signoff/ | `ullfracn.toml`, the locked limits and `pending` |

@@ -77,3 +77,44 @@ samples were run on this block.
 
 The pump holds 200 kit devices (197 transistors, 3 MIM capacitors), counted as instance
 lines by python/ullfracn/netcount.py.
+
+## 7. Layout
+
+The pump is drawn by layout/cp.py (`make layout`, which writes build/layout/cp.gds with
+top cell cp), and `make layout-plot` draws doc/plots/cp_layout.png from it. Devices
+stand in rows of one type, each row with its own tap strip, and every terminal reaches a
+met1 track in the channel on the gate side of its row through a met2 stub. Nets that
+leave a channel run on met2 spines along the left edge, where every port except the
+selects is labelled. Each select is labelled on its met3 vertical at the lowest cell
+channel.
+
+Each of the 16 cells is one column, in the order 0, 2, ... 14, 15, 13, ... 1, so that
+cells 2k and 2k + 1 sit mirrored about the centre of the array. A dummy UP source and a
+dummy DN source, with every terminal on its rail, close each end of the two source rows.
+The UP diode, the replica and the amplifier stand in the same rows, left of the array.
+The path A switches and the path B switches lie in rows mirrored about the UP and the DN
+bus channels, with the A and B tracks at mirrored positions and the transmission gates
+of each path at the left end of its row. A substrate tap ring inside an n-well tap ring
+encloses the block. The dump capacitor lies over the rows above the array and the vbp and
+vbn capacitors over the rows below it.
+
+Wide devices are drawn as parallel fingers of the schematic's length, whose widths LVS
+adds: the bus PMOS as four fingers of 2 um, the out-gate NMOS as two of 2.75 um, the
+dump-gate NMOS as two of 2 um, the follower pair as eight of 4 um and its load as two of
+4 um. Every DAC, trim and cell unit keeps its own width. The schematic keeps its sizes
+and has lost its estimated wire loads, since the extracted netlist takes their place.
+The results of Section 4 were taken with those wire loads.
+
+The figures below are from `signoff run signoff/pump.toml --only drc,lvs,pex` and
+`signoff extract signoff/pump.toml cp` on this drawing (extracted layout). A bus figure
+is the sum of the wiring capacitors on the net in build/extracted/cp.spice; junction
+capacitance is carried by the devices' areas.
+
+| Figure | Value |
+|---|---|
+| DRC, KLayout deck and Magic's full rules | no violation |
+| LVS | 200 devices and 34 ports match |
+| Area (cp.area_um2) | 15627 um² |
+| Wiring capacitance (cp.wiring_fF) | 2527.5 fF |
+| bus_ua / bus_ub | 32.115 / 32.116 fF |
+| bus_da / bus_db | 31.631 / 31.557 fF |
