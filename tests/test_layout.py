@@ -6,6 +6,7 @@ import json
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -33,10 +34,8 @@ print(json.dumps({"top": top.name, "labels": found}))
 
 
 def klayout_python():
-    exe = os.environ.get("PYTHON_EXE")
-    if not exe:
-        pytest.fail("PYTHON_EXE, the Python with the klayout module, is not set")
-    return exe
+    """$PYTHON_EXE where it is set, as in the Makefile, else the Python of the tests."""
+    return os.environ.get("PYTHON_EXE") or sys.executable
 
 
 def schematic_ports():
