@@ -292,14 +292,19 @@ ORDER = [0, 2, 4, 6, 8, 10, 12, 14, 15, 13, 11, 9, 7, 5, 3, 1]
 
 
 def steering(kind, side):
-    """Transmission-gate halves of the two buses of one path (A or B)."""
-    # wide gates as fingers of 2 to 2.75 um, whose widths LVS adds
+    """Pulse inverter halves and transmission-gate halves of the two buses
+    of one path (A or B)."""
+    # The inverters stand beside the gates they drive, so that each pulse
+    # net stays within the bus rows. Wide gates as fingers of 2 to 2.75 um,
+    # whose widths LVS adds.
     up, dn = f"up_{side}", f"dn_{side}"
     upb, dnb = f"upb_{side}", f"dnb_{side}"
     if kind == "p":
-        return [fet(2000, 150, 4, "out", upb, f"bus_u{side}"), fet(2000, 150, 4, "dump", up, f"bus_u{side}"),
+        return [fet(1000, 150, 1, upb, up, "VDD"), fet(1000, 150, 1, dnb, dn, "VDD"),
+                fet(2000, 150, 4, "out", upb, f"bus_u{side}"), fet(2000, 150, 4, "dump", up, f"bus_u{side}"),
                 fet(2000, 150, 4, "out", dnb, f"bus_d{side}"), fet(2000, 150, 4, "dump", dn, f"bus_d{side}")]
-    return [fet(2750, 150, 2, "out", up, f"bus_u{side}"), fet(2000, 150, 2, "dump", upb, f"bus_u{side}"),
+    return [fet(500, 150, 1, upb, up, "VSS"), fet(500, 150, 1, dnb, dn, "VSS"),
+            fet(2750, 150, 2, "out", up, f"bus_u{side}"), fet(2000, 150, 2, "dump", upb, f"bus_u{side}"),
             fet(2750, 150, 2, "out", dn, f"bus_d{side}"), fet(2000, 150, 2, "dump", dnb, f"bus_d{side}")]
 
 
@@ -317,8 +322,7 @@ ROWS = {
     "follower": ("p", True,  [fet(4000, 500, 8, "bm", "out", "btail", True),
                               fet(4000, 500, 8, "dump", "dump", "btail", True),
                               fet(4000, 500, 1, "am", "vrep", "atail", True),
-                              fet(4000, 500, 1, "vbn", "out", "atail", True)]
-                             + [fet(1000, 150, 1, out, inp, "VDD") for out, inp in PULSE]),
+                              fet(4000, 500, 1, "vbn", "out", "atail", True)]),
     "trim":     ("p", True,  trim),
     "trim4":    ("p", True,  [fet(420, 2000, 16, "tl4", "tp", "VDD"), fet(420, 150, 16, "out", "trim4", "tl4")]),
     "up":       ("p", True,  [fet(2000, 1000, 4, "vbp", "vbp", "VDD"),
@@ -342,8 +346,7 @@ ROWS = {
                               fet(500, 2000, 16, "dac4", "ibias", "VSS"),
                               fet(420, 150, 16, "vbp", "pump4", "dac4")]),
     "dac":      ("n", True,  dac),
-    "load":     ("n", True,  [fet(4000, 1000, 2, "bm", "bm", "VSS"), fet(4000, 1000, 2, "dump", "bm", "VSS")]
-                             + [fet(500, 150, 1, out, inp, "VSS") for out, inp in PULSE]),
+    "load":     ("n", True,  [fet(4000, 1000, 2, "bm", "bm", "VSS"), fet(4000, 1000, 2, "dump", "bm", "VSS")]),
 }
 # diffusion height of the rows that hold the unit cells
 ARRAY_HEIGHT = {"up": 2000, "up_a": 840, "up_b": 840, "dn_a": 420, "dn_b": 420, "dn": 1000}
@@ -359,8 +362,7 @@ STACK = [
     ("row", "tail"),
     ("chan", "c_tail", [["btail"], ["vbp"]]),
     ("row", "follower"),
-    ("chan", "c_follower", [["btail"], ["bm"], ["out"], ["dump"], ["am"], ["vrep"], ["atail"], ["vbn"]]
-     + PULSE_SLOTS),
+    ("chan", "c_follower", [["btail"], ["bm"], ["out"], ["dump"], ["am"], ["vrep"], ["atail"], ["vbn"]]),
     ("row", "trim"),
     ("chan", "c_trim", [["tp"], ["out"], ["tl*"], ["trim0"], ["trim1"], ["trim2"], ["trim3"]]),
     ("row", "trim4"),
@@ -386,12 +388,16 @@ STACK = [
     ("chan", "c_dac", [["vbp"], ["ibias"], ["dac*"], ["pump0"], ["pump1"], ["pump2"], ["pump3"], ["tp"],
                        ["out"]]),
     ("row", "load"),
-    ("chan", "c_load", [["bm"], ["dump"]] + PULSE_SLOTS),
+    ("chan", "c_load", [["bm"], ["dump"]]),
 ]
 
+# A grounded shield stands between the spines of every two pulse pairs, so
+# that each pulse net sees its own complement and ground and the A and B
+# pulses load alike.
+SHIELDS = [f"shield{k}" for k in range(len(PULSE) + 1)]
 SPINES = (["VSS", "VDD", "ibias", "vbp", "vbn", "out", "dump", "btail", "bm", "am", "atail", "vrep",
-           "rp2", "rn2", "tp"] + [n for pair in PULSE for n in pair]
-          + [f"pump{k}" for k in range(5)] + [f"trim{k}" for k in range(5)])
+           "rp2", "rn2", "tp"] + [n for k, pair in enumerate(PULSE) for n in (SHIELDS[k], *pair)]
+          + [SHIELDS[-1]] + [f"pump{k}" for k in range(5)] + [f"trim{k}" for k in range(5)])
 PORTS = ["up_a", "dn_a", "up_b", "dn_b"] + [f"pump{k}" for k in range(5)] + [f"trim{k}" for k in range(5)] \
     + ["ibias", "out", "VDD", "VSS"]
 
@@ -407,7 +413,7 @@ def build(path):
     for name, (kind, flip, devices) in ROWS.items():
         height = max([d["w"] for d in devices] + [ARRAY_HEIGHT.get(name, 0)])
         rows[name] = Row(name, kind, flip, height)
-    y = 2000
+    y = 6000              # room below the rows for the bias capacitor lanes
     for item in reversed(STACK):
         if item[0] == "gap":
             y += item[1]
@@ -516,6 +522,8 @@ def build(path):
 
     # bias capacitors over the rows below it, the right one tapped from beneath
     yb = channels["c_dn"].y0 - 2000 - 22400
+    if yb - 500 < 4500 + 1200:
+        raise ValueError("the bias capacitors reach the lanes beneath them")
     mim(xm, yb, 22400, 22400)
     mim(xm + 24900, yb, 22400, 22400)
     rect(MET3, xm + 24900, 3500, xm + 26900, yb)
@@ -548,6 +556,12 @@ def build(path):
     for net, y in (("VSS", 205), ("VDD", -1595)):
         reach[net].append(y)
         square(VIA1, spine_x[net], y, 150)
+
+    # shields over the run of the pulse spines, grounded on a DN row's rail
+    pulse_ys = [y for pair in PULSE for net in pair for y in reach[net]]
+    for shield in SHIELDS:
+        reach[shield] = [min(pulse_ys), max(pulse_ys)]
+        square(VIA1, spine_x[shield], rows["dn_a"].y(205), 150)
 
     # spines and port labels
     for net, ys in reach.items():

@@ -140,7 +140,7 @@ and checks that the rest are on PATH.
 | OpenVAF | the Verilog-A oscillator of the behavioural loop |
 | Verilator, through ngspice's vlnggen, and g++ | the behavioural divider of the loop bench's settling run, the model's divider and datapath, and the logic's lint |
 | Python 3 with numpy, scipy, matplotlib, pytest | measurements, plots and tests |
-| KLayout's Python module, in the Python named by `$PYTHON_EXE` | the pump's layout, its picture and the layout test |
+| KLayout's Python module (klayout 0.30) | the pump's layout script, its picture and the layout test; `make layout` runs it in `$PYTHON_EXE`, by default the Python of the tests |
 
 ## 4. Repository
 
