@@ -56,14 +56,14 @@ xbo    dump    bm      VSS     VSS  sky130_fd_pr__nfet_01v8      w=8 l=1        
 xcdm   dump    VSS                  sky130_fd_pr__cap_mim_m3_1   w=31.6 l=31.6 m=3  $ 6 pF, dump moves 16 mV in a 1 ns pulse
 
 * ---------------------------------------------------------------- pulse inverters
-xiuap  upb_a   up_a    VDD     VDD  sky130_fd_pr__pfet_01v8      w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one bus switch gate
-xiuan  upb_a   up_a    VSS     VSS  sky130_fd_pr__nfet_01v8      w=0.5 l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58  $ one bus switch gate
-xiubp  upb_b   up_b    VDD     VDD  sky130_fd_pr__pfet_01v8      w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one bus switch gate
-xiubn  upb_b   up_b    VSS     VSS  sky130_fd_pr__nfet_01v8      w=0.5 l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58  $ one bus switch gate
-xidap  dnb_a   dn_a    VDD     VDD  sky130_fd_pr__pfet_01v8      w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one bus switch gate
-xidan  dnb_a   dn_a    VSS     VSS  sky130_fd_pr__nfet_01v8      w=0.5 l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58  $ one bus switch gate
-xidbp  dnb_b   dn_b    VDD     VDD  sky130_fd_pr__pfet_01v8      w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one bus switch gate
-xidbn  dnb_b   dn_b    VSS     VSS  sky130_fd_pr__nfet_01v8      w=0.5 l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58  $ one bus switch gate
+xiuap  upb_a   up_a    VDD     VDD  sky130_fd_pr__pfet_01v8      w=2 l=0.15         ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two bus switch gates and 15 fF of wire
+xiuan  upb_a   up_a    VSS     VSS  sky130_fd_pr__nfet_01v8      w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two bus switch gates and 15 fF of wire
+xiubp  upb_b   up_b    VDD     VDD  sky130_fd_pr__pfet_01v8      w=2 l=0.15         ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two bus switch gates and 15 fF of wire
+xiubn  upb_b   up_b    VSS     VSS  sky130_fd_pr__nfet_01v8      w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two bus switch gates and 15 fF of wire
+xidap  dnb_a   dn_a    VDD     VDD  sky130_fd_pr__pfet_01v8      w=2 l=0.15         ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two bus switch gates and 15 fF of wire
+xidan  dnb_a   dn_a    VSS     VSS  sky130_fd_pr__nfet_01v8      w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two bus switch gates and 15 fF of wire
+xidbp  dnb_b   dn_b    VDD     VDD  sky130_fd_pr__pfet_01v8      w=2 l=0.15         ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two bus switch gates and 15 fF of wire
+xidbn  dnb_b   dn_b    VSS     VSS  sky130_fd_pr__nfet_01v8      w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two bus switch gates and 15 fF of wire
 
 * ---------------------------------------------------------------- bus steering
 * Each bus goes to out during its pulse and to dump otherwise, so the cell

@@ -300,10 +300,10 @@ def steering(kind, side):
     up, dn = f"up_{side}", f"dn_{side}"
     upb, dnb = f"upb_{side}", f"dnb_{side}"
     if kind == "p":
-        return [fet(1000, 150, 1, upb, up, "VDD"), fet(1000, 150, 1, dnb, dn, "VDD"),
+        return [fet(2000, 150, 1, upb, up, "VDD"), fet(2000, 150, 1, dnb, dn, "VDD"),
                 fet(2000, 150, 4, "out", upb, f"bus_u{side}"), fet(2000, 150, 4, "dump", up, f"bus_u{side}"),
                 fet(2000, 150, 4, "out", dnb, f"bus_d{side}"), fet(2000, 150, 4, "dump", dn, f"bus_d{side}")]
-    return [fet(500, 150, 1, upb, up, "VSS"), fet(500, 150, 1, dnb, dn, "VSS"),
+    return [fet(1000, 150, 1, upb, up, "VSS"), fet(1000, 150, 1, dnb, dn, "VSS"),
             fet(2750, 150, 2, "out", up, f"bus_u{side}"), fet(2000, 150, 2, "dump", upb, f"bus_u{side}"),
             fet(2750, 150, 2, "out", dn, f"bus_d{side}"), fet(2000, 150, 2, "dump", dnb, f"bus_d{side}")]
 
@@ -351,10 +351,13 @@ ROWS = {
 # diffusion height of the rows that hold the unit cells
 ARRAY_HEIGHT = {"up": 2000, "up_a": 840, "up_b": 840, "dn_a": 420, "dn_b": 420, "dn": 1000}
 
-BUS_UP = [["bus_ua"], ["bus_da"], ["sel*", "up_a"], ["upb_a"], ["dn_a"], ["dnb_a"], ["cu*", "out"],
-          ["dump"], ["dnb_b"], ["dn_b"], ["upb_b"], ["selb*", "up_b"], ["bus_db"], ["bus_ub"]]
-BUS_DN = [["bus_da"], ["bus_ua"], ["selb*", "up_a"], ["upb_a"], ["dn_a"], ["dnb_a"], ["cd*", "out"],
-          ["dump"], ["dnb_b"], ["dn_b"], ["upb_b"], ["sel*", "up_b"], ["bus_ub"], ["bus_db"]]
+# The UP and DN pulse pairs of a path are kept apart by out or dump: at lock
+# the UP and DN pulses of path A start together, those of path B a period
+# apart, so a track shared between them would load A and B unequally.
+BUS_UP = [["bus_ua"], ["bus_da"], ["sel*", "up_a"], ["upb_a"], ["cu*", "out"], ["dn_a"], ["dnb_a"],
+          ["dnb_b"], ["dn_b"], ["dump"], ["upb_b"], ["selb*", "up_b"], ["bus_db"], ["bus_ub"]]
+BUS_DN = [["bus_da"], ["bus_ua"], ["selb*", "up_a"], ["upb_a"], ["cd*", "out"], ["dn_a"], ["dnb_a"],
+          ["dnb_b"], ["dn_b"], ["dump"], ["upb_b"], ["sel*", "up_b"], ["bus_ub"], ["bus_db"]]
 PULSE_SLOTS = [[n] for pair in PULSE for n in pair]
 
 # top to bottom; rows send their stubs to the channel on their gate side
@@ -503,6 +506,12 @@ def build(path):
         rect(MET3, x - 200, low - 200, x + 200, high + 200)
     upbus.ends["bus_da"] = bus_x["bus_db"]
     dnbus.ends["bus_ua"] = bus_x["bus_ub"]
+
+    # Path B's pulse tracks run on to path A's spines, so that both paths'
+    # pulse inverters drive equal lengths of track.
+    for channel in (upbus, dnbus):
+        for net in ("up", "upb", "dn", "dnb"):
+            channel.ends[f"{net}_b"] = spine_x[f"{net}_a"]
 
     # tracks
     for channel in channels.values():
