@@ -63,7 +63,7 @@ tree yet; where it does not, the item is listed in signoff/pending.
        whole A/B skew, path swap as fallback
      - retime bench prints the A/B delay error; detector bench skew with
        mismatch; model spur rows
-     - retime bench yes (2.3 ps at tt); pfdcp skew 0.04 to 0.76 ps at nominal devices; skew with mismatch no
+     - retime bench yes (2.3 ps at tt); pfdcp skew with the extracted pump 1.03 to 2.63 ps (DN) and 0.27 to 0.35 ps (UP) at nominal devices; skew with mismatch no
    * - DR-6
      - a stopped reference leaves locked asserted with vctl at 0
      - serious
@@ -100,8 +100,9 @@ tree yet; where it does not, the item is listed in signoff/pending.
      - moderate
      - replica-biased pump with no cascode above the UP source, 2% match over
        0.6 to 1.1 V
-     - pump bench prints UP/DN mismatch over vctl
-     - yes (0.18% at tt, nominal devices)
+     - pump bench prints UP/DN mismatch over vctl; the drawn pump's
+       configuration holds it to 2% on the extracted netlist
+     - yes (0.100 to 0.129% over tt, ss and ff, extracted pump, nominal devices)
    * - DR-11
      - a 4-bit pump code reaches only 1.875x; classical mode reaches modulus 26
      - minor
@@ -162,8 +163,11 @@ as it stands in this tree.
      - no configuration checks the drawn pump
      - a configuration of kind analog for the drawn pump and mirror with DRC,
        LVS and extracted benches
-     - that configuration
-     - not built (layout)
+     - signoff/pump.toml: DRC in both decks, LVS, extraction, the pump
+       bench at tt, ss and ff, and a layout fault that LVS catches
+     - built: it ends SIGNOFF PASS (signoff run of 2026-12-21), and the
+       extracted pump replaces its schematic in every bench of the PLL's
+       configuration
    * - R2-6
      - locked stays asserted with a permanent frequency error of up to 0.29%
      - running count of divider against reference edges, lock within 1 and

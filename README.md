@@ -107,10 +107,24 @@ loop NF=12.37`, 0.84 ppm, band 14 at 0.842 V) in
 ff in `doc/plots/ring_tuning.png`.
 
 Each block's shortest bench was also run at four crossings of the ranges
-outside CI (`make crossings`, results in `doc/crossings.md`). The pump is
-drawn (`make layout`) and passes DRC and LVS, but no bench simulates its
-extracted netlist yet. Not built yet: the OpenROAD flow of the logic. Each
-open item is listed with its reason in `signoff/pending`.
+outside CI (`make crossings`, results in `doc/crossings.md`). Not built yet:
+the OpenROAD flow of the logic. Each open item is listed with its reason in
+`signoff/pending`.
+
+The split pump is the drawn block. `make layout` runs its klayout.db script
+(layout/cp.py) into build/layout/cp.gds, and `make layout-plot` draws
+`doc/plots/cp_layout.png`. Its own configuration, signoff/pump.toml, checks
+it with KLayout's deck and Magic's rules, matches it against cells/cp.spice
+with Netgen, extracts its wiring capacitance and runs the pump bench on the
+extracted netlist at tt, ss and ff; it ends SIGNOFF PASS. A planted layout
+fault (one cell's path A UP switch drawn onto the DN bus) is caught by LVS.
+The PLL's configuration takes the extracted pump in place of its schematic,
+so every bench that holds the pump (pfdcp, model, loop) simulates the
+extracted netlist, and the pump's estimated wire loads are gone from the
+schematic. Moving the pulse inverters beside the bus gates and equalizing
+the A and B pulse wiring brought the extracted pump's offset and A/B skew
+back near the schematic's (doc/notes/cp-extracted-pulse-wiring.md, and the
+pump's block page for the figures at every corner).
 
 ## 2. Quick start
 
@@ -125,7 +139,7 @@ make loop
 make test
 ```
 
-`make signoff` runs the whole sign-off, as CI does (`.ci/run`).
+`make signoff` runs the whole sign-off of both configurations, as CI does (`.ci/run`).
 
 ## 3. Tools
 
@@ -136,6 +150,7 @@ and checks that the rest are on PATH.
 |---|---|
 | `signoff` | the project's sign-off: corners, rows of the specification, the pending list. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on `signoff/pending` |
 | ngspice 45 with XSPICE and d_cosim | every bench and the loop |
+| Magic and Netgen, run by `signoff` | DRC, LVS and extraction of the drawn pump |
 | Icarus Verilog 13 | the datapath and logic benches, the reset test, and the logic co-simulated in the loop |
 | OpenVAF | the Verilog-A oscillator of the behavioural loop |
 | Verilator, through ngspice's vlnggen, and g++ | the behavioural divider of the loop bench's settling run, the model's divider and datapath, and the logic's lint |
@@ -153,5 +168,5 @@ and checks that the rest are on PATH.
 | layout/ | the klayout.db script of the drawn pump |
 | python/ullfracn/ | measurements, bench scripts and plots |
 | tests/ | pytest, the Icarus benches of the datapath and the logic, cases, and the planted faults |
-| signoff/ | `ullfracn.toml`, the locked limits and `pending` |
+| signoff/ | `ullfracn.toml` (the PLL) and `pump.toml` (the drawn pump), their locked limits and `pending` |
 | doc/ | block pages, design review table, notes on design failures, plots |

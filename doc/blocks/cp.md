@@ -93,8 +93,12 @@ cells 2k and 2k + 1 sit mirrored about the centre of the array. A dummy UP sourc
 dummy DN source, with every terminal on its rail, close each end of the two source rows.
 The UP diode, the replica and the amplifier stand in the same rows, left of the array.
 The path A switches and the path B switches lie in rows mirrored about the UP and the DN
-bus channels, with the A and B tracks at mirrored positions and the transmission gates
-of each path at the left end of its row. A substrate tap ring inside an n-well tap ring
+bus channels, with the A and B tracks at mirrored positions and the pulse inverters and
+transmission gates of each path at the left end of its row, so that each pulse net stays
+within the two bus channels. A grounded met2 shield stands between the spines of every
+two pulse pairs, the UP and DN pulse tracks of a path are kept apart by the out or dump
+track, and path B's pulse tracks run on to path A's spines, so that both paths' pulses
+see equal loads (doc/notes/cp-extracted-pulse-wiring.md). A substrate tap ring inside an n-well tap ring
 encloses the block. The dump capacitor lies over the rows above the array and the vbp and
 vbn capacitors over the rows below it.
 
@@ -105,16 +109,32 @@ dump-gate NMOS as two of 2 um, the follower pair as eight of 4 um and its load a
 and has lost its estimated wire loads, since the extracted netlist takes their place.
 The results of Section 4 were taken with those wire loads.
 
-The figures below are from `signoff run signoff/pump.toml --only drc,lvs,pex` and
-`signoff extract signoff/pump.toml cp` on this drawing (extracted layout). A bus figure
-is the sum of the wiring capacitors on the net in build/extracted/cp.spice; junction
-capacitance is carried by the devices' areas.
+The figures below are from `signoff run signoff/pump.toml` on this drawing (extracted
+layout, 2026-12-21), which ends SIGNOFF PASS, and from the extracted netlist in
+build/extracted/cp.spice. A bus figure is the sum of the wiring capacitors on the net,
+coupling included; junction capacitance is carried by the devices' areas.
 
-| Figure | Value |
-|---|---|
-| DRC, KLayout deck and Magic's full rules | no violation |
-| LVS | 200 devices and 34 ports match |
-| Area (cp.area_um2) | 15627 um² |
-| Wiring capacitance (cp.wiring_fF) | 2527.5 fF |
-| bus_ua / bus_ub | 32.115 / 32.116 fF |
-| bus_da / bus_db | 31.631 / 31.557 fF |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| DRC, KLayout deck and Magic's full rules | no violation | | |
+| LVS | 200 devices and 34 ports match | | |
+| Area (cp.area_um2) | 15462 um² (127.6 x 112.7 um with the tap rings) | | |
+| Wiring capacitance (cp.wiring_fF) | 2396 fF | | |
+| UP/DN mismatch over 0.6 to 1.1 V, all cells on A, then on B (cp.mismatch_pct) | 0.116% | 0.100% | 0.129% |
+| bus_ua / bus_ub, difference | 31.637 / 31.626 fF, -0.010 fF | | |
+| bus_da / bus_db, difference | 30.963 / 30.909 fF, -0.054 fF | | |
+| Pulse nets, least and most | 13.8 / 17.1 fF | | |
+
+The pfdcp bench with the extracted pump in the loop configuration gave the figures
+below at nominal devices (signoff sim of 2026-12-21, /tmp/lead/pfdcp4_tt, _ss and _ff),
+beside those of the schematic in the CI run of 2026-12-21 on commit 9d7b706, which had
+the estimated wire loads and pulse inverters half as wide.
+
+| Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
+|---|---|---|---|---|---|---|
+| Static offset (ps) | 10.72 | 18.91 | 15.61 | 4.88 | 41.29 | 52.30 |
+| A/B skew, DN (ps) | 0.73 | 1.92 | 1.30 | 2.63 | -0.11 | 1.03 |
+| A/B skew, UP (ps) | -0.00 | 0.35 | -0.03 | 0.34 | -0.00 | 0.27 |
+| Reference spur (dBc) | -70.56 | -69.51 | -78.97 | -70.93 | -63.42 | -65.14 |
+| Charge curve nonlinearity, UP first (%) | 1.02 | 2.95 | 0.71 | 2.62 | 0.39 | 4.64 |
+| Least reset overlap (ps) | 342 | 398 | 480 | 555 | 257 | 297 |
