@@ -41,16 +41,16 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # NF=12.37 runs the loop at another word; its plot is named after the word
-loop: setup netlists model layout
+loop: setup netlists model
 	env $(if $(NF),NF=$(NF)) signoff sim signoff/ullfracn.toml loop --corner tt
 	$(PYTHON) -m ullfracn.lockplot $(LOOPDIR) doc/plots/lock_tt$(if $(NF),_nf$(NF)).png settle
 
 # the whole transistor deck for 2.5 us at tt, over an hour
-loop-whole: setup netlists model layout
+loop-whole: setup netlists model
 	signoff sim signoff/ullfracn.toml loop_whole --corner tt
 	$(PYTHON) -m ullfracn.lockplot $(BUILD)/signoff/ullfracn.sim.loop_whole/spec/loop_whole/tt doc/plots/lock_whole_tt.png loop
 
-logic: setup layout
+logic: setup
 	signoff sim signoff/ullfracn.toml logic --corner tt
 
 # loop fits of the logic testbench, from one ring tuning table a corner:
@@ -59,19 +59,19 @@ logic-fits:
 	$(PYTHON) -m ullfracn.fits_sv $(RING_TABLES) --description "$(RING_RUNS)"
 
 # one sixteenth word in the model and the settling run, about 20 minutes
-spur-compare: setup netlists model layout
+spur-compare: setup netlists model
 	signoff sim signoff/ullfracn.toml spur_compare --corner tt
 	$(PYTHON) -m ullfracn.model --table $(BUILD)/signoff/ullfracn.sim.spur_compare/spec/spur_compare/tt
 
-drift: setup netlists layout
+drift: setup netlists
 	signoff sim signoff/ullfracn.toml drift --corner tt
 
-plots: setup layout
+plots: setup
 	signoff sim signoff/ullfracn.toml ring --corner tt,ss,ff -j 1
 	$(PYTHON) -m ullfracn.ring_bench --plot
 
 # the model bench at tt
-model-run: setup netlists model layout
+model-run: setup netlists model
 	signoff sim signoff/ullfracn.toml model --corner tt --samples 0
 
 # the model comparison alone, from a saved loop bench run: make agreement RUN=FOLDER
@@ -79,16 +79,16 @@ agreement: setup
 	$(PYTHON) -m ullfracn.agreement $(RUN)
 
 # block figures at pump codes 0 and 31 against those scaled from code 16
-pump-scaling: setup netlists layout
+pump-scaling: setup netlists
 	signoff sim signoff/ullfracn.toml pump_scaling --corner tt --samples 0
 
 # the model bench at tt and its phase noise by source
-noise-plot: setup netlists model layout
+noise-plot: setup netlists model
 	signoff sim signoff/ullfracn.toml model --corner tt --samples 0
 	$(PYTHON) -m ullfracn.budget --plot $(BUILD)/signoff/ullfracn.sim.model/spec/model/tt doc/plots/phase_noise_tt.png
 
 # each block's shortest bench at the crossings of the ranges, outside CI
-crossings: setup netlists layout
+crossings: setup
 	$(PYTHON) -m ullfracn.crossings --jobs $(JOBS)
 
 signoff: setup netlists model layout

@@ -165,9 +165,9 @@ as it stands in this tree.
        LVS and extracted benches
      - signoff/pump.toml: DRC in both decks, LVS, extraction, the pump
        bench at tt, ss and ff, and a layout fault that LVS catches
-     - built: it ends SIGNOFF PASS (signoff run of 2026-12-21), and the
-       extracted pump replaces its schematic in every bench of the PLL's
-       configuration
+     - built: it ends SIGNOFF PASS (signoff run of 2026-12-21); the
+       extracted pump does not yet replace its schematic in the PLL's
+       configuration (listed as extracted_pump_in_loop)
    * - R2-6
      - locked stays asserted with a permanent frequency error of up to 0.29%
      - running count of divider against reference edges, lock within 1 and

@@ -118,13 +118,17 @@ it with KLayout's deck and Magic's rules, matches it against cells/cp.spice
 with Netgen, extracts its wiring capacitance and runs the pump bench on the
 extracted netlist at tt, ss and ff; it ends SIGNOFF PASS. A planted layout
 fault (one cell's path A UP switch drawn onto the DN bus) is caught by LVS.
-The PLL's configuration takes the extracted pump in place of its schematic,
-so every bench that holds the pump (pfdcp, model, loop) simulates the
-extracted netlist, and the pump's estimated wire loads are gone from the
-schematic. Moving the pulse inverters beside the bus gates and equalizing
-the A and B pulse wiring brought the extracted pump's offset and A/B skew
-back near the schematic's (doc/notes/cp-extracted-pulse-wiring.md, and the
-pump's block page for the figures at every corner).
+The pump's estimated wire loads are gone from its schematic, since the
+extraction takes their place, but the PLL's configuration does not take the
+extracted pump yet, so its benches still simulate the pump's schematic. With
+the extracted pump the pfdcp bench's offset, reference spur and A/B skew
+moved little once the pulse inverters stood beside the bus gates and the A
+and B pulse wiring was made equal (doc/notes/cp-extracted-pulse-wiring.md,
+and the pump's block page for every corner). Its lone pulses, however, carry
+up to 37% more charge per ps at short widths, which took the model's
+fractional spur to -21.4 dBc, and its fingers take the loop deck over its
+device budget (doc/notes/cp-extracted-lone-pulse.md). That step is listed on
+`signoff/pending`.
 
 ## 2. Quick start
 

@@ -125,7 +125,8 @@ coupling included; junction capacitance is carried by the devices' areas.
 | bus_da / bus_db, difference | 30.963 / 30.909 fF, -0.054 fF | | |
 | Pulse nets, least and most | 13.8 / 17.1 fF | | |
 
-The pfdcp bench with the extracted pump in the loop configuration gave the figures
+The pfdcp bench with the extracted pump in the loop configuration (a trial, which the
+configuration does not keep yet, doc/notes/cp-extracted-lone-pulse.md) gave the figures
 below at nominal devices (signoff sim of 2026-12-21, /tmp/lead/pfdcp4_tt, _ss and _ff),
 beside those of the schematic in the CI run of 2026-12-21 on commit 9d7b706, which had
 the estimated wire loads and pulse inverters half as wide.
