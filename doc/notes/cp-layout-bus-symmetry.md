@@ -7,10 +7,10 @@ drawing and for the present one.
 
 | Bus | First drawing (fF) | Present drawing (fF) |
 |---|---|---|
-| bus_ua | 30.59 | 32.115 |
-| bus_ub | 30.91 | 32.116 |
-| bus_da | 30.78 | 31.631 |
-| bus_db | 30.68 | 31.557 |
+| bus_ua | 30.59 | 31.637 |
+| bus_ub | 30.91 | 31.626 |
+| bus_da | 30.78 | 30.963 |
+| bus_db | 30.68 | 30.909 |
 
 The four met3 verticals that join each bus's tracks in the UP and DN channels ended at
 their own tracks, so their lengths differed by up to 6.5 um, over the n-well for one bus
@@ -21,4 +21,5 @@ the bus track on their own side of the channel but not the far one.
 Every bus vertical now spans both channels, in the order da, ua, ub, db at a pitch of
 1.4 um, and the short bus tracks run on to the last vertical. Each cell node vertical
 runs 1.7 um past the far side of its channel, and each select track runs as far as its
-complement's. The UP buses now agree within 0.001 fF and the DN buses within 0.074 fF.
+complement's. The UP buses now agree within 0.010 fF and the DN buses within 0.054 fF (signoff run
+signoff/pump.toml of 2026-12-21).
