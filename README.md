@@ -23,11 +23,14 @@ the fractional phase.
 ## 1. Results
 
 Every figure below is from the schematic (hand-written SPICE with junction
-areas and estimated wire loads) or from the RTL; none comes from a drawn
-or extracted layout yet. Unless a row names another run, the figures come from the CI
-run of 2026-12-21 on commit 9d7b706 (`.ci/run` in a clean clone with an
-empty HOME, `signoff run signoff/ullfracn.toml`, 34 minutes). Rows still
-unmet are listed with their reasons in `signoff/pending`, which CI prints.
+areas and estimated wire loads) or from the RTL, except the rows of the
+drawn pump, which come from its extracted layout. The pump's schematic, which
+the PLL's benches still simulate, has no wire estimate since it was drawn.
+Unless a row names another run, the figures come from the CI run of
+2026-12-21 on commit e99ac97 (`.ci/run` in a clean clone with an empty HOME,
+`signoff run` of signoff/ullfracn.toml and of signoff/pump.toml, 41
+minutes). Rows still unmet are listed with their reasons in
+`signoff/pending`, which CI prints.
 
 | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
@@ -41,27 +44,30 @@ unmet are listed with their reasons in `signoff/pending`, which CI prints.
 | Loop bandwidth, worst of N.F 12.0, 18.3 and 24.0 | 1.2 to 2.8 MHz | 2.334 | 2.157 | 2.432 | model bench |
 | Peaking | ≤ 2 dB | 1.04 | 0.86 | 1.23 | model bench |
 | Relock after the N.F step, band held | ≤ 15 us | 3.68 | 4.64 | 2.88 | model bench |
-| Integrated jitter, 10 kHz to 25 MHz (estimate) | ≤ 12 ps | 7.42 | 7.55 | 6.88 | model bench noise budget |
-| Cancellation gain (estimate) | ≥ 6 dB | 12.58 | 10.83 | 14.60 | model bench noise budget |
-| Fractional spur, worst word, nominal devices | ≤ -35 dBc | **-30.5** | **-33.5** | -41.0 | model bench; missed |
-| Fractional spur, worst of 5 mismatch samples at tt | ≤ -35 dBc | **-20.1** (samples -27.3, -20.1, -31.2, -24.7, -28.3) | | | model bench with mismatch; missed |
-| Reference spur, integer mode | ≤ -35 dBc | -70.6 | -79.0 | -63.4 | schematic, pfdcp bench at each corner's ring gain |
-| Static phase offset before trim, worst of 8 samples | ≤ 80 ps | 41.9 ps | 73.9 ps | 59.2 ps | schematic, pfdcp bench with mismatch |
-| Static phase offset after trim, worst of 8 samples (stretch) | ≤ 20 ps | 9.1 ps | 3.2 ps | 8.7 ps | schematic, pfdcp bench with mismatch |
-| A/B skew, detectors to pumps, nominal devices (DN, UP) | ≤ 8 ps (plan) | 0.73, -0.00 ps | 1.30, -0.03 ps | -0.11, -0.00 ps | schematic, pfdcp bench |
-| Least reset overlap of the detectors | | 342 ps | 480 ps | 257 ps | schematic, pfdcp bench |
-| Frequency error, last 40 reference cycles, N.F 23.99 | ≤ 100 ppm | 6.0 ppm | 24.9 ppm | 5.4 ppm | schematic, loop bench settling run |
+| Integrated jitter, 10 kHz to 25 MHz (estimate) | ≤ 12 ps | 7.44 | 7.57 | 6.90 | model bench noise budget |
+| Cancellation gain (estimate) | ≥ 6 dB | 12.56 | 10.81 | 14.58 | model bench noise budget |
+| Fractional spur, worst word, nominal devices | ≤ -35 dBc | **-33.0** | -38.6 | -42.9 | model bench; missed at tt |
+| Fractional spur, worst of 5 mismatch samples at tt | ≤ -35 dBc | **-21.5** (samples -30.4, -21.5, -33.0, -25.8, -28.3) | | | model bench with mismatch; missed |
+| Reference spur, integer mode | ≤ -35 dBc | -69.4 | -75.9 | -62.7 | schematic, pfdcp bench at each corner's ring gain |
+| Static phase offset before trim, worst of 8 samples | ≤ 80 ps | 38.1 ps | 73.6 ps | 63.3 ps | schematic, pfdcp bench with mismatch |
+| Static phase offset after trim, worst of 8 samples (stretch) | ≤ 20 ps | 14.4 ps | 3.9 ps | 5.1 ps | schematic, pfdcp bench with mismatch |
+| A/B skew, detectors to pumps, nominal devices (DN, UP) | ≤ 8 ps (plan) | 0.75, -0.00 ps | 1.29, -0.03 ps | 0.06, -0.00 ps | schematic, pfdcp bench |
+| Least reset overlap of the detectors | | 349 ps | 488 ps | 263 ps | schematic, pfdcp bench |
+| Frequency error, last 40 reference cycles, N.F 23.99 | ≤ 100 ppm | 0.39 ppm | 17.8 ppm | 0.53 ppm | schematic, loop bench settling run |
 | The same at N.F 12.37 | ≤ 100 ppm | 0.84 ppm | | | schematic, loop bench settling run, make loop NF=12.37, 2026-12-20 |
 | Divider intervals with the wrong count, ten cycles on transistors | 0 | 0 of 9 | 0 of 9 | 0 of 9 | schematic, loop bench transistor run |
-| Change of the C1 voltage over ten cycles, divider 1 ns ahead | below 0 | -3.39 mV | -6.24 mV | -3.35 mV | schematic, loop bench transistor run |
-| Supply power of the analog loop at 1.2 GHz | ≤ 40 mW | 4.63 mW | 3.32 mW | 5.51 mW | schematic, loop bench transistor run (logic not counted) |
-| Model against the settling run (peak, its time, settling) | ≤ 20% | 8.21% | **25.0%** | **23.08%** | model and loop bench settling run; missed |
-| Locked vctl, band (N.F 23.99) | 0.6 to 1.1 V (plan) | 0.915 V, 28 | 1.007 V, 31 | 0.836 V, 23 | loop bench settling run |
-| Least time from a sel edge to a detector pulse | ≥ 3 ns | 8.25 ns | 7.94 ns | 8.26 ns | loop bench, both runs |
+| Change of the C1 voltage over ten cycles, divider 1 ns ahead | below 0 | -3.40 mV | -6.26 mV | -3.36 mV | schematic, loop bench transistor run |
+| Supply power of the analog loop at 1.2 GHz | ≤ 40 mW | 4.63 mW | 3.33 mW | 5.51 mW | schematic, loop bench transistor run (logic not counted) |
+| Model against the settling run (peak, its time, settling) | ≤ 20% | 11.24% | **25.0%** | **57.14%** | model and loop bench settling run; missed |
+| Locked vctl, band (N.F 23.99) | 0.6 to 1.1 V (plan) | 0.914 V, 28 | 1.007 V, 31 | 0.836 V, 23 | loop bench settling run |
+| Least time from a sel edge to a detector pulse | ≥ 3 ns | 8.26 ns | 7.94 ns | 8.27 ns | loop bench, both runs |
 | Devices in the whole loop deck | < 850 | 810 | 810 | 810 | loop bench |
 | Divider intervals miscounted, steps across the range boundary, around the top, 11 and 26 | 0 (project row) | 0 | 0 | 0 | schematic, divider_seq bench at the ring's top of each corner |
 | Logic bench failures, cases | 0, ≥ 4 | 0, 29 | | | RTL in Icarus, logic bench on the ring bench's fits at tt, ss and ff |
 | Unknown output bits after reset | 0 | 0 | | | RTL in Icarus, logic bench reset test |
+| UP/DN mismatch of the drawn pump over 0.6 to 1.1 V, all cells on A, then on B | ≤ 2% | 0.116% | 0.100% | 0.129% | extracted layout, pump bench of signoff/pump.toml |
+| Area of the drawn pump, with its tap rings | | 15462 µm² | | | extracted layout, signoff/pump.toml |
+| Wiring capacitance of bus A less bus B, UP and DN | | -0.010, -0.054 fF (of 31.6 and 31.0 fF) | | | extracted layout, pump bench |
 
 The figures of the model bench come from the ring's Verilog-A fit per band,
 the verilated divider and datapath, behavioural detectors and pump built
@@ -73,9 +79,10 @@ the pump's lone DN pulses carry about 4% less charge per ps than its lone UP
 pulses, the replica adds up to 8% of UP/DN mismatch in the samples, and the
 retime pair and detectors give up to 46 ps of A/B skew with mismatch against
 the plan's 8 ps (doc/notes/model-frac-spur-tt.md). The model's agreement
-with the settling run is missed at ss and ff on the time of the peak, because the
+with the settling run is missed at ss on the time of the peak, because the
 loop's overshoot holds within a few ps of its peak over several reference
-cycles
+cycles, and at ff on the time to settle within 10% of the first error (0.12
+against 0.28 us), which the loop's tail crosses only just
 (doc/notes/model-agreement.md).
 
 The loop bench makes the two runs that the specification allows where the

@@ -28,3 +28,17 @@ The CI run of 2026-12-21 on commit 9d7b706 (`.ci/run` in a clean clone with an e
 The loop bench took 707, 642 and 810 s of wall time and started about 13 minutes into the run, so it sets the end of the rows. The model fault's three corner runs took 308 to 440 CPU s and read a peaking of 8.24 to 11.05 dB against the 2 dB limit.
 
 The run is within the plan's budget of 45 minutes and over the specification's aim of 30, which stays listed as ci_time.
+
+## With the drawn pump
+
+The CI run of 2026-12-21 on commit e99ac97 also builds the pump's layout and runs its own configuration (DRC, LVS, extraction, the pump bench at three corners and the layout fault, about 2.5 minutes). It took 41 minutes: the PLL's rows 1841 s, its faults 468 s. The CPU seconds that the benches printed are listed below.
+
+| Bench | tt | ss | ff | Samples |
+|---|---:|---:|---:|---|
+| ring | 333 | 306 | 375 | |
+| drift | 279 | 261 | 264 | |
+| model | 471 | 467 | 679 | 372 to 444 (5 at tt) |
+| pfdcp | 254 | 226 | 330 | 23 to 39 (24) |
+| loop | 1410 | 1265 | 1697 | |
+
+The loop bench took 847, 826 and 1043 s of wall time, against 707, 642 and 810 s in the run before. Its deck changed only in the pump's pulse inverters and the pump's missing wire estimates, so most of the rise is taken to be the host's load, which was not measured in either run. The run stays within the budget of 45 minutes, with less margin than before.

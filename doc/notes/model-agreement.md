@@ -104,3 +104,13 @@ The CI run of 2026-12-21 on commit 9d7b706 ran the loop bench with attempt 4 and
 | ff | -110.3, -104.8 | 0.26, 0.32 | 0.34, 0.34 | 23.08 |
 
 At ss the settling run of this commit, whose oscillator now has no output bridge, put its peak at 0.40 us in place of 0.48 us, on the same flat overshoot. Both misses are in the time of the peak, as the analysis above expects, and the row stays missed at ss and ff.
+
+The CI run of 2026-12-21 on commit e99ac97, whose pump has pulse inverters twice as wide and no estimated wire loads (doc/notes/cp-extracted-pulse-wiring.md), gave the figures below.
+
+| Corner | Peak, loop and model (ps) | Peak time (us) | Settling time (us) | model_error_pct |
+|---|---|---|---|---|
+| tt | -93.56, -83.04 | 0.32, 0.32 | 0.14, 0.14 | 11.24 |
+| ss | -92.93, -80.43 | 0.40, 0.50 | 0.18, 0.18 | 25.00 |
+| ff | -108.5, -100.9 | 0.26, 0.32 | 0.28, 0.12 | 57.14 |
+
+At ff the model's settling time is its first entry into the 10% band (0.12 us), while the settling run's overshoot leaves the band again and its settling time is the end of that overshoot (0.28 us). That is the jump of the settling term that the analysis describes, and the row stays missed at ss and ff.
