@@ -41,4 +41,4 @@ The CI run of 2026-12-21 on commit e99ac97 also builds the pump's layout and run
 | pfdcp | 254 | 226 | 330 | 23 to 39 (24) |
 | loop | 1410 | 1265 | 1697 | |
 
-The loop bench took 847, 826 and 1043 s of wall time, against 707, 642 and 810 s in the run before. Its deck changed only in the pump's pulse inverters and the pump's missing wire estimates, so most of the rise is taken to be the host's load, which was not measured in either run. The run stays within the budget of 45 minutes, with less margin than before.
+The loop bench took 847, 826 and 1043 s of wall time, against 707, 642 and 810 s in the run before. Its deck changed only in the pump's pulse inverters and the pump's missing wire estimates. The cause of the rise was not measured, and the host's load was not recorded in either run. The run stays within the budget of 45 minutes, with less margin than before.
