@@ -105,9 +105,10 @@ vbn capacitors over the rows below it.
 Wide devices are drawn as parallel fingers of the schematic's length, whose widths LVS
 adds: the bus PMOS as four fingers of 2 um, the out-gate NMOS as two of 2.75 um, the
 dump-gate NMOS as two of 2 um, the follower pair as eight of 4 um and its load as two of
-4 um. Every DAC, trim and cell unit keeps its own width. The schematic keeps its sizes
+4 um. Every DAC, trim and cell unit keeps its own width. The schematic keeps its sizes,
+except the pulse inverters, which were doubled to 2 and 1 um for their extracted wire,
 and has lost its estimated wire loads, since the extracted netlist takes their place.
-The results of Section 4 were taken with those wire loads.
+The results of Section 4 were taken with those wire loads and the narrower inverters.
 
 The figures below are from `signoff run signoff/pump.toml` on this drawing (extracted
 layout, 2026-12-21), which ends SIGNOFF PASS, and from the extracted netlist in
