@@ -45,3 +45,13 @@ mend: a stronger detector output stage, a shield between each pulse net and its
 complement, and shorter cell-node verticals, with the finger count of the non-matching
 devices (follower tail, transmission gates, DAC and trim switches) cut so that the
 deck stays under its budget.
+
+## Trials toward the mend
+
+Two trials were drawn on branches that are not merged, each on the extracted layout at tt with nominal devices (signoff sim of 2026-12-21).
+
+Branch part/fingers redraws the devices whose size alone matters as single wide fingers and the DAC and trim units as eight-unit fingers. The extracted pump then has 229 device lines, and `signoff run signoff/pump.toml` still ends SIGNOFF PASS (mismatch 0.161, 0.136 and 0.160%). The area rose to 24697 um², the buses to 42.5 and 36.7 fF, the trim step to 5.97 ps against 7.25 ps on the schematic (cp bench), and the static offset to 41.7 ps (pfdcp bench). About 17 ps of that comes from the single-finger bus gates (note cp-layout-finger-count.md on that branch).
+
+Branch part/pulse gives the detectors an inv_2 into inv_4 output stage, shields on both sides of every pulse spine, a free track between each pulse track and its complement, and narrower cell-node verticals. The UP and DN factors read 1.192, 1.172, 1.132 and 1.090 and 1.037, 1.018, 1.017 and 0.979 at 0, 0.10, 0.21 and 0.31 ns. The model bench then gave -25.35 dBc at N.F 23.99 and a phase step that settled at 2.48 us of its 2.5 us run. The pfdcp bench gave 46.4 ps of offset and -61.9 dBc of reference spur (note cp-pulse-edges.md on that branch). The kit inv_4 adds 16 transistors to the loop deck, so with the first branch's 229 the deck would hold about 855 devices. A detector output stage of two own devices would keep it under 850.
+
+Neither trial brings the UP curve within 0.05 of the schematic, and the UP bus gates' own inverter in the pump is the next suspect, so neither is merged.
