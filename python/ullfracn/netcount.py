@@ -7,7 +7,8 @@ import re
 KIT_PREFIX = "sky130_fd_pr__"
 
 
-def _logical_lines(text):
+def logical_lines(text):
+    """Lines of a netlist with comments dropped and continuations joined."""
     lines = []
     for raw in text.splitlines():
         line = raw.split("$")[0].rstrip() if not raw.lstrip().startswith("*") else ""
@@ -24,7 +25,7 @@ def parse_subcircuits(text):
     """{subcircuit name: list of (instance name, master)} for every .subckt in text."""
     subcircuits = {}
     current = None
-    for line in _logical_lines(text):
+    for line in logical_lines(text):
         fields = line.split()
         word = fields[0].lower()
         if word == ".subckt":

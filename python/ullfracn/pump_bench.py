@@ -14,6 +14,7 @@ import sys
 import numpy as np
 
 from . import ngspice
+from .netcount import logical_lines
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 BUSES = ("bus_ua", "bus_ub", "bus_da", "bus_db")
@@ -68,7 +69,7 @@ def deck(header, netlist, vdd, bias):
             f"alter vu{path} dc={vdd}",
             f"dc vout {low} {high + STEP / 2} {STEP}",
             "let up = i(vout)",
-            f"set upplot = $curplot",
+            "set upplot = $curplot",
             f"alter vu{path} dc=0",
             f"alter vd{path} dc={vdd}",
             f"dc vout {low} {high + STEP / 2} {STEP}",
@@ -122,18 +123,12 @@ def value(text):
 
 def subckt_lines(netlist, name="cp"):
     """The joined lines of one subcircuit of a netlist."""
-    joined = []
-    for line in pathlib.Path(netlist).read_text().splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
     body, inside = [], False
-    for line in joined:
+    for line in logical_lines(pathlib.Path(netlist).read_text()):
         words = line.split()
         if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
             inside = True
-        elif inside and words[:1] and words[0].lower() == ".ends":
+        elif inside and words[0].lower() == ".ends":
             return body
         elif inside:
             body.append(line)
