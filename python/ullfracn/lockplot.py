@@ -9,16 +9,21 @@ import sys
 import numpy as np
 
 from .edges import rising_edges
-from .loop import JUDGE_CYCLES, REF_HZ, N_INT, F_FRAC
+from .loop import JUDGE_CYCLES, REF_HZ, N_INT, F_FRAC, vcd_changes
 from .spiceraw import read_raw
 
 
+# raw file, oscillator source and title of each run; the settling run's
+# oscillator is an event node, so its edges stand in the run's VCD
 RUNS = {
-    "settle": ("settle.raw", "v(vco)",
-               "Settling run: transistor detectors, pump, bias and filter,\n"
-               "behavioural oscillator and divider fitted at tt (loop bench), N.F = {word:.2f}"),
-    "loop":   ("loop.raw", "v(xtop.vco)",
-               "Whole transistor loop, N.F = {word:.2f}, cancellation on, tt (schematic, loop_whole bench)"),
+    "settle":     ("settle.raw", ("settle.vcd", "d_vco"),
+                   "Settling run: transistor detectors, pump, bias and filter,\n"
+                   "behavioural oscillator and divider fitted at tt (loop bench), N.F = {word:.2f}"),
+    "transistor": ("transistor.raw", "v(xtop.vco)",
+                   "Transistor run: whole transistor loop for ten reference cycles,\n"
+                   "tt (schematic, loop bench), N.F = {word:.2f}"),
+    "loop":       ("loop.raw", "v(xtop.vco)",
+                   "Whole transistor loop, N.F = {word:.2f}, cancellation on, tt (schematic, loop_whole bench)"),
 }
 
 
@@ -32,24 +37,51 @@ def run_target(run_folder):
     return (N_INT + F_FRAC / 2**20) * REF_HZ
 
 
+def needed_files(run):
+    raw, source, _ = RUNS[run]
+    return [raw] + ([source[0]] if isinstance(source, tuple) else [])
+
+
+def output_edges(folder, run, wave, vdd):
+    """Rising output edges of a run, read as the loop bench reads them."""
+    _, source, _ = RUNS[run]
+    if isinstance(source, tuple):
+        name, node = source
+        times, levels = vcd_changes((folder / name).read_text(), node)
+        return times[1:][np.diff(levels) > 0]
+    if source not in wave:
+        raise ValueError(f"{folder / RUNS[run][0]} holds no {source}")
+    return rising_edges(wave["time"], wave[source], vdd / 2)
+
+
+def lock_trace(run_folder, run="settle", vdd=1.8):
+    """(time, vctl, edge times, output phase in ps against the target,
+    taken to zero at the last edge) of a loop run."""
+    folder = pathlib.Path(run_folder)
+    missing = [name for name in needed_files(run) if not (folder / name).is_file()]
+    if missing:
+        raise FileNotFoundError(f"{folder} lacks {', '.join(missing)}: the {run} run of the "
+                                f"loop bench did not finish there")
+    wave = read_raw(folder / RUNS[run][0])
+    if "v(vctl)" not in wave:
+        raise ValueError(f"{folder / RUNS[run][0]} holds no v(vctl)")
+    edges = output_edges(folder, run, wave, vdd)
+    if edges.size < 2:
+        raise ValueError(f"the {run} run of {folder} has {edges.size} output edges")
+    phase_ps = (edges - np.arange(edges.size) / run_target(folder)) * 1e12
+    return wave["time"], wave["v(vctl)"], edges, phase_ps - phase_ps[-1]
+
+
 def plot(run_folder, output, run="settle", vdd=1.8):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    raw, vco, title = RUNS[run]
-    wave = read_raw(pathlib.Path(run_folder) / raw)
-    time_s = wave["time"]
+    time_s, vctl, edges, phase_ps = lock_trace(run_folder, run, vdd)
     target = run_target(run_folder)
 
-    # oscillator phase against the ideal output
-    edges = rising_edges(time_s, wave[vco], vdd / 2)
-    index = np.arange(edges.size)
-    phase_ps = (edges - index / target) * 1e12
-    phase_ps -= phase_ps[-1]
-
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=90)
-    upper.plot(time_s * 1e6, wave["v(vctl)"], linewidth=0.8)
+    upper.plot(time_s * 1e6, vctl, linewidth=0.8)
     upper.set_ylabel("vctl (V)")
     upper.axvspan((time_s[-1] - JUDGE_CYCLES / REF_HZ) * 1e6, time_s[-1] * 1e6,
                   color="0.9", label="judged window")
@@ -57,7 +89,7 @@ def plot(run_folder, output, run="settle", vdd=1.8):
     lower.plot(edges * 1e6, phase_ps, linewidth=0.8)
     lower.set_ylabel("output phase (ps)")
     lower.set_xlabel("time (us)")
-    upper.set_title(title.format(word=target / REF_HZ), fontsize=8)
+    upper.set_title(RUNS[run][2].format(word=target / REF_HZ), fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
 
@@ -65,7 +97,10 @@ def plot(run_folder, output, run="settle", vdd=1.8):
 def main(argv):
     if len(argv) not in (2, 3) or (len(argv) == 3 and argv[2] not in RUNS):
         raise SystemExit(f"usage: python3 -m ullfracn.lockplot RUN_FOLDER OUTPUT_PNG [{'|'.join(RUNS)}]")
-    plot(*argv)
+    try:
+        plot(*argv)
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"lockplot: {error}")
     return 0
 
 
