@@ -41,12 +41,12 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # NF=12.37 runs the loop at another word; its plot is named after the word
-loop: setup netlists model
+loop: setup netlists model layout
 	env $(if $(NF),NF=$(NF)) signoff sim signoff/ullfracn.toml loop --corner tt
 	$(PYTHON) -m ullfracn.lockplot $(LOOPDIR) doc/plots/lock_tt$(if $(NF),_nf$(NF)).png settle
 
 # the whole transistor deck for 2.5 us at tt, over an hour
-loop-whole: setup netlists model
+loop-whole: setup netlists model layout
 	signoff sim signoff/ullfracn.toml loop_whole --corner tt
 	$(PYTHON) -m ullfracn.lockplot $(BUILD)/signoff/ullfracn.sim.loop_whole/spec/loop_whole/tt doc/plots/lock_whole_tt.png loop
 
@@ -59,7 +59,7 @@ logic-fits:
 	$(PYTHON) -m ullfracn.fits_sv $(RING_TABLES) --description "$(RING_RUNS)"
 
 # one sixteenth word in the model and the settling run, about 20 minutes
-spur-compare: setup netlists model
+spur-compare: setup netlists model layout
 	signoff sim signoff/ullfracn.toml spur_compare --corner tt
 	$(PYTHON) -m ullfracn.model --table $(BUILD)/signoff/ullfracn.sim.spur_compare/spec/spur_compare/tt
 
@@ -71,7 +71,7 @@ plots: setup
 	$(PYTHON) -m ullfracn.ring_bench --plot
 
 # the model bench at tt
-model-run: setup netlists model
+model-run: setup netlists model layout
 	signoff sim signoff/ullfracn.toml model --corner tt --samples 0
 
 # the model comparison alone, from a saved loop bench run: make agreement RUN=FOLDER
@@ -79,11 +79,11 @@ agreement: setup
 	$(PYTHON) -m ullfracn.agreement $(RUN)
 
 # block figures at pump codes 0 and 31 against those scaled from code 16
-pump-scaling: setup netlists
+pump-scaling: setup netlists layout
 	signoff sim signoff/ullfracn.toml pump_scaling --corner tt --samples 0
 
 # the model bench at tt and its phase noise by source
-noise-plot: setup netlists model
+noise-plot: setup netlists model layout
 	signoff sim signoff/ullfracn.toml model --corner tt --samples 0
 	$(PYTHON) -m ullfracn.budget --plot $(BUILD)/signoff/ullfracn.sim.model/spec/model/tt doc/plots/phase_noise_tt.png
 

@@ -68,7 +68,6 @@ RESET_S       = 10e-9
 PUMP_CODE     = 16
 TRIM_CODE     = 16
 SEL_MARGIN_S  = 3e-9
-MAX_DEVICES   = 850
 STEPS_A_CYCLE = 50
 CHECK_STEPS   = 25                          # transistor run, which reads no frequency
 WORKERS       = 2                           # ngspice runs side by side, one thread each
@@ -757,8 +756,6 @@ def closed_loop(pool, options, folder, header, netlist, vdd):
         failures.append("no sel edge was seen, so the residue never reached the pump")
     elif not margin >= SEL_MARGIN_S:
         failures.append(f"a sel edge lies {margin * 1e9:.2f} ns from a detector pulse")
-    if devices >= MAX_DEVICES:
-        failures.append(f"the deck holds {devices} devices")
     return failures
 
 
