@@ -11,7 +11,7 @@ JOBS    ?= 4
 NF      ?=
 LOOPDIR := $(BUILD)/signoff/ullfracn.sim.loop/spec/loop/tt
 
-.PHONY: all setup netlists model layout layout-plot test loop loop-whole logic logic-fits model-run agreement pump-scaling spur-compare drift plots noise-plot crossings signoff clean
+.PHONY: all setup netlists model layout extracted layout-plot test loop loop-whole logic logic-fits model-run agreement pump-scaling spur-compare drift plots noise-plot crossings signoff clean
 
 all: netlists model
 
@@ -32,6 +32,12 @@ layout:
 	mkdir -p $(BUILD)/layout
 	$(PYTHON_EXE) layout/cp.py $(BUILD)/layout/cp.gds
 
+# the drawn pump extracted by Magic through signoff, with its parallel
+# fingers merged for the PLL's benches
+extracted: layout
+	signoff extract signoff/pump.toml cp
+	$(PYTHON) -m ullfracn.netmerge $(BUILD)/extracted/cp.spice $(BUILD)/extracted/cp_merged.spice
+
 # picture of the drawn pump
 layout-plot: layout
 	$(PYTHON_EXE) doc/plots/cp_layout.py $(BUILD)/layout/cp.gds doc/plots/cp_layout.png
@@ -41,12 +47,12 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # NF=12.37 runs the loop at another word; its plot is named after the word
-loop: setup netlists model layout
+loop: setup netlists model extracted
 	env $(if $(NF),NF=$(NF)) signoff sim signoff/ullfracn.toml loop --corner tt
 	$(PYTHON) -m ullfracn.lockplot $(LOOPDIR) doc/plots/lock_tt$(if $(NF),_nf$(NF)).png settle
 
 # the whole transistor deck for 2.5 us at tt, over an hour
-loop-whole: setup netlists model layout
+loop-whole: setup netlists model extracted
 	signoff sim signoff/ullfracn.toml loop_whole --corner tt
 	$(PYTHON) -m ullfracn.lockplot $(BUILD)/signoff/ullfracn.sim.loop_whole/spec/loop_whole/tt doc/plots/lock_whole_tt.png loop
 
@@ -59,7 +65,7 @@ logic-fits:
 	$(PYTHON) -m ullfracn.fits_sv $(RING_TABLES) --description "$(RING_RUNS)"
 
 # one sixteenth word in the model and the settling run, about 20 minutes
-spur-compare: setup netlists model layout
+spur-compare: setup netlists model extracted
 	signoff sim signoff/ullfracn.toml spur_compare --corner tt
 	$(PYTHON) -m ullfracn.model --table $(BUILD)/signoff/ullfracn.sim.spur_compare/spec/spur_compare/tt
 
@@ -71,7 +77,7 @@ plots: setup
 	$(PYTHON) -m ullfracn.ring_bench --plot
 
 # the model bench at tt
-model-run: setup netlists model layout
+model-run: setup netlists model extracted
 	signoff sim signoff/ullfracn.toml model --corner tt --samples 0
 
 # the model comparison alone, from a saved loop bench run: make agreement RUN=FOLDER
@@ -79,11 +85,11 @@ agreement: setup
 	$(PYTHON) -m ullfracn.agreement $(RUN)
 
 # block figures at pump codes 0 and 31 against those scaled from code 16
-pump-scaling: setup netlists layout
+pump-scaling: setup netlists extracted
 	signoff sim signoff/ullfracn.toml pump_scaling --corner tt --samples 0
 
 # the model bench at tt and its phase noise by source
-noise-plot: setup netlists model layout
+noise-plot: setup netlists model extracted
 	signoff sim signoff/ullfracn.toml model --corner tt --samples 0
 	$(PYTHON) -m ullfracn.budget --plot $(BUILD)/signoff/ullfracn.sim.model/spec/model/tt doc/plots/phase_noise_tt.png
 
@@ -91,7 +97,7 @@ noise-plot: setup netlists model layout
 crossings: setup
 	$(PYTHON) -m ullfracn.crossings --jobs $(JOBS)
 
-signoff: setup netlists model layout
+signoff: setup netlists model extracted
 	signoff run signoff/ullfracn.toml
 	signoff run signoff/pump.toml
 
