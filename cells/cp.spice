@@ -56,14 +56,29 @@ xbo    dump    bm      VSS     VSS  sky130_fd_pr__nfet_01v8      w=8 l=1        
 xcdm   dump    VSS                  sky130_fd_pr__cap_mim_m3_1   w=31.6 l=31.6 m=3  $ 6 pF, dump moves 16 mV in a 1 ns pulse
 
 * ---------------------------------------------------------------- pulse inverters
-xiuap  upb_a   up_a    VDD     VDD  sky130_fd_pr__pfet_01v8      w=2 l=0.15         ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two bus switch gates and 15 fF of wire
-xiuan  upb_a   up_a    VSS     VSS  sky130_fd_pr__nfet_01v8      w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two bus switch gates and 15 fF of wire
-xiubp  upb_b   up_b    VDD     VDD  sky130_fd_pr__pfet_01v8      w=2 l=0.15         ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two bus switch gates and 15 fF of wire
-xiubn  upb_b   up_b    VSS     VSS  sky130_fd_pr__nfet_01v8      w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two bus switch gates and 15 fF of wire
-xidap  dnb_a   dn_a    VDD     VDD  sky130_fd_pr__pfet_01v8      w=2 l=0.15         ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two bus switch gates and 15 fF of wire
-xidan  dnb_a   dn_a    VSS     VSS  sky130_fd_pr__nfet_01v8      w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two bus switch gates and 15 fF of wire
-xidbp  dnb_b   dn_b    VDD     VDD  sky130_fd_pr__pfet_01v8      w=2 l=0.15         ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two bus switch gates and 15 fF of wire
-xidbn  dnb_b   dn_b    VSS     VSS  sky130_fd_pr__nfet_01v8      w=1 l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two bus switch gates and 15 fF of wire
+xiuap  upb_a   up_a    VDD     VDD  sky130_fd_pr__pfet_01v8      w=8 l=0.15         ad=2.32 as=2.32 pd=16.6 ps=16.6  $ upb_a edges within 100 ps at the bus gates
+xiuan  upb_a   up_a    VSS     VSS  sky130_fd_pr__nfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58  $ upb_a edges within 100 ps at the bus gates
+xiubp  upb_b   up_b    VDD     VDD  sky130_fd_pr__pfet_01v8      w=8 l=0.15         ad=2.32 as=2.32 pd=16.6 ps=16.6  $ as UP A
+xiubn  upb_b   up_b    VSS     VSS  sky130_fd_pr__nfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as UP A
+xidap  dnb_a   dn_a    VDD     VDD  sky130_fd_pr__pfet_01v8      w=8 l=0.15         ad=2.32 as=2.32 pd=16.6 ps=16.6  $ as UP A, UP and DN pulses see one load
+xidan  dnb_a   dn_a    VSS     VSS  sky130_fd_pr__nfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as UP A, UP and DN pulses see one load
+xidbp  dnb_b   dn_b    VDD     VDD  sky130_fd_pr__pfet_01v8      w=8 l=0.15         ad=2.32 as=2.32 pd=16.6 ps=16.6  $ as UP A
+xidbn  dnb_b   dn_b    VSS     VSS  sky130_fd_pr__nfet_01v8      w=3 l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as UP A
+
+* Each bus's dump PMOS is turned off by a second inverter, after its out PMOS
+* is on, as the NMOS pair already switches. The UP buses sit near 1.04 V,
+* where their PMOS carry the current, and a dump PMOS on up_a itself let the
+* bus float for the first inverter's delay. The charge it stored reached out
+* over the next 0.5 ns of a lone pulse. The DN buses get the same stage, so
+* that every pulse pin sees one load.
+xiudap upd_a   upb_a   VDD     VDD  sky130_fd_pr__pfet_01v8      w=4 l=0.15         ad=1.16 as=1.16 pd=8.58 ps=8.58  $ dump PMOS and 14 fF of wire, 75 ps edges
+xiudan upd_a   upb_a   VSS     VSS  sky130_fd_pr__nfet_01v8      w=2 l=0.15         ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dump PMOS and 14 fF of wire, 75 ps edges
+xiudbp upd_b   upb_b   VDD     VDD  sky130_fd_pr__pfet_01v8      w=4 l=0.15         ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as UP A
+xiudbn upd_b   upb_b   VSS     VSS  sky130_fd_pr__nfet_01v8      w=2 l=0.15         ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as UP A
+xiddap dnd_a   dnb_a   VDD     VDD  sky130_fd_pr__pfet_01v8      w=4 l=0.15         ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as UP A
+xiddan dnd_a   dnb_a   VSS     VSS  sky130_fd_pr__nfet_01v8      w=2 l=0.15         ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as UP A
+xiddbp dnd_b   dnb_b   VDD     VDD  sky130_fd_pr__pfet_01v8      w=4 l=0.15         ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as UP A
+xiddbn dnd_b   dnb_b   VSS     VSS  sky130_fd_pr__nfet_01v8      w=2 l=0.15         ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as UP A
 
 * ---------------------------------------------------------------- bus steering
 * Each bus goes to out during its pulse and to dump otherwise, so the cell
@@ -72,19 +87,19 @@ xidbn  dnb_b   dn_b    VSS     VSS  sky130_fd_pr__nfet_01v8      w=1 l=0.15     
 xouan  out     up_a    bus_ua  VSS  sky130_fd_pr__nfet_01v8      w=5.5 l=0.15       ad=1.595 as=1.595 pd=11.6 ps=11.6  $ charge against the PMOS, centres the offset over corners
 xouap  out     upb_a   bus_ua  VDD  sky130_fd_pr__pfet_01v8      w=8 l=0.15         ad=2.32 as=2.32 pd=16.6 ps=16.6  $ 40 mV at 140 uA over 0.4 to 1.3 V
 xduan  dump    upb_a   bus_ua  VSS  sky130_fd_pr__nfet_01v8      w=4 l=0.15         ad=1.16 as=1.16 pd=8.58 ps=8.58  $ narrower than the out gate, a wider one raises the offset
-xduap  dump    up_a    bus_ua  VDD  sky130_fd_pr__pfet_01v8      w=8 l=0.15         ad=2.32 as=2.32 pd=16.6 ps=16.6  $ as the out gate
+xduap  dump    upd_a   bus_ua  VDD  sky130_fd_pr__pfet_01v8      w=8 l=0.15         ad=2.32 as=2.32 pd=16.6 ps=16.6  $ as the out gate
 xoubn  out     up_b    bus_ub  VSS  sky130_fd_pr__nfet_01v8      w=5.5 l=0.15       ad=1.595 as=1.595 pd=11.6 ps=11.6  $ as UP A
 xoubp  out     upb_b   bus_ub  VDD  sky130_fd_pr__pfet_01v8      w=8 l=0.15         ad=2.32 as=2.32 pd=16.6 ps=16.6  $ as UP A
 xdubn  dump    upb_b   bus_ub  VSS  sky130_fd_pr__nfet_01v8      w=4 l=0.15         ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as UP A
-xdubp  dump    up_b    bus_ub  VDD  sky130_fd_pr__pfet_01v8      w=8 l=0.15         ad=2.32 as=2.32 pd=16.6 ps=16.6  $ as UP A
+xdubp  dump    upd_b   bus_ub  VDD  sky130_fd_pr__pfet_01v8      w=8 l=0.15         ad=2.32 as=2.32 pd=16.6 ps=16.6  $ as UP A
 xodan  out     dn_a    bus_da  VSS  sky130_fd_pr__nfet_01v8      w=5.5 l=0.15       ad=1.595 as=1.595 pd=11.6 ps=11.6  $ as UP A
 xodap  out     dnb_a   bus_da  VDD  sky130_fd_pr__pfet_01v8      w=8 l=0.15         ad=2.32 as=2.32 pd=16.6 ps=16.6  $ as UP A
 xddan  dump    dnb_a   bus_da  VSS  sky130_fd_pr__nfet_01v8      w=4 l=0.15         ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as UP A
-xddap  dump    dn_a    bus_da  VDD  sky130_fd_pr__pfet_01v8      w=8 l=0.15         ad=2.32 as=2.32 pd=16.6 ps=16.6  $ as UP A
+xddap  dump    dnd_a   bus_da  VDD  sky130_fd_pr__pfet_01v8      w=8 l=0.15         ad=2.32 as=2.32 pd=16.6 ps=16.6  $ as UP A
 xodbn  out     dn_b    bus_db  VSS  sky130_fd_pr__nfet_01v8      w=5.5 l=0.15       ad=1.595 as=1.595 pd=11.6 ps=11.6  $ as UP A
 xodbp  out     dnb_b   bus_db  VDD  sky130_fd_pr__pfet_01v8      w=8 l=0.15         ad=2.32 as=2.32 pd=16.6 ps=16.6  $ as UP A
 xddbn  dump    dnb_b   bus_db  VSS  sky130_fd_pr__nfet_01v8      w=4 l=0.15         ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as UP A
-xddbp  dump    dn_b    bus_db  VDD  sky130_fd_pr__pfet_01v8      w=8 l=0.15         ad=2.32 as=2.32 pd=16.6 ps=16.6  $ as UP A
+xddbp  dump    dnd_b   bus_db  VDD  sky130_fd_pr__pfet_01v8      w=8 l=0.15         ad=2.32 as=2.32 pd=16.6 ps=16.6  $ as UP A
 
 * ---------------------------------------------------------------- offset trim
 * A constant leak of (16 - trim) steps of about 39 nA, UP below code 16. Every

@@ -285,7 +285,8 @@ def fet(w, l, nf, d, g, s, lvt=False):
     return dict(w=w, l=l, nf=nf, d=d, g=g, s=s, lvt=lvt)
 
 
-PULSE = [("upb_a", "up_a"), ("upb_b", "up_b"), ("dnb_a", "dn_a"), ("dnb_b", "dn_b")]
+PULSE = [("upb_a", "up_a", "upd_a"), ("upb_b", "up_b", "upd_b"), ("dnb_a", "dn_a", "dnd_a"),
+         ("dnb_b", "dn_b", "dnd_b")]
 
 # cells along the array; cells 2k and 2k + 1 sit mirrored about its centre
 ORDER = [0, 2, 4, 6, 8, 10, 12, 14, 15, 13, 11, 9, 7, 5, 3, 1]
@@ -296,35 +297,49 @@ def steering(kind, side):
     of one path (A or B)."""
     # The inverters stand beside the gates they drive, so that each pulse
     # net stays within the bus rows. Wide gates as fingers of 2 to 2.75 um,
-    # whose widths LVS adds.
+    # whose widths LVS adds. upd and dnd turn the dump PMOS off after the out
+    # PMOS is on.
     up, dn = f"up_{side}", f"dn_{side}"
-    upb, dnb = f"upb_{side}", f"dnb_{side}"
+    upb, dnb, upd, dnd = f"upb_{side}", f"dnb_{side}", f"upd_{side}", f"dnd_{side}"
     if kind == "p":
-        return [fet(2000, 150, 1, upb, up, "VDD"), fet(2000, 150, 1, dnb, dn, "VDD"),
-                fet(2000, 150, 4, "out", upb, f"bus_u{side}"), fet(2000, 150, 4, "dump", up, f"bus_u{side}"),
-                fet(2000, 150, 4, "out", dnb, f"bus_d{side}"), fet(2000, 150, 4, "dump", dn, f"bus_d{side}")]
-    return [fet(1000, 150, 1, upb, up, "VSS"), fet(1000, 150, 1, dnb, dn, "VSS"),
+        return [fet(2000, 150, 4, upb, up, "VDD"), fet(2000, 150, 4, dnb, dn, "VDD"),
+                fet(2000, 150, 2, upd, upb, "VDD"), fet(2000, 150, 2, dnd, dnb, "VDD"),
+                fet(2000, 150, 4, "out", upb, f"bus_u{side}"), fet(2000, 150, 4, "dump", upd, f"bus_u{side}"),
+                fet(2000, 150, 4, "out", dnb, f"bus_d{side}"), fet(2000, 150, 4, "dump", dnd, f"bus_d{side}")]
+    return [fet(1500, 150, 2, upb, up, "VSS"), fet(1500, 150, 2, dnb, dn, "VSS"),
+            fet(2000, 150, 1, upd, upb, "VSS"), fet(2000, 150, 1, dnd, dnb, "VSS"),
             fet(2750, 150, 2, "out", up, f"bus_u{side}"), fet(2000, 150, 2, "dump", upb, f"bus_u{side}"),
             fet(2750, 150, 2, "out", dn, f"bus_d{side}"), fet(2000, 150, 2, "dump", dnb, f"bus_d{side}")]
 
 
+def switch(k):
+    """Width and fingers of the switch of bit k, 2^k units of 0.42 um."""
+    units = 2 ** k
+    return (420 * units, 1) if units <= 4 else (1680, units // 4)
+
+
+# Units keep their own fingers, because their ratios set the code steps. The
+# switches and the follower tail only need their total width, so they are
+# drawn with few fingers, which keeps the extracted device count down.
 trim = [fet(420, 2000, 16, "tp", "tp", "VDD"), fet(420, 2000, 1, "out", "tp", "VDD")]
 for k in range(4):
-    trim += [fet(420, 2000, 2 ** k, f"tl{k}", "tp", "VDD"), fet(420, 150, 2 ** k, "out", f"trim{k}", f"tl{k}")]
+    width, fingers = switch(k)
+    trim += [fet(420, 2000, 2 ** k, f"tl{k}", "tp", "VDD"), fet(width, 150, fingers, "out", f"trim{k}", f"tl{k}")]
 dac = []
 for k in range(4):
-    dac += [fet(500, 2000, 2 ** k, f"dac{k}", "ibias", "VSS"), fet(420, 150, 2 ** k, "vbp", f"pump{k}", f"dac{k}")]
+    width, fingers = switch(k)
+    dac += [fet(500, 2000, 2 ** k, f"dac{k}", "ibias", "VSS"), fet(width, 150, fingers, "vbp", f"pump{k}", f"dac{k}")]
 dac += [fet(420, 2600, 1, "tp", "ibias", "VSS"), fet(420, 2600, 1, "out", "ibias", "VSS")]
 
 # rows: type, gates facing down, devices from the left edge
 ROWS = {
-    "tail":     ("p", True,  [fet(2000, 1000, 24, "btail", "vbp", "VDD")] * 2),     # 48 cells in two halves
+    "tail":     ("p", True,  [fet(8000, 1000, 6, "btail", "vbp", "VDD")] * 2),      # 48 cells in two halves
     "follower": ("p", True,  [fet(4000, 500, 8, "bm", "out", "btail", True),
                               fet(4000, 500, 8, "dump", "dump", "btail", True),
                               fet(4000, 500, 1, "am", "vrep", "atail", True),
                               fet(4000, 500, 1, "vbn", "out", "atail", True)]),
     "trim":     ("p", True,  trim),
-    "trim4":    ("p", True,  [fet(420, 2000, 16, "tl4", "tp", "VDD"), fet(420, 150, 16, "out", "trim4", "tl4")]),
+    "trim4":    ("p", True,  [fet(420, 2000, 16, "tl4", "tp", "VDD"), fet(1680, 150, 4, "out", "trim4", "tl4")]),
     "up":       ("p", True,  [fet(2000, 1000, 4, "vbp", "vbp", "VDD"),
                               fet(2000, 1000, 1, "rp1", "vbp", "VDD"),
                               fet(2000, 1000, 1, "atail", "vbp", "VDD"),
@@ -344,7 +359,7 @@ ROWS = {
     "mirror":   ("n", True,  [fet(500, 2000, 32, "ibias", "ibias", "VSS")]),
     "dac4":     ("n", True,  [fet(500, 2000, 16, "vbp", "ibias", "VSS"),
                               fet(500, 2000, 16, "dac4", "ibias", "VSS"),
-                              fet(420, 150, 16, "vbp", "pump4", "dac4")]),
+                              fet(1680, 150, 4, "vbp", "pump4", "dac4")]),
     "dac":      ("n", True,  dac),
     "load":     ("n", True,  [fet(4000, 1000, 2, "bm", "bm", "VSS"), fet(4000, 1000, 2, "dump", "bm", "VSS")]),
 }
@@ -354,11 +369,15 @@ ARRAY_HEIGHT = {"up": 2000, "up_a": 840, "up_b": 840, "dn_a": 420, "dn_b": 420, 
 # The UP and DN pulse pairs of a path are kept apart by out or dump: at lock
 # the UP and DN pulses of path A start together, those of path B a period
 # apart, so a track shared between them would load A and B unequally.
-BUS_UP = [["bus_ua"], ["bus_da"], ["sel*", "up_a"], ["upb_a"], ["cu*", "out"], ["dn_a"], ["dnb_a"],
-          ["dnb_b"], ["dn_b"], ["dump"], ["upb_b"], ["selb*", "up_b"], ["bus_db"], ["bus_ub"]]
-BUS_DN = [["bus_da"], ["bus_ua"], ["selb*", "up_a"], ["upb_a"], ["cd*", "out"], ["dn_a"], ["dnb_a"],
-          ["dnb_b"], ["dn_b"], ["dump"], ["upb_b"], ["sel*", "up_b"], ["bus_ub"], ["bus_db"]]
-PULSE_SLOTS = [[n] for pair in PULSE for n in pair]
+# A grounded track parts the two paths' pulse tracks at the centre of each
+# bus channel.
+BUS_UP = [["bus_ua"], ["bus_da"], ["upd_a"], ["sel*", "up_a"], ["upb_a"], ["cu*", "out"], ["dn_a"], ["dnb_a"],
+          ["dnd_a"], ["VSS"], ["dnd_b"], ["dnb_b"], ["dn_b"], ["dump"], ["upb_b"], ["selb*", "up_b"], ["upd_b"],
+          ["bus_db"], ["bus_ub"]]
+BUS_DN = [["bus_da"], ["bus_ua"], ["upd_a"], ["selb*", "up_a"], ["upb_a"], ["cd*", "out"], ["dn_a"], ["dnb_a"],
+          ["dnd_a"], ["VSS"], ["dnd_b"], ["dnb_b"], ["dn_b"], ["dump"], ["upb_b"], ["sel*", "up_b"], ["upd_b"],
+          ["bus_ub"], ["bus_db"]]
+PULSE_SLOTS = [[n] for group in PULSE for n in group]
 
 # top to bottom; rows send their stubs to the channel on their gate side
 STACK = [
@@ -399,7 +418,7 @@ STACK = [
 # pulses load alike.
 SHIELDS = [f"shield{k}" for k in range(len(PULSE) + 1)]
 SPINES = (["VSS", "VDD", "ibias", "vbp", "vbn", "out", "dump", "btail", "bm", "am", "atail", "vrep",
-           "rp2", "rn2", "tp"] + [n for k, pair in enumerate(PULSE) for n in (SHIELDS[k], *pair)]
+           "rp2", "rn2", "tp"] + [n for k, group in enumerate(PULSE) for n in (SHIELDS[k], *group)]
           + [SHIELDS[-1]] + [f"pump{k}" for k in range(5)] + [f"trim{k}" for k in range(5)])
 PORTS = ["up_a", "dn_a", "up_b", "dn_b"] + [f"pump{k}" for k in range(5)] + [f"trim{k}" for k in range(5)] \
     + ["ibias", "out", "VDD", "VSS"]
@@ -510,8 +529,10 @@ def build(path):
     # Path B's pulse tracks run on to path A's spines, so that both paths'
     # pulse inverters drive equal lengths of track.
     for channel in (upbus, dnbus):
-        for net in ("up", "upb", "dn", "dnb"):
+        for net in ("up", "upb", "upd", "dn", "dnb", "dnd"):
             channel.ends[f"{net}_b"] = spine_x[f"{net}_a"]
+        channel.points["VSS"] = [spine_x["VSS"]]
+        channel.ends["VSS"] = max(channel.points["dnd_a"] + channel.points["dnd_b"])
 
     # tracks
     for channel in channels.values():
@@ -567,7 +588,7 @@ def build(path):
         square(VIA1, spine_x[net], y, 150)
 
     # shields over the run of the pulse spines, grounded on a DN row's rail
-    pulse_ys = [y for pair in PULSE for net in pair for y in reach[net]]
+    pulse_ys = [y for group in PULSE for net in group for y in reach[net]]
     for shield in SHIELDS:
         reach[shield] = [min(pulse_ys), max(pulse_ys)]
         square(VIA1, spine_x[shield], rows["dn_a"].y(205), 150)
