@@ -18,6 +18,18 @@ to +56 ps (ss) and from -117 ps to +25 ps (tt). A select
 change moves a cell between two buses that both sit at dump, far from the pulses, and
 leaves out untouched.
 
+Each pulse pin drives an inverter (PMOS 8 um, NMOS 3 um) whose output is the pulse's
+complement, and that complement drives a second inverter (4 and 2 um). The out gate of
+a bus takes the pulse and its complement, its dump NMOS the complement and its dump
+PMOS the second inverter's output. Each bus therefore reaches out before it leaves dump,
+on both its NMOS and its PMOS side. The UP buses idle near 1.04 V, where their PMOS carry
+the current, and a dump PMOS driven by the pulse itself left the bus floating for one
+inverter delay at the start of every pulse. The charge it stored then reached out over
+the next 0.5 ns, and lone UP pulses of the extracted pump carried up to 37% more charge
+per ps than the cells' current (note "Extracted pump: a stronger pulse drive alone left lone UP pulses 10% high"). The DN buses have
+the same stage, so that every pulse pin sees one load. Every pulse reaches the bus
+gates with edges of 51 to 88 ps (10 to 90%) through the extracted wiring at tt.
+
 The UP gates are mirrored from vbp, which the pump code DAC sets. A replica branch (one UP
 source, one DN source and copies of the switches in series) feeds an amplifier that
 moves vbn until the replica midpoint equals out, so the DN current equals the UP current
@@ -75,8 +87,10 @@ samples were run on this block.
 
 ## 6. Device count
 
-The pump holds 200 kit devices (197 transistors, 3 MIM capacitors), counted as instance
-lines by python/ullfracn/netcount.py.
+The pump holds 208 kit devices (205 transistors, 3 MIM capacitors), counted as instance
+lines by python/ullfracn/netcount.py. Its extracted netlist holds 417 device lines,
+because Magic extracts every finger as a device, against 469 before the follower tail
+and the DAC and trim switches were drawn with few fingers.
 
 ## 7. Layout
 
@@ -98,45 +112,73 @@ transmission gates of each path at the left end of its row, so that each pulse n
 within the two bus channels. A grounded met2 shield stands between the spines of every
 two pulse pairs, the UP and DN pulse tracks of a path are kept apart by the out or dump
 track, and path B's pulse tracks run on to path A's spines, so that both paths' pulses
-see equal loads (doc/notes/cp-extracted-pulse-wiring.md). A substrate tap ring inside an n-well tap ring
+see equal loads (note "Extracted pump: pulse nets too long, offset and A/B skew moved"). A substrate tap ring inside an n-well tap ring
 encloses the block. The dump capacitor lies over the rows above the array and the vbp and
 vbn capacitors over the rows below it.
 
+The second inverters stand beside the first in the bus rows, and their outputs (upd_a,
+upd_b, dnd_a, dnd_b) have tracks in both bus channels and spines of their own, each
+group of three pulse spines between grounded shields. A grounded met1 track parts the
+two paths' pulse tracks at the centre of each bus channel
+(note "Extracted pump: the DN dump-gate tracks of paths A and B coupled 3.7 fF").
+
 Wide devices are drawn as parallel fingers of the schematic's length, whose widths LVS
-adds: the bus PMOS as four fingers of 2 um, the out-gate NMOS as two of 2.75 um, the
-dump-gate NMOS as two of 2 um, the follower pair as eight of 4 um and its load as two of
-4 um. Every DAC, trim and cell unit keeps its own width. The schematic keeps its sizes,
-except the pulse inverters, which were doubled to 2 and 1 um for their extracted wire,
-and has lost its estimated wire loads, since the extracted netlist takes their place.
-The results of Section 4 were taken with those wire loads and the narrower inverters.
+adds. The finger widths are listed below.
+
+| Device | Fingers |
+|---|---|
+| bus PMOS, pulse inverter PMOS | 4 of 2 um |
+| second inverter PMOS | 2 of 2 um |
+| out-gate NMOS | 2 of 2.75 um |
+| dump-gate NMOS | 2 of 2 um |
+| pulse inverter NMOS | 2 of 1.5 um |
+| follower pair, its load | 8 of 4 um, 2 of 4 um |
+| follower tail | two halves of 6 fingers of 8 um |
+| DAC and trim switches of 1, 2 and 4 units | 1 of 0.42, 0.84 and 1.68 um |
+| DAC and trim switches of 8 and 16 units | 2 and 4 of 1.68 um |
+
+The tail and the switches only need their total width, so they are drawn with few
+fingers. Every DAC, trim and cell unit keeps its own finger, because their ratios set
+the code and trim steps. The schematic has lost its estimated wire loads, since the
+extracted netlist takes their place. The results of Section 4 were taken with those
+wire loads, with pulse inverters of 1 and 0.5 um and without the second inverters.
 
 The figures below are from `signoff run signoff/pump.toml` on this drawing (extracted
-layout, 2026-12-21), which ends SIGNOFF PASS, and from the extracted netlist in
-build/extracted/cp.spice. A bus figure is the sum of the wiring capacitors on the net,
+layout, 2026-12-21), which ends SIGNOFF PASS with the layout fault caught by LVS, and
+from the extracted netlist in build/extracted/cp.spice. A bus figure is the sum of the wiring capacitors on the net,
 coupling included; junction capacitance is carried by the devices' areas.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | DRC, KLayout deck and Magic's full rules | no violation | | |
-| LVS | 200 devices and 34 ports match | | |
-| Area (cp.area_um2) | 15462 um² (127.6 x 112.7 um with the tap rings) | | |
-| Wiring capacitance (cp.wiring_fF) | 2396 fF | | |
-| UP/DN mismatch over 0.6 to 1.1 V, all cells on A, then on B (cp.mismatch_pct) | 0.116% | 0.100% | 0.129% |
-| bus_ua / bus_ub, difference | 31.637 / 31.626 fF, -0.010 fF | | |
-| bus_da / bus_db, difference | 30.963 / 30.909 fF, -0.054 fF | | |
-| Pulse nets, least and most | 13.8 / 17.1 fF | | |
+| LVS | 208 devices and 34 ports match | | |
+| Area (cp.area_um2) | 17878 um² (130.0 x 128.6 um with the tap rings) | | |
+| Wiring capacitance (cp.wiring_fF) | 2604 fF | | |
+| UP/DN mismatch over 0.6 to 1.1 V, all cells on A, then on B (cp.mismatch_pct) | 0.116% | 0.092% | 0.129% |
+| bus_ua / bus_ub, difference | 31.677 / 31.671 fF, -0.005 fF | | |
+| bus_da / bus_db, difference | 30.993 / 30.943 fF, -0.051 fF | | |
+| Pulse nets, least and most | 14.5 / 22.4 fF | | |
+| Extracted device lines | 417 | | |
 
-The pfdcp bench with the extracted pump in the loop configuration (a trial, which the
-configuration does not keep yet, doc/notes/cp-extracted-lone-pulse.md) gave the figures
-below at nominal devices (signoff sim of 2026-12-21, /tmp/lead/pfdcp4_tt, _ss and _ff),
-beside those of the schematic in the CI run of 2026-12-21 on commit 9d7b706, which had
-the estimated wire loads and pulse inverters half as wide.
+The pfdcp bench with the extracted pump (`signoff sim signoff/ullfracn.toml pfdcp
+--corner tt --samples 0`, and the same with `--schematic`, nominal devices,
+2026-12-21) gave the figures below at tt. The ss and ff corners have not been run on
+this drawing.
 
-| Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
-|---|---|---|---|---|---|---|
-| Static offset (ps) | 10.72 | 18.91 | 15.61 | 4.88 | 41.29 | 52.30 |
-| A/B skew, DN (ps) | 0.73 | 1.92 | 1.30 | 2.63 | -0.11 | 1.03 |
-| A/B skew, UP (ps) | -0.00 | 0.35 | -0.03 | 0.34 | -0.00 | 0.27 |
-| Reference spur (dBc) | -70.56 | -69.51 | -78.97 | -70.93 | -63.42 | -65.14 |
-| Charge curve nonlinearity, UP first (%) | 1.02 | 2.95 | 0.71 | 2.62 | 0.39 | 4.64 |
-| Least reset overlap (ps) | 342 | 398 | 480 | 555 | 257 | 297 |
+| Figure at tt | Schematic | Extracted |
+|---|---|---|
+| Static offset (ps) | 2.01 | 0.95 |
+| A/B skew, DN (ps) | 0.69 | 0.87 |
+| A/B skew, UP (ps) | -0.00 | 0.20 |
+| Reference spur (dBc) | -69.17 | -85.58 |
+| Charge curve nonlinearity, UP first (%) | 0.17 | 0.52 |
+| Charge curve nonlinearity, DN first (%) | 0.22 | 0.28 |
+| Least reset overlap (ps) | 410 | 431 |
+| Trim step (ps) | 6.85 | 6.03 |
+
+Lone pulses of the extracted pump carry 1.033, 1.017 and 0.997 of the cells' current
+per ps at 0, 0.21 and 0.42 ns (UP) and 0.990, 0.967 and 0.978 (DN), against 1.008,
+0.994 and 0.990 and 0.999, 0.965 and 0.981 on the schematic
+(note "Extracted pump: lone pulses carry up to 37% more charge per ps"). In the model's lone-pulse deck, which drives
+the filter, the extracted pump's replica loop rings at half the reference rate, which
+the held-output benches above do not show (note "Extracted pump: the replica loop rings at half the reference rate").

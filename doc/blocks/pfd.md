@@ -3,10 +3,17 @@
 ## 1. Design
 
 Two sky130_fd_sc_hd__dfrtp_1 flops with D tied high are clocked by ref and div. Each Q
-drives an inv_1 (upb, dnb) and an inv_2 (up, dn). An a21oi_1 of the buffered up and dn
+drives an inv_1 (upb, dnb), which drives an output inverter of two standard-vt devices
+(PMOS 8 um, NMOS 4 um, length 0.15 um) onto up or dn. Each pump pin carries about 16 fF
+of drawn wire beside the pump's pulse inverter and bus gates. The kit inv_2, with its
+hvt PMOS of 2 um, rose in 310 ps into the 14 fF of an earlier drawing, and the output
+pair rises in about 87 ps and falls in about 84 ps at the pump's gates (extracted pump,
+tt). An a21oi_1 of the buffered up and dn
 and of clr resets both flops, so the reset starts only after both pump pins are fully
-high, and clr holds the detector cleared. The overlap that results is about 0.35 ns at
-tt and 0.25 ns at ff, which covers the pump's bus gates, and there is no dead zone. Both loop instances (ref against div_a, ref against div_b) are the same
+high, and clr holds the detector cleared. The overlap that results is 0.41 ns at tt with
+the pump's schematic and 0.43 ns with the extracted pump (pfdcp bench), which covers the
+pump's bus gates, and there is no dead zone. It was 0.25 ns at ff with the kit inv_2
+stage, and ff has not been run with the present one. Both loop instances (ref against div_a, ref against div_b) are the same
 netlist with the same pump load, so they add no A/B skew of their own.
 
 ## 2. Ports
@@ -24,7 +31,8 @@ The ports are listed below in subcircuit order.
 
 ## 3. Results
 
-The pfd bench drives both detectors from a kit inv_2 and inv_4 on each input, with 80 ps
+The figures below were taken with the kit inv_2 output stage and have not been run
+again with the present one. The pfd bench drives both detectors from a kit inv_2 and inv_4 on each input, with 80 ps
 source edges, and loads them with the real pump and bias block at code 16, trim 16,
 eight cells on each path, with out held at 0.85 V. Both detectors see the same div
 input here, and clr is tied low. Widths are read at the pump pins of path A. The tt
@@ -52,4 +60,4 @@ its own datasheet.
 
 ## 4. Device count
 
-Each instance holds 74 transistors (two dfrtp_1 of 28, two inv_1, two inv_2, one a21oi_1).
+Each instance holds 70 transistors (two dfrtp_1 of 28, two inv_1, the two output pairs, one a21oi_1).

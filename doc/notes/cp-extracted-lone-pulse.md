@@ -55,3 +55,60 @@ Branch part/fingers redraws the devices whose size alone matters as single wide 
 Branch part/pulse gives the detectors an inv_2 into inv_4 output stage, shields on both sides of every pulse spine, a free track between each pulse track and its complement, and narrower cell-node verticals. The UP and DN factors read 1.192, 1.172, 1.132 and 1.090 and 1.037, 1.018, 1.017 and 0.979 at 0, 0.10, 0.21 and 0.31 ns. The model bench then gave -25.35 dBc at N.F 23.99 and a phase step that settled at 2.48 us of its 2.5 us run. The pfdcp bench gave 46.4 ps of offset and -61.9 dBc of reference spur (note cp-pulse-edges.md on that branch). The kit inv_4 adds 16 transistors to the loop deck, so with the first branch's 229 the deck would hold about 855 devices. A detector output stage of two own devices would keep it under 850.
 
 Neither trial brings the UP curve within 0.05 of the schematic, and the UP bus gates' own inverter in the pump is the next suspect, so neither is merged.
+
+## Mend
+
+The UP bus's own switching was the cause that the faster edges left (note on the pulse
+drive alone). Each bus now gets a second inverter on its complement, whose output turns
+the dump PMOS off after the out PMOS is on, so the bus never floats at the start of a
+pulse. The detector's output stage is a pair of standard-vt devices (8 and 4 um), the
+pump's pulse inverters are 8 and 3 um and the second inverters 4 and 2 um, and every
+pulse reaches the bus gates with edges of 51 to 88 ps through the extracted wiring
+(note on the pulse edges). The follower tail and the DAC and trim switches are drawn
+with few fingers, which brought the extracted pump from 469 to 417 device lines.
+
+The factors below come from pfdcp.curve_figures and pfdcp.static_run run alone from a
+scratch script on the netlist of each case, with the tt header of a `signoff sim
+signoff/ullfracn.toml pfdcp --corner tt` run (nominal devices, pump code 16, out held
+at 0.85 V, 2026-12-21). The extracted cases are Magic's netlist of the drawing, written
+by `signoff extract signoff/pump.toml cp`.
+
+| Case | UP at 0 ns | UP at 0.21 ns | UP at 0.42 ns | DN at 0 ns | DN at 0.21 ns | DN at 0.42 ns |
+|---|---|---|---|---|---|---|
+| schematic before the mend | 1.078 | 1.018 | 1.002 | 0.988 | 0.961 | 0.979 |
+| extracted before the mend | 1.372 | 1.220 | 1.102 | 1.346 | 1.103 | 1.032 |
+| schematic after the mend | 1.008 | 0.994 | 0.990 | 0.999 | 0.965 | 0.981 |
+| extracted after the mend | 1.033 | 1.017 | 0.997 | 0.990 | 0.967 | 0.978 |
+
+The extracted pump now follows its schematic within 0.03 at every width, and lone UP
+and DN pulses within 0.05 of each other. The A/B skew, offset and reference spur of the
+pfdcp bench at tt (`signoff sim signoff/ullfracn.toml pfdcp --corner tt --samples 0`,
+2026-12-21) are listed below.
+
+| Figure at tt | Extracted before | Extracted after | Schematic after |
+|---|---|---|---|
+| Static offset | 18.91 ps | 0.95 ps | 2.01 ps |
+| A/B skew, DN and UP | 1.92, 0.35 ps | 0.87, 0.20 ps | 0.69, -0.00 ps |
+| Charge curve nonlinearity, UP and DN first | 2.95, 3.20% | 0.52, 0.28% | 0.17, 0.22% |
+| Reference spur | -69.51 dBc | -85.58 dBc | -69.17 dBc |
+| Least reset overlap | 398 ps | 431 ps | 410 ps |
+
+With these curves the model bench at tt (`signoff sim signoff/ullfracn.toml model
+--corner tt --samples 0`, extracted pump, 2026-12-21) completed. Its phase step of
+100 ps at N.F 23.99 settled within 10% in 0.54 us, with a peak of -10.5 ps at 0.50 us.
+The fractional spur read -35.69 dBc at 23.99 and -41.27 dBc at 12.01 (nominal devices,
+no mismatch sample run). The loop bandwidth was 2.33 MHz, the peaking 1.04 dB, the
+jitter 7.71 ps, the relock 3.68 us and the cancellation 12.26 dB.
+
+The lone-pulse deck of the model (model.pump_into_filter, the pump driving the loop
+filter from 0.85 V, same header and date) reads a different picture, because the
+extracted pump's replica loop rings there (note on the replica loop). Its factors are
+listed below for widths of 0, 0.2 and 0.4 ns.
+
+| Case | UP at 0 ns | UP at 0.2 ns | UP at 0.4 ns | DN at 0 ns | DN at 0.2 ns | DN at 0.4 ns |
+|---|---|---|---|---|---|---|
+| schematic before the mend | 1.012 | 0.992 | 0.960 | 1.005 | 1.020 | 1.040 |
+| extracted before the mend | 1.379 | 1.149 | 1.052 | 1.319 | 1.045 | 0.951 |
+| schematic after the mend | 0.970 | 0.963 | 0.943 | 1.009 | 1.028 | 1.053 |
+| extracted after the mend | 1.120 | 0.902 | 0.903 | 1.075 | 0.859 | 0.877 |
+

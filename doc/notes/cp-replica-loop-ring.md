@@ -1,0 +1,35 @@
+# Extracted pump: the replica loop rings at half the reference rate
+
+The lone-pulse deck of the model (model.pump_into_filter) drives the loop filter from
+0.85 V with one reference cycle at each of 19 pulse widths. On the extracted pump, the
+charge of successive cycles alternates by about 10 fC, before the pulse-drive mend and
+after it, while the schematic's charges rise evenly. A run of the same deck with vbn,
+dump and vctl saved (scratch script, tt, nominal devices, header of a `signoff sim
+signoff/ullfracn.toml pfdcp --corner tt` run, 2026-12-21) showed vbn, the replica
+amplifier's output on its 1 pF capacitor, stepping up and down on alternate cycles, by
+10 to 12 mV from one cycle to the next at UP widths of 0.2 to 0.6 ns and by 20 mV at
+1.6 ns. On the schematic it drifts by under 2 mV a cycle. The charge curves of the pfdcp bench hold out at a fixed voltage and do
+not show it, and the model takes its pump from those curves.
+
+Each edit below was made to the extracted netlist of the present drawing and run in the
+same deck. The figure is the largest step of vbn from one cycle to the next over the UP
+widths of 0.2 to 1.6 ns.
+
+| Netlist | Largest vbn step | Pattern |
+|---|---|---|
+| schematic | 1.9 mV | smooth |
+| extracted, as drawn | 20.1 mV | alternating |
+| extracted, wiring of vbn removed | 36.2 mV | alternating |
+| extracted, a second 1 pF capacitor on vbn | 5.2 mV | irregular |
+| extracted, wiring of vrep removed | 13.5 mV | irregular |
+| extracted, wiring of am and atail removed | 3.0 mV | irregular |
+| extracted, wiring of rp1, rp2, rn1 and rn2 removed | 27.4 mV | alternating |
+| extracted, wiring of all seven of those nodes removed | 1.6 mV | smooth |
+
+The replica's own nodes run on spines the height of the block (vrep 35 fF, am 28 fF,
+atail 22 fF, rp2 23 fF and rn2 22 fF of wiring), and with that load the amplifier and
+replica loop no longer settle within a reference cycle. It is not mended yet. Drawing
+the amplifier beside the replica, so that their nodes stay within the rows, or
+compensating the loop for the drawn load are the ways left open. The loop bench drives
+the filter from the extracted pump and can show the ring, while the model bench, whose
+pump follows the held-output curves, cannot.
