@@ -71,3 +71,23 @@ def test_script_refuses_garbled_arguments(arguments, tmp_path):
     assert result.returncode != 0
     assert "usage" in result.stderr
     assert not any(tmp_path.iterdir())
+
+
+def schematic_devices():
+    """(name, drain, gate, source, model) of every transistor line of the pump."""
+    devices = []
+    for line in (ROOT / "cells" / "cp.spice").read_text().splitlines():
+        fields = line.split()
+        if len(fields) > 5 and fields[0].startswith("x") and "fet" in fields[5]:
+            devices.append((fields[0], fields[1], fields[2], fields[3], fields[5]))
+    return devices
+
+
+@pytest.mark.parametrize("bus", ["bus_ua", "bus_ub", "bus_da", "bus_db"])
+def test_dump_pmos_turns_off_after_out_pmos(bus):
+    devices = schematic_devices()
+    pmos = {(d, s): g for _, d, g, s, model in devices if "pfet" in model}
+    out_gate, dump_gate = pmos[("out", bus)], pmos[("dump", bus)]
+    inverter = {(d, g, model[-9:]) for _, d, g, s, model in devices if s in ("VDD", "VSS")}
+    assert (dump_gate, out_gate, "pfet_01v8") in inverter
+    assert (dump_gate, out_gate, "nfet_01v8") in inverter
