@@ -1,5 +1,5 @@
 # ==========================================================================
-# test_layout.py : drawn pump ports and the script's arguments
+# test_layout.py : drawn pump ports, script arguments, dump-gate drive
 # ==========================================================================
 
 import json

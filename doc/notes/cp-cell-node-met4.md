@@ -2,7 +2,7 @@
 
 Each cell node (cu0 to cu15, cd0 to cd15) carried 5.4 to 5.7 fF of wiring in the
 extracted pump, against about 2 fF of junction on the schematic, and the trials of the
-note on the pulse drive alone showed that this wiring holds most of the charge that
+note "Extracted pump: a stronger pulse drive alone left lone UP pulses 10% high" showed that this wiring holds most of the charge that
 lone UP pulses carried in excess. Three drawings of the cell-node verticals were tried
 in a scratch copy of the layout script and extracted with `signoff extract
 signoff/pump.toml cp` (2026-12-21). The figures are the mean wiring of a UP cell node.

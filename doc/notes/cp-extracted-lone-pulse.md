@@ -58,13 +58,13 @@ Neither trial brings the UP curve within 0.05 of the schematic, and the UP bus g
 
 ## Mend
 
-The UP bus's own switching was the cause that the faster edges left (note on the pulse
-drive alone). Each bus now gets a second inverter on its complement, whose output turns
+The UP bus's own switching was the cause that the faster edges left (note "Extracted
+pump: a stronger pulse drive alone left lone UP pulses 10% high"). Each bus now gets a second inverter on its complement, whose output turns
 the dump PMOS off after the out PMOS is on, so the bus never floats at the start of a
 pulse. The detector's output stage is a pair of standard-vt devices (8 and 4 um), the
 pump's pulse inverters are 8 and 3 um and the second inverters 4 and 2 um, and every
 pulse reaches the bus gates with edges of 51 to 88 ps through the extracted wiring
-(note on the pulse edges). The follower tail and the DAC and trim switches are drawn
+(note "Extracted pump: pulse edges over 100 ps at the bus gates"). The follower tail and the DAC and trim switches are drawn
 with few fingers, which brought the extracted pump from 469 to 417 device lines.
 
 The factors below come from pfdcp.curve_figures and pfdcp.static_run run alone from a
@@ -102,7 +102,7 @@ jitter 7.71 ps, the relock 3.68 us and the cancellation 12.26 dB.
 
 The lone-pulse deck of the model (model.pump_into_filter, the pump driving the loop
 filter from 0.85 V, same header and date) reads a different picture, because the
-extracted pump's replica loop rings there (note on the replica loop). Its factors are
+extracted pump's replica loop rings there (note "Extracted pump: the replica loop rings at half the reference rate"). Its factors are
 listed below for widths of 0, 0.2 and 0.4 ns.
 
 | Case | UP at 0 ns | UP at 0.2 ns | UP at 0.4 ns | DN at 0 ns | DN at 0.2 ns | DN at 0.4 ns |

@@ -31,4 +31,4 @@ so the DN bus never floated. Removing the cell nodes' wiring hid the effect, bec
 that wiring holds most of the stored charge.
 
 The mend gives every bus a second inverter that turns its dump PMOS off after its out
-PMOS is on (note on the extracted lone pulse).
+PMOS is on (note "Extracted pump: lone pulses carry up to 37% more charge per ps").
