@@ -132,6 +132,7 @@ adds. The finger widths are listed below.
 | out-gate NMOS | 2 of 2.75 um |
 | dump-gate NMOS | 2 of 2 um |
 | pulse inverter NMOS | 2 of 1.5 um |
+| second inverter NMOS | 1 of 2 um |
 | follower pair, its load | 8 of 4 um, 2 of 4 um |
 | follower tail | two halves of 6 fingers of 8 um |
 | DAC and trim switches of 1, 2 and 4 units | 1 of 0.42, 0.84 and 1.68 um |
