@@ -162,20 +162,20 @@ coupling included; junction capacitance is carried by the devices' areas.
 | Extracted device lines | 417 | | |
 
 The pfdcp bench with the extracted pump (`signoff sim signoff/ullfracn.toml pfdcp
---corner tt --samples 0`, and the same with `--schematic`, nominal devices,
-2026-12-21) gave the figures below at tt. The ss and ff corners have not been run on
-this drawing.
+--corner tt --samples 0`, the same at ss and ff, and at tt with `--schematic`, nominal
+devices, 2026-12-21) gave the figures below. The schematic has not been run at ss and
+ff on this drawing.
 
-| Figure at tt | Schematic | Extracted |
-|---|---|---|
-| Static offset (ps) | 2.01 | 0.95 |
-| A/B skew, DN (ps) | 0.69 | 0.87 |
-| A/B skew, UP (ps) | -0.00 | 0.20 |
-| Reference spur (dBc) | -69.17 | -85.58 |
-| Charge curve nonlinearity, UP first (%) | 0.17 | 0.52 |
-| Charge curve nonlinearity, DN first (%) | 0.22 | 0.28 |
-| Least reset overlap (ps) | 410 | 431 |
-| Trim step (ps) | 6.85 | 6.03 |
+| Figure | tt schematic | tt extracted | ss extracted | ff extracted |
+|---|---|---|---|---|
+| Static offset (ps) | 2.01 | 0.95 | 17.30 | 24.92 |
+| A/B skew, DN (ps) | 0.69 | 0.87 | 1.46 | 0.29 |
+| A/B skew, UP (ps) | -0.00 | 0.20 | 0.21 | 0.16 |
+| Reference spur (dBc) | -69.17 | -85.58 | -88.82 | -68.13 |
+| Charge curve nonlinearity, UP first (%) | 0.17 | 0.52 | 0.23 | 0.33 |
+| Charge curve nonlinearity, DN first (%) | 0.22 | 0.28 | 0.34 | 0.41 |
+| Least reset overlap (ps) | 410 | 431 | 590 | 332 |
+| Trim step (ps) | 6.85 | 6.03 | 7.13 | 6.27 |
 
 Lone pulses of the extracted pump carry 1.033, 1.017 and 0.997 of the cells' current
 per ps at 0, 0.21 and 0.42 ns (UP) and 0.990, 0.967 and 0.978 (DN), against 1.008,

@@ -12,8 +12,8 @@ tt). An a21oi_1 of the buffered up and dn
 and of clr resets both flops, so the reset starts only after both pump pins are fully
 high, and clr holds the detector cleared. The overlap that results is 0.41 ns at tt with
 the pump's schematic and 0.43 ns with the extracted pump (pfdcp bench), which covers the
-pump's bus gates, and there is no dead zone. It was 0.25 ns at ff with the kit inv_2
-stage, and ff has not been run with the present one. Both loop instances (ref against div_a, ref against div_b) are the same
+pump's bus gates, and there is no dead zone. With the extracted pump it is 0.59 ns at ss
+and 0.33 ns at ff. Both loop instances (ref against div_a, ref against div_b) are the same
 netlist with the same pump load, so they add no A/B skew of their own.
 
 ## 2. Ports
