@@ -90,7 +90,9 @@ samples were run on this block.
 The pump holds 208 kit devices (205 transistors, 3 MIM capacitors), counted as instance
 lines by python/ullfracn/netcount.py. Its extracted netlist holds 417 device lines,
 because Magic extracts every finger as a device, against 469 before the follower tail
-and the DAC and trim switches were drawn with few fingers.
+and the DAC and trim switches were drawn with few fingers. With it the loop bench at ff took 3770 CPU s
+against the 2070 s allowed (note "Loop bench at ff with the extracted pump: 3770 CPU s
+against 2070"), so the extracted pump still costs the loop deck too much time.
 
 ## 7. Layout
 
