@@ -91,8 +91,9 @@ The pump holds 208 kit devices (205 transistors, 3 MIM capacitors), counted as i
 lines by python/ullfracn/netcount.py. Its extracted netlist holds 417 device lines,
 because Magic extracts every finger as a device, against 469 before the follower tail
 and the DAC and trim switches were drawn with few fingers. With it the loop bench at ff took 3770 CPU s
-against the 2070 s allowed (note "Loop bench at ff with the extracted pump: 3770 CPU s
-against 2070"), so the extracted pump still costs the loop deck too much time.
+against the 2070 s allowed, so the PLL's benches take the extracted netlist with its
+parallel fingers merged into 207 transistor lines, every wiring capacitor kept (`make
+extracted`, note "Loop bench: the extracted pump's fingers nearly triple its CPU time").
 
 ## 7. Layout
 

@@ -112,6 +112,6 @@ listed below for widths of 0, 0.2 and 0.4 ns.
 | schematic after the mend | 0.970 | 0.963 | 0.943 | 1.009 | 1.028 | 1.053 |
 | extracted after the mend | 1.120 | 0.902 | 0.903 | 1.075 | 0.859 | 0.877 |
 
-The loop bench at ff with this drawing took 3770 CPU s against the 2070 s allowed, so
-the extracted pump still costs the loop deck too much time (note "Loop bench at ff with
-the extracted pump: 3770 CPU s against 2070").
+The loop bench at ff with this drawing took 3770 CPU s against the 2070 s allowed with
+Magic's netlist, so the PLL's benches take it with its parallel fingers merged (note
+"Loop bench: the extracted pump's fingers nearly triple its CPU time").
