@@ -284,3 +284,129 @@ figures.
        frac_spur_corners); causes found in the pump's lone DN charge, the
        replica and the retime skew with mismatch
 
+
+4. Findings on the corners and the drawn pump
+=============================================
+
+The loop at its three corners, the model and the drawn pump were read as
+netlists, plots and bench records, and a fresh clone's CI was run again. The
+cases below were worked with measured figures, and the changed plan was read
+once more by a reviewer of its own (R4-7 to R4-11).
+
+.. list-table:: Findings on the corners and the drawn pump
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - R4-1
+     - the spur budget left out the front end's nonlinearity; the model's
+       spur is -33.0 dBc at tt and -21.5 dBc in the worst mismatch sample,
+       with A/B skew up to 61 ps from minimum retime flops on a 320 ps clock
+       edge
+     - serious
+     - the spur budgeted on the cancellation residual (2.5 ps); one sharp
+       local clock for the retime pair, flops, detectors and pulse inverters
+       sized for matching, bus steps that cancel, replica sized for 0.5%
+     - pfdcp cancel_residual_ps and skew rows at every corner with five
+       samples; model spur rows
+     - no; listed as cancel_residual
+   * - R4-2
+     - with the extracted pump, lone pulses carry up to 37% more charge per
+       ps; the model's spur goes to -21.4 dBc and its phase step does not
+       settle
+     - serious
+     - a second inverter on each bus turns the dump PMOS off after the out
+       PMOS is on, wider pulse inverters, a standard-vt detector output stage,
+       a grounded track between the paths' pulse tracks; the extracted pump
+       enters every bench of the PLL's configuration
+     - lone-pulse charge curves of the extracted pump; model and loop
+       benches with the pump's layout key
+     - yes (extracted factors within 0.03 of the schematic, edges 51 to 88
+       ps at the bus gates); the replica loop still rings on the extracted
+       wiring, listed as pump_replica_ring; the residual rows are not built
+   * - R4-3
+     - Magic extracts every finger, so the loop deck holds 1079 devices
+       against the 850 of DR-8, and the loop bench stopped on its count
+     - moderate
+     - the deck is bounded by the loop bench's CPU time at ff, not by a count
+     - loop bench cpu_s, stretch row loop_cpu; CI time
+     - yes; the device count is printed and no longer gates
+   * - R4-4
+     - the drift bench at process fs needs vctl from 0.386 to 1.201 V; the
+       ring's supply sensitivity is 1.14%/% there
+     - serious
+     - supply rejection that holds for both device types; corners sf and fs
+       in the project's configuration
+     - drift, ring range and overlap, divider_seq at sf and fs
+     - no; listed as skewed_corners
+   * - R4-5
+     - the datasheet and the model's cold start with the whole logic were
+       missing from the pending list
+     - moderate
+     - both listed until built
+     - the pending list
+     - yes (datasheet, model_cold_start)
+   * - R4-6
+     - model_error_pct reads 0.4% to 144% for changes of a few ps, and the
+       model falls faster than the settling run by up to 70 ps over the
+       first ten cycles
+     - moderate
+     - the model's pump follows the transistors in the large-signal cycles;
+       the loop bench also prints the largest difference of the two phase
+       errors over the step
+     - loop bench model_error_pct and the printed deviation
+     - no; listed as model_large_signal
+   * - R4-7
+     - the parts of the residual budget summed to 4.12 ps against 2.5 ps
+     - serious
+     - the budget split as a coherent sum: skew 3 ps, UP/DN sigma 0.5% at
+       two, lone UP against lone DN 0.5%, 0.25 ps for bend and bus steps
+     - pfdcp residual and skew rows
+     - no; listed as cancel_residual
+   * - R4-8
+     - the skew bound read DN pulses only and left the pulse inverters out
+       (4.25 ps rms from them alone)
+     - serious
+     - DN skew less UP skew at the bus gates, at most 3 ps, sigma at most
+       1.2 ps shared by retime pair, flops and pulse inverters
+     - pfdcp skew row with samples at every corner
+     - no; listed as cancel_residual
+   * - R4-9
+     - bus voltages held equal in both states need identical out and dump
+       gates, which gave +63 to +93 ps of offset
+     - serious
+     - a path's UP and DN bus steps move equal and opposite charge, with the
+       offset before trim within 80 ps
+     - pfdcp residual rows and offset with samples, extracted pump
+     - offset rows yes (extracted pump); residual rows no, listed as
+       cancel_residual
+   * - R4-10
+     - the residual and skew were sampled at tt only, where edges are
+       fastest
+     - serious
+     - five samples at every corner, at the pump code the calibration picks
+       for 1.2 GHz
+     - pfdcp residual and skew rows
+     - no; listed as cancel_residual
+   * - R4-11
+     - a CPU bound on the ten-cycle run alone did not keep CI within 45
+       minutes
+     - moderate
+     - the loop bench at ff grows by at most 15% with the extracted pump;
+       size-only devices drawn with few fingers
+     - loop bench cpu_s at ff; CI time
+     - yes; the few fingers cut 52 of 464 lines, so the benches take the
+       extracted netlist with parallel fingers merged (207 lines)
+   * - R4 minor
+     - ten block benches carry no row; the model is one file in an import
+       circle; a lost reference shows only as lost_lock
+     - minor
+     - rows or make targets for the block benches; the model split by its
+       equations; a sticky lost-reference bit in STATUS
+     - configuration, model files, logic bench case
+     - no; listed as block_bench_rows, model_split and status_lost_reference
