@@ -26,14 +26,14 @@ xpdio  vbp     vbp     VDD     VDD  sky130_fd_pr__pfet_01v8      w=2 l=1 m=4    
 xcbp   vbp     VDD                  sky130_fd_pr__cap_mim_m3_1   w=22.4 l=22.4  $ 1 pF, holds vbp against gate kicks
 
 * ---------------------------------------------------------------- replica and DN bias
-xrup   rp1     vbp     VDD     VDD  sky130_fd_pr__pfet_01v8      w=2 l=1            ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as a cell source
-xrus   rp2     VSS     rp1     VDD  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15      ad=0.244 as=0.244 pd=2.26 ps=2.26  $ same as a select switch
-xruo   vrep    VSS     rp2     VDD  sky130_fd_pr__pfet_01v8      w=0.5 l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58  $ bus gate at 1/16 of its width
-xrun   vrep    VDD     rp2     VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15      ad=0.122 as=0.122 pd=1.42 ps=1.42  $ bus gate at 1/16 of its width
-xrdo   vrep    VDD     rn2     VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15      ad=0.122 as=0.122 pd=1.42 ps=1.42  $ bus gate at 1/16 of its width
-xrdp   vrep    VSS     rn2     VDD  sky130_fd_pr__pfet_01v8      w=0.5 l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58  $ bus gate at 1/16 of its width
-xrds   rn2     VDD     rn1     VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15      ad=0.122 as=0.122 pd=1.42 ps=1.42  $ same as a select switch
-xrdn   rn1     vbn     VSS     VSS  sky130_fd_pr__nfet_01v8      w=1 l=1            ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as a cell source
+xrup   rp1     vbp     VDD     VDD  sky130_fd_pr__pfet_01v8      w=2 l=1 m=4        ad=0.58 as=0.58 pd=4.58 ps=4.58  $ four cell sources, a quarter of one's mismatch against the cells
+xrus   rp2     VSS     rp1     VDD  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 m=4  ad=0.244 as=0.244 pd=2.26 ps=2.26  $ four select switches
+xruo   vrep    VSS     rp2     VDD  sky130_fd_pr__pfet_01v8      w=0.5 l=0.15 m=4   ad=0.145 as=0.145 pd=1.58 ps=1.58  $ bus gate at 4/16 of its width
+xrun   vrep    VDD     rp2     VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 m=4  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ bus gate at 4/16 of its width
+xrdo   vrep    VDD     rn2     VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 m=4  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ bus gate at 4/16 of its width
+xrdp   vrep    VSS     rn2     VDD  sky130_fd_pr__pfet_01v8      w=0.5 l=0.15 m=4   ad=0.145 as=0.145 pd=1.58 ps=1.58  $ bus gate at 4/16 of its width
+xrds   rn2     VDD     rn1     VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 m=4  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ four select switches
+xrdn   rn1     vbn     VSS     VSS  sky130_fd_pr__nfet_01v8      w=1 l=1 m=4        ad=0.29 as=0.29 pd=2.58 ps=2.58  $ four cell sources, a quarter of one's mismatch against the cells
 
 * error amplifier, vbn moves until vrep equals out
 xat    atail   vbp     VDD     VDD  sky130_fd_pr__pfet_01v8      w=2 l=1            ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one cell of tail current

@@ -30,10 +30,14 @@ per ps than the cells' current (note "Extracted pump: a stronger pulse drive alo
 the same stage, so that every pulse pin sees one load. Every pulse reaches the bus
 gates with edges of 51 to 88 ps (10 to 90%) through the extracted wiring at tt.
 
-The UP gates are mirrored from vbp, which the pump code DAC sets. A replica branch (one UP
-source, one DN source and copies of the switches in series) feeds an amplifier that
-moves vbn until the replica midpoint equals out, so the DN current equals the UP current
-at the present output voltage. No device is stacked above the UP source.
+The UP gates are mirrored from vbp, which the pump code DAC sets. A replica branch (four
+UP sources, four DN sources and copies of the switches in series, each drawn as four
+fingers) feeds an amplifier that moves vbn until the replica midpoint equals out, so the
+DN current equals the UP current at the present output voltage. The replica is four
+cells wide because its own mismatch against the 16 cells set most of a path's UP/DN
+mismatch, and with it the static offset of the mismatch samples (note "Extracted pump:
+the single-cell replica set the offset of the mismatch samples"). No device is stacked
+above the UP source.
 
 ## 2. Ports
 
