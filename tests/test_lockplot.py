@@ -69,6 +69,11 @@ def test_transistor_trace_gives_its_rising_edges(tmp_path):
         lockplot.output_edges(tmp_path, "loop", {"time": time_s}, 1.8)
 
 
+def test_title_names_the_run_folder_corner(tmp_path):
+    assert lockplot.run_corner(tmp_path / "loop" / "ss") == "ss"
+    assert lockplot.run_corner(tmp_path / "case") == "its corner"
+
+
 def test_plot_refuses_an_unknown_run(tmp_path):
     with pytest.raises(SystemExit, match="usage"):
         lockplot.main([str(tmp_path), str(tmp_path / "lock.png"), "ring"])

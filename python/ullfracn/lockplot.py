@@ -13,18 +13,26 @@ from .loop import JUDGE_CYCLES, REF_HZ, N_INT, F_FRAC, vcd_changes
 from .spiceraw import read_raw
 
 
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+
 # raw file, oscillator source and title of each run; the settling run's
 # oscillator is an event node, so its edges stand in the run's VCD
 RUNS = {
     "settle":     ("settle.raw", ("settle.vcd", "d_vco"),
                    "Settling run: transistor detectors, pump, bias and filter,\n"
-                   "behavioural oscillator and divider fitted at tt (loop bench), N.F = {word:.2f}"),
+                   "behavioural oscillator and divider fitted at {corner} (loop bench), N.F = {word:.2f}"),
     "transistor": ("transistor.raw", "v(xtop.vco)",
                    "Transistor run: whole transistor loop for ten reference cycles,\n"
-                   "tt (schematic, loop bench), N.F = {word:.2f}"),
+                   "{corner} (loop bench), N.F = {word:.2f}"),
     "loop":       ("loop.raw", "v(xtop.vco)",
-                   "Whole transistor loop, N.F = {word:.2f}, cancellation on, tt (schematic, loop_whole bench)"),
+                   "Whole transistor loop, N.F = {word:.2f}, cancellation on, {corner} (loop_whole bench)"),
 }
+
+
+def run_corner(run_folder):
+    """Corner of a signoff run folder, which is named after it."""
+    name = pathlib.Path(run_folder).resolve().name
+    return name if name in CORNERS else "its corner"
 
 
 def run_target(run_folder):
@@ -89,7 +97,8 @@ def plot(run_folder, output, run="settle", vdd=1.8):
     lower.plot(edges * 1e6, phase_ps, linewidth=0.8)
     lower.set_ylabel("output phase (ps)")
     lower.set_xlabel("time (us)")
-    upper.set_title(RUNS[run][2].format(word=target / REF_HZ), fontsize=8)
+    upper.set_title(RUNS[run][2].format(word=target / REF_HZ, corner=run_corner(run_folder)),
+                    fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
 
