@@ -23,51 +23,39 @@ the fractional phase.
 ## 1. Results
 
 Every figure below is from the schematic (hand-written SPICE with junction
-areas and estimated wire loads) or from the RTL, except the rows of the
-drawn pump, which come from its extracted layout. The pump's schematic, which
-the PLL's benches still simulate, has no wire estimate since it was drawn.
+areas and estimated wire loads) or from the RTL, except the drawn pump, which
+every bench that holds it simulates from its extracted layout (Magic's
+netlist with its parallel fingers merged, every wiring capacitor kept).
 Unless a row names another run, the figures come from the CI run of
-2026-12-21 on commit e99ac97 (`.ci/run` in a clean clone with an empty HOME,
-`signoff run` of signoff/ullfracn.toml and of signoff/pump.toml, 41
-minutes). Rows still unmet are listed with their reasons in
-`signoff/pending`, which CI prints.
+2026-12-21 on commit 98a42ee (`.ci/run` in a clean clone with an empty HOME,
+`signoff run` of signoff/ullfracn.toml and of signoff/pump.toml). Rows still
+unmet are listed with their reasons in `signoff/pending`, which CI prints.
 
 | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
 | Lowest frequency of the band range | ≤ 0.6 GHz | 0.372 | 0.277 | 0.524 | schematic, ring bench with real next stages |
 | Highest frequency of the band range | ≥ 1.2 GHz | 1.660 | 1.305 | 2.183 | schematic, ring bench |
 | Least overlap of adjacent bands | ≥ 10% (plan 70%) | 75.1% | 68.3% | 85.5% | schematic, ring bench |
-| Lock vctl of 0.6 GHz, band | 0.6 to 1.1 V (plan) | 0.843 V, 13 | 0.889 V, 20 | 0.850 V, 0 | schematic, ring bench |
-| Lock vctl of 1.2 GHz, band | 0.6 to 1.1 V (plan) | 0.913 V, 28 | 0.956 V, 31 | 0.839 V, 23 | schematic, ring bench |
 | vctl at the opposite corner of the supply and temperature box | 0.5 to 1.2 V (project row) | 0.712 to 1.005 V | 0.659 to 0.993 V | 0.706 to 1.029 V | schematic, drift bench |
-| Ring movement at a fixed band and vctl over that box | ≤ 7% (plan) | 4.7% | 5.8% | 6.5% | schematic, drift bench |
-| Loop bandwidth, worst of N.F 12.0, 18.3 and 24.0 | 1.2 to 2.8 MHz | 2.334 | 2.157 | 2.432 | model bench |
-| Peaking | ≤ 2 dB | 1.04 | 0.86 | 1.23 | model bench |
-| Relock after the N.F step, band held | ≤ 15 us | 3.68 | 4.64 | 2.88 | model bench |
-| Integrated jitter, 10 kHz to 25 MHz (estimate) | ≤ 12 ps | 7.44 | 7.57 | 6.90 | model bench noise budget |
-| Cancellation gain (estimate) | ≥ 6 dB | 12.56 | 10.81 | 14.58 | model bench noise budget |
-| Fractional spur, worst word, nominal devices | ≤ -35 dBc | **-33.0** | -38.6 | -42.9 | model bench; missed at tt |
-| Fractional spur, worst of 5 mismatch samples at tt | ≤ -35 dBc | **-21.5** (samples -30.4, -21.5, -33.0, -25.8, -28.3) | | | model bench with mismatch; missed |
-| Reference spur, integer mode | ≤ -35 dBc | -69.4 | -75.9 | -62.7 | schematic, pfdcp bench at each corner's ring gain |
-| Static phase offset before trim, worst of 8 samples | ≤ 80 ps | 38.1 ps | 73.6 ps | 63.3 ps | schematic, pfdcp bench with mismatch |
-| Static phase offset after trim, worst of 8 samples (stretch) | ≤ 20 ps | 14.4 ps | 3.9 ps | 5.1 ps | schematic, pfdcp bench with mismatch |
-| A/B skew, detectors to pumps, nominal devices (DN, UP) | ≤ 8 ps (plan) | 0.75, -0.00 ps | 1.29, -0.03 ps | 0.06, -0.00 ps | schematic, pfdcp bench |
-| Least reset overlap of the detectors | | 349 ps | 488 ps | 263 ps | schematic, pfdcp bench |
-| Frequency error, last 40 reference cycles, N.F 23.99 | ≤ 100 ppm | 0.39 ppm | 17.8 ppm | 0.53 ppm | schematic, loop bench settling run |
-| The same at N.F 12.37 | ≤ 100 ppm | 0.84 ppm | | | schematic, loop bench settling run, make loop NF=12.37, 2026-12-20 |
-| Divider intervals with the wrong count, ten cycles on transistors | 0 | 0 of 9 | 0 of 9 | 0 of 9 | schematic, loop bench transistor run |
-| Change of the C1 voltage over ten cycles, divider 1 ns ahead | below 0 | -3.40 mV | -6.26 mV | -3.36 mV | schematic, loop bench transistor run |
-| Supply power of the analog loop at 1.2 GHz | ≤ 40 mW | 4.63 mW | 3.33 mW | 5.51 mW | schematic, loop bench transistor run (logic not counted) |
-| Model against the settling run (peak, its time, settling) | ≤ 20% | 11.24% | **25.0%** | **57.14%** | model and loop bench settling run; missed |
-| Locked vctl, band (N.F 23.99) | 0.6 to 1.1 V (plan) | 0.914 V, 28 | 1.007 V, 31 | 0.836 V, 23 | loop bench settling run |
-| Least time from a sel edge to a detector pulse | ≥ 3 ns | 8.26 ns | 7.94 ns | 8.27 ns | loop bench, both runs |
-| Devices in the whole loop deck | < 850 | 810 | 810 | 810 | loop bench |
+| Loop bandwidth, worst of N.F 12.0, 18.3 and 24.0 | 1.2 to 2.8 MHz | 2.333 | 2.157 | 2.432 | model bench, extracted pump |
+| Peaking | ≤ 2 dB | 1.04 | 0.86 | 1.23 | model bench, extracted pump |
+| Relock after the N.F step, band held | ≤ 15 us | 4.00 | 4.64 | 2.88 | model bench, extracted pump |
+| Integrated jitter, 10 kHz to 25 MHz (estimate) | ≤ 12 ps | 6.21 | 6.32 | 5.55 | model bench noise budget, extracted pump |
+| Cancellation gain (estimate) | ≥ 6 dB | 14.17 | 12.15 | 16.27 | model bench noise budget, extracted pump |
+| Fractional spur, worst word, nominal devices | ≤ -35 dBc | **-34.56** | -42.81 | **-31.23** | model bench, extracted pump; missed at tt and ff |
+| Fractional spur, worst of 5 mismatch samples at tt | ≤ -35 dBc | **-27.49** (samples -27.49, -28.78, -32.40, -29.32, -35.18) | | | model bench with mismatch, extracted pump; missed |
+| Reference spur, integer mode | ≤ -35 dBc | -84.47 | -87.72 | -68.45 | pfdcp bench at each corner's ring gain, extracted pump |
+| Static phase offset before trim, worst of 8 samples | ≤ 80 ps | 36.17 ps | 58.64 ps | 53.99 ps | pfdcp bench with mismatch, extracted pump |
+| Static phase offset after trim, worst of 8 samples (stretch) | ≤ 20 ps | 7.99 ps | 6.24 ps | 5.50 ps | pfdcp bench with mismatch, extracted pump |
+| A/B skew, detectors to pumps, nominal devices (DN, UP) | ≤ 8 ps (plan) | 0.87, 0.20 ps | 1.46, 0.22 ps | 0.27, 0.16 ps | pfdcp bench, extracted pump |
+| Least reset overlap of the detectors | | 431 ps | 590 ps | 332 ps | pfdcp bench, extracted pump |
+@LOOP_ROWS@
 | Divider intervals miscounted, steps across the range boundary, around the top, 11 and 26 | 0 (project row) | 0 | 0 | 0 | schematic, divider_seq bench at the ring's top of each corner |
 | Logic bench failures, cases | 0, ≥ 4 | 0, 29 | | | RTL in Icarus, logic bench on the ring bench's fits at tt, ss and ff |
 | Unknown output bits after reset | 0 | 0 | | | RTL in Icarus, logic bench reset test |
-| UP/DN mismatch of the drawn pump over 0.6 to 1.1 V, all cells on A, then on B | ≤ 2% | 0.116% | 0.100% | 0.129% | extracted layout, pump bench of signoff/pump.toml |
-| Area of the drawn pump, with its tap rings | | 15462 µm² | | | extracted layout, signoff/pump.toml |
-| Wiring capacitance of bus A less bus B, UP and DN | | -0.010, -0.054 fF (of 31.6 and 31.0 fF) | | | extracted layout, pump bench |
+| UP/DN mismatch of the drawn pump over 0.6 to 1.1 V, all cells on A, then on B | ≤ 2% | 0.116% | 0.091% | 0.129% | extracted layout, pump bench of signoff/pump.toml |
+| Area of the drawn pump, with its tap rings | | 17878 µm² | | | extracted layout, signoff/pump.toml |
+| Wiring capacitance of bus A less bus B, UP and DN | | -0.0004, 0.052 fF (of 32.5 and 31.8 fF) | | | extracted layout, pump bench |
 
 The figures of the model bench come from the ring's Verilog-A fit per band,
 the verilated divider and datapath, behavioural detectors and pump built
@@ -123,19 +111,40 @@ The split pump is the drawn block. `make layout` runs its klayout.db script
 `doc/plots/cp_layout.png`. Its own configuration, signoff/pump.toml, checks
 it with KLayout's deck and Magic's rules, matches it against cells/cp.spice
 with Netgen, extracts its wiring capacitance and runs the pump bench on the
-extracted netlist at tt, ss and ff; it ends SIGNOFF PASS. A planted layout
-fault (one cell's path A UP switch drawn onto the DN bus) is caught by LVS.
-The pump's estimated wire loads are gone from its schematic, since the
-extraction takes their place, but the PLL's configuration does not take the
-extracted pump yet, so its benches still simulate the pump's schematic. With
-the extracted pump the pfdcp bench's offset, reference spur and A/B skew
-moved little once the pulse inverters stood beside the bus gates and the A
-and B pulse wiring was made equal (doc/notes/cp-extracted-pulse-wiring.md,
-and the pump's block page for every corner). Its lone pulses, however, carry
-up to 37% more charge per ps at short widths, which took the model's
-fractional spur to -21.4 dBc, and its fingers take the loop deck over its
-device budget (doc/notes/cp-extracted-lone-pulse.md). That step is listed on
-`signoff/pending`.
+extracted netlist at tt, ss and ff. It ends SIGNOFF PASS, and a planted
+layout fault (one cell's path A UP switch drawn onto the DN bus) is caught
+by LVS.
+
+Every bench of the PLL's configuration that holds the pump simulates it
+extracted. `make extracted` takes Magic's netlist through `signoff extract`
+and merges the parallel fingers of each device into one device with their
+count as `m` and as the kit's mismatch multiplier, every wiring capacitor
+kept, because the fingers alone nearly tripled the loop bench's CPU time
+(doc/notes/loop-cpu-extracted-pump.md). Two changes made the drawn pump fit
+for the loop. Each bus's dump PMOS is now turned off by a second inverter
+after its out PMOS is on, and the detector's output stage and the pulse
+inverters were widened, so every pulse reaches the bus gates with 51 to 88 ps
+edges and the lone pulses of the extracted pump carry within 0.03 of the
+schematic's charge per ps (doc/notes/cp-extracted-lone-pulse.md). The
+replica branch is four cells wide, because its own mismatch set the offset
+of the mismatch samples once the pump was extracted
+(doc/notes/cp-replica-offset-samples.md). The figures of the pfdcp bench
+with nominal devices moved as listed below against the schematic of the same
+pump (signoff sim of 2026-12-21, pfdcp at each corner, `--schematic` for the
+schematic column).
+
+| Figure, nominal devices | tt extracted | tt schematic | ss extracted | ss schematic | ff extracted | ff schematic |
+|---|---|---|---|---|---|---|
+| Static offset before trim | 0.98 ps | 2.01 ps | 17.58 ps | 16.25 ps | 24.90 ps | 31.00 ps |
+| Reference spur | -84.47 dBc | -69.17 dBc | -87.72 dBc | -75.11 dBc | -68.45 dBc | -62.11 dBc |
+| A/B skew, DN | 0.87 ps | 0.69 ps | 1.46 ps | 1.23 ps | 0.27 ps | 0.14 ps |
+| Least reset overlap | 431 ps | 410 ps | 590 ps | 563 ps | 332 ps | 314 ps |
+
+The schematic columns were run before the replica was widened, and with that
+change the extracted pump's nominal offset moved by under 0.3 ps and its
+reference spur by about 1 dB. On the extracted wiring
+the replica loop still rings at half the reference rate when the pump drives
+the loop filter (listed as pump_replica_ring).
 
 ## 2. Quick start
 

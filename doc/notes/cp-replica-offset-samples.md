@@ -35,3 +35,21 @@ signoff/pump.toml still ended SIGNOFF PASS with the same area (17878 um²) and
 mismatch (0.116, 0.091 and 0.129% at tt, ss and ff). The plan's budget, a path's
 UP/DN standard deviation of at most 0.5%, is not yet shown, and the replica loop's
 ring on the extracted wiring was not run again with the wider replica.
+
+## Effect on the model's rows
+
+In the CI run of 2026-12-21 on commit 98a42ee the wider replica moved the model
+bench's rows as listed below, against the signoff run of commit c075cd3 with the
+single-cell replica (both with the extracted pump, nominal devices unless said).
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---:|---:|---:|---:|---:|---:|
+| Fractional spur (dBc) | -35.69 | -34.56 | -42.07 | -42.81 | -37.71 | -31.23 |
+| Integrated jitter (ps, estimate) | 7.71 | 6.21 | 7.83 | 6.32 | 7.11 | 5.55 |
+| Cancellation gain (dB, estimate) | 12.26 | 14.17 | 10.50 | 12.15 | 14.30 | 16.27 |
+| Worst of five mismatch samples at tt (dBc) | -26.20 | -27.49 | | | | |
+
+The jitter falls because the replica's DN source, whose flicker reaches all 16
+cells, is now four devices wide. The spur at ff rose by 6.5 dB, and that move is
+not traced yet. The replica loop's ring on the extracted wiring is the first
+suspect, since the four-cell replica changes that loop's gain.
