@@ -62,16 +62,15 @@ the verilated divider and datapath, behavioural detectors and pump built
 from the pfdcp bench's block figures at pump code 16 (scaled to each
 calibrated code, doc/notes/model-pump-scaling.md) and the filter's netlist;
 jitter and cancellation are noise-budget estimates. The fractional spur is
-the one row of the model that is missed. Its causes lie in the circuits:
-the pump's lone DN pulses carry about 4% less charge per ps than its lone UP
-pulses, the replica adds up to 8% of UP/DN mismatch in the samples, and the
-retime pair and detectors give up to 46 ps of A/B skew with mismatch against
-the plan's 8 ps (doc/notes/model-frac-spur-tt.md). The model's agreement
-with the settling run is missed at ss on the time of the peak, because the
-loop's overshoot holds within a few ps of its peak over several reference
-cycles, and at ff on the time to settle within 10% of the first error (0.12
-against 0.28 us), which the loop's tail crosses only just
-(doc/notes/model-agreement.md).
+the one row of the model that is missed, at tt and ff with nominal devices
+and in the mismatch samples. Its causes found so far lie in the circuits:
+the A/B skew of the retime pair and the detectors with mismatch (up to 46 ps
+against the plan's 3 ps), the replica's UP/DN mismatch, and a move of 6.5 dB
+at ff when the replica was widened that is not traced yet
+(doc/notes/model-frac-spur-tt.md, doc/notes/cp-replica-offset-samples.md).
+The model's agreement with the settling run is missed at ss on the time of
+the peak, because the loop's overshoot holds within a few ps of its peak
+over several reference cycles (doc/notes/model-agreement.md).
 
 The loop bench makes the two runs that the specification allows where the
 whole transistor loop would take over 30 minutes a corner:
@@ -163,7 +162,11 @@ Both were run on 2026-12-21 in a fresh clone of commit 8735609 with an empty
 HOME, and both exited 0. `make loop` took 20 minutes (2095 CPU s at a load of
 about 4), printed lock_ppm 0.394 with no miscounted divider interval, 4.63 mW
 and a model error of 11.24% (schematic, loop bench at tt), and wrote
-`doc/plots/lock_tt.png`. `make test` passed 604 tests in 52 s.
+`doc/plots/lock_tt.png`. `make test` passed 604 tests in 52 s. That commit
+still simulated the pump's schematic. Since the extracted pump entered,
+`make loop` also draws and extracts the pump first (`make extracted`), and it
+was not run again from a fresh clone. The loop bench itself ran at tt in the
+CI run of commit 98a42ee.
 
 `make signoff` runs the whole sign-off of both configurations, as CI does (`.ci/run`).
 
