@@ -184,6 +184,16 @@ ff on this drawing.
 | Least reset overlap (ps) | 410 | 431 | 590 | 332 |
 | Trim step (ps) | 6.85 | 6.03 | 7.13 | 6.27 |
 
+These figures are of the drawing with the single-cell replica. With the replica four
+cells wide, the CI run of 2026-12-21 on commit 98a42ee gave an extracted offset of
+0.98, 17.58 and 24.90 ps at tt, ss and ff with nominal devices, a reference spur of
+-84.47, -87.72 and -68.45 dBc, and a worst offset of the eight mismatch samples of
+36.17, 58.64 and 53.99 ps (7.99, 6.24 and 5.50 ps after trim). The pump
+configuration's figures above did not move with that change (area 17878 um², mismatch
+0.116, 0.091 and 0.129%). The schematic at ss and ff, before the replica was widened,
+gave an offset of 16.25 and 31.00 ps, a reference spur of -75.11 and -62.11 dBc and a
+DN skew of 1.23 and 0.14 ps (`signoff sim ... pfdcp --schematic`, 2026-12-21).
+
 Lone pulses of the extracted pump carry 1.033, 1.017 and 0.997 of the cells' current
 per ps at 0, 0.21 and 0.42 ns (UP) and 0.990, 0.967 and 0.978 (DN), against 1.008,
 0.994 and 0.990 and 0.999, 0.965 and 0.981 on the schematic
