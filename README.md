@@ -49,7 +49,15 @@ unmet are listed with their reasons in `signoff/pending`, which CI prints.
 | Static phase offset after trim, worst of 8 samples (stretch) | ≤ 20 ps | 7.99 ps | 6.24 ps | 5.50 ps | pfdcp bench with mismatch, extracted pump |
 | A/B skew, detectors to pumps, nominal devices (DN, UP) | ≤ 8 ps (plan) | 0.87, 0.20 ps | 1.46, 0.22 ps | 0.27, 0.16 ps | pfdcp bench, extracted pump |
 | Least reset overlap of the detectors | | 431 ps | 590 ps | 332 ps | pfdcp bench, extracted pump |
-@LOOP_ROWS@
+| Frequency error, last 40 reference cycles, N.F 23.99 | ≤ 100 ppm | 3.94 ppm | 28.07 ppm | 2.10 ppm | loop bench settling run, extracted pump |
+| Divider intervals with the wrong count, ten cycles on transistors | 0 | 0 of 9 | 0 of 9 | 0 of 9 | loop bench transistor run, extracted pump |
+| Change of the C1 voltage over ten cycles, divider 1 ns ahead | below 0 | -3.44 mV | -6.21 mV | -3.26 mV | loop bench transistor run, extracted pump |
+| Supply power of the analog loop at 1.2 GHz | ≤ 40 mW | 4.69 mW | 3.40 mW | 5.53 mW | loop bench transistor run, extracted pump (logic not counted) |
+| Model against the settling run (peak, its time, settling) | ≤ 20% | **285.71%** | 19.05% | **177.78%** | model and loop bench settling run, extracted pump; missed |
+| Locked vctl, band (N.F 23.99) | 0.6 to 1.1 V (plan) | 0.915 V, 28 | 1.007 V, 31 | 0.837 V, 23 | loop bench settling run, extracted pump |
+| Least time from a sel edge to a detector pulse | ≥ 3 ns | 8.19 ns | 7.86 ns | 8.19 ns | loop bench, both runs |
+| CPU time of the loop bench (stretch row at ff) | ≤ 2070 s at ff | 2031 s | 1814 s | **2329 s** | loop bench, on CI's loaded host |
+| Devices in the whole loop deck, extracted pump with merged fingers | | 814 | 814 | 814 | loop bench |
 | Divider intervals miscounted, steps across the range boundary, around the top, 11 and 26 | 0 (project row) | 0 | 0 | 0 | schematic, divider_seq bench at the ring's top of each corner |
 | Logic bench failures, cases | 0, ≥ 4 | 0, 29 | | | RTL in Icarus, logic bench on the ring bench's fits at tt, ss and ff |
 | Unknown output bits after reset | 0 | 0 | | | RTL in Icarus, logic bench reset test |
@@ -68,9 +76,13 @@ the A/B skew of the retime pair and the detectors with mismatch (up to 46 ps
 against the plan's 3 ps), the replica's UP/DN mismatch, and a move of 6.5 dB
 at ff when the replica was widened that is not traced yet
 (doc/notes/model-frac-spur-tt.md, doc/notes/cp-replica-offset-samples.md).
-The model's agreement with the settling run is missed at ss on the time of
-the peak, because the loop's overshoot holds within a few ps of its peak
-over several reference cycles (doc/notes/model-agreement.md).
+The model's agreement with the settling run is missed at tt and ff, where the
+model's phase step settles in 1.08 and 0.54 us against the loop's 0.48 and
+0.14 us. It read 14.38% at tt with the single-cell replica (signoff run of
+commit c075cd3), and the move with the wider replica is not traced yet. The
+model's pump follows lone-pulse charge curves taken with the extracted pump
+driving the loop filter, where its replica loop rings (pump_replica_ring), and
+that is the first suspect (doc/notes/model-agreement.md).
 
 The loop bench makes the two runs that the specification allows where the
 whole transistor loop would take over 30 minutes a corner:
