@@ -114,3 +114,17 @@ The CI run of 2026-12-21 on commit e99ac97, whose pump has pulse inverters twice
 | ff | -108.5, -100.9 | 0.26, 0.32 | 0.28, 0.12 | 57.14 |
 
 At ff the model's settling time is its first entry into the 10% band (0.12 us), while the settling run's overshoot leaves the band again and its settling time is the end of that overshoot (0.28 us). That is the jump of the settling term that the analysis describes, and the row stays missed at ss and ff.
+
+## With the extracted pump
+
+With the extracted pump in the loop the row read 14.38, 25.00 and 23.53% at tt,
+ss and ff (signoff run of 2026-12-21 on commit c075cd3, single-cell replica)
+and 285.71, 19.05 and 177.78% once the replica was four cells wide (CI run of
+2026-12-21 on commit 98a42ee). In the second run the model settles within 10%
+of its first error in 1.08 us at tt and 0.54 us at ff, against the loop's 0.48
+and 0.14 us, while the peaks agree within 13 ps. The model's pump follows the
+lone-pulse charge curves of a deck in which the extracted pump drives the loop
+filter, and there its replica loop rings at half the reference rate (note
+"Extracted pump: the replica loop rings at half the reference rate"), so those
+curves are the first suspect. The cause is not traced and no attempt was made
+in this run.
