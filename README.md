@@ -28,7 +28,8 @@ every bench that holds it simulates from its extracted layout (Magic's
 netlist with its parallel fingers merged, every wiring capacitor kept).
 Unless a row names another run, the figures come from the CI run of
 2026-12-21 on commit 98a42ee (`.ci/run` in a clean clone with an empty HOME,
-`signoff run` of signoff/ullfracn.toml and of signoff/pump.toml). Rows still
+`signoff run` of signoff/ullfracn.toml and of signoff/pump.toml, 61
+minutes, SIGNOFF OPEN and SIGNOFF PASS). Rows still
 unmet are listed with their reasons in `signoff/pending`, which CI prints.
 
 | Figure | Limit | tt | ss | ff | Source and run |
