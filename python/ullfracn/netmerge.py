@@ -19,23 +19,20 @@ AREAS = ("ad", "pd", "as", "ps")
 
 def transistor(fields):
     """(nets, model, parameters) of a kit MOSFET instance line, else None."""
-    positional = [field for field in fields[1:] if "=" not in field]
-    if len(positional) != 5 or not positional[4].startswith(KIT_PREFIX) or "fet" not in positional[4]:
+    if len(fields) < 6 or not fields[5].startswith(KIT_PREFIX) or "fet" not in fields[5]:
         return None
     parameters = {}
-    for field in fields[1 + len(positional):]:
+    for field in fields[6:]:
         key, equals, value = field.partition("=")
         if not equals or not value:
             raise ValueError(f"garbled parameter {field!r} in: {' '.join(fields)}")
         parameters[key.lower()] = value
-    if "=" in "".join(fields[1:1 + len(positional)]):
-        raise ValueError(f"parameters before the nets in: {' '.join(fields)}")
     missing = [key for key in ("w", "l", *AREAS) if key not in parameters]
     if missing:
         raise ValueError(f"{fields[0]} has no {', '.join(missing)}")
     if set(parameters) - {"w", "l", *AREAS}:
         raise ValueError(f"{fields[0]} has parameters other than w, l and areas")
-    return positional[:4], positional[4], parameters
+    return fields[1:5], fields[5], parameters
 
 
 def merge(text):
