@@ -65,7 +65,7 @@ class Bench:
         self.model_fails = model_fails
         self.margins = dict(zip(("xcore.", "xtop.xcore."), margins))
         self.model_started = self.transistor_started = self.transistor_done = None
-        self.settle_done = None
+        self.settle_done = self.pump_started = None
         for name, value in (("held_run", self.held_run), ("held_point", self.held_point),
                             ("open_loop", self.open_loop),
                             ("first_edge", lambda *args: 20e-9),
@@ -79,6 +79,7 @@ class Bench:
             monkeypatch.setattr(loop, name, value)
         monkeypatch.setattr(loop.build, "build_datapath", lambda *args, **kwargs: None)
         monkeypatch.setattr(loop.ringtune, "simulate", self.ring)
+        monkeypatch.setattr(loop.model, "loop_pump", self.loop_pump)
         monkeypatch.setattr(loop.model, "compare_with_loop", self.compare)
 
     def busy(self):
@@ -133,9 +134,16 @@ class Bench:
         self.transistor_done = time.time()
         return {}, 15e-9
 
+    def loop_pump(self, folder, header, netlist, vdd, vctl, pump_code):
+        self.pump_started = time.time()
+        self.busy()
+        time.sleep(0.05)
+        return "context", {"pump_code": pump_code}
+
     def compare(self, folder, header, netlist, vdd, law_v, law_hz, vctl, settle, ratio, pump_code,
-                band):
+                band, prepared=None):
         self.model_started = time.time()
+        assert prepared == ("context", {"pump_code": pump_code})
         self.busy()
         if self.model_fails:
             raise RuntimeError("model run failed")
@@ -161,7 +169,9 @@ def test_settling_run_goes_beside_the_transistor_run_and_the_model_follows(monke
     assert printed["band"] == 10
     assert bench.transistor_started < bench.settle_done
     assert bench.model_started > max(bench.transistor_done, bench.settle_done)
-    assert bench.most == loop.WORKERS
+    # the model's pump figures run beside the settling and transistor runs
+    assert bench.pump_started < bench.settle_done
+    assert bench.most == loop.WORKERS + 1
 
 
 def test_divider_fit_comes_from_the_held_run_at_085_v(monkeypatch, tmp_path, capsys):

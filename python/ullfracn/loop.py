@@ -11,11 +11,11 @@
 #                  lock vctl of the deck's tuning law with the divider 1 ns
 #                  ahead, as the settling run starts; it gives the divider
 #                  counts, the sign of the correction and power_mw.
-# sel_margin_ns is the least of the two. The two runs go side by side, and
-# the model, run from the settling run's start, follows them; model_error_pct
-# compares the two step responses (--no-model leaves it out). --whole runs
-# the whole deck for 2.5 us instead (make loop-whole). Independent runs go
-# two at a time.
+# sel_margin_ns is the least of the two. The two runs go side by side, with
+# the model's pump figures beside them, and the model, run from the settling
+# run's start, follows; model_error_pct compares the two step responses
+# (--no-model leaves it out). --whole runs the whole deck for 2.5 us instead
+# (make loop-whole). Independent runs go two at a time.
 #
 # The logic is in the shared state from the first cycle: the co-simulated
 # datapath runs with cancellation on from reset, as after release, and the
@@ -167,6 +167,7 @@ def deck(header, netlist, vdd, ref_start, stop, saves, raw, loop, div_node, ics,
     run_text = f""".control
 set num_threads=1
 option method=trap
+{ngspice.SOLVER}
 save {' '.join(saves)}
 tran {step:.4g} {stop:.6g} 0 {most or step:.4g}
 {after_text}write {raw}
@@ -525,7 +526,7 @@ def transistor_run(folder, header, netlist, vdd, band, vctl):
                 control=False)
     with ngspice.Session(folder, "transistor", text, ngspice.Session.PAUSED) as session:
         session.command(["set noaskquit", "set num_threads=1", "option method=trap",
-                         f"save {' '.join(WHOLE_SAVES)}", f"stop when time > {RESET_S:.6g}",
+                         ngspice.SOLVER, f"save {' '.join(WHOLE_SAVES)}", f"stop when time > {RESET_S:.6g}",
                          f"tran {step:.4g} {bound:.6g} 0 {step:.4g}"])
 
         # on to the first divider edge after the reset
@@ -716,9 +717,14 @@ def closed_loop(pool, options, folder, header, netlist, vdd):
         print(f"power_mw = {power * 1e3:.3f}")
         edges, margin = sel_margin(wave, "xtop.xcore.", ref_start, vdd)
     else:
-        # The settling and transistor runs go side by side, and the model
-        # starts once the settling run is in, beside the longer transistor
-        # run. For that overlap the bench runs up to three ngspice processes.
+        # The settling and transistor runs go side by side. The model's pump
+        # figures and lone-pulse curves need only the preset, so they run
+        # beside both, and the model starts once the settling run is in. The
+        # bench runs up to three ngspice processes at a time.
+        if not options.no_model:
+            comparing = ThreadPoolExecutor(max_workers=1)
+            prepared = comparing.submit(stages.timed("model's pump", model.loop_pump),
+                                        folder / "model", header, netlist, vdd, vctl, PUMP_CODE)
         settling = pool.submit(stages.timed("settling runs", settling_run), folder, header,
                                netlist, vdd, band, law_v, law_hz, vctl, fit)
         checking = pool.submit(stages.timed("transistor run", transistor_run), folder, header,
@@ -732,10 +738,11 @@ def closed_loop(pool, options, folder, header, netlist, vdd):
 
         # the model from the settling run's start
         if not options.no_model:
-            comparing = ThreadPoolExecutor(max_workers=1)
-            agreement = comparing.submit(stages.timed("model comparison", model.compare_with_loop),
-                                         folder / "model", header, netlist, vdd, law_v, law_hz,
-                                         vctl, settle, TARGET_HZ / REF_HZ, PUMP_CODE, band)
+            def compare():
+                return model.compare_with_loop(folder / "model", header, netlist, vdd, law_v,
+                                               law_hz, vctl, settle, TARGET_HZ / REF_HZ,
+                                               PUMP_CODE, band, prepared=prepared.result())
+            agreement = comparing.submit(stages.timed("model comparison", compare))
 
         wave, ref_start = checking.result()
         stages.done("settling, transistor runs")

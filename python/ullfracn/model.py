@@ -701,10 +701,11 @@ class Model:
 
     The ring's search points and tuning curves are simulated once and serve
     every word, the model's fits and the loop gain alike. The detectors and
-    pump are simulated once, at PUMP_REFERENCE."""
+    pump are simulated once, at PUMP_REFERENCE, pump_threads runs at a time."""
 
-    def __init__(self, folder, header, netlist, vdd):
+    def __init__(self, folder, header, netlist, vdd, pump_threads=1):
         self.folder = pathlib.Path(folder)
+        self.pump_threads = pump_threads
         self.folder.mkdir(parents=True, exist_ok=True)
         self.header, self.netlist, self.vdd = header, netlist, vdd
         self.search = {}
@@ -802,7 +803,7 @@ class Model:
             self.reference = pfdcp.block_figures(self.folder / f"pump{PUMP_REFERENCE:02d}",
                                                  self.header, self.netlist, self.vdd,
                                                  pump_code=PUMP_REFERENCE, offset=False,
-                                                 threads=1)
+                                                 threads=self.pump_threads)
         return scaled_pump(self.reference, code)
 
     def calibrated(self, ratio):
@@ -1029,8 +1030,19 @@ def pump_into_filter(folder, header, netlist, vdd, vctl, pump_code, widths=LONE_
     return lone_pulse_curves(phases, charges, up, down)
 
 
+def loop_pump(folder, header, netlist, vdd, vctl, pump_code):
+    """The comparison's model and pump figures: the block figures at
+    pump_code, and the UP and DN curves of lone pulses into the loop filter
+    from vctl. Neither needs the settling run, so the loop bench runs them
+    beside it."""
+    context = Model(folder, header, netlist, vdd)
+    figures = {**context.pump(pump_code),
+               **pump_into_filter(context.folder / "lone", header, netlist, vdd, vctl, pump_code)}
+    return context, figures
+
+
 def compare_with_loop(folder, header, netlist, vdd, law_v, law_hz, vctl, settle, ratio,
-                      pump_code, band):
+                      pump_code, band, prepared=None):
     """model_error_pct of the model against the loop bench's settling run.
 
     The model starts as the settling run does (its vctl preset, its word,
@@ -1038,7 +1050,9 @@ def compare_with_loop(folder, header, netlist, vdd, law_v, law_hz, vctl, settle,
     output phase shows at its first reference edge, and with the oscillator
     fitted to the settling run's own tuning table. Its lone pulses follow
     the UP and DN charge curves into the loop filter from the preset, since
-    the first cycles of the step are DN pulses of about 1 ns."""
+    the first cycles of the step are DN pulses of about 1 ns. prepared is
+    what loop_pump returned for the same folder, vctl and pump code, or
+    None to run it here."""
     from .edges import rising_edges
 
     ref_edges = rising_edges(settle["time"], settle["v(ref)"], vdd / 2)
@@ -1047,11 +1061,9 @@ def compare_with_loop(folder, header, netlist, vdd, law_v, law_hz, vctl, settle,
     loop = step_response(loop_times, loop_error)
     lead = loop["first_s"]
 
-    context = Model(folder, header, netlist, vdd)
+    context, figures = prepared or loop_pump(folder, header, netlist, vdd, vctl, pump_code)
     fit = window_fit(law_v, law_hz, band, window=comparison_window(vctl))
     stop = float(settle["time"][-1])
-    figures = {**context.pump(pump_code),
-               **pump_into_filter(context.folder / "lone", header, netlist, vdd, vctl, pump_code)}
     wave = context.run("loop_start", fit, figures, [(0.0, ratio)], stop, lead=lead, vctl=vctl)
     model_times, model_error = reference_phase_error(reference_edges(fit, ratio, lead, stop),
                                                      wave_edges(wave), ratio)
@@ -1237,8 +1249,10 @@ def main(argv=None):
                              else ["small", "spur", "relock", "step"])
     failures = []
 
+    # The pump's charge and static runs go side by side, beside the ring's
+    # search and tuning, so that the bench's wall time is the ring's.
     stages = Stages()
-    context = Model(folder / "model", header, netlist, vdd)
+    context = Model(folder / "model", header, netlist, vdd, pump_threads=2)
     stages.mark("build")
 
     # every band the parts use, searched and tuned in as few decks as

@@ -556,6 +556,7 @@ vdd   VDD 0 {vdd}
     lines.append(f"""
 .control
 set num_threads=1
+{ngspice.SOLVER}
 save i(vhold)
 dc vstate 0 {len(states) - 1} 1
 write {raw}
@@ -609,6 +610,7 @@ cwref ref 0 8f
 .control
 set num_threads=1
 option method=trap
+{ngspice.SOLVER}
 save time v(vco) v(div_a) v(div_b) v(dn_a) v(dn_b) v(xcp.dnb_a) v(xcp.dnb_b)
 +    v(up_a) v(up_b) v(xcp.upb_a) v(xcp.upb_b)
 tran 1p {SKEW_STOP_S:.6e} 0 {SKEW_STEP_S:.3g}
