@@ -697,3 +697,21 @@ def test_lone_pulse_deck_reads_the_sense_current(tmp_path):
     assert "save i(vsense)" in text and "write lone.raw" in text
     assert ".ic v(cpf)=0.91560 v(vctl)=0.91560 v(xflt.nz)=0.91560" in text
     assert text.count("sky130_fd_sc_hd__inv_4") == 3
+
+
+def test_ring_run_splits_into_two_decks_and_keeps_point_order():
+    decks = []
+
+    class Split(FakeModel):
+        def ring_deck(self, points, name):
+            decks.append((name, list(points)))
+            return np.array([1e9 * band + 1e6 * volts for band, volts in points])
+
+    context = Split(bent_bank)
+    points = [(3, 0.5), (3, 0.7), (9, 0.5), (9, 0.7), (12, 1.2)]
+    hz = model.Model.ring_run(context, points, "tune1")
+    assert sorted(decks) == [("tune1a", points[:3]), ("tune1b", points[3:])]
+    assert hz == pytest.approx([1e9 * band + 1e6 * volts for band, volts in points])
+    decks.clear()
+    model.Model.ring_run(context, points[:3], "coarse")
+    assert decks == [("coarse", points[:3])]

@@ -17,7 +17,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
 
-from . import budget, build, calibration, loopgain, ngspice, pfdcp, ringtune
+from . import budget, build, calibration, loopgain, ngspice, pfdcp, ringtune, runcache
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 
@@ -32,6 +32,7 @@ CELLS          = 16
 TABLE_ENTRY    = 16                         # pump-table reset value
 CAL_CYCLES     = 1024
 CAL_VCTL       = (0.5, 0.85, 1.2)
+RING_SPLIT     = 4                          # ring points from which a run takes two decks
 
 STEP_S         = 200e-12                    # largest time step of a model run
 PACE_S         = 5e-12                      # largest step in the lone part of a detector pulse
@@ -718,9 +719,28 @@ class Model:
 
     # ring
     def ring_run(self, points, name):
-        frequencies, _ = ringtune.simulate(self.header, self.netlist, self.folder / "tune",
-                                           points, name=name)
-        return frequencies
+        """Ring frequencies at (band, vctl) points, in two decks side by side
+        from RING_SPLIT points on."""
+        points = list(points)
+        if len(points) < RING_SPLIT:
+            parts = [(points, name)]
+        else:
+            middle = (len(points) + 1) // 2
+            parts = [(points[:middle], f"{name}a"), (points[middle:], f"{name}b")]
+        with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+            jobs = [pool.submit(self.ring_deck, part, part_name) for part, part_name in parts]
+            return np.concatenate([job.result() for job in jobs])
+
+    def ring_deck(self, points, name):
+        """One ring deck, or what an earlier run of the same deck wrote."""
+        def simulate():
+            frequencies, _ = ringtune.simulate(self.header, self.netlist, self.folder / "tune",
+                                               points, name=name)
+            return {"hz": frequencies}
+        deck = ringtune.deck(self.header, self.netlist, points,
+                             ringtune.supply_volts(self.header), name)
+        return runcache.reuse_run("ring", self.header, self.netlist, [deck],
+                                  [ringtune.__file__, ngspice.__file__], simulate)["hz"]
 
     def search_for(self, targets_hz):
         """Simulate the search points that both band rules need for the targets."""

@@ -10,15 +10,15 @@ import subprocess
 
 from .spiceraw import read_raw
 
-# Linear solver of the loop decks and of the pump's skew and static decks.
-# KLU solves the same equations as ngspice's default Sparse solver: over
-# 12 ns of the loop's whole deck at tt the output edges of the two agreed
-# within 1e-5 ps and KLU took 76% of the CPU time, the skew deck took 85%
-# and the static deck 79% with the same currents to 3e-16 A (ngspice 45,
-# 2026-12-21). The other decks keep Sparse: the pump's charge session
-# stopped at its first step with KLU (timestep too small at the trim code's
-# source), the settling and lone-pulse decks gain 3 to 5%, and KLU breaks
-# .noise.
+# Linear solver of the loop, ring, ring-kick and pump skew and static decks.
+# KLU solves the same equations as ngspice's default Sparse solver. With it
+# (ngspice 45, 2026-12-21), 12 ns of the loop's whole deck at tt gave output
+# edges within 1e-5 ps in 76% of the CPU time, a tuning deck of the model
+# gave ring frequencies within 0.2 ppm in 58%, the ring-kick deck 75%, the
+# skew deck 85% and the static deck 79% with the same currents to 3e-16 A.
+# The other decks keep Sparse: the pump's charge session stopped at its
+# first step with KLU (timestep too small at the trim code's source), the
+# settling and lone-pulse decks gain 3 to 5%, and KLU breaks .noise.
 SOLVER = "option klu"
 
 

@@ -14,7 +14,7 @@ import numpy as np
 
 from . import datapath_ref, loopgain, ringtune
 from .edges import rising_edges
-from .ngspice import run as run_ngspice, run_raw
+from .ngspice import SOLVER, run as run_ngspice, run_raw
 from .spiceraw import read_raw
 
 # ---------------------------------------------------------------- settings
@@ -326,6 +326,7 @@ def kick_deck(header, netlist, vdd, band, vctl, period_s, kicks):
         ".control",
         "set num_threads=1",
         "option method=trap",
+        SOLVER,
         f"save time v(xring_out) v({first}) v({second}) v({third})",
         f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
         "write kicks.raw",

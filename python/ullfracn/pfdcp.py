@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from . import ngspice, ringtune
+from . import ngspice, ringtune, runcache
 from .edges import rising_edges, waveform
 from .lock import high_intervals
 
@@ -677,13 +677,25 @@ def static_values(states, current):
     return values
 
 
+def reused(kind, header, netlist, decks, compute, values=None):
+    """compute(), or what a run of this build wrote for the same decks on
+    the same corner and cells. The model, pfdcp and loop benches run the
+    same static, skew and curve decks at a corner."""
+    return runcache.reuse_run(kind, header, netlist, decks, [__file__, ngspice.__file__], compute,
+                              libraries=[CORE, EDGE], values=values)
+
+
 def static_run(folder, header, netlist, vdd, vctl=HOLD_V, pump_code=PUMP_CODE):
     """Cell currents in A ({path and side: 16 currents}) and Icp of path A."""
-    wave = ngspice.run_raw(folder, "static", static_deck(header, netlist, vdd, vctl, pump_code,
-                                                         "static.raw"))
-    if "i(vhold)" not in wave:
-        raise RuntimeError("static run wrote no i(vhold)")
-    values = static_values(static_states(vdd), wave["i(vhold)"])
+    deck = static_deck(header, netlist, vdd, vctl, pump_code, "static.raw")
+
+    def simulate():
+        wave = ngspice.run_raw(folder, "static", deck)
+        if "i(vhold)" not in wave:
+            raise RuntimeError("static run wrote no i(vhold)")
+        return static_values(static_states(vdd), wave["i(vhold)"])
+
+    values = reused("static", header, netlist, [deck], simulate)
     if not values["icp_a"] > 0:
         raise RuntimeError("icp_a is not positive")
     currents = {}
@@ -727,15 +739,20 @@ def offset_run(bench, trim):
 def skew_run(folder, header, netlist, vdd, vctl=HOLD_V, pump_code=PUMP_CODE):
     """A/B skew of the DN pulses from the divider, and of the UP pulses from
     the reference, each at the pump's bus gates."""
-    wave = ngspice.run_raw(folder, "skew",
-                           skew_deck(header, netlist, vdd, vctl, pump_code, "skew.raw"))
-    check_steps(wave, [(SKEW_READ_S, SKEW_STOP_S)], "skew")
-    gate = {(side, path): 0.5 * (wave[f"v({side}_{path})"] + vdd - wave[f"v(xcp.{side}b_{path})"])
-            for side in ("up", "dn") for path in ("a", "b")}
-    return {"skew_s": skew(wave["time"], wave["v(vco)"], wave["v(div_a)"], wave["v(div_b)"],
-                           gate["dn", "a"], gate["dn", "b"], vdd / 2, SKEW_READ_S),
-            "skew_up_s": up_skew(wave["time"], gate["up", "a"], gate["up", "b"], vdd / 2,
-                                 SKEW_REF_S)}
+    deck = skew_deck(header, netlist, vdd, vctl, pump_code, "skew.raw")
+
+    def simulate():
+        wave = ngspice.run_raw(folder, "skew", deck)
+        check_steps(wave, [(SKEW_READ_S, SKEW_STOP_S)], "skew")
+        gate = {(side, path): 0.5 * (wave[f"v({side}_{path})"] + vdd
+                                     - wave[f"v(xcp.{side}b_{path})"])
+                for side in ("up", "dn") for path in ("a", "b")}
+        return {"skew_s": skew(wave["time"], wave["v(vco)"], wave["v(div_a)"], wave["v(div_b)"],
+                               gate["dn", "a"], gate["dn", "b"], vdd / 2, SKEW_READ_S),
+                "skew_up_s": up_skew(wave["time"], gate["up", "a"], gate["up", "b"], vdd / 2,
+                                     SKEW_REF_S)}
+
+    return reused("skew", header, netlist, [deck], simulate)
 
 
 def charge_figures(folder, header, netlist, vdd, vctl, pump_code, period_s=None, trimmed=False):
@@ -769,8 +786,12 @@ def charge_curves(bench, period_s):
 
 def curve_figures(folder, header, netlist, vdd, vctl, pump_code, period_s):
     """The charge curves alone, from a charge session of their own."""
-    with ChargeBench(folder, header, netlist, vdd, vctl, pump_code) as bench:
-        return charge_curves(bench, period_s)
+    def simulate():
+        with ChargeBench(folder, header, netlist, vdd, vctl, pump_code) as bench:
+            return charge_curves(bench, period_s)
+
+    deck = charge_circuit(header, netlist, vdd, vctl, pump_code)
+    return reused("curve", header, netlist, [deck], simulate, {"period_s": period_s})
 
 
 def block_tasks(pool, folder, header, netlist, vdd, pump_code, vctl, period_s, trimmed=False,

@@ -9,7 +9,7 @@ import re
 import numpy as np
 
 from .edges import frequency, rising_edges
-from .ngspice import Session
+from .ngspice import SOLVER, Session
 from .ngspice import run as run_ngspice
 
 # ---------------------------------------------------------------- settings
@@ -210,6 +210,7 @@ def deck(header, netlist, points, vdd, prefix, temp=None, guesses=None, nodeset=
         ".control",
         "set num_threads=1",
         "option method=trap",
+        SOLVER,
     ]
     if temp is not None:
         lines.append(f"option temp={temp:g}")
