@@ -401,7 +401,9 @@ once more by a reviewer of its own (R4-7 to R4-11).
        size-only devices drawn with few fingers
      - loop bench cpu_s at ff; CI time
      - yes; the few fingers cut 52 of 464 lines, so the benches take the
-       extracted netlist with parallel fingers merged (207 lines)
+       extracted netlist with parallel fingers merged (207 lines); with the
+       KLU solver and the runs shared between benches, the loop bench took
+       1836 CPU s at ff and CI 40 minutes (CI run of commit 75bf9b6)
    * - R4 minor
      - ten block benches carry no row; the model is one file in an import
        circle; a lost reference shows only as lost_lock

@@ -3,6 +3,7 @@
 # ==========================================================================
 
 import csv
+import os
 import pathlib
 import resource
 import sys
@@ -189,6 +190,10 @@ def environment():
 
 def main():
     folder, header, netlist = environment()
+
+    # The sign-off queues this bench beside the loop bench's corners, whose
+    # runs set its end, so its ngspice runs take the cores those leave.
+    os.nice(10)
     try:
         rows, sensitivities = drift(header, netlist, folder)
     except (RuntimeError, ValueError) as error:

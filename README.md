@@ -27,8 +27,8 @@ areas and estimated wire loads) or from the RTL, except the drawn pump, which
 every bench that holds it simulates from its extracted layout (Magic's
 netlist with its parallel fingers merged, every wiring capacitor kept).
 Unless a row names another run, the figures come from the CI run of
-2026-12-21 on commit 98a42ee (`.ci/run` in a clean clone with an empty HOME,
-`signoff run` of signoff/ullfracn.toml and of signoff/pump.toml, 61
+2026-12-22 on commit 75bf9b6 (`.ci/run` in a clean clone with an empty HOME,
+`signoff run` of signoff/ullfracn.toml and of signoff/pump.toml, 40
 minutes, SIGNOFF OPEN and SIGNOFF PASS). Rows still
 unmet are listed with their reasons in `signoff/pending`, which CI prints.
 
@@ -43,21 +43,21 @@ unmet are listed with their reasons in `signoff/pending`, which CI prints.
 | Relock after the N.F step, band held | ≤ 15 us | 4.00 | 4.64 | 2.88 | model bench, extracted pump |
 | Integrated jitter, 10 kHz to 25 MHz (estimate) | ≤ 12 ps | 6.21 | 6.32 | 5.55 | model bench noise budget, extracted pump |
 | Cancellation gain (estimate) | ≥ 6 dB | 14.17 | 12.15 | 16.27 | model bench noise budget, extracted pump |
-| Fractional spur, worst word, nominal devices | ≤ -35 dBc | **-34.56** | -42.81 | **-31.23** | model bench, extracted pump; missed at tt and ff |
+| Fractional spur, worst word, nominal devices | ≤ -35 dBc | **-34.56** | -42.81 | **-31.21** | model bench, extracted pump; missed at tt and ff |
 | Fractional spur, worst of 5 mismatch samples at tt | ≤ -35 dBc | **-27.49** (samples -27.49, -28.78, -32.40, -29.32, -35.18) | | | model bench with mismatch, extracted pump; missed |
 | Reference spur, integer mode | ≤ -35 dBc | -84.47 | -87.72 | -68.45 | pfdcp bench at each corner's ring gain, extracted pump |
 | Static phase offset before trim, worst of 8 samples | ≤ 80 ps | 36.17 ps | 58.64 ps | 53.99 ps | pfdcp bench with mismatch, extracted pump |
 | Static phase offset after trim, worst of 8 samples (stretch) | ≤ 20 ps | 7.99 ps | 6.24 ps | 5.50 ps | pfdcp bench with mismatch, extracted pump |
-| A/B skew, detectors to pumps, nominal devices (DN, UP) | ≤ 8 ps (plan) | 0.87, 0.20 ps | 1.46, 0.22 ps | 0.27, 0.16 ps | pfdcp bench, extracted pump |
+| A/B skew, detectors to pumps, nominal devices (DN, UP) | ≤ 8 ps (plan) | 0.87, 0.20 ps | 1.46, 0.22 ps | 0.32, 0.16 ps | pfdcp bench, extracted pump |
 | Least reset overlap of the detectors | | 431 ps | 590 ps | 332 ps | pfdcp bench, extracted pump |
-| Frequency error, last 40 reference cycles, N.F 23.99 | ≤ 100 ppm | 3.94 ppm | 28.07 ppm | 2.10 ppm | loop bench settling run, extracted pump |
+| Frequency error, last 40 reference cycles, N.F 23.99 | ≤ 100 ppm | 3.95 ppm | 27.77 ppm | 2.17 ppm | loop bench settling run, extracted pump |
 | Divider intervals with the wrong count, ten cycles on transistors | 0 | 0 of 9 | 0 of 9 | 0 of 9 | loop bench transistor run, extracted pump |
 | Change of the C1 voltage over ten cycles, divider 1 ns ahead | below 0 | -3.44 mV | -6.21 mV | -3.26 mV | loop bench transistor run, extracted pump |
 | Supply power of the analog loop at 1.2 GHz | ≤ 40 mW | 4.69 mW | 3.40 mW | 5.53 mW | loop bench transistor run, extracted pump (logic not counted) |
-| Model against the settling run (peak, its time, settling) | ≤ 20% | **285.71%** | 19.05% | **177.78%** | model and loop bench settling run, extracted pump; missed |
+| Model against the settling run (peak, its time, settling) | ≤ 20% | **285.72%** | 19.05% | **177.78%** | model and loop bench settling run, extracted pump; missed |
 | Locked vctl, band (N.F 23.99) | 0.6 to 1.1 V (plan) | 0.915 V, 28 | 1.007 V, 31 | 0.837 V, 23 | loop bench settling run, extracted pump |
 | Least time from a sel edge to a detector pulse | ≥ 3 ns | 8.19 ns | 7.86 ns | 8.19 ns | loop bench, both runs |
-| CPU time of the loop bench (stretch row at ff) | ≤ 2070 s at ff | 2031 s | 1814 s | **2329 s** | loop bench, on CI's loaded host |
+| CPU time of the loop bench (stretch row at ff) | ≤ 2070 s at ff | 1656 s | 1482 s | 1836 s | loop bench, on CI's loaded host |
 | Devices in the whole loop deck, extracted pump with merged fingers | | 814 | 814 | 814 | loop bench |
 | Divider intervals miscounted, steps across the range boundary, around the top, 11 and 26 | 0 (project row) | 0 | 0 | 0 | schematic, divider_seq bench at the ring's top of each corner |
 | Logic bench failures, cases | 0, ≥ 4 | 0, 29 | | | RTL in Icarus, logic bench on the ring bench's fits at tt, ss and ff |
@@ -103,7 +103,13 @@ whole transistor loop would take over 30 minutes a corner:
 The two runs go side by side. The loop bench then runs the model from the
 settling run's start and prints model_error_pct (`--no-model` leaves it
 out). For that run the model's pump follows UP and DN charge curves of lone
-pulses into the loop filter, from one more deck at the preset. `make
+pulses into the loop filter, from one more deck at the preset, which runs
+beside the two runs with the pump's block figures. The model, pfdcp and loop
+benches run the same static, skew and charge-curve decks of the pump at a
+corner, and the model fault the same ring and pump decks as the clean model,
+so within one build such a run is made once and its figures are read back by
+the others (python/ullfracn/runcache.py, keyed on the corner, the decks, the
+cells they use and the code; doc/notes/ci-time.md). `make
 agreement RUN=FOLDER` repeats the comparison alone from a saved loop bench
 run.
 The whole transistor deck for 2.5 us is `make loop-whole` (bench
@@ -179,7 +185,7 @@ and a model error of 11.24% (schematic, loop bench at tt), and wrote
 still simulated the pump's schematic. Since the extracted pump entered,
 `make loop` also draws and extracts the pump first (`make extracted`), and it
 was not run again from a fresh clone. The loop bench itself ran at tt in the
-CI run of commit 98a42ee.
+CI run of commit 75bf9b6.
 
 `make signoff` runs the whole sign-off of both configurations, as CI does (`.ci/run`).
 

@@ -42,3 +42,33 @@ The CI run of 2026-12-21 on commit e99ac97 also builds the pump's layout and run
 | loop | 1410 | 1265 | 1697 | |
 
 The loop bench took 847, 826 and 1043 s of wall time, against 707, 642 and 810 s in the run before. Its deck changed only in the pump's pulse inverters and the pump's missing wire estimates. The cause of the rise was not measured, and the host's load was not recorded in either run. The run stays within the budget of 45 minutes, with less margin than before.
+
+## With the extracted pump
+
+The CI run of 2026-12-21 on commit 98a42ee, the first with the extracted pump in every bench of the PLL's configuration, took 61 minutes: the rows 2839 s and the faults 645 s. The benches printed about 18,200 CPU s for the rows, and the loop bench took 1230 to 1500 s of wall time a corner. Its jobs are queued after every ring, model and pfdcp job, in the order of the rows, so they started 22 minutes into the run and set its end.
+
+The ring bench, whose deck did not change, took 543 to 655 CPU s a corner in that run against 306 to 375 s in the run of commit e99ac97, so part of the growth lies with the host. The profile of the decks and the changes that followed are listed below. None changes what a deck simulates.
+
+| Change | Effect, measured on the deck alone |
+|---|---|
+| KLU in place of Sparse for the loop's decks, the ring decks and ring-kick decks, and the pump's static and skew decks | loop whole deck 76% of the CPU time with output edges within 1e-5 ps; ring tuning deck 58% with frequencies within 0.2 ppm; kick deck 75%; static 79% and skew 85%. The charge session stopped at its first step under KLU (timestep too small at the trim code's source) and keeps Sparse, as do the settling and lone-pulse decks, which gained 3 to 5% |
+| the loop bench's model comparison takes its pump figures and lone-pulse curves beside the settling and transistor runs, and only the model run after the settling run | 5 s after the settling run in place of 290 to 310 s |
+| the model bench runs its pump decks two at a time and its ring decks of four points or more as two decks side by side | model bench at tt, idle host: ring and pump stage 95 s of wall time against 237 s |
+| the pump's static, skew and charge-curve runs and the model's ring decks reuse the figures of an earlier run of the same decks in the same build (python/ullfracn/runcache.py) | the model, pfdcp and loop benches run the same static and skew decks at a corner, and the model's fault runs the same ring and pump decks as the clean run, since the filter is not in them |
+| the pump's configuration runs beside the tests and the PLL's sign-off, its log printed after them | about 2.5 minutes off the end |
+
+Reuse is keyed on the header (corner, seed), the init file less its source path, each deck without its include lines, the text of every subcircuit that the decks use, directly or through one another, and the source of the modules that write and read the decks. A fault planted in a cell that the decks use changes the key and runs them again. The cache lives in build/cache, so a clean clone starts without it. With the fault runs two corners at a time, the model fault ran tt and ss and then ff, 622 s of the 645 s.
+
+The static sweep of the pump falls back to gmin stepping at every point under the init file that signoff gives ngspice (ngbehavior=hsa, doc/notes/pfdcp-static-sample-gmin.md). Node voltages from an operating point at the idle state, given as .nodeset, stop the gmin stepping and read the same currents within 1e-10 A, but each point still took about 1 s, 68 s against 92 s for the sweep at tt, so it was not kept once the sweep was reused between benches.
+
+The CI run of 2026-12-22 on commit 75bf9b6 (`.ci/run` in a clean clone with an empty HOME) took 40 minutes: the rows 2118 s and the faults 221 s, with the pump's configuration beside them (its bench 418 s). The loop bench's jobs started 17 minutes into the rows, against 22 before, and took 926 to 1080 s of wall time. The model fault's three corner runs read the ring and pump figures of the clean runs and ran only their small-signal and transient decks. The CPU seconds that the benches printed are listed below.
+
+| Bench | tt | ss | ff | Samples |
+|---|---:|---:|---:|---|
+| ring | 411 | 374 | 467 | |
+| drift | 412 | 379 | 380 | |
+| model | 587 | 549 | 805 | 439 to 497 (5 at tt) |
+| pfdcp | 285 | 256 | 342 | 34 to 103 (24) |
+| loop | 1656 | 1482 | 1836 | |
+
+The loop bench's 1836 CPU s at ff meet the stretch row loop_cpu (2070 s). The row figures are those of the run of commit 98a42ee, except the settling run's lock error (3.95, 27.77 and 2.17 ppm against 3.94, 28.07 and 2.10), the fractional spur at ff (-31.21 against -31.23 dBc), and the A/B skew DN at ff (0.32 against 0.27 ps), which moved with KLU's rounding. The run is within the plan's budget of 45 minutes and over the specification's aim of 30, which stays listed as ci_time. The drift bench was then set to run at a lower priority, since it shares the end of the run with the loop bench's corners; that change was not in this run.

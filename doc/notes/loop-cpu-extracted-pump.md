@@ -50,3 +50,7 @@ The bench's CPU time also moves with the host's load (tt took 1265 CPU s in
 the CI run of commit e99ac97 and 2095 s in `make loop` from a fresh clone at
 a load of about 4), so the bound is printed as the stretch row loop_cpu and
 does not gate CI.
+
+## 3. Result
+
+With the KLU solver for the loop's decks and the model's pump figures beside the settling and transistor runs (doc/notes/ci-time.md), the loop bench took 1656, 1482 and 1836 CPU s at tt, ss and ff in the CI run of commit 75bf9b6, so the stretch row loop_cpu is met at ff.

@@ -16,3 +16,5 @@ The static deck of sample 1 was rerun by ngspice alone. The attempts and their r
 | the same, every pin held at the idle state | 66 points | |
 
 With every pin held, the 66 points read the same current to the last digit, so the mismatch is not drawn again at each point, and the sweep simply does not continue from the point before. The cell currents are the same either way. The cause inside ngspice was not found and nothing is changed, so a sample's pump figures cost about 25 CPU s more than a nominal run's. At ff the same sweep falls back to gmin stepping at nominal too (doc/notes/pfdcp-cpu-time.md).
+
+A later attempt gave the sweep node voltages from an operating point at the idle state as .nodeset lines. Under the sign-off run's init folder the sweep of sample 1 then took no gmin step and read the same currents within 1e-10 A, but each point still took about 1 s (68 s against 92 s at tt), so it was not kept. The static sweep is now run once a corner for the model, pfdcp and loop benches together (doc/notes/ci-time.md).
