@@ -1,0 +1,418 @@
+=====================================================
+ullfracn: 0.6 to 1.2 GHz fractional-N PLL on SKY130
+=====================================================
+
+1. Description
+==============
+
+ullfracn is a charge-pump fractional-N PLL for the PHY clock of a wide
+stacked-memory interface. It makes 0.6 to 1.2 GHz from a 50 MHz reference at
+1.8 V ±5% from -40 to 125 °C. The quantization noise of the second-order
+MASH 1-1 is cancelled by a PFD/DAC: a second phase detector compares the
+reference with the divider edge retimed one oscillator period later, and the
+16 unary pump cells are split between the two detectors by the phase
+accumulator's residue, rotated by data-weighted averaging.
+
+The oscillator is a three-stage current-starved ring with a 5-bit MIM band
+bank, regulated from its own reference. The divider is a TSPC 2/3 chain for
+moduli 8 to 31. The loop filter is a passive third-order network of the
+kit's poly resistors and MIM capacitors. The control logic is one
+SystemVerilog block, ullfracn_ctrl, clocked by the reference and the divider
+output. The split charge pump is the drawn block.
+
+The block diagram is shown below.
+
+.. code-block:: text
+
+    ref ─────────┬──────────────► PFD A ──► pump path A ─┐  (16 - r cells)
+                 └──────────────► PFD B ──► pump path B ─┤  (r cells, sel[15:0])
+                        div_a ──────┘▲          ▲ bias   ▼
+                        div_b ───────┘          │     loop filter ── vctl ──► ring, band[4:0] ──┬──► buffer ──► clk_out
+      retime flop 2 ◄── retime flop 1 ◄── first 2/3 cell ◄── 2/3 chain, mod[4:0] ◄──────────────┘
+      logic (ref_clk, ref_clk falling, div_clk): registers, sequencer, band search, gain
+             calibration, lock detect, watchdog, MASH 1-1, phase accumulator, DWA, detector clears
+
+2. Ports
+========
+
+The analog top, ullfracn_top (cells/ullfracn_top.spice), has the ports below.
+
+============================  =========  ==============================================
+Port                          Direction  Function
+============================  =========  ==============================================
+ref                           in         50 MHz reference, CMOS levels
+band[4:0]                     in         ring band, 0 slowest
+pump[4:0]                     in         pump code, Icp = 95 µA × (pump + 16)/32
+trim[4:0]                     in         pump offset trim, 16 is no trim
+preset[1:0]                   in         0 off, 1 holds vctl at 0.5 V, 2 at 0.85 V, 3 at 1.2 V
+pd                            in         power-down, high stops the ring and the pump
+clr_a, clr_b                  in         detector A and B held clear while high
+mod[4:0]                      in         divider modulus, 8 to 31
+sel[15:0]                     in         cell steering, low puts a cell on path A
+div_clk                       out        divider output, to the logic
+clk_out                       out        PHY clock, drives the spine's clkbuf_16 and 300 fF
+vctl                          out        control voltage, for test
+VDD, VSS                      supply     1.8 V and ground
+============================  =========  ==============================================
+
+The logic, ullfracn_ctrl (rtl/ullfracn_ctrl.sv), has the ports below.
+
+============================  =========  ================  ==================================
+Port                          Direction  Clock             Function
+============================  =========  ================  ==================================
+ref_clk, div_clk              in                           reference and divider output
+rst_n                         in         asynchronous      reset, active low
+reg_addr[3:0], reg_wdata      in         ref_clk           register write on the rising edge
+[23:0], reg_we
+reg_rdata[23:0]               out        ref_clk           read data, one cycle after reg_addr
+band, pump, trim, preset, pd  out        ref_clk           static analog controls
+clr_a, clr_b, sel[15:0]       out        ref_clk falling   detector clears and cell steering
+mod[4:0]                      out        div_clk           divider modulus
+locked, lost_lock, cal_fail   out        ref_clk           status
+============================  =========  ================  ==================================
+
+3. Register map
+===============
+
+The registers are written on the rising edge of ref_clk. N and F are
+shadows, and only a LOAD acts on them, so they may be written in either
+order.
+
+=========  ========  ======  ========  ==========================================================
+Address    Name      Bits    Reset     Function
+=========  ========  ======  ========  ==========================================================
+0x0        CTRL      0       0         enable: the sequencer runs and pd is low
+..                   1       1         cancel: PFD/DAC cancellation, taken at LOAD
+..                   2       1         dither: LFSR dither of the MASH, taken at LOAD
+..                   3       1         DWA rotation of the cells, taken at LOAD
+..                   4       0         manual band: BAND is used and band search is skipped
+..                   5       1         gain calibration: pump code from the fit, else the table
+..                   6       0         LOAD: writing 1 checks and loads N and F, reads 0
+0x1        N         4:0     20        integer part
+0x2        F         19:0    0         fractional part, steps of 2^-20
+0x3        BAND      4:0     0         write: manual band; read: band in use
+0x4        TRIM      4:0     16        pump offset trim
+0x5        STATUS    0       0         refused pair, sticky
+..                   1       0         pump code clamped at 0 or 31, sticky
+..                   2       0         cal_fail, sticky
+..                   3       0         lost_lock, sticky
+..                   4       0         locked, read only
+..                   8:5     0         sequencer state, read only
+0x6        PUMP      4:0     16        pump code in use, read only
+0x8-0xB    TABLE     19:0    0x084210  pump table, four 5-bit entries a word, indexed by band[4:1]
+=========  ========  ======  ========  ==========================================================
+
+Sticky bits are cleared by writing 1 to them. A pair outside 12.0 to 24.0 is
+refused at LOAD, STATUS bit 0 is set and the old word stays. An accepted pair
+is handed to the divider domain at one divider edge.
+
+After enable the sequencer powers up with vctl held at 0.85 V, searches the
+band by counting divider edges over 256 reference cycles, calibrates the
+pump code from counts over 1024 cycles at 0.5, 0.85 and 1.2 V, releases the
+loop on path A, shares the cells between the detectors once the first lock
+window passes, and declares lock after two windows of 1024 cycles within ±1
+count. A lost reference is seen by a watchdog on div_clk, which clears
+locked, sets lost_lock and holds vctl at 0.85 V.
+
+4. Operating conditions
+=======================
+
+The IP is specified over the conditions below. The three corners of every
+row are tt (1.8 V, 27 °C, typical resistors and capacitors), ss (1.71 V,
+125 °C, high) and ff (1.89 V, -40 °C, low).
+
+=================================  ==================  ==========================
+Parameter                          Range               Note
+=================================  ==================  ==========================
+Supply VDD                         1.71 to 1.89 V      one supply for every block
+Temperature                        -40 to 125 °C
+Reference                          50 MHz              CMOS levels
+Output                             0.6 to 1.2 GHz      N.F from 12.0 to 24.0
+Frequency step                     47.7 Hz             F of 20 bits
+=================================  ==================  ==========================
+
+5. Results
+==========
+
+Every figure below comes from the CI run of 2026-12-22 on commit 75bf9b6
+(`.ci/run` in a clean clone with an empty HOME, 40 minutes, SIGNOFF OPEN for
+signoff/ullfracn.toml and SIGNOFF PASS for signoff/pump.toml), unless its
+row names another run. The source column says whether a figure comes from
+the model, from the schematic (hand-written SPICE with junction areas and
+estimated wire loads), from the extracted layout of the drawn pump (Magic's
+netlist with its parallel fingers merged and every wiring capacitor kept,
+in every bench that holds the pump), or from the RTL. Jitter and the
+cancellation gain are noise-budget estimates. Bold figures miss their limit
+and stand on signoff/pending with their reasons.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 10 10 10 28
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Source and bench
+   * - Lowest frequency of the band range
+     - ≤ 0.6 GHz
+     - 0.372
+     - 0.277
+     - 0.524
+     - schematic, ring bench
+   * - Highest frequency of the band range
+     - ≥ 1.2 GHz
+     - 1.660
+     - 1.305
+     - 2.183
+     - schematic, ring bench
+   * - Least overlap of adjacent bands
+     - ≥ 10%
+     - 75.1%
+     - 68.3%
+     - 85.5%
+     - schematic, ring bench
+   * - Closed-loop bandwidth, worst word
+     - 1.2 to 2.8 MHz
+     - 2.333
+     - 2.157
+     - 2.432
+     - model, extracted pump
+   * - Peaking
+     - ≤ 2 dB
+     - 1.04
+     - 0.86
+     - 1.23
+     - model, extracted pump
+   * - Relock after an N.F step in band
+     - ≤ 15 µs
+     - 4.00
+     - 4.64
+     - 2.88
+     - model, extracted pump
+   * - Integrated jitter, 10 kHz to 25 MHz (estimate)
+     - ≤ 12 ps
+     - 6.21
+     - 6.32
+     - 5.55
+     - model noise budget, extracted pump
+   * - Cancellation gain (estimate)
+     - ≥ 6 dB
+     - 14.17
+     - 12.15
+     - 16.27
+     - model noise budget, extracted pump
+   * - Fractional spur, nominal devices
+     - ≤ -35 dBc
+     - **-34.56**
+     - -42.81
+     - **-31.21**
+     - model, extracted pump
+   * - Fractional spur, worst of 5 mismatch samples
+     - ≤ -35 dBc
+     - **-27.49**
+     -
+     -
+     - model with mismatch at tt, extracted pump
+   * - Reference spur, integer mode
+     - ≤ -35 dBc
+     - -84.47
+     - -87.72
+     - -68.45
+     - extracted pump, pfdcp bench
+   * - Static phase offset before trim, worst of 8 samples
+     - ≤ 80 ps
+     - 36.17
+     - 58.64
+     - 53.99
+     - extracted pump, pfdcp bench with mismatch
+   * - Static phase offset after trim, worst of 8 samples (stretch)
+     - ≤ 20 ps
+     - 7.99
+     - 6.24
+     - 5.50
+     - extracted pump, pfdcp bench with mismatch
+   * - Frequency error, last 40 cycles, N.F 23.99
+     - ≤ 100 ppm
+     - 3.95
+     - 27.77
+     - 2.17
+     - loop bench settling run, extracted pump
+   * - Model against transistors, phase step
+     - ≤ 20%
+     - **285.72%**
+     - 19.05%
+     - **177.78%**
+     - model and loop bench settling run
+   * - Supply power of the analog loop at 1.2 GHz
+     - ≤ 40 mW
+     - 4.69
+     - 3.40
+     - 5.53
+     - loop bench transistor run, extracted pump
+   * - UP/DN mismatch of the drawn pump, 0.6 to 1.1 V
+     - ≤ 2%
+     - 0.116%
+     - 0.091%
+     - 0.129%
+     - extracted layout, pump bench of signoff/pump.toml
+   * - Logic bench failures, cases
+     - 0, ≥ 4
+     - 0, 29
+     -
+     -
+     - RTL in Icarus
+   * - Unknown output bits after reset
+     - 0
+     - 0
+     -
+     -
+     - RTL in Icarus
+   * - Setup and hold slack of the routed logic, routing violations
+     - ≥ 0, ≥ 0, 0
+     - **not built**
+     -
+     -
+     - the OpenROAD flow of the logic is listed on signoff/pending
+
+The project's own rows are listed below, from the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 10 10 10 28
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Source and bench
+   * - vctl at the opposite corner of the supply and temperature box
+     - 0.5 to 1.2 V
+     - 0.712 to 1.005
+     - 0.659 to 0.993
+     - 0.706 to 1.029
+     - schematic, drift bench
+   * - Divider intervals miscounted across the range boundary, the top, 11 and 26
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic, divider_seq bench
+   * - CPU time of the loop bench (stretch)
+     - ≤ 2070 s at ff
+     - 1656 s
+     - 1482 s
+     - 1836 s
+     - loop bench
+
+The loop bench makes the two runs that the specification allows where the
+whole transistor loop takes over 30 minutes a corner: a settling run of
+2.5 µs with the detectors, pump, bias and filter on transistors around a
+behavioural oscillator and divider fitted to the whole deck at the corner,
+and ten reference cycles of the whole transistor deck. In the ten cycles no
+divider interval had the wrong count at any corner (9 checked), and the C1
+voltage moved by -3.44, -6.21 and -3.26 mV with the divider 1 ns ahead, the
+right sign.
+
+6. Noise budget
+===============
+
+The jitter is an estimate, because ngspice has no periodic noise analysis
+and its devices are silent in transient. The ring's share comes from its
+impulse sensitivity and .noise at frozen points of the cycle, the pump's
+from .noise of the pump and bias times its duty, the filter's from .noise of
+the loaded filter, and the quantization residue from the bit-exact datapath.
+The table gives each source alone at the output, integrated from 10 kHz to
+25 MHz, at N.F 18.3 (model bench, extracted pump).
+
+=======================================  =======  =======  =======
+Source (ps)                              tt       ss       ff
+=======================================  =======  =======  =======
+ring                                     4.77     5.05     3.68
+pump                                     2.87     2.92     2.85
+filter                                   1.17     1.32     1.04
+quantization residue, cancellation on    2.50     2.06     2.85
+quantization residue, cancellation off   39.75    32.70    45.51
+total, cancellation on                   6.21     6.32     5.55
+=======================================  =======  =======  =======
+
+The free-running ring's L(1 MHz) at 1.2 GHz is -93.8, -93.0 and -94.0 dBc/Hz
+(estimate), against the plan's -95 dBc/Hz, and the pump's share is near
+2.9 ps against the plan's 1.0 ps. Both stand on signoff/pending.
+
+7. Power
+========
+
+The power by block at 1.2 GHz is listed below. The total is the loop
+bench's transistor run. The ring and divider figures come from their own
+benches, and the remainder is the total less those two.
+
+=========================================  =======  =======  =======  ================================
+Block (mW)                                 tt       ss       ff       Source
+=========================================  =======  =======  =======  ================================
+analog loop, total                         4.69     3.40     5.53     loop bench transistor run
+ring and its reference                     1.76     1.43     2.08     ring bench
+divider at M = 24                          0.21     0.19     0.22     divider bench (make target)
+buffer, retime, detectors, pump, bias      2.72     1.78     3.23     total less ring and divider
+logic                                      not run                    the OpenROAD flow is not built
+=========================================  =======  =======  =======  ================================
+
+The divider bench is a make target outside CI, and its figures are those of
+its block page (doc/blocks/divider.md).
+
+8. Area
+=======
+
+The drawn pump's area comes from its layout, signoff/pump.toml
+(cp.area_um2, 17878 µm² with its tap rings, 208 devices in LVS). No other
+block is drawn, so no other area is measured, and the logic's area waits for
+its flow. The loop filter's capacitors alone set a floor for the analog
+area: C1 is 66 MIM units of 30 × 30 µm (59,400 µm² of capacitor), C2 and C3
+add about 1,400 µm².
+
+9. CPU time of the benches
+==========================
+
+The CPU seconds that each bench printed in the CI run of commit 75bf9b6 are
+listed below. The run's host ran up to 8 benches at once, so these times
+include the contention of a loaded host.
+
+============================  =======  =======  =======  ==========================
+Bench                         tt       ss       ff       Samples
+============================  =======  =======  =======  ==========================
+ring                          411      374      467
+drift                         412      379      380
+model                         587      549      805      439 to 497 (5 at tt)
+pfdcp                         285      256      342      34 to 103 (24)
+loop                          1656     1482     1836
+logic                         182                        RTL, no corner
+pump bench (pump.toml)        418 s of wall time for three corners
+============================  =======  =======  =======  ==========================
+
+The divider_seq deck prints no CPU time. The model, pfdcp and loop benches
+share the pump's static, skew and charge-curve runs at a corner through the
+build's run cache, so the bench that ran them first carries their time
+(doc/notes/ci-time.md).
+
+10. What was not run
+====================
+
+The items below were not run, or were run outside CI, and each stands on
+signoff/pending where it is a row or a part.
+
+- The whole transistor loop for 2.5 µs is a make target (`make loop-whole`),
+  not run in CI. The loop's figures come from the settling run and the ten
+  transistor cycles.
+- The OpenROAD flow of the logic is not built, so its slack, routing, area
+  and power are not run.
+- The model's cold start with the whole logic co-simulated is not built. The
+  logic bench runs the sequences around its own loop fits in Icarus.
+- The cancellation residual rows, the skewed process corners sf and fs, and
+  the model's large-signal pump are not built.
+- The block benches ring_start, ringref, buffer, divider, retime, pfd, cp,
+  bias, cosim and behave carry no row and run only as make targets.
+- Only the pump is drawn. Every other block is simulated from its schematic
+  with estimated wire loads.
+- `signoff run --release` was not run.

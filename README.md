@@ -22,6 +22,8 @@ the fractional phase.
 
 ## 1. Results
 
+The datasheet, doc/datasheet.rst, holds the ports, registers, operating
+conditions, noise budget, power, area and CPU time beside the figures below.
 Every figure below is from the schematic (hand-written SPICE with junction
 areas and estimated wire loads) or from the RTL, except the drawn pump, which
 every bench that holds it simulates from its extracted layout (Magic's
