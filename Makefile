@@ -11,7 +11,7 @@ JOBS    ?= 4
 NF      ?=
 LOOPDIR := $(BUILD)/signoff/ullfracn.sim.loop/spec/loop/tt
 
-.PHONY: all setup netlists model layout extracted layout-plot test loop loop-whole logic logic-fits model-run agreement pump-scaling spur-compare drift plots noise-plot crossings signoff clean
+.PHONY: all setup netlists model layout extracted layout-plot test loop loop-whole logic logic-fits model-run cold-start agreement pump-scaling spur-compare drift plots noise-plot crossings signoff clean
 
 all: netlists model
 
@@ -79,6 +79,16 @@ plots: setup
 # the model bench at tt
 model-run: setup netlists model extracted
 	signoff sim signoff/ullfracn.toml model --corner tt --samples 0
+
+# the model from reset with the whole logic at N.F 12.37 and 23.99, at tt, outside
+# CI. The model bench's run supplies the corner's header and netlist; its own
+# rows are judged by CI, so its exit code is not taken here, and cold_start
+# fails when the header or netlist is missing.
+COLDBASE := $(BUILD)/signoff/cold_base
+cold-start: setup netlists model extracted
+	-signoff sim signoff/ullfracn.toml model --corner tt --samples 0 --out $(COLDBASE)
+	$(PYTHON) -m ullfracn.cold_start --header $(COLDBASE)/spec/model/tt/header.spice \
+		--netlist $(COLDBASE)/spec/model/tt/cells.spice --folder $(BUILD)/cold_start
 
 # the model comparison alone, from a saved loop bench run: make agreement RUN=FOLDER
 agreement: setup
