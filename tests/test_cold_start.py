@@ -174,3 +174,19 @@ def test_garbled_waveforms_raise():
     wave["v(band)"] = wave["v(band)"] + 0.5
     with pytest.raises(ValueError):
         cold_start.judge(wave, RATIO, 75 * US)
+
+
+def test_preset_from_bias_block_or_behavioural_driver():
+    assert "xbias  pd preset1 preset0 ibias vctl VDD 0 bias" in cold_start.preset_text("transistor")
+    text = cold_start.preset_text("behavioural")
+    assert text.startswith("bpre   vctl 0 i = -(v(preset) > 0.5)")
+    assert "* 0.5 +" in text and "* 0.85 +" in text and "* 1.2)" in text
+    with pytest.raises(ValueError):
+        cold_start.preset_text("ideal")
+
+
+def test_analysis_time_read_once_from_the_log():
+    assert cold_start.analysis_seconds("x\nTransient analysis time = 480.243\n") == 480.243
+    for log in ("", "Transient analysis time = 1\nTransient analysis time = 2\n"):
+        with pytest.raises(RuntimeError):
+            cold_start.analysis_seconds(log)

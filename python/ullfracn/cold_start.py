@@ -3,9 +3,9 @@
 # ==========================================================================
 
 import argparse
-import math
 import os
 import pathlib
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -25,7 +25,8 @@ RESET_FROM_S   = 0.2e-9
 REF_START_S    = 2e-9                       # first reference edge, after the reset
 BUS_CYCLE      = 2                          # reference cycle of the first register write
 
-# sequencer cycle counts (rtl/ullfracn_sequencer.sv, rtl/ullfracn_lockdet.sv)
+# sequencer and lock detector cycle counts
+WRITE_CYCLES   = 5                          # three writes, the word hand-off and the start
 POWER_CYCLES   = 128
 BAND_SETTLE    = 16
 SEARCH_WINDOW  = 256
@@ -39,7 +40,7 @@ LOCK_WINDOW    = 1024
 LOCK_WINDOWS   = 2
 SPARE_WINDOWS  = 1                          # one failed first window and a new release
 
-# register map (rtl/ullfracn_regs.sv)
+# register map
 ADDR_CTRL      = 0x0
 ADDR_N         = 0x1
 ADDR_F         = 0x2
@@ -50,11 +51,9 @@ CTRL_DWA       = 1 << 3
 CTRL_GAIN_CAL  = 1 << 5
 CTRL_LOAD      = 1 << 6
 
-PRESET_OFF     = 0
-PRESET_LOW     = 1
-PRESET_HOLD    = 2
-PRESET_HIGH    = 3
-
+PRESET_V       = (0.5, 0.85, 1.2)           # presets 1, 2 and 3
+PRESET_GM      = 10e-3                      # behavioural preset driver, A/V
+PRESET_MAX_A   = 240e-6                     # its current limit, 10 x ibias as in the bias block
 FINAL_WINDOW_S = 4e-6                       # frequency averaged over the last 200 cycles
 IBIAS_LOAD     = "sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=32"
 
@@ -65,11 +64,10 @@ def lock_bound_cycles(bands_visited):
     that the sequencer's own counts allow with this many bands searched."""
     if not 1 <= bands_visited <= ringtune.BANDS:
         raise ValueError(f"{bands_visited} bands searched, not 1 to {ringtune.BANDS}")
-    writes = 3 + 2
     search = bands_visited * (BAND_SETTLE + SEARCH_WINDOW)
     gain = CAL_POINTS * (PRESET_SETTLE + CAL_WINDOW) + FIT_CYCLES
     lock = (LOCK_WINDOWS + SPARE_WINDOWS) * LOCK_WINDOW + REARM_CYCLES
-    return writes + POWER_CYCLES + search + gain + PARK_CYCLES + lock
+    return WRITE_CYCLES + POWER_CYCLES + search + gain + PARK_CYCLES + lock
 
 
 def bound_seconds(bands_visited, ref_hz=model.REF_HZ):
@@ -202,7 +200,23 @@ def detector_text(figures):
     return "\n".join(lines)
 
 
-def deck(header, netlist, vdd, fits, figures, ratio, stop, raw="cold.raw", step=model.STEP_S):
+def preset_text(bias):
+    """The vctl preset: the bias block's transistors, or a limited
+    transconductance to the preset level that costs a model run no devices."""
+    if bias == "transistor":
+        return (f"xbias  pd preset1 preset0 ibias vctl VDD 0 bias\n"
+                f"xibias ibias ibias 0 0 {IBIAS_LOAD}")
+    if bias != "behavioural":
+        raise ValueError(f"bias {bias!r} is neither transistor nor behavioural")
+    low, hold, high = PRESET_V
+    level = (f"(v(preset) > 0.5) * (v(preset) < 1.5) * {low} + (v(preset) > 1.5) * (v(preset) < 2.5)"
+             f" * {hold} + (v(preset) > 2.5) * {high}")
+    return (f"bpre   vctl 0 i = -(v(preset) > 0.5) * max(min({PRESET_GM:g} * (({level}) - v(vctl)),"
+            f" {PRESET_MAX_A:g}), -{PRESET_MAX_A:g})")
+
+
+def deck(header, netlist, vdd, fits, figures, ratio, stop, raw="cold.raw", step=model.STEP_S,
+         bias="behavioural"):
     tables = band_tables(fits)
     period = 1.0 / model.REF_HZ
     saves = ["v(phase_t)", "v(vctl)", "v(band)", "v(pump)", "v(preset)", "v(hold_a)", "v(hold_b)",
@@ -245,8 +259,7 @@ npace_b up_b dn_b 0 pulse_pace
 .model pulse_pace pulse_pace step={model.PACE_S:.4g}
 
 * ---------------------------------------------------------------- bias preset and filter
-xbias  pd preset1 preset0 ibias vctl VDD 0 bias
-xibias ibias ibias 0 0 {IBIAS_LOAD}
+{preset_text(bias)}
 xfilt  cp vctl 0 filter
 
 .ic v(phase_t)=-0.25 v(vctl)=0 v(cp)=0 v(xfilt.nz)=0 v(tau_a)=0 v(tau_b)=0
@@ -395,13 +408,21 @@ def prepare_folder(folder):
     build.build_osc(folder, ROOT / "model" / "osc_rate.va", RATE_OSDI)
 
 
-def run_word(folder, header, netlist, vdd, fits, figures, ratio, bound_s):
+def run_word(folder, header, netlist, vdd, fits, figures, ratio, bound_s, bias):
     name = f"cold_{model.word_tag(ratio)}"
-    text = deck(header, netlist, vdd, fits, figures, ratio, bound_s, raw=f"{name}.raw")
-    started = model.cpu_seconds()
+    text = deck(header, netlist, vdd, fits, figures, ratio, bound_s, raw=f"{name}.raw", bias=bias)
     wave = ngspice.run_raw(folder, name, text)
     measured, failures = judge(wave, ratio, bound_s)
-    return measured, failures, model.cpu_seconds() - started
+    return measured, failures, analysis_seconds((folder / f"{name}.log").read_text(errors="replace"))
+
+
+def analysis_seconds(log):
+    """CPU seconds of the transient from the deck's rusage line. The
+    process's own count cannot be split between two decks that run at once."""
+    found = re.findall(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", log)
+    if len(found) != 1:
+        raise RuntimeError(f"{len(found)} transient times in the log, one expected")
+    return float(found[0])
 
 
 def main(argv=None):
@@ -410,6 +431,9 @@ def main(argv=None):
     parser.add_argument("--netlist", help="cells netlist (default: the signoff bench's)")
     parser.add_argument("--folder", default="build/cold_start", help="run folder")
     parser.add_argument("--words", type=float, nargs="+", default=list(WORDS))
+    parser.add_argument("--bias", choices=["behavioural", "transistor"], default="behavioural",
+                        help="vctl preset from a behavioural driver or the bias block")
+    parser.add_argument("--jobs", type=int, choices=[1, 2], default=2, help="words run at once")
     options = parser.parse_args(argv)
 
     if options.header or options.netlist:
@@ -437,9 +461,10 @@ def main(argv=None):
     stages.mark("pump")
 
     failures = []
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    print(f"bias = {options.bias}")
+    with ThreadPoolExecutor(max_workers=options.jobs) as pool:
         jobs = {ratio: pool.submit(run_word, folder / "cold", header, netlist, vdd, fits, figures,
-                                   ratio, bound_seconds(visited[ratio]))
+                                   ratio, bound_seconds(visited[ratio]), options.bias)
                 for ratio in options.words}
         for ratio, job in jobs.items():
             tag = model.word_tag(ratio)
@@ -449,7 +474,7 @@ def main(argv=None):
                 failures.append(f"N.F {ratio:g}: {error}")
                 continue
             measured["bands_searched"] = visited[ratio]
-            measured["run_cpu_s"] = cpu
+            measured["transient_cpu_s"] = cpu
             model.print_figures({f"{name}_{tag}": value for name, value in measured.items()})
             failures += missed
     stages.mark("transients")

@@ -1,0 +1,79 @@
+# Model: cold start with the whole logic
+
+The cold start runs the ngspice loop model from reset with the whole logic (ullfracn_ctrl: registers, sequencer, band search, gain calibration, lock detection, watchdog and datapath) verilated beside the behavioural divider and retime pair in one library (model/ctrl_model.sv). The user's register writes come in on the register bus from the deck, and the logic's outputs drive the model. Every figure below comes from the model, not from the schematic or an extracted layout.
+
+## 1. Deck
+
+The deck is written by python/ullfracn/cold_start.py from the model's own ring runs and pump figures at the corner (class Model). The table below lists what each logic output drives.
+
+| Logic output | Model |
+|---|---|
+| band[4:0] | selects the oscillator's fit; every band the search visits has its own fit from the model's ring runs |
+| preset[1:0] | holds vctl at 0.5, 0.85 or 1.2 V (section 4) |
+| pump[4:0] | scales every cell's current by (16 + code)/32 from the figures at code 16 |
+| pd | turns the pump off |
+| clr_a, clr_b | hold detector A and detector B clear |
+| sel[15:0] | splits the cells between path A and path B |
+| mod[4:0] | sets the divider modulus, inside the library |
+| trim[4:0] | recorded only, because the model's pump figures leave the offset and trim out |
+| locked, lost_lock, cal_fail | recorded |
+
+The oscillator (model/osc_rate.va) carries its phase in turns as osc_turns does, and reads its frequency from a node that the deck computes from the band code and vctl. The deck keeps the model's time step rules: 200 ps largest step, a point just after each rising edge and 5 ps steps in the lone part of each detector pulse.
+
+The run starts with the loop filter discharged (vctl at 0 V). The deck pulls rst_n low from 0.2 ns to 1 ns. From the third reference cycle on, three writes are made, one a cycle, in this order: N, F, and CTRL with enable, cancel, dither, DWA, gain calibration and LOAD set (0x6F).
+
+## 2. Bound
+
+A run lasts exactly as long as the bound, and lock must be declared inside it. The bound is counted from the sequencer's own cycle counts, with the number of bands searched taken from the model's ring runs at 0.85 V (up to the first band whose 256-cycle count passes 256). The terms are listed below in reference cycles.
+
+| Term | Cycles |
+|---|---|
+| register writes and start | 5 |
+| power-up | 128 |
+| band search, per band searched | 16 + 256 |
+| gain calibration, three presets | 3 x (128 + 1024) |
+| gain fit | 256 |
+| park at 0.85 V | 512 |
+| two lock windows, one spare window and a new release | 3 x 1024 + 4 |
+
+## 3. Results
+
+The run was `python3 -m ullfracn.cold_start --header H --netlist C --folder /tmp/cold_run --words 23.99 12.37`, where H and C are header.spice and cells.spice of the run `signoff sim signoff/ullfracn.toml model --corner tt --samples 0 --out /tmp/cold_base` (tt, 1.8 V, 27 °C, schematic cells). `make cold-start` makes the same two calls under build/. The figures are listed below, each step time from time zero.
+
+| Figure | N.F 12.37 | N.F 23.99 |
+|---|---|---|
+| bands searched | 15 | 30 |
+| band search done (us) | 84.26 | 165.9 |
+| gain calibration done (us) | 153.4 | 235.0 |
+| release on path A (us) | 166.2 | 247.8 |
+| cells shared (us) | 186.7 | 268.3 |
+| lock declared (us) | 207.2 | 288.8 |
+| bound (us) | 230.3 | 311.9 |
+| band chosen | 14 | 28 |
+| pump code | 6 | 6 |
+| frequency error over the last 4 us (ppm) | -0.34 | -0.39 |
+| vctl over the last 4 us (V) | 0.839 | 0.914 |
+| cal_fail, lost_lock | never set | never set |
+
+Both words lock inside their bound, and the command exited with 0. Band search ends where the preset leaves 0.85 V for 0.5 V, calibration where it returns to 0.85 V from 1.2 V, release where clr_a falls, sharing where clr_b falls, and lock where locked rises. The fits of bands 0 to 29 lie within 2.11% of the ring over 0.5 to 1.2 V.
+
+## 4. CPU time
+
+The CPU time of the run is listed below, on a host kept at a load of about 10 on 8 cores by other runs. The two words ran side by side, one ngspice process each.
+
+| Stage | CPU s |
+|---|---|
+| build of the logic library and the oscillators | 23 |
+| ring search and tuning, 150 points of bands 0 to 29 (an earlier run of the same decks, reused) | 902 |
+| detectors and pump at code 16 (an earlier run, reused) | 173 |
+| transient at 12.37, 3.11 million time points | 480 |
+| transient at 23.99, 3.71 million time points | 700 |
+| whole run with the ring and pump reused (wall) | 1209 (727 s) |
+
+## 5. Limits
+
+The vctl preset is behavioural: a transconductance of 10 mS to the preset level, limited to 240 uA (ten times ibias, as the bias block's driver). In a 1 us trial deck (placeholder fits of four bands, nominal pump figures) the bias block's transistors held vctl at 0.847 V at preset 2. The first cold-start run held vctl through them, but it reached only 16.8 us of the 230 us run at 12.37 in about 4 minutes and would not have finished within the session, so it was stopped. The deck still takes the bias block with `--bias transistor`. The behavioural driver held 0.849 V 3 us after power-up from 0 V in the same trial deck.
+
+The oscillator's law is a fit over 0.7 to 1.0 V, so the frequency while vctl rises from 0 V during power-up is an extrapolation. No count is taken in that time.
+
+The model bench run that supplied the header failed its own row frac_spur_corners at tt (-34.56 dBc, the specification's limit is -35 dBc). `make cold-start` does not take that exit code, because that row is judged by CI, and the cold start fails by itself when the header or netlist is missing.
