@@ -11,7 +11,7 @@ JOBS    ?= 4
 NF      ?=
 LOOPDIR := $(BUILD)/signoff/ullfracn.sim.loop/spec/loop/tt
 
-.PHONY: all setup netlists model layout extracted layout-plot test loop loop-whole logic logic-fits model-run agreement pump-scaling spur-compare drift plots noise-plot crossings signoff clean
+.PHONY: all setup netlists model layout extracted layout-plot test loop loop-whole logic logic-fits flow flow-clean model-run agreement pump-scaling spur-compare drift plots noise-plot crossings signoff clean
 
 all: netlists model
 
@@ -58,6 +58,13 @@ loop-whole: setup netlists model extracted
 
 logic: setup
 	signoff sim signoff/ullfracn.toml logic --corner tt
+
+# the logic placed and routed by ORFS, and its figures
+flow: setup
+	signoff sim signoff/ullfracn.toml flow --corner tt
+
+flow-clean:
+	rm -rf $(BUILD)/flow $(BUILD)/flow_bench
 
 # loop fits of the logic testbench, from one ring tuning table a corner:
 # make logic-fits RING_TABLES="tt=TT.csv ss=SS.csv ff=FF.csv" RING_RUNS="..."

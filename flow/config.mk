@@ -1,0 +1,41 @@
+# ==========================================================================
+# config.mk : ORFS configuration of the logic on sky130hd
+# ==========================================================================
+
+export DESIGN_NAME     = ullfracn_ctrl
+export DESIGN_NICKNAME = ullfracn
+export PLATFORM        = sky130hd
+
+# ---------------------------------------------------------------- sources
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES      = $(sort $(wildcard $(ULLFRACN_ROOT)/rtl/*.sv))
+export SDC_FILE           = $(ULLFRACN_ROOT)/flow/constraint.sdc
+
+# The kit's adder map gives ripple carries, too slow for the two MASH
+# stages in series on div_clk and the 68-bit divide step of the gain fit.
+export ADDER_MAP_FILE :=
+
+# ABC maps for the faster clock, div_clk.
+export ABC_CLOCK_PERIOD_IN_PS = 3663
+
+# ---------------------------------------------------------------- corners
+LIBERTY_DIR          = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# ---------------------------------------------------------------- floorplan
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.60
+
+# ---------------------------------------------------------------- repair
+export HOLD_SLACK_MARGIN  = 0.05
+export SETUP_SLACK_MARGIN = 0.0
+export TNS_END_PERCENT    = 100
+
+# ---------------------------------------------------------------- reports
+export POST_FINAL_REPORT_TCL = $(ULLFRACN_ROOT)/flow/corners.tcl
+
+# ---------------------------------------------------------------- run time
+export NUM_CORES        = 2
+export SKIP_LAST_GASP   = 1

@@ -1,0 +1,149 @@
+# ==========================================================================
+# flow_bench.py : routed logic's slack, violations, area and power
+# ==========================================================================
+
+import json
+import os
+import pathlib
+import re
+import resource
+import shutil
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+
+# ---------------------------------------------------------------- settings
+FLOW_SCRIPT  = ROOT / "flow" / "run.sh"
+WORK         = ROOT / "build" / "flow"
+STAGE_DIR    = pathlib.Path("sky130hd") / "ullfracn" / "base"
+CORNERS      = ("slow", "fast")
+FLOW_SECONDS = 3300
+
+DRC_METRIC = "detailedroute__route__drc_errors"
+
+NUMBER      = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE_LINE  = re.compile(rf"^(\w+)\s+({NUMBER})\s*$")
+POWER_TOTAL = re.compile(rf"^Total\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s")
+
+
+# ---------------------------------------------------------------- reports
+def split_sections(text):
+    """Lines of a corner report under each of its headings."""
+    sections = {}
+    current = None
+    for line in text.splitlines():
+        if re.match(r"^(Corner|Cells|Power at 50 MHz)\b", line):
+            current = line.strip()
+            if current in sections:
+                raise ValueError(f"section '{current}' appears twice")
+            sections[current] = []
+        elif current is not None:
+            sections[current].append(line)
+    return sections
+
+
+def section_values(lines, names):
+    """The named 'name value' lines of one section, each exactly once."""
+    values = {}
+    for line in lines:
+        match = VALUE_LINE.match(line.strip())
+        if match and match.group(1) in names:
+            if match.group(1) in values:
+                raise ValueError(f"{match.group(1)} given twice")
+            values[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"missing {', '.join(missing)}")
+    return values
+
+
+def section_power_w(lines):
+    totals = [POWER_TOTAL.match(line.strip()) for line in lines]
+    totals = [match for match in totals if match]
+    if len(totals) != 1:
+        raise ValueError(f"expected one power total, found {len(totals)}")
+    internal, switching, leakage, total = (float(value) for value in totals[0].groups())
+    if total <= 0 or abs(internal + switching + leakage - total) > 0.02 * total:
+        raise ValueError("power groups do not add up to the total")
+    return total
+
+
+def parse_corners(text):
+    """Worst slack of both corners, cell area and the higher power at 50 MHz."""
+    sections = split_sections(text)
+    slack = {}
+    power = {}
+    for corner in CORNERS:
+        if f"Corner: {corner}" not in sections:
+            raise ValueError(f"no timing of the {corner} corner")
+        slack[corner] = section_values(sections[f"Corner: {corner}"],
+                                       ("setup_slack_ns", "hold_slack_ns"))
+        if f"Power at 50 MHz: {corner}" not in sections:
+            raise ValueError(f"no power of the {corner} corner")
+        power[corner] = section_power_w(sections[f"Power at 50 MHz: {corner}"])
+    if "Cells" not in sections:
+        raise ValueError("no cell area")
+    cells = section_values(sections["Cells"], ("cell_count", "cell_area_um2"))
+    if cells["cell_count"] <= 0 or cells["cell_area_um2"] <= 0:
+        raise ValueError("the layout holds no cell")
+    return {
+        "setup_slack_ns": min(slack[corner]["setup_slack_ns"] for corner in CORNERS),
+        "hold_slack_ns":  min(slack[corner]["hold_slack_ns"] for corner in CORNERS),
+        "cell_count":     int(cells["cell_count"]),
+        "cell_area_um2":  cells["cell_area_um2"],
+        "power_mw":       1e3 * max(power.values()),
+    }
+
+
+def parse_route_drc(text):
+    """Violations left after detailed routing, from the route step's metrics."""
+    metrics = json.loads(text)
+    if DRC_METRIC not in metrics:
+        raise ValueError(f"no {DRC_METRIC} in the route metrics")
+    count = metrics[DRC_METRIC]
+    if isinstance(count, bool) or not isinstance(count, int) or count < 0:
+        raise ValueError(f"{DRC_METRIC} is not a count: {count!r}")
+    return count
+
+
+# ---------------------------------------------------------------- run
+def run_flow(log):
+    if WORK.exists():
+        shutil.rmtree(WORK)
+    environment = dict(os.environ, FLOW_WORK=str(WORK))
+    with open(log, "w") as stream:
+        result = subprocess.run(["bash", str(FLOW_SCRIPT)], stdout=stream,
+                                stderr=subprocess.STDOUT, cwd=ROOT, env=environment,
+                                timeout=FLOW_SECONDS)
+    if result.returncode != 0:
+        raise RuntimeError(f"the flow exited with {result.returncode}, see {log}")
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", WORK.parent / "flow_bench"))
+    folder.mkdir(parents=True, exist_ok=True)
+
+    try:
+        run_flow(folder / "flow.log")
+        reports = WORK / "reports" / STAGE_DIR
+        logs = WORK / "logs" / STAGE_DIR
+        figures = parse_corners((reports / "6_corners.rpt").read_text())
+        route_drc = parse_route_drc((logs / "5_2_route.json").read_text())
+    except (RuntimeError, ValueError, subprocess.TimeoutExpired, OSError) as error:
+        print(f"flow bench did not run: {error}", file=sys.stderr)
+        return 1
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"setup_slack_ns = {figures['setup_slack_ns']:.4f}")
+    print(f"hold_slack_ns = {figures['hold_slack_ns']:.4f}")
+    print(f"route_drc = {route_drc}")
+    print(f"cell_count = {figures['cell_count']}")
+    print(f"cell_area_um2 = {figures['cell_area_um2']:.1f}")
+    print(f"power_mw = {figures['power_mw']:.4f}")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
