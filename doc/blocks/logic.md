@@ -291,3 +291,95 @@ compile or run, or a log whose case lines do not add up to its summary, stops th
 with an error and prints no figure. The planted fault tests/faults/logic_band_first_past.patch
 keeps the first band past the target. On a patched copy the bench printed failures = 11,
 every one a band one above the rule's.
+
+## 8. Place and route
+
+### 8.1 Flow
+
+ullfracn_ctrl is placed and routed by the stock OpenROAD-flow-scripts in $FLOW_HOME on
+sky130hd. flow/run.sh calls the flow's make with flow/config.mk and keeps every product in
+build/flow. The flow's `make lvs` is not used. The settings that differ from the platform's
+defaults are listed below.
+
+| Setting | Value | Why |
+|---|---|---|
+| SYNTH_HDL_FRONTEND | slang | SystemVerilog sources |
+| ADDER_MAP_FILE | empty | the platform's ripple adders miss ref_clk (note "The kit's adder map left the gain fit too slow for ref_clk") |
+| ABC_CLOCK_PERIOD_IN_PS | 3663 | ABC maps for div_clk, the faster clock |
+| CORNERS | slow fast | both corners repaired and reported |
+| SLOW_LIB_FILES | sky130_fd_sc_hd__ss_100C_1v60.lib | below the specification's 1.71 V, the nearest slow view |
+| FAST_LIB_FILES | sky130_fd_sc_hd__ff_n40C_1v95.lib | above the specification's 1.89 V, the nearest fast view |
+| HOLD_SLACK_MARGIN | 0.05 ns | hold repair margin |
+| CORE_UTILIZATION, PLACE_DENSITY | 40%, 0.60 | |
+| NUM_CORES | 2 | |
+| POST_FINAL_REPORT_TCL | flow/corners.tcl | per-corner slack, cell area and power at 50 MHz |
+
+The constraints in flow/constraint.sdc derate every delay by 5% (0.95 early, 1.05 late).
+After the stock final report, with the parasitics that OpenRCX extracted from the routed
+layout (6_final.spef), flow/corners.tcl writes reports/.../6_corners.rpt. It holds the worst
+setup and hold slack of each corner, the area of the standard cells without fill and tap
+cells, and the power of each corner with both clocks at 50 MHz. The power uses OpenSTA's
+propagation of an input activity of 0.1 of the clock rate, and the clocks toggle every
+cycle.
+
+### 8.2 Constraints
+
+The clocks are given below.
+
+| Clock | Period | Source |
+|---|---|---|
+| ref_clk | 20.0 ns | 50 MHz reference |
+| div_clk | 3.663 ns | 2.183 GHz, the ring's top at the fast corner, over 8, the divider's smallest built modulus |
+
+div_clk is timed tighter than the 7 ns of Section 6, which takes 1.5 GHz over 11, because
+the ring reaches 2.183 GHz at the fast corner and the divider is built down to a modulus
+of 8.
+
+The register bus inputs and rst_n carry an input delay of 4 ns on ref_clk, and the outputs
+an output delay of 20% of their clock's period: sel[15:0] on the falling edge of ref_clk,
+mod[4:0] on div_clk and the others on the rising edge of ref_clk. clr_a and clr_b leave the
+falling-edge flops and are timed against the next rising edge, the stricter choice. The
+exceptions are listed below with their reasons.
+
+| Exception | From | To | Reason |
+|---|---|---|---|
+| max delay 3.663 ns, clock latency ignored, no hold | ref_clk | first stage of the request and watchdog synchronisers | the clocks have no phase relation outside lock; the bound leaves the first flop most of a div_clk period to resolve, and the toggle and Gray codes accept the old or the new value |
+| max delay 3.663 ns, clock latency ignored, no hold | div_clk | first stage of the count, acknowledge and reference-lost synchronisers | as above |
+| max delay 3.663 ns, clock latency ignored, no hold | div_clk | reg_rdata[4] (STATUS locked) | locked is gated by the watchdog's flag without a synchroniser, a one-flop crossing in the RTL, bounded like a first stage |
+| false path | ref_clk | n_div, f_div, mode_div | the word and mode are held from the request toggle until the acknowledge returns |
+| max delay 10 ns, min delay 0 | div_clk | ref_clk falling edge | half-cycle path: in lock the divider edge sits on the rising reference edge, and the residue is captured half a period later; its hold is the next divider edge |
+| false path | div_clk | ref_clk outputs | the watchdog's flag drives locked, lost_lock, preset and the clears asynchronously while ref_clk is stopped |
+| false path | rst_n | div_clk | the release is asynchronous to div_clk and that domain has no reset synchroniser, so its release is not timed |
+
+Two checks are therefore not made by the flow: the release of rst_n in the div_clk domain,
+and the metastability of the STATUS locked bit, which is read on the bus.
+
+### 8.3 Results
+
+The sign-off bench `flow` (python/ullfracn/flow_bench.py) empties build/flow, runs the
+flow and reads 6_corners.rpt and the route step's metrics (5_2_route.json). It prints
+setup_slack_ns and hold_slack_ns, the worst of the two corners, route_drc, cell_count,
+cell_area_um2, power_mw, the higher of the two corners, and cpu_s. A failed flow, a
+missing corner or a line it cannot read stops it with an error and no figure.
+
+The figures below come from a run of the flow up to the clock tree (4_cts.odb), timed with
+placement parasitics, and not from the routed layout (scratch run, flow as committed).
+
+| Figure | Slow | Fast |
+|---|---|---|
+| worst setup slack | -12.21 ns | -1.30 ns |
+| worst hold slack | 0.63 ns | 0.19 ns |
+| power at 50 MHz | 8.1 mW | 11.7 mW |
+| cells, without fill and taps | 12,746 | |
+| cell area | 112,539 um2 | |
+
+The specification's row on setup slack is missed. The div_clk path from the MASH
+accumulators to mod needs 15.35 ns at the slow corner against the 3.663 ns period (note
+"The div_clk domain cannot run at 273 MHz at the slow corner"), and its mend lies in the
+RTL. ref_clk is met with 0.12 ns at the slow corner. The hold row is met at both corners
+at this stage. Routing violations come from the routed layout alone and have no figure
+here.
+
+The flow takes about 30 minutes of wall time on 2 cores on a loaded host, well above the
+aim of 10 minutes. Pin access before global routing and again before detailed routing
+takes about 5 minutes each, and detailed routing of the 12,700 cells the largest part.

@@ -9,4 +9,4 @@ and the MASH stages on div_clk took 22.7 ns (STA of 1_synth.odb, scratch run).
 The flow now clears ADDER_MAP_FILE, so ABC builds the adders itself. The divide step then
 took 18.9 ns before placement, and ref_clk was met after the clock tree with 0.12 ns
 (4_cts.odb with placement parasitics). The div_clk path stayed far from its period
-(flow-div-clk-mash-path).
+(note "The div_clk domain cannot run at 273 MHz at the slow corner").
