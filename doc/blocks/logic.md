@@ -373,13 +373,21 @@ placement parasitics, and not from the routed layout (scratch run, flow as commi
 | cells, without fill and taps | 12,746 | |
 | cell area | 112,539 um2 | |
 
-The specification's row on setup slack is missed. The div_clk path from the MASH
-accumulators to mod needs 15.35 ns at the slow corner against the 3.663 ns period (note
-"The div_clk domain cannot run at 273 MHz at the slow corner"), and its mend lies in the
-RTL. ref_clk is met with 0.12 ns at the slow corner. The hold row is met at both corners
-at this stage. Routing violations come from the routed layout alone and have no figure
-here.
+After global routing and its repair the worst setup slack was -12.80 ns and the worst
+hold slack 0.20 ns, and the minimum periods at the slow corner were 16.46 ns for div_clk
+and 20.12 ns for ref_clk (5_global_route.rpt of the signoff sim run of the flow bench at tt
+on commit bf78bf4, global routing parasitics). That run was stopped in detailed routing,
+which still had 4,724 violations partway through its second iteration after 6,993 at the
+end of the first, so the bench printed no figure.
 
-The flow takes about 30 minutes of wall time on 2 cores on a loaded host, well above the
-aim of 10 minutes. Pin access before global routing and again before detailed routing
-takes about 5 minutes each, and detailed routing of the 12,700 cells the largest part.
+The specification's row on setup slack is missed. The div_clk path from the MASH
+accumulators to mod needs over 15 ns at the slow corner against the 3.663 ns period (note
+"The div_clk domain cannot run at 273 MHz at the slow corner"), and its mend lies in the
+RTL. ref_clk misses by about 0.1 ns at the slow corner after global routing. The hold row
+is met at both corners up to global routing. The routing row has no figure, because no
+run has finished detailed routing.
+
+The flow took 19 minutes of wall time on 2 cores up to detailed routing, on a host with a
+load of 9 to 15, and was stopped after 17 minutes in it, well above the aim of 10 minutes.
+Pin access before global routing and again before detailed routing took about 5 minutes
+each, and detailed routing of the 12,700 cells is the largest part.
