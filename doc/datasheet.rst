@@ -271,10 +271,10 @@ and stand on signoff/pending with their reasons.
      - RTL in Icarus
    * - Setup and hold slack of the routed logic, routing violations
      - ≥ 0, ≥ 0, 0
-     - **not built**
+     - **-12.80 ns**, 0.20 ns, no figure
      -
      -
-     - the OpenROAD flow of the logic is listed on signoff/pending
+     - OpenROAD flow after global routing, slow and fast corners; the run stopped in detailed routing
 
 The project's own rows are listed below, from the same run.
 
@@ -356,7 +356,7 @@ analog loop, total                         4.69     3.40     5.53     loop bench
 ring and its reference                     1.76     1.43     2.08     ring bench
 divider at M = 24                          0.21     0.19     0.22     divider bench (make target)
 buffer, retime, detectors, pump, bias      2.72     1.78     3.23     total less ring and divider
-logic                                      not run                    the OpenROAD flow is not built
+logic at 50 MHz                                                       8.1 slow and 11.7 fast, OpenROAD flow at the clock tree
 =========================================  =======  =======  =======  ================================
 
 The divider bench is a make target outside CI, and its figures are those of
@@ -367,8 +367,9 @@ its block page (doc/blocks/divider.md).
 
 The drawn pump's area comes from its layout, signoff/pump.toml
 (cp.area_um2, 17878 µm² with its tap rings, 208 devices in LVS). No other
-block is drawn, so no other area is measured, and the logic's area waits for
-its flow. The loop filter's capacitors alone set a floor for the analog
+block is drawn, so no other area is measured. The logic's cells take
+112,539 µm² at the clock-tree stage of its OpenROAD flow, at 40% utilisation,
+before routing. The loop filter's capacitors alone set a floor for the analog
 area: C1 is 66 MIM units of 30 × 30 µm (59,400 µm² of capacitor), C2 and C3
 add about 1,400 µm².
 
@@ -388,7 +389,7 @@ model                         587      549      805      439 to 497 (5 at tt)
 pfdcp                         285      256      342      34 to 103 (24)
 loop                          1656     1482     1836
 logic                         182                        RTL, no corner
-pump bench (pump.toml)        418 s of wall time for three corners
+pump bench (pump.toml)                                   418 s of wall time, three corners
 ============================  =======  =======  =======  ==========================
 
 The divider_seq deck prints no CPU time. The model, pfdcp and loop benches
@@ -405,10 +406,16 @@ signoff/pending where it is a row or a part.
 - The whole transistor loop for 2.5 µs is a make target (`make loop-whole`),
   not run in CI. The loop's figures come from the settling run and the ten
   transistor cycles.
-- The OpenROAD flow of the logic is not built, so its slack, routing, area
-  and power are not run.
-- The model's cold start with the whole logic co-simulated is not built. The
-  logic bench runs the sequences around its own loop fits in Icarus.
+- The OpenROAD flow of the logic (`make flow`) is built but is not in the
+  sign-off configuration: its one run took over 36 minutes and was stopped in
+  detailed routing, so the routed slack, the routing violations and the
+  routed area and power were not measured. The div_clk datapath misses its
+  3.663 ns period by over 12 ns at the slow corner (doc/blocks/logic.md
+  Section 8).
+- The model's cold start with the whole logic co-simulated is a make target
+  (`make cold-start`), run outside CI: at tt both N.F 12.37 and 23.99 locked,
+  at 207.2 and 288.8 µs from reset, in bands 14 and 28 with pump code 6
+  (model, behavioural vctl preset, doc/notes/model-cold-start.md).
 - The cancellation residual rows, the skewed process corners sf and fs, and
   the model's large-signal pump are not built.
 - The block benches ring_start, ringref, buffer, divider, retime, pfd, cp,

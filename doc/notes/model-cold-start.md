@@ -72,7 +72,7 @@ The CPU time of the run is listed below, on a host kept at a load of about 10 on
 
 ## 5. Limits
 
-The vctl preset is behavioural: a transconductance of 10 mS to the preset level, limited to 240 uA (ten times ibias, as the bias block's driver). In a 1 us trial deck (placeholder fits of four bands, nominal pump figures) the bias block's transistors held vctl at 0.847 V at preset 2. The first cold-start run held vctl through them, but it reached only 16.8 us of the 230 us run at 12.37 in about 4 minutes and would not have finished within the session, so it was stopped. The deck still takes the bias block with `--bias transistor`. The behavioural driver held 0.849 V 3 us after power-up from 0 V in the same trial deck.
+The vctl preset is behavioural: a transconductance of 10 mS to the preset level, limited to 240 uA (ten times ibias, as the bias block's driver). In a 1 us trial deck (placeholder fits of four bands, nominal pump figures) the bias block's transistors held vctl at 0.847 V at preset 2. The first cold-start run held vctl through them, but it reached only 16.8 us of the 230 us run at 12.37 in about 4 minutes, which puts the whole run near an hour, so it was stopped. The deck still takes the bias block with `--bias transistor`. The behavioural driver held 0.849 V 3 us after power-up from 0 V in the same trial deck.
 
 The oscillator's law is a fit over 0.7 to 1.0 V, so the frequency while vctl rises from 0 V during power-up is an extrapolation. No count is taken in that time.
 
