@@ -422,4 +422,6 @@ signoff/pending where it is a row or a part.
   bias, cosim and behave carry no row and run only as make targets.
 - Only the pump is drawn. Every other block is simulated from its schematic
   with estimated wire loads.
-- `signoff run --release` was not run.
+- `signoff run --release` was run once, on commit 6dc4b24: SIGNOFF PASS for
+  the pump's configuration and SIGNOFF FAIL for the PLL's, whose six rows on
+  signoff/pending block a release (doc/notes/release-run.md).
