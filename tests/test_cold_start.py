@@ -5,6 +5,7 @@
 import numpy as np
 import pytest
 
+from test_model import nominal_figures
 from ullfracn import cold_start, model
 
 RATIO = 12.37
@@ -109,16 +110,6 @@ def test_detector_text_refuses_a_changed_pump_text(monkeypatch):
     monkeypatch.setattr(model, "pump_text", lambda figures, gain=(): "bpump 0 cp i = 0")
     with pytest.raises(RuntimeError):
         cold_start.detector_text(nominal_figures())
-
-
-def nominal_figures(icell=5.9e-6):
-    phase = np.linspace(0.0, 1 / 1.2e9, 9)
-    down = np.linspace(-1 / 1.2e9, 0.0, 9)
-    return {"cell_up_a": np.full(16, icell), "cell_dn_a": np.full(16, icell),
-            "cell_up_b": np.full(16, icell), "cell_dn_b": np.full(16, icell),
-            "overlap_s": 300e-12, "skew_s": 4e-12, "skew_up_s": -3e-12, "phase_s": phase,
-            "charge_c": 16 * icell * phase, "phase_dn_s": down, "charge_dn_c": 16 * icell * down,
-            "offset_s": 0.0, "icp_a": 16 * icell}
 
 
 # ---------------------------------------------------------------- step times
