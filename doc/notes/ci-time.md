@@ -71,4 +71,4 @@ The CI run of 2026-12-22 on commit 75bf9b6 (`.ci/run` in a clean clone with an e
 | pfdcp | 285 | 256 | 342 | 34 to 103 (24) |
 | loop | 1656 | 1482 | 1836 | |
 
-The loop bench's 1836 CPU s at ff meet the stretch row loop_cpu (2070 s). The row figures are those of the run of commit 98a42ee, except the settling run's lock error (3.95, 27.77 and 2.17 ppm against 3.94, 28.07 and 2.10), the fractional spur at ff (-31.21 against -31.23 dBc), and the A/B skew DN at ff (0.32 against 0.27 ps), which moved with KLU's rounding. The run is within the plan's budget of 45 minutes and over the specification's aim of 30, which stays listed as ci_time. The drift bench was then set to run at a lower priority, since it shares the end of the run with the loop bench's corners. In the CI run of 2026-12-22 on commit 1aeeceb, with that change and the flow scripts, the cold start and the datasheet added outside the configuration, the loop's held runs took 166 to 178 s against 235 to 351 s, the rows 2092 s and the faults 289 s, and the whole run 41 minutes with the same row figures; the loop bench took 1540, 1350 and 1745 CPU s.
+The loop bench's 1836 CPU s at ff meet the stretch row loop_cpu (2070 s). The row figures are those of the run of commit 98a42ee, except the settling run's lock error (3.95, 27.77 and 2.17 ppm against 3.94, 28.07 and 2.10), the fractional spur at ff (-31.21 against -31.23 dBc), and the A/B skew DN at ff (0.32 against 0.27 ps), which moved with KLU's rounding. The run is within the plan's budget of 45 minutes and over the specification's aim of 30, which stays listed as ci_time. The drift bench was then set to run at a lower priority, since it shares the end of the run with the loop bench's corners. In the CI run of 2026-12-22 on commit 1aeeceb, with that change and the flow scripts, the cold start and the datasheet added outside the configuration, the loop's held runs took 134 to 231 s against 235 to 351 s, the rows 2092 s and the faults 289 s, and the whole run 41 minutes with the same row figures; the loop bench took 1540, 1350 and 1745 CPU s.
