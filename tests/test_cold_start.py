@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from test_model import nominal_figures
-from ullfracn import cold_start, model
+from ullfracn import cold_start, model, ngspice
 
 RATIO = 12.37
 US = 1e-6
@@ -177,7 +177,7 @@ def test_preset_from_bias_block_or_behavioural_driver():
 
 
 def test_analysis_time_read_once_from_the_log():
-    assert cold_start.analysis_seconds("x\nTransient analysis time = 480.243\n") == 480.243
+    assert ngspice.analysis_seconds("x\nTransient analysis time = 480.243\n") == 480.243
     for log in ("", "Transient analysis time = 1\nTransient analysis time = 2\n"):
-        with pytest.raises(RuntimeError):
-            cold_start.analysis_seconds(log)
+        with pytest.raises(ValueError):
+            ngspice.analysis_seconds(log)

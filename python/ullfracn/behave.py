@@ -12,6 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ullfracn import build
+from ullfracn.ngspice import analysis_seconds
 
 ROOT = build.ROOT
 SIGNOFF = ROOT / "build" / "signoff" / "ullfracn.sim.behave"
@@ -81,14 +82,6 @@ def run_variant(name, deck, folder):
         raise RuntimeError(f"{name}: ngspice exited with {done.returncode}, see {folder / 'run.log'}")
     text = (folder / "run.log").read_text()
     return name, figures(text), analysis_seconds(text)
-
-
-def analysis_seconds(log):
-    """The transient time that 'rusage trantime' prints, which is CPU time in a one-thread run."""
-    found = re.findall(r"(?m)^Transient analysis time = (\S+)", log)
-    if len(found) != 1:
-        raise ValueError(f"expected one transient analysis time, found {len(found)}")
-    return float(found[0])
 
 
 def main(argv=None):

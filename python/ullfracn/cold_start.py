@@ -5,7 +5,6 @@
 import argparse
 import os
 import pathlib
-import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -413,16 +412,9 @@ def run_word(folder, header, netlist, vdd, fits, figures, ratio, bound_s, bias):
     text = deck(header, netlist, vdd, fits, figures, ratio, bound_s, raw=f"{name}.raw", bias=bias)
     wave = ngspice.run_raw(folder, name, text)
     measured, failures = judge(wave, ratio, bound_s)
-    return measured, failures, analysis_seconds((folder / f"{name}.log").read_text(errors="replace"))
-
-
-def analysis_seconds(log):
-    """CPU seconds of the transient from the deck's rusage line. The
-    process's own count cannot be split between two decks that run at once."""
-    found = re.findall(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", log)
-    if len(found) != 1:
-        raise RuntimeError(f"{len(found)} transient times in the log, one expected")
-    return float(found[0])
+    # the process's own CPU count cannot be split between the two words' decks
+    log = (folder / f"{name}.log").read_text(errors="replace")
+    return measured, failures, ngspice.analysis_seconds(log)
 
 
 def main(argv=None):

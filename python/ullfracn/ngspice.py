@@ -47,6 +47,14 @@ def run(folder, name, text):
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
+def analysis_seconds(log):
+    """The transient time that 'rusage trantime' prints, which is CPU time in a one-thread run."""
+    found = re.findall(r"(?m)^Transient analysis time = (\S+)", log)
+    if len(found) != 1:
+        raise ValueError(f"expected one transient analysis time, found {len(found)}")
+    return float(found[0])
+
+
 def run_raw(folder, name, text):
     """Run a deck that writes name.raw, and return its waveforms."""
     raw = pathlib.Path(folder) / f"{name}.raw"
