@@ -11,12 +11,24 @@ export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES      = $(sort $(wildcard $(ULLFRACN_ROOT)/rtl/*.sv))
 export SDC_FILE           = $(ULLFRACN_ROOT)/flow/constraint.sdc
 
-# The kit's adder map gives ripple carries, too slow for the two MASH
-# stages in series on div_clk and the 68-bit divide step of the gain fit.
+# The kit's adder map gives ripple carries, too slow for the MASH parts on
+# div_clk and the gain fit's wide sums on ref_clk.
 export ADDER_MAP_FILE :=
 
 # ABC maps for the faster clock, div_clk.
 export ABC_CLOCK_PERIOD_IN_PS = 3663
+
+# ABC's mapping turns every adder into a chain of majority gates, 0.9 ns a
+# bit at the slow corner, so the majority cells are left out.
+export DONT_USE_CELLS += sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__maj3_2 sky130_fd_sc_hd__maj3_4
+
+# ABC trades every path shorter than the gain fit's long sums for area, which
+# makes the MASH's prefix adders ripple again. Mapped on their own, they keep
+# their depth.
+export SYNTH_KEEP_MODULES = mash11$$ullfracn_ctrl.u_datapath.u_mash \
+                            phase_accumulator$$ullfracn_ctrl.u_datapath.u_phase \
+                            modulus_encoder$$ullfracn_ctrl.u_datapath.u_encoder \
+                            ullfracn_counter$$ullfracn_ctrl.u_counter
 
 # ---------------------------------------------------------------- corners
 LIBERTY_DIR          = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib

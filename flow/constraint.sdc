@@ -32,7 +32,7 @@ set_output_delay [expr {$div_period * $io_fraction}] -clock div_clk [get_ports {
 
 # ---------------------------------------------------------------- synchroniser first stages
 set div_first_stages [get_cells {u_handoff.u_request.meta* u_watchdog.u_sync.meta*}]
-set ref_first_stages [get_cells {u_counter.u_sync.meta* u_regs.u_ack.meta* u_lost.meta*}]
+set ref_first_stages [get_cells {u_counter/u_sync.meta* u_regs.u_ack.meta* u_lost.meta*}]
 
 # The clocks have no phase relation outside lock, so each first stage is
 # bounded by one div_clk period of data path alone. That leaves the first

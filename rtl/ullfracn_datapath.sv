@@ -20,15 +20,31 @@ module ullfracn_datapath #(
   // used for the first divider interval after reset only
   localparam logic [4:0] MOD_RESET = 5'd16;
 
+  // y trails the MASH input by MASH_LATENCY cycles, and the step and carry
+  // registers add two, so the word parts used after the MASH are delayed to
+  // match.
+  localparam int MASH_PART    = 7;
+  localparam int MASH_LATENCY = 21 / MASH_PART + 3;
+  localparam int LATENCY      = MASH_LATENCY + 2;
+
   logic               dither_bit;
   logic [20:0]        mash_in;
   logic signed [2:0]  mash_out;
   logic signed [5:0]  fine_step;
+  logic signed [2:0]  step_carry;
   logic signed [2:0]  phase_carry;
   logic signed [2:0]  carry;
   logic [3:0]         phase_residue;
+  logic [3:0]         residue_mod;
   logic [3:0]         residue;
+  logic [4:0]         n_late;
   logic [4:0]         mod_next;
+
+  logic [LATENCY-1:0]      primed;
+  logic [LATENCY-1:0][4:0] n_pipe;
+  logic [LATENCY-1:0]      cancel_pipe;
+  logic [MASH_LATENCY-1:0][3:0] f_high_pipe;
+  logic                    cancel_phase, cancel_mod;
 
   // ==========================================================================
   // Modulator
@@ -46,7 +62,7 @@ module ullfracn_datapath #(
   assign mash_in = cancel ? {f_frac[15:0], dither & dither_bit, 4'b0000}
                           : {f_frac, dither & dither_bit};
 
-  mash11 #(.WIDTH(21)) u_mash (
+  mash11 #(.WIDTH(21), .PART(MASH_PART)) u_mash (
     .clk   (div_clk),
     .rst_n (rst_n),
     .x     (mash_in),
@@ -54,24 +70,63 @@ module ullfracn_datapath #(
   );
 
   // ==========================================================================
+  // Word delayed with the MASH
+  // ==========================================================================
+
+  // Until the delay line has filled after reset, the undelayed N is used
+  // with a zero carry, so the first LATENCY intervals are N exactly. The
+  // line holds zero until then, so an OR stands in for a multiplexer, whose
+  // select input is slow at the slow corner.
+  always_ff @(posedge div_clk or negedge rst_n)
+    if (!rst_n) begin
+      primed      <= '0;
+      n_pipe      <= '0;
+      cancel_pipe <= '0;
+      f_high_pipe <= '0;
+    end else begin
+      primed      <= {primed[LATENCY-2:0], 1'b1};
+      n_pipe      <= {n_pipe[LATENCY-2:0], n_int};
+      cancel_pipe <= {cancel_pipe[LATENCY-2:0], cancel};
+      f_high_pipe <= {f_high_pipe[MASH_LATENCY-2:0], f_frac[19:16]};
+    end
+
+  assign cancel_phase = cancel_pipe[MASH_LATENCY];
+  assign cancel_mod   = cancel_pipe[LATENCY-1];
+  assign n_late       = n_pipe[LATENCY-1] | (primed[LATENCY-1] ? 5'd0 : n_int);
+
+  // ==========================================================================
   // Phase accumulator and modulus
   // ==========================================================================
 
-  assign fine_step = $signed({2'b00, f_frac[19:16]}) + 6'(mash_out);
+  always_ff @(posedge div_clk or negedge rst_n)
+    if (!rst_n) begin
+      fine_step  <= '0;
+      step_carry <= '0;
+    end else begin
+      fine_step  <= $signed({2'b00, f_high_pipe[MASH_LATENCY-1]}) + 6'(mash_out);
+      step_carry <= mash_out;
+    end
 
   phase_accumulator u_phase (
     .clk     (div_clk),
     .rst_n   (rst_n),
-    .enable  (cancel),
+    .enable  (cancel_phase),
     .step    (fine_step),
     .carry   (phase_carry),
     .residue (phase_residue)
   );
 
-  assign carry = cancel ? phase_carry : mash_out;
+  always_ff @(posedge div_clk or negedge rst_n)
+    if (!rst_n) begin
+      carry       <= '0;
+      residue_mod <= '0;
+    end else begin
+      carry       <= cancel_phase ? phase_carry : step_carry;
+      residue_mod <= phase_residue;
+    end
 
   modulus_encoder u_encoder (
-    .n_int    (n_int),
+    .n_int    (n_late),
     .carry    (carry),
     .mod_word (mod_next)
   );
@@ -88,13 +143,13 @@ module ullfracn_datapath #(
   // late, so the residue is held back by the same cycle.
   generate
     if (MOD_LATENCY == 0) begin : g_residue_direct
-      assign residue = phase_residue;
+      assign residue = residue_mod;
     end else begin : g_residue_delayed
       logic [3:0] residue_delayed;
 
       always_ff @(posedge div_clk or negedge rst_n)
         if (!rst_n) residue_delayed <= 4'd0;
-        else        residue_delayed <= phase_residue;
+        else        residue_delayed <= residue_mod;
 
       assign residue = residue_delayed;
     end
@@ -107,7 +162,7 @@ module ullfracn_datapath #(
   dwa u_dwa (
     .ref_clk (ref_clk),
     .rst_n   (rst_n),
-    .enable  (cancel),
+    .enable  (cancel_mod),
     .rotate  (dwa),
     .residue (residue),
     .sel     (sel)
