@@ -23,8 +23,8 @@ module ullfracn_datapath #(
   // y trails the MASH input by MASH_LATENCY cycles, and the step and carry
   // registers add two, so the word parts used after the MASH are delayed to
   // match.
-  localparam int MASH_PART    = 7;
-  localparam int MASH_LATENCY = 21 / MASH_PART + 3;
+  localparam int MASH_PART    = 5;
+  localparam int MASH_LATENCY = (21 + MASH_PART - 1) / MASH_PART + 3;
   localparam int LATENCY      = MASH_LATENCY + 2;
 
   logic               dither_bit;
@@ -40,7 +40,6 @@ module ullfracn_datapath #(
   logic [4:0]         n_late;
   logic [4:0]         mod_next;
 
-  logic [LATENCY-1:0]      primed;
   logic [LATENCY-1:0][4:0] n_pipe;
   logic [LATENCY-1:0]      cancel_pipe;
   logic [MASH_LATENCY-1:0][3:0] f_high_pipe;
@@ -73,18 +72,14 @@ module ullfracn_datapath #(
   // Word delayed with the MASH
   // ==========================================================================
 
-  // Until the delay line has filled after reset, the undelayed N is used
-  // with a zero carry, so the first LATENCY intervals are N exactly. The
-  // line holds zero until then, so an OR stands in for a multiplexer, whose
-  // select input is slow at the slow corner.
+  // The N line starts at MOD_RESET, so the first LATENCY intervals after
+  // reset are MOD_RESET, as the first one was before the pipeline.
   always_ff @(posedge div_clk or negedge rst_n)
     if (!rst_n) begin
-      primed      <= '0;
-      n_pipe      <= '0;
+      n_pipe      <= {LATENCY{MOD_RESET}};
       cancel_pipe <= '0;
       f_high_pipe <= '0;
     end else begin
-      primed      <= {primed[LATENCY-2:0], 1'b1};
       n_pipe      <= {n_pipe[LATENCY-2:0], n_int};
       cancel_pipe <= {cancel_pipe[LATENCY-2:0], cancel};
       f_high_pipe <= {f_high_pipe[MASH_LATENCY-2:0], f_frac[19:16]};
@@ -92,7 +87,7 @@ module ullfracn_datapath #(
 
   assign cancel_phase = cancel_pipe[MASH_LATENCY];
   assign cancel_mod   = cancel_pipe[LATENCY-1];
-  assign n_late       = n_pipe[LATENCY-1] | (primed[LATENCY-1] ? 5'd0 : n_int);
+  assign n_late       = n_pipe[LATENCY-1];
 
   // ==========================================================================
   // Phase accumulator and modulus

@@ -89,10 +89,20 @@ module ullfracn_gaincalc (
   assign edge_high_size = edge_high[21] ? 21'(-edge_high) : edge_high[20:0];
   assign entry_offset = 6'd16 + {1'b0, entry};
 
-  // constant products as shifts: 5376 = 4096 + 1024 + 256, 100352 = 65536 + 32768 + 2048
-  assign numerator  = {1'b0, gain_term, 12'd0} + {3'b0, gain_term, 10'd0} + {5'b0, gain_term, 8'd0};
-  assign target     = {word_now, 16'd0} + {1'b0, word_now, 15'd0} + {5'b0, word_now, 11'd0};
-  assign bent_curve = $signed({11'd0, curve}) + $signed({{3{bend[54]}}, bend, 2'b00});
+  // Constant products as shifts: 5376 = 4096 + 1024 + 256, 100352 = 65536 + 32768 + 2048.
+  // They are registered every cycle, a cycle behind their operands, so that no
+  // wide sum feeds another within one ref_clk cycle. Each is read at least a
+  // cycle after its operands last changed.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      numerator  <= '0;
+      target     <= '0;
+      bent_curve <= '0;
+    end else begin
+      numerator  <= {1'b0, gain_term, 12'd0} + {3'b0, gain_term, 10'd0} + {5'b0, gain_term, 8'd0};
+      target     <= {word_now, 16'd0} + {1'b0, word_now, 15'd0} + {5'b0, word_now, 11'd0};
+      bent_curve <= $signed({11'd0, curve}) + $signed({{3{bend[54]}}, bend, 2'b00});
+    end
 
   always_comb begin
     multiplicand = '0;

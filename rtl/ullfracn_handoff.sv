@@ -16,6 +16,7 @@ module ullfracn_handoff (
 );
 
   logic request_div;
+  logic take;
 
   ullfracn_sync u_request (
     .clk   (div_clk),
@@ -25,18 +26,24 @@ module ullfracn_handoff (
   );
 
   // The ref_clk side holds the word until ack follows request, so the whole
-  // word is taken at one divider edge.
+  // word is taken at one divider edge. That edge comes a cycle after the
+  // toggle is seen, from a flag, so the word's thirty load enables hang on a
+  // flop and not on the comparison.
   always_ff @(posedge div_clk or negedge rst_n)
     if (!rst_n) begin
+      take     <= 1'b0;
       n_div    <= 5'd20;
       f_div    <= '0;
       mode_div <= 3'b111;
       ack      <= 1'b0;
-    end else if (request_div != ack) begin
-      n_div    <= n_ref;
-      f_div    <= f_ref;
-      mode_div <= mode_ref;
-      ack      <= request_div;
+    end else begin
+      take <= request_div != ack && !take;
+      if (take) begin
+        n_div    <= n_ref;
+        f_div    <= f_ref;
+        mode_div <= mode_ref;
+        ack      <= request_div;
+      end
     end
 
 endmodule

@@ -147,6 +147,16 @@ to band search, whose first window then times out.
 
 ## 5. Lock detector and watchdog
 
+The datapath on div_clk is pipelined so that no adder spans more than 7 bits in a
+divider cycle. Each MASH accumulator is cut into three 7-bit parts, each one cycle behind
+the part below it on a registered carry, and the fine step and the carry of the phase
+accumulator are registered. The modulus and the residue are those of the unpipelined
+datapath for the same word, 8 divider edges later. The integer part, the top four bits of
+F and the mode that act after the MASH are delayed by the same count, so a new word takes
+effect at one edge as a whole, and the first 8 intervals after reset are 16, as the first
+one was before. The word itself is taken one divider edge after its request toggle is
+seen, from a registered flag that drives the thirty load enables.
+
 The lock detector counts divider edges over windows of 1024 reference cycles. A window is
 good when its count is within 1023 to 1025, and locked is set after two good windows in a
 row. At that moment the difference of divider edges and reference cycles is stored. It is
@@ -154,7 +164,10 @@ compared on every reference cycle, and a move of 2 from the stored value is a sl
 clears locked. A failed window clears locked as well.
 
 The divider count crosses into ref_clk as a 16-bit Gray count through two flops, so each
-sample is the old or the new count. The stored difference can therefore read one edge
+sample is the old or the new count. The binary count steps in two bytes, the high byte on
+a flag set one edge ahead, and the Gray code is registered from it one edge later. The
+count is converted back to binary into a register on ref_clk. Both lags are constant, so
+the count over a window does not change. The stored difference can therefore read one edge
 either way, and a threshold of 2 does not trip on that.
 
 The watchdog on div_clk reads a 4-bit Gray count of reference cycles through two flops.
@@ -185,8 +198,9 @@ the request toggle until its acknowledge returns.
 
 div_clk normally runs at the reference rate, and within about 25% of it during band
 search and calibration. While the loop follows a LOAD to a much lower word it can run at
-the ring's highest frequency over the new modulus, up to about 136 MHz for 1.5 GHz over
-11, so the div_clk domain should be timed at 7 ns.
+the ring's highest frequency over the new modulus. The flow times the div_clk domain at
+3.663 ns, the ring's top at the fast corner over the divider's smallest built modulus
+(Section 8.2).
 
 ## 7. Verification
 
@@ -331,9 +345,8 @@ The clocks are given below.
 | ref_clk | 20.0 ns | 50 MHz reference |
 | div_clk | 3.663 ns | 2.183 GHz, the ring's top at the fast corner, over 8, the divider's smallest built modulus |
 
-div_clk is timed tighter than the 7 ns of Section 6, which takes 1.5 GHz over 11, because
-the ring reaches 2.183 GHz at the fast corner and the divider is built down to a modulus
-of 8.
+The logic never gives the divider a modulus under 11 for a word the registers accept, but
+the divider is built down to 8, and the clock is timed at that limit.
 
 The register bus inputs and rst_n carry an input delay of 4 ns on ref_clk, and the outputs
 an output delay of 20% of their clock's period: sel[15:0] on the falling edge of ref_clk,
