@@ -16,6 +16,7 @@ module ullfracn_watchdog #(
   logic [3:0] gray_ref;
   logic [3:0] gray_div;
   logic [3:0] gray_last;
+  logic       moved;
   logic [3:0] quiet;
   logic [2:0] steps;
 
@@ -43,15 +44,19 @@ module ullfracn_watchdog #(
 
   // Lost after LOST_CYCLES divider cycles without a step. Back after
   // RETURN_STEPS steps, so the ref_clk side sees the loss before it clears.
+  // A step is registered before it is counted, one divider cycle later, to
+  // keep the comparison out of the counters' cycle at div_clk's top rate.
   always_ff @(posedge div_clk or negedge rst_n)
     if (!rst_n) begin
       gray_last <= '0;
+      moved     <= 1'b0;
       quiet     <= '0;
       steps     <= '0;
       ref_lost  <= 1'b0;
     end else begin
       gray_last <= gray_div;
-      if (gray_div != gray_last) begin
+      moved     <= gray_div != gray_last;
+      if (moved) begin
         quiet <= '0;
         if (!ref_lost)                             steps <= '0;
         else if (steps == 3'(RETURN_STEPS - 1)) begin

@@ -147,14 +147,14 @@ to band search, whose first window then times out.
 
 ## 5. Lock detector and watchdog
 
-The datapath on div_clk is pipelined so that no adder spans more than 7 bits in a
-divider cycle. Each MASH accumulator is cut into three 7-bit parts, each one cycle behind
-the part below it on a registered carry, and the fine step and the carry of the phase
-accumulator are registered. The modulus and the residue are those of the unpipelined
-datapath for the same word, 8 divider edges later. The integer part, the top four bits of
+The datapath on div_clk is pipelined so that no adder spans more than 5 bits in a
+divider cycle. Each 21-bit MASH accumulator is cut into four 5-bit parts and a top bit,
+each one cycle behind the part below it on a registered carry, and the fine step and the
+carry of the phase accumulator are registered. The modulus and the residue are those of
+the unpipelined datapath for the same word, 10 divider edges later. The integer part, the top four bits of
 F and the mode that act after the MASH are delayed by the same count, so a new word takes
-effect at one edge as a whole, and the first 8 intervals after reset are 16, as the first
-one was before. The word itself is taken one divider edge after its request toggle is
+effect at one edge as a whole, and the first 10 intervals after reset are 16, as the
+first one was before. The word itself is taken one divider edge after its request toggle is
 seen, from a registered flag that drives the thirty load enables.
 
 The lock detector counts divider edges over windows of 1024 reference cycles. A window is

@@ -1,27 +1,55 @@
-# The div_clk domain cannot run at 273 MHz at the slow corner
+# The div_clk domain could not run at 273 MHz at the slow corner
 
 div_clk is constrained at 3.663 ns, the ring's top frequency at the fast corner (2.183 GHz)
-over the divider's smallest built modulus (8). In one div_clk cycle the datapath goes from
-the MASH accumulators through both 21-bit stage sums in series, the carry sum y, the fine
-step and the phase accumulator's sum to the modulus encoder's saturation and the mod
+over the divider's smallest built modulus (8). In one div_clk cycle the first datapath went
+from the MASH accumulators through both 21-bit stage sums in series, the carry sum y, the
+fine step and the phase accumulator's sum to the modulus encoder's saturation and the mod
 register. After the clock tree this path took 16.1 ns at the slow corner (ss, 100 °C,
 1.60 V) and 5.3 ns at the fast corner (ff, -40 °C, 1.95 V), so the worst setup slack was
--12.2 ns and -1.3 ns, and the flow gave a minimum div_clk period of 15.35 ns (65 MHz)
-(scratch run of the flow up to 4_cts.odb, placement parasitics).
+-12.2 ns and -1.3 ns (scratch run of the flow up to 4_cts.odb, placement parasitics).
 
-Attempts:
+## Attempts that did not meet the period
 
-1. The platform's ripple adder map was dropped (note "The kit's adder map left the gain fit too slow for
-   ref_clk"). That took the path
-   from 22.7 to 17.9 ns before placement, which fixed ref_clk but not div_clk.
+1. The platform's ripple adder map was dropped (note "The kit's adder map left the gain fit
+   too slow for ref_clk"). That took the path from 22.7 to 17.9 ns before placement, which
+   fixed ref_clk but not div_clk.
 2. The logic's own smallest modulus (11, so 198 MHz or 5.04 ns) was considered in place of
-   the divider's 8. It moves the requirement by 1.4 ns against a shortfall of 12 ns, so it
-   would not meet the row either, and the clock stays at the divider's limit.
+   the divider's 8. It moves the requirement by 1.4 ns against a shortfall of 12 ns, and
+   the clock stays at the divider's limit.
 3. The repair in the flow (sizing, buffering and swapping after placement, the clock tree
    and global routing) took about 1.8 ns off and cannot remove 40 levels of logic.
 
-No constraint or flow setting can meet the row while the path stays in one cycle. The mend
-lies in the RTL: the MASH output must be registered, or the two stages pipelined, with the
-modulus and residue latency matched to the divider as MOD_LATENCY already does for a
-late divider, and the logic testbench run again. At lock div_clk runs at 50 MHz, and the
-path meets 20 ns at both corners.
+## Cause
+
+Two causes stacked. The datapath did two 21-bit additions, a 6-bit and a 7-bit addition
+and a saturation in one cycle. And ABC, run by the flow's speed script, does not use the
+clock period it is given: it maps for the longest path of the whole netlist, which is the
+gain fit's arithmetic on ref_clk, and trades every shorter path for area. Each adder that
+yosys had built as a prefix tree came back as a ripple of majority gates, 0.9 ns a bit at
+the slow corner. An 11-bit half of the first pipelined MASH still took 9.8 ns (STA of the
+synthesised netlist at the slow corner, no wires), and with the majority cells left out it
+took 7.7 ns through a ripple of AOI gates.
+
+## Fix
+
+- The MASH is pipelined: each accumulator is cut into parts of at most 5 bits, each part a
+  cycle behind the one below it on a registered carry, with x delayed to match, and the
+  second stage adds the first stage's registered parts. Its output is the unpipelined
+  sequence for the same inputs, 8 cycles later.
+- The fine step and the carry of the phase accumulator are registered, and the word parts
+  used after the MASH (N, the top four bits of F, cancel) are delayed with it. The modulus
+  and residue are those of the unpipelined datapath 10 divider edges later. The bit-exact
+  reference (python/ullfracn/datapath_ref.py) carries the same latency, and the datapath
+  testbench compares every edge against it.
+- The flow maps the MASH, the phase accumulator, the modulus encoder and the edge counter
+  as modules of their own (SYNTH_KEEP_MODULES), so that ABC keeps their prefix adders, and
+  leaves out the majority cells (DONT_USE_CELLS).
+- The edge counter steps in two bytes, the word hand-off loads from a registered flag, the
+  watchdog registers a step before counting it, and the gain fit's wide constant products
+  are registered a cycle ahead of their use.
+
+With these, the worst div_clk slack before placement is 0.62 ns at the slow corner, and
+after global routing and its repair the worst setup slack of both corners was 0.01 ns,
+on the watchdog's step count, which the last item then shortened (flow runs in a scratch
+work folder, flow as committed at each step). The routed figures are those of the flow
+bench.
