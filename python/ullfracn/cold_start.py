@@ -117,6 +117,28 @@ def bus_levels(writes, ref_hz=model.REF_HZ, first=BUS_CYCLE):
     return levels
 
 
+def bus_groups(groups, ref_hz=model.REF_HZ):
+    """Bus levels of several groups of writes, each group given as (first
+    cycle, writes) and made as bus_levels makes it."""
+    levels = None
+    finished = None
+    for first, writes in sorted(groups, key=lambda group: group[0]):
+        if not writes:
+            raise ValueError(f"the group at cycle {first} holds no write")
+        if finished is not None and first < finished:
+            raise ValueError(f"the group at cycle {first} starts before the last one ends")
+        finished = first + len(writes)
+        part = bus_levels(writes, ref_hz, first)
+        if levels is None:
+            levels = part
+        else:
+            for pin, steps in part.items():
+                levels[pin] += steps[1:]
+    if levels is None:
+        raise ValueError("no group of writes")
+    return levels
+
+
 # ---------------------------------------------------------------- deck
 def band_tables(fits):
     """pwl point lists of f0, k1 and k2 (GHz and GHz per volt) against the
@@ -133,9 +155,10 @@ def band_tables(fits):
     return tables
 
 
-def logic_text(ratio, vdd):
-    """Bus sources, the verilated logic and its outputs as analog nodes."""
-    levels = bus_levels(user_writes(ratio))
+def logic_text(ratio, vdd, later=()):
+    """Bus sources, the verilated logic and its outputs as analog nodes.
+    later holds further groups of writes as (first cycle, writes)."""
+    levels = bus_groups([(BUS_CYCLE, user_writes(ratio)), *later])
     lines = ["* register bus, as a user writes it"]
     for pin, steps in levels.items():
         lines.append(model.level_source(f"v{pin}", pin, steps, vdd))
@@ -215,12 +238,15 @@ def preset_text(bias):
 
 
 def deck(header, netlist, vdd, fits, figures, ratio, stop, raw="cold.raw", step=model.STEP_S,
-         bias="behavioural"):
+         bias="behavioural", later=()):
     tables = band_tables(fits)
     period = 1.0 / model.REF_HZ
     saves = ["v(phase_t)", "v(vctl)", "v(band)", "v(pump)", "v(preset)", "v(hold_a)", "v(hold_b)",
              "v(locked)", "v(cal_fail)", "v(lost_lock)"]
-    return f"""ullfracn model cold start at N.F {ratio:g}
+    title = f"ullfracn model cold start at N.F {ratio:g}"
+    if later:
+        title += f" with {len(later)} later LOAD{'s' if len(later) > 1 else ''}"
+    return f"""{title}
 .include {header}
 .include {netlist}
 
@@ -236,7 +262,7 @@ aref   [refsrc rstsrc] [d_ref d_rst_n] level_in
 .model level_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
 aone   [VDD] [one] level_in
 
-{logic_text(ratio, vdd)}
+{logic_text(ratio, vdd, later)}
 
 * ---------------------------------------------------------------- oscillator
 * fits of bands 0 to {max(fits)} at this corner, chosen by the logic's band code
