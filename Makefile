@@ -11,7 +11,7 @@ JOBS    ?= 4
 NF      ?=
 LOOPDIR := $(BUILD)/signoff/ullfracn.sim.loop/spec/loop/tt
 
-.PHONY: all setup netlists model layout extracted layout-plot test loop loop-whole logic logic-fits flow flow-clean model-run cold-start agreement pump-scaling spur-compare drift plots noise-plot crossings signoff clean
+.PHONY: all setup netlists model layout extracted layout-plot test loop loop-whole logic logic-fits flow flow-clean model-run cold-start relock-logic agreement pump-scaling spur-compare drift plots noise-plot crossings signoff clean
 
 all: netlists model
 
@@ -97,6 +97,13 @@ cold-start: setup netlists model extracted
 	-signoff sim signoff/ullfracn.toml model --corner tt --samples 0 --out $(COLDBASE)
 	$(PYTHON) -m ullfracn.cold_start --header $(COLDBASE)/spec/model/tt/header.spice \
 		--netlist $(COLDBASE)/spec/model/tt/cells.spice --folder $(BUILD)/cold_start
+
+# the cold start at N.F 18.3, then LOADs of the locked band's words at 0.7 and
+# 1.0 V, each to relock in that band; the header and netlist as for cold-start
+relock-logic: setup netlists model extracted
+	-signoff sim signoff/ullfracn.toml model --corner tt --samples 0 --out $(COLDBASE)
+	$(PYTHON) -m ullfracn.relock_logic --header $(COLDBASE)/spec/model/tt/header.spice \
+		--netlist $(COLDBASE)/spec/model/tt/cells.spice --folder $(BUILD)/relock_logic
 
 # the model comparison alone, from a saved loop bench run: make agreement RUN=FOLDER
 agreement: setup
