@@ -99,11 +99,15 @@ cold-start: setup netlists model extracted
 		--netlist $(COLDBASE)/spec/model/tt/cells.spice --folder $(BUILD)/cold_start
 
 # the cold start at N.F 18.3, then LOADs of the locked band's words at 0.7 and
-# 1.0 V, each to relock in that band; the header and netlist as for cold-start
+# 1.0 V, each to relock in that band, at tt, outside CI. The header and netlist
+# come from the pfdcp bench, which holds the same cells and runs two ngspice
+# processes at a time where the model bench runs four; its exit code is not
+# taken, for the reason given above.
+RELOCKBASE := $(BUILD)/signoff/relock_base
 relock-logic: setup netlists model extracted
-	-signoff sim signoff/ullfracn.toml model --corner tt --samples 0 --out $(COLDBASE)
-	$(PYTHON) -m ullfracn.relock_logic --header $(COLDBASE)/spec/model/tt/header.spice \
-		--netlist $(COLDBASE)/spec/model/tt/cells.spice --folder $(BUILD)/relock_logic
+	-signoff sim signoff/ullfracn.toml pfdcp --corner tt --samples 0 --out $(RELOCKBASE)
+	$(PYTHON) -m ullfracn.relock_logic --header $(RELOCKBASE)/spec/pfdcp/tt/header.spice \
+		--netlist $(RELOCKBASE)/spec/pfdcp/tt/cells.spice --folder $(BUILD)/relock_logic
 
 # the model comparison alone, from a saved loop bench run: make agreement RUN=FOLDER
 agreement: setup

@@ -153,6 +153,14 @@ def test_relock_that_never_settles_fails():
     assert any("no relock time" in failure for failure in failures)
 
 
+def test_edges_skip_repeated_points_and_refuse_a_phase_that_runs_back():
+    time = np.array([0.0, 1.0, 1.0, 2.0, 3.0])
+    turns = np.array([-0.5, 0.5, 0.5, 1.5, 2.5])
+    assert np.allclose(relock_logic.turn_edges(time, turns), [0.5, 1.5, 2.5])
+    with pytest.raises(ValueError):
+        relock_logic.turn_edges(time, np.array([-0.5, 0.5, 0.4, 1.5, 2.5]))
+
+
 def test_garbled_or_missing_vectors_raise():
     wave = relock_wave()
     del wave["v(band)"]

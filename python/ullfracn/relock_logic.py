@@ -88,10 +88,13 @@ def turn_edges(time, turns):
     """Rising output edges, where the phase in turns passes a whole number."""
     time = np.asarray(time, dtype=float)
     turns = np.asarray(turns, dtype=float)
-    if np.any(np.diff(turns) <= 0):
-        raise ValueError("the oscillator phase does not advance at every step")
+    if np.any(np.diff(turns) < 0):
+        raise ValueError("the oscillator phase runs backwards")
+    # ngspice repeats the time point at a source's breakpoint, such as each
+    # bus write, so a sample that does not advance is dropped
+    keep = np.concatenate([[True], np.diff(turns) > 0])
     whole = np.arange(np.ceil(turns[0]), np.floor(turns[-1]) + 1)
-    return np.interp(whole, turns, time)
+    return np.interp(whole, turns[keep], time[keep])
 
 
 def before(wave, when):
@@ -128,7 +131,6 @@ def relock_reading(wave, ratio, load_s, end_s, limit_us):
     band = cold_start.code_at(wave, "band", load_s)
     codes = np.asarray(wave["v(band)"], dtype=float)[inside]
     figures = {
-        "to": ratio,
         "band_before": band,
         "band_after": cold_start.code_at(wave, "band", end_s),
         "pump_before": cold_start.code_at(wave, "pump", load_s),
@@ -201,7 +203,8 @@ def main(argv=None):
     groups, loads, ends, stop = schedule(visited[ratio], words)
     print(f"word = {ratio:g}")
     print(f"band_expected = {band}")
-    model.print_figures({f"word_{step}": word for step, word in zip(STEPS, words)})
+    for step, word in zip(STEPS, words):
+        print(f"word_{step} = {word:.6f}")
     model.print_figures({f"load_{step}_us": load * 1e6 for step, load in zip(STEPS, loads)})
     print(f"stop_us = {stop * 1e6:.2f}")
 
