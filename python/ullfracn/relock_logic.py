@@ -12,12 +12,12 @@ import numpy as np
 
 from . import cold_start, model, ngspice, ringtune
 
-ROOT = pathlib.Path(__file__).resolve().parents[2]
+ROOT   = pathlib.Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "ullfracn.limits.toml"
 
 # ---------------------------------------------------------------- settings
-WORD        = model.RELOCK_TARGET_HZ / model.REF_HZ
-LIMIT_ROW   = "relock"
+WORD         = model.RELOCK_TARGET_HZ / model.REF_HZ
+LIMIT_ROW    = "relock"
 # The step can spoil the lock window it falls in and the next one, and a
 # failed window costs a rearm and two good windows before lock is declared.
 STEP_WINDOWS = 2
