@@ -70,10 +70,55 @@ The CPU time of the run is listed below, on a host kept at a load of about 10 on
 | transient at 23.99, 3.71 million time points | 700 |
 | whole run with the ring and pump reused (wall) | 1209 (727 s) |
 
-## 5. Limits
+## 5. Relock in band
+
+The relock run continues a cold start with two LOADs on the register bus, so the whole logic takes each new word as a user's write would give it (python/ullfracn/relock_logic.py). The cold start runs at N.F 18.3, the word whose band sets the model bench's relock step. The two new words are read from the fit of the band that the logic's search rule picks for 18.3 from the model's ring runs, at vctl 0.7 V and 1.0 V, as the model bench chooses its step. Each LOAD is three writes on consecutive reference cycles: N, F and CTRL at 0x6F. The first LOAD, to the 0.7 V word, starts at the cold start's bound, and the second, to the 1.0 V word, one relock bound later. The second is the model bench's step, from the band's 0.7 V word to its 1.0 V word.
+
+The relock bound is counted from the first write of a LOAD, with the terms listed below in reference cycles. A step can spoil the lock window it falls in and the next one, and a failed window costs a rearm and two good windows before lock is declared again.
+
+| Term | Cycles |
+|---|---|
+| register writes and word hand-off | 5 |
+| lock window under the step and the next | 2 x 1024 |
+| rearm | 4 |
+| two lock windows | 2 x 1024 |
+| bound | 4105 (82.1 us) |
+
+The relock time is read as model.relock_us is, from the reference edge that takes the CTRL write: the time after which the mean frequency over every later window of 0.32 us, hopping by a quarter window, stays within 100 ppm of the loaded word. Band, pump code and locked are read from the logic's outputs at that edge and at the end of the bound. A LOAD fails the run if locked is low at its edge, the band code moves at any point up to the end of its bound, cal_fail or lost_lock is set, locked is low at the end of the bound, or the relock time is over the specification's limit, which is read from the limits file. The cold start up to the first LOAD is judged as in Section 3.
+
+The run was `make relock-logic` at tt, which runs `signoff sim signoff/ullfracn.toml pfdcp --corner tt --samples 0 --out build/signoff/relock_base` and then `python3 -m ullfracn.relock_logic` with the header.spice and cells.spice of that run (tt, 1.8 V, 27 °C, the extracted pump and the schematic of every other cell). The pfdcp bench holds the same cells as the model bench. It supplies the header here because it runs two ngspice processes at a time, where the model bench runs four during its ring and pump stage. The figures are listed below, each time from the LOAD's reference edge unless marked from reset. Only N.F 18.3 was run.
+
+| Figure | Cold start | LOAD to 0.7 V word | LOAD to 1.0 V word |
+|---|---|---|---|
+| word | 18.3 | 17.519482 | 19.955710 |
+| LOAD from reset (us) | | 284.7 | 366.8 |
+| lock declared from reset (us) | 261.6 | | |
+| bound from reset (us) | 284.7 | 366.8 | 448.9 |
+| band before, after | 24 | 24, 24 | 24, 24 |
+| pump code before, after | 6 | 6, 7 | 7, 5 |
+| locked | declared | stayed | stayed |
+| relock time to 100 ppm (us) | | 3.20 | 3.84 |
+| vctl over the last 4 us (V) | 0.803 | 0.700 | 1.000 |
+| frequency error over the last 4 us (ppm) | -1.14 | | |
+| cal_fail, lost_lock | never set | never set | never set |
+
+The band code stayed at 24 through both LOADs, locked stayed high, and both relock times are within the specification's 15 us, so the command exited with 0. The sequencer judged each new word in band from its stored counts and gave the pump its recomputed code, 7 at the 0.7 V word and 5 at the 1.0 V word. The step to the 1.0 V word is the one to set against the model bench's relock_us at tt (4.00 us in the CI run of 2026-12-22 on commit 75bf9b6), where the band is held and the pump code is stepped by its nominal ratio.
+
+The CPU time of the recorded run is listed below, on a host shared with other runs. The ring's search and tuning, the detectors and pump at code 16 and the pfdcp bench's own runs were taken from a first run of the same decks through the run cache. That first run took 2126 CPU s, of which 1246 s were the transient. Its deck was the same, and its readings stopped on the time points that ngspice repeats at each bus write, which the edge reader now skips.
+
+| Stage | CPU s |
+|---|---|
+| pfdcp bench for the header and netlist | 293 |
+| build of the logic library and the oscillators, and the readings | 35 |
+| transient from reset to 448.9 us, 7.87 million time points | 1367 |
+| whole `make relock-logic`, with the netlists and the pump's extraction (wall) | 1712 (27 min) |
+
+## 6. Limits
 
 The vctl preset is behavioural: a transconductance of 10 mS to the preset level, limited to 240 uA (ten times ibias, as the bias block's driver). In a 1 us trial deck (placeholder fits of four bands, nominal pump figures) the bias block's transistors held vctl at 0.847 V at preset 2. The first cold-start run held vctl through them, but it reached only 16.8 us of the 230 us run at 12.37 in about 4 minutes, which puts the whole run near an hour, so it was stopped. The deck still takes the bias block with `--bias transistor`. The behavioural driver held 0.849 V 3 us after power-up from 0 V in the same trial deck.
 
 The oscillator's law is a fit over 0.7 to 1.0 V, so the frequency while vctl rises from 0 V during power-up is an extrapolation. No count is taken in that time.
 
 The model bench run that supplied the header failed its own row frac_spur_corners at tt (-34.56 dBc, the specification's limit is -35 dBc). `make cold-start` does not take that exit code, because that row is judged by CI, and the cold start fails by itself when the header or netlist is missing.
+
+The relock run was made at tt alone, from one cold-start word. Review case R3-6 concerns ss, where a band search costs 110 to 184 us, and the relock with the whole logic has not been run at ss or ff. There the model bench's relock row still stands for it, with the band held and a settled vctl outside 0.6 to 1.1 V taken as a band change.
