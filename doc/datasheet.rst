@@ -415,7 +415,14 @@ signoff/pending where it is a row or a part.
 - The model's cold start with the whole logic co-simulated is a make target
   (`make cold-start`), run outside CI: at tt both N.F 12.37 and 23.99 locked,
   at 207.2 and 288.8 µs from reset, in bands 14 and 28 with pump code 6
-  (model, behavioural vctl preset, doc/notes/model-cold-start.md).
+  (model, behavioural vctl preset, note "Model: cold start with the whole
+  logic", Section 3).
+- The model's relock with the whole logic is a make target
+  (`make relock-logic`), run outside CI at tt alone. After a cold start at
+  N.F 18.3 locked in band 24, LOADs of that band's words at 0.7 and 1.0 V
+  (17.519482 and 19.955710) relocked to 100 ppm in 3.20 and 3.84 µs, with the
+  band code held and locked high throughout (model, behavioural vctl preset,
+  same note, Section 5). It was not run at ss or ff.
 - The cancellation residual rows, the skewed process corners sf and fs, and
   the model's large-signal pump are not built.
 - The block benches ring_start, ringref, buffer, divider, retime, pfd, cp,

@@ -243,10 +243,12 @@ figures.
      - serious
      - step chosen from one band's fit at each corner; the model fails if
        the band changed
-     - model bench relock_us
-     - partly: the step is chosen from the band's fit and a settled vctl
-       outside 0.6 to 1.1 V fails the run, but the whole logic is not yet
-       co-simulated (listed as relock_whole_logic)
+     - model bench relock_us; the model with the whole logic co-simulated
+       (make relock-logic), which fails if the band code moves after a LOAD
+     - yes at tt: LOADs of band 24's 0.7 and 1.0 V words after a cold start
+       at N.F 18.3 relocked in 3.20 and 3.84 us with the band and lock held;
+       not run with the whole logic at ss or ff, where the model bench's
+       settled vctl outside 0.6 to 1.1 V stands for a band change
    * - R3-7
      - a 5-bit pump code wraps at ss, giving a loop gain near 0.35
      - moderate
