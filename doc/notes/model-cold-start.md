@@ -84,7 +84,7 @@ The relock bound is counted from the first write of a LOAD, with the terms liste
 | two lock windows | 2 x 1024 |
 | bound | 4105 (82.1 us) |
 
-The relock time is read as model.relock_us is, from the reference edge that takes the CTRL write: the time after which the mean frequency over every later window of 0.32 us, hopping by a quarter window, stays within 100 ppm of the loaded word. Band, pump code and locked are read from the logic's outputs at that edge and at the end of the bound. A LOAD fails the run if locked is low at its edge, the band code moves at any point up to the end of its bound, cal_fail or lost_lock is set, locked is low at the end of the bound, or the relock time is over the specification's limit, which is read from the limits file. The cold start up to the first LOAD is judged as in Section 3.
+The relock time is read as model.relock_us is. It runs from the reference edge that takes the CTRL write to the point after which the mean frequency over every later window of 0.32 us, hopping by a quarter window, stays within 100 ppm of the loaded word. Band, pump code and locked are read from the logic's outputs at that edge and at the end of the bound. A LOAD fails the run if locked is low at its edge, the band code moves at any point up to the end of its bound, cal_fail or lost_lock is set, locked is low at the end of the bound, or the relock time is over the specification's limit, which is read from the limits file. The cold start up to the first LOAD is judged as in Section 3.
 
 The run was `make relock-logic` at tt, which runs `signoff sim signoff/ullfracn.toml pfdcp --corner tt --samples 0 --out build/signoff/relock_base` and then `python3 -m ullfracn.relock_logic` with the header.spice and cells.spice of that run (tt, 1.8 V, 27 °C, the extracted pump and the schematic of every other cell). The pfdcp bench holds the same cells as the model bench. It supplies the header here because it runs two ngspice processes at a time, where the model bench runs four during its ring and pump stage. The figures are listed below, each time from the LOAD's reference edge unless marked from reset. Only N.F 18.3 was run.
 
@@ -104,7 +104,7 @@ The run was `make relock-logic` at tt, which runs `signoff sim signoff/ullfracn.
 
 The band code stayed at 24 through both LOADs, locked stayed high, and both relock times are within the specification's 15 us, so the command exited with 0. The sequencer judged each new word in band from its stored counts and gave the pump its recomputed code, 7 at the 0.7 V word and 5 at the 1.0 V word. The step to the 1.0 V word is the one to set against the model bench's relock_us at tt (4.00 us in the CI run of 2026-12-22 on commit 75bf9b6), where the band is held and the pump code is stepped by its nominal ratio.
 
-The CPU time of the recorded run is listed below, on a host shared with other runs. The ring's search and tuning, the detectors and pump at code 16 and the pfdcp bench's own runs were taken from a first run of the same decks through the run cache. That first run took 2126 CPU s, of which 1246 s were the transient. Its deck was the same, and its readings stopped on the time points that ngspice repeats at each bus write, which the edge reader now skips.
+The CPU time of the recorded run is listed below, on a host shared with other runs. The ring's search and tuning and the detectors and pump at code 16 came through the run cache from a first run of the same command outside make, which took 2126 CPU s, 1246 s of them in the transient. The pfdcp bench likewise reused the runs of its own first run (381 CPU s). The first run's deck was the same, but its readings stopped on the time points that ngspice repeats at each bus write, and the edge reader now skips them.
 
 | Stage | CPU s |
 |---|---|
