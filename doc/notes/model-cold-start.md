@@ -102,7 +102,7 @@ The run was `make relock-logic` at tt, which runs `signoff sim signoff/ullfracn.
 | frequency error over the last 4 us (ppm) | -1.14 | | |
 | cal_fail, lost_lock | never set | never set | never set |
 
-The band code stayed at 24 through both LOADs, locked stayed high, and both relock times are within the specification's 15 us, so the command exited with 0. The sequencer judged each new word in band from its stored counts and gave the pump its recomputed code, 7 at the 0.7 V word and 5 at the 1.0 V word. The step to the 1.0 V word is the one to set against the model bench's relock_us at tt (4.00 us in the CI run of 2026-12-22 on commit 75bf9b6), where the band is held and the pump code is stepped by its nominal ratio.
+The run was made on the logic before its div_clk datapath was pipelined, so its datapath took a word 10 divider edges sooner than the present RTL, about 0.2 us at lock. The band code stayed at 24 through both LOADs, locked stayed high, and both relock times are within the specification's 15 us, so the command exited with 0. The sequencer judged each new word in band from its stored counts and gave the pump its recomputed code, 7 at the 0.7 V word and 5 at the 1.0 V word. The step to the 1.0 V word is the one to set against the model bench's relock_us at tt (4.00 us in the CI run of 2026-12-22 on commit 75bf9b6), where the band is held and the pump code is stepped by its nominal ratio.
 
 The CPU time of the recorded run is listed below, on a host shared with other runs. The ring's search and tuning and the detectors and pump at code 16 came through the run cache from a first run of the same command outside make, which took 2126 CPU s, 1246 s of them in the transient. The pfdcp bench likewise reused the runs of its own first run (381 CPU s). The first run's deck was the same, but its readings stopped on the time points that ngspice repeats at each bus write, and the edge reader now skips them.
 
