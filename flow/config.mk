@@ -36,6 +36,9 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
+# ---------------------------------------------------------------- routing
+export FASTROUTE_TCL = $(ULLFRACN_ROOT)/flow/fastroute.tcl
+
 # ---------------------------------------------------------------- floorplan
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60

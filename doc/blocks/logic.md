@@ -320,12 +320,15 @@ defaults are listed below.
 | SYNTH_HDL_FRONTEND | slang | SystemVerilog sources |
 | ADDER_MAP_FILE | empty | the platform's ripple adders miss ref_clk (note "The kit's adder map left the gain fit too slow for ref_clk") |
 | ABC_CLOCK_PERIOD_IN_PS | 3663 | ABC maps for div_clk, the faster clock |
+| SYNTH_KEEP_MODULES | mash11, phase_accumulator, modulus_encoder, ullfracn_counter | mapped on their own, so ABC keeps their prefix adders (note "The div_clk domain could not run at 273 MHz at the slow corner") |
+| DONT_USE_CELLS | the platform's list and maj3_1, maj3_2, maj3_4 | ABC chains majority gates along carries, 0.9 ns a bit at the slow corner |
+| FASTROUTE_TCL | flow/fastroute.tcl, met1 0.6, met2 0.4, others 0.2 | with 0.2 on met1, global routing left half the wire on met1 and detailed routing met thousands of met1 shorts a pass |
 | CORNERS | slow fast | both corners repaired and reported |
 | SLOW_LIB_FILES | sky130_fd_sc_hd__ss_100C_1v60.lib | below the specification's 1.71 V, the nearest slow view |
 | FAST_LIB_FILES | sky130_fd_sc_hd__ff_n40C_1v95.lib | above the specification's 1.89 V, the nearest fast view |
 | HOLD_SLACK_MARGIN | 0.05 ns | hold repair margin |
 | CORE_UTILIZATION, PLACE_DENSITY | 40%, 0.60 | |
-| NUM_CORES | 2 | |
+| NUM_CORES | 4 | |
 | POST_FINAL_REPORT_TCL | flow/corners.tcl | per-corner slack, cell area and power at 50 MHz |
 
 The constraints in flow/constraint.sdc derate every delay by 5% (0.95 early, 1.05 late).
