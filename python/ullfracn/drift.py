@@ -19,7 +19,6 @@ SUPPLIES      = (1.71, 1.89)
 TEMPERATURES  = (-40.0, 125.0)
 TUNE_VCTL     = (0.5, 0.85, 1.2)             # quadratic through three, extended past the ends
 SUPPLY_HZ     = 0.9e9                       # band used for the supply sensitivity
-WORKERS       = 3
 TABLE_NAME    = "drift.csv"
 
 
@@ -129,7 +128,7 @@ def drift(header, netlist, folder):
     try:
         nodesets = ringtune.reference_ops(header, netlist, folder, "reference",
                                           [(vdd, temp, search_vctl) for vdd, temp in corners])
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        with ThreadPoolExecutor(max_workers=ringtune.WORKERS) as pool:
             list(pool.map(start, corners, nodesets))
             bands = dict(zip(corners, pool.map(search, corners)))
 

@@ -20,7 +20,6 @@ FINE_VCTL    = (0.6, 0.7, 1.0, 1.1)              # added in the two lock bands
 WINDOW_VCTL  = (0.5, 1.2)
 RANGE_HZ     = (0.6e9, 1.2e9)
 TOP_HZ       = 1.2e9
-WORKERS      = 3
 CALIBRATION_BANDS = (0, 16, 31)                 # windows from the fit
 CAP_STEP_V   = (0.6, 1.1)
 TABLE_NAME   = "tuning.csv"
@@ -330,7 +329,7 @@ def main(argv):
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     sessions = []
     try:
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        with ThreadPoolExecutor(max_workers=ringtune.WORKERS) as pool:
             sessions = open_sessions(header, netlist, folder, vdd, pool)
             frequencies, powers = sweep(sessions, pool)
             frequencies, powers = settle_ties(sessions[SWEEP_VCTL.index(ringtune.SEARCH_VCTL)],

@@ -26,6 +26,11 @@ COARSE_BANDS   = (0, 8, 16, 24, 31)         # first look of the band search
 WINDOW         = 1                          # bands each side of the guessed crossing
 MOD_WORD       = 16                         # divider held at one modulus as the ring's load
 
+# ngspice sessions side by side in the ring and drift benches. RING_WORKERS
+# asks for fewer on a shared host; each session runs its own points, so the
+# figures do not depend on it.
+WORKERS        = int(os.environ.get("RING_WORKERS", "3"))
+
 # Rough tt fit of the band bank, used only to size each run's time step and
 # length. The step is taken at 1.3 times the fit so that a fast corner still
 # gets about 50 steps a cycle, and the measured part lasts six cycles at 0.7
