@@ -28,17 +28,25 @@ xtp1   t1    n1    VDD   VDD  sky130_fd_pr__pfet_01v8_hvt  w=1    l=0.15 ad=0.29
 xtn1   t1    n1    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58         $ same tap on every node
 xdp1   d1    n1    VDD   VDD  sky130_fd_pr__pfet_01v8_hvt  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58         $ dummy of the outb driver
 xdn1   d1    n1    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58         $ dummy of the outb driver
-xcf1   n1    VSS   sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4                                                             $ fixed load, sets the top band
-xc1_0  n1    k1_0  sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95                                                       $ unit, about 8.5 fF
-xc1_1  n1    k1_1  sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95 m=2
-xc1_2  n1    k1_2  sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95 m=4
-xc1_3  n1    k1_3  sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95 m=8
-xc1_4  n1    k1_4  sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95 m=16
-xs1_0  k1_0  bn0   VSS   VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58         $ Q above 15 at 1.2 GHz
-xs1_1  k1_1  bn1   VSS   VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  m=2    $ scaled with the cap
-xs1_2  k1_2  bn2   VSS   VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  m=4    $ scaled with the cap
-xs1_3  k1_3  bn3   VSS   VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  m=8    $ scaled with the cap
-xs1_4  k1_4  bn4   VSS   VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  m=16   $ scaled with the cap
+xcf1   n1    VSS   sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25                                                          $ fixed load, sets the top band at ss
+xca1_0 n1    ka1_0 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55                                                          $ unit, about 5.8 fF, 6% of the top band's load
+xca1_1 n1    ka1_1 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 m=2                                                      $ binary weight
+xca1_2 n1    ka1_2 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 m=4                                                      $ binary weight
+xca1_3 n1    ka1_3 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 m=8                                                      $ binary weight
+xcb1_0 n1    kb1_0 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55                                                          $ second bank, doubles the step below band 16
+xcb1_1 n1    kb1_1 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 m=2                                                      $ binary weight
+xcb1_2 n1    kb1_2 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 m=4                                                      $ binary weight
+xcb1_3 n1    kb1_3 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 m=8                                                      $ binary weight
+xcm1   n1    km1   sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 m=17                                                     $ band4, 17 units so that 15 to 16 is a step like its neighbours
+xsa1_0 ka1_0 bn0   VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.19  as=0.19  pd=1.88  ps=1.88         $ Q above 15 at 1.2 GHz
+xsa1_1 ka1_1 bn1   VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.19  as=0.19  pd=1.88  ps=1.88  m=2    $ scaled with the cap
+xsa1_2 ka1_2 bn2   VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.19  as=0.19  pd=1.88  ps=1.88  m=4    $ scaled with the cap
+xsa1_3 ka1_3 bn3   VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.19  as=0.19  pd=1.88  ps=1.88  m=8    $ scaled with the cap
+xsb1_0 kb1_0 bl0   VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.19  as=0.19  pd=1.88  ps=1.88         $ scaled with the cap
+xsb1_1 kb1_1 bl1   VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.19  as=0.19  pd=1.88  ps=1.88  m=2    $ scaled with the cap
+xsb1_2 kb1_2 bl2   VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.19  as=0.19  pd=1.88  ps=1.88  m=4    $ scaled with the cap
+xsb1_3 kb1_3 bl3   VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.19  as=0.19  pd=1.88  ps=1.88  m=8    $ scaled with the cap
+xsm1   km1   bn4   VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.19  as=0.19  pd=1.88  ps=1.88  m=17   $ scaled with the cap
 cw1    n1    VSS   5f
 
 * --------------------------------------------------------------- stage 2
@@ -48,17 +56,25 @@ xtp2   t2    n2    VDD   VDD  sky130_fd_pr__pfet_01v8_hvt  w=1    l=0.15 ad=0.29
 xtn2   t2    n2    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58         $ as stage 1
 xdp2   d2    n2    VDD   VDD  sky130_fd_pr__pfet_01v8_hvt  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58         $ as stage 1
 xdn2   d2    n2    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58         $ as stage 1
-xcf2   n2    VSS   sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xc2_0  n2    k2_0  sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95 m=1
-xc2_1  n2    k2_1  sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95 m=2
-xc2_2  n2    k2_2  sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95 m=4
-xc2_3  n2    k2_3  sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95 m=8
-xc2_4  n2    k2_4  sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95 m=16
-xs2_0  k2_0  bn0   VSS   VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58         $ as stage 1
-xs2_1  k2_1  bn1   VSS   VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  m=2    $ as stage 1
-xs2_2  k2_2  bn2   VSS   VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  m=4    $ as stage 1
-xs2_3  k2_3  bn3   VSS   VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  m=8    $ as stage 1
-xs2_4  k2_4  bn4   VSS   VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  m=16   $ as stage 1
+xcf2   n2    VSS   sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25                                                          $ as stage 1
+xca2_0 n2    ka2_0 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55                                                          $ as stage 1
+xca2_1 n2    ka2_1 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 m=2                                                      $ as stage 1
+xca2_2 n2    ka2_2 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 m=4                                                      $ as stage 1
+xca2_3 n2    ka2_3 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 m=8                                                      $ as stage 1
+xcb2_0 n2    kb2_0 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55                                                          $ as stage 1
+xcb2_1 n2    kb2_1 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 m=2                                                      $ as stage 1
+xcb2_2 n2    kb2_2 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 m=4                                                      $ as stage 1
+xcb2_3 n2    kb2_3 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 m=8                                                      $ as stage 1
+xcm2   n2    km2   sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 m=17                                                     $ as stage 1
+xsa2_0 ka2_0 bn0   VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.19  as=0.19  pd=1.88  ps=1.88         $ as stage 1
+xsa2_1 ka2_1 bn1   VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.19  as=0.19  pd=1.88  ps=1.88  m=2    $ as stage 1
+xsa2_2 ka2_2 bn2   VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.19  as=0.19  pd=1.88  ps=1.88  m=4    $ as stage 1
+xsa2_3 ka2_3 bn3   VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.19  as=0.19  pd=1.88  ps=1.88  m=8    $ as stage 1
+xsb2_0 kb2_0 bl0   VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.19  as=0.19  pd=1.88  ps=1.88         $ as stage 1
+xsb2_1 kb2_1 bl1   VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.19  as=0.19  pd=1.88  ps=1.88  m=2    $ as stage 1
+xsb2_2 kb2_2 bl2   VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.19  as=0.19  pd=1.88  ps=1.88  m=4    $ as stage 1
+xsb2_3 kb2_3 bl3   VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.19  as=0.19  pd=1.88  ps=1.88  m=8    $ as stage 1
+xsm2   km2   bn4   VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.19  as=0.19  pd=1.88  ps=1.88  m=17   $ as stage 1
 cw2    n2    VSS   5f
 
 * --------------------------------------------------------------- stage 3
@@ -66,17 +82,25 @@ xip3   n3    n2    vring vring sky130_fd_pr__pfet_01v8      w=4    l=0.15 ad=1.1
 xin3   n3    n2    VSS   VSS  sky130_fd_pr__nfet_01v8      w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  m=2    $ as stage 1
 xtp3   t3    n3    VDD   VDD  sky130_fd_pr__pfet_01v8_hvt  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58         $ first stage of the out taper
 xtn3   t3    n3    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58         $ first stage of the out taper
-xcf3   n3    VSS   sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xc3_0  n3    k3_0  sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95 m=1
-xc3_1  n3    k3_1  sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95 m=2
-xc3_2  n3    k3_2  sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95 m=4
-xc3_3  n3    k3_3  sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95 m=8
-xc3_4  n3    k3_4  sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95 m=16
-xs3_0  k3_0  bn0   VSS   VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58         $ as stage 1
-xs3_1  k3_1  bn1   VSS   VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  m=2    $ as stage 1
-xs3_2  k3_2  bn2   VSS   VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  m=4    $ as stage 1
-xs3_3  k3_3  bn3   VSS   VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  m=8    $ as stage 1
-xs3_4  k3_4  bn4   VSS   VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  m=16   $ as stage 1
+xcf3   n3    VSS   sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25                                                          $ as stage 1
+xca3_0 n3    ka3_0 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55                                                          $ as stage 1
+xca3_1 n3    ka3_1 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 m=2                                                      $ as stage 1
+xca3_2 n3    ka3_2 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 m=4                                                      $ as stage 1
+xca3_3 n3    ka3_3 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 m=8                                                      $ as stage 1
+xcb3_0 n3    kb3_0 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55                                                          $ as stage 1
+xcb3_1 n3    kb3_1 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 m=2                                                      $ as stage 1
+xcb3_2 n3    kb3_2 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 m=4                                                      $ as stage 1
+xcb3_3 n3    kb3_3 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 m=8                                                      $ as stage 1
+xcm3   n3    km3   sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 m=17                                                     $ as stage 1
+xsa3_0 ka3_0 bn0   VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.19  as=0.19  pd=1.88  ps=1.88         $ as stage 1
+xsa3_1 ka3_1 bn1   VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.19  as=0.19  pd=1.88  ps=1.88  m=2    $ as stage 1
+xsa3_2 ka3_2 bn2   VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.19  as=0.19  pd=1.88  ps=1.88  m=4    $ as stage 1
+xsa3_3 ka3_3 bn3   VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.19  as=0.19  pd=1.88  ps=1.88  m=8    $ as stage 1
+xsb3_0 kb3_0 bl0   VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.19  as=0.19  pd=1.88  ps=1.88         $ as stage 1
+xsb3_1 kb3_1 bl1   VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.19  as=0.19  pd=1.88  ps=1.88  m=2    $ as stage 1
+xsb3_2 kb3_2 bl2   VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.19  as=0.19  pd=1.88  ps=1.88  m=4    $ as stage 1
+xsb3_3 kb3_3 bl3   VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.19  as=0.19  pd=1.88  ps=1.88  m=8    $ as stage 1
+xsm3   km3   bn4   VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.19  as=0.19  pd=1.88  ps=1.88  m=17   $ as stage 1
 cw3    n3    VSS   5f
 
 * --------------------------------------------------------------- rest state
@@ -87,6 +111,9 @@ xr1    n1    pd    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.12
 
 * --------------------------------------------------------------- band decode
 * A set band bit removes its capacitors, so code 31 is the fastest band.
+* The second bank follows band3 to band0 only while band4 is low, so the
+* bands below 16, which carry a larger load, take steps twice as large in
+* capacitance. That keeps every step of frequency near 6% or less.
 xbp0   bn0   band0 VDD   VDD  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26         $ static gate drive
 xbn0   bn0   band0 VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42         $ static gate drive
 xbp1   bn1   band1 VDD   VDD  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26         $ static gate drive
@@ -97,6 +124,23 @@ xbp3   bn3   band3 VDD   VDD  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.24
 xbn3   bn3   band3 VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42         $ static gate drive
 xbp4   bn4   band4 VDD   VDD  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26         $ static gate drive
 xbn4   bn4   band4 VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42         $ static gate drive
+
+xlp0   lm0   band4 VDD   VDD  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26         $ bl = band4 nor band0
+xlq0   bl0   band0 lm0   VDD  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26         $ static gate drive
+xln0   bl0   band0 VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42         $ static gate drive
+xlm0   bl0   band4 VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42         $ static gate drive
+xlp1   lm1   band4 VDD   VDD  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26         $ as bit 0
+xlq1   bl1   band1 lm1   VDD  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26         $ as bit 0
+xln1   bl1   band1 VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42         $ as bit 0
+xlm1   bl1   band4 VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42         $ as bit 0
+xlp2   lm2   band4 VDD   VDD  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26         $ as bit 0
+xlq2   bl2   band2 lm2   VDD  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26         $ as bit 0
+xln2   bl2   band2 VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42         $ as bit 0
+xlm2   bl2   band4 VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42         $ as bit 0
+xlp3   lm3   band4 VDD   VDD  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26         $ as bit 0
+xlq3   bl3   band3 lm3   VDD  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26         $ as bit 0
+xln3   bl3   band3 VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42         $ as bit 0
+xlm3   bl3   band4 VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42         $ as bit 0
 
 * --------------------------------------------------------------- outputs
 xop    out   t3    VDD   VDD  sky130_fd_pr__pfet_01v8      w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58         $ divider, three retime clocks and the buffer

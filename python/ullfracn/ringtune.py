@@ -35,9 +35,10 @@ WORKERS        = int(os.environ.get("RING_WORKERS", "3"))
 # length. The step is taken at 1.3 times the fit so that a fast corner still
 # gets about 50 steps a cycle, and the measured part lasts six cycles at 0.7
 # times the fit so that a slow corner still gets them.
-FIT_TOP_HZ   = 1.45e9                       # band 31 at 0.85 V
+FIT_TOP_HZ   = 1.46e9                       # band 31 at 0.85 V
 FIT_SLOPE    = 0.4                          # per volt about 0.85 V
-FIT_UNIT     = 0.087                        # band unit over the fixed node load
+FIT_UNIT     = 0.051                        # bank unit over the top band's node load
+HALF_UNITS   = 17                           # band4's capacitor, in bank units
 FAST_MARGIN  = 1.3
 
 # Margins about a guess scaled from points measured earlier in the same run,
@@ -74,8 +75,15 @@ STOP_FAILED  = (r"^Error: measure\s+ring_stop\s", r"^\s*\.meas tran ring_stop .*
 TIE_MARGIN   = 0.003
 
 
+def bank_units(band):
+    """Bank units on each ring node at band. Below band 16 the second bank
+    doubles the binary bank's units and band4's capacitor is in."""
+    units = BANDS // 2 - 1 - band % (BANDS // 2)
+    return units if band >= BANDS // 2 else 2 * units + HALF_UNITS
+
+
 def guess_hz(band, vctl):
-    return FIT_TOP_HZ * max(1 + FIT_SLOPE * (vctl - SEARCH_VCTL), 0.5) / (1 + FIT_UNIT * (BANDS - 1 - band))
+    return FIT_TOP_HZ * max(1 + FIT_SLOPE * (vctl - SEARCH_VCTL), 0.5) / (1 + FIT_UNIT * bank_units(band))
 
 
 def supply_volts(header):
