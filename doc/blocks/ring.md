@@ -19,11 +19,24 @@ resistor, with its own start-up. Its current falls about 13% from -40 to
 125 C, which cancels the rise of the current-fed ring at fixed current. At
 vctl 0.85 V the vctl current is nearly flat with temperature.
 
-Each ring node carries a fixed MIM capacitor of 3.4 um square and a binary
-bank of 31 units of 1.95 um square, each switched to VSS by an nfet. A set
-band bit removes its capacitors, so code 0 is the slowest band and code 31
-the fastest. The unit is about 8.7% of the node load of the top band, which
-sets the top band's step.
+Each ring node carries a fixed MIM capacitor of 3.25 um square and a band
+bank of units of 1.55 um square (about 5.8 fF at tt), each group switched
+to VSS by an nfet. The bank has three parts: a binary bank of 15 units on
+band3 to band0, a second binary bank of 15 units that follows band3 to
+band0 only while band4 is low, and 17 units on band4. A set band bit removes
+its capacitors, so code 0 is the slowest band and code 31 the fastest. The
+units left on each node are listed below.
+
+| Band code | Bank units on each node |
+|---|---|
+| 16 to 31 | 31 less the code, 15 to 0 |
+| 0 to 15 | 17 plus twice (15 less the code), 47 to 17 |
+
+The bands below 16 carry the larger load, and their steps are twice as large
+in capacitance, so the step of frequency from one band to the next stays
+within 2.7 to 6.4% at every corner. The largest step is the one from band 15
+to band 16. The unit is about 5.0% of the node load of the top band at tt
+and 5.8% at ss.
 
 With pd high, xsrc and the vctl path are off, ringref stops, and n1 is held
 low. The rail then drains through the first stage, and no device fights
@@ -47,7 +60,7 @@ The ports of the two subcircuits are listed below in their netlist order.
 | ringref | iref | out | reference current sunk from the ring's iref |
 | ringref | VDD, VSS | supply | |
 
-The ring holds 73 kit devices and ringref 11.
+The ring holds 113 kit devices and ringref 11.
 
 ## 3. Benches
 
@@ -85,56 +98,61 @@ then the bands around the crossing.
 The figures below come from the schematic with junction areas and wire
 estimates.
 The ring bench figures at the three corners of the specification are listed
-below (`signoff sim signoff/ullfracn.toml ring --corner tt,ss,ff`). The
-tuning curves of every band are plotted in doc/plots/ring_tuning.png from
-the same runs.
+below (`signoff sim signoff/ullfracn.toml ring --corner C`, one corner a run
+with RING_WORKERS=2, 2026-12-22). The tuning curves of every band are
+plotted in doc/plots/ring_tuning.png from the same runs.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Lowest frequency of the continuous range (GHz) | at most 0.6 | 0.372 | 0.276 | 0.524 |
-| Highest frequency of the continuous range (GHz) | at least 1.2 | 1.660 | 1.304 | 2.183 |
-| Least overlap of adjacent bands in 0.6 to 1.2 GHz (%) | at least 10 | 75.3 | 68.4 | 85.7 |
-| Band and lock vctl of 0.6 GHz (V) | 0.6 to 1.1 | 13, 0.845 | 20, 0.891 | 0, 0.852 |
-| Band and lock vctl of 1.2 GHz (V) | 0.6 to 1.1 | 28, 0.914 | 31, 0.953 | 23, 0.840 |
-| Kvco/f at 0.6 and 1.2 GHz (1/V) | | 0.44, 0.44 | 0.38, 0.36 | 0.49, 0.48 |
-| Kvco at 1.2 GHz (MHz/V) | | 531 | 432 | 577 |
-| Ring and reference power at 1.2 GHz (mW) | at most 8 | 1.76 | 1.43 | 2.08 |
+| Lowest frequency of the continuous range (GHz) | at most 0.6 | 0.376 | 0.275 | 0.540 |
+| Highest frequency of the continuous range (GHz) | at least 1.2 | 1.694 | 1.331 | 2.229 |
+| Least overlap of adjacent bands in 0.6 to 1.2 GHz (%) | at least 10 | 82.2 | 76.9 | 85.1 |
+| Largest step of adjacent bands at 0.85 V (%) | | 5.86 | 6.39 | 5.27 |
+| Band and lock vctl of 0.6 GHz (V) | 0.6 to 1.1 | 9, 0.896 | 15, 0.903 | 0, 0.794 |
+| Band and lock vctl of 1.2 GHz (V) | 0.6 to 1.1 | 27, 0.819 | 31, 0.898 | 18, 0.839 |
+| Kvco/f at 0.6 and 1.2 GHz (1/V) | | 0.45, 0.44 | 0.37, 0.36 | 0.48, 0.48 |
+| Kvco at 1.2 GHz (MHz/V) | | 531 | 426 | 576 |
+| Ring and reference power at 1.2 GHz (mW) | at most 8 | 1.68 | 1.39 | 2.08 |
 | vctl load (fF) | under 500 | 56 | 58 | 55 |
-| CPU time of the bench (s) | | 545 | 486 | 939 |
+| CPU time of the bench (s) | | 413 | 353 | 391 |
 
-The plan asks for 70% overlap and for lock within 0.1 V of 0.85 V. At ss the
-least overlap is 68.4% and 1.2 GHz locks in band 31 at 0.953 V, 0.103 V from
-0.85 V, because the binary bank's largest step falls in the top band, which
-only ss uses for 1.2 GHz. Kvco/f is 0.36 to 0.49 per volt, so Kvco/N is 18
-to 24 MHz/V rather than 15. The gain calibration sets the pump code from
-the measured slope, which gives codes near 4 to 11 for these gains.
+The plan asks for 70% overlap and for lock within 0.1 V of 0.85 V, and both
+hold at every corner. The least overlap is 76.9% at ss, and every lock of
+0.6 and 1.2 GHz lies within 0.056 V of 0.85 V. Kvco/f is 0.36 to 0.48 per
+volt, so Kvco/N is 18 to 24 MHz/V rather than 15. The gain calibration sets
+the pump code from the measured slope, which gives codes near 4 to 11 for
+these gains.
 
 The drift bench figures are listed below
-(`signoff sim signoff/ullfracn.toml drift --corner tt,ss,ff`). The rows
-drift_window and drift_window_low hold the highest and lowest vctl.
+(`signoff sim signoff/ullfracn.toml drift --corner C`, one corner a run with
+RING_WORKERS=2, 2026-12-22). The rows drift_window and drift_window_low hold
+the highest and lowest vctl.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Lowest vctl needed at the opposite corner (V) | at least 0.5 | 0.717 | 0.657 | 0.708 |
-| Highest vctl needed at the opposite corner (V) | at most 1.2 | 1.009 | 0.993 | 1.033 |
-| Largest move at fixed band and vctl 0.85 V, opposite corners (%) | at most 7 | 4.9 | 5.8 | 6.6 |
-| Supply sensitivity at fixed band and vctl (% per %) | | 0.39 | 0.39 | 0.32 |
-| CPU time of the bench (s) | | 568 | 623 | 656 |
+| Lowest vctl needed at the opposite corner (V) | at least 0.5 | 0.711 | 0.626 | 0.699 |
+| Highest vctl needed at the opposite corner (V) | at most 1.2 | 1.005 | 0.957 | 1.015 |
+| Largest move at fixed band and vctl 0.85 V, opposite corners (%) | at most 7 | 4.7 | 5.8 | 6.4 |
+| Supply sensitivity at fixed band and vctl (% per %) | | 0.39 | 0.40 | 0.31 |
+| CPU time of the bench (s) | | 324 | 229 | 280 |
 
 Supply sets most of the move. The reference current alone moves 2.4% at tt,
 4.4% at ss and 2.7% at ff from 1.71 to 1.89 V, and the rail source adds the
 rest through its output conductance.
 
-The start-up and reference benches give the figures below.
+The start-up and reference benches give the figures below. The start-up
+figures come from `signoff sim signoff/ullfracn.toml ring_start --corner
+tt,ss,ff` on the present bank, and the reference figures from the ringref
+bench, whose block has not changed since.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Tenth edge after pd release, band 0 at vctl 0.5 V (ns) | 16.2 | 20.8 | 10.1 |
-| Tenth edge after pd release, band 31 at vctl 1.2 V (ns) | 6.3 | 6.8 | 4.3 |
+| Tenth edge after pd release, band 0 at vctl 0.5 V (ns) | 16.0 | 20.8 | 9.9 |
+| Tenth edge after pd release, band 31 at vctl 1.2 V (ns) | 6.1 | 6.7 | 4.2 |
 | Reference current at 1.71 V, 230 ns after pd release (uA) | 178.0 | 149.9 | 208.4 |
 | Change of the reference current from 1.71 to 1.89 V (%) | 2.4 | 4.4 | 2.7 |
 
-The ring and drift benches take 8 to 16 CPU minutes a corner, against about
-6 and 8 minutes planned. Each point with the real next stages costs about
+The ring bench takes 6 to 7 CPU minutes a corner and the drift bench 4 to 6
+in the runs above, against about 6 and 8 minutes planned. Each point with the real next stages costs about
 5.5 times the ring alone (the divider alone about 3 times), and the fast
 bands at ff need the most time steps.
