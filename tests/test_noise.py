@@ -231,10 +231,23 @@ def test_device_totals_leave_out_their_parts():
 
 
 def test_split_devices_by_their_second_stage_share():
-    first = [{"onoise.m.xring.xbias.m": np.ones(3), "onoise.m.xring.xstage.m": np.ones(3)}] * 2
-    second = [{"onoise.m.xring.xbias.m": np.ones(3), "onoise.m.xring.xstage.m": np.zeros(3)}] * 2
+    first = [{"onoise.m.xring.xbias.m": np.ones(3), "onoise.m.xring.xstage.m": np.ones(3),
+              "onoise.m.xring_ref.xm1.m": np.zeros(3)}] * 2
+    second = [{"onoise.m.xring.xbias.m": np.ones(3), "onoise.m.xring.xstage.m": np.zeros(3),
+               "onoise.m.xring_ref.xm1.m": np.zeros(3)}] * 2
     local, shared = noise.split_devices(first, second)
     assert len(local) == 1 and len(shared) == 1
+
+
+def test_split_devices_counts_the_rings_reference():
+    first = [{"onoise.m.xring.xstage.m": np.ones(3), "onoise.m.xring_ref.xm1.m": np.ones(3),
+              "onoise.m.xload.xstage.m": np.ones(3)}] * 2
+    second = [{"onoise.m.xring.xstage.m": np.zeros(3), "onoise.m.xring_ref.xm1.m": np.ones(3),
+               "onoise.m.xload.xstage.m": np.ones(3)}] * 2
+    local, shared = noise.split_devices(first, second)
+    assert len(local) == 1 and len(shared) == 1
+    with pytest.raises(RuntimeError):
+        noise.split_devices([{"onoise.m.xring.xstage.m": np.ones(3)}], [{}])
 
 
 def test_noise_decks_use_sparse_and_read_each_spectrum_plot():

@@ -27,6 +27,7 @@ DATAPATH_CYCLES = 2**17
 WELCH_SEGMENT   = 2**14
 
 RING_NODES      = ("n1", "n2", "n3")        # the stage outputs ringtune starts from
+RING_PARTS      = (".xring.", ".xring_ref.")  # the ring and its reference in the noise deck
 KICKS           = 24
 KICK_STRIDE     = 5.381966                  # cycles from one kick to the next
 KICK_SETTLE     = 2                         # cycles before a kick's edges count
@@ -507,9 +508,13 @@ def split_devices(first, second):
     """Per-device power spectra (bias point by frequency) into local and shared.
 
     A device that puts a comparable noise current into the second stage's
-    output as into the first's is shared by the stages (the bias network).
+    output as into the first's is shared by the stages (the bias network and
+    the ring's reference).
     """
-    names = [name for name in first[0] if ".xring." in name]
+    missing = [part for part in RING_PARTS if not any(part in name for name in first[0])]
+    if missing:
+        raise RuntimeError(f"the noise run gave no devices of {', '.join(missing)}")
+    names = [name for name in first[0] if any(part in name for part in RING_PARTS)]
     local, shared = [], []
     for name in names:
         power = np.array([points[name] ** 2 for points in first])
