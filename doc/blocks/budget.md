@@ -101,6 +101,11 @@ signed noise amplitude (the sign of the stage current), and the terms near
 the harmonics use the mean of sensitivity squared times the noise at the
 carrier. The 1/f^3 corner is where the first part meets the second.
 
+The ring's reference (ringref) is part of the noise run, and its devices
+reach all three stages through the ring's current, so they are counted with
+the bias network. The run fails when it gives no device of the ring or of
+its reference.
+
 The poly resistors are noisy in .noise with the model set that signoff
 includes, but silent with the kit's .lib models. The bench fails when the
 filter's noise on vctl below 100 kHz is under 2 nV/rtHz (R1 and R3 give
@@ -168,6 +173,28 @@ The sources at tt are listed below in ps.
 The pump's share is near 5 ps at every corner, against the plan's 1.0 ps for
 pump, filter and reference together. It comes from its replica DN source,
 whose flicker reaches all 16 cells.
+
+The figures above were made before the budget counted the ring's reference,
+and before the ring's split band bank and the filtered reference. With both
+and the reference counted, the bench's small-signal part at tt, run through
+the bench's own code on the schematic of every block (the pump's included)
+with the pump's runs one at a time, gave the figures below. ss and ff were
+not run.
+
+| Figure | tt | Limit |
+|---|---|---|
+| bw_mhz | 2.35 (24.0) | 1.2 to 2.8 |
+| peaking_db | 1.02 (12.0) | at most 2 |
+| jitter_ps | 7.38 (18.3) | at most 12 |
+| cancel_gain_db | 13.08 (23.99) | at least 6 |
+| ring_l1m_dbc | -91.15 | plan -95 |
+| ring_f3_corner_mhz | 19.8 | plan 5 |
+| pump codes 12.0, 18.3, 24.0 | 8, 8, 9 | |
+
+Without the filter the same run gave -80.50 dBc/Hz, a corner of 87.0 MHz,
+21.48 ps and 5.01 dB, so the reference's flicker missed the jitter and
+cancellation rows. The note "Ring noise budget: the reference was left out"
+gives the runs and the terms of each device.
 
 ## 6. Special cases
 

@@ -15,7 +15,12 @@ The ring current is 2.6 times the current drawn from the diode node iref.
 Two currents are drawn from it: a degenerated lvt nfet driven by vctl, and a
 reference current of about 180 uA from the block ringref. ringref is a
 self-biased loop that holds the Vgs of an lvt nfet across a high_po
-resistor, with its own start-up. Its current falls about 13% from -40 to
+resistor, with its own start-up. Its output device takes its gate through a
+2.5 Mohm xhigh_po resistor, which with the gate's 1.3 pF puts a pole near
+50 kHz, so that the loop's flicker reaches the ring only where the PLL's
+loop removes it. An lvt switch bypasses the resistor while pd is high and
+for about 0.6 us after release, so that the reference settles within the
+sequencer's power-up wait of 128 reference cycles. Its current falls about 13% from -40 to
 125 C, which cancels the rise of the current-fed ring at fixed current. At
 vctl 0.85 V the vctl current is nearly flat with temperature.
 
@@ -60,7 +65,7 @@ The ports of the two subcircuits are listed below in their netlist order.
 | ringref | iref | out | reference current sunk from the ring's iref |
 | ringref | VDD, VSS | supply | |
 
-The ring holds 113 kit devices and ringref 11.
+The ring holds 113 kit devices and ringref 23.
 
 ## 3. Benches
 
@@ -99,22 +104,22 @@ The figures below come from the schematic with junction areas and wire
 estimates.
 The ring bench figures at the three corners of the specification are listed
 below (`signoff sim signoff/ullfracn.toml ring --corner C`, one corner a run
-with RING_WORKERS=2, 2026-12-22). The tuning curves of every band are
-plotted in doc/plots/ring_tuning.png from the same runs.
+with RING_WORKERS=2, 2026-12-22, commit ca23fb6). The tuning curves of every
+band are plotted in doc/plots/ring_tuning.png from the same runs.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Lowest frequency of the continuous range (GHz) | at most 0.6 | 0.376 | 0.275 | 0.540 |
+| Lowest frequency of the continuous range (GHz) | at most 0.6 | 0.376 | 0.275 | 0.539 |
 | Highest frequency of the continuous range (GHz) | at least 1.2 | 1.694 | 1.331 | 2.229 |
-| Least overlap of adjacent bands in 0.6 to 1.2 GHz (%) | at least 10 | 82.2 | 76.9 | 85.1 |
-| Largest step of adjacent bands at 0.85 V (%) | | 5.86 | 6.39 | 5.27 |
+| Least overlap of adjacent bands in 0.6 to 1.2 GHz (%) | at least 10 | 82.2 | 76.9 | 85.0 |
+| Largest step of adjacent bands at 0.85 V (%) | | 5.85 | 6.34 | 5.27 |
 | Band and lock vctl of 0.6 GHz (V) | 0.6 to 1.1 | 9, 0.896 | 15, 0.903 | 0, 0.794 |
-| Band and lock vctl of 1.2 GHz (V) | 0.6 to 1.1 | 27, 0.819 | 31, 0.898 | 18, 0.839 |
+| Band and lock vctl of 1.2 GHz (V) | 0.6 to 1.1 | 27, 0.820 | 31, 0.898 | 18, 0.839 |
 | Kvco/f at 0.6 and 1.2 GHz (1/V) | | 0.45, 0.44 | 0.37, 0.36 | 0.48, 0.48 |
-| Kvco at 1.2 GHz (MHz/V) | | 531 | 426 | 576 |
+| Kvco at 1.2 GHz (MHz/V) | | 530 | 427 | 577 |
 | Ring and reference power at 1.2 GHz (mW) | at most 8 | 1.68 | 1.39 | 2.08 |
 | vctl load (fF) | under 500 | 56 | 58 | 55 |
-| CPU time of the bench (s) | | 413 | 353 | 391 |
+| CPU time of the bench (s) | | 526 | 528 | 552 |
 
 The plan asks for 70% overlap and for lock within 0.1 V of 0.85 V, and both
 hold at every corner. The least overlap is 76.9% at ss, and every lock of
@@ -125,34 +130,37 @@ these gains.
 
 The drift bench figures are listed below
 (`signoff sim signoff/ullfracn.toml drift --corner C`, one corner a run with
-RING_WORKERS=2, 2026-12-22). The rows drift_window and drift_window_low hold
-the highest and lowest vctl.
+RING_WORKERS=2, 2026-12-22, commit ca23fb6). The rows drift_window and
+drift_window_low hold the highest and lowest vctl.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Lowest vctl needed at the opposite corner (V) | at least 0.5 | 0.711 | 0.626 | 0.699 |
-| Highest vctl needed at the opposite corner (V) | at most 1.2 | 1.005 | 0.957 | 1.015 |
-| Largest move at fixed band and vctl 0.85 V, opposite corners (%) | at most 7 | 4.7 | 5.8 | 6.4 |
-| Supply sensitivity at fixed band and vctl (% per %) | | 0.39 | 0.40 | 0.31 |
-| CPU time of the bench (s) | | 324 | 229 | 280 |
+| Highest vctl needed at the opposite corner (V) | at most 1.2 | 1.005 | 0.956 | 1.015 |
+| Largest move at fixed band and vctl 0.85 V, opposite corners (%) | at most 7 | 4.6 | 5.8 | 6.4 |
+| Supply sensitivity at fixed band and vctl (% per %) | | 0.38 | 0.39 | 0.32 |
+| CPU time of the bench (s) | | 414 | 328 | 411 |
 
 Supply sets most of the move. The reference current alone moves 2.4% at tt,
 4.4% at ss and 2.7% at ff from 1.71 to 1.89 V, and the rail source adds the
 rest through its output conductance.
 
-The start-up and reference benches give the figures below. The start-up
-figures come from `signoff sim signoff/ullfracn.toml ring_start --corner
-tt,ss,ff` on the present bank, and the reference figures from the ringref
-bench, whose block has not changed since.
+The start-up and reference benches give the figures below
+(`signoff sim signoff/ullfracn.toml ring_start ringref --corner tt,ss,ff`,
+commit ca23fb6).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Tenth edge after pd release, band 0 at vctl 0.5 V (ns) | 16.0 | 20.8 | 9.9 |
-| Tenth edge after pd release, band 31 at vctl 1.2 V (ns) | 6.1 | 6.7 | 4.2 |
+| Tenth edge after pd release, band 0 at vctl 0.5 V (ns) | 17.5 | 22.1 | 10.7 |
+| Tenth edge after pd release, band 31 at vctl 1.2 V (ns) | 6.3 | 6.7 | 4.2 |
 | Reference current at 1.71 V, 230 ns after pd release (uA) | 178.0 | 149.9 | 208.4 |
 | Change of the reference current from 1.71 to 1.89 V (%) | 2.4 | 4.4 | 2.7 |
 
-The ring bench takes 6 to 7 CPU minutes a corner and the drift bench 4 to 6
-in the runs above, against about 6 and 8 minutes planned. Each point with the real next stages costs about
+The ring bench takes 9 CPU minutes a corner and the drift bench 5 to 7 in
+the runs above, against about 6 and 8 minutes planned. The runs shared the
+host at a load of 8 to 9, and the same benches took 6 to 7 and 4 to 5
+minutes in the runs of the band-plan note on a less loaded host. The filter itself
+costs about 4%, from six tuning points at ss with and without it run side
+by side (57 and 59 CPU s). Each point with the real next stages costs about
 5.5 times the ring alone (the divider alone about 3 times), and the fast
 bands at ff need the most time steps.

@@ -84,6 +84,11 @@ four switches more on each node, and the four NOR gates. The ring bench's CPU ti
 before, 353 s after). The ringtune fit that sizes each run's time step
 follows the new bank.
 
+The ring and drift benches were run again at every corner after the ring's
+reference was given its output filter (commit ca23fb6, note "Ring noise
+budget: the reference was left out"). Every overlap and lock vctl moved by
+0.02% and 0.001 V or less, and the drift bench's vctl by 0.001 V or less.
+
 Attempts 2 and 3 were not made, because attempt 1 meets the plan at tt, ss
 and ff.
 
