@@ -163,6 +163,11 @@ module logic_tb;
 
   always @(sel) sel_moves++;
 
+  int     search_cycles = 0;
+
+  always @(posedge ref_clk)
+    if (int'(dut.u_sequencer.state) == STATE_SEARCH) search_cycles++;
+
   function automatic real osc_hz(input int code, input real volts);
     real u;
     int  base;
@@ -664,7 +669,19 @@ module logic_tb;
     end_case();
   endtask
 
+  // A LOAD inside the band keeps the band and one outside it ends in band
+  // search, so the search rule's band is checked only after a search.
+  task automatic check_after_load(input real ratio, input int band_before, input int searched_before);
+    bit searched;
+    searched = search_cycles != searched_before;
+    if (!searched)
+      check(int'(band) == band_before,
+            $sformatf("band %0d became %0d at N.F %0.5f with no band search", band_before, band, ratio));
+    check_lock(ratio, searched);
+  endtask
+
   task automatic case_write_orders();
+    int band_before, searched_before;
     bit ok;
     int status, n_before;
     begin_case("write_orders_top");
@@ -673,6 +690,8 @@ module logic_tb;
     check(ok, "no lock at 23.5");
 
     // N first: 24.5 in the shadows for a while, never loaded
+    band_before     = band;
+    searched_before = search_cycles;
     write_reg(ADDR_N, 24);
     n_before = int'(dut.n_div);
     #(2000.0);
@@ -685,9 +704,11 @@ module logic_tb;
     check(int'(dut.n_div) == 24 && int'(dut.f_div) == 0, "divider word is not 24.0");
     wait_locked(COLD_US, ok);
     check(ok, "no lock at 24.0");
-    if (ok) check_lock(24.0, 1'b1);
+    if (ok) check_after_load(24.0, band_before, searched_before);
 
     // F first: 24.5 again in between
+    band_before     = band;
+    searched_before = search_cycles;
     write_reg(ADDR_F, 20'h80000);
     write_reg(ADDR_N, 23);
     write_reg(ADDR_CTRL, CTRL_RUN | CTRL_LOAD);
@@ -697,7 +718,7 @@ module logic_tb;
     check(int'(dut.n_div) == 23 && int'(dut.f_div) == 20'h80000, "divider word is not 23.5");
     wait_locked(COLD_US, ok);
     check(ok, "no lock back at 23.5");
-    if (ok) check_lock(23.5, 1'b1);
+    if (ok) check_after_load(23.5, band_before, searched_before);
     end_case();
   endtask
 

@@ -209,16 +209,18 @@ corner:
     make logic-fits RING_TABLES="tt=TT.csv ss=SS.csv ff=FF.csv" RING_RUNS="the runs"
 
 The committed include is generated from the ring bench's tuning tables of the
-current-fed 32-band ring at tt, ss and ff (tests/cases/ring_tuning_*.csv, three vctl
-points a band, so each band's law is the parabola through 0.5, 0.85 and 1.2 V). The pump
+current-fed 32-band ring with its split band bank at tt, ss and ff, runs of 2026-12-22
+(tests/cases/ring_tuning_*.csv, three vctl points a band, so each band's law is the
+parabola through 0.5, 0.85 and 1.2 V). The pump
 currents at code 16 are those of the cp bench (94.9, 76.2 and 119.6 uA), the preset
 levels those of the bias bench, and the filter values those of the architecture at the
 RC corners of the design review (DR-2) with 90 fF of ring load. A synthetic table set
 (tests/cases/ring_synthetic_*.csv) is kept for the generator's tests.
 
 Every case prints its checks passed and failed. A locked loop is checked for the
-following: the band that the search rule gives on the model's own 0.85 V counts (either
-neighbour where the two distances differ by under 2 counts), the pump code that the rule
+following: the band (after a band search the one that the search rule gives on the
+model's own 0.85 V counts, either neighbour where the two distances differ by under 2
+counts, and after a LOAD in band the one held before it), the pump code that the rule
 gives on the counts the logic took (scaled to the present word), the loop gain from the
 model's local slope at the lock point within 0.85 to 1.2 of nominal unless the code is
 clamped, the lock point within 0.6 to 1.1 V, the mean oscillator frequency within 200
@@ -232,7 +234,7 @@ the ring bench's fits.
 |---|---|---|
 | cold_tt/ss/ff at 12.0, 17.77, 24.0 | cold start to lock at each fit | 111 passed |
 | step_in_band | 20.0 to 20.748 stays in band, pump code from the scaled fit, no search | 16 passed |
-| write_orders_top | 23.5 to 24.0 written N first, back to 23.5 written F first, no refusal | 29 passed |
+| write_orders_top | 23.5 to 24.0 written N first, back to 23.5 written F first, no refusal, band held in band | 29 passed |
 | refused_pair | 24.5 and 11.99 refused and flagged, old word kept, lock held | 8 passed |
 | trip_12_24_12 | LOADs out of band restart band search and relock | 26 passed |
 | load_outside_0v6_1v1 | a LOAD landing at 1.15 V in the band restarts band search | 16 passed |
@@ -246,21 +248,21 @@ the ring bench's fits.
 | release_at | slip at 20.3, path A released with the divider edge 0.3 to 17.8 ns before the releasing edge, in 2.5 ns steps | 128 passed |
 
 The sign-off bench (signoff sim signoff/ullfracn.toml logic --corner tt, on the ring
-bench's fits) gave 29 cases, 393 checks passed and 0 failed, and 0 unknown bits in the
-reset test, in 175 CPU seconds. The figures of the cold starts are below, from the same
+bench's fits of 2026-12-22) gave 29 cases, 393 checks passed and 0 failed, and 0 unknown
+bits in the reset test, in 200 CPU seconds. The figures of the cold starts are below, from the same
 run.
 
 | Fit | N.F | Band | Pump | c0, c1, c2 | Lock (V) | Gain |
 |---|---|---|---|---|---|---|
-| tt | 12.0 | 13 | 8 | 903, 1026, 1195 | 0.845 | 1.008 |
-| tt | 17.77 | 23 | 8 | 903, 1025, 1192 | 0.847 | 1.001 |
-| tt | 24.0 | 28 | 7 | 879, 996, 1157 | 0.920 | 0.983 |
-| ss | 12.0 | 21 | 14 | 934, 1041, 1174 | 0.760 | 1.067 |
-| ss | 17.77 | 28 | 15 | 941, 1043, 1173 | 0.752 | 1.053 |
-| ss | 24.0 | 31 | 13 | 876, 972, 1091 | 0.962 | 1.038 |
-| ff | 12.0 | 0 | 5 | 901, 1042, 1250 | 0.852 | 0.968 |
-| ff | 17.77 | 14 | 4 | 878, 1016, 1217 | 0.910 | 0.952 |
-| ff | 24.0 | 22 | 4 | 869, 1005, 1203 | 0.934 | 0.963 |
+| tt | 12.0 | 9 | 7 | 883, 1003, 1168 | 0.901 | 0.989 |
+| tt | 17.77 | 18 | 8 | 894, 1015, 1180 | 0.874 | 1.012 |
+| tt | 24.0 | 27 | 9 | 918, 1038, 1206 | 0.815 | 1.006 |
+| ss | 12.0 | 16 | 14 | 943, 1052, 1186 | 0.729 | 1.060 |
+| ss | 17.77 | 26 | 15 | 937, 1037, 1167 | 0.768 | 1.054 |
+| ss | 24.0 | 31 | 14 | 895, 993, 1114 | 0.900 | 1.055 |
+| ff | 12.0 | 0 | 5 | 927, 1073, 1286 | 0.786 | 0.927 |
+| ff | 17.77 | 10 | 4 | 880, 1017, 1221 | 0.905 | 0.950 |
+| ff | 24.0 | 17 | 4 | 883, 1020, 1223 | 0.900 | 0.945 |
 
 The ss gains sit above 1 and the ff gains below because the presets follow the supply
 (0.478, 0.808 and 1.143 V at ss), while the rule takes them 0.35 V apart.
