@@ -102,7 +102,14 @@ at 0.85 V. These are not figures of the ring bench.
 
 ## 4. Not run
 
-The loop, model, pfdcp and logic benches were not run with the new bank.
-The logic testbench's band tables are those of the single binary bank. The
-ring and drift benches were not run at sf and fs, which are listed as
-skewed_corners.
+The loop and pfdcp benches were not run with the new bank, and the model
+bench only in its small-signal part at tt (note "Ring noise budget: the
+reference was left out"). The logic testbench's band tables were made again
+from the ring bench's tables of commit ca23fb6, and the logic bench
+(`signoff sim signoff/ullfracn.toml logic`) passed its 29 cases with 393
+checks in 200 CPU s. Its case write_orders_top had checked the search rule's
+band after a LOAD from 23.5 to 24.0. With the finer top bands that LOAD now
+stays in band 26 (lock at 0.920 V), where the rule gives 27, and the logic
+keeps the band as it must, so the case now checks the held band when no
+band search runs. The ring and drift benches were not run at sf and fs,
+which are listed as skewed_corners.
