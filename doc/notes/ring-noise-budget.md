@@ -61,9 +61,9 @@ no current, so the reference current is unchanged. Above the pole, of the
 reference's devices only xout's own flicker reaches the ring. The pole would
 take some 15 us to settle after pd release, against the sequencer's 128
 reference cycles (2.56 us) before band search, so an lvt switch shorts the
-resistor while pd is high
-and for about 0.6 us after it falls. A 1 Mohm resistor discharging 0.9 pF
-times the window, and two inverters square its edge. An earlier version with
+resistor while pd is high and for about 0.6 us after it falls. A 1 Mohm
+resistor discharging 0.9 pF times the window, and two inverters square its
+edge. An earlier version with
 13 pF of MOS capacitance at the gate and 270 kohm loaded node a while the
 switch was on, so that the reference rang for about 1 us and the gate was
 left 10% off.
