@@ -52,5 +52,5 @@ export TNS_END_PERCENT    = 100
 export POST_FINAL_REPORT_TCL = $(ULLFRACN_ROOT)/flow/corners.tcl
 
 # ---------------------------------------------------------------- run time
-export NUM_CORES        = 4
+export NUM_CORES        = 8
 export SKIP_LAST_GASP   = 1

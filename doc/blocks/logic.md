@@ -330,7 +330,7 @@ defaults are listed below.
 | FAST_LIB_FILES | sky130_fd_sc_hd__ff_n40C_1v95.lib | above the specification's 1.89 V, the nearest fast view |
 | HOLD_SLACK_MARGIN | 0.05 ns | hold repair margin |
 | CORE_UTILIZATION, PLACE_DENSITY | 40%, 0.60 | |
-| NUM_CORES | 4 | |
+| NUM_CORES | 8 | the bench runs at nice 10 beside the loop bench |
 | POST_FINAL_REPORT_TCL | flow/corners.tcl | per-corner slack, cell area and power at 50 MHz |
 
 The constraints in flow/constraint.sdc derate every delay by 5% (0.95 early, 1.05 late).
