@@ -27,7 +27,6 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__maj3_2 sky130_
 # their depth.
 export SYNTH_KEEP_MODULES = mash11$$ullfracn_ctrl.u_datapath.u_mash \
                             phase_accumulator$$ullfracn_ctrl.u_datapath.u_phase \
-                            modulus_encoder$$ullfracn_ctrl.u_datapath.u_encoder \
                             ullfracn_counter$$ullfracn_ctrl.u_counter
 
 # ---------------------------------------------------------------- corners

@@ -37,9 +37,9 @@ module ullfracn_datapath #(
   logic [3:0]         phase_residue;
   logic [3:0]         residue_mod;
   logic [3:0]         residue;
-  logic [4:0]         n_late;
   logic [4:0]         mod_next;
 
+  logic [LATENCY-1:0]      primed;
   logic [LATENCY-1:0][4:0] n_pipe;
   logic [LATENCY-1:0]      cancel_pipe;
   logic [MASH_LATENCY-1:0][3:0] f_high_pipe;
@@ -72,14 +72,19 @@ module ullfracn_datapath #(
   // Word delayed with the MASH
   // ==========================================================================
 
-  // The N line starts at MOD_RESET, so the first LATENCY intervals after
-  // reset are MOD_RESET, as the first one was before the pipeline.
+  // Until the line has filled after reset, mod takes the undelayed N, and
+  // the carry is zero, so the first LATENCY intervals are N exactly. Sixteen
+  // there would put the loop tens of oscillator periods out of phase. The
+  // choice is made after the encoder, where N reaches a data input of the
+  // multiplexer and not its slow select input.
   always_ff @(posedge div_clk or negedge rst_n)
     if (!rst_n) begin
+      primed      <= '0;
       n_pipe      <= {LATENCY{MOD_RESET}};
       cancel_pipe <= '0;
       f_high_pipe <= '0;
     end else begin
+      primed      <= {primed[LATENCY-2:0], 1'b1};
       n_pipe      <= {n_pipe[LATENCY-2:0], n_int};
       cancel_pipe <= {cancel_pipe[LATENCY-2:0], cancel};
       f_high_pipe <= {f_high_pipe[MASH_LATENCY-2:0], f_frac[19:16]};
@@ -87,7 +92,6 @@ module ullfracn_datapath #(
 
   assign cancel_phase = cancel_pipe[MASH_LATENCY];
   assign cancel_mod   = cancel_pipe[LATENCY-1];
-  assign n_late       = n_pipe[LATENCY-1];
 
   // ==========================================================================
   // Phase accumulator and modulus
@@ -120,15 +124,35 @@ module ullfracn_datapath #(
       residue_mod <= phase_residue;
     end
 
-  modulus_encoder u_encoder (
-    .n_int    (n_late),
-    .carry    (carry),
-    .mod_word (mod_next)
-  );
+  // The modulus for each carry from -1 to 2 is encoded a cycle ahead from the
+  // line's last but one stage, so only a selection lies between the carry
+  // register and mod.
+  for (genvar c = 0; c < 4; c++) begin : g_option
+    logic [4:0] word, option;
+
+    modulus_encoder u_encoder (
+      .n_int    (n_pipe[LATENCY-2]),
+      .carry    (3'(c - 1)),
+      .mod_word (word)
+    );
+
+    always_ff @(posedge div_clk or negedge rst_n)
+      if (!rst_n) option <= MOD_RESET;
+      else        option <= word;
+  end
+
+  always_comb
+    case (carry)
+      -3'sd1:  mod_next = g_option[0].option;
+      3'sd0:   mod_next = g_option[1].option;
+      3'sd1:   mod_next = g_option[2].option;
+      default: mod_next = g_option[3].option;
+    endcase
 
   always_ff @(posedge div_clk or negedge rst_n)
-    if (!rst_n) mod <= MOD_RESET;
-    else        mod <= mod_next;
+    if (!rst_n)                 mod <= MOD_RESET;
+    else if (primed[LATENCY-1]) mod <= mod_next;
+    else                        mod <= n_int;
 
   // ==========================================================================
   // Residue alignment

@@ -179,11 +179,10 @@ def run(n_int, f_frac, cancel=True, dither=True, dwa=True, cycles=1024, mod_late
         carry, after = y.copy(), np.zeros(cycles, dtype=np.int64)
 
     # The pipeline gives the same sequence LATENCY edges later, after
-    # LATENCY intervals of MOD_RESET with a zero residue.
+    # LATENCY intervals of N with a zero residue.
     y, carry, after = (np.concatenate([np.zeros(LATENCY, dtype=np.int64), v[:-LATENCY]])
                        for v in (y, carry, after))
     mod = encode_modulus(n_int, carry)
-    mod[:LATENCY] = MOD_RESET
 
     # residue and interval of each edge, shifted by the divider latency
     lag = 1 + mod_latency
@@ -238,9 +237,7 @@ def check_alignment(trace):
 
 
 def carry_histogram(trace):
-    """Edges of each carry, once the pipeline has filled."""
-    carry = trace.carry[LATENCY:]
-    return {c: int(np.count_nonzero(carry == c)) for c in (-1, 0, 1, 2)}
+    return {c: int(np.count_nonzero(trace.carry == c)) for c in (-1, 0, 1, 2)}
 
 
 def cell_usage(trace):

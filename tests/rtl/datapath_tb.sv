@@ -133,12 +133,6 @@ module datapath_tb;
       check(mod == mod_expected[k],
             $sformatf("edge %0d mod %0d, expected %0d", k, mod, mod_expected[k]));
 
-      // The pipeline's first intervals are MOD_RESET, whatever N is.
-      if (k < dut.LATENCY) begin
-        #(DIV_HIGH_NS - CHECK_NS) div_clk = 1'b0;
-        continue;
-      end
-
       carry = int'(mod) - int'(n_int);
       check(carry >= -1 && carry <= 2, $sformatf("edge %0d carry %0d", k, carry));
       if (carry >= -1 && carry <= 2) carry_count[carry + 1]++;

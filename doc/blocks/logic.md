@@ -28,6 +28,18 @@ pulse. The table below lists the modules.
 | ullfracn_sync | any | two-flop synchronizer |
 | ullfracn_datapath | div_clk, ref_clk falling | MASH 1-1, phase accumulator, modulus, DWA |
 
+The datapath on div_clk is pipelined so that no adder spans more than 5 bits in a
+divider cycle. Each 21-bit MASH accumulator is cut into four 5-bit parts and a top bit,
+each one cycle behind the part below it on a registered carry, and the fine step and the
+carry of the phase accumulator are registered. The modulus and the residue are those of
+the unpipelined datapath for the same word, 10 divider edges later. The integer part,
+the top four bits of F and the mode that act after the MASH are delayed by the same count, so a new word takes
+effect at one edge as a whole. Until the line has filled after reset, mod takes the
+undelayed N, so the first 10 intervals are N. The modulus for each carry is encoded a
+cycle ahead, so only a selection lies between the carry register and mod. The word
+itself is taken one divider edge after its request toggle is seen, from a registered flag
+that drives the thirty load enables.
+
 ## 2. Ports
 
 The ports of ullfracn_ctrl are listed below.
@@ -146,16 +158,6 @@ reference cycles. That sets cal_fail, and the sequencer waits in FAIL with vctl 
 to band search, whose first window then times out.
 
 ## 5. Lock detector and watchdog
-
-The datapath on div_clk is pipelined so that no adder spans more than 5 bits in a
-divider cycle. Each 21-bit MASH accumulator is cut into four 5-bit parts and a top bit,
-each one cycle behind the part below it on a registered carry, and the fine step and the
-carry of the phase accumulator are registered. The modulus and the residue are those of
-the unpipelined datapath for the same word, 10 divider edges later. The integer part, the top four bits of
-F and the mode that act after the MASH are delayed by the same count, so a new word takes
-effect at one edge as a whole, and the first 10 intervals after reset are 16, as the
-first one was before. The word itself is taken one divider edge after its request toggle is
-seen, from a registered flag that drives the thirty load enables.
 
 The lock detector counts divider edges over windows of 1024 reference cycles. A window is
 good when its count is within 1023 to 1025, and locked is set after two good windows in a
@@ -374,40 +376,28 @@ and the metastability of the STATUS locked bit, which is read on the bus.
 
 ### 8.3 Results
 
-The flow bench (python/ullfracn/flow_bench.py, `make flow`) empties build/flow, runs the
-flow and reads 6_corners.rpt and the route step's metrics (5_2_route.json). It is not yet
-in the sign-off configuration, because one run does not finish within CI's budget of 45
-minutes, so the three rows of the flow stand on signoff/pending. It prints
-setup_slack_ns and hold_slack_ns, the worst of the two corners, route_drc, cell_count,
-cell_area_um2, power_mw, the higher of the two corners, and cpu_s. A failed flow, a
-missing corner or a line it cannot read stops it with an error and no figure.
+The flow bench (python/ullfracn/flow_bench.py, bench flow of signoff/ullfracn.toml, `make
+flow`) empties build/flow, runs the flow and reads 6_corners.rpt and the route step's
+metrics (5_2_route.json). It prints setup_slack_ns and hold_slack_ns, the worst of the two
+corners, route_drc, cell_count, cell_area_um2, power_mw, the higher of the two corners,
+and cpu_s. A failed flow, a missing corner or a line it cannot read stops it with an error
+and no figure. It runs at nice 10, because in a sign-off run it shares the end of the run
+with the loop bench's corners.
 
-The figures below come from a run of the flow up to the clock tree (4_cts.odb), timed with
-placement parasitics, and not from the routed layout (scratch run, flow as committed).
+The figures below come from the routed layout, timed with the parasitics that OpenRCX
+extracted from it (scratch run of the flow as committed, four threads).
 
 | Figure | Slow | Fast |
 |---|---|---|
-| worst setup slack | -12.21 ns | -1.30 ns |
-| worst hold slack | 0.63 ns | 0.19 ns |
-| power at 50 MHz | 8.1 mW | 11.7 mW |
-| cells, without fill and taps | 12,746 | |
-| cell area | 112,539 um2 | |
+| worst setup slack | 0.35 ns | 2.04 ns |
+| worst hold slack | 0.49 ns | 0.13 ns |
+| power at 50 MHz | 7.55 mW | 11.0 mW |
+| routing violations | 0 | |
+| cells, without fill and taps | 13,165 | |
+| cell area | 119,178 um2 | |
 
-After global routing and its repair the worst setup slack was -12.80 ns and the worst
-hold slack 0.20 ns, and the minimum periods at the slow corner were 16.46 ns for div_clk
-and 20.12 ns for ref_clk (5_global_route.rpt of the signoff sim run of the flow bench at tt
-on commit bf78bf4, global routing parasitics). That run was stopped in detailed routing,
-which still had 4,724 violations partway through its second iteration after 6,993 at the
-end of the first, so the bench printed no figure.
-
-The specification's row on setup slack is missed. The div_clk path from the MASH
-accumulators to mod needs over 15 ns at the slow corner against the 3.663 ns period (note
-"The div_clk domain cannot run at 273 MHz at the slow corner"), and its mend lies in the
-RTL. ref_clk misses by about 0.1 ns at the slow corner after global routing. The hold row
-is met at both corners up to global routing. The routing row has no figure, because no
-run has finished detailed routing.
-
-The flow took 19 minutes of wall time on 2 cores up to detailed routing, on a host with a
-load of 9 to 15, and was stopped after 17 minutes in it, well above the aim of 10 minutes.
-Pin access before global routing and again before detailed routing took about 5 minutes
-each, and detailed routing of the 12,700 cells is the largest part.
+The flow took 5,930 CPU s, of which detailed routing took 4,456 s. Pin access alone took
+660 to 770 CPU s each time it ran, before global routing, before detailed routing and again
+after two antenna diodes were put in after routing (note "Detailed routing of the logic
+spent its passes on met1 shorts"). The gain fit's arithmetic (ullfracn_gaincalc) takes 66,400
+of the 115,700 um2 of cells in a hierarchical synthesis of the same RTL (scratch run).

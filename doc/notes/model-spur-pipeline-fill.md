@@ -1,0 +1,24 @@
+# The pipelined datapath spoiled the model's spur reading from reset
+
+The first CI run with the pipelined datapath read a fractional spur of -14.77 and -12.88
+dBc in the first two mismatch samples at tt, and the model bench alone read -19.8 dBc at
+tt with nominal devices (`signoff sim signoff/ullfracn.toml model --corner tt --samples 0`),
+against -34.56 dBc before. That CI run was stopped.
+
+Cause: the model, like the loop bench, starts the datapath from reset with the loop
+already at its locked vctl, and reads the spur from 1.2 us on. The pipeline gives the
+unpipelined sequence 10 divider edges late, and in that first version the first 10
+intervals were 16. At N.F 23.99 that is 80 oscillator periods, over three reference
+periods of phase, and the loop had not recovered by 1.2 us.
+
+Fix:
+- Until the pipeline has filled, mod takes the undelayed N. The first 10 intervals then
+  lose only the fraction, 9.9 oscillator periods (8.3 ns) at 23.99, which the loop
+  settles like a phase step.
+- The model reads the spur from 2.4 us on, after that step has settled, with the same
+  4 us window.
+
+At tt with nominal devices the model then read -33.97 dBc, against -34.6 dBc with the
+same ring and the logic before pipelining (two runs of the model bench at tt, nominal
+devices, on copies of the same tree). The mismatch samples were not run here. They are
+run in CI.
