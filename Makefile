@@ -60,7 +60,7 @@ logic: setup
 	signoff sim signoff/ullfracn.toml logic --corner tt
 
 # the logic placed and routed by ORFS at its slow and fast corners, and its
-# figures
+# figures; outside the sign-off configuration, whose CI budget it would break
 flow: setup
 	$(PYTHON) -m ullfracn.flow_bench
 

@@ -27,6 +27,7 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__maj3_2 sky130_
 # their depth.
 export SYNTH_KEEP_MODULES = mash11$$ullfracn_ctrl.u_datapath.u_mash \
                             phase_accumulator$$ullfracn_ctrl.u_datapath.u_phase \
+                            modulus_encoder$$ullfracn_ctrl.u_datapath.u_encoder \
                             ullfracn_counter$$ullfracn_ctrl.u_counter
 
 # ---------------------------------------------------------------- corners
@@ -51,5 +52,5 @@ export TNS_END_PERCENT    = 100
 export POST_FINAL_REPORT_TCL = $(ULLFRACN_ROOT)/flow/corners.tcl
 
 # ---------------------------------------------------------------- run time
-export NUM_CORES        = 8
+export NUM_CORES        = 4
 export SKIP_LAST_GASP   = 1

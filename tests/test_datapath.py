@@ -102,14 +102,12 @@ def test_dwa_rotation_uses_cells_evenly():
 def test_mean_modulus_equals_ratio(ratio, cancel):
     # The mean over K cycles is off by the phase left at the end over K, up to
     # 1/K, so 1e-4 needs more than 10000 cycles.
-    # The first LATENCY intervals are N while the pipeline fills.
     n_int, f_frac = ref.word_from_ratio(ratio)
     trace = ref.run(n_int, f_frac, cancel=cancel, cycles=16384)
-    assert (trace.mod[:ref.LATENCY] == n_int).all()
-    assert abs(trace.mod[ref.LATENCY:].mean() - ref.word_ratio(n_int, f_frac)) < 1e-4
+    assert abs(trace.mod.mean() - ref.word_ratio(n_int, f_frac)) < 1e-4
 
     short = ref.run(n_int, f_frac, cancel=cancel, cycles=4096)
-    assert abs(short.mod[ref.LATENCY:].mean() - ref.word_ratio(n_int, f_frac)) < 1.0 / 4000
+    assert abs(short.mod.mean() - ref.word_ratio(n_int, f_frac)) < 1.0 / 4096
 
 
 @pytest.mark.parametrize("latency", [0, 1])

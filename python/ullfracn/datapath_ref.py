@@ -22,7 +22,6 @@ N_MAX       = 24
 CELLS       = 16
 FINE_STEPS  = 16
 REF_HZ      = 50e6
-LATENCY     = 10       # divider edges from the MASH input to mod, pipelined
 
 
 # ----------------------------------------------------------------------------
@@ -166,8 +165,8 @@ def run(n_int, f_frac, cancel=True, dither=True, dwa=True, cycles=1024, mod_late
     check_word(n_int, f_frac)
     if mod_latency not in (0, 1):
         raise ValueError(f"MOD_LATENCY {mod_latency} is neither 0 nor 1")
-    if cycles < LATENCY + 4:
-        raise ValueError(f"at least {LATENCY + 4} cycles")
+    if cycles < 4:
+        raise ValueError("at least 4 cycles")
 
     dither_bit = lfsr_bits(cycles) * int(bool(dither))
     y, _ = mash11(mash_input(f_frac, dither_bit, cancel))
@@ -177,11 +176,6 @@ def run(n_int, f_frac, cancel=True, dither=True, dwa=True, cycles=1024, mod_late
         carry, after = phase_accumulate((f_frac >> 16) + y)
     else:
         carry, after = y.copy(), np.zeros(cycles, dtype=np.int64)
-
-    # The pipeline gives the same sequence LATENCY edges later, after
-    # LATENCY intervals of N with a zero residue.
-    y, carry, after = (np.concatenate([np.zeros(LATENCY, dtype=np.int64), v[:-LATENCY]])
-                       for v in (y, carry, after))
     mod = encode_modulus(n_int, carry)
 
     # residue and interval of each edge, shifted by the divider latency
@@ -195,8 +189,8 @@ def run(n_int, f_frac, cancel=True, dither=True, dwa=True, cycles=1024, mod_late
     else:
         sel, pointer = np.zeros(cycles, dtype=np.int64), np.zeros(cycles, dtype=np.int64)
 
-    # ideal edges from the first edge set by the MASH
-    origin = LATENCY + mod_latency
+    # ideal edges from the first edge set by the datapath
+    origin = mod_latency
     k = np.arange(cycles) - origin
     valid = k >= 0
     ratio = word_ratio(n_int, f_frac)

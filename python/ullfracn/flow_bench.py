@@ -119,10 +119,6 @@ def run_flow(log):
 
 
 def main():
-    # The flow shares the end of a sign-off run with the loop bench's
-    # corners, which set its length.
-    os.nice(10)
-
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", WORK.parent / "flow_bench"))
     folder.mkdir(parents=True, exist_ok=True)
 

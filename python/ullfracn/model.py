@@ -44,7 +44,7 @@ RESET_S        = 1e-9
 SPUR_WORDS     = (23.99, 12.01, 23.3125, 12.1875)
 SPUR_LOW_HZ    = 0.4e6                      # 1.6 cycles of the record, below 23.99 and 12.01
 SPUR_HIGH_HZ   = 25e6
-SPUR_SETTLE_S  = 2.4e-6                     # covers the datapath's pipeline fill from reset
+SPUR_SETTLE_S  = 1.2e-6
 SPUR_WINDOW_S  = 4.0e-6
 
 # pump figures, simulated at one code and scaled by the DAC's (code + 16)

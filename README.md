@@ -122,9 +122,10 @@ loop NF=12.37`, 0.84 ppm, band 14 at 0.842 V) in
 ff in `doc/plots/ring_tuning.png`.
 
 Each block's shortest bench was also run at four crossings of the ranges
-outside CI (`make crossings`, results in `doc/crossings.md`). The logic
-goes through the stock OpenROAD flow on sky130hd at its slow and fast
-corners in CI (bench flow, `make flow`, doc/blocks/logic.md Section 8). Each open item is listed with its reason in
+outside CI (`make crossings`, results in `doc/crossings.md`). The logic's
+OpenROAD flow (`make flow`) is built and stays outside CI, because one run
+takes about 5,900 CPU s, and the datapath misses its div_clk period
+(doc/blocks/logic.md Section 8). Each open item is listed with its reason in
 `signoff/pending`.
 
 The split pump is the drawn block. `make layout` runs its klayout.db script

@@ -28,17 +28,9 @@ pulse. The table below lists the modules.
 | ullfracn_sync | any | two-flop synchronizer |
 | ullfracn_datapath | div_clk, ref_clk falling | MASH 1-1, phase accumulator, modulus, DWA |
 
-The datapath on div_clk is pipelined so that no adder spans more than 5 bits in a
-divider cycle. Each 21-bit MASH accumulator is cut into four 5-bit parts and a top bit,
-each one cycle behind the part below it on a registered carry, and the fine step and the
-carry of the phase accumulator are registered. The modulus and the residue are those of
-the unpipelined datapath for the same word, 10 divider edges later. The integer part,
-the top four bits of F and the mode that act after the MASH are delayed by the same count, so a new word takes
-effect at one edge as a whole. Until the line has filled after reset, mod takes the
-undelayed N, so the first 10 intervals are N. The modulus for each carry is encoded a
-cycle ahead, so only a selection lies between the carry register and mod. The word
-itself is taken one divider edge after its request toggle is seen, from a registered flag
-that drives the thirty load enables.
+The word is taken into the divider domain one divider edge after its request toggle is
+seen, from a registered flag that drives the thirty load enables. The datapath itself
+is not pipelined, and its div_clk path misses the flow's period (Section 8.3).
 
 ## 2. Ports
 

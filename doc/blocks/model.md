@@ -35,7 +35,7 @@ Each run starts in lock as far as the fit allows: vctl and both filter capacitor
 
 | Run | Word | Length | Read |
 |---|---|---|---|
-| spur, one a word | 23.99, 12.01, 23.3125, 12.1875 | 6.4 us | output edges from 2.4 us on, after the datapath's pipeline has filled and its phase step settled |
+| spur, one a word | 23.99, 12.01, 23.3125, 12.1875 | 5.2 us | output edges from 1.2 us on |
 | relock | the band's frequencies at 0.7 V and 1.0 V, stepped at 0.5 us | 6 us | output edges after the step |
 | phase step | 23.99, divider 100 ps ahead at the start | 2.5 us | output phase at each reference edge |
 
