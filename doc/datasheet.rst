@@ -271,10 +271,10 @@ and stand on signoff/pending with their reasons.
      - RTL in Icarus
    * - Setup and hold slack of the routed logic, routing violations
      - ≥ 0, ≥ 0, 0
-     - **-12.80 ns**, 0.20 ns, no figure
+     - **-12.58 ns**, no figure, no figure
      -
      -
-     - OpenROAD flow after global routing, slow and fast corners; the run stopped in detailed routing
+     - synthesised netlist at the slow corner without wires; not routed in CI (a pipelined datapath, not kept, routed with 0.35 ns, 0.13 ns and 0 in a scratch run)
 
 The project's own rows are listed below, from the same run.
 
@@ -356,7 +356,7 @@ analog loop, total                         4.69     3.40     5.53     loop bench
 ring and its reference                     1.76     1.43     2.08     ring bench
 divider at M = 24                          0.21     0.19     0.22     divider bench (make target)
 buffer, retime, detectors, pump, bias      2.72     1.78     3.23     total less ring and divider
-logic at 50 MHz                                                       8.1 slow and 11.7 fast, OpenROAD flow at the clock tree
+logic at 50 MHz                                                       7.55 slow and 11.0 fast, routed pipelined variant (scratch run)
 =========================================  =======  =======  =======  ================================
 
 The divider bench is a make target outside CI, and its figures are those of
@@ -368,8 +368,9 @@ its block page (doc/blocks/divider.md).
 The drawn pump's area comes from its layout, signoff/pump.toml
 (cp.area_um2, 17878 µm² with its tap rings, 208 devices in LVS). No other
 block is drawn, so no other area is measured. The logic's cells take
-112,539 µm² at the clock-tree stage of its OpenROAD flow, at 40% utilisation,
-before routing. The loop filter's capacitors alone set a floor for the analog
+105,749 µm² after synthesis by its OpenROAD flow, and 119,178 µm² in the
+routed layout of the pipelined datapath variant (scratch run, 40%
+utilisation). The loop filter's capacitors alone set a floor for the analog
 area: C1 is 66 MIM units of 30 × 30 µm (59,400 µm² of capacitor), C2 and C3
 add about 1,400 µm².
 
@@ -407,11 +408,12 @@ signoff/pending where it is a row or a part.
   not run in CI. The loop's figures come from the settling run and the ten
   transistor cycles.
 - The OpenROAD flow of the logic (`make flow`) is built but is not in the
-  sign-off configuration: its one run took over 36 minutes and was stopped in
-  detailed routing, so the routed slack, the routing violations and the
-  routed area and power were not measured. The div_clk datapath misses its
-  3.663 ns period by over 12 ns at the slow corner (doc/blocks/logic.md
-  Section 8).
+  sign-off configuration: one run takes about 5,900 CPU s, which would take
+  CI past 45 minutes, and the committed datapath misses its 3.663 ns div_clk
+  period by 12.58 ns at the slow corner before placement. A pipelined
+  datapath met every row of the flow in a routed scratch run and was not
+  kept, because its fill after reset upset the model's and the loop bench's
+  start (doc/blocks/logic.md Section 8).
 - The model's cold start with the whole logic co-simulated is a make target
   (`make cold-start`), run outside CI: at tt both N.F 12.37 and 23.99 locked,
   at 207.2 and 288.8 µs from reset, in bands 14 and 28 with pump code 6
@@ -422,7 +424,10 @@ signoff/pending where it is a row or a part.
   N.F 18.3 locked in band 24, LOADs of that band's words at 0.7 and 1.0 V
   (17.519482 and 19.955710) relocked to 100 ppm in 3.20 and 3.84 µs, with the
   band code held and locked high throughout (model, behavioural vctl preset,
-  same note, Section 5). It was not run at ss or ff.
+  same note, Section 5). It was not run at ss or ff. Both runs were made
+  before the ring's band bank was split and before the timing changes of
+  the logic's edge counter, word hand-off and watchdog, and were not run
+  again.
 - The cancellation residual rows, the skewed process corners sf and fs, and
   the model's large-signal pump are not built.
 - The block benches ring_start, ringref, buffer, divider, retime, pfd, cp,

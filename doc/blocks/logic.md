@@ -316,7 +316,7 @@ defaults are listed below.
 | SYNTH_HDL_FRONTEND | slang | SystemVerilog sources |
 | ADDER_MAP_FILE | empty | the platform's ripple adders miss ref_clk (note "The kit's adder map left the gain fit too slow for ref_clk") |
 | ABC_CLOCK_PERIOD_IN_PS | 3663 | ABC maps for div_clk, the faster clock |
-| SYNTH_KEEP_MODULES | mash11, phase_accumulator, modulus_encoder, ullfracn_counter | mapped on their own, so ABC keeps their prefix adders (note "The div_clk domain could not run at 273 MHz at the slow corner") |
+| SYNTH_KEEP_MODULES | mash11, phase_accumulator, modulus_encoder, ullfracn_counter | mapped on their own, so ABC keeps their prefix adders (note "The div_clk domain cannot run at 273 MHz at the slow corner") |
 | DONT_USE_CELLS | the platform's list and maj3_1, maj3_2, maj3_4 | ABC chains majority gates along carries, 0.9 ns a bit at the slow corner |
 | FASTROUTE_TCL | flow/fastroute.tcl, met1 0.6, met2 0.4, others 0.2 | with 0.2 on met1, global routing left half the wire on met1 and detailed routing met thousands of met1 shorts a pass |
 | CORNERS | slow fast | both corners repaired and reported |
@@ -324,7 +324,7 @@ defaults are listed below.
 | FAST_LIB_FILES | sky130_fd_sc_hd__ff_n40C_1v95.lib | above the specification's 1.89 V, the nearest fast view |
 | HOLD_SLACK_MARGIN | 0.05 ns | hold repair margin |
 | CORE_UTILIZATION, PLACE_DENSITY | 40%, 0.60 | |
-| NUM_CORES | 8 | the bench runs at nice 10 beside the loop bench |
+| NUM_CORES | 4 | |
 | POST_FINAL_REPORT_TCL | flow/corners.tcl | per-corner slack, cell area and power at 50 MHz |
 
 The constraints in flow/constraint.sdc derate every delay by 5% (0.95 early, 1.05 late).
@@ -368,16 +368,23 @@ and the metastability of the STATUS locked bit, which is read on the bus.
 
 ### 8.3 Results
 
-The flow bench (python/ullfracn/flow_bench.py, bench flow of signoff/ullfracn.toml, `make
-flow`) empties build/flow, runs the flow and reads 6_corners.rpt and the route step's
-metrics (5_2_route.json). It prints setup_slack_ns and hold_slack_ns, the worst of the two
-corners, route_drc, cell_count, cell_area_um2, power_mw, the higher of the two corners,
-and cpu_s. A failed flow, a missing corner or a line it cannot read stops it with an error
-and no figure. It runs at nice 10, because in a sign-off run it shares the end of the run
-with the loop bench's corners.
+The flow bench (python/ullfracn/flow_bench.py, `make flow`) empties build/flow, runs the
+flow and reads 6_corners.rpt and the route step's metrics (5_2_route.json). It prints
+setup_slack_ns and hold_slack_ns, the worst of the two corners, route_drc, cell_count,
+cell_area_um2, power_mw, the higher of the two corners, and cpu_s. A failed flow, a
+missing corner or a line it cannot read stops it with an error and no figure. It is not
+in the sign-off configuration, so the three rows of the flow stand on signoff/pending.
 
-The figures below come from the routed layout, timed with the parasitics that OpenRCX
-extracted from it (scratch run of the flow as committed, four threads).
+With the datapath as committed, the div_clk path from the MASH accumulators through both
+stage sums and the phase accumulator to mod takes 15.95 ns at the slow corner against
+3.663 ns, a worst setup slack of -12.58 ns before placement (STA of the synthesised
+netlist without wires). ref_clk has 5.8 ns.
+
+A pipelined datapath (branch datapath-pipelined, note "The div_clk domain cannot run at
+273 MHz at the slow corner", attempt 4) went through the whole flow. The figures below come
+from that routed layout, timed with the parasitics that OpenRCX extracted from it
+(scratch run of the flow as committed, four threads). It was not kept, because the
+10 divider edges of its fill after reset upset the model's and the loop bench's start.
 
 | Figure | Slow | Fast |
 |---|---|---|
@@ -388,8 +395,11 @@ extracted from it (scratch run of the flow as committed, four threads).
 | cells, without fill and taps | 13,165 | |
 | cell area | 119,178 um2 | |
 
-The flow took 5,930 CPU s, of which detailed routing took 4,456 s. Pin access alone took
-660 to 770 CPU s each time it ran, before global routing, before detailed routing and again
-after two antenna diodes were put in after routing (note "Detailed routing of the logic
-spent its passes on met1 shorts"). The gain fit's arithmetic (ullfracn_gaincalc) takes 66,400
-of the 115,700 um2 of cells in a hierarchical synthesis of the same RTL (scratch run).
+That run took 5,930 CPU s, of which detailed routing took 4,456 s. Pin access alone took
+660 to 770 CPU s each time it ran, before global routing, before detailed routing and
+again after two antenna diodes were put in after routing (note "Detailed routing of the
+logic spent its passes on met1 shorts"). On top of the other benches' 14,000 CPU s this
+would take CI past its budget of 45 minutes on 8 cores. The gain fit's arithmetic
+(ullfracn_gaincalc) takes 66,400 of the 115,700 um2 of cells in a hierarchical synthesis
+of the same RTL (scratch run), so a smaller gain fit is the first lever on the flow's
+time.

@@ -1,6 +1,6 @@
 # Model: cold start with the whole logic
 
-The cold start runs the ngspice loop model from reset with the whole logic (ullfracn_ctrl: registers, sequencer, band search, gain calibration, lock detection, watchdog and datapath) verilated beside the behavioural divider and retime pair in one library (model/ctrl_model.sv). The user's register writes come in on the register bus from the deck, and the logic's outputs drive the model. Every figure below comes from the model, not from the schematic or an extracted layout.
+The cold start runs the ngspice loop model from reset with the whole logic (ullfracn_ctrl: registers, sequencer, band search, gain calibration, lock detection, watchdog and datapath) verilated beside the behavioural divider and retime pair in one library (model/ctrl_model.sv). The user's register writes come in on the register bus from the deck, and the logic's outputs drive the model. Every figure below comes from the model, not from the schematic or an extracted layout. Every run recorded here was made before the ring's band bank was split and before the timing changes of the logic's edge counter, word hand-off and watchdog, and none was run again after them.
 
 ## 1. Deck
 
@@ -102,7 +102,7 @@ The run was `make relock-logic` at tt, which runs `signoff sim signoff/ullfracn.
 | frequency error over the last 4 us (ppm) | -1.14 | | |
 | cal_fail, lost_lock | never set | never set | never set |
 
-The run was made on the logic before its div_clk datapath was pipelined, so its datapath took a word 10 divider edges sooner than the present RTL, about 0.2 us at lock. The band code stayed at 24 through both LOADs, locked stayed high, and both relock times are within the specification's 15 us, so the command exited with 0. The sequencer judged each new word in band from its stored counts and gave the pump its recomputed code, 7 at the 0.7 V word and 5 at the 1.0 V word. The step to the 1.0 V word is the one to set against the model bench's relock_us at tt (4.00 us in the CI run of 2026-12-22 on commit 75bf9b6), where the band is held and the pump code is stepped by its nominal ratio.
+The run was made on the logic before the timing changes of its edge counter, word hand-off and watchdog, each of which adds one cycle of latency (a divider edge for the hand-off and the watchdog, a reference cycle for the count), and it was not run again. The band code stayed at 24 through both LOADs, locked stayed high, and both relock times are within the specification's 15 us, so the command exited with 0. The sequencer judged each new word in band from its stored counts and gave the pump its recomputed code, 7 at the 0.7 V word and 5 at the 1.0 V word. The step to the 1.0 V word is the one to set against the model bench's relock_us at tt (4.00 us in the CI run of 2026-12-22 on commit 75bf9b6), where the band is held and the pump code is stepped by its nominal ratio.
 
 The CPU time of the recorded run is listed below, on a host shared with other runs. The ring's search and tuning and the detectors and pump at code 16 came through the run cache from a first run of the same command outside make, which took 2126 CPU s, 1246 s of them in the transient. The pfdcp bench likewise reused the runs of its own first run (381 CPU s). The first run's deck was the same, but its readings stopped on the time points that ngspice repeats at each bus write, and the edge reader now skips them.
 

@@ -11,7 +11,7 @@ unpipelined sequence 10 divider edges late, and in that first version the first 
 intervals were 16. At N.F 23.99 that is 80 oscillator periods, over three reference
 periods of phase, and the loop had not recovered by 1.2 us.
 
-Fix:
+Mend tried:
 - Until the pipeline has filled, mod takes the undelayed N. The first 10 intervals then
   lose only the fraction, 9.9 oscillator periods (8.3 ns) at 23.99, which the loop
   settles like a phase step.
@@ -20,5 +20,12 @@ Fix:
 
 At tt with nominal devices the model then read -33.97 dBc, against -34.6 dBc with the
 same ring and the logic before pipelining (two runs of the model bench at tt, nominal
-devices, on copies of the same tree). The mismatch samples were not run here. They are
-run in CI.
+devices, on copies of the same tree).
+
+The loop bench at ff then failed (`signoff sim signoff/ullfracn.toml loop --corner ff`).
+Its model comparison starts the model from the settling run's start, and with the
+pipeline's 8.3 ns on top of that start's phase error the model's vctl ran to 10.6 V, past
+the oscillator law's fitted range, and the output phase could no longer be read. The
+pipelined datapath was therefore taken back out of the RTL (note "The div_clk domain
+cannot run at 273 MHz at the slow corner", attempt 4), and the spur is read from 1.2 us
+on again.
