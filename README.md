@@ -29,40 +29,41 @@ areas and estimated wire loads) or from the RTL, except the drawn pump, which
 every bench that holds it simulates from its extracted layout (Magic's
 netlist with its parallel fingers merged, every wiring capacitor kept).
 Unless a row names another run, the figures come from the CI run of
-2026-12-22 on commit 75bf9b6 (`.ci/run` in a clean clone with an empty HOME,
-`signoff run` of signoff/ullfracn.toml and of signoff/pump.toml, 40
+2026-12-22 on commit 4483713 (`.ci/run` in a clean clone with an empty HOME,
+`signoff run` of signoff/ullfracn.toml and of signoff/pump.toml, 47
 minutes, SIGNOFF OPEN and SIGNOFF PASS). Rows still
 unmet are listed with their reasons in `signoff/pending`, which CI prints.
 
 | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| Lowest frequency of the band range | ≤ 0.6 GHz | 0.372 | 0.277 | 0.524 | schematic, ring bench with real next stages |
-| Highest frequency of the band range | ≥ 1.2 GHz | 1.660 | 1.305 | 2.183 | schematic, ring bench |
-| Least overlap of adjacent bands | ≥ 10% (plan 70%) | 75.1% | 68.3% | 85.5% | schematic, ring bench |
-| vctl at the opposite corner of the supply and temperature box | 0.5 to 1.2 V (project row) | 0.712 to 1.005 V | 0.659 to 0.993 V | 0.706 to 1.029 V | schematic, drift bench |
-| Loop bandwidth, worst of N.F 12.0, 18.3 and 24.0 | 1.2 to 2.8 MHz | 2.333 | 2.157 | 2.432 | model bench, extracted pump |
-| Peaking | ≤ 2 dB | 1.04 | 0.86 | 1.23 | model bench, extracted pump |
-| Relock after the N.F step, band held | ≤ 15 us | 4.00 | 4.64 | 2.88 | model bench, extracted pump |
-| Integrated jitter, 10 kHz to 25 MHz (estimate) | ≤ 12 ps | 6.21 | 6.32 | 5.55 | model bench noise budget, extracted pump |
-| Cancellation gain (estimate) | ≥ 6 dB | 14.17 | 12.15 | 16.27 | model bench noise budget, extracted pump |
-| Fractional spur, worst word, nominal devices | ≤ -35 dBc | **-34.56** | -42.81 | **-31.21** | model bench, extracted pump; missed at tt and ff |
-| Fractional spur, worst of 5 mismatch samples at tt | ≤ -35 dBc | **-27.49** (samples -27.49, -28.78, -32.40, -29.32, -35.18) | | | model bench with mismatch, extracted pump; missed |
-| Reference spur, integer mode | ≤ -35 dBc | -84.47 | -87.72 | -68.45 | pfdcp bench at each corner's ring gain, extracted pump |
+| Lowest frequency of the band range | ≤ 0.6 GHz | 0.376 | 0.275 | 0.539 | schematic, ring bench with real next stages |
+| Highest frequency of the band range | ≥ 1.2 GHz | 1.694 | 1.331 | 2.229 | schematic, ring bench |
+| Least overlap of adjacent bands | ≥ 10% (plan 70%) | 82.2% | 76.9% | 85.0% | schematic, ring bench |
+| vctl at the opposite corner of the supply and temperature box | 0.5 to 1.2 V (project row) | 0.711 to 1.005 V | 0.626 to 0.956 V | 0.699 to 1.015 V | schematic, drift bench |
+| Loop bandwidth, worst of N.F 12.0, 18.3 and 24.0 | 1.2 to 2.8 MHz | 2.347 | 2.204 | 2.610 | model bench, extracted pump |
+| Peaking | ≤ 2 dB | 1.02 | 0.86 | 1.25 | model bench, extracted pump |
+| Relock after the N.F step, band held | ≤ 15 us | 3.84 | 4.72 | 2.88 | model bench, extracted pump |
+| Integrated jitter, 10 kHz to 25 MHz (estimate) | ≤ 12 ps | 7.40 | 7.39 | 6.95 | model bench noise budget with the ring's reference, extracted pump |
+| Cancellation gain (estimate) | ≥ 6 dB | 13.05 | 10.86 | 14.52 | model bench noise budget, extracted pump |
+| Fractional spur, worst word, nominal devices | ≤ -35 dBc | **-34.60** | -42.82 | **-31.21** | model bench, extracted pump; missed at tt and ff |
+| Fractional spur, worst of 5 mismatch samples at tt | ≤ -35 dBc | **-27.48** (samples -27.48, -28.76, -32.41, -29.34, -35.18) | | | model bench with mismatch, extracted pump; missed |
+| Reference spur, integer mode | ≤ -35 dBc | -84.69 | -87.66 | -68.45 | pfdcp bench at each corner's ring gain, extracted pump |
 | Static phase offset before trim, worst of 8 samples | ≤ 80 ps | 36.17 ps | 58.64 ps | 53.99 ps | pfdcp bench with mismatch, extracted pump |
 | Static phase offset after trim, worst of 8 samples (stretch) | ≤ 20 ps | 7.99 ps | 6.24 ps | 5.50 ps | pfdcp bench with mismatch, extracted pump |
 | A/B skew, detectors to pumps, nominal devices (DN, UP) | ≤ 8 ps (plan) | 0.87, 0.20 ps | 1.46, 0.22 ps | 0.32, 0.16 ps | pfdcp bench, extracted pump |
 | Least reset overlap of the detectors | | 431 ps | 590 ps | 332 ps | pfdcp bench, extracted pump |
-| Frequency error, last 40 reference cycles, N.F 23.99 | ≤ 100 ppm | 3.95 ppm | 27.77 ppm | 2.17 ppm | loop bench settling run, extracted pump |
+| Frequency error, last 40 reference cycles, N.F 23.99 | ≤ 100 ppm | 14.57 ppm | 26.23 ppm | 30.23 ppm | loop bench settling run, extracted pump |
 | Divider intervals with the wrong count, ten cycles on transistors | 0 | 0 of 9 | 0 of 9 | 0 of 9 | loop bench transistor run, extracted pump |
-| Change of the C1 voltage over ten cycles, divider 1 ns ahead | below 0 | -3.44 mV | -6.21 mV | -3.26 mV | loop bench transistor run, extracted pump |
-| Supply power of the analog loop at 1.2 GHz | ≤ 40 mW | 4.69 mW | 3.40 mW | 5.53 mW | loop bench transistor run, extracted pump (logic not counted) |
-| Model against the settling run (peak, its time, settling) | ≤ 20% | **285.72%** | 19.05% | **177.78%** | model and loop bench settling run, extracted pump; missed |
-| Locked vctl, band (N.F 23.99) | 0.6 to 1.1 V (plan) | 0.915 V, 28 | 1.007 V, 31 | 0.837 V, 23 | loop bench settling run, extracted pump |
-| Least time from a sel edge to a detector pulse | ≥ 3 ns | 8.19 ns | 7.86 ns | 8.19 ns | loop bench, both runs |
-| CPU time of the loop bench (stretch row at ff) | ≤ 2070 s at ff | 1656 s | 1482 s | 1836 s | loop bench, on CI's loaded host |
-| Devices in the whole loop deck, extracted pump with merged fingers | | 814 | 814 | 814 | loop bench |
+| Change of the C1 voltage over ten cycles, divider 1 ns ahead | below 0 | -3.60 mV | -5.62 mV | -3.73 mV | loop bench transistor run, extracted pump |
+| Supply power of the analog loop at 1.2 GHz | ≤ 40 mW | 4.62 mW | 3.09 mW | 5.53 mW | loop bench transistor run, extracted pump (logic not counted) |
+| Model against the settling run (peak, its time, settling) | ≤ 20% | 17.65% | **21.56%** | **177.78%** | model and loop bench settling run, extracted pump; missed |
+| Locked vctl, band (N.F 23.99) | 0.6 to 1.1 V (plan) | 0.823 V, 27 | 0.949 V, 31 | 0.836 V, 18 | loop bench settling run, extracted pump |
+| Least time from a sel edge to a detector pulse | ≥ 3 ns | 8.18 ns | 8.00 ns | 8.17 ns | loop bench, both runs |
+| CPU time of the loop bench (stretch row at ff) | ≤ 2070 s at ff | 1870 s | 1643 s | **2229 s** | loop bench, on CI's loaded host |
+| Devices in the whole loop deck, extracted pump with merged fingers | | 866 | 866 | 866 | loop bench |
 | Divider intervals miscounted, steps across the range boundary, around the top, 11 and 26 | 0 (project row) | 0 | 0 | 0 | schematic, divider_seq bench at the ring's top of each corner |
 | Logic bench failures, cases | 0, ≥ 4 | 0, 29 | | | RTL in Icarus, logic bench on the ring bench's fits at tt, ss and ff |
+| Setup slack of the logic at slow and fast corners, div_clk at 3.663 ns | ≥ 0 | **-12.58 ns** | | | synthesised netlist at the slow corner without wires, STA outside CI; routed flow not in CI |
 | Unknown output bits after reset | 0 | 0 | | | RTL in Icarus, logic bench reset test |
 | UP/DN mismatch of the drawn pump over 0.6 to 1.1 V, all cells on A, then on B | ≤ 2% | 0.116% | 0.091% | 0.129% | extracted layout, pump bench of signoff/pump.toml |
 | Area of the drawn pump, with its tap rings | | 17878 µm² | | | extracted layout, signoff/pump.toml |
@@ -79,13 +80,12 @@ the A/B skew of the retime pair and the detectors with mismatch (up to 46 ps
 against the plan's 3 ps), the replica's UP/DN mismatch, and a move of 6.5 dB
 at ff when the replica was widened that is not traced yet
 (doc/notes/model-frac-spur-tt.md, doc/notes/cp-replica-offset-samples.md).
-The model's agreement with the settling run is missed at tt and ff, where the
-model's phase step settles in 1.08 and 0.54 us against the loop's 0.48 and
-0.14 us. It read 14.38% at tt with the single-cell replica (signoff run of
-commit c075cd3), and the move with the wider replica is not traced yet. The
-model's pump follows lone-pulse charge curves taken with the extracted pump
-driving the loop filter, where its replica loop rings (pump_replica_ring), and
-that is the first suspect (doc/notes/model-agreement.md).
+The model's agreement with the settling run is met at tt (17.65%) and missed
+at ss (21.56%) and ff (177.78%). At ff the model's phase step settles in
+1.02 us against the loop's 0.48 us. The model's pump follows lone-pulse
+charge curves taken with the extracted pump driving the loop filter, where
+its replica loop rings (pump_replica_ring), and that is the first suspect
+(doc/notes/model-agreement.md).
 
 The loop bench makes the two runs that the specification allows where the
 whole transistor loop would take over 30 minutes a corner:
@@ -189,7 +189,7 @@ and a model error of 11.24% (schematic, loop bench at tt), and wrote
 still simulated the pump's schematic. Since the extracted pump entered,
 `make loop` also draws and extracts the pump first (`make extracted`), and it
 was not run again from a fresh clone. The loop bench itself ran at tt in the
-CI run of commit 75bf9b6.
+CI run of commit 4483713.
 
 `make signoff` runs the whole sign-off of both configurations, as CI does (`.ci/run`).
 
