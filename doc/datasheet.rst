@@ -134,8 +134,8 @@ Frequency step                     47.7 Hz             F of 20 bits
 5. Results
 ==========
 
-Every figure below comes from the CI run of 2026-12-22 on commit 75bf9b6
-(`.ci/run` in a clean clone with an empty HOME, 40 minutes, SIGNOFF OPEN for
+Every figure below comes from the CI run of 2026-12-22 on commit 4483713
+(`.ci/run` in a clean clone with an empty HOME, 47 minutes, SIGNOFF OPEN for
 signoff/ullfracn.toml and SIGNOFF PASS for signoff/pump.toml), unless its
 row names another run. The source column says whether a figure comes from
 the model, from the schematic (hand-written SPICE with junction areas and
@@ -157,68 +157,68 @@ and stand on signoff/pending with their reasons.
      - Source and bench
    * - Lowest frequency of the band range
      - ≤ 0.6 GHz
-     - 0.372
-     - 0.277
-     - 0.524
+     - 0.376
+     - 0.275
+     - 0.539
      - schematic, ring bench
    * - Highest frequency of the band range
      - ≥ 1.2 GHz
-     - 1.660
-     - 1.305
-     - 2.183
+     - 1.694
+     - 1.331
+     - 2.229
      - schematic, ring bench
    * - Least overlap of adjacent bands
      - ≥ 10%
-     - 75.1%
-     - 68.3%
-     - 85.5%
+     - 82.2%
+     - 76.9%
+     - 85.0%
      - schematic, ring bench
    * - Closed-loop bandwidth, worst word
      - 1.2 to 2.8 MHz
-     - 2.333
-     - 2.157
-     - 2.432
+     - 2.347
+     - 2.204
+     - 2.610
      - model, extracted pump
    * - Peaking
      - ≤ 2 dB
-     - 1.04
+     - 1.02
      - 0.86
-     - 1.23
+     - 1.25
      - model, extracted pump
    * - Relock after an N.F step in band
      - ≤ 15 µs
-     - 4.00
-     - 4.64
+     - 3.84
+     - 4.72
      - 2.88
      - model, extracted pump
    * - Integrated jitter, 10 kHz to 25 MHz (estimate)
      - ≤ 12 ps
-     - 6.21
-     - 6.32
-     - 5.55
+     - 7.40
+     - 7.39
+     - 6.95
      - model noise budget, extracted pump
    * - Cancellation gain (estimate)
      - ≥ 6 dB
-     - 14.17
-     - 12.15
-     - 16.27
+     - 13.05
+     - 10.86
+     - 14.52
      - model noise budget, extracted pump
    * - Fractional spur, nominal devices
      - ≤ -35 dBc
-     - **-34.56**
-     - -42.81
+     - **-34.60**
+     - -42.82
      - **-31.21**
      - model, extracted pump
    * - Fractional spur, worst of 5 mismatch samples
      - ≤ -35 dBc
-     - **-27.49**
+     - **-27.48**
      -
      -
      - model with mismatch at tt, extracted pump
    * - Reference spur, integer mode
      - ≤ -35 dBc
-     - -84.47
-     - -87.72
+     - -84.69
+     - -87.66
      - -68.45
      - extracted pump, pfdcp bench
    * - Static phase offset before trim, worst of 8 samples
@@ -235,20 +235,20 @@ and stand on signoff/pending with their reasons.
      - extracted pump, pfdcp bench with mismatch
    * - Frequency error, last 40 cycles, N.F 23.99
      - ≤ 100 ppm
-     - 3.95
-     - 27.77
-     - 2.17
+     - 14.57 ppm
+     - 26.23 ppm
+     - 30.23 ppm
      - loop bench settling run, extracted pump
    * - Model against transistors, phase step
      - ≤ 20%
-     - **285.72%**
-     - 19.05%
+     - 17.65%
+     - **21.56%**
      - **177.78%**
      - model and loop bench settling run
    * - Supply power of the analog loop at 1.2 GHz
      - ≤ 40 mW
-     - 4.69
-     - 3.40
+     - 4.62
+     - 3.09
      - 5.53
      - loop bench transistor run, extracted pump
    * - UP/DN mismatch of the drawn pump, 0.6 to 1.1 V
@@ -290,9 +290,9 @@ The project's own rows are listed below, from the same run.
      - Source and bench
    * - vctl at the opposite corner of the supply and temperature box
      - 0.5 to 1.2 V
-     - 0.712 to 1.005
-     - 0.659 to 0.993
-     - 0.706 to 1.029
+     - 0.711 to 1.005
+     - 0.626 to 0.956
+     - 0.699 to 1.015
      - schematic, drift bench
    * - Divider intervals miscounted across the range boundary, the top, 11 and 26
      - 0
@@ -302,9 +302,9 @@ The project's own rows are listed below, from the same run.
      - schematic, divider_seq bench
    * - CPU time of the loop bench (stretch)
      - ≤ 2070 s at ff
-     - 1656 s
-     - 1482 s
-     - 1836 s
+     - 1870 s
+     - 1643 s
+     - **2229 s**
      - loop bench
 
 The loop bench makes the two runs that the specification allows where the
@@ -313,7 +313,7 @@ whole transistor loop takes over 30 minutes a corner: a settling run of
 behavioural oscillator and divider fitted to the whole deck at the corner,
 and ten reference cycles of the whole transistor deck. In the ten cycles no
 divider interval had the wrong count at any corner (9 checked), and the C1
-voltage moved by -3.44, -6.21 and -3.26 mV with the divider 1 ns ahead, the
+voltage moved by -3.60, -5.62 and -3.73 mV with the divider 1 ns ahead, the
 right sign.
 
 6. Noise budget
@@ -324,22 +324,23 @@ and its devices are silent in transient. The ring's share comes from its
 impulse sensitivity and .noise at frozen points of the cycle, the pump's
 from .noise of the pump and bias times its duty, the filter's from .noise of
 the loaded filter, and the quantization residue from the bit-exact datapath.
+The ring's share counts its reference (ringref) with the ring's bias network.
 The table gives each source alone at the output, integrated from 10 kHz to
 25 MHz, at N.F 18.3 (model bench, extracted pump).
 
 =======================================  =======  =======  =======
 Source (ps)                              tt       ss       ff
 =======================================  =======  =======  =======
-ring                                     4.77     5.05     3.68
-pump                                     2.87     2.92     2.85
-filter                                   1.17     1.32     1.04
-quantization residue, cancellation on    2.50     2.06     2.85
-quantization residue, cancellation off   39.75    32.70    45.51
-total, cancellation on                   6.21     6.32     5.55
+ring and its reference                   6.23     5.20     5.58
+pump                                     2.92     2.88     2.90
+filter                                   1.21     1.29     1.06
+quantization residue, cancellation on    2.44     2.10     2.76
+quantization residue, cancellation off   38.92    33.33    43.98
+total, cancellation on                   7.40     6.44     6.95
 =======================================  =======  =======  =======
 
-The free-running ring's L(1 MHz) at 1.2 GHz is -93.8, -93.0 and -94.0 dBc/Hz
-(estimate), against the plan's -95 dBc/Hz, and the pump's share is near
+The free-running ring's L(1 MHz) at 1.2 GHz is -91.15, -91.10 and -91.41
+dBc/Hz (estimate), against the plan's -95 dBc/Hz, and the pump's share is near
 2.9 ps against the plan's 1.0 ps. Both stand on signoff/pending.
 
 7. Power
@@ -352,10 +353,10 @@ benches, and the remainder is the total less those two.
 =========================================  =======  =======  =======  ================================
 Block (mW)                                 tt       ss       ff       Source
 =========================================  =======  =======  =======  ================================
-analog loop, total                         4.69     3.40     5.53     loop bench transistor run
-ring and its reference                     1.76     1.43     2.08     ring bench
+analog loop, total                         4.62     3.09     5.53     loop bench transistor run
+ring and its reference                     1.68     1.39     2.08     ring bench
 divider at M = 24                          0.21     0.19     0.22     divider bench (make target)
-buffer, retime, detectors, pump, bias      2.72     1.78     3.23     total less ring and divider
+buffer, retime, detectors, pump, bias      2.74     1.51     3.23     total less ring and divider
 logic at 50 MHz                                                       7.55 slow and 11.0 fast, routed pipelined variant (scratch run)
 =========================================  =======  =======  =======  ================================
 
@@ -377,20 +378,20 @@ add about 1,400 µm².
 9. CPU time of the benches
 ==========================
 
-The CPU seconds that each bench printed in the CI run of commit 75bf9b6 are
+The CPU seconds that each bench printed in the CI run of commit 4483713 are
 listed below. The run's host ran up to 8 benches at once, so these times
 include the contention of a loaded host.
 
 ============================  =======  =======  =======  ==========================
 Bench                         tt       ss       ff       Samples
 ============================  =======  =======  =======  ==========================
-ring                          411      374      467
-drift                         412      379      380
-model                         587      549      805      439 to 497 (5 at tt)
-pfdcp                         285      256      342      34 to 103 (24)
-loop                          1656     1482     1836
-logic                         182                        RTL, no corner
-pump bench (pump.toml)                                   418 s of wall time, three corners
+ring                          616      542      676
+drift                         575      424      529
+model                         814      753      1019     510 to 699 (5 at tt)
+pfdcp                         333      302      419      38 to 105 (24)
+loop                          1870     1643     2229
+logic                         191                        RTL, no corner
+pump bench (pump.toml)                                   514 s of wall time, three corners
 ============================  =======  =======  =======  ==========================
 
 The divider_seq deck prints no CPU time. The model, pfdcp and loop benches

@@ -72,3 +72,17 @@ The CI run of 2026-12-22 on commit 75bf9b6 (`.ci/run` in a clean clone with an e
 | loop | 1656 | 1482 | 1836 | |
 
 The loop bench's 1836 CPU s at ff meet the stretch row loop_cpu (2070 s). The row figures are those of the run of commit 98a42ee, except the settling run's lock error (3.95, 27.77 and 2.17 ppm against 3.94, 28.07 and 2.10), the fractional spur at ff (-31.21 against -31.23 dBc), and the A/B skew DN at ff (0.32 against 0.27 ps), which moved with KLU's rounding. The run is within the plan's budget of 45 minutes and over the specification's aim of 30, which stays listed as ci_time. The drift bench was then set to run at a lower priority, since it shares the end of the run with the loop bench's corners. In the CI run of 2026-12-22 on commit 1aeeceb, with that change and the flow scripts, the cold start and the datasheet added outside the configuration, the loop's held runs took 134 to 231 s against 235 to 351 s, the rows 2092 s and the faults 289 s, and the whole run 41 minutes with the same row figures; the loop bench took 1540, 1350 and 1745 CPU s.
+
+## The ring's split bank and the logic's flow
+
+The CI run of 2026-12-22 on commit 4483713 (`.ci/run` in a clean clone with an empty HOME) took 46 minutes 53 seconds and exited 0: the rows 2464 s and the faults 283 s, with the pump's configuration beside them (its bench 514 s). It is over the plan's budget of 45 minutes. The ring's band bank, split so that no band step passes 6.4% (doc/notes/ring-band-plan.md), and the filter of its reference took the loop deck from 814 to 866 devices, and the loop bench printed 1870, 1643 and 2229 CPU s against 1540, 1350 and 1745 s in the run of commit 1aeeceb, so the stretch row loop_cpu (2070 s at ff) is missed. The loop bench's corners started at the same place in the run, after every ring, model and pfdcp job, and set its end. The CPU seconds that the benches printed are listed below.
+
+| Bench | tt | ss | ff | Samples |
+|---|---:|---:|---:|---|
+| ring | 616 | 542 | 676 | |
+| drift | 575 | 424 | 529 | |
+| model | 814 | 753 | 1019 | 510 to 699 (5 at tt) |
+| pfdcp | 333 | 302 | 419 | 38 to 105 (24) |
+| loop | 1870 | 1643 | 2229 | |
+
+The logic's OpenROAD flow stays out of the configuration. One routed run of the flow took 5,930 CPU s on four threads (doc/blocks/logic.md Section 8.3), of which pin access took 660 to 770 s each of the three times it ran. Added to the about 15,000 CPU s above, that is more than 8 cores give in 45 minutes once the faults' 5 minutes follow the rows, whatever the order of the jobs. A run with the flow bench in the configuration was started on commit d27a0df and stopped after 20 minutes for another cause (note "The pipelined datapath spoiled the model's spur reading from reset"), so no CI time with the flow was measured.
