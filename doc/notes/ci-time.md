@@ -85,4 +85,4 @@ The CI run of 2026-12-22 on commit 4483713 (`.ci/run` in a clean clone with an e
 | pfdcp | 333 | 302 | 419 | 38 to 105 (24) |
 | loop | 1870 | 1643 | 2229 | |
 
-The logic's OpenROAD flow stays out of the configuration. One routed run of the flow took 5,930 CPU s on four threads (doc/blocks/logic.md Section 8.3), of which pin access took 660 to 770 s each of the three times it ran. Added to the about 15,000 CPU s above, that is more than 8 cores give in 45 minutes once the faults' 5 minutes follow the rows, whatever the order of the jobs. A run with the flow bench in the configuration was started on commit d27a0df and stopped after 20 minutes for another cause (note "The pipelined datapath spoiled the model's spur reading from reset"), so no CI time with the flow was measured.
+The logic's OpenROAD flow stays out of the configuration. One routed run of the flow took 5,930 CPU s on four threads (doc/blocks/logic.md Section 8.3), of which pin access took 660 to 770 s each of the three times it ran. Added to the about 15,000 CPU s above, that is more than 8 cores give in 45 minutes once the faults' 5 minutes follow the rows, whatever the order of the jobs. A run with the flow bench in the configuration was started on commit d27a0df and stopped partway through its rows for another cause (note "The pipelined datapath spoiled the model's spur reading from reset"), so no CI time with the flow was measured.
