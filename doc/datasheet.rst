@@ -416,19 +416,18 @@ signoff/pending where it is a row or a part.
   kept, because its fill after reset upset the model's and the loop bench's
   start (doc/blocks/logic.md Section 8).
 - The model's cold start with the whole logic co-simulated is a make target
-  (`make cold-start`), run outside CI: at tt both N.F 12.37 and 23.99 locked,
-  at 207.2 and 288.8 µs from reset, in bands 14 and 28 with pump code 6
-  (model, behavioural vctl preset, note "Model: cold start with the whole
-  logic", Section 3).
+  (`make cold-start`), run outside CI on commit c0c7179: at tt both N.F
+  12.37 and 23.99 locked, at 190.8 and 277.9 µs from reset, in bands 10 and
+  27 with pump code 6 (model, behavioural vctl preset, note "Model: cold
+  start with the whole logic", Section 7).
 - The model's relock with the whole logic is a make target
   (`make relock-logic`), run outside CI at tt alone. After a cold start at
   N.F 18.3 locked in band 24, LOADs of that band's words at 0.7 and 1.0 V
   (17.519482 and 19.955710) relocked to 100 ppm in 3.20 and 3.84 µs, with the
   band code held and locked high throughout (model, behavioural vctl preset,
-  same note, Section 5). It was not run at ss or ff. Both runs were made
-  before the ring's band bank was split and before the timing changes of
-  the logic's edge counter, word hand-off and watchdog, and were not run
-  again.
+  same note, Section 5). It was not run at ss or ff. It was made before the
+  ring's band bank was split and before the timing changes of the logic's
+  edge counter, word hand-off and watchdog, and was not run again.
 - The cancellation residual rows, the skewed process corners sf and fs, and
   the model's large-signal pump are not built.
 - The block benches ring_start, ringref, buffer, divider, retime, pfd, cp,

@@ -1,6 +1,6 @@
 # Model: cold start with the whole logic
 
-The cold start runs the ngspice loop model from reset with the whole logic (ullfracn_ctrl: registers, sequencer, band search, gain calibration, lock detection, watchdog and datapath) verilated beside the behavioural divider and retime pair in one library (model/ctrl_model.sv). The user's register writes come in on the register bus from the deck, and the logic's outputs drive the model. Every figure below comes from the model, not from the schematic or an extracted layout. Every run recorded here was made before the ring's band bank was split and before the timing changes of the logic's edge counter, word hand-off and watchdog, and none was run again after them.
+The cold start runs the ngspice loop model from reset with the whole logic (ullfracn_ctrl: registers, sequencer, band search, gain calibration, lock detection, watchdog and datapath) verilated beside the behavioural divider and retime pair in one library (model/ctrl_model.sv). The user's register writes come in on the register bus from the deck, and the logic's outputs drive the model. Every figure below comes from the model, not from the schematic or an extracted layout. The runs of Sections 3 to 5 were made before the ring's band bank was split and before the timing changes of the logic's edge counter, word hand-off and watchdog. The cold start was run again after them (Section 7); the relock was not.
 
 ## 1. Deck
 
@@ -122,3 +122,24 @@ The oscillator's law is a fit over 0.7 to 1.0 V, so the frequency while vctl ris
 The model bench run that supplied the header failed its own row frac_spur_corners at tt (-34.56 dBc, the specification's limit is -35 dBc). `make cold-start` does not take that exit code, because that row is judged by CI, and the cold start fails by itself when the header or netlist is missing.
 
 The relock run was made at tt alone, from one cold-start word. Review case R3-6 concerns ss, where a band search costs 110 to 184 us, and the relock with the whole logic has not been run at ss or ff. There the model bench's relock row still stands for it, with the band held and a settled vctl outside 0.6 to 1.1 V taken as a band change.
+
+## 7. Cold start on the split band bank and the retimed logic
+
+`make cold-start` was run again at tt on commit c0c7179, with the ring's split band bank, its filtered reference and the logic's retimed edge counter, word hand-off and watchdog. Both words locked within their bounds, and the command exited with 0. The figures are listed below (model, behavioural vctl preset).
+
+| Figure | N.F 12.37 | N.F 23.99 |
+|---|---|---|
+| bands searched | 12 | 28 |
+| band search done (us) | 67.94 | 155.0 |
+| calibration done (us) | 137.1 | 224.1 |
+| release (us) | 149.9 | 237.0 |
+| sharing (us) | 170.4 | 257.5 |
+| lock declared (us) | 190.8 | 277.9 |
+| bound (us) | 214 | 301 |
+| band chosen | 10 | 27 |
+| pump code | 6 | 6 |
+| frequency error over the last 4 us (ppm) | 0.62 | -0.04 |
+| vctl at the end (V) | 0.869 | 0.818 |
+
+The transients took 434 and 626 CPU s, and the whole command 2271 CPU s (1307 s of wall time) with the ring's search and tuning run afresh (994 CPU s).
+
