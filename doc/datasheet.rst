@@ -416,7 +416,7 @@ signoff/pending where it is a row or a part.
   kept, because its fill after reset upset the model's and the loop bench's
   start (doc/blocks/logic.md Section 8).
 - The model's cold start with the whole logic co-simulated is a make target
-  (`make cold-start`), run outside CI on commit c0c7179: at tt both N.F
+  (`make cold-start`), run outside CI on commit 39fc4d7: at tt both N.F
   12.37 and 23.99 locked, at 190.8 and 277.9 µs from reset, in bands 10 and
   27 with pump code 6 (model, behavioural vctl preset, note "Model: cold
   start with the whole logic", Section 7).

@@ -125,7 +125,7 @@ The relock run was made at tt alone, from one cold-start word. Review case R3-6 
 
 ## 7. Cold start on the split band bank and the retimed logic
 
-`make cold-start` was run again at tt on commit c0c7179, with the ring's split band bank, its filtered reference and the logic's retimed edge counter, word hand-off and watchdog. Both words locked within their bounds, and the command exited with 0. The figures are listed below (model, behavioural vctl preset).
+`make cold-start` was run again at tt on commit 39fc4d7, with the ring's split band bank, its filtered reference and the logic's retimed edge counter, word hand-off and watchdog. Both words locked within their bounds, and the command exited with 0. The figures are listed below (model, behavioural vctl preset).
 
 | Figure | N.F 12.37 | N.F 23.99 |
 |---|---|---|
