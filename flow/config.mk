@@ -11,7 +11,7 @@ export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES      = $(sort $(wildcard $(ULLFRACN_ROOT)/rtl/*.sv))
 export SDC_FILE           = $(ULLFRACN_ROOT)/flow/constraint.sdc
 
-# The kit's adder map gives ripple carries, too slow for the MASH parts on
+# The kit's adder map gives ripple carries, too slow for the MASH stages on
 # div_clk and the gain fit's wide sums on ref_clk.
 export ADDER_MAP_FILE :=
 
