@@ -11,12 +11,3 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
 
-
-import pytest  # noqa: E402
-
-
-@pytest.fixture(autouse=True)
-def own_run_cache(tmp_path, monkeypatch):
-    """Figures that a test's runs reuse stay in its own folder, never in build/."""
-    from ullfracn import runcache
-    monkeypatch.setattr(runcache, "FOLDER", tmp_path / "cache")

@@ -284,7 +284,7 @@ class FakeSession:
     """Stand-in for an ngspice session of the transistor run: div_a rises at
     the times given, and each pause ends one step past its condition."""
 
-    STEP = 1 / (TARGET_HZ * 25)
+    STEP = 1 / (TARGET_HZ * loop.CHECK_STEPS)
 
     def __init__(self, rises, log):
         self.rises = rises
@@ -350,7 +350,7 @@ def test_transistor_run_starts_the_reference_1_ns_after_its_first_divider_edge(m
     assert "v(xtop.xcore.cpout)=0.9156 v(xtop.xcore.xflt.nz)=0.9156" in text
     assert "v(vctl)=0.9156" in text
     commands = [line for entry in log if entry[0] == "command" for line in entry[1]]
-    step = 1 / (TARGET_HZ * 25)
+    step = 1 / (TARGET_HZ * loop.CHECK_STEPS)
     assert any(line.startswith(f"tran {step:.4g} ") and line.endswith(f" 0 {step:.4g}")
                for line in commands)
     assert ref_start == pytest.approx(14.06e-9 + 0.9e-9, abs=5e-12)

@@ -470,9 +470,30 @@ def test_block_figures_without_offset_runs_the_curve_alone(monkeypatch, tmp_path
     assert figures["icp_a"] == 8e-5 and np.allclose(figures["cell_dn_b"], 5e-6)
 
 
+def test_block_figures_without_curves_runs_no_charge_session(monkeypatch, tmp_path):
+    calls = []
+    fake_block_runs(monkeypatch, calls)
+    figures = pfdcp.block_figures(tmp_path, "header", "netlist", VDD, curves=False, threads=1)
+    assert calls == []
+    assert "charge_c" not in figures and "overlap_s" not in figures
+    assert figures["skew_s"] == 1.5e-12 and figures["icp_a"] == 8e-5
+
+
+def test_static_sweep_starts_from_the_idle_nodeset():
+    idle = pfdcp.static_deck("h.spice", "n.spice", VDD, 0.85, 16, None)
+    assert "\nop\nwrnodev idle.ic\n" in idle and "dc vstate" not in idle
+    assert ".nodeset" not in idle
+    sweep = pfdcp.static_deck("h.spice", "n.spice", VDD, 0.85, 16, "static.raw",
+                              {"xcp.vrep": 0.61, "out": 0.85})
+    assert ".nodeset v(out)=0.85\n" in sweep and ".nodeset v(xcp.vrep)=0.61\n" in sweep
+    assert f"dc vstate 0 {len(pfdcp.static_states(VDD)) - 1} 1" in sweep
+    assert "write static.raw" in sweep and "wrnodev" not in sweep
+    assert sweep.index(".nodeset") < sweep.index(".control")
+
+
 def test_block_figures_with_offset_runs_the_whole_session(monkeypatch, tmp_path):
     calls = []
     fake_block_runs(monkeypatch, calls)
-    figures = pfdcp.block_figures(tmp_path, "header", "netlist", VDD)
+    figures = pfdcp.block_figures(tmp_path, "header", "netlist", VDD, offset=True)
     assert calls == ["offset"]
     assert figures["offset_s"] == 2e-12 and figures["offset_slope_a"] == 9e-5

@@ -69,7 +69,7 @@ PUMP_CODE     = 16
 TRIM_CODE     = 16
 SEL_MARGIN_S  = 3e-9
 STEPS_A_CYCLE = 50
-CHECK_STEPS   = 25                          # transistor run, which reads no frequency
+CHECK_STEPS   = 50                          # transistor run, which reads power
 WORKERS       = 2                           # ngspice runs side by side, one thread each
 
 # settling run
@@ -515,9 +515,8 @@ def transistor_run(folder, header, netlist, vdd, band, vctl):
 
     The run pauses at the first divider edge after the reset, and the
     reference is set to start 1 ns after it, so the run is its own alignment
-    run. The step is capped at half the whole deck's usual rate: the run
-    reads counts, charge and power but no frequency, and the truncation error
-    sets most of its steps anyway."""
+    run. The step is capped at 50 a cycle of the target, as for every
+    frequency and power reading."""
     period = 1.0 / REF_HZ
     step = 1.0 / (TARGET_HZ * CHECK_STEPS)
     bound = edge_stop(TARGET_HZ / REF_HZ) + PHASE_LEAD_S + (CHECK_CYCLES + 0.5) * period

@@ -17,7 +17,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
 
-from . import budget, build, calibration, loopgain, ngspice, pfdcp, ringtune, runcache
+from . import budget, build, calibration, loopgain, ngspice, pfdcp, ringtune
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 
@@ -732,15 +732,9 @@ class Model:
             return np.concatenate([job.result() for job in jobs])
 
     def ring_deck(self, points, name):
-        """One ring deck, or what an earlier run of the same deck wrote."""
-        def simulate():
-            frequencies, _ = ringtune.simulate(self.header, self.netlist, self.folder / "tune",
-                                               points, name=name)
-            return {"hz": frequencies}
-        deck = ringtune.deck(self.header, self.netlist, points,
-                             ringtune.supply_volts(self.header), name)
-        return runcache.reuse_run("ring", self.header, self.netlist, [deck],
-                                  [ringtune.__file__, ngspice.__file__], simulate)["hz"]
+        frequencies, _ = ringtune.simulate(self.header, self.netlist, self.folder / "tune", points,
+                                           name=name)
+        return frequencies
 
     def search_for(self, targets_hz):
         """Simulate the search points that both band rules need for the targets."""
@@ -822,7 +816,7 @@ class Model:
         if self.reference is None:
             self.reference = pfdcp.block_figures(self.folder / f"pump{PUMP_REFERENCE:02d}",
                                                  self.header, self.netlist, self.vdd,
-                                                 pump_code=PUMP_REFERENCE, offset=False,
+                                                 pump_code=PUMP_REFERENCE,
                                                  threads=self.pump_threads)
         return scaled_pump(self.reference, code)
 
@@ -999,7 +993,7 @@ cwdb  div_b 0 4f
 .control
 set num_threads=1
 option method=trap
-save i(vsense)
+save i(vsense) v(up_a) v(dn_a) v(up_b) v(dn_b)
 tran 1p {stop:.6e} 0 {pfdcp.QUIET_STEP_S:.3g}
 write {raw}
 .endc
@@ -1040,23 +1034,29 @@ def lone_pulse_curves(phases, charges, up, down):
 
 
 def pump_into_filter(folder, header, netlist, vdd, vctl, pump_code, widths=LONE_PULSE_S):
-    """UP and DN charge curves of lone pulses into the loop filter at vctl."""
+    """UP and DN charge curves of lone pulses into the loop filter at vctl,
+    and the least reset overlap of either detector over the run."""
     phases, up, down = lone_pulse_sequence(widths)
     text = lone_pulse_deck(header, netlist, vdd, vctl, pump_code, phases, "lone.raw")
     wave = ngspice.run_raw(folder, "lone", text)
     ref_edges, _ = pfdcp.cycle_edges(phases)
-    charges = pfdcp.cycle_charges(wave["time"], wave["i(vsense)"],
-                                  ref_edges - pfdcp.WINDOW_LEAD_S, 1.0 / REF_HZ)
-    return lone_pulse_curves(phases, charges, up, down)
+    starts = ref_edges - pfdcp.WINDOW_LEAD_S
+    charges = pfdcp.cycle_charges(wave["time"], wave["i(vsense)"], starts, 1.0 / REF_HZ)
+    overlap = min(float(np.min(pfdcp.overlaps(wave["time"], wave[f"v(up_{path})"],
+                                              wave[f"v(dn_{path})"], vdd / 2, starts,
+                                              1.0 / REF_HZ)))
+                  for path in ("a", "b"))
+    return {**lone_pulse_curves(phases, charges, up, down), "overlap_s": overlap}
 
 
 def loop_pump(folder, header, netlist, vdd, vctl, pump_code):
-    """The comparison's model and pump figures: the block figures at
-    pump_code, and the UP and DN curves of lone pulses into the loop filter
-    from vctl. Neither needs the settling run, so the loop bench runs them
-    beside it."""
+    """The comparison's model and pump figures: the cell currents and skews
+    at pump_code, and the UP and DN curves of lone pulses into the loop
+    filter from vctl, with their reset overlap. Neither needs the settling
+    run, so the loop bench runs them beside it, one deck at a time."""
     context = Model(folder, header, netlist, vdd)
-    figures = {**context.pump(pump_code),
+    figures = {**pfdcp.block_figures(context.folder / f"pump{pump_code:02d}", header, netlist,
+                                     vdd, pump_code=pump_code, curves=False, threads=1),
                **pump_into_filter(context.folder / "lone", header, netlist, vdd, vctl, pump_code)}
     return context, figures
 
@@ -1169,7 +1169,7 @@ def pump_scaling(folder, header, netlist, vdd, codes=SCALING_CODES, reference=PU
     with ThreadPoolExecutor(max_workers=2) as pool:
         simulated = dict(zip(runs, pool.map(
             lambda code: pfdcp.block_figures(folder / f"pump{code:02d}", header, netlist, vdd,
-                                             pump_code=code), runs)))
+                                             pump_code=code, offset=True), runs)))
     values = {}
     for code in runs:
         figures = simulated[code]
@@ -1285,8 +1285,10 @@ def main(argv=None):
                         budget.RING_WORDS if "small" in parts else ())
         for target in (target for part in parts for target in fits.get(part, ())):
             context.fit(target)
-        reference.result()
+        pump = reference.result()
     stages.mark("ring and pump")
+    print_figures({"skew_ps": pump["skew_s"] * 1e12, "skew_up_ps": pump["skew_up_s"] * 1e12,
+                   "overlap_ps": pump["overlap_s"] * 1e12, "icp_a_ua": pump["icp_a"] * 1e6})
 
     # bandwidth, peaking and the noise budget
     if "small" in parts:

@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from . import ngspice, ringtune, runcache
+from . import ngspice, ringtune
 from .edges import rising_edges, waveform
 from .lock import high_intervals
 
@@ -530,10 +530,13 @@ def static_states(vdd):
     return states
 
 
-def static_deck(header, netlist, vdd, vctl, pump_code, raw):
-    """Operating points of static_states as one DC sweep of a state index.
-    Each point starts from the one before, which spares the gmin stepping
-    that a fresh operating point needs in this circuit."""
+def static_deck(header, netlist, vdd, vctl, pump_code, raw, nodeset=None):
+    """Operating points of static_states as one DC sweep of a state index,
+    each point starting from the one before. Without a nodeset the deck
+    writes the idle state's operating point to idle.ic in place of the
+    sweep. Under the init file that signoff gives ngspice, the sweep falls
+    back to gmin stepping at every point unless the idle state's node
+    voltages are given as its nodeset."""
     states = static_states(vdd)
     sels = " ".join(f"sel{index}" for index in reversed(range(CELLS)))
     pins = [*(f"sel{index}" for index in range(CELLS)), *PULSE_PINS]
@@ -553,13 +556,16 @@ vdd   VDD 0 {vdd}
         table = ", ".join(f"{number}, {pin_levels[pin]:g}"
                           for number, (_, pin_levels) in enumerate(states))
         lines.append(f"b{pin} {pin} 0 v=pwl(v(state), {table})\n")
+    if nodeset:
+        lines += [f".nodeset v({node})={volts:.9g}\n" for node, volts in sorted(nodeset.items())]
+        analysis = f"save i(vhold)\ndc vstate 0 {len(states) - 1} 1\nwrite {raw}"
+    else:
+        analysis = "op\nwrnodev idle.ic"
     lines.append(f"""
 .control
 set num_threads=1
 {ngspice.SOLVER}
-save i(vhold)
-dc vstate 0 {len(states) - 1} 1
-write {raw}
+{analysis}
 .endc
 .end
 """)
@@ -677,25 +683,20 @@ def static_values(states, current):
     return values
 
 
-def reused(kind, header, netlist, decks, compute, values=None):
-    """compute(), or what a run of this build wrote for the same decks on
-    the same corner and cells. The model, pfdcp and loop benches run the
-    same static, skew and curve decks at a corner."""
-    return runcache.reuse_run(kind, header, netlist, decks, [__file__, ngspice.__file__], compute,
-                              libraries=[CORE, EDGE], values=values)
-
-
 def static_run(folder, header, netlist, vdd, vctl=HOLD_V, pump_code=PUMP_CODE):
-    """Cell currents in A ({path and side: 16 currents}) and Icp of path A."""
-    deck = static_deck(header, netlist, vdd, vctl, pump_code, "static.raw")
-
-    def simulate():
-        wave = ngspice.run_raw(folder, "static", deck)
-        if "i(vhold)" not in wave:
-            raise RuntimeError("static run wrote no i(vhold)")
-        return static_values(static_states(vdd), wave["i(vhold)"])
-
-    values = reused("static", header, netlist, [deck], simulate)
+    """Cell currents in A ({path and side: 16 currents}) and Icp of path A,
+    from the idle state's operating point and the sweep that starts there."""
+    folder = pathlib.Path(folder)
+    (folder / "idle.ic").unlink(missing_ok=True)
+    ngspice.run(folder, "static_idle", static_deck(header, netlist, vdd, vctl, pump_code, None))
+    if not (folder / "idle.ic").is_file():
+        raise RuntimeError(f"the idle operating point was not written in {folder}")
+    nodeset = ringtune.read_nodeset(folder / "idle.ic")
+    wave = ngspice.run_raw(folder, "static", static_deck(header, netlist, vdd, vctl, pump_code,
+                                                         "static.raw", nodeset))
+    if "i(vhold)" not in wave:
+        raise RuntimeError("static run wrote no i(vhold)")
+    values = static_values(static_states(vdd), wave["i(vhold)"])
     if not values["icp_a"] > 0:
         raise RuntimeError("icp_a is not positive")
     currents = {}
@@ -739,20 +740,15 @@ def offset_run(bench, trim):
 def skew_run(folder, header, netlist, vdd, vctl=HOLD_V, pump_code=PUMP_CODE):
     """A/B skew of the DN pulses from the divider, and of the UP pulses from
     the reference, each at the pump's bus gates."""
-    deck = skew_deck(header, netlist, vdd, vctl, pump_code, "skew.raw")
-
-    def simulate():
-        wave = ngspice.run_raw(folder, "skew", deck)
-        check_steps(wave, [(SKEW_READ_S, SKEW_STOP_S)], "skew")
-        gate = {(side, path): 0.5 * (wave[f"v({side}_{path})"] + vdd
-                                     - wave[f"v(xcp.{side}b_{path})"])
-                for side in ("up", "dn") for path in ("a", "b")}
-        return {"skew_s": skew(wave["time"], wave["v(vco)"], wave["v(div_a)"], wave["v(div_b)"],
-                               gate["dn", "a"], gate["dn", "b"], vdd / 2, SKEW_READ_S),
-                "skew_up_s": up_skew(wave["time"], gate["up", "a"], gate["up", "b"], vdd / 2,
-                                     SKEW_REF_S)}
-
-    return reused("skew", header, netlist, [deck], simulate)
+    wave = ngspice.run_raw(folder, "skew", skew_deck(header, netlist, vdd, vctl, pump_code,
+                                                     "skew.raw"))
+    check_steps(wave, [(SKEW_READ_S, SKEW_STOP_S)], "skew")
+    gate = {(side, path): 0.5 * (wave[f"v({side}_{path})"] + vdd - wave[f"v(xcp.{side}b_{path})"])
+            for side in ("up", "dn") for path in ("a", "b")}
+    return {"skew_s": skew(wave["time"], wave["v(vco)"], wave["v(div_a)"], wave["v(div_b)"],
+                           gate["dn", "a"], gate["dn", "b"], vdd / 2, SKEW_READ_S),
+            "skew_up_s": up_skew(wave["time"], gate["up", "a"], gate["up", "b"], vdd / 2,
+                                 SKEW_REF_S)}
 
 
 def charge_figures(folder, header, netlist, vdd, vctl, pump_code, period_s=None, trimmed=False):
@@ -786,38 +782,34 @@ def charge_curves(bench, period_s):
 
 def curve_figures(folder, header, netlist, vdd, vctl, pump_code, period_s):
     """The charge curves alone, from a charge session of their own."""
-    def simulate():
-        with ChargeBench(folder, header, netlist, vdd, vctl, pump_code) as bench:
-            return charge_curves(bench, period_s)
-
-    deck = charge_circuit(header, netlist, vdd, vctl, pump_code)
-    return reused("curve", header, netlist, [deck], simulate, {"period_s": period_s})
+    with ChargeBench(folder, header, netlist, vdd, vctl, pump_code) as bench:
+        return charge_curves(bench, period_s)
 
 
-def block_tasks(pool, folder, header, netlist, vdd, pump_code, vctl, period_s, trimmed=False,
-                offset=True):
-    """Futures of the block runs on pool: charge session, static, skew. Without
-    offset, the charge session runs the curve alone."""
+def block_tasks(pool, folder, header, netlist, vdd, pump_code, vctl, period_s, curves=True,
+                offset=False):
+    """Futures of the block runs on pool: static, skew, and a charge session
+    with the charge curves unless curves is false, and the offset search
+    where offset is true."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    tasks = [pool.submit(static_run, folder, header, netlist, vdd, vctl, pump_code),
+             pool.submit(skew_run, folder, header, netlist, vdd, vctl, pump_code)]
     if offset:
-        charge = pool.submit(charge_figures, folder, header, netlist, vdd, vctl, pump_code,
-                             period_s, trimmed)
-    else:
-        charge = pool.submit(curve_figures, folder, header, netlist, vdd, vctl, pump_code,
-                             period_s)
-    static = pool.submit(static_run, folder, header, netlist, vdd, vctl, pump_code)
-    skew_s = pool.submit(skew_run, folder, header, netlist, vdd, vctl, pump_code)
-    return charge, static, skew_s
+        tasks.append(pool.submit(charge_figures, folder, header, netlist, vdd, vctl, pump_code,
+                                 period_s if curves else None))
+    elif curves:
+        tasks.append(pool.submit(curve_figures, folder, header, netlist, vdd, vctl, pump_code,
+                                 period_s))
+    return tasks
 
 
-def block_results(charge, static, skew_s):
-    figures = charge.result()
+def block_results(static, skew_s, charge=None):
     currents, icp = static.result()
     return {
         "cell_up_a": currents["up_a"], "cell_dn_a": currents["dn_a"],
         "cell_up_b": currents["up_b"], "cell_dn_b": currents["dn_b"],
-        **skew_s.result(), "icp_a": icp, **figures,
+        **skew_s.result(), "icp_a": icp, **(charge.result() if charge else {}),
     }
 
 
@@ -828,14 +820,14 @@ def workers(count=2):
 
 
 def block_figures(folder, header, netlist, vdd, pump_code=16, vctl=0.85, period_s=1 / 1.2e9,
-                  offset=True, threads=2):
-    """Figures of the detectors and pump, at the corner and sample of the
-    header, with the offset, its slope and the trim leaks unless offset is
-    false. The model takes none of those three. Runs its own decks in folder,
-    threads at a time."""
+                  curves=True, offset=False, threads=2):
+    """Cell currents, Icp, A/B skews and, unless curves is false, the charge
+    curves with their least overlap, at the corner and sample of the header,
+    with the offset, its slope and the trim leaks where offset is true.
+    Runs its own decks in folder, threads at a time."""
     with workers(threads) as pool:
         return block_results(*block_tasks(pool, folder, header, netlist, vdd, pump_code, vctl,
-                                          period_s, offset=offset))
+                                          period_s, curves, offset))
 
 
 # ---------------------------------------------------------------- main
@@ -897,34 +889,18 @@ def spur_run(folder, header, netlist, vdd, offset, kvco):
 
 
 def nominal(folder, header, netlist, vdd):
+    """Offset with its trim, and the reference spur at the ring's gain. The
+    model and loop benches run the pump's static, skew and curve decks of
+    their own."""
     folder = pathlib.Path(folder)
     with workers() as pool:
         ring = pool.submit(ringtune.lock_point, header, netlist, folder / "ring", OSC_HZ)
-        tasks = block_tasks(pool, folder, header, netlist, vdd, PUMP_CODE, HOLD_V, 1 / OSC_HZ,
-                            trimmed=True)
-        spur = pool.submit(lambda: spur_run(folder, header, netlist, vdd,
-                                            tasks[0].result()["offset_s"], ring.result()[2]))
-        figures = block_results(*tasks)
+        charge = charge_figures(folder, header, netlist, vdd, HOLD_V, PUMP_CODE, trimmed=True)
         band, lock_vctl, kvco = ring.result()
-        worst, harmonic = spur.result()
+        worst, harmonic = spur_run(folder, header, netlist, vdd, charge["offset_s"], kvco)
 
-    show(offset_lines(figures["offset_s"], figures["offset_slope_a"]))
-    show(figures["trimmed"])
-
-    # model figures
-    print(f"skew_ps = {figures['skew_s'] * 1e12:.3f}")
-    print(f"skew_up_ps = {figures['skew_up_s'] * 1e12:.3f}")
-    print(f"overlap_ps = {figures['overlap_s'] * 1e12:.2f}")
-    print(f"icp_a_ua = {figures['icp_a'] * 1e6:.3f}")
-    for name in ("up_a", "dn_a", "up_b", "dn_b"):
-        spread(f"cell_{name}", figures[f"cell_{name}"])
-    slope, deviation = line_deviation(figures["phase_s"], figures["charge_c"])
-    print(f"charge_slope_ua = {slope * 1e6:.3f}")
-    print(f"charge_nl_pct = {deviation * 100:.3f}")
-    slope, deviation = line_deviation(figures["phase_dn_s"], figures["charge_dn_c"])
-    print(f"charge_dn_slope_ua = {slope * 1e6:.3f}")
-    print(f"charge_dn_nl_pct = {deviation * 100:.3f}")
-    write_curve(folder / "charge_curve.csv", figures["phase_s"], figures["charge_c"])
+    show(offset_lines(charge["offset_s"], charge["offset_slope_a"]))
+    show(charge["trimmed"])
 
     # reference spur at the ring's gain near 1.2 GHz
     print(f"ring_band = {band}")
