@@ -484,8 +484,9 @@ def test_static_sweep_starts_from_the_idle_nodeset():
     assert "\nop\nwrnodev idle.ic\n" in idle and "dc vstate" not in idle
     assert ".nodeset" not in idle
     sweep = pfdcp.static_deck("h.spice", "n.spice", VDD, 0.85, 16, "static.raw",
-                              {"xcp.vrep": 0.61, "out": 0.85})
-    assert ".nodeset v(out)=0.85\n" in sweep and ".nodeset v(xcp.vrep)=0.61\n" in sweep
+                              {"xcp.vrep": 0.61, "out": 0.85, "sel3": 1.8, "dn_b": 0.0})
+    assert ".nodeset v(xcp.vrep)=0.61\n" in sweep
+    assert "v(out)" not in sweep and "nodeset v(sel3)" not in sweep and "v(dn_b)=" not in sweep
     assert f"dc vstate 0 {len(pfdcp.static_states(VDD)) - 1} 1" in sweep
     assert "write static.raw" in sweep and "wrnodev" not in sweep
     assert sweep.index(".nodeset") < sweep.index(".control")

@@ -556,8 +556,11 @@ vdd   VDD 0 {vdd}
         table = ", ".join(f"{number}, {pin_levels[pin]:g}"
                           for number, (_, pin_levels) in enumerate(states))
         lines.append(f"b{pin} {pin} 0 v=pwl(v(state), {table})\n")
+    # KLU aborts on a nodeset at a node that only a source drives
     if nodeset:
-        lines += [f".nodeset v({node})={volts:.9g}\n" for node, volts in sorted(nodeset.items())]
+        driven = {"vdd", "out", "state", *(pin.lower() for pin in pins)}
+        lines += [f".nodeset v({node})={volts:.9g}\n" for node, volts in sorted(nodeset.items())
+                  if node.lower() not in driven]
         analysis = f"save i(vhold)\ndc vstate 0 {len(states) - 1} 1\nwrite {raw}"
     else:
         analysis = "op\nwrnodev idle.ic"
