@@ -414,3 +414,64 @@ once more by a reviewer of its own (R4-7 to R4-11).
        equations; a sticky lost-reference bit in STATUS
      - configuration, model files, logic bench case
      - no; listed as block_bench_rows, model_split and status_lost_reference
+
+
+5. Findings after the drawn pump in the loop
+============================================
+
+A fresh clone's CI was run again and the benches, the model and the logic
+bench were read for results shared between runs and for checks that cannot
+fail. The rows below are those whose fixes are built. The rest of this
+review (R5-4 to R5-15 and R5-17) stays on signoff/pending under the parts
+that carry it.
+
+.. list-table:: Findings after the drawn pump in the loop
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - R5-1
+     - the model, pfdcp and loop benches read each other's static, skew,
+       curve and ring runs from a cache in build/, and the planted filter
+       fault read the clean run's ring and pump figures
+     - serious
+     - no cache; each run recomputes its decks in its own run folder; the
+       pfdcp bench runs only its offset, trim, ring gain and spur, the loop
+       bench no curve session, and the static sweep starts from the idle
+       state's nodeset
+     - CI from a clean clone; the model fault on its own runs
+     - yes
+   * - R5-2
+     - the logic bench closed its loops around fits typed in from ring
+       tables of an earlier commit, so a ring change left it passing on
+       stale bands
+     - serious
+     - the logic bench runs the ring, pump, bias presets and filter at tt in
+       its own run folder and fits them there; stress cases on those fits
+       stand in for the ss and ff closures
+     - logic rows at tt on the run's own fits, with the stress cases
+     - yes
+   * - R5-3
+     - the loss-of-reference count ran from power-on, one pump-table value
+       filled every entry, the clamp case's gain check always passed,
+       unknown bits read as zeros, and the reset test never left IDLE
+     - moderate
+     - edges counted from the reference's stop, a distinct entry for each
+       band pair, a gain check for the clamp, $isunknown on every output at
+       each edge, and the reset test through enable and a LOAD
+     - logic bench; a planted table-indexing slip run once outside CI
+     - yes
+   * - R5-16
+     - stress cases on tt fits would drop the bias presets' corner effect
+     - moderate
+     - the stress cases scale the preset levels with VDD and bound the
+       ring's offset by the bands' coverage, each with its expected result
+       by the calibration rule
+     - logic bench stress cases
+     - yes in the logic bench; the model still calibrates at ideal presets,
+       listed as model_bias_presets

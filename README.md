@@ -71,7 +71,7 @@ unmet are listed with their reasons in `signoff/pending`, which CI prints.
 
 The figures of the model bench come from the ring's Verilog-A fit per band,
 the verilated divider and datapath, behavioural detectors and pump built
-from the pfdcp bench's block figures at pump code 16 (scaled to each
+from the model bench's own runs of the detectors and pump at pump code 16 (scaled to each
 calibrated code, doc/notes/model-pump-scaling.md) and the filter's netlist;
 jitter and cancellation are noise-budget estimates. The fractional spur is
 the one row of the model that is missed, at tt and ff with nominal devices
@@ -106,14 +106,12 @@ The two runs go side by side. The loop bench then runs the model from the
 settling run's start and prints model_error_pct (`--no-model` leaves it
 out). For that run the model's pump follows UP and DN charge curves of lone
 pulses into the loop filter, from one more deck at the preset, which runs
-beside the two runs with the pump's block figures. The model, pfdcp and loop
-benches run the same static, skew and charge-curve decks of the pump at a
-corner, and the model fault the same ring and pump decks as the clean model,
-so within one build such a run is made once and its figures are read back by
-the others (python/ullfracn/runcache.py, keyed on the corner, the decks, the
-cells they use and the code; doc/notes/ci-time.md). `make
-agreement RUN=FOLDER` repeats the comparison alone from a saved loop bench
-run.
+beside the two runs with the pump's cell currents and skews. Benches share
+no results: each run recomputes the decks its rows need in its own run
+folder, so the model, pfdcp and loop benches each run their own pump decks
+at a corner, and a planted fault runs every deck again (doc/notes/ci-time.md).
+`make agreement RUN=FOLDER` repeats the comparison alone from a saved loop
+bench run.
 The whole transistor deck for 2.5 us is `make loop-whole` (bench
 loop_whole, not in CI). The settling run at tt is plotted in
 `doc/plots/lock_tt.png`, one near the bottom of the range (N.F 12.37, `make

@@ -93,23 +93,25 @@ The bench prints the figures below.
 | trim_code | | trim code computed from the untrimmed offset |
 | offset_trim_expected_ps | ps | offset left at that code, predicted from the bit leaks |
 | offset_trim_ps, offset_trim_signed_ps | ps | offset after trim, from the trimmed run |
-| skew_ps | ps | A/B skew, positive when B is late |
-| overlap_ps | ps | least reset overlap |
-| icp_a_ua | uA | UP current of path A with all 16 cells on it |
-| cell_up_a_min_ua .. cell_dn_b_max_ua | uA | least and greatest current of a single cell, UP and DN, on each path |
-| charge_slope_ua, charge_nl_pct | uA, % | slope of the charge curve and its deviation from a line |
 | ring_band, ring_vctl_v, kvco_mhz_per_v | | band, vctl and gain of the ring near 1.2 GHz |
 | ref_spur_dbc, ref_spur_harmonic | dBc | worst reference spur and its harmonic |
 | cpu_s | s | CPU seconds of every ngspice run of the bench, both threads |
 
-The charge curve is written to charge_curve.csv in the run folder (phase in ps, charge
-in fC).
+The bench runs no deck that none of its figures reads. The pump's static sweep,
+skew deck and charge curves belong to the model's figures, and the model and loop
+benches run them in their own run folders. The model bench prints skew_ps,
+skew_up_ps, overlap_ps and icp_a_ua from them.
 
-`block_figures(folder, header, netlist, vdd, pump_code, vctl, period_s)` runs the
-static, charge and skew runs, two at a time, and returns the
-arrays cell_up_a, cell_dn_a, cell_up_b and cell_dn_b (16 currents in A), overlap_s,
-skew_s, phase_s and charge_c (the curve from 0 to period_s), offset_s, offset_slope_a,
-icp_a and trim_a (mean step and bit leaks in A).
+`block_figures(folder, header, netlist, vdd, pump_code, vctl, period_s, curves,
+offset)` runs the static and skew runs and a charge session, two at a time, and
+returns the arrays cell_up_a, cell_dn_a, cell_up_b and cell_dn_b (16 currents in A),
+skew_s, skew_up_s and icp_a, with phase_s, charge_c (the curve from 0 to period_s)
+and overlap_s unless curves is false, and offset_s, offset_slope_a and trim_a (mean
+step and bit leaks in A) where offset is true. The static sweep starts from the idle
+state's operating point, given as its nodeset. Without it the sweep falls back to gmin
+stepping at every point under the sign-off's init file, and at tt it took 29.7 s
+against 10.4 s with the same currents within 1 pA (ngspice on the model bench's static
+deck at tt, 2026-12-22).
 
 ## 4. Results
 
