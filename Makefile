@@ -11,7 +11,7 @@ JOBS    ?= 4
 NF      ?=
 LOOPDIR := $(BUILD)/signoff/ullfracn.sim.loop/spec/loop/tt
 
-.PHONY: all setup netlists model layout extracted layout-plot test loop loop-whole logic logic-fits flow flow-clean model-run cold-start relock-logic agreement pump-scaling spur-compare drift plots noise-plot crossings signoff clean
+.PHONY: all setup netlists model layout extracted layout-plot test loop loop-whole logic flow flow-clean model-run cold-start relock-logic agreement pump-scaling spur-compare drift plots noise-plot crossings signoff clean
 
 all: netlists model
 
@@ -66,11 +66,6 @@ flow: setup
 
 flow-clean:
 	rm -rf $(BUILD)/flow $(BUILD)/flow_bench
-
-# loop fits of the logic testbench, from one ring tuning table a corner:
-# make logic-fits RING_TABLES="tt=TT.csv ss=SS.csv ff=FF.csv" RING_RUNS="..."
-logic-fits:
-	$(PYTHON) -m ullfracn.fits_sv $(RING_TABLES) --description "$(RING_RUNS)"
 
 # one sixteenth word in the model and the settling run, about 20 minutes
 spur-compare: setup netlists model extracted
