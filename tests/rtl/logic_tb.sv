@@ -21,6 +21,7 @@ module logic_tb;
   localparam real LOCK_LOW   = 0.6;
   localparam real LOCK_HIGH  = 1.1;
   localparam real COLD_US    = 900.0;
+  localparam int  TABLE_FIT  = -1;
 
   // fractional, so that path B carries cells once shared
   localparam real RELEASE_RATIO = 20.3;
@@ -87,6 +88,46 @@ module logic_tb;
   );
 
   // ==========================================================================
+  // Unknown outputs
+  // ==========================================================================
+
+  // Every output is tested alone at each clock edge of a case, because
+  // Icarus misreads $isunknown on a concatenation.
+  localparam int OUTPUTS = 13;
+  string OUTPUT_NAMES [OUTPUTS] = '{"reg_rdata", "band", "pump", "trim", "preset", "pd",
+                                     "clr_a", "clr_b", "mod", "sel", "locked", "lost_lock",
+                                     "cal_fail"};
+
+  int  unknown_seen  [OUTPUTS];
+  real first_unknown [OUTPUTS];
+  bit  watching      = 1'b0;
+  int  edges_watched = 0;
+
+  task automatic mark_unknown(input int index, input bit unknown);
+    if (!unknown) return;
+    if (unknown_seen[index] == 0) first_unknown[index] = $realtime;
+    unknown_seen[index]++;
+  endtask
+
+  always @(posedge ref_clk or negedge ref_clk or posedge div_clk)
+    if (watching) begin
+      edges_watched++;
+      mark_unknown(0,  $isunknown(reg_rdata));
+      mark_unknown(1,  $isunknown(band));
+      mark_unknown(2,  $isunknown(pump));
+      mark_unknown(3,  $isunknown(trim));
+      mark_unknown(4,  $isunknown(preset));
+      mark_unknown(5,  $isunknown(pd));
+      mark_unknown(6,  $isunknown(clr_a));
+      mark_unknown(7,  $isunknown(clr_b));
+      mark_unknown(8,  $isunknown(mod));
+      mark_unknown(9,  $isunknown(sel));
+      mark_unknown(10, $isunknown(locked));
+      mark_unknown(11, $isunknown(lost_lock));
+      mark_unknown(12, $isunknown(cal_fail));
+    end
+
+  // ==========================================================================
   // Checks and cases
   // ==========================================================================
 
@@ -113,9 +154,18 @@ module logic_tb;
     case_name   = name;
     case_passed = 0;
     case_failed = 0;
+    for (int i = 0; i < OUTPUTS; i++) unknown_seen[i] = 0;
+    edges_watched = 0;
+    watching      = 1'b1;
   endtask
 
   task automatic end_case();
+    watching = 1'b0;
+    check(edges_watched > 0, "no clock edge watched for unknown outputs");
+    for (int i = 0; i < OUTPUTS; i++)
+      check(unknown_seen[i] == 0, $sformatf("%s unknown at %0d of %0d edges, first at %0.3f us",
+                                            OUTPUT_NAMES[i], unknown_seen[i], edges_watched,
+                                            first_unknown[i] / 1000.0));
     $display("case %s: %0d passed, %0d failed", case_name, case_passed, case_failed);
     total_passed += case_passed;
     total_failed += case_failed;
@@ -499,20 +549,25 @@ module logic_tb;
     write_reg(ADDR_CTRL, control | CTRL_LOAD);
   endtask
 
+  // TABLE_FIT writes the include's table, a distinct entry for each band
+  // pair, and any other value fills every entry with it
   task automatic write_table(input int value);
     int packed_word;
-    for (int i = 0; i < 16; i++) entries[i] = value;
-    packed_word = value | (value << 5) | (value << 10) | (value << 15);
-    for (int i = 0; i < 4; i++) write_reg(ADDR_TABLE + 4'(i), packed_word);
+    for (int i = 0; i < 16; i++) entries[i] = (value == TABLE_FIT) ? fit_table[i] : value;
+    for (int i = 0; i < 4; i++) begin
+      packed_word = entries[4 * i] | (entries[4 * i + 1] << 5) | (entries[4 * i + 2] << 10)
+                  | (entries[4 * i + 3] << 15);
+      write_reg(ADDR_TABLE + 4'(i), packed_word);
+    end
   endtask
 
   // ==========================================================================
   // Steps of the cases
   // ==========================================================================
 
-  task automatic power_on(input int corner, input real ratio, input int control, input int entry);
+  task automatic power_on(input int set, input real ratio, input int control, input int entry);
     rst_n = 1'b0;
-    fit   = corner;
+    fit   = set;
     model_reset();
     #(3.0 * REF_NS);
     rst_n = 1'b1;
@@ -619,14 +674,40 @@ module logic_tb;
   // Cases
   // ==========================================================================
 
-  task automatic case_cold(input int corner, input real ratio);
-    bit ok;
-    begin_case($sformatf("cold_%s_%0.2f", fit_corner[corner], ratio));
-    power_on(corner, ratio, CTRL_RUN, 16);
-    wait_locked(COLD_US, ok);
-    check(ok, "no lock after a cold start");
-    if (ok) check_lock(ratio, 1'b1);
-    check(lost_lock === 1'b0, "lost_lock set on a clean start");
+  // result that the fit set states for its word, by the calibration rule
+  task automatic check_expected(input int slot);
+    int  seen, want;
+    seen = int'(band);
+    want = fit_expect_band[slot];
+    check(seen == want || (fit_expect_close[slot] && (seen - want == 1 || want - seen == 1)),
+          $sformatf("band %0d, the set states %0d%s", seen, want,
+                    fit_expect_close[slot] ? " or a neighbour" : ""));
+    check(int'(pump) >= fit_expect_low[slot] && int'(pump) <= fit_expect_high[slot],
+          $sformatf("pump code %0d, the set states %0d to %0d", pump, fit_expect_low[slot],
+                    fit_expect_high[slot]));
+  endtask
+
+  task automatic case_cold(input int set, input int word);
+    bit  ok;
+    int  slot;
+    real ratio;
+    slot  = set * FIT_WORDS + word;
+    ratio = fit_word[word];
+    begin_case($sformatf("cold_%s_%0.2f", fit_name[set], ratio));
+    power_on(set, ratio, CTRL_RUN, TABLE_FIT);
+    if (fit_expect_lock[slot]) begin
+      wait_locked(COLD_US, ok);
+      check(ok, "no lock after a cold start");
+      if (ok) begin
+        check_expected(slot);
+        check_lock(ratio, 1'b1);
+      end
+      check(lost_lock === 1'b0, "lost_lock set on a clean start");
+    end else begin
+      wait_state(STATE_FAIL, COLD_US, ok);
+      check(ok && cal_fail === 1'b1, "the set states a failed calibration, cal_fail not set");
+      check(locked === 1'b0, "locked set where the set states a failed calibration");
+    end
     end_case();
   endtask
 
@@ -636,7 +717,7 @@ module logic_tb;
     real c0, c1, c2, scale, quotient, ratio, stepped;
     begin_case("step_in_band");
     ratio = 20.0;
-    power_on(0, ratio, CTRL_RUN, 16);
+    power_on(0, ratio, CTRL_RUN, TABLE_FIT);
     wait_locked(COLD_US, ok);
     check(ok, "no lock at the first word");
     band_before = band;
@@ -685,7 +766,7 @@ module logic_tb;
     bit ok;
     int status, n_before;
     begin_case("write_orders_top");
-    power_on(0, 23.5, CTRL_RUN, 16);
+    power_on(0, 23.5, CTRL_RUN, TABLE_FIT);
     wait_locked(COLD_US, ok);
     check(ok, "no lock at 23.5");
 
@@ -726,7 +807,7 @@ module logic_tb;
     bit ok;
     int status;
     begin_case("refused_pair");
-    power_on(0, 20.0, CTRL_RUN, 16);
+    power_on(0, 20.0, CTRL_RUN, TABLE_FIT);
     wait_locked(COLD_US, ok);
     check(ok, "no lock at 20.0");
 
@@ -761,7 +842,7 @@ module logic_tb;
     ratios[1] = 24.0;
     ratios[2] = 12.0;
     begin_case("trip_12_24_12");
-    power_on(0, ratios[0], CTRL_RUN, 16);
+    power_on(0, ratios[0], CTRL_RUN, TABLE_FIT);
     wait_locked(COLD_US, ok);
     check(ok, "no lock at 12.0");
     for (int i = 1; i < 3; i++) begin
@@ -782,7 +863,7 @@ module logic_tb;
     real ratio, stepped;
     begin_case("load_outside_0v6_1v1");
     ratio = 17.0;
-    power_on(0, ratio, CTRL_RUN, 16);
+    power_on(0, ratio, CTRL_RUN, TABLE_FIT);
     wait_locked(COLD_US, ok);
     check(ok, "no lock at 17.0");
     first_band = band;
@@ -809,7 +890,7 @@ module logic_tb;
     bit ok;
     int status;
     begin_case("cal_fail_out_of_band");
-    power_on(0, 24.0, CTRL_RUN | CTRL_MANUAL, 16);
+    power_on(0, 24.0, CTRL_RUN | CTRL_MANUAL, TABLE_FIT);
     write_reg(ADDR_BAND, 0);
     wait_state(STATE_FAIL, 200.0, ok);
     #(2.0 * REF_NS);
@@ -822,7 +903,7 @@ module logic_tb;
     end_case();
 
     begin_case("cal_fail_timeout");
-    power_on(0, 20.0, CTRL_RUN, 16);
+    power_on(0, 20.0, CTRL_RUN, TABLE_FIT);
     wait_state(STATE_SEARCH, 20.0, ok);
     #(1000.0);
     ring_dead = 1'b1;
@@ -836,8 +917,9 @@ module logic_tb;
   endtask
 
   task automatic case_saturated();
-    bit ok;
-    int status;
+    bit  ok;
+    int  status;
+    real quotient, volts, slope, gain, excess;
     begin_case("pump_code_clamp");
     power_on(0, 20.0, CTRL_RUN, 0);
     wait_locked(COLD_US, ok);
@@ -845,14 +927,29 @@ module logic_tb;
     check(int'(pump) == 0, $sformatf("pump code %0d, the rule asks for a negative code", pump));
     read_reg(ADDR_STATUS, status);
     check(status[1] == 1'b1, "STATUS does not flag the clamped code");
-    if (ok) check_lock(20.0, 1'b1);
+    if (ok) begin
+      check_lock(20.0, 1'b1);
+
+      // The clamp leaves the gain above nominal by 16 over the rule's
+      // quotient, so the window is checked about that excess.
+      quotient = rule_quotient(real'(dut.u_sequencer.counts[0]), real'(dut.u_sequencer.counts[1]),
+                               real'(dut.u_sequencer.counts[2]), table_entry(band));
+      volts    = lock_volts(band, 20.0);
+      slope    = osc_slope(band, volts) / (20.0 * REF_HZ) * 1024.0;
+      gain     = (real'(pump) + 16.0) / (real'(table_entry(band)) + 16.0) * slope / NOMINAL_S;
+      excess   = 16.0 / quotient;
+      check(quotient < 15.5, $sformatf("the rule's quotient %0.2f asks for no clamp", quotient));
+      check(gain >= GAIN_LOW * excess && gain <= GAIN_HIGH * excess,
+            $sformatf("loop gain %0.3f of nominal at the clamped code, the clamp gives %0.3f",
+                      gain, excess));
+    end
     end_case();
   endtask
 
   task automatic case_modes();
     bit ok;
     begin_case("classical_mode");
-    power_on(0, 17.77, CTRL_RUN & ~CTRL_CANCEL, 16);
+    power_on(0, 17.77, CTRL_RUN & ~CTRL_CANCEL, TABLE_FIT);
     wait_locked(COLD_US, ok);
     check(ok, "no lock with cancellation off");
     if (ok) check_lock(17.77, 1'b1);
@@ -860,26 +957,31 @@ module logic_tb;
     end_case();
 
     begin_case("table_code");
-    power_on(1, 17.77, CTRL_RUN & ~CTRL_GAIN, 21);
+    power_on(1, 17.77, CTRL_RUN & ~CTRL_GAIN, TABLE_FIT);
     wait_locked(COLD_US, ok);
     check(ok, "no lock with gain calibration off");
-    check(int'(pump) == 21, $sformatf("pump code %0d with gain calibration off, table entry 21", pump));
+    check(int'(pump) == table_entry(band),
+          $sformatf("pump code %0d with gain calibration off, band %0d selects entry %0d",
+                    pump, band, table_entry(band)));
     check(cal_fail === 1'b0 && lost_lock === 1'b0, "a flag set with gain calibration off");
     end_case();
   endtask
 
   task automatic case_reference_loss();
-    bit  ok;
-    int  status;
-    real held;
+    bit     ok;
+    int     status;
+    real    held, stopped_at, edges_away;
+    longint edges_at_stop;
     begin_case("reference_loss");
-    power_on(0, 20.0, CTRL_RUN, 16);
+    power_on(0, 20.0, CTRL_RUN, TABLE_FIT);
     wait_locked(COLD_US, ok);
     check(ok, "no lock before the reference stops");
 
     @(posedge ref_clk);
     #(2.0);
     ref_running = 1'b0;
+    edges_at_stop = div_edges;
+    stopped_at    = $realtime;
     #(600.0);
     check(locked === 1'b0, "locked still set 600 ns after the reference stopped");
     check(lost_lock === 1'b1, "lost_lock not set while the reference is away");
@@ -888,7 +990,10 @@ module logic_tb;
     held = v_ctl;
     check(held > preset_volts(2'd2) - 0.01 && held < preset_volts(2'd2) + 0.01,
           $sformatf("vctl %0.3f V while the reference is away", held));
-    check(div_edges > 0 && pd === 1'b0, "divider stopped while the reference is away");
+    edges_away = osc_hz(band, preset_volts(2'd2)) * ($realtime - stopped_at) * 1.0e-9 / 20.0;
+    check(pd === 1'b0 && real'(div_edges - edges_at_stop) > 0.5 * edges_away,
+          $sformatf("%0d divider edges since the reference stopped, about %0.0f expected",
+                    div_edges - edges_at_stop, edges_away));
 
     next_rise   = $realtime + 7.3;
     next_fall   = next_rise + REF_NS / 2.0;
@@ -905,7 +1010,7 @@ module logic_tb;
     bit  ok, cleared;
     real target;
     begin_case("slow_slip");
-    power_on(0, 20.0, CTRL_RUN, 16);
+    power_on(0, 20.0, CTRL_RUN, TABLE_FIT);
     wait_locked(COLD_US, ok);
     check(ok, "no lock before the error");
 
@@ -934,7 +1039,7 @@ module logic_tb;
     begin_case($sformatf("release_at_%0.1fns", offset));
     fit = 0;
     expected_band(RELEASE_RATIO, want, close_call);
-    power_on(0, RELEASE_RATIO, CTRL_RUN | CTRL_MANUAL, 16);
+    power_on(0, RELEASE_RATIO, CTRL_RUN | CTRL_MANUAL, TABLE_FIT);
     write_reg(ADDR_BAND, want);
     wait_locked(COLD_US, ok);
     check(ok, "no lock");
@@ -960,16 +1065,12 @@ module logic_tb;
   // ==========================================================================
 
   initial begin
-    real ratios [3];
     load_fits();
     if (!$value$plusargs("only=%s", only_case)) only_case = "";
-    ratios[0] = 12.0;
-    ratios[1] = 17.77;
-    ratios[2] = 24.0;
 
-    for (int corner = 0; corner < FIT_CORNERS; corner++)
-      for (int i = 0; i < 3; i++)
-        if (wanted($sformatf("cold_%s_%0.2f", fit_corner[corner], ratios[i]))) case_cold(corner, ratios[i]);
+    for (int set = 0; set < FIT_SETS; set++)
+      for (int word = 0; word < FIT_WORDS; word++)
+        if (wanted($sformatf("cold_%s_%0.2f", fit_name[set], fit_word[word]))) case_cold(set, word);
     if (wanted("step_in_band"))         case_step_in_band();
     if (wanted("write_orders_top"))     case_write_orders();
     if (wanted("refused_pair"))         case_refused();
