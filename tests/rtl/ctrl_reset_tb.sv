@@ -90,6 +90,28 @@ module ctrl_reset_tb;
   endfunction
 
   // ==========================================================================
+  // Register writes
+  // ==========================================================================
+
+  localparam logic [3:0] ADDR_CTRL = 4'h0;
+  localparam logic [3:0] ADDR_N    = 4'h1;
+  localparam logic [3:0] ADDR_F    = 4'h2;
+  localparam int         CTRL_RUN  = 8'h2F;    // enable, cancel, dither, DWA, gain
+  localparam int         CTRL_LOAD = 8'h40;
+
+  // every output is sampled at both edges of the write as well
+  task automatic write_reg(input logic [3:0] address, input int value);
+    @(negedge ref_clk);
+    reg_addr  = address;
+    reg_wdata = value[23:0];
+    reg_we    = 1'b1;
+    #1 check_outputs();
+    @(negedge ref_clk);
+    reg_we    = 1'b0;
+    #1 check_outputs();
+  endtask
+
+  // ==========================================================================
   // Sequence
   // ==========================================================================
 
@@ -119,6 +141,21 @@ module ctrl_reset_tb;
     @(negedge ref_clk);
     rst_n = 1'b1;
     repeat (64) begin
+      @(posedge ref_clk);
+      #1 check_outputs();
+      @(negedge ref_clk);
+      #1 check_outputs();
+      @(posedge div_clk);
+      #1 check_outputs();
+    end
+
+    // enable, a word and LOAD, then about 300 reference cycles of band
+    // search and calibration on the free-running div_clk
+    write_reg(ADDR_N, 20);
+    write_reg(ADDR_F, 24'h4CCCD);
+    write_reg(ADDR_CTRL, CTRL_RUN);
+    write_reg(ADDR_CTRL, CTRL_RUN | CTRL_LOAD);
+    repeat (300) begin
       @(posedge ref_clk);
       #1 check_outputs();
       @(negedge ref_clk);
