@@ -210,20 +210,47 @@ step from the oscillator phase, and the detector charge is summed piece by piece
 are 1 ns with the loop closed and 4 ns otherwise. A run with half these steps printed the
 same band, code, counts and lock point in every case.
 
-The band tables, pump current and filter come from tests/rtl/loop_fits.svh, written by
-python/ullfracn/fits_sv.py from ring tuning tables of the ring bench's CSV form, one a
-corner:
+The band tables, pump current, preset levels and filter come from the bench's own run at
+tt, made in its run folder through the corner's header and netlist before Icarus starts.
+Every band of the ring is run at 0.5, 0.85 and 1.2 V with its real next stages, so each
+band's law is the parabola through those points. One operating-point and .ac deck gives
+the pump current at code 16 on path A with its output held at 0.85 V, the bias block's
+three preset levels on the filter with the pump idle, and R1, C1, C2, R3 and C3 from the
+filter's admittances at 1, 10 and 100 MHz. The ring's 90 fF gate load is added to C3.
+python/ullfracn/fits_sv.py writes these figures into loop_fits.svh in the run folder, and
+the testbench is compiled with that folder on its include path. At most two ngspice runs
+go at once, each with one thread.
 
-    make logic-fits RING_TABLES="tt=TT.csv ss=SS.csv ff=FF.csv" RING_RUNS="the runs"
+The other corners reach the logic through stress sets, which scale the tt fits by the
+factors below. Each factor lies beyond the spread that the ring bench gives at ss and ff
+against tt (Kvco/f 0.86 and 1.10 of tt, log band span 1.09 and 0.91, frequency 0.72 to
+1.44 of tt). The offset is bounded by coverage: it is moved from 1 towards the asked
+factor only as far as every word from 12.0 to 24.0 still locks, by the search rule's
+band, at least 0.02 V inside 0.6 to 1.1 V. The preset levels are scaled with the supply,
+as the bias block's resistor string scales them.
 
-The committed include is generated from the ring bench's tuning tables of the
-current-fed 32-band ring with its split band bank at tt, ss and ff, runs of 2026-12-22
-(tests/cases/ring_tuning_*.csv, three vctl points a band, so each band's law is the
-parabola through 0.5, 0.85 and 1.2 V). The pump
-currents at code 16 are those of the cp bench (94.9, 76.2 and 119.6 uA), the preset
-levels those of the bias bench, and the filter values those of the architecture at the
-RC corners of the design review (DR-2) with 90 fF of ring load. A synthetic table set
-(tests/cases/ring_synthetic_*.csv) is kept for the generator's tests.
+| Set | Kvco | Band spacing (log) | Offset asked | Preset supply | Purpose |
+|---|---|---|---|---|---|
+| tt | 1 | 1 | 1 | 1.8 V | the run's own fits |
+| slow | 0.80 | 1.12 | 0.70 | 1.71 V | slow ring, wide bank, low supply |
+| fast | 1.20 | 0.88 | 1.45 | 1.89 V | fast ring, narrow bank, high supply |
+| presets_low | 1 | 1 | 1 | 1.71 V | preset levels at low supply alone |
+| presets_high | 1 | 1 | 1 | 1.89 V | preset levels at high supply alone |
+
+For each set and each cold-start word (12.0, 17.77 and 24.0), fits_sv states the
+expected result by the calibration rule (calrule.py) and writes it into the include:
+whether calibration succeeds, the band of the search rule on 256-cycle counts at preset
+2 (with its neighbour where the two distances differ by under 2 counts), and the span of
+pump codes that the rule gives on counts one divider edge either way of the model's. A
+cold start is checked against that statement as well as by the checks below. The pump
+table is written with a distinct entry for each band pair (16 + 7p mod 16 for pair p, so
+neighbours differ by 7 or 9), and every check reads the entry that the band selects. The
+clamp case alone fills the table with 0.
+
+Every output of the logic is tested on its own with $isunknown at each edge of ref_clk
+and each rising edge of div_clk during every case, and each case ends with one check an
+output and one that the edges were seen. The committed tables in tests/cases/ serve only
+as inputs of the generator's pytest cases.
 
 Every case prints its checks passed and failed. A locked loop is checked for the
 following: the band (after a band search the one that the search rule gives on the
@@ -235,45 +262,40 @@ clamped, the lock point within 0.6 to 1.1 V, the mean oscillator frequency withi
 ppm of the target over 20 us, both detectors released with no pulse wider than 3 ns, sel
 moving at a fractional word with cancellation on, and STATUS reading locked and shared.
 
-The cases and their results are listed below. The run is the logic bench in Icarus 13 on
-the ring bench's fits.
+The cases are listed below.
 
-| Case | What it shows | Checks |
-|---|---|---|
-| cold_tt/ss/ff at 12.0, 17.77, 24.0 | cold start to lock at each fit | 111 passed |
-| step_in_band | 20.0 to 20.748 stays in band, pump code from the scaled fit, no search | 16 passed |
-| write_orders_top | 23.5 to 24.0 written N first, back to 23.5 written F first, no refusal, band held in band | 29 passed |
-| refused_pair | 24.5 and 11.99 refused and flagged, old word kept, lock held | 8 passed |
-| trip_12_24_12 | LOADs out of band restart band search and relock | 26 passed |
-| load_outside_0v6_1v1 | a LOAD landing at 1.15 V in the band restarts band search | 16 passed |
-| cal_fail_out_of_band | manual band 0 at 24.0 sets cal_fail, holds 0.85 V | 5 passed |
-| cal_fail_timeout | a stopped divider times the window out | 3 passed |
-| pump_code_clamp | table entries of 0 clamp the code at 0 and set STATUS | 13 passed |
-| classical_mode | cold start at 17.77 with cancellation off, every cell on path A | 12 passed |
-| table_code | gain calibration off at the ss fit, the code is the table entry | 3 passed |
-| reference_loss | reference stopped for 3.6 us, held at 0.85 V, relock after return | 18 passed |
-| slow_slip | a 500 ppm error clears locked and restarts band search | 5 passed |
-| release_at | slip at 20.3, path A released with the divider edge 0.3 to 17.8 ns before the releasing edge, in 2.5 ns steps | 128 passed |
+| Case | What it shows |
+|---|---|
+| cold_SET at 12.0, 17.77, 24.0 | cold start to lock at each of the five sets, against the set's stated result |
+| step_in_band | 20.0 to a word 0.12 V up the band stays in band, pump code from the scaled fit, no search |
+| write_orders_top | 23.5 to 24.0 written N first, back to 23.5 written F first, no refusal, band held in band |
+| refused_pair | 24.5 and 11.99 refused and flagged, old word kept, lock held |
+| trip_12_24_12 | LOADs out of band restart band search and relock |
+| load_outside_0v6_1v1 | a LOAD landing at 1.15 V in the band restarts band search |
+| cal_fail_out_of_band | manual band 0 at 24.0 sets cal_fail, holds preset 2 |
+| cal_fail_timeout | a stopped divider times the window out |
+| pump_code_clamp | table entries of 0 clamp the code at 0 and set STATUS, and the gain lies in the window scaled by 16 over the rule's quotient |
+| classical_mode | cold start at 17.77 with cancellation off, every cell on path A |
+| table_code | gain calibration off on the slow set, the code is the entry the band selects |
+| reference_loss | reference stopped for 3.6 us, held at preset 2, divider edges counted from the stop, relock after return |
+| slow_slip | a 500 ppm error clears locked and restarts band search |
+| release_at | slip at 20.3, path A released with the divider edge 0.3 to 17.8 ns before the releasing edge, in 2.5 ns steps |
 
-The sign-off bench (signoff sim signoff/ullfracn.toml logic --corner tt, on the ring
-bench's fits of 2026-12-22) gave 29 cases, 393 checks passed and 0 failed, and 0 unknown
-bits in the reset test, in 200 CPU seconds. The figures of the cold starts are below, from the same
-run.
+The run of the logic bench (signoff sim signoff/ullfracn.toml logic --corner tt) printed
+the figures below. It gave 35 cases, 986 checks passed and 3 failed, and 0 unknown bits
+in the reset test, in 332 CPU seconds, 221 of them in ngspice. The three failures are the
+release cases at -0.3, -2.8 and -5.3 ns, which set lost_lock after the one slip. They are
+listed misses.
 
-| Fit | N.F | Band | Pump | c0, c1, c2 | Lock (V) | Gain |
-|---|---|---|---|---|---|---|
-| tt | 12.0 | 9 | 7 | 883, 1003, 1168 | 0.901 | 0.989 |
-| tt | 17.77 | 18 | 8 | 894, 1015, 1180 | 0.874 | 1.012 |
-| tt | 24.0 | 27 | 9 | 918, 1038, 1206 | 0.815 | 1.006 |
-| ss | 12.0 | 16 | 14 | 943, 1052, 1186 | 0.729 | 1.060 |
-| ss | 17.77 | 26 | 15 | 937, 1037, 1167 | 0.768 | 1.054 |
-| ss | 24.0 | 31 | 14 | 895, 993, 1114 | 0.900 | 1.055 |
-| ff | 12.0 | 0 | 5 | 927, 1073, 1286 | 0.786 | 0.927 |
-| ff | 17.77 | 10 | 4 | 880, 1017, 1221 | 0.905 | 0.950 |
-| ff | 24.0 | 17 | 4 | 883, 1020, 1223 | 0.900 | 0.945 |
-
-The ss gains sit above 1 and the ff gains below because the presets follow the supply
-(0.478, 0.808 and 1.143 V at ss), while the rule takes them 0.35 V apart.
+| Figure | Value |
+|---|---|
+| pump current at code 16 | 95.04 uA |
+| preset levels 1, 2, 3 | 0.4987, 0.8492, 1.2019 V |
+| R1, C1 | 6001 ohm, 119.99 pF |
+| C2 | 2.524 pF |
+| R3, C3 (without the ring's gate) | 8000 ohm, 0.2635 pF |
+| band 0 and band 31 at 0.85 V | 0.4274, 1.4633 GHz |
+| offset applied, slow and fast sets | 0.7057, 1.4495 |
 
 ### 7.2 Fit arithmetic
 
@@ -285,9 +307,11 @@ calrule.py. All 400 agree (pytest, tests/test_logic.py).
 ### 7.3 Reset test
 
 tests/rtl/ctrl_reset_tb.sv starts with every input unknown, asserts rst_n, starts both
-clocks with the bus still unknown, then releases reset with the bus idle. Every output bit
-is tested on its own at each edge for 64 reference cycles. It found 0 unknown bits in 209
-samples. With the reset of the hand-off registers removed it finds 5 (mod).
+clocks with the bus still unknown, then releases reset with the bus idle. It then writes
+N, F and the control word with enable, and LOAD, and runs on for 300 reference cycles
+into band search. Every output bit is tested on its own at each edge. It found 0 unknown
+bits in 1117 samples. With the reset of the hand-off registers removed it finds unknown
+bits on mod.
 
 ### 7.4 Lint and sign-off
 
@@ -295,12 +319,15 @@ Verilator 5.046 with --lint-only -Wall on ullfracn_ctrl gives no warning. A gene
 synthesis (read_slang, synth -flatten, no cell library) gives 9714 cells, 1400 of them
 flip-flops. That is a size estimate only, and the OpenROAD flow gives the real figures.
 
-The sign-off bench `logic` (python/ullfracn/logic_bench.py) compiles and runs both Icarus
-benches and prints failures, cases, checks, reset_unknown and cpu_s. A bench that does not
-compile or run, or a log whose case lines do not add up to its summary, stops the bench
-with an error and prints no figure. The planted fault tests/faults/logic_band_first_past.patch
-keeps the first band past the target. On a patched copy the bench printed failures = 11,
-every one a band one above the rule's.
+The sign-off bench `logic` (python/ullfracn/logic_bench.py) makes its fits, compiles and
+runs both Icarus benches, and prints the fit figures beside failures, cases, checks,
+reset_unknown, ngspice_cpu_s and cpu_s. A simulation that fails or prints no value, a
+bench that does not compile or run, or a log whose case lines do not add up to its
+summary stops the bench with an error and prints no figure. The planted fault
+tests/faults/logic_band_first_past.patch keeps the first band past the target. On a
+patched copy of the logic, run in Icarus on the fits of the run above, the bench gave 20
+failed checks against the clean run's 3, among them bands one above the rule's and pump
+codes outside the stated span.
 
 ## 8. Place and route
 
