@@ -79,6 +79,7 @@ module ullfracn_sequencer #(
   logic [11:0] counts [3];
   logic [24:0] word_fit;
   logic        fail_seen;
+  logic        acquiring;
   logic        return_shared;
   logic        lost_seen;
   logic        recalc_again;
@@ -156,6 +157,7 @@ module ullfracn_sequencer #(
       counts[2]      <= '0;
       word_fit       <= '0;
       fail_seen      <= 1'b0;
+      acquiring      <= 1'b0;
       return_shared  <= 1'b0;
       lost_seen      <= 1'b0;
       recalc_again   <= 1'b0;
@@ -280,8 +282,13 @@ module ullfracn_sequencer #(
           PARK:
             if (wait_cycles == '0) release_a();
 
+          // The first window after a rearm holds the loop's acquisition
+          // from the phase it was released at, which can cost it an edge
+          // beyond the window's spread, so it is not judged.
           TRACK_A:
-            if (window_done && window_good) begin
+            if (window_done && acquiring) begin
+              acquiring <= 1'b0;
+            end else if (window_done && window_good) begin
               state <= SHARED;
               share <= 1'b1;
             end else if (window_done || slip) begin
@@ -351,6 +358,7 @@ module ullfracn_sequencer #(
     share          <= 1'b0;
     track          <= 1'b0;
     fail_seen      <= 1'b0;
+    acquiring      <= 1'b0;
     recalc_again   <= 1'b0;
     wait_cycles    <= manual_band ? 11'(PRESET_SETTLE - 1) : 11'(BAND_SETTLE - 1);
   endtask
@@ -378,6 +386,7 @@ module ullfracn_sequencer #(
       start_search();
     end else begin
       fail_seen   <= 1'b1;
+      acquiring   <= 1'b1;
       state       <= REARM;
       clear_a     <= 1'b1;
       share       <= 1'b0;

@@ -133,8 +133,9 @@ high and sel is 0. When the first lock window passes, clr_b falls and sel follow
 both on a falling ref_clk edge, so detector B starts on the same divider edge as A.
 
 A failed lock window or a slip clears both detectors for 4 cycles and releases path A
-again in the same band. A second failure since the band was chosen restarts band search
-and sets lost_lock.
+again in the same band. The first window after that release holds the loop's acquisition
+and is not judged. A second failure since the band was chosen restarts band search and
+sets lost_lock.
 
 A LOAD while the loop is closed runs the band test on the stored fit. The counts are
 scaled by the ratio of the word at calibration to the new word. The new target is in band
@@ -281,11 +282,10 @@ The cases are listed below.
 | slow_slip | a 500 ppm error clears locked and restarts band search |
 | release_at | slip at 20.3, path A released with the divider edge 0.3 to 17.8 ns before the releasing edge, in 2.5 ns steps |
 
-The run of the logic bench (signoff sim signoff/ullfracn.toml logic --corner tt) printed
-the figures below. It gave 35 cases, 986 checks passed and 3 failed, and 0 unknown bits
-in the reset test, in 332 CPU seconds, 221 of them in ngspice. The three failures are the
-release cases at -0.3, -2.8 and -5.3 ns, which set lost_lock after the one slip. They are
-listed misses.
+The run of the logic bench (signoff sim signoff/ullfracn.toml logic --corner tt, 2026-12-22,
+with the sequencer's mend of doc/notes/logic-release-own-fits.md) printed the figures below.
+It gave 35 cases, 989 checks passed and none failed, and 0 unknown bits in the reset test,
+in 326 CPU seconds, 217 of them in ngspice.
 
 | Figure | Value |
 |---|---|
