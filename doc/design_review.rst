@@ -404,8 +404,9 @@ once more by a reviewer of its own (R4-7 to R4-11).
      - loop bench cpu_s at ff; CI time
      - yes; the few fingers cut 52 of 464 lines, so the benches take the
        extracted netlist with parallel fingers merged (207 lines); with the
-       KLU solver and the runs shared between benches, the loop bench took
-       1836 CPU s at ff and CI 40 minutes (CI run of commit 75bf9b6)
+       KLU solver and the runs then shared between benches, the loop bench
+       took 1836 CPU s at ff and CI 40 minutes (CI run of commit 75bf9b6);
+       the runs are no longer shared (R5-1), see doc/notes/ci-time.md
    * - R4 minor
      - ten block benches carry no row; the model is one file in an import
        circle; a lost reference shows only as lost_lock

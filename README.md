@@ -119,6 +119,22 @@ loop NF=12.37`, 0.84 ppm, band 14 at 0.842 V) in
 `doc/plots/lock_tt_nf12.37.png`, and the ring's tuning curves at tt, ss and
 ff in `doc/plots/ring_tuning.png`.
 
+The logic bench closes the sequencer's loops in Icarus around a
+reference-cycle model of the loop whose band tables, pump current, preset
+levels and filter come from the bench's own ngspice runs at tt, made in its
+run folder before Icarus starts (ring at 0.5, 0.85 and 1.2 V in all 32
+bands, pump at code 16, bias presets and filter admittances). The other
+corners reach the logic through stress sets, the tt fits scaled by the
+factors below, each cold start checked against the result that the
+calibration rule states for it (doc/blocks/logic.md Section 7).
+
+| Set | Kvco | Band spacing (log) | Offset | Preset levels scaled to |
+|---|---|---|---|---|
+| slow | 0.80 | 1.12 | 0.70, bounded by the bands' coverage | 1.71 V |
+| fast | 1.20 | 0.88 | 1.45, bounded by the bands' coverage | 1.89 V |
+| presets_low | 1 | 1 | 1 | 1.71 V |
+| presets_high | 1 | 1 | 1 | 1.89 V |
+
 Each block's shortest bench was also run at four crossings of the ranges
 outside CI (`make crossings`, results in `doc/crossings.md`). The logic's
 OpenROAD flow (`make flow`) is built and stays outside CI, because one run

@@ -18,3 +18,7 @@ The static deck of sample 1 was rerun by ngspice alone. The attempts and their r
 With every pin held, the 66 points read the same current to the last digit, so the mismatch is not drawn again at each point, and the sweep simply does not continue from the point before. The cell currents are the same either way. The cause inside ngspice was not found and nothing is changed, so a sample's pump figures cost about 25 CPU s more than a nominal run's. At ff the same sweep falls back to gmin stepping at nominal too (doc/notes/pfdcp-cpu-time.md).
 
 A later attempt gave the sweep node voltages from an operating point at the idle state as .nodeset lines. Under the sign-off run's init folder the sweep of sample 1 then took no gmin step and read the same currents within 1e-10 A, but each point still took about 1 s (68 s against 92 s at tt), so it was not kept. The static sweep is now run once a corner for the model, pfdcp and loop benches together (doc/notes/ci-time.md).
+
+## Nodeset kept
+
+With the run cache gone, every bench that needs the pump's cell currents runs the sweep itself, so the nodeset was taken up again. The sweep now follows an operating point at the idle state, whose node voltages it takes as its nodeset. The first try aborted at tt ("The needed element doesn't exist in the matrix, but KLU mode cannot create a new element"), because the nodeset held nodes that only a source drives (VDD, the held output, the state index, the select and pulse pins), where KLU has no diagonal element to add. With those left out, the sweep of the model bench at tt took 10.4 s against 29.7 s without a nodeset, under the sign-off run's init folder, with the same currents within 1 pA. It still falls back to gmin stepping at 60 of its 66 points, so the cause inside ngspice is still not found.
