@@ -83,6 +83,18 @@ module ctrl_reset_tb;
     check_bits(12, "cal_fail",  {23'd0, cal_fail}, 1);
   endtask
 
+  // every output at both reference edges and the divider's rising edge
+  task automatic sample_cycles(input int cycles);
+    repeat (cycles) begin
+      @(posedge ref_clk);
+      #1 check_outputs();
+      @(negedge ref_clk);
+      #1 check_outputs();
+      @(posedge div_clk);
+      #1 check_outputs();
+    end
+  endtask
+
   function automatic int unknown_bits();
     int total = 0;
     for (int i = 0; i < OUTPUTS; i++) total += $countones(seen[i]);
@@ -140,14 +152,7 @@ module ctrl_reset_tb;
     reg_we    = 1'b0;
     @(negedge ref_clk);
     rst_n = 1'b1;
-    repeat (64) begin
-      @(posedge ref_clk);
-      #1 check_outputs();
-      @(negedge ref_clk);
-      #1 check_outputs();
-      @(posedge div_clk);
-      #1 check_outputs();
-    end
+    sample_cycles(64);
 
     // enable, a word and LOAD, then about 300 reference cycles of band
     // search and calibration on the free-running div_clk
@@ -155,14 +160,7 @@ module ctrl_reset_tb;
     write_reg(ADDR_F, 24'h4CCCD);
     write_reg(ADDR_CTRL, CTRL_RUN);
     write_reg(ADDR_CTRL, CTRL_RUN | CTRL_LOAD);
-    repeat (300) begin
-      @(posedge ref_clk);
-      #1 check_outputs();
-      @(negedge ref_clk);
-      #1 check_outputs();
-      @(posedge div_clk);
-      #1 check_outputs();
-    end
+    sample_cycles(300);
 
     $display("reset test: %0d samples, %0d unknown output bits", samples, unknown_bits());
     $finish;
