@@ -134,8 +134,8 @@ Frequency step                     47.7 Hz             F of 20 bits
 5. Results
 ==========
 
-Every figure below comes from the CI run of 2026-12-22 on commit 4483713
-(`.ci/run` in a clean clone with an empty HOME, 47 minutes, SIGNOFF OPEN for
+Every figure below comes from the CI run of 2026-12-22 on commit fe2986c
+(`.ci/run` in a clean clone with an empty HOME, 23 minutes, SIGNOFF OPEN for
 signoff/ullfracn.toml and SIGNOFF PASS for signoff/pump.toml), unless its
 row names another run. The source column says whether a figure comes from
 the model, from the schematic (hand-written SPICE with junction areas and
@@ -242,13 +242,13 @@ and stand on signoff/pending with their reasons.
    * - Model against transistors, phase step
      - ≤ 20%
      - 17.65%
-     - **21.56%**
+     - **21.58%**
      - **177.78%**
      - model and loop bench settling run
    * - Supply power of the analog loop at 1.2 GHz
      - ≤ 40 mW
      - 4.62
-     - 3.09
+     - 3.17
      - 5.53
      - loop bench transistor run, extracted pump
    * - UP/DN mismatch of the drawn pump, 0.6 to 1.1 V
@@ -259,10 +259,11 @@ and stand on signoff/pending with their reasons.
      - extracted layout, pump bench of signoff/pump.toml
    * - Logic bench failures, cases
      - 0, ≥ 4
-     - 0, 29
+     - 0, 35
      -
      -
-     - RTL in Icarus
+     - RTL in Icarus, on the bench's own ring, pump, preset and filter runs
+       at tt (schematic, extracted pump) and four stress sets
    * - Unknown output bits after reset
      - 0
      - 0
@@ -302,9 +303,9 @@ The project's own rows are listed below, from the same run.
      - schematic, divider_seq bench
    * - CPU time of the loop bench (stretch)
      - ≤ 2070 s at ff
-     - 1870 s
-     - 1643 s
-     - **2229 s**
+     - 740 s
+     - 646 s
+     - 925 s
      - loop bench
 
 The loop bench makes the two runs that the specification allows where the
@@ -313,8 +314,25 @@ whole transistor loop takes over 30 minutes a corner: a settling run of
 behavioural oscillator and divider fitted to the whole deck at the corner,
 and ten reference cycles of the whole transistor deck. In the ten cycles no
 divider interval had the wrong count at any corner (9 checked), and the C1
-voltage moved by -3.60, -5.62 and -3.73 mV with the divider 1 ns ahead, the
-right sign.
+voltage moved by -3.56, -5.69 and -3.65 mV with the divider 1 ns ahead, the
+right sign. The run takes 50 steps a cycle of the target, as every frequency
+and power reading does.
+
+The logic bench takes its loop model's band tables, pump current, preset
+levels and filter from its own ngspice runs at tt, made in its run folder
+before Icarus starts. The other corners reach the logic through four stress
+sets, the tt fits scaled by the factors below, and each cold start is
+checked against the result that the calibration rule states for it
+(doc/blocks/logic.md Section 7).
+
+============  =====  ===================  ====================================  ===============
+Set           Kvco   Band spacing (log)   Offset                                Presets scaled
+============  =====  ===================  ====================================  ===============
+slow          0.80   1.12                 0.70, bounded by the bands' coverage  to 1.71 V
+fast          1.20   0.88                 1.45, bounded by the bands' coverage  to 1.89 V
+presets_low   1      1                    1                                     to 1.71 V
+presets_high  1      1                    1                                     to 1.89 V
+============  =====  ===================  ====================================  ===============
 
 6. Noise budget
 ===============
@@ -353,7 +371,7 @@ benches, and the remainder is the total less those two.
 =========================================  =======  =======  =======  ================================
 Block (mW)                                 tt       ss       ff       Source
 =========================================  =======  =======  =======  ================================
-analog loop, total                         4.62     3.09     5.53     loop bench transistor run
+analog loop, total                         4.62     3.17     5.53     loop bench transistor run
 ring and its reference                     1.68     1.39     2.08     ring bench
 divider at M = 24                          0.21     0.19     0.22     divider bench (make target)
 buffer, retime, detectors, pump, bias      2.74     1.51     3.23     total less ring and divider
@@ -378,26 +396,28 @@ add about 1,400 µm².
 9. CPU time of the benches
 ==========================
 
-The CPU seconds that each bench printed in the CI run of commit 4483713 are
+The CPU seconds that each bench printed in the CI run of commit fe2986c are
 listed below. The run's host ran up to 8 benches at once, so these times
 include the contention of a loaded host.
 
 ============================  =======  =======  =======  ==========================
 Bench                         tt       ss       ff       Samples
 ============================  =======  =======  =======  ==========================
-ring                          616      542      676
-drift                         575      424      529
-model                         814      753      1019     510 to 699 (5 at tt)
-pfdcp                         333      302      419      38 to 105 (24)
-loop                          1870     1643     2229
-logic                         191                        RTL, no corner
-pump bench (pump.toml)                                   514 s of wall time, three corners
+ring                          244      220      259
+drift                         204      155      180
+model                         337      323      442      220 to 274 (5 at tt)
+pfdcp                         81       71       107      14 to 31 (24)
+loop                          740      646      925
+logic                         347                        own fits at tt, 232 in ngspice
+pump bench (pump.toml)                                   156 s of wall time, three corners
 ============================  =======  =======  =======  ==========================
 
-The divider_seq deck prints no CPU time. The model, pfdcp and loop benches
-share the pump's static, skew and charge-curve runs at a corner through the
-build's run cache, so the bench that ran them first carries their time
-(doc/notes/ci-time.md).
+The divider_seq deck prints no CPU time. Benches share no results: each run
+recomputes the decks its rows need in its own run folder, so the model and
+loop benches each run the pump's static and skew decks at a corner, and
+every planted fault runs its benches whole (doc/notes/ci-time.md). The same
+benches printed about 2.5 times these CPU seconds in the CI run of commit
+4483713 on a host under another load.
 
 10. What was not run
 ====================

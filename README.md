@@ -29,8 +29,8 @@ areas and estimated wire loads) or from the RTL, except the drawn pump, which
 every bench that holds it simulates from its extracted layout (Magic's
 netlist with its parallel fingers merged, every wiring capacitor kept).
 Unless a row names another run, the figures come from the CI run of
-2026-12-22 on commit 4483713 (`.ci/run` in a clean clone with an empty HOME,
-`signoff run` of signoff/ullfracn.toml and of signoff/pump.toml, 47
+2026-12-22 on commit fe2986c (`.ci/run` in a clean clone with an empty HOME,
+`signoff run` of signoff/ullfracn.toml and of signoff/pump.toml, 23
 minutes, SIGNOFF OPEN and SIGNOFF PASS). Rows still
 unmet are listed with their reasons in `signoff/pending`, which CI prints.
 
@@ -50,19 +50,19 @@ unmet are listed with their reasons in `signoff/pending`, which CI prints.
 | Reference spur, integer mode | ≤ -35 dBc | -84.69 | -87.66 | -68.45 | pfdcp bench at each corner's ring gain, extracted pump |
 | Static phase offset before trim, worst of 8 samples | ≤ 80 ps | 36.17 ps | 58.64 ps | 53.99 ps | pfdcp bench with mismatch, extracted pump |
 | Static phase offset after trim, worst of 8 samples (stretch) | ≤ 20 ps | 7.99 ps | 6.24 ps | 5.50 ps | pfdcp bench with mismatch, extracted pump |
-| A/B skew, detectors to pumps, nominal devices (DN, UP) | ≤ 8 ps (plan) | 0.87, 0.20 ps | 1.46, 0.22 ps | 0.32, 0.16 ps | pfdcp bench, extracted pump |
-| Least reset overlap of the detectors | | 431 ps | 590 ps | 332 ps | pfdcp bench, extracted pump |
+| A/B skew, detectors to pumps, nominal devices (DN, UP) | ≤ 8 ps (plan) | 0.87, 0.20 ps | 1.46, 0.22 ps | 0.32, 0.16 ps | model bench's pump decks, extracted pump |
+| Least reset overlap of the detectors | | 431 ps | 590 ps | 332 ps | model bench's pump decks, extracted pump |
 | Frequency error, last 40 reference cycles, N.F 23.99 | ≤ 100 ppm | 14.57 ppm | 26.23 ppm | 30.23 ppm | loop bench settling run, extracted pump |
 | Divider intervals with the wrong count, ten cycles on transistors | 0 | 0 of 9 | 0 of 9 | 0 of 9 | loop bench transistor run, extracted pump |
-| Change of the C1 voltage over ten cycles, divider 1 ns ahead | below 0 | -3.60 mV | -5.62 mV | -3.73 mV | loop bench transistor run, extracted pump |
-| Supply power of the analog loop at 1.2 GHz | ≤ 40 mW | 4.62 mW | 3.09 mW | 5.53 mW | loop bench transistor run, extracted pump (logic not counted) |
-| Model against the settling run (peak, its time, settling) | ≤ 20% | 17.65% | **21.56%** | **177.78%** | model and loop bench settling run, extracted pump; missed |
+| Change of the C1 voltage over ten cycles, divider 1 ns ahead | below 0 | -3.56 mV | -5.69 mV | -3.65 mV | loop bench transistor run, extracted pump |
+| Supply power of the analog loop at 1.2 GHz | ≤ 40 mW | 4.62 mW | 3.17 mW | 5.53 mW | loop bench transistor run, extracted pump (logic not counted) |
+| Model against the settling run (peak, its time, settling) | ≤ 20% | 17.65% | **21.58%** | **177.78%** | model and loop bench settling run, extracted pump; missed |
 | Locked vctl, band (N.F 23.99) | 0.6 to 1.1 V (plan) | 0.823 V, 27 | 0.949 V, 31 | 0.836 V, 18 | loop bench settling run, extracted pump |
 | Least time from a sel edge to a detector pulse | ≥ 3 ns | 8.18 ns | 8.00 ns | 8.17 ns | loop bench, both runs |
-| CPU time of the loop bench (stretch row at ff) | ≤ 2070 s at ff | 1870 s | 1643 s | **2229 s** | loop bench, on CI's loaded host |
+| CPU time of the loop bench (stretch row at ff) | ≤ 2070 s at ff | 740 s | 646 s | 925 s | loop bench, on CI's host |
 | Devices in the whole loop deck, extracted pump with merged fingers | | 866 | 866 | 866 | loop bench |
 | Divider intervals miscounted, steps across the range boundary, around the top, 11 and 26 | 0 (project row) | 0 | 0 | 0 | schematic, divider_seq bench at the ring's top of each corner |
-| Logic bench failures, cases | 0, ≥ 4 | 0, 29 | | | RTL in Icarus, logic bench on the ring bench's fits at tt, ss and ff |
+| Logic bench failures, cases | 0, ≥ 4 | 0, 35 | | | RTL in Icarus, logic bench on its own ring, pump, preset and filter runs at tt (schematic, extracted pump) and four stress sets |
 | Setup slack of the logic at slow and fast corners, div_clk at 3.663 ns | ≥ 0 | **-12.58 ns** | | | synthesised netlist at the slow corner without wires, STA outside CI; routed flow not in CI |
 | Unknown output bits after reset | 0 | 0 | | | RTL in Icarus, logic bench reset test |
 | UP/DN mismatch of the drawn pump over 0.6 to 1.1 V, all cells on A, then on B | ≤ 2% | 0.116% | 0.091% | 0.129% | extracted layout, pump bench of signoff/pump.toml |
@@ -81,7 +81,7 @@ against the plan's 3 ps), the replica's UP/DN mismatch, and a move of 6.5 dB
 at ff when the replica was widened that is not traced yet
 (doc/notes/model-frac-spur-tt.md, doc/notes/cp-replica-offset-samples.md).
 The model's agreement with the settling run is met at tt (17.65%) and missed
-at ss (21.56%) and ff (177.78%). At ff the model's phase step settles in
+at ss (21.58%) and ff (177.78%). At ff the model's phase step settles in
 1.02 us against the loop's 0.48 us. The model's pump follows lone-pulse
 charge curves taken with the extracted pump driving the loop filter, where
 its replica loop rings (pump_replica_ring), and that is the first suspect
@@ -203,7 +203,7 @@ and a model error of 11.24% (schematic, loop bench at tt), and wrote
 still simulated the pump's schematic. Since the extracted pump entered,
 `make loop` also draws and extracts the pump first (`make extracted`), and it
 was not run again from a fresh clone. The loop bench itself ran at tt in the
-CI run of commit 4483713.
+CI run of commit fe2986c.
 
 `make signoff` runs the whole sign-off of both configurations, as CI does (`.ci/run`).
 

@@ -86,3 +86,30 @@ The CI run of 2026-12-22 on commit 4483713 (`.ci/run` in a clean clone with an e
 | loop | 1870 | 1643 | 2229 | |
 
 The logic's OpenROAD flow stays out of the configuration. One routed run of the flow took 5,930 CPU s on four threads (doc/blocks/logic.md Section 8.3), of which pin access took 660 to 770 s each of the three times it ran. Added to the about 15,000 CPU s above, that is more than 8 cores give in 45 minutes once the faults' 5 minutes follow the rows, whatever the order of the jobs. A run with the flow bench in the configuration was started on commit d27a0df and stopped partway through its rows for another cause (note "The pipelined datapath spoiled the model's spur reading from reset"), so no CI time with the flow was measured.
+
+## Benches that share no results
+
+The run cache was removed, so each run recomputes the decks its rows need in its own run folder, and a planted fault runs every deck again. The time was won back by dropping decks whose figures no row or printed figure reads, and by a faster static sweep:
+
+| Change | Effect |
+|---|---|
+| the pfdcp bench's nominal run keeps the ring's gain, the charge session (offset and trim) and the spur deck, and drops the static sweep, skew deck and charge curves, which only the model reads | pfdcp at tt 81 to 115 CPU s against 285 to 333 before |
+| the loop bench's pump figures take the static sweep and the skew deck alone, and the reset overlap from its lone-pulse deck, whose curves had overwritten those of its own curve session | one charge session less a corner |
+| the static sweep starts from the idle state's operating point as its nodeset | 10.4 s against 29.7 s for the sweep at tt (doc/notes/pfdcp-static-sample-gmin.md) |
+
+The transistor run of the loop bench now takes 50 steps a cycle of the target, as every frequency and power reading does, against 25 before. Its power moved from 4.62, 3.09 and 5.53 mW to 4.62, 3.17 and 5.53 mW, and the change of C1 over its ten cycles from -3.60, -5.62 and -3.73 mV to -3.56, -5.69 and -3.65 mV.
+
+The order of the runs cannot be set from the configuration. signoff queues a bench's runs in the order of the rows that need them, and the rows of the included limits file come first, so the loop bench's corners (lock_typical, lock_corners) still queue behind the ring, model and pfdcp runs. signoff has no key for a bench's priority, and the limits file is locked.
+
+The CI run of 2026-12-22 on commit fe2986c (`.ci/run` in a clean clone with an empty HOME, on an otherwise idle host) took 22 minutes 37 seconds and exited 0: pytest 686 passed, the PLL's rows 993 s and its three faults 324 s (SIGNOFF OPEN, every failure on pending), and the pump's configuration beside them (SIGNOFF PASS). The run used 148 CPU minutes in all. The CPU seconds that the benches printed are listed below.
+
+| Bench | tt | ss | ff | Samples |
+|---|---:|---:|---:|---|
+| ring | 244 | 220 | 259 | |
+| drift | 204 | 155 | 180 | |
+| model | 337 | 323 | 442 | 220 to 274 (5 at tt) |
+| pfdcp | 81 | 71 | 107 | 14 to 31 (24) |
+| loop | 740 | 646 | 925 | |
+| logic | 347 (232 in ngspice) | | | RTL on its own fits at tt |
+
+The model fault's three corner runs took 268, 257 and 472 CPU s, now with their own ring and pump decks, and the logic fault 350 CPU s with its own fits. The loop bench meets the stretch row loop_cpu (925 s at ff against 2070 s). The same benches printed about 2.5 times as many CPU seconds in the run of commit 4483713 (loop 1870, 1643 and 2229 s), which took 47 minutes on a host under another load, so the wall time and the CPU seconds of this run are not a like-for-like measure of the change alone. The pfdcp bench's drop is the change's own, since its nominal run no longer holds the static, skew and curve decks.
