@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from ullfracn import pfdcp
-from ullfracn.pfdcp import (cycle_charges, largest_step, line_deviation, next_phase,
+from ullfracn.pfdcp import (cycle_charges, largest_step, next_phase,
                             offset_search, overlaps, pace_windows, settled_zero, skew, spur_dbc,
                             static_states, static_values, trim_code, trim_leaks, trim_step_s,
                             zero_phase)
@@ -340,22 +340,6 @@ def test_trim_code_fails(offset, slope, weights):
 
 
 # ---------------------------------------------------------------- line and log
-def test_line_deviation_known():
-    phases = np.linspace(0, OSC, 9)
-    slope, deviation = line_deviation(phases, 90e-6 * phases)
-    assert slope == pytest.approx(90e-6)
-    assert deviation == pytest.approx(0, abs=1e-9)
-    bent = 90e-6 * phases
-    bent[4] += 0.75e-15
-    _, deviation = line_deviation(phases, bent)
-    assert 0.005 < deviation < 0.015
-    with pytest.raises(ValueError):
-        line_deviation(phases[:2], bent[:2])
-    with pytest.raises(ValueError):
-        line_deviation(phases, np.zeros_like(phases))
-
-
-# ---------------------------------------------------------------- deck order
 def instances(text):
     return [line.split()[0] for line in text.splitlines() if line[:1].lower() == "x"]
 

@@ -201,23 +201,6 @@ def overlaps(time, up, dn, threshold, starts, period):
     return np.array(result)
 
 
-def line_deviation(phases, charges):
-    """Slope of the least-squares line and the largest deviation from it, as
-    a share of the charge span."""
-    phases = np.asarray(phases, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if phases.size < 3 or phases.shape != charges.shape:
-        raise ValueError("three or more points are needed")
-    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(charges))):
-        raise ValueError("phases or charges hold NaN or infinite values")
-    slope, intercept = np.polyfit(phases, charges, 1)
-    span = charges.max() - charges.min()
-    if span <= 0:
-        raise ValueError("the charge does not move with phase")
-    deviation = np.max(np.abs(charges - (slope * phases + intercept))) / span
-    return float(slope), float(deviation)
-
-
 def skew(time, vco, div_a, div_b, pulse_a, pulse_b, threshold, after):
     """B's delay from its oscillator edge to its pump pulse, less A's. Each
     pulse is the first rising crossing after 'after'; its oscillator edge is
@@ -865,17 +848,6 @@ def offset_lines(offset, slope):
     return {"offset_ps": f"{abs(offset) * 1e12:.3f}",
             "offset_signed_ps": f"{offset * 1e12:.3f}",
             "offset_slope_ua": f"{slope * 1e6:.3f}"}
-
-
-def write_curve(path, phases, charges):
-    rows = ["phase_ps,charge_fc"]
-    rows += [f"{phase * 1e12:.3f},{charge * 1e15:.4f}" for phase, charge in zip(phases, charges)]
-    path.write_text("\n".join(rows) + "\n")
-
-
-def spread(name, values, scale=1e6, unit="ua"):
-    print(f"{name}_min_{unit} = {np.min(values) * scale:.4f}")
-    print(f"{name}_max_{unit} = {np.max(values) * scale:.4f}")
 
 
 def spur_run(folder, header, netlist, vdd, offset, kvco):
