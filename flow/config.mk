@@ -10,13 +10,14 @@ export PLATFORM        = sky130hd
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES      = $(sort $(wildcard $(ULLFRACN_ROOT)/rtl/*.sv))
 export SDC_FILE           = $(ULLFRACN_ROOT)/flow/constraint.sdc
+export ULLFRACN_ROOT
 
 # The kit's adder map gives ripple carries, too slow for the MASH stages on
 # div_clk and the gain fit's wide sums on ref_clk.
 export ADDER_MAP_FILE :=
 
 # ABC maps for the faster clock, div_clk.
-export ABC_CLOCK_PERIOD_IN_PS = 3663
+export ABC_CLOCK_PERIOD_IN_PS = 4800
 
 # ABC's mapping turns every adder into a chain of majority gates, 0.9 ns a
 # bit at the slow corner, so the majority cells are left out.
@@ -40,8 +41,16 @@ export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export FASTROUTE_TCL = $(ULLFRACN_ROOT)/flow/fastroute.tcl
 
 # ---------------------------------------------------------------- floorplan
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.60
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY    = 0.62
+
+# ---------------------------------------------------------------- antennas
+# Diodes go in after global routing with a margin on the ratio, so that
+# detailed routing and its pin access run once. The stock repair after global
+# routing is replaced by that step, and the repair after detailed routing
+# stays as a safety net.
+export MAX_REPAIR_ANTENNAS_ITER_GRT =
+export POST_GLOBAL_ROUTE_TCL        = $(ULLFRACN_ROOT)/flow/antenna.tcl
 
 # ---------------------------------------------------------------- repair
 export HOLD_SLACK_MARGIN  = 0.05
@@ -52,5 +61,8 @@ export TNS_END_PERCENT    = 100
 export POST_FINAL_REPORT_TCL = $(ULLFRACN_ROOT)/flow/corners.tcl
 
 # ---------------------------------------------------------------- run time
-export NUM_CORES        = 4
-export SKIP_LAST_GASP   = 1
+# The bench reads its figures from the corner report and the route step, so
+# the stock metric reports between steps are left out.
+export NUM_CORES           = 4
+export SKIP_LAST_GASP      = 1
+export SKIP_REPORT_METRICS = 1

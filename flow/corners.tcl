@@ -21,9 +21,14 @@ proc report_value { name value } {
 }
 
 # ---------------------------------------------------------------- slack
+# Each corner is timed with its own bound on mod.
+source $::env(ULLFRACN_ROOT)/flow/modulus.tcl
 set_propagated_clock [all_clocks]
+set div_period [get_property [get_clocks div_clk] period]
 
 foreach corner $::env(CORNERS) {
+  set_output_delay -max [expr {$div_period - [mod_settled_ns $corner]}] -clock div_clk \
+    [get_ports {mod[*]}]
   report_text "Corner: $corner"
   report_value setup_slack_ns [format "%.4f" [sta::worst_slack -scene $corner -max]]
   report_value hold_slack_ns  [format "%.4f" [sta::worst_slack -scene $corner -min]]

@@ -87,3 +87,17 @@ def test_route_drc_not_a_count_fails():
 def test_route_metrics_garbled_fails():
     with pytest.raises(ValueError):
         flow_bench.parse_route_drc(read_case("route_metrics.json")[:60])
+
+
+# ---------------------------------------------------------------- antennas
+def test_antennas_last_check_counts():
+    assert flow_bench.parse_antennas(read_case("route_antennas_clean.log")) == (0, 0)
+    assert flow_bench.parse_antennas(read_case("route_antennas_left.log")) == (1, 1)
+
+
+def test_antennas_without_counts_fail():
+    text = read_case("route_antennas_left.log")
+    with pytest.raises(ValueError):
+        flow_bench.parse_antennas(text.replace("pin violations", "pins"))
+    with pytest.raises(ValueError):
+        flow_bench.parse_antennas("")

@@ -15,7 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 
 # ---------------------------------------------------------------- settings
 FLOW_SCRIPT  = ROOT / "flow" / "run.sh"
-WORK         = ROOT / "build" / "flow"
+OWN_FOLDER   = ROOT / "build" / "flow_bench"
 STAGE_DIR    = pathlib.Path("sky130hd") / "ullfracn" / "base"
 CORNERS      = ("slow", "fast")
 
@@ -106,11 +106,26 @@ def parse_route_drc(text):
     return count
 
 
+def parse_antennas(text):
+    """Nets and pins that break the antenna rule, from check_antennas' report."""
+    nets = pins = None
+    for line in text.splitlines():
+        match = re.match(r"^\[INFO ANT-\d+\] Found (\d+) net violations\.", line.strip())
+        if match:
+            nets = int(match.group(1))
+        match = re.match(r"^\[INFO ANT-\d+\] Found (\d+) pin violations\.", line.strip())
+        if match:
+            pins = int(match.group(1))
+    if nets is None or pins is None:
+        raise ValueError("no violation counts in the antenna report")
+    return nets, pins
+
+
 # ---------------------------------------------------------------- run
-def run_flow(log):
-    if WORK.exists():
-        shutil.rmtree(WORK)
-    environment = dict(os.environ, FLOW_WORK=str(WORK))
+def run_flow(work, log):
+    if work.exists():
+        shutil.rmtree(work)
+    environment = dict(os.environ, FLOW_WORK=str(work))
     with open(log, "w") as stream:
         result = subprocess.run(["bash", str(FLOW_SCRIPT)], stdout=stream,
                                 stderr=subprocess.STDOUT, cwd=ROOT, env=environment)
@@ -119,15 +134,18 @@ def run_flow(log):
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", WORK.parent / "flow_bench"))
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", OWN_FOLDER))
     folder.mkdir(parents=True, exist_ok=True)
+    work = folder / "work"
 
     try:
-        run_flow(folder / "flow.log")
-        reports = WORK / "reports" / STAGE_DIR
-        logs = WORK / "logs" / STAGE_DIR
+        run_flow(work, folder / "flow.log")
+        reports = work / "reports" / STAGE_DIR
+        logs = work / "logs" / STAGE_DIR
         figures = parse_corners((reports / "6_corners.rpt").read_text())
         route_drc = parse_route_drc((logs / "5_2_route.json").read_text())
+        grt_nets, _ = parse_antennas((logs / "5_1_grt.log").read_text())
+        antenna_nets, antenna_pins = parse_antennas((logs / "5_2_route.log").read_text())
     except (RuntimeError, ValueError, OSError) as error:
         print(f"flow bench did not run: {error}", file=sys.stderr)
         return 1
@@ -136,10 +154,17 @@ def main():
     print(f"setup_slack_ns = {figures['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {figures['hold_slack_ns']:.4f}")
     print(f"route_drc = {route_drc}")
+    print(f"antenna_nets_grt = {grt_nets}")
+    print(f"antenna_nets = {antenna_nets}")
+    print(f"antenna_pins = {antenna_pins}")
     print(f"cell_count = {figures['cell_count']}")
     print(f"cell_area_um2 = {figures['cell_area_um2']:.1f}")
     print(f"power_mw = {figures['power_mw']:.4f}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+    if antenna_nets or antenna_pins:
+        print("flow bench failed: antenna violations remain after detailed routing",
+              file=sys.stderr)
+        return 1
     return 0
 
 
