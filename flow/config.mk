@@ -16,7 +16,10 @@ export ULLFRACN_ROOT
 # div_clk and the gain fit's wide sums on ref_clk.
 export ADDER_MAP_FILE :=
 
-# ABC maps for the faster clock, div_clk.
+# ABC maps for area. The datapath's adders are 5 bits wide once it is
+# pipelined, and its speed script cost about 2,400 um2 of cells over the whole
+# logic (45,854 against 43,462 um2 after synthesis, scratch runs of the flow).
+export ABC_AREA               = 1
 export ABC_CLOCK_PERIOD_IN_PS = 4800
 
 # ABC's mapping turns every adder into a chain of majority gates, 0.9 ns a
