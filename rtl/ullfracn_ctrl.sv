@@ -39,9 +39,9 @@ module ullfracn_ctrl (
   logic        clear_a, share, track;
   logic        set_cal_fail, set_lost_lock, set_saturated;
   logic        lost_lock_flag;
-  logic [15:0] div_total;
-  logic        window_done, window_good, locked_window, slip;
-  logic        ref_lost_div, ref_lost_ref;
+  logic [15:0] div_total, window_count;
+  logic        window_end, window_done, window_good, locked_window, slip;
+  logic        ref_lost_div, ref_lost_ref, locked_status;
   logic        clear_a_fall, share_fall;
   logic [15:0] sel_datapath;
 
@@ -73,7 +73,8 @@ module ullfracn_ctrl (
     .band          (band),
     .pump          (pump),
     .state         (state),
-    .locked        (locked),
+    .locked        (locked_status),
+    .ref_lost      (ref_lost_ref),
     .set_saturated (set_saturated),
     .set_cal_fail  (set_cal_fail),
     .set_lost_lock (set_lost_lock),
@@ -93,42 +94,46 @@ module ullfracn_ctrl (
   );
 
   ullfracn_sequencer u_sequencer (
-    .ref_clk       (ref_clk),
-    .rst_n         (rst_n),
-    .enable        (enable),
-    .manual_band   (manual_band),
-    .gain_cal      (gain_cal),
-    .band_request  (band_request),
-    .pump_table    (pump_table),
-    .word          ({word_n, word_f}),
-    .word_loaded   (word_loaded),
-    .ref_lost      (ref_lost_ref),
-    .div_total     (div_total),
-    .window_done   (window_done),
-    .window_good   (window_good),
-    .slip          (slip),
-    .state         (state),
-    .band          (band),
-    .pump          (pump),
-    .preset        (preset_sequence),
-    .pd            (pd),
-    .clear_a       (clear_a),
-    .share         (share),
-    .track         (track),
-    .set_cal_fail  (set_cal_fail),
-    .set_lost_lock (set_lost_lock),
-    .set_saturated (set_saturated)
+    .ref_clk         (ref_clk),
+    .rst_n           (rst_n),
+    .enable          (enable),
+    .manual_band     (manual_band),
+    .gain_cal        (gain_cal),
+    .band_request    (band_request),
+    .pump_table      (pump_table),
+    .word            ({word_n, word_f[19:10]}),
+    .word_loaded     (word_loaded),
+    .ref_lost        (ref_lost_ref),
+    .div_total       (div_total),
+    .window_done     (window_done),
+    .window_good     (window_good),
+    .slip            (slip),
+    .window_count    (window_count),
+    .lock_window_end (window_end),
+    .state           (state),
+    .band            (band),
+    .pump            (pump),
+    .preset          (preset_sequence),
+    .pd              (pd),
+    .clear_a         (clear_a),
+    .share           (share),
+    .track           (track),
+    .set_cal_fail    (set_cal_fail),
+    .set_lost_lock   (set_lost_lock),
+    .set_saturated   (set_saturated)
   );
 
   ullfracn_lockdet u_lockdet (
-    .ref_clk     (ref_clk),
-    .rst_n       (rst_n),
-    .enable      (track),
-    .div_total   (div_total),
-    .window_done (window_done),
-    .window_good (window_good),
-    .locked      (locked_window),
-    .slip        (slip)
+    .ref_clk      (ref_clk),
+    .rst_n        (rst_n),
+    .enable       (track),
+    .div_total    (div_total),
+    .window_count (window_count),
+    .window_end   (window_end),
+    .window_done  (window_done),
+    .window_good  (window_good),
+    .locked       (locked_window),
+    .slip         (slip)
   );
 
   // ==========================================================================
@@ -150,8 +155,10 @@ module ullfracn_ctrl (
   );
 
   // The ref_clk side is frozen while the reference is away, so the watchdog
-  // acts on the outputs directly.
-  assign locked    = locked_window && !ref_lost_div;
+  // acts on the outputs directly. STATUS, read on ref_clk, takes the
+  // synchronised flag instead.
+  assign locked        = locked_window && !ref_lost_div;
+  assign locked_status = locked_window && !ref_lost_ref;
   assign lost_lock = lost_lock_flag || ref_lost_div;
   assign preset    = ref_lost_div ? 2'd2 : preset_sequence;
   assign clr_a     = clear_a_fall || ref_lost_div;

@@ -11,6 +11,8 @@ module ullfracn_lockdet #(
   input  logic        rst_n,
   input  logic        enable,
   input  logic [15:0] div_total,
+  input  logic [15:0] window_count,
+  input  logic        window_end,
   output logic        window_done,
   output logic        window_good,
   output logic        locked,
@@ -18,12 +20,9 @@ module ullfracn_lockdet #(
 );
 
   logic [15:0] ref_total;
-  logic [15:0] window_start;
-  logic [15:0] window_count;
   logic [15:0] difference;
   logic [15:0] difference_at_lock;
   logic [15:0] drift;
-  logic [9:0]  cycle;
 
   localparam logic signed [15:0] DRIFT_LIMIT = 16'(DRIFT);
   logic        good, moved, previous_good;
@@ -32,27 +31,20 @@ module ullfracn_lockdet #(
   // Windows
   // ==========================================================================
 
-  assign window_count = div_total - window_start;
+  // The window of WINDOW reference cycles is the sequencer's own, which
+  // starts it at release and ends it every WINDOW cycles while enabled.
   assign good = window_count >= 16'(WINDOW - SPREAD) && window_count <= 16'(WINDOW + SPREAD);
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
-      cycle        <= '0;
-      window_start <= '0;
-      window_done  <= 1'b0;
-      window_good  <= 1'b0;
+      window_done <= 1'b0;
+      window_good <= 1'b0;
     end else if (!enable) begin
-      cycle        <= '0;
-      window_start <= div_total;
-      window_done  <= 1'b0;
-      window_good  <= 1'b0;
+      window_done <= 1'b0;
+      window_good <= 1'b0;
     end else begin
-      cycle       <= cycle + 10'd1;
-      window_done <= cycle == 10'(WINDOW - 1);
-      if (cycle == 10'(WINDOW - 1)) begin
-        window_start <= div_total;
-        window_good  <= good;
-      end
+      window_done <= window_end;
+      if (window_end) window_good <= good;
     end
 
   // ==========================================================================

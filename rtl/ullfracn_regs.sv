@@ -31,6 +31,7 @@ module ullfracn_regs (
   input  logic [4:0]  pump,
   input  logic [3:0]  state,
   input  logic        locked,
+  input  logic        ref_lost,
   input  logic        set_saturated,
   input  logic        set_cal_fail,
   input  logic        set_lost_lock,
@@ -60,7 +61,7 @@ module ullfracn_regs (
   logic        cancel, dither, dwa;
   logic [4:0]  shadow_n;
   logic [19:0] shadow_f;
-  logic        refused, saturated;
+  logic        refused, saturated, lost_reference;
   logic        load_write, load_pending;
   logic        pair_legal, handoff_idle, ack_ref;
   logic        unused_wdata;
@@ -161,19 +162,24 @@ module ullfracn_regs (
   // Status flags
   // ==========================================================================
 
-  // sticky until written with a one
+  // Sticky until written with a one. ref_lost comes through a synchroniser,
+  // and the watchdog holds it for four reference cycles after the reference
+  // returns, so it is always seen here.
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
-      saturated <= 1'b0;
-      cal_fail  <= 1'b0;
-      lost_lock <= 1'b0;
+      saturated      <= 1'b0;
+      cal_fail       <= 1'b0;
+      lost_lock      <= 1'b0;
+      lost_reference <= 1'b0;
     end else begin
-      if (set_saturated)                                       saturated <= 1'b1;
-      else if (reg_we && reg_addr == ADDR_STATUS && reg_wdata[1]) saturated <= 1'b0;
-      if (set_cal_fail)                                        cal_fail  <= 1'b1;
-      else if (reg_we && reg_addr == ADDR_STATUS && reg_wdata[2]) cal_fail  <= 1'b0;
-      if (set_lost_lock)                                       lost_lock <= 1'b1;
-      else if (reg_we && reg_addr == ADDR_STATUS && reg_wdata[3]) lost_lock <= 1'b0;
+      if (set_saturated)                                       saturated      <= 1'b1;
+      else if (reg_we && reg_addr == ADDR_STATUS && reg_wdata[1]) saturated      <= 1'b0;
+      if (set_cal_fail)                                        cal_fail       <= 1'b1;
+      else if (reg_we && reg_addr == ADDR_STATUS && reg_wdata[2]) cal_fail       <= 1'b0;
+      if (set_lost_lock)                                       lost_lock      <= 1'b1;
+      else if (reg_we && reg_addr == ADDR_STATUS && reg_wdata[3]) lost_lock      <= 1'b0;
+      if (ref_lost)                                            lost_reference <= 1'b1;
+      else if (reg_we && reg_addr == ADDR_STATUS && reg_wdata[9]) lost_reference <= 1'b0;
     end
 
   // ==========================================================================
@@ -189,7 +195,8 @@ module ullfracn_regs (
         ADDR_F:      reg_rdata <= {4'd0, shadow_f};
         ADDR_BAND:   reg_rdata <= {19'd0, band};
         ADDR_TRIM:   reg_rdata <= {19'd0, trim};
-        ADDR_STATUS: reg_rdata <= {15'd0, state, locked, lost_lock, cal_fail, saturated, refused};
+        ADDR_STATUS: reg_rdata <= {14'd0, lost_reference, state, locked, lost_lock, cal_fail, saturated,
+                                   refused};
         ADDR_PUMP:   reg_rdata <= {19'd0, pump};
         default:     reg_rdata <= (reg_addr[3:2] == ADDR_TABLE[3:2])
                                 ? {4'd0, pump_table[20 * reg_addr[1:0] +: 20]} : '0;

@@ -18,7 +18,7 @@ module ullfracn_sequencer #(
   input  logic        gain_cal,
   input  logic [4:0]  band_request,
   input  logic [79:0] pump_table,
-  input  logic [24:0] word,
+  input  logic [14:0] word,
   input  logic        word_loaded,
   input  logic        ref_lost,
 
@@ -26,6 +26,9 @@ module ullfracn_sequencer #(
   input  logic        window_done,
   input  logic        window_good,
   input  logic        slip,
+
+  output logic [15:0] window_count,
+  output logic        lock_window_end,
 
   output logic [3:0]  state,
   output logic [4:0]  band,
@@ -64,20 +67,19 @@ module ullfracn_sequencer #(
 
   localparam logic [15:0] SEARCH_TARGET = 16'd256;
   localparam logic [11:0] CAL_TARGET    = 12'd1024;
-  localparam logic [10:0] SEARCH_WINDOW = 11'd256;
-  localparam logic [10:0] CAL_WINDOW    = 11'd1024;
+  localparam logic [9:0]  SEARCH_END    = 10'd255;
+  localparam logic [9:0]  LONG_END      = 10'd1023;
 
   logic [10:0] wait_cycles;
-  logic [10:0] window_cycle;
+  logic [9:0]  window_cycle;
   logic [15:0] window_start;
-  logic [15:0] window_count;
   logic [11:0] count_clamped;
   logic [15:0] last_total;
   logic [6:0]  stall;
   logic [15:0] previous_count;
   logic [1:0]  point;
   logic [11:0] counts [3];
-  logic [24:0] word_fit;
+  logic [14:0] word_fit;
   logic        fail_seen;
   logic        acquiring;
   logic        return_shared;
@@ -92,7 +94,11 @@ module ullfracn_sequencer #(
   // Count window
   // ==========================================================================
 
-  assign window_count  = div_total - window_start;
+  // One window serves band search, calibration and the lock detector, which
+  // never run together. Lock windows run back to back while the loop is
+  // tracked, the counter wrapping at 1024.
+  assign window_count    = div_total - window_start;
+  assign lock_window_end = track && window_cycle == LONG_END;
   assign count_clamped = (window_count > 16'd4095) ? 12'd4095 : window_count[11:0];
   assign entry         = pump_table[5 * band[4:1] +: 5];
 
@@ -166,8 +172,9 @@ module ullfracn_sequencer #(
       set_lost_lock <= 1'b0;
       set_saturated <= 1'b0;
       calc_start    <= 1'b0;
-      window_cycle  <= window_cycle + 11'd1;
+      window_cycle  <= window_cycle + 10'd1;
       wait_cycles   <= (wait_cycles == '0) ? '0 : wait_cycles - 11'd1;
+      if (lock_window_end) window_start <= div_total;
 
       if (!enable) begin
         // the slowest band, so the divider starts slow at the next power-up
@@ -216,7 +223,7 @@ module ullfracn_sequencer #(
             if (stall >= 7'(STALL_CYCLES)) begin
               set_cal_fail <= 1'b1;
               state        <= FAIL;
-            end else if (window_cycle == SEARCH_WINDOW - 11'd1) begin
+            end else if (window_cycle == SEARCH_END) begin
               if (window_count > SEARCH_TARGET) begin
                 // the nearer of the last two bands, the upper on a tie
                 if (band != '0 && SEARCH_TARGET - previous_count < window_count - SEARCH_TARGET)
@@ -244,7 +251,7 @@ module ullfracn_sequencer #(
             if (stall >= 7'(STALL_CYCLES)) begin
               set_cal_fail <= 1'b1;
               state        <= FAIL;
-            end else if (window_cycle == CAL_WINDOW - 11'd1) begin
+            end else if (window_cycle == LONG_END) begin
               counts[point] <= count_clamped;
               if (point != 2'd2) begin
                 point       <= point + 2'd1;
@@ -371,11 +378,13 @@ module ullfracn_sequencer #(
   endtask
 
   task automatic release_a();
-    state   <= TRACK_A;
-    preset  <= PRESET_OFF;
-    clear_a <= 1'b0;
-    share   <= 1'b0;
-    track   <= 1'b1;
+    state        <= TRACK_A;
+    preset       <= PRESET_OFF;
+    clear_a      <= 1'b0;
+    share        <= 1'b0;
+    track        <= 1'b1;
+    window_start <= div_total;
+    window_cycle <= '0;
   endtask
 
   // A second failed window since the band was chosen starts over with a new

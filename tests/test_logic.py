@@ -377,7 +377,14 @@ def test_in_band_edges():
         calrule.word_value(24, 1)
 
 
+def vector_row(c0, c1, c2, entry, fit, now):
+    code, clamped, bad = calrule.pump_code(c0, c1, c2, entry, fit, now)
+    band = calrule.in_band(c0, c1, c2, fit, now)
+    return (c0, c1, c2, entry, fit, now, code, int(clamped), int(bad), int(band))
+
+
 def calc_vectors(count, seed=7):
+    """Random fits of real rings and worse, with word pairs within 15% of each other."""
     rng = np.random.default_rng(seed)
     rows = []
     for index in range(count):
@@ -389,29 +396,132 @@ def calc_vectors(count, seed=7):
         fit = calrule.word_value(int(rng.integers(12, 24)), int(rng.integers(0, 1 << 20)))
         now = fit if index % 3 == 0 else int(fit * rng.uniform(0.85, 1.15))
         now = min(max(now, calrule.word_value(12, 0)), calrule.word_value(24, 0))
-        code, clamped, bad = calrule.pump_code(c0, c1, c2, entry, fit, now)
-        band = calrule.in_band(c0, c1, c2, fit, now)
-        rows.append((c0, c1, c2, entry, fit, now, code, int(clamped), int(bad), int(band)))
+        rows.append(vector_row(c0, c1, c2, entry, fit, now))
     return rows
+
+
+def word_for_target(fit, halves, rng):
+    """A word whose target from fit is exactly halves half counts, or None."""
+    top = -(-halves * (fit >> calrule.WORD_DROP) // (2 * calrule.CAL_TARGET))
+    now = (top << calrule.WORD_DROP) + int(rng.integers(0, 1 << calrule.WORD_DROP))
+    if not calrule.word_value(12, 0) <= now <= calrule.word_value(24, 0):
+        return None
+    return now if calrule.target_halves(fit, now) == halves else None
+
+
+def band_edge_vectors(count, seed=11):
+    """Fits whose target lies exactly on the band test's edge (margin 0) and
+    one step outside it (margin -1), above and below the band."""
+    rng = np.random.default_rng(seed)
+    rows = []
+    while len(rows) < count:
+        b2 = int(rng.integers(60, 1000))
+        a2 = int(rng.integers(-b2 // 3, b2 // 3 + 1))
+        if (a2 + b2) % 2:
+            continue
+        margin = -(len(rows) % 2)
+        side = 1 if len(rows) % 4 < 2 else -1
+        numerator = 25 * a2 + side * (35 * b2 - margin)
+        if numerator % 49:
+            continue
+        c1 = int(rng.integers(900, 1150))
+        c0, c2 = c1 - (b2 - a2) // 2, c1 + (b2 + a2) // 2
+        fit = calrule.word_value(int(rng.integers(12, 24)), int(rng.integers(0, 1 << 20)))
+        now = word_for_target(fit, numerator // 49 + 2 * c1, rng)
+        if now is None or not all(0 <= count <= calrule.COUNT_MAX for count in (c0, c2)):
+            continue
+        rows.append(vector_row(c0, c1, c2, int(rng.integers(0, 32)), fit, now))
+    return rows
+
+
+def path_of(row):
+    """The step at which the unit settles a vector's result."""
+    terms = calrule.fit_terms(*row[:6])
+    if terms["slope_bad"]:
+        if not 0 < terms["b2"] < 1024:
+            return "span"
+        return "den" if "den" in terms else "reach"
+    limit = 1 << calrule.ACC_BITS
+    product, divisor = terms["U"], terms["V"]
+    if product >= limit:
+        return "high_scale"
+    if product + divisor >= limit:
+        return "high_round"
+    if product < 31 * divisor:
+        return "low"
+    if product >= 95 * divisor:
+        return "high_check"
+    return {0: "code_0", 31: "code_31"}.get(terms["code"], "code")
+
+
+PATHS = ("span", "reach", "den", "high_scale", "high_round", "high_check", "low", "code_0",
+         "code_31", "code")
+
+
+def path_vectors(per_path, seed=13):
+    """Vectors drawn from wide fits and the whole word range until every
+    path of the unit holds per_path of them."""
+    rng = np.random.default_rng(seed)
+    found = {path: [] for path in PATHS}
+    for _ in range(200000):
+        if all(len(rows) >= per_path for path, rows in found.items() if path != "high_round"):
+            break
+        c1 = int(rng.integers(0, 4096))
+        c0 = int(np.clip(c1 - rng.integers(-200, 1200), 0, calrule.COUNT_MAX))
+        c2 = int(np.clip(c1 + rng.integers(-200, 1200), 0, calrule.COUNT_MAX))
+        fit = calrule.word_value(int(rng.integers(12, 25)), 0)
+        fit = min(fit + int(rng.integers(0, 1 << 20)), calrule.word_value(24, 0))
+        now = calrule.word_value(int(rng.integers(12, 25)), 0)
+        now = min(now + int(rng.integers(0, 1 << 20)), calrule.word_value(24, 0))
+        row = vector_row(c0, c1, c2, int(rng.integers(0, 32)), fit, now)
+        rows = found[path_of(row)]
+        if len(rows) < per_path:
+            rows.append(row)
+    # U + V carries only from a narrow span below 2^18, so the target is
+    # stepped one half count at a time through fits that come near it
+    while len(found["high_round"]) < per_path:
+        c1 = int(rng.integers(900, 1100))
+        c0, c2 = c1 - int(rng.integers(40, 120)), c1 + int(rng.integers(40, 120))
+        fit = calrule.word_value(int(rng.integers(12, 16)), int(rng.integers(0, 1 << 20)))
+        entry = int(rng.integers(0, 32))
+        for halves in range(2 * c1 - 100, 2 * c1 + 100):
+            now = word_for_target(fit, halves, rng)
+            if now is not None and path_of(vector_row(c0, c1, c2, entry, fit, now)) == "high_round":
+                found["high_round"].append(vector_row(c0, c1, c2, entry, fit, now))
+                break
+    return [row for path in PATHS for row in found[path]]
+
+
+def test_vectors_reach_every_path_and_edge():
+    rows = calc_vectors(400) + path_vectors(8)
+    assert {path: sum(path_of(row) == path for row in rows) >= 8 for path in PATHS} \
+        == {path: True for path in PATHS}
+    edges = band_edge_vectors(16)
+    assert [row[9] for row in edges] == [1, 0] * 8
+    # the word range's ends, both ways
+    low, high = calrule.word_value(12, 0), calrule.word_value(24, 0)
+    assert calrule.target_halves(low, high) == 4096 and calrule.target_halves(high, low) == 1024
 
 
 def test_gaincalc_matches_rule(tmp_path):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("iverilog or vvp not on PATH")
-    rows = calc_vectors(400)
+    low, high = calrule.word_value(12, 0), calrule.word_value(24, 0)
+    ends = [vector_row(916, 1024, 1132, 16, low, high), vector_row(916, 1024, 1132, 16, high, low),
+            vector_row(600, 1024, 2000, 31, low, high), vector_row(900, 1024, 1100, 0, high, low)]
+    rows = calc_vectors(400) + path_vectors(8) + band_edge_vectors(16) + ends
     assert sum(row[8] for row in rows) > 5 and sum(row[7] for row in rows) > 20
     assert 50 < sum(row[9] for row in rows) < 350
     vectors = tmp_path / "vectors.txt"
     vectors.write_text("".join(" ".join(str(value) for value in row) + "\n" for row in rows))
     image = tmp_path / "gaincalc.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "tests" / "rtl" / "gaincalc_tb.sv"),
-                    str(ROOT / "rtl" / "ullfracn_gaincalc.sv"), str(ROOT / "rtl" / "ullfracn_multiplier.sv")],
-                   check=True, capture_output=True, text=True)
+                    str(ROOT / "rtl" / "ullfracn_gaincalc.sv")], check=True, capture_output=True, text=True)
     result = subprocess.run(["vvp", "-n", str(image), f"+vectors={vectors}"],
                             capture_output=True, text=True, timeout=120)
     last = re.search(r"(\d+) vectors, (\d+) passed, (\d+) failed", result.stdout)
     assert last is not None, result.stdout
-    assert (int(last[1]), int(last[2]), int(last[3])) == (400, 400, 0), result.stdout
+    assert (int(last[1]), int(last[2]), int(last[3])) == (len(rows), len(rows), 0), result.stdout
 
     # a garbled vector file must fail
     vectors.write_text("1 2 3\n")

@@ -65,7 +65,8 @@ def pump_status(c0, c1, c2, table_entry=TABLE_RESET):
     if calrule.calibration_fails(*counts):
         status["cal_fail"] = True
         return status
-    code, saturated, slope_bad = calrule.pump_code(*counts, int(table_entry), word_fit=1)
+    word = calrule.word_value(20, 0)                # the word at calibration, so T = 1024
+    code, saturated, slope_bad = calrule.pump_code(*counts, int(table_entry), word, word)
     if slope_bad:
         status["cal_fail"] = True
         return status
