@@ -213,6 +213,21 @@ module logic_tb;
 
   always @(sel) sel_moves++;
 
+  // mod as the divider sees it at each of its edges
+  bit  mod_watching = 1'b0;
+  int  mod_edges, mod_low, mod_unknown;
+  real mod_first_bad;
+
+  always @(posedge div_clk)
+    if (mod_watching) begin
+      mod_edges++;
+      if ($isunknown(mod) || mod < 5'd8) begin
+        if (mod_low + mod_unknown == 0) mod_first_bad = $realtime;
+        if ($isunknown(mod)) mod_unknown++;
+        else                 mod_low++;
+      end
+    end
+
   int     search_cycles = 0;
 
   always @(posedge ref_clk)
@@ -500,19 +515,47 @@ module logic_tb;
     return (real'(entry) + 16.0) * NOMINAL_S / s;
   endfunction
 
-  function automatic int clamp_code(input real quotient);
-    int code;
-    code = $rtoi(quotient + 0.5) - 16;
-    if (quotient + 0.5 < 0.0) code = -17;
-    if (code < 0)  code = 0;
-    if (code > 31) code = 31;
-    return code;
+  // The calibration rule as calrule.py and ullfracn_gaincalc take it, floor
+  // for floor, on counts and the top 15 bits of the words. A fit out of
+  // reach reads 31, as the unit gives it.
+  function automatic int rule_code(input int c0, input int c1, input int c2, input int entry,
+                                   input longint fit_top, input longint now_top);
+    longint halves, b2, a2, d2, span, bend, offset, den, divisor, product, dividend;
+    int     shift, right, scale;
+    halves = (2048 * now_top) / fit_top;
+    b2     = c2 - c0;
+    a2     = c2 + c0 - 2 * c1;
+    d2     = halves - 2 * c1;
+    if (b2 <= 0 || b2 >= 1024) return 31;
+    shift = 0;
+    while ((b2 << shift) < 512) shift++;
+    span   = b2 << shift;
+    bend   = a2 <<< shift;
+    offset = d2 <<< shift;
+    if (bend < -1024 || bend >= 1024 || offset < -2048 || offset >= 2048) return 31;
+    den = (span * span + 2 * bend * offset) >>> 7;
+    if (den <= 0) return 31;
+    divisor = den;
+    right   = 0;
+    while (divisor >= 2048) begin
+      divisor = divisor >>> 1;
+      right++;
+    end
+    product = (halves * (entry + 16)) >>> 1;
+    product = (product * 215) >>> 8;
+    product = (product * span) >>> 10;
+    scale   = 2 + shift - right;
+    product = (scale >= 0) ? product <<< scale : product >>> -scale;
+    dividend = product - 31 * divisor;
+    if (dividend < 0) return 0;
+    return (dividend >= 64 * divisor) ? 31 : int'(dividend / (2 * divisor));
   endfunction
 
-  function automatic bit near_half(input real quotient);
-    real fraction;
-    fraction = quotient - $floor(quotient);
-    return fraction > 0.499 && fraction < 0.501;
+  // the rule on the fit the sequencer holds, seen from the word in use
+  function automatic int logic_rule_code(input int entry);
+    return rule_code(int'(dut.u_sequencer.counts[0]), int'(dut.u_sequencer.counts[1]),
+                     int'(dut.u_sequencer.counts[2]), entry, longint'(dut.u_sequencer.word_fit),
+                     longint'({dut.word_n, dut.word_f[19:10]}));
   endfunction
 
   function automatic int table_entry(input int code);
@@ -609,7 +652,7 @@ module logic_tb;
   task automatic check_lock(input real ratio, input bit check_band);
     int  want, seen, entry, status, code;
     bit  close_call;
-    real c0, c1, c2, scale, quotient, target, slope, gain, volts, hz;
+    real c0, c1, c2, target, slope, gain, volts, hz;
 
     // a LOAD in band leaves locked set while the code is recomputed
     for (int i = 0; i < 1000 && int'(dut.u_sequencer.state) == STATE_RECALC; i++) @(posedge ref_clk);
@@ -625,17 +668,14 @@ module logic_tb;
             $sformatf("band %0d, the search rule gives %0d at N.F %0.5f", band, want, ratio));
     end
 
-    // counts of the fit, scaled to the present word after an in-band step
-    c0 = real'(dut.u_sequencer.counts[0]);
-    c1 = real'(dut.u_sequencer.counts[1]);
-    c2 = real'(dut.u_sequencer.counts[2]);
-    scale = word_ratio(int'(dut.u_sequencer.word_fit[24:20]), int'(dut.u_sequencer.word_fit[19:0]))
-          / word_ratio(int'(dut.word_n), int'(dut.word_f));
-    quotient = rule_quotient(c0 * scale, c1 * scale, c2 * scale, entry);
-    code     = clamp_code(quotient);
-    check(int'(pump) == code || near_half(quotient),
-          $sformatf("pump code %0d, the rule on counts %0.0f %0.0f %0.0f x %0.5f gives %0d",
-                    pump, c0, c1, c2, scale, code));
+    // counts of the fit, seen from the present word after an in-band step
+    c0   = real'(dut.u_sequencer.counts[0]);
+    c1   = real'(dut.u_sequencer.counts[1]);
+    c2   = real'(dut.u_sequencer.counts[2]);
+    code = logic_rule_code(entry);
+    check(int'(pump) == code,
+          $sformatf("pump code %0d, the rule on counts %0.0f %0.0f %0.0f at N.F %0.5f gives %0d",
+                    pump, c0, c1, c2, ratio, code));
 
     volts = lock_volts(band, ratio);
     slope = osc_slope(band, volts) / target * 1024.0;
@@ -714,7 +754,7 @@ module logic_tb;
   task automatic case_step_in_band();
     bit  ok, searched;
     int  band_before, code;
-    real c0, c1, c2, scale, quotient, ratio, stepped;
+    real ratio, stepped;
     begin_case("step_in_band");
     ratio = 20.0;
     power_on(0, ratio, CTRL_RUN, TABLE_FIT);
@@ -733,14 +773,10 @@ module logic_tb;
     check(!searched, "an in-band step started a band search");
     check(int'(band) == band_before, "band changed on an in-band step");
 
-    c0 = real'(dut.u_sequencer.counts[0]);
-    c1 = real'(dut.u_sequencer.counts[1]);
-    c2 = real'(dut.u_sequencer.counts[2]);
-    scale    = ratio / word_ratio($rtoi(stepped), $rtoi((stepped - $floor(stepped)) * 1048576.0 + 0.5));
-    quotient = rule_quotient(c0 * scale, c1 * scale, c2 * scale, table_entry(band));
-    code     = clamp_code(quotient);
-    check(int'(pump) == code || near_half(quotient),
-          $sformatf("pump code %0d after the step, the rule on the scaled fit gives %0d", pump, code));
+    code = logic_rule_code(table_entry(band));
+    check(int'(pump) == code,
+          $sformatf("pump code %0d after the step, the rule on the fit seen from the new word gives %0d",
+                    pump, code));
 
     #(5000.0);
     wait_locked(200.0, ok);
@@ -1006,6 +1042,76 @@ module logic_tb;
     end_case();
   endtask
 
+  // A short loss, just past the watchdog's limit, so that its flag is back
+  // low within a few reference cycles of the return.
+  task automatic case_lost_reference_status();
+    bit ok;
+    int status;
+    begin_case("lost_reference_status");
+    power_on(0, 20.0, CTRL_RUN, TABLE_FIT);
+    wait_locked(COLD_US, ok);
+    check(ok, "no lock before the reference stops");
+    read_reg(ADDR_STATUS, status);
+    check(status[9] == 1'b0, "lost reference set in STATUS before the reference stopped");
+    check(status[4] == 1'b1, "STATUS does not read locked before the reference stopped");
+
+    @(posedge ref_clk);
+    #(2.0);
+    ref_running = 1'b0;
+    #(400.0);
+    check(lost_lock === 1'b1 && locked === 1'b0, "the watchdog did not see a 400 ns loss");
+    next_rise   = $realtime + 3.1;
+    next_fall   = next_rise + REF_NS / 2.0;
+    ref_running = 1'b1;
+    wait (dut.ref_lost_div === 1'b0);
+    #(10.0 * REF_NS);
+
+    read_reg(ADDR_STATUS, status);
+    check(status[9] == 1'b1, "lost reference not set in STATUS after the reference returned");
+    write_reg(ADDR_STATUS, 1 << 9);
+    read_reg(ADDR_STATUS, status);
+    check(status[9] == 1'b0, "lost reference did not clear on a write of one");
+    wait_locked(COLD_US, ok);
+    check(ok, "no lock after the reference returned");
+    read_reg(ADDR_STATUS, status);
+    check(status[9] == 1'b0 && status[4] == 1'b1, $sformatf("STATUS %03h after relock", status));
+    end_case();
+  endtask
+
+  // From the top of the range to a word outside the band: the loop runs on
+  // the new word in the old band while the band test runs, so the divider
+  // sees its fastest intervals (R5-13, R5-14).
+  task automatic case_load_from_top();
+    bit ok, searched;
+    int band_before, searched_before;
+    begin_case("load_24_to_15.5");
+    mod_edges     = 0;
+    mod_low       = 0;
+    mod_unknown   = 0;
+    mod_watching  = 1'b1;
+    power_on(0, 24.0, CTRL_RUN, TABLE_FIT);
+    wait_locked(COLD_US, ok);
+    check(ok, "no lock at 24.0");
+    if (ok) check_lock(24.0, 1'b1);
+    band_before     = band;
+    searched_before = search_cycles;
+
+    write_word(15.5, CTRL_RUN);
+    wait_locked(COLD_US, ok);
+    searched = search_cycles != searched_before;
+    check(ok, "no lock after a LOAD of 15.5");
+    check(searched, "no band search after a LOAD of 15.5 from 24.0");
+    check(int'(band) != band_before, $sformatf("band %0d kept from 24.0 at 15.5", band));
+    if (ok) check_lock(15.5, 1'b1);
+    check(lost_lock === 1'b0, "lost_lock set by a LOAD out of band");
+    mod_watching = 1'b0;
+    check(mod_edges > 1000, $sformatf("mod watched at %0d divider edges", mod_edges));
+    check(mod_low == 0 && mod_unknown == 0,
+          $sformatf("mod under 8 at %0d and unknown at %0d of %0d divider edges, first at %0.3f us",
+                    mod_low, mod_unknown, mod_edges, mod_first_bad / 1000.0));
+    end_case();
+  endtask
+
   task automatic case_slow_slip();
     bit  ok, cleared;
     real target;
@@ -1080,6 +1186,8 @@ module logic_tb;
     if (wanted("pump_code_clamp"))      case_saturated();
     if (wanted("modes"))                case_modes();
     if (wanted("reference_loss"))       case_reference_loss();
+    if (wanted("lost_reference_status")) case_lost_reference_status();
+    if (wanted("load_24_to_15.5"))      case_load_from_top();
     if (wanted("slow_slip"))            case_slow_slip();
     for (int i = 0; i < 8; i++)
       if (wanted($sformatf("release_at_%0.1fns", -0.3 - 2.5 * i))) case_release_phase(-0.3 - 2.5 * i);
