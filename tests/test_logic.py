@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ullfracn import calrule, fits_sv, logic_bench
+from ullfracn import calaccuracy, calrule, fits_sv, logic_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -375,6 +375,24 @@ def test_in_band_edges():
         calrule.in_band(916, 1024, 5000, word, word)
     with pytest.raises(ValueError):
         calrule.word_value(24, 1)
+
+
+def test_exact_rule_known_answers():
+    word = calrule.word_value(20, 0)
+    # 216 counts over 0.7 V: pump + 16 = 32 x 307.2 x 0.35 / 108
+    assert float(calrule.exact_quotient(916, 1024, 1132, 16, word)) == pytest.approx(32 * 107.52 / 108)
+    assert calrule.exact_quotient(1100, 1024, 1000, 16, word) is None
+    # the logic's quotient U / 2V beside it
+    terms = calrule.fit_terms(916, 1024, 1132, 16, word)
+    assert terms["U"] / (2 * terms["V"]) == pytest.approx(32 * 107.52 / 108, abs=0.03)
+
+
+def test_accuracy_sweep_on_one_ring():
+    figures = calaccuracy.sweep(calaccuracy.ring_sets()[:1], word_step=0.5)
+    assert figures["cases"] > 1000 and figures["cal_cases"] > 500
+    assert figures["failed_fits"] == 0 and figures["slope_bad"] == 0
+    assert figures["code_step_max"] <= 1
+    assert 0 < figures["cal_error_steps"] < 0.05 and 0 < figures["load_error_steps"] < 0.1
 
 
 def vector_row(c0, c1, c2, entry, fit, now):
