@@ -34,7 +34,7 @@ module ullfracn_gaincalc (
   // brought under 2^11 by a shift that the product's exponent takes back,
   // 0.21 is 215/1024 (0.019% low), and the code is a five-step restoring
   // divide of U - 31 V by 2 V with U = 2 (pump + 16) V. calrule.py holds the
-  // same steps, floor for floor. About 150 cycles in all.
+  // same steps, floor for floor. At most about 120 cycles.
 
   localparam logic [3:0] IDLE        = 4'd0;
   localparam logic [3:0] WORD        = 4'd1;

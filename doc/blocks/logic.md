@@ -19,11 +19,10 @@ pulse. The table below lists the modules.
 | ullfracn_ctrl | all | top, output gating by the watchdog, falling-edge release flops |
 | ullfracn_regs | ref_clk | registers, pair check on LOAD, status flags |
 | ullfracn_handoff | div_clk | accepted word and mode into the divider domain at one divider edge |
-| ullfracn_sequencer | ref_clk | power-up, band search, gain calibration, release, relock |
-| ullfracn_gaincalc | ref_clk | pump code and band test from the stored fit, about 150 cycles |
-| ullfracn_multiplier | ref_clk | shift-and-add multiplier shared by the fit arithmetic |
+| ullfracn_sequencer | ref_clk | power-up, band search, gain calibration, release, relock, the count window |
+| ullfracn_gaincalc | ref_clk | pump code and band test from the stored fit, on one 18-bit accumulator, at most about 120 cycles |
 | ullfracn_counter | div_clk to ref_clk | Gray count of divider edges, read on ref_clk |
-| ullfracn_lockdet | ref_clk | lock windows and running edge difference |
+| ullfracn_lockdet | ref_clk | lock judgement on the sequencer's window, running edge difference |
 | ullfracn_watchdog | ref_clk to div_clk | reference loss seen from div_clk |
 | ullfracn_sync | any | two-flop synchronizer |
 | ullfracn_datapath | div_clk, ref_clk falling | MASH 1-1, phase accumulator, modulus, DWA |
@@ -73,8 +72,9 @@ Every register is 24 bits wide on the bus. Unused bits read 0. The map is given 
 | | | 1 | 0 | pump code clamped at 0 or 31, sticky |
 | | | 2 | 0 | cal_fail, sticky |
 | | | 3 | 0 | lost_lock, sticky |
-| | | 4 | 0 | locked, read only |
+| | | 4 | 0 | locked, read only, with the synchronised reference-lost flag |
 | | | 8:5 | 0 | sequencer state (Section 4), read only |
+| | | 9 | 0 | reference lost, sticky |
 | 0x6 | PUMP | 4:0 | 16 | pump code in use, read only |
 | 0x8 to 0xB | TABLE | 19:0 | 0x084210 | pump table entries 4k to 4k+3 at bits 4:0, 9:5, 14:10 and 19:15 |
 
@@ -115,17 +115,52 @@ a tie. If band 31 still counts 256 or less, band 31 is kept and calibration deci
 
 Gain calibration counts over 1024 reference cycles at presets 1, 2 and 3 after 128 cycles
 of settling at each, giving c0, c1 and c2 (clamped at 4095). cal_fail is set when 1024
-lies outside [c0, c2]. The pump code is
+lies outside [c0, c2]. The pump code follows the rule
 
-    b = (c2 - c0)/2,  a = (c2 + c0)/2 - c1,  x = (1024 - c1)/b,  s = (b + 2 a x)/0.35
-    pump = clamp(round(307.2 (T + 16) / s) - 16, 0, 31)
+    b = (c2 - c0)/2,  a = (c2 + c0)/2 - c1,  x = (T - c1)/b,  s = (b + 2 a x)/0.35
+    pump = clamp(round(307.2 (E + 16) T / (1024 s)) - 16, 0, 31)
 
-where T is the table entry of the band. ullfracn_gaincalc evaluates this as one exact
-integer quotient, rounded half up, with its eight products taken one after the other on a
-shared serial multiplier. The code therefore equals the real-valued rule, with a tie
-rounded up. python/ullfracn/calrule.py holds the same rule in exact fractions, for the
-model and the tests. A clamped code sets STATUS bit 1. A slope that is not positive at the
-target sets cal_fail. The counts and the word at calibration are kept as the fit.
+where E is the table entry of the band and T the target in counts of the fit, 1024 at
+calibration and 1024 times the word in use over the word at calibration after a LOAD.
+ullfracn_gaincalc takes the rule in the integer steps below, one after the other on one
+18-bit accumulator, and python/ullfracn/calrule.py holds the same steps, floor for floor,
+for the model and the tests. A full pass takes at most about 120 reference cycles.
+
+| Step | Arithmetic | Bound or floor |
+|---|---|---|
+| target | T2 = floor(2048 w_now / w_fit), a 13-step restoring divide on the words' top 15 bits | T2 = 2048 exactly at calibration, ratio held to 1e-4 |
+| fit | b2 = c2 - c0, a2 = c2 + c0 - 2 c1, d2 = T2 - 2 c1 | half counts in d2 |
+| reach | b2, a2 and d2 shifted left by e until b2 has 10 bits | b2 of 1 to 1023, a2 within 11 and d2 within 12 bits (two's complement), else slope_bad |
+| band test | in band when abs(49 d2 - 25 a2) <= 35 b2, by Horner's rule | exact |
+| denominator | den = floor((b2^2 + 2 a2 d2) / 2^7), then V = floor(den / 2^j) under 2^11 | den <= 0 sets slope_bad |
+| product | U = floor(floor(floor(T2 (E + 16) / 2) 215 / 2^8) b2 / 2^10) 2^(2 + e - j) | 0.21 taken as 215/1024, 0.019% low |
+| code | pump = floor((U - 31 V) / 2 V), a five-step restoring divide | U - 31 V < 0 gives 0, U - 31 V >= 64 V gives 31 |
+
+U is twice (pump + 16) times V, so the offset of 16 and the half of the rounding are
+carried in the dividend as 31 V, and the clamps at 0 and 31 are compares of their own
+ahead of the divide. Rounding is therefore half up. The unsigned steps stay under 2^18
+and the signed ones under 2^17. A clamped code sets STATUS bit 1.
+
+A fit beyond reach has a span of more than 1023 counts (Kvco/f above about 1.4/V), or a
+bend or target offset with more bits than its span. No monotone ring gives one at
+calibration, and a target in band never needs one. Such a fit reads as slope_bad, like a
+slope that is not positive at the target: cal_fail at calibration, band search after a
+LOAD. The counts and the top 15 bits of the word at calibration are kept as the fit.
+
+The table below compares the rule with the exact rational rule over the committed ring
+tables at tt, ss and ff and the logic bench's four stress sets on the tt table, at every
+word from 12.0 to 24.0 in steps of 0.05, every table entry, and every LOAD in band
+within 12% in steps of 1% (970,720 cases, `python -m ullfracn.calaccuracy`). The quotient
+is pump + 16 before rounding.
+
+| Figure | At calibration | After a LOAD in band |
+|---|---|---|
+| largest quotient error | 0.027 code steps (0.073% of gain) | 0.081 code steps (0.175% of gain) |
+| codes that differ from the exact rule's | 255 of 53,984 | 8,107 of 970,720 in all |
+
+Where a code differs, the exact quotient lies that near a half and the code is one step
+away, 2.1 to 6.25% of gain. The error after a LOAD comes mostly from T2, which is whole
+in half counts.
 
 After the fit, vctl is held at preset 2 for 512 cycles so that C1 returns near 0.85 V, and
 the loop is released on path A alone: clr_a falls on a falling ref_clk edge, clr_b stays
@@ -137,13 +172,12 @@ again in the same band. The first window after that release holds the loop's acq
 and is not judged. A second failure since the band was chosen restarts band search and
 sets lost_lock.
 
-A LOAD while the loop is closed runs the band test on the stored fit. The counts are
-scaled by the ratio of the word at calibration to the new word. The new target is in band
-when it lies between the fitted parabola at 0.6 V and at 1.1 V. If so, the pump code is
-recomputed from the scaled fit and the loop stays closed. If not, locked is cleared and
-band search restarts. The test and the new code take about 130 reference cycles (2.6 us),
-and the loop runs on with the old code meanwhile. A LOAD in any other running state
-restarts band search.
+A LOAD while the loop is closed runs the band test on the stored fit, seen from the new
+word. The new target is in band when it lies between the fitted parabola at 0.6 V and at
+1.1 V. If so, the pump code is recomputed and the loop stays closed. If not, locked is
+cleared and band search restarts. The test and the new code take at most about 120
+reference cycles (2.4 us), and the loop runs on with the old code meanwhile. A LOAD in any
+other running state restarts band search.
 
 A band search or calibration window times out when the divider gives no edge for 64
 reference cycles. That sets cal_fail, and the sequencer waits in FAIL with vctl held at
@@ -152,8 +186,11 @@ to band search, whose first window then times out.
 
 ## 5. Lock detector and watchdog
 
-The lock detector counts divider edges over windows of 1024 reference cycles. A window is
-good when its count is within 1023 to 1025, and locked is set after two good windows in a
+The lock detector counts divider edges over windows of 1024 reference cycles. The window
+is the sequencer's own: one 10-bit cycle counter and one start register serve band search
+(256 cycles), calibration (1024 cycles) and the lock detector, which never run together.
+Lock windows start at each release and follow one another while the loop is tracked.
+A window is good when its count is within 1023 to 1025, and locked is set after two good windows in a
 row. At that moment the difference of divider edges and reference cycles is stored. It is
 compared on every reference cycle, and a move of 2 from the stored value is a slip, which
 clears locked. A failed window clears locked as well.
@@ -173,6 +210,14 @@ steps of the Gray count, and the sequencer then starts again from band search. A
 toggle bit would not serve here, because the divider samples it at the reference rate
 right on its edge in lock, and at half the rate it aliases to a stopped clock.
 
+On ref_clk the flag is read only through its two-flop synchroniser. The synchronised
+flag sets the sticky STATUS bit 9, holds STATUS bit 4 (locked) low and sends the
+sequencer to NO_REF. Each of the 4 steps that clear the flag needs a reference edge, and
+the last is seen on div_clk four divider edges after its own reference edge, so the
+synchroniser samples the flag high at four reference edges or more after the reference
+returns, whatever the phase of the two clocks. The locked output keeps the flag's direct
+gating, because ref_clk is stopped while it acts.
+
 ## 6. Clock domain crossings
 
 Every signal that crosses between the clocks is listed below with the way it crosses.
@@ -183,7 +228,7 @@ the request toggle until its acknowledge returns.
 |---|---|---|---|
 | div_clk | ref_clk | divider edge count | 16-bit Gray count, two flops |
 | div_clk | ref_clk | hand-off acknowledge | toggle, two flops |
-| div_clk | ref_clk | reference lost | level, two flops |
+| div_clk | ref_clk | reference lost | level, two flops, to the sequencer and STATUS bits 4 and 9 |
 | div_clk | outputs | reference lost | level, gates locked, lost_lock, preset, clr_a, clr_b |
 | ref_clk | div_clk | hand-off request | toggle, two flops |
 | ref_clk | div_clk | word and mode | held, copied when the request arrives |
@@ -257,7 +302,8 @@ Every case prints its checks passed and failed. A locked loop is checked for the
 following: the band (after a band search the one that the search rule gives on the
 model's own 0.85 V counts, either neighbour where the two distances differ by under 2
 counts, and after a LOAD in band the one held before it), the pump code that the rule
-gives on the counts the logic took (scaled to the present word), the loop gain from the
+gives on the counts and words the logic holds, exactly (the testbench carries the integer
+rule of calrule.py), the loop gain from the
 model's local slope at the lock point within 0.85 to 1.2 of nominal unless the code is
 clamped, the lock point within 0.6 to 1.1 V, the mean oscillator frequency within 200
 ppm of the target over 20 us, both detectors released with no pulse wider than 3 ns, sel
@@ -279,13 +325,15 @@ The cases are listed below.
 | classical_mode | cold start at 17.77 with cancellation off, every cell on path A |
 | table_code | gain calibration off on the slow set, the code is the entry the band selects |
 | reference_loss | reference stopped for 3.6 us, held at preset 2, divider edges counted from the stop, relock after return |
+| lost_reference_status | STATUS bit 9 clear in lock, set after a 400 ns loss once the reference is back, cleared by a write of one, clear again after relock |
+| load_24_to_15.5 | locked at 24.0 in the search rule's band, a LOAD of 15.5 out of band relocks in a new band, lost_lock stays clear, mod at 8 or more and known at every divider edge of the case |
 | slow_slip | a 500 ppm error clears locked and restarts band search |
 | release_at | slip at 20.3, path A released with the divider edge 0.3 to 17.8 ns before the releasing edge, in 2.5 ns steps |
 
 The run of the logic bench (signoff sim signoff/ullfracn.toml logic --corner tt, 2026-12-22,
-with the sequencer's mend of doc/notes/logic-release-own-fits.md) printed the figures below.
-It gave 35 cases, 989 checks passed and none failed, and 0 unknown bits in the reset test,
-in 326 CPU seconds, 217 of them in ngspice.
+with the gain unit and shared window of Sections 4 and 5) printed the figures below. It gave
+37 cases, 1053 checks passed and none failed, and 0 unknown bits in the reset test, in 325
+CPU seconds, 205 of them in ngspice.
 
 | Figure | Value |
 |---|---|
@@ -299,10 +347,16 @@ in 326 CPU seconds, 217 of them in ngspice.
 
 ### 7.2 Fit arithmetic
 
-tests/rtl/gaincalc_tb.sv drives ullfracn_gaincalc with 400 seeded random vectors (counts,
-table entries and word pairs within 15% of each other, with flat, falling and clamped
-cases) and compares the code, the clamp flag, the slope flag and the band test with
-calrule.py. All 400 agree (pytest, tests/test_logic.py).
+tests/rtl/gaincalc_tb.sv drives ullfracn_gaincalc with 500 seeded vectors and compares
+the code, the clamp flag, the slope flag and the band test with calrule.py, bit for bit.
+The vectors are listed below, and all 500 agree (pytest, tests/test_logic.py).
+
+| Vectors | Count | What they reach |
+|---|---|---|
+| random fits | 400 | counts, table entries and word pairs within 15% of each other, with flat, falling and clamped cases |
+| unit paths | 80 | 8 for each way the unit ends: span out of reach, bend or offset out of reach, den <= 0, clamp high in the scaling, in U + V and in the divide's check, clamp low, unclamped 0, unclamped 31 and codes between |
+| band edges | 16 | abs(49 d2 - 25 a2) exactly 35 b2 (in band) and one more (out of band), on both sides |
+| range ends | 4 | words 12.0 and 24.0 as fit and as new word, T2 of 4096 and 1024 |
 
 ### 7.3 Reset test
 
@@ -315,9 +369,30 @@ bits on mod.
 
 ### 7.4 Lint and sign-off
 
-Verilator 5.046 with --lint-only -Wall on ullfracn_ctrl gives no warning. A generic Yosys
-synthesis (read_slang, synth -flatten, no cell library) gives 9714 cells, 1400 of them
-flip-flops. That is a size estimate only, and the OpenROAD flow gives the real figures.
+Verilator 5.046 with --lint-only -Wall on ullfracn_ctrl gives no warning.
+
+The logic was synthesised by Yosys 0.69 onto sky130_fd_sc_hd at tt (1.8 V, 25 C) before
+sizing, for the top and for each module as its own top, with the command below, LIB being
+the kit's sky130_fd_sc_hd__tt_025C_1v80.lib.
+
+    yosys -p "read_slang rtl/*.sv --top TOP; synth -top TOP; dfflibmap -liberty LIB;
+              abc -liberty LIB; stat -liberty LIB"
+
+The table gives the figures before the gain unit's rewrite (commit 184fd06) and after it.
+They are estimates before placement, and the OpenROAD flow gives the routed figures.
+
+| Module | Cells before | um2 before | Flops before | Cells after | um2 after | Flops after |
+|---|---|---|---|---|---|---|
+| ullfracn_ctrl | 9,526 | 89,080 | 1,557 | 3,474 | 35,695 | 696 |
+| ullfracn_gaincalc, with its multiplier before | 6,654 | 58,308 | 914 | 882 | 6,928 | 89 |
+| ullfracn_sequencer, gain unit included | 7,678 | 67,826 | 1,083 | 1,963 | 16,513 | 247 |
+| ullfracn_lockdet | 384 | 3,714 | 63 | 248 | 2,390 | 37 |
+| ullfracn_regs | 482 | 7,179 | 178 | 487 | 7,218 | 179 |
+| ullfracn_datapath | 547 | 5,450 | 89 | 547 | 5,450 | 89 |
+
+Of the gain unit's area, the 89 flip-flops take 2,225 um2. Its state register is kept
+binary (fsm_encoding none), because Yosys recodes it one-hot otherwise, which gave 12 more
+flip-flops and 377 um2 more in all.
 
 The sign-off bench `logic` (python/ullfracn/logic_bench.py) makes its fits, compiles and
 runs both Icarus benches, and prints the fit figures beside failures, cases, checks,
@@ -325,9 +400,9 @@ reset_unknown, ngspice_cpu_s and cpu_s. A simulation that fails or prints no val
 bench that does not compile or run, or a log whose case lines do not add up to its
 summary stops the bench with an error and prints no figure. The planted fault
 tests/faults/logic_band_first_past.patch keeps the first band past the target. On a
-patched copy of the logic, run in Icarus on the fits of the run above, the bench gave 20
-failed checks against the clean run's 3, among them bands one above the rule's and pump
-codes outside the stated span.
+patched copy of the logic, run in Icarus on the fits of the run above, the bench gave 17
+failed checks in 7 cases against the clean run's none, among them bands one above the
+rule's and pump codes outside the stated span.
 
 ## 8. Place and route
 
@@ -384,14 +459,13 @@ exceptions are listed below with their reasons.
 |---|---|---|---|
 | max delay 3.663 ns, clock latency ignored, no hold | ref_clk | first stage of the request and watchdog synchronisers | the clocks have no phase relation outside lock; the bound leaves the first flop most of a div_clk period to resolve, and the toggle and Gray codes accept the old or the new value |
 | max delay 3.663 ns, clock latency ignored, no hold | div_clk | first stage of the count, acknowledge and reference-lost synchronisers | as above |
-| max delay 3.663 ns, clock latency ignored, no hold | div_clk | reg_rdata[4] (STATUS locked) | locked is gated by the watchdog's flag without a synchroniser, a one-flop crossing in the RTL, bounded like a first stage |
+| max delay 3.663 ns, clock latency ignored, no hold | div_clk | reg_rdata[4] (STATUS locked) | written when STATUS read the watchdog's flag without a synchroniser; STATUS now reads the synchronised flag, and no div_clk path ends there |
 | false path | ref_clk | n_div, f_div, mode_div | the word and mode are held from the request toggle until the acknowledge returns |
 | max delay 10 ns, min delay 0 | div_clk | ref_clk falling edge | half-cycle path: in lock the divider edge sits on the rising reference edge, and the residue is captured half a period later; its hold is the next divider edge |
 | false path | div_clk | ref_clk outputs | the watchdog's flag drives locked, lost_lock, preset and the clears asynchronously while ref_clk is stopped |
 | false path | rst_n | div_clk | the release is asynchronous to div_clk and that domain has no reset synchroniser, so its release is not timed |
 
-Two checks are therefore not made by the flow: the release of rst_n in the div_clk domain,
-and the metastability of the STATUS locked bit, which is read on the bus.
+One check is therefore not made by the flow: the release of rst_n in the div_clk domain.
 
 ### 8.3 Results
 
@@ -426,7 +500,7 @@ That run took 5,930 CPU s, of which detailed routing took 4,456 s. Pin access al
 660 to 770 CPU s each time it ran, before global routing, before detailed routing and
 again after two antenna diodes were put in after routing (note "Detailed routing of the
 logic spent its passes on met1 shorts"). On top of the other benches' 14,000 CPU s this
-would take CI past its budget of 45 minutes on 8 cores. The gain fit's arithmetic
-(ullfracn_gaincalc) takes 66,400 of the 115,700 um2 of cells in a hierarchical synthesis
-of the same RTL (scratch run), so a smaller gain fit is the first lever on the flow's
-time.
+would take CI past its budget of 45 minutes on 8 cores. That run's gain fit, before the
+rewrite of Section 4, took 66,400 of the 115,700 um2 of cells in a hierarchical synthesis
+of the same RTL (scratch run). The rewritten unit takes 6,928 of 35,695 um2 before sizing
+(Section 7.4). The flow has not been run on the rewritten logic.
