@@ -93,6 +93,7 @@ module ullfracn_ctrl (
     .div_total (div_total)
   );
 
+  // the gain unit takes the word's top 15 bits
   ullfracn_sequencer u_sequencer (
     .ref_clk         (ref_clk),
     .rst_n           (rst_n),

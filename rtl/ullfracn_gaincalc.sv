@@ -323,7 +323,6 @@ module ullfracn_gaincalc (
           count <= '0;
           if (start) begin
             step      <= WORD;
-            held      <= '0;
             exponent  <= 5'sd2;
             saturated <= 1'b0;
             slope_bad <= 1'b0;
@@ -331,8 +330,9 @@ module ullfracn_gaincalc (
           end
         end
 
+        // 13 quotient bits, which push out whatever held had
         WORD: begin
-          held <= {held[15:0], !negative};
+          held <= {4'd0, held[11:0], !negative};
           if (last) next(SPAN);
         end
 
