@@ -333,7 +333,7 @@ The cases are listed below.
 The run of the logic bench (signoff sim signoff/ullfracn.toml logic --corner tt, 2026-12-22,
 with the gain unit and shared window of Sections 4 and 5) printed the figures below. It gave
 37 cases, 1053 checks passed and none failed, and 0 unknown bits in the reset test, in 325
-CPU seconds, 205 of them in ngspice.
+CPU seconds, 194 of them in ngspice.
 
 | Figure | Value |
 |---|---|
@@ -383,16 +383,16 @@ They are estimates before placement, and the OpenROAD flow gives the routed figu
 
 | Module | Cells before | um2 before | Flops before | Cells after | um2 after | Flops after |
 |---|---|---|---|---|---|---|
-| ullfracn_ctrl | 9,526 | 89,080 | 1,557 | 3,474 | 35,695 | 696 |
-| ullfracn_gaincalc, with its multiplier before | 6,654 | 58,308 | 914 | 882 | 6,928 | 89 |
-| ullfracn_sequencer, gain unit included | 7,678 | 67,826 | 1,083 | 1,963 | 16,513 | 247 |
+| ullfracn_ctrl | 9,526 | 89,080 | 1,557 | 3,432 | 35,562 | 696 |
+| ullfracn_gaincalc, with its multiplier before | 6,654 | 58,308 | 914 | 880 | 6,919 | 89 |
+| ullfracn_sequencer, gain unit included | 7,678 | 67,826 | 1,083 | 1,931 | 16,257 | 247 |
 | ullfracn_lockdet | 384 | 3,714 | 63 | 248 | 2,390 | 37 |
 | ullfracn_regs | 482 | 7,179 | 178 | 487 | 7,218 | 179 |
 | ullfracn_datapath | 547 | 5,450 | 89 | 547 | 5,450 | 89 |
 
 Of the gain unit's area, the 89 flip-flops take 2,225 um2. Its state register is kept
 binary (fsm_encoding none), because Yosys recodes it one-hot otherwise, which gave 12 more
-flip-flops and 377 um2 more in all.
+flip-flops and 368 um2 more in all.
 
 The sign-off bench `logic` (python/ullfracn/logic_bench.py) makes its fits, compiles and
 runs both Icarus benches, and prints the fit figures beside failures, cases, checks,
@@ -502,5 +502,5 @@ again after two antenna diodes were put in after routing (note "Detailed routing
 logic spent its passes on met1 shorts"). On top of the other benches' 14,000 CPU s this
 would take CI past its budget of 45 minutes on 8 cores. That run's gain fit, before the
 rewrite of Section 4, took 66,400 of the 115,700 um2 of cells in a hierarchical synthesis
-of the same RTL (scratch run). The rewritten unit takes 6,928 of 35,695 um2 before sizing
+of the same RTL (scratch run). The rewritten unit takes 6,919 of 35,562 um2 before sizing
 (Section 7.4). The flow has not been run on the rewritten logic.

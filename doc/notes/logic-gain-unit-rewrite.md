@@ -4,7 +4,7 @@ The gain calibration took 6,654 of the logic's 9,526 cells and 58,308 of its 89,
 before sizing (Yosys onto sky130_fd_sc_hd at tt, 914 flip-flops), for a 5-bit code from
 12-bit counts. It evaluated the rule as one exact quotient: a 68-bit divide, 60-bit
 products and a 55 by 26 shift-and-add multiplier. It is now one sequenced unit on an
-18-bit accumulator (882 cells, 6,928 um2, 89 flip-flops), whose rule calrule.py follows
+18-bit accumulator (880 cells, 6,919 um2, 89 flip-flops), whose rule calrule.py follows
 step for step (logic block page, Section 4). The lock detector's window was merged into
 the sequencer's at the same time.
 
