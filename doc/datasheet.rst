@@ -96,8 +96,9 @@ Address    Name      Bits    Reset     Function
 ..                   1       0         pump code clamped at 0 or 31, sticky
 ..                   2       0         cal_fail, sticky
 ..                   3       0         lost_lock, sticky
-..                   4       0         locked, read only
+..                   4       0         locked, read only, from synchronised flags
 ..                   8:5     0         sequencer state, read only
+..                   9       0         reference lost, sticky
 0x6        PUMP      4:0     16        pump code in use, read only
 0x8-0xB    TABLE     19:0    0x084210  pump table, four 5-bit entries a word, indexed by band[4:1]
 =========  ========  ======  ========  ==========================================================
@@ -112,7 +113,23 @@ pump code from counts over 1024 cycles at 0.5, 0.85 and 1.2 V, releases the
 loop on path A, shares the cells between the detectors once the first lock
 window passes, and declares lock after two windows of 1024 cycles within ±1
 count. A lost reference is seen by a watchdog on div_clk, which clears
-locked, sets lost_lock and holds vctl at 0.85 V.
+locked, sets lost_lock and holds vctl at 0.85 V, and sets the sticky STATUS
+bit 9 once the reference is back.
+
+The pump code is computed in integer steps: the word ratio from the words'
+top 15 bits in half counts, the fit's span normalised to 10 bits, a divisor
+of 11 bits, and the law's 0.21 taken as 215/1024. Against the exact rational
+rule, the unrounded pump + 16 lies within 0.027 code steps (0.073% of gain)
+at calibration and within 0.081 code steps (0.175% of gain) after an
+in-band LOAD. The code equals the exact rule's in 53,729 of 53,984
+calibrations and in 99.2% of all 970,720 cases, and where it differs it is
+one step away (2.1 to 6.25% of gain), only where the exact quotient lies
+within 0.081 steps of a half. The cases cover the committed ring tables at
+tt, ss and ff and the logic bench's four stress sets, every word from 12.0
+to 24.0 in steps of 0.05, every table entry and every in-band LOAD within
+12% in 1% steps (`python -m ullfracn.calaccuracy`, run from the RTL's
+integer rule in calrule.py). The logic matches that rule bit for bit on the
+500 vectors of its testbench.
 
 4. Operating conditions
 =======================

@@ -414,7 +414,8 @@ once more by a reviewer of its own (R4-7 to R4-11).
      - rows or make targets for the block benches; the model split by its
        equations; a sticky lost-reference bit in STATUS
      - configuration, model files, logic bench case
-     - no; listed as block_bench_rows, model_split and status_lost_reference
+     - the sticky lost-reference bit: yes (STATUS bit 9, logic bench case
+       lost_reference_status); block_bench_rows and model_split still listed
 
 
 5. Findings after the drawn pump in the loop
@@ -422,9 +423,9 @@ once more by a reviewer of its own (R4-7 to R4-11).
 
 A fresh clone's CI was run again and the benches, the model and the logic
 bench were read for results shared between runs and for checks that cannot
-fail. The rows below are those whose fixes are built. The rest of this
-review (R5-4 to R5-15 and R5-17) stays on signoff/pending under the parts
-that carry it.
+fail, and the logic's flow for its area and its constraints. The rows below
+are those whose fixes are built. The rest of this review (R5-7 to R5-12,
+R5-15 and R5-17) stays on signoff/pending under the parts that carry it.
 
 .. list-table:: Findings after the drawn pump in the loop
    :header-rows: 1
@@ -466,6 +467,61 @@ that carry it.
        band pair, a gain check for the clamp, $isunknown on every output at
        each edge, and the reset test through enable and a LOAD
      - logic bench; a planted table-indexing slip run once outside CI
+     - yes
+   * - R5-4
+     - the gain calibration with its multiplier took 58,713 of 89,662 um2
+       of the logic before sizing (a 68-bit divide, 60-bit products every
+       cycle, a 55 by 26 multiplier), and its flow 5,930 CPU s
+     - serious
+     - one sequenced unit on an 18-bit accumulator, the target from a
+       13-step restoring divide of the words' top 15 bits and the code from
+       a 5-step divide with the offset of 16 in the dividend and clamps of
+       their own; one count window shared by the sequencer and the lock
+       detector; calrule.py follows it floor for floor
+     - gaincalc_tb bit-exact on 500 vectors, the logic bench, the flow
+       bench's cell area in CI
+     - yes
+   * - R5-5
+     - div_clk was timed at 3.663 ns (2.183 GHz over 8), a rate no state
+       reaches, the datapath missed it by 12.58 ns, and mod was bounded only
+       by 20% of that period
+     - serious
+     - the datapath pipelined in 5-bit parts with one LATENCY (10 edges)
+       matched in the RTL, datapath_ref.py, the model's divider and the loop
+       bench, which run it for LATENCY edges before their locked start; mod
+       bounded by the divider's contract at each library corner; antenna
+       repair after global routing, so detailed routing runs once
+     - flow rows in CI at the slow and fast corners, datapath testbench
+     - yes
+   * - R5-6
+     - STATUS read the unsynchronised lost-reference flag, the held word had
+       an unbounded false path, the half-cycle path ignored the divider's
+       wander and checked a 0 ns minimum, and the synchroniser bounds
+       followed the div_clk period
+     - moderate
+     - STATUS from synchronised flags, with a sticky lost-reference bit; 10
+       ns on the held word with a hold false path; the half-cycle path at
+       10 ns less 3.3 ns of wander, with its hold margin stated; 2.0 ns on
+       each first stage as a number of its own; the reset release on
+       div_clk left untimed because pd stops the ring from reset until
+       enable
+     - the flow's STA in CI; logic bench case lost_reference_status
+     - yes
+   * - R5-13
+     - a 15 ns div_clk would miss in-band LOADs, calibration windows and
+       long UP pulses, which reach 14.0 to 14.8 ns
+     - serious
+     - the whole div_clk domain at 4.8 ns, the ring's top at ff (about
+       2.29 GHz) over 11, with no state exempt
+     - flow rows at the slow and fast corners
+     - yes
+   * - R5-14
+     - a mod flop that samples its D mid-change could hold a modulus under 8
+     - serious
+     - carry, N and mode registered ahead of the 5-bit add and clamp, and
+       one gate after the mod register holds bit 3 high while bit 4 is low
+     - flow rows; logic bench case load_24_to_15.5, mod watched at every
+       divider edge
      - yes
    * - R5-16
      - stress cases on tt fits would drop the bias presets' corner effect
