@@ -6,6 +6,7 @@ PYTHON  ?= python3
 PYTHON_EXE ?= $(PYTHON)
 export PYTHONPATH := $(CURDIR)/python
 export PDK_ROOT   ?= /opt/pdk
+export FLOW_HOME  ?= /opt/orfs/flow
 BUILD   := build
 JOBS    ?= 4
 NF      ?=
@@ -60,12 +61,12 @@ logic: setup
 	signoff sim signoff/ullfracn.toml logic --corner tt
 
 # the logic placed and routed by ORFS at its slow and fast corners, and its
-# figures; outside the sign-off configuration, whose CI budget it would break
+# figures, in build/flow_bench
 flow: setup
 	$(PYTHON) -m ullfracn.flow_bench
 
 flow-clean:
-	rm -rf $(BUILD)/flow $(BUILD)/flow_bench
+	rm -rf $(BUILD)/flow_bench
 
 # one sixteenth word in the model and the settling run, about 20 minutes
 spur-compare: setup netlists model extracted
