@@ -409,33 +409,36 @@ rule's and pump codes outside the stated span.
 ### 8.1 Flow
 
 ullfracn_ctrl is placed and routed by the stock OpenROAD-flow-scripts in $FLOW_HOME on
-sky130hd. flow/run.sh calls the flow's make with flow/config.mk and keeps every product in
-build/flow. The flow's `make lvs` is not used. The settings that differ from the platform's
-defaults are listed below.
+sky130hd. flow/run.sh calls the flow's make with flow/config.mk, and the flow bench gives
+it a work folder inside its own run folder. The flow's `make lvs` is not used. The settings
+that differ from the platform's defaults are listed below.
 
 | Setting | Value | Why |
 |---|---|---|
 | SYNTH_HDL_FRONTEND | slang | SystemVerilog sources |
-| ADDER_MAP_FILE | empty | the platform's ripple adders miss ref_clk (note "The kit's adder map left the gain fit too slow for ref_clk") |
-| ABC_CLOCK_PERIOD_IN_PS | 3663 | ABC maps for div_clk, the faster clock |
-| SYNTH_KEEP_MODULES | mash11, phase_accumulator, modulus_encoder, ullfracn_counter | mapped on their own, so ABC keeps their prefix adders (note "The div_clk domain cannot run at 273 MHz at the slow corner") |
+| ADDER_MAP_FILE | empty | the platform's ripple adders missed ref_clk before the gain unit was rewritten (note "The kit's adder map left the gain fit too slow for ref_clk") |
+| ABC_AREA | 1 | the pipelined datapath's adders are 5 bits wide, and the speed script cost about 2,400 um2 of cells |
+| ABC_CLOCK_PERIOD_IN_PS | 4800 | div_clk, the faster clock |
+| SYNTH_KEEP_MODULES | mash11, phase_accumulator, modulus_encoder, ullfracn_counter | mapped on their own, so that their adders keep their depth (note "The div_clk domain cannot run at 273 MHz at the slow corner") |
 | DONT_USE_CELLS | the platform's list and maj3_1, maj3_2, maj3_4 | ABC chains majority gates along carries, 0.9 ns a bit at the slow corner |
 | FASTROUTE_TCL | flow/fastroute.tcl, met1 0.6, met2 0.4, others 0.2 | with 0.2 on met1, global routing left half the wire on met1 and detailed routing met thousands of met1 shorts a pass |
+| MAX_REPAIR_ANTENNAS_ITER_GRT, POST_GLOBAL_ROUTE_TCL | empty, flow/antenna.tcl | the stock repair after global routing is replaced by one with a ratio margin of 50%, so that detailed routing and its pin access run once; the repair after detailed routing stays as a safety net |
 | CORNERS | slow fast | both corners repaired and reported |
-| SLOW_LIB_FILES | sky130_fd_sc_hd__ss_100C_1v60.lib | below the specification's 1.71 V, the nearest slow view |
+| SLOW_LIB_FILES | sky130_fd_sc_hd__ss_100C_1v60.lib | the kit's slowest view at 1.6 V, characterised at 100 °C against the specification's 125 °C, which no view of the kit reaches |
 | FAST_LIB_FILES | sky130_fd_sc_hd__ff_n40C_1v95.lib | above the specification's 1.89 V, the nearest fast view |
 | HOLD_SLACK_MARGIN | 0.05 ns | hold repair margin |
-| CORE_UTILIZATION, PLACE_DENSITY | 40%, 0.60 | |
+| CORE_UTILIZATION, PLACE_DENSITY | 45%, 0.62 | |
 | NUM_CORES | 4 | |
+| SKIP_REPORT_METRICS | 1 | the bench reads only the corner report and the route step |
 | POST_FINAL_REPORT_TCL | flow/corners.tcl | per-corner slack, cell area and power at 50 MHz |
 
 The constraints in flow/constraint.sdc derate every delay by 5% (0.95 early, 1.05 late).
 After the stock final report, with the parasitics that OpenRCX extracted from the routed
 layout (6_final.spef), flow/corners.tcl writes reports/.../6_corners.rpt. It holds the worst
-setup and hold slack of each corner, the area of the standard cells without fill and tap
-cells, and the power of each corner with both clocks at 50 MHz. The power uses OpenSTA's
-propagation of an input activity of 0.1 of the clock rate, and the clocks toggle every
-cycle.
+setup and hold slack of each corner, each with its own bound on mod, the area of the
+standard cells without fill, tap and antenna cells, and the power of each corner with both
+clocks at 50 MHz. The power uses OpenSTA's propagation of an input activity of 0.1 of the
+clock rate, and the clocks toggle every cycle.
 
 ### 8.2 Constraints
 
@@ -444,28 +447,36 @@ The clocks are given below.
 | Clock | Period | Source |
 |---|---|---|
 | ref_clk | 20.0 ns | 50 MHz reference |
-| div_clk | 3.663 ns | 2.183 GHz, the ring's top at the fast corner, over 8, the divider's smallest built modulus |
+| div_clk | 4.8 ns | about 2.29 GHz, the ring's top at ff in band 31 at the top preset, over 11, the smallest modulus the logic gives |
 
-The logic never gives the divider a modulus under 11 for a word the registers accept, but
-the divider is built down to 8, and the clock is timed at that limit.
+Every state of the logic is timed at that period. Calibration windows, in-band LOADs and
+long UP pulses after a slip run the divider faster than lock does, down to about 14.5 ns
+at ss, so no state is exempt.
 
-The register bus inputs and rst_n carry an input delay of 4 ns on ref_clk, and the outputs
-an output delay of 20% of their clock's period: sel[15:0] on the falling edge of ref_clk,
-mod[4:0] on div_clk and the others on the rising edge of ref_clk. clr_a and clr_b leave the
-falling-edge flops and are timed against the next rising edge, the stricter choice. The
-exceptions are listed below with their reasons.
+The register bus inputs and rst_n carry an input delay of 4 ns on ref_clk, and the ref_clk
+outputs an output delay of 4 ns: sel[15:0] on the falling edge and the others on the rising
+edge. clr_a and clr_b leave the falling-edge flops and are timed against the next rising
+edge, the stricter choice.
+
+mod must settle within the divider's contract, 4 ring periods less 0.65 ns after the edge
+at the div_clk pin, with the logic's clock insertion counted (divider block page, Section 3.1). Each
+library corner is paired with the ring's top at the same process corner: 1.33 GHz at ss
+gives 2.36 ns, and 2.29 GHz at ff gives 1.10 ns (flow/modulus.tcl). The flow repairs to
+the slow bound, and corners.tcl times each corner with its own.
+
+The exceptions are listed below with their reasons.
 
 | Exception | From | To | Reason |
 |---|---|---|---|
-| max delay 3.663 ns, clock latency ignored, no hold | ref_clk | first stage of the request and watchdog synchronisers | the clocks have no phase relation outside lock; the bound leaves the first flop most of a div_clk period to resolve, and the toggle and Gray codes accept the old or the new value |
-| max delay 3.663 ns, clock latency ignored, no hold | div_clk | first stage of the count, acknowledge and reference-lost synchronisers | as above |
-| max delay 3.663 ns, clock latency ignored, no hold | div_clk | reg_rdata[4] (STATUS locked) | written when STATUS read the watchdog's flag without a synchroniser; STATUS now reads the synchronised flag, and no div_clk path ends there |
-| false path | ref_clk | n_div, f_div, mode_div | the word and mode are held from the request toggle until the acknowledge returns |
-| max delay 10 ns, min delay 0 | div_clk | ref_clk falling edge | half-cycle path: in lock the divider edge sits on the rising reference edge, and the residue is captured half a period later; its hold is the next divider edge |
-| false path | div_clk | ref_clk outputs | the watchdog's flag drives locked, lost_lock, preset and the clears asynchronously while ref_clk is stopped |
-| false path | rst_n | div_clk | the release is asynchronous to div_clk and that domain has no reset synchroniser, so its release is not timed |
+| max delay 2.0 ns, clock latency ignored, no hold | ref_clk | first stage of the request and watchdog synchronisers | the clocks have no phase relation outside lock; the bound leaves the first flop 2.8 ns of a div_clk period to resolve, and the toggle and Gray codes accept the old or the new value; it is a number of its own, so a change of period cannot loosen it |
+| max delay 2.0 ns, clock latency ignored, no hold | div_clk | first stage of the count, acknowledge and reference-lost synchronisers | as above |
+| max delay 10 ns, no hold | ref_clk | n_div, f_div, mode_div | the word and mode are still from the request toggle until the acknowledge returns, and the load follows the toggle by three divider periods, 14.4 ns at the top rate |
+| max delay 6.7 ns, no hold | div_clk | ref_clk falling edge | half-cycle path: in lock the divider edge sits within two oscillator periods (3.3 ns at 0.6 GHz) of the rising reference edge, and the residue is captured 10 ns after it; the next divider edge comes 6.7 ns or more after the capture |
+| false path | div_clk | ref_clk outputs | the watchdog's flag drives locked, lost_lock, preset and the clears directly while ref_clk is stopped |
+| false path | rst_n | div_clk | pd is high from reset until CTRL.enable is written and stops the ring, so div_clk has no edge when rst_n is released |
 
-One check is therefore not made by the flow: the release of rst_n in the div_clk domain.
+STATUS reads only flags that have passed a synchroniser, so no exception ends at the read
+register.
 
 ### 8.3 Results
 
