@@ -219,6 +219,7 @@ and checks that the rest are on PATH.
 | Magic and Netgen, run by `signoff` | DRC, LVS and extraction of the drawn pump |
 | Icarus Verilog 13 | the datapath and logic benches, the reset test, and the logic co-simulated in the loop |
 | OpenVAF | the Verilog-A oscillator of the behavioural loop |
+| OpenROAD-flow-scripts in `$FLOW_HOME` (default /opt/orfs/flow), with OpenROAD and Yosys with read_slang | the logic from RTL to routed layout at the slow and fast library corners, in the flow bench |
 | Verilator, through ngspice's vlnggen, and g++ | the behavioural divider of the loop bench's settling run, the model's divider and datapath, and the logic's lint |
 | Python 3 with numpy, scipy, matplotlib, pytest | measurements, plots and tests |
 | KLayout's Python module (klayout 0.30) | the pump's layout script, its picture and the layout test; `make layout` runs it in `$PYTHON_EXE`, by default the Python of the tests |
@@ -232,6 +233,7 @@ and checks that the rest are on PATH.
 | model/ | Verilog-A oscillator, co-simulation wrappers, verilated divider and datapath, behavioural detectors and pump |
 | benches/ | ngspice decks, one bench a file |
 | layout/ | the klayout.db script of the drawn pump |
+| flow/ | the logic's OpenROAD-flow-scripts configuration, its constraints and its corner report |
 | python/ullfracn/ | measurements, bench scripts and plots |
 | tests/ | pytest, the Icarus benches of the datapath and the logic, cases, and the planted faults |
 | signoff/ | `ullfracn.toml` (the PLL) and `pump.toml` (the drawn pump), their locked limits and `pending` |
