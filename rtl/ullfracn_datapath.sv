@@ -17,18 +17,42 @@ module ullfracn_datapath #(
   output logic [15:0] sel
 );
 
-  // used for the first divider interval after reset only
+  // The first LATENCY intervals after reset are MOD_RESET with a zero
+  // residue, while the word works its way down the pipeline. The chip runs
+  // the datapath for thousands of edges before the loop is released, and the
+  // model and the loop bench run it for LATENCY edges with the detectors held
+  // clear, so no locked edge sees the fill.
   localparam logic [4:0] MOD_RESET = 5'd16;
+
+  // pipeline depth in divider edges, from the word at the input to the mod
+  // that carries it
+  localparam int MASH_PART    = 5;
+  localparam int MASH_LATENCY = (21 + MASH_PART - 1) / MASH_PART + 3;
+  localparam int LATENCY      = MASH_LATENCY + 2;
 
   logic               dither_bit;
   logic [20:0]        mash_in;
   logic signed [2:0]  mash_out;
   logic signed [5:0]  fine_step;
+  logic signed [2:0]  step_carry;
   logic signed [2:0]  phase_carry;
-  logic signed [2:0]  carry;
   logic [3:0]         phase_residue;
   logic [3:0]         residue;
   logic [4:0]         mod_next;
+
+  // word parts that act after the MASH
+  logic [MASH_LATENCY-1:0][3:0] f_high_line;
+  logic [LATENCY-2:0][4:0]      n_line;
+  logic [LATENCY-3:0]           cancel_line;
+  logic                         cancel_carry;
+
+  // registers ahead of the modulus and the residue
+  logic signed [2:0]  carry_mod;
+  logic [4:0]         n_mod;
+  logic               cancel_mod;
+  logic               cancel_residue;
+  logic [3:0]         residue_mod;
+  logic [4:0]         mod_q;
 
   // ==========================================================================
   // Modulator
@@ -46,7 +70,7 @@ module ullfracn_datapath #(
   assign mash_in = cancel ? {f_frac[15:0], dither & dither_bit, 4'b0000}
                           : {f_frac, dither & dither_bit};
 
-  mash11 #(.WIDTH(21)) u_mash (
+  mash11 #(.WIDTH(21), .PART(MASH_PART)) u_mash (
     .clk   (div_clk),
     .rst_n (rst_n),
     .x     (mash_in),
@@ -54,49 +78,111 @@ module ullfracn_datapath #(
   );
 
   // ==========================================================================
-  // Phase accumulator and modulus
+  // Word delayed with the MASH
   // ==========================================================================
 
-  assign fine_step = $signed({2'b00, f_frac[19:16]}) + 6'(mash_out);
+  always_ff @(posedge div_clk or negedge rst_n)
+    if (!rst_n) begin
+      f_high_line <= '0;
+      n_line      <= {(LATENCY-1){MOD_RESET}};
+      cancel_line <= '0;
+    end else begin
+      f_high_line <= {f_high_line[MASH_LATENCY-2:0], f_frac[19:16]};
+      n_line      <= {n_line[LATENCY-3:0], n_int};
+      cancel_line <= {cancel_line[LATENCY-4:0], cancel};
+    end
+
+  // mode of the step that the phase accumulator takes next
+  always_ff @(posedge div_clk or negedge rst_n)
+    if (!rst_n) cancel_carry <= 1'b0;
+    else        cancel_carry <= cancel_line[LATENCY-3];
+
+  // ==========================================================================
+  // Fine step and phase accumulator
+  // ==========================================================================
+
+  always_ff @(posedge div_clk or negedge rst_n)
+    if (!rst_n) begin
+      fine_step  <= '0;
+      step_carry <= '0;
+    end else begin
+      fine_step  <= $signed({2'b00, f_high_line[MASH_LATENCY-1]}) + 6'(mash_out);
+      step_carry <= mash_out;
+    end
 
   phase_accumulator u_phase (
     .clk     (div_clk),
     .rst_n   (rst_n),
-    .enable  (cancel),
+    .enable  (cancel_carry),
     .step    (fine_step),
     .carry   (phase_carry),
     .residue (phase_residue)
   );
 
-  assign carry = cancel ? phase_carry : mash_out;
+  // ==========================================================================
+  // Modulus
+  // ==========================================================================
+
+  // carry, N and mode registered, so that mod's fan-in is the encoder alone
+  always_ff @(posedge div_clk or negedge rst_n)
+    if (!rst_n) begin
+      carry_mod  <= '0;
+      n_mod      <= MOD_RESET;
+      cancel_mod <= 1'b0;
+    end else begin
+      carry_mod  <= cancel_carry ? phase_carry : step_carry;
+      n_mod      <= n_line[LATENCY-2];
+      cancel_mod <= cancel_carry;
+    end
 
   modulus_encoder u_encoder (
-    .n_int    (n_int),
-    .carry    (carry),
+    .n_int    (n_mod),
+    .carry    (carry_mod),
     .mod_word (mod_next)
   );
 
   always_ff @(posedge div_clk or negedge rst_n)
-    if (!rst_n) mod <= MOD_RESET;
-    else        mod <= mod_next;
+    if (!rst_n) begin
+      mod_q          <= MOD_RESET;
+      residue_mod    <= '0;
+      cancel_residue <= 1'b0;
+    end else begin
+      mod_q          <= mod_next;
+      residue_mod    <= phase_residue;
+      cancel_residue <= cancel_mod;
+    end
+
+  // A mod flop that samples its D mid-change can hold any code, so bit 3 is
+  // forced high while bit 4 is low and the divider never sees a modulus under 8.
+  assign mod = {mod_q[4], mod_q[3] | ~mod_q[4], mod_q[2:0]};
 
   // ==========================================================================
   // Residue alignment
   // ==========================================================================
 
   // A divider that applies mod one cycle late also moves its edge one cycle
-  // late, so the residue is held back by the same cycle.
+  // late, so the residue and its mode are held back by the same cycle.
+  logic cancel_select;
+
   generate
     if (MOD_LATENCY == 0) begin : g_residue_direct
-      assign residue = phase_residue;
+      assign residue       = residue_mod;
+      assign cancel_select = cancel_residue;
     end else begin : g_residue_delayed
       logic [3:0] residue_delayed;
+      logic       cancel_delayed;
 
       always_ff @(posedge div_clk or negedge rst_n)
-        if (!rst_n) residue_delayed <= 4'd0;
-        else        residue_delayed <= phase_residue;
+        if (!rst_n) begin
+          residue_delayed <= 4'd0;
+          cancel_delayed  <= 1'b0;
+        end else begin
+          residue_delayed <= residue_mod;
+          cancel_delayed  <= cancel_residue;
+        end
 
-      assign residue = residue_delayed;
+      assign residue       = residue_delayed;
+      assign cancel_select = cancel_delayed;
     end
   endgenerate
 
@@ -107,7 +193,7 @@ module ullfracn_datapath #(
   dwa u_dwa (
     .ref_clk (ref_clk),
     .rst_n   (rst_n),
-    .enable  (cancel),
+    .enable  (cancel_select),
     .rotate  (dwa),
     .residue (residue),
     .sel     (sel)

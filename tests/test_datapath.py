@@ -102,12 +102,14 @@ def test_dwa_rotation_uses_cells_evenly():
 def test_mean_modulus_equals_ratio(ratio, cancel):
     # The mean over K cycles is off by the phase left at the end over K, up to
     # 1/K, so 1e-4 needs more than 10000 cycles.
+    # The first LATENCY intervals are MOD_RESET while the pipeline fills.
     n_int, f_frac = ref.word_from_ratio(ratio)
-    trace = ref.run(n_int, f_frac, cancel=cancel, cycles=16384)
-    assert abs(trace.mod.mean() - ref.word_ratio(n_int, f_frac)) < 1e-4
+    trace = ref.run(n_int, f_frac, cancel=cancel, cycles=16384 + ref.LATENCY)
+    assert (trace.mod[:ref.LATENCY] == ref.MOD_RESET).all()
+    assert abs(trace.mod[ref.LATENCY:].mean() - ref.word_ratio(n_int, f_frac)) < 1e-4
 
-    short = ref.run(n_int, f_frac, cancel=cancel, cycles=4096)
-    assert abs(short.mod.mean() - ref.word_ratio(n_int, f_frac)) < 1.0 / 4096
+    short = ref.run(n_int, f_frac, cancel=cancel, cycles=4096 + ref.LATENCY)
+    assert abs(short.mod[ref.LATENCY:].mean() - ref.word_ratio(n_int, f_frac)) < 1.0 / 4096
 
 
 @pytest.mark.parametrize("latency", [0, 1])
@@ -119,6 +121,7 @@ def test_lead_matches_residue(ratio, cancel, latency):
     error = ref.check_alignment(trace)
     assert trace.mod.min() >= 11 and trace.mod.max() <= 26
     assert trace.carry.min() >= -1 and trace.carry.max() <= 2
+    assert not trace.residue[:ref.LATENCY + latency + 1].any()
     if cancel and ratio == 23.99:
         assert trace.residue.min() == 0 and trace.residue.max() == 15
         assert np.abs(error).max() > 0.05
@@ -141,6 +144,16 @@ def test_alignment_check_catches_wrong_sign_and_edge():
     late.residue = np.roll(late.residue, -1)
     with pytest.raises(AssertionError):
         ref.check_alignment(late)
+
+
+def test_locked_start_follows_the_fill():
+    start = ref.locked_start(*ref.word_from_ratio(23.99))
+    assert start["edges"] == ref.LATENCY
+    assert start["periods"] == ref.LATENCY * ref.MOD_RESET
+    assert start["before"] == start["periods"] - ref.MOD_RESET
+    assert start["lead"] == 0.0
+    late = ref.locked_start(*ref.word_from_ratio(12.01), mod_latency=1)
+    assert late["edges"] == ref.LATENCY + 1 and late["periods"] == late["edges"] * ref.MOD_RESET
 
 
 def test_carry_range_is_seen():
@@ -222,6 +235,8 @@ def test_bench_matches_reference(bench, case, latency):
 
     assert failed == 0, report
     assert passed >= 2 * cycles, report
+    latency = re.search(r"latency: (\d+)", report)
+    assert latency and int(latency[1]) == ref.LATENCY, report
     expected = ref.carry_histogram(trace)
     seen = dict(zip((-1, 0, 1, 2), (int(v) for v in histogram.groups())))
     assert seen == expected, report

@@ -22,6 +22,7 @@ N_MAX       = 24
 CELLS       = 16
 FINE_STEPS  = 16
 REF_HZ      = 50e6
+LATENCY     = 10       # divider edges from the word at the input to its mod
 
 
 # ----------------------------------------------------------------------------
@@ -165,8 +166,8 @@ def run(n_int, f_frac, cancel=True, dither=True, dwa=True, cycles=1024, mod_late
     check_word(n_int, f_frac)
     if mod_latency not in (0, 1):
         raise ValueError(f"MOD_LATENCY {mod_latency} is neither 0 nor 1")
-    if cycles < 4:
-        raise ValueError("at least 4 cycles")
+    if cycles < LATENCY + 4:
+        raise ValueError(f"at least {LATENCY + 4} cycles")
 
     dither_bit = lfsr_bits(cycles) * int(bool(dither))
     y, _ = mash11(mash_input(f_frac, dither_bit, cancel))
@@ -176,7 +177,13 @@ def run(n_int, f_frac, cancel=True, dither=True, dwa=True, cycles=1024, mod_late
         carry, after = phase_accumulate((f_frac >> 16) + y)
     else:
         carry, after = y.copy(), np.zeros(cycles, dtype=np.int64)
+
+    # The pipeline gives the same sequence LATENCY edges later, after
+    # LATENCY intervals of MOD_RESET with a zero residue.
+    y, carry, after = (np.concatenate([np.zeros(LATENCY, dtype=np.int64), v[:-LATENCY]])
+                       for v in (y, carry, after))
     mod = encode_modulus(n_int, carry)
+    mod[:LATENCY] = MOD_RESET
 
     # residue and interval of each edge, shifted by the divider latency
     lag = 1 + mod_latency
@@ -189,8 +196,8 @@ def run(n_int, f_frac, cancel=True, dither=True, dwa=True, cycles=1024, mod_late
     else:
         sel, pointer = np.zeros(cycles, dtype=np.int64), np.zeros(cycles, dtype=np.int64)
 
-    # ideal edges from the first edge set by the datapath
-    origin = mod_latency
+    # ideal edges from the first edge that carries the word
+    origin = LATENCY + mod_latency
     k = np.arange(cycles) - origin
     valid = k >= 0
     ratio = word_ratio(n_int, f_frac)
@@ -201,6 +208,23 @@ def run(n_int, f_frac, cancel=True, dither=True, dwa=True, cycles=1024, mod_late
     return Trace(n_int, f_frac, bool(cancel), bool(dither), bool(dwa), mod_latency,
                  dither_bit, y, carry, mod, residue, sel, pointer, edge_time,
                  lead, lead_fed, valid)
+
+
+def locked_start(n_int, f_frac, cancel=True, dither=True, dwa=True, mod_latency=0):
+    """Where a bench that starts at lock puts its first compared divider edge.
+
+    The bench runs the datapath for edges divider edges with the detectors
+    held clear, as the chip does before release. Returns that count, the
+    oscillator periods from the first divider edge after reset to the first
+    edge that carries the word and to the edge before it, and the lead of
+    that first edge's ideal time over the edge itself, in periods, which its
+    residue gives.
+    """
+    trace = run(n_int, f_frac, cancel, dither, dwa, cycles=LATENCY + 8, mod_latency=mod_latency)
+    origin = LATENCY + mod_latency
+    lead = trace.residue[origin] / FINE_STEPS if cancel else 0.0
+    return {"edges": origin, "periods": float(trace.edge_time[origin]),
+            "before": float(trace.edge_time[origin - 1]), "lead": float(lead)}
 
 
 # ----------------------------------------------------------------------------
@@ -231,7 +255,9 @@ def check_alignment(trace):
 
 
 def carry_histogram(trace):
-    return {c: int(np.count_nonzero(trace.carry == c)) for c in (-1, 0, 1, 2)}
+    """Edges of each carry, once the pipeline has filled."""
+    carry = trace.carry[LATENCY:]
+    return {c: int(np.count_nonzero(carry == c)) for c in (-1, 0, 1, 2)}
 
 
 def cell_usage(trace):

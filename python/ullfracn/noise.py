@@ -231,8 +231,10 @@ def residue_spectrum(errors_periods, ref_hz=REF_HZ, segment=WELCH_SEGMENT):
 
 
 def residues(ratio, cycles=DATAPATH_CYCLES):
+    """Residues of cycles edges once the datapath's pipeline has filled."""
     n_int, f_frac = datapath_ref.word_from_ratio(ratio)
-    return datapath_ref.run(n_int, f_frac, cancel=True, cycles=cycles).residue
+    trace = datapath_ref.run(n_int, f_frac, cancel=True, cycles=cycles + datapath_ref.LATENCY)
+    return trace.residue[trace.valid]
 
 
 def pump_duty(overlap_s, carrier_hz, residue, ref_hz=REF_HZ):
@@ -252,8 +254,10 @@ def pump_duty(overlap_s, carrier_hz, residue, ref_hz=REF_HZ):
 
 
 def residue_errors(ratio, cancel, cycles=DATAPATH_CYCLES):
+    """Errors of cycles edges once the datapath's pipeline has filled."""
     n_int, f_frac = datapath_ref.word_from_ratio(ratio)
-    trace = datapath_ref.run(n_int, f_frac, cancel=cancel, dither=True, dwa=True, cycles=cycles)
+    trace = datapath_ref.run(n_int, f_frac, cancel=cancel, dither=True, dwa=True,
+                             cycles=cycles + datapath_ref.LATENCY)
     return datapath_ref.residue_error(trace)
 
 

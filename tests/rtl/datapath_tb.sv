@@ -48,6 +48,7 @@ module datapath_tb;
 
   int passed = 0;
   int failed = 0;
+  bit forcing = 1'b0;
 
   task automatic check(input bit ok, input string what);
     if (ok) passed++;
@@ -133,6 +134,12 @@ module datapath_tb;
       check(mod == mod_expected[k],
             $sformatf("edge %0d mod %0d, expected %0d", k, mod, mod_expected[k]));
 
+      // The pipeline's first intervals are MOD_RESET, whatever N is.
+      if (k < dut.LATENCY) begin
+        #(DIV_HIGH_NS - CHECK_NS) div_clk = 1'b0;
+        continue;
+      end
+
       carry = int'(mod) - int'(n_int);
       check(carry >= -1 && carry <= 2, $sformatf("edge %0d carry %0d", k, carry));
       if (carry >= -1 && carry <= 2) carry_count[carry + 1]++;
@@ -180,6 +187,18 @@ module datapath_tb;
     end
 
     #(REF_NS);
+
+    // every code the mod flops can hold gives a modulus of 8 or more
+    forcing = 1'b1;
+    for (int code = 0; code < 32; code++) begin
+      force dut.mod_q = 5'(code);
+      #1;
+      check(mod >= 8 && (code < 8 || mod == code),
+            $sformatf("mod flops at %0d give a modulus of %0d", code, mod));
+    end
+    release dut.mod_q;
+
+    $display("latency: %0d", dut.LATENCY);
     $display("carry histogram: -1:%0d 0:%0d 1:%0d 2:%0d",
              carry_count[0], carry_count[1], carry_count[2], carry_count[3]);
     $display("modulus range: %0d to %0d", mod_low, mod_high);
@@ -203,7 +222,7 @@ module datapath_tb;
       check($realtime == last_fall, $sformatf("sel moved to %04h off the falling ref_clk edge", sel));
 
   always @(mod)
-    if (rst_n === 1'b1)
+    if (rst_n === 1'b1 && !forcing)
       check($realtime == last_rise, $sformatf("mod moved to %0d off the div_clk edge", mod));
 
   // guard against a hung run
