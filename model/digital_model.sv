@@ -7,9 +7,12 @@
 // Two verilated libraries in one deck share their exported names, so the
 // divider and the logic run in one library. The word and modes come in on
 // pins, so that one build serves every word and a run can step the word.
+// LATENCY is the pre-run that the deck gives the datapath, and the build
+// fails unless the datapath's own pipeline matches it.
 module digital_model #(
   parameter int MOD_LATENCY = 0,
-  parameter int START       = 8
+  parameter int START       = 8,
+  parameter int LATENCY     = 10
 ) (
   input  logic [30:0] pins_in,
   output logic [17:0] pins_out
@@ -43,5 +46,9 @@ module digital_model #(
   );
 
   assign pins_out = {sel, div_a, div_b};
+
+  if (datapath.LATENCY != LATENCY) begin : g_latency
+    $error("datapath LATENCY %0d, deck's pre-run %0d", datapath.LATENCY, LATENCY);
+  end
 
 endmodule

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from ullfracn import build
+from ullfracn import build, datapath_ref
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -19,10 +19,11 @@ module ullfracn_datapath #(parameter int MOD_LATENCY = 0) (
   input  logic [4:0] n_int, input logic [19:0] f_frac,
   input  logic cancel, input logic dither, input logic dwa,
   output logic [4:0] mod, output logic [15:0] sel);
+  localparam int LATENCY = LATENCY_VALUE;
   assign mod = rst_n ? n_int : 5'd0;
   assign sel = {f_frac[15:2], div_clk, ref_clk};
 endmodule
-"""
+""".replace("LATENCY_VALUE", str(datapath_ref.LATENCY))
 
 # Behavioural stand-in with the kit inverter's ports, so no PDK is read
 INVERTER = """
@@ -80,6 +81,15 @@ def test_datapath_refuses_bad_settings(tmp_path):
         build.build_datapath(tmp_path / "absent", 23, 0)
     with pytest.raises(build.BuildError):
         build.build_datapath(tmp_path, 23, 0, sources=[tmp_path / "absent.sv"])
+
+
+def test_datapath_refuses_another_latency(tmp_path):
+    source = tmp_path / "ullfracn_datapath.sv"
+    source.write_text(STUB.replace(f"LATENCY = {datapath_ref.LATENCY};",
+                                   f"LATENCY = {datapath_ref.LATENCY + 1};"))
+    with pytest.raises(build.BuildError, match="LATENCY"):
+        build.build_datapath(tmp_path, 23, 0, sources=[source])
+    assert not (tmp_path / "datapath.vvp").exists()
 
 
 def test_datapath_garbled_source_raises(tmp_path):

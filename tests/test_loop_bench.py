@@ -22,6 +22,17 @@ def figures(text):
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
 
 
+def divider_train(first, count, ratio=16):
+    """Divider edges of the pre-run's intervals from first."""
+    return first + np.arange(count) * ratio / TARGET_HZ
+
+
+def divider_toggles(first, count, ratio=16):
+    """Rise and fall times of div_a for the edges of divider_train."""
+    return sorted([*divider_train(first, count, ratio),
+                   *(divider_train(first, count, ratio) + 4 / TARGET_HZ)])
+
+
 # ---------------------------------------------------------------- small helpers
 def test_halves_keep_order_and_size():
     assert loop.halves([1, 2, 3, 4, 5]) == [[1, 2, 3], [4, 5]]
@@ -68,7 +79,7 @@ class Bench:
         self.settle_done = self.pump_started = None
         for name, value in (("held_run", self.held_run), ("held_point", self.held_point),
                             ("open_loop", self.open_loop),
-                            ("first_edge", lambda *args: 20e-9),
+                            ("divider_edges", lambda *args: divider_train(20e-9, 14)),
                             ("divider_fit", self.divider_fit),
                             ("settling_run", self.settling_run),
                             ("lock_figures", lambda *args: print("lock_ppm = 7.700")),
@@ -114,7 +125,7 @@ class Bench:
         self.fitted.append(wave["preset"])
         return {"measured": 150e-12}
 
-    def open_loop(self, *args):
+    def open_loop(self, *args, **kwargs):
         self.busy()
         return {}
 
@@ -258,14 +269,41 @@ def test_alignment_run_holds_two_divider_edges():
     assert loop.align_stop(12.37) > loop.align_stop(23.99)
 
 
-def test_alignment_for_the_first_edge_reaches_past_it():
-    for ratio in (12.37, 23.99):
+def test_alignment_for_the_locked_start_reaches_past_the_pre_run():
+    for word in ("12.37", "23.99"):
+        loop.set_word(word)
+        ratio = float(word)
         period = 1 / (ratio * loop.REF_HZ)
-        stop = loop.edge_stop(ratio)
+        fill = loop.prerun()
+        assert fill["edges"] == loop.datapath_ref.LATENCY
+        stop = loop.locked_stop(ratio)
         # the first edge comes DIVIDER_START cycles after the ring starts
-        assert stop > RING_START_S + loop.DIVIDER_START * period + 2 * period
+        assert stop > RING_START_S + (loop.DIVIDER_START + fill["periods"] + 2) * period
         assert stop > loop.RESET_S
-        assert stop < loop.align_stop(ratio) - ratio * period
+        assert stop < loop.RESET_S + (loop.DIVIDER_START + fill["periods"] + 8) * period
+    loop.set_word("23.99")
+
+
+def test_locked_start_releases_the_detectors_before_the_first_locked_edge():
+    loop.set_word("23.99")
+    fill = loop.prerun()
+    edges = divider_train(14e-9, fill["edges"] + 3)
+    release, locked, reference = loop.locked_start(edges, fill)
+    assert locked == edges[fill["edges"]]
+    assert edges[fill["edges"] - 1] < release < locked
+    assert reference == pytest.approx(locked + loop.PHASE_LEAD_S - loop.REF_PATH_S)
+    with pytest.raises(RuntimeError, match="pre-run"):
+        loop.locked_start(edges[:fill["edges"]], fill)
+
+
+def test_clear_source_holds_the_detectors_until_release():
+    held = loop.deck("h.spice", "n.spice", 1.8, 1.0, 1e-6, ["time"], "x.raw", "* loop\n", "div",
+                     {"vctl": 0.9}, 50e-12, release=150e-9)
+    assert "vclr   clr  0 pulse(1.8 0 1.5e-07 100p 100p 1 2)" in held
+    free = loop.deck("h.spice", "n.spice", 1.8, 1.0, 1e-6, ["time"], "x.raw", "* loop\n", "div",
+                     {"vctl": 0.9}, 50e-12)
+    assert "vclr   clr  0 0" in free
+    assert " pd clr clr " in loop.transistor_loop(28)
 
 
 # ---------------------------------------------------------------- deck text
@@ -342,34 +380,50 @@ def transistor_commands(monkeypatch, tmp_path, rises):
     return log, wave, ref_start
 
 
-def test_transistor_run_starts_the_reference_1_ns_after_its_first_divider_edge(monkeypatch,
-                                                                               tmp_path):
-    log, wave, ref_start = transistor_commands(monkeypatch, tmp_path, [14.06e-9, 24e-9])
+def test_transistor_run_starts_the_reference_1_ns_after_its_first_locked_edge(monkeypatch,
+                                                                              tmp_path):
+    train = divider_train(14.06e-9, 12)
+    log, wave, ref_start = transistor_commands(monkeypatch, tmp_path, divider_toggles(14.06e-9, 12))
     _, name, text, expected = log[0]
     assert name == "transistor" and ".control" not in text and expected == ("paused",)
     assert "v(xtop.xcore.cpout)=0.9156 v(xtop.xcore.xflt.nz)=0.9156" in text
     assert "v(vctl)=0.9156" in text
+    assert "vclr   clr  0 pulse(1.8 0 1 100p 100p 1 2)" in text
     commands = [line for entry in log if entry[0] == "command" for line in entry[1]]
     step = 1 / (TARGET_HZ * loop.CHECK_STEPS)
     assert any(line.startswith(f"tran {step:.4g} ") and line.endswith(f" 0 {step:.4g}")
                for line in commands)
-    assert ref_start == pytest.approx(14.06e-9 + 0.9e-9, abs=5e-12)
+    locked = train[loop.datapath_ref.LATENCY]
+    assert ref_start == pytest.approx(locked + 0.9e-9, abs=5e-12)
+    clear = [line for line in commands if line.startswith("alter @vclr[pulse]")]
+    assert len(clear) == 1
+    release = float(clear[0].split()[6])
+    assert train[loop.datapath_ref.LATENCY - 1] < release < locked
     alter = [line for line in commands if line.startswith("alter @vref[pulse]")]
     assert len(alter) == 1 and f" {ref_start:.6g} " in alter[0]
+    assert commands.index(clear[0]) < commands.index(alter[0])
     assert commands[-2:] == [f"stop when time > {ref_start + 10.5 / loop.REF_HZ:.6g}", "resume"]
     assert wave["time"][-1] > ref_start + 10.5 / loop.REF_HZ
 
 
 def test_transistor_run_waits_out_a_divider_pulse_that_spans_the_reset(monkeypatch, tmp_path):
-    log, _, ref_start = transistor_commands(monkeypatch, tmp_path, [9e-9, 11e-9, 14.06e-9])
+    log, _, ref_start = transistor_commands(monkeypatch, tmp_path,
+                                            [9e-9, 11e-9, *divider_toggles(14.06e-9, 12)])
     commands = [line for entry in log if entry[0] == "command" for line in entry[1]]
     assert "stop when v(xtop.div_a) < 0.9" in commands
-    assert ref_start == pytest.approx(14.06e-9 + 0.9e-9, abs=5e-12)
+    locked = divider_train(14.06e-9, 12)[loop.datapath_ref.LATENCY]
+    assert ref_start == pytest.approx(locked + 0.9e-9, abs=5e-12)
 
 
 def test_transistor_run_fails_without_a_divider_edge(monkeypatch, tmp_path):
     with pytest.raises(RuntimeError, match="no divider edge"):
         transistor_commands(monkeypatch, tmp_path, [5e-9])
+
+
+def test_transistor_run_fails_on_a_short_pre_run(monkeypatch, tmp_path):
+    # intervals of 17 in place of 16 put only nine edges before the release
+    with pytest.raises(RuntimeError, match="pre-run holds 10"):
+        transistor_commands(monkeypatch, tmp_path, divider_toggles(14.06e-9, 12, ratio=17))
 
 
 # ---------------------------------------------------------------- oscillator events
@@ -445,11 +499,13 @@ def test_settling_run_draws_the_oscillator_from_its_events(monkeypatch, tmp_path
 
     def run_raw(folder, name, text):
         decks[name] = text
-        time_s = np.arange(0.0, 40e-9, 10e-12)
+        time_s = np.arange(0.0, 200e-9, 10e-12)
         if name == "settle_align":
-            return {"time": time_s, "v(div_a)": np.where(time_s > 14e-9, 1.8, 0.0)}
+            toggles = divider_toggles(14e-9, 12)
+            level = np.searchsorted(toggles, time_s, side="right") % 2
+            return {"time": time_s, "v(div_a)": 1.8 * level}
         marks = "".join(f"#{round(index * period / 2 * 1e15)}\n{(index + 1) % 2}!\n"
-                        for index in range(1, 80))
+                        for index in range(1, 400))
         (tmp_path / "settle.vcd").write_text(VCD.split("#416836")[0] + marks)
         return {"time": time_s, "v(ref)": np.zeros(time_s.size)}
 
@@ -460,20 +516,27 @@ def test_settling_run_draws_the_oscillator_from_its_events(monkeypatch, tmp_path
     fit = {"delay": 93e-12, "rise": 124.11e-12}
     wave, ref_start = loop.settling_run(tmp_path, "h", "n", 1.8, 28, law_v,
                                         1e9 + 0.5e9 * (law_v - 0.5), 0.9156, fit)
+    # times come back less the pre-run, so the first locked edge is at 14 ns
     assert ref_start == pytest.approx(14e-9 + loop.PHASE_LEAD_S - loop.REF_PATH_S, abs=1e-11)
+    shift = 160 / TARGET_HZ
+    assert "vclr   clr  0 pulse(1.8 0 1 " in decks["settle_align"]
+    release = re.search(r"vclr   clr  0 pulse\(1.8 0 (\S+) ", decks["settle"])
+    assert float(release[1]) == pytest.approx(14e-9 + 152 / TARGET_HZ, abs=2e-11)
+    assert f"tran 5e-11 {loop.RUN_S + shift:.6g} " in decks["settle"]
     assert "eprvcd d_vco > settle.vcd" in decks["settle"]
     assert "aout   [d_div_a d_div_b] [div_a div_b] divider_out" in decks["settle"]
     assert "v(vco)" not in decks["settle"]
     edges = loop.rising_edges(wave["time"], wave["v(vco)"], 0.9)
-    assert edges[0] == pytest.approx(period + 124.1e-12 / 2, abs=2e-15)
+    assert edges[0] == pytest.approx(period + 124.1e-12 / 2 - shift, abs=2e-11)
     assert np.diff(edges) == pytest.approx(period, abs=2e-15)
 
 
 def test_settling_run_fails_without_its_event_dump(monkeypatch, tmp_path):
     (tmp_path / "settle.vcd").write_text(VCD)                  # left by an earlier run
+    time_s = np.arange(0.0, 200e-9, 10e-12)
+    level = np.searchsorted(divider_toggles(14e-9, 12), time_s, side="right") % 2
     monkeypatch.setattr(loop.ngspice, "run_raw", lambda folder, name, text: {
-        "time": np.arange(0.0, 40e-9, 10e-12),
-        "v(div_a)": np.where(np.arange(0.0, 40e-9, 10e-12) > 14e-9, 1.8, 0.0)})
+        "time": time_s, "v(div_a)": 1.8 * level})
     monkeypatch.setattr(loop.build, "build_divider", lambda *args: None)
     law_v = np.linspace(0.5, 1.2, 11)
     with pytest.raises(RuntimeError, match="settle.vcd"):
@@ -486,12 +549,12 @@ def test_whole_run_takes_its_reference_start_from_a_short_alignment_run(monkeypa
     bench = Bench(monkeypatch)
     stops, starts = [], []
 
-    def open_loop(folder, name, header, netlist, vdd, band, vctl, stop, preset=0):
-        stops.append((name, stop))
+    def open_loop(folder, name, header, netlist, vdd, band, vctl, stop, preset=0, release=None):
+        stops.append((name, stop, release))
         return {}
 
-    def whole_run(folder, header, netlist, vdd, band, vctl, ref_start):
-        starts.append(ref_start)
+    def whole_run(folder, header, netlist, vdd, band, vctl, ref_start, release, shift):
+        starts.append((ref_start, release, shift))
         time_s = np.linspace(0.0, 2.5e-6, 101)
         return {"time": time_s, "i(vdd)": np.full(time_s.size, -2e-3)}
 
@@ -500,8 +563,10 @@ def test_whole_run_takes_its_reference_start_from_a_short_alignment_run(monkeypa
     options = argparse.Namespace(no_model=False, whole=True)
     with ThreadPoolExecutor(max_workers=loop.WORKERS) as pool:
         assert loop.closed_loop(pool, options, tmp_path, "header", "netlist", 1.8) == []
-    assert stops == [("align", pytest.approx(loop.edge_stop(loop.TARGET_HZ / loop.REF_HZ)))]
-    assert starts == [pytest.approx(20e-9 + loop.PHASE_LEAD_S - loop.REF_PATH_S)]
+    assert stops == [("align", pytest.approx(loop.locked_stop(loop.TARGET_HZ / loop.REF_HZ)), 1.0)]
+    locked = 20e-9 + 160 / TARGET_HZ
+    assert starts == [(pytest.approx(locked + loop.PHASE_LEAD_S - loop.REF_PATH_S),
+                       pytest.approx(locked - 8 / TARGET_HZ), pytest.approx(160 / TARGET_HZ))]
     printed = figures(capsys.readouterr().out)
     assert printed["power_mw"] == pytest.approx(3.6)
     assert "model_error_pct" not in printed and bench.transistor_started is None

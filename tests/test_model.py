@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from ullfracn import model
+from ullfracn import datapath_ref, model
 
 CARRIER = 1.2e9
 
@@ -370,7 +370,7 @@ def test_pump_text_up_skew_delays_the_reference_of_path_a():
     text = model.pump_text(nominal_figures())
     assert ".model skew_ra d_buffer rise_delay=4e-12" in text
     assert ".model skew_rb d_buffer rise_delay=1e-12" in text
-    assert "aup_a  one pfd_ref_a " in text and "aup_b  one pfd_ref_b " in text
+    assert "aup_a  armed pfd_ref_a " in text and "aup_b  armed pfd_ref_b " in text
     figures = nominal_figures()
     figures["skew_up_s"] = 6e-12
     text = model.pump_text(figures)
@@ -396,6 +396,34 @@ def test_word_bits_and_step():
     assert "vn0    n0       0 pwl(0 0 1e-06 0 1.000001e-06 1.8)" in text
     with pytest.raises(ValueError):
         model.word_bits(24.5)
+
+
+def test_start_follows_the_pipeline_fill():
+    fit = {"f0": 1.2e9, "k1": 360e6, "k2": 0.0, "v0": 0.85}
+    start = model.start_times(fit, 23.99, lead=100e-12)
+    period = 1 / (23.99 * model.REF_HZ)
+    fill = datapath_ref.LATENCY * datapath_ref.MOD_RESET * period
+    assert start["first"] == pytest.approx(period / 4 + (model.DIVIDER_START - 1) * period + 11e-12)
+    assert start["locked"] - start["first"] == pytest.approx(fill)
+    assert start["locked"] - datapath_ref.MOD_RESET * period < start["release"] < start["locked"]
+    assert start["reference"] == pytest.approx(start["locked"] + 100e-12)
+    refs = model.reference_edges(fit, 23.99, 100e-12, 1e-6)
+    assert refs[0] == pytest.approx(start["first"] + 100e-12)
+
+
+def test_deck_runs_the_pre_run_before_its_times():
+    fit = {"f0": 1.2e9, "k1": 360e6, "k2": 0.0, "v0": 0.85, "band": 9}
+    text = model.model_deck("header.spice", "netlist.spice", 1.8, fit, nominal_figures(),
+                            [(0.0, 23.99), (1e-6, 23.5)], 2e-6, gain=[(1e-6, 0.9)])
+    start = model.start_times(fit, 23.99)
+    shift = start["shift"]
+    tran = next(line for line in text.splitlines() if line.startswith("tran "))
+    assert float(tran.split()[2]) == pytest.approx(2e-6 + shift, rel=1e-5)
+    assert f"{1e-6 + shift:.12g}" in text
+    arm = next(line for line in text.splitlines() if line.startswith("varm"))
+    assert f"{start['release']:.6g}" in arm
+    assert "brail  cp 0 i = (max(v(cp) - v(VDD), 0) + min(v(cp), 0))" in text
+    assert "aone" not in text
 
 
 def test_spur_reading_refuses_record_too_short_for_band():

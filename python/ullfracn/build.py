@@ -3,6 +3,7 @@
 # ==========================================================================
 
 import argparse
+import re
 import shutil
 import subprocess
 import sys
@@ -21,6 +22,10 @@ OSC_OSDI = "osc.osdi"
 TURNS_OSDI = "osc_turns.osdi"
 
 F_BITS = 20
+
+# the datapath's pipeline depth in the compiled image, which the benches'
+# pre-run must match
+LATENCY_PARAMETER = re.compile(r'\.param/l "LATENCY" .*\+C4<([01]+)>;')
 
 
 class BuildError(RuntimeError):
@@ -82,6 +87,15 @@ def build_datapath(workdir, n_int, f_frac, cancel=True, dither=True, dwa=True, m
     _run(command, folder, "iverilog")
     if not target.is_file():
         raise BuildError(f"iverilog wrote no {target}")
+
+    # build.py also runs as a script for the oscillator alone
+    from . import datapath_ref
+
+    found = LATENCY_PARAMETER.findall(target.read_text())
+    if len(found) != 1 or int(found[0], 2) != datapath_ref.LATENCY:
+        target.unlink()
+        raise BuildError(f"the datapath's LATENCY is {', '.join(str(int(v, 2)) for v in found) or 'missing'}, "
+                         f"the reference's {datapath_ref.LATENCY}")
     return target
 
 

@@ -260,7 +260,8 @@ vrst   rstsrc 0 pwl(0 {vdd} {RESET_FROM_S:.4g} {vdd} {RESET_FROM_S + 1e-12:.6g} 
 +      {model.RESET_S + 1e-12:.6g} {vdd})
 aref   [refsrc rstsrc] [d_ref d_rst_n] level_in
 .model level_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
-aone   [VDD] [one] level_in
+* the logic's clears hold the detectors, so their data inputs stay high
+aarm   [VDD] [armed] level_in
 
 {logic_text(ratio, vdd, later)}
 

@@ -17,10 +17,12 @@
 # (--no-model leaves it out). --whole runs the whole deck for 2.5 us instead
 # (make loop-whole). Independent runs go two at a time.
 #
-# The logic is in the shared state from the first cycle: the co-simulated
-# datapath runs with cancellation on from reset, as after release, and the
-# sequencer is not part of these runs. The word is N.F 23.99 unless --nf or
-# the NF environment variable sets another (make loop NF=12.37).
+# The co-simulated datapath runs with cancellation on from reset, and the
+# sequencer is not part of these runs. Each run that closes the loop first
+# gives the datapath its LATENCY divider edges with both detectors held
+# clear, as the chip does long before release, so that the first compared
+# edge sees a full pipeline. The word is N.F 23.99 unless --nf or the NF
+# environment variable sets another (make loop NF=12.37).
 
 import argparse
 import os
@@ -33,7 +35,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import build, model, ngspice, ringtune
+from . import build, datapath_ref, model, ngspice, ringtune
 from .edges import frequency, rising_edges
 from .lock import (crossings, frequency_error_ppm, high_intervals, interval_counts, least_gap,
                    mean_power, modulus_words, quiet_change)
@@ -153,11 +155,16 @@ def control_levels(band):
 
 
 def deck(header, netlist, vdd, ref_start, stop, saves, raw, loop, div_node, ics, step,
-         preset=0, includes=(), most=None, after=(), control=True):
+         preset=0, includes=(), most=None, after=(), control=True, release=None):
     """A loop deck: reference, reset, datapath and the run around the loop text.
     after holds control lines run once the transient is done. Without control
-    the deck holds the circuit alone, for an ngspice session."""
+    the deck holds the circuit alone, for an ngspice session. The detectors
+    are held clear until release, or never with None."""
     ref_period = 1.0 / REF_HZ
+    if release is None:
+        clear = "vclr   clr  0 0"
+    else:
+        clear = f"vclr   clr  0 pulse({vdd} 0 {release:.6g} 100p 100p 1 2)"
     mods = " ".join(f"mod{index}" for index in reversed(range(5)))
     sels = " ".join(f"sel{index}" for index in reversed(range(16)))
     preset_levels = " ".join(level(bit) for bit in bits(preset, 2))
@@ -194,6 +201,9 @@ xpd    pdsrc 0 0 VDDL VDDL pd sky130_fd_sc_hd__inv_1
 vrst   rst_n 0 pwl(0 0 {RESET_S} 0 {RESET_S + 100e-12} {vdd})
 xdp    ref {div_node} rst_n {mods} {sels} VDDL 0 datapath_cosim
 
+* detectors held clear through the datapath's pre-run
+{clear}
+
 {loop.format(preset=preset_levels, mods=mods, sels=sels)}
 * Start from the operating point with every bias settled. The values below
 * hold for the operating point only: both detectors are held in reset, so
@@ -209,7 +219,7 @@ def transistor_loop(band):
     """The whole transistor loop, with the clock spine load."""
     codes = control_levels(band)
     return f"""* loop on transistors
-xtop   ref {codes['band']} {codes['pump']} {codes['trim']} {{preset}} pd 0 0 {{mods}} {{sels}}
+xtop   ref {codes['band']} {codes['pump']} {codes['trim']} {{preset}} pd clr clr {{mods}} {{sels}}
 +      div_clk clk_out vctl VDD 0 ullfracn_top
 
 * clock spine load
@@ -253,7 +263,7 @@ aout   [d_div_a d_div_b] [div_a div_b] divider_out
 .model divider_out dac_bridge out_low=0 out_high={vdd} t_rise={fit['rise']:.4g} t_fall={fit['rise']:.4g}
 
 * detectors, pump, bias and filter on transistors
-xcore  ref div_a div_b {codes['pump']} {codes['trim']} {{preset}} pd 0 0 {{sels}}
+xcore  ref div_a div_b {codes['pump']} {codes['trim']} {{preset}} pd clr clr {{sels}}
 +      vctl VDD 0 ullfracn_core
 """
 
@@ -285,16 +295,48 @@ def align_stop(ratio):
     return RESET_S + cycles / (ratio * REF_HZ)
 
 
-def edge_stop(ratio):
-    """Length of the alignment run for the first divider edge alone. That
-    edge comes DIVIDER_START oscillator cycles after the start."""
-    return RESET_S + (DIVIDER_START + ALIGN_SPARE) / (ratio * REF_HZ)
+# ---------------------------------------------------------------- pre-run
+def prerun():
+    """The datapath's fill before the locked start at this word, as
+    datapath_ref.locked_start gives it."""
+    return datapath_ref.locked_start(N_INT, F_FRAC, mod_latency=MOD_LATENCY)
 
 
-def open_loop(folder, name, header, netlist, vdd, band, vctl, stop, preset=0):
+def locked_stop(ratio):
+    """Length of an alignment run that reaches the first divider edge after
+    the pre-run."""
+    return RESET_S + (DIVIDER_START + prerun()["periods"] + ALIGN_SPARE) / (ratio * REF_HZ)
+
+
+def locked_start(edges, fill):
+    """(release, locked edge, reference start) from the divider edges after
+    the reset. The detectors are released halfway between the last edge of
+    the pre-run and the first locked edge, and the reference comes
+    PHASE_LEAD_S after that edge, plus the residue that weights it."""
+    count = fill["edges"]
+    if len(edges) < count + 1:
+        raise RuntimeError(f"only {len(edges)} divider edges after the reset, "
+                           f"the pre-run needs {count + 1}")
+    locked = float(edges[count])
+    reference = locked + PHASE_LEAD_S + fill["lead"] / TARGET_HZ - REF_PATH_S
+    return 0.5 * (float(edges[count - 1]) + locked), locked, reference
+
+
+def divider_edges(wave, name, vdd):
+    edges = rising_edges(wave["time"], wave[name], vdd / 2)
+    return edges[edges > RESET_S]
+
+
+def shifted(wave, shift):
+    """wave on times less shift."""
+    return {**wave, "time": wave["time"] - shift}
+
+
+def open_loop(folder, name, header, netlist, vdd, band, vctl, stop, preset=0, release=None):
     """Waveforms of the whole deck with the reference held low."""
     text = deck(header, netlist, vdd, 1.0, stop, PRE_SAVES, f"{name}.raw", transistor_loop(band),
-                "div_clk", transistor_ics(vctl), whole_step(), preset, WHOLE_INCLUDES)
+                "div_clk", transistor_ics(vctl), whole_step(), preset, WHOLE_INCLUDES,
+                release=release)
     return ngspice.run_raw(folder, name, text)
 
 
@@ -371,14 +413,6 @@ def divider_fit(wave, vdd):
         raise RuntimeError(f"divider fit out of range: delay {delay:.3g} s, edge {rise:.3g} s")
     # d_osc's own 1 ps, then d_cosim's delay, then half the bridge's ramp
     return {"delay": max(delay - 1e-12 - rise / 2, 1e-12), "rise": rise, "measured": delay}
-
-
-def first_edge(wave, name, after, vdd):
-    edges = rising_edges(wave["time"], wave[name], vdd / 2)
-    edges = edges[edges > after]
-    if not edges.size:
-        raise RuntimeError(f"no {name} edge after {after * 1e9:.1f} ns")
-    return float(edges[0])
 
 
 def sel_margin(wave, prefix, after, vdd):
@@ -478,7 +512,9 @@ def with_ramps(wave, name, times, levels, rise, vdd):
 # ---------------------------------------------------------------- runs
 def settling_run(folder, header, netlist, vdd, band, law_v, law_hz, vctl, fit):
     """2.5 us from the preset with the divider 1 ns ahead, behavioural
-    oscillator and divider. Returns (waveforms, reference start); v(vco) is
+    oscillator and divider, after the datapath's pre-run. Returns (waveforms,
+    reference start) on times less the pre-run, so that the first locked
+    edge falls where the first divider edge falls without one; v(vco) is
     drawn from the oscillator's events with the divider's edge time."""
     grid = np.linspace(law_v[0], law_v[-1], LAW_POINTS)
     table_hz = np.interp(grid, law_v, law_hz)
@@ -488,63 +524,70 @@ def settling_run(folder, header, netlist, vdd, band, law_v, law_hz, vctl, fit):
     step = SETTLE_STEP_S
     includes = (ROOT / "cells" / "ullfracn_core.spice",)
 
-    # where the behavioural divider's first edge falls, reference held low
+    # where the behavioural divider's edges fall, reference held low and
+    # detectors held clear
     wave = ngspice.run_raw(folder, "settle_align",
-                    deck(header, netlist, vdd, 1.0, RESET_S + 1.5 * DIVIDER_START / TARGET_HZ,
+                    deck(header, netlist, vdd, 1.0, locked_stop(TARGET_HZ / REF_HZ),
                          ["time", "v(div_a)"],
                          "settle_align.raw", loop, "div_a", ics, step, 0, includes,
-                         SETTLE_MOST_S))
-    ref_start = first_edge(wave, "v(div_a)", RESET_S, vdd) + PHASE_LEAD_S - REF_PATH_S
+                         SETTLE_MOST_S, release=1.0))
+    edges = divider_edges(wave, "v(div_a)", vdd)
+    release, locked, ref_start = locked_start(edges, prerun())
+    shift = locked - float(edges[0])
 
     path = pathlib.Path(folder) / "settle.vcd"
     path.unlink(missing_ok=True)
     wave = ngspice.run_raw(folder, "settle",
-                    deck(header, netlist, vdd, ref_start, RUN_S, SETTLE_SAVES, "settle.raw",
+                    deck(header, netlist, vdd, ref_start, RUN_S + shift, SETTLE_SAVES, "settle.raw",
                          loop, "div_a", ics, step, 0, includes, SETTLE_MOST_S,
-                         [f"eprvcd d_vco > {path.name}"]))
+                         [f"eprvcd d_vco > {path.name}"], release=release))
     if not path.is_file():
         raise RuntimeError(f"ngspice wrote no {path.name} in {folder}")
     times, levels = vcd_changes(path.read_text(), "d_vco")
     rise = float(f"{fit['rise']:.4g}")
-    return with_ramps(wave, "v(vco)", times, levels, rise, vdd), ref_start
+    return shifted(with_ramps(wave, "v(vco)", times, levels, rise, vdd), shift), ref_start - shift
 
 
 def transistor_run(folder, header, netlist, vdd, band, vctl):
     """Ten reference cycles of the whole deck, started at vctl with the
-    divider 1 ns ahead. Returns (waveforms, reference start).
+    divider 1 ns ahead after the datapath's pre-run. Returns (waveforms,
+    reference start).
 
-    The run pauses at the first divider edge after the reset, and the
-    reference is set to start 1 ns after it, so the run is its own alignment
-    run. The step is capped at 50 a cycle of the target, as for every
-    frequency and power reading."""
+    The run pauses at the first divider edge after the reset, then halfway
+    into the last interval of the pre-run, where the detectors are released,
+    and at the first locked edge, after which the reference is set to start
+    1 ns later, so the run is its own alignment run. The step is capped at
+    50 a cycle of the target, as for every frequency and power reading."""
     period = 1.0 / REF_HZ
     step = 1.0 / (TARGET_HZ * CHECK_STEPS)
-    bound = edge_stop(TARGET_HZ / REF_HZ) + PHASE_LEAD_S + (CHECK_CYCLES + 0.5) * period
+    fill = prerun()
+    bound = locked_stop(TARGET_HZ / REF_HZ) + PHASE_LEAD_S + (CHECK_CYCLES + 0.5) * period
     text = deck(header, netlist, vdd, 1.0, bound, WHOLE_SAVES, "transistor.raw",
                 transistor_loop(band), "div_clk", transistor_ics(vctl), step, 0, WHOLE_INCLUDES,
-                control=False)
+                control=False, release=1.0)
     with ngspice.Session(folder, "transistor", text, ngspice.Session.PAUSED) as session:
         session.command(["set noaskquit", "set num_threads=1", "option method=trap",
                          ngspice.SOLVER, f"save {' '.join(WHOLE_SAVES)}", f"stop when time > {RESET_S:.6g}",
                          f"tran {step:.4g} {bound:.6g} 0 {step:.4g}"])
+        first, _ = next_edge(session, RESET_S, vdd)
 
-        # on to the first divider edge after the reset
-        for attempt in range(3):
-            wave = session.raw("align", PRE_SAVES[1:])
-            edges = rising_edges(wave["time"], wave["v(xtop.div_a)"], vdd / 2)
-            edges = edges[edges > RESET_S]
-            if edges.size:
-                break
-            side = "<" if wave["v(xtop.div_a)"][-1] > vdd / 2 else ">"
-            session.command(["delete all", f"stop when v(xtop.div_a) {side} {vdd / 2:.4g}",
-                             "resume"])
-        else:
-            raise RuntimeError(f"no divider edge after {RESET_S * 1e9:.0f} ns in the transistor run")
-        ref_start = float(edges[0]) + PHASE_LEAD_S - REF_PATH_S
+        # on into the last interval of the pre-run, where the detectors let go
+        middle = first + 0.5 * (fill["before"] + fill["periods"]) / TARGET_HZ
+        session.command(["delete all", f"stop when time > {middle:.6g}", "resume"])
+        wave = session.raw("prerun", PRE_SAVES[1:])
+        edges = divider_edges(wave, "v(xtop.div_a)", vdd)
+        if edges.size != fill["edges"]:
+            raise RuntimeError(f"{edges.size} divider edges before the release in the transistor "
+                               f"run, the pre-run holds {fill['edges']}")
+        release = float(wave["time"][-1]) + 100e-12
+        session.command([f"alter @vclr[pulse] = [ {vdd} 0 {release:.6g} 1e-10 1e-10 1 2 ]"])
+
+        locked, wave = next_edge(session, release, vdd)
+        _, _, ref_start = locked_start([*edges, locked], fill)
         stop = ref_start + (CHECK_CYCLES + 0.5) * period
         if stop > bound or wave["time"][-1] >= ref_start:
-            raise RuntimeError(f"the first divider edge at {edges[0] * 1e9:.3f} ns leaves the "
-                               f"transistor run no room")
+            raise RuntimeError(f"the first locked divider edge at {locked * 1e9:.3f} ns leaves "
+                               f"the transistor run no room")
 
         # reference from 1 ns after that edge, ten cycles on
         session.command(["delete all",
@@ -554,12 +597,28 @@ def transistor_run(folder, header, netlist, vdd, band, vctl):
         return session.raw("transistor", WHOLE_SAVES[1:]), ref_start
 
 
-def whole_run(folder, header, netlist, vdd, band, vctl, ref_start):
-    """The 2.5 us whole-deck run from the preset (make target, not in CI)."""
-    text = deck(header, netlist, vdd, ref_start, RUN_S, WHOLE_SAVES, "loop.raw",
+def next_edge(session, after, vdd):
+    """Run a paused session on to its first divider edge after 'after'.
+    Returns the edge and the waveforms up to it."""
+    for attempt in range(3):
+        wave = session.raw("align", PRE_SAVES[1:])
+        edges = divider_edges(wave, "v(xtop.div_a)", vdd)
+        edges = edges[edges > after]
+        if edges.size:
+            return float(edges[0]), wave
+        side = "<" if wave["v(xtop.div_a)"][-1] > vdd / 2 else ">"
+        session.command(["delete all", f"stop when v(xtop.div_a) {side} {vdd / 2:.4g}",
+                         "resume"])
+    raise RuntimeError(f"no divider edge after {after * 1e9:.1f} ns in the transistor run")
+
+
+def whole_run(folder, header, netlist, vdd, band, vctl, ref_start, release, shift):
+    """The 2.5 us whole-deck run from the preset after the datapath's
+    pre-run (make target, not in CI), on times less shift."""
+    text = deck(header, netlist, vdd, ref_start, RUN_S + shift, WHOLE_SAVES, "loop.raw",
                 transistor_loop(band), "div_clk", transistor_ics(vctl), whole_step(),
-                0, WHOLE_INCLUDES)
-    return ngspice.run_raw(folder, "loop", text)
+                0, WHOLE_INCLUDES, release=release)
+    return shifted(ngspice.run_raw(folder, "loop", text), shift)
 
 
 def lock_figures(wave, vco, vdd):
@@ -705,10 +764,13 @@ def closed_loop(pool, options, folder, header, netlist, vdd):
     failures = []
     if options.whole:
         align = open_loop(folder, "align", header, netlist, vdd, band, vctl,
-                          edge_stop(TARGET_HZ / REF_HZ))
-        ref_start = first_edge(align, "v(xtop.div_a)", RESET_S, vdd) + PHASE_LEAD_S - REF_PATH_S
+                          locked_stop(TARGET_HZ / REF_HZ), release=1.0)
+        edges = divider_edges(align, "v(xtop.div_a)", vdd)
+        release, locked, ref_start = locked_start(edges, prerun())
+        shift = locked - float(edges[0])
         stages.done("alignment run")
-        wave = whole_run(folder, header, netlist, vdd, band, vctl, ref_start)
+        wave = whole_run(folder, header, netlist, vdd, band, vctl, ref_start, release, shift)
+        ref_start -= shift
         stages.done("whole run")
         lock_figures(wave, "v(xtop.vco)", vdd)
         stop = wave["time"][-1]

@@ -17,7 +17,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
 
-from . import budget, build, calibration, loopgain, ngspice, pfdcp, ringtune
+from . import budget, build, calibration, datapath_ref, loopgain, ngspice, pfdcp, ringtune
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 
@@ -39,6 +39,8 @@ PACE_S         = 5e-12                      # largest step in the lone part of a
 START_LEAD_S   = 0.0                        # divider ahead of the reference at the start
 DIVIDER_START  = 8                          # oscillator edges to the first divider edge
 RESET_S        = 1e-9
+RAIL_OHMS      = 100.0                      # pump output clamp past either rail
+RAIL_MARGIN_V  = 0.05                       # vctl this near a rail means the run ran away
 
 # fractional spur
 SPUR_WORDS     = (23.99, 12.01, 23.3125, 12.1875)
@@ -510,12 +512,13 @@ def pump_text(figures, gain=()):
         f".model skew_ra d_buffer rise_delay={ref_a:.4g} fall_delay={ref_a:.4g}",
         f".model skew_rb d_buffer rise_delay={ref_b:.4g} fall_delay={ref_b:.4g}",
         "",
-        "* detectors, reset delay set by the measured overlap",
-        "aup_a  one pfd_ref_a null clr_a q_up_a null pfd_flop",
-        "adn_a  one pfd_div_a null clr_a q_dn_a null pfd_flop",
+        "* detectors, reset delay set by the measured overlap; no flop sets",
+        "* before armed rises",
+        "aup_a  armed pfd_ref_a null clr_a q_up_a null pfd_flop",
+        "adn_a  armed pfd_div_a null clr_a q_dn_a null pfd_flop",
         "aclr_a [q_up_a q_dn_a] clr_a pfd_reset",
-        "aup_b  one pfd_ref_b null clr_b q_up_b null pfd_flop",
-        "adn_b  one pfd_div_b null clr_b q_dn_b null pfd_flop",
+        "aup_b  armed pfd_ref_b null clr_b q_up_b null pfd_flop",
+        "adn_b  armed pfd_div_b null clr_b q_dn_b null pfd_flop",
         "aclr_b [q_up_b q_dn_b] clr_b pfd_reset",
         ".model pfd_flop d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0",
         f".model pfd_reset d_and rise_delay={treset:.4g} fall_delay=1p",
@@ -562,24 +565,56 @@ def pump_text(figures, gain=()):
                   f"bpump  0 cp i = 1u * v(gain) * ({terms[0]}\n+      + {terms[1]})"]
     else:
         lines.append(f"bpump  0 cp i = 1u * ({terms[0]}\n+      + {terms[1]})")
+    lines += [
+        "",
+        "* The ideal pump has no compliance, so its output is clamped to the rails",
+        "* and a runaway stops there, where the oscillator law is far outside its fit.",
+        f"brail  cp 0 i = (max(v(cp) - v(VDD), 0) + min(v(cp), 0)) / {RAIL_OHMS:g}",
+    ]
     return "\n".join(lines)
+
+
+def start_times(fit, ratio, vctl=None, lead=START_LEAD_S, cancel=True):
+    """Times of a model run's start from the deck's t = 0: the first divider
+    edge after reset, the detectors' release, the first edge that carries the
+    word (locked) and the first reference edge.
+
+    The datapath runs LATENCY divider edges with the detectors held clear, as
+    the chip does long before release, so that the locked start sees a full
+    pipeline. The oscillator holds its start vctl until then. The reference
+    leads that edge by lead, plus the residue that weights the edge."""
+    if vctl is None:
+        vctl = vctl_at(fit, ratio * REF_HZ)
+    period = 1.0 / float(law_hz(fit, vctl))
+    fill = datapath_ref.locked_start(*datapath_ref.word_from_ratio(ratio), cancel=cancel)
+
+    # the first oscillator rise is a quarter period in
+    first = period / 4 + (DIVIDER_START - 1) * period + 11e-12
+    if first <= RESET_S + 1e-9:
+        raise ValueError("the first divider edge falls inside the logic reset")
+    locked = first + fill["periods"] * period
+    return {"vctl": vctl, "first": first, "locked": locked,
+            "release": first + 0.5 * (fill["before"] + fill["periods"]) * period,
+            "reference": locked + fill["lead"] * period + lead,
+            "shift": locked - first}
 
 
 def model_deck(header, netlist, vdd, fit, figures, words, stop, lead=START_LEAD_S, vctl=None,
                saves=("v(phase_i)", "v(phase_q)", "v(vctl)"), save_from=0.0, raw="model.raw",
                step=STEP_S, cancel=True, gain=()):
-    """The whole model deck: oscillator, divider, logic, detectors, pump and filter."""
-    first_ratio = words[0][1]
-    target = first_ratio * REF_HZ
-    if vctl is None:
-        vctl = vctl_at(fit, target)
-    period = 1.0 / target
+    """The whole model deck: oscillator, divider, logic, detectors, pump and filter.
+
+    Word steps, gain steps, stop and save_from count from the end of the
+    pre-run less the time to the first divider edge, so that the locked start
+    falls where the first divider edge would fall without a pre-run."""
+    start = start_times(fit, words[0][1], vctl, lead, cancel)
+    vctl, shift = start["vctl"], start["shift"]
     ref_period = 1.0 / REF_HZ
-    # first divider edge: the first oscillator rise is a quarter period in
-    divider_edge = period / 4 + (DIVIDER_START - 1) * period + 11e-12
-    ref_start = divider_edge + lead
-    if ref_start <= RESET_S + 1e-9:
-        raise ValueError("the first divider edge falls inside the logic reset")
+    words = [words[0], *((when + shift, ratio) for when, ratio in words[1:])]
+    gain = [(when + shift, factor) for when, factor in gain]
+    stop, save_from = stop + shift, save_from + shift
+    ref_start = start["reference"]
+    release = start["release"]
     return f"""ullfracn model
 .include {header}
 .include {netlist}
@@ -593,7 +628,11 @@ vref   refsrc 0 pulse(0 {vdd} {ref_start - 0.5e-12:.6g} 1p 1p {ref_period / 2:.6
 vrst   rstsrc 0 pwl(0 0 {RESET_S:.4g} 0 {RESET_S + 1e-12:.6g} {vdd})
 aref   [refsrc rstsrc] [d_ref d_rst_n] level_in
 .model level_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
-aone   [VDD] [one] level_in
+
+* detectors held clear through the pre-run, released between its last
+* divider edge and the first locked one
+varm   armsrc 0 pwl(0 0 {release:.6g} 0 {release + 1e-12:.6g} {vdd})
+aarm   [armsrc] [armed] level_in
 
 {logic_datapath(words, vdd, cancel=cancel)}
 
@@ -715,7 +754,8 @@ class Model:
         self.reference = None
         self.runs = 0
         build.build_turns(self.folder)
-        build.build_logic(self.folder, parameters={"START": DIVIDER_START})
+        build.build_logic(self.folder, parameters={"START": DIVIDER_START,
+                                                   "LATENCY": datapath_ref.LATENCY})
 
     # ring
     def ring_run(self, points, name):
@@ -828,17 +868,26 @@ class Model:
 
     def run(self, name, fit, figures, words, stop, lead=START_LEAD_S, vctl=None, save_from=0.0,
             gain=()):
-        """Run one model deck and return its waveforms."""
+        """Run one model deck and return its waveforms, on the deck's times
+        less the pre-run (model_deck). A run whose vctl reached a rail's
+        clamp ran away, and raises."""
         text = model_deck(self.header, self.netlist, self.vdd, fit, figures, words, stop,
                           lead=lead, vctl=vctl, save_from=save_from, raw=f"{name}.raw", gain=gain)
-        return ngspice.run_raw(self.folder, name, text)
+        wave = ngspice.run_raw(self.folder, name, text)
+        if "v(vctl)" in wave:
+            low, high = float(np.min(wave["v(vctl)"])), float(np.max(wave["v(vctl)"]))
+            if low < RAIL_MARGIN_V or high > self.vdd - RAIL_MARGIN_V:
+                raise RuntimeError(f"model run {name}: vctl spans {low:.3f} to {high:.3f} V and "
+                                   "reached a rail's clamp, so the loop ran away")
+        wave["time"] = wave["time"] - start_times(fit, words[0][1], vctl, lead)["shift"]
+        return wave
 
 
-def reference_edges(fit, ratio, lead, stop):
-    """Reference edge times of a model run, as model_deck places them."""
-    period = 1.0 / (ratio * REF_HZ)
-    start = period / 4 + (DIVIDER_START - 1) * period + 11e-12 + lead
-    return np.arange(start, stop, 1.0 / REF_HZ)
+def reference_edges(fit, ratio, lead, stop, vctl=None):
+    """Reference edge times of a model run, as model_deck places them, on
+    the times that Model.run returns."""
+    start = start_times(fit, ratio, vctl, lead)
+    return np.arange(start["reference"] - start["shift"], stop, 1.0 / REF_HZ)
 
 
 def wave_edges(wave, after=0.0):
@@ -1085,7 +1134,7 @@ def compare_with_loop(folder, header, netlist, vdd, law_v, law_hz, vctl, settle,
     fit = window_fit(law_v, law_hz, band, window=comparison_window(vctl))
     stop = float(settle["time"][-1])
     wave = context.run("loop_start", fit, figures, [(0.0, ratio)], stop, lead=lead, vctl=vctl)
-    model_times, model_error = reference_phase_error(reference_edges(fit, ratio, lead, stop),
+    model_times, model_error = reference_phase_error(reference_edges(fit, ratio, lead, stop, vctl),
                                                      wave_edges(wave), ratio)
     model = step_response(model_times, model_error)
     return {"model_error_pct": relative_difference_pct(model, loop), "model": model, "loop": loop}
@@ -1106,6 +1155,7 @@ def spur_compare(folder, header, netlist, vdd, ratio=COMPARE_WORD):
 
     folder = pathlib.Path(folder)
     target = ratio * REF_HZ
+    loop.set_word(repr(ratio))
     tune = folder / "tune"
     points = [(band, ringtune.SEARCH_VCTL) for band in range(band_count())]
     search, _ = ringtune.simulate(header, netlist, tune, points, name="search")
