@@ -38,6 +38,7 @@ STEP_S         = 200e-12                    # largest time step of a model run
 PACE_S         = 5e-12                      # largest step in the lone part of a detector pulse
 START_LEAD_S   = 0.0                        # divider ahead of the reference at the start
 DIVIDER_START  = 8                          # oscillator edges to the first divider edge
+RESET_FROM_S   = 0.2e-9                     # reset asserted from here to RESET_S
 RESET_S        = 1e-9
 RAIL_OHMS      = 100.0                      # pump output clamp past either rail
 RAIL_MARGIN_V  = 0.05                       # vctl this near a rail means the run ran away
@@ -625,7 +626,9 @@ vdd    VDD 0 {vdd}
 * ---------------------------------------------------------------- reference and reset
 * 1 ps edges on breakpoints, so the bridge adds no jitter to the reference
 vref   refsrc 0 pulse(0 {vdd} {ref_start - 0.5e-12:.6g} 1p 1p {ref_period / 2:.6g} {ref_period:.6g})
-vrst   rstsrc 0 pwl(0 0 {RESET_S:.4g} 0 {RESET_S + 1e-12:.6g} {vdd})
+* a falling edge, because the verilated logic resets on it and not on a level
+vrst   rstsrc 0 pwl(0 {vdd} {RESET_FROM_S:.4g} {vdd} {RESET_FROM_S + 1e-12:.6g} 0 {RESET_S:.4g} 0
++      {RESET_S + 1e-12:.6g} {vdd})
 aref   [refsrc rstsrc] [d_ref d_rst_n] level_in
 .model level_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
 
