@@ -59,8 +59,8 @@ tran 1n 2.1u 0 20p
 rusage trantime tranpoints
 
 * ------------------------------------------------------------- decode
-* Words are read on a 1 ns grid from 100 ns on, after reset and the first
-* divider edge.
+* Words are read on a 1 ns grid from 260 ns on, after reset and the
+* datapath's fill of 10 divider edges (251.5 ns).
 linearize v(vdd) v(mod4) v(mod3) v(mod2) v(mod1) v(mod0) v(sel15) v(sel14) v(sel13) v(sel12) v(sel11) v(sel10) v(sel9) v(sel8) v(sel7) v(sel6) v(sel5) v(sel4) v(sel3) v(sel2) v(sel1) v(sel0)
 let half = mean(v(vdd)) / 2
 let m = 16*(v(mod4) gt half) + 8*(v(mod3) gt half) + 4*(v(mod2) gt half) + 2*(v(mod1) gt half) + (v(mod0) gt half)
@@ -72,7 +72,7 @@ while bit < 16
   let r = r + (v(sel{$&bit}) gt half)
   let bit = bit + 1
 end
-let first = 100
+let first = 260
 let last = length(m) - 1
 let count = last - first
 let mod_changes = count * mean(m[first+1,last] ne m[first,last-1])

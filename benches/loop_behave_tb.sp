@@ -10,7 +10,8 @@ behavioural loop around the co-simulated datapath at N.F 23.99
 * sel_on=0 holds every pump cell on path A
 .param sel_on  = 1
 .param vpreset = 0.849
-.param tref    = 3.4n
+.param tref    = 136.8n
+.param tarm    = 131n
 
 .options method=trap
 
@@ -39,8 +40,9 @@ cosc    osc VSS 5f
 .ic v(phase_i)=-1 v(phase_q)=0 v(vctl)={vpreset}
 
 * ------------------------------------------------------------- divider
-* The sixth oscillator edge (4.4 ns) is the first divider edge, 1 ns after
-* the reference.
+* The sixth oscillator edge (4.4 ns) is the first divider edge. The
+* datapath's fill of 10 divider edges of 16 periods follows, so the first
+* locked edge falls at 137.8 ns, 1 ns after the reference.
 adivin  [mod4 mod3 mod2 mod1 mod0 osc] [d_mod4 d_mod3 d_mod2 d_mod1 d_mod0 d_osc] divider_in
 .model divider_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 adiv    [d_mod4 d_mod3 d_mod2 d_mod1 d_mod0 d_osc] [div_a div_b] divider
@@ -63,8 +65,18 @@ cm2   mod2  VSS 4f
 cm1   mod1  VSS 4f
 cm0   mod0  VSS 4f
 
+* ------------------------------------------------------------- pre-run
+* The detectors see no edge until the fill has passed, as the chip holds
+* them clear before release. All three inputs pass an equal gate.
+varm    arm_src 0 pwl(0 0 {tarm} 0 {tarm+1p} {vdd})
+aarm    [arm_src] [armed] edge_in
+agref   [ref_pfd armed] ref_gated pfd_gate
+agdiva  [div_a armed] div_a_gated pfd_gate
+agdivb  [div_b armed] div_b_gated pfd_gate
+.model pfd_gate d_and rise_delay=1p fall_delay=1p
+
 * ------------------------------------------------------------- detectors, pump and filter
-xpump ref_pfd div_a div_b
+xpump ref_gated div_a_gated div_b_gated
 + sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
 + cp VDD VSS pfdcp_behave steer={sel_on}
 vcp   cp in 0
