@@ -39,7 +39,7 @@ The bridge and delay settings are listed below. Every XSPICE delay is set, becau
 | output dac_bridge | 0 to vdd, 60 ps rise and fall |
 | output driver | inv_1 into the pin load |
 
-In the behavioural loop at tt a sel pin crossed vdd/2 between 195 and 207 ps after the falling reference edge, with 6 fF on each pin. The adc_bridge moves an input edge by up to one time step, which is harmless here since neither mod nor sel is sampled near its own launch edge. After reset mod holds the datapath's reset value (16) until the first div_clk edge, and sel is all zero.
+In the behavioural loop at tt a sel pin crossed vdd/2 between 195 and 207 ps after the falling reference edge, with 6 fF on each pin. The adc_bridge moves an input edge by up to one time step, which is harmless here since neither mod nor sel is sampled near its own launch edge. After reset mod holds the datapath's reset value (16) for the first 10 div_clk edges, while the pipeline fills, and sel is all zero until the first residue of the word reaches the DWA.
 
 ## 4. Restrictions
 

@@ -29,8 +29,37 @@ pulse. The table below lists the modules.
 | ullfracn_datapath | div_clk, ref_clk falling | MASH 1-1, phase accumulator, modulus, DWA |
 
 The word is taken into the divider domain one divider edge after its request toggle is
-seen, from a registered flag that drives the thirty load enables. The datapath itself
-is not pipelined, and its div_clk path misses the flow's period (Section 8.3).
+seen, from a registered flag that drives the thirty load enables.
+
+The datapath is pipelined so that each div_clk path holds one adder of at most 7 bits.
+Each 21-bit MASH accumulator is cut into four 5-bit parts and a top bit, each one
+cycle behind the part below it on a registered carry, and the fine step is registered
+ahead of the phase accumulator. The accumulator's carry (or the MASH output in classical
+mode) is registered beside N and the cancel mode, so that mod's only logic is the 5-bit
+add and clamp of the modulus encoder. N, the top four bits of F and the cancel mode are
+delayed with the pipeline, so each modulus and residue belong to one word, and the
+residue is registered with mod before the DWA takes it on the falling edge of ref_clk.
+mod and the residue are those of the unpipelined datapath for the same inputs, LATENCY =
+10 divider edges later. LATENCY is a localparam of ullfracn_datapath, derived from the
+MASH's part count, and the bit-exact reference, the datapath testbench, the co-simulation
+builds and the benches' pre-run check or use the same number. During the first 10 edges
+after reset mod is 16 and the residue 0. The chip runs thousands of divider edges before
+the loop is released, and the model and the loop bench run the datapath for its 10 edges
+with the detectors held clear before their locked start. One gate after the mod flops
+drives mod[3] with q[3] OR NOT q[4], so the divider never sees a modulus under 8 even
+when a mod flop samples its input mid-change.
+
+The register names of the pipeline's last stage are listed below.
+
+| Register | Holds |
+|---|---|
+| u_datapath.mod_q[4:0] | mod flops, ahead of the gate on mod[3] |
+| u_datapath.carry_mod[2:0] | registered carry, -1 to +2 |
+| u_datapath.n_mod[4:0] | N of the same word |
+| u_datapath.cancel_mod | cancel mode of the same word, passed on to the residue's stage |
+| u_datapath.cancel_carry | cancel mode that selects the carry and enables the phase accumulator, one stage earlier |
+| u_datapath.residue_mod[3:0] | residue registered with mod, the source of the half-cycle path to the DWA |
+| u_datapath.cancel_residue | cancel mode registered with the residue, the DWA's enable |
 
 ## 2. Ports
 
@@ -402,16 +431,21 @@ cell_area_um2, power_mw, the higher of the two corners, and cpu_s. A failed flow
 missing corner or a line it cannot read stops it with an error and no figure. It is not
 in the sign-off configuration, so the three rows of the flow stand on signoff/pending.
 
-With the datapath as committed, the div_clk path from the MASH accumulators through both
-stage sums and the phase accumulator to mod takes 15.95 ns at the slow corner against
-3.663 ns, a worst setup slack of -12.58 ns before placement (STA of the synthesised
-netlist without wires). ref_clk has 5.8 ns.
+The pipelined datapath was synthesised alone with the flow's settings (its MASH, phase
+accumulator and modulus encoder kept as modules, no majority cells, the kit's adder map
+off) on the slow library, and timed without wires at a div_clk period of 4.8 ns with the
+5% late derate. Its worst setup slack is 1.64 ns, on the path from the phase
+accumulator's residue through its sum and the mode's selection to carry_mod. The paths
+into the mod flops have 2.03 ns, and the unpipelined datapath had -11.42 ns on the same
+check (note "The fractional datapath pipelined for a 4.8 ns divider clock"). The whole
+logic has not been through the flow with it.
 
-A pipelined datapath (branch datapath-pipelined, note "The div_clk domain cannot run at
-273 MHz at the slow corner", attempt 4) went through the whole flow. The figures below come
-from that routed layout, timed with the parasitics that OpenRCX extracted from it
-(scratch run of the flow as committed, four threads). It was not kept, because the
-10 divider edges of its fill after reset upset the model's and the loop bench's start.
+The routed figures below come from an earlier pipeline (branch datapath-pipelined, note
+"The div_clk domain cannot run at 273 MHz at the slow corner", attempt 4), whose mod was
+chosen among moduli encoded a cycle ahead. They were timed at the former 3.663 ns with
+the parasitics that OpenRCX extracted from the routed layout (scratch run of the flow as
+committed, four threads). That pipeline was taken back because its fill after reset upset
+the model's and the loop bench's start.
 
 | Figure | Slow | Fast |
 |---|---|---|

@@ -4,8 +4,8 @@
 
 The bench `loop` (python/ullfracn/loop.py) closes the loop at one corner at
 N.F = 23.99 (1.1995 GHz) with cancellation, dither and DWA on, pump code 16,
-trim code 16 and both detector clears (clr_a, clr_b) tied low, the fractional
-datapath co-simulated through model/datapath_cosim.spice, and a reference of
+trim code 16, both detector clears (clr_a, clr_b) driven from one source, the
+fractional datapath co-simulated through model/datapath_cosim.spice, and a reference of
 50 MHz from a 50 ohm source behind two kit inverters. The whole deck is the
 analog top of cells/ullfracn_top.spice, with the retime pair of
 cells/ullfracn_edge.spice and every block from cells/, and the clock spine load
@@ -17,10 +17,17 @@ Another word can be given with `--nf` or the NF environment variable
 the divider are sized from the target frequency, so that each holds the
 same number of oscillator cycles at every word.
 
-The logic is in the shared state from the first cycle. The co-simulated
-datapath runs with cancellation on from reset, as after release, and the
+The co-simulated datapath runs with cancellation on from reset, and the
 sequencer, the band search and the gain calibration are not part of the
-bench.
+bench. Each run that closes the loop first gives the datapath the 10 divider
+edges of its pipeline's fill (LATENCY) with both detectors held clear, as the
+chip does long before release. The clears fall halfway into the last interval
+of the fill, and the reference starts 1 ns after the first divider edge that
+carries the word, later by the residue that weights that edge (zero after the
+fill). The settling run's waveforms are returned on times less the fill, so
+that its first compared edge falls where the first divider edge fell before
+the pipeline, and the model comparison and lock_ppm read the same span as
+before.
 
 The whole deck takes about 80 CPU minutes a corner for the 2.5 us that the
 specification asks (doc/notes/loop-cpu-time.md), so the bench makes the two
@@ -48,8 +55,8 @@ split pump, its bias and the filter, on transistors. Around it:
 | 2 | the datapath is compiled with the frequency word | datapath.vvp in the run folder |
 | 3 | the whole deck for 80 ns with vctl held by the bias block's preset at 0.85 V and at the 0.5 or 1.2 V level | two points of the real oscillator, which scale the ring's curve into the whole deck's tuning, and the preset |
 | 4 | the whole deck with the reference held low, for 10 ns of reset and 2 N.F + 20 oscillator cycles | first divider edge; delay from an oscillator edge to div_a and its edge time |
-| 5 | settling run: 10 ns of reset and 24 oscillator cycles with the reference held low, then 2.5 us with the reference 1 ns after the first divider edge | lock_ppm, sel margin, the settled vctl and C1 voltage |
-| 6 | transistor run: the whole deck from the settled vctl and filter state for ten reference cycles, the reference 1 ns after the first divider edge | divider counts, correction, power, sel margin |
+| 5 | settling run: 10 ns of reset and the datapath's fill with the reference held low and the detectors clear, to find the divider's edges, then 2.5 us after the fill with the reference 1 ns after the first locked divider edge | lock_ppm, sel margin, the settled vctl and C1 voltage |
+| 6 | transistor run: the whole deck from the settled vctl and filter state through the fill with the detectors clear, paused in the fill's last interval to release them and at the first locked divider edge, then ten reference cycles from 1 ns after that edge | divider counts, correction, power, sel margin |
 
 Each run starts from the operating point with every bias settled. For the
 operating point only, both detectors are held in reset, so that no pump pulse

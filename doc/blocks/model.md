@@ -8,7 +8,7 @@ The model is an ngspice loop built by python/ullfracn/model.py at each corner an
 - The divider, the retime pair and the fractional datapath run in one verilated library through d_cosim (model/digital_model.sv around model/divider_model.sv and rtl/ullfracn_datapath.sv). The word and the modes come in on pins, so one build serves every word and a run can step the word.
 - The two detectors are XSPICE flip-flops whose reset delay gives the measured overlap of the kit detector. div_b is delayed against div_a by the measured A/B skew.
 - The split pump is one behavioural source. Each of the 16 cells carries its own measured UP and DN current on path A and on path B, and its sel line moves it between the paths. While one pulse of a detector is on alone, the current is bent by a table of the time since that pulse began, so that the charge of the pulse follows the measured net charge against phase (an ideal width-times-current detector would hide the spur that a nonlinear pump makes). The curve is measured for positive phase (UP alone), and DN-alone pulses use the same table.
-- The filter is cells/filter.spice at the corner, with the kit's resistors and MIM capacitors.
+- The filter is cells/filter.spice at the corner, with the kit's resistors and MIM capacitors. The pump output is clamped to the rails by a conductance of 10 mS past either rail, as the pump's compliance would hold it, so that vctl stays within 0 to VDD.
 - The pump code is the one the gain calibration chooses for the word at that corner, from the divider counts over 1024 reference cycles that the ring's own frequencies at 0.5, 0.85 and 1.2 V give, with the pump-table entry at its reset value of 16.
 
 The detector and pump figures (cell currents, overlap, skew, charge against phase) come from `pfdcp.block_figures`, the same code as the pfdcp bench, run on transistors once a run at pump code 16 and at the corner and sample of the run. The figures at a calibrated code are scaled from them by (code + 16)/32, the DAC's own ratio: cell currents, Icp and the charge curve are scaled, and skew, overlap and the phases of the charge curve are kept. Against block_figures run at codes 0 and 31 at tt, the scaled currents differ by at most 1.8% and the pulse shape factors by at most 2.5 points (doc/notes/model-pump-scaling.md). The small-signal part of the bench (bandwidth, peaking and the noise budget, doc/blocks/budget.md) takes its pump current and overlap from the same figures.
@@ -22,7 +22,7 @@ The verilated library (model/digital_model.sv) meets the rest of the deck on the
 | Net | Direction | Meaning |
 |---|---|---|
 | d_ref | in | reference, 1 ps edges |
-| d_rst_n | in | reset, released at 1 ns |
+| d_rst_n | in | reset, asserted from 0.2 to 1 ns |
 | d_osc | in | oscillator output through its bridge |
 | d_n4 ... d_n0, d_f19 ... d_f0 | in | frequency word, stepped by PWL sources |
 | d_cancel, d_dither, d_dwa | in | modes, all on |
@@ -31,7 +31,7 @@ The verilated library (model/digital_model.sv) meets the rest of the deck on the
 
 ## 3. Runs
 
-Each run starts in lock as far as the fit allows: vctl and both filter capacitors at the fit's voltage for the word, the oscillator a quarter turn before its first rising edge, and the first divider edge on the first reference edge. The reference reaches the detectors from a source with 1 ps edges on breakpoints, so it carries no bridge jitter. The runs of one corner are listed below.
+Each run starts in lock as far as the fit allows: vctl and both filter capacitors at the fit's voltage for the word, and the oscillator a quarter turn before its first rising edge. rst_n falls after time zero, because the verilated logic resets on the edge and not on a level. The datapath then runs the 10 divider edges of its pipeline's fill (LATENCY, 16 oscillator periods each) while the detectors' flops take no edge, as the chip holds its detectors clear long before release. The detectors are released halfway into the last of those intervals, and the first reference edge falls on the first divider edge that carries the word, later by the run's lead and by the residue that weights that edge (zero after the fill). The oscillator holds its start vctl through the fill, so those edge times are known before the run. The times below, and those of every waveform the runs return, count from the end of the fill, so that the first compared edge falls where the first divider edge fell before the pipeline. The reference reaches the detectors from a source with 1 ps edges on breakpoints, so it carries no bridge jitter. The runs of one corner are listed below.
 
 | Run | Word | Length | Read |
 |---|---|---|---|
@@ -57,19 +57,19 @@ The figures of the bench `model` are listed below. Every figure comes from the m
 | relock_vctl_v, relock_band_held | vctl over the last 0.32 us, and 1 when it lies inside 0.6 to 1.1 V |
 | step_first_ps, step_peak_ps, step_peak_time_us, step_settle_us | output phase error at the first reference edge, its largest excursion of the opposite sign and that excursion's time, and the time to settle within 10% of the first error |
 
-The bench exits non-zero when any simulation fails, when a reading cannot be made, when the gain calibration fails for a word (1024 outside the counts at 0.5 and 1.2 V), and when vctl settles outside the band's 0.6 to 1.1 V window after the relock step. A word that cannot be calibrated is not run, the other figures are still printed, and frac_spur_dbc is left out.
+The bench exits non-zero when any simulation fails, when a run's vctl comes within 50 mV of a rail (a loop that ran away onto the clamp), when a reading cannot be made, when the gain calibration fails for a word (1024 outside the counts at 0.5 and 1.2 V), and when vctl settles outside the band's 0.6 to 1.1 V window after the relock step. A word that cannot be calibrated is not run, the other figures are still printed, and frac_spur_dbc is left out.
 
 ## 5. Measurements
 
 The fractional spur is read from the output phase. The output's rising edges are taken from the oscillator's two states, where atan2(i, -q) passes a whole turn, and a straight line through the edge times is removed. The largest sine between 0.4 and 25 MHz is then found by a least-squares scan, fitted together with a quadratic trend that takes up the tail of the loop's settling, and refined between grid points. A phase tone of beta radians gives sidebands of 20 log(beta/2) dBc. Frequencies that the trend can take up (below about 1.6 cycles of the 4 us record) are left out, and a band that starts there is refused.
 
-Relock is read from the mean output frequency over windows of 0.32 us (16 reference cycles) that hop by 0.08 us, each counted at its end. With the datapath alone co-simulated, the step is applied through the datapath's word pins and the band is held. The calibration recomputes the pump code from its three counts scaled to the new word, and the model applies the new code at the step as a change of every cell's current by the nominal ratio of (code + 16). A step that leaves vctl outside the band's 0.6 to 1.1 V window counts as a band change, since the whole logic would restart band search there.
+Relock is read from the mean output frequency over windows of 0.32 us (16 reference cycles) that hop by 0.08 us, each counted at its end. With the datapath alone co-simulated, the step is applied through the datapath's word pins and the band is held. The new word reaches mod 10 divider edges (about 0.2 us) after the step, as in the chip, and relock_us counts from the step. The calibration recomputes the pump code from its three counts scaled to the new word, and the model applies the new code at the step as a change of every cell's current by the nominal ratio of (code + 16). A step that leaves vctl outside the band's 0.6 to 1.1 V window counts as a band change, since the whole logic would restart band search there.
 
 The phase step is read as the output phase at each reference edge against the word, less its mean over the last 20 reference edges.
 
 ## 6. Agreement with the loop bench
 
-The loop bench runs the model from its settling run's start (the same vctl preset, N.F = 23.99, the same band and pump code 16), with the oscillator fitted to the settling run's own tuning table from 0.7 to 1.0 V. The divider starts as far ahead as the settling run's output phase shows at its first reference edge (1.042 ns at tt for the nominal 1 ns, because the reference buffers are slower than the bench's estimate). Both responses are read as in the phase step. model_error_pct is the largest relative difference of the peak, its time and the settling time within 10%.
+The loop bench runs the model from its settling run's start (the same vctl preset, N.F = 23.99, the same band and pump code 16, each after its own pre-run of the datapath), with the oscillator fitted to the settling run's own tuning table from 0.7 to 1.0 V. The divider starts as far ahead as the settling run's output phase shows at its first reference edge (1.042 ns at tt for the nominal 1 ns, because the reference buffers are slower than the bench's estimate). Both responses are read as in the phase step. model_error_pct is the largest relative difference of the peak, its time and the settling time within 10%.
 
 The loop bench at tt (`signoff sim signoff/ullfracn.toml loop --corner tt`, previous ring, stand-in pump figures) gave the figures below, from the model and from the settling run.
 

@@ -29,3 +29,6 @@ the oscillator law's fitted range, and the output phase could no longer be read.
 pipelined datapath was therefore taken back out of the RTL (note "The div_clk domain
 cannot run at 273 MHz at the slow corner", attempt 4), and the spur is read from 1.2 us
 on again.
+
+The pipeline came back with a pre-run of its fill before the locked start in the model and
+the loop bench (note "The fractional datapath pipelined for a 4.8 ns divider clock").
