@@ -213,12 +213,12 @@ def run(n_int, f_frac, cancel=True, dither=True, dwa=True, cycles=1024, mod_late
 def locked_start(n_int, f_frac, cancel=True, dither=True, dwa=True, mod_latency=0):
     """Where a bench that starts at lock puts its first compared divider edge.
 
-    The bench runs the datapath for edges divider edges with the detectors
-    held clear, as the chip does before release. Returns that count, the
-    oscillator periods from the first divider edge after reset to the first
-    edge that carries the word and to the edge before it, and the lead of
-    that first edge's ideal time over the edge itself, in periods, which its
-    residue gives.
+    The bench first runs the datapath through its fill with the detectors
+    held clear, as the chip does before release. Returns the fill's divider
+    edges (edges), the oscillator periods from the first divider edge after
+    reset to the first edge that carries the word (periods) and to the edge
+    before it (before), and the lead of that edge's ideal time over the edge
+    itself in periods (lead), which its residue gives.
     """
     trace = run(n_int, f_frac, cancel, dither, dwa, cycles=LATENCY + 8, mod_latency=mod_latency)
     origin = LATENCY + mod_latency

@@ -583,7 +583,7 @@ def start_times(fit, ratio, vctl=None, lead=START_LEAD_S, cancel=True):
     The datapath runs LATENCY divider edges with the detectors held clear, as
     the chip does long before release, so that the locked start sees a full
     pipeline. The oscillator holds its start vctl until then. The reference
-    leads that edge by lead, plus the residue that weights the edge."""
+    comes lead after the locked edge, later by the residue that weights it."""
     if vctl is None:
         vctl = vctl_at(fit, ratio * REF_HZ)
     period = 1.0 / float(law_hz(fit, vctl))
@@ -605,9 +605,9 @@ def model_deck(header, netlist, vdd, fit, figures, words, stop, lead=START_LEAD_
                step=STEP_S, cancel=True, gain=()):
     """The whole model deck: oscillator, divider, logic, detectors, pump and filter.
 
-    Word steps, gain steps, stop and save_from count from the end of the
-    pre-run less the time to the first divider edge, so that the locked start
-    falls where the first divider edge would fall without a pre-run."""
+    Word steps, gain steps, stop and save_from are moved on by the pre-run's
+    length, so that the locked edge falls where the first divider edge falls
+    without a pre-run."""
     start = start_times(fit, words[0][1], vctl, lead, cancel)
     vctl, shift = start["vctl"], start["shift"]
     ref_period = 1.0 / REF_HZ
