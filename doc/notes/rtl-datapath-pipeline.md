@@ -25,7 +25,10 @@ the first 10 edges after reset mod is 16 and the residue 0, because the N line r
 16 and every stage behind the MASH resets to zero. datapath_ref.py carries the same
 LATENCY, the datapath testbench prints the RTL's value and the test compares it, the
 Icarus build refuses a compiled datapath whose LATENCY differs, and the model's verilated
-wrapper does not elaborate with another value.
+wrapper does not elaborate with another value. In a scratch Icarus bench that stepped the
+word through 23.99, 12.01, 17.3 in classical mode and 20.5 over 3000 edges, mod, the
+residue and sel equalled those of the unpipelined datapath of commit 184fd06 10 edges
+earlier at every edge, with MOD_LATENCY 0 and 1, so each word takes effect as a whole.
 
 ## Timing
 
