@@ -77,6 +77,18 @@ def saved_start(folder):
             "law_v": law_v, "law_hz": law_hz, "vctl": vctl}
 
 
+def saved_settle(folder, vdd):
+    """The settling run as the loop bench gave it to the model: v(vco) drawn
+    from its oscillator events, on times less the datapath's pre-run, which
+    its alignment run shows."""
+    folder = pathlib.Path(folder)
+    fit = loop.divider_fit(read_raw(folder / "preset2.raw"), vdd)
+    edges = loop.divider_edges(read_raw(folder / "settle_align.raw"), "v(div_a)", vdd)
+    _, locked, _ = loop.locked_start(edges, loop.prerun())
+    return loop.drawn_settle(read_raw(folder / "settle.raw"), (folder / "settle.vcd").read_text(),
+                             fit, vdd, locked - float(edges[0]))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ullfracn.agreement")
     parser.add_argument("run", help="corner folder of a loop bench run")
@@ -87,7 +99,7 @@ def main(argv=None):
     result = model.compare_with_loop(options.out or folder / "agreement", start["header"],
                                      start["netlist"], start["vdd"], start["law_v"],
                                      start["law_hz"], start["vctl"],
-                                     read_raw(folder / "settle.raw"),
+                                     saved_settle(folder, start["vdd"]),
                                      loop.TARGET_HZ / loop.REF_HZ, loop.PUMP_CODE, start["band"])
     loop.report_model(result)
     return 0

@@ -543,9 +543,15 @@ def settling_run(folder, header, netlist, vdd, band, law_v, law_hz, vctl, fit):
                          [f"eprvcd d_vco > {path.name}"], release=release))
     if not path.is_file():
         raise RuntimeError(f"ngspice wrote no {path.name} in {folder}")
-    times, levels = vcd_changes(path.read_text(), "d_vco")
+    return drawn_settle(wave, path.read_text(), fit, vdd, shift), ref_start - shift
+
+
+def drawn_settle(wave, vcd_text, fit, vdd, shift):
+    """The settling run's waveforms with v(vco) drawn from the oscillator's
+    events at the divider's edge time, on times less shift."""
+    times, levels = vcd_changes(vcd_text, "d_vco")
     rise = float(f"{fit['rise']:.4g}")
-    return shifted(with_ramps(wave, "v(vco)", times, levels, rise, vdd), shift), ref_start - shift
+    return shifted(with_ramps(wave, "v(vco)", times, levels, rise, vdd), shift)
 
 
 def transistor_run(folder, header, netlist, vdd, band, vctl):
