@@ -135,12 +135,12 @@ and 90 ps (-12.4 ppm and 96 ps on commit 184fd06). The co-simulation smoke test 
 reads its words from 260 ns on, after the fill.
 
 `make agreement` passed the saved settle.raw to the model comparison, but that file holds
-no v(vco), which the bench draws from the oscillator's events, so the tool stopped with a
-missing vector. It now rebuilds the settling run as the bench does, with the pre-run taken
-off its times. On the branch's loop run at ff it gave the settling run's -137.5 ps, 0.32 us
-and 0.46 us again. Its model run, made outside signoff, read -173.6 ps, 0.48 us and 0.92 us
-(model_error_pct 100.00%) against the bench's -172.2 ps, 0.48 us and 1.00 us, a difference
-that was not traced.
+no v(vco), which the bench draws from the oscillator's events, so the comparison would stop
+on a missing vector (seen in the file's vectors, not run). It now rebuilds the settling run
+as the bench does, with the pre-run taken off its times. On the branch's loop run at ff it
+gave the settling run's -137.5 ps, 0.32 us and 0.46 us again. Its model run, made outside
+signoff, read -173.6 ps, 0.48 us and 0.92 us (model_error_pct 100.00%) against the bench's
+-172.2 ps, 0.48 us and 1.00 us, a difference that was not traced.
 
 Not run: the model and the loop bench at ss, the whole-deck run (`loop_whole`),
 `spur_compare`, and the flow on the whole logic.
