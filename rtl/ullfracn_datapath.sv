@@ -21,8 +21,9 @@ module ullfracn_datapath #(
   // residue, while the word works its way down the pipeline. The chip runs
   // the datapath for thousands of edges before the loop is released, and the
   // model and the loop bench run it for LATENCY edges with the detectors held
-  // clear, so no locked edge sees the fill.
-  localparam logic [4:0] MOD_RESET = 5'd16;
+  // clear, so no locked edge sees the fill. MOD_RESET is the lowest N, so
+  // that bit 4 is low and bit 3 high after reset (see the mod flops below).
+  localparam logic [4:0] MOD_RESET = 5'd12;
 
   // pipeline depth in divider edges, from the word at the input to the mod
   // that carries it
@@ -52,6 +53,7 @@ module ullfracn_datapath #(
   logic               cancel_mod;
   logic               cancel_residue;
   logic [3:0]         residue_mod;
+  logic [4:0]         mod_held;
   logic [4:0]         mod_q;
 
   // ==========================================================================
@@ -141,16 +143,23 @@ module ullfracn_datapath #(
     .mod_word (mod_next)
   );
 
+  // The mod flops hold the code relative to MOD_RESET, so that each resets to
+  // 0 and the gate on bit 3 is a NAND of two flops. A flop with an
+  // asynchronous set is about 0.35 ns slower to its output, and an OR gate
+  // 0.4 ns slower than a NAND, at the slow corner, where mod has 2.36 ns
+  // after the div_clk edge.
   always_ff @(posedge div_clk or negedge rst_n)
     if (!rst_n) begin
-      mod_q          <= MOD_RESET;
+      mod_held       <= '0;
       residue_mod    <= '0;
       cancel_residue <= 1'b0;
     end else begin
-      mod_q          <= mod_next;
+      mod_held       <= mod_next ^ MOD_RESET;
       residue_mod    <= phase_residue;
       cancel_residue <= cancel_mod;
     end
+
+  assign mod_q = mod_held ^ MOD_RESET;
 
   // A mod flop that samples its D mid-change can hold any code, so bit 3 is
   // forced high while bit 4 is low and the divider never sees a modulus under 8.

@@ -22,12 +22,17 @@ def figures(text):
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
 
 
-def divider_train(first, count, ratio=16):
+# oscillator periods of the pre-run, and half of its last interval
+FILL_PERIODS = loop.datapath_ref.LATENCY * loop.datapath_ref.MOD_RESET
+HALF_FILL    = loop.datapath_ref.MOD_RESET / 2
+
+
+def divider_train(first, count, ratio=loop.datapath_ref.MOD_RESET):
     """Divider edges of the pre-run's intervals from first."""
     return first + np.arange(count) * ratio / TARGET_HZ
 
 
-def divider_toggles(first, count, ratio=16):
+def divider_toggles(first, count, ratio=loop.datapath_ref.MOD_RESET):
     """Rise and fall times of div_a for the edges of divider_train."""
     return sorted([*divider_train(first, count, ratio),
                    *(divider_train(first, count, ratio) + 4 / TARGET_HZ)])
@@ -518,11 +523,13 @@ def test_settling_run_draws_the_oscillator_from_its_events(monkeypatch, tmp_path
                                         1e9 + 0.5e9 * (law_v - 0.5), 0.9156, fit)
     # times come back less the pre-run, so the first locked edge is at 14 ns
     assert ref_start == pytest.approx(14e-9 + loop.PHASE_LEAD_S - loop.REF_PATH_S, abs=1e-11)
-    shift = 160 / TARGET_HZ
+    shift = FILL_PERIODS / TARGET_HZ
     assert "vclr   clr  0 pulse(1.8 0 1 " in decks["settle_align"]
     release = re.search(r"vclr   clr  0 pulse\(1.8 0 (\S+) ", decks["settle"])
-    assert float(release[1]) == pytest.approx(14e-9 + 152 / TARGET_HZ, abs=2e-11)
-    assert f"tran 5e-11 {loop.RUN_S + shift:.6g} " in decks["settle"]
+    assert float(release[1]) == pytest.approx(14e-9 + (FILL_PERIODS - HALF_FILL) / TARGET_HZ,
+                                              abs=2e-11)
+    stop = re.search(r"^tran 5e-11 (\S+) ", decks["settle"], re.M)
+    assert float(stop[1]) == pytest.approx(loop.RUN_S + shift, abs=2e-11)
     assert "eprvcd d_vco > settle.vcd" in decks["settle"]
     assert "aout   [d_div_a d_div_b] [div_a div_b] divider_out" in decks["settle"]
     assert "v(vco)" not in decks["settle"]
@@ -564,9 +571,10 @@ def test_whole_run_takes_its_reference_start_from_a_short_alignment_run(monkeypa
     with ThreadPoolExecutor(max_workers=loop.WORKERS) as pool:
         assert loop.closed_loop(pool, options, tmp_path, "header", "netlist", 1.8) == []
     assert stops == [("align", pytest.approx(loop.locked_stop(loop.TARGET_HZ / loop.REF_HZ)), 1.0)]
-    locked = 20e-9 + 160 / TARGET_HZ
+    locked = 20e-9 + FILL_PERIODS / TARGET_HZ
     assert starts == [(pytest.approx(locked + loop.PHASE_LEAD_S - loop.REF_PATH_S),
-                       pytest.approx(locked - 8 / TARGET_HZ), pytest.approx(160 / TARGET_HZ))]
+                       pytest.approx(locked - HALF_FILL / TARGET_HZ),
+                       pytest.approx(FILL_PERIODS / TARGET_HZ))]
     printed = figures(capsys.readouterr().out)
     assert printed["power_mw"] == pytest.approx(3.6)
     assert "model_error_pct" not in printed and bench.transistor_started is None

@@ -14,7 +14,7 @@ import numpy as np
 FRAC_BITS   = 20
 MASH_WIDTH  = 21
 LFSR_SEED   = 0x1B5A3
-MOD_RESET   = 16
+MOD_RESET   = 12
 MOD_MIN     = 8
 MOD_MAX     = 31
 N_MIN       = 12
