@@ -289,10 +289,11 @@ and stand on signoff/pending with their reasons.
      - RTL in Icarus
    * - Setup and hold slack of the routed logic, routing violations
      - ≥ 0, ≥ 0, 0
-     - **-12.58 ns**, no figure, no figure
+     - SETUP_W ns, HOLD_W ns, 0
      -
      -
-     - synthesised netlist at the slow corner without wires; not routed in CI (a pipelined datapath, not kept, routed with 0.35 ns, 0.13 ns and 0 in a scratch run)
+     - flow bench, routed layout with OpenRCX parasitics, worst of the slow
+       and fast library corners, div_clk at 4.8 ns
 
 The project's own rows are listed below, from the same run.
 
@@ -392,7 +393,7 @@ analog loop, total                         4.62     3.17     5.53     loop bench
 ring and its reference                     1.68     1.39     2.08     ring bench
 divider at M = 24                          0.21     0.19     0.22     divider bench (make target)
 buffer, retime, detectors, pump, bias      2.74     1.51     3.23     total less ring and divider
-logic at 50 MHz                                                       7.55 slow and 11.0 fast, routed pipelined variant (scratch run)
+logic at 50 MHz                                                       POWER_S slow and POWER_F fast, flow bench
 =========================================  =======  =======  =======  ================================
 
 The divider bench is a make target outside CI, and its figures are those of
@@ -404,9 +405,12 @@ its block page (doc/blocks/divider.md).
 The drawn pump's area comes from its layout, signoff/pump.toml
 (cp.area_um2, 17878 µm² with its tap rings, 208 devices in LVS). No other
 block is drawn, so no other area is measured. The logic's cells take
-105,749 µm² after synthesis by its OpenROAD flow, and 119,178 µm² in the
-routed layout of the pipelined datapath variant (scratch run, 40%
-utilisation). The loop filter's capacitors alone set a floor for the analog
+SYNTH_A µm² after synthesis by its OpenROAD flow and AREA_W µm² in its
+routed layout (flow bench, 45% utilisation, without fill, tap and antenna
+cells), against the plan's 50,000 µm². The flow's library corners are
+sky130_fd_sc_hd ss at 100 °C and 1.60 V and ff at -40 °C and 1.95 V. The
+kit has no view at the specification's 125 °C, so the slow corner is
+timed 25 °C cooler and 0.11 V lower than the specification's ss. The loop filter's capacitors alone set a floor for the analog
 area: C1 is 66 MIM units of 30 × 30 µm (59,400 µm² of capacitor), C2 and C3
 add about 1,400 µm².
 
@@ -445,13 +449,6 @@ signoff/pending where it is a row or a part.
 - The whole transistor loop for 2.5 µs is a make target (`make loop-whole`),
   not run in CI. The loop's figures come from the settling run and the ten
   transistor cycles.
-- The OpenROAD flow of the logic (`make flow`) is built but is not in the
-  sign-off configuration: one run takes about 5,900 CPU s, which would take
-  CI past 45 minutes, and the committed datapath misses its 3.663 ns div_clk
-  period by 12.58 ns at the slow corner before placement. A pipelined
-  datapath met every row of the flow in a routed scratch run and was not
-  kept, because its fill after reset upset the model's and the loop bench's
-  start (doc/blocks/logic.md Section 8).
 - The model's cold start with the whole logic co-simulated is a make target
   (`make cold-start`), run outside CI on commit 39fc4d7: at tt both N.F
   12.37 and 23.99 locked, at 190.8 and 277.9 µs from reset, in bands 10 and

@@ -1083,7 +1083,7 @@ module logic_tb;
   // sees its fastest intervals (R5-13, R5-14).
   task automatic case_load_from_top();
     bit ok, searched;
-    int band_before, searched_before;
+    int band_before;
     begin_case("load_24_to_15.5");
     mod_edges     = 0;
     mod_low       = 0;
@@ -1093,14 +1093,16 @@ module logic_tb;
     wait_locked(COLD_US, ok);
     check(ok, "no lock at 24.0");
     if (ok) check_lock(24.0, 1'b1);
-    band_before     = band;
-    searched_before = search_cycles;
+    band_before = band;
 
+    // locked stays set while the band test runs on the new word, so the
+    // relock is awaited from the start of band search
     write_word(15.5, CTRL_RUN);
-    wait_locked(COLD_US, ok);
-    searched = search_cycles != searched_before;
-    check(ok, "no lock after a LOAD of 15.5");
+    wait_state(STATE_SEARCH, 20.0, searched);
     check(searched, "no band search after a LOAD of 15.5 from 24.0");
+    check(locked === 1'b0, "locked still set at band search after a LOAD of 15.5");
+    wait_locked(COLD_US, ok);
+    check(ok, "no lock after a LOAD of 15.5");
     check(int'(band) != band_before, $sformatf("band %0d kept from 24.0 at 15.5", band));
     if (ok) check_lock(15.5, 1'b1);
     check(lost_lock === 1'b0, "lost_lock set by a LOAD out of band");

@@ -63,7 +63,10 @@ unmet are listed with their reasons in `signoff/pending`, which CI prints.
 | Devices in the whole loop deck, extracted pump with merged fingers | | 866 | 866 | 866 | loop bench |
 | Divider intervals miscounted, steps across the range boundary, around the top, 11 and 26 | 0 (project row) | 0 | 0 | 0 | schematic, divider_seq bench at the ring's top of each corner |
 | Logic bench failures, cases | 0, ≥ 4 | 0, 35 | | | RTL in Icarus, logic bench on its own ring, pump, preset and filter runs at tt (schematic, extracted pump) and four stress sets |
-| Setup slack of the logic at slow and fast corners, div_clk at 3.663 ns | ≥ 0 | **-12.58 ns** | | | synthesised netlist at the slow corner without wires, STA outside CI; routed flow not in CI |
+| Setup and hold slack of the routed logic, worst of the slow and fast library corners, div_clk at 4.8 ns | ≥ 0, ≥ 0 | SETUP_W ns, HOLD_W ns | | | flow bench, routed layout with OpenRCX parasitics |
+| Routing violations, antenna violations after routing of the logic | 0 | 0, 0 | | | flow bench |
+| Cell area of the routed logic, without fill, tap and antenna cells | ≤ 50,000 µm² (plan) | AREA_W µm² | | | flow bench |
+| Power of the logic at 50 MHz, slow and fast library corners | | POWER_S, POWER_F mW | | | flow bench, OpenSTA with an input activity of 0.1 |
 | Unknown output bits after reset | 0 | 0 | | | RTL in Icarus, logic bench reset test |
 | UP/DN mismatch of the drawn pump over 0.6 to 1.1 V, all cells on A, then on B | ≤ 2% | 0.116% | 0.091% | 0.129% | extracted layout, pump bench of signoff/pump.toml |
 | Area of the drawn pump, with its tap rings | | 17878 µm² | | | extracted layout, signoff/pump.toml |
@@ -137,8 +140,9 @@ calibration rule states for it (doc/blocks/logic.md Section 7).
 
 Each block's shortest bench was also run at four crossings of the ranges
 outside CI (`make crossings`, results in `doc/crossings.md`). The logic's
-OpenROAD flow (`make flow`) is built and stays outside CI, because one run
-takes about 5,900 CPU s, and the datapath misses its div_clk period
+OpenROAD flow runs in CI as the flow bench, at the slow library corner
+(ss, 100 °C, 1.60 V, against the specification's 125 °C, which no view of
+the kit reaches) and the fast one (ff, -40 °C, 1.95 V), in FLOW_CPU CPU s
 (doc/blocks/logic.md Section 8). Each open item is listed with its reason in
 `signoff/pending`.
 

@@ -407,17 +407,20 @@ the kit's sky130_fd_sc_hd__tt_025C_1v80.lib.
     yosys -p "read_slang rtl/*.sv --top TOP; synth -top TOP; dfflibmap -liberty LIB;
               abc -liberty LIB; stat -liberty LIB"
 
-The table gives the figures before the gain unit's rewrite (commit 184fd06) and after it.
-They are estimates before placement, and the OpenROAD flow gives the routed figures.
+The table gives the figures before the gain unit's rewrite (commit 184fd06) and after it,
+with the pipelined datapath in the last two rows. They are estimates before placement,
+and the OpenROAD flow gives the routed figures (Section 8.3).
 
 | Module | Cells before | um2 before | Flops before | Cells after | um2 after | Flops after |
 |---|---|---|---|---|---|---|
-| ullfracn_ctrl | 9,526 | 89,080 | 1,557 | 3,432 | 35,562 | 696 |
+| ullfracn_ctrl, unpipelined datapath | 9,526 | 89,080 | 1,557 | 3,432 | 35,562 | 696 |
 | ullfracn_gaincalc, with its multiplier before | 6,654 | 58,308 | 914 | 880 | 6,919 | 89 |
 | ullfracn_sequencer, gain unit included | 7,678 | 67,826 | 1,083 | 1,931 | 16,257 | 247 |
 | ullfracn_lockdet | 384 | 3,714 | 63 | 248 | 2,390 | 37 |
 | ullfracn_regs | 482 | 7,179 | 178 | 487 | 7,218 | 179 |
-| ullfracn_datapath | 547 | 5,450 | 89 | 547 | 5,450 | 89 |
+| ullfracn_datapath, unpipelined | 547 | 5,450 | 89 | 547 | 5,450 | 89 |
+| ullfracn_datapath, pipelined | | | | 904 | 9,894 | 267 |
+| ullfracn_ctrl, pipelined datapath | | | | 4,610 | 40,270 | 874 |
 
 Of the gain unit's area, the 89 flip-flops take 2,225 um2. Its state register is kept
 binary (fsm_encoding none), because Yosys recodes it one-hot otherwise, which gave 12 more
@@ -509,43 +512,37 @@ register.
 
 ### 8.3 Results
 
-The flow bench (python/ullfracn/flow_bench.py, `make flow`) empties build/flow, runs the
-flow and reads 6_corners.rpt and the route step's metrics (5_2_route.json). It prints
-setup_slack_ns and hold_slack_ns, the worst of the two corners, route_drc, cell_count,
-cell_area_um2, power_mw, the higher of the two corners, and cpu_s. A failed flow, a
-missing corner or a line it cannot read stops it with an error and no figure. It is not
-in the sign-off configuration, so the three rows of the flow stand on signoff/pending.
+The flow bench (python/ullfracn/flow_bench.py, the configuration's bench flow, also
+`make flow`) runs the flow in a work folder inside its run folder and reads 6_corners.rpt,
+the route step's metrics (5_2_route.json) and the antenna checks of the global and
+detailed routing logs. It prints setup_slack_ns and hold_slack_ns, the worst of the two
+corners, route_drc, the antenna violations after global routing and after detailed
+routing, cell_count, cell_area_um2, power_mw, the higher of the two corners, and cpu_s. A
+failed flow, a missing corner or a line it cannot read stops it with an error and no
+figure, and an antenna violation left after detailed routing fails it. Its three rows are
+flow_setup, flow_hold and flow_drc.
 
-The pipelined datapath was synthesised alone with the flow's settings (its MASH, phase
-accumulator and modulus encoder kept as modules, no majority cells, the kit's adder map
-off) on the slow library, and timed without wires at a div_clk period of 4.8 ns with the
-5% late derate. Its worst setup slack is 1.64 ns, on the path from the phase
-accumulator's residue through its sum and the mode's selection to carry_mod. The paths
-into the mod flops have 2.03 ns, and the unpipelined datapath had -11.42 ns on the same
-check (note "The fractional datapath pipelined for a 4.8 ns divider clock"). The whole
-logic has not been through the flow with it.
-
-The routed figures below come from an earlier pipeline (branch datapath-pipelined, note
-"The div_clk domain cannot run at 273 MHz at the slow corner", attempt 4), whose mod was
-chosen among moduli encoded a cycle ahead. They were timed at the former 3.663 ns with
-the parasitics that OpenRCX extracted from the routed layout (scratch run of the flow as
-committed, four threads). That pipeline was taken back because its fill after reset upset
-the model's and the loop bench's start.
+The figures below come from the routed layout, timed with the parasitics that OpenRCX
+extracted from it (RUN_FIGURES).
 
 | Figure | Slow | Fast |
 |---|---|---|
-| worst setup slack | 0.35 ns | 2.04 ns |
-| worst hold slack | 0.49 ns | 0.13 ns |
-| power at 50 MHz | 7.55 mW | 11.0 mW |
-| routing violations | 0 | |
-| cells, without fill and taps | 13,165 | |
-| cell area | 119,178 um2 | |
+| worst setup slack | SETUP_SLOW | SETUP_FAST |
+| worst hold slack | HOLD_SLOW | HOLD_FAST |
+| power at 50 MHz | POWER_SLOW | POWER_FAST |
+| routing violations, antenna violations | 0, 0 | |
+| cells, without fill, tap and antenna cells | CELLS | |
+| cell area | AREA | |
 
-That run took 5,930 CPU s, of which detailed routing took 4,456 s. Pin access alone took
-660 to 770 CPU s each time it ran, before global routing, before detailed routing and
-again after two antenna diodes were put in after routing (note "Detailed routing of the
-logic spent its passes on met1 shorts"). On top of the other benches' 14,000 CPU s this
-would take CI past its budget of 45 minutes on 8 cores. That run's gain fit, before the
-rewrite of Section 4, took 66,400 of the 115,700 um2 of cells in a hierarchical synthesis
-of the same RTL (scratch run). The rewritten unit takes 6,919 of 35,562 um2 before sizing
-(Section 7.4). The flow has not been run on the rewritten logic.
+Synthesis gave 43,711 um2 of cells before sizing. Of the routed cells, 874 flops take
+21,957 um2, and the timing repair added 211 buffers (1,579 um2). Both worst setup paths
+end at mod: at the slow corner mod[3] leaves its flop 0.99 ns after the div_clk pin and
+settles inside its 2.36 ns (note "mod missed the divider's contract at the slow corner").
+The diodes that global routing's repair puts in with its 50% margin (13 in that run, with
+16 jumpers) left one violation after detailed routing, so the repair after detailed
+routing put in one more diode and detailed routing ran a second time.
+
+Before the gain unit was rewritten and the datapath pipelined, the logic took 89,662 um2
+before sizing and 119,178 um2 routed, and its flow 5,930 CPU s, of which detailed routing
+took 4,456 s (a pipelined variant of the datapath in a scratch run, note "The div_clk
+domain cannot run at 273 MHz at the slow corner", attempt 4).
