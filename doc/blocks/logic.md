@@ -454,7 +454,7 @@ that differ from the platform's defaults are listed below.
 | SYNTH_KEEP_MODULES | mash11, phase_accumulator, modulus_encoder, ullfracn_counter | mapped on their own, so that their adders keep their depth (note "The div_clk domain cannot run at 273 MHz at the slow corner") |
 | DONT_USE_CELLS | the platform's list and maj3_1, maj3_2, maj3_4 | ABC chains majority gates along carries, 0.9 ns a bit at the slow corner |
 | FASTROUTE_TCL | flow/fastroute.tcl, met1 0.6, met2 0.4, others 0.2 | with 0.2 on met1, global routing left half the wire on met1 and detailed routing met thousands of met1 shorts a pass |
-| MAX_REPAIR_ANTENNAS_ITER_GRT, POST_GLOBAL_ROUTE_TCL | empty, flow/antenna.tcl | the stock repair after global routing is replaced by one with a ratio margin of 50%, so that detailed routing and its pin access run once; the repair after detailed routing stays as a safety net |
+| MAX_REPAIR_ANTENNAS_ITER_GRT, POST_GLOBAL_ROUTE_TCL | empty, flow/antenna.tcl | the stock repair after global routing is replaced by one of diodes alone with a ratio margin of 50%, so that detailed routing and its pin access run once; the repair after detailed routing stays as a safety net |
 | CORNERS | slow fast | both corners repaired and reported |
 | SLOW_LIB_FILES | sky130_fd_sc_hd__ss_100C_1v60.lib | the kit's slowest view at 1.6 V, characterised at 100 °C against the specification's 125 °C, which no view of the kit reaches |
 | FAST_LIB_FILES | sky130_fd_sc_hd__ff_n40C_1v95.lib | above the specification's 1.89 V, the nearest fast view |
@@ -538,9 +538,11 @@ Synthesis gave 43,711 um2 of cells before sizing. Of the routed cells, 874 flops
 21,957 um2, and the timing repair added 211 buffers (1,579 um2). Both worst setup paths
 end at mod: at the slow corner mod[3] leaves its flop 0.99 ns after the div_clk pin and
 settles inside its 2.36 ns (note "mod missed the divider's contract at the slow corner").
-The diodes that global routing's repair puts in with its 50% margin (13 in that run, with
-16 jumpers) left one violation after detailed routing, so the repair after detailed
-routing put in one more diode and detailed routing ran a second time.
+The repair after global routing puts in diodes alone, with a 50% margin on the ratio.
+With jumpers as well, at margins of 50% and 70%, one net still broke the rule after
+detailed routing, and the repair there ran detailed routing and its pin access a second
+time (scratch runs of the flow, note "Antenna repair after global routing"). With diodes
+alone, detailed routing ran once (RUN_FIGURES).
 
 Before the gain unit was rewritten and the datapath pipelined, the logic took 89,662 um2
 before sizing and 119,178 um2 routed, and its flow 5,930 CPU s, of which detailed routing
