@@ -9,7 +9,7 @@ last flow run before the rewrite that rerun took 660 to 770 CPU s of pin access 
 1. A ratio margin of 30% after global routing, with jumpers and diodes: one violation
    after detailed routing, which the repair there mended with a diode and a second pass
    of detailed routing (scratch run of the flow on the logic without its gain unit).
-2. A margin of 50%, with jumpers and diodes: 13 diodes and 16 jumpers after global
+2. A margin of 50%, with jumpers and diodes: 14 diodes and 16 jumpers after global
    routing, again one violation after detailed routing and a second pass (flow bench in
    signoff sim on commit 1e6c942). A margin of 70% put in 75 diodes and 36 jumpers and
    still left one violation (scratch run from that run's clock tree).
