@@ -276,7 +276,7 @@ and stand on signoff/pending with their reasons.
      - extracted layout, pump bench of signoff/pump.toml
    * - Logic bench failures, cases
      - 0, ≥ 4
-     - 0, 35
+     - 0, 37
      -
      -
      - RTL in Icarus, on the bench's own ring, pump, preset and filter runs
@@ -289,7 +289,7 @@ and stand on signoff/pending with their reasons.
      - RTL in Icarus
    * - Setup and hold slack of the routed logic, routing violations
      - ≥ 0, ≥ 0, 0
-     - SETUP_W ns, HOLD_W ns, 0
+     - 0.158 ns, 0.176 ns, 0
      -
      -
      - flow bench, routed layout with OpenRCX parasitics, worst of the slow
@@ -393,7 +393,7 @@ analog loop, total                         4.62     3.17     5.53     loop bench
 ring and its reference                     1.68     1.39     2.08     ring bench
 divider at M = 24                          0.21     0.19     0.22     divider bench (make target)
 buffer, retime, detectors, pump, bias      2.74     1.51     3.23     total less ring and divider
-logic at 50 MHz                                                       POWER_S slow and POWER_F fast, flow bench
+logic at 50 MHz                                                       4.12 slow and 5.98 fast, flow bench
 =========================================  =======  =======  =======  ================================
 
 The divider bench is a make target outside CI, and its figures are those of
@@ -405,7 +405,7 @@ its block page (doc/blocks/divider.md).
 The drawn pump's area comes from its layout, signoff/pump.toml
 (cp.area_um2, 17878 µm² with its tap rings, 208 devices in LVS). No other
 block is drawn, so no other area is measured. The logic's cells take
-SYNTH_A µm² after synthesis by its OpenROAD flow and AREA_W µm² in its
+43,711 µm² after synthesis by its OpenROAD flow and 48,116 µm² in its
 routed layout (flow bench, 45% utilisation, without fill, tap and antenna
 cells), against the plan's 50,000 µm². The flow's library corners are
 sky130_fd_sc_hd ss at 100 °C and 1.60 V and ff at -40 °C and 1.95 V. The
@@ -417,20 +417,20 @@ add about 1,400 µm².
 9. CPU time of the benches
 ==========================
 
-The CPU seconds that each bench printed in the CI run of commit fe2986c are
+The CPU seconds that each bench printed in the CI run of commit ca1b5b3 are
 listed below. The run's host ran up to 8 benches at once, so these times
 include the contention of a loaded host.
 
 ============================  =======  =======  =======  ==========================
 Bench                         tt       ss       ff       Samples
 ============================  =======  =======  =======  ==========================
-ring                          244      220      259
-drift                         204      155      180
-model                         337      323      442      220 to 274 (5 at tt)
-pfdcp                         81       71       107      14 to 31 (24)
-loop                          740      646      925
-logic                         347                        own fits at tt, 232 in ngspice
-pump bench (pump.toml)                                   156 s of wall time, three corners
+ring                          244      216      259
+drift                         180      142      165
+model                         343      321      435      197 to 286 (5 at tt)
+pfdcp                         74       64       85
+loop                          766      664      899
+logic                         363                        own fits at tt, 243 in ngspice
+flow                          956                        slow and fast library corners
 ============================  =======  =======  =======  ==========================
 
 The divider_seq deck prints no CPU time. Benches share no results: each run

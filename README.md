@@ -31,8 +31,11 @@ netlist with its parallel fingers merged, every wiring capacitor kept).
 Unless a row names another run, the figures come from the CI run of
 2026-12-22 on commit fe2986c (`.ci/run` in a clean clone with an empty HOME,
 `signoff run` of signoff/ullfracn.toml and of signoff/pump.toml, 23
-minutes, SIGNOFF OPEN and SIGNOFF PASS). Rows still
-unmet are listed with their reasons in `signoff/pending`, which CI prints.
+minutes, SIGNOFF OPEN and SIGNOFF PASS). Rows that name commit ca1b5b3 come
+from the CI run of 2026-12-22 on that commit, with the rewritten gain unit,
+the pipelined datapath and the flow bench (22 minutes 33 seconds, SIGNOFF
+OPEN and SIGNOFF PASS). Rows still unmet are listed with their reasons in
+`signoff/pending`, which CI prints.
 
 | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
@@ -62,11 +65,11 @@ unmet are listed with their reasons in `signoff/pending`, which CI prints.
 | CPU time of the loop bench (stretch row at ff) | ≤ 2070 s at ff | 740 s | 646 s | 925 s | loop bench, on CI's host |
 | Devices in the whole loop deck, extracted pump with merged fingers | | 866 | 866 | 866 | loop bench |
 | Divider intervals miscounted, steps across the range boundary, around the top, 11 and 26 | 0 (project row) | 0 | 0 | 0 | schematic, divider_seq bench at the ring's top of each corner |
-| Logic bench failures, cases | 0, ≥ 4 | 0, 35 | | | RTL in Icarus, logic bench on its own ring, pump, preset and filter runs at tt (schematic, extracted pump) and four stress sets |
-| Setup and hold slack of the routed logic, worst of the slow and fast library corners, div_clk at 4.8 ns | ≥ 0, ≥ 0 | SETUP_W ns, HOLD_W ns | | | flow bench, routed layout with OpenRCX parasitics |
+| Logic bench failures, cases | 0, ≥ 4 | 0, 37 | | | RTL in Icarus, logic bench on its own ring, pump, preset and filter runs at tt (schematic, extracted pump) and four stress sets, CI run of commit ca1b5b3 |
+| Setup and hold slack of the routed logic, worst of the slow and fast library corners, div_clk at 4.8 ns | ≥ 0, ≥ 0 | 0.158 ns, 0.176 ns | | | flow bench, routed layout with OpenRCX parasitics, CI run of commit ca1b5b3 |
 | Routing violations, antenna violations after routing of the logic | 0 | 0, 0 | | | flow bench |
-| Cell area of the routed logic, without fill, tap and antenna cells | ≤ 50,000 µm² (plan) | AREA_W µm² | | | flow bench |
-| Power of the logic at 50 MHz, slow and fast library corners | | POWER_S, POWER_F mW | | | flow bench, OpenSTA with an input activity of 0.1 |
+| Cell area of the routed logic, without fill, tap and antenna cells | ≤ 50,000 µm² (plan) | 48,116 µm² | | | flow bench |
+| Power of the logic at 50 MHz, slow and fast library corners | | 4.12, 5.98 mW | | | flow bench, OpenSTA with an input activity of 0.1 |
 | Unknown output bits after reset | 0 | 0 | | | RTL in Icarus, logic bench reset test |
 | UP/DN mismatch of the drawn pump over 0.6 to 1.1 V, all cells on A, then on B | ≤ 2% | 0.116% | 0.091% | 0.129% | extracted layout, pump bench of signoff/pump.toml |
 | Area of the drawn pump, with its tap rings | | 17878 µm² | | | extracted layout, signoff/pump.toml |
@@ -142,7 +145,7 @@ Each block's shortest bench was also run at four crossings of the ranges
 outside CI (`make crossings`, results in `doc/crossings.md`). The logic's
 OpenROAD flow runs in CI as the flow bench, at the slow library corner
 (ss, 100 °C, 1.60 V, against the specification's 125 °C, which no view of
-the kit reaches) and the fast one (ff, -40 °C, 1.95 V), in FLOW_CPU CPU s
+the kit reaches) and the fast one (ff, -40 °C, 1.95 V), in 956 CPU s
 (doc/blocks/logic.md Section 8). Each open item is listed with its reason in
 `signoff/pending`.
 

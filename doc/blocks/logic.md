@@ -449,10 +449,10 @@ that differ from the platform's defaults are listed below.
 |---|---|---|
 | SYNTH_HDL_FRONTEND | slang | SystemVerilog sources |
 | ADDER_MAP_FILE | empty | the platform's ripple adders missed ref_clk before the gain unit was rewritten (note "The kit's adder map left the gain fit too slow for ref_clk") |
-| ABC_AREA | 1 | the pipelined datapath's adders are 5 bits wide, and the speed script cost about 2,400 um2 of cells |
+| ABC_48,116 um2 | 1 | the pipelined datapath's adders are 5 bits wide, and the speed script cost about 2,400 um2 of cells |
 | ABC_CLOCK_PERIOD_IN_PS | 4800 | div_clk, the faster clock |
 | SYNTH_KEEP_MODULES | mash11, phase_accumulator, modulus_encoder, ullfracn_counter | mapped on their own, so that their adders keep their depth (note "The div_clk domain cannot run at 273 MHz at the slow corner") |
-| DONT_USE_CELLS | the platform's list and maj3_1, maj3_2, maj3_4 | ABC chains majority gates along carries, 0.9 ns a bit at the slow corner |
+| DONT_USE_5,635 | the platform's list and maj3_1, maj3_2, maj3_4 | ABC chains majority gates along carries, 0.9 ns a bit at the slow corner |
 | FASTROUTE_TCL | flow/fastroute.tcl, met1 0.6, met2 0.4, others 0.2 | with 0.2 on met1, global routing left half the wire on met1 and detailed routing met thousands of met1 shorts a pass |
 | MAX_REPAIR_ANTENNAS_ITER_GRT, POST_GLOBAL_ROUTE_TCL | empty, flow/antenna.tcl | the stock repair after global routing is replaced by one of diodes alone with a ratio margin of 50%, so that detailed routing and its pin access run once; the repair after detailed routing stays as a safety net |
 | CORNERS | slow fast | both corners repaired and reported |
@@ -523,16 +523,16 @@ figure, and an antenna violation left after detailed routing fails it. Its three
 flow_setup, flow_hold and flow_drc.
 
 The figures below come from the routed layout, timed with the parasitics that OpenRCX
-extracted from it (RUN_FIGURES).
+extracted from it (flow bench, CI run of 2026-12-22 on commit ca1b5b3).
 
 | Figure | Slow | Fast |
 |---|---|---|
-| worst setup slack | SETUP_SLOW | SETUP_FAST |
-| worst hold slack | HOLD_SLOW | HOLD_FAST |
-| power at 50 MHz | POWER_SLOW | POWER_FAST |
+| worst setup slack | 0.158 ns | 0.312 ns |
+| worst hold slack | 0.607 ns | 0.176 ns |
+| power at 50 MHz | 4.12 mW | 5.98 mW |
 | routing violations, antenna violations | 0, 0 | |
-| cells, without fill, tap and antenna cells | CELLS | |
-| cell area | AREA | |
+| cells, without fill, tap and antenna cells | 5,635 | |
+| cell area | 48,116 um2 | |
 
 Synthesis gave 43,711 um2 of cells before sizing. Of the routed cells, 874 flops take
 21,957 um2, and the timing repair added 211 buffers (1,579 um2). Both worst setup paths
@@ -542,7 +542,7 @@ The repair after global routing puts in diodes alone, with a 50% margin on the r
 With jumpers as well, at margins of 50% and 70%, one net still broke the rule after
 detailed routing, and the repair there ran detailed routing and its pin access a second
 time (scratch runs of the flow, note "Antenna repair after global routing"). With diodes
-alone, detailed routing ran once (RUN_FIGURES).
+alone, detailed routing ran once (flow bench, CI run of 2026-12-22 on commit ca1b5b3).
 
 Before the gain unit was rewritten and the datapath pipelined, the logic took 89,662 um2
 before sizing and 119,178 um2 routed, and its flow 5,930 CPU s, of which detailed routing

@@ -113,3 +113,29 @@ The CI run of 2026-12-22 on commit fe2986c (`.ci/run` in a clean clone with an e
 | logic | 347 (232 in ngspice) | | | RTL on its own fits at tt |
 
 The model fault's three corner runs took 268, 257 and 472 CPU s, now with their own ring and pump decks, and the logic fault 350 CPU s with its own fits. The loop bench meets the stretch row loop_cpu (925 s at ff against 2070 s). The same benches printed about 2.5 times as many CPU seconds in the run of commit 4483713 (loop 1870, 1643 and 2229 s), which took 47 minutes on a host under another load, so the wall time and the CPU seconds of this run are not a like-for-like measure of the change alone. The pfdcp bench's drop is the change's own, since its nominal run no longer holds the static, skew and curve decks.
+
+## The lean logic and its flow in CI
+
+The flow bench entered the configuration once the gain unit was rewritten and the
+datapath pipelined (doc/blocks/logic.md Section 8). It builds in its run folder on four
+threads, repairs antennas with diodes after global routing, so that detailed routing runs
+once, and took 956 CPU s and 7.7 minutes of wall time in the run below, against 5,930
+CPU s for the last routed run of the earlier logic.
+
+The CI run of 2026-12-22 on commit ca1b5b3 (`.ci/run` in a clean clone with an empty
+HOME) took 22 minutes 33 seconds and exited 0: the PLL's rows 1049 s (SIGNOFF OPEN, every
+failure on pending) and its three faults 257 s, and the pump's configuration beside them
+(SIGNOFF PASS). The CPU seconds that the benches printed are listed below.
+
+| Bench | tt | ss | ff | Samples |
+|---|---:|---:|---:|---|
+| ring | 244 | 216 | 259 | |
+| drift | 180 | 142 | 165 | |
+| model | 343 | 321 | 435 | 197 to 286 (5 at tt) |
+| pfdcp | 74 | 64 | 85 | |
+| loop | 766 | 664 | 899 | |
+| logic | 363 (243 in ngspice) | | | RTL on its own fits at tt |
+| flow | 956 | | | its own slow and fast library corners |
+
+The loop bench meets the stretch row loop_cpu (899 s at ff against 2070 s). The run stays
+well inside 45 minutes, so ci_time is not on pending.
