@@ -427,10 +427,11 @@ Bench                         tt       ss       ff       Samples
 ring                          244      216      259
 drift                         180      142      165
 model                         343      321      435      197 to 286 (5 at tt)
-pfdcp                         74       64       85
+pfdcp                         74       64       85       10 to 26 (24)
 loop                          766      664      899
 logic                         363                        own fits at tt, 243 in ngspice
 flow                          956                        slow and fast library corners
+pump bench (pump.toml)                                   114 s of wall time, three corners
 ============================  =======  =======  =======  ==========================
 
 The divider_seq deck prints no CPU time. Benches share no results: each run

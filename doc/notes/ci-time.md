@@ -132,7 +132,7 @@ failure on pending) and its three faults 257 s, and the pump's configuration bes
 | ring | 244 | 216 | 259 | |
 | drift | 180 | 142 | 165 | |
 | model | 343 | 321 | 435 | 197 to 286 (5 at tt) |
-| pfdcp | 74 | 64 | 85 | |
+| pfdcp | 74 | 64 | 85 | 10 to 26 (24) |
 | loop | 766 | 664 | 899 | |
 | logic | 363 (243 in ngspice) | | | RTL on its own fits at tt |
 | flow | 956 | | | its own slow and fast library corners |
