@@ -105,7 +105,11 @@ Address    Name      Bits    Reset     Function
 
 Sticky bits are cleared by writing 1 to them. A pair outside 12.0 to 24.0 is
 refused at LOAD, STATUS bit 0 is set and the old word stays. An accepted pair
-is handed to the divider domain at one divider edge.
+is handed to the divider domain at one divider edge, and reaches mod 10
+divider edges later through the pipelined datapath. locked keeps its value
+while the band test runs on the new word, about 2.3 µs, unless the lock
+detector sees a slip first, so software waits for band search or for a
+fresh lock before it reads locked after a LOAD.
 
 After enable the sequencer powers up with vctl held at 0.85 V, searches the
 band by counting divider edges over 256 reference cycles, calibrates the

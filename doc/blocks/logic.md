@@ -115,7 +115,9 @@ either order. On LOAD the pair is checked as a whole. A pair outside 12.0 to 24.
 under 12, N over 24, or N of 24 with F not zero) is refused, STATUS bit 0 is set and the
 old word stays. An accepted pair is copied with the mode bits into the divider domain at
 one divider edge by a request and acknowledge toggle. A LOAD that arrives while the last
-word is still being handed over waits for it.
+word is still being handed over waits for it. locked keeps its value while the band test
+runs on the new word, about 2.3 us, unless the lock detector sees a slip first (note "The
+LOAD from the top of the range read the old lock").
 
 ## 4. Sequencer
 
