@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from ullfracn.ring_bench import band_spans, continuous_range, least_overlap, read_table, write_table
+from ullfracn.edges import rising_edges
 from ullfracn.ringtune import band_bits, choose_band, measure, vctl_for
 
 VCTL = np.array([0.4, 0.5, 0.6, 0.7, 0.85, 1.0, 1.1, 1.2, 1.3])
@@ -322,3 +323,38 @@ def test_a_clear_lock_choice_is_not_run_again(tmp_path):
     session = FakeTuning(tmp_path)
     frequencies, _ = ring_bench.settle_ties(session, table.copy(), table * 1e-12)
     assert session.runs == [] and frequencies == pytest.approx(table)
+
+
+# ---------------------------------------------------------------- output clock
+def square(time, hz, duty, vdd=1.8, delay=0.0, edge=20e-12):
+    """Trapezoid clock of the given duty whose crossings of vdd/2 fall exactly
+    duty of a period apart."""
+    phase = ((time - delay) * hz) % 1.0
+    rise = edge * hz
+    ramp_up = np.clip((phase + rise / 2) / rise, 0, 1)
+    ramp_down = np.clip((duty + rise / 2 - phase) / rise, 0, 1)
+    return vdd * np.minimum(ramp_up, ramp_down) * (phase < duty + rise) + vdd * np.clip(
+        (phase - (1 - rise / 2)) / rise, 0, 1)
+
+
+def test_clock_figures_of_a_clean_clock():
+    from ullfracn.ring_bench import clock_figures
+    time = np.arange(0, 20e-9, 1e-12)
+    out = square(time, 1.2e9, 0.5)
+    clock = square(time, 1.2e9, 0.47, delay=150e-12)
+    duty, swing, missed = clock_figures(time, out, clock, clock, 1.8)
+    assert duty == pytest.approx(47.0, abs=0.1)
+    assert swing == pytest.approx(100.0)
+    assert missed == 0
+
+
+def test_clock_figures_count_a_clock_that_never_switches():
+    from ullfracn.ring_bench import clock_figures
+    time = np.arange(0, 20e-9, 1e-12)
+    out = square(time, 1.2e9, 0.5)
+    stuck = 0.3 + 0.1 * out
+    duty, swing, missed = clock_figures(time, out, stuck, stuck, 1.8)
+    assert duty == 0.0
+    assert swing == pytest.approx(100 * 0.18 / 1.8)
+    cycles = [edge for edge in rising_edges(time, out, 0.9) if edge >= 5e-9]
+    assert missed == 2 * (len(cycles) - 1)

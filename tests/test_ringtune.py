@@ -242,7 +242,7 @@ def test_session_runs_each_point_and_reads_its_frequency(monkeypatch, tmp_path):
     assert ".nodeset v(iref)=0.93" in fake.text and ".control" not in fake.text
     setup = fake.sent[0]
     assert all(option in setup for option in ringtune.FAST_OPTIONS)
-    assert "option temp=-40" in setup and "save v(out) i(vddr) i(vctl)" in setup
+    assert "option temp=-40" in setup and "save v(out) i(vddr) i(vctl) v(clk_out) v(spine)" in setup
     assert len(fake.sent) == 1 + 3
 
 

@@ -11,6 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from . import ngspice, ringtune
+from .edges import rising_edges
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 
@@ -22,6 +23,8 @@ RANGE_HZ     = (0.6e9, 1.2e9)
 TOP_HZ       = 1.2e9
 CALIBRATION_BANDS = (0, 16, 31)                 # windows from the fit
 CAP_STEP_V   = (0.6, 1.1)
+CLOCK_STEP_S = 5e-12                            # 170 steps a cycle at 1.2 GHz, for the duty
+CLOCK_CYCLES = 10
 TABLE_NAME   = "tuning.csv"
 PLOT_PATH    = ROOT / "doc" / "plots" / "ring_tuning.png"
 RUNS         = ROOT / "build" / "signoff" / "ullfracn.sim.ring" / "spec" / "ring"
@@ -176,6 +179,64 @@ def vctl_capacitance(session, band):
     if charge <= 0:
         raise RuntimeError(f"vctl drew a charge of {charge:.3g} C over a rising step")
     return charge / (high - low)
+
+
+# ---------------------------------------------------------------- output clock
+def time_above(time, value, level, start, stop):
+    """Time that the linearly interpolated value spends above level in start to stop."""
+    inside = time[(time > start) & (time < stop)]
+    grid = np.concatenate([[start], inside, [stop]])
+    over = np.interp(grid, time, value) - level
+    before, after, width = over[:-1], over[1:], np.diff(grid)
+    crossing = (before >= 0) != (after >= 0)
+    share = np.where(crossing, np.maximum(before, after) / np.maximum(np.abs(after - before), 1e-30),
+                     (before >= 0).astype(float))
+    return float(np.sum(share * width))
+
+
+def clock_figures(time, out, clock, spine, vdd, settle=ringtune.SETTLE_S):
+    """Duty and swing of clock over the whole ring cycles after settle, and
+    the ring cycles in which clock or spine did not rise exactly once."""
+    level = vdd / 2
+    cycles = rising_edges(time, out, level)
+    cycles = cycles[cycles >= settle]
+    if cycles.size < ringtune.LEAST_CYCLES + 1:
+        raise ValueError(f"only {max(cycles.size - 1, 0)} whole ring cycles after settling")
+    start, stop = cycles[0], cycles[-1]
+    duty = 100.0 * time_above(time, clock, level, start, stop) / (stop - start)
+
+    peaks, troughs = [], []
+    for begin, end in zip(cycles[:-1], cycles[1:]):
+        inside = clock[(time >= begin) & (time <= end)]
+        peaks.append(inside.max())
+        troughs.append(inside.min())
+    swing = 100.0 * (min(peaks) - max(troughs)) / vdd
+
+    missed = 0
+    for wave in (clock, spine):
+        rises = rising_edges(time, wave, level)
+        counts = np.histogram(rises, bins=cycles)[0]
+        missed += int(np.count_nonzero(counts != 1))
+    return duty, swing, missed
+
+
+def output_clock(session, band, vctl, target_hz):
+    """clk_out and the spine clkbuf_16's output, the ring at (band, vctl)
+    driving its real next stages, every device evaluated."""
+    path = session.folder / f"clock_{session.name}.txt"
+    path.unlink(missing_ok=True)
+    stop = (np.floor((ringtune.SETTLE_S + (CLOCK_CYCLES + 2) / (ringtune.MEASURED_SLOW * target_hz))
+                     / CLOCK_STEP_S) + 0.5) * CLOCK_STEP_S
+    session.command(["option bypass=0", "unset autostop",
+                     *ringtune.band_lines(band, session.vdd),
+                     f"alter vctl dc={vctl:.4f}",
+                     f"tran {CLOCK_STEP_S:g} {stop:.9g} 0 {CLOCK_STEP_S:g}",
+                     f"wrdata {path.name} v(out) v(clk_out) v(spine)"])
+    time, (out, clock, spine) = ringtune.read_wrdata(path, 3)
+    try:
+        return clock_figures(time, out, clock, spine, session.vdd)
+    except ValueError as error:
+        raise RuntimeError(f"output clock at band {band} vctl {vctl:.4f}: {error}") from error
 
 
 # ---------------------------------------------------------------- table and plot
@@ -340,6 +401,10 @@ def main(argv):
             low, high = continuous_range(spans)
             overlap = least_overlap(spans)
             locks, capacitance = finish(sessions, pool, frequencies, powers)
+            # one lock point a session, in the two end sessions
+            clocks = list(pool.map(lambda session, name, target: output_clock(
+                session, locks[name][0], locks[name][1], target),
+                (sessions[0], sessions[-1]), ("0g6", "1g2"), RANGE_HZ))
         band, vctl, kvco, power = locks["1g2"]
     except (RuntimeError, ValueError) as error:
         print(f"ring_bench: {error}", file=sys.stderr)
@@ -358,6 +423,13 @@ def main(argv):
     print(f"kvco_mhz_per_v_top = {locks['1g2'][2] / 1e6:.1f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"vctl_cap_ff = {capacitance * 1e15:.1f}")
+    for name, (duty, swing, _) in zip(("0g6", "1g2"), clocks):
+        print(f"clk_out_duty_{name}_pct = {duty:.2f}")
+        print(f"clk_out_swing_{name}_pct = {swing:.1f}")
+    print(f"clk_out_duty_min_pct = {min(duty for duty, _, _ in clocks):.2f}")
+    print(f"clk_out_duty_max_pct = {max(duty for duty, _, _ in clocks):.2f}")
+    print(f"clk_out_swing_pct = {min(swing for _, swing, _ in clocks):.1f}")
+    print(f"clock_missed_cycles = {sum(missed for _, _, missed in clocks)}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime:.0f}")
     return 0

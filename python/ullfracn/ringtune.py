@@ -61,7 +61,7 @@ DRIVEN_NODES = {"vdd", "vddr", "vctl", *(f"band{bit}" for bit in range(5)),
 # less than the tolerances since its last evaluation, which reads a point up
 # to 0.11% higher.
 FAST_OPTIONS = ("option klu", "option bypass=1")
-SAVED        = ("v(out)", "i(vddr)", "i(vctl)")
+SAVED        = ("v(out)", "i(vddr)", "i(vctl)", "v(clk_out)", "v(spine)")
 
 # A session ends each run at this rising edge after the settling time, one
 # past the last that measure counts, so that a window sized with a margin
