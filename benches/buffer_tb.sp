@@ -1,4 +1,4 @@
-clock buffer into the PHY spine at 1.2 and 0.6 GHz
+clock buffer into the PHY spine, driven by the ring
 * ==========================================================================
 * buffer_tb.sp : duty cycle and power into the spine load
 * ==========================================================================
@@ -6,22 +6,44 @@ clock buffer into the PHY spine at 1.2 and 0.6 GHz
 * --------------------------------------------------------------- supplies
 vdd    VDD   0  {vdd}
 vbuf   VDDB  0  {vdd}
+vctl   vctl  0  0.85
 
-* --------------------------------------------------------------- clocks
-* Each pulse source has 60 ps edges and reaches the buffer through two kit
-* inverters, so the input edge has the shape of a real gate output.
-vfast  fsrc  0  pulse(0 {vdd} 0.2n 60p 60p {0.5/1.2e9 - 60e-12} {1/1.2e9})
-xf1    fsrc  0 0 VDD VDD fa   sky130_fd_sc_hd__inv_2
-xf2    fa    0 0 VDD VDD fin  sky130_fd_sc_hd__inv_2
-vslow  ssrc  0  pulse(0 {vdd} 0.2n 60p 60p {0.5/0.6e9 - 60e-12} {1/0.6e9})
-xs1    ssrc  0 0 VDD VDD sa   sky130_fd_sc_hd__inv_2
-xs2    sa    0 0 VDD VDD sin  sky130_fd_sc_hd__inv_2
+* --------------------------------------------------------------- rings
+* The fastest and the slowest band at vctl 0.85 V, so the buffer sees the
+* ring's own output at both ends of its range at the corner.
+xfast  vctl VDD VDD VDD VDD VDD 0 fvco fvcob firef VDD 0 ring
+xfref  0    firef VDD 0 ringref
+xslow  vctl 0   0   0   0   0   0 svco svcob siref VDD 0 ring
+xsref  0    siref VDD 0 ringref
+
+* Clamps hold each ring unbalanced, its rail at 1.3 V, for the operating
+* point only, so that the reference starts settled and the ring at once.
+bfs1   0 xfast.n1    i=(time > 0) ? 0 : 0.05*(0   - v(xfast.n1))
+bfs2   0 xfast.n2    i=(time > 0) ? 0 : 0.05*(1.3 - v(xfast.n2))
+bfs3   0 xfast.n3    i=(time > 0) ? 0 : 0.05*(0   - v(xfast.n3))
+bfsr   0 xfast.vring i=(time > 0) ? 0 : 0.05*(1.3 - v(xfast.vring))
+bss1   0 xslow.n1    i=(time > 0) ? 0 : 0.05*(0   - v(xslow.n1))
+bss2   0 xslow.n2    i=(time > 0) ? 0 : 0.05*(1.3 - v(xslow.n2))
+bss3   0 xslow.n3    i=(time > 0) ? 0 : 0.05*(0   - v(xslow.n3))
+bssr   0 xslow.vring i=(time > 0) ? 0 : 0.05*(1.3 - v(xslow.vring))
+
+* --------------------------------------------------------------- ring loads
+* divider at modulus 16, retime pair and dummy, wire, as in the analog top
+xfdiv  fvco VDD 0 0 0 0 fdiv ffirst VDD 0 divider
+xfrt1  fvco ffirst fdiv_a VDD 0 retime
+xfrt2  fvco fdiv_a fdiv_b VDD 0 retime
+xfrtd  fvco fdiv_b fdummy VDD 0 retime
+cfw    fvco 0  15f
+xsdiv  svco VDD 0 0 0 0 sdiv sfirst VDD 0 divider
+xsrt1  svco sfirst sdiv_a VDD 0 retime
+xsrt2  svco sdiv_a sdiv_b VDD 0 retime
+xsrtd  svco sdiv_b sdummy VDD 0 retime
+csw    svco 0  15f
 
 * --------------------------------------------------------------- buffers
-* Only the 1.2 GHz buffer sits on VDDB. Its current over 10 ns (exactly
-* 12 periods) gives the power.
-xfast  fin   fout VDDB 0 buffer
-xslow  sin   sout VDD  0 buffer
+* Only the fast buffer sits on VDDB, for its power.
+xbfast fvco  fout VDDB 0 buffer
+xbslow svco  sout VDD  0 buffer
 
 * --------------------------------------------------------------- spine loads
 xfsp   fout  0 0 VDD VDD fspine sky130_fd_sc_hd__clkbuf_16
@@ -30,15 +52,24 @@ xssp   sout  0 0 VDD VDD sspine sky130_fd_sc_hd__clkbuf_16
 cssp   sout  0  300f
 
 .option method=trap
-.tran 10p 25n 0 10p
+.tran 5p 30n 0 5p
 
-.meas tran high_fast   trig v(fout) val={vdd/2} rise=10 targ v(fout) val={vdd/2} fall=10
-.meas tran period_fast trig v(fout) val={vdd/2} rise=10 targ v(fout) val={vdd/2} rise=20
-.meas tran high_slow   trig v(sout) val={vdd/2} rise=5  targ v(sout) val={vdd/2} fall=5
-.meas tran period_slow trig v(sout) val={vdd/2} rise=5  targ v(sout) val={vdd/2} rise=10
-.meas tran ibuf avg i(vbuf) from=10n to=20n
+* The first fall after 10 ns may come before the first rise, and then the
+* high time is one period on from the raw difference.
+.meas tran rise_fast   when v(fout)={vdd/2} rise=1 td=10n
+.meas tran fall_fast   when v(fout)={vdd/2} fall=1 td=10n
+.meas tran period_fast trig v(fout) val={vdd/2} rise=1 td=10n targ v(fout) val={vdd/2} rise=11 td=10n
+.meas tran rise_slow   when v(sout)={vdd/2} rise=1 td=10n
+.meas tran fall_slow   when v(sout)={vdd/2} fall=1 td=10n
+.meas tran period_slow trig v(sout) val={vdd/2} rise=1 td=10n targ v(sout) val={vdd/2} rise=5 td=10n
+.meas tran ibuf avg i(vbuf) from=10n to=30n
+.meas tran f_fast_ghz    param='10/period_fast*1e-9'
+.meas tran f_slow_ghz    param='4/period_slow*1e-9'
+.meas tran high_fast     param='fall_fast > rise_fast ? fall_fast - rise_fast : fall_fast - rise_fast + period_fast/10'
+.meas tran high_slow     param='fall_slow > rise_slow ? fall_slow - rise_slow : fall_slow - rise_slow + period_slow/4'
 .meas tran duty_pct      param='100*high_fast/(period_fast/10)'
-.meas tran duty_pct_slow param='100*high_slow/(period_slow/5)'
+.meas tran duty_pct_slow param='100*high_slow/(period_slow/4)'
 .meas tran power_uw      param='-ibuf*vdd*1e6'
+.meas tran power_uw_per_ghz param='power_uw/f_fast_ghz'
 
 .end

@@ -24,7 +24,7 @@ xcd    vring VSS   sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4                     
 * --------------------------------------------------------------- stage 1
 xip1   n1    n3    vring vring sky130_fd_pr__pfet_01v8      w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  m=4    $ Lmin, keeps the rail near 1.3 V
 xin1   n1    n3    VSS   VSS  sky130_fd_pr__nfet_01v8      w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  m=2    $ balances xip1
-xtp1   t1    n1    VDD   VDD  sky130_fd_pr__pfet_01v8_hvt  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58         $ hvt, off while its gate is at the rail
+xtp1   t1    n1    vring vring sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58         $ on the rail, trips mid-swing as the stages do
 xtn1   t1    n1    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58         $ same tap on every node
 xdp1   d1    n1    VDD   VDD  sky130_fd_pr__pfet_01v8_hvt  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58         $ dummy of the outb driver
 xdn1   d1    n1    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58         $ dummy of the outb driver
@@ -52,7 +52,7 @@ cw1    n1    VSS   5f
 * --------------------------------------------------------------- stage 2
 xip2   n2    n1    vring vring sky130_fd_pr__pfet_01v8      w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  m=4    $ as stage 1
 xin2   n2    n1    VSS   VSS  sky130_fd_pr__nfet_01v8      w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  m=2    $ as stage 1
-xtp2   t2    n2    VDD   VDD  sky130_fd_pr__pfet_01v8_hvt  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58         $ as stage 1
+xtp2   t2    n2    vring vring sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58         $ as stage 1
 xtn2   t2    n2    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58         $ as stage 1
 xdp2   d2    n2    VDD   VDD  sky130_fd_pr__pfet_01v8_hvt  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58         $ as stage 1
 xdn2   d2    n2    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58         $ as stage 1
@@ -80,8 +80,8 @@ cw2    n2    VSS   5f
 * --------------------------------------------------------------- stage 3
 xip3   n3    n2    vring vring sky130_fd_pr__pfet_01v8      w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  m=4    $ as stage 1
 xin3   n3    n2    VSS   VSS  sky130_fd_pr__nfet_01v8      w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  m=2    $ as stage 1
-xtp3   t3    n3    VDD   VDD  sky130_fd_pr__pfet_01v8_hvt  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58         $ first stage of the out taper
-xtn3   t3    n3    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58         $ first stage of the out taper
+xtp3   t3    n3    vring vring sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58         $ first stage of the out chain
+xtn3   t3    n3    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58         $ first stage of the out chain
 xcf3   n3    VSS   sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25                                                          $ as stage 1
 xca3_0 n3    ka3_0 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55                                                          $ as stage 1
 xca3_1 n3    ka3_1 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 m=2                                                      $ as stage 1
@@ -143,10 +143,21 @@ xln3   bl3   band3 VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.12
 xlm3   bl3   band4 VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42         $ as bit 0
 
 * --------------------------------------------------------------- outputs
-xop    out   t3    VDD   VDD  sky130_fd_pr__pfet_01v8      w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58         $ divider, three retime clocks and the buffer
-xon    out   t3    VSS   VSS  sky130_fd_pr__nfet_01v8      w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58         $ divider, three retime clocks and the buffer
+* t3 swings only to the rail, so the stage that lifts it to VDD has an hvt
+* PMOS that stays off at the rail and a narrow NMOS, whose width sets the
+* duty of out and clk_out near 50%. The chain is even, so out keeps the
+* phase of n3: with out in antiphase, device bypass in the tuning benches
+* stalls the ring at low vctl, which full evaluation does not show.
+xup    ls    t3    VDD   VDD  sky130_fd_pr__pfet_01v8_hvt  w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58         $ off with the rail at its gate
+xun    ls    t3    VSS   VSS  sky130_fd_pr__nfet_01v8      w=1.2  l=0.15 ad=0.35  as=0.35  pd=2.98  ps=2.98         $ duty near 50% at 0.6 and 1.2 GHz
+xip    lsb   ls    VDD   VDD  sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58         $ fanout near 3
+xin    lsb   ls    VSS   VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58         $ fanout near 3
+xop    out   lsb   VDD   VDD  sky130_fd_pr__pfet_01v8      w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  m=2    $ divider, three retime clocks and the buffer
+xon    out   lsb   VSS   VSS  sky130_fd_pr__nfet_01v8      w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58  m=2    $ divider, three retime clocks and the buffer
 xobp   outb  n3    VDD   VDD  sky130_fd_pr__pfet_01v8_hvt  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58         $ 10 fF, one stage for skew
 xobn   outb  n3    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58         $ 10 fF, one stage for skew
+cwls   ls    VSS   2f
+cwlsb  lsb   VSS   2f
 cwo    out   VSS   4f
 cwob   outb  VSS   4f
 cwb    iref  VSS   10f

@@ -532,3 +532,27 @@ R5-15 and R5-17) stays on signoff/pending under the parts that carry it.
      - logic bench stress cases
      - yes in the logic bench; the model still calibrates at ideal presets,
        listed as model_bias_presets
+
+6. Faults found in the built design
+===================================
+
+Faults found after the reviews, in runs of the built blocks, are kept in the
+same form.
+
+.. list-table:: Faults found in the built design
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - B-1
+     - ss, 1.2 GHz: clk_out at 8% duty, spine's clkbuf_16 idle
+     - serious
+     - ring taps on the rail, hvt level-up stage
+     - ring bench rows clk_out_duty_low, clk_out_duty_high, clk_out_swing,
+       clk_out_cycles
+     - yes

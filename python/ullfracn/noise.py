@@ -310,7 +310,7 @@ def ring_lines(band, vctl, vdd, name="xring", control="vctl", loaded=True, start
 
 def kick_deck(header, netlist, vdd, band, vctl, period_s, kicks):
     """The ring kicked on its first stage. Its next stages are left out: they
-    hang behind the two-stage output taper, and with them the run costs
+    hang behind the output chain, and with them the run costs
     several times as much."""
     peak = 2 * KICK_CHARGE_C / KICK_WIDTH_S
     points = ["0 0"]
@@ -377,7 +377,7 @@ def noise_decks(header, netlist, vdd, ring_word, bias_levels, pump_code, prefix)
     # ring
     ring = [
         "* ring with its stage outputs held; its next stages, behind the output",
-        "* taper, add no noise to the stage outputs and only slow the operating points",
+        "* chain, add no noise to the stage outputs and only slow the operating points",
         *ring_lines(band, vctl, vdd, loaded=False, started=False),
         f"vs1   {first} h1 0",
         "vh1   h1 0 0",

@@ -560,7 +560,7 @@ set num_threads=1
 
 def skew_deck(header, netlist, vdd, vctl, pump_code, raw):
     """The retime pair on a 1.2 GHz clock from a kit inverter pair, as the
-    ring's output taper drives it, with first from the divider at M = 24 and
+    ring's output chain drives it, with first from the divider at M = 24 and
     every load the oscillator node carries in the loop top. The reference
     stays low until both DN pulses have started at their divider edges, and
     its one edge at SKEW_REF_S then starts both UP pulses."""

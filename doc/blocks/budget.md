@@ -88,7 +88,7 @@ spread over the cycle. The edges between two kicks are fitted by a line, and
 a kick's timing shift is the step between the lines on its two sides. The
 bias points are 12 evenly spaced instants of a free cycle. The kick run and
 the noise run hold the ring without its next stages, which hang behind its
-two-stage output taper: with them the kick run cost about 440 CPU seconds a
+output chain: with them the kick run cost about 440 CPU seconds a
 word at tt and the operating points of the noise run fell back on source
 stepping. At each bias point the three
 stage outputs are held at their transient voltages, and .noise (Sparse

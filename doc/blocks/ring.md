@@ -6,10 +6,13 @@ The ring is a current-fed oscillator of three inverters. A wide lvt PMOS
 (xsrc) feeds a rail node, vring, with a current, and the inverters run from
 that node to VSS. The rail voltage is not supplied but set by the inverters
 at the current they are given, between about 1.2 and 1.4 V, so the swing of
-the ring nodes does not follow VDD. Taps and the output drivers run from VDD
-and square the ring's swing up to full logic levels. The tap PMOS devices
-are hvt, so that they stay off with the rail at their gate when VDD is
-1.89 V.
+the ring nodes does not follow VDD. Every node carries a small tap inverter
+that runs from the rail, so it trips at the middle of the node's swing, where
+the node has 49 to 50% duty at every corner. The tap of n3 drives the output
+chain: a level-up stage from VDD with an hvt PMOS, which stays off with the
+rail at its gate when VDD is 1.89 V, then an inverter and the out driver. The
+level-up stage's NMOS width sets the duty of out and of clk_out behind the
+buffer near 50%, and the chain keeps out in phase with n3.
 
 The ring current is 2.6 times the current drawn from the diode node iref.
 Two currents are drawn from it: a degenerated lvt nfet driven by vctl, and a
@@ -65,7 +68,7 @@ The ports of the two subcircuits are listed below in their netlist order.
 | ringref | iref | out | reference current sunk from the ring's iref |
 | ringref | VDD, VSS | supply | |
 
-The ring holds 113 kit devices and ringref 23.
+The ring holds 117 kit devices and ringref 23.
 
 ## 3. Benches
 
@@ -73,10 +76,11 @@ The figures of each bench are given in Section 4 with the run that made them.
 
 | Bench | Deck or script | What it gives |
 |---|---|---|
-| ring | python/ullfracn/ring_bench.py | every band at vctl 0.5, 0.85 and 1.2 V, range, least overlap, the band and lock vctl of 0.6 and 1.2 GHz, ring power, vctl load |
+| ring | python/ullfracn/ring_bench.py | every band at vctl 0.5, 0.85 and 1.2 V, range, least overlap, the band and lock vctl of 0.6 and 1.2 GHz, ring power, vctl load, and clk_out's duty, swing and missed cycles at those two lock points |
 | drift | python/ullfracn/drift.py | vctl needed at the opposite corner of the supply and temperature box, largest move at fixed band and vctl, supply sensitivity |
 | ring_start | benches/ring_start_tb.sp | time from pd release to the tenth edge at band 0, vctl 0.5 V, and band 31, vctl 1.2 V |
 | ringref | benches/ringref_tb.sp | reference current at 1.71 and 1.89 V, and after release from pd |
+| buffer | benches/buffer_tb.sp | clk_out's duty and the buffer's power, the buffer driven by the ring at band 31 and band 0 with vctl 0.85 V |
 
 The ring and drift benches load the ring output with its real next stages:
 the divider at modulus 16, retime flop 1, flop 2 and the dummy flop, and the
@@ -89,6 +93,15 @@ more. A point sized from bands already measured in the same run gets about
 51 steps a cycle, one sized from the fit of the bank 50 or more. The
 operating point of band 0 at the same vctl, supply and temperature serves as
 the nodeset of the other points, which spares them gmin stepping.
+
+At the band and lock vctl of 0.6 and 1.2 GHz the ring bench runs the ring
+once more for ten cycles at steps of 5 ps, with every device evaluated, and
+reads clk_out and the output of the spine's clkbuf_16. It gives clk_out's
+duty at VDD/2 over whole ring cycles, its least swing in any cycle, and the
+ring cycles in which clk_out or the clkbuf_16 did not rise exactly once. The
+rows clk_out_duty_low and clk_out_duty_high hold the duty within the plan's
+45 to 55%, clk_out_swing holds the swing at 90% of VDD or more, and
+clk_out_cycles allows no missed cycle.
 
 The band search rule of the logic is applied to frequencies at vctl 0.85 V:
 from band 0 up to the first band above the target, then the nearer of that
