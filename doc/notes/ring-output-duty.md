@@ -5,7 +5,7 @@ clk_out had 8.3% duty with a peak of 1.14 V, and the spine's clkbuf_16 did not s
 (scratch deck of the tuning circuit with the ring's real next stages, 5 ps steps, read
 after 12 ns). The ring bench, run on that ring with the new clk_out rows, read 6.03%
 duty and 33.4% of VDD of swing at 1.2 GHz and 15 missed cycles at ss (signoff sim of
-2026-12-23, commit a898910). At tt and ff, and at 0.6 GHz everywhere, clk_out switched
+2026-12-23, commit 825716a). At tt and ff, and at 0.6 GHz everywhere, clk_out switched
 with 30 to 38% duty, against the plan's 45 to 55%.
 
 ## Cause
