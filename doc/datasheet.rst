@@ -50,7 +50,7 @@ clr_a, clr_b                  in         detector A and B held clear while high
 mod[4:0]                      in         divider modulus, 8 to 31
 sel[15:0]                     in         cell steering, low puts a cell on path A
 div_clk                       out        divider output, to the logic
-clk_out                       out        PHY clock, drives the spine's clkbuf_16 and 300 fF
+clk_out                       out        PHY clock with 45 to 55% duty, drives the spine's clkbuf_16 and 300 fF
 vctl                          out        control voltage, for test
 VDD, VSS                      supply     1.8 V and ground
 ============================  =========  ==============================================
@@ -323,6 +323,18 @@ The project's own rows are listed below, from the same run.
      - 0
      - 0
      - schematic, divider_seq bench
+   * - Duty of clk_out, ring driving the buffer at the lock points of 0.6 and 1.2 GHz
+     - 45 to 55%
+     - 48.98 to 51.83
+     - 48.39 to 50.00
+     - 48.63 to 51.85
+     - schematic, ring bench, CI run of 2026-12-23 on commit 16f4b12
+   * - Least swing of clk_out, missed cycles of clk_out and the spine's clkbuf_16
+     - ≥ 90% of VDD, 0
+     - 102.9%, 0
+     - 102.1%, 0
+     - 102.8%, 0
+     - schematic, ring bench, same run
    * - CPU time of the loop bench (stretch)
      - ≤ 2070 s at ff
      - 740 s

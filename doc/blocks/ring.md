@@ -141,6 +141,19 @@ volt, so Kvco/N is 18 to 24 MHz/V rather than 15. The gain calibration sets
 the pump code from the measured slope, which gives codes near 4 to 11 for
 these gains.
 
+The clk_out rows read the figures below in the CI run of 2026-12-23 on
+commit 16f4b12 (schematic, ring bench). The ring bench's other figures in
+that run were a range of 0.374 to 1.668, 0.274 to 1.314 and 0.536 to
+2.190 GHz and a least overlap of 82.5, 77.2 and 85.1% at tt, ss and ff; the
+table above is from the former output chain, with which the ring ran about
+1.5% faster at a given band and vctl.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Duty of clk_out at 0.6 and 1.2 GHz (%) | 45 to 55 | 48.98, 51.83 | 48.39, 50.00 | 48.63, 51.85 |
+| Least swing of clk_out (% of VDD) | at least 90 | 102.9 | 102.1 | 102.8 |
+| Ring cycles that clk_out or the clkbuf_16 missed | 0 | 0 | 0 | 0 |
+
 The drift bench figures are listed below
 (`signoff sim signoff/ullfracn.toml drift --corner C`, one corner a run with
 RING_WORKERS=2, 2026-12-22, commit ca23fb6). The rows drift_window and
