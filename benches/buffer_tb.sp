@@ -8,6 +8,8 @@ vdd    VDD   0  {vdd}
 vbuf   VDDB  0  {vdd}
 vctl   vctl  0  0.85
 
+.include ../cells/ullfracn_edge.spice
+
 * --------------------------------------------------------------- rings
 * The fastest and the slowest band at vctl 0.85 V, so the buffer sees the
 * ring's own output at both ends of its range at the corner.
@@ -28,16 +30,12 @@ bss3   0 xslow.n3    i=(time > 0) ? 0 : 0.05*(0   - v(xslow.n3))
 bssr   0 xslow.vring i=(time > 0) ? 0 : 0.05*(1.3 - v(xslow.vring))
 
 * --------------------------------------------------------------- ring loads
-* divider at modulus 16, retime pair and dummy, wire, as in the analog top
+* divider at modulus 16, retime pair and wire, as in the analog top
 xfdiv  fvco VDD 0 0 0 0 fdiv ffirst VDD 0 divider
-xfrt1  fvco ffirst fdiv_a VDD 0 retime
-xfrt2  fvco fdiv_a fdiv_b VDD 0 retime
-xfrtd  fvco fdiv_b fdummy VDD 0 retime
+xfedge fvco ffirst fdiv_a fdiv_b VDD 0 ullfracn_edge
 cfw    fvco 0  15f
 xsdiv  svco VDD 0 0 0 0 sdiv sfirst VDD 0 divider
-xsrt1  svco sfirst sdiv_a VDD 0 retime
-xsrt2  svco sdiv_a sdiv_b VDD 0 retime
-xsrtd  svco sdiv_b sdummy VDD 0 retime
+xsedge svco sfirst sdiv_a sdiv_b VDD 0 ullfracn_edge
 csw    svco 0  15f
 
 * --------------------------------------------------------------- buffers
