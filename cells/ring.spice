@@ -104,9 +104,9 @@ xsm3   km3   bn4   VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.19
 cw3    n3    VSS   5f
 
 * --------------------------------------------------------------- rest state
-* With pd high the rail source is off and n1 is held low, so the rail drains
-* through xip1 and no device fights another. On release n2 follows the rail
-* up, n3 stays low and n1 is wrong, so the ring starts.
+* xr1 holds n1 low and xpoff pulls iref up while pd is high, but neither
+* stops the ring: ringref keeps sinking current from iref, so xsrc keeps
+* feeding the rail and the ring keeps running.
 xr1    n1    pd    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42         $ holds one node only
 
 * --------------------------------------------------------------- band decode

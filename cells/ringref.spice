@@ -50,7 +50,7 @@ xyp    byp   pdw   VDD   VDD  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.24
 xyn    byp   pdw   VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42         $ full-swing gate of xbs
 
 * --------------------------------------------------------------- power-down
-xoa    a     pd    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42         $ stops the loop and xout
+xoa    a     pd    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42         $ pulls a low, but xm2 then carries the mirror's current and a stays above xout's threshold
 xos    st    pd    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42         $ keeps the start-up off
 
 * --------------------------------------------------------------- wire estimate

@@ -45,7 +45,7 @@ band[4:0]                     in         ring band, 0 slowest
 pump[4:0]                     in         pump code, Icp = 95 µA × (pump + 16)/32
 trim[4:0]                     in         pump offset trim, 16 is no trim
 preset[1:0]                   in         0 off, 1 holds vctl at 0.5 V, 2 at 0.85 V, 3 at 1.2 V
-pd                            in         power-down, high stops the ring and the pump
+pd                            in         power-down of the pump and bias block. The ring is not stopped while pd is high, so div_clk and clk_out keep toggling
 clr_a, clr_b                  in         detector A and B held clear while high
 mod[4:0]                      in         divider modulus, 8 to 31
 sel[15:0]                     in         cell steering, low puts a cell on path A

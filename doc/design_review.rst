@@ -503,8 +503,8 @@ R5-15 and R5-17) stays on signoff/pending under the parts that carry it.
        ns on the held word with a hold false path; the half-cycle path at
        10 ns less 3.3 ns of wander, with its hold margin stated; 2.0 ns on
        each first stage as a number of its own; the reset release on
-       div_clk left untimed because pd stops the ring from reset until
-       enable
+       div_clk left untimed, because a flop leaving reset an edge late
+       only delays its line (logic page, timing exceptions)
      - the flow's STA in CI; logic bench case lost_reference_status
      - yes
    * - R5-13
@@ -556,3 +556,10 @@ same form.
      - ring bench rows clk_out_duty_low, clk_out_duty_high, clk_out_swing,
        clk_out_cycles
      - yes
+   * - B-2
+     - pd high: ring runs at 0.31 to 0.54 GHz and 1.2 to 1.9 mA, where
+       documents said it stopped
+     - moderate
+     - documents state it; reset false path argued with div_clk running
+     - schematic run, not in CI
+     - no

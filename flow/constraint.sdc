@@ -88,6 +88,14 @@ set_false_path -hold -from [get_clocks div_clk] -fall_to [get_clocks ref_clk]
 set_false_path -from [get_clocks div_clk] -to $ref_outputs
 
 # ---------------------------------------------------------------- reset
-# pd is high from reset until CTRL.enable is written, which stops the ring, so
-# div_clk has no edge when rst_n is released and that release needs no timing.
+# pd does not stop the ring, so div_clk toggles while rst_n is released, and a
+# div_clk flop may leave reset one edge after its neighbours. That only starts
+# its line one edge late. The handoff's next state is its reset state until a
+# word request, which comes through a synchroniser after a register write. The
+# count, the dither sequence, the MASH, the word delay line and the watchdog
+# run freely, and every state of theirs leads on to valid outputs: any mix of
+# the dither seed and its first shift keeps bit 1 set, so the sequence cannot
+# stop at zero, and the mod gate holds any mixed modulus at 8 or more. The
+# detectors stay clear until the sequencer releases the loop, after enable and
+# its power-up wait of 128 reference cycles. So the release needs no timing.
 set_false_path -from [get_ports rst_n] -to [get_clocks div_clk]

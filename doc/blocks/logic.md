@@ -74,7 +74,7 @@ The ports of ullfracn_ctrl are listed below.
 | pump[4:0] | out | ref_clk | pump code, Icp = 95 uA x (pump + 16)/32 |
 | trim[4:0] | out | ref_clk | pump offset trim, from TRIM |
 | preset[1:0] | out | ref_clk | 0 off, 1 holds vctl at 0.5 V, 2 at 0.85 V, 3 at 1.2 V |
-| pd | out | ref_clk | analog power-down, high while CTRL.enable is low |
+| pd | out | ref_clk | power-down of the pump and bias block, high while CTRL.enable is low; the ring keeps running |
 | clr_a, clr_b | out | ref_clk falling | detector A and B held clear while high |
 | mod[4:0] | out | div_clk | divider modulus |
 | sel[15:0] | out | ref_clk falling | cell steering, low = path A |
@@ -507,7 +507,7 @@ The exceptions are listed below with their reasons.
 | max delay 10 ns, no hold | ref_clk | n_div, f_div, mode_div | the word and mode are still from the request toggle until the acknowledge returns, and the load follows the toggle by three divider periods, 14.4 ns at the top rate |
 | max delay 6.7 ns, no hold | div_clk | ref_clk falling edge | half-cycle path: in lock the divider edge sits within two oscillator periods (3.3 ns at 0.6 GHz) of the rising reference edge, and the residue is captured 10 ns after it; the next divider edge comes 6.7 ns or more after the capture |
 | false path | div_clk | ref_clk outputs | the watchdog's flag drives locked, lost_lock, preset and the clears directly while ref_clk is stopped |
-| false path | rst_n | div_clk | pd is high from reset until CTRL.enable is written and stops the ring, so div_clk has no edge when rst_n is released |
+| false path | rst_n | div_clk | div_clk toggles while rst_n is released, since pd does not stop the ring, so a flop may leave reset an edge after its neighbours, which only starts its line an edge late: the handoff keeps its reset word until a request comes through a synchroniser; the count, dither sequence, MASH, word delay line and watchdog lead on to valid outputs from any state (a mix of the dither seed and its first shift keeps bit 1 set, and the mod gate holds any modulus at 8 or more); the detectors stay clear until the sequencer releases the loop after enable and 128 reference cycles |
 
 STATUS reads only flags that have passed a synchroniser, so no exception ends at the read
 register.

@@ -46,10 +46,9 @@ within 2.7 to 6.4% at every corner. The largest step is the one from band 15
 to band 16. The unit is about 5.0% of the node load of the top band at tt
 and 5.8% at ss.
 
-With pd high, xsrc and the vctl path are off, ringref stops, and n1 is held
-low. The rail then drains through the first stage, and no device fights
-another. On release n2 follows the rail up while n3 stays low, so the ring
-starts.
+With pd high, ringref does not stop. xoa pulls node a down against xm2,
+which then carries the mirror's current, so a stays above xout's threshold
+and xout keeps drawing the ring's current.
 
 ## 2. Ports
 
@@ -59,12 +58,12 @@ The ports of the two subcircuits are listed below in their netlist order.
 |---|---|---|---|
 | ring | vctl | in | control voltage, 0.5 to 1.2 V |
 | ring | band4 to band0 | in | band code, band4 the MSB, 1.8 V CMOS |
-| ring | pd | in | 1 = ring stopped, no current |
+| ring | pd | in | power-down input. The ring keeps running while pd is high, because ringref keeps drawing current from iref |
 | ring | out | out | ring output to the divider, retime flops and buffer |
 | ring | outb | out | complement, one stage from n3, 10 fF at most |
 | ring | iref | in | bias diode node, to ringref's iref |
 | ring | VDD, VSS | supply | |
-| ringref | pd | in | 1 = reference off |
+| ringref | pd | in | 1 pulls node a low, but the reference keeps sinking current from iref |
 | ringref | iref | out | reference current sunk from the ring's iref |
 | ringref | VDD, VSS | supply | |
 
