@@ -482,3 +482,80 @@ def test_block_figures_with_offset_runs_the_whole_session(monkeypatch, tmp_path)
     figures = pfdcp.block_figures(tmp_path, "header", "netlist", VDD, offset=True)
     assert calls == ["offset"]
     assert figures["offset_s"] == 2e-12 and figures["offset_slope_a"] == 9e-5
+
+
+# ---------------------------------------------------------------- front end
+def test_front_end_charge_circuit_clocks_the_retime_pair():
+    plain = pfdcp.charge_circuit("h", "n", VDD, 0.85, 16)
+    front = pfdcp.charge_circuit("h", "n", VDD, 0.85, 16, front=True)
+    assert instances(front)[:4] == ["xpfda", "xpfdb", "xcp", "xbias"]
+    assert "xedge vco first div_a div_b VDD 0 ullfracn_edge" in front
+    assert f".include {pfdcp.EDGE}" in front and f".include {pfdcp.EDGE}" not in plain
+    assert "sky130_fd_sc_hd__inv_1" in front and "vvco" in front
+    assert "vdiva" not in front and "vdiva" in plain
+
+
+def test_oscillator_edges_sit_on_the_divider_edge():
+    edges = pfdcp.oscillator_edges([5e-9], REF)
+    assert np.min(np.abs(edges - 5e-9)) < 1e-18
+    assert np.allclose(np.diff(edges), OSC)
+    assert edges[0] >= 5e-9 - REF / 2 - 1e-15 and edges[-1] < 5e-9 + REF / 2
+
+
+def test_first_pulse_brackets_its_oscillator_edge():
+    points = np.array(pfdcp.first_points([5e-9], VDD)).reshape(-1, 2)
+    # the source is inverted by the kit inv_1: low while first is high
+    low = points[points[:, 1] == 0.0][:, 0]
+    assert low.min() > 5e-9 - OSC and low.min() < 5e-9 - 0.5 * OSC
+    assert low.max() > 5e-9 + 0.3 * OSC and low.max() < 5e-9 + 0.5 * OSC
+
+
+def test_input_phases_read_div_a_less_ref():
+    time = np.linspace(0, 2 * REF, 400001)
+    ref = pulse(time, [5e-9, 25e-9], 1e-9)
+    div_a = pulse(time, [5e-9 - 40e-12, 25e-9 + 15e-12], 0.8e-9)
+    phases = pfdcp.input_phases(time, ref, div_a, VDD / 2, [3e-9, 23e-9], REF)
+    assert phases == pytest.approx([-40e-12, 15e-12], abs=0.2e-12)
+    with pytest.raises(ValueError):
+        pfdcp.input_phases(time, ref, np.zeros_like(time), VDD / 2, [3e-9], REF)
+
+
+class FakeFrontBench:
+    """Read phase trails the asked one by a fixed delay, and the charge is
+    linear in the read phase about a zero at 'zero'."""
+
+    def __init__(self, delay, zero, slope):
+        self.delay, self.zero, self.slope, self.pump_code = delay, zero, slope, 16
+        self.asked = []
+
+    def run(self, name, phases, trim=16):
+        self.asked.append(phases[0])
+        read = phases[0] + self.delay
+        return np.array([read]), np.array([self.slope * (read - self.zero)]), 4e-10
+
+
+def test_offset_run_reads_the_zero_at_the_detector_inputs():
+    bench = FakeFrontBench(300e-12, -42e-12, 50e-6)
+    offset, slope, lead = pfdcp.offset_run(bench, (50e-6 / pfdcp.STEP_RATIO, np.ones(5)))
+    assert offset == pytest.approx(-42e-12, abs=0.05e-12)
+    assert slope == pytest.approx(50e-6, rel=1e-6)
+    assert lead == pytest.approx(-300e-12)
+    # the slope comes from a run SLOPE_SPAN_S after the nearest point
+    assert bench.asked[-1] - bench.asked[-2] == pytest.approx(pfdcp.SLOPE_SPAN_S, abs=6e-12)
+
+
+def test_calibrated_code_follows_the_rule(monkeypatch):
+    def ring(band, vctl):
+        return 0.5e9 * (1 + 0.045 * band) * (1 + 0.55 * (vctl - 0.85))
+
+    def simulate(header, netlist, workdir, points, name="tune", **options):
+        hz = np.array([ring(band, vctl) for band, vctl in points])
+        return hz, np.zeros_like(hz)
+
+    monkeypatch.setattr(pfdcp.ringtune, "simulate", simulate)
+    band, code = pfdcp.calibrated_code("h", "n", "w")
+    search = [ring(value, 0.85) for value in range(32)]
+    assert band == pfdcp.ringtune.choose_band(search, pfdcp.OSC_HZ)
+    counts = pfdcp.calibration.counts_for([ring(band, 0.5), ring(band, 0.85), ring(band, 1.2)],
+                                          24.0, 1024)
+    assert code == pfdcp.calibration.pump_status(*counts, 16)["code"]

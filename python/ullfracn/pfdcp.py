@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from . import ngspice, ringtune
+from . import calibration, ngspice, ringtune
 from .edges import rising_edges, waveform
 from .lock import high_intervals
 
@@ -48,12 +48,15 @@ OFFSET_TRIES  = 4                           # runs of the search after the first
 OFFSET_TOL_C  = 0.01e-15                    # charge taken as zero, 0.1 ps at 100 uA
 STEP_RATIO    = 2770                        # pump current at code 16 over a trim step
 OFFSET_NEAR_S = 5e-12                       # zero this near a run phase is settled
+SLOPE_SPAN_S  = 20e-12                      # phase step over which the offset's slope is read
 CURVE_POINTS  = 9                           # 0 to one oscillator period
 SKEW_MODULUS  = 24
 SKEW_READ_S   = 19e-9                       # divider first rises near 19.8 ns, div_a near 20.6 ns
 SKEW_STOP_S   = 23e-9
 SKEW_STEP_S   = 50e-12                      # largest step before the read window
 SKEW_REF_S    = 22e-9                       # reference edge, after both DN pulses have started
+FIRST_LEAD    = 0.6                         # first rises this many oscillator periods before its edge
+OSC_LOAD_F    = 32e-15                      # divider 10 fF, buffer 7 fF and wire 15 fF on the oscillator node
 
 
 def bits(value, width):
@@ -395,12 +398,48 @@ def check_steps(wave, windows, name, pace_hz=PACE_HZ):
         raise RuntimeError(f"{name}: a step of {largest * 1e12:.1f} ps inside a paced window")
 
 
-def charge_circuit(header, netlist, vdd, vctl, pump_code):
+def oscillator_edges(div_edges, period):
+    """Rising oscillator edges of a front-end run: in each reference cycle,
+    on the divider edge and every oscillator period either side of it, over
+    the half reference period before it and after it."""
+    osc_period = 1.0 / OSC_HZ
+    count = int(np.floor(period / 2 / osc_period))
+    return np.concatenate([div + osc_period * np.arange(-count, count)
+                           for div in np.atleast_1d(div_edges)])
+
+
+def first_points(div_edges, vdd):
+    """PWL points of the source that a kit inv_1 turns into the divider's
+    first-cell pulse: one oscillator period high around each divider edge."""
+    osc_period = 1.0 / OSC_HZ
+    points = [0.0, vdd]
+    for div in np.atleast_1d(div_edges):
+        rise = div - FIRST_LEAD * osc_period
+        points += [rise, vdd, rise + SOURCE_EDGE_S, 0.0,
+                   rise + osc_period, 0.0, rise + osc_period + SOURCE_EDGE_S, vdd]
+    return points
+
+
+def front_end(vdd, div_edges, period):
+    """The retime pair as the chip clocks it: a 1.2 GHz oscillator clock
+    through a kit inv_2 and inv_4, loaded as the oscillator node is, and the
+    divider's first-cell pulse through a kit inv_1."""
+    return (clock_source("vco", "vco", oscillator_edges(div_edges, period), vdd,
+                         0.5 / OSC_HZ - SOURCE_EDGE_S)
+            + f"cwvco vco 0 {OSC_LOAD_F:.3g}\n"
+            + f"vfirst firstsrc 0 pwl({pwl_text(first_points(div_edges, vdd))})\n"
+            + "xfirst firstsrc 0 0 VDD VDD first sky130_fd_sc_hd__inv_1\n"
+            + "xedge vco first div_a div_b VDD 0 ullfracn_edge\n")
+
+
+def charge_circuit(header, netlist, vdd, vctl, pump_code, front=False):
     """Both detectors and the pump with its bias, every cell on path A, the
     pump output held at vctl, with no control block: each run of a
     ChargeBench sets the clock edges, the pacer and the trim code. Divider A
     lags the reference by a phase and divider B follows it by one oscillator
-    period. The trim pins follow the voltage of vtrimcode as an index into
+    period, from PWL sources or, where front is true, from the retime pair
+    (front_end), whose divider A edge trails the phase by the pair's delay.
+    The trim pins follow the voltage of vtrimcode as an index into
     TRIM_TABLE, whose first entries are the codes of the leak sweep."""
     period = 1.0 / REF_HZ
     sels = " ".join(["0"] * CELLS)
@@ -425,8 +464,9 @@ vtrimcode trimcode 0 {TRIM_TABLE.index(TRIM_CODE, len(TRIM_CODES))}
 {tables}
 * clocks
 {clock_source("ref", "ref", [FIRST_EDGE_S], vdd, period / 2)}
-{clock_source("diva", "div_a", [FIRST_EDGE_S], vdd, period / 2)}
-{clock_source("divb", "div_b", [FIRST_EDGE_S + 1.0 / OSC_HZ], vdd, period / 2)}
+{front_end(vdd, [FIRST_EDGE_S], period) if front else
+ clock_source("diva", "div_a", [FIRST_EDGE_S], vdd, period / 2)
+ + clock_source("divb", "div_b", [FIRST_EDGE_S + 1.0 / OSC_HZ], vdd, period / 2)}
 {clear_source(FIRST_EDGE_S - CLEAR_S, vdd)}
 * wire estimates of the loop top
 cwref ref   0 8f
@@ -434,6 +474,7 @@ cwda  div_a 0 4f
 cwdb  div_b 0 4f
 
 {pacer([(FIRST_EDGE_S - PACE_LEAD_S, FIRST_EDGE_S + PACE_TAIL_S)])}
+{f".include {EDGE}" if front else ""}
 .end
 """
 
@@ -443,12 +484,16 @@ class ChargeBench:
     net charge against phase."""
 
     VECTORS = ("i(vhold)", "v(up_a)", "v(dn_a)", "v(up_b)", "v(dn_b)")
+    FRONT_VECTORS = ("v(ref)", "v(div_a)")
 
-    def __init__(self, folder, header, netlist, vdd, vctl=HOLD_V, pump_code=PUMP_CODE):
-        self.vdd, self.pump_code = vdd, pump_code
-        self.session = ngspice.Session(folder, "charge",
-                                       charge_circuit(header, netlist, vdd, vctl, pump_code))
-        self.session.command(["option method=trap", f"save {' '.join(self.VECTORS)}"])
+    def __init__(self, folder, header, netlist, vdd, vctl=HOLD_V, pump_code=PUMP_CODE,
+                 front=False):
+        self.vdd, self.pump_code, self.front = vdd, pump_code, front
+        self.vectors = self.VECTORS + (self.FRONT_VECTORS if front else ())
+        self.session = ngspice.Session(folder, "front" if front else "charge",
+                                       charge_circuit(header, netlist, vdd, vctl, pump_code,
+                                                      front))
+        self.session.command(["option method=trap", f"save {' '.join(self.vectors)}"])
 
     def __enter__(self):
         return self
@@ -469,28 +514,53 @@ class ChargeBench:
         """Net charge into the held output of one reference cycle at each
         phase in turn, and the least reset overlap of either detector. The
         first cycle starts from the operating point, which leaves the slow
-        bias nodes within 0.03 fC of where a like cycle leaves them."""
+        bias nodes within 0.03 fC of where a like cycle leaves them. With the
+        front end, the phases returned are those read at the detector
+        inputs, div_a less ref at VDD/2, and not the phases asked for."""
         vdd, period = self.vdd, 1.0 / REF_HZ
         ref_edges, div_edges = cycle_edges(phases)
         windows = pace_windows(ref_edges, div_edges, [True] * len(phases))
         stop = ref_edges[-1] + period - WINDOW_LEAD_S
-        sources = {"vref": clock_points(ref_edges, vdd, period / 2),
-                   "vdiva": clock_points(div_edges, vdd, period / 2),
-                   "vdivb": clock_points(div_edges + 1.0 / OSC_HZ, vdd, period / 2),
-                   "vpace": pace_points(windows)}
+        sources = {"vref": clock_points(ref_edges, vdd, period / 2), "vpace": pace_points(windows)}
+        if self.front:
+            sources.update({"vvco": clock_points(oscillator_edges(div_edges, period), vdd,
+                                                 0.5 / OSC_HZ - SOURCE_EDGE_S),
+                            "vfirst": first_points(div_edges, vdd)})
+        else:
+            sources.update({"vdiva": clock_points(div_edges, vdd, period / 2),
+                            "vdivb": clock_points(div_edges + 1.0 / OSC_HZ, vdd, period / 2)})
         self.session.command([f"alter vtrimcode dc={TRIM_TABLE.index(trim, len(TRIM_CODES))}",
                               *(f"alter @{source}[pwl] = [ {pwl_text(points)} ]"
                                 for source, points in sources.items()),
                               f"alter @vpacesin[sin] = [ 0 1 {pace_hz:.6e} ]",
                               f"tran 1p {stop:.6e} 0 {QUIET_STEP_S:.3g}"])
-        wave = self.session.raw(name, self.VECTORS)
+        wave = self.session.raw(name, self.vectors)
         check_steps(wave, windows, name, pace_hz)
         starts = ref_edges - WINDOW_LEAD_S
         charges = cycle_charges(wave["time"], wave["i(vhold)"], starts, period)
         least = min(float(np.min(overlaps(wave["time"], wave[f"v(up_{path})"],
                                           wave[f"v(dn_{path})"], vdd / 2, starts, period)))
                     for path in ("a", "b"))
+        if self.front:
+            phases = input_phases(wave["time"], wave["v(ref)"], wave["v(div_a)"], vdd / 2,
+                                  starts, period)
         return np.array(phases, dtype=float), charges, least
+
+
+def input_phases(time, ref, div_a, threshold, starts, period):
+    """div_a less ref at the detector inputs in each cycle [start, start +
+    period): their first rising crossings of threshold in it."""
+    ref_edges = rising_edges(time, ref, threshold)
+    div_edges = rising_edges(time, div_a, threshold)
+    phases = []
+    for start in starts:
+        edges = [edges[(edges >= start) & (edges < start + period)]
+                 for edges in (ref_edges, div_edges)]
+        if not all(found.size for found in edges):
+            raise ValueError(f"no reference or divider A edge in the cycle from "
+                             f"{start * 1e9:.2f} ns")
+        phases.append(float(edges[1][0] - edges[0][0]))
+    return np.array(phases)
 
 
 def static_states(vdd):
@@ -709,18 +779,33 @@ def trim_leaks(values):
 
 
 def offset_run(bench, trim):
-    """Zero-charge phase and the charge slope there, by offset_search over
-    runs of one cycle each. The pump and the trim both mirror ibias,
-    so the first step takes the slope from the trim step by STEP_RATIO
-    (tt, ss and ff agree within 2%)."""
+    """Zero-charge phase at the detector inputs, the charge slope there, and
+    the phase asked of the sources less the phase read at the inputs, by
+    offset_search over runs of one cycle each. The search steps the phase
+    asked for; the read phase follows it with the retime pair's delay, which
+    is taken from the run nearest the zero. The pump and the trim both
+    mirror ibias, so the first step takes the slope from the trim step by
+    STEP_RATIO (tt, ss and ff agree within 2%)."""
     runs = []
 
     def charge_at(phase):
-        runs.append(phase)
-        _, charges, _ = bench.run(f"offset{len(runs) - 1}", [phase])
+        read, charges, _ = bench.run(f"offset{len(runs)}", [phase])
+        runs.append((phase, float(read[0])))
         return float(charges[0])
 
-    return offset_search(charge_at, STEP_RATIO * trim[0] * (16 + bench.pump_code) / 32)
+    charges = []
+    zero, _ = offset_search(lambda phase: charges.append(charge_at(phase)) or charges[-1],
+                            STEP_RATIO * trim[0] * (16 + bench.pump_code) / 32)
+    nearest = min(range(len(runs)), key=lambda index: abs(runs[index][0] - zero))
+    asked, read = runs[nearest]
+    # The search's last points can lie a fraction of a picosecond apart,
+    # where the charge's numerical noise of about 0.03 fC sets their slope,
+    # so the slope is taken over SLOPE_SPAN_S from the nearest point.
+    far = charge_at(asked + SLOPE_SPAN_S)
+    slope = (far - charges[nearest]) / (runs[-1][1] - read)
+    if not slope > 0:
+        raise RuntimeError("net charge does not rise as the divider lags")
+    return zero + read - asked, slope, asked - read
 
 
 def skew_run(folder, header, netlist, vdd, vctl=HOLD_V, pump_code=PUMP_CODE):
@@ -742,14 +827,14 @@ def charge_figures(folder, header, netlist, vdd, vctl, pump_code, period_s=None,
     trimmed check where asked. Where period_s is given, the charge curves
     from 0 to period_s (UP alone first) and from -period_s to 0 (DN alone
     first), with the least overlap of both."""
-    with ChargeBench(folder, header, netlist, vdd, vctl, pump_code) as bench:
+    with ChargeBench(folder, header, netlist, vdd, vctl, pump_code, front=True) as bench:
         trim = bench.trim()
-        offset, slope = offset_run(bench, trim)
+        offset, slope, lead = offset_run(bench, trim)
         figures = {"trim_a": trim, "offset_s": offset, "offset_slope_a": slope}
         if trimmed:
-            figures["trimmed"] = trimmed_offset(bench, offset, slope, trim)
-        if period_s is not None:
-            figures.update(charge_curves(bench, period_s))
+            figures["trimmed"] = trimmed_offset(bench, offset, slope, trim, lead)
+    if period_s is not None:
+        figures.update(curve_figures(folder, header, netlist, vdd, vctl, pump_code, period_s))
     return figures
 
 
@@ -823,15 +908,16 @@ def trim_step_s(step_a, slope_a):
     return step_a / REF_HZ / slope_a
 
 
-def trimmed_offset(bench, offset, slope, trim):
+def trimmed_offset(bench, offset, slope, trim, lead=0.0):
     """Trim code from the untrimmed offset and the leak of each trim bit,
-    checked by one run at zero phase. The trim moves the charge curve and
-    leaves its slope, so the trimmed offset is the net charge at zero phase
-    over the untrimmed slope. Returns the figures to print."""
+    checked by one run asked for lead, which puts the detector inputs near
+    zero phase. The trim moves the charge curve and leaves its slope, so the
+    trimmed offset is the phase read less the run's net charge over the
+    untrimmed slope. Returns the figures to print."""
     step_a, weights = trim
     code, left = trim_code(offset, slope, weights)
-    _, charges, _ = bench.run("trimmed", [0.0], trim=code)
-    trimmed = -charges[0] / slope
+    read, charges, _ = bench.run("trimmed", [lead], trim=code)
+    trimmed = read[0] - charges[0] / slope
     return {"trim_step_ps": f"{trim_step_s(step_a, slope) * 1e12:.3f}",
             "trim_code": f"{code}",
             "offset_trim_expected_ps": f"{left * 1e12:.3f}",
@@ -844,10 +930,12 @@ def show(figures):
         print(f"{name} = {value}")
 
 
-def offset_lines(offset, slope):
+def offset_lines(offset, slope, band, code):
     return {"offset_ps": f"{abs(offset) * 1e12:.3f}",
             "offset_signed_ps": f"{offset * 1e12:.3f}",
-            "offset_slope_ua": f"{slope * 1e6:.3f}"}
+            "offset_slope_ua": f"{slope * 1e6:.3f}",
+            "offset_band": f"{band}",
+            "offset_pump_code": f"{code}"}
 
 
 def spur_run(folder, header, netlist, vdd, offset, kvco):
@@ -864,17 +952,18 @@ def spur_run(folder, header, netlist, vdd, offset, kvco):
 
 
 def nominal(folder, header, netlist, vdd):
-    """Offset with its trim, and the reference spur at the ring's gain. The
-    model and loop benches run the pump's static, skew and curve decks of
-    their own."""
+    """Offset with its trim at the calibrated pump code, and the reference
+    spur at the ring's gain. The model and loop benches run the pump's
+    static, skew and curve decks of their own."""
     folder = pathlib.Path(folder)
     with workers() as pool:
         ring = pool.submit(ringtune.lock_point, header, netlist, folder / "ring", OSC_HZ)
-        charge = charge_figures(folder, header, netlist, vdd, HOLD_V, PUMP_CODE, trimmed=True)
+        cal_band, code = calibrated_code(header, netlist, folder / "cal")
+        charge = charge_figures(folder, header, netlist, vdd, HOLD_V, code, trimmed=True)
         band, lock_vctl, kvco = ring.result()
         worst, harmonic = spur_run(folder, header, netlist, vdd, charge["offset_s"], kvco)
 
-    show(offset_lines(charge["offset_s"], charge["offset_slope_a"]))
+    show(offset_lines(charge["offset_s"], charge["offset_slope_a"], cal_band, code))
     show(charge["trimmed"])
 
     # reference spur at the ring's gain near 1.2 GHz
@@ -885,10 +974,39 @@ def nominal(folder, header, netlist, vdd):
     print(f"ref_spur_harmonic = {harmonic}")
 
 
+def calibrated_code(header, netlist, workdir, target_hz=OSC_HZ):
+    """(band, pump code) that band search and gain calibration give for
+    target_hz, at the reset entry of the pump table: the ring's band by its
+    search rule, then the divider counts at the three calibration presets,
+    taken at their nominal levels as the model takes them."""
+    runs = []
+
+    def frequencies(points, name=None):
+        runs.append(points)
+        return ringtune.simulate(header, netlist, workdir, points,
+                                 name=name or f"cal{len(runs) - 1}")[0]
+
+    coarse = dict(zip(ringtune.COARSE_BANDS,
+                      frequencies([(band, ringtune.SEARCH_VCTL) for band in ringtune.COARSE_BANDS])))
+    band, search = ringtune.band_search(frequencies, coarse, target_hz)
+    low, high = frequencies([(band, calibration.GAIN_VCTL[0]), (band, calibration.GAIN_VCTL[2])],
+                            "cal_presets")
+    counts = calibration.counts_for([low, search[band], high], target_hz / REF_HZ,
+                                    calibration.GAIN_CYCLES)
+    status = calibration.pump_status(*counts, calibration.TABLE_RESET)
+    if status["cal_fail"]:
+        raise RuntimeError(f"gain calibration fails at band {band} with counts "
+                           + ", ".join(str(count) for count in counts))
+    return band, status["code"]
+
+
 def sample(folder, header, netlist, vdd):
-    """Offset and trim only, for a mismatch sample: one charge session."""
-    figures = charge_figures(folder, header, netlist, vdd, HOLD_V, PUMP_CODE, trimmed=True)
-    show(offset_lines(figures["offset_s"], figures["offset_slope_a"]))
+    """Offset and trim only, for a mismatch sample: the calibration's ring
+    runs and one charge session."""
+    folder = pathlib.Path(folder)
+    cal_band, code = calibrated_code(header, netlist, folder / "cal")
+    figures = charge_figures(folder, header, netlist, vdd, HOLD_V, code, trimmed=True)
+    show(offset_lines(figures["offset_s"], figures["offset_slope_a"], cal_band, code))
     show(figures["trimmed"])
 
 
