@@ -563,3 +563,10 @@ same form.
      - documents state it; reset false path argued with div_clk running
      - schematic run, not in CI
      - no
+   * - B-3
+     - ss devices, 1.71 V, -40 C, retime pair driving the detectors: offset
+       89 ps in three of eight samples
+     - serious
+     - retime flop's output stage widened so div_a rises as fast as ref
+     - project row offset_slow_cold
+     - yes

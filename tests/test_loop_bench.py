@@ -578,3 +578,18 @@ def test_whole_run_takes_its_reference_start_from_a_short_alignment_run(monkeypa
     printed = figures(capsys.readouterr().out)
     assert printed["power_mw"] == pytest.approx(3.6)
     assert "model_error_pct" not in printed and bench.transistor_started is None
+
+
+def test_rise_times_skip_a_lone_bump_below_80_percent():
+    from ullfracn.loop import rise_times
+    time = np.linspace(0, 10e-9, 100001)
+    vdd = 1.8
+    # a bump to 0.43 V at 0.7 ns, then two edges of 60 ps from 0 to vdd
+    value = 0.43 * np.exp(-((time - 0.7e-9) / 30e-12) ** 2)
+    for start in (3e-9, 7e-9):
+        value = np.maximum(value, vdd * np.clip((time - start) / 60e-12, 0, 1)
+                           * (time < start + 1e-9))
+    times = rise_times(time, value, vdd)
+    assert times == pytest.approx([36e-12, 36e-12], abs=0.3e-12)
+    with pytest.raises(RuntimeError):
+        rise_times(time, np.zeros_like(time), vdd)

@@ -395,6 +395,19 @@ def deck_law(folder, header, netlist, vdd, band, ring_vctl, ring_hz, target, poi
     return grid, deck_hz
 
 
+def rise_times(time_s, value, vdd):
+    """20 to 80% time of each rising edge: from each 80% crossing back to the
+    last 20% crossing before it. The retime flop's output can lift by about
+    0.4 V on the oscillator's first edge after the operating point, which
+    crosses 20% alone, so the crossings are not paired by their order."""
+    low = rising_edges(time_s, value, 0.2 * vdd)
+    high = rising_edges(time_s, value, 0.8 * vdd)
+    times = [edge - low[low < edge][-1] for edge in high if np.any(low < edge)]
+    if not times:
+        raise RuntimeError("no rising edge crosses 20% and then 80% of the supply")
+    return np.array(times)
+
+
 def divider_fit(wave, vdd):
     """Delay from an oscillator edge to div_a, and div_a's 0-100% edge time,
     from the alignment run of the whole deck."""
@@ -405,10 +418,7 @@ def divider_fit(wave, vdd):
     if div_a.size < 2:
         raise RuntimeError("fewer than two divider edges in the alignment run")
     delay = float(np.mean([edge - vco[vco < edge][-1] for edge in div_a]))
-    low = rising_edges(time_s, wave["v(xtop.div_a)"], 0.2 * vdd)
-    high = rising_edges(time_s, wave["v(xtop.div_a)"], 0.8 * vdd)
-    count = min(low.size, high.size)
-    rise = float(np.median(high[:count] - low[:count])) / 0.6
+    rise = float(np.median(rise_times(time_s, wave["v(xtop.div_a)"], vdd))) / 0.6
     if not (0 < rise < 1e-9 and 0 < delay < 1e-9):
         raise RuntimeError(f"divider fit out of range: delay {delay:.3g} s, edge {rise:.3g} s")
     # d_osc's own 1 ps, then d_cosim's delay, then half the bridge's ramp

@@ -786,23 +786,20 @@ def offset_run(bench, trim):
     is taken from the run nearest the zero. The pump and the trim both
     mirror ibias, so the first step takes the slope from the trim step by
     STEP_RATIO (tt, ss and ff agree within 2%)."""
-    runs = []
+    runs = []                                   # (phase asked, phase read, charge)
 
     def charge_at(phase):
         read, charges, _ = bench.run(f"offset{len(runs)}", [phase])
-        runs.append((phase, float(read[0])))
-        return float(charges[0])
+        runs.append((phase, float(read[0]), float(charges[0])))
+        return runs[-1][2]
 
-    charges = []
-    zero, _ = offset_search(lambda phase: charges.append(charge_at(phase)) or charges[-1],
-                            STEP_RATIO * trim[0] * (16 + bench.pump_code) / 32)
-    nearest = min(range(len(runs)), key=lambda index: abs(runs[index][0] - zero))
-    asked, read = runs[nearest]
+    zero, _ = offset_search(charge_at, STEP_RATIO * trim[0] * (16 + bench.pump_code) / 32)
+    asked, read, charge = min(runs, key=lambda run: abs(run[0] - zero))
     # The search's last points can lie a fraction of a picosecond apart,
     # where the charge's numerical noise of about 0.03 fC sets their slope,
     # so the slope is taken over SLOPE_SPAN_S from the nearest point.
-    far = charge_at(asked + SLOPE_SPAN_S)
-    slope = (far - charges[nearest]) / (runs[-1][1] - read)
+    charge_at(asked + SLOPE_SPAN_S)
+    slope = (runs[-1][2] - charge) / (runs[-1][1] - read)
     if not slope > 0:
         raise RuntimeError("net charge does not rise as the divider lags")
     return zero + read - asked, slope, asked - read

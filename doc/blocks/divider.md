@@ -66,11 +66,11 @@ At 1.9 GHz and tt, a logic delay of 1.67 ns was caught too late and a delay of 1
 
 ### 3.2 Edges
 
-out rises 0.63 ns after the clock edge that starts the cycle at tt (0.86 ns at ss, 0.49 ns at ff). div_a rises 0.13 ns after the same edge, so div_clk follows div_a by about 0.5 ns.
+out rises 0.63 ns after the clock edge that starts the cycle at tt (0.86 ns at ss, 0.49 ns at ff). div_a rises 0.10 ns after the same edge at tt, so div_clk follows div_a by about 0.5 ns.
 
 ### 3.3 Retime pair
 
-Flop 1 samples first on the clock edge that starts the cycle, one period after first rises. Flop 2 samples div_a one period later. div_a and div_b each drive one detector clock pin (sky130_fd_sc_hd__dfrtp_1 CLK), one retime input and the same wire estimate, and all three flops share one clock net. The retime flop takes a rising input up to 17 ps after its clock edge and needs none ahead of it (setup -2 ps at tt), so first, which rises 110 to 150 ps after its clock edge, leaves a wide setup margin and about 95 ps of hold margin.
+Flop 1 samples first on the clock edge that starts the cycle, one period after first rises. Flop 2 samples div_a one period later. div_a and div_b each drive one detector clock pin (sky130_fd_sc_hd__dfrtp_1 CLK), one retime input and the same wire estimate, and all three flops share one clock net. The retime flop takes a rising input up to 27 ps after its clock edge and needs none ahead of it (setup -12 ps at tt), so first, which rises 110 to 150 ps after its clock edge, leaves a wide setup margin and about 86 ps of hold margin. The flop's output stage is sized so that div_a rises as fast as the reference at the other detector pin: 53 against 49 ps from 20 to 80% at ss devices, 1.71 V and -40 C. The detector's flop takes longer from a slower clock edge, and with the former output stage (1.26/0.64 um) div_a rose in 124 ps there and the DN pulse started 31 ps late (the note on the static offset at slow devices, 1.71 V and -40 C).
 
 ## 4. Verification
 
@@ -109,14 +109,18 @@ The miscounts and intervals of divider_seq are from the bench of 330 periods wit
 
 At ss the ladder step of 3.24 GHz miscounted, so the chain toggles at 2.7 GHz there, 1.44 times the high clock. At tt and ff every step counted right, so the limit lies above the last step. The settling times of the words were read from the waveform file of each run with a scratch script and are not printed by the bench.
 
-The retime bench was rerun at tt with the latched second cell and gave the same figures as before the change, given below.
+The retime bench gives the figures below with the widened output stage (signoff sim of retime at tt, ss and ff on commit 2bf27aa).
 
-| Figure | Value | Bench, corner |
-|---|---|---|
-| setup_margin_pct, worst of 0.6 and 1.2 GHz | 86.8 | retime, tt |
-| hold_margin_pct, worst of 0.6 and 1.2 GHz | 5.7 (95 ps) | retime, tt |
-| ab_delay_err_ps | 2.31 | retime, tt |
-| ab_mismatch_ps (clock-to-output, A against B) | 1.13 | retime, tt |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| setup_margin_pct, worst of 0.6 and 1.2 GHz | 87.8 | 83.5 | 91.1 |
+| hold_margin_pct, worst of 0.6 and 1.2 GHz | 5.2 | 7.3 | 4.5 |
+| clock to div_a at 1.2 GHz (ps) | 102.5 | 139.1 | 77.5 |
+| div_a rise, 20 to 80% (ps) | 34.5 | 45.0 | 27.5 |
+| ab_delay_err_ps | 2.22 | 1.80 | 2.06 |
+| ab_mismatch_ps (clock-to-output, A against B) | 1.05 | 1.10 | 0.88 |
+
+With the former output stage the clock to div_a was 127.4, 176.1 and 100.3 ps, the rise of div_a 72.4, 87.4 and 64.7 ps and the hold margin 5.7, 7.8 and 4.1% (the same bench on commit 0cb5ad2).
 
 ab_delay_err_ps includes about 1.2 ps by which one clock edge differs from the next, because the divider's load on the clock net depends on its state.
 
@@ -124,4 +128,4 @@ ab_delay_err_ps includes about 1.2 ps by which one clock edge differs from the n
 
 The modulus timing sets the highest ring frequency at which the sequence counts right. With late words from the slow end of the logic, the chain counted every interval at 2.2 GHz at ff and miscounted 14 of 18 at 2.62 GHz (see the note on late modulus words at ff). A ring top above 2.2 GHz at ff needs mod launched sooner, or out moved earlier in the divider cycle.
 
-The retime bench has not been run at ss or ff. No mismatch samples have been run on any divider bench.
+No mismatch samples have been run on any divider bench.

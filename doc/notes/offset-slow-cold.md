@@ -1,0 +1,61 @@
+# Static offset at slow devices, 1.71 V and -40 C
+
+The offset row held at tt, ss and ff, but the offset bench drove divider A and B
+from PWL sources through a kit inv_2 and inv_4, as it drives the reference, and
+ran at pump code 16. In the chip the retime pair drives both divider inputs, and
+the pump runs at the code that the gain calibration picks. The crossings run of
+the pfd bench at slow and cold read 70.9 ps with nominal devices, and mismatch
+was never run there.
+
+## Fault made visible
+
+The pfdcp bench now clocks the retime pair (ullfracn_edge) with a 1.2 GHz clock
+through a kit inv_2 and inv_4, loaded as the oscillator node is, and feeds it the
+divider's first-cell pulse through a kit inv_1. The offset is read at the
+detector inputs, div_a less ref, and the pump code is the calibration's for N.F
+24.0 at the corner and sample. The project row offset_slow_cold runs the offset
+row at ss devices, 1.71 V and -40 C with eight samples.
+
+On commit 0cb5ad2 (signoff sim of pfdcp, ss at -40 C, eight samples):
+
+| Devices | Offset before trim | Pump code |
+|---|---|---|
+| nominal | -74.99 ps | 7 |
+| mismatch, signed range of eight | -89.24 to -4.94 ps | 3 to 9 |
+
+Three of the eight samples were over 80 ps.
+
+## Cause
+
+With nominal devices at that crossing the UP pulse reached the pump pins 445.7
+ps after ref, and the DN pulse 476.7 ps after div_a: 31 ps later. The two
+detectors are the same, but div_a rose in 124 ps from 20 to 80% and the
+reference in 49 ps. The retime flop's output inverter (1.26/0.64 um) drives the
+detector's clock pin, a retime input and the dummy, and the detector's flop takes
+longer from a slow clock edge. The pump added the rest: at zero charge divider A
+led by 72 ps, so DN's charge lagged UP's by about 41 ps equivalent.
+
+## Fix
+
+The retime flop's output inverter is three times as wide (3.78/1.92 um), and the
+latch that drives it twice (xp4 1.68 um, xn4 and xn5 0.84 um). div_a now rises in
+53 ps, and the DN pulse trails the UP pulse by 0.7 ps. The y race leaves a glitch
+of at most 0.098 V on div_a (ss at -40 C; 0.060 V at ff), against 0.067 V before.
+The retime bench gives clock to output 102, 139 and 78 ps at tt, ss and ff,
+against 127, 176 and 100 ps (signoff sim of retime before and after).
+
+On commit 2bf27aa (signoff sim of pfdcp at every row's corner with eight samples,
+and with nominal devices alone at ss and -40 C, which the sampled row does not run):
+
+| Corner | Nominal | Worst of eight |
+|---|---|---|
+| tt | -8.89 ps, code 8 | 39.07 ps |
+| ss | -1.54 ps, code 12 | 41.62 ps |
+| ff | +34.36 ps, code 5 | 76.64 ps |
+| ss, -40 C | -42.99 ps, code 7 | 61.04 ps |
+
+## Left as it is
+
+The pump's own term is not mended. At zero charge divider A still leads by 43 ps
+at ss and -40 C, and lags by 34 ps at ff (-40 C, 1.89 V), so ff holds the row by
+3.4 ps in its worst sample. A mend of the bus gates would redraw the pump.
