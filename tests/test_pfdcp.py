@@ -499,7 +499,15 @@ def test_oscillator_edges_sit_on_the_divider_edge():
     edges = pfdcp.oscillator_edges([5e-9], REF)
     assert np.min(np.abs(edges - 5e-9)) < 1e-18
     assert np.allclose(np.diff(edges), OSC)
-    assert edges[0] >= 5e-9 - REF / 2 - 1e-15 and edges[-1] < 5e-9 + REF / 2
+    # none at or before time zero, where the PWL source starts
+    assert edges[0] >= 2 * pfdcp.SOURCE_EDGE_S and edges[0] < 2 * pfdcp.SOURCE_EDGE_S + OSC
+    assert edges[-1] < 5e-9 + REF / 2
+    points = pfdcp.clock_points(edges, VDD, OSC / 2 - pfdcp.SOURCE_EDGE_S)
+    assert np.all(np.diff(points[0::2]) > 0)
+    two = pfdcp.oscillator_edges([5e-9, 25e-9], REF)
+    assert np.all(np.diff(two) > 0.99 * OSC)
+    with pytest.raises(ValueError):
+        pfdcp.oscillator_edges([5e-9, 24.5e-9], REF)
 
 
 def test_first_pulse_brackets_its_oscillator_edge():

@@ -401,11 +401,17 @@ def check_steps(wave, windows, name, pace_hz=PACE_HZ):
 def oscillator_edges(div_edges, period):
     """Rising oscillator edges of a front-end run: in each reference cycle,
     on the divider edge and every oscillator period either side of it, over
-    the half reference period before it and after it."""
+    the half reference period before it and after it, from the first whole
+    edge after time zero. A PWL source needs its times in rising order, so
+    edges that do not follow one another by a period fail."""
     osc_period = 1.0 / OSC_HZ
     count = int(np.floor(period / 2 / osc_period))
-    return np.concatenate([div + osc_period * np.arange(-count, count)
-                           for div in np.atleast_1d(div_edges)])
+    edges = np.concatenate([div + osc_period * np.arange(-count, count)
+                            for div in np.atleast_1d(div_edges)])
+    edges = edges[edges >= 2 * SOURCE_EDGE_S]
+    if edges.size < 2 or np.any(np.diff(edges) < osc_period * (1 - 1e-9)):
+        raise ValueError("the oscillator edges of the cycles overlap")
+    return edges
 
 
 def first_points(div_edges, vdd):

@@ -41,6 +41,12 @@ The retime flop's output inverter is three times as wide (3.78/1.92 um), and the
 latch that drives it twice (xp4 1.68 um, xn4 and xn5 0.84 um). div_a now rises in
 53 ps, and the DN pulse trails the UP pulse by 0.7 ps. The y race leaves a glitch
 of at most 0.098 V on div_a (ss at -40 C; 0.060 V at ff), against 0.067 V before.
+On the oscillator's first edge after the operating point, where the clock has
+been low since time zero, the y race lifts div_a by 0.43 V at ff (the loop bench's
+held deck in the CI run of commit 2bf27aa), still under half the supply. That
+lift crossed 20% alone, and the loop bench's divider fit, which paired the 20% and
+80% crossings by their order, read a 16.4 ns edge and stopped the loop bench at ff.
+The fit now takes each 80% crossing back to the last 20% one before it.
 The retime bench gives clock to output 102, 139 and 78 ps at tt, ss and ff,
 against 127, 176 and 100 ps (signoff sim of retime before and after).
 
