@@ -244,16 +244,18 @@ and stand on signoff/pending with their reasons.
      - extracted pump, pfdcp bench
    * - Static phase offset before trim, worst of 8 samples
      - ≤ 80 ps
-     - 36.17
-     - 58.64
-     - 53.99
-     - extracted pump, pfdcp bench with mismatch
+     - 39.07
+     - 41.62
+     - 76.64
+     - extracted pump, pfdcp bench with mismatch, retime pair driving the
+       divider inputs, calibrated pump code, CI run of 2026-12-23 on commit
+       ddbe79f
    * - Static phase offset after trim, worst of 8 samples (stretch)
      - ≤ 20 ps
-     - 7.99
-     - 6.24
-     - 5.50
-     - extracted pump, pfdcp bench with mismatch
+     - 4.53
+     - 3.48
+     - 6.12
+     - extracted pump, pfdcp bench with mismatch, same run
    * - Frequency error, last 40 cycles, N.F 23.99
      - ≤ 100 ppm
      - 14.57 ppm
@@ -335,6 +337,14 @@ The project's own rows are listed below, from the same run.
      - 102.1%, 0
      - 102.8%, 0
      - schematic, ring bench, same run
+   * - Static phase offset before trim, worst of 8 samples, ss devices at
+       1.71 V and -40 °C
+     - ≤ 80 ps
+     -
+     - 61.10
+     -
+     - extracted pump, pfdcp bench with mismatch, CI run of 2026-12-23 on
+       commit ddbe79f
    * - CPU time of the loop bench (stretch)
      - ≤ 2070 s at ff
      - 740 s

@@ -128,48 +128,37 @@ deck at tt, 2026-12-22).
 
 ## 4. Results
 
-The figures below are from the pfdcp bench on the schematic with the out-gate NMOS
-of the pump at 5.5 um, run with `signoff sim signoff/ullfracn.toml pfdcp --samples 8
--j 1` at ff and at tt and ss (one run each), which gives the nominal figures and
-eight mismatch samples at each corner. The nominal figures at each corner are listed
-first.
+The figures below are from the CI run of 2026-12-23 on commit ddbe79f (`signoff run`
+of signoff/ullfracn.toml, extracted pump, schematic of every other block), which runs
+the nominal devices and eight mismatch samples at tt, ss and ff, and eight samples at
+ss devices, 1.71 V and -40 C for the row offset_slow_cold. The nominal figures at each
+corner are listed first.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| offset before trim, signed (ps) | +10.7 | -15.6 | +41.3 |
-| charge slope at the offset (uA) | 101.3 | 76.8 | 123.6 |
-| mean trim step (ps) | 6.80 | 7.09 | 7.06 |
-| trim code | 14 | 18 | 10 |
-| offset after trim, predicted and measured (ps) | -2.88, -2.88 | -1.43, -1.43 | -1.09, -1.09 |
-| A/B skew (ps) | 0.73 | 1.30 | -0.11 |
-| least reset overlap (ps) | 342.7 | 480.1 | 257.5 |
-| Icp of path A (uA) | 95.1 | 76.2 | 119.7 |
-| cell UP, DN (uA) | 5.953, 5.961 | 4.782, 4.784 | 7.480, 7.499 |
-| charge slope over 0 to 833 ps (uA) | 96.4 | 76.6 | 118.8 |
-| charge deviation from a line (%) | 1.02 | 0.71 | 0.39 |
-| ring band, vctl (V), Kvco (MHz/V) | 28, 0.914, 531 | 31, 0.953, 432 | 23, 0.840, 577 |
-| reference spur (dBc) | -70.6 | -79.0 | -63.4 |
-| CPU (s) | 259 | 253 | 507 |
-
-The charge slope at the offset is 6.6%, 0.7% and 3.3% above Icp at tt, ss and ff, so
-there is no dead zone, although the reset overlap falls to 258 ps at ff. The skew
-moves to -11.2 ps at tt when the dummy load on div_b is left out of ullfracn_edge
-(one skew run of an earlier bench, 5 ps step, with the spine's clkbuf_16).
+| offset before trim, signed (ps) | -8.89 | -1.54 | +34.36 |
+| calibrated band and pump code | 27, 8 | 31, 12 | 18, 5 |
+| charge slope at the offset (uA) | 73.6 | 65.9 | 80.5 |
+| trim code, offset after trim (ps) | 17, +0.62 | 16, -1.72 | 13, +2.00 |
+| reference spur at code 16 (dBc) | -75.81 | -72.32 | -63.80 |
+| CPU (s) | 184 | 141 | 232 |
 
 The mismatch samples are summarised below. The specification's limits are 80 ps
 before trim and 20 ps after trim (the latter a stretch row).
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| offset before trim, signed range (ps) | -41.9 to +32.5 | -73.9 to +18.7 | +7.3 to +59.2 |
-| offset after trim, worst magnitude (ps) | 9.1 | 3.2 | 8.7 |
-| CPU of a sample (s) | 31 to 59 | 38 to 57 | 52 to 84 |
+| Figure | tt | ss | ff | ss, -40 C |
+|---|---|---|---|---|
+| offset before trim, signed range (ps) | -31.56 to +39.07 | -11.27 to +41.62 | -7.44 to +76.64 | -61.10 to +30.79 |
+| pump codes of the samples | 6 to 9 | 9 to 14 | 5 to 9 | 3 to 9 |
+| offset after trim, worst magnitude (ps) | 4.53 | 3.48 | 6.12 | 4.65 |
+| CPU of a sample (s) | 64 to 105 | 58 to 77 | 116 to 148 | 66 to 109 |
 
-Both rows are met at every corner and sample. The least margin is ss sample 6
-(-73.9 ps). In tt sample 5 (+9.1 ps) the bit leaks of that sample place no code
-nearer zero than code 16, so the trim leaves it as it was. The note on balancing the
-out gates gives the runs that chose the width. The CPU times were taken with other
-jobs on the host, at a load of 8 to 14 on 8 cores.
+Every row is met at every corner and sample. The least margin is ff sample 6 (+76.64
+ps): at ff the pump's DN charge leads its UP charge, and at ss and -40 C it lags
+(-42.99 ps with nominal devices in a signoff sim of commit ddbe79f, which the sampled
+row does not run). The note on the static offset at slow devices, 1.71 V and -40 C
+gives the figures before the retime flop's output stage was widened (89.24 ps worst
+at that crossing).
 
 ## 5. Limits of the bench
 

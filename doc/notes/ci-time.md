@@ -139,3 +139,24 @@ failure on pending) and its three faults 257 s, and the pump's configuration bes
 
 The loop bench meets the stretch row loop_cpu (899 s at ff against 2070 s). The run stays
 well inside 45 minutes, so ci_time is not on pending.
+
+## With the retime pair in the offset bench
+
+The CI run of 2026-12-23 on commit ddbe79f took 36 min 16 s: the PLL's rows 1762 s
+(SIGNOFF OPEN, every failure on pending) and its three faults 348 s, with the pump's
+configuration beside them (SIGNOFF PASS). The run before it, of commit 16f4b12 on
+another host, took 62 min 21 s. The pfdcp bench now runs the calibration's ring decks
+in every nominal and sample run, and a fourth set of eight samples for the row
+offset_slow_cold. The CPU seconds that the benches printed are listed below.
+
+| Bench | tt | ss | ff | Samples |
+|---|---:|---:|---:|---|
+| ring | 358 | 329 | 393 | |
+| drift | 234 | 186 | 215 | |
+| model | 451 | 406 | 597 | 246 to 344 (5 at tt) |
+| pfdcp | 184 | 141 | 232 | 58 to 148 (32) |
+| loop | 1009 | 902 | 1304 | |
+| logic | 424 | | | RTL on its own fits at tt |
+| flow | 1019 | | | its own slow and fast library corners |
+
+The run is inside 45 minutes, so ci_time is not on pending.

@@ -50,15 +50,21 @@ The fit now takes each 80% crossing back to the last 20% one before it.
 The retime bench gives clock to output 102, 139 and 78 ps at tt, ss and ff,
 against 127, 176 and 100 ps (signoff sim of retime before and after).
 
-On commit 2bf27aa (signoff sim of pfdcp at every row's corner with eight samples,
-and with nominal devices alone at ss and -40 C, which the sampled row does not run):
+In the CI run of 2026-12-23 on commit ddbe79f (eight samples at each row's corner;
+the sampled row at ss and -40 C runs no nominal devices, so that column's nominal
+figure is from a signoff sim of the same commit):
 
 | Corner | Nominal | Worst of eight |
 |---|---|---|
 | tt | -8.89 ps, code 8 | 39.07 ps |
 | ss | -1.54 ps, code 12 | 41.62 ps |
 | ff | +34.36 ps, code 5 | 76.64 ps |
-| ss, -40 C | -42.99 ps, code 7 | 61.04 ps |
+| ss, -40 C | -42.99 ps, code 7 | 61.10 ps |
+
+The same run gave the loop's rows as below, against the CI run of commit 16f4b12:
+model_agreement 18.75, 12.50 and 304.35% (18.75, 41.18 and 308.7%), frac_spur
+-27.97 dBc worst of five samples (-27.73), and frac_spur_corners -34.44, -42.52
+and -31.20 dBc (-34.49, -42.75 and -31.22).
 
 ## Left as it is
 
