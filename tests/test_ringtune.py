@@ -335,3 +335,22 @@ def test_close_pair_holds_in_either_lean(above):
 def test_close_pair_needs_the_band_below():
     with pytest.raises(ValueError):
         ringtune.close_pair({11: 570e6, 13: 609.9e6}, 600e6)
+
+
+def test_lock_point_takes_a_search_run_already(monkeypatch):
+    asked = []
+
+    def simulate(header, netlist, workdir, points, name="tune", **options):
+        asked.extend(points)
+        hz = np.array([ring_hz(band, vctl) for band, vctl in points])
+        return hz, np.zeros_like(hz)
+
+    monkeypatch.setattr(ringtune, "simulate", simulate)
+    target = 1.2e9
+    searched = ringtune.searched_band(ringtune.runner("h", "n", "w"), target)
+    searching = len(asked)
+    given = ringtune.lock_point("h", "n", "w", target, searched)
+    # with the search given, lock_point runs only its tuning points in the band
+    assert len(asked) > searching
+    assert all(point[0] == searched[0] for point in asked[searching:])
+    assert given == ringtune.lock_point("h", "n", "w", target)

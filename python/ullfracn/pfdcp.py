@@ -55,6 +55,7 @@ SKEW_READ_S   = 19e-9                       # divider first rises near 19.8 ns, 
 SKEW_STOP_S   = 23e-9
 SKEW_STEP_S   = 50e-12                      # largest step before the read window
 SKEW_REF_S    = 22e-9                       # reference edge, after both DN pulses have started
+OSC_HIGH_S    = 0.5 / OSC_HZ - SOURCE_EDGE_S # oscillator source high between its ramps
 FIRST_LEAD    = 0.6                         # first rises this many oscillator periods before its edge
 OSC_LOAD_F    = 32e-15                      # divider 10 fF, buffer 7 fF and wire 15 fF on the oscillator node
 
@@ -430,8 +431,7 @@ def front_end(vdd, div_edges, period):
     """The retime pair as the chip clocks it: a 1.2 GHz oscillator clock
     through a kit inv_2 and inv_4, loaded as the oscillator node is, and the
     divider's first-cell pulse through a kit inv_1."""
-    return (clock_source("vco", "vco", oscillator_edges(div_edges, period), vdd,
-                         0.5 / OSC_HZ - SOURCE_EDGE_S)
+    return (clock_source("vco", "vco", oscillator_edges(div_edges, period), vdd, OSC_HIGH_S)
             + f"cwvco vco 0 {OSC_LOAD_F:.3g}\n"
             + f"vfirst firstsrc 0 pwl({pwl_text(first_points(div_edges, vdd))})\n"
             + "xfirst firstsrc 0 0 VDD VDD first sky130_fd_sc_hd__inv_1\n"
@@ -530,7 +530,7 @@ class ChargeBench:
         sources = {"vref": clock_points(ref_edges, vdd, period / 2), "vpace": pace_points(windows)}
         if self.front:
             sources.update({"vvco": clock_points(oscillator_edges(div_edges, period), vdd,
-                                                 0.5 / OSC_HZ - SOURCE_EDGE_S),
+                                                 OSC_HIGH_S),
                             "vfirst": first_points(div_edges, vdd)})
         else:
             sources.update({"vdiva": clock_points(div_edges, vdd, period / 2),
@@ -959,9 +959,12 @@ def nominal(folder, header, netlist, vdd):
     spur at the ring's gain. The model and loop benches run the pump's
     static, skew and curve decks of their own."""
     folder = pathlib.Path(folder)
+    frequencies = ringtune.runner(header, netlist, folder / "cal", "cal")
+    searched = ringtune.searched_band(frequencies, OSC_HZ)
     with workers() as pool:
-        ring = pool.submit(ringtune.lock_point, header, netlist, folder / "ring", OSC_HZ)
-        cal_band, code = calibrated_code(header, netlist, folder / "cal")
+        ring = pool.submit(ringtune.lock_point, header, netlist, folder / "ring", OSC_HZ,
+                           searched)
+        cal_band, code = searched[0], calibrated_code(frequencies, searched)
         charge = charge_figures(folder, header, netlist, vdd, HOLD_V, code, trimmed=True)
         band, lock_vctl, kvco = ring.result()
         worst, harmonic = spur_run(folder, header, netlist, vdd, charge["offset_s"], kvco)
@@ -977,21 +980,13 @@ def nominal(folder, header, netlist, vdd):
     print(f"ref_spur_harmonic = {harmonic}")
 
 
-def calibrated_code(header, netlist, workdir, target_hz=OSC_HZ):
-    """(band, pump code) that band search and gain calibration give for
-    target_hz, at the reset entry of the pump table: the ring's band by its
-    search rule, then the divider counts at the three calibration presets,
-    taken at their nominal levels as the model takes them."""
-    runs = []
-
-    def frequencies(points, name=None):
-        runs.append(points)
-        return ringtune.simulate(header, netlist, workdir, points,
-                                 name=name or f"cal{len(runs) - 1}")[0]
-
-    coarse = dict(zip(ringtune.COARSE_BANDS,
-                      frequencies([(band, ringtune.SEARCH_VCTL) for band in ringtune.COARSE_BANDS])))
-    band, search = ringtune.band_search(frequencies, coarse, target_hz)
+def calibrated_code(frequencies, searched, target_hz=OSC_HZ):
+    """Pump code that gain calibration gives for target_hz in the band of
+    the band search searched (ringtune.searched_band), at the reset entry
+    of the pump table: the divider counts at the three calibration presets,
+    taken at their nominal levels as the model takes them. frequencies runs
+    the two presets away from the search point (ringtune.runner)."""
+    band, search = searched
     low, high = frequencies([(band, calibration.GAIN_VCTL[0]), (band, calibration.GAIN_VCTL[2])],
                             "cal_presets")
     counts = calibration.counts_for([low, search[band], high], target_hz / REF_HZ,
@@ -1000,14 +995,16 @@ def calibrated_code(header, netlist, workdir, target_hz=OSC_HZ):
     if status["cal_fail"]:
         raise RuntimeError(f"gain calibration fails at band {band} with counts "
                            + ", ".join(str(count) for count in counts))
-    return band, status["code"]
+    return status["code"]
 
 
 def sample(folder, header, netlist, vdd):
     """Offset and trim only, for a mismatch sample: the calibration's ring
     runs and one charge session."""
     folder = pathlib.Path(folder)
-    cal_band, code = calibrated_code(header, netlist, folder / "cal")
+    frequencies = ringtune.runner(header, netlist, folder / "cal", "cal")
+    searched = ringtune.searched_band(frequencies, OSC_HZ)
+    cal_band, code = searched[0], calibrated_code(frequencies, searched)
     figures = charge_figures(folder, header, netlist, vdd, HOLD_V, code, trimmed=True)
     show(offset_lines(figures["offset_s"], figures["offset_slope_a"], cal_band, code))
     show(figures["trimmed"])

@@ -592,21 +592,36 @@ def crossing(tuning, target_hz, step=0.15):
     return v0 + (target_hz - f0) * (v1 - v0) / (f1 - f0)
 
 
-def lock_point(header, netlist, workdir, target_hz):
-    """(band, vctl in V, Kvco in Hz/V) where the ring meets target_hz.
-
-    The band search looks at the coarse bands and then only near the
-    crossing, which picks the band that choose_band picks from all 32, and
-    the band is tuned only at the points of TUNE_VCTL that can be among the
-    three that vctl_for fits."""
+def runner(header, netlist, workdir, prefix="ring"):
+    """frequencies(points, name=None): the ring's frequency at each (band,
+    vctl) point, each call a deck of its own in workdir, named prefix and
+    its count unless named."""
     runs = []
 
     def frequencies(points, name=None):
         runs.append(points)
-        return simulate(header, netlist, workdir, points, name=name or f"ring{len(runs) - 1}")[0]
+        return simulate(header, netlist, workdir, points,
+                        name=name or f"{prefix}{len(runs) - 1}")[0]
 
+    return frequencies
+
+
+def searched_band(frequencies, target_hz):
+    """(band, {band: Hz at SEARCH_VCTL}) of the band search for target_hz:
+    the coarse bands, then only the bands near the crossing, which picks the
+    band that choose_band picks from all 32."""
     coarse = dict(zip(COARSE_BANDS, frequencies([(band, SEARCH_VCTL) for band in COARSE_BANDS])))
-    band, search = band_search(frequencies, coarse, target_hz)
+    return band_search(frequencies, coarse, target_hz)
+
+
+def lock_point(header, netlist, workdir, target_hz, searched=None):
+    """(band, vctl in V, Kvco in Hz/V) where the ring meets target_hz.
+
+    The band comes from searched_band, or from searched where the search
+    was run already, and the band is tuned only at the points of TUNE_VCTL
+    that can be among the three that vctl_for fits."""
+    frequencies = runner(header, netlist, workdir)
+    band, search = searched if searched is not None else searched_band(frequencies, target_hz)
     tuning = tune_search(lambda vctls: frequencies([(band, vctl) for vctl in vctls]),
                          {SEARCH_VCTL: search[band]}, target_hz)
     vctls = sorted(tuning)

@@ -31,11 +31,11 @@ process on one thread.
 | Run | Circuit | Gives |
 |---|---|---|
 | static | pump and bias, output held, one DC sweep over 66 operating points | each cell's UP and DN current on each path, Icp of path A |
-| cal | ring bench decks of python/ullfracn/ringtune.py: the coarse bands and those near the crossing at 0.85 V, then the chosen band at 0.5 and 1.2 V | band and calibrated pump code for N.F 24.0 |
+| cal | ring bench decks of python/ullfracn/ringtune.py: the band search (the coarse bands and those near the crossing at 0.85 V), then the chosen band at 0.5 and 1.2 V | band and calibrated pump code for N.F 24.0 |
 | front | ullfracn_edge, detectors, pump and bias, output held, one ngspice session | trim leak of each bit (DC sweep), offset and charge slope, trimmed offset |
 | charge | detectors, pump and bias, output held, PWL divider inputs, one ngspice session | charge curve and reset overlap, for the model |
 | skew | divider at M = 24, ullfracn_edge, buffer, detectors, pump and bias | A/B skew |
-| ring | ring bench decks of python/ullfracn/ringtune.py | Kvco near 1.2 GHz |
+| ring | ring bench decks of python/ullfracn/ringtune.py, in the band of the cal run's search | Kvco near 1.2 GHz |
 | spur | ullfracn_core with its filter, vctl loaded by 90 fF for the ring's control gate | vctl ripple in integer mode |
 
 The charge session loads the circuit once and sets the clock edges, the trim code
@@ -46,10 +46,11 @@ figures only.
 signoff accepts such a run for the rows offset and offset_trimmed, whose samples
 need no other figure.
 
-The ring's band, vctl and Kvco near 1.2 GHz come from ringtune.lock_point. Its band
-search runs the coarse bands and then the bands near the crossing, and its tuning
-runs only the vctl points that could be among the three nearest the target, with
-the search point at 0.85 V.
+The band search (ringtune.searched_band) runs once, in the cal run: the coarse bands
+and then the bands near the crossing. The calibration takes its band and counts, and
+ringtune.lock_point takes the same band for the ring's vctl and Kvco near 1.2 GHz. Its
+tuning runs only the vctl points that could be among the three nearest the target,
+with the search point at 0.85 V.
 
 ## 2. Measurements
 
