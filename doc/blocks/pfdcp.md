@@ -57,15 +57,15 @@ with the search point at 0.85 V.
 The phase error is the delay of divider A's edge after the reference's at the
 detector inputs, each at its VDD/2 crossing, so a late divider is positive. The
 offset search steps the phase of the retime pair's clock and first pulse, and div_a
-follows it by the pair's delay, which the run nearest the zero gives. The net charge of a cycle is the current into the held output,
-integrated over one reference period from 2 ns before the reference edge. Each
+follows it by the pair's delay, which the run nearest the zero gives. The net charge
+of a cycle is the current into the held output, integrated over one reference period from 2 ns before the reference edge. Each
 charge run starts from the operating point, and its first cycle is read. That cycle
 lands within 0.03 fC (0.3 ps) of one that follows a like cycle (tt, phases of 0 and
 +-80 ps).
 
 | Figure | Method |
 |---|---|
-| offset | secant search for zero net charge, from a run at zero phase whose first step takes the slope as 2770 trim steps at pump code 16, in proportion to 16 + code elsewhere (the pump and the trim both mirror ibias), until the zero lies within 5 ps of a run phase between two runs of opposite charge, or a run reads under 0.01 fC. Two or three runs of one cycle each. |
+| offset | secant search for zero net charge, from a run at zero phase whose first step takes the slope as 2770 trim steps at pump code 16, in proportion to 16 + code elsewhere (the pump and the trim both mirror ibias), until the zero lies within 5 ps of a run phase between two runs of opposite charge, or a run reads under 0.01 fC. Two or three runs of one cycle each, and one more for the slope. |
 | charge slope at the offset | slope between the run nearest the zero and one run 20 ps later, since the search's last two runs can lie a fraction of a picosecond apart, where the charge's numerical noise of about 0.03 fC sets their slope |
 | trim code | the code whose leak against code 16 best cancels the offset at the charge slope, from the leak of each bit (the leak with that bit alone cleared, less the leak with every bit set) |
 | trimmed offset | the phase read less the net charge over the untrimmed slope, in one run at the trim code placed near zero phase, because the trim shifts the charge curve without tilting it |
@@ -142,7 +142,7 @@ corner are listed first.
 | charge slope at the offset (uA) | 73.6 | 65.9 | 80.5 |
 | trim code, offset after trim (ps) | 17, +0.62 | 16, -1.72 | 13, +2.00 |
 | reference spur at code 16 (dBc) | -75.81 | -72.32 | -63.80 |
-| CPU (s) | 184 | 141 | 232 |
+| CPU (s), with the band search then run twice | 184 | 141 | 232 |
 
 The mismatch samples are summarised below. The specification's limits are 80 ps
 before trim and 20 ps after trim (the latter a stretch row).
