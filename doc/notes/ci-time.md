@@ -160,3 +160,9 @@ offset_slow_cold. The CPU seconds that the benches printed are listed below.
 | flow | 1019 | | | its own slow and fast library corners |
 
 The run is inside 45 minutes, so ci_time is not on pending.
+
+The CI run of 2026-12-23 on commit 60372a3, where pfdcp runs its band search once,
+took 42 min 42 s (rows 2078 s, faults 420 s) with the same figures. pfdcp took 129, 96
+and 164 CPU s at tt, ss and ff and 74 to 177 s a sample, while the loop bench took
+1411, 1222 and 1714 CPU s against 1009, 902 and 1304 in the run before, so the host
+ran slower. The run stays inside 45 minutes.
