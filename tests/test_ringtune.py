@@ -129,7 +129,9 @@ def test_missing_nodeset_raises(tmp_path):
 
 
 # ---------------------------------------------------------------- lock point
-def test_lock_point_searches_only_near_the_target(monkeypatch):
+def fake_ring(monkeypatch):
+    """ringtune.simulate replaced by ring_hz; returns the list of the points
+    asked for, which grows with each call."""
     asked = []
 
     def simulate(header, netlist, workdir, points, name="tune", **options):
@@ -138,6 +140,11 @@ def test_lock_point_searches_only_near_the_target(monkeypatch):
         return hz, np.zeros_like(hz)
 
     monkeypatch.setattr(ringtune, "simulate", simulate)
+    return asked
+
+
+def test_lock_point_searches_only_near_the_target(monkeypatch):
+    asked = fake_ring(monkeypatch)
     target = 1.2e9
     band, vctl, kvco = ringtune.lock_point("h", "n", "w", target)
     search = [ring_hz(band, ringtune.SEARCH_VCTL) for band in range(ringtune.BANDS)]
@@ -338,14 +345,7 @@ def test_close_pair_needs_the_band_below():
 
 
 def test_lock_point_takes_a_search_run_already(monkeypatch):
-    asked = []
-
-    def simulate(header, netlist, workdir, points, name="tune", **options):
-        asked.extend(points)
-        hz = np.array([ring_hz(band, vctl) for band, vctl in points])
-        return hz, np.zeros_like(hz)
-
-    monkeypatch.setattr(ringtune, "simulate", simulate)
+    asked = fake_ring(monkeypatch)
     target = 1.2e9
     searched = ringtune.searched_band(ringtune.runner("h", "n", "w"), target)
     searching = len(asked)
