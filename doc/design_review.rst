@@ -570,3 +570,10 @@ same form.
      - retime flop's output stage widened so div_a rises as fast as ref
      - project row offset_slow_cold
      - yes
+   * - B-4
+     - ff phase step: model's phase wanders 120 ps at the fractional offset
+     - moderate
+     - lone-pulse curves as least-squares lines through three cycles a width;
+       the pump's replica ring stays open
+     - loop bench row model_agreement
+     - yes

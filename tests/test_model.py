@@ -670,29 +670,45 @@ def test_comparison_fit_meets_the_table_at_the_preset():
 # ---------------------------------------------------------------- lone pulses into the filter
 
 def test_lone_pulse_sequence_rises_on_both_sides():
-    phases, up, down = model.lone_pulse_sequence((0.0, 0.5e-9, 1.0e-9))
-    assert phases == [0.0, -1.0e-9, -0.5e-9, 0.0, 0.0, 0.5e-9, 1.0e-9]
-    assert [phases[index] for index in up] == [0.0, 0.5e-9, 1.0e-9]
-    assert [phases[index] for index in down] == [0.0, -0.5e-9, -1.0e-9]
-    # the widest DN cycle is the first after the lead-in
-    assert down[-1] == 1 and up[0] == down[0] + 1
+    phases, up, down = model.lone_pulse_sequence((0.0, 0.5e-9, 1.0e-9), repeat=2)
+    assert phases == [0.0, -1.0e-9, -1.0e-9, -0.5e-9, -0.5e-9, 0.0, 0.0,
+                      0.5e-9, 0.5e-9, 1.0e-9, 1.0e-9]
+    assert [phases[index] for index in up] == [0.0, 0.0, 0.5e-9, 0.5e-9, 1.0e-9, 1.0e-9]
+    assert [phases[index] for index in down] == [-1.0e-9, -1.0e-9, -0.5e-9, -0.5e-9, 0.0, 0.0]
+    # the widest DN cycle is the first after the lead-in, which neither side takes
+    assert down[0] == 1 and 0 not in up
+    assert len(model.lone_pulse_sequence()[0]) == 1 + 17 * model.LONE_PULSE_REPEAT
     for widths in ((0.0, 1e-9), (0.0, 1e-9, 0.5e-9), (0.1e-9, 0.5e-9, 1e-9)):
         with pytest.raises(ValueError):
             model.lone_pulse_sequence(widths)
+    with pytest.raises(ValueError):
+        model.lone_pulse_sequence((0.0, 0.5e-9, 1.0e-9), repeat=0)
 
 
 def test_lone_pulse_curves_take_the_pump_bench_form():
-    phases, up, down = model.lone_pulse_sequence((0.0, 0.5e-9, 1.0e-9))
+    phases, up, down = model.lone_pulse_sequence((0.0, 0.5e-9, 1.0e-9), repeat=1)
     # UP at 97 uA, DN at 90 uA, 1 fC of UP offset at zero phase
     charges = [1e-15 + (97e-6 if phase > 0 else 90e-6) * phase for phase in phases]
     curves = model.lone_pulse_curves(phases, charges, up, down)
     assert curves["phase_s"] == pytest.approx([0.0, 0.5e-9, 1.0e-9])
     assert curves["phase_dn_s"] == pytest.approx([-1.0e-9, -0.5e-9, 0.0])
-    assert curves["charge_c"] == pytest.approx([1e-15, 49.5e-15, 98e-15])
-    assert curves["charge_dn_c"] == pytest.approx([-89e-15, -44e-15, 1e-15])
+    # lines through zero: the offset is the skews' part of the model
+    assert curves["charge_c"] == pytest.approx([0.0, 48.5e-15, 97e-15])
+    assert curves["charge_dn_c"] == pytest.approx([-90e-15, -45e-15, 0.0])
     figures = {**nominal_figures(), **curves}
     figures["cell_dn_a"] = np.full(16, 90e-6 / 16)
     assert [factor for _, factor in model.shape_table(figures, "dn")] == pytest.approx([1.0] * 3)
+
+
+def test_lone_pulse_lines_leave_out_a_ring_from_cycle_to_cycle():
+    phases, up, down = model.lone_pulse_sequence()
+    # 95 uA, and a ring of 20 fC that alternates from one cycle to the next
+    charges = [95e-6 * phase + (20e-15 if index % 2 else -20e-15)
+               for index, phase in enumerate(phases)]
+    curves = model.lone_pulse_curves(phases, charges, up, down)
+    assert np.gradient(curves["charge_c"], curves["phase_s"]) == pytest.approx([95e-6] * 9, rel=0.02)
+    assert np.gradient(curves["charge_dn_c"], curves["phase_dn_s"]) == pytest.approx([95e-6] * 9,
+                                                                                      rel=0.02)
 
 
 def test_lone_pulse_curves_refuse_bad_charges():
@@ -704,6 +720,8 @@ def test_lone_pulse_curves_refuse_bad_charges():
         model.lone_pulse_curves(phases, good[:-1], up, down)
     with pytest.raises(ValueError):
         model.lone_pulse_curves(phases, good[:-1] + [float("nan")], up, down)
+    with pytest.raises(ValueError):
+        model.lone_pulse_curves(phases, good, up[:2], down)
 
 
 def test_filter_load_puts_the_filter_behind_a_sense_source():

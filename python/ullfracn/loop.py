@@ -795,7 +795,7 @@ def closed_loop(pool, options, folder, header, netlist, vdd):
         edges, margin = sel_margin(wave, "xtop.xcore.", ref_start, vdd)
     else:
         # The settling and transistor runs go side by side. The model's pump
-        # figures and lone-pulse curves need only the preset, so they run
+        # figures and lone-pulse lines need only the preset, so they run
         # beside both, and the model starts once the settling run is in. The
         # bench runs up to three ngspice processes at a time.
         if not options.no_model:

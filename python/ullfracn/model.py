@@ -996,7 +996,8 @@ def comparison_window(vctl, reach=0.1):
     return (vctl - reach, vctl + reach)
 
 
-LONE_PULSE_S = tuple(step * 0.2e-9 for step in range(9))   # widths of the curves into the filter
+LONE_PULSE_S      = tuple(step * 0.2e-9 for step in range(9))   # widths of the lines into the filter
+LONE_PULSE_REPEAT = 3     # cycles a width: slopes within 2.1% of 6 cycles, one cycle up to 7.2% off
 
 
 def filter_load(text, vctl):
@@ -1053,40 +1054,56 @@ write {raw}
 """
 
 
-def lone_pulse_sequence(widths=LONE_PULSE_S):
-    """Phases of the run, and the UP and DN cycles in order of rising width.
-    The DN widths come first, widest from rest and then falling, as in the
-    first cycles of the loop's step. Two zero cycles follow, then the UP
-    widths rising."""
+def lone_pulse_sequence(widths=LONE_PULSE_S, repeat=LONE_PULSE_REPEAT):
+    """Phases of the run, and the cycles of the UP and DN sides. After a
+    lead-in cycle the DN widths come first, widest from rest and then
+    falling, as in the first cycles of the loop's step; zero cycles follow,
+    then the UP widths rising. Each width runs repeat cycles, and the zero
+    cycles belong to both sides."""
     widths = [float(width) for width in widths]
     if len(widths) < 3 or widths[0] != 0 or np.any(np.diff(widths) <= 0):
         raise ValueError("widths must rise from zero, three or more")
-    count = len(widths)
-    phases = [0.0, *(-width for width in reversed(widths[1:])), 0.0, 0.0, *widths[1:]]
-    down = [count, *reversed(range(1, count))]
-    up = [count + 1, *range(count + 2, len(phases))]
+    if repeat < 1:
+        raise ValueError("each width needs one cycle or more")
+    phases = [0.0]
+    for width in [*(-width for width in reversed(widths)), *widths[1:]]:
+        phases += [width] * repeat
+    up = [index for index, phase in enumerate(phases) if index and phase >= 0]
+    down = [index for index, phase in enumerate(phases) if index and phase <= 0]
     return phases, up, down
 
 
 def lone_pulse_curves(phases, charges, up, down):
-    """UP and DN charge curves from the charge of each cycle, in the form of
-    the pump bench's: the DN curve runs from a leading divider to zero phase
-    with its net charge."""
+    """UP and DN charge lines from the charge of each cycle, in the form of
+    the pump bench's curves: the DN curve runs from a leading divider to zero
+    phase. Each side is the least-squares line through its cycles, taken
+    through zero charge at zero phase. The replica loop of the pump rings
+    when the pump drives the filter, so one cycle's charge carries 10 to
+    40 fC from the cycles before it (doc/notes/cp-replica-loop-ring.md), and
+    a curve through single cycles bent by as much; the model's memoryless
+    pump turned those bends into a wander at the fractional offset
+    (doc/notes/model-agreement.md). The offset at zero phase is left out,
+    since the model takes it from the pump's skews."""
     phases = np.asarray(phases, dtype=float)
     charges = np.asarray(charges, dtype=float)
     if phases.shape != charges.shape or not np.all(np.isfinite(charges)):
         raise ValueError("one finite charge is needed for each phase")
-    up_curve = charges[up]
-    down_curve = -charges[down]
-    for name, curve in (("UP", up_curve), ("DN", down_curve)):
-        if not curve[-1] > curve[0]:
+    slopes = {}
+    for name, side in (("UP", up), ("DN", down)):
+        side_phases = phases[side]
+        if np.unique(side_phases).size < 3:
+            raise ValueError(f"the {name} side needs three or more widths")
+        slopes[name] = float(np.polyfit(side_phases, charges[side], 1)[0])
+        if not slopes[name] > 0:
             raise ValueError(f"the {name} charge does not grow with the pulse")
-    return {"phase_s": phases[up], "charge_c": up_curve,
-            "phase_dn_s": phases[down][::-1], "charge_dn_c": -down_curve[::-1]}
+    up_phases = np.unique(phases[up])
+    down_phases = np.unique(phases[down])
+    return {"phase_s": up_phases, "charge_c": slopes["UP"] * up_phases,
+            "phase_dn_s": down_phases, "charge_dn_c": slopes["DN"] * down_phases}
 
 
 def pump_into_filter(folder, header, netlist, vdd, vctl, pump_code, widths=LONE_PULSE_S):
-    """UP and DN charge curves of lone pulses into the loop filter at vctl,
+    """UP and DN charge lines of lone pulses into the loop filter at vctl,
     and the least reset overlap of either detector over the run."""
     phases, up, down = lone_pulse_sequence(widths)
     text = lone_pulse_deck(header, netlist, vdd, vctl, pump_code, phases, "lone.raw")
@@ -1121,7 +1138,7 @@ def compare_with_loop(folder, header, netlist, vdd, law_v, law_hz, vctl, settle,
     band and pump code), with the divider as far ahead as the settling run's
     output phase shows at its first reference edge, and with the oscillator
     fitted to the settling run's own tuning table. Its lone pulses follow
-    the UP and DN charge curves into the loop filter from the preset, since
+    the UP and DN charge lines into the loop filter from the preset, since
     the first cycles of the step are DN pulses of about 1 ns. prepared is
     what loop_pump returned for the same folder, vctl and pump code, or
     None to run it here."""

@@ -33,3 +33,28 @@ the amplifier beside the replica, so that their nodes stay within the rows, or
 compensating the loop for the drawn load are the ways left open. The loop bench drives
 the filter from the extracted pump and can show the ring, while the model bench, whose
 pump follows the held-output curves, cannot.
+
+## In the loop at ff, with the four-cell replica
+
+The loop bench's settling run at ff shows a ripple of 30 to 40 ps in the phase error, with
+a period of six reference cycles. It is there in the runs of commits ca1b5b3, 16f4b12 and
+60372a3. A scratch rerun of that deck was made from the CI run of 60372a3, to 1.4 us,
+with the pump's nodes saved. It shows the replica loop in a limit cycle with the same
+period:
+
+| Node | Swing |
+|---|---|
+| vrep | 793 mV |
+| vbn | 57 mV |
+| dump | 29 mV |
+| cpout | 4.2 mV |
+
+The same deck with 1 nF added on vbn holds the replica loop. vrep then moves by 2.2 mV,
+the ripple is gone, and the loop's peak is -97.8 ps against -120.4 ps. Held for six
+cycles in the lone-pulse deck, one width's charge changes from cycle to cycle:
+
+- at ff, by up to 69 fC, from 140 to 209 fC at 1.6 ns DN;
+- at tt, by up to 58 fC, from 75 to 133 fC at 1.2 ns DN.
+
+The pump, as drawn, has no mend yet. The model's agreement at ff is set by this ripple
+(doc/notes/model-agreement.md).

@@ -128,3 +128,135 @@ filter, and there its replica loop rings at half the reference rate (note
 "Extracted pump: the replica loop rings at half the reference rate"), so those
 curves are the first suspect. The cause is not traced and no attempt was made
 in this run.
+
+## After the ring's output chain was rebuilt
+
+The rebuild of the ring's output chain (commit 18287b1) moved the row from
+16.41% to 41.18% at ss and from 108.33% to 308.7% at ff. The loop bench was run
+again at ss and ff on worktrees of commits ca1b5b3 and 16f4b12 (signoff sim,
+2026-12-23). These runs gave the CI figures to the last digit. The table below
+lists them with the CI run of 2026-12-23 on commit 60372a3, whose figures are
+those of commit ddbe79f. It gives the readings of the settling run (loop) and
+the model, and the reading that sets the figure.
+
+| Commit | Corner | Preset (V) | Loop: peak (ps), time, settle (us) | Model: peak (ps), time, settle (us) | Figure, set by |
+|---|---|---|---|---|---|
+| ca1b5b3 | ss | 0.9488 | -94.06, 0.42, 0.18 | -78.62, 0.40, 0.18 | 16.41%, peak |
+| 16f4b12 | ss | 0.9887 | -98.24, 0.34, 0.18 | -82.69, 0.48, 0.18 | 41.18%, time of peak |
+| 60372a3 | ss | 1.0113 | -103.3, 0.48, 0.20 | -94.3, 0.54, 0.22 | 12.50%, time of peak |
+| ca1b5b3 | ff | 0.8377 | -145.1, 0.32, 0.48 | -171.6, 0.48, 1.00 | 108.33%, settling |
+| 16f4b12 | ff | 0.8602 | -135.1, 0.30, 0.46 | -99.0, 0.32, 1.88 | 308.70%, settling |
+| 60372a3 | ff | 0.8601 | -135.2, 0.30, 0.46 | -99.82, 0.32, 1.86 | 304.35%, settling |
+
+At ss, the slower ring raised the preset in band 31 by 40 mV. Both overshoots
+stayed flat:
+
+- In the run of 16f4b12, the loop's error is -98.2, -95.1, -98.0 and -96.1 ps
+  from 0.34 to 0.40 us.
+- The model's error stays within 2 ps of its peak from 0.40 to 0.48 us.
+- The two maxima fell at opposite ends of those spans. This is the jump of
+  the time-of-peak term that the analysis above describes.
+
+At ff, the settling term set the figure in every run, and its cause is in the
+model. Through the fractional offset (0.5 MHz at N.F 23.99, a 2 us period),
+the model's phase wanders slowly, and the loop's phase has no such wander:
+
+| Run | Model's phase | Model outside the 10% band | Loop's largest error after 1 us |
+|---|---|---|---|
+| ca1b5b3 | -171.6 ps at 0.48 us | until 1.00 us | 48.8 ps |
+| 16f4b12 | +119 ps at 1.68 us | from 1.44 to 1.86 us | 48.8 ps |
+
+The wander comes from the model's lone-pulse curves. Each width was one cycle
+of a 19-cycle deck in which the pump drives the filter. At ff the pump's
+replica loop rings in that deck, so each cycle's charge carries the cycles
+before it. Held for six cycles (scratch deck on the header of the CI run of
+60372a3), these widths delivered:
+
+- ff, 1.6 ns DN: 169, 186, 204, 209, 182 and 140 fC;
+- tt, 1.2 ns DN: 106, 75, 126, 99, 82 and 133 fC.
+
+The DN curve's steps from 0 to 1.6 ns, in fC a 0.2 ns step (about 24 is
+nominal):
+
+| Commit (ff) | Steps from 0 to 1.6 ns |
+|---|---|
+| ca1b5b3 | 28.6, 33.6, 31.2, 24.7, 21.9, 18.2, 9.2, 5.0 |
+| 60372a3 | 9.5, 23.9, 37.0, 39.8, 27.7, 17.0, 8.0, 5.2 |
+
+In lock, two paths sweep over each 100 cycles of the fractional sawtooth:
+
+- path A's lone DN pulses shrink from 0.6 ns to zero;
+- path B's lone UP pulses grow from 0.2 to 0.8 ns.
+
+The model's memoryless pump gives each width its curve's charge, so a bend at
+small widths leaves a residue that rides the sawtooth. The ring change moved
+the ff preset by 22 mV. The ring's phase across the deck, and with it the
+bends, moved too: steeper than nominal near zero width in one run and flatter
+in the other. That turned the wander's sign and grew its size. At ss the steps
+alternate from one cycle to the next and average out.
+
+The loop's own readings at ff carry the same ring:
+
+- Its error has a ripple of 30 to 40 ps with a period of six reference
+  cycles in every run, and that ripple sets its peak.
+- A scratch rerun of the settling deck of the CI run of 60372a3 at ff, to
+  1.4 us, shows the replica loop in a limit cycle. vrep swings by 793 mV, vbn
+  by 57 mV and dump by 29 mV, with the same six-cycle period.
+- With 1 nF added on vbn, the replica loop is held and the ripple is gone:
+  peak -97.8 ps at 0.28 us and settling at 0.12 us, against -120.4 ps at
+  0.30 us and 0.34 us without it.
+
+This is the ring listed as pump_replica_ring (note "Extracted pump: the
+replica loop rings at half the reference rate").
+
+## Attempt 5: straight lines through three cycles a width
+
+model.pump_into_filter now runs each width for three cycles
+(model.LONE_PULSE_REPEAT). The order is as before: DN widest first, then the
+zero cycles, then UP. Each side's curve is now the least-squares line through
+all its cycles, taken through zero charge at zero phase, and so holds one
+charge per ps a side (model.lone_pulse_curves). The deck has 52 cycles
+against 19.
+
+Slopes in uA (UP, DN) from the scratch decks on the headers of the CI run of
+60372a3 are listed below. The icp column is the pump's cell current.
+
+| Corner | One cycle a width | Three | Six | icp |
+|---|---|---|---|---|
+| tt | 83.5, 79.0 | 85.9, 82.8 | 86.0, 83.0 | 95.0 |
+| ss | 66.5, 65.3 | 67.0, 67.2 | 68.4, 68.4 | 76.2 |
+| ff | 108.5, 120.2 | 107.4, 111.0 | 108.0, 112.1 | 119.7 |
+
+Three cycles give slopes within 2.1% of six cycles, and one cycle gives
+slopes up to 7.2% off. With curves made of the means of six cycles, and not
+of lines, the figure moved from 9.7 to 130% at ff with the number of leading
+cycles dropped, so those curves were not kept.
+
+The comparison of this attempt was run by the product's code on the saved
+corner folders of the CI run of 60372a3. The settling runs are the CI's own,
+and only the model's decks ran again (scratch script that calls
+agreement.main).
+
+| Corner | Peak, loop and model (ps) | Peak time (us) | Settling time (us) | model_error_pct |
+|---|---|---|---|---|
+| tt | -99.67, -89.39 | 0.32, 0.32 | 0.14, 0.14 | 10.32 |
+| ss | -103.3, -93.04 | 0.48, 0.48 | 0.20, 0.22 | 10.00 |
+| ff | -135.2, -108.4 | 0.30, 0.32 | 0.46, 0.34 | 26.09 |
+
+Over the first 1 us, the root mean square of the two errors' difference (with
+its largest value in parentheses) and the model's largest error after 1 us
+were:
+
+| Corner | Difference, before | Difference, attempt 5 | Model after 1 us, before | Model after 1 us, attempt 5 |
+|---|---|---|---|---|
+| tt | 25.5 (73.7) ps | 10.9 (25.1) ps | 34.2 ps | 27.2 ps |
+| ss | 14.0 (32.7) ps | 14.9 (35.6) ps | 54.2 ps | 53.2 ps |
+| ff | 40.3 (83.0) ps | 26.3 (53.4) ps | 121.9 ps | 30.0 ps |
+
+At ff the wander is gone. The remaining miss sits in the loop's ripple, which
+the model has no part for:
+
+- the loop's peak (-135.2 against -108.4 ps, 19.8%);
+- its settling time (0.46 against 0.34 us, 26%).
+
+The row stays on pending at ff until the replica loop is mended.
