@@ -264,10 +264,11 @@ and stand on signoff/pending with their reasons.
      - loop bench settling run, extracted pump
    * - Model against transistors, phase step
      - ≤ 20%
-     - 17.65%
-     - **21.58%**
-     - **177.78%**
-     - model and loop bench settling run
+     - 10.32%
+     - 10.00%
+     - **26.09%**
+     - model and loop bench settling run, extracted pump, CI run of
+       2026-12-23 on commit f5a6e3a
    * - Supply power of the analog loop at 1.2 GHz
      - ≤ 40 mW
      - 4.62

@@ -60,7 +60,7 @@ OPEN and SIGNOFF PASS). Rows still unmet are listed with their reasons in
 | Divider intervals with the wrong count, ten cycles on transistors | 0 | 0 of 9 | 0 of 9 | 0 of 9 | loop bench transistor run, extracted pump |
 | Change of the C1 voltage over ten cycles, divider 1 ns ahead | below 0 | -3.56 mV | -5.69 mV | -3.65 mV | loop bench transistor run, extracted pump |
 | Supply power of the analog loop at 1.2 GHz | ≤ 40 mW | 4.62 mW | 3.17 mW | 5.53 mW | loop bench transistor run, extracted pump (logic not counted) |
-| Model against the settling run (peak, its time, settling) | ≤ 20% | 17.65% | **21.58%** | **177.78%** | model and loop bench settling run, extracted pump; missed |
+| Model against the settling run (peak, its time, settling) | ≤ 20% | 10.32% | 10.00% | **26.09%** | model and loop bench settling run, extracted pump, CI run of 2026-12-23 on commit f5a6e3a; missed at ff |
 | Locked vctl, band (N.F 23.99) | 0.6 to 1.1 V (plan) | 0.823 V, 27 | 0.949 V, 31 | 0.836 V, 18 | loop bench settling run, extracted pump |
 | Least time from a sel edge to a detector pulse | ≥ 3 ns | 8.18 ns | 8.00 ns | 8.17 ns | loop bench, both runs |
 | CPU time of the loop bench (stretch row at ff) | ≤ 2070 s at ff | 740 s | 646 s | 925 s | loop bench, on CI's host |
@@ -87,11 +87,11 @@ the A/B skew of the retime pair and the detectors with mismatch (up to 46 ps
 against the plan's 3 ps), the replica's UP/DN mismatch, and a move of 6.5 dB
 at ff when the replica was widened that is not traced yet
 (doc/notes/model-frac-spur-tt.md, doc/notes/cp-replica-offset-samples.md).
-The model's agreement with the settling run is met at tt (17.65%) and missed
-at ss (21.58%) and ff (177.78%). At ff the model's phase step settles in
-1.02 us against the loop's 0.48 us. The model's pump follows lone-pulse
-charge curves taken with the extracted pump driving the loop filter, where
-its replica loop rings (pump_replica_ring), and that is the first suspect
+The model's agreement with the settling run is met at tt (10.32%) and ss
+(10.00%) and missed at ff (26.09%), in the CI run of 2026-12-23 on commit
+f5a6e3a. At ff the settling run's phase error carries a ripple of 30 to
+40 ps every six reference cycles. The pump's replica loop is in a limit
+cycle there (pump_replica_ring), and the model has no part for it
 (doc/notes/model-agreement.md).
 
 The loop bench makes the two runs that the specification allows where the
@@ -111,8 +111,9 @@ whole transistor loop would take over 30 minutes a corner:
 
 The two runs go side by side. The loop bench then runs the model from the
 settling run's start and prints model_error_pct (`--no-model` leaves it
-out). For that run the model's pump follows UP and DN charge curves of lone
-pulses into the loop filter, from one more deck at the preset, which runs
+out). For that run the model's pump gives lone UP and DN pulses the
+least-squares charge per ps of one more deck at the preset. In that deck the
+pump drives the loop filter, each width runs three cycles, and the deck runs
 beside the two runs with the pump's cell currents and skews. Benches share
 no results: each run recomputes the decks its rows need in its own run
 folder, so the model, pfdcp and loop benches each run their own pump decks

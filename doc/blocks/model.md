@@ -69,19 +69,19 @@ The phase step is read as the output phase at each reference edge against the wo
 
 ## 6. Agreement with the loop bench
 
-The loop bench runs the model from its settling run's start (the same vctl preset, N.F = 23.99, the same band and pump code 16, each after its own pre-run of the datapath), with the oscillator fitted to the settling run's own tuning table from 0.7 to 1.0 V. The divider starts as far ahead as the settling run's output phase shows at its first reference edge (1.042 ns at tt for the nominal 1 ns, because the reference buffers are slower than the bench's estimate). Both responses are read as in the phase step. model_error_pct is the largest relative difference of the peak, its time and the settling time within 10%.
+The loop bench runs the model from its settling run's start: the same vctl preset, N.F = 23.99, the same band and pump code 16, each after its own pre-run of the datapath. The oscillator's law is fitted to the settling run's own tuning table over 0.1 V either side of the preset (model.comparison_window). The divider starts as far ahead as the settling run's output phase shows at its first reference edge. Both responses are read as in the phase step. model_error_pct is the largest relative difference of the peak, its time and the settling time within 10%.
 
-The loop bench at tt (`signoff sim signoff/ullfracn.toml loop --corner tt`, previous ring, stand-in pump figures) gave the figures below, from the model and from the settling run.
+The comparison's pump takes its lone pulses from one more deck (model.pump_into_filter). The detectors, pump and bias drive the loop filter from the preset, with every cell on path A. After a lead-in cycle, each DN width from 1.6 ns down to zero runs three cycles, then each UP width up to 1.6 ns, in 0.2 ns steps. A lone UP pulse carries the least-squares slope of the UP cycles' charge against width, and a lone DN pulse that of the DN cycles. The pump's replica loop rings when the pump drives the filter (doc/notes/cp-replica-loop-ring.md), so one width's charge moves by up to 69 fC from cycle to cycle at ff. A curve through single cycles bent with it, and the bends made the model's phase wander at the fractional offset (doc/notes/model-agreement.md). The model bench keeps the held-output curves of its own pump decks.
 
-| Figure | Model | Settling run |
-|---|---|---|
-| first error | set from the settling run | 1042 ps |
-| peak (overshoot) | -104.3 ps | -109.9 ps |
-| time of the peak | 0.38 us | 0.38 us |
-| settling within 10% | 0.40 us | 0.44 us |
-| model_error_pct (limit 20) | 9.1 | |
+The CI run of 2026-12-23 on commit f5a6e3a gave the figures below. The model is compared with the settling run, which holds the extracted pump.
 
-Note that both responses overshoot by about 10% of the first error, so the settling time within 10% is decided where the overshoot crosses that level, and the trough is broad, so its time moves with a few ps of difference. Both figures are sensitive for that reason.
+| Corner | Peak, settling run and model (ps) | Peak time (us) | Settling time (us) | model_error_pct (limit 20) |
+|---|---|---|---|---|
+| tt | -99.67, -89.39 | 0.32, 0.32 | 0.14, 0.14 | 10.32 |
+| ss | -103.3, -92.99 | 0.48, 0.48 | 0.20, 0.22 | 10.00 |
+| ff | -135.2, -108.6 | 0.30, 0.32 | 0.46, 0.34 | **26.09** |
+
+Both responses overshoot by about 10% of the first error, so the settling time within 10% is decided where the overshoot crosses that level. The trough is broad, so its time moves with a few ps of difference. Both figures are sensitive for that reason. At ff the settling run carries a ripple of 30 to 40 ps every six reference cycles from the replica loop's limit cycle, which the model has no part for.
 
 `make spur-compare` runs N.F = 23.3125 in the settling run and in the model started the same way, and writes both spurs into doc/spur_compare.md. It is not part of CI. In its run at tt both readings fell on the lower edge of the band (1.2 MHz), where the tail of the settling from the 1 ns start still stands 1 us into a 2.5 us run, at -49.3 dBc in the settling run and -54.8 dBc in the model. Read from 2 MHz up on the same runs, the settling run holds a tone at 3.25 MHz (near 3.125 MHz, the repeat rate of the residue at this word) at -50.9 dBc, and the model -60.2 dBc at 2 MHz. The linear charge curve and the zero skew of the present block figures are the likely causes of the 9 dB between them, and the measured figures of the detector and pump bench are needed to tell.
 

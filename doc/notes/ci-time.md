@@ -166,3 +166,20 @@ took 42 min 42 s (rows 2078 s, faults 420 s) with the same figures. pfdcp took 1
 and 164 CPU s at tt, ss and ff and 74 to 177 s a sample, while the loop bench took
 1411, 1222 and 1714 CPU s against 1009, 902 and 1304 in the run before, so the host
 ran slower. The run stays inside 45 minutes.
+
+## With the lone-pulse lines
+
+The CI run of 2026-12-23 on commit f5a6e3a took 39 min 50 s: rows 1969 s and faults
+364 s. The model comparison's lone-pulse deck now runs 52 reference cycles where it ran
+19. The deck runs beside the settling and transistor runs. The loop bench took 1339, 1181
+and 1695 CPU s at tt, ss and ff, against 1411, 1222 and 1714 in the run of 60372a3. The
+other benches took:
+
+| Bench | tt | ss | ff |
+|---|---:|---:|---:|
+| ring | 356 | 337 | 403 |
+| drift | 301 | 227 | 271 |
+| model | 447 | 409 | 605 |
+| pfdcp | 141 | 110 | 157 |
+
+The logic bench took 460 CPU s and the flow bench 1179. The run stays inside 45 minutes.

@@ -260,3 +260,7 @@ the model has no part for:
 - its settling time (0.46 against 0.34 us, 26%).
 
 The row stays on pending at ff until the replica loop is mended.
+
+The CI run of 2026-12-23 on commit f5a6e3a gave 10.32, 10.00 and 26.09% with the same
+readings, except for two model peaks: -92.99 ps at ss and -108.6 ps at ff. The loop
+bench took 1339, 1181 and 1695 CPU s.
