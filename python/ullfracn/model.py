@@ -1078,12 +1078,12 @@ def lone_pulse_curves(phases, charges, up, down):
     the pump bench's curves: the DN curve runs from a leading divider to zero
     phase. Each side is the least-squares line through its cycles, taken
     through zero charge at zero phase. The replica loop of the pump rings
-    when the pump drives the filter, so one cycle's charge carries 10 to
-    40 fC from the cycles before it (doc/notes/cp-replica-loop-ring.md), and
-    a curve through single cycles bent by as much; the model's memoryless
-    pump turned those bends into a wander at the fractional offset
+    when the pump drives the filter, so one width's charge moves by up to
+    69 fC from cycle to cycle at ff (doc/notes/cp-replica-loop-ring.md), and
+    a curve through single cycles bent with it; the model's memoryless pump
+    turned those bends into a wander at the fractional offset
     (doc/notes/model-agreement.md). The offset at zero phase is left out,
-    since the model takes it from the pump's skews."""
+    since the model takes it from the pump's cell currents and skews."""
     phases = np.asarray(phases, dtype=float)
     charges = np.asarray(charges, dtype=float)
     if phases.shape != charges.shape or not np.all(np.isfinite(charges)):
