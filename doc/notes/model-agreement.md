@@ -163,7 +163,7 @@ the model's phase wanders slowly, and the loop's phase has no such wander:
 
 | Run | Model's phase | Model outside the 10% band | Loop's largest error after 1 us |
 |---|---|---|---|
-| ca1b5b3 | -171.6 ps at 0.48 us | until 1.00 us | 48.8 ps |
+| ca1b5b3 | -171.6 ps at 0.48 us | until 1.00 us | 45.8 ps |
 | 16f4b12 | +119 ps at 1.68 us | from 1.44 to 1.86 us | 48.8 ps |
 
 The wander comes from the model's lone-pulse curves. Each width was one cycle
@@ -245,7 +245,9 @@ agreement.main).
 
 Over the first 1 us, the root mean square of the two errors' difference (with
 its largest value in parentheses) and the model's largest error after 1 us
-were:
+are listed below. Both columns come from the model's decks run again on those
+folders: "before" with the code of 60372a3, which gave 18.75, 10.00 and 308.70%
+run this way against the CI's 18.75, 12.50 and 304.35%.
 
 | Corner | Difference, before | Difference, attempt 5 | Model after 1 us, before | Model after 1 us, attempt 5 |
 |---|---|---|---|---|
