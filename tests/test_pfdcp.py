@@ -561,10 +561,7 @@ def test_calibrated_code_follows_the_rule(monkeypatch):
         return hz, np.zeros_like(hz)
 
     monkeypatch.setattr(pfdcp.ringtune, "simulate", simulate)
-    frequencies = pfdcp.ringtune.runner("h", "n", "w", "cal")
-    searched = pfdcp.ringtune.searched_band(frequencies, pfdcp.OSC_HZ)
-    band = searched[0]
-    code = pfdcp.calibrated_code(frequencies, searched)
+    (band, _), code = pfdcp.search_and_code("h", "n", "w")
     search = [ring(value, 0.85) for value in range(32)]
     assert band == pfdcp.ringtune.choose_band(search, pfdcp.OSC_HZ)
     counts = pfdcp.calibration.counts_for([ring(band, 0.5), ring(band, 0.85), ring(band, 1.2)],

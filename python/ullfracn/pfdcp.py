@@ -959,12 +959,11 @@ def nominal(folder, header, netlist, vdd):
     spur at the ring's gain. The model and loop benches run the pump's
     static, skew and curve decks of their own."""
     folder = pathlib.Path(folder)
-    frequencies = ringtune.runner(header, netlist, folder / "cal", "cal")
-    searched = ringtune.searched_band(frequencies, OSC_HZ)
+    searched, code = search_and_code(header, netlist, folder / "cal")
+    cal_band = searched[0]
     with workers() as pool:
         ring = pool.submit(ringtune.lock_point, header, netlist, folder / "ring", OSC_HZ,
                            searched)
-        cal_band, code = searched[0], calibrated_code(frequencies, searched)
         charge = charge_figures(folder, header, netlist, vdd, HOLD_V, code, trimmed=True)
         band, lock_vctl, kvco = ring.result()
         worst, harmonic = spur_run(folder, header, netlist, vdd, charge["offset_s"], kvco)
@@ -978,6 +977,15 @@ def nominal(folder, header, netlist, vdd):
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"ref_spur_dbc = {worst:.2f}")
     print(f"ref_spur_harmonic = {harmonic}")
+
+
+def search_and_code(header, netlist, workdir, target_hz=OSC_HZ):
+    """(searched, pump code): the band search for target_hz
+    (ringtune.searched_band) and the code that gain calibration gives in
+    its band, each ring deck run in workdir."""
+    frequencies = ringtune.runner(header, netlist, workdir, "cal")
+    searched = ringtune.searched_band(frequencies, target_hz)
+    return searched, calibrated_code(frequencies, searched, target_hz)
 
 
 def calibrated_code(frequencies, searched, target_hz=OSC_HZ):
@@ -1002,9 +1010,8 @@ def sample(folder, header, netlist, vdd):
     """Offset and trim only, for a mismatch sample: the calibration's ring
     runs and one charge session."""
     folder = pathlib.Path(folder)
-    frequencies = ringtune.runner(header, netlist, folder / "cal", "cal")
-    searched = ringtune.searched_band(frequencies, OSC_HZ)
-    cal_band, code = searched[0], calibrated_code(frequencies, searched)
+    searched, code = search_and_code(header, netlist, folder / "cal")
+    cal_band = searched[0]
     figures = charge_figures(folder, header, netlist, vdd, HOLD_V, code, trimmed=True)
     show(offset_lines(figures["offset_s"], figures["offset_slope_a"], cal_band, code))
     show(figures["trimmed"])
