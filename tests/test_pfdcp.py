@@ -6,10 +6,8 @@ import numpy as np
 import pytest
 
 from ullfracn import pfdcp
-from ullfracn.pfdcp import (cycle_charges, largest_step, next_phase,
-                            offset_search, overlaps, pace_windows, settled_zero, skew, spur_dbc,
-                            static_states, static_values, trim_code, trim_leaks, trim_step_s,
-                            zero_phase)
+from ullfracn.pfdcp import (cycle_charges, largest_step, overlaps, pace_windows, skew, spur_dbc,
+                            static_states, static_values, trim_code, trim_leaks, trim_step_s)
 
 REF = 20e-9
 OSC = 1 / 1.2e9
@@ -49,110 +47,6 @@ def test_cycle_charges_garbled():
         cycle_charges(time, current, [0], REF / 2)
     with pytest.raises(ValueError):
         cycle_charges(time[::-1], np.zeros_like(time), [0], REF / 2)
-
-
-# ---------------------------------------------------------------- zero-charge phase
-def test_zero_phase_known():
-    phases = np.array([-40e-12, 0, 104e-12, 208e-12])
-    charges = 95e-6 * (phases - 33e-12)
-    offset, slope = zero_phase(phases, charges)
-    assert offset == pytest.approx(33e-12, abs=0.01e-12)
-    assert slope == pytest.approx(95e-6, rel=1e-6)
-
-
-def test_zero_phase_negative_and_unordered():
-    phases = np.array([104e-12, -40e-12, 0])
-    charges = 80e-6 * (phases + 12e-12)
-    offset, _ = zero_phase(phases, charges)
-    assert offset == pytest.approx(-12e-12, abs=0.01e-12)
-
-
-def test_zero_phase_interpolates_between_neighbours():
-    # a bend above the zero must not move it
-    phases = np.array([0, 40e-12, 400e-12])
-    charges = np.array([-2e-15, 2e-15, 10e-15])
-    offset, slope = zero_phase(phases, charges)
-    assert offset == pytest.approx(20e-12, abs=0.01e-12)
-    assert slope == pytest.approx(100e-6)
-
-
-@pytest.mark.parametrize("phases, charges", [
-    ([0, 40e-12], [1e-15, 2e-15]),              # not bracketed
-    ([0, 40e-12], [2e-15, -2e-15]),             # falls as the divider lags
-    ([0, 0], [-1e-15, 1e-15]),                  # repeated phase
-    ([0], [0]),
-    ([0, 40e-12], [-1e-15, np.nan]),
-    ([0, 40e-12, 80e-12], [-1e-15, 1e-15]),
-])
-def test_zero_phase_fails(phases, charges):
-    with pytest.raises(ValueError):
-        zero_phase(phases, charges)
-
-
-def bent_charge(phase):
-    """Net charge of a pump whose slope rises from 95 to 101 uA through zero
-    phase, with its zero at 42 ps."""
-    def base(value):
-        return 98e-6 * value + 3e-6 * 40e-12 * np.log(np.cosh(value / 40e-12))
-    return base(phase) - base(42e-12)
-
-
-def test_settled_zero_near_a_point():
-    assert settled_zero([0, 40e-12], [-4e-15, 0.2e-15]) == pytest.approx((38.095e-12, 105e-6),
-                                                                          rel=1e-3)
-    # bracketed, but the zero lies far from both points
-    assert settled_zero([-80e-12, 120e-12], [-12e-15, 8e-15]) is None
-    # not bracketed, last charge within the tolerance
-    zero, slope = settled_zero([0, 41.99e-12], [-4.2e-15, -0.001e-15])
-    assert zero == pytest.approx(42e-12, abs=0.01e-12) and slope == pytest.approx(100e-6, rel=1e-3)
-    assert settled_zero([0, 30e-12], [-4.2e-15, -1.2e-15]) is None
-
-
-@pytest.mark.parametrize("phases, charges", [
-    ([0], [1e-15]),
-    ([0, 40e-12], [1e-15, np.nan]),
-    ([0, 40e-12], [1e-15, 0.001e-15]),          # falls as the divider lags
-])
-def test_settled_zero_fails(phases, charges):
-    with pytest.raises(ValueError):
-        settled_zero(phases, charges)
-
-
-def test_next_phase_steps():
-    assert next_phase([0], [-4.2e-15], 100e-6) == pytest.approx(42e-12)
-    assert next_phase([0], [4.2e-15], 100e-6) == pytest.approx(-42e-12)
-    # secant through the last two, in either order
-    charges = [95e-6 * (phase - 130e-12) for phase in (0, 40e-12)]
-    assert next_phase([0, 40e-12], charges, 1) == pytest.approx(130e-12)
-    assert next_phase([40e-12, 0], charges[::-1], 1) == pytest.approx(130e-12)
-    # bracketed: the zero between the neighbours
-    assert next_phase([0, 100e-12], [-1e-15, 3e-15], 1) == pytest.approx(25e-12)
-    with pytest.raises(ValueError):
-        next_phase([0], [1e-15], 0)
-    with pytest.raises(ValueError):
-        next_phase([0, 40e-12], [1e-15, 2e-15][::-1], 1)
-
-
-@pytest.mark.parametrize("slope", [80e-6, 100e-6, 130e-6])
-def test_offset_search_finds_a_bent_zero(slope):
-    phases = []
-
-    def charge_at(phase):
-        phases.append(phase)
-        return bent_charge(phase)
-
-    zero, read = offset_search(charge_at, slope)
-    assert zero == pytest.approx(42e-12, abs=0.1e-12)
-    assert read == pytest.approx(101e-6, rel=0.02)
-    assert phases[0] == 0 and len(phases) <= 4
-    # a line through -80 and +120 ps reads the same curve over 1 ps low
-    line = zero_phase([-80e-12, 120e-12], [bent_charge(-80e-12), bent_charge(120e-12)])[0]
-    assert line < 41e-12
-
-
-def test_offset_search_gives_up():
-    with pytest.raises(RuntimeError):
-        offset_search(lambda phase: 1e-15 * np.exp(phase / 50e-12), 100e-6, tries=2)
 
 
 # ---------------------------------------------------------------- overlap
@@ -499,15 +393,17 @@ def test_oscillator_edges_sit_on_the_divider_edge():
     edges = pfdcp.oscillator_edges([5e-9], REF)
     assert np.min(np.abs(edges - 5e-9)) < 1e-18
     assert np.allclose(np.diff(edges), OSC)
+    assert edges.size == 2 * pfdcp.OSC_BURST + 1
+    assert edges[0] == pytest.approx(5e-9 - pfdcp.OSC_BURST * OSC)
     # none at or before time zero, where the PWL source starts
-    assert edges[0] >= 2 * pfdcp.SOURCE_EDGE_S and edges[0] < 2 * pfdcp.SOURCE_EDGE_S + OSC
-    assert edges[-1] < 5e-9 + REF / 2
+    early = pfdcp.oscillator_edges([1.5e-9], REF)
+    assert early[0] >= 2 * pfdcp.SOURCE_EDGE_S and early[0] < 2 * pfdcp.SOURCE_EDGE_S + OSC
     points = pfdcp.clock_points(edges, VDD, OSC / 2 - pfdcp.SOURCE_EDGE_S)
     assert np.all(np.diff(points[0::2]) > 0)
     two = pfdcp.oscillator_edges([5e-9, 25e-9], REF)
     assert np.all(np.diff(two) > 0.99 * OSC)
     with pytest.raises(ValueError):
-        pfdcp.oscillator_edges([5e-9, 24.5e-9], REF)
+        pfdcp.oscillator_edges([5e-9, 9e-9], REF)
 
 
 def test_first_pulse_brackets_its_oscillator_edge():
@@ -529,27 +425,127 @@ def test_input_phases_read_div_a_less_ref():
 
 
 class FakeFrontBench:
-    """Read phase trails the asked one by a fixed delay, and the charge is
-    linear in the read phase about a zero at 'zero'."""
+    """Read phase trails the asked one by a fixed delay, and the charge
+    follows charge(read phase). The first cycles of a run carry a decaying
+    error, as the bias nodes leave the operating point."""
 
-    def __init__(self, delay, zero, slope):
-        self.delay, self.zero, self.slope, self.pump_code = delay, zero, slope, 16
-        self.asked = []
+    def __init__(self, delay, charge, start_error=5e-15):
+        self.delay, self.charge, self.start_error, self.pump_code = delay, charge, start_error, 16
+        self.runs = []
 
     def run(self, name, phases, trim=16):
-        self.asked.append(phases[0])
-        read = phases[0] + self.delay
-        return np.array([read]), np.array([self.slope * (read - self.zero)]), 4e-10
+        self.runs.append(list(phases))
+        read = np.asarray(phases) + self.delay
+        error = self.start_error * 0.01 ** np.arange(len(phases))
+        return read, np.array([self.charge(value) for value in read]) + error, 4e-10
+
+
+def bent_charge(phase):
+    """Net charge of a pump whose slope rises from 95 to 101 uA through zero
+    phase, with its zero at 42 ps."""
+    def base(value):
+        return 98e-6 * value + 3e-6 * 40e-12 * np.log(np.cosh(value / 40e-12))
+    return base(phase) - base(42e-12)
+
+
+TRIM = (50e-6 / pfdcp.STEP_RATIO, np.ones(5))
 
 
 def test_offset_run_reads_the_zero_at_the_detector_inputs():
-    bench = FakeFrontBench(300e-12, -42e-12, 50e-6)
-    offset, slope, lead = pfdcp.offset_run(bench, (50e-6 / pfdcp.STEP_RATIO, np.ones(5)))
-    assert offset == pytest.approx(-42e-12, abs=0.05e-12)
-    assert slope == pytest.approx(50e-6, rel=1e-6)
+    bench = FakeFrontBench(300e-12, lambda phase: 50e-6 * (phase + 42e-12))
+    offset, slope, lead = pfdcp.offset_run(bench, TRIM)
+    assert offset == pytest.approx(-42e-12, abs=0.1e-12)
+    assert slope == pytest.approx(50e-6, rel=1e-3)
     assert lead == pytest.approx(-300e-12)
-    # the slope comes from a run SLOPE_SPAN_S after the nearest point
-    assert bench.asked[-1] - bench.asked[-2] == pytest.approx(pfdcp.SLOPE_SPAN_S, abs=6e-12)
+    assert len(bench.runs[0]) == 1
+    assert all(len(phases) == pfdcp.SETTLE_CYCLES for phases in bench.runs[1:])
+    # the last placement brackets the zero, BRACKET_S apart
+    low, high = (phases[0] + 300e-12 for phases in bench.runs[-2:])
+    assert high - low == pytest.approx(pfdcp.BRACKET_S)
+    assert low < offset < high
+
+
+def test_offset_run_reads_the_last_cycle():
+    # a first cycle 5 fC off would move a one-cycle reading by 100 ps
+    bench = FakeFrontBench(120e-12, lambda phase: 50e-6 * (phase - 60e-12), start_error=5e-15)
+    offset, _, _ = pfdcp.offset_run(bench, TRIM)
+    assert offset == pytest.approx(60e-12, abs=0.1e-12)
+
+
+def test_offset_run_centres_a_bent_curve():
+    bench = FakeFrontBench(200e-12, bent_charge, start_error=0.0)
+    offset, slope, _ = pfdcp.offset_run(bench, TRIM)
+    assert offset == pytest.approx(42e-12, abs=0.3e-12)
+    assert slope == pytest.approx(101e-6, rel=0.02)
+
+
+def test_offset_run_takes_a_scattering_zero_at_the_third_placement():
+    # the zero moves by 1.6 ps from one placement to the next
+    def charge(phase):
+        return 50e-6 * (phase - 1.6e-12 * (len(bench.runs) // 2 % 2))
+
+    bench = FakeFrontBench(0.0, charge, start_error=0.0)
+    offset, _, _ = pfdcp.offset_run(bench, TRIM)
+    assert len(bench.runs) == 1 + 3 * 2
+    assert offset == pytest.approx(0.8e-12, abs=0.01e-12)
+
+
+def test_offset_run_gives_up_on_a_moving_zero():
+    # the zero moves by 3 ps from one placement to the next
+    def charge(phase):
+        return 50e-6 * (phase - 3e-12 * (len(bench.runs) // 2 % 2))
+
+    bench = FakeFrontBench(0.0, charge, start_error=0.0)
+    with pytest.raises(RuntimeError, match="did not settle"):
+        pfdcp.offset_run(bench, TRIM)
+
+
+def test_offset_run_fails_on_a_falling_charge():
+    with pytest.raises(RuntimeError, match="does not rise"):
+        pfdcp.offset_run(FakeFrontBench(0.0, lambda phase: -50e-6 * phase), TRIM)
+
+
+# ---------------------------------------------------------------- calibration
+def test_preset_deck_drives_each_preset_on_the_bias_block():
+    text = pfdcp.preset_deck("h", "n", VDD, 16, "p.raw")
+    assert instances(text)[0] == "xcore"
+    assert "xcore 0 0 0 VDD 0 0 0 0 VDD 0 0 0 0 preset1 preset0 0 VDD VDD" in text
+    assert "vhold" not in text and f".include {pfdcp.CORE}" in text
+    # preset 2 from 0.85 V, then 3, then 1
+    assert ".ic v(vctl)=0.85 " in text
+    hold = pfdcp.PRESET_HOLD_S
+    for pin, levels in (("preset1", (VDD, VDD, 0.0)), ("preset0", (0.0, VDD, VDD))):
+        points = np.array(pfdcp.preset_points(VDD, pin)).reshape(-1, 2)
+        for step, level in enumerate(levels):
+            inside = (points[:, 0] > step * hold + pfdcp.SOURCE_EDGE_S / 2) & \
+                     (points[:, 0] <= (step + 1) * hold)
+            assert np.all(points[inside, 1] == level)
+        assert np.all(np.diff(points[:, 0]) > 0)
+    assert f"tran 1n {3 * hold:.6e}" in text and "write p.raw" in text
+
+
+def preset_wave(levels, drift=0.0):
+    time = np.linspace(0, 3 * pfdcp.PRESET_HOLD_S, 30001)
+    step = np.clip(np.ceil(time / pfdcp.PRESET_HOLD_S).astype(int) - 1, 0, 2)
+    start = step * pfdcp.PRESET_HOLD_S
+    vctl = np.array(levels)[step] + drift * (time - start) / pfdcp.PRESET_HOLD_S
+    return {"time": time, "v(vctl)": vctl}
+
+
+def test_preset_levels_read_and_checked(monkeypatch, tmp_path):
+    wave = {}
+    monkeypatch.setattr(pfdcp.ngspice, "run_raw", lambda folder, name, text: wave)
+    # held in the order 2, 3, 1
+    wave.update(preset_wave([0.891, 1.261, 0.522]))
+    assert pfdcp.preset_levels(tmp_path, "h", "n", VDD) == pytest.approx((0.522, 0.891, 1.261))
+    wave.update(preset_wave([0.891, 0.4, 0.522]))
+    with pytest.raises(RuntimeError, match="do not rise"):
+        pfdcp.preset_levels(tmp_path, "h", "n", VDD)
+    # still moving 5 mV a hold at its end
+    wave.update(preset_wave([0.891, 1.261, 0.522], drift=0.005 * pfdcp.PRESET_HOLD_S
+                            / pfdcp.PRESET_READ_S))
+    with pytest.raises(RuntimeError, match="still moved"):
+        pfdcp.preset_levels(tmp_path, "h", "n", VDD)
 
 
 def test_calibrated_code_follows_the_rule(monkeypatch):
@@ -561,9 +557,12 @@ def test_calibrated_code_follows_the_rule(monkeypatch):
         return hz, np.zeros_like(hz)
 
     monkeypatch.setattr(pfdcp.ringtune, "simulate", simulate)
-    (band, _), code = pfdcp.search_and_code("h", "n", "w")
-    search = [ring(value, 0.85) for value in range(32)]
+    presets = (0.522, 0.891, 1.261)
+    (band, _), code = pfdcp.search_and_code("h", "n", "w", presets)
+    search = [ring(value, 0.891) for value in range(32)]
     assert band == pfdcp.ringtune.choose_band(search, pfdcp.OSC_HZ)
-    counts = pfdcp.calibration.counts_for([ring(band, 0.5), ring(band, 0.85), ring(band, 1.2)],
-                                          24.0, 1024)
+    counts = pfdcp.calibration.counts_for([ring(band, level) for level in presets], 24.0, 1024)
     assert code == pfdcp.calibration.pump_status(*counts, 16)["code"]
+    # the ideal levels pick another band here, as ff's bias block does on the chip
+    ideal = [ring(value, 0.85) for value in range(32)]
+    assert pfdcp.ringtune.choose_band(ideal, pfdcp.OSC_HZ) != band

@@ -43,12 +43,18 @@ RING_VCTL_F   = 90e-15                      # ring control gate, as in the loop 
 TRIM_CODES    = (31, 30, 29, 27, 23, 15, 0)
 TRIM_TABLE    = TRIM_CODES + tuple(range(32))
 PULSE_PINS    = ("up_a", "dn_a", "up_b", "dn_b")
-OFFSET_START  = 0.0                         # first phase of the offset search
-OFFSET_TRIES  = 4                           # runs of the search after the first
-OFFSET_TOL_C  = 0.01e-15                    # charge taken as zero, 0.1 ps at 100 uA
+OFFSET_START  = 0.0                         # phase of the first offset run
+BRACKET_S     = 80e-12                      # phases of an offset reading, about the zero
+SETTLE_CYCLES = 3                           # cycles a phase, the last one read
+ZERO_MOVE_S   = 0.5e-12                     # zero settled once a placement moves it less
+NOISE_MOVE_S  = 2e-12                       # or less than this from the third placement on
+BRACKET_TRIES = 6                           # placements before the reading gives up
+PRESETS       = (1, 2, 3)                   # preset codes of the gain calibration
+PRESET_ORDER  = (2, 3, 1)                   # from 0.85 V, the smaller swing first
+PRESET_HOLD_S = 600e-9
+PRESET_READ_S = 50e-9
+PRESET_FLAT_V = 0.5e-3                      # settled preset, 0.5 MHz of the ring at ff
 STEP_RATIO    = 2770                        # pump current at code 16 over a trim step
-OFFSET_NEAR_S = 5e-12                       # zero this near a run phase is settled
-SLOPE_SPAN_S  = 20e-12                      # phase step over which the offset's slope is read
 CURVE_POINTS  = 9                           # 0 to one oscillator period
 SKEW_MODULUS  = 24
 SKEW_READ_S   = 19e-9                       # divider first rises near 19.8 ns, div_a near 20.6 ns
@@ -57,6 +63,7 @@ SKEW_STEP_S   = 50e-12                      # largest step before the read windo
 SKEW_REF_S    = 22e-9                       # reference edge, after both DN pulses have started
 OSC_HIGH_S    = 0.5 / OSC_HZ - SOURCE_EDGE_S # oscillator source high between its ramps
 FIRST_LEAD    = 0.6                         # first rises this many oscillator periods before its edge
+OSC_BURST     = 3                           # oscillator periods each side of a divider edge
 OSC_LOAD_F    = 32e-15                      # divider 10 fF, buffer 7 fF and wire 15 fF on the oscillator node
 
 
@@ -93,95 +100,6 @@ def cycle_charges(time, current, starts, period):
         grid = np.concatenate([[start], time[inside], [stop]])
         charges.append(float(np.trapezoid(np.interp(grid, time, current), grid)))
     return np.array(charges)
-
-
-def zero_phase(phases, charges):
-    """Phase of zero net charge, by linear interpolation between the two
-    neighbouring points whose charges differ in sign. Returns (phase, slope);
-    the slope is in A (charge per second of phase)."""
-    phases = np.asarray(phases, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if phases.ndim != 1 or phases.shape != charges.shape or phases.size < 2:
-        raise ValueError("phases and charges must be equal 1-D arrays of two or more")
-    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(charges))):
-        raise ValueError("phases or charges hold NaN or infinite values")
-    order = np.argsort(phases)
-    phases, charges = phases[order], charges[order]
-    if np.any(np.diff(phases) <= 0):
-        raise ValueError("phases must differ")
-    for index in range(phases.size - 1):
-        low, high = charges[index], charges[index + 1]
-        if low == 0:
-            slope = (high - low) / (phases[index + 1] - phases[index])
-            return float(phases[index]), float(slope)
-        if low * high < 0 or high == 0:
-            slope = (high - low) / (phases[index + 1] - phases[index])
-            if slope <= 0:
-                raise ValueError("net charge falls as the divider lags")
-            return float(phases[index] - low / slope), float(slope)
-    raise ValueError("the charges do not change sign over the phases given")
-
-
-def settled_zero(phases, charges, near=OFFSET_NEAR_S, tolerance=OFFSET_TOL_C):
-    """(phase, slope) of zero charge once the points pin it down, or None.
-    The zero must lie between two neighbouring points of opposite charge and
-    within 'near' of one of them, or a point's charge must be within
-    'tolerance' of zero (the zero then lies on the line through the last two)."""
-    phases = np.asarray(phases, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if phases.ndim != 1 or phases.shape != charges.shape or phases.size < 2:
-        raise ValueError("phases and charges must be equal 1-D arrays of two or more")
-    try:
-        zero, slope = zero_phase(phases, charges)
-    except ValueError as error:
-        if "sign" not in str(error):
-            raise
-    else:
-        if np.min(np.abs(phases - zero)) <= near:
-            return zero, slope
-    if abs(charges[-1]) <= tolerance:
-        slope = (charges[-1] - charges[-2]) / (phases[-1] - phases[-2])
-        if not slope > 0:
-            raise ValueError("net charge falls as the divider lags")
-        return float(phases[-1] - charges[-1] / slope), float(slope)
-    return None
-
-
-def next_phase(phases, charges, slope_a):
-    """Next phase of the offset search: the zero between the bracketing
-    neighbours where there are some, else the zero of the line through the
-    last two points, or through a lone point at slope_a."""
-    phases = np.asarray(phases, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if phases.ndim != 1 or phases.shape != charges.shape or phases.size < 1:
-        raise ValueError("phases and charges must be equal 1-D arrays")
-    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(charges))):
-        raise ValueError("phases or charges hold NaN or infinite values")
-    if phases.size == 1:
-        if not slope_a > 0:
-            raise ValueError("the first step needs a positive slope")
-        return float(phases[0] - charges[0] / slope_a)
-    if np.min(charges) < 0 < np.max(charges):
-        return zero_phase(phases, charges)[0]
-    slope = (charges[-1] - charges[-2]) / (phases[-1] - phases[-2])
-    if not slope > 0:
-        raise ValueError("net charge does not rise as the divider lags")
-    return float(phases[-1] - charges[-1] / slope)
-
-
-def offset_search(charge_at, slope_a, start=OFFSET_START, tries=OFFSET_TRIES):
-    """Zero-charge phase and the slope there. charge_at(phase) gives the net
-    charge of a cycle at that phase, and slope_a sizes the first step."""
-    phases, charges = [start], [charge_at(start)]
-    for _ in range(tries):
-        phase = next_phase(phases, charges, slope_a)
-        phases.append(phase)
-        charges.append(charge_at(phase))
-        result = settled_zero(phases, charges)
-        if result is not None:
-            return result
-    raise RuntimeError(f"offset search did not settle in {tries + 1} runs: phases "
-                       + ", ".join(f"{phase * 1e12:.1f}" for phase in phases) + " ps")
 
 
 def overlaps(time, up, dn, threshold, starts, period):
@@ -326,19 +244,20 @@ def clear_source(release, vdd):
 
 
 def detectors_and_pump(up_a, dn_a, up_b, dn_b, sels, pump, trim, vctl,
-                       inputs="ref div_a div_b clr"):
-    """Both detectors, the pump and its bias, with the output held at vctl.
-    Every deck places them first and in the order of ullfracn_core. The kit
-    draws each device's mismatch in netlist order, so this keeps one sample
-    the same chip in every deck of the bench."""
+                       inputs="ref div_a div_b clr", controls="0 0 0"):
+    """Both detectors, the pump and its bias, with the output held at vctl
+    (free where vctl is None) and the bias block's pd, preset1 and preset0
+    on controls. Every deck places them first and in the order of
+    ullfracn_core. The kit draws each device's mismatch in netlist order, so
+    this keeps one sample the same chip in every deck of the bench."""
     ref, div_a, div_b, clr = inputs.split()
+    hold = "" if vctl is None else f"vhold out 0 {vctl}\n"
     return f"""xpfda {ref} {div_a} {clr} {up_a} upb_a {dn_a} dnb_a VDD 0 pfd
 xpfdb {ref} {div_b} {clr} {up_b} upb_b {dn_b} dnb_b VDD 0 pfd
 xcp   up_a dn_a up_b dn_b {sels}
 +     {pump} {trim} ibias out VDD 0 cp
-xbias 0 0 0 ibias out VDD 0 bias
-vhold out 0 {vctl}
-"""
+xbias {controls} ibias out VDD 0 bias
+{hold}"""
 
 
 def cycle_edges(phases):
@@ -400,14 +319,17 @@ def check_steps(wave, windows, name, pace_hz=PACE_HZ):
 
 
 def oscillator_edges(div_edges, period):
-    """Rising oscillator edges of a front-end run: in each reference cycle,
-    on the divider edge and every oscillator period either side of it, over
-    the half reference period before it and after it, from the first whole
-    edge after time zero. A PWL source needs its times in rising order, so
-    edges that do not follow one another by a period fail."""
+    """Rising oscillator edges of a front-end run: on each divider edge and
+    every oscillator period either side of it, OSC_BURST periods each way,
+    from the first whole edge after time zero. The retime pair reads only
+    the edges about its first-cell pulse, and a clock running the whole
+    reference period moved the offset's charges by under 0.01 fC (ff, three
+    cycles) at half again the CPU time. A PWL source needs its times in
+    rising order, so edges that do not follow one another by a period fail."""
     osc_period = 1.0 / OSC_HZ
-    count = int(np.floor(period / 2 / osc_period))
-    edges = np.concatenate([div + osc_period * np.arange(-count, count)
+    if 2 * OSC_BURST + 1 >= period / osc_period:
+        raise ValueError("the oscillator bursts fill the reference period")
+    edges = np.concatenate([div + osc_period * np.arange(-OSC_BURST, OSC_BURST + 1)
                             for div in np.atleast_1d(div_edges)])
     edges = edges[edges >= 2 * SOURCE_EDGE_S]
     if edges.size < 2 or np.any(np.diff(edges) < osc_period * (1 - 1e-9)):
@@ -519,10 +441,9 @@ class ChargeBench:
     def run(self, name, phases, trim=TRIM_CODE, pace_hz=PACE_HZ):
         """Net charge into the held output of one reference cycle at each
         phase in turn, and the least reset overlap of either detector. The
-        first cycle starts from the operating point, which leaves the slow
-        bias nodes within 0.03 fC of where a like cycle leaves them. With the
-        front end, the phases returned are those read at the detector
-        inputs, div_a less ref at VDD/2, and not the phases asked for."""
+        first cycle starts from the operating point. With the front end, the
+        phases returned are those read at the detector inputs, div_a less
+        ref at VDD/2, and not the phases asked for."""
         vdd, period = self.vdd, 1.0 / REF_HZ
         ref_edges, div_edges = cycle_edges(phases)
         windows = pace_windows(ref_edges, div_edges, [True] * len(phases))
@@ -688,6 +609,52 @@ write {raw}
 """
 
 
+def preset_points(vdd, pin):
+    """PWL points of preset pin 'preset1' or 'preset0' over PRESET_ORDER,
+    PRESET_HOLD_S a preset."""
+    index = ("preset1", "preset0").index(pin)
+    points = []
+    for step, preset in enumerate(PRESET_ORDER):
+        level = vdd * bits(preset, 2)[index]
+        start = step * PRESET_HOLD_S
+        points += [start + (SOURCE_EDGE_S if step else 0.0), level,
+                   start + PRESET_HOLD_S, level]
+    return points
+
+
+def preset_deck(header, netlist, vdd, pump_code, raw):
+    """The bias block driving the loop filter at each preset in turn, the
+    detectors cleared and the pump idle, as in the gain calibration. A
+    transient, because the operating point of the driver's loop is not
+    pinned down to within millivolts at the solver's tolerances."""
+    sels = " ".join(["0"] * CELLS)
+    start = calibration.GAIN_VCTL[PRESETS.index(PRESET_ORDER[0])]
+    return f"""pfdcp preset levels of the bias block
+.include {header}
+.include {netlist}
+.include {CORE}
+
+* detectors cleared, pump idle, bias block driving the filter
+xcore 0 0 0 {levels(pump_code, 5)} {levels(TRIM_CODE, 5)} preset1 preset0 0 VDD VDD
++     {sels} vctl VDD 0 ullfracn_core
+cring vctl 0 {RING_VCTL_F:.3g}   $ ring control gate
+vdd   VDD 0 {vdd}
+vpreset1 preset1 0 pwl({pwl_text(preset_points(vdd, "preset1"))})
+vpreset0 preset0 0 pwl({pwl_text(preset_points(vdd, "preset0"))})
+
+.ic v(vctl)={start} v(xcore.cpout)={start} v(xcore.xflt.nz)={start}
+
+.control
+set num_threads=1
+option method=trap
+save time v(vctl)
+tran 1n {len(PRESET_ORDER) * PRESET_HOLD_S:.6e}
+write {raw}
+.endc
+.end
+"""
+
+
 def spur_deck(header, netlist, vdd, phase, vctl, pump_code, raw):
     """The reference-rate part of the loop with its filter, locked in integer
     mode: divider A lags the reference by the static offset every cycle,
@@ -769,6 +736,31 @@ def static_run(folder, header, netlist, vdd, vctl=HOLD_V, pump_code=PUMP_CODE):
     return currents, values["icp_a"]
 
 
+def preset_levels(folder, header, netlist, vdd, pump_code=PUMP_CODE):
+    """vctl that the bias block gives at each preset of PRESETS, in V: the
+    mean over the last PRESET_READ_S of each preset's hold, which must lie
+    within PRESET_FLAT_V of the mean over the same time before it."""
+    wave = ngspice.run_raw(folder, "presets", preset_deck(header, netlist, vdd, pump_code,
+                                                         "presets.raw"))
+    time, vctl = waveform(wave["time"], wave["v(vctl)"])
+    held = {}
+    for step, preset in enumerate(PRESET_ORDER):
+        stop = (step + 1) * PRESET_HOLD_S
+        means = []
+        for end in (stop - PRESET_READ_S, stop):
+            grid = np.linspace(end - PRESET_READ_S, end, 201)
+            means.append(float(np.mean(np.interp(grid, time, vctl))))
+        if abs(means[1] - means[0]) > PRESET_FLAT_V:
+            raise RuntimeError(f"preset {preset} still moved {abs(means[1] - means[0]) * 1e3:.2f} "
+                               "mV at the end of its hold")
+        held[preset] = means[1]
+    volts = [held[preset] for preset in PRESETS]
+    if np.any(np.diff(volts) <= 0) or volts[0] <= 0 or volts[-1] >= vdd:
+        raise RuntimeError("preset levels do not rise inside the supply: "
+                           + ", ".join(f"{value:.4f}" for value in volts) + " V")
+    return tuple(volts)
+
+
 def trim_leaks(values):
     """(mean step, leak of each bit from bit 0 up) in A. A bit adds its leak
     while it is clear, so its weight is the leak with it alone cleared less
@@ -786,29 +778,43 @@ def trim_leaks(values):
 
 def offset_run(bench, trim):
     """Zero-charge phase at the detector inputs, the charge slope there, and
-    the phase asked of the sources less the phase read at the inputs, by
-    offset_search over runs of one cycle each. The search steps the phase
-    asked for; the read phase follows it with the retime pair's delay, which
-    is taken from the run nearest the zero. The pump and the trim both
-    mirror ibias, so the first step takes the slope from the trim step by
-    STEP_RATIO (tt, ss and ff agree within 2%)."""
-    runs = []                                   # (phase asked, phase read, charge)
+    the phase asked of the sources less the phase read at the inputs. Each
+    reading runs two phases BRACKET_S apart for SETTLE_CYCLES cycles each
+    and reads the last cycle, whose bias nodes have left the operating
+    point. The zero lies on the line through the two, and the bracket is
+    placed on it again until it moves by less than ZERO_MOVE_S. The first
+    placement comes from one cycle at OFFSET_START, at a slope taken from
+    the trim step by STEP_RATIO, since the pump and the trim both mirror
+    ibias (tt, ss and ff agree within 2%)."""
+    runs = 0
 
-    def charge_at(phase):
-        read, charges, _ = bench.run(f"offset{len(runs)}", [phase])
-        runs.append((phase, float(read[0]), float(charges[0])))
-        return runs[-1][2]
+    def settled(phase, cycles=SETTLE_CYCLES):
+        nonlocal runs
+        read, charges, _ = bench.run(f"offset{runs}", [phase] * cycles)
+        runs += 1
+        return float(read[-1]), float(charges[-1])
 
-    zero, _ = offset_search(charge_at, STEP_RATIO * trim[0] * (16 + bench.pump_code) / 32)
-    asked, read, charge = min(runs, key=lambda run: abs(run[0] - zero))
-    # The search's last points can lie a fraction of a picosecond apart,
-    # where the charge's numerical noise of about 0.03 fC sets their slope,
-    # so the slope is taken over SLOPE_SPAN_S from the nearest point.
-    charge_at(asked + SLOPE_SPAN_S)
-    slope = (runs[-1][2] - charge) / (runs[-1][1] - read)
-    if not slope > 0:
-        raise RuntimeError("net charge does not rise as the divider lags")
-    return zero + read - asked, slope, asked - read
+    read, charge = settled(OFFSET_START, 1)
+    lead = OFFSET_START - read
+    zero = read - charge / (STEP_RATIO * trim[0] * (16 + bench.pump_code) / 32)
+    for placing in range(BRACKET_TRIES):
+        asked = [zero + lead - BRACKET_S / 2, zero + lead + BRACKET_S / 2]
+        (low, low_charge), (high, high_charge) = (settled(phase) for phase in asked)
+        slope = (high_charge - low_charge) / (high - low)
+        if not slope > 0:
+            raise RuntimeError("net charge does not rise as the divider lags")
+        placed, zero = zero, low - low_charge / slope
+        lead = 0.5 * (asked[0] - low + asked[1] - high)
+        if abs(zero - placed) < ZERO_MOVE_S:
+            return zero, slope, lead
+        # A cycle's charge scatters by about 0.05 fC between runs at low
+        # pump codes, which can keep the zero from ever moving less than
+        # ZERO_MOVE_S. From the third placement on, two zeros within
+        # NOISE_MOVE_S of each other are taken as settled at their mean.
+        if placing >= 2 and abs(zero - placed) < NOISE_MOVE_S:
+            return 0.5 * (zero + placed), slope, lead
+    raise RuntimeError(f"offset bracket did not settle in {BRACKET_TRIES} placements, last "
+                       f"{placed * 1e12:.2f} and {zero * 1e12:.2f} ps")
 
 
 def skew_run(folder, header, netlist, vdd, vctl=HOLD_V, pump_code=PUMP_CODE):
@@ -913,14 +919,14 @@ def trim_step_s(step_a, slope_a):
 
 def trimmed_offset(bench, offset, slope, trim, lead=0.0):
     """Trim code from the untrimmed offset and the leak of each trim bit,
-    checked by one run asked for lead, which puts the detector inputs near
-    zero phase. The trim moves the charge curve and leaves its slope, so the
+    checked by a run asked for lead, which puts the detector inputs near
+    zero phase, read in its last cycle as the offset is. The trim moves the charge curve and leaves its slope, so the
     trimmed offset is the phase read less the run's net charge over the
     untrimmed slope. Returns the figures to print."""
     step_a, weights = trim
     code, left = trim_code(offset, slope, weights)
-    read, charges, _ = bench.run("trimmed", [lead], trim=code)
-    trimmed = read[0] - charges[0] / slope
+    read, charges, _ = bench.run("trimmed", [lead] * SETTLE_CYCLES, trim=code)
+    trimmed = read[-1] - charges[-1] / slope
     return {"trim_step_ps": f"{trim_step_s(step_a, slope) * 1e12:.3f}",
             "trim_code": f"{code}",
             "offset_trim_expected_ps": f"{left * 1e12:.3f}",
@@ -959,16 +965,17 @@ def nominal(folder, header, netlist, vdd):
     spur at the ring's gain. The model and loop benches run the pump's
     static, skew and curve decks of their own."""
     folder = pathlib.Path(folder)
-    searched, code = search_and_code(header, netlist, folder / "cal")
-    cal_band = searched[0]
+    presets = preset_levels(folder, header, netlist, vdd)
+    searched, code = search_and_code(header, netlist, folder / "cal", presets)
     with workers() as pool:
         ring = pool.submit(ringtune.lock_point, header, netlist, folder / "ring", OSC_HZ,
-                           searched)
+                           searched, presets[1])
         charge = charge_figures(folder, header, netlist, vdd, HOLD_V, code, trimmed=True)
         band, lock_vctl, kvco = ring.result()
         worst, harmonic = spur_run(folder, header, netlist, vdd, charge["offset_s"], kvco)
 
-    show(offset_lines(charge["offset_s"], charge["offset_slope_a"], cal_band, code))
+    show(preset_lines(presets))
+    show(offset_lines(charge["offset_s"], charge["offset_slope_a"], searched[0], code))
     show(charge["trimmed"])
 
     # reference spur at the ring's gain near 1.2 GHz
@@ -979,24 +986,28 @@ def nominal(folder, header, netlist, vdd):
     print(f"ref_spur_harmonic = {harmonic}")
 
 
-def search_and_code(header, netlist, workdir, target_hz=OSC_HZ):
+def preset_lines(presets):
+    return {f"cal_preset{preset}_v": f"{volts:.4f}" for preset, volts in zip(PRESETS, presets)}
+
+
+def search_and_code(header, netlist, workdir, presets, target_hz=OSC_HZ):
     """(searched, pump code): the band search for target_hz
     (ringtune.searched_band) and the code that gain calibration gives in
-    its band, each ring deck run in workdir."""
+    its band, each ring deck run in workdir with vctl at the preset levels
+    given, as the bias block sets them on the chip."""
     frequencies = ringtune.runner(header, netlist, workdir, "cal")
-    searched = ringtune.searched_band(frequencies, target_hz)
-    return searched, calibrated_code(frequencies, searched, target_hz)
+    searched = ringtune.searched_band(frequencies, target_hz, presets[1])
+    return searched, calibrated_code(frequencies, searched, presets, target_hz)
 
 
-def calibrated_code(frequencies, searched, target_hz=OSC_HZ):
+def calibrated_code(frequencies, searched, presets, target_hz=OSC_HZ):
     """Pump code that gain calibration gives for target_hz in the band of
-    the band search searched (ringtune.searched_band), at the reset entry
-    of the pump table: the divider counts at the three calibration presets,
-    taken at their nominal levels as the model takes them. frequencies runs
-    the two presets away from the search point (ringtune.runner)."""
+    the band search searched (ringtune.searched_band, run at presets[1]),
+    at the reset entry of the pump table: the divider counts at the three
+    preset levels. frequencies runs the two presets away from the search
+    point (ringtune.runner)."""
     band, search = searched
-    low, high = frequencies([(band, calibration.GAIN_VCTL[0]), (band, calibration.GAIN_VCTL[2])],
-                            "cal_presets")
+    low, high = frequencies([(band, presets[0]), (band, presets[2])], "cal_presets")
     counts = calibration.counts_for([low, search[band], high], target_hz / REF_HZ,
                                     calibration.GAIN_CYCLES)
     status = calibration.pump_status(*counts, calibration.TABLE_RESET)
@@ -1007,13 +1018,14 @@ def calibrated_code(frequencies, searched, target_hz=OSC_HZ):
 
 
 def sample(folder, header, netlist, vdd):
-    """Offset and trim only, for a mismatch sample: the calibration's ring
-    runs and one charge session."""
+    """Offset and trim only, for a mismatch sample: the preset levels, the
+    calibration's ring runs and one charge session."""
     folder = pathlib.Path(folder)
-    searched, code = search_and_code(header, netlist, folder / "cal")
-    cal_band = searched[0]
+    presets = preset_levels(folder, header, netlist, vdd)
+    searched, code = search_and_code(header, netlist, folder / "cal", presets)
     figures = charge_figures(folder, header, netlist, vdd, HOLD_V, code, trimmed=True)
-    show(offset_lines(figures["offset_s"], figures["offset_slope_a"], cal_band, code))
+    show(preset_lines(presets))
+    show(offset_lines(figures["offset_s"], figures["offset_slope_a"], searched[0], code))
     show(figures["trimmed"])
 
 

@@ -499,7 +499,7 @@ def guess_window(coarse_hz, target_hz, bands=BANDS, width=WINDOW):
     return list(range(max(centre - width, 0), min(centre + width, bands - 1) + 1))
 
 
-def band_search(frequencies, coarse_hz, target_hz, name="search"):
+def band_search(frequencies, coarse_hz, target_hz, name="search", vctl=SEARCH_VCTL):
     """Band for target_hz by the band search rule, simulating only the bands
     near the crossing. frequencies(points, name) runs (band, vctl) points."""
     search = dict(coarse_hz)
@@ -507,7 +507,7 @@ def band_search(frequencies, coarse_hz, target_hz, name="search"):
     for attempt in range(4):
         missing = [band for band in window if band not in search]
         if missing:
-            hz = frequencies([(band, SEARCH_VCTL) for band in missing], f"{name}_{attempt}")
+            hz = frequencies([(band, vctl) for band in missing], f"{name}_{attempt}")
             search.update(zip(missing, hz))
         band = search_result(search, target_hz)
         if band is not None:
@@ -606,23 +606,26 @@ def runner(header, netlist, workdir, prefix="ring"):
     return frequencies
 
 
-def searched_band(frequencies, target_hz):
-    """(band, {band: Hz at SEARCH_VCTL}) of the band search for target_hz:
-    the coarse bands, then only the bands near the crossing, which picks the
-    band that choose_band picks from all 32."""
-    coarse = dict(zip(COARSE_BANDS, frequencies([(band, SEARCH_VCTL) for band in COARSE_BANDS])))
-    return band_search(frequencies, coarse, target_hz)
+def searched_band(frequencies, target_hz, vctl=SEARCH_VCTL):
+    """(band, {band: Hz at vctl}) of the band search for target_hz: the
+    coarse bands, then only the bands near the crossing, which picks the
+    band that choose_band picks from all 32. vctl is the search preset's
+    level."""
+    coarse = dict(zip(COARSE_BANDS, frequencies([(band, vctl) for band in COARSE_BANDS])))
+    return band_search(frequencies, coarse, target_hz, vctl=vctl)
 
 
-def lock_point(header, netlist, workdir, target_hz, searched=None):
+def lock_point(header, netlist, workdir, target_hz, searched=None, search_vctl=SEARCH_VCTL):
     """(band, vctl in V, Kvco in Hz/V) where the ring meets target_hz.
 
     The band comes from searched_band, or from searched where the search
-    was run already, and the band is tuned only at the points of TUNE_VCTL
-    that can be among the three that vctl_for fits."""
+    was run already at search_vctl, and the band is tuned only at the
+    points of TUNE_VCTL that can be among the three that vctl_for fits."""
     frequencies = runner(header, netlist, workdir)
-    band, search = searched if searched is not None else searched_band(frequencies, target_hz)
+    if searched is None:
+        searched = searched_band(frequencies, target_hz, search_vctl)
+    band, search = searched
     tuning = tune_search(lambda vctls: frequencies([(band, vctl) for vctl in vctls]),
-                         {SEARCH_VCTL: search[band]}, target_hz)
+                         {search_vctl: search[band]}, target_hz)
     vctls = sorted(tuning)
     return (band, *vctl_for(vctls, [tuning[value] for value in vctls], target_hz))
