@@ -577,3 +577,11 @@ same form.
        the pump's replica ring stays open
      - loop bench row model_agreement
      - yes
+   * - B-5
+     - ff, code of the bias block's presets: offset 86 ps in one of eight
+       samples
+     - minor
+     - bench calibrates at the bias block's levels, bracket per sample; pump
+       term not mended
+     - row offset, on pending at ff
+     - yes

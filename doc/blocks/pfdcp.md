@@ -15,15 +15,17 @@ pair (ullfracn_edge) drives both divider inputs, as in the chip: its clock is a
 1.2 GHz PWL source through 50 ohm, a kit inv_2 and inv_4, loaded by 32 fF for the
 divider, the buffer and the wire on the oscillator node, and its D input is the
 divider's first-cell pulse, one oscillator period high from 0.6 period before the
-edge that retimes it, through a kit inv_1. In the other runs both divider inputs are
+edge that retimes it, through a kit inv_1. The clock runs three periods either side of
+each divider edge, since the retime pair reads only the edges about its first-cell
+pulse. In the other runs both divider inputs are
 PWL sources driven as the reference is. Either way divider B follows divider A by one
 oscillator period (833 ps at 1.2 GHz), so detector B switches its buses at the time
 it does in the loop. Both detectors are held by clr through the operating point and
 released 2 ns before the first reference edge. Unless stated otherwise, the trim code
 is 16 (no leak), every cell is on path A (sel low) and the pump output is held at
 0.85 V. The offset runs at the pump code that band search and gain calibration give
-for N.F 24.0 at the corner and sample, at the presets' nominal levels of 0.5, 0.85
-and 1.2 V as the model takes them (calibrated_code); the other runs at code 16.
+for N.F 24.0 at the corner and sample, with the ring counted at the preset levels that
+the sample's bias block drives (calibrated_code); the other runs at code 16.
 
 The runs of one nominal pass are listed below. They run two at a time, each ngspice
 process on one thread.
@@ -31,7 +33,8 @@ process on one thread.
 | Run | Circuit | Gives |
 |---|---|---|
 | static | pump and bias, output held, one DC sweep over 66 operating points | each cell's UP and DN current on each path, Icp of path A |
-| cal | ring bench decks of python/ullfracn/ringtune.py: the band search (the coarse bands and those near the crossing at 0.85 V), then the chosen band at 0.5 and 1.2 V | band and calibrated pump code for N.F 24.0 |
+| presets | ullfracn_core with its filter, detectors cleared, pump idle, presets 10, 11 and 01 held 600 ns each from 0.85 V | the three preset levels |
+| cal | ring bench decks of python/ullfracn/ringtune.py: the band search (the coarse bands and those near the crossing at preset 10's level), then the chosen band at the levels of presets 01 and 11 | band and calibrated pump code for N.F 24.0 |
 | front | ullfracn_edge, detectors, pump and bias, output held, one ngspice session | trim leak of each bit (DC sweep), offset and charge slope, trimmed offset |
 | charge | detectors, pump and bias, output held, PWL divider inputs, one ngspice session | charge curve and reset overlap, for the model |
 | skew | divider at M = 24, ullfracn_edge, buffer, detectors, pump and bias | A/B skew |
@@ -40,9 +43,9 @@ process on one thread.
 
 The charge session loads the circuit once and sets the clock edges, the trim code
 and the pacer of each transient with `alter`, since the next phase of the offset
-search depends on the last. A mismatch sample (signoff sets SIGNOFF_SEED) runs the
-calibration's ring decks and the front session, and prints the offset and trim
-figures only.
+reading depends on the last. A mismatch sample (signoff sets SIGNOFF_SEED) runs the
+presets, the calibration's ring decks and the front session, and prints the preset,
+offset and trim figures only.
 signoff accepts such a run for the rows offset and offset_trimmed, whose samples
 need no other figure.
 
@@ -50,25 +53,29 @@ The band search (ringtune.searched_band) runs once, in the cal run: the coarse b
 and then the bands near the crossing. The calibration takes its band and counts, and
 ringtune.lock_point takes the same band for the ring's vctl and Kvco near 1.2 GHz. Its
 tuning runs only the vctl points that could be among the three nearest the target,
-with the search point at 0.85 V.
+with the search point at preset 10's level.
+
+A preset level is the mean of vctl over the last 50 ns of its hold, and it must lie
+within 0.5 mV of the mean over the 50 ns before. The levels are read in a transient
+because a DC sweep of the same circuit settled up to 18 mV away at the solver's
+tolerances.
 
 ## 2. Measurements
 
 The phase error is the delay of divider A's edge after the reference's at the
 detector inputs, each at its VDD/2 crossing, so a late divider is positive. The
-offset search steps the phase of the retime pair's clock and first pulse, and div_a
-follows it by the pair's delay, which the run nearest the zero gives. The net charge
-of a cycle is the current into the held output, integrated over one reference period from 2 ns before the reference edge. Each
-charge run starts from the operating point, and its first cycle is read. That cycle
-lands within 0.03 fC (0.3 ps) of one that follows a like cycle (tt, phases of 0 and
-+-80 ps).
+offset reading steps the phase of the retime pair's clock and first pulse, and div_a
+follows it by the pair's delay. The net charge of a cycle is the current into the
+held output, integrated over one reference period from 2 ns before the reference
+edge. Each charge run starts from the operating point. An offset run holds its phase
+for three cycles and reads the last.
 
 | Figure | Method |
 |---|---|
-| offset | secant search for zero net charge, from a run at zero phase whose first step takes the slope as 2770 trim steps at pump code 16, in proportion to 16 + code elsewhere (the pump and the trim both mirror ibias), until the zero lies within 5 ps of a run phase between two runs of opposite charge, or a run reads under 0.01 fC. Two or three runs of one cycle each, and one more for the slope. |
-| charge slope at the offset | slope between the run nearest the zero and one run 20 ps later, since the search's last two runs can lie a fraction of a picosecond apart, where the charge's numerical noise of about 0.03 fC sets their slope |
+| offset | zero net charge on the line through two runs 80 ps apart placed about the zero, placed again until the zero moves by under 0.5 ps, or from the third placement by under 2 ps, where it is the mean of the last two (the charge scatters by about 0.05 fC at low codes). The first placement comes from one cycle at zero phase at a slope of 2770 trim steps at pump code 16, in proportion to 16 + code elsewhere (the pump and the trim both mirror ibias). Six placements at most. |
+| charge slope at the offset | slope of the last placement's line |
 | trim code | the code whose leak against code 16 best cancels the offset at the charge slope, from the leak of each bit (the leak with that bit alone cleared, less the leak with every bit set) |
-| trimmed offset | the phase read less the net charge over the untrimmed slope, in one run at the trim code placed near zero phase, because the trim shifts the charge curve without tilting it |
+| trimmed offset | the phase read less the net charge over the untrimmed slope, in one run of three cycles at the trim code placed near zero phase, because the trim shifts the charge curve without tilting it |
 | trim step | mean leak of one step, (leak at code 0 - leak at code 31)/31, times the reference period over the charge slope |
 | overlap | time both UP and DN are above VDD/2 at the pump pins, least over every cycle of the curve run and both detectors |
 | skew | B's delay from its oscillator edge to the middle of its two bus gate drives (dn_b rising and the pump's dnb_b falling), less A's, read on the first divider edge pair after 19 ns |
@@ -101,7 +108,8 @@ The bench prints the figures below.
 | Figure | Unit | Meaning |
 |---|---|---|
 | offset_ps, offset_signed_ps | ps | static phase offset before trim, magnitude and sign |
-| offset_slope_ua | uA | charge slope over 20 ps from the run nearest the offset |
+| cal_preset1_v, cal_preset2_v, cal_preset3_v | V | levels of presets 01, 10 and 11 |
+| offset_slope_ua | uA | charge slope over the last 80 ps placement |
 | offset_band, offset_pump_code | | band and pump code of the calibration for N.F 24.0, at which the offset runs |
 | trim_step_ps | ps | mean trim step |
 | trim_code | | trim code computed from the untrimmed offset |
@@ -170,8 +178,9 @@ at that crossing).
   run, and its 300 fF wire is kept.
 - Every figure but the offset and trim is taken at pump code 16, and every figure with
   the output at 0.85 V.
-- The calibration's presets are taken at their nominal levels, not at those the bias
-  block gives at the corner (as in the model, listed as model_bias_presets).
+- The calibration counts the ring at the preset levels held on the filter with the
+  detectors cleared and the pump idle at code 16, and the ring decks carry mismatch
+  draws of their own, not the sample's ring.
 - A row with samples at a temperature of its own, as offset_slow_cold, runs no nominal
   devices there, so the nominal figures at that point come from signoff sim alone.
 - Mismatch samples print the offset and trim figures only. The cell currents, skew and
