@@ -625,7 +625,10 @@ def lock_point(header, netlist, workdir, target_hz, searched=None, search_vctl=S
     if searched is None:
         searched = searched_band(frequencies, target_hz, search_vctl)
     band, search = searched
+    # A search point off the grid, next to a grid point, left the fit
+    # three points on one side of the target at tt.
+    known = {search_vctl: search[band]} if search_vctl in TUNE_VCTL else {}
     tuning = tune_search(lambda vctls: frequencies([(band, vctl) for vctl in vctls]),
-                         {search_vctl: search[band]}, target_hz)
+                         known, target_hz)
     vctls = sorted(tuning)
     return (band, *vctl_for(vctls, [tuning[value] for value in vctls], target_hz))
