@@ -354,3 +354,31 @@ def test_lock_point_takes_a_search_run_already(monkeypatch):
     assert len(asked) > searching
     assert all(point[0] == searched[0] for point in asked[searching:])
     assert given == ringtune.lock_point("h", "n", "w", target)
+
+
+def kinked_hz(band, vctl):
+    """One band's curve with a kink at 0.85 V: Kvco/f 0.5/V below it and
+    0.8/V above, so that two points close by under the target are nearer
+    to it than the grid point above."""
+    du = vctl - 0.85
+    return 1.2e9 * (1 + (0.5 if du < 0 else 0.8) * du)
+
+
+def test_lock_point_tunes_on_the_grid_when_the_search_point_is_off_it(monkeypatch):
+    asked = []
+
+    def simulate(header, netlist, workdir, points, name="tune", **options):
+        asked.extend(points)
+        hz = np.array([kinked_hz(band, vctl) for band, vctl in points])
+        return hz, np.zeros_like(hz)
+
+    monkeypatch.setattr(ringtune, "simulate", simulate)
+    target = 1.01 * kinked_hz(17, 0.85)
+    search_vctl = 0.8514                  # a preset level read at tt, off the grid
+    search = [kinked_hz(band, search_vctl) for band in range(ringtune.BANDS)]
+    band, vctl, kvco = ringtune.lock_point("h", "n", "w", target, (17, search),
+                                           search_vctl)
+    assert band == 17
+    assert 0.85 < vctl < 1.0
+    assert kinked_hz(band, vctl) == pytest.approx(target, rel=5e-3)   # a quadratic over the kink
+    assert {point[1] for point in asked} <= set(ringtune.TUNE_VCTL)

@@ -244,20 +244,19 @@ def clear_source(release, vdd):
 
 
 def detectors_and_pump(up_a, dn_a, up_b, dn_b, sels, pump, trim, vctl,
-                       inputs="ref div_a div_b clr", controls="0 0 0"):
-    """Both detectors, the pump and its bias, with the output held at vctl
-    (free where vctl is None) and the bias block's pd, preset1 and preset0
-    on controls. Every deck places them first and in the order of
-    ullfracn_core. The kit draws each device's mismatch in netlist order, so
-    this keeps one sample the same chip in every deck of the bench."""
+                       inputs="ref div_a div_b clr"):
+    """Both detectors, the pump and its bias, with the output held at vctl.
+    Every deck places them first and in the order of ullfracn_core. The kit
+    draws each device's mismatch in netlist order, so this keeps one sample
+    the same chip in every deck of the bench."""
     ref, div_a, div_b, clr = inputs.split()
-    hold = "" if vctl is None else f"vhold out 0 {vctl}\n"
     return f"""xpfda {ref} {div_a} {clr} {up_a} upb_a {dn_a} dnb_a VDD 0 pfd
 xpfdb {ref} {div_b} {clr} {up_b} upb_b {dn_b} dnb_b VDD 0 pfd
 xcp   up_a dn_a up_b dn_b {sels}
 +     {pump} {trim} ibias out VDD 0 cp
-xbias {controls} ibias out VDD 0 bias
-{hold}"""
+xbias 0 0 0 ibias out VDD 0 bias
+vhold out 0 {vctl}
+"""
 
 
 def cycle_edges(phases):
@@ -920,9 +919,10 @@ def trim_step_s(step_a, slope_a):
 def trimmed_offset(bench, offset, slope, trim, lead=0.0):
     """Trim code from the untrimmed offset and the leak of each trim bit,
     checked by a run asked for lead, which puts the detector inputs near
-    zero phase, read in its last cycle as the offset is. The trim moves the charge curve and leaves its slope, so the
-    trimmed offset is the phase read less the run's net charge over the
-    untrimmed slope. Returns the figures to print."""
+    zero phase, read in its last cycle as the offset is. The trim moves the
+    charge curve and leaves its slope, so the trimmed offset is the phase
+    read less the run's net charge over the untrimmed slope. Returns the
+    figures to print."""
     step_a, weights = trim
     code, left = trim_code(offset, slope, weights)
     read, charges, _ = bench.run("trimmed", [lead] * SETTLE_CYCLES, trim=code)

@@ -566,17 +566,19 @@ def tune_points_needed(known, target_hz, grid=TUNE_VCTL, count=3):
     return needed
 
 
-def tune_search(frequencies, known, target_hz, grid=TUNE_VCTL):
+def tune_search(frequencies, known, target_hz, grid=TUNE_VCTL, guide=None):
     """{vctl: Hz} over the points of grid that could be among the three
     nearest to target_hz, from known and runs of frequencies(vctls): two
     points in the first run, then one a run, nearest the expected crossing
-    first."""
+    first. Points of guide ({vctl: Hz}) place the crossing and are not
+    returned."""
     known = dict(known)
     for attempt in range(len(grid)):
         needed = tune_points_needed(known, target_hz, grid)
         if not needed:
             return known
-        needed = sorted(needed, key=lambda vctl: abs(vctl - crossing(known, target_hz)))
+        expected = crossing({**(guide or {}), **known}, target_hz)
+        needed = sorted(needed, key=lambda vctl: abs(vctl - expected))
         needed = needed[:2 if attempt == 0 else 1]
         known.update(zip(needed, (float(hz) for hz in frequencies(needed))))
     raise RuntimeError("the tuning points did not settle")
@@ -626,9 +628,10 @@ def lock_point(header, netlist, workdir, target_hz, searched=None, search_vctl=S
         searched = searched_band(frequencies, target_hz, search_vctl)
     band, search = searched
     # A search point off the grid, next to a grid point, left the fit
-    # three points on one side of the target at tt.
-    known = {search_vctl: search[band]} if search_vctl in TUNE_VCTL else {}
+    # three points on one side of the target at tt, so it only guides.
+    searched_point = {search_vctl: search[band]}
+    known = searched_point if search_vctl in TUNE_VCTL else {}
     tuning = tune_search(lambda vctls: frequencies([(band, vctl) for vctl in vctls]),
-                         known, target_hz)
+                         known, target_hz, guide=searched_point)
     vctls = sorted(tuning)
     return (band, *vctl_for(vctls, [tuning[value] for value in vctls], target_hz))

@@ -52,8 +52,10 @@ need no other figure.
 The band search (ringtune.searched_band) runs once, in the cal run: the coarse bands
 and then the bands near the crossing. The calibration takes its band and counts, and
 ringtune.lock_point takes the same band for the ring's vctl and Kvco near 1.2 GHz. Its
-tuning runs only the vctl points that could be among the three nearest the target,
-with the search point at preset 10's level.
+tuning runs only the vctl points that could be among the three nearest the target.
+The search point at preset 10's level counts among them only where it lies on the
+tuning grid, because at tt it lay 1.4 mV from the grid's 0.85 V and left all three
+points below the target.
 
 A preset level is the mean of vctl over the last 50 ns of its hold, and it must lie
 within 0.5 mV of the mean over the 50 ns before. The levels are read in a transient
