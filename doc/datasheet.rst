@@ -238,23 +238,23 @@ and stand on signoff/pending with their reasons.
      - model with mismatch at tt, extracted pump
    * - Reference spur, integer mode
      - ≤ -35 dBc
-     - -84.69
-     - -87.66
-     - -68.45
-     - extracted pump, pfdcp bench
+     - -76.46
+     - -72.00
+     - -64.78
+     - extracted pump, pfdcp bench, CI run of 2026-12-24 on commit 27d902c
    * - Static phase offset before trim, worst of 8 samples
      - ≤ 80 ps
-     - 39.07
-     - 41.62
-     - 76.64
+     - 38.90
+     - 38.35
+     - 86.24 (missed)
      - extracted pump, pfdcp bench with mismatch, retime pair driving the
-       divider inputs, calibrated pump code, CI run of 2026-12-23 on commit
-       ddbe79f
+       divider inputs, pump code calibrated at the bias block's preset
+       levels, CI run of 2026-12-24 on commit 27d902c
    * - Static phase offset after trim, worst of 8 samples (stretch)
      - ≤ 20 ps
-     - 4.53
-     - 3.48
-     - 6.12
+     - 4.67
+     - 4.78
+     - 6.89
      - extracted pump, pfdcp bench with mismatch, same run
    * - Frequency error, last 40 cycles, N.F 23.99
      - ≤ 100 ppm
@@ -342,10 +342,10 @@ The project's own rows are listed below, from the same run.
        1.71 V and -40 °C
      - ≤ 80 ps
      -
-     - 61.10
+     - 57.55
      -
-     - extracted pump, pfdcp bench with mismatch, CI run of 2026-12-23 on
-       commit ddbe79f
+     - extracted pump, pfdcp bench with mismatch, CI run of 2026-12-24 on
+       commit 27d902c
    * - CPU time of the loop bench (stretch)
      - ≤ 2070 s at ff
      - 740 s

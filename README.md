@@ -50,10 +50,10 @@ OPEN and SIGNOFF PASS). Rows still unmet are listed with their reasons in
 | Cancellation gain (estimate) | ≥ 6 dB | 13.05 | 10.86 | 14.52 | model bench noise budget, extracted pump |
 | Fractional spur, worst word, nominal devices | ≤ -35 dBc | **-34.60** | -42.82 | **-31.21** | model bench, extracted pump; missed at tt and ff |
 | Fractional spur, worst of 5 mismatch samples at tt | ≤ -35 dBc | **-27.48** (samples -27.48, -28.76, -32.41, -29.34, -35.18) | | | model bench with mismatch, extracted pump; missed |
-| Reference spur, integer mode | ≤ -35 dBc | -84.69 | -87.66 | -68.45 | pfdcp bench at each corner's ring gain, extracted pump |
-| Static phase offset before trim, worst of 8 samples | ≤ 80 ps | 39.07 ps | 41.62 ps | 76.64 ps | pfdcp bench with mismatch, retime pair driving the divider inputs, calibrated pump code, extracted pump, CI run of 2026-12-23 on commit ddbe79f |
-| Static phase offset before trim, worst of 8 samples, ss devices at 1.71 V and -40 °C | ≤ 80 ps (project row) | | 61.10 ps | | same bench and run |
-| Static phase offset after trim, worst of 8 samples (stretch) | ≤ 20 ps | 4.53 ps | 3.48 ps | 6.12 ps | same bench and run |
+| Reference spur, integer mode | ≤ -35 dBc | -76.46 | -72.00 | -64.78 | pfdcp bench at each corner's ring gain, extracted pump, CI run of 2026-12-24 on commit 27d902c |
+| Static phase offset before trim, worst of 8 samples | ≤ 80 ps | 38.90 ps | 38.35 ps | 86.24 ps (missed) | pfdcp bench with mismatch, retime pair driving the divider inputs, pump code calibrated at the bias block's preset levels, extracted pump, CI run of 2026-12-24 on commit 27d902c |
+| Static phase offset before trim, worst of 8 samples, ss devices at 1.71 V and -40 °C | ≤ 80 ps (project row) | | 57.55 ps | | same bench and run |
+| Static phase offset after trim, worst of 8 samples (stretch) | ≤ 20 ps | 4.67 ps | 4.78 ps | 6.89 ps | same bench and run |
 | A/B skew, detectors to pumps, nominal devices (DN, UP) | ≤ 8 ps (plan) | 0.87, 0.20 ps | 1.46, 0.22 ps | 0.32, 0.16 ps | model bench's pump decks, extracted pump |
 | Least reset overlap of the detectors | | 431 ps | 590 ps | 332 ps | model bench's pump decks, extracted pump |
 | Frequency error, last 40 reference cycles, N.F 23.99 | ≤ 100 ppm | 14.57 ppm | 26.23 ppm | 30.23 ppm | loop bench settling run, extracted pump |

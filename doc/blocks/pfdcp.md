@@ -139,7 +139,7 @@ deck at tt, 2026-12-22).
 
 ## 4. Results
 
-The figures below are from the CI run of 2026-12-23 on commit ddbe79f (`signoff run`
+The figures below are from the CI run of 2026-12-24 on commit 27d902c (`signoff run`
 of signoff/ullfracn.toml, extracted pump, schematic of every other block), which runs
 the nominal devices and eight mismatch samples at tt, ss and ff, and eight samples at
 ss devices, 1.71 V and -40 C for the row offset_slow_cold. The nominal figures at each
@@ -147,29 +147,30 @@ corner are listed first.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| offset before trim, signed (ps) | -8.89 | -1.54 | +34.36 |
-| calibrated band and pump code | 27, 8 | 31, 12 | 18, 5 |
-| charge slope at the offset (uA) | 73.6 | 65.9 | 80.5 |
-| trim code, offset after trim (ps) | 17, +0.62 | 16, -1.72 | 13, +2.00 |
-| reference spur at code 16 (dBc) | -75.81 | -72.32 | -63.80 |
-| CPU (s), with the band search then run twice | 184 | 141 | 232 |
+| preset levels 1, 2 and 3 (V) | 0.4996, 0.8492, 1.2014 | 0.4778, 0.8079, 1.1420 | 0.5230, 0.8906, 1.2605 |
+| offset before trim, signed (ps) | -9.91 | -1.39 | +37.72 |
+| calibrated band and pump code | 27, 8 | 31, 12 | 17, 4 |
+| charge slope at the offset (uA) | 71.6 | 65.5 | 75.7 |
+| trim code, offset after trim (ps) | 17, +0.75 | 16, -1.68 | 13, +3.25 |
+| reference spur at code 16 (dBc) | -76.46 | -72.00 | -64.78 |
+| CPU (s) | 373 | 335 | 442 |
 
 The mismatch samples are summarised below. The specification's limits are 80 ps
 before trim and 20 ps after trim (the latter a stretch row).
 
 | Figure | tt | ss | ff | ss, -40 C |
 |---|---|---|---|---|
-| offset before trim, signed range (ps) | -31.56 to +39.07 | -11.27 to +41.62 | -7.44 to +76.64 | -61.10 to +30.79 |
-| pump codes of the samples | 6 to 9 | 9 to 14 | 5 to 9 | 3 to 9 |
-| offset after trim, worst magnitude (ps) | 4.53 | 3.48 | 6.12 | 4.65 |
-| CPU of a sample (s) | 64 to 105 | 58 to 77 | 116 to 148 | 66 to 109 |
+| offset before trim, signed range (ps) | -32.27 to +38.90 | -13.58 to +38.35 | -10.57 to +86.24 | -57.55 to +32.30 |
+| pump codes of the samples | 6 to 10 | 9 to 15 | 4 to 9 | 2 to 11 |
+| offset after trim, worst magnitude (ps) | 4.67 | 4.78 | 6.89 | 6.25 |
+| CPU of a sample (s) | 236 to 422 | 268 to 415 | 380 to 525 | 359 to 520 |
 
-Every row is met at every corner and sample. The least margin is ff sample 6 (+76.64
-ps): at ff the pump's DN charge leads its UP charge, and at ss and -40 C it lags
-(-42.99 ps with nominal devices in a signoff sim of commit ddbe79f, which the sampled
-row does not run). The note on the static offset at slow devices, 1.71 V and -40 C
-gives the figures before the retime flop's output stage was widened (89.24 ps worst
-at that crossing).
+The offset row fails at ff, in sample 6 (+86.24 ps at band 17 and pump code 4), and
+holds at the other corners and samples. The pump's DN charge leads its UP charge at
+ff and lags it at ss devices, 1.71 V and -40 C (nominal -42.57 ps at code 6 in a
+signoff sim of 2026-12-24 on the tree of commit 9cd4474 before its 2 ps stop rule; the
+sampled row runs no nominal case). The note on the
+offset at ff from the pump's own charge term gives the cause and the variants tried.
 
 ## 5. Limits of the bench
 

@@ -183,3 +183,24 @@ other benches took:
 | pfdcp | 141 | 110 | 157 |
 
 The logic bench took 460 CPU s and the flow bench 1179. The run stays inside 45 minutes.
+
+## With the offset bracket and the bias block's presets
+
+The CI run of 2026-12-24 on commit 27d902c took 97 min 48 s on this host, with two
+scratch ngspice runs beside it: rows 5038 s and faults 753 s. The run of commit 9cd4474
+took 87 min 30 s here and 4360 s on the project's CI host. The pfdcp bench now reads
+the bias block's preset levels in a transient and reads each offset on a bracket of two
+phases, placed again until the zero settles, so a run takes 236 to 525 CPU s against
+74 to 177 s a sample before. Every other bench took 1.5 to 2 times its CPU of the run
+of f5a6e3a, so the host ran slower as well.
+
+| Bench | tt | ss | ff |
+|---|---:|---:|---:|
+| ring | 596 | 552 | 667 |
+| drift | 461 | 363 | 427 |
+| model | 691 | 625 | 942 |
+| pfdcp | 373 | 335 | 442 |
+| loop | 2360 | 2102 | 2929 |
+
+The logic bench took 946 CPU s and the flow bench 1963. The run misses 45 minutes,
+and ci_time is back on pending.
