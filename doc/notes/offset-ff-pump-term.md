@@ -70,6 +70,7 @@ layout unless marked (offset in ps).
 | NOR latch driving each bus's gates | +39 | +130 | +50 | +79 |
 | NAND latch, dump NMOS 5.5 um | -22 | -35 | -36 | -49 |
 | NAND latch, dump NMOS 7.5 um | +9.6 | +13.0 | +4.0 | -13.4 |
+| trim with no current at code 16 (schematic trim) | +37.8 (code 4) | -49.3 (code 6) | -9.4 | |
 
 The NAND latch makes both gate pairs switch make before break at both ends of a
 pulse, and the wider dump NMOS cancels the out NMOS's charge pumping, so the
@@ -80,10 +81,45 @@ present pump on the same draws, and one sample stopped the reading. The variant
 cancels two large pumping terms against each other, so the switches' threshold
 mismatch shows at full size. None was kept.
 
+## Sources of the sample spread
+
+The spread of the samples was split with scratch readings at ff, 1.89 V, -40 C, code 4
+and at ss, 1.71 V, -40 C, code 6, over kit mismatch seeds 1 to 8 (not the bench's
+samples). A group of devices was held at nominal by copies of the kit's FET models
+with the mismatch term scaled to zero, so that every other device kept its draw. The
+present pump read +37.9 and -42.6 ps nominally, and -19.7 to +47.6 ps and -82.3 to
+-11.6 ps over the seeds.
+
+The table below gives the largest move from nominal that each source made in a seed.
+
+| Source | ff, code 4 | ss, -40 C, code 6 |
+|---|---|---|
+| replica against the 16 cells, UP less DN up to 4.3 uA over the reset overlap | -17.9 ps | -34.8 ps |
+| trim at code 16, 16 steps sourced against 16 sunk (-55 to +49 nA) | +15.2 ps | +15.1 ps |
+| cell sources | +6.9 ps | +14.4 ps |
+| dump follower's offset, paid by every bus at the start of its pulse | +27.7 ps (seed 1) | -14.3 ps (seed 2) |
+| devices outside the pump, mostly the detectors | -14.2 ps | -37.6 ps |
+| retime pair | +4.3 ps | +7.9 ps |
+| bus gates, pulse inverters and select switches | +1.4 ps | +1.5 ps |
+
+The static sources add within 2.2 ps. The reset overlap is about 335 ps at ff and 570
+to 610 ps at ss and -40 C, so a current error costs nearly twice the time there. At ff
+the pump's dynamic part follows the follower's offset at about -3.5 ps/mV, and at ss
+and -40 C it does not follow it, for a reason not found.
+
+A seventh attempt removed the trim's current at code 16, with a sign and magnitude
+trim (UP steps below 16, an NMOS mirror of DN steps above it), read as a schematic
+change to the extracted pump's trim. It moved every seed by minus the present trim's
+leak, within 1.1 ps. The standard deviation over the seeds fell from 21.9 to 17.7 ps
+at ff and from 23.3 to 14.3 ps at ss and -40 C, but the worst seed at ff stayed at
++47.0 ps, the nominal at ss and -40 C moved from -42.6 to -49.3 ps, and the DN steps
+read 48.0 nA against 43.6 nA for the UP steps. It was not kept or drawn.
+
 ## Left as it is
 
-The pump is not changed, and the offset row stays on pending at ff. A mend that
-lowers the charge pumped by each gate, rather than balancing two large terms, is
-the next step: smaller switches with less gate drop, or dummy gates at out driven in
-antiphase. The mismatch of a variant must be read at the codes that the chip picks
-before it is drawn.
+The pump is not changed, and the offset row stays on pending at ff. The nominal term
+swings by about 80 ps between ff and ss at -40 C, and the samples spread by about
++-45 ps about it, so both must shrink. The replica (four units against 16 cells) and
+the dump follower's offset are the largest single-device sources of the spread, and a
+wider replica and a lower-offset follower are the next candidates. The mismatch of a
+variant must be read at the codes that the chip picks before it is drawn.
