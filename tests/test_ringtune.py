@@ -129,14 +129,14 @@ def test_missing_nodeset_raises(tmp_path):
 
 
 # ---------------------------------------------------------------- lock point
-def fake_ring(monkeypatch):
-    """ringtune.simulate replaced by ring_hz; returns the list of the points
+def fake_ring(monkeypatch, curve=ring_hz):
+    """ringtune.simulate replaced by curve; returns the list of the points
     asked for, which grows with each call."""
     asked = []
 
     def simulate(header, netlist, workdir, points, name="tune", **options):
         asked.extend(points)
-        hz = np.array([ring_hz(band, vctl) for band, vctl in points])
+        hz = np.array([curve(band, vctl) for band, vctl in points])
         return hz, np.zeros_like(hz)
 
     monkeypatch.setattr(ringtune, "simulate", simulate)
@@ -365,14 +365,7 @@ def kinked_hz(band, vctl):
 
 
 def test_lock_point_tunes_on_the_grid_when_the_search_point_is_off_it(monkeypatch):
-    asked = []
-
-    def simulate(header, netlist, workdir, points, name="tune", **options):
-        asked.extend(points)
-        hz = np.array([kinked_hz(band, vctl) for band, vctl in points])
-        return hz, np.zeros_like(hz)
-
-    monkeypatch.setattr(ringtune, "simulate", simulate)
+    asked = fake_ring(monkeypatch, kinked_hz)
     target = 1.01 * kinked_hz(17, 0.85)
     search_vctl = 0.8514                  # a preset level read at tt, off the grid
     search = [kinked_hz(band, search_vctl) for band in range(ringtune.BANDS)]
