@@ -31,7 +31,9 @@ Signoff sim runs of the bench before the 2 ps stop rule gave the figures below
 | ff | +37.72 ps, band 17, code 4 | +86.24 ps (sample 6, code 4) | 4 to 9 |
 | ss, 1.71 V, -40 C | -42.57 ps, band 31, code 6 | -57.55 ps (sample 1) of the seven read; sample 4 stopped this run | 3 to 11 |
 
-The offset row fails at ff and stays on pending.
+With the 2 ps rule the CI run of 2026-12-24 on commit 27d902c read the same figures at
+ff and all eight samples at ss and -40 C (worst -57.55 ps, sample 4 -52.66 ps at code
+2). The offset row fails at ff and stays on pending.
 
 ## Cause
 
