@@ -627,8 +627,8 @@ def lock_point(header, netlist, workdir, target_hz, searched=None, search_vctl=S
     if searched is None:
         searched = searched_band(frequencies, target_hz, search_vctl)
     band, search = searched
-    # A search point off the grid, next to a grid point, left the fit
-    # three points on one side of the target at tt, so it only guides.
+    # An off-grid search point only guides the tuning. Next to a grid
+    # point it can leave all three fitted points on one side of the target.
     searched_point = {search_vctl: search[band]}
     known = searched_point if search_vctl in TUNE_VCTL else {}
     tuning = tune_search(lambda vctls: frequencies([(band, vctl) for vctl in vctls]),

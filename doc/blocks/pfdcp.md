@@ -54,8 +54,8 @@ and then the bands near the crossing. The calibration takes its band and counts,
 ringtune.lock_point takes the same band for the ring's vctl and Kvco near 1.2 GHz. Its
 tuning runs only the vctl points that could be among the three nearest the target.
 The search point at preset 10's level counts among them only where it lies on the
-tuning grid, because at tt it lay 1.4 mV from the grid's 0.85 V and left all three
-points below the target.
+tuning grid. Off the grid it only guides the tuning, because next to a grid point it
+can leave all three fitted points on one side of the target.
 
 A preset level is the mean of vctl over the last 50 ns of its hold, and it must lie
 within 0.5 mV of the mean over the 50 ns before. The levels are read in a transient
@@ -168,9 +168,9 @@ before trim and 20 ps after trim (the latter a stretch row).
 The offset row fails at ff, in sample 6 (+86.24 ps at band 17 and pump code 4), and
 holds at the other corners and samples. The pump's DN charge leads its UP charge at
 ff and lags it at ss devices, 1.71 V and -40 C (nominal -42.57 ps at code 6 in a
-signoff sim of 2026-12-24 on the tree of commit 9cd4474 before its 2 ps stop rule; the
-sampled row runs no nominal case). The note on the
-offset at ff from the pump's own charge term gives the cause and the variants tried.
+signoff sim of 2026-12-24 on the tree of commit 9cd4474 before its 2 ps stop rule, as
+the sampled row runs no nominal case). The note on the offset at ff from the pump's
+own charge term gives the cause and the variants tried.
 
 ## 5. Limits of the bench
 
